@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Range bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from strobe import bands, decks, measure, spice  # noqa: E402
+
+CODES = 32
+START = 60e-9
+STEP = 30e-9
+MEASURE_WINDOW = 20e-9
+CYCLES = 6
+MAX_STEP = 50e-12
+SETTLE_FROM = 0
+SETTLE_TO = 31
+SETTLE_RUN = 4e-6
+SETTLE_BAND_MV = 1.0
+SETTLE_TAIL = 200e-9
+SETTLE_TARGET = 0.02
+
+
+def window_levels(vdd):
+    return [0.3, vdd / 2, vdd - 0.3]
+
+
+def range_deck(header, cells, vdd):
+    """Every band code in turn, each from its own operating point, VCTRL stepped across the window."""
+    levels = window_levels(vdd)
+    steps = [f"0 {levels[0]:.4f}"]
+    for k in range(1, len(levels)):
+        edge = START + (k - 1) * STEP
+        steps += [f"{edge:.4g} {levels[k - 1]:.4f}", f"{edge + 50e-12:.6g} {levels[k]:.4f}"]
+    stop = START + (len(levels) - 1) * STEP
+    ends = [START] + [START + k * STEP for k in range(1, len(levels))]
+    body = [
+        decks.oscillator(header, cells, vdd, 0, f"pwl({' '.join(steps)})"),
+        ".control",
+        "save v(PH0) v(VREG) " + " ".join(f"v(xregulator.tap{code})" for code in range(CODES)),
+        "setplot const",
+        f"let vdd_level = {vdd}",
+        f"let half = {vdd / 2}",
+        "let failures = 0", "let rest = 0", "let level = 0", "let code = 0",
+        *[f"let bit{b} = 0" for b in range(5)],
+        *[f"let f{code}_{k} = 0" for code in range(CODES) for k in range(len(levels))],
+        *[f"let vreg{code} = 0" for code in range(CODES)],
+        *[f"let tap{code} = 0" for code in range(CODES)],
+    ]
+    for code in range(CODES):
+        body += [f"let code = {code}"] + decks.control_code("code") + [f"tran {MAX_STEP} {stop:.4g}"]
+        for k, end in enumerate(ends):
+            body += decks.control_frequency(f"f{code}_{k}", f"{end - MEASURE_WINDOW:.4g}", cycles=CYCLES)
+        body += [f"meas tran vreg_mean avg v(VREG) from={START - MEASURE_WINDOW:.4g} to={START:.4g}",
+                 f"meas tran tap_mean avg v(xregulator.tap{code}) from={START - MEASURE_WINDOW:.4g} to={START:.4g}",
+                 f"let vreg{code} = vreg_mean", f"let tap{code} = tap_mean",
+                 f"echo code {code}: $&f{code}_0 $&f{code}_1 $&f{code}_2 Hz, VREG $&vreg_mean V", "destroy all"]
+    body += ["print failures"]
+    body += [f"print f{code}_{k}" for code in range(CODES) for k in range(len(levels))]
+    body += [f"print vreg{code} tap{code}" for code in range(CODES)]
+    body += [".endc", ".end"]
+    return "\n".join(body)
+
+
+def settle_deck(header, cells, vdd):
+    """The largest step of the band code on the regulator and ring, VREG watched until it settles."""
+    body = [
+        "* band step",
+        decks.includes(header, cells),
+        "Vss VSS 0 dc 0",
+        f"Vdd VDD 0 dc {vdd}",
+        decks.logic_sources(dict(decks.code_levels(SETTLE_FROM, 0, 0), EN_REG=1), vdd),
+        f"Vforce force 0 dc {vdd / 2}",
+        "Rforce force VCTRL 100",
+        decks.top_instances(("regulator", "ring")),
+        decks.RING_KICK.format(p=""),
+        ".options method=trap klu",
+        ".control",
+        f"save v(VREG) v(xregulator.tap{SETTLE_TO})",
+        f"stop when time > {START:.4g}",
+        f"tran {MAX_STEP} {START + SETTLE_RUN:.4g}",
+    ]
+    for bit in range(5):
+        if (SETTLE_FROM >> bit) & 1 != (SETTLE_TO >> bit) & 1:
+            body.append(f"alter vb{bit} dc = {vdd * ((SETTLE_TO >> bit) & 1)}")
+    body += [
+        "delete all",
+        "resume",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata settle.txt v(VREG) v(xregulator.tap{SETTLE_TO})",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body)
+
+
+def settling_time(path, band_volts):
+    """Time after the step from which VREG stays within band_volts of its final value."""
+    table = measure.read_wrdata(path)
+    names = list(table)
+    t, vreg, tap = table[names[0]], table[names[1]], table[names[2]]
+    after = t >= START
+    if abs(vreg[after] - vreg[~after][-1]).max() < 10 * band_volts:
+        raise spice.SimulationError("VREG never moved after the step")
+    return measure.settling(t[after] - START, vreg[after], SETTLE_TAIL, band_volts, float(tap[-1]), SETTLE_TARGET)
+
+
+def main():
+    inputs = spice.bench_inputs()
+    run_dir = Path(inputs["SIGNOFF_DIR"])
+    header = inputs["SIGNOFF_HEADER"]
+    vdd = spice.corner_vdd(Path(header).read_text())
+    cells = run_dir / "range_cells.spice"
+    cells.write_text(decks.cell_netlist(inputs["SIGNOFF_NETLIST"]))
+    print(f"range bench at {inputs['SIGNOFF_CORNER']}, vdd {vdd} V", flush=True)
+
+    # tune every band across the window
+    levels = window_levels(vdd)
+    found, _ = spice.run(range_deck(header, cells, vdd), run_dir, "range")
+    (failures,) = spice.need(found, "failures")
+    curves = []
+    for code in range(CODES):
+        frequencies = spice.need(found, *[f"f{code}_{k}" for k in range(len(levels))])
+        curves.append(list(zip(levels, frequencies)))
+    if failures:
+        dead = [code for code, points in enumerate(curves) if any(f <= 0 for _, f in points)]
+        raise spice.SimulationError(f"the ring gave no frequency at codes {dead}")
+    low, high, overlap, overlaps = bands.plan(curves)
+    for code, points in enumerate(curves):
+        vreg, tap = spice.need(found, f"vreg{code}", f"tap{code}")
+        slope = bands.gain(points)
+        spice.report(f"band{code}_low_mhz", min(f for _, f in points) / 1e6)
+        spice.report(f"band{code}_high_mhz", max(f for _, f in points) / 1e6)
+        spice.report(f"kvco{code}_mhz_per_v", slope / 1e6)
+        spice.report(f"kvco{code}_per_f", slope / points[1][1])
+        spice.report(f"vreg{code}_v", vreg)
+        spice.report(f"vreg{code}_error_mv", 1e3 * (vreg - tap))
+    for code, value in enumerate(overlaps):
+        spice.report(f"overlap{code}_pct", value)
+
+    # settling of VREG after the largest code step
+    spice.run(settle_deck(header, cells, vdd), run_dir, "settle")
+    spice.report("vreg_settle_us", 1e6 * settling_time(run_dir / "settle.txt", SETTLE_BAND_MV * 1e-3))
+
+    spice.report("low_mhz", low / 1e6)
+    spice.report("high_mhz", high / 1e6)
+    spice.report("overlap_pct", overlap)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, ValueError) as problem:
+        spice.fail(str(problem))

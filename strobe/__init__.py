@@ -1,0 +1,1 @@
+"""Khakistrobe measurement and loop tools."""

@@ -1,0 +1,143 @@
+"""Deck pieces shared by the benches"""
+
+import re
+from pathlib import Path
+
+from strobe.spice import ROOT, SimulationError, standard_cells
+
+TOP = ROOT / "circuits" / "pll.sp"
+STAND_INS = ROOT / "benches" / "stand_ins"
+BLOCKS = ("ring", "buffer", "regulator", "pfd", "charge_pump", "loop_filter", "divider")
+LOGIC_PINS = ("B0", "B1", "B2", "B3", "B4", "P0", "P1", "P2", "I0", "I1", "I2",
+              "EN_REG", "EN_DIV", "EN_CP", "PRESET", "PSEL0", "PSEL1")
+LOGIC_SOURCE_OHMS = 1000
+REF_SOURCE_OHMS = 200
+EDGE = "50p"
+WIRE_LOAD = "50f"
+
+
+def cell_netlist(netlist_path, stand_ins=()):
+    """The cell netlist, with the named blocks swapped for their behavioural stand-ins."""
+    text = Path(netlist_path).read_text()
+    for block in stand_ins:
+        if block not in BLOCKS:
+            raise SimulationError(f"no stand-in for {block}")
+        pattern = re.compile(rf"^\.subckt\s+{block}\b.*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        text, count = pattern.subn("", text)
+        if count != 1:
+            raise SimulationError(f"the cell netlist holds {count} definitions of {block}")
+        text += "\n" + (STAND_INS / f"{block}.sp").read_text()
+    return text
+
+
+def includes(header, cells_file, with_top=True):
+    lines = [f".include {header}", f".include {cells_file}", f".include {standard_cells()}"]
+    if with_top:
+        lines.append(f".include {TOP}")
+    return "\n".join(lines)
+
+
+def top_instances(kinds):
+    """Instance lines of the top level whose cell is one of kinds, nets kept."""
+    body = []
+    inside = False
+    for line in TOP.read_text().splitlines():
+        if line.lower().startswith(".subckt pll"):
+            inside = True
+            continue
+        if line.lower().startswith(".ends"):
+            inside = False
+        if inside and line[:1].lower() == "x" and line.split()[-1] in kinds:
+            body.append(line)
+    if not body:
+        raise SimulationError(f"the top level has no instance of {', '.join(kinds)}")
+    return "\n".join(body)
+
+
+def cap_nodes(netlist_text, block, instance):
+    """Nets of a block that hold a kit capacitor, named as seen from the top level."""
+    match = re.search(rf"^\.subckt\s+{block}\s+(.*?)$(.*?)^\.ends", netlist_text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"no subcircuit {block} in the cell netlist")
+    ports = match.group(1).split()
+    nodes = set()
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if words and words[0][:1].lower() == "x" and any(w in ("cap_cmim",) for w in words):
+            for net in words[1:3]:
+                if net.upper() not in ("VSS", "0", "VDD"):
+                    nodes.add(net)
+    named = []
+    for net in sorted(nodes):
+        named.append((net, net in ports))
+    return [(f"{instance}.{net}" if not is_port else net, net, is_port) for net, is_port in named]
+
+
+def logic_sources(levels, vdd):
+    """Each logic pin from its own source through a resistor, level 0 or 1."""
+    lines = []
+    for pin in LOGIC_PINS:
+        level = levels.get(pin, 0)
+        lines.append(f"V{pin.lower()} {pin.lower()}_drive 0 dc {vdd * level:.4g}")
+        lines.append(f"R{pin.lower()} {pin.lower()}_drive {pin} {LOGIC_SOURCE_OHMS}")
+    return "\n".join(lines)
+
+
+def code_levels(band, divide_p, icp_code):
+    levels = {}
+    for bit in range(5):
+        levels[f"B{bit}"] = (band >> bit) & 1
+    for bit in range(3):
+        levels[f"P{bit}"] = (divide_p >> bit) & 1
+        levels[f"I{bit}"] = (icp_code >> bit) & 1
+    return levels
+
+
+def phase_loads(vdd):
+    """Phase load on every output: a kit buf_8 input and wire, the buf_8 on its own supply."""
+    lines = [f"Vload load_supply 0 dc {vdd}"]
+    for k in range(8):
+        lines.append(f"xload{k} load_out{k} PH{k} load_supply 0 sg13g2_buf_8")
+        lines.append(f"XCwire{k} PH{k} 0 cparasitic c={WIRE_LOAD}")
+    return "\n".join(lines)
+
+
+RING_KICK = ".ic v({p}N0)=0 v({p}N4)=0.4 v({p}N2)=0.4 v({p}N6)=0 v({p}N1)=0 v({p}N5)=0.4 v({p}N3)=0.4 v({p}N7)=0"
+
+
+def oscillator(header, cells, vdd, band, force):
+    """Regulator, ring, buffers, divider in reset and phase loads, VCTRL forced through 100 ohm."""
+    return "\n".join([
+        "* oscillator",
+        includes(header, cells),
+        "Vss VSS 0 dc 0",
+        f"Vdd VDD 0 dc {vdd}",
+        logic_sources(dict(code_levels(band, 0, 0), EN_REG=1), vdd),
+        f"Vforce force 0 {force}",
+        "Rforce force VCTRL 100",
+        top_instances(("regulator", "ring", "buffer", "sg13g2_inv_1")),
+
+        # The divider's clock input is a kit inv_1, so one stands in for the divider held in reset.
+        "xdummy0 dummy0 PH0 VDD VSS sg13g2_inv_1",
+        phase_loads(vdd),
+        RING_KICK.format(p=""),
+        ".options method=trap klu",
+    ])
+
+
+def control_code(variable):
+    """Control lines that set the band pins from a vector holding the code."""
+    text = [f"let rest = {variable}"]
+    for bit in (4, 3, 2, 1, 0):
+        text += [f"let bit{bit} = floor(rest/{2 ** bit})", f"let rest = rest - {2 ** bit}*bit{bit}",
+                 f"let level = bit{bit}*vdd_level", f"alter vb{bit} dc = $&level"]
+    return text
+
+
+def control_frequency(name, start, cycles=10, count_failure=True):
+    """Control lines that measure PH0's frequency from start, zero when the measure fails."""
+    return ["let period = 0",
+            f"meas tran period trig v(PH0) val=$&half rise=1 from={start} targ v(PH0) val=$&half rise={cycles + 1} from={start}",
+            f"let {name} = 0", "if period > 0", f"let {name} = {cycles}/period",
+            *(["else", "let failures = failures + 1"] if count_failure else []), "end"]
