@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: signoff test unit plots clean loop-whole
+.PHONY: signoff test unit plots clean loop-whole settle
 
 # sign-off and its table of results
 signoff:
@@ -31,5 +31,17 @@ clean:
 	rm -rf build
 
 # whole transistor loop at the typical corner, 4.5 us after closing (hours of CPU)
+WHOLE := build/loop-whole
 loop-whole:
-	LOOP_WHOLE_US=4.5 signoff sim signoff/pll.toml loop --corner typical | tee doc/runs/loop-whole.txt
+	$(PYTHON) tools/hand_inputs.py typical $(WHOLE)
+	SIGNOFF_HEADER=$(WHOLE)/header.spice SIGNOFF_NETLIST=$(WHOLE)/cells.spice SIGNOFF_DIR=$(CURDIR)/$(WHOLE) \
+	SIGNOFF_CORNER=typical LOOP_WHOLE_US=4.5 $(PYTHON) benches/loop.py > doc/runs/loop-whole.txt; \
+	status=$$?; cat doc/runs/loop-whole.txt; exit $$status
+
+# VREG settling after the largest band steps, regulator and ring, at one corner
+CORNER ?= slow
+settle:
+	$(PYTHON) tools/hand_inputs.py $(CORNER) build/settle-$(CORNER)
+	SIGNOFF_HEADER=build/settle-$(CORNER)/header.spice SIGNOFF_NETLIST=build/settle-$(CORNER)/cells.spice \
+	SIGNOFF_DIR=build/settle-$(CORNER) SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/settle.py > doc/runs/settle-$(CORNER).txt; \
+	status=$$?; cat doc/runs/settle-$(CORNER).txt; exit $$status

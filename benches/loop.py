@@ -15,7 +15,7 @@ from strobe import decks, loopcalc, measure, spice  # noqa: E402
 F_REF = 50e6
 N_TARGET = 12
 PHASE_STEP = 2e-9
-PRE_ROLL = 200e-9
+PRE_ROLL = 100e-9
 CLOSED_RUN = 4.5e-6
 SETTLE_WINDOW = 1e-6
 SETTLE_TOLERANCE = 50e-12

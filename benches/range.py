@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from strobe import bands, decks, measure, spice  # noqa: E402
+from strobe import bands, decks, spice  # noqa: E402
 
 CODES = 32
 START = 60e-9
@@ -14,12 +14,6 @@ STEP = 30e-9
 MEASURE_WINDOW = 20e-9
 CYCLES = 6
 MAX_STEP = 50e-12
-SETTLE_FROM = 0
-SETTLE_TO = 31
-SETTLE_RUN = 4e-6
-SETTLE_BAND_MV = 1.0
-SETTLE_TAIL = 200e-9
-SETTLE_TARGET = 0.02
 
 
 def window_levels(vdd):
@@ -63,50 +57,6 @@ def range_deck(header, cells, vdd):
     return "\n".join(body)
 
 
-def settle_deck(header, cells, vdd):
-    """The largest step of the band code on the regulator and ring, VREG watched until it settles."""
-    body = [
-        "* band step",
-        decks.includes(header, cells),
-        "Vss VSS 0 dc 0",
-        f"Vdd VDD 0 dc {vdd}",
-        decks.logic_sources(dict(decks.code_levels(SETTLE_FROM, 0, 0), EN_REG=1), vdd),
-        f"Vforce force 0 dc {vdd / 2}",
-        "Rforce force VCTRL 100",
-        decks.top_instances(("regulator", "ring")),
-        decks.RING_KICK.format(p=""),
-        ".options method=trap klu",
-        ".control",
-        f"save v(VREG) v(xregulator.tap{SETTLE_TO})",
-        f"stop when time > {START:.4g}",
-        f"tran {MAX_STEP} {START + SETTLE_RUN:.4g}",
-    ]
-    for bit in range(5):
-        if (SETTLE_FROM >> bit) & 1 != (SETTLE_TO >> bit) & 1:
-            body.append(f"alter vb{bit} dc = {vdd * ((SETTLE_TO >> bit) & 1)}")
-    body += [
-        "delete all",
-        "resume",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata settle.txt v(VREG) v(xregulator.tap{SETTLE_TO})",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(body)
-
-
-def settling_time(path, band_volts):
-    """Time after the step from which VREG stays within band_volts of its final value."""
-    table = measure.read_wrdata(path)
-    names = list(table)
-    t, vreg, tap = table[names[0]], table[names[1]], table[names[2]]
-    after = t >= START
-    if abs(vreg[after] - vreg[~after][-1]).max() < 10 * band_volts:
-        raise spice.SimulationError("VREG never moved after the step")
-    return measure.settling(t[after] - START, vreg[after], SETTLE_TAIL, band_volts, float(tap[-1]), SETTLE_TARGET)
-
-
 def main():
     inputs = spice.bench_inputs()
     run_dir = Path(inputs["SIGNOFF_DIR"])
@@ -133,16 +83,13 @@ def main():
         slope = bands.gain(points)
         spice.report(f"band{code}_low_mhz", min(f for _, f in points) / 1e6)
         spice.report(f"band{code}_high_mhz", max(f for _, f in points) / 1e6)
+        spice.report(f"band{code}_mid_mhz", points[1][1] / 1e6)
         spice.report(f"kvco{code}_mhz_per_v", slope / 1e6)
         spice.report(f"kvco{code}_per_f", slope / points[1][1])
         spice.report(f"vreg{code}_v", vreg)
         spice.report(f"vreg{code}_error_mv", 1e3 * (vreg - tap))
     for code, value in enumerate(overlaps):
         spice.report(f"overlap{code}_pct", value)
-
-    # settling of VREG after the largest code step
-    spice.run(settle_deck(header, cells, vdd), run_dir, "settle")
-    spice.report("vreg_settle_us", 1e6 * settling_time(run_dir / "settle.txt", SETTLE_BAND_MV * 1e-3))
 
     spice.report("low_mhz", low / 1e6)
     spice.report("high_mhz", high / 1e6)

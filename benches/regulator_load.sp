@@ -4,12 +4,12 @@ Regulator load step and ripple
 
 .options method=trap
 
-* supplies
+* supply the block
 VSUPPLY vdd 0 dc {vdd}
 VEN en_drive 0 dc {vdd}
 REN en_drive en 100
 
-* code lines behind 100 ohm
+* drive the code lines through 100 ohm
 VB0 b0_drive 0 dc 0
 VB1 b1_drive 0 dc 0
 VB2 b2_drive 0 dc 0
@@ -23,7 +23,7 @@ RB4 b4_drive b4 100
 
 XREG vdd 0 en b0 b1 b2 b3 b4 vreg regulator
 
-* ring load, a 20 percent load step and the ring's switching pulses
+* load with the ring resistor, a 20 percent step and the switching pulses
 RLOAD vreg 0 1k
 ISTEP vreg 0 pulse(0 0.1m 2u 1n 1n 3u 10u)
 IPULSE vreg 0 pulse(0 0 0 50p 50p 158p 1)

@@ -2,12 +2,12 @@ Regulator output noise
 .include corner.spice
 .include ../circuits/regulator.sp
 
-* supplies
+* supply the block
 VSUPPLY vdd 0 dc {vdd} ac 1
 VEN en_drive 0 dc {vdd}
 REN en_drive en 100
 
-* code lines behind 100 ohm
+* drive the code lines through 100 ohm
 VB0 b0_drive 0 dc 0
 VB1 b1_drive 0 dc 0
 VB2 b2_drive 0 dc 0
@@ -21,9 +21,10 @@ RB4 b4_drive b4 100
 
 XREG vdd 0 en b0 b1 b2 b3 b4 vreg regulator
 
-* ring load, resized for each code
+* load with the ring resistor, resized for each code
 RLOAD vreg 0 1k
 
+* Raise the iteration limits, because the 125 C operating point failed to converge with the defaults.
 .options itl1=500 itl6=200
 .control
 set noaskquit
@@ -33,7 +34,7 @@ set first = 0.43
 set ratio = 1.022993
 set exponent = 3.3492
 
-* run codes 0, 16 and 31 with the default solver
+* Run codes 0, 16 and 31 with the default solver, because KLU gives wrong .noise results.
 foreach code 0 16 31
   echo "progress = noise at code $code"
   let b4 = floor($code/16)
@@ -55,13 +56,16 @@ foreach code 0 16 31
   let band_average_nv = onoise_total/sqrt(25meg - 100k)*1e9
   echo "noise_band_average_nv_code$code = $&band_average_nv"
   setplot previous
-  foreach spot 100k 1meg 10meg 25meg
+  foreach spot 100k 300k 1meg 3meg 10meg
     let near = abs(frequency/$spot - 1) lt 10m
     let spot_nv = vecmax(near*onoise_spectrum)*1e9
     echo noise_nv_at_{$spot}_code{$code} = $&spot_nv
   end
   let peak_nv = vecmax(onoise_spectrum)*1e9
+  let above = onoise_spectrum gt 12n
+  let crossing_mhz = vecmax(above*frequency)/1meg
   echo "noise_peak_nv_code$code = $&peak_nv"
+  echo "noise_above_12nv_up_to_mhz_code$code = $&crossing_mhz"
 end
 echo "progress = done"
 .endc

@@ -5,12 +5,12 @@ Regulator settling after code steps
 .options method=trap
 .param edge=40p
 
-* supplies
+* supply the block
 VSUPPLY vdd 0 dc {vdd}
 VEN en_drive 0 dc {vdd}
 REN en_drive en 100
 
-* code sequence 0, 31, 0, 8, 16, 24, 16 at 5 us and then every 10 us
+* step the code through 0, 31, 0, 8, 16, 24, 16 at 5 us and then every 10 us
 VB0 b0_drive 0 pwl(0 0 5u 0 {5u+edge} {vdd} 15u {vdd} {15u+edge} 0)
 VB1 b1_drive 0 pwl(0 0 5u 0 {5u+edge} {vdd} 15u {vdd} {15u+edge} 0)
 VB2 b2_drive 0 pwl(0 0 5u 0 {5u+edge} {vdd} 15u {vdd} {15u+edge} 0)
@@ -34,7 +34,7 @@ echo "progress = transient, 65 us"
 tran 5n 65u 0 10n
 echo "progress = measuring"
 
-* settle within 1 mV of the value at the end of each window
+* find the last time VREG is over 1 mV from its value at the end of each window
 set labels = ( full_up full_down step8_up_0to8 step8_up_8to16 step8_up_16to24 step8_down_24to16 )
 set starts = ( 5u 15u 25u 35u 45u 55u )
 set index = 1

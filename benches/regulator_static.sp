@@ -2,12 +2,12 @@ Regulator static sweep
 .include corner.spice
 .include ../circuits/regulator.sp
 
-* supplies
+* supply the block
 VSUPPLY vdd 0 dc {vdd}
 VEN en_drive 0 dc {vdd}
 REN en_drive en 100
 
-* code lines behind 100 ohm
+* drive the code lines through 100 ohm
 VB0 b0_drive 0 dc 0
 VB1 b1_drive 0 dc 0
 VB2 b2_drive 0 dc 0
@@ -21,7 +21,7 @@ RB4 b4_drive b4 100
 
 XREG vdd 0 en b0 b1 b2 b3 b4 vreg regulator
 
-* ring load, resized for each code
+* load with the ring resistor, resized for each code
 RLOAD vreg 0 1k
 
 .control
@@ -32,7 +32,7 @@ op
 set vdd_value = "$&v(vdd)"
 echo "vdd = $vdd_value"
 
-* ideal taps and ring current law
+* set the ideal taps and the ring current law
 set first = 0.43
 set ratio = 1.022993
 set exponent = 3.3492
@@ -68,6 +68,8 @@ repeat 32
   echo "error_mv_code$code = $&error_mv"
   echo "load_ma_code$code = $&load_ma"
   echo "loss_uw_code$code = $&loss_uw"
+  let bias_ua = (supply_ma - load_ma)*1000
+  echo "bias_ua_code$code = $&bias_ua"
   let larger = abs(error_mv) - abs($worst_error)
   if larger > 0
     set worst_error = "$&error_mv"

@@ -2,15 +2,15 @@
 
 .subckt regulator VDD VSS EN B0 B1 B2 B3 B4 VREG
 
-* Junctions: as = ad = w*0.29u and ps = pd = 2*(w + ng*0.29u), w the total width.
+* Junction areas follow as = ad = w*0.29u and ps = pd = 2*(w + ng*0.29u), with w the total width.
 
-* buffer enable
+* buffer the enable
 XMENN en_bar EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ small input load
 XMENP en_bar EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ balanced edge
 XMEBN en_on en_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives footer and pull-ups
 XMEBP en_on en_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 
-* buffer code lines
+* buffer the code lines
 XMC0N b0_bar B0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one gate load on the code line
 XMC0P b0_bar B0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMD0N b0_on b0_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives half the gates of one tree level
@@ -32,196 +32,198 @@ XMC4P b4_bar B4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58
 XMD4N b4_on b4_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives half the gates of one tree level
 XMD4P b4_on b4_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 
-* tap string
+* divide the supply into 32 taps
 XMFOOT string_foot en_on VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u $ about 30 ohm, under 1 mV drop at the string current
 XRBOT string_foot tap0 VSS rppd w=8u l=529.7599u b=0 $ sets code 0
-XRS0 tap0 tap1 VSS rppd w=8u l=11.9170u b=0 $ geometric step
-XRS1 tap1 tap2 VSS rppd w=8u l=12.1972u b=0
-XRS2 tap2 tap3 VSS rppd w=8u l=12.4838u b=0
-XRS3 tap3 tap4 VSS rppd w=8u l=12.7771u b=0
-XRS4 tap4 tap5 VSS rppd w=8u l=13.0771u b=0
-XRS5 tap5 tap6 VSS rppd w=8u l=13.3839u b=0
-XRS6 tap6 tap7 VSS rppd w=8u l=13.6979u b=0
-XRS7 tap7 tap8 VSS rppd w=8u l=14.0191u b=0
-XRS8 tap8 tap9 VSS rppd w=8u l=14.3476u b=0
-XRS9 tap9 tap10 VSS rppd w=8u l=14.6837u b=0
-XRS10 tap10 tap11 VSS rppd w=8u l=15.0275u b=0
-XRS11 tap11 tap12 VSS rppd w=8u l=15.3793u b=0
-XRS12 tap12 tap13 VSS rppd w=8u l=15.7391u b=0
-XRS13 tap13 tap14 VSS rppd w=8u l=16.1072u b=0
-XRS14 tap14 tap15 VSS rppd w=8u l=16.4837u b=0
-XRS15 tap15 tap16 VSS rppd w=8u l=16.8689u b=0
-XRS16 tap16 tap17 VSS rppd w=8u l=17.2630u b=0
-XRS17 tap17 tap18 VSS rppd w=8u l=17.6661u b=0
-XRS18 tap18 tap19 VSS rppd w=8u l=18.0785u b=0
-XRS19 tap19 tap20 VSS rppd w=8u l=18.5004u b=0
-XRS20 tap20 tap21 VSS rppd w=8u l=18.9320u b=0
-XRS21 tap21 tap22 VSS rppd w=8u l=19.3735u b=0
-XRS22 tap22 tap23 VSS rppd w=8u l=19.8252u b=0
-XRS23 tap23 tap24 VSS rppd w=8u l=20.2872u b=0
-XRS24 tap24 tap25 VSS rppd w=8u l=20.7599u b=0
-XRS25 tap25 tap26 VSS rppd w=8u l=21.2434u b=0
-XRS26 tap26 tap27 VSS rppd w=8u l=21.7381u b=0
-XRS27 tap27 tap28 VSS rppd w=8u l=22.2441u b=0
-XRS28 tap28 tap29 VSS rppd w=8u l=22.7618u b=0
-XRS29 tap29 tap30 VSS rppd w=8u l=23.2913u b=0
-XRS30 tap30 tap31 VSS rppd w=8u l=23.8331u b=0
+XRS0 tap0 tap1 VSS rppd w=8u l=11.9170u b=0 $ 2.3 percent geometric step, 8u wide so contact drift stays small
+XRS1 tap1 tap2 VSS rppd w=8u l=12.1972u b=0 $ 2.3 percent step
+XRS2 tap2 tap3 VSS rppd w=8u l=12.4838u b=0 $ 2.3 percent step
+XRS3 tap3 tap4 VSS rppd w=8u l=12.7771u b=0 $ 2.3 percent step
+XRS4 tap4 tap5 VSS rppd w=8u l=13.0771u b=0 $ 2.3 percent step
+XRS5 tap5 tap6 VSS rppd w=8u l=13.3839u b=0 $ 2.3 percent step
+XRS6 tap6 tap7 VSS rppd w=8u l=13.6979u b=0 $ 2.3 percent step
+XRS7 tap7 tap8 VSS rppd w=8u l=14.0191u b=0 $ 2.3 percent step
+XRS8 tap8 tap9 VSS rppd w=8u l=14.3476u b=0 $ 2.3 percent step
+XRS9 tap9 tap10 VSS rppd w=8u l=14.6837u b=0 $ 2.3 percent step
+XRS10 tap10 tap11 VSS rppd w=8u l=15.0275u b=0 $ 2.3 percent step
+XRS11 tap11 tap12 VSS rppd w=8u l=15.3793u b=0 $ 2.3 percent step
+XRS12 tap12 tap13 VSS rppd w=8u l=15.7391u b=0 $ 2.3 percent step
+XRS13 tap13 tap14 VSS rppd w=8u l=16.1072u b=0 $ 2.3 percent step
+XRS14 tap14 tap15 VSS rppd w=8u l=16.4837u b=0 $ 2.3 percent step
+XRS15 tap15 tap16 VSS rppd w=8u l=16.8689u b=0 $ 2.3 percent step
+XRS16 tap16 tap17 VSS rppd w=8u l=17.2630u b=0 $ 2.3 percent step
+XRS17 tap17 tap18 VSS rppd w=8u l=17.6661u b=0 $ 2.3 percent step
+XRS18 tap18 tap19 VSS rppd w=8u l=18.0785u b=0 $ 2.3 percent step
+XRS19 tap19 tap20 VSS rppd w=8u l=18.5004u b=0 $ 2.3 percent step
+XRS20 tap20 tap21 VSS rppd w=8u l=18.9320u b=0 $ 2.3 percent step
+XRS21 tap21 tap22 VSS rppd w=8u l=19.3735u b=0 $ 2.3 percent step
+XRS22 tap22 tap23 VSS rppd w=8u l=19.8252u b=0 $ 2.3 percent step
+XRS23 tap23 tap24 VSS rppd w=8u l=20.2872u b=0 $ 2.3 percent step
+XRS24 tap24 tap25 VSS rppd w=8u l=20.7599u b=0 $ 2.3 percent step
+XRS25 tap25 tap26 VSS rppd w=8u l=21.2434u b=0 $ 2.3 percent step
+XRS26 tap26 tap27 VSS rppd w=8u l=21.7381u b=0 $ 2.3 percent step
+XRS27 tap27 tap28 VSS rppd w=8u l=22.2441u b=0 $ 2.3 percent step
+XRS28 tap28 tap29 VSS rppd w=8u l=22.7618u b=0 $ 2.3 percent step
+XRS29 tap29 tap30 VSS rppd w=8u l=23.2913u b=0 $ 2.3 percent step
+XRS30 tap30 tap31 VSS rppd w=8u l=23.8331u b=0 $ 2.3 percent step
 XRTOP tap31 VDD VSS rppd w=8u l=159.9716u b=0 $ sets code 31
 
-* tap tree
+* select one tap
 XMT0_0_0N tap0 b0_bar mux1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ low series resistance, its noise adds to the string's
-XMT0_0_0P tap0 b0_on mux1_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ matches the n side
-XMT0_0_1N tap1 b0_on mux1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_0_1P tap1 b0_bar mux1_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_1_0N tap2 b0_bar mux1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_1_0P tap2 b0_on mux1_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_1_1N tap3 b0_on mux1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_1_1P tap3 b0_bar mux1_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_2_0N tap4 b0_bar mux1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_2_0P tap4 b0_on mux1_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_2_1N tap5 b0_on mux1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_2_1P tap5 b0_bar mux1_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_3_0N tap6 b0_bar mux1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_3_0P tap6 b0_on mux1_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_3_1N tap7 b0_on mux1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_3_1P tap7 b0_bar mux1_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_4_0N tap8 b0_bar mux1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_4_0P tap8 b0_on mux1_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_4_1N tap9 b0_on mux1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_4_1P tap9 b0_bar mux1_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_5_0N tap10 b0_bar mux1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_5_0P tap10 b0_on mux1_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_5_1N tap11 b0_on mux1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_5_1P tap11 b0_bar mux1_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_6_0N tap12 b0_bar mux1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_6_0P tap12 b0_on mux1_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_6_1N tap13 b0_on mux1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_6_1P tap13 b0_bar mux1_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_7_0N tap14 b0_bar mux1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_7_0P tap14 b0_on mux1_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_7_1N tap15 b0_on mux1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_7_1P tap15 b0_bar mux1_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_8_0N tap16 b0_bar mux1_8 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_8_0P tap16 b0_on mux1_8 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_8_1N tap17 b0_on mux1_8 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_8_1P tap17 b0_bar mux1_8 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_9_0N tap18 b0_bar mux1_9 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_9_0P tap18 b0_on mux1_9 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_9_1N tap19 b0_on mux1_9 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_9_1P tap19 b0_bar mux1_9 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_10_0N tap20 b0_bar mux1_10 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_10_0P tap20 b0_on mux1_10 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_10_1N tap21 b0_on mux1_10 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_10_1P tap21 b0_bar mux1_10 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_11_0N tap22 b0_bar mux1_11 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_11_0P tap22 b0_on mux1_11 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_11_1N tap23 b0_on mux1_11 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_11_1P tap23 b0_bar mux1_11 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_12_0N tap24 b0_bar mux1_12 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_12_0P tap24 b0_on mux1_12 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_12_1N tap25 b0_on mux1_12 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_12_1P tap25 b0_bar mux1_12 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_13_0N tap26 b0_bar mux1_13 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_13_0P tap26 b0_on mux1_13 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_13_1N tap27 b0_on mux1_13 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_13_1P tap27 b0_bar mux1_13 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_14_0N tap28 b0_bar mux1_14 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_14_0P tap28 b0_on mux1_14 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_14_1N tap29 b0_on mux1_14 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_14_1P tap29 b0_bar mux1_14 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_15_0N tap30 b0_bar mux1_15 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_15_0P tap30 b0_on mux1_15 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT0_15_1N tap31 b0_on mux1_15 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT0_15_1P tap31 b0_bar mux1_15 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_0_0N mux1_0 b1_bar mux2_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_0_0P mux1_0 b1_on mux2_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_0_1N mux1_1 b1_on mux2_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_0_1P mux1_1 b1_bar mux2_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_1_0N mux1_2 b1_bar mux2_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_1_0P mux1_2 b1_on mux2_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_1_1N mux1_3 b1_on mux2_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_1_1P mux1_3 b1_bar mux2_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_2_0N mux1_4 b1_bar mux2_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_2_0P mux1_4 b1_on mux2_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_2_1N mux1_5 b1_on mux2_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_2_1P mux1_5 b1_bar mux2_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_3_0N mux1_6 b1_bar mux2_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_3_0P mux1_6 b1_on mux2_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_3_1N mux1_7 b1_on mux2_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_3_1P mux1_7 b1_bar mux2_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_4_0N mux1_8 b1_bar mux2_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_4_0P mux1_8 b1_on mux2_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_4_1N mux1_9 b1_on mux2_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_4_1P mux1_9 b1_bar mux2_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_5_0N mux1_10 b1_bar mux2_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_5_0P mux1_10 b1_on mux2_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_5_1N mux1_11 b1_on mux2_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_5_1P mux1_11 b1_bar mux2_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_6_0N mux1_12 b1_bar mux2_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_6_0P mux1_12 b1_on mux2_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_6_1N mux1_13 b1_on mux2_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_6_1P mux1_13 b1_bar mux2_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_7_0N mux1_14 b1_bar mux2_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_7_0P mux1_14 b1_on mux2_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT1_7_1N mux1_15 b1_on mux2_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT1_7_1P mux1_15 b1_bar mux2_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT2_0_0N mux2_0 b2_bar mux3_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT2_0_0P mux2_0 b2_on mux3_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT2_0_1N mux2_1 b2_on mux3_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT2_0_1P mux2_1 b2_bar mux3_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT2_1_0N mux2_2 b2_bar mux3_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT2_1_0P mux2_2 b2_on mux3_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT2_1_1N mux2_3 b2_on mux3_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT2_1_1P mux2_3 b2_bar mux3_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT2_2_0N mux2_4 b2_bar mux3_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT2_2_0P mux2_4 b2_on mux3_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT2_2_1N mux2_5 b2_on mux3_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT2_2_1P mux2_5 b2_bar mux3_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT2_3_0N mux2_6 b2_bar mux3_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT2_3_0P mux2_6 b2_on mux3_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT2_3_1N mux2_7 b2_on mux3_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT2_3_1P mux2_7 b2_bar mux3_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT3_0_0N mux3_0 b3_bar mux4_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT3_0_0P mux3_0 b3_on mux4_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT3_0_1N mux3_1 b3_on mux4_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT3_0_1P mux3_1 b3_bar mux4_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT3_1_0N mux3_2 b3_bar mux4_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT3_1_0P mux3_2 b3_on mux4_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT3_1_1N mux3_3 b3_on mux4_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT3_1_1P mux3_3 b3_bar mux4_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT4_0_0N mux4_0 b4_bar tap_select VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT4_0_0P mux4_0 b4_on tap_select VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMT4_0_1N mux4_1 b4_on tap_select VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMT4_0_1P mux4_1 b4_bar tap_select VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMT0_0_0P tap0 b0_on mux1_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_0_1N tap1 b0_on mux1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_0_1P tap1 b0_bar mux1_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_1_0N tap2 b0_bar mux1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_1_0P tap2 b0_on mux1_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_1_1N tap3 b0_on mux1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_1_1P tap3 b0_bar mux1_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_2_0N tap4 b0_bar mux1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_2_0P tap4 b0_on mux1_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_2_1N tap5 b0_on mux1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_2_1P tap5 b0_bar mux1_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_3_0N tap6 b0_bar mux1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_3_0P tap6 b0_on mux1_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_3_1N tap7 b0_on mux1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_3_1P tap7 b0_bar mux1_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_4_0N tap8 b0_bar mux1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_4_0P tap8 b0_on mux1_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_4_1N tap9 b0_on mux1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_4_1P tap9 b0_bar mux1_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_5_0N tap10 b0_bar mux1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_5_0P tap10 b0_on mux1_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_5_1N tap11 b0_on mux1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_5_1P tap11 b0_bar mux1_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_6_0N tap12 b0_bar mux1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_6_0P tap12 b0_on mux1_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_6_1N tap13 b0_on mux1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_6_1P tap13 b0_bar mux1_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_7_0N tap14 b0_bar mux1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_7_0P tap14 b0_on mux1_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_7_1N tap15 b0_on mux1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_7_1P tap15 b0_bar mux1_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_8_0N tap16 b0_bar mux1_8 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_8_0P tap16 b0_on mux1_8 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_8_1N tap17 b0_on mux1_8 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_8_1P tap17 b0_bar mux1_8 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_9_0N tap18 b0_bar mux1_9 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_9_0P tap18 b0_on mux1_9 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_9_1N tap19 b0_on mux1_9 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_9_1P tap19 b0_bar mux1_9 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_10_0N tap20 b0_bar mux1_10 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_10_0P tap20 b0_on mux1_10 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_10_1N tap21 b0_on mux1_10 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_10_1P tap21 b0_bar mux1_10 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_11_0N tap22 b0_bar mux1_11 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_11_0P tap22 b0_on mux1_11 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_11_1N tap23 b0_on mux1_11 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_11_1P tap23 b0_bar mux1_11 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_12_0N tap24 b0_bar mux1_12 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_12_0P tap24 b0_on mux1_12 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_12_1N tap25 b0_on mux1_12 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_12_1P tap25 b0_bar mux1_12 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_13_0N tap26 b0_bar mux1_13 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_13_0P tap26 b0_on mux1_13 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_13_1N tap27 b0_on mux1_13 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_13_1P tap27 b0_bar mux1_13 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_14_0N tap28 b0_bar mux1_14 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_14_0P tap28 b0_on mux1_14 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_14_1N tap29 b0_on mux1_14 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_14_1P tap29 b0_bar mux1_14 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_15_0N tap30 b0_bar mux1_15 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_15_0P tap30 b0_on mux1_15 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_15_1N tap31 b0_on mux1_15 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT0_15_1P tap31 b0_bar mux1_15 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_0_0N mux1_0 b1_bar mux2_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_0_0P mux1_0 b1_on mux2_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_0_1N mux1_1 b1_on mux2_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_0_1P mux1_1 b1_bar mux2_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_1_0N mux1_2 b1_bar mux2_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_1_0P mux1_2 b1_on mux2_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_1_1N mux1_3 b1_on mux2_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_1_1P mux1_3 b1_bar mux2_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_2_0N mux1_4 b1_bar mux2_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_2_0P mux1_4 b1_on mux2_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_2_1N mux1_5 b1_on mux2_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_2_1P mux1_5 b1_bar mux2_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_3_0N mux1_6 b1_bar mux2_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_3_0P mux1_6 b1_on mux2_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_3_1N mux1_7 b1_on mux2_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_3_1P mux1_7 b1_bar mux2_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_4_0N mux1_8 b1_bar mux2_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_4_0P mux1_8 b1_on mux2_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_4_1N mux1_9 b1_on mux2_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_4_1P mux1_9 b1_bar mux2_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_5_0N mux1_10 b1_bar mux2_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_5_0P mux1_10 b1_on mux2_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_5_1N mux1_11 b1_on mux2_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_5_1P mux1_11 b1_bar mux2_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_6_0N mux1_12 b1_bar mux2_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_6_0P mux1_12 b1_on mux2_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_6_1N mux1_13 b1_on mux2_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_6_1P mux1_13 b1_bar mux2_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_7_0N mux1_14 b1_bar mux2_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_7_0P mux1_14 b1_on mux2_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_7_1N mux1_15 b1_on mux2_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT1_7_1P mux1_15 b1_bar mux2_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_0_0N mux2_0 b2_bar mux3_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT2_0_0P mux2_0 b2_on mux3_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_0_1N mux2_1 b2_on mux3_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT2_0_1P mux2_1 b2_bar mux3_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_1_0N mux2_2 b2_bar mux3_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT2_1_0P mux2_2 b2_on mux3_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_1_1N mux2_3 b2_on mux3_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT2_1_1P mux2_3 b2_bar mux3_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_2_0N mux2_4 b2_bar mux3_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT2_2_0P mux2_4 b2_on mux3_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_2_1N mux2_5 b2_on mux3_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT2_2_1P mux2_5 b2_bar mux3_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_3_0N mux2_6 b2_bar mux3_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT2_3_0P mux2_6 b2_on mux3_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_3_1N mux2_7 b2_on mux3_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT2_3_1P mux2_7 b2_bar mux3_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT3_0_0N mux3_0 b3_bar mux4_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT3_0_0P mux3_0 b3_on mux4_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT3_0_1N mux3_1 b3_on mux4_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT3_0_1P mux3_1 b3_bar mux4_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT3_1_0N mux3_2 b3_bar mux4_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT3_1_0P mux3_2 b3_on mux4_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT3_1_1N mux3_3 b3_on mux4_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT3_1_1P mux3_3 b3_bar mux4_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT4_0_0N mux4_0 b4_bar tap_select VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT4_0_0P mux4_0 b4_on tap_select VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT4_0_1N mux4_1 b4_on tap_select VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
+XMT4_0_1P mux4_1 b4_bar tap_select VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XCWT tap_select VSS cparasitic c=50f $ tree output route
 
-* tap filter
+* filter the tap
 XRF tap_select reference VSS rppd w=0.5u l=9.571u b=0 $ filter resistance, kept low for noise
-XCF0 reference VSS cap_cmim w=75u l=75u $ filter capacitance, with the divider
+XCF0 reference VSS cap_cmim w=75u l=75u $ with the divider series capacitance sets about 0.35 us
 
-* divide reference by two
+* divide the reference by two
+* Both dividers are compensated (equal R and equal C), which keeps the ratio flat and shunts
+* the resistor noise. Keep them identical, because a difference leaves a 200 us tail after a code step.
 XRDRT reference reference_half VSS rhigh w=0.5u l=3088.13u b=0 $ high value so its noise current is small
 XRDRB reference_half VSS VSS rhigh w=0.5u l=3088.13u b=0 $ equal to the top half
 XCDRT0 reference reference_half cap_cmim w=75u l=75u $ shunts the divider noise
-XCDRT1 reference reference_half cap_cmim w=75u l=75u
-XCDRT2 reference reference_half cap_cmim w=75u l=75u
+XCDRT1 reference reference_half cap_cmim w=75u l=75u $ one of three units
+XCDRT2 reference reference_half cap_cmim w=75u l=75u $ one of three units
 XCDRB0 reference_half VSS cap_cmim w=75u l=75u $ equal to the top half
-XCDRB1 reference_half VSS cap_cmim w=75u l=75u
-XCDRB2 reference_half VSS cap_cmim w=75u l=75u
+XCDRB1 reference_half VSS cap_cmim w=75u l=75u $ one of three units
+XCDRB2 reference_half VSS cap_cmim w=75u l=75u $ one of three units
 
-* divide output by two
+* divide the output by two
 XRDFT VREG feedback_half VSS rhigh w=0.5u l=3088.13u b=0 $ high value so its noise current is small
 XRDFB feedback_half VSS VSS rhigh w=0.5u l=3088.13u b=0 $ equal to the top half
 XCDFT0 VREG feedback_half cap_cmim w=75u l=75u $ shunts the divider noise
-XCDFT1 VREG feedback_half cap_cmim w=75u l=75u
-XCDFT2 VREG feedback_half cap_cmim w=75u l=75u
+XCDFT1 VREG feedback_half cap_cmim w=75u l=75u $ one of three units
+XCDFT2 VREG feedback_half cap_cmim w=75u l=75u $ one of three units
 XCDFB0 feedback_half VSS cap_cmim w=75u l=75u $ equal to the top half
-XCDFB1 feedback_half VSS cap_cmim w=75u l=75u
-XCDFB2 feedback_half VSS cap_cmim w=75u l=75u
+XCDFB1 feedback_half VSS cap_cmim w=75u l=75u $ one of three units
+XCDFB2 feedback_half VSS cap_cmim w=75u l=75u $ one of three units
 
-* bias
+* bias the amplifier and its cascodes
 XMBIAS bias bias VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ reference for the tail
-XRBIAS bias bias_foot VSS rhigh w=0.5u l=21.52u b=0 $ about 5 uA
+XRBIAS bias bias_foot VSS rhigh w=0.5u l=43.14u b=0 $ about 3 uA
 XMBIASEN bias_foot en_on VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ switch, small drop
 XMNBIAS ncascode bias VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ copies the bias
 XMNCASC ncascode ncascode nstack VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ quarter replica of the n cascode
@@ -230,7 +232,7 @@ XMPBIAS pcascode nstack VSS VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps
 XMPCASB pcascode pcascode VDD VDD sg13_lv_pmos w=1u l=1.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ narrow diode holds the p mirror about 0.2 V from the supply
 XMBIASOFF bias en_on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the tail off when disabled
 
-* error amplifier
+* compare reference and feedback
 XMTAIL tail bias VDD VDD sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=34.32u pd=34.32u $ eight times the bias
 XMINR left reference_half tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.3u pd=265.3u $ weak inversion for gm, large area for flicker
 XMINF right feedback_half tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.3u pd=265.3u $ matches the reference side
@@ -239,34 +241,34 @@ XMLR right right VSS VSS sg13_lv_nmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64
 XMML sink_left left VSS VSS sg13_lv_nmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ unity copy of the left side
 XMMLC mirror ncascode sink_left VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ matches the output cascode
 XMMR sink right VSS VSS sg13_lv_nmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ unity copy of the right side
-XMMRC gate ncascode sink VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ cascode lifts the gain past 60 dB
+XMMRC gate ncascode sink VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ cascode raises the output resistance
 XMPD mirror_top mirror VDD VDD sg13_lv_pmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ long for low noise
 XMPDC mirror pcascode mirror_top VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ gives the diode side the same drain voltage as the output side
 XMPO source mirror VDD VDD sg13_lv_pmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ matches the diode
-XMPOC gate pcascode source VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ cascode lifts the gain past 60 dB
+XMPOC gate pcascode source VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ cascode raises the output resistance
 XCWG gate VSS cparasitic c=30f $ route to the pass gate
 
-* compensate
-XCM0 gate VREG cap_cmim w=75u l=75u $ Miller capacitance sets the loop bandwidth
-XCM1 gate VREG cap_cmim w=75u l=75u
-XCM2 gate VREG cap_cmim w=75u l=75u
+* compensate the loop
+XCM0 gate VREG cap_cmim w=75u l=75u $ Miller capacitance sets the loop bandwidth near 1 MHz
+XCM1 gate VREG cap_cmim w=75u l=75u $ one of three units
+XCM2 gate VREG cap_cmim w=75u l=75u $ one of three units
 
-* pass device and output
+* drive the output
 XMPASS VREG gate VDD VDD sg13_lv_pmos w=400u l=0.13u ng=80 as=116p ad=116p ps=846.4u pd=846.4u $ 6 mA with 0.15 V headroom at the slow corner
 XMGOFF gate en_on VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ turns the pass device off when disabled
-XMVOFF VREG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ empties the output capacitance in about a microsecond
-XCO0 VREG VSS cap_cmim w=75u l=75u $ output decoupling, takes the ring's pulses
-XCO1 VREG VSS cap_cmim w=75u l=75u
-XCO2 VREG VSS cap_cmim w=75u l=75u
-XCO3 VREG VSS cap_cmim w=75u l=75u
-XCO4 VREG VSS cap_cmim w=75u l=75u
-XCO5 VREG VSS cap_cmim w=75u l=75u
-XCO6 VREG VSS cap_cmim w=75u l=75u
-XCO7 VREG VSS cap_cmim w=75u l=75u
-XCO8 VREG VSS cap_cmim w=75u l=75u
-XCO9 VREG VSS cap_cmim w=75u l=75u
-XCO10 VREG VSS cap_cmim w=75u l=75u
-XCO11 VREG VSS cap_cmim w=75u l=75u
+XMVOFF VREG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ small pull-down, VREG only has to reach ground while disabled
+XCO0 VREG VSS cap_cmim w=75u l=75u $ output decoupling, takes the ring current pulses
+XCO1 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO2 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO3 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO4 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO5 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO6 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO7 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO8 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO9 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO10 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
+XCO11 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
 XCWV VREG VSS cparasitic c=200f $ supply route to both ring cores
 
 .ends regulator

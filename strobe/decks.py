@@ -135,9 +135,15 @@ def control_code(variable):
     return text
 
 
-def control_frequency(name, start, cycles=10, count_failure=True):
-    """Control lines that measure PH0's frequency from start, zero when the measure fails."""
-    return ["let period = 0",
-            f"meas tran period trig v(PH0) val=$&half rise=1 from={start} targ v(PH0) val=$&half rise={cycles + 1} from={start}",
-            f"let {name} = 0", "if period > 0", f"let {name} = {cycles}/period",
-            *(["else", "let failures = failures + 1"] if count_failure else []), "end"]
+def control_frequency(name, start, cycles=10, count_failure=True, fallback=2):
+    """Control lines that measure PH0's frequency from start, zero when the measure fails.
+
+    A slow band may not fit the full count of cycles in the window, so a shorter count is tried next.
+    """
+    measure_line = ("meas tran period trig v(PH0) val=$&half rise=1 from={start} "
+                    "targ v(PH0) val=$&half rise={count} from={start}")
+    return ["let period = 0", measure_line.format(start=start, count=cycles + 1),
+            f"let {name} = 0", "if period > 0", f"let {name} = {cycles}/period", "else",
+            measure_line.format(start=start, count=fallback + 1),
+            "if period > 0", f"let {name} = {fallback}/period",
+            *(["else", "let failures = failures + 1"] if count_failure else []), "end", "end"]

@@ -46,6 +46,8 @@ def bench_inputs():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(inputs[name]).is_file():
             raise SimulationError(f"{name} names a missing file {inputs[name]}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        inputs[name] = str(Path(inputs[name]).resolve())
     return inputs
 
 

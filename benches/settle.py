@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Band step bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from strobe import decks, measure, spice  # noqa: E402
+
+START = 60e-9
+MAX_STEP = 50e-12
+STEPS = ((0, 31), (31, 0))
+SETTLE_RUN = 5e-6
+SETTLE_BAND_MV = 1.0
+SETTLE_TAIL = 200e-9
+SETTLE_TARGET = 0.02
+
+
+def settle_deck(header, cells, vdd, first, second):
+    """The largest step of the band code on the regulator and ring, VREG watched until it settles."""
+    body = [
+        "* band step",
+        decks.includes(header, cells),
+        "Vss VSS 0 dc 0",
+        f"Vdd VDD 0 dc {vdd}",
+        decks.logic_sources(dict(decks.code_levels(first, 0, 0), EN_REG=1), vdd),
+        f"Vforce force 0 dc {vdd / 2}",
+        "Rforce force VCTRL 100",
+        decks.top_instances(("regulator", "ring")),
+        decks.RING_KICK.format(p=""),
+        ".options method=trap klu",
+        ".control",
+        f"save v(VREG) v(xregulator.tap{second})",
+        f"stop when time > {START:.4g}",
+        f"tran {MAX_STEP} {START + SETTLE_RUN:.4g}",
+    ]
+    for bit in range(5):
+        if (first >> bit) & 1 != (second >> bit) & 1:
+            body.append(f"alter vb{bit} dc = {vdd * ((second >> bit) & 1)}")
+    body += [
+        "delete all",
+        "resume",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata settle_{first}_{second}.txt v(VREG) v(xregulator.tap{second})",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body)
+
+
+def settling_time(path, band_volts):
+    """Time after the step from which VREG stays within band_volts of its final value."""
+    table = measure.read_wrdata(path)
+    names = list(table)
+    t, vreg, tap = table[names[0]], table[names[1]], table[names[2]]
+    after = t >= START
+    if abs(vreg[after] - vreg[~after][-1]).max() < 10 * band_volts:
+        raise spice.SimulationError("VREG never moved after the step")
+    return measure.settling(t[after] - START, vreg[after], SETTLE_TAIL, band_volts, float(tap[-1]), SETTLE_TARGET)
+
+
+def main():
+    inputs = spice.bench_inputs()
+    run_dir = Path(inputs["SIGNOFF_DIR"])
+    header = inputs["SIGNOFF_HEADER"]
+    vdd = spice.corner_vdd(Path(header).read_text())
+    cells = run_dir / "settle_cells.spice"
+    cells.write_text(decks.cell_netlist(inputs["SIGNOFF_NETLIST"]))
+    print(f"band step bench at {inputs['SIGNOFF_CORNER']}, vdd {vdd} V: regulator and ring", flush=True)
+
+    # step the band and time VREG into a 1 mV band
+    worst = 0.0
+    for first, second in STEPS:
+        spice.run(settle_deck(header, cells, vdd, first, second), run_dir, f"settle_{first}_{second}")
+        settle = settling_time(run_dir / f"settle_{first}_{second}.txt", SETTLE_BAND_MV * 1e-3)
+        spice.report(f"vreg_settle_{first}_{second}_us", 1e6 * settle)
+        worst = max(worst, settle)
+    spice.report("vreg_settle_us", 1e6 * worst)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, ValueError) as problem:
+        spice.fail(str(problem))
