@@ -61,7 +61,7 @@ def oscillator_deck(header, cells, vdd, target):
         f"let target = {target}",
         "let failures = 0", "let code = 0", "let bit = 16", "let trial = 0", "let ftrial = 0",
         "let upper = 0", "let band = 0", "let flow_code = 0", "let fhigh_code = 0", "let vlock = 0",
-        "let capacitance = 0", "let vreg_final = 0", "let rest = 0", "let level = 0",
+        "let capacitance = 0", "let vreg_final = 0", "let rest = 0", "let clamp = 0",
         *[f"let bit{b} = 0" for b in range(5)],
         *[f"let fsweep{k} = 0" for k in range(SWEEP_POINTS)],
     ]
@@ -227,7 +227,7 @@ def reference_source(vdd):
             f"Rref ref_drive REF {decks.REF_SOURCE_OHMS}"]
 
 
-def loop_deck(header, cells, vdd, band, icp_code, initial, closed_run):
+def loop_deck(header, cells, vdd, band, icp_code, initial, closed_run, vreg):
     """Whole transistor loop at N = 12, from the lock voltage with a reference phase step."""
     levels = dict(decks.code_levels(band, N_TARGET - 8, icp_code), EN_REG=1, EN_DIV=0, EN_CP=0)
     lines = [
@@ -242,6 +242,7 @@ def loop_deck(header, cells, vdd, band, icp_code, initial, closed_run):
         "+ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 FB VCTRL pll",
         decks.phase_loads(vdd),
         ".ic " + initial,
+        f".param vclamp={vreg:.4f}",
         decks.RING_KICK.format(p="xpll."),
         ".options method=trap klu",
     ]
@@ -292,10 +293,10 @@ def phase_record(path, vdd, ref_delay):
     return waves, names, times - ref_delay, errors
 
 
-def whole_run(header, cells, vdd, band, icp_code, initial, run_dir, closed_run, started):
+def whole_run(header, cells, vdd, band, icp_code, initial, run_dir, closed_run, started, vreg):
     """Every analog block on transistors for the whole settling, outside CI."""
     print(f"whole transistor run: {closed_run * 1e6:.2f} us after closing", flush=True)
-    found, _ = spice.run(loop_deck(header, cells, vdd, band, icp_code, initial, closed_run), run_dir, "whole")
+    found, _ = spice.run(loop_deck(header, cells, vdd, band, icp_code, initial, closed_run, vreg), run_dir, "whole")
     (ref_delay,) = spice.need(found, "ref_delay")
     waves, names, times, errors = phase_record(run_dir / "closed.txt", vdd, ref_delay)
     t = waves[names[0]]
@@ -369,7 +370,7 @@ def main():
 
     if os.environ.get("LOOP_WHOLE_US"):
         whole_run(header, cells, vdd, band, icp_code, filter_state(netlist, v_lock), run_dir,
-                  float(os.environ["LOOP_WHOLE_US"]) * 1e-6, started)
+                  float(os.environ["LOOP_WHOLE_US"]) * 1e-6, started, vreg)
         return
 
     # settling run with the oscillator and divider fitted to this corner
@@ -391,7 +392,7 @@ def main():
 
     # ten reference cycles with every block on transistors
     print("transistor run: every analog block on transistors, ten reference cycles from the lock voltage", flush=True)
-    found, _ = spice.run(loop_deck(header, cells, vdd, band, icp_code, initial, TEN_CYCLES), run_dir, "closed")
+    found, _ = spice.run(loop_deck(header, cells, vdd, band, icp_code, initial, TEN_CYCLES, vreg), run_dir, "closed")
     (ref_delay,) = spice.need(found, "ref_delay")
     waves, names, times, errors = phase_record(run_dir / "closed.txt", vdd, ref_delay)
     t = waves[names[0]]

@@ -17,7 +17,8 @@ MAX_STEP = 50e-12
 
 
 def window_levels(vdd):
-    return [0.3, vdd / 2, vdd - 0.3]
+    """VCTRL levels, the slowest first so that it has the longest window."""
+    return [vdd - 0.3, vdd / 2, 0.3]
 
 
 def range_deck(header, cells, vdd):
@@ -36,7 +37,7 @@ def range_deck(header, cells, vdd):
         "setplot const",
         f"let vdd_level = {vdd}",
         f"let half = {vdd / 2}",
-        "let failures = 0", "let rest = 0", "let level = 0", "let code = 0",
+        "let failures = 0", "let rest = 0", "let clamp = 0", "let code = 0",
         *[f"let bit{b} = 0" for b in range(5)],
         *[f"let f{code}_{k} = 0" for code in range(CODES) for k in range(len(levels))],
         *[f"let vreg{code} = 0" for code in range(CODES)],

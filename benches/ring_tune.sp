@@ -54,7 +54,7 @@ while vreg_index < vreg_count
   alter VVREG dc = $&vreg_value
 
   * Choose step and length by band, for about 50 steps a cycle. The lowest
-  * bands run near 100 MHz and need about thirty cycles before the coupler
+  * band runs near 120 MHz and needs about fifty cycles before the coupler
   * has settled.
   let step = 20e-12
   let stop = 60e-9

@@ -28,6 +28,7 @@ def settle_deck(header, cells, vdd, first, second):
         f"Vforce force 0 dc {vdd / 2}",
         "Rforce force VCTRL 100",
         decks.top_instances(("regulator", "ring")),
+        f".param vclamp={decks.expected_vreg(first, vdd):.4f}",
         decks.RING_KICK.format(p=""),
         ".options method=trap klu",
         ".control",

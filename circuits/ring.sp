@@ -26,7 +26,7 @@ XB2 VREG VSS VCTRL N7 N3 N1 N5 ring_stage
 * diode-ring coupler
 * Gate and drain sit on Nk and the source on Nk+1. With this direction the
 * ring settles with core B 45 degrees after core A from every simulated start.
-XK0 N0 N0 N1 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; settles core B within about 30 cycles at VREG 0.5 V
+XK0 N0 N0 N1 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; brings core B to 45 degrees within about 50 cycles at VREG 0.5 V
 XK1 N1 N1 N2 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0
 XK2 N2 N2 N3 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0
 XK3 N3 N3 N4 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0

@@ -61,9 +61,11 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
    * - 8
      - A 6 µs loop run of about 540 PSP devices takes 15 to 28 minutes a corner.
      - Moderate
-     - The loop run starts at the lock voltage. Each band trial starts from its own operating point, so no
-       regulator settling is simulated in the search.
-     - Now: ``cpu_minutes`` of the loop bench.
+     - Measured cost was ten times the estimate (about 30 CPU minutes for each simulated µs of the whole loop), so
+       the loop bench uses the two runs that the specification allows: a settling run with the oscillator and
+       divider fitted at the corner, and ten reference cycles on transistors. Each band trial starts from its own
+       operating point, so no regulator settling is simulated in the search.
+     - Now: ``cpu_minutes`` of the loop bench. The whole transistor loop is ``make loop-whole``.
    * - 9
      - VREG is a fixed fraction of VDD, so a 5% supply change moves the frequency by 7.5% or more and lock is lost.
      - Serious
@@ -102,8 +104,9 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
    * - R2-3
      - A 3 µs loop run cannot report a lock time above 3 µs, so a loop that never settles passed.
      - Serious
-     - The loop bench runs 4.5 µs after closing and fails unless every phase error of the last 1 µs lies within
-       50 ps of that window's mean and the mean lies within 100 ps of zero. That mean is the final value.
+     - The settling run of the loop bench lasts 4.5 µs after closing and fails unless every phase error of the last
+       1 µs lies within 50 ps of that window's mean and the mean lies within 100 ps of zero. That mean is the final
+       value. The whole transistor run of ``make loop-whole`` is judged the same way.
      - Now: loop bench, and the settling tests of the measurement code (a ringing error and an offset error both
        fail).
    * - R2-4
@@ -115,9 +118,11 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
    * - R2-5
      - The band search waits for VREG without a stated time, and a slow tap filter leaves VREG 40 mV short.
      - Serious
-     - The settling time after the largest code step is measured on the transistor regulator and ring at each
-       corner, and the logic's wait is set above the worst value.
-     - Now: ``vreg_settle_us`` of the range bench. Planned: the wait in the logic and the model.
+     - The settling time after the largest code steps (0 to 31 and 31 to 0) is measured on the transistor regulator
+       and ring, and the logic's wait is set above the worst value. The regulator bench with a modelled ring load
+       gave 4.1 µs at the slow corner.
+     - Now: ``make settle`` (band step bench, regulator and ring, outside CI because each step is a 5 µs run).
+       Planned: the wait in the logic and the model.
 
 These cases were worked through in the review and held: the sign chain from PFD through pump to VCTRL with a negative
 Kvco, the direction of the band search, the single stable coupler mode with core B at +45°, the standby droop, the

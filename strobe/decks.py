@@ -103,17 +103,38 @@ def phase_loads(vdd):
     return "\n".join(lines)
 
 
-RING_KICK = ".ic v({p}N0)=0 v({p}N4)=0.4 v({p}N2)=0.4 v({p}N6)=0 v({p}N1)=0 v({p}N5)=0.4 v({p}N3)=0.4 v({p}N7)=0"
+# Ring start from an operating point with its phase nodes held apart. The levels scale with the expected
+# VREG so that the held ring draws about its running current; otherwise the regulator takes about 1 us
+# to recover when the ring starts and the first frequency reads several percent high.
+RING_KICK = (".ic v({p}N0)={{0.085*vclamp}} v({p}N4)={{0.54*vclamp}} v({p}N2)={{0.54*vclamp}} "
+             "v({p}N6)={{0.085*vclamp}} v({p}N1)={{0.085*vclamp}} v({p}N5)={{0.54*vclamp}} "
+             "v({p}N3)={{0.54*vclamp}} v({p}N7)={{0.085*vclamp}}")
+TAP_BOTTOM = 0.4303
+TAP_STEP = 1.023
+
+
+def expected_vreg(code, vdd):
+    """VREG of a band code from the string's design ratios, used only to place the start levels."""
+    return vdd * TAP_BOTTOM * TAP_STEP ** code
 
 
 def oscillator(header, cells, vdd, band, force):
-    """Regulator, ring, buffers, divider in reset and phase loads, VCTRL forced through 100 ohm."""
+    """Regulator, ring, buffers, divider input and phase loads, VCTRL forced through 100 ohm.
+
+    The band pins follow the parameters bit0..bit4, so that alterparam and reset can change the band and the
+    start levels together.
+    """
+    bits = " ".join(f"bit{k}={(band >> k) & 1}" for k in range(5))
+    sources = logic_sources(dict(code_levels(band, 0, 0), EN_REG=1), vdd)
+    for k in range(5):
+        sources = re.sub(rf"^Vb{k} b{k}_drive 0 dc \S+$", f"Vb{k} b{k}_drive 0 dc {{vdd*bit{k}}}", sources, flags=re.M)
     return "\n".join([
         "* oscillator",
         includes(header, cells),
+        f".param {bits} vclamp={expected_vreg(band, vdd):.4f}",
         "Vss VSS 0 dc 0",
         f"Vdd VDD 0 dc {vdd}",
-        logic_sources(dict(code_levels(band, 0, 0), EN_REG=1), vdd),
+        sources,
         f"Vforce force 0 {force}",
         "Rforce force VCTRL 100",
         top_instances(("regulator", "ring", "buffer", "sg13g2_inv_1")),
@@ -127,11 +148,15 @@ def oscillator(header, cells, vdd, band, force):
 
 
 def control_code(variable):
-    """Control lines that set the band pins from a vector holding the code."""
+    """Control lines that set the band parameters and start levels from a vector holding the code.
+
+    The reset that applies them also restores every source, so set the VCTRL source after these lines.
+    """
     text = [f"let rest = {variable}"]
     for bit in (4, 3, 2, 1, 0):
         text += [f"let bit{bit} = floor(rest/{2 ** bit})", f"let rest = rest - {2 ** bit}*bit{bit}",
-                 f"let level = bit{bit}*vdd_level", f"alter vb{bit} dc = $&level"]
+                 f"alterparam bit{bit} = $&bit{bit}"]
+    text += [f"let clamp = vdd_level*{TAP_BOTTOM}*{TAP_STEP}^({variable})", "alterparam vclamp = $&clamp", "reset"]
     return text
 
 

@@ -40,8 +40,7 @@ def phase_series(path, vdd):
     return times - start, errors, t - start, waves[names[3]]
 
 
-def lock_transient(corner="typical", vdd=1.2):
-    folder = RUNS / "loop" / corner
+def lock_transient(folder, corner="typical", vdd=1.2):
     settle_times, settle_errors, settle_t, settle_vctrl = phase_series(folder / "settling.txt", vdd)
     times, errors, t, vctrl = phase_series(folder / "closed.txt", vdd)
 
@@ -65,8 +64,8 @@ def lock_transient(corner="typical", vdd=1.2):
     print(f"wrote {OUT / 'lock_transient.png'}")
 
 
-def tuning_curves(corner="typical", vdd=1.2):
-    found = figures_of(RUNS / "range" / corner / "command.log")
+def tuning_curves(folder, corner="typical", vdd=1.2):
+    found = figures_of(folder / "command.log")
     levels = [0.3, vdd / 2, vdd - 0.3]
 
     # draw every band from its two ends and its middle
@@ -89,5 +88,11 @@ def tuning_curves(corner="typical", vdd=1.2):
 
 
 if __name__ == "__main__":
-    lock_transient()
-    tuning_curves()
+    # take the typical corner of the last sign-off run, or the two run folders given
+    folders = [Path(name) for name in sys.argv[1:3]]
+    if not folders:
+        folders = [RUNS / "range" / "typical", RUNS / "loop" / "typical"]
+    if len(folders) != 2 or not all(folder.is_dir() for folder in folders):
+        raise SystemExit("usage: plots.py [RANGE_FOLDER LOOP_FOLDER]; run make signoff first")
+    tuning_curves(folders[0])
+    lock_transient(folders[1])
