@@ -34,14 +34,16 @@ clean:
 WHOLE := build/loop-whole
 loop-whole:
 	$(PYTHON) tools/hand_inputs.py typical $(WHOLE)
+	echo "# written by make loop-whole (benches/loop.py), schematic, typical corner" > doc/runs/loop-whole.txt
 	SIGNOFF_HEADER=$(WHOLE)/header.spice SIGNOFF_NETLIST=$(WHOLE)/cells.spice SIGNOFF_DIR=$(CURDIR)/$(WHOLE) \
-	SIGNOFF_CORNER=typical LOOP_WHOLE_US=4.5 $(PYTHON) benches/loop.py > doc/runs/loop-whole.txt; \
+	SIGNOFF_CORNER=typical LOOP_WHOLE_US=4.5 $(PYTHON) benches/loop.py >> doc/runs/loop-whole.txt; \
 	status=$$?; cat doc/runs/loop-whole.txt; exit $$status
 
 # VREG settling after the largest band steps, regulator and ring, at one corner
 CORNER ?= slow
 settle:
 	$(PYTHON) tools/hand_inputs.py $(CORNER) build/settle-$(CORNER)
+	echo "# written by make settle CORNER=$(CORNER) (benches/settle.py), schematic" > doc/runs/settle-$(CORNER).txt
 	SIGNOFF_HEADER=build/settle-$(CORNER)/header.spice SIGNOFF_NETLIST=build/settle-$(CORNER)/cells.spice \
-	SIGNOFF_DIR=build/settle-$(CORNER) SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/settle.py > doc/runs/settle-$(CORNER).txt; \
+	SIGNOFF_DIR=build/settle-$(CORNER) SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/settle.py >> doc/runs/settle-$(CORNER).txt; \
 	status=$$?; cat doc/runs/settle-$(CORNER).txt; exit $$status

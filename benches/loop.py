@@ -288,7 +288,7 @@ def phase_record(path, vdd, ref_delay):
     waves = measure.read_wrdata(path)
     names = list(waves)
     t = waves[names[0]]
-    closed = t >= ref_delay - 0.75 / F_REF
+    closed = t >= ref_delay - 1 / F_REF
     times, errors = measure.phase_errors(t[closed], waves[names[1]][closed], waves[names[2]][closed], vdd / 2)
     return waves, names, times - ref_delay, errors
 
@@ -317,17 +317,9 @@ def whole_run(header, cells, vdd, band, icp_code, initial, run_dir, closed_run, 
 def main():
     arguments = parse_arguments()
     started = time.time()
-    inputs = spice.bench_inputs()
-    run_dir = Path(inputs["SIGNOFF_DIR"])
-    header_text = Path(inputs["SIGNOFF_HEADER"]).read_text()
-    vdd = spice.corner_vdd(header_text)
-    stand_ins = [b for b in arguments.stand_ins.split(",") if b]
-    netlist = decks.cell_netlist(inputs["SIGNOFF_NETLIST"], stand_ins)
-    cells = run_dir / "loop_cells.spice"
-    cells.write_text(netlist)
-    header = inputs["SIGNOFF_HEADER"]
+    bench = decks.Bench("loop", [b for b in arguments.stand_ins.split(",") if b])
+    run_dir, header, vdd, cells, netlist = bench.run_dir, bench.header, bench.vdd, bench.cells, bench.netlist
     target = N_TARGET * F_REF
-    print(f"loop bench at {inputs['SIGNOFF_CORNER']}, vdd {vdd} V, stand-ins: {', '.join(stand_ins) or 'none'}", flush=True)
 
     # find the band and the tuning curve
     deck, sweep = oscillator_deck(header, cells, vdd, target)

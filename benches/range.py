@@ -59,13 +59,8 @@ def range_deck(header, cells, vdd):
 
 
 def main():
-    inputs = spice.bench_inputs()
-    run_dir = Path(inputs["SIGNOFF_DIR"])
-    header = inputs["SIGNOFF_HEADER"]
-    vdd = spice.corner_vdd(Path(header).read_text())
-    cells = run_dir / "range_cells.spice"
-    cells.write_text(decks.cell_netlist(inputs["SIGNOFF_NETLIST"]))
-    print(f"range bench at {inputs['SIGNOFF_CORNER']}, vdd {vdd} V", flush=True)
+    bench = decks.Bench("range")
+    run_dir, header, vdd, cells = bench.run_dir, bench.header, bench.vdd, bench.cells
 
     # tune every band across the window
     levels = window_levels(vdd)

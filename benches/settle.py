@@ -63,13 +63,8 @@ def settling_time(path, band_volts):
 
 
 def main():
-    inputs = spice.bench_inputs()
-    run_dir = Path(inputs["SIGNOFF_DIR"])
-    header = inputs["SIGNOFF_HEADER"]
-    vdd = spice.corner_vdd(Path(header).read_text())
-    cells = run_dir / "settle_cells.spice"
-    cells.write_text(decks.cell_netlist(inputs["SIGNOFF_NETLIST"]))
-    print(f"band step bench at {inputs['SIGNOFF_CORNER']}, vdd {vdd} V: regulator and ring", flush=True)
+    bench = decks.Bench("settle")
+    run_dir, header, vdd, cells = bench.run_dir, bench.header, bench.vdd, bench.cells
 
     # step the band and time VREG into a 1 mV band
     worst = 0.0

@@ -30,6 +30,23 @@ def cell_netlist(netlist_path, stand_ins=()):
     return text
 
 
+class Bench:
+    """What a command bench gets from signoff, with its cell netlist written into the run folder."""
+
+    def __init__(self, name, stand_ins=()):
+        from strobe.spice import bench_inputs, corner_vdd
+        inputs = bench_inputs()
+        self.corner = inputs["SIGNOFF_CORNER"]
+        self.run_dir = Path(inputs["SIGNOFF_DIR"])
+        self.header = inputs["SIGNOFF_HEADER"]
+        self.vdd = corner_vdd(Path(self.header).read_text())
+        self.netlist = cell_netlist(inputs["SIGNOFF_NETLIST"], stand_ins)
+        self.cells = self.run_dir / f"{name}_cells.spice"
+        self.cells.write_text(self.netlist)
+        shown = f", stand-ins: {', '.join(stand_ins)}" if stand_ins else ""
+        print(f"{name} bench at {self.corner}, vdd {self.vdd} V{shown}", flush=True)
+
+
 def includes(header, cells_file, with_top=True):
     lines = [f".include {header}", f".include {cells_file}", f".include {standard_cells()}"]
     if with_top:

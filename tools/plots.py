@@ -35,7 +35,7 @@ def phase_series(path, vdd):
     t = waves[names[0]]
     ref_edges = measure.crossings(t, waves[names[1]], vdd / 2, "rise")
     start = ref_edges[0]
-    keep = t >= start - 0.75 / F_REF
+    keep = t >= start - 1 / F_REF
     times, errors = measure.phase_errors(t[keep], waves[names[1]][keep], waves[names[2]][keep], vdd / 2)
     return times - start, errors, t - start, waves[names[3]]
 

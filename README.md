@@ -22,7 +22,34 @@ VCTRL lowers the frequency as it rises, so the pump's UP output discharges the f
 Each figure names the run that made it. "Schematic" means the transistor netlists of circuits/ with their estimated
 wire loads; nothing here comes from an extracted layout yet.
 
-@RESULTS@
+Figures from `signoff sim signoff/pll.toml BENCH --corner typical` on this tree (schematic, typical corner:
+tt, 1.2 V, 27 °C). CI runs the same benches at the slow and fast corners too, and prints their table.
+
+| Row of the specification | Limit | Figure | Bench and run |
+|---|---|---|---|
+| Lowest frequency, lowest band | at most 400 MHz | 143 MHz | range, code 0, VCTRL 0.9 V |
+| Highest frequency, highest band | at least 600 MHz | 1280 MHz | range, code 31, VCTRL 0.3 V |
+| Least overlap of adjacent bands | at least 5% | 16.7% | range, all 32 codes |
+| Power at 600 MHz, eight loaded phases | at most 20 mW | 3.56 mW | loop, transistor run, last 100 ns |
+| Lock from a 2 ns phase step | at most 5 µs | 0.86 µs | loop, settling run |
+| Integrated jitter, phase spacing, duty cycle, spur, model rows, logic and flow | | not built | see `signoff/pending` |
+
+| Other figure at N = 12 | Value | Bench and run |
+|---|---|---|
+| Band chosen by the search | 20 (VREG 0.814 V) | loop, oscillator calibration |
+| Lock voltage | 0.682 V | loop, tuning curve of band 20 |
+| Kvco at the lock voltage | -215 MHz/V (-0.36 f per volt) | loop, tuning curve of band 20 |
+| Ring VCTRL capacitance | 125 fF | loop, charge of a 50 mV step |
+| Pump current, code 3 | 50.4 µA, up and down within 1.2% | loop, pump at the lock voltage |
+| Crossover and phase margin of the linear loop | 1.84 MHz, 63.2° | loop, simulated filter network with the half-period delay |
+| Transistor run, FB periods counted | 9 periods of exactly 12 clock cycles | loop, transistor run |
+| Transistor run, phase error | 1681 ps to 394 ps in ten reference cycles, VCTRL down 7.8 mV | loop, transistor run |
+| Static phase offset after lock | 16 ps | loop, settling run, mean of the last 1 µs |
+| VREG error, worst code | 5.3 mV at code 31 (ring load 2.7 mA) | range |
+| VREG settling, codes 0 to 31 and 31 to 0 | 3.0 µs typical, 4.0 µs slow | `make settle`, regulator and ring (doc/runs/) |
+
+The tuning curves and the lock transient of these runs are in doc/tuning_curves.png and doc/lock_transient.png.
+Phase noise and random jitter are not estimated yet.
 
 The rows that are not met, and the parts of the specification that are not built, are listed with their reasons in
 `signoff/pending`, which CI prints at the end of every run.
@@ -76,4 +103,12 @@ within 50 ps of that window's mean, and the mean lies within 100 ps of zero. The
 transistor loop from the same start for ten reference cycles. It must count exactly N clock cycles in every FB period
 and pull the late FB edge in by lowering VCTRL, and it gives power_mw.
 
-`make loop-whole` runs the whole transistor loop for 4.5 µs instead, outside CI.
+## Longer runs
+
+These runs take too long for CI. Their results are kept in doc/runs/, failures too.
+
+| Command | What it runs |
+|---|---|
+| `make loop-whole` | The loop bench with the whole transistor loop for 4.5 µs after closing, judged like the settling run (about two hours of CPU) |
+| `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, regulator and ring, at one corner |
+| `make plots` | The two plots in doc/, from the typical corner of the last `make signoff` |

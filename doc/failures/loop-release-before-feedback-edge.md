@@ -6,6 +6,7 @@ edge, so the PFD saw FB first and drove DN for 18 ns. VCTRL rose, FB slipped by 
 was lost before the loop turned round. The bench now releases the PFD half an FB period before the first reference
 edge, after the FB edge that precedes it.
 
-A separate slip in the bench dropped the first reference edge from the phase record, because the record was cut 1 ns
-before that edge, after the FB edge that pairs with the previous one. The record now starts three quarters of a
-reference period earlier.
+A separate slip in the bench dropped the first reference edge from the phase record. The record was cut shortly
+before that edge, after the FB edge that precedes it by about 18 ns, and the phase error code skips reference edges
+that come before the first FB edge. A cut three quarters of a period early still missed that FB edge. The record now
+starts one whole reference period before the first reference edge.
