@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: signoff test unit plots clean loop-whole settle
+.PHONY: signoff test unit plots clean loop-whole settle block
 
 # sign-off and its table of results
 signoff:
@@ -47,3 +47,9 @@ settle:
 	SIGNOFF_HEADER=build/settle-$(CORNER)/header.spice SIGNOFF_NETLIST=build/settle-$(CORNER)/cells.spice \
 	SIGNOFF_DIR=build/settle-$(CORNER) SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/settle.py >> doc/runs/settle-$(CORNER).txt; \
 	status=$$?; cat doc/runs/settle-$(CORNER).txt; exit $$status
+
+# one block bench at one corner, for example make block BENCH=ring_tune CORNER=slow
+block:
+	@test -n "$(BENCH)" || { echo "name a bench: make block BENCH=ring_tune"; exit 1; }
+	$(PYTHON) tools/hand_inputs.py $(CORNER) build/blocks/$(BENCH)-$(CORNER) --block
+	cd build/blocks/$(BENCH)-$(CORNER) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/$(BENCH).sp

@@ -1,8 +1,8 @@
 Charge pump DC currents, leakage and supply
 
 * Swap typical for slow or fast to change the corner
-.include /tmp/corners/typical.spice
-.include ../circuits/charge_pump.sp
+.include corner.spice
+.include circuits/charge_pump.sp
 .options method=trap
 
 * Force the supply and the output
@@ -42,7 +42,7 @@ RHOLD hold_source HOLD 1k
 VOFF off_source 0 0
 ROFF off_source OFF 1k
 Xpreset OFF HOLD OFF HOLD OFF PRESET PSEL0 PSEL1 I0 I1 I2 preset_out VDD_PRESET 0 charge_pump
-.include ../circuits/loop_filter.sp
+.include circuits/loop_filter.sp
 Xfilter preset_out preset_ctrl 0 loop_filter
 XCring preset_ctrl 0 cap_cmim w=9.98u l=9.98u
 

@@ -1,9 +1,9 @@
 Charge pump preset into the loop filter
 
 * Swap typical for slow or fast to change the corner
-.include /tmp/corners/typical.spice
-.include ../circuits/charge_pump.sp
-.include ../circuits/loop_filter.sp
+.include corner.spice
+.include circuits/charge_pump.sp
+.include circuits/loop_filter.sp
 .options method=trap
 
 * Drive the supply and static inputs through 1 kOhm

@@ -1,9 +1,9 @@
 Divider count, latency after EN and CLK load
 
-* include the corner, a copy of /tmp/corners/<corner>.spice named corner.spice in the run folder
+* include the corner header that make block writes into the run folder
 .include corner.spice
 .include sg13g2_stdcell.spice
-.include ../circuits/divider.sp
+.include circuits/divider.sp
 
 .param fclk=700e6
 .param p0_bit=0

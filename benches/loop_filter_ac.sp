@@ -1,9 +1,9 @@
 Loop filter impedance and resistor values
 
 * Swap typical for slow or fast to change the corner
-.include /tmp/corners/typical.spice
-.include ../circuits/loop_filter.sp
-.include ../circuits/charge_pump.sp
+.include corner.spice
+.include circuits/loop_filter.sp
+.include circuits/charge_pump.sp
 
 * Drive VIN with 1 A of AC current, so v(VIN) reads the impedance in ohms
 Iin 0 VIN dc 0 ac 1

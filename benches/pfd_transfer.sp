@@ -1,9 +1,9 @@
 PFD transfer and minimum pulse width
 
-* include the corner, a copy of /tmp/corners/<corner>.spice named corner.spice in the run folder
+* include the corner header that make block writes into the run folder
 .include corner.spice
 .include sg13g2_stdcell.spice
-.include ../circuits/pfd.sp
+.include circuits/pfd.sp
 
 .param offset=0
 .param period=20n

@@ -1,6 +1,6 @@
 Regulator load step and ripple
 .include corner.spice
-.include ../circuits/regulator.sp
+.include circuits/regulator.sp
 
 .options method=trap
 

@@ -1,6 +1,6 @@
 Regulator settling after code steps
 .include corner.spice
-.include ../circuits/regulator.sp
+.include circuits/regulator.sp
 
 .options method=trap
 .param edge=40p

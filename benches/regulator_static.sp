@@ -1,6 +1,6 @@
 Regulator static sweep
 .include corner.spice
-.include ../circuits/regulator.sp
+.include circuits/regulator.sp
 
 * supply the block
 VSUPPLY vdd 0 dc {vdd}

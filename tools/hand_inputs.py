@@ -17,10 +17,27 @@ CORNERS = {
 }
 
 
+def block_folder(folder, header):
+    """Lay out a run folder for a block bench: corner headers, start-up file and links to the sources."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    (folder / "corner.spice").write_text("\n".join(header) + "\n")
+    mismatch = [line + "_mismatch" if "cornerMOS" in line else line for line in header]
+    (folder / "corner_mismatch.spice").write_text("\n".join(mismatch) + "\n")
+    start = (kit / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(start + "\nset num_threads=1\n")
+    for name, target in (("circuits", ROOT / "circuits"),
+                         ("sg13g2_stdcell.spice", kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")):
+        link = folder / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target)
+
+
 def main():
-    if len(sys.argv) != 3 or sys.argv[1] not in CORNERS:
-        raise SystemExit(f"usage: hand_inputs.py {{{'|'.join(CORNERS)}}} FOLDER")
-    corner, folder = sys.argv[1], Path(sys.argv[2])
+    arguments = [word for word in sys.argv[1:] if word != "--block"]
+    if len(arguments) != 2 or arguments[0] not in CORNERS:
+        raise SystemExit(f"usage: hand_inputs.py {{{'|'.join(CORNERS)}}} FOLDER [--block]")
+    corner, folder = arguments[0], Path(arguments[1])
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     if not models.is_dir():
         raise SystemExit(f"missing {models}")
@@ -35,6 +52,10 @@ def main():
               f".include {models}/sg13g2_bondpad.lib", ".option seed=1", f".temp {temperature}",
               f".param vdd={vdd}"]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
+    if "--block" in sys.argv:
+        block_folder(folder, header)
+        print(f"laid out {folder} for a block bench at the {corner} corner")
+        return
     cells = "".join((ROOT / "circuits" / f"{block}.sp").read_text() + "\n" for block in BLOCKS)
     (folder / "cells.spice").write_text(cells)
     print(f"wrote {folder / 'header.spice'} and {folder / 'cells.spice'} for the {corner} corner")

@@ -22,33 +22,45 @@ VCTRL lowers the frequency as it rises, so the pump's UP output discharges the f
 Each figure names the run that made it. "Schematic" means the transistor netlists of circuits/ with their estimated
 wire loads; nothing here comes from an extracted layout yet.
 
-Figures from `signoff sim signoff/pll.toml BENCH --corner typical` on this tree (schematic, typical corner:
-tt, 1.2 V, 27 °C). CI runs the same benches at the slow and fast corners too, and prints their table.
+Figures from `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of this tree (schematic with estimated
+wire loads). The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff,
+1.26 V, -40 °C, passives bcs).
 
-| Row of the specification | Limit | Figure | Bench and run |
-|---|---|---|---|
-| Lowest frequency, lowest band | at most 400 MHz | 143 MHz | range, code 0, VCTRL 0.9 V |
-| Highest frequency, highest band | at least 600 MHz | 1280 MHz | range, code 31, VCTRL 0.3 V |
-| Least overlap of adjacent bands | at least 5% | 16.7% | range, all 32 codes |
-| Power at 600 MHz, eight loaded phases | at most 20 mW | 3.56 mW | loop, transistor run, last 100 ns |
-| Lock from a 2 ns phase step | at most 5 µs | 0.86 µs | loop, settling run |
-| Integrated jitter, phase spacing, duty cycle, spur, model rows, logic and flow | | not built | see `signoff/pending` |
+| Row of the specification | Limit | Typical | Slow | Fast | Bench and run |
+|---|---|---|---|---|---|
+| Lowest frequency, lowest band | at most 400 MHz | 143 MHz | 126 MHz | 211 MHz | range, code 0, VCTRL at VDD - 0.3 V |
+| Highest frequency, highest band | at least 600 MHz | 1280 MHz | 891 MHz | 1792 MHz | range, code 31, VCTRL 0.3 V |
+| Least overlap of adjacent bands | at least 5% | 16.7% | 17.0% | 18.7% | range, all 32 codes |
+| Power at 600 MHz, eight loaded phases | at most 20 mW | 3.56 mW | (3.12 mW) | (4.19 mW) | loop, transistor run, last 100 ns |
+| Lock from a 2 ns phase step | at most 5 µs | 0.86 µs | 1.00 µs | 0.72 µs | loop, settling run |
+| Jitter, phase spacing, duty cycle, spur, model rows, logic and flow | | not built | not built | not built | see `signoff/pending` |
 
-| Other figure at N = 12 | Value | Bench and run |
-|---|---|---|
-| Band chosen by the search | 20 (VREG 0.814 V) | loop, oscillator calibration |
-| Lock voltage | 0.682 V | loop, tuning curve of band 20 |
-| Kvco at the lock voltage | -215 MHz/V (-0.36 f per volt) | loop, tuning curve of band 20 |
-| Ring VCTRL capacitance | 125 fF | loop, charge of a 50 mV step |
-| Pump current, code 3 | 50.4 µA, up and down within 1.2% | loop, pump at the lock voltage |
-| Crossover and phase margin of the linear loop | 1.84 MHz, 63.2° | loop, simulated filter network with the half-period delay |
-| Transistor run, FB periods counted | 9 periods of exactly 12 clock cycles | loop, transistor run |
-| Transistor run, phase error | 1681 ps to 394 ps in ten reference cycles, VCTRL down 7.8 mV | loop, transistor run |
-| Static phase offset after lock | 16 ps | loop, settling run, mean of the last 1 µs |
-| VREG error, worst code | 5.3 mV at code 31 (ring load 2.7 mA) | range |
-| VREG settling, codes 0 to 31 and 31 to 0 | 3.0 µs typical, 4.0 µs slow | `make settle`, regulator and ring (doc/runs/) |
+Power is a row at the typical corner only, so the other two figures are printed and not judged.
 
-The tuning curves and the lock transient of these runs are in doc/tuning_curves.png and doc/lock_transient.png.
+| Other figure at N = 12 | Typical | Slow | Fast | Bench and run |
+|---|---|---|---|---|---|
+| Band chosen by the search | 20 | 26 | 13 | loop, oscillator calibration |
+| VREG of that band | 0.814 V | 0.891 V | 0.728 V | loop, oscillator calibration |
+| Lock voltage | 0.682 V | 0.585 V | 0.602 V | loop, tuning curve of the band |
+| Kvco at the lock voltage | -215 MHz/V | -288 MHz/V | -220 MHz/V | loop, tuning curve of the band |
+| Ring VCTRL capacitance | 125 fF | 130 fF | 129 fF | loop, charge of a 50 mV step |
+| Pump code and current | 3, 50.4 µA | 2, 30.0 µA | 3, 63.7 µA | loop, pump at the lock voltage |
+| Pump up and down mismatch | 1.2% | 1.2% | -0.9% | loop, pump at the lock voltage |
+| Crossover and phase margin | 1.84 MHz, 63.2° | 1.64 MHz, 64.9° | 2.14 MHz, 61.1° | loop, simulated filter network with the half-period delay |
+| Transistor run, FB periods of exactly 12 clocks | 9 of 9 | 8 of 8 | 9 of 9 | loop, transistor run |
+| Transistor run, phase error over ten cycles | 1925 to 394 ps | 2009 to 1073 ps | 1913 to -5 ps | loop, transistor run |
+| Static phase offset after lock | 16 ps | 33 ps | 35 ps | loop, settling run, mean of the last 1 µs |
+| Kvco of the bands, as a share of f per volt | -0.39 to -0.45 | -0.35 to -0.49 | -0.37 to -0.42 | range, VCTRL 0.3 V to VDD - 0.3 V |
+| Worst VREG error | 5.3 mV, code 31 | 8.5 mV, code 31 | 5.4 mV, code 31 | range, VREG less its tap with the ring as load |
+| VREG settling, codes 0 to 31 and 31 to 0 | 3.0 µs | 4.0 µs | | `make settle`, regulator and ring (doc/runs/) |
+| CPU of the loop bench | 14 min | 12 min | 18 min | loop |
+
+The pump code is chosen from the measured Kvco so that Icp·|Kvco|/N stays near 50 µA times 0.4·f per volt over
+12. The pump current follows VDD and the process corner (about -20% at the slow corner and +27% at the fast corner), which the
+code only partly corrects.
+
+The tuning curves and the lock transient at the typical corner of that run are in doc/tuning_curves.png and
+doc/lock_transient.png (`make plots`).
 Phase noise and random jitter are not estimated yet.
 
 The rows that are not met, and the parts of the specification that are not built, are listed with their reasons in
@@ -102,6 +114,9 @@ cycle's phase error stays within 50 ps of its final value. The bench fails unles
 within 50 ps of that window's mean, and the mean lies within 100 ps of zero. The transistor run then closes the whole
 transistor loop from the same start for ten reference cycles. It must count exactly N clock cycles in every FB period
 and pull the late FB edge in by lowering VCTRL, and it gives power_mw.
+
+Each block also has its own testbenches, benches/BLOCK_*.sp, written while it was designed. Run one at one corner
+with `make block BENCH=ring_tune CORNER=slow`. These are not part of the sign-off.
 
 ## Longer runs
 
