@@ -54,6 +54,11 @@ Power is a row at the typical corner only, so the other two figures are printed 
 | Worst VREG error | 5.3 mV, code 31 | 8.5 mV, code 31 | 5.4 mV, code 31 | range, VREG less its tap with the ring as load |
 | VREG settling, codes 0 to 31 and 31 to 0 | 3.0 µs | 4.0 µs | | `make settle`, regulator and ring (doc/runs/) |
 | CPU of the loop bench | 14 min | 12 min | 18 min | loop |
+| Whole transistor loop, 4.5 µs after closing | lock 1.56 µs, 3.44 mW, 92 CPU min | | | `make loop-whole`, doc/runs/loop-whole.txt |
+
+The whole transistor run settled within 50 ps of a 45 ps static offset and held it for the last 1 µs. It ran before
+the band trials started the ring near its running current, so its calibration chose band 19 and read the frequency
+about 4% high, and the loop pulled in that error as well as the phase step.
 
 The pump code is chosen from the measured Kvco so that Icp·|Kvco|/N stays near 50 µA times 0.4·f per volt over
 12. The pump current follows VDD and the process corner (about -20% at the slow corner and +27% at the fast corner), which the
@@ -103,7 +108,7 @@ sign-off run.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL at 0.3 V, VDD/2 and VDD - 0.3 V, then an eight-code step of the band | low_mhz, high_mhz, overlap_pct, Kvco and VREG error of every band, vreg_settle_us |
+| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL at VDD - 0.3 V, VDD/2 and 0.3 V | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
 | loop | Band search by successive approximation at N = 12, tuning curve and VCTRL capacitance of the chosen band, pump current at the lock voltage, linear loop on the simulated filter network, then two closed-loop runs | band, kvco_mhz_per_v, icp_ua, crossover_mhz, margin_deg, lock_us, power_mw, cpu_minutes |
 
 The closed transistor loop costs about 30 minutes of CPU for each simulated microsecond, so the loop bench uses the
@@ -117,6 +122,18 @@ and pull the late FB edge in by lowering VCTRL, and it gives power_mw.
 
 Each block also has its own testbenches, benches/BLOCK_*.sp, written while it was designed. Run one at one corner
 with `make block BENCH=ring_tune CORNER=slow`. These are not part of the sign-off.
+
+## Known limitations
+
+You must enable the regulator at a band code whose VREG is 0.7 V or more. Brought up directly to 0.55 V or less the
+ring does not start, and at 0.6 V core B can settle 84 to 98° after core A (ring start bench). A running ring keeps
+its 45° spacing when VREG is then lowered to 0.5 V.
+
+VREG is a fixed fraction of VDD, so a band chosen at one supply moves by about 10% in VREG between 1.14 V and 1.26 V,
+which the VCTRL window cannot follow. Recalibrate after a supply change.
+
+The regulator's output noise is 64 nV/√Hz at 100 kHz at the slow corner (regulator noise bench), above the 12 nV/√Hz
+that the jitter budget allows it.
 
 ## Longer runs
 
