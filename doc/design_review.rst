@@ -119,8 +119,8 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
      - The band search waits for VREG without a stated time, and a slow tap filter leaves VREG 40 mV short.
      - Serious
      - The settling time after the largest code steps (0 to 31 and 31 to 0) is measured on the transistor regulator
-       and ring, and the logic's wait is set above the worst value. The regulator bench with a modelled ring load
-       gave 4.1 µs at the slow corner.
+       and ring, and the logic's wait is set above the worst value. On the transistor regulator and ring the worst
+       step took 3.0, 4.0 and 2.2 µs at the typical, slow and fast corners.
      - Now: ``make settle`` (band step bench, regulator and ring, outside CI because each step is a 5 µs run).
        Planned: the wait in the logic and the model.
 

@@ -52,7 +52,7 @@ Power is a row at the typical corner only, so the other two figures are printed 
 | Static phase offset after lock | 16 ps | 33 ps | 35 ps | loop, settling run, mean of the last 1 µs |
 | Kvco of the bands, as a share of f per volt | -0.39 to -0.45 | -0.35 to -0.49 | -0.37 to -0.42 | range, VCTRL 0.3 V to VDD - 0.3 V |
 | Worst VREG error | 5.3 mV, code 31 | 8.5 mV, code 31 | 5.4 mV, code 31 | range, VREG less its tap with the ring as load |
-| VREG settling, codes 0 to 31 and 31 to 0 | 3.0 µs | 4.0 µs | | `make settle`, regulator and ring (doc/runs/) |
+| VREG settling, codes 0 to 31 and 31 to 0 | 3.0 µs | 4.0 µs | 2.2 µs | `make settle`, regulator and ring (doc/runs/) |
 | CPU of the loop bench | 14 min | 12 min | 18 min | loop |
 | Whole transistor loop, 4.5 µs after closing | lock 1.56 µs, 3.44 mW, 92 CPU min | | | `make loop-whole`, doc/runs/loop-whole.txt |
 
