@@ -2,6 +2,7 @@
 
 .subckt charge_pump UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 VOUT VDD VSS
 * Junctions of every MOSFET follow as = ad = w*0.29u and ps = pd = 2*(w + ng*0.29u).
+* Wire loads are estimated at 0.13 fF/um of Metal2 over substrate.
 
 * Set the reference current
 * The reference is (VDD - VGS)/Rref. It rises about 1.4% for every 1% of VDD and
@@ -10,8 +11,8 @@ XRref VDD nbias VSS rppd w=1u l=112.604u b=0 $ 29 kOhm sets 25 uA at 1.2 V
 XMNref nbias nbias VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ two sink units, so each unit carries 12.5 uA
 XMNleg pbias nbias VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ one sink unit feeds the source diode
 XMPdiode pbias pbias VDD VDD sg13_lv_pmos w=12.24u l=2u as=3.5496p ad=3.5496p ps=25.06u pd=25.06u $ 2% wider than a source unit, which centres DN on UP at mid-window
-XCWnbias nbias VSS cparasitic c=20f
-XCWpbias pbias VSS cparasitic c=20f
+XCWnbias nbias VSS cparasitic c=20f $ bias line to eight sink gates, about 150 um
+XCWpbias pbias VSS cparasitic c=20f $ bias line to eight source gates, about 150 um
 
 * Clear EN during preset
 XMNen en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
@@ -62,7 +63,7 @@ XMNsinkoff2 sink_gate2 group2_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p 
 XMNsinkpass3 nbias group3_on sink_gate3 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsinkpass3 nbias group3_off sink_gate3 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMNsinkoff3 sink_gate3 group3_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the group off
-XCWsink sink_tail VSS cparasitic c=10f
+XCWsink sink_tail VSS cparasitic c=10f $ tail joining the sink groups, about 80 um
 
 * Source 1 + 1 + 2 + 4 units
 XMPsource0 source_tail source_gate0 VDD VDD sg13_lv_pmos w=12u l=2u as=3.48p ad=3.48p ps=24.58u pd=24.58u $ base unit, sized to match the sink unit
@@ -81,7 +82,7 @@ XMPsourceoff2 source_gate2 group2_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p 
 XMNsourcepass3 pbias group3_on source_gate3 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsourcepass3 pbias group3_off source_gate3 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsourceoff3 source_gate3 group3_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the group off
-XCWsource source_tail VSS cparasitic c=10f
+XCWsource source_tail VSS cparasitic c=10f $ tail joining the source groups, about 80 um
 
 * Drive the steering switches
 * Each switch and its idle partner are driven through two gates from the true and
@@ -116,7 +117,7 @@ XMNup VOUT up_gate sink_tail VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=
 XMNupidle idle up_idle_gate sink_tail VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ copy of the UP switch
 XMPdown VOUT down_gate source_tail source_tail sg13_lv_pmos w=13u l=0.13u as=3.77p ad=3.77p ps=26.58u pd=26.58u $ under 40 mV drop at 100 uA and VDD - 0.3 V
 XMPdownidle idle down_idle_gate source_tail source_tail sg13_lv_pmos w=13u l=0.13u as=3.77p ad=3.77p ps=26.58u pd=26.58u $ copy of the DN switch
-XCWout VOUT VSS cparasitic c=20f
+XCWout VOUT VSS cparasitic c=20f $ output route to the filter, about 150 um
 
 * Follow VOUT, NMOS input half
 * Two follower halves share the idle node so that together they cover 0.3 V to VDD - 0.3 V.
@@ -133,7 +134,7 @@ XMPfeedback idle idle p_common p_common sg13_lv_pmos w=20u l=1u as=5.8p ad=5.8p 
 XMNload p_mirror p_mirror VSS VSS sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ mirror load
 XMNloadout idle p_mirror VSS VSS sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ matches MNload
 XCidle idle VSS cap_cmim w=25.8u l=25.8u $ 1 pF holds the idle node through a one-sided pulse
-XCWidle idle VSS cparasitic c=10f
+XCWidle idle VSS cparasitic c=10f $ idle node between switches and replica, about 80 um
 
 * Decode the preset level
 XMNpreset preset_b PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic

@@ -6,6 +6,9 @@ from the specification and the plan. They worked concrete cases through it and r
 below keeps each fault that was shown, with its fix and the test or run that covers it. A second reading of the plan
 added the cases R2-1 to R2-5, each checked by the shortest simulation that shows it where a built block allows.
 
+Figures in the failing cases are the reviewers' hand calculations on the plan. Figures in the other columns come
+from schematic runs, named where they are given.
+
 "Now" means that the test or run exists in this tree and is part of ``make test``. "Planned" means that the part
 that carries the test is not built yet, and the part stands in ``signoff/pending``.
 
@@ -119,8 +122,8 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
      - The band search waits for VREG without a stated time, and a slow tap filter leaves VREG 40 mV short.
      - Serious
      - The settling time after the largest code steps (0 to 31 and 31 to 0) is measured on the transistor regulator
-       and ring, and the logic's wait is set above the worst value. On the transistor regulator and ring the worst
-       step took 3.0, 4.0 and 2.2 µs at the typical, slow and fast corners.
+       and ring, and the logic's wait is set above the worst value. On the transistor regulator and ring (``make settle``,
+       schematic) the worst step took 3.0, 4.0 and 2.2 µs at the typical, slow and fast corners.
      - Now: ``make settle`` (band step bench, regulator and ring, outside CI because each step is a 5 µs run).
        Planned: the wait in the logic and the model.
 
