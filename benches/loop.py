@@ -26,7 +26,7 @@ SWEEP_POINTS = 7
 SWEEP_STEP = 40e-9
 NOMINAL_ICP = 50e-6
 NOMINAL_GAIN_PER_F = 0.4
-ICP_STEP = 12.5e-6
+ICP_STEP = 6.25e-6
 CAP_STEP = 0.05
 CAP_WINDOW = 30e-9
 MAX_STEP = 50e-12
@@ -148,10 +148,10 @@ def pump_deck(header, cells, vdd, v_lock, icp_code):
     for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("en", 1), ("preset", 0),
                         ("psel0", 0), ("psel1", 0)):
         lines += [f"V{name} {name}_drive 0 dc {vdd * level}", f"R{name} {name}_drive {name} 1k"]
-    for bit in range(3):
+    for bit in range(4):
         lines += [f"Vi{bit} i{bit}_drive 0 dc {vdd * ((icp_code >> bit) & 1)}", f"Ri{bit} i{bit}_drive i{bit} 1k"]
     lines += [
-        "xpump up upb dn dnb en preset psel0 psel1 i0 i1 i2 out VDD 0 charge_pump",
+        "xpump up upb dn dnb en preset psel0 psel1 i0 i1 i2 i3 out VDD 0 charge_pump",
         ".control",
         "setplot const",
         "let sink = 0", "let source = 0", "let idle = 0",
@@ -238,8 +238,8 @@ def loop_deck(header, cells, vdd, band, icp_code, initial, closed_run, vreg):
             "Ven_div en_div_drive 0 dc 0", f"Ven_div en_div_drive 0 pwl(0 0 5n 0 5.05n {vdd})").replace(
             "Ven_cp en_cp_drive 0 dc 0", "Ven_cp en_cp_drive 0 pwl(0 0 1 0)"),
         *reference_source(vdd),
-        "xpll VDD 0 REF B0 B1 B2 B3 B4 P0 P1 P2 I0 I1 I2 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1",
-        "+ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 FB VCTRL pll",
+        "xpll VDD 0 REF B0 B1 B2 B3 B4 P0 P1 P2 I0 I1 I2 I3 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1",
+        "+ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 FB VCTRL PHASE_OK pll",
         decks.phase_loads(vdd),
         ".ic " + initial,
         f".param vclamp={vreg:.4f}",
@@ -264,7 +264,7 @@ def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_r
         decks.logic_sources(levels, vdd).replace("Ven_cp en_cp_drive 0 dc 0", "Ven_cp en_cp_drive 0 pwl(0 0 1 0)"),
         *reference_source(vdd),
         "xpfd REF FB EN_CP UP UPB DN DNB VDD 0 pfd",
-        "xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 PUMP VDD 0 charge_pump",
+        "xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 PUMP VDD 0 charge_pump",
         "xfilter PUMP VCTRL 0 loop_filter",
 
         # oscillator from the tuning curve just measured, and its VCTRL load
@@ -342,7 +342,7 @@ def main():
 
     # pump code from the measured gain
     wanted = NOMINAL_ICP * NOMINAL_GAIN_PER_F * target / abs(kvco)
-    icp_code = min(7, max(1, round(wanted / ICP_STEP - 1)))
+    icp_code = min(15, max(3, round(wanted / ICP_STEP - 1)))
     found, _ = spice.run(pump_deck(header, cells, vdd, v_lock, icp_code), run_dir, "pump")
     sink, source, idle = spice.need(found, "sink", "source", "idle")
     icp = 0.5 * (sink + source)

@@ -1,6 +1,6 @@
 * Steered charge pump
 
-.subckt charge_pump UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 VOUT VDD VSS
+.subckt charge_pump UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 I3 VOUT VDD VSS
 * Junctions of every MOSFET follow as = ad = w*0.29u and ps = pd = 2*(w + ng*0.29u).
 * Wire loads are estimated at 0.13 fF/um of Metal2 over substrate.
 

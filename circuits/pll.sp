@@ -1,8 +1,8 @@
 * Eight-phase strobe PLL, top level
 
 * The leaf blocks come from the cell netlist that the bench includes ahead of this file
-.subckt pll VDD VSS REF B0 B1 B2 B3 B4 P0 P1 P2 I0 I1 I2 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1
-+ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 FB VCTRL
+.subckt pll VDD VSS REF B0 B1 B2 B3 B4 P0 P1 P2 I0 I1 I2 I3 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1
++ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 FB VCTRL PHASE_OK
 
 * supply and band
 xregulator VDD VSS EN_REG B0 B1 B2 B3 B4 VREG regulator
@@ -35,6 +35,6 @@ xdummy7 dummy7 PH7 VDD VSS sg13g2_inv_1
 
 * detector, pump and filter
 xpfd REF FB EN_CP UP UPB DN DNB VDD VSS pfd
-xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 PUMP VDD VSS charge_pump
+xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 PUMP VDD VSS charge_pump
 xfilter PUMP VCTRL VSS loop_filter
 .ends pll

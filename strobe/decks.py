@@ -8,7 +8,7 @@ from strobe.spice import ROOT, SimulationError, standard_cells
 TOP = ROOT / "circuits" / "pll.sp"
 STAND_INS = ROOT / "benches" / "stand_ins"
 BLOCKS = ("ring", "buffer", "regulator", "pfd", "charge_pump", "loop_filter", "divider")
-LOGIC_PINS = ("B0", "B1", "B2", "B3", "B4", "P0", "P1", "P2", "I0", "I1", "I2",
+LOGIC_PINS = ("B0", "B1", "B2", "B3", "B4", "P0", "P1", "P2", "I0", "I1", "I2", "I3",
               "EN_REG", "EN_DIV", "EN_CP", "PRESET", "PSEL0", "PSEL1")
 LOGIC_SOURCE_OHMS = 1000
 REF_SOURCE_OHMS = 200
@@ -107,6 +107,7 @@ def code_levels(band, divide_p, icp_code):
         levels[f"B{bit}"] = (band >> bit) & 1
     for bit in range(3):
         levels[f"P{bit}"] = (divide_p >> bit) & 1
+    for bit in range(4):
         levels[f"I{bit}"] = (icp_code >> bit) & 1
     return levels
 
