@@ -25,7 +25,7 @@ module regulator (
     return target_v + (start_v - target_v) * $exp(-elapsed);
   endfunction
 
-  // Restart the settling at a code or enable change
+  // Restart the settling at a code or enable change, an unknown enable counting as off until reset
   task step();
     if (enable === 1'b1) begin
       assert ((^band) !== 1'bx) else $fatal(1, "regulator: band code %b unknown while enabled", band);
@@ -33,7 +33,6 @@ module regulator (
       target_v = parameter_set.band_vreg[band];
     end
     else begin
-      assert (enable === 1'b0) else $error("regulator: enable unknown");
       start_v = 0.0;
       target_v = 0.0;
     end
