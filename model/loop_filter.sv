@@ -11,6 +11,9 @@ module loop_filter (
 );
   model_parameters parameter_set();
 
+  // Allow leakage to carry an idle node 10 mV past a rail, as it does from reset at 0 V
+  localparam real RAIL_MARGIN = 0.01;
+
   // Node voltages: 0 behind R1 on C1, 1 the pump node on C2, 2 VCTRL on C3
   real node[3];
   real capacitance[3];
@@ -89,7 +92,7 @@ module loop_filter (
   task publish();
     vin = node[1];
     vctrl = node[2];
-    if (vctrl < 0.0 || vctrl > parameter_set.vdd) begin
+    if (vctrl < -RAIL_MARGIN || vctrl > parameter_set.vdd + RAIL_MARGIN) begin
       if (!outside) $error("loop_filter: VCTRL %g V outside the rails", vctrl);
       outside = 1'b1;
     end
