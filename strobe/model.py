@@ -1,7 +1,6 @@
 """Real-number model runs in Icarus"""
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -157,3 +156,134 @@ def read_parameters(path):
     parameters["bands"] = [bands[code] for code in range(CODES)]
     check_parameters(parameters)
     return parameters
+
+
+CONTROL = ROOT / "rtl" / "pll_ctrl.sv"
+BENCHES = MODEL / "bench"
+PROBLEM_LINE = re.compile(r"^(ERROR|FATAL|VVP ERROR)\b|^\S+:\d+: error:|Unable to|syntax error", re.IGNORECASE)
+REF_HZ = 50e6
+RECORD_FIELDS = ("time_s", "vctrl", "vreg", "band", "icp", "reg_en", "div_en", "cp_en", "preset", "standby",
+                 "lock", "state")
+
+
+def _sources(top, with_control):
+    files = [MODEL / f"{name}.sv" for name in MODEL_SOURCES]
+    if with_control:
+        files.append(CONTROL)
+    files.append(BENCHES / f"{top}.sv")
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise ModelError("missing model sources: " + ", ".join(missing))
+    return files
+
+
+def _simulate(parameters, top, plusargs, run_dir, with_control=False):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    parameter_file = write_parameters(run_dir / "model.params", parameters)
+    return run_bench(parameter_file, top, plusargs, run_dir, with_control)
+
+
+def run_bench(parameter_file, top, plusargs, run_dir, with_control=False):
+    """Compile the model and one bench of model/bench into run_dir, run it, and return its output lines."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    parameter_file = Path(parameter_file).resolve()
+    program = run_dir / f"{top}.vvp"
+    log = run_dir / f"{top}.log"
+    print(f"iverilog {top} in {run_dir}", flush=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program)]
+                              + [str(path) for path in _sources(top, with_control)],
+                              capture_output=True, text=True, timeout=SIMULATION_TIMEOUT_S)
+    problems = [line for line in (compiled.stdout + compiled.stderr).splitlines() if PROBLEM_LINE.search(line)]
+    if compiled.returncode != 0 or problems:
+        raise ModelError(f"iverilog {top} failed (exit {compiled.returncode}):\n"
+                         + "\n".join(problems[:10] or compiled.stderr.splitlines()[-10:]))
+
+    arguments = ["vvp", "-n", str(program), f"+model_params={parameter_file}"]
+    arguments += [f"+{name}={value}" for name, value in plusargs.items()]
+    try:
+        finished = subprocess.run(arguments, cwd=run_dir, capture_output=True, text=True,
+                                  timeout=SIMULATION_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"vvp {top} ran past {SIMULATION_TIMEOUT_S} s") from None
+    text = finished.stdout + finished.stderr
+    log.write_text(text)
+    lines = text.splitlines()
+    problems = [line for line in lines if PROBLEM_LINE.search(line)]
+    if finished.returncode != 0 or problems:
+        raise ModelError(f"vvp {top} failed (exit {finished.returncode}), see {log}:\n"
+                         + "\n".join(problems[:10] or lines[-10:]))
+    if not any(line == f"{top}: done" or line.startswith(f"{top}: done,") for line in lines):
+        raise ModelError(f"vvp {top} stopped before its end, see {log}")
+    return lines
+
+
+def _results(lines, where):
+    results = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0] == "result":
+            if len(words) != 3:
+                raise ModelError(f"{where}: unparsed result line '{line}'")
+            results[words[1]] = None if words[2] == "none" else _number(words[2], where)
+    return results
+
+
+def cold_start(parameters, n, run_dir, standby_us=100.0, lock_limit_us=400.0):
+    """Run pll_ctrl and the model from reset at divide ratio n, through lock, standby and relock.
+
+    lock_us and relock_us are None when lock does not come within lock_limit_us.
+    """
+    if n not in range(8, 13):
+        raise ModelError(f"N = {n} is outside 8 to 12")
+    print(f"cold start at N = {n}, corner {parameters['corner']}, standby {standby_us} us", flush=True)
+    lines = _simulate(parameters, "cold_start_tb",
+                      {"n": n, "standby_us": f"{standby_us:.6g}",
+                       "lock_limit_cycles": int(round(lock_limit_us * 1e-6 * REF_HZ))},
+                      run_dir, with_control=True)
+    results = _results(lines, f"{run_dir}/cold_start_tb.log")
+    for name in ("band", "icp", "calibration_fail", "lock_us"):
+        if name not in results:
+            raise ModelError(f"cold start printed no {name}")
+    if results["lock_us"] is not None and "relock_us" not in results:
+        raise ModelError("cold start printed no relock_us")
+
+    record = {name: [] for name in RECORD_FIELDS}
+    for line in lines:
+        words = line.split()
+        if words and words[0] == "record":
+            if len(words) != len(RECORD_FIELDS) + 1:
+                raise ModelError(f"unparsed record line '{line}'")
+            for name, word in zip(RECORD_FIELDS, words[1:]):
+                record[name].append(_number(word, "record") if name in ("time_s", "vctrl", "vreg") else int(word))
+    if not record["time_s"]:
+        raise ModelError("cold start recorded nothing")
+
+    outcome = {"band": int(results["band"]), "icp": int(results["icp"]), "lock_us": results["lock_us"],
+               "relock_us": results.get("relock_us"), "calibration_fail": bool(results["calibration_fail"]),
+               "record": record}
+    print(f"cold start N = {n}: band {outcome['band']}, ICP code {outcome['icp']}, lock {outcome['lock_us']} us, "
+          f"relock {outcome['relock_us']} us, calibration fail {outcome['calibration_fail']}", flush=True)
+    return outcome
+
+
+def step_response(parameters, band, icp, vctrl_start, phase_step_s, cycles, run_dir, n=12):
+    """Phase error (s, FB minus REF) at each of the first cycles reference edges after closing the loop."""
+    print(f"phase step {phase_step_s:.3g} s at N = {n}, band {band}, ICP code {icp}, VCTRL {vctrl_start} V",
+          flush=True)
+    lines = _simulate(parameters, "step_response_tb",
+                      {"band": band, "icp": icp, "n": n, "cycles": cycles, "vctrl_start": f"{vctrl_start:.9g}",
+                       "step_s": f"{phase_step_s:.9g}"}, run_dir)
+    errors = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0] == "phase":
+            if len(words) != 4 or not words[1].isdigit():
+                raise ModelError(f"unparsed phase line '{line}'")
+            errors[int(words[1])] = _number(words[3], "phase line")
+    if sorted(errors) != list(range(cycles)):
+        raise ModelError(f"step response gave {len(errors)} of {cycles} cycles")
+    print(f"phase error {errors[0]:.4g} s at the first edge, {errors[cycles - 1]:.4g} s at edge {cycles - 1}",
+          flush=True)
+    return [errors[k] for k in range(cycles)]
