@@ -26,12 +26,17 @@ module model_parameters;
   bit key_seen[KEYS];
   bit band_seen[CODES];
 
-  // Read one number or stop
+  // Read one number or stop, refusing a token with anything after the number
   function automatic real number(int fd, string key);
+    string token;
     real value;
     int count;
-    count = $fscanf(fd, "%g", value);
-    if (count != 1) $fatal(1, "model_params %s: unparsed value after %s", path, key);
+    count = $fscanf(fd, "%s", token);
+    if (count == 1) count = $sscanf(token, "%g", value);
+    for (int i = 0; i < token.len() && count == 1; i++)
+      if (!((token[i] >= "0" && token[i] <= "9") || token[i] == "." || token[i] == "e" || token[i] == "E"
+            || token[i] == "+" || token[i] == "-")) count = 0;
+    if (count != 1) $fatal(1, "model_params %s: unparsed value '%s' after %s", path, token, key);
     return value;
   endfunction
 

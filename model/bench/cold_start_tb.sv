@@ -90,6 +90,7 @@ module cold_start_tb;
     if (lock_ns < 0.0) begin
       $display("result lock_us none");
       $display("cold_start_tb: no lock within %0d reference cycles", lock_limit_cycles);
+      $display("cold_start_tb: done");
       $finish;
     end
     $display("result lock_us %.6f", (lock_ns - reset_end_ns) * 1e-3);

@@ -1,0 +1,126 @@
+// Model block bench
+`timescale 1ns/1fs
+
+module unit_tb;
+  string name;
+
+  // Filter under a current step
+  real filter_current = 0.0;
+  logic filter_sample = 1'b0;
+  real filter_vin, filter_vctrl;
+  loop_filter filter (.current(filter_current), .presetting(1'b0), .preset_level(0.0), .sample(filter_sample),
+                      .vin(filter_vin), .vctrl(filter_vctrl));
+
+  // Ring at forced VREG and VCTRL
+  real ring_vreg = 0.0, ring_vctrl = 0.6, ring_scale = 1.0;
+  logic ring_dead = 1'b1;
+  logic ring_clk, ring_sample;
+  real ring_hz;
+  ring oscillator (.vreg(ring_vreg), .vctrl(ring_vctrl), .freq_scale(ring_scale), .dead(ring_dead),
+                   .clk(ring_clk), .sample(ring_sample), .frequency(ring_hz));
+
+  // Pump with forced UP and DN
+  logic pump_up = 1'b0, pump_dn = 1'b0, pump_enable = 1'b0;
+  logic [3:0] pump_code = 4'd0;
+  real pump_a, pump_level;
+  logic pump_presetting;
+  charge_pump pump (.up(pump_up), .dn(pump_dn), .enable(pump_enable), .preset(1'b0), .psel(2'b00),
+                    .icp(pump_code), .leak_extra_a(0.0), .current(pump_a), .presetting(pump_presetting),
+                    .preset_level(pump_level));
+
+  // Divider on a plain clock
+  logic divider_clk = 1'b0, divider_enable = 1'b0;
+  logic [2:0] divider_p = 3'd0;
+  logic divider_fb;
+  divider count_down (.clk(divider_clk), .enable(divider_enable), .div_p(divider_p), .fb(divider_fb));
+
+  localparam real RING_SPAN_NS = 500.0;
+
+  real times_ns[6] = '{1.0, 5.0, 20.0, 100.0, 400.0, 2000.0};
+
+  task filter_case();
+    real amps;
+    if (!$value$plusargs("amps=%f", amps)) $fatal(1, "unit_tb: no +amps");
+    filter.initialize(0.0);
+    filter_current = amps;
+    for (int k = 0; k < 6; k++) begin
+      #(times_ns[k] - (k ? times_ns[k - 1] : 0.0));
+      filter_sample = ~filter_sample;
+      #0;
+      $display("value vctrl_%0d %.15e %.15e", k, times_ns[k] * 1e-9, filter_vctrl);
+    end
+  endtask
+
+  task ring_case();
+    real start_ns;
+    int edges;
+    if (!$value$plusargs("vreg=%f", ring_vreg)) $fatal(1, "unit_tb: no +vreg");
+    if (!$value$plusargs("vctrl=%f", ring_vctrl)) $fatal(1, "unit_tb: no +vctrl");
+    ring_dead = 1'b0;
+    #20;
+
+    // Count rising edges over a fixed span
+    edges = 0;
+    fork
+      forever @(posedge ring_clk) edges++;
+      #(RING_SPAN_NS);
+    join_any
+    disable fork;
+    $display("value frequency 0 %.15e", ring_hz);
+    $display("value edge_rate 0 %.15e", edges / (RING_SPAN_NS * 1e-9));
+  endtask
+
+  task pump_case();
+    int code;
+    if (!$value$plusargs("code=%d", code)) $fatal(1, "unit_tb: no +code");
+    pump_code = code[3:0];
+    #1 $display("value off 0 %.15e", pump_a);
+    pump_enable = 1'b1;
+    #1 $display("value idle 0 %.15e", pump_a);
+    pump_up = 1'b1;
+    #1 $display("value up 0 %.15e", pump_a);
+    pump_up = 1'b0;
+    pump_dn = 1'b1;
+    #1 $display("value dn 0 %.15e", pump_a);
+  endtask
+
+  task divider_case();
+    int ratio, clocks, first, second;
+    logic was_high;
+    if (!$value$plusargs("ratio=%d", ratio)) $fatal(1, "unit_tb: no +ratio");
+    divider_p = 3'(ratio - 8);
+    #1 divider_enable = 1'b1;
+    clocks = 0;
+    first = -1;
+    second = -1;
+    was_high = 1'b0;
+
+    // Count clocks up to the first two rising FB edges
+    for (int k = 0; k < 3 * ratio && second < 0; k++) begin
+      #1 divider_clk = 1'b1;
+      clocks++;
+      #0;
+      if (divider_fb && !was_high) begin
+        if (first < 0) first = clocks;
+        else second = clocks;
+      end
+      was_high = divider_fb;
+      #1 divider_clk = 1'b0;
+    end
+    $display("value first 0 %0d", first);
+    $display("value period 0 %0d", second - first);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "unit_tb: no +case");
+    wait (filter.parameter_set.loaded && oscillator.parameter_set.loaded && pump.parameter_set.loaded);
+    #1;
+    if (name == "filter") filter_case();
+    else if (name == "ring") ring_case();
+    else if (name == "pump") pump_case();
+    else if (name == "divider") divider_case();
+    else if (name != "params") $fatal(1, "unit_tb: unknown case %s", name);
+    $display("unit_tb: done");
+    $finish;
+  end
+endmodule
