@@ -21,7 +21,7 @@ RTL = ROOT / "rtl" / "pll_ctrl.sv"
 CLOSED_BENCH = ROOT / "benches" / "logic" / "pll_ctrl_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic" / "reset_tb.sv"
 PARAMETERS = ROOT / "tests" / "cases" / "model_typical.params"
-GAIN_SCALES = {"weak_gain": 0.6, "strong_gain": 1.6}
+GAIN_SCALES = {"weak_gain": 0.6, "strong_gain": 1.6, "reversed_gain": -1.0}
 COMPILE_TIMEOUT_S = 120
 RUN_TIMEOUT_S = 600
 
@@ -80,9 +80,12 @@ def typical_gain(text):
 
 
 def scaled_gain(parameters, scale):
-    """A parameter set whose tuning curves are scale times as steep about the mid-window level."""
-    if scale <= 0:
-        raise BenchError(f"gain scale {scale} is not positive")
+    """A parameter set whose tuning curves are scale times as steep about the mid-window level.
+
+    A negative scale makes the frequency rise with VCTRL.
+    """
+    if scale == 0:
+        raise BenchError("a gain scale of zero flattens every tuning curve")
     levels = parameters["vctrl_levels"]
     middle = min(range(len(levels)), key=lambda i: abs(levels[i] - parameters["vdd"] / 2))
     scaled = copy.deepcopy(parameters)
@@ -179,10 +182,10 @@ def main():
     cases += found["cases"]
     icp, gain = typical_gain(text)
 
-    # Run the gain suites on steeper and flatter tuning curves
+    # Run the gain suites on flatter, steeper and reversed tuning curves
     for suite, scale in GAIN_SCALES.items():
         path = model.write_parameters(run_dir / f"model_{suite}.params", scaled_gain(parameters, scale))
-        print(f"{suite}: tuning curves {scale} times as steep in {path.name}", flush=True)
+        print(f"{suite}: tuning curves {scale:+} times as steep in {path.name}", flush=True)
         plusargs = [f"+model_params={path}", f"+suite={suite}", f"+icp_typical={icp}", f"+gain_typical={gain}"]
         text = run_bench(closed_image, suite, plusargs, run_dir)
         found, suite_errors = summary(text, ("failures", "cases"))

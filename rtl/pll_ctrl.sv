@@ -88,10 +88,8 @@ module pll_ctrl #(
   // Convert to binary and take the step since the last edge
   logic [9:0] fb_sampled, fb_previous, fb_step;
 
-  always_comb begin
-    fb_sampled[9] = gray_sync[9];
-    for (int i = 8; i >= 0; i--)
-      fb_sampled[i] = fb_sampled[i + 1] ^ gray_sync[i];
+  for (genvar i = 0; i < 10; i++) begin : gray_to_binary
+    assign fb_sampled[i] = ^(gray_sync >> i);
   end
 
   assign fb_step = fb_sampled - fb_previous;
@@ -118,7 +116,10 @@ module pll_ctrl #(
 
   // Register writes
   logic write_control, write_divide, write_band, write_current, write_status, write_refused;
-  logic divide_valid;
+  logic divide_valid, enable_written, recalibrate_written;
+
+  assign enable_written = reg_wdata[0];
+  assign recalibrate_written = reg_wdata[1];
 
   assign divide_valid = reg_wdata >= 8'd8 && reg_wdata <= 8'd12;
 
@@ -154,7 +155,7 @@ module pll_ctrl #(
   function automatic logic [7:0] saturate_byte(input logic signed [12:0] value);
     if (value < 0) return 8'd0;
     if (value > 13'sd255) return 8'd255;
-    return value[7:0];
+    return 8'(value);
   endfunction
 
   // The code is round(GAIN_TARGET / D) - 1, clamped to 3..15. Each rounding
@@ -402,7 +403,7 @@ module pll_ctrl #(
             if ($signed(gain_difference) <= 0) begin
               state_next = FAIL;
             end else begin
-              icp_next = pump_code(gain_difference[11:0]);
+              icp_next = pump_code(12'(gain_difference));
               psel_next = PRESET_MID;
               div_en_next = 1'b0;
               timer_next = 16'(PRESET_CYCLES);
@@ -488,9 +489,9 @@ module pll_ctrl #(
     end
 
     // Apply enable, recalibration and DIVIDE writes
-    if (write_control && !reg_wdata[0]) begin
+    if (write_control && !enable_written) begin
       state_next = OFF;
-    end else if ((write_control && (reg_wdata[1] || state == OFF)) || (write_divide && enable)) begin
+    end else if ((write_control && (recalibrate_written || state == OFF)) || (write_divide && enable)) begin
       state_next = START;
       retried_next = 1'b0;
       timer_next = 16'(START_CYCLES);

@@ -124,8 +124,13 @@ def test_scaled_gain_leaves_its_input_alone():
     assert original["bands"][0]["freq"] == [700e6, 600e6, 500e6]
 
 
+def test_scaled_gain_reverses():
+    scaled = logic.scaled_gain(small_set([0.3, 0.6, 0.9], [700e6, 600e6, 500e6]), -1.0)
+    assert scaled["bands"][0]["freq"] == pytest.approx([500e6, 600e6, 700e6])
+
+
 def test_scaled_gain_rejects_a_zero_scale():
-    with pytest.raises(logic.BenchError, match="not positive"):
+    with pytest.raises(logic.BenchError, match="zero"):
         logic.scaled_gain(small_set([0.3, 0.6, 0.9], [700e6, 600e6, 500e6]), 0.0)
 
 

@@ -967,6 +967,19 @@ module pll_ctrl_tb;
     end_case();
   endtask
 
+  task automatic case_reversed_gain();
+    begin_case("reversed_gain");
+    reset_controller();
+    wait_fail(CALIBRATION_LIMIT, waited);
+    check(waited >= 0, "no calibration failure with the frequency rising with VCTRL");
+    read_register(GAIN, value);
+    check(value == 8'd0, $sformatf("GAIN reads %0d for a negative difference", value));
+    read_register(COUNT, value);
+    check(value >= 120 && value <= 136, $sformatf("count %0d of the chosen band", value));
+    check_failed_calibration("with the gain reversed");
+    end_case();
+  endtask
+
   // Run the suite named by +suite
   initial begin
     string suite;
@@ -1003,6 +1016,8 @@ module pll_ctrl_tb;
       case_gain("weak_gain", 1);
     end else if (suite == "strong_gain") begin
       case_gain("strong_gain", 0);
+    end else if (suite == "reversed_gain") begin
+      case_reversed_gain();
     end else begin
       $fatal(1, "bench: unknown suite %s", suite);
     end
