@@ -208,6 +208,38 @@ def test_divider_counts(tmp_path, ratio):
     assert found["period"][1] == ratio
 
 
+# Detector and lock window
+
+@pytest.mark.parametrize("lag_ns", [2.0, -2.0])
+def test_pfd_pulse_widths(tmp_path, lag_ns):
+    found = unit(tmp_path, "detector", lag_ns=lag_ns)
+    reset = tiny_parameters()["pfd_reset_s"]
+    leading, trailing = ("up_width", "dn_width") if lag_ns > 0 else ("dn_width", "up_width")
+    assert found[leading][1] == pytest.approx(abs(lag_ns) * 1e-9 + reset, abs=1e-13)
+    assert found[trailing][1] == pytest.approx(reset, abs=1e-13)
+
+
+@pytest.mark.parametrize("lag_ns, inside", [(2.0, 0), (-2.0, 0), (0.2, 1), (-0.2, 1)])
+def test_lock_window(tmp_path, lag_ns, inside):
+    assert unit(tmp_path, "detector", lag_ns=lag_ns)["phase_ok"][1] == inside
+
+
+# Regulator and preset
+
+def test_regulator_settles_first_order(tmp_path):
+    found = unit(tmp_path, "regulator")
+    start, target = 0.5 + 0.02 * 3, 0.5 + 0.02 * 20
+    assert found["start"][1] == pytest.approx(start, rel=1e-9)
+    assert found["one_tau"][1] == pytest.approx(target + (start - target) * np.exp(-1.0), rel=1e-6)
+    assert found["three_tau"][1] == pytest.approx(target + (start - target) * np.exp(-3.0), rel=1e-6)
+    assert found["off"][1] == 0.0
+
+
+def test_preset_relaxes_to_its_level(tmp_path):
+    found = unit(tmp_path, "preset")
+    assert found["one_tau"][1] == pytest.approx(0.6 * (1 - np.exp(-1.0)), rel=1e-6)
+
+
 # Closed loop
 
 def lock_voltage(code, hz):
@@ -239,6 +271,12 @@ def test_cold_start_locks_and_relocks(tmp_path):
     assert 50.0 < outcome["lock_us"] < 200.0
     assert 0.0 < outcome["relock_us"] < 5.0
     assert len(outcome["record"]["time_s"]) == len(outcome["record"]["vctrl"]) > 1000
+
+
+def test_cold_start_needs_the_logic(tmp_path, monkeypatch):
+    monkeypatch.setattr("strobe.model.CONTROL", tmp_path / "absent.sv")
+    with pytest.raises(ModelError, match="missing model sources"):
+        cold_start(tiny_parameters(), 12, tmp_path)
 
 
 def test_cold_start_slow_ring_fails(tmp_path):

@@ -36,6 +36,27 @@ module unit_tb;
 
   localparam real RING_SPAN_NS = 500.0;
 
+  // PFD and lock window on two driven clocks
+  logic ref_clk = 1'b0, fb_clk = 1'b0, detector_enable = 1'b0;
+  logic detector_up, detector_dn, window_ok;
+  pfd detector (.ref_clk(ref_clk), .fb_clk(fb_clk), .enable(detector_enable), .up(detector_up), .dn(detector_dn));
+  lock_window window (.ref_clk(ref_clk), .fb_clk(fb_clk), .up(detector_up), .dn(detector_dn),
+                      .enable(detector_enable), .phase_ok(window_ok));
+
+  // Regulator after a code step
+  logic supply_enable = 1'b0;
+  logic [4:0] supply_band = 5'd0;
+  logic supply_sample = 1'b0;
+  real supply_v;
+  regulator supply (.enable(supply_enable), .band(supply_band), .sample(supply_sample), .vreg(supply_v));
+
+  // Filter held by the preset switch
+  logic hold_on = 1'b0;
+  logic hold_sample = 1'b0;
+  real hold_vin, hold_vctrl;
+  loop_filter held (.current(0.0), .presetting(hold_on), .preset_level(0.6), .sample(hold_sample),
+                    .vin(hold_vin), .vctrl(hold_vctrl));
+
   real times_ns[6] = '{1.0, 5.0, 20.0, 100.0, 400.0, 2000.0};
 
   task filter_case();
@@ -111,14 +132,81 @@ module unit_tb;
     $display("value period 0 %0d", second - first);
   endtask
 
+  // Time the UP and DN pulses of an edge pair and the window verdict
+  real up_rise_ns = -1.0, up_fall_ns = -1.0, dn_rise_ns = -1.0, dn_fall_ns = -1.0;
+
+  always @(posedge detector_up) up_rise_ns = $realtime;
+  always @(negedge detector_up) up_fall_ns = $realtime;
+  always @(posedge detector_dn) dn_rise_ns = $realtime;
+  always @(negedge detector_dn) dn_fall_ns = $realtime;
+
+  task detector_case();
+    real lag_ns, ref_ns;
+    if (!$value$plusargs("lag_ns=%f", lag_ns)) $fatal(1, "unit_tb: no +lag_ns");
+    detector_enable = 1'b1;
+    for (int k = 0; k < 3; k++) begin
+      #(15.0);
+      if (lag_ns > 0.0) begin
+        ref_clk = 1'b1;
+        ref_ns = $realtime;
+        #(lag_ns) fb_clk = 1'b1;
+      end
+      else begin
+        fb_clk = 1'b1;
+        #(-lag_ns) ref_clk = 1'b1;
+        ref_ns = $realtime;
+      end
+      #5;
+      ref_clk = 1'b0;
+      fb_clk = 1'b0;
+    end
+    #20;
+    $display("value up_width 0 %.15e", (up_fall_ns - up_rise_ns) * 1e-9);
+    $display("value dn_width 0 %.15e", (dn_fall_ns - dn_rise_ns) * 1e-9);
+    $display("value up_rise 0 %.15e", (up_rise_ns - ref_ns) * 1e-9);
+    $display("value phase_ok 0 %0d", window_ok);
+  endtask
+
+  // Sample the regulator one and three time constants after a step
+  task regulator_case();
+    real tau_ns;
+    supply_band = 5'd3;
+    supply_enable = 1'b1;
+    supply.settle();
+    tau_ns = supply.parameter_set.vreg_tau_s * 1e9;
+    $display("value start 0 %.15e", supply_v);
+    supply_band = 5'd20;
+    #(tau_ns) supply_sample = ~supply_sample;
+    #0 $display("value one_tau 0 %.15e", supply_v);
+    #(2.0 * tau_ns) supply_sample = ~supply_sample;
+    #0 $display("value three_tau 0 %.15e", supply_v);
+    supply_enable = 1'b0;
+    #0 $display("value off 0 %.15e", supply_v);
+  endtask
+
+  // Release the preset switch one time constant after closing it on an empty filter
+  task preset_case();
+    real tau_ns;
+    tau_ns = held.parameter_set.preset_tau_s * 1e9;
+    held.initialize(0.0);
+    hold_on = 1'b1;
+    #(tau_ns) hold_sample = ~hold_sample;
+    #0 $display("value one_tau 0 %.15e", hold_vctrl);
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", name)) $fatal(1, "unit_tb: no +case");
-    wait (filter.parameter_set.loaded && oscillator.parameter_set.loaded && pump.parameter_set.loaded);
+    wait (filter.parameter_set.loaded && oscillator.parameter_set.loaded && pump.parameter_set.loaded
+          && detector.parameter_set.loaded && window.parameter_set.loaded && supply.parameter_set.loaded
+          && held.parameter_set.loaded);
     #1;
     if (name == "filter") filter_case();
     else if (name == "ring") ring_case();
     else if (name == "pump") pump_case();
     else if (name == "divider") divider_case();
+    else if (name == "detector") detector_case();
+    else if (name == "regulator") regulator_case();
+    else if (name == "preset") preset_case();
     else if (name != "params") $fatal(1, "unit_tb: unknown case %s", name);
     $display("unit_tb: done");
     $finish;
