@@ -64,7 +64,7 @@ module ring (
     return low_hz + across * (high_hz - low_hz);
   endfunction
 
-  // Place each edge after half a period of the present frequency
+  // Place each edge after half a period of the frequency at the last rising edge
   initial begin
     clk = 1'b0;
     sample = 1'b0;
@@ -72,9 +72,11 @@ module ring (
     wait (parameter_set.loaded);
     load();
     forever begin
+      // Wait one delta after asking for fresh values, so that the regulator and filter publish them first
+      sample = ~sample;
+      #0;
       if (dead !== 1'b0 || vreg < VREG_STOP) begin
         frequency = 0.0;
-        sample = ~sample;
         #(POLL_NS);
       end
       else begin
@@ -85,7 +87,6 @@ module ring (
         clk = 1'b1;
         #(half_ns);
         clk = 1'b0;
-        sample = ~sample;
         #(half_ns);
       end
     end

@@ -269,7 +269,11 @@ def cold_start(parameters, n, run_dir, standby_us=100.0, lock_limit_us=400.0):
 
 
 def step_response(parameters, band, icp, vctrl_start, phase_step_s, cycles, run_dir, n=12):
-    """Phase error (s, FB minus REF) at each of the first cycles reference edges after closing the loop."""
+    """Phase error (s, FB minus REF) at each of the first cycles reference edges after closing the loop.
+
+    The first FB edge is placed phase_step_s after the first REF edge on the free-running ring. With FB late the
+    pump sinks current from that REF edge on, so the first error comes out about 0.1% short of the step.
+    """
     print(f"phase step {phase_step_s:.3g} s at N = {n}, band {band}, ICP code {icp}, VCTRL {vctrl_start} V",
           flush=True)
     lines = _simulate(parameters, "step_response_tb",

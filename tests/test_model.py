@@ -252,7 +252,8 @@ def lock_voltage(code, hz):
 def test_step_response_shrinks(tmp_path, step):
     errors = step_response(tiny_parameters(), 18, 5, lock_voltage(18, 600e6), step, 40, tmp_path)
     print("phase error (ps): " + " ".join(f"{1e12 * e:.0f}" for e in errors[:12]))
-    assert errors[0] == pytest.approx(step, abs=2e-12)
+    # A late FB edge sees the UP current for the last 2 ns before it arrives, so allow 1%
+    assert errors[0] == pytest.approx(step, rel=0.01)
     assert 0.0 < errors[1] / step < 0.98
     assert abs(errors[-1]) < 0.2 * abs(step)
 
