@@ -4,6 +4,7 @@
 module cold_start_tb;
   localparam real REF_NS = 20.0;
   localparam int RECORD_CYCLES = 2;
+  localparam int ENTRY_CYCLES = 100;
 
   int n, lock_limit_cycles, standby_cycles, relock_limit_cycles;
   int cycle = 0;
@@ -96,9 +97,16 @@ module cold_start_tb;
     $display("result lock_us %.6f", (lock_ns - reset_end_ns) * 1e-3);
     $display("cold_start_tb: locked on band %0d, ICP code %0d, VCTRL %g V", band, icp, dut.vctrl);
 
-    // Hold standby, then time the relock from its release
+    // Hold standby from the edge where the divider and pump stop, then time the relock from its release
     repeat (20) @(posedge ref_clk);
     @(negedge ref_clk) standby = 1'b1;
+    for (int k = 0; k < ENTRY_CYCLES && !(div_en === 1'b0 && cp_en === 1'b0); k++) @(posedge ref_clk);
+    if (!(div_en === 1'b0 && cp_en === 1'b0)) begin
+      $display("result relock_us none");
+      $display("cold_start_tb: standby not entered within %0d reference cycles", ENTRY_CYCLES);
+      $display("cold_start_tb: done");
+      $finish;
+    end
     repeat (standby_cycles) @(posedge ref_clk);
     @(negedge ref_clk) standby = 1'b0;
     standby_end_ns = $realtime;
