@@ -63,7 +63,7 @@ module loop_filter (
 
   // Advance every node exactly over a span of constant drive
   task advance(real t);
-    real span, growth, a0, a1, a2, g1, g2;
+    real span, growth, decay1, decay2, a0, a1, a2;
     span = t - last_s;
     if (span <= 0.0) return;
     last_s = t;
@@ -78,17 +78,18 @@ module loop_filter (
     // Integrate the charge on the common mode and decay the other two
     a0 = projection[0][0] * node[0] + projection[0][1] * node[1] + projection[0][2] * node[2]
        + gain[0] * drive_a * span;
-    g1 = $exp(rate[1] * span);
-    a1 = (projection[1][0] * node[0] + projection[1][1] * node[1] + projection[1][2] * node[2]) * g1
-       + gain[1] * drive_a * (g1 - 1.0) / rate[1];
-    g2 = $exp(rate[2] * span);
-    a2 = (projection[2][0] * node[0] + projection[2][1] * node[1] + projection[2][2] * node[2]) * g2
-       + gain[2] * drive_a * (g2 - 1.0) / rate[2];
+    decay1 = $exp(rate[1] * span);
+    a1 = (projection[1][0] * node[0] + projection[1][1] * node[1] + projection[1][2] * node[2]) * decay1
+       + gain[1] * drive_a * (decay1 - 1.0) / rate[1];
+    decay2 = $exp(rate[2] * span);
+    a2 = (projection[2][0] * node[0] + projection[2][1] * node[1] + projection[2][2] * node[2]) * decay2
+       + gain[2] * drive_a * (decay2 - 1.0) / rate[2];
     node[0] = a0 * mode[0][0] + a1 * mode[1][0] + a2 * mode[2][0];
     node[1] = a0 * mode[0][1] + a1 * mode[1][1] + a2 * mode[2][1];
     node[2] = a0 * mode[0][2] + a1 * mode[1][2] + a2 * mode[2][2];
   endtask
 
+  // Publish the pump node and VCTRL
   task publish();
     vin = node[1];
     vctrl = node[2];
