@@ -180,6 +180,11 @@ def test_ring_beyond_levels(tmp_path):
     assert found["frequency"][1] == pytest.approx(table(10, 2) + slope * 0.1, rel=1e-9)
 
 
+def test_ring_follows_frequency_scale(tmp_path):
+    found = unit(tmp_path, "ring", vreg=0.7, vctrl=0.6, scale=0.97)
+    assert found["frequency"][1] == pytest.approx(0.97 * table(10, 1), rel=1e-9)
+
+
 def test_ring_stops_at_low_vreg(tmp_path):
     found = unit(tmp_path, "ring", vreg=0.1, vctrl=0.6)
     assert found["frequency"][1] == 0.0
@@ -197,6 +202,11 @@ def test_pump_currents(tmp_path, code):
     assert found["idle"][1] == pytest.approx(leak, rel=1e-9)
     assert found["up"][1] == pytest.approx(leak - parameters["icp_sink"][code], rel=1e-9)
     assert found["dn"][1] == pytest.approx(leak + parameters["icp_source"][code], rel=1e-9)
+
+
+def test_pump_takes_extra_leakage(tmp_path):
+    found = unit(tmp_path, "pump", code=4, extra_a=3e-9)
+    assert found["off"][1] == pytest.approx(tiny_parameters()["leak_a"] + 3e-9, rel=1e-9)
 
 
 # Divider

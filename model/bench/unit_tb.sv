@@ -23,9 +23,10 @@ module unit_tb;
   logic pump_up = 1'b0, pump_dn = 1'b0, pump_enable = 1'b0;
   logic [3:0] pump_code = 4'd0;
   real pump_a, pump_level;
+  real pump_extra_a = 0.0;
   logic pump_presetting;
   charge_pump pump (.up(pump_up), .dn(pump_dn), .enable(pump_enable), .preset(1'b0), .psel(2'b00),
-                    .icp(pump_code), .leak_extra_a(0.0), .current(pump_a), .presetting(pump_presetting),
+                    .icp(pump_code), .leak_extra_a(pump_extra_a), .current(pump_a), .presetting(pump_presetting),
                     .preset_level(pump_level));
 
   // Divider on a plain clock
@@ -77,6 +78,7 @@ module unit_tb;
     int edges;
     if (!$value$plusargs("vreg=%f", ring_vreg)) $fatal(1, "unit_tb: no +vreg");
     if (!$value$plusargs("vctrl=%f", ring_vctrl)) $fatal(1, "unit_tb: no +vctrl");
+    if (!$value$plusargs("scale=%f", ring_scale)) ring_scale = 1.0;
     ring_dead = 1'b0;
     #20;
 
@@ -94,6 +96,7 @@ module unit_tb;
   task pump_case();
     int code;
     if (!$value$plusargs("code=%d", code)) $fatal(1, "unit_tb: no +code");
+    if (!$value$plusargs("extra_a=%f", pump_extra_a)) pump_extra_a = 0.0;
     pump_code = code[3:0];
     #1 $display("value off 0 %.15e", pump_a);
     pump_enable = 1'b1;
