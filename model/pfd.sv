@@ -23,10 +23,10 @@ module pfd (
     clear <= #(parameter_set.pfd_reset_s * 1e9) (up & dn);
 
   always @(posedge ref_clk or posedge reset)
-    if (reset) up <= 1'b0;
+    if (reset !== 1'b0) up <= 1'b0;
     else up <= 1'b1;
 
   always @(posedge fb_clk or posedge reset)
-    if (reset) dn <= 1'b0;
+    if (reset !== 1'b0) dn <= 1'b0;
     else dn <= 1'b1;
 endmodule
