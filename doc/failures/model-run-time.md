@@ -6,5 +6,6 @@ filter looped over its three modes, and the regulator evaluated its exponential 
 
 The ring now copies its table into local arrays once, keeps the last band row and VCTRL segment between cycles and
 uses static functions. The filter update is written out for its three modes, and the regulator returns its settled
-value without an exponential once 40 time constants have passed. The same run takes 1.9 s, and a cold start to
-205 µs at N = 12 with pll_ctrl takes 3.5 to 4.0 s.
+value without an exponential once 40 time constants have passed. The same run takes 1.9 s. A cold start with pll_ctrl, through
+lock, 100 µs of standby and relock (about 205 µs), now takes 1.4 to 3.8 s of CPU for N = 8 to 12 with the measured
+typical set, on a machine shared with other runs.
