@@ -112,7 +112,7 @@ module pll_ctrl_tb;
     string path, line, key;
     int fd, count, code;
     real vreg_v;
-    real f[8];
+    real f[12];
     bit sink_seen, source_seen, window_seen, reset_seen;
     int bands_seen;
     sink_seen = 0;
@@ -152,8 +152,8 @@ module pll_ctrl_tb;
         reset_pulse_ns = reset_pulse_ns * 1.0e9;
         reset_seen = (count == 2);
       end else if (key == "band") begin
-        count = $sscanf(line, "%s %d %g %g %g %g %g %g %g %g %g", key, code, vreg_v,
-                        f[0], f[1], f[2], f[3], f[4], f[5], f[6], f[7]);
+        count = $sscanf(line, "%s %d %g %g %g %g %g %g %g %g %g %g %g %g %g", key, code, vreg_v,
+                        f[0], f[1], f[2], f[3], f[4], f[5], f[6], f[7], f[8], f[9], f[10], f[11]);
         if (levels >= 3 && count == levels + 3 && code >= 0 && code < 32) begin
           band_mid_hz[code] = f[levels / 2];
           bands_seen++;
@@ -223,7 +223,6 @@ module pll_ctrl_tb;
   int lock_rises = 0;
   int lock_falls = 0;
   int closes = 0;
-  int releases = 0;
   int last_band_change = 0;
   int min_trial_spacing = 1 << 30;
   int level_start = 0;
@@ -280,7 +279,6 @@ module pll_ctrl_tb;
       if (sequence_checks) check(!preset, "pump enabled with the preset closed");
       release_time = last_ref_rise;
       release_pending = 1;
-      releases++;
       if (preset_before) begin
         closes++;
         if (sequence_checks && (low_hold > 0 || high_hold > 0)) begin
@@ -723,7 +721,7 @@ module pll_ctrl_tb;
   // Open the pump and hold the window high, so that only the count can see the offset
   task automatic case_frequency_offset();
     longint base;
-    int deviation, slip_at_drop;
+    int deviation;
     begin_case("frequency_offset");
     cold_start(12, waited);
     check(waited >= 0, "no lock before the offset");
@@ -807,7 +805,6 @@ module pll_ctrl_tb;
   endtask
 
   task automatic case_held_offset(input string name, input real offset_ns);
-    int closes_before;
     real error_seen;
     begin_case(name);
     reset_controller();
