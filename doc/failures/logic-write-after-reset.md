@@ -7,5 +7,5 @@ without a bad-write flag.
 
 The synchroniser stays, because a release on the raw rst_n would leave every flip-flop with a recovery path from an
 asynchronous pin. You must leave two reference edges after rst_n rises before the first register write. The bench
-now waits three edges, and the cold start at N = 8 locks at 400.00 MHz (logic bench, model on the measured typical parameter
-set).
+now waits three edges, and the cold start at N = 8 locks at 400.00 MHz (logic bench, model on the measured typical
+parameter set).
