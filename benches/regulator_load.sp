@@ -32,8 +32,8 @@ IPULSE vreg 0 pulse(0 0 0 50p 50p 158p 1)
 set noaskquit
 op
 set vdd_value = "$&v(vdd)"
-set first = 0.43
-set ratio = 1.022993
+set first = 0.446
+set ratio = 1.0218
 set exponent = 3.3492
 
 foreach code 0 16 31
@@ -57,7 +57,7 @@ foreach code 0 16 31
   alter @istep[pulse] = [ 0 $step 2u 1n 1n 3u 10u ]
 
   * step the load up at 2 us and back at 5 us
-  echo "progress = load step at code $code"
+  echo "regulator: load step at code $code"
   tran 2n 8u 0 5n
   meas tran before avg v(vreg) from=1.5u to=2u
   meas tran loaded avg v(vreg) from=4.5u to=5u
@@ -83,7 +83,7 @@ end
 * Replace 40 percent of the code 31 load by quarter-period pulses at 1.2 GHz.
 * The step source carries the pulses' average at the operating point and drops out at t = 0,
 * so the average load stays the same and the run can be short.
-echo "progress = pulse ripple at code 31"
+echo "regulator: pulse ripple at code 31"
 let average = 0.4*$step/0.2
 let peak = 4*average
 let reduced = $load/0.6
@@ -97,6 +97,6 @@ meas tran pulsed avg v(vreg) from=0.1u to=0.4u
 let ripple_mv = (ripple_high - ripple_low)*1000
 echo "ripple_mv_pp_code31 = $&ripple_mv"
 echo "vreg_pulsed_code31 = $&pulsed"
-echo "progress = done"
+echo "regulator: done"
 .endc
 .end

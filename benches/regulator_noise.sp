@@ -30,13 +30,13 @@ RLOAD vreg 0 1k
 set noaskquit
 op
 set vdd_value = "$&v(vdd)"
-set first = 0.43
-set ratio = 1.022993
+set first = 0.446
+set ratio = 1.0218
 set exponent = 3.3492
 
 * Run codes 0, 16 and 31 with the default solver, because KLU gives wrong .noise results.
 foreach code 0 16 31
-  echo "progress = noise at code $code"
+  echo "regulator: noise at code $code"
   let b4 = floor($code/16)
   let b3 = floor($code/8) - 2*floor($code/16)
   let b2 = floor($code/4) - 2*floor($code/8)
@@ -67,6 +67,6 @@ foreach code 0 16 31
   echo "noise_peak_nv_code$code = $&peak_nv"
   echo "noise_above_12nv_up_to_mhz_code$code = $&crossing_mhz"
 end
-echo "progress = done"
+echo "regulator: done"
 .endc
 .end

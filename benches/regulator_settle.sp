@@ -30,9 +30,9 @@ BLOAD vreg 0 i = 0.5m*pow(max(v(vreg), 0)/0.5, 3.3492)
 
 .control
 set noaskquit
-echo "progress = transient, 65 us"
+echo "regulator: transient, 65 us"
 tran 5n 65u 0 10n
-echo "progress = measuring"
+echo "regulator: measuring"
 
 * find the last time VREG is over 1 mV from its value at the end of each window
 set labels = ( full_up full_down step8_up_0to8 step8_up_8to16 step8_up_16to24 step8_down_24to16 )
@@ -54,6 +54,6 @@ repeat 6
   let next = $index + 1
   set index = "$&next"
 end
-echo "progress = done"
+echo "regulator: done"
 .endc
 .end

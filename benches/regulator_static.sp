@@ -1,5 +1,4 @@
 Regulator static sweep
-.include corner.spice
 .include circuits/regulator.sp
 
 * supply the block
@@ -27,14 +26,14 @@ RLOAD vreg 0 1k
 .control
 set noaskquit
 option klu
-echo "progress = starting static sweep"
+echo "regulator: starting static sweep"
 op
 set vdd_value = "$&v(vdd)"
 echo "vdd = $vdd_value"
 
 * set the ideal taps and the ring current law
-set first = 0.43
-set ratio = 1.022993
+set first = 0.446
+set ratio = 1.0218
 set exponent = 3.3492
 
 * sweep every code
@@ -85,7 +84,7 @@ echo "worst_error_mv = $worst_error"
 echo "worst_loss_uw = $worst_loss"
 
 * check supply dependence at code 16
-echo "progress = supply dependence"
+echo "regulator: supply dependence"
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = 0
@@ -105,7 +104,7 @@ alter ven dc = $vdd_value
 alter vb4 dc = $vdd_value
 
 * disable
-echo "progress = enable low"
+echo "regulator: enable low"
 alter ven dc = 0
 op
 let supply_ua = -i(vsupply)*1e6
@@ -114,7 +113,7 @@ echo "supply_ua_en_low = $&supply_ua"
 alter ven dc = $vdd_value
 
 * measure input capacitance of B0 and EN
-echo "progress = input capacitance"
+echo "regulator: input capacitance"
 alter vb0 ac = 1
 ac lin 1 1meg 1meg
 let cin_ff = abs(imag(i(vb0)))/(2*pi*1meg)*1e15
@@ -124,6 +123,6 @@ alter ven ac = 1
 ac lin 1 1meg 1meg
 let cin_ff = abs(imag(i(ven)))/(2*pi*1meg)*1e15
 echo "cin_en_ff = $&cin_ff"
-echo "progress = done"
+echo "regulator: done"
 .endc
 .end

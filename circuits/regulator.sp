@@ -34,39 +34,39 @@ XMD4P b4_on b4_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 
 * divide the supply into 32 taps
 XMFOOT string_foot en_on VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u $ about 30 ohm, under 1 mV drop at the string current
-XRBOT string_foot tap0 VSS rppd w=8u l=529.7599u b=0 $ sets code 0
-XRS0 tap0 tap1 VSS rppd w=8u l=11.9170u b=0 $ 2.3 percent geometric step, 8u wide so contact drift stays small
-XRS1 tap1 tap2 VSS rppd w=8u l=12.1972u b=0 $ 2.3 percent step
-XRS2 tap2 tap3 VSS rppd w=8u l=12.4838u b=0 $ 2.3 percent step
-XRS3 tap3 tap4 VSS rppd w=8u l=12.7771u b=0 $ 2.3 percent step
-XRS4 tap4 tap5 VSS rppd w=8u l=13.0771u b=0 $ 2.3 percent step
-XRS5 tap5 tap6 VSS rppd w=8u l=13.3839u b=0 $ 2.3 percent step
-XRS6 tap6 tap7 VSS rppd w=8u l=13.6979u b=0 $ 2.3 percent step
-XRS7 tap7 tap8 VSS rppd w=8u l=14.0191u b=0 $ 2.3 percent step
-XRS8 tap8 tap9 VSS rppd w=8u l=14.3476u b=0 $ 2.3 percent step
-XRS9 tap9 tap10 VSS rppd w=8u l=14.6837u b=0 $ 2.3 percent step
-XRS10 tap10 tap11 VSS rppd w=8u l=15.0275u b=0 $ 2.3 percent step
-XRS11 tap11 tap12 VSS rppd w=8u l=15.3793u b=0 $ 2.3 percent step
-XRS12 tap12 tap13 VSS rppd w=8u l=15.7391u b=0 $ 2.3 percent step
-XRS13 tap13 tap14 VSS rppd w=8u l=16.1072u b=0 $ 2.3 percent step
-XRS14 tap14 tap15 VSS rppd w=8u l=16.4837u b=0 $ 2.3 percent step
-XRS15 tap15 tap16 VSS rppd w=8u l=16.8689u b=0 $ 2.3 percent step
-XRS16 tap16 tap17 VSS rppd w=8u l=17.2630u b=0 $ 2.3 percent step
-XRS17 tap17 tap18 VSS rppd w=8u l=17.6661u b=0 $ 2.3 percent step
-XRS18 tap18 tap19 VSS rppd w=8u l=18.0785u b=0 $ 2.3 percent step
-XRS19 tap19 tap20 VSS rppd w=8u l=18.5004u b=0 $ 2.3 percent step
-XRS20 tap20 tap21 VSS rppd w=8u l=18.9320u b=0 $ 2.3 percent step
-XRS21 tap21 tap22 VSS rppd w=8u l=19.3735u b=0 $ 2.3 percent step
-XRS22 tap22 tap23 VSS rppd w=8u l=19.8252u b=0 $ 2.3 percent step
-XRS23 tap23 tap24 VSS rppd w=8u l=20.2872u b=0 $ 2.3 percent step
-XRS24 tap24 tap25 VSS rppd w=8u l=20.7599u b=0 $ 2.3 percent step
-XRS25 tap25 tap26 VSS rppd w=8u l=21.2434u b=0 $ 2.3 percent step
-XRS26 tap26 tap27 VSS rppd w=8u l=21.7381u b=0 $ 2.3 percent step
-XRS27 tap27 tap28 VSS rppd w=8u l=22.2441u b=0 $ 2.3 percent step
-XRS28 tap28 tap29 VSS rppd w=8u l=22.7618u b=0 $ 2.3 percent step
-XRS29 tap29 tap30 VSS rppd w=8u l=23.2913u b=0 $ 2.3 percent step
-XRS30 tap30 tap31 VSS rppd w=8u l=23.8331u b=0 $ 2.3 percent step
-XRTOP tap31 VDD VSS rppd w=8u l=159.9716u b=0 $ sets code 31
+XRBOT string_foot tap0 VSS rppd w=8u l=545.7788u b=0 $ sets code 0
+XRS0 tap0 tap1 VSS rppd w=8u l=11.8980u b=0 $ 2.2 percent geometric step, 8u wide so contact drift stays small
+XRS1 tap1 tap2 VSS rppd w=8u l=12.1574u b=0 $ 2.2 percent step
+XRS2 tap2 tap3 VSS rppd w=8u l=12.4224u b=0 $ 2.2 percent step
+XRS3 tap3 tap4 VSS rppd w=8u l=12.6932u b=0 $ 2.2 percent step
+XRS4 tap4 tap5 VSS rppd w=8u l=12.9699u b=0 $ 2.2 percent step
+XRS5 tap5 tap6 VSS rppd w=8u l=13.2526u b=0 $ 2.2 percent step
+XRS6 tap6 tap7 VSS rppd w=8u l=13.5416u b=0 $ 2.2 percent step
+XRS7 tap7 tap8 VSS rppd w=8u l=13.8368u b=0 $ 2.2 percent step
+XRS8 tap8 tap9 VSS rppd w=8u l=14.1384u b=0 $ 2.2 percent step
+XRS9 tap9 tap10 VSS rppd w=8u l=14.4466u b=0 $ 2.2 percent step
+XRS10 tap10 tap11 VSS rppd w=8u l=14.7616u b=0 $ 2.2 percent step
+XRS11 tap11 tap12 VSS rppd w=8u l=15.0834u b=0 $ 2.2 percent step
+XRS12 tap12 tap13 VSS rppd w=8u l=15.4122u b=0 $ 2.2 percent step
+XRS13 tap13 tap14 VSS rppd w=8u l=15.7482u b=0 $ 2.2 percent step
+XRS14 tap14 tap15 VSS rppd w=8u l=16.0915u b=0 $ 2.2 percent step
+XRS15 tap15 tap16 VSS rppd w=8u l=16.4423u b=0 $ 2.2 percent step
+XRS16 tap16 tap17 VSS rppd w=8u l=16.8007u b=0 $ 2.2 percent step
+XRS17 tap17 tap18 VSS rppd w=8u l=17.1670u b=0 $ 2.2 percent step
+XRS18 tap18 tap19 VSS rppd w=8u l=17.5412u b=0 $ 2.2 percent step
+XRS19 tap19 tap20 VSS rppd w=8u l=17.9236u b=0 $ 2.2 percent step
+XRS20 tap20 tap21 VSS rppd w=8u l=18.3143u b=0 $ 2.2 percent step
+XRS21 tap21 tap22 VSS rppd w=8u l=18.7136u b=0 $ 2.2 percent step
+XRS22 tap22 tap23 VSS rppd w=8u l=19.1215u b=0 $ 2.2 percent step
+XRS23 tap23 tap24 VSS rppd w=8u l=19.5384u b=0 $ 2.2 percent step
+XRS24 tap24 tap25 VSS rppd w=8u l=19.9643u b=0 $ 2.2 percent step
+XRS25 tap25 tap26 VSS rppd w=8u l=20.3995u b=0 $ 2.2 percent step
+XRS26 tap26 tap27 VSS rppd w=8u l=20.8443u b=0 $ 2.2 percent step
+XRS27 tap27 tap28 VSS rppd w=8u l=21.2987u b=0 $ 2.2 percent step
+XRS28 tap28 tap29 VSS rppd w=8u l=21.7630u b=0 $ 2.2 percent step
+XRS29 tap29 tap30 VSS rppd w=8u l=22.2374u b=0 $ 2.2 percent step
+XRS30 tap30 tap31 VSS rppd w=8u l=22.7222u b=0 $ 2.2 percent step
+XRTOP tap31 VDD VSS rppd w=8u l=158.6950u b=0 $ sets code 31
 
 * select one tap
 XMT0_0_0N tap0 b0_bar mux1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ low series resistance, its noise adds to the string's

@@ -127,8 +127,8 @@ def phase_loads(vdd):
 RING_KICK = (".ic v({p}N0)={{0.085*vclamp}} v({p}N4)={{0.54*vclamp}} v({p}N2)={{0.54*vclamp}} "
              "v({p}N6)={{0.085*vclamp}} v({p}N1)={{0.085*vclamp}} v({p}N5)={{0.54*vclamp}} "
              "v({p}N3)={{0.54*vclamp}} v({p}N7)={{0.085*vclamp}}")
-TAP_BOTTOM = 0.4303
-TAP_STEP = 1.023
+TAP_BOTTOM = 0.446
+TAP_STEP = 1.0218
 
 
 def expected_vreg(code, vdd):
