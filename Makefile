@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
+SHELL := /bin/bash
 
 .PHONY: signoff test unit plots clean loop-whole settle block
 
@@ -30,26 +31,31 @@ plots:
 clean:
 	rm -rf build
 
-# whole transistor loop at the typical corner, 4.5 us after closing (hours of CPU)
-WHOLE := build/loop-whole
-loop-whole:
-	$(PYTHON) tools/hand_inputs.py typical $(WHOLE)
-	echo "# written by make loop-whole (benches/loop.py), schematic, typical corner" > doc/runs/loop-whole.txt
-	SIGNOFF_HEADER=$(WHOLE)/header.spice SIGNOFF_NETLIST=$(WHOLE)/cells.spice SIGNOFF_DIR=$(CURDIR)/$(WHOLE) \
-	SIGNOFF_CORNER=typical LOOP_WHOLE_US=4.5 $(PYTHON) benches/loop.py >> doc/runs/loop-whole.txt; \
-	status=$$?; cat doc/runs/loop-whole.txt; exit $$status
-
-# VREG settling after the largest band steps, regulator and ring, at one corner
+# Runs outside CI go through signoff sim on runs/long.toml, one corner and one core at a time.
+# Each record in doc/runs/ keeps the bench's own log under the command that wrote it.
+LONG := runs/long.toml
 CORNER ?= slow
+
+# whole transistor loop at the typical corner, 4.5 us after closing (hours of CPU)
+loop-whole:
+	@mkdir -p build
+	@echo "# written by make loop-whole (signoff sim $(LONG) loop_whole --corner typical -j 1), schematic, typical corner" > doc/runs/loop-whole.txt
+	signoff sim $(LONG) loop_whole --corner typical -j 1 | tee build/loop-whole.txt; \
+	status=$${PIPESTATUS[0]}; \
+	cat build/signoff/long.sim.loop_whole/spec/loop_whole/typical/command.log >> doc/runs/loop-whole.txt; \
+	cat build/loop-whole.txt >> doc/runs/loop-whole.txt; exit $$status
+
+# VREG settling after the largest band steps on the loaded oscillator, at one corner
 settle:
-	$(PYTHON) tools/hand_inputs.py $(CORNER) build/settle-$(CORNER)
-	echo "# written by make settle CORNER=$(CORNER) (benches/settle.py), schematic" > doc/runs/settle-$(CORNER).txt
-	SIGNOFF_HEADER=build/settle-$(CORNER)/header.spice SIGNOFF_NETLIST=build/settle-$(CORNER)/cells.spice \
-	SIGNOFF_DIR=build/settle-$(CORNER) SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/settle.py >> doc/runs/settle-$(CORNER).txt; \
-	status=$$?; cat doc/runs/settle-$(CORNER).txt; exit $$status
+	@mkdir -p build
+	@echo "# written by make settle CORNER=$(CORNER) (signoff sim $(LONG) settle --corner $(CORNER) -j 1), schematic" > doc/runs/settle-$(CORNER).txt
+	signoff sim $(LONG) settle --corner $(CORNER) -j 1 | tee build/settle-$(CORNER).txt; \
+	status=$${PIPESTATUS[0]}; \
+	cat build/signoff/long.sim.settle/spec/settle/$(CORNER)/command.log >> doc/runs/settle-$(CORNER).txt; \
+	cat build/settle-$(CORNER).txt >> doc/runs/settle-$(CORNER).txt; exit $$status
 
 # one block bench at one corner, for example make block BENCH=ring_tune CORNER=slow
 block:
 	@test -n "$(BENCH)" || { echo "name a bench: make block BENCH=ring_tune"; exit 1; }
-	$(PYTHON) tools/hand_inputs.py $(CORNER) build/blocks/$(BENCH)-$(CORNER) --block
-	cd build/blocks/$(BENCH)-$(CORNER) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/$(BENCH).sp
+	signoff sim $(LONG) $(BENCH) --corner $(CORNER) -j 1
+	@grep -h " = " build/signoff/long.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/run.log

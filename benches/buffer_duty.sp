@@ -1,8 +1,5 @@
 phase buffer duty cycle, delay and supply current
 
-* swap corner.spice for the corner under test
-.include corner.spice
-.include sg13g2_stdcell.spice
 .include circuits/buffer.sp
 
 .param vregset=0.5 freq=600e6

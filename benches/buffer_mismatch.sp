@@ -1,10 +1,5 @@
 phase buffer duty cycle and delay spread over mismatch
 
-* corner_mismatch.spice is a corner header with the lv MOS section set to its _mismatch twin.
-* The kit draws mismatch once, when the deck loads, and neither reset nor mc_source redraws it.
-* Run one session for each sample, changing .option seed in corner_mismatch.spice.
-.include corner_mismatch.spice
-.include sg13g2_stdcell.spice
 .include circuits/buffer.sp
 
 .param vreg=0.5 freq=600e6

@@ -1,8 +1,5 @@
 phase buffer supply current with the ring stopped
 
-* swap corner.spice for the corner under test
-.include corner.spice
-.include sg13g2_stdcell.spice
 .include circuits/buffer.sp
 
 VLOAD vload 0 {vdd}

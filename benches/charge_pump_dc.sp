@@ -1,7 +1,5 @@
 Charge pump DC currents, leakage and supply
 
-* Swap typical for slow or fast to change the corner
-.include corner.spice
 .include circuits/charge_pump.sp
 .options method=trap
 

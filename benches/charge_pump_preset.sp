@@ -1,7 +1,5 @@
 Charge pump preset into the loop filter
 
-* Swap typical for slow or fast to change the corner
-.include corner.spice
 .include circuits/charge_pump.sp
 .include circuits/loop_filter.sp
 .options method=trap

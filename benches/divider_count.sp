@@ -1,8 +1,5 @@
 Divider count, latency after EN and CLK load
 
-* include the corner header that make block writes into the run folder
-.include corner.spice
-.include sg13g2_stdcell.spice
 .include circuits/divider.sp
 
 .param fclk=700e6

@@ -1,7 +1,5 @@
 Loop filter impedance and resistor values
 
-* Swap typical for slow or fast to change the corner
-.include corner.spice
 .include circuits/loop_filter.sp
 .include circuits/charge_pump.sp
 

@@ -1,8 +1,5 @@
 PFD transfer and minimum pulse width
 
-* include the corner header that make block writes into the run folder
-.include corner.spice
-.include sg13g2_stdcell.spice
 .include circuits/pfd.sp
 
 .param offset=0

@@ -1,5 +1,4 @@
 Regulator load step and ripple
-.include corner.spice
 .include circuits/regulator.sp
 
 .options method=trap

@@ -1,5 +1,4 @@
 Regulator output noise
-.include corner.spice
 .include circuits/regulator.sp
 
 * supply the block

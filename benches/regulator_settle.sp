@@ -1,5 +1,4 @@
 Regulator settling after code steps
-.include corner.spice
 .include circuits/regulator.sp
 
 .options method=trap

@@ -1,7 +1,5 @@
 Ring at 600 MHz, phase spacing, supply current and VCTRL charge
 
-* corner header, swap for slow or fast
-.include corner.spice
 .include circuits/ring.sp
 
 * two buffer gate loads on every phase until the buffer exists

@@ -1,7 +1,5 @@
 Ring start-up and coupled mode from several starting states
 
-* corner header, swap for slow or fast
-.include corner.spice
 .include circuits/ring.sp
 
 * two buffer gate loads on every phase until the buffer exists

@@ -18,19 +18,9 @@ SETTLE_TARGET = 0.02
 
 
 def settle_deck(header, cells, vdd, first, second):
-    """The largest step of the band code on the regulator and ring, VREG watched until it settles."""
+    """The largest step of the band code on the loaded oscillator, VREG watched until it settles."""
     body = [
-        "* band step",
-        decks.includes(header, cells),
-        "Vss VSS 0 dc 0",
-        f"Vdd VDD 0 dc {vdd}",
-        decks.logic_sources(dict(decks.code_levels(first, 0, 0), EN_REG=1), vdd),
-        f"Vforce force 0 dc {vdd / 2}",
-        "Rforce force VCTRL 100",
-        decks.top_instances(("regulator", "ring")),
-        f".param vclamp={decks.expected_vreg(first, vdd):.4f}",
-        decks.RING_KICK.format(p=""),
-        ".options method=trap klu",
+        decks.oscillator(header, cells, vdd, first, f"dc {vdd / 2}"),
         ".control",
         f"save v(VREG) v(xregulator.tap{second})",
         f"stop when time > {START:.4g}",
