@@ -1,5 +1,9 @@
 # Divider miscounts at 1.2 GHz, slow corner
 
-benches/divider_margin.sp at the slow corner counts correctly at 900, 1000 and 1100 MHz for N = 8 and N = 15. At 1200 MHz FB never rises with N = 8, and N = 15 counts 14. At 1400 MHz both counts are right again, so the limit is not a clean frequency boundary.
+The first margin bench drove CLK from a kit buf_2 and tried N = 8 and N = 15 only. At the slow corner it counted right at 900, 1000 and 1100 MHz, while at 1200 MHz FB never rose with N = 8 and N = 15 counted 14. At 1400 MHz both counts were right again, so the limit is not a clean frequency boundary.
 
-The likely cause is the MODIN path of the first cell. MODIN changes two latch delays after a rising edge of that cell's own output and must settle before the next CLK rising edge, so some clock periods place it inside the latch setup window. This was not traced further because the operating clock is at most 750 MHz and the divider passes up to 1100 MHz. No fix was made. You should read divider_max_clk_mhz as the last frequency of an unbroken run of passes from the bottom of the sweep.
+`benches/divider_margin.sp` now drives CLK from a phase buffer with the phase load on PH0 (a buf_8 input and 50 fF), as in the PLL, and tries N = 8 to 12. At the slow corner N = 8, 9, 11 and 12 count right up to 1100 MHz. At 1200 MHz N = 8, 9 and 12 give fewer than three FB edges and N = 11 counts 10. N = 10 counts right up to 1500 MHz. At the typical and fast corners every N counts right up to 1600 MHz, the top of the sweep.
+
+The limit moves with the modulus pattern and not with N, which points at the modulus path of the first cell. MODIN of the first cell is the second cell's MODOUT, which changes one latch delay after q1 rises. It then passes the AND gate and must reach the first cell's modulus latch before the next CLK rising edge, so two latch delays and a gate must fit in one CLK period.
+
+The divider does not have to run there. `benches/divider_need.sp` finds the band that the search chooses for N = 12 and runs the ring, with its buffers and the divider on PH0, at VCTRL = 0 V. At the slow corner the ring then reaches 939 MHz on band 26, and the divider counts 12 and 8 from the ring's own PH0. The divider's 1100 MHz leaves 17% above that, so no change was made. A faster first cell is the fix if the extracted divider or ring moves these figures closer. You can find the figures of every corner in doc/runs/divider.md.
