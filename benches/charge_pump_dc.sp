@@ -1,7 +1,5 @@
 Charge pump DC currents, leakage and supply
 
-* Swap typical for slow or fast to change the corner
-.include corner.spice
 .include circuits/charge_pump.sp
 .options method=trap
 
@@ -32,8 +30,10 @@ VI1 i1_source 0 0
 RI1 i1_source I1 1k
 VI2 i2_source 0 0
 RI2 i2_source I2 1k
+VI3 i3_source 0 0
+RI3 i3_source I3 1k
 
-Xpump UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 VOUT VDD 0 charge_pump
+Xpump UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 I3 VOUT VDD 0 charge_pump
 
 * Load a second pump in preset with the filter
 Vsupply_preset VDD_PRESET 0 {vdd}
@@ -41,7 +41,7 @@ VHOLD hold_source 0 {vdd}
 RHOLD hold_source HOLD 1k
 VOFF off_source 0 0
 ROFF off_source OFF 1k
-Xpreset OFF HOLD OFF HOLD OFF PRESET PSEL0 PSEL1 I0 I1 I2 preset_out VDD_PRESET 0 charge_pump
+Xpreset OFF HOLD OFF HOLD OFF PRESET PSEL0 PSEL1 I0 I1 I2 I3 preset_out VDD_PRESET 0 charge_pump
 .include circuits/loop_filter.sp
 Xfilter preset_out preset_ctrl 0 loop_filter
 XCring preset_ctrl 0 cap_cmim w=9.98u l=9.98u
@@ -55,15 +55,20 @@ echo "corner_vdd = $&supply"
 set worst_window = 0
 set worst_target = 0
 set worst_mismatch = 0
+set worst_window_mismatch = 0
+set worst_step = 0
 
 * Sweep every code with UP alone, then DN alone
-foreach code 0 1 2 3 4 5 6 7
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  echo "charge_pump_dc: code $code"
   let b0 = $code - 2 * floor($code / 2)
   let b1 = floor($code / 2) - 2 * floor($code / 4)
-  let b2 = floor($code / 4)
+  let b2 = floor($code / 4) - 2 * floor($code / 8)
+  let b3 = floor($code / 8)
   alter VI0 dc = b0 * high
   alter VI1 dc = b1 * high
   alter VI2 dc = b2 * high
+  alter VI3 dc = b3 * high
 
   alter VUP dc = high
   alter VUPB dc = 0
@@ -82,7 +87,7 @@ foreach code 0 1 2 3 4 5 6 7
   let up_current = {$up_plot}.up_current
 
   * Report the ends and middle of the window
-  let target = 12.5e-6 * ($code + 1)
+  let target = 6.25e-6 * ($code + 1)
   let last = length(down_current) - 1
   let mid_index = floor(last / 2)
   let up_low = up_current[0]
@@ -112,36 +117,70 @@ foreach code 0 1 2 3 4 5 6 7
     let target_pct = 100 * target_down
   end
   let mismatch_pct = 200 * (up_mid - down_mid) / (up_mid + down_mid)
+  let window_mismatch = 200 * (up_current - down_current) / (up_current + down_current)
+  let window_mismatch_pct = vecmax(abs(window_mismatch))
   echo "window_dev_pct_code$code = $&window_pct"
   echo "target_dev_pct_code$code = $&target_pct"
   echo "mismatch_pct_code$code = $&mismatch_pct"
-  if window_pct > $worst_window
-    set worst_window = $&window_pct
+  echo "window_mismatch_pct_code$code = $&window_mismatch_pct"
+
+  * Compare the step from the code below, both directions at mid-window
+  * Carry the previous code in variables, because each sweep opens a new plot
+  if $code > 0
+    let step_up = up_mid / $previous_up
+    let step_down = down_mid / $previous_down
+    let step_ratio = step_up
+    if step_down > step_up
+      let step_ratio = step_down
+    end
+    echo "step_ratio_code$code = $&step_ratio"
+    if $code > 7
+      if step_ratio > $worst_step
+        set worst_step = $&step_ratio
+      end
+    end
   end
-  if target_pct > $worst_target
-    set worst_target = $&target_pct
-  end
-  if abs(mismatch_pct) > $worst_mismatch
-    let mismatch_size = abs(mismatch_pct)
-    set worst_mismatch = $&mismatch_size
+  set previous_up = $&up_mid
+  set previous_down = $&down_mid
+
+  * Judge the worst over the codes that the calibration uses
+  if $code > 2
+    if window_pct > $worst_window
+      set worst_window = $&window_pct
+    end
+    if target_pct > $worst_target
+      set worst_target = $&target_pct
+    end
+    if abs(mismatch_pct) > $worst_mismatch
+      let mismatch_size = abs(mismatch_pct)
+      set worst_mismatch = $&mismatch_size
+    end
+    if window_mismatch_pct > $worst_window_mismatch
+      set worst_window_mismatch = $&window_mismatch_pct
+    end
   end
 end
 echo "worst_window_dev_pct = $worst_window"
 echo "worst_target_dev_pct = $worst_target"
 echo "worst_mismatch_pct = $worst_mismatch"
+echo "worst_window_mismatch_pct = $worst_window_mismatch"
+echo "worst_step_ratio_from_50ua = $worst_step"
 
 * Measure supply current with both switches idle
+echo "charge_pump_dc: supply current"
 alter VUP dc = 0
 alter VUPB dc = high
 alter VDN dc = 0
 alter VDNB dc = high
-foreach code 3 7
+foreach code 7 15
   let b0 = $code - 2 * floor($code / 2)
   let b1 = floor($code / 2) - 2 * floor($code / 4)
-  let b2 = floor($code / 4)
+  let b2 = floor($code / 4) - 2 * floor($code / 8)
+  let b3 = floor($code / 8)
   alter VI0 dc = b0 * high
   alter VI1 dc = b1 * high
   alter VI2 dc = b2 * high
+  alter VI3 dc = b3 * high
   op
   let supply_current = -i(Vsupply)
   let supply_power = supply_current * @Vsupply[dc]
@@ -149,7 +188,8 @@ foreach code 3 7
   echo "supply_watts_code$code = $&supply_power"
 end
 
-* Measure leakage into VOUT with EN low
+* Measure leakage into VOUT with EN low at code 15
+echo "charge_pump_dc: leakage"
 alter VEN dc = 0
 foreach state 0 1
   alter VUP dc = $state * high
@@ -167,6 +207,7 @@ foreach state 0 1
 end
 
 * Compare preset levels with their fractions
+echo "charge_pump_dc: preset levels"
 alter VPRESET dc = high
 foreach select 0 1 2
   alter VPSEL0 dc = ($select - 2 * floor($select / 2)) * high
@@ -180,11 +221,12 @@ foreach select 0 1 2
   echo "preset_supply_amps_psel$select = $&preset_current"
 end
 
-* Step VDD by 5% either way with UP on at code 3 and mid-window
+* Step VDD by 5% either way with UP on at code 7 and mid-window
+echo "charge_pump_dc: supply step"
 alter VPRESET dc = 0
 alter VUPB dc = 0
 alter VDN dc = 0
-alter VI2 dc = 0
+alter VI3 dc = 0
 alter Vforce dc = high / 2
 foreach scale 0.95 1.05
   alter VEN dc = $scale * high
@@ -192,10 +234,11 @@ foreach scale 0.95 1.05
   alter VDNB dc = $scale * high
   alter VI0 dc = $scale * high
   alter VI1 dc = $scale * high
+  alter VI2 dc = $scale * high
   alter Vsupply dc = $scale * high
   op
   let current = -i(Vforce)
-  echo "up_amps_code3_at_vdd_times_$scale = $&current"
+  echo "up_amps_code7_at_vdd_times_$scale = $&current"
   if $scale < 1
     set current_low = $&current
   else

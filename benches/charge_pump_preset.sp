@@ -1,7 +1,5 @@
 Charge pump preset into the loop filter
 
-* Swap typical for slow or fast to change the corner
-.include corner.spice
 .include circuits/charge_pump.sp
 .include circuits/loop_filter.sp
 .options method=trap
@@ -21,8 +19,8 @@ RPSEL1 psel1_source PSEL1 1k
 VPRESET preset_source 0 pulse(0 {vdd} 20n 40p 40p 10u 20u)
 RPRESET preset_source PRESET 1k
 
-* Hold EN low and load the pump with the filter and ring input
-Xpump LOW HIGH LOW HIGH LOW PRESET PSEL0 PSEL1 HIGH HIGH LOW VOUT VDD 0 charge_pump
+* Hold EN low at code 7 and load the pump with the filter and ring input
+Xpump LOW HIGH LOW HIGH LOW PRESET PSEL0 PSEL1 HIGH HIGH HIGH LOW VOUT VDD 0 charge_pump
 Xfilter VOUT VCTRL 0 loop_filter
 XCring VCTRL 0 cap_cmim w=9.98u l=9.98u
 
@@ -33,6 +31,7 @@ XCring VCTRL 0 cap_cmim w=9.98u l=9.98u
 set noaskquit
 let supply = @Vsupply[dc]
 foreach select 0 1 2
+  echo "charge_pump_preset: level $select"
   alter VPSEL0 dc = ($select - 2 * floor($select / 2)) * supply
   alter VPSEL1 dc = floor($select / 2) * supply
   tran 1n 3u

@@ -1,7 +1,5 @@
 Loop filter impedance and resistor values
 
-* Swap typical for slow or fast to change the corner
-.include corner.spice
 .include circuits/loop_filter.sp
 .include circuits/charge_pump.sp
 
@@ -16,13 +14,13 @@ Xfilter VIN VCTRL 0 loop_filter
 * Load VCTRL with the 0.15 pF ring input estimate
 XCring VCTRL 0 cap_cmim w=9.98u l=9.98u
 
-* Load VIN with the pump at code 3, both switches idle
+* Load VIN with the pump at code 7, both switches idle
 Vsupply VDD 0 {vdd}
 VHIGH high_source 0 {vdd}
 RHIGH high_source HIGH 1k
 VLOW low_source 0 0
 RLOW low_source LOW 1k
-Xpump LOW HIGH LOW HIGH HIGH LOW LOW LOW HIGH HIGH LOW VIN VDD 0 charge_pump
+Xpump LOW HIGH LOW HIGH HIGH LOW LOW LOW HIGH HIGH HIGH LOW VIN VDD 0 charge_pump
 
 * Copy R1 and R3 alone for their DC values
 Vr1 r1_top 0 0.01

@@ -8,11 +8,11 @@
 * The reference is (VDD - VGS)/Rref. It rises about 1.4% for every 1% of VDD and
 * falls with the rppd sheet resistance, which keeps Icp x R1 off the resistor corner.
 XRref VDD nbias VSS rppd w=1u l=112.604u b=0 $ 29 kOhm sets 25 uA at 1.2 V
-XMNref nbias nbias VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ two sink units, so each unit carries 12.5 uA
-XMNleg pbias nbias VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ one sink unit feeds the source diode
-XMPdiode pbias pbias VDD VDD sg13_lv_pmos w=12.24u l=2u as=3.5496p ad=3.5496p ps=25.06u pd=25.06u $ 2% wider than a source unit, which centres DN on UP at mid-window
-XCWnbias nbias VSS cparasitic c=20f $ bias line to eight sink gates, about 150 um
-XCWpbias pbias VSS cparasitic c=20f $ bias line to eight source gates, about 150 um
+XMNref nbias nbias VSS VSS sg13_lv_nmos w=8u l=4u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u $ four sink units, so each unit carries 6.25 uA
+XMNleg pbias nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ two sink units, 12.5 uA into the source diode
+XMPdiode pbias pbias VDD VDD sg13_lv_pmos w=12.24u l=2u ng=2 as=3.5496p ad=3.5496p ps=25.64u pd=25.64u $ 2% wider than two source units, which centres DN on UP at mid-window
+XCWnbias nbias VSS cparasitic c=26f $ bias line to ten sink gate switches, about 200 um
+XCWpbias pbias VSS cparasitic c=26f $ bias line to ten source gate switches, about 200 um
 
 * Clear EN during preset
 XMNen en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
@@ -45,12 +45,19 @@ XMPgroup31 group3_off I2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=
 XMPgroup32 group3_off en_int VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMNgroup3on group3_on group3_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ static path
 XMPgroup3on group3_on group3_off VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMNgroup41 group4_off I3 group4_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMNgroup42 group4_stack en_int VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMPgroup41 group4_off I3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMPgroup42 group4_off en_int VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMNgroup4on group4_on group4_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ static path
+XMPgroup4on group4_on group4_off VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 
-* Sink 1 + 1 + 2 + 4 units
-XMNsink0 sink_tail sink_gate0 VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ base unit, long for output resistance
-XMNsink1 sink_tail sink_gate1 VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ one unit for I0
-XMNsink2 sink_tail sink_gate2 VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ two units for I1
-XMNsink3 sink_tail sink_gate3 VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=4.64p ad=4.64p ps=34.32u pd=34.32u $ four units for I2
+* Sink 1 + 1 + 2 + 4 + 8 units
+XMNsink0 sink_tail sink_gate0 VSS VSS sg13_lv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ base unit of 6.25 uA, long for output resistance
+XMNsink1 sink_tail sink_gate1 VSS VSS sg13_lv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one unit for I0
+XMNsink2 sink_tail sink_gate2 VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ two units for I1
+XMNsink3 sink_tail sink_gate3 VSS VSS sg13_lv_nmos w=8u l=4u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u $ four units for I2
+XMNsink4 sink_tail sink_gate4 VSS VSS sg13_lv_nmos w=16u l=4u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u $ eight units for I3
 XMNsinkpass0 nbias en_int sink_gate0 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsinkpass0 nbias en_int_b sink_gate0 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMNsinkoff0 sink_gate0 en_int_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the group off
@@ -63,13 +70,17 @@ XMNsinkoff2 sink_gate2 group2_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p 
 XMNsinkpass3 nbias group3_on sink_gate3 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsinkpass3 nbias group3_off sink_gate3 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMNsinkoff3 sink_gate3 group3_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the group off
-XCWsink sink_tail VSS cparasitic c=10f $ tail joining the sink groups, about 80 um
+XMNsinkpass4 nbias group4_on sink_gate4 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
+XMPsinkpass4 nbias group4_off sink_gate4 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
+XMNsinkoff4 sink_gate4 group4_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the group off
+XCWsink sink_tail VSS cparasitic c=13f $ tail joining the five sink groups, about 100 um
 
-* Source 1 + 1 + 2 + 4 units
-XMPsource0 source_tail source_gate0 VDD VDD sg13_lv_pmos w=12u l=2u as=3.48p ad=3.48p ps=24.58u pd=24.58u $ base unit, sized to match the sink unit
-XMPsource1 source_tail source_gate1 VDD VDD sg13_lv_pmos w=12u l=2u as=3.48p ad=3.48p ps=24.58u pd=24.58u $ one unit for I0
-XMPsource2 source_tail source_gate2 VDD VDD sg13_lv_pmos w=24u l=2u ng=2 as=6.96p ad=6.96p ps=49.16u pd=49.16u $ two units for I1
-XMPsource3 source_tail source_gate3 VDD VDD sg13_lv_pmos w=48u l=2u ng=4 as=13.92p ad=13.92p ps=98.32u pd=98.32u $ four units for I2
+* Source 1 + 1 + 2 + 4 + 8 units
+XMPsource0 source_tail source_gate0 VDD VDD sg13_lv_pmos w=6u l=2u as=1.74p ad=1.74p ps=12.58u pd=12.58u $ base unit of 6.25 uA, at the sink unit's current
+XMPsource1 source_tail source_gate1 VDD VDD sg13_lv_pmos w=6u l=2u as=1.74p ad=1.74p ps=12.58u pd=12.58u $ one unit for I0
+XMPsource2 source_tail source_gate2 VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ two units for I1
+XMPsource3 source_tail source_gate3 VDD VDD sg13_lv_pmos w=24u l=2u ng=4 as=6.96p ad=6.96p ps=50.32u pd=50.32u $ four units for I2
+XMPsource4 source_tail source_gate4 VDD VDD sg13_lv_pmos w=48u l=2u ng=8 as=13.92p ad=13.92p ps=100.64u pd=100.64u $ eight units for I3
 XMNsourcepass0 pbias en_int source_gate0 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsourcepass0 pbias en_int_b source_gate0 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsourceoff0 source_gate0 en_int VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the group off
@@ -82,7 +93,10 @@ XMPsourceoff2 source_gate2 group2_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p 
 XMNsourcepass3 pbias group3_on source_gate3 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsourcepass3 pbias group3_off source_gate3 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsourceoff3 source_gate3 group3_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the group off
-XCWsource source_tail VSS cparasitic c=10f $ tail joining the source groups, about 80 um
+XMNsourcepass4 pbias group4_on source_gate4 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
+XMPsourcepass4 pbias group4_off source_gate4 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
+XMPsourceoff4 source_gate4 group4_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the group off
+XCWsource source_tail VSS cparasitic c=13f $ tail joining the five source groups, about 100 um
 
 * Drive the steering switches
 * Each switch and its idle partner are driven through two gates from the true and
@@ -121,14 +135,14 @@ XCWout VOUT VSS cparasitic c=20f $ output route to the filter, about 150 um
 
 * Follow VOUT, NMOS input half
 * Two follower halves share the idle node so that together they cover 0.3 V to VDD - 0.3 V.
-XMNtail n_common nbias VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=4.64p ad=4.64p ps=34.32u pd=34.32u $ 4 sink units, 50 uA
+XMNtail n_common nbias VSS VSS sg13_lv_nmos w=16u l=4u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u $ eight sink units, 50 uA
 XMNinput n_mirror VOUT n_common VSS sg13_lv_nmos w=10u l=1u as=2.9p ad=2.9p ps=20.58u pd=20.58u $ wide pair in weak inversion for headroom
 XMNfeedback idle idle n_common VSS sg13_lv_nmos w=10u l=1u as=2.9p ad=2.9p ps=20.58u pd=20.58u $ matches MNinput
 XMPload n_mirror n_mirror VDD VDD sg13_lv_pmos w=16u l=1u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ mirror load
 XMPloadout idle n_mirror VDD VDD sg13_lv_pmos w=16u l=1u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ matches MPload
 
 * Follow VOUT, PMOS input half
-XMPtail p_common pbias VDD VDD sg13_lv_pmos w=48u l=2u ng=4 as=13.92p ad=13.92p ps=98.32u pd=98.32u $ 4 source units, 50 uA
+XMPtail p_common pbias VDD VDD sg13_lv_pmos w=48u l=2u ng=8 as=13.92p ad=13.92p ps=100.64u pd=100.64u $ eight source units, 50 uA
 XMPinput p_mirror VOUT p_common p_common sg13_lv_pmos w=20u l=1u as=5.8p ad=5.8p ps=40.58u pd=40.58u $ own well, no body effect near VDD
 XMPfeedback idle idle p_common p_common sg13_lv_pmos w=20u l=1u as=5.8p ad=5.8p ps=40.58u pd=40.58u $ matches MPinput
 XMNload p_mirror p_mirror VSS VSS sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ mirror load
