@@ -37,4 +37,7 @@ xdummy7 dummy7 PH7 VDD VSS sg13g2_inv_1
 xpfd REF FB EN_CP UP UPB DN DNB VDD VSS pfd
 xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 PUMP VDD VSS charge_pump
 xfilter PUMP VCTRL VSS loop_filter
+
+* phase window for the lock detector
+xlock REF FB UP DN EN_CP PHASE_OK VDD VSS lock_window
 .ends pll

@@ -7,7 +7,7 @@ from strobe.spice import ROOT, SimulationError, standard_cells
 
 TOP = ROOT / "circuits" / "pll.sp"
 STAND_INS = ROOT / "benches" / "stand_ins"
-BLOCKS = ("ring", "buffer", "regulator", "pfd", "charge_pump", "loop_filter", "divider")
+BLOCKS = ("ring", "buffer", "regulator", "pfd", "charge_pump", "loop_filter", "divider", "lock_window")
 LOGIC_PINS = ("B0", "B1", "B2", "B3", "B4", "P0", "P1", "P2", "I0", "I1", "I2", "I3",
               "EN_REG", "EN_DIV", "EN_CP", "PRESET", "PSEL0", "PSEL1")
 LOGIC_SOURCE_OHMS = 1000
