@@ -137,8 +137,8 @@ def closed_loop_3db(icp, kvco_hz_per_v, n, r1, c1, c2, r3, c3, f_ref):
     return _bisect(lambda x: closed(x) - target, f[k], f[k + 1])
 
 
-def margin_from_impedance(f, impedance, icp, kvco_hz_per_v, n, f_ref):
-    """Crossover (Hz) and phase margin (degrees) from a filter transimpedance tabled against f."""
+def _tabled_gain(f, impedance, icp, kvco_hz_per_v, n):
+    """Loop gain without the sampling delay, from a filter transimpedance tabled against f."""
     f = np.asarray(f, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
     if f.ndim != 1 or f.shape != impedance.shape or f.size < 3:
@@ -149,10 +149,13 @@ def margin_from_impedance(f, impedance, icp, kvco_hz_per_v, n, f_ref):
         raise LoopError("frequencies must be positive and rising")
     if icp <= 0 or n <= 0 or kvco_hz_per_v == 0:
         raise LoopError("Icp, N and Kvco must be nonzero and Icp, N positive")
-
-    # Form the loop gain without the sampling delay
     s = 2j * np.pi * f
-    gain = icp / (2 * np.pi) * impedance * 2 * np.pi * abs(kvco_hz_per_v) / (s * n)
+    return f, icp / (2 * np.pi) * impedance * 2 * np.pi * abs(kvco_hz_per_v) / (s * n)
+
+
+def margin_from_impedance(f, impedance, icp, kvco_hz_per_v, n, f_ref):
+    """Crossover (Hz) and phase margin (degrees) from a filter transimpedance tabled against f."""
+    f, gain = _tabled_gain(f, impedance, icp, kvco_hz_per_v, n)
     log_magnitude = np.log(np.abs(gain))
 
     # Find exactly one unity crossing, then interpolate in log frequency
@@ -171,3 +174,24 @@ def margin_from_impedance(f, impedance, icp, kvco_hz_per_v, n, f_ref):
     at_crossover = phase[k] + share * (phase[k + 1] - phase[k])
     at_crossover -= 2 * np.pi * crossover * _sampling_delay(f_ref)
     return crossover, 180.0 + math.degrees(at_crossover)
+
+
+def closed_loop_3db_from_impedance(f, impedance, icp, kvco_hz_per_v, n, f_ref):
+    """Frequency (Hz) where |G/(1+G)| first falls 3 dB below 1, from a tabled filter transimpedance.
+
+    The magnitude is interpolated in log frequency between the two table points around the drop.
+    """
+    f, gain = _tabled_gain(f, impedance, icp, kvco_hz_per_v, n)
+    gain = gain * np.exp(-2j * np.pi * f * _sampling_delay(f_ref))
+    magnitude = np.abs(gain / (1 + gain))
+    target = 1 / math.sqrt(2)
+    if magnitude[0] < target:
+        raise LoopError(f"closed-loop gain is already below -3 dB at {f[0]:g} Hz")
+
+    # Find the first drop below the target
+    falling = np.flatnonzero((magnitude[:-1] >= target) & (magnitude[1:] < target))
+    if falling.size == 0:
+        raise LoopError(f"closed-loop gain stays above -3 dB up to {f[-1]:g} Hz")
+    k = int(falling[0])
+    share = (magnitude[k] - target) / (magnitude[k] - magnitude[k + 1])
+    return math.exp(math.log(f[k]) + share * (math.log(f[k + 1]) - math.log(f[k])))

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from strobe.loopcalc import (  # noqa: E402
     LoopError,
     closed_loop_3db,
+    closed_loop_3db_from_impedance,
     crossover_and_margin,
     filter_impedance,
     margin_from_impedance,
@@ -236,3 +237,64 @@ def test_tabled_margin_needs_a_crossing():
     f, impedance = tabled_nominal()
     with pytest.raises(LoopError, match="0 unity-gain crossings"):
         margin_from_impedance(f[:60], impedance[:60], ICP, KVCO, N, F_REF)
+
+
+# Closed-loop bandwidth from a tabled impedance
+
+def test_tabled_bandwidth_matches_model():
+    f, impedance = tabled_nominal()
+    bandwidth = closed_loop_3db_from_impedance(f, impedance, ICP, KVCO, N, F_REF)
+    expected = closed_loop_3db(*NOMINAL)
+    print(f"tabled -3 dB {bandwidth / 1e6:.4f} MHz, model {expected / 1e6:.4f} MHz")
+    assert bandwidth == pytest.approx(expected, rel=0.005)
+
+
+def test_tabled_bandwidth_of_second_order_loop():
+    f = np.logspace(3, 9, 241)
+    impedance = filter_impedance(2j * np.pi * f, R1, C1, 0.0, 0.0, 0.0)
+    bandwidth = closed_loop_3db_from_impedance(f, impedance, ICP, KVCO, N, None)
+    _, _, expected = second_order_answer()
+    assert bandwidth == pytest.approx(expected, rel=0.01)
+
+
+def test_tabled_bandwidth_follows_gain():
+    f, impedance = tabled_nominal()
+    low = closed_loop_3db_from_impedance(f, impedance, ICP, KVCO, N, F_REF)
+    high = closed_loop_3db_from_impedance(f, impedance, 2 * ICP, KVCO, N, F_REF)
+    wide_n = closed_loop_3db_from_impedance(f, impedance, ICP, KVCO, 2 * N, F_REF)
+    print(f"-3 dB {low / 1e6:.3f} MHz, twice Icp {high / 1e6:.3f} MHz, twice N {wide_n / 1e6:.3f} MHz")
+    assert 1.5 < high / low < 2.5
+    assert 1.5 < low / wide_n < 2.5
+
+
+def test_tabled_bandwidth_counts_delay():
+    f, impedance = tabled_nominal()
+    delayed = closed_loop_3db_from_impedance(f, impedance, ICP, KVCO, N, F_REF)
+    plain = closed_loop_3db_from_impedance(f, impedance, ICP, KVCO, N, None)
+    assert delayed == pytest.approx(closed_loop_3db(*NOMINAL), rel=0.005)
+    assert plain == pytest.approx(closed_loop_3db(*NOMINAL[:-1], None), rel=0.005)
+    assert delayed != pytest.approx(plain, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["reversed", "short", "nan", "mismatched"])
+def test_tabled_bandwidth_rejects_bad_tables(damage):
+    f, impedance = tabled_nominal()
+    if damage == "reversed":
+        f = f[::-1]
+    elif damage == "short":
+        f, impedance = f[:2], impedance[:2]
+    elif damage == "nan":
+        impedance = impedance.copy()
+        impedance[100] = np.nan
+    else:
+        impedance = impedance[:-1]
+    with pytest.raises(LoopError):
+        closed_loop_3db_from_impedance(f, impedance, ICP, KVCO, N, F_REF)
+
+
+def test_tabled_bandwidth_needs_a_drop():
+    f, impedance = tabled_nominal()
+    with pytest.raises(LoopError, match="stays above -3 dB"):
+        closed_loop_3db_from_impedance(f[:80], impedance[:80], ICP, KVCO, N, F_REF)
+    with pytest.raises(LoopError, match="already below -3 dB"):
+        closed_loop_3db_from_impedance(f[150:], impedance[150:], ICP, KVCO, N, F_REF)

@@ -1,0 +1,554 @@
+"""Block measurements for the model"""
+
+import math
+
+import numpy as np
+
+from strobe import decks, measure, spice
+
+CODES = 32
+PUMP_CODES = 16
+F_REF = 50e6
+
+# Band table timing, in cycles of the expected period
+STEPS_PER_CYCLE = 30
+FIRST_SETTLE_CYCLES = 3
+LEVEL_SETTLE_CYCLES = 1
+COUNT_CYCLES = 2
+WINDOW_MARGIN = 0.3
+
+# Code 0 has no neighbours to predict it, so its windows assume the slowest ring and its time step the fastest.
+FIRST_SLOWEST_HZ = 100e6
+FIRST_FASTEST_HZ = 300e6
+FIRST_RATIO = 1.04
+
+CHARGE_STEP = 0.05
+CHARGE_CYCLES = 12
+CHARGE_TARGET_HZ = 600e6
+
+PUMP_PROBE_CODE = 7
+FILTER_BIAS_OHMS = 10e6
+FILTER_POINTS_PER_DECADE = 20
+FILTER_START_HZ = 10e3
+FILTER_STOP_HZ = 1e9
+FIT_STOP_HZ = 100e6
+FIT_ITERATIONS = 200
+FIT_TOLERANCE = 0.02
+
+PFD_DELAY = 1e-9
+PFD_PULSES = 2
+PFD_STEP = 5e-12
+PRESET_AT = 20e-9
+PRESET_RUN = 3e-6
+PRESET_STEP = 2e-9
+VREG_CODES = (16, 8)
+VREG_AT = 20e-9
+VREG_RUN = 300e-9
+VREG_STEPS_PER_CYCLE = 20
+WINDOW_DEFAULT_S = 1.3e-9
+
+
+class CharacterisationError(spice.SimulationError):
+    pass
+
+
+def window_levels(vdd):
+    """VCTRL levels of the band table, the slowest first."""
+    return [vdd - 0.3, vdd / 2, 0.3]
+
+
+def _expectation_lines(code, count):
+    """Control lines that predict each level's frequency of one code from the two codes below it."""
+    lines = []
+    for k in range(count):
+        if code == 0:
+            lines.append(f"let expect{k} = {FIRST_SLOWEST_HZ:g}")
+        elif code == 1:
+            lines.append(f"let expect{k} = f0_{k}*{FIRST_RATIO}")
+        else:
+            lines.append(f"let expect{k} = f{code - 1}_{k}*f{code - 1}_{k}/f{code - 2}_{k}")
+    fastest = f"{FIRST_FASTEST_HZ:g}" if code == 0 else f"expect{count - 1}"
+    lines.append(f"let max_step = 1/({fastest}*{STEPS_PER_CYCLE})")
+    return lines
+
+
+def _timeline_lines(levels):
+    """Control lines that place the VCTRL steps and measure windows in predicted cycles."""
+    window = COUNT_CYCLES + 1 + WINDOW_MARGIN
+    lines = [f"let start0 = {FIRST_SETTLE_CYCLES}/expect0"]
+    for k in range(1, len(levels)):
+        lines += [f"let edge{k} = start{k - 1} + {window}/expect{k - 1}",
+                  f"let edge{k}b = edge{k} + 50e-12",
+                  f"let start{k} = edge{k} + {LEVEL_SETTLE_CYCLES}/expect{k}"]
+    last = len(levels) - 1
+    lines.append(f"let stop_time = start{last} + {window}/expect{last}")
+    points = [f"0 {levels[0]:.4f}"]
+    for k in range(1, len(levels)):
+        points += [f"$&edge{k} {levels[k - 1]:.4f}", f"$&edge{k}b {levels[k]:.4f}"]
+    lines.append(f"alter @vforce[pwl] = [ {' '.join(points)} ]")
+    return lines
+
+
+def _charge_lines(levels, target):
+    """Control lines that step VCTRL by a little at mid-window on the code nearest target."""
+    middle = len(levels) // 2
+    level = levels[middle]
+    lines = ["let charge_code = 0", f"let nearest = abs(f0_{middle} - {target:g})", f"let period = 1/f0_{middle}"]
+    for code in range(1, CODES):
+        lines += [f"if abs(f{code}_{middle} - {target:g}) < nearest",
+                  f"let nearest = abs(f{code}_{middle} - {target:g})", f"let charge_code = {code}",
+                  f"let period = 1/f{code}_{middle}", "end"]
+    lines += ["let code = charge_code"] + decks.control_code("code")
+
+    # Integrate equal whole-cycle windows on both sides of the step, so the ring's periodic gate current cancels
+    lines += [f"let before = {FIRST_SETTLE_CYCLES}*period",
+              f"let edge = before + {CHARGE_CYCLES}*period",
+              "let edgeb = edge + 50e-12",
+              f"let stop_time = edge + {CHARGE_CYCLES}*period",
+              f"let max_step = period/{STEPS_PER_CYCLE}",
+              f"alter @vforce[pwl] = [ 0 {level:.4f} $&edge {level:.4f} $&edgeb {level + CHARGE_STEP:.4f} ]",
+              "tran $&max_step $&stop_time",
+              "meas tran charge_before integ i(Vforce) from=$&before to=$&edge",
+              "meas tran charge_after integ i(Vforce) from=$&edge to=$&stop_time",
+              f"let c_vctrl = (charge_before - charge_after)/{CHARGE_STEP}",
+              "print charge_code c_vctrl", "destroy all"]
+    return lines
+
+
+def band_table_deck(header, cells, vdd, levels, charge_target=None):
+    """Every band code from its own operating point, VCTRL stepped across the window.
+
+    Each code's windows are sized in cycles of a frequency predicted from the two codes below it, and
+    its time step is a fixed share of the fastest level's period. With charge_target, the code whose
+    middle level lies nearest that frequency is run once more with a small VCTRL step.
+    """
+    count = len(levels)
+    body = [
+        decks.oscillator(header, cells, vdd, 0, f"pwl(0 {levels[0]:.4f})"),
+        ".control",
+        "save v(PH0) v(VREG) i(Vforce) " + " ".join(f"v(xregulator.tap{code})" for code in range(CODES)),
+        "setplot const",
+        f"let vdd_level = {vdd}",
+        f"let half = {vdd / 2}",
+        "let failures = 0", "let rest = 0", "let clamp = 0", "let code = 0", "let max_step = 0",
+        "let stop_time = 0", "let c_vctrl = 0", "let charge_code = -1",
+        *[f"let bit{b} = 0" for b in range(5)],
+        *[f"let expect{k} = 0" for k in range(count)],
+        *[f"let start{k} = 0" for k in range(count)],
+        *[f"let edge{k} = 0" for k in range(1, count)],
+        *[f"let edge{k}b = 0" for k in range(1, count)],
+        *[f"let f{code}_{k} = 0" for code in range(CODES) for k in range(count)],
+        *[f"let vreg{code} = 0" for code in range(CODES)],
+        *[f"let tap{code} = 0" for code in range(CODES)],
+    ]
+    for code in range(CODES):
+        body += [f"let code = {code}"] + decks.control_code("code")
+        body += _expectation_lines(code, count) + _timeline_lines(levels)
+        body.append("tran $&max_step $&stop_time")
+        for k in range(count):
+            body += decks.control_frequency(f"f{code}_{k}", f"$&start{k}", cycles=COUNT_CYCLES, fallback=1)
+
+            # Keep the next code's prediction alive when a level gives no frequency
+            body += [f"if f{code}_{k} <= 0", f"let f{code}_{k} = expect{k}", "let failures = failures + 1",
+                     f"echo code {code} level {k}: no frequency", "end"]
+        body += ["meas tran vreg_mean avg v(VREG) from=$&start0 to=$&edge1",
+                 f"meas tran tap_mean avg v(xregulator.tap{code}) from=$&start0 to=$&edge1",
+                 f"let vreg{code} = vreg_mean", f"let tap{code} = tap_mean",
+                 f"echo code {code}: " + " ".join(f"$&f{code}_{k}" for k in range(count)) + " Hz, VREG $&vreg_mean V",
+                 "destroy all"]
+    if charge_target is not None:
+        body += _charge_lines(levels, charge_target)
+    body.append("print failures charge_code c_vctrl")
+    body += [f"print f{code}_{k}" for code in range(CODES) for k in range(count)]
+    body += [f"print vreg{code} tap{code}" for code in range(CODES)]
+    body += [".endc", ".end"]
+    return "\n".join(body)
+
+
+def band_table(header, cells, vdd, run_dir, charge_target=None):
+    """Tuning points, VREG and tap of every band code, and the ring's VCTRL capacitance when asked."""
+    levels = window_levels(vdd)
+    found, _ = spice.run(band_table_deck(header, cells, vdd, levels, charge_target), run_dir, "band_table")
+    (failures,) = spice.need(found, "failures")
+    curves, vregs, taps = [], [], []
+    for code in range(CODES):
+        curves.append(list(zip(levels, spice.need(found, *[f"f{code}_{k}" for k in range(len(levels))]))))
+        vreg, tap = spice.need(found, f"vreg{code}", f"tap{code}")
+        vregs.append(vreg)
+        taps.append(tap)
+    if failures:
+        raise CharacterisationError(f"{int(failures)} band table frequencies were not measured")
+    table = {"levels": levels, "curves": curves, "vreg": vregs, "tap": taps}
+    if charge_target is not None:
+        code, capacitance = spice.need(found, "charge_code", "c_vctrl")
+        if not 10e-15 < capacitance < 5e-12:
+            raise CharacterisationError(f"implausible VCTRL capacitance {capacitance:.3g} F at code {int(code)}")
+        table["charge_code"] = int(round(code))
+        table["c_vctrl"] = capacitance
+    return table
+
+
+def _source_lines(levels, vdd):
+    lines = []
+    for name, level in levels.items():
+        lines += [f"V{name} {name}_drive 0 dc {vdd * level:.4g}", f"R{name} {name}_drive {name} {decks.LOGIC_SOURCE_OHMS}"]
+    return lines
+
+
+def _pump_pins(prefix=""):
+    names = ("up", "upb", "dn", "dnb", "en", "preset", "psel0", "psel1", "i0", "i1", "i2", "i3")
+    return " ".join(prefix + name for name in names)
+
+
+def pump_deck(header, cells, vdd, v_probe):
+    """Sink and source current of every pump code into a fixed VOUT, in one session of operating points."""
+    idle = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1, "preset": 0, "psel0": 0, "psel1": 0,
+            "i0": 0, "i1": 0, "i2": 0, "i3": 0}
+    lines = [
+        "* pump current of every code",
+        f".include {header}",
+        f".include {cells}",
+        f"Vdd VDD 0 dc {vdd}",
+        f"Vout out 0 dc {v_probe:.4f}",
+        *_source_lines(idle, vdd),
+        f"xpump {_pump_pins()} out VDD 0 charge_pump",
+        ".options klu",
+        ".control",
+        "setplot const",
+        *[f"let sink{code} = 0" for code in range(PUMP_CODES)],
+        *[f"let source{code} = 0" for code in range(PUMP_CODES)],
+    ]
+    for code in range(PUMP_CODES):
+        lines += [f"alter vi{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)]
+        lines += [f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
+                  "op", f"let sink{code} = -i(Vout)",
+                  "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
+                  "op", f"let source{code} = i(Vout)", "destroy all"]
+    lines += [f"print sink{code} source{code}" for code in range(PUMP_CODES)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def pump_currents(header, cells, vdd, run_dir, v_probe):
+    found, _ = spice.run(pump_deck(header, cells, vdd, v_probe), run_dir, "pump_codes")
+    sink = spice.need(found, *[f"sink{code}" for code in range(PUMP_CODES)])
+    source = spice.need(found, *[f"source{code}" for code in range(PUMP_CODES)])
+    for code in range(PUMP_CODES):
+        if not (sink[code] > 0 and source[code] > 0):
+            raise CharacterisationError(f"pump code {code} gives sink {sink[code]:.3g} A, source {source[code]:.3g} A")
+    return sink, source
+
+
+def leak_deck(header, cells, vdd, v_probe, band):
+    """Pump disabled, filter, regulator and ring on one VCTRL held at v_probe, solved at DC."""
+    levels = dict(decks.code_levels(band, 0, PUMP_PROBE_CODE), EN_REG=1, EN_CP=0)
+    steering = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    kick = decks.RING_KICK.format(p="").replace(".ic", ".nodeset")
+    return "\n".join([
+        "* VCTRL leakage with the pump disabled",
+        decks.includes(header, cells),
+        f".param vclamp={decks.expected_vreg(band, vdd):.4f}",
+        "Vss VSS 0 dc 0",
+        f"Vdd VDD 0 dc {vdd}",
+        decks.logic_sources(levels, vdd),
+        *_source_lines(steering, vdd),
+        decks.top_instances(("regulator", "ring")),
+        "xpump up upb dn dnb EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 PUMP VDD VSS charge_pump",
+        "xfilter PUMP VCTRL VSS loop_filter",
+        f"Vforce VCTRL 0 dc {v_probe:.4f}",
+        kick,
+        ".options klu",
+        ".control",
+        "op",
+        "let leak = i(Vforce)",
+        "print leak v(VREG)",
+        ".endc",
+        ".end",
+    ])
+
+
+def leakage(header, cells, vdd, run_dir, v_probe, band=16):
+    found, _ = spice.run(leak_deck(header, cells, vdd, v_probe, band), run_dir, "leak")
+    (leak,) = spice.need(found, "leak")
+    if not abs(leak) < 1e-6:
+        raise CharacterisationError(f"VCTRL leakage of {leak:.3g} A with the pump disabled")
+    return leak
+
+
+def filter_deck(header, cells, vdd, c_vctrl):
+    """Transimpedance of the filter from the pump node, pump enabled and idle, ring input as measured."""
+    pins = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1, "preset": 0, "psel0": 0, "psel1": 0}
+    pins.update({f"i{bit}": (PUMP_PROBE_CODE >> bit) & 1 for bit in range(4)})
+    return "\n".join([
+        "* filter transimpedance",
+        f".include {header}",
+        f".include {cells}",
+        f"Vdd VDD 0 dc {vdd}",
+        *_source_lines(pins, vdd),
+        f"xpump {_pump_pins()} vin VDD 0 charge_pump",
+        "xfilter vin vctrl 0 loop_filter",
+        f"Cring vctrl 0 {c_vctrl:.4g}",
+
+        # Hold the pump node's DC level through a large resistor, taken out again from the table
+        f"Vbias bias 0 dc {vdd / 2}",
+        f"Rbias bias vin {FILTER_BIAS_OHMS:g}",
+        "Iin 0 vin dc 0 ac 1",
+        ".options klu",
+        ".control",
+        f"ac dec {FILTER_POINTS_PER_DECADE} {FILTER_START_HZ:g} {FILTER_STOP_HZ:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata filter.txt real(v(vin)) imag(v(vin)) real(v(vctrl)) imag(v(vctrl))",
+        ".endc",
+        ".end",
+    ])
+
+
+def read_filter_table(path, bias_ohms=FILTER_BIAS_OHMS):
+    """Frequency, input impedance and transimpedance of the network, with the bias resistor taken out."""
+    table = measure.read_wrdata(path)
+    names = list(table)
+    if len(names) != 5:
+        raise CharacterisationError(f"{path}: {len(names)} columns, expected frequency and four parts")
+    f = table[names[0]]
+    z_in = table[names[1]] + 1j * table[names[2]]
+    z_out = table[names[3]] + 1j * table[names[4]]
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise CharacterisationError(f"{path}: frequencies are not positive and rising")
+    if np.any(np.abs(z_in) == 0):
+        raise CharacterisationError(f"{path}: zero input impedance")
+
+    # VCTRL over VIN does not depend on what else loads VIN
+    ratio = z_out / z_in
+    network_in = 1 / (1 / z_in - 1 / bias_ohms)
+    return f, network_in, network_in * ratio
+
+
+def network_impedances(f, r1, c1, c2, r3, c3):
+    """Input impedance and transimpedance of R1-C1 with C2 at the input and R3-C3 to the output."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    admittance = s * c1 / (1 + s * r1 * c1) + s * c2 + s * c3 / (1 + s * r3 * c3)
+    z_in = 1 / admittance
+    return z_in, z_in / (1 + s * r3 * c3)
+
+
+def _fit_residual(f, z_in, z_out, logs):
+    model_in, model_out = network_impedances(f, *np.exp(logs))
+    errors = np.concatenate([model_in / z_in - 1, model_out / z_out - 1])
+    return np.concatenate([errors.real, errors.imag])
+
+
+def fit_filter(f, z_in, z_out, stop_hz=FIT_STOP_HZ):
+    """R1, C1, C2, R3, C3 that best match both impedances up to stop_hz, and the largest relative error."""
+    f = np.asarray(f, dtype=float)
+    z_in = np.asarray(z_in, dtype=complex)
+    z_out = np.asarray(z_out, dtype=complex)
+    if f.ndim != 1 or f.shape != z_in.shape or f.shape != z_out.shape:
+        raise CharacterisationError("the filter table columns differ in length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z_in)) and np.all(np.isfinite(z_out))):
+        raise CharacterisationError("the filter table holds a value that is not a number")
+    band = (f > 0) & (f <= stop_hz)
+    if band.sum() < 10:
+        raise CharacterisationError(f"only {band.sum()} filter points below {stop_hz:g} Hz")
+    f, z_in, z_out = f[band], z_in[band], z_out[band]
+    omega = 2 * np.pi * f
+
+    # Start from the low-frequency capacitance and the output pole
+    total = float(np.median(-1 / (omega[:3] * z_in[:3].imag)))
+    tau3 = float(np.median(((z_in / z_out - 1) / (1j * omega)).real[f > 1e6])) if np.any(f > 1e6) else 2.5e-9
+    if not (total > 0 and tau3 > 0):
+        raise CharacterisationError("the filter table does not look like a capacitive network")
+    c3 = 0.25e-12
+    start = [12.6e3, max(total - 0.55e-12, 0.5 * total), 0.3e-12, tau3 / c3, c3]
+    logs = np.log(start)
+
+    # Levenberg-Marquardt on the logarithms, a bounded number of steps
+    damping = 1e-3
+    residual = _fit_residual(f, z_in, z_out, logs)
+    cost = float(residual @ residual)
+    for _ in range(FIT_ITERATIONS):
+        jacobian = np.empty((residual.size, logs.size))
+        for k in range(logs.size):
+            nudged = logs.copy()
+            nudged[k] += 1e-6
+            jacobian[:, k] = (_fit_residual(f, z_in, z_out, nudged) - residual) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residual
+        trial = logs - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+        trial_residual = _fit_residual(f, z_in, z_out, trial)
+        trial_cost = float(trial_residual @ trial_residual)
+        if trial_cost < cost:
+            improvement = cost - trial_cost
+            logs, residual, cost = trial, trial_residual, trial_cost
+            damping = max(damping / 3, 1e-9)
+            if improvement < 1e-14 * max(cost, 1e-30):
+                break
+        else:
+            damping *= 4
+            if damping > 1e8:
+                break
+    r1, c1, c2, r3, c3 = (float(value) for value in np.exp(logs))
+    model_in, model_out = network_impedances(f, r1, c1, c2, r3, c3)
+    error = float(max(np.max(np.abs(model_in / z_in - 1)), np.max(np.abs(model_out / z_out - 1))))
+    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3}, error
+
+
+def filter_network(header, cells, vdd, run_dir, c_vctrl):
+    spice.run(filter_deck(header, cells, vdd, c_vctrl), run_dir, "filter")
+    f, z_in, z_out = read_filter_table(run_dir / "filter.txt")
+    elements, error = fit_filter(f, z_in, z_out)
+    if error > FIT_TOLERANCE:
+        raise CharacterisationError(f"the five-element fit misses the filter table by {100 * error:.2f}%")
+    return f, z_out, elements, error
+
+
+def pfd_deck(header, cells, vdd):
+    """Two reference edges with FB a fixed delay behind, the pump as the PFD's load."""
+    period = 1 / F_REF
+    width = period / 2 - 50e-12
+    pins = {"en": 1, "preset": 0, "psel0": 0, "psel1": 0, "i0": 1, "i1": 1, "i2": 1, "i3": 0}
+    stop = PFD_PULSES * period
+    return "\n".join([
+        "* PFD reset pulse",
+        decks.includes(header, cells, with_top=False),
+        f"Vdd VDD 0 dc {vdd}",
+        f"Vref ref_drive 0 pulse(0 {vdd} {period / 4:g} {decks.EDGE} {decks.EDGE} {width:g} {period:g})",
+        f"Rref ref_drive ref {decks.REF_SOURCE_OHMS}",
+        f"Vfb fb_drive 0 pulse(0 {vdd} {period / 4 + PFD_DELAY:g} {decks.EDGE} {decks.EDGE} {width:g} {period:g})",
+        f"Rfb fb_drive fb {decks.REF_SOURCE_OHMS}",
+        *_source_lines(pins, vdd),
+        "xpfd ref fb en up upb dn dnb VDD 0 pfd",
+        f"xpump {_pump_pins()} out VDD 0 charge_pump",
+        f"Vout out 0 dc {vdd / 2}",
+        ".options method=trap klu",
+        ".control",
+        f"let half = {vdd / 2}",
+        f"tran {PFD_STEP:g} {stop:g}",
+        f"meas tran up_width trig v(up) val=$&half rise={PFD_PULSES} targ v(up) val=$&half fall={PFD_PULSES}",
+        f"meas tran dn_width trig v(dn) val=$&half rise={PFD_PULSES} targ v(dn) val=$&half fall={PFD_PULSES}",
+        "print up_width dn_width",
+        ".endc",
+        ".end",
+    ])
+
+
+def pfd_reset(header, cells, vdd, run_dir):
+    """Width of the PFD's reset pulse, checked against the lead of the earlier input."""
+    found, _ = spice.run(pfd_deck(header, cells, vdd), run_dir, "pfd")
+    up, down = spice.need(found, "up_width", "dn_width")
+    if not 20e-12 < down < 2e-9:
+        raise CharacterisationError(f"implausible PFD reset pulse of {down:.3g} s")
+    if abs(up - down - PFD_DELAY) > 0.1 * PFD_DELAY:
+        raise CharacterisationError(f"UP is {up:.3g} s wide with DN {down:.3g} s, not {PFD_DELAY:.3g} s apart")
+    return down
+
+
+def charge_node(netlist_text):
+    """The filter's one inner node that holds a capacitor, the zero capacitor's top plate."""
+    inner = [net for _, net, is_port in decks.cap_nodes(netlist_text, "loop_filter", "xfilter") if not is_port]
+    if len(inner) != 1:
+        raise CharacterisationError(f"the loop filter has {len(inner)} inner capacitor nodes, expected one")
+    return f"xfilter.{inner[0]}"
+
+
+def preset_deck(header, cells, vdd, c_vctrl, node):
+    """Preset levels at DC, then a preset from 3/8 to 1/2 of VDD, timed on the zero capacitor's node."""
+    pins = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 0, "psel1": 0, "i0": 1, "i1": 1, "i2": 1, "i3": 0}
+    return "\n".join([
+        "* VCTRL preset",
+        f".include {header}",
+        f".include {cells}",
+        f"Vdd VDD 0 dc {vdd}",
+        *_source_lines(pins, vdd),
+        f"Vpreset preset_drive 0 dc {vdd}",
+        f"Rpreset preset_drive preset {decks.LOGIC_SOURCE_OHMS}",
+        f"Vpsel0 psel0_drive 0 pwl(0 {vdd} {PRESET_AT:g} {vdd} {PRESET_AT + 50e-12:g} 0)",
+        f"Rpsel0 psel0_drive psel0 {decks.LOGIC_SOURCE_OHMS}",
+        f"xpump {_pump_pins()} vin VDD 0 charge_pump",
+        "xfilter vin vctrl 0 loop_filter",
+        f"Cring vctrl 0 {c_vctrl:.4g}",
+        ".options method=trap klu",
+        ".control",
+        "setplot const",
+        "let low = 0", "let middle = 0", "let high = 0", "let start = 0", "let preset_tau = 0",
+        f"alter vpsel0 dc = {vdd}", "op", "let low = v(vctrl)",
+        "alter vpsel0 dc = 0", f"alter vpsel1 dc = {vdd}", "op", "let high = v(vctrl)",
+        "alter vpsel1 dc = 0", "op", "let middle = v(vctrl)",
+        "destroy all",
+        f"tran {PRESET_STEP:g} {PRESET_AT + PRESET_RUN:g}",
+        f"let start = v({node})[0]",
+        "let mark = start + 0.632*(middle - start)",
+        f"meas tran crossing when v({node})=$&mark rise=1",
+        f"let preset_tau = crossing - {PRESET_AT:g}",
+        "destroy all",
+        "print low middle high start preset_tau",
+        ".endc",
+        ".end",
+    ])
+
+
+def preset(header, cells, vdd, run_dir, c_vctrl, node):
+    found, _ = spice.run(preset_deck(header, cells, vdd, c_vctrl, node), run_dir, "preset")
+    low, middle, high, start, tau = spice.need(found, "low", "middle", "high", "start", "preset_tau")
+    if not 0.3 < low < middle < high < vdd - 0.3:
+        raise CharacterisationError(f"preset levels {low:.3f}, {middle:.3f}, {high:.3f} V are not rising in the window")
+    if abs(start - low) > 0.01:
+        raise CharacterisationError(f"the preset run starts at {start:.3f} V, not at the 3/8 level {low:.3f} V")
+    if not 0 < tau < PRESET_RUN:
+        raise CharacterisationError(f"implausible preset time constant {tau:.3g} s")
+    return [low, middle, high], tau
+
+
+def vreg_deck(header, cells, vdd, first, second, expected_hz):
+    """Regulator and ring stepped from one band code to another, VREG watched for a first-order fit."""
+    step = 1 / (expected_hz * VREG_STEPS_PER_CYCLE)
+    lines = [
+        "* VREG after a band step",
+        decks.includes(header, cells),
+        "Vss VSS 0 dc 0",
+        f"Vdd VDD 0 dc {vdd}",
+        decks.logic_sources(dict(decks.code_levels(first, 0, 0), EN_REG=1), vdd),
+        f"Vforce force 0 dc {vdd / 2}",
+        "Rforce force VCTRL 100",
+        decks.top_instances(("regulator", "ring")),
+        f".param vclamp={decks.expected_vreg(first, vdd):.4f}",
+        decks.RING_KICK.format(p=""),
+        ".options method=trap klu",
+        ".control",
+        "save v(VREG)",
+        f"stop when time > {VREG_AT:g}",
+        f"tran {step:.4g} {VREG_AT + VREG_RUN:g}",
+    ]
+    for bit in range(5):
+        if (first >> bit) & 1 != (second >> bit) & 1:
+            lines.append(f"alter vb{bit} dc = {vdd * ((second >> bit) & 1)}")
+    lines += ["delete all", "resume", "set wr_singlescale", "set wr_vecnames", "wrdata vreg_step.txt v(VREG)", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def slew_time(t, v, start, step_volts):
+    """Step size over the rate of the settling record's second half, the time constant of the model's
+    first-order stand-in for a slew-limited band step."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 10 or t[-1] <= start:
+        raise CharacterisationError("the settling record is too short")
+    late = t >= start + (t[-1] - start) / 2
+    if late.sum() < 5:
+        raise CharacterisationError("the settling record has too few late points")
+    rate = float(np.polyfit(t[late], v[late], 1)[0])
+    if step_volts == 0 or rate == 0 or (rate > 0) != (step_volts > 0):
+        raise CharacterisationError(f"VREG moves at {rate:.3g} V/s for a step of {step_volts:.3g} V")
+    return step_volts / rate
+
+
+def vreg_settling(header, cells, vdd, run_dir, expected_hz, step_volts):
+    first, second = VREG_CODES
+    spice.run(vreg_deck(header, cells, vdd, first, second, expected_hz), run_dir, "vreg_step")
+    table = measure.read_wrdata(run_dir / "vreg_step.txt")
+    names = list(table)
+    t, v = table[names[0]], table[names[1]]
+    before = v[t < VREG_AT]
+    if before.size == 0 or abs(v[-1] - before[-1]) < 0.1 * abs(step_volts):
+        raise CharacterisationError("VREG did not move after the band step")
+    return slew_time(t, v, VREG_AT, step_volts)

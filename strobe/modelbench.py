@@ -1,0 +1,151 @@
+"""Model bench"""
+
+import resource
+from pathlib import Path
+
+from strobe import characterise, loopcalc, spice
+
+F_REF = 50e6
+DIVIDES = range(8, 13)
+STANDBY_US = 100.0
+
+
+def _cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def lock_point(levels, frequencies, target):
+    """Lock voltage and tuning slope (Hz/V) where a band's tuning points pass the target frequency."""
+    points = sorted(zip(levels, frequencies))
+    if len(points) < 2 or any(f <= 0 for _, f in points):
+        raise characterise.CharacterisationError("a band needs two or more positive tuning points")
+    for (v1, f1), (v2, f2) in zip(points, points[1:]):
+        if v2 <= v1:
+            raise characterise.CharacterisationError(f"two tuning points share {v1:.3f} V")
+        if f2 >= f1:
+            raise characterise.CharacterisationError(f"the tuning curve does not fall between {v1:.3f} and {v2:.3f} V")
+    for (v1, f1), (v2, f2) in zip(points, points[1:]):
+        if f1 >= target >= f2:
+            return v1 + (f1 - target) * (v2 - v1) / (f1 - f2), (f2 - f1) / (v2 - v1)
+    raise characterise.CharacterisationError(
+        f"{target / 1e6:.1f} MHz lies outside the band ({points[-1][1] / 1e6:.1f} to {points[0][1] / 1e6:.1f} MHz)")
+
+
+def measure_parameters(bench):
+    """Every block measurement at the bench's corner, as the model's parameter set and the filter table."""
+    from strobe.spice import corner_temperature
+
+    run_dir, header, cells, vdd = bench.run_dir, bench.header, bench.cells, bench.vdd
+    probe = vdd / 2
+
+    # band table and ring input
+    print("band table: regulator, ring, buffers and phase loads at every code", flush=True)
+    table = characterise.band_table(header, cells, vdd, run_dir, charge_target=characterise.CHARGE_TARGET_HZ)
+    spice.report("c_vctrl_ff", table["c_vctrl"] * 1e15)
+    spice.report("c_vctrl_code", table["charge_code"])
+
+    # pump currents and leakage
+    print(f"pump: every code at {probe:.3f} V, then the disabled pump's leakage", flush=True)
+    sink, source = characterise.pump_currents(header, cells, vdd, run_dir, probe)
+    leak = characterise.leakage(header, cells, vdd, run_dir, probe)
+    spice.report("leak_na", leak * 1e9)
+
+    # filter network
+    print("filter: AC from the pump node with the pump idle and the ring input attached", flush=True)
+    f, transimpedance, elements, error = characterise.filter_network(header, cells, vdd, run_dir, table["c_vctrl"])
+    spice.report("filter_r1_kohm", elements["r1"] / 1e3)
+    spice.report("filter_c1_pf", elements["c1"] * 1e12)
+    spice.report("filter_c2_pf", elements["c2"] * 1e12)
+    spice.report("filter_r3_kohm", elements["r3"] / 1e3)
+    spice.report("filter_c3_pf", elements["c3"] * 1e12)
+    spice.report("filter_fit_error_pct", error * 100)
+
+    # PFD, preset and regulator timing
+    print("timing: PFD reset, VCTRL preset, VREG after a band step", flush=True)
+    reset = characterise.pfd_reset(header, cells, vdd, run_dir)
+    spice.report("pfd_reset_ps", reset * 1e12)
+    presets, preset_tau = characterise.preset(header, cells, vdd, run_dir, table["c_vctrl"],
+                                              characterise.charge_node(bench.netlist))
+    for name, level in zip(("low", "mid", "high"), presets):
+        spice.report(f"preset_{name}_v", level)
+    spice.report("preset_tau_ns", preset_tau * 1e9)
+    first, second = characterise.VREG_CODES
+    fastest = max(max(f for _, f in table["curves"][code]) for code in (first, second))
+    step = table["vreg"][second] - table["vreg"][first]
+    vreg_tau = characterise.vreg_settling(header, cells, vdd, run_dir, fastest, step)
+    spice.report("vreg_tau_ns", vreg_tau * 1e9)
+    print(f"lock window delay: {characterise.WINDOW_DEFAULT_S * 1e9:.2f} ns taken as given, "
+          "no lock window circuit is measured", flush=True)
+
+    # Order the levels upwards, as the parameter set wants them
+    order = sorted(range(len(table["levels"])), key=lambda k: table["levels"][k])
+    parameters = {
+        "corner": bench.corner,
+        "vdd": vdd,
+        "temp": corner_temperature(Path(header).read_text()),
+        "vctrl_levels": [table["levels"][k] for k in order],
+        "bands": [{"vreg": table["vreg"][code], "freq": [table["curves"][code][k][1] for k in order]}
+                  for code in range(characterise.CODES)],
+        "icp_sink": list(sink),
+        "icp_source": list(source),
+        "leak_a": leak,
+        "filter": elements,
+        "pfd_reset_s": reset,
+        "window_s": characterise.WINDOW_DEFAULT_S,
+        "vreg_tau_s": vreg_tau,
+        "preset_levels": presets,
+        "preset_tau_s": preset_tau,
+    }
+    return parameters, (f, transimpedance)
+
+
+def loop_figures(parameters, network, band, icp_code, n):
+    """Kvco, Icp, crossover, closed-loop bandwidth and margin of the loop the model settled on."""
+    target = n * F_REF
+    entry = parameters["bands"][band]
+    v_lock, kvco = lock_point(parameters["vctrl_levels"], entry["freq"], target)
+    icp = 0.5 * (parameters["icp_sink"][icp_code] + parameters["icp_source"][icp_code])
+    f, transimpedance = network
+    crossover, margin = loopcalc.margin_from_impedance(f, transimpedance, icp, kvco, n, F_REF)
+    bandwidth = loopcalc.closed_loop_3db_from_impedance(f, transimpedance, icp, kvco, n, F_REF)
+    return {"band": band, "icp": icp_code, "vlock_v": v_lock, "kvco": kvco, "icp_a": icp,
+            "bw_mhz": crossover / 1e6, "bw_3db_mhz": bandwidth / 1e6, "pm_deg": margin}
+
+
+def model_bench(bench, parameter_path=None):
+    """Measure the parameter set at this corner, then cold-start the model for every N."""
+    from strobe import model
+
+    parameters, network = measure_parameters(bench)
+    written = model.write_parameters(bench.run_dir / "model.params", parameters)
+    print(f"parameters written to {written}", flush=True)
+    if parameter_path is not None:
+        model.write_parameters(parameter_path, parameters)
+        print(f"parameters copied to {parameter_path}", flush=True)
+    spice.report("measure_cpu_minutes", _cpu_minutes())
+
+    results = {}
+    failures = []
+    for n in DIVIDES:
+        print(f"cold start at N = {n}: pll_ctrl around the model, {STANDBY_US:g} us of standby after lock", flush=True)
+        run = model.cold_start(parameters, n, bench.run_dir / f"cold_start_{n}", standby_us=STANDBY_US)
+        if run["calibration_fail"]:
+            failures.append(f"N = {n}: the calibration failed")
+            continue
+        figures = loop_figures(parameters, network, int(run["band"]), int(run["icp"]), n)
+        figures["lock_us"] = run["lock_us"]
+        figures["relock_us"] = run["relock_us"]
+        results[n] = figures
+        spice.report(f"n{n}_band", figures["band"])
+        spice.report(f"n{n}_icp", figures["icp"])
+        spice.report(f"n{n}_vlock_v", figures["vlock_v"])
+        spice.report(f"n{n}_kvco_mhz_per_v", figures["kvco"] / 1e6)
+        spice.report(f"n{n}_icp_ua", figures["icp_a"] * 1e6)
+        spice.report(f"n{n}_lock_us", figures["lock_us"])
+        for name in ("bw_mhz", "bw_3db_mhz", "pm_deg", "relock_us"):
+            spice.report(name, figures[name])
+    spice.report("cpu_minutes", _cpu_minutes())
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
+    return parameters, results

@@ -1,0 +1,184 @@
+"""Block measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from strobe import characterise  # noqa: E402
+from strobe.characterise import CharacterisationError  # noqa: E402
+
+ELEMENTS = {"r1": 12.6e3, "c1": 25e-12, "c2": 0.4e-12, "r3": 15e3, "c3": 0.16e-12}
+VDD = 1.2
+
+
+def frequencies(stop=1e9):
+    return np.logspace(4, np.log10(stop), int(20 * (np.log10(stop) - 4)) + 1)
+
+
+def write_table(path, f, z_in, z_out, bias_ohms=characterise.FILTER_BIAS_OHMS):
+    """An AC table as the filter deck writes it, with the bias resistor across the input."""
+    loaded_in = 1 / (1 / z_in + 1 / bias_ohms)
+    loaded_out = z_out * loaded_in / z_in
+    rows = ["frequency real(v(vin)) imag(v(vin)) real(v(vctrl)) imag(v(vctrl))"]
+    rows += [f"{x:.12e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e}"
+             for x, a, b in zip(f, loaded_in, loaded_out)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+# Five-element fit
+
+def test_fit_recovers_known_network():
+    f = frequencies()
+    z_in, z_out = characterise.network_impedances(f, **ELEMENTS)
+    fitted, error = characterise.fit_filter(f, z_in, z_out)
+    print("fitted " + ", ".join(f"{name} {value:.4g}" for name, value in fitted.items()) + f", error {error:.2e}")
+    for name, value in ELEMENTS.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-3)
+    assert error < 1e-4
+
+
+@pytest.mark.parametrize("name", sorted(ELEMENTS))
+def test_fit_follows_each_element(name):
+    changed = dict(ELEMENTS, **{name: 2 * ELEMENTS[name]})
+    f = frequencies()
+    fitted, error = characterise.fit_filter(f, *characterise.network_impedances(f, **changed))
+    assert fitted[name] == pytest.approx(changed[name], rel=1e-3)
+    assert error < 1e-4
+
+
+def test_fit_reports_a_network_it_cannot_match():
+    f = frequencies()
+    z_in, z_out = characterise.network_impedances(f, **ELEMENTS)
+    s = 2j * np.pi * f
+
+    # Add a series inductance at the input, which no five-element network holds
+    _, error = characterise.fit_filter(f, z_in + s * 2e-6, z_out)
+    print(f"error with a stray inductance: {100 * error:.2f}%")
+    assert error > characterise.FIT_TOLERANCE
+
+
+@pytest.mark.parametrize("damage", ["nan", "mismatched", "few"])
+def test_fit_rejects_bad_tables(damage):
+    f = frequencies()
+    z_in, z_out = characterise.network_impedances(f, **ELEMENTS)
+    if damage == "nan":
+        z_out = z_out.copy()
+        z_out[30] = np.nan
+    elif damage == "mismatched":
+        z_in = z_in[:-1]
+    else:
+        f, z_in, z_out = f[:5], z_in[:5], z_out[:5]
+    with pytest.raises(CharacterisationError):
+        characterise.fit_filter(f, z_in, z_out)
+
+
+# Filter table
+
+def test_table_takes_out_the_bias_resistor(tmp_path):
+    f = frequencies()
+    z_in, z_out = characterise.network_impedances(f, **ELEMENTS)
+    path = write_table(tmp_path / "filter.txt", f, z_in, z_out)
+    read_f, read_in, read_out = characterise.read_filter_table(path)
+    np.testing.assert_allclose(read_f, f, rtol=1e-12)
+    np.testing.assert_allclose(read_in, z_in, rtol=1e-9)
+    np.testing.assert_allclose(read_out, z_out, rtol=1e-9)
+
+    # Read without the correction, the lowest point is off by far more than the fit allows
+    _, plain_in, _ = characterise.read_filter_table(path, bias_ohms=np.inf)
+    assert abs(plain_in[0] / z_in[0] - 1) > 0.05
+
+
+def test_table_needs_four_parts(tmp_path):
+    path = tmp_path / "filter.txt"
+    path.write_text("frequency real(v(vctrl)) imag(v(vctrl))\n1e4 1 2\n2e4 1 2\n")
+    with pytest.raises(CharacterisationError, match="columns"):
+        characterise.read_filter_table(path)
+
+
+def test_table_rejects_garbled_rows(tmp_path):
+    f = frequencies()
+    path = write_table(tmp_path / "filter.txt", f, *characterise.network_impedances(f, **ELEMENTS))
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        characterise.read_filter_table(path)
+
+
+def test_table_rejects_falling_frequencies(tmp_path):
+    f = frequencies()[::-1]
+    path = write_table(tmp_path / "filter.txt", f, *characterise.network_impedances(f, **ELEMENTS))
+    with pytest.raises(CharacterisationError, match="rising"):
+        characterise.read_filter_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ValueError):
+        characterise.read_filter_table(tmp_path / "filter.txt")
+
+
+# VREG band step
+
+def ramp(rate, start=20e-9, stop=320e-9, level=0.74):
+    t = np.linspace(0, stop, 601)
+    return t, level + rate * np.clip(t - start, 0, None)
+
+
+@pytest.mark.parametrize("rate, step", [(-0.125e6, -0.125), (-0.25e6, -0.125), (0.4e6, 0.1)])
+def test_slew_time_of_a_ramp(rate, step):
+    t, v = ramp(rate)
+    assert characterise.slew_time(t, v, 20e-9, step) == pytest.approx(step / rate, rel=1e-6)
+
+
+def test_slew_time_rejects_the_wrong_direction():
+    t, v = ramp(0.125e6)
+    with pytest.raises(CharacterisationError, match="moves at"):
+        characterise.slew_time(t, v, 20e-9, -0.125)
+
+
+def test_slew_time_rejects_a_flat_record():
+    t, v = ramp(0.0)
+    with pytest.raises(CharacterisationError):
+        characterise.slew_time(t, v, 20e-9, -0.125)
+
+
+def test_slew_time_rejects_a_short_record():
+    t, v = ramp(-0.125e6, stop=10e-9)
+    with pytest.raises(CharacterisationError, match="too short"):
+        characterise.slew_time(t[:5], v[:5], 20e-9, -0.125)
+
+
+# Band table deck
+
+def test_band_table_deck_measures_every_code_and_level():
+    levels = characterise.window_levels(VDD)
+    deck = characterise.band_table_deck("header.spice", "cells.spice", VDD, levels, charge_target=600e6)
+    for code in range(characterise.CODES):
+        for k in range(len(levels)):
+            assert f"print f{code}_{k}" in deck
+        assert f"let vreg{code} = vreg_mean" in deck
+    assert deck.count("tran $&max_step $&stop_time") == characterise.CODES + 1
+    assert "print failures charge_code c_vctrl" in deck
+
+
+def test_band_table_levels_fall_from_the_slowest():
+    levels = characterise.window_levels(VDD)
+    assert levels == sorted(levels, reverse=True)
+    assert levels[0] == pytest.approx(VDD - 0.3)
+    assert levels[-1] == pytest.approx(0.3)
+
+
+def test_charge_node_is_the_zero_capacitor():
+    netlist = (Path(__file__).resolve().parents[1] / "circuits" / "loop_filter.sp").read_text()
+    assert characterise.charge_node(netlist) == "xfilter.zero_node"
+
+
+def test_charge_node_needs_one_inner_capacitor():
+    netlist = ".subckt loop_filter VIN VCTRL VSS\nXR1 VIN VCTRL VSS rppd w=1u l=1u\n.ends\n"
+    with pytest.raises(CharacterisationError, match="0 inner"):
+        characterise.charge_node(netlist)

@@ -1,0 +1,182 @@
+"""Model bench tests"""
+
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from strobe import characterise, loopcalc, modelbench, spice  # noqa: E402
+from strobe.characterise import CharacterisationError  # noqa: E402
+
+LEVELS = [0.3, 0.6, 0.9]
+ELEMENTS = {"r1": 12.6e3, "c1": 25e-12, "c2": 0.4e-12, "r3": 15e3, "c3": 0.16e-12}
+
+
+def band(f_at_03, slope, vreg=0.8):
+    return {"vreg": vreg, "freq": [f_at_03 + slope * (v - 0.3) for v in LEVELS]}
+
+
+def parameter_set():
+    bands = [band(400e6 * 1.04 ** code, -0.4 * 400e6 * 1.04 ** code, 0.5 + 0.01 * code) for code in range(32)]
+    sink = [6.25e-6 * (code + 1) * 1.02 for code in range(16)]
+    source = [6.25e-6 * (code + 1) * 0.98 for code in range(16)]
+    return {"corner": "typical", "vdd": 1.2, "temp": 27.0, "vctrl_levels": LEVELS, "bands": bands,
+            "icp_sink": sink, "icp_source": source, "leak_a": 2e-11, "filter": ELEMENTS, "pfd_reset_s": 5.7e-10,
+            "window_s": 1.3e-9, "vreg_tau_s": 1e-6, "preset_levels": [0.45, 0.6, 0.75], "preset_tau_s": 3.7e-7}
+
+
+def network():
+    f = np.logspace(3, 9, 241)
+    return f, characterise.network_impedances(f, **ELEMENTS)[1]
+
+
+# Lock point
+
+def test_lock_point_of_a_straight_curve():
+    v_lock, slope = modelbench.lock_point(LEVELS, [700e6, 625e6, 550e6], 600e6)
+    assert v_lock == pytest.approx(0.7)
+    assert slope == pytest.approx(-250e6)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_lock_point_uses_the_segment_around_the_target(order):
+    levels, curve = LEVELS, [700e6, 640e6, 520e6]
+    if order == "falling":
+        levels, curve = levels[::-1], curve[::-1]
+    v_lock, slope = modelbench.lock_point(levels, curve, 600e6)
+    assert v_lock == pytest.approx(0.6 + 40e6 / 120e6 * 0.3)
+    assert slope == pytest.approx(-400e6)
+    v_lock, slope = modelbench.lock_point(levels, curve, 660e6)
+    assert v_lock == pytest.approx(0.3 + 40e6 / 60e6 * 0.3)
+    assert slope == pytest.approx(-200e6)
+
+
+@pytest.mark.parametrize("target", [500e6, 800e6])
+def test_lock_point_rejects_a_target_outside_the_band(target):
+    with pytest.raises(CharacterisationError, match="outside the band"):
+        modelbench.lock_point(LEVELS, [700e6, 640e6, 520e6], target)
+
+
+@pytest.mark.parametrize("curve", [[520e6, 640e6, 700e6], [700e6, 710e6, 520e6], [700e6, 0.0, 520e6]])
+def test_lock_point_rejects_a_curve_that_does_not_fall(curve):
+    with pytest.raises(CharacterisationError):
+        modelbench.lock_point(LEVELS, curve, 600e6)
+
+
+# Loop figures
+
+def test_loop_figures_match_the_loop_model():
+    parameters = parameter_set()
+    figures = modelbench.loop_figures(parameters, network(), 11, 7, 12)
+    entry = parameters["bands"][11]
+    _, kvco = modelbench.lock_point(LEVELS, entry["freq"], 600e6)
+    icp = 0.5 * (parameters["icp_sink"][7] + parameters["icp_source"][7])
+    crossover, margin = loopcalc.crossover_and_margin(icp, kvco, 12, *ELEMENTS.values(), 50e6)
+    bandwidth = loopcalc.closed_loop_3db(icp, kvco, 12, *ELEMENTS.values(), 50e6)
+    print(f"fc {figures['bw_mhz']:.3f} MHz, -3 dB {figures['bw_3db_mhz']:.3f} MHz, margin {figures['pm_deg']:.2f} deg")
+    assert figures["icp_a"] == pytest.approx(50e-6)
+    assert figures["kvco"] == pytest.approx(kvco)
+    assert figures["bw_mhz"] == pytest.approx(crossover / 1e6, rel=0.005)
+    assert figures["bw_3db_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.005)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_loop_figures_take_the_chosen_code_and_n():
+    parameters = parameter_set()
+    base = modelbench.loop_figures(parameters, network(), 11, 7, 12)
+    double = modelbench.loop_figures(parameters, network(), 11, 15, 12)
+    assert double["icp_a"] == pytest.approx(2 * base["icp_a"])
+    assert 1.6 < double["bw_mhz"] / base["bw_mhz"] < 2.4
+    other = modelbench.loop_figures(parameters, network(), 3, 7, 8)
+    assert other["band"] == 3 and other["icp"] == 7
+    assert other["kvco"] != pytest.approx(base["kvco"], rel=0.01)
+
+
+def test_loop_figures_average_sink_and_source_in_either_order():
+    parameters = parameter_set()
+    swapped = dict(parameters, icp_sink=parameters["icp_source"], icp_source=parameters["icp_sink"])
+    first = modelbench.loop_figures(parameters, network(), 11, 7, 12)
+    second = modelbench.loop_figures(swapped, network(), 11, 7, 12)
+    assert first["icp_a"] == pytest.approx(second["icp_a"])
+    assert first["bw_mhz"] == pytest.approx(second["bw_mhz"])
+
+
+# The bench around stand-in measurements and cold starts
+
+class StandInBench:
+    corner = "typical"
+
+    def __init__(self, run_dir):
+        self.run_dir = Path(run_dir)
+
+
+def stand_in_model(results, written):
+    """A module with the model's two entry points, the cold starts answered from a table."""
+    stand_in = types.ModuleType("strobe.model")
+
+    def write_parameters(path, parameters):
+        written.append(Path(path))
+        Path(path).write_text("# stand-in\n")
+        return Path(path)
+
+    def cold_start(parameters, n, run_dir, standby_us=100.0):
+        answer = results[n]
+        if isinstance(answer, Exception):
+            raise answer
+        return dict(answer)
+
+    stand_in.write_parameters = write_parameters
+    stand_in.cold_start = cold_start
+    return stand_in
+
+
+def run_bench(monkeypatch, tmp_path, results, parameter_path=None):
+    written = []
+    monkeypatch.setattr(modelbench, "measure_parameters", lambda bench: (parameter_set(), network()))
+    monkeypatch.setitem(sys.modules, "strobe.model", stand_in_model(results, written))
+    import strobe
+    monkeypatch.setattr(strobe, "model", sys.modules["strobe.model"], raising=False)
+    outcome = modelbench.model_bench(StandInBench(tmp_path), parameter_path)
+    return outcome, written
+
+
+def good_runs():
+    return {n: {"band": 4 + 2 * (n - 8), "icp": 7, "lock_us": 80.0, "relock_us": 2.5, "calibration_fail": False}
+            for n in modelbench.DIVIDES}
+
+
+def test_bench_reports_every_n(monkeypatch, tmp_path, capsys):
+    (parameters, results), written = run_bench(monkeypatch, tmp_path, good_runs(), tmp_path / "copy.params")
+    out = capsys.readouterr().out
+    assert sorted(results) == list(modelbench.DIVIDES)
+    for n in modelbench.DIVIDES:
+        assert f"n{n}_band = {4 + 2 * (n - 8)}" in out
+        assert f"n{n}_kvco_mhz_per_v = " in out
+    for name in ("bw_mhz", "bw_3db_mhz", "pm_deg", "relock_us"):
+        assert out.count(f"\n{name} = ") == len(modelbench.DIVIDES)
+    assert written == [tmp_path / "model.params", tmp_path / "copy.params"]
+
+
+def test_bench_fails_on_a_calibration_failure(monkeypatch, tmp_path):
+    runs = good_runs()
+    runs[10] = dict(runs[10], calibration_fail=True)
+    with pytest.raises(spice.SimulationError, match="N = 10"):
+        run_bench(monkeypatch, tmp_path, runs)
+
+
+def test_bench_fails_when_a_cold_start_fails(monkeypatch, tmp_path):
+    runs = good_runs()
+    runs[12] = RuntimeError("vvp stopped")
+    with pytest.raises(RuntimeError, match="vvp"):
+        run_bench(monkeypatch, tmp_path, runs)
+
+
+def test_bench_fails_when_the_band_misses_the_target(monkeypatch, tmp_path):
+    runs = good_runs()
+    runs[8] = dict(runs[8], band=31)
+    with pytest.raises(CharacterisationError, match="outside the band"):
+        run_bench(monkeypatch, tmp_path, runs)
