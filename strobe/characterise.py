@@ -12,10 +12,9 @@ F_REF = 50e6
 
 # Band table timing, in cycles of the expected period
 STEPS_PER_CYCLE = 30
-FIRST_SETTLE_CYCLES = 3
-LEVEL_SETTLE_CYCLES = 1
-COUNT_CYCLES = 2
-WINDOW_MARGIN = 0.3
+FIRST_SETTLE_CYCLES = 2
+LEVEL_SETTLE_CYCLES = 0.5
+WINDOW_CYCLES = 1.7
 
 # Code 0 has no neighbours to predict it, so its windows assume the slowest ring and its time step the fastest.
 FIRST_SLOWEST_HZ = 100e6
@@ -23,7 +22,7 @@ FIRST_FASTEST_HZ = 300e6
 FIRST_RATIO = 1.04
 
 CHARGE_STEP = 0.05
-CHARGE_CYCLES = 12
+CHARGE_CYCLES = 8
 CHARGE_TARGET_HZ = 600e6
 
 PUMP_PROBE_CODE = 7
@@ -37,13 +36,15 @@ FIT_TOLERANCE = 0.02
 
 PFD_DELAY = 1e-9
 PFD_PULSES = 2
-PFD_STEP = 5e-12
+PFD_STEP = 10e-12
+PFD_TAIL = 3e-9
 PRESET_AT = 20e-9
 PRESET_RUN = 3e-6
 PRESET_STEP = 2e-9
 VREG_CODES = (16, 8)
 VREG_AT = 20e-9
 VREG_RUN = 300e-9
+VREG_WINDOW = 25e-9
 VREG_STEPS_PER_CYCLE = 20
 WINDOW_DEFAULT_S = 1.3e-9
 
@@ -74,7 +75,7 @@ def _expectation_lines(code, count):
 
 def _timeline_lines(levels):
     """Control lines that place the VCTRL steps and measure windows in predicted cycles."""
-    window = COUNT_CYCLES + 1 + WINDOW_MARGIN
+    window = WINDOW_CYCLES
     lines = [f"let start0 = {FIRST_SETTLE_CYCLES}/expect0"]
     for k in range(1, len(levels)):
         lines += [f"let edge{k} = start{k - 1} + {window}/expect{k - 1}",
@@ -89,6 +90,14 @@ def _timeline_lines(levels):
     return lines
 
 
+def _period_lines(name, start):
+    """Control lines that measure one period of PH0 from its first crossing after start, either edge."""
+    return ["let period = 0",
+            f"meas tran period trig v(PH0) val=$&half cross=1 from=$&{start} "
+            f"targ v(PH0) val=$&half cross=3 from=$&{start}",
+            f"let {name} = 0", "if period > 0", f"let {name} = 1/period", "end"]
+
+
 def _charge_lines(levels, target):
     """Control lines that step VCTRL by a little at mid-window on the code nearest target."""
     middle = len(levels) // 2
@@ -100,16 +109,20 @@ def _charge_lines(levels, target):
                   f"let period = 1/f{code}_{middle}", "end"]
     lines += ["let code = charge_code"] + decks.control_code("code")
 
-    # Integrate equal whole-cycle windows on both sides of the step, so the ring's periodic gate current cancels
+    # Integrate whole cycles on both sides of the step, so the ring's periodic gate current cancels
     lines += [f"let before = {FIRST_SETTLE_CYCLES}*period",
               f"let edge = before + {CHARGE_CYCLES}*period",
               "let edgeb = edge + 50e-12",
-              f"let stop_time = edge + {CHARGE_CYCLES}*period",
+              f"let stop_time = edge + {CHARGE_CYCLES + 2}*period",
               f"let max_step = period/{STEPS_PER_CYCLE}",
               f"alter @vforce[pwl] = [ 0 {level:.4f} $&edge {level:.4f} $&edgeb {level + CHARGE_STEP:.4f} ]",
               "tran $&max_step $&stop_time",
+              "let after = edge + period",
+              "meas tran period_after trig v(PH0) val=$&half rise=1 from=$&after "
+              "targ v(PH0) val=$&half rise=2 from=$&after",
+              f"let after_end = edge + {CHARGE_CYCLES}*period_after",
               "meas tran charge_before integ i(Vforce) from=$&before to=$&edge",
-              "meas tran charge_after integ i(Vforce) from=$&edge to=$&stop_time",
+              "meas tran charge_after integ i(Vforce) from=$&edge to=$&after_end",
               f"let c_vctrl = (charge_before - charge_after)/{CHARGE_STEP}",
               "print charge_code c_vctrl", "destroy all"]
     return lines
@@ -131,7 +144,7 @@ def band_table_deck(header, cells, vdd, levels, charge_target=None):
         f"let vdd_level = {vdd}",
         f"let half = {vdd / 2}",
         "let failures = 0", "let rest = 0", "let clamp = 0", "let code = 0", "let max_step = 0",
-        "let stop_time = 0", "let c_vctrl = 0", "let charge_code = -1",
+        "let stop_time = 0", "let c_vctrl = 0", "let charge_code = -1", "let period = 0",
         *[f"let bit{b} = 0" for b in range(5)],
         *[f"let expect{k} = 0" for k in range(count)],
         *[f"let start{k} = 0" for k in range(count)],
@@ -146,7 +159,7 @@ def band_table_deck(header, cells, vdd, levels, charge_target=None):
         body += _expectation_lines(code, count) + _timeline_lines(levels)
         body.append("tran $&max_step $&stop_time")
         for k in range(count):
-            body += decks.control_frequency(f"f{code}_{k}", f"$&start{k}", cycles=COUNT_CYCLES, fallback=1)
+            body += _period_lines(f"f{code}_{k}", f"start{k}")
 
             # Keep the next code's prediction alive when a level gives no frequency
             body += [f"if f{code}_{k} <= 0", f"let f{code}_{k} = expect{k}", "let failures = failures + 1",
@@ -407,7 +420,7 @@ def pfd_deck(header, cells, vdd):
     period = 1 / F_REF
     width = period / 2 - 50e-12
     pins = {"en": 1, "preset": 0, "psel0": 0, "psel1": 0, "i0": 1, "i1": 1, "i2": 1, "i3": 0}
-    stop = PFD_PULSES * period
+    stop = period / 4 + (PFD_PULSES - 1) * period + PFD_DELAY + PFD_TAIL
     return "\n".join([
         "* PFD reset pulse",
         decks.includes(header, cells, with_top=False),
@@ -513,7 +526,9 @@ def vreg_deck(header, cells, vdd, first, second, expected_hz):
         decks.top_instances(("regulator", "ring")),
         f".param vclamp={decks.expected_vreg(first, vdd):.4f}",
         decks.RING_KICK.format(p=""),
-        ".options method=trap klu",
+
+        # Loosen the truncation error check, because the ring only loads the regulator here
+        ".options method=trap klu trtol=20",
         ".control",
         "save v(VREG)",
         f"stop when time > {VREG_AT:g}",
@@ -526,20 +541,28 @@ def vreg_deck(header, cells, vdd, first, second, expected_hz):
     return "\n".join(lines)
 
 
-def slew_time(t, v, start, step_volts):
-    """Step size over the rate of the settling record's second half, the time constant of the model's
-    first-order stand-in for a slew-limited band step."""
+def equivalent_tau(t, v, start, step_volts, window=VREG_WINDOW):
+    """Step size over the fastest rate of the settling record, the time constant of a first-order
+    response that is never slower than the record."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if t.size < 10 or t[-1] <= start:
+    if t.size < 10 or t[-1] < start + 2 * window:
         raise CharacterisationError("the settling record is too short")
-    late = t >= start + (t[-1] - start) / 2
-    if late.sum() < 5:
-        raise CharacterisationError("the settling record has too few late points")
-    rate = float(np.polyfit(t[late], v[late], 1)[0])
-    if step_volts == 0 or rate == 0 or (rate > 0) != (step_volts > 0):
-        raise CharacterisationError(f"VREG moves at {rate:.3g} V/s for a step of {step_volts:.3g} V")
-    return step_volts / rate
+    if step_volts == 0:
+        raise CharacterisationError("the band step does not move VREG")
+
+    # Fit the slope over sliding windows and keep the steepest in the step's direction
+    fastest = 0.0
+    for left in np.arange(start, t[-1] - window + 1e-15, window / 5):
+        inside = (t >= left) & (t <= left + window)
+        if inside.sum() < 3:
+            continue
+        rate = float(np.polyfit(t[inside] - left, v[inside], 1)[0])
+        if rate * np.sign(step_volts) > fastest * np.sign(step_volts):
+            fastest = rate
+    if abs(fastest) * (t[-1] - start) < 0.01 * abs(step_volts):
+        raise CharacterisationError(f"VREG never moves towards a step of {step_volts:.3g} V")
+    return step_volts / fastest
 
 
 def vreg_settling(header, cells, vdd, run_dir, expected_hz, step_volts):
@@ -551,4 +574,4 @@ def vreg_settling(header, cells, vdd, run_dir, expected_hz, step_volts):
     before = v[t < VREG_AT]
     if before.size == 0 or abs(v[-1] - before[-1]) < 0.1 * abs(step_volts):
         raise CharacterisationError("VREG did not move after the band step")
-    return slew_time(t, v, VREG_AT, step_volts)
+    return equivalent_tau(t, v, VREG_AT, step_volts)

@@ -113,15 +113,20 @@ def loop_figures(parameters, network, band, icp_code, n):
             "bw_mhz": crossover / 1e6, "bw_3db_mhz": bandwidth / 1e6, "pm_deg": margin}
 
 
-def model_bench(bench, parameter_path=None):
-    """Measure the parameter set at this corner, then cold-start the model for every N."""
+def model_bench(bench, parameter_path=None, title=None):
+    """Measure the parameter set at this corner, then cold-start the model for every N.
+
+    With parameter_path the set is also written there, headed by the title line when one is given.
+    """
     from strobe import model
 
     parameters, network = measure_parameters(bench)
     written = model.write_parameters(bench.run_dir / "model.params", parameters)
     print(f"parameters written to {written}", flush=True)
     if parameter_path is not None:
-        model.write_parameters(parameter_path, parameters)
+        copy = model.write_parameters(parameter_path, parameters)
+        if title is not None:
+            copy.write_text(f"# {title}\n" + copy.read_text())
         print(f"parameters copied to {parameter_path}", flush=True)
     spice.report("measure_cpu_minutes", _cpu_minutes())
 
@@ -142,9 +147,18 @@ def model_bench(bench, parameter_path=None):
         spice.report(f"n{n}_vlock_v", figures["vlock_v"])
         spice.report(f"n{n}_kvco_mhz_per_v", figures["kvco"] / 1e6)
         spice.report(f"n{n}_icp_ua", figures["icp_a"] * 1e6)
-        spice.report(f"n{n}_lock_us", figures["lock_us"])
-        for name in ("bw_mhz", "bw_3db_mhz", "pm_deg", "relock_us"):
+        for name in ("bw_mhz", "bw_3db_mhz", "pm_deg"):
             spice.report(name, figures[name])
+
+        # Leave a missing lock unprinted, so that it fails rather than reads as zero
+        if figures["lock_us"] is None:
+            failures.append(f"N = {n}: no lock after the calibration")
+            continue
+        spice.report(f"n{n}_lock_us", figures["lock_us"])
+        if figures["relock_us"] is None:
+            failures.append(f"N = {n}: no relock after the standby")
+            continue
+        spice.report("relock_us", figures["relock_us"])
     spice.report("cpu_minutes", _cpu_minutes())
     if failures:
         raise spice.SimulationError("; ".join(failures))

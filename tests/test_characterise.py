@@ -130,27 +130,46 @@ def ramp(rate, start=20e-9, stop=320e-9, level=0.74):
 
 
 @pytest.mark.parametrize("rate, step", [(-0.125e6, -0.125), (-0.25e6, -0.125), (0.4e6, 0.1)])
-def test_slew_time_of_a_ramp(rate, step):
+def test_equivalent_tau_of_a_ramp(rate, step):
     t, v = ramp(rate)
-    assert characterise.slew_time(t, v, 20e-9, step) == pytest.approx(step / rate, rel=1e-6)
+    assert characterise.equivalent_tau(t, v, 20e-9, step) == pytest.approx(step / rate, rel=1e-6)
 
 
-def test_slew_time_rejects_the_wrong_direction():
+@pytest.mark.parametrize("tau", [0.3e-6, 0.6e-6])
+def test_equivalent_tau_of_a_first_order_step(tau):
+    t = np.linspace(0, 320e-9, 3201)
+    v = 0.74 - 0.125 * (1 - np.exp(-np.clip(t - 20e-9, 0, None) / tau))
+    found = characterise.equivalent_tau(t, v, 20e-9, -0.125)
+    print(f"tau {tau * 1e9:.0f} ns read as {found * 1e9:.1f} ns")
+
+    # The first window's mean slope reads the time constant late by about half a window
+    assert found == pytest.approx(tau + characterise.VREG_WINDOW / 2, rel=0.01)
+
+
+def test_equivalent_tau_takes_the_steepest_part():
+    # A delayed, S-shaped approach is judged by its inflection
+    t = np.linspace(0, 320e-9, 3201)
+    v = 0.74 - 0.125 * 0.5 * (1 + np.tanh((t - 170e-9) / 60e-9))
+    peak = 0.125 * 0.5 / 60e-9
+    assert characterise.equivalent_tau(t, v, 20e-9, -0.125) == pytest.approx(0.125 / peak, rel=0.03)
+
+
+def test_equivalent_tau_rejects_the_wrong_direction():
     t, v = ramp(0.125e6)
-    with pytest.raises(CharacterisationError, match="moves at"):
-        characterise.slew_time(t, v, 20e-9, -0.125)
+    with pytest.raises(CharacterisationError, match="never moves"):
+        characterise.equivalent_tau(t, v, 20e-9, -0.125)
 
 
-def test_slew_time_rejects_a_flat_record():
+def test_equivalent_tau_rejects_a_flat_record():
     t, v = ramp(0.0)
     with pytest.raises(CharacterisationError):
-        characterise.slew_time(t, v, 20e-9, -0.125)
+        characterise.equivalent_tau(t, v, 20e-9, -0.125)
 
 
-def test_slew_time_rejects_a_short_record():
-    t, v = ramp(-0.125e6, stop=10e-9)
+def test_equivalent_tau_rejects_a_short_record():
+    t, v = ramp(-0.125e6, stop=60e-9)
     with pytest.raises(CharacterisationError, match="too short"):
-        characterise.slew_time(t[:5], v[:5], 20e-9, -0.125)
+        characterise.equivalent_tau(t, v, 20e-9, -0.125)
 
 
 # Band table deck

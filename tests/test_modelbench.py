@@ -180,3 +180,12 @@ def test_bench_fails_when_the_band_misses_the_target(monkeypatch, tmp_path):
     runs[8] = dict(runs[8], band=31)
     with pytest.raises(CharacterisationError, match="outside the band"):
         run_bench(monkeypatch, tmp_path, runs)
+
+
+@pytest.mark.parametrize("missing", ["lock_us", "relock_us"])
+def test_bench_fails_without_a_lock(monkeypatch, tmp_path, capsys, missing):
+    runs = good_runs()
+    runs[9] = dict(runs[9], **{missing: None})
+    with pytest.raises(spice.SimulationError, match="N = 9: no"):
+        run_bench(monkeypatch, tmp_path, runs)
+    assert capsys.readouterr().out.count("\nrelock_us = ") == len(modelbench.DIVIDES) - 1
