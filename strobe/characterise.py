@@ -32,7 +32,7 @@ FILTER_START_HZ = 10e3
 FILTER_STOP_HZ = 1e9
 FIT_STOP_HZ = 100e6
 FIT_ITERATIONS = 200
-FIT_TOLERANCE = 0.02
+FIT_TOLERANCE = 0.03
 
 PFD_DELAY = 1e-9
 PFD_PULSES = 2
@@ -54,8 +54,12 @@ class CharacterisationError(spice.SimulationError):
 
 
 def window_levels(vdd):
-    """VCTRL levels of the band table, the slowest first."""
-    return [vdd - 0.3, vdd / 2, 0.3]
+    """VCTRL levels of the band table, the slowest first.
+
+    The window's ends give the range, and the two preset levels of the gain count lie on the table, so the
+    model's count difference and its Kvco near the lock voltage need no interpolation across the window.
+    """
+    return [vdd - 0.3, 5 * vdd / 8, vdd / 2, 3 * vdd / 8, 0.3]
 
 
 def _expectation_lines(code, count):

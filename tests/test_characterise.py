@@ -189,7 +189,9 @@ def test_band_table_levels_fall_from_the_slowest():
     levels = characterise.window_levels(VDD)
     assert levels == sorted(levels, reverse=True)
     assert levels[0] == pytest.approx(VDD - 0.3)
+    assert levels[len(levels) // 2] == pytest.approx(VDD / 2)
     assert levels[-1] == pytest.approx(0.3)
+    assert 3 * VDD / 8 in levels and 5 * VDD / 8 in levels
 
 
 def test_charge_node_is_the_zero_capacitor():
