@@ -48,6 +48,12 @@ VREG_WINDOW = 25e-9
 VREG_STEPS_PER_CYCLE = 20
 WINDOW_DEFAULT_S = 1.3e-9
 
+SETTLE_MARKS = (100e-9, 200e-9, 300e-9)
+SETTLE_WINDOW = 20e-9
+EARLY_WINDOW = 10e-9
+SETTLE_NOISE = 2e-4
+SETTLE_RATIO_LIMIT = 0.9
+
 
 class CharacterisationError(spice.SimulationError):
     pass
@@ -579,3 +585,63 @@ def vreg_settling(header, cells, vdd, run_dir, expected_hz, step_volts):
     if before.size == 0 or abs(v[-1] - before[-1]) < 0.1 * abs(step_volts):
         raise CharacterisationError("VREG did not move after the band step")
     return equivalent_tau(t, v, VREG_AT, step_volts)
+
+
+def settle_deck(header, cells, vdd, code, level, expected_hz):
+    """One band from its own operating point, VCTRL held, long enough to watch the regulator settle."""
+    step = 1 / (expected_hz * STEPS_PER_CYCLE)
+    return "\n".join([
+        decks.oscillator(header, cells, vdd, code, f"dc {level:.4f}"),
+
+        # Loosen the truncation error check, because only ratios of frequencies from this one run are used
+        ".options trtol=20",
+        ".control",
+        "save v(PH0) v(VREG)",
+        f"tran {step:.4g} {SETTLE_MARKS[-1] + 3 / expected_hz:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata settle.txt v(PH0) v(VREG)",
+        ".endc",
+        ".end",
+    ])
+
+
+def settled_value(first, second, third):
+    """Limit of three equally spaced samples of one exponential approach."""
+    d1, d2 = second - first, third - second
+    if abs(d1) <= SETTLE_NOISE * abs(third) and abs(d2) <= SETTLE_NOISE * abs(third):
+        return third
+    if d1 == 0 or not 0 < d2 / d1 < SETTLE_RATIO_LIMIT:
+        raise CharacterisationError(f"steps of {d1:.4g} and {d2:.4g} are not one settling exponential")
+    ratio = d2 / d1
+    return third + d2 * ratio / (1 - ratio)
+
+
+def _window_frequency(t, v, level, start, stop):
+    """Mean frequency over exactly [start, stop], from the cycle count interpolated between PH0 edges."""
+    rises = measure.crossings(t, v, level, "rise")
+    inside = (rises >= start) & (rises <= stop)
+    if inside.sum() < 2 or rises[0] > start or rises[-1] < stop:
+        raise CharacterisationError(f"too few PH0 edges around {start:.3g} to {stop:.3g} s")
+    count = np.arange(rises.size, dtype=float)
+    return float((np.interp(stop, rises, count) - np.interp(start, rises, count)) / (stop - start))
+
+
+def settling_ratio(t, ph0, vreg, vdd, expected_hz):
+    """Settled frequency over the frequency the band table reads, and the settled and early VREG."""
+    t, ph0, vreg = (np.asarray(x, dtype=float) for x in (t, ph0, vreg))
+    start = FIRST_SETTLE_CYCLES / expected_hz
+    early = _window_frequency(t, ph0, vdd / 2, start, start + EARLY_WINDOW)
+    marks = [_window_frequency(t, ph0, vdd / 2, mark - SETTLE_WINDOW, mark) for mark in SETTLE_MARKS]
+    levels = [float(np.mean(vreg[(t >= mark - SETTLE_WINDOW) & (t <= mark)])) for mark in SETTLE_MARKS]
+    early_vreg = float(np.mean(vreg[(t >= start) & (t <= start + EARLY_WINDOW)]))
+    return settled_value(*marks) / early, settled_value(*levels), early_vreg
+
+
+def regulator_settling(header, cells, vdd, run_dir, code, level, expected_hz):
+    spice.run(settle_deck(header, cells, vdd, code, level, expected_hz), run_dir, "settle")
+    table = measure.read_wrdata(run_dir / "settle.txt")
+    names = list(table)
+    if len(names) != 3:
+        raise CharacterisationError(f"settle.txt holds {len(names)} columns, expected time, PH0 and VREG")
+    return settling_ratio(table[names[0]], table[names[1]], table[names[2]], vdd, expected_hz)

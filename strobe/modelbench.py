@@ -78,6 +78,16 @@ def measure_parameters(bench):
     print(f"lock window delay: {characterise.WINDOW_DEFAULT_S * 1e9:.2f} ns taken as given, "
           "no lock window circuit is measured", flush=True)
 
+    # Scale the table to the settled regulator, measured on the band that the ring input charge used
+    code = table["charge_code"]
+    middle = len(table["levels"]) // 2
+    print(f"regulator settling: band {code} held at {table['levels'][middle]:.3f} V for "
+          f"{characterise.SETTLE_MARKS[-1] * 1e9:.0f} ns", flush=True)
+    ratio, settled_vreg, early_vreg = characterise.regulator_settling(
+        header, cells, vdd, run_dir, code, table["levels"][middle], table["curves"][code][middle][1])
+    spice.report("settle_correction_pct", 100 * (ratio - 1))
+    spice.report("settle_vreg_shift_mv", 1e3 * (settled_vreg - early_vreg))
+
     # Order the levels upwards, as the parameter set wants them
     order = sorted(range(len(table["levels"])), key=lambda k: table["levels"][k])
     parameters = {
@@ -85,7 +95,7 @@ def measure_parameters(bench):
         "vdd": vdd,
         "temp": corner_temperature(Path(header).read_text()),
         "vctrl_levels": [table["levels"][k] for k in order],
-        "bands": [{"vreg": table["vreg"][code], "freq": [table["curves"][code][k][1] for k in order]}
+        "bands": [{"vreg": table["vreg"][code], "freq": [ratio * table["curves"][code][k][1] for k in order]}
                   for code in range(characterise.CODES)],
         "icp_sink": list(sink),
         "icp_source": list(source),

@@ -203,3 +203,49 @@ def test_charge_node_needs_one_inner_capacitor():
     netlist = ".subckt loop_filter VIN VCTRL VSS\nXR1 VIN VCTRL VSS rppd w=1u l=1u\n.ends\n"
     with pytest.raises(CharacterisationError, match="0 inner"):
         characterise.charge_node(netlist)
+
+
+# Regulator settling
+
+@pytest.mark.parametrize("final, start, tau", [(600e6, 610e6, 300e-9), (0.8128, 0.8137, 250e-9), (590e6, 580e6, 350e-9)])
+def test_settled_value_of_an_exponential(final, start, tau):
+    samples = [final + (start - final) * np.exp(-mark / tau) for mark in characterise.SETTLE_MARKS]
+    assert characterise.settled_value(*samples) == pytest.approx(final, rel=1e-9)
+
+
+def test_settled_value_of_a_flat_record():
+    assert characterise.settled_value(600e6, 600.01e6, 600.0e6) == 600.0e6
+
+
+@pytest.mark.parametrize("samples", [(600e6, 601e6, 600e6), (600e6, 601e6, 602e6), (600e6, 601e6, 603e6)])
+def test_settled_value_rejects_other_shapes(samples):
+    with pytest.raises(CharacterisationError, match="not one settling"):
+        characterise.settled_value(*samples)
+
+
+def drifting_clock(settled, excess, tau=300e-9, stop=305e-9, points=200000):
+    """A sine whose frequency decays from settled*(1 + excess) to settled, and its VREG."""
+    t = np.linspace(0, stop, points)
+    frequency = settled * (1 + excess * np.exp(-t / tau))
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    clock = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    vreg = 0.8128 + 0.0009 * np.exp(-t / tau)
+    return t, clock, vreg
+
+
+@pytest.mark.parametrize("excess", [0.0167, 0.0043, -0.01])
+def test_settling_ratio_of_a_drifting_clock(excess):
+    t, clock, vreg = drifting_clock(600e6, excess)
+    ratio, settled_vreg, early_vreg = characterise.settling_ratio(t, clock, vreg, VDD, 600e6)
+    start = characterise.FIRST_SETTLE_CYCLES / 600e6
+    early = 1 + excess * np.exp(-(start + characterise.EARLY_WINDOW / 2) / 300e-9)
+    print(f"excess {100 * excess:+.2f}%: ratio {ratio:.5f}, expected {1 / early:.5f}")
+    assert ratio == pytest.approx(1 / early, abs=5e-5)
+    assert settled_vreg == pytest.approx(0.8128, abs=2e-5)
+    assert early_vreg > settled_vreg
+
+
+def test_settling_ratio_needs_edges():
+    t = np.linspace(0, 300e-9, 1000)
+    with pytest.raises(CharacterisationError, match="too few PH0 edges"):
+        characterise.settling_ratio(t, np.zeros_like(t), np.full_like(t, 0.8), VDD, 600e6)
