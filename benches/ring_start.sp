@@ -149,6 +149,8 @@ let vreg_error = abs(v(vreg_probe) - vreg_final)
 let vreg_time = -1
 meas tran vreg_last when vreg_error=$&settle_band cross=last
 let vreg_time = vreg_last - enable_time
+meas tran vreg_last_fine when vreg_error=1e-3 cross=last
+let vreg_fine_us = (vreg_last_fine - enable_time) * 1e6
 let start_time = ring_time
 if vreg_time > start_time
   let start_time = vreg_time
@@ -160,6 +162,7 @@ echo "final_phase_deg = $&final_phase"
 echo "vreg_final_v = $&vreg_final"
 echo "ring_start_us = $&ring_start_us"
 echo "vreg_settle_us = $&vreg_settle_us"
+echo "vreg_settle_1mv_us = $&vreg_fine_us"
 echo "start_us = $&start_us"
 if ring_time > stop - enable_time - 4 * sample
   echo "ring_start: the ring is not in its 45 degree mode by the end of the run"
