@@ -168,11 +168,15 @@ let delay_ps = (delay_ref + delay_fb) / 2 * 1e12
 let delay_mismatch_ps = (delay_ref - delay_fb) * 1e12
 let pfd_pulse_ps = pfd_pulse * 1e12
 let resolution_ps = bracket / 2^steps * 1e12
+
+* Refer the window to a PFD whose UP pulse starts on the REF edge, as the model's does
+let model_window_ps = (window_late_ps + window_early_ps) / 2 + pfd_pulse_ps
 echo "window_late_ps = $&window_late_ps"
 echo "window_early_ps = $&window_early_ps"
 echo "delay_ps = $&delay_ps"
 echo "delay_mismatch_ps = $&delay_mismatch_ps"
 echo "pfd_pulse_ps = $&pfd_pulse_ps"
+echo "model_window_ps = $&model_window_ps"
 echo "resolution_ps = $&resolution_ps"
 echo "zero_offset_ok = $&zero_ok"
 echo "rstb_clears = $&rstb_clears"

@@ -103,6 +103,9 @@ let t_a = -1
 let t_a2 = -1
 let t_b = -1
 echo "ring_start: start from rest at code 31"
+
+* Keep only the nets that are measured, because a run stores several GB otherwise
+save v(n0) v(n1) v(n4) v(n5) v(vreg) v(vreg_probe)
 tran 25p $&stop 0 25p
 let d04 = v(n0) - v(n4)
 let d15 = v(n1) - v(n5)
