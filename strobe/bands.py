@@ -27,12 +27,19 @@ def band_edges(points):
 def plan(curves):
     """Lowest and highest frequency reached and the least overlap of neighbours, in percent.
 
-    curves[code] lists (VCTRL, f) points of that band; VREG and f rise with the code.
-    The overlap of bands k and k + 1 is the top of band k less the bottom of band k + 1,
-    as a share of the bottom of band k + 1.
+    curves[code] lists (VCTRL, f) points of that band. Both edges of a band must lie above those of the band
+    below it, because a plan that falls with the code would read its gaps as overlaps. The overlap of bands
+    k and k + 1 is the top of band k less the bottom of band k + 1, as a share of the bottom of band k + 1.
     """
     _check(curves)
     edges = [band_edges(points) for points in curves]
+
+    # Check that both edges rise with the code
+    for code in range(len(edges) - 1):
+        (low, high), (next_low, next_high) = edges[code], edges[code + 1]
+        if next_low <= low or next_high <= high:
+            raise BandError(f"band {code + 1} ({next_low / 1e6:.1f} to {next_high / 1e6:.1f} MHz) does not lie above "
+                            f"band {code} ({low / 1e6:.1f} to {high / 1e6:.1f} MHz)")
 
     # Walk the neighbours
     overlaps = []

@@ -16,6 +16,12 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown su
 # A failed measure is left to the deck, which zeroes its result first and counts it
 MEASURE_LINE = re.compile(r"error:\s*measure", re.IGNORECASE)
 
+ABORTED_LINE = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
+TRAN_LINE = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.IGNORECASE)
+RESUME_LINE = re.compile(r"^\s*resume\b", re.IGNORECASE)
+END_NAME = "transient_end_{}"
+STOP_NAME = "transient_stop_{}"
+
 
 class SimulationError(RuntimeError):
     pass
@@ -77,23 +83,65 @@ def prepare(run_dir):
     return run_dir
 
 
+def watch_transients(deck_text):
+    """The deck with the last time point and the stop time printed after each transient, and their count.
+
+    A transient held by 'stop when' finishes at the 'resume' that follows it, so the print goes there.
+    """
+    lines = deck_text.splitlines()
+    marks = []
+    for number, line in enumerate(lines):
+        match = TRAN_LINE.match(line)
+        if match:
+            marks.append([number, match.group(2)])
+        elif RESUME_LINE.match(line) and marks:
+            marks[-1][0] = number
+    for index, (number, stop) in reversed(list(enumerate(marks))):
+        end, requested = END_NAME.format(index), STOP_NAME.format(index)
+        lines[number + 1:number + 1] = [f"let {end} = time[length(time) - 1]", f"let {requested} = {stop}",
+                                        f"print {end} {requested}"]
+    return "\n".join(lines) + "\n", len(marks)
+
+
+def check_transients(found, count):
+    """Fail when a transient printed no end or ended short of its stop time."""
+    for index in range(count):
+        end, requested = END_NAME.format(index), STOP_NAME.format(index)
+        if end not in found or requested not in found:
+            raise SimulationError(f"transient {index + 1} printed no end time")
+        if found[end] < found[requested] * (1 - 1e-9):
+            raise SimulationError(f"transient {index + 1} stopped at {found[end]:.6g} s, "
+                                  f"short of its stop at {found[requested]:.6g} s")
+
+
 def run(deck_text, run_dir, name):
     """Run one deck in batch mode and return its figures and log."""
     run_dir = prepare(run_dir)
     deck = run_dir / f"{name}.sp"
     log = run_dir / f"{name}.log"
-    deck.write_text(deck_text)
+    watched, transients = watch_transients(deck_text)
+    deck.write_text(watched)
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
     print(f"ngspice {name} in {run_dir}", flush=True)
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=environment,
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines() if ERROR_LINE.search(line) and not MEASURE_LINE.search(line)]
+    return judge(name, status, log.read_text(errors="replace"), transients)
+
+
+def judge(name, status, text, transients):
+    """Figures of a finished run, or the reason it failed."""
+    problems = [line for line in text.splitlines()
+                if (ERROR_LINE.search(line) and not MEASURE_LINE.search(line)) or ABORTED_LINE.search(line)]
     if status != 0 or problems:
         tail = "\n".join(problems[:10] or text.splitlines()[-20:])
         raise SimulationError(f"ngspice {name} failed (exit {status}):\n{tail}")
-    return figures(text), text
+    found = figures(text)
+    try:
+        check_transients(found, transients)
+    except SimulationError as problem:
+        raise SimulationError(f"ngspice {name}: {problem}") from None
+    return found, text
 
 
 def figures(text):

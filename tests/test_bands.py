@@ -50,6 +50,46 @@ def test_plan_reports_a_gap_as_negative():
     assert overlap < 0
 
 
+@pytest.mark.parametrize("falling", [True, False])
+def test_plan_picks_lowest_and_highest_in_either_point_order(falling):
+    curves = [[(0.3, 330e6), (0.6, 310e6), (0.9, 290e6)],
+              [(0.3, 350e6), (0.6, 325e6), (0.9, 305e6)],
+              [(0.3, 372e6), (0.6, 345e6), (0.9, 320e6)]]
+    if not falling:
+        curves = [list(reversed(points)) for points in curves]
+    low, high, overlap, overlaps = plan(curves)
+    print(f"falling {falling}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz, overlaps {overlaps}")
+    assert low == pytest.approx(290e6)
+    assert high == pytest.approx(372e6)
+    assert overlaps == pytest.approx([100 * (330 / 305 - 1), 100 * (350 / 320 - 1)])
+    assert overlap == pytest.approx(100 * (330 / 305 - 1))
+
+
+def test_plan_rejects_a_reversed_plan():
+    curves = list(reversed(geometric_plan(count=4, step=1.20)))
+    with pytest.raises(BandError, match="does not lie above"):
+        plan(curves)
+
+
+@pytest.mark.parametrize("swapped", [0, 2])
+def test_plan_rejects_neighbours_out_of_order(swapped):
+    curves = geometric_plan(count=4)
+    curves[swapped], curves[swapped + 1] = curves[swapped + 1], curves[swapped]
+    with pytest.raises(BandError, match=f"band {swapped + 1} "):
+        plan(curves)
+
+
+@pytest.mark.parametrize("edge", ["low", "high"])
+def test_plan_rejects_one_edge_out_of_order(edge):
+    curves = [[(0.3, 330e6), (0.9, 300e6)], [(0.3, 345e6), (0.9, 312e6)], [(0.3, 360e6), (0.9, 325e6)]]
+    if edge == "low":
+        curves[1] = [(0.3, 345e6), (0.9, 298e6)]
+    else:
+        curves[1] = [(0.3, 328e6), (0.9, 312e6)]
+    with pytest.raises(BandError, match="does not lie above"):
+        plan(curves)
+
+
 def test_plan_ignores_the_order_of_points():
     curves = geometric_plan(count=3)
     reversed_curves = [list(reversed(points)) for points in curves]

@@ -71,3 +71,61 @@ def test_corner_values_from_a_header():
     assert spice.corner_temperature(header) == pytest.approx(125)
     with pytest.raises(spice.SimulationError):
         spice.corner_vdd(".temp 27\n")
+
+
+# Transient end checks
+
+DECK = "* rc\n.control\nstop when time > 20n\ntran 0.1n 90n\ndelete all\nresume\nwrdata out.txt v(b)\ntran 0.1n 1.5u\n.endc\n.end"
+
+
+def test_transient_prints_follow_resume_and_tran():
+    watched, count = spice.watch_transients(DECK)
+    lines = watched.splitlines()
+    print(watched)
+    assert count == 2
+    assert lines[lines.index("resume") + 2] == "let transient_stop_0 = 90n"
+    assert lines[lines.index("tran 0.1n 1.5u") + 2] == "let transient_stop_1 = 1.5u"
+    assert lines.index("print transient_end_0 transient_stop_0") < lines.index("wrdata out.txt v(b)")
+
+
+def test_measure_tran_is_not_a_transient():
+    _, count = spice.watch_transients(".control\nmeas tran x avg v(a) from=0 to=1n\n.endc")
+    assert count == 0
+
+
+def finished_log(ends, stops):
+    lines = ["Circuit: * rc"]
+    for index, (end, stop) in enumerate(zip(ends, stops)):
+        lines += [f"transient_end_{index} = {end:e}", f"transient_stop_{index} = {stop:e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_judge_passes_whole_transients():
+    found, _ = spice.judge("rc", 0, finished_log([90e-9, 1.5e-6], [90e-9, 1.5e-6]), 2)
+    assert found["transient_end_1"] == pytest.approx(1.5e-6)
+
+
+@pytest.mark.parametrize("ends", [[20.03e-9, 1.5e-6], [90e-9, 0.75e-6]])
+def test_judge_fails_a_short_transient(ends):
+    with pytest.raises(spice.SimulationError, match="short of its stop"):
+        spice.judge("rc", 0, finished_log(ends, [90e-9, 1.5e-6]), 2)
+
+
+def test_judge_fails_an_aborted_transient():
+    text = finished_log([90e-9], [90e-9]) + "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"
+    with pytest.raises(spice.SimulationError, match="aborted"):
+        spice.judge("rc", 0, text, 1)
+    text = finished_log([90e-9], [90e-9]) + "tran simulation(s) aborted\n"
+    with pytest.raises(spice.SimulationError, match="aborted"):
+        spice.judge("rc", 0, text, 1)
+
+
+@pytest.mark.parametrize("text", ["", "Circuit: * rc\ntransient_stop_0 = 9.0e-08\n", "transient_end_0 = 9.0e-08\n"])
+def test_judge_fails_a_missing_end(text):
+    with pytest.raises(spice.SimulationError, match="no end time"):
+        spice.judge("rc", 0, text, 1)
+
+
+def test_judge_fails_on_exit_status():
+    with pytest.raises(spice.SimulationError, match="exit 1"):
+        spice.judge("rc", 1, finished_log([90e-9], [90e-9]), 1)
