@@ -123,15 +123,17 @@ def crossings(t, v, level, edge):
     return t[i] + fraction * (t[i + 1] - t[i])
 
 
-def _after(times, start):
-    if start is None:
-        return times
-    return times[times >= start]
+def _after(times, start, stop=None):
+    if start is not None:
+        times = times[times >= start]
+    if stop is not None:
+        times = times[times <= stop]
+    return times
 
 
-def frequency(t, v, level, start=None):
-    """Mean frequency (Hz) from rising crossings at or after start (s)."""
-    rises = _after(crossings(t, v, level, "rise"), start)
+def frequency(t, v, level, start=None, stop=None):
+    """Mean frequency (Hz) from rising crossings between start and stop (s)."""
+    rises = _after(crossings(t, v, level, "rise"), start, stop)
     if rises.size < 3:
         raise MeasurementError(
             f"{rises.size} rising crossings of {level} found, at least 3 needed"
@@ -237,13 +239,9 @@ def settling(times, errors, window, tolerance, expected, expected_tolerance):
     return float(times[outside[-1] + 1])
 
 
-def average_power(t, current, voltage, start, stop):
-    """Mean of voltage times current (W) over [start, stop] (s), supply current positive."""
-    t = np.asarray(t, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if voltage.ndim == 0:
-        voltage = np.full(t.shape, float(voltage))
-    t, current, voltage = _trace(t, current, voltage)
+def mean(t, v, start, stop):
+    """Time average of v over [start, stop] (s), with the trace taken as linear between samples."""
+    t, v = _trace(t, v)
     if start >= stop:
         raise MeasurementError(f"start {start} is not before stop {stop}")
     if start < t[0] or stop > t[-1]:
@@ -251,20 +249,41 @@ def average_power(t, current, voltage, start, stop):
             f"window {start}..{stop} s lies outside the data {t[0]}..{t[-1]} s"
         )
 
-    # Integrate the power over the window
-    power = voltage * current
+    # Integrate over the window
     inside = (t > start) & (t < stop)
     grid = np.concatenate(([start], t[inside], [stop]))
     samples = np.concatenate(
-        ([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)])
+        ([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)])
     )
-    energy = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
-    mean = float(energy / (stop - start))
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def average_power(t, current, voltage, start, stop):
+    """Mean of voltage times current (W) over [start, stop] (s), supply current positive."""
+    t = np.asarray(t, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if voltage.ndim == 0:
+        voltage = np.full(t.shape, float(voltage))
+    t, current, voltage = _trace(t, current, voltage)
+    mean_power = mean(t, voltage * current, start, stop)
 
     # A negative mean almost always means the supply current was passed with
     # the ngspice sign, so refuse it rather than report a tiny power.
-    if mean < 0:
+    if mean_power < 0:
         raise MeasurementError(
-            f"mean power {mean:.4g} W is negative, pass supply current positive"
+            f"mean power {mean_power:.4g} W is negative, pass supply current positive"
         )
-    return mean
+    return mean_power
+
+
+def largest_difference_pct(first, second, scale):
+    """Largest difference of two sequences of equal length, as a percentage of abs(scale)."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.size == 0 or first.shape != second.shape:
+        raise MeasurementError(f"sequences of {first.size} and {second.size} values cannot be compared")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError("a sequence holds a non-finite value")
+    if not np.isfinite(scale) or scale == 0:
+        raise MeasurementError(f"scale {scale} is not a finite, non-zero value")
+    return float(100 * np.max(np.abs(first - second)) / abs(scale))

@@ -17,6 +17,8 @@ from strobe.measure import (  # noqa: E402
     cycles_between,
     duty_cycle,
     frequency,
+    largest_difference_pct,
+    mean,
     phase_errors,
     read_wrdata,
     settling,
@@ -190,6 +192,19 @@ def test_frequency_honours_start():
     assert frequency(t, v, MID, start=None) < 0.8 * F_OUT
 
 
+def test_frequency_honours_stop():
+    fast_t, fast_v = clock(20)
+    slow_t, slow_v = clock(10, period=2 * PERIOD)
+    t = np.concatenate((fast_t, fast_t[-1] + STEP + slow_t))
+    v = np.concatenate((fast_v, slow_v))
+    boundary = fast_t[-1]
+
+    assert frequency(t, v, MID, stop=boundary) == pytest.approx(F_OUT, rel=1e-3)
+    assert frequency(t, v, MID, start=boundary) == pytest.approx(F_OUT / 2, rel=1e-3)
+    with pytest.raises(MeasurementError, match="at least 3"):
+        frequency(t, v, MID, start=boundary, stop=boundary + 2 * PERIOD)
+
+
 def test_frequency_needs_three_crossings():
     t, v = clock(2)
     with pytest.raises(MeasurementError, match="at least 3"):
@@ -333,6 +348,27 @@ def test_settling_run_too_short(span):
         settling(times, errors, WINDOW, TOLERANCE, 0.0, 20 * PS)
 
 
+# Window mean
+
+def test_mean_of_a_ramp_off_grid():
+    t = np.linspace(0, 100e-9, 101)
+    v = 0.5 + 1e7 * t
+    assert mean(t, v, 12.3e-9, 67.8e-9) == pytest.approx(0.5 + 1e7 * (12.3e-9 + 67.8e-9) / 2, rel=1e-12)
+
+
+def test_mean_weights_by_time():
+    t = np.array([0.0, 1e-9, 1.001e-9, 10e-9])
+    v = np.array([1.0, 1.0, 0.0, 0.0])
+    assert mean(t, v, 0.0, 10e-9) == pytest.approx(0.10005, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(50e-9, 50e-9), (60e-9, 40e-9), (-1e-9, 40e-9), (10e-9, 101e-9)])
+def test_mean_rejects_window(start, stop):
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasurementError):
+        mean(t, np.ones(t.size), start, stop)
+
+
 # Power
 
 def test_average_power_constant():
@@ -401,3 +437,29 @@ def test_cycles_between_needs_two_divided_edges():
     t, fast, divided = divided_clock([12])
     with pytest.raises(MeasurementError):
         cycles_between(t, fast, divided, MID, start=PERIOD * 5)
+
+
+# Sequence agreement
+
+@pytest.mark.parametrize("worst", [0, 4])
+def test_largest_difference_pct_finds_the_worst_in_either_place(worst):
+    transistor = np.array([2000, 1500, 1100, 800, 600]) * PS
+    model = transistor.copy()
+    model[worst] -= 300 * PS
+    model[4 - worst] += 100 * PS
+    found = largest_difference_pct(transistor, model, 2000 * PS)
+    print(f"worst at {worst}: {found:.2f} %")
+    assert found == pytest.approx(15.0)
+
+
+def test_largest_difference_pct_keeps_the_sign_out():
+    transistor = np.array([2000, 400]) * PS
+    assert largest_difference_pct(transistor, transistor + 80 * PS, -2000 * PS) == pytest.approx(4.0)
+    assert largest_difference_pct(transistor + 80 * PS, transistor, 2000 * PS) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("first, second, scale", [([1.0, 2.0], [1.0], 1.0), ([], [], 1.0), ([1.0], [np.nan], 1.0),
+                                                  ([1.0], [2.0], 0.0), ([1.0], [2.0], np.inf)])
+def test_largest_difference_pct_rejects_bad_input(first, second, scale):
+    with pytest.raises(MeasurementError):
+        largest_difference_pct(first, second, scale)
