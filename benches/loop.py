@@ -3,10 +3,13 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -17,56 +20,67 @@ N_TARGET = 12
 PHASE_STEP = 2e-9
 PRE_ROLL = 100e-9
 CLOSED_RUN = 4.5e-6
+TEN_CYCLES = 10
+CYCLE_TAIL = 5e-9
 SETTLE_WINDOW = 1e-6
 SETTLE_TOLERANCE = 50e-12
 OFFSET_TOLERANCE = 100e-12
+MAX_STEP = 50e-12
+SETTLING_STEP = 200e-12
+POWER_WINDOW = 100e-9
+
+# band search, kept until the model bench gives the band
 START = 60e-9
 MEASURE_WINDOW = 30e-9
-SWEEP_POINTS = 7
-SWEEP_STEP = 40e-9
 NOMINAL_ICP = 50e-6
 NOMINAL_GAIN_PER_F = 0.4
 ICP_STEP = 6.25e-6
+
+# tuning curve in the regulator's settled state
+START_RUN = 600e-9
+REGULATOR_SETTLE = 400e-9
+DRIFT_WINDOW = 100e-9
+STATE_WINDOW = 20e-9
+SWEEP_POINTS = 7
+NEAR_STEP = 0.05
+POINT_PERIOD = 36e-9
+POINT_WAIT = 8e-9
+POINT_HOLD = 26e-9
 CAP_STEP = 0.05
 CAP_WINDOW = 30e-9
-MAX_STEP = 50e-12
-SETTLING_STEP = 200e-12
-TEN_CYCLES = 10 / F_REF
-POWER_WINDOW = 100e-9
+VREG_DRIFT_LIMIT = 0.1e-3
+FREQUENCY_DRIFT_LIMIT = 0.02
+
+# checks of the transistor run before closing
+PRE_ROLL_WINDOW = 40e-9
+PRE_ROLL_VREG_LIMIT = 1e-3
+PRE_ROLL_FREQUENCY_LIMIT = 0.1
 
 
 def parse_arguments():
-    parser = argparse.ArgumentParser(description="calibrate, then close the transistor loop at N = 12")
+    parser = argparse.ArgumentParser(description="model bench, then the settling and transistor runs at N = 12")
+    parser.add_argument("--bench", choices=("model", "loop"), default="loop",
+                        help="model: the model bench alone; loop: the model bench, then the lock runs")
     parser.add_argument("--stand-ins", default="", help="comma-separated blocks to replace by stand-ins")
     return parser.parse_args()
 
 
-def oscillator_deck(header, cells, vdd, target):
-    """Band search, tuning curve and VCTRL capacitance on regulator, ring, buffers and loads."""
-    window_low, window_high = 0.3, vdd - 0.3
-    sweep = [window_low + (window_high - window_low) * k / (SWEEP_POINTS - 1) for k in range(SWEEP_POINTS)]
-    steps = [f"0 {sweep[0]:.4f}"]
-    for k, level in enumerate(sweep[1:], start=1):
-        edge = START + k * SWEEP_STEP
-        steps += [f"{edge:.4g} {sweep[k - 1]:.4f}", f"{edge + 50e-12:.6g} {level:.4f}"]
-    sweep_stop = START + SWEEP_POINTS * SWEEP_STEP
-    cap_edge = START + CAP_WINDOW
+def search_deck(header, cells, vdd, target):
+    """Band search by successive approximation on regulator, ring, buffers and loads."""
     body = [
         decks.oscillator(header, cells, vdd, 16, f"dc {vdd / 2}"),
         ".control",
-        "save v(PH0) v(VREG) i(Vforce)",
+        "save v(PH0)",
         "setplot const",
         f"let vdd_level = {vdd}",
         f"let half = {vdd / 2}",
         f"let target = {target}",
         "let failures = 0", "let code = 0", "let bit = 16", "let trial = 0", "let ftrial = 0",
-        "let upper = 0", "let band = 0", "let flow_code = 0", "let fhigh_code = 0", "let vlock = 0",
-        "let capacitance = 0", "let vreg_final = 0", "let rest = 0", "let clamp = 0",
+        "let upper = 0", "let band = 0", "let flow_code = 0", "let fhigh_code = 0", "let rest = 0", "let clamp = 0",
         *[f"let bit{b} = 0" for b in range(5)],
-        *[f"let fsweep{k} = 0" for k in range(SWEEP_POINTS)],
     ]
 
-    # successive approximation on the band code, a fresh operating point for each trial
+    # try each bit from a fresh operating point
     def trial(name, code):
         return decks.control_code(code) + [f"tran {MAX_STEP} {START + MEASURE_WINDOW}"] + \
             decks.control_frequency(name, START, cycles=8, count_failure=False) + ["destroy all"]
@@ -80,44 +94,145 @@ def oscillator_deck(header, cells, vdd, target):
     body += trial("flow_code", "code")
     body += ["let upper = code + 1", "if upper > 31", "let upper = 31", "end"]
     body += trial("fhigh_code", "upper")
-    body += ["let band = code", "if abs(fhigh_code - target) < abs(flow_code - target)", "let band = upper", "end"]
-
-    # sweep VCTRL across the window on the chosen band
-    body += decks.control_code("band")
-    body += [f"alter @vforce[pwl] = [ {' '.join(steps)} ]", f"tran {MAX_STEP} {sweep_stop}"]
-    for k in range(SWEEP_POINTS):
-        body += decks.control_frequency(f"fsweep{k}", START + (k + 1) * SWEEP_STEP - MEASURE_WINDOW, cycles=8)
-    body += ["let last = length(time) - 1", "let vreg_final = v(VREG)[last]", "destroy all"]
-
-    # step VCTRL at the lock voltage for its capacitance
-    body += ["let vlock = " + f"{sweep[SWEEP_POINTS // 2]:.4f}"]
-    for k in range(SWEEP_POINTS - 1):
-        body += [f"if fsweep{k} >= target", f"if fsweep{k + 1} < target",
-                 f"let vlock = {sweep[k]:.4f} + (fsweep{k} - target)*{sweep[k + 1] - sweep[k]:.5f}/(fsweep{k} - fsweep{k + 1})",
-                 "end", "end"]
-    body += [f"let vstep = vlock + {CAP_STEP}",
-             f"alter @vforce[pwl] = [ 0 $&vlock {cap_edge:.4g} $&vlock {cap_edge + 50e-12:.6g} $&vstep ]",
-             f"tran {MAX_STEP} {cap_edge + CAP_WINDOW:.4g}",
-             f"meas tran charge_before integ i(Vforce) from={START:.4g} to={cap_edge:.4g}",
-             f"meas tran charge_after integ i(Vforce) from={cap_edge:.4g} to={cap_edge + CAP_WINDOW:.4g}",
-             f"let capacitance = (charge_before - charge_after)/{CAP_STEP}"]
-    body += ["print band flow_code fhigh_code failures vreg_final vlock capacitance"]
-    for k in range(SWEEP_POINTS):
-        body += [f"print fsweep{k}"]
-    body += [".endc", ".end"]
-    return "\n".join(body), sweep
+    body += ["let band = code", "if abs(fhigh_code - target) < abs(flow_code - target)", "let band = upper", "end",
+             "print band flow_code fhigh_code", ".endc", ".end"]
+    return "\n".join(body)
 
 
-def filter_state(netlist_text, v_lock):
-    """Initial conditions that put every filter capacitor at the lock voltage."""
-    ports = {"VIN": "xpll.PUMP", "VCTRL": "VCTRL"}
-    nets = []
-    for _, net, is_port in decks.cap_nodes(netlist_text, "loop_filter", "xfilter"):
-        nets.append(ports.get(net.upper(), net) if is_port else f"xpll.xfilter.{net}")
-    for port in ports.values():
-        if port not in nets:
-            nets.append(port)
-    return " ".join(f"v({net})={v_lock:.4f}" for net in nets)
+def search_band(bench, target):
+    found, _ = spice.run(search_deck(bench.header, bench.cells, bench.vdd, target), bench.run_dir, "search")
+    band, f_low, f_high = spice.need(found, "band", "flow_code", "fhigh_code")
+    if min(f_low, f_high) <= 0:
+        raise spice.SimulationError("a band trial of the search gave no frequency")
+    return int(round(band))
+
+
+def tuning_levels(vdd, v_preset):
+    """Sweep levels across the VCTRL window, with the window point nearest the preset level moved onto
+    two points beside it."""
+    window = [0.3 + (vdd - 0.6) * k / (SWEEP_POINTS - 1) for k in range(SWEEP_POINTS)]
+    nearest = min(window, key=lambda level: abs(level - v_preset))
+    levels = [level for level in window if level != nearest] + [v_preset - NEAR_STEP, v_preset + NEAR_STEP]
+    return sorted(levels)
+
+
+def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regulator=None, name="oscillator"):
+    """Regulator, ring and buffers held at the preset level, then a short visit to each sweep level."""
+    points = [f"0 {v_preset:.4f}"]
+    for k, level in enumerate(levels):
+        edge = settle + k * POINT_PERIOD
+        points += [f"{edge:.6g} {v_preset:.4f}", f"{edge + 50e-12:.6g} {level:.4f}",
+                   f"{edge + POINT_HOLD:.6g} {level:.4f}", f"{edge + POINT_HOLD + 50e-12:.6g} {v_preset:.4f}"]
+    cap_edge = settle + len(levels) * POINT_PERIOD + CAP_WINDOW
+    stop = settle
+    if levels:
+        points += [f"{cap_edge:.6g} {v_preset:.4f}", f"{cap_edge + 50e-12:.6g} {v_preset + CAP_STEP:.4f}"]
+        stop = cap_edge + CAP_WINDOW
+    force = f"pwl({' '.join(points)})" if len(points) > 1 else f"dc {v_preset:.4f}"
+    saved = "v(PH0) v(VREG) i(Vforce) v(xregulator.gate) v(xregulator.feedback_half)"
+    body = [decks.oscillator(header, cells, vdd, band, force)]
+    if regulator:
+        body.append(".ic " + regulator_state(regulator, prefix=""))
+    body += [
+        ".control",
+        f"save {saved}",
+        f"tran {MAX_STEP} {stop:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body), cap_edge
+
+
+def oscillator_waves(path):
+    waves = measure.read_wrdata(path)
+    names = list(waves)
+    if len(names) != 6:
+        raise spice.SimulationError(f"{path.name} holds {len(names)} columns, not 6")
+    return (waves[name] for name in names)
+
+
+def running_state(t, vreg, gate, feedback, start, stop):
+    return {"VREG": measure.mean(t, vreg, start, stop), "gate": measure.mean(t, gate, start, stop),
+            "feedback_half": measure.mean(t, feedback, start, stop)}
+
+
+def regulator_estimate(bench, band, v_preset):
+    """Running state of the regulator, extrapolated from the first part of its slow recovery after the start.
+
+    The held ring draws less than its running current, so the regulator starts a few mV high and recovers
+    with a time constant of 250 to 350 ns. Waiting it out costs about 1.5 us of the oscillator deck.
+    """
+    deck, _ = oscillator_deck(bench.header, bench.cells, bench.vdd, band, v_preset, START_RUN, name="start")
+    print(f"oscillator start: band {band}, {START_RUN * 1e9:.0f} ns at {v_preset:.4f} V", flush=True)
+    spice.run(deck, bench.run_dir, "start")
+    t, _, vreg, _, gate, feedback = oscillator_waves(bench.run_dir / "start.txt")
+    samples = [running_state(t, vreg, gate, feedback, START_RUN * k / 3 - STATE_WINDOW, START_RUN * k / 3)
+               for k in (1, 2, 3)]
+    estimate = {}
+    for key in samples[0]:
+        values = [sample[key] for sample in samples]
+        try:
+            estimate[key] = measure.settled_value(*values)
+        except measure.MeasurementError as problem:
+            raise spice.SimulationError(f"{key} of the regulator does not settle after the start: {problem}")
+        print(f"regulator {key}: {', '.join(f'{value:.5f}' for value in values)} V, limit {estimate[key]:.5f} V",
+              flush=True)
+    spice.report("start_vreg_move_mv", 1e3 * (estimate["VREG"] - samples[0]["VREG"]))
+    return estimate
+
+
+def settled_oscillator(bench, band, v_preset):
+    """Tuning curve, VCTRL capacitance and the regulator's running state, all at the settled preset level."""
+    vdd = bench.vdd
+    levels = tuning_levels(vdd, v_preset)
+    estimate = regulator_estimate(bench, band, v_preset)
+    settle = REGULATOR_SETTLE
+    deck, cap_edge = oscillator_deck(bench.header, bench.cells, vdd, band, v_preset, settle, levels, estimate)
+    print(f"oscillator: band {band} from the extrapolated regulator state, {settle * 1e9:.0f} ns at "
+          f"{v_preset:.4f} V, then {len(levels)} sweep levels", flush=True)
+    spice.run(deck, bench.run_dir, "oscillator")
+    t, ph0, vreg, current, gate, feedback = oscillator_waves(bench.run_dir / "oscillator.txt")
+    half = vdd / 2
+
+    # judge the settling over two windows
+    early = (settle - 2 * DRIFT_WINDOW, settle - DRIFT_WINDOW)
+    late = (settle - DRIFT_WINDOW, settle)
+    f_early, f_late = (measure.frequency(t, ph0, half, *window) for window in (early, late))
+    vreg_early, vreg_late = (measure.mean(t, vreg, *window) for window in (early, late))
+    frequency_drift = 100 * (f_late - f_early) / f_late
+    vreg_drift = vreg_late - vreg_early
+    spice.report("oscillator_vreg_drift_mv", vreg_drift * 1e3)
+    spice.report("oscillator_frequency_drift_pct", frequency_drift)
+    if abs(vreg_drift) > VREG_DRIFT_LIMIT or abs(frequency_drift) > FREQUENCY_DRIFT_LIMIT:
+        raise spice.SimulationError(f"the regulator had not settled after {settle * 1e9:.0f} ns: VREG moved "
+                                    f"{vreg_drift * 1e3:.3f} mV and the ring {frequency_drift:.3f} % "
+                                    f"over the last {DRIFT_WINDOW * 1e9:.0f} ns")
+
+    # take the running state for the closed runs
+    regulator = running_state(t, vreg, gate, feedback, settle - STATE_WINDOW, settle)
+    spice.report("vreg_v", regulator["VREG"])
+    spice.report("f_preset_mhz", f_late / 1e6)
+
+    # read each sweep level
+    curve = [(v_preset, f_late)]
+    for k, level in enumerate(levels):
+        edge = settle + k * POINT_PERIOD
+        curve.append((level, measure.frequency(t, ph0, half, edge + POINT_WAIT, edge + POINT_HOLD)))
+    curve.sort()
+    for level, frequency in curve:
+        print(f"tuning point {level:.4f} V: {frequency / 1e6:.3f} MHz", flush=True)
+
+    # charge into VCTRL across the step
+    charge_before = measure.mean(t, current, cap_edge - CAP_WINDOW, cap_edge) * CAP_WINDOW
+    charge_after = measure.mean(t, current, cap_edge, cap_edge + CAP_WINDOW) * CAP_WINDOW
+    c_ring = (charge_before - charge_after) / CAP_STEP
+    if not 0 < c_ring < 5e-12:
+        raise spice.SimulationError(f"implausible VCTRL capacitance {c_ring:.3g} F")
+    spice.report("c_vctrl_ff", c_ring * 1e15)
+    return [level for level, _ in curve], [frequency for _, frequency in curve], c_ring, regulator, f_late
 
 
 def lock_point(sweep, frequencies, target):
@@ -136,8 +251,26 @@ def lock_point(sweep, frequencies, target):
                                 f"({frequencies[-1] / 1e6:.1f} to {frequencies[0] / 1e6:.1f} MHz)")
 
 
+def filter_state(netlist_text, level, prefix="xpll."):
+    """Initial conditions that put every filter capacitor at one level."""
+    ports = {"VIN": f"{prefix}PUMP", "VCTRL": "VCTRL"}
+    nets = []
+    for _, net, is_port in decks.cap_nodes(netlist_text, "loop_filter", "xfilter"):
+        nets.append(ports.get(net.upper(), net) if is_port else f"{prefix}xfilter.{net}")
+    for port in ports.values():
+        if port not in nets:
+            nets.append(port)
+    return " ".join(f"v({net})={level:.4f}" for net in nets)
+
+
+def regulator_state(regulator, prefix="xpll."):
+    """Initial conditions that start the regulator in its running state at the preset level."""
+    names = {"VREG": "VREG", "gate": "xregulator.gate", "feedback_half": "xregulator.feedback_half"}
+    return " ".join(f"v({prefix}{names[key]})={value:.5f}" for key, value in regulator.items())
+
+
 def pump_deck(header, cells, vdd, v_lock, icp_code):
-    """Pump current into the lock voltage, up and down, at the chosen code."""
+    """Pump current into the lock voltage at the chosen code, and the preset level on the filter."""
     lines = [
         "* pump current at the lock voltage",
         f".include {header}",
@@ -146,20 +279,24 @@ def pump_deck(header, cells, vdd, v_lock, icp_code):
         f"Vout out 0 dc {v_lock:.4f}",
     ]
     for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("en", 1), ("preset", 0),
-                        ("psel0", 0), ("psel1", 0)):
+                        ("psel0", 0), ("psel1", 0), ("hold", 1), ("off", 0)):
         lines += [f"V{name} {name}_drive 0 dc {vdd * level}", f"R{name} {name}_drive {name} 1k"]
     for bit in range(4):
         lines += [f"Vi{bit} i{bit}_drive 0 dc {vdd * ((icp_code >> bit) & 1)}", f"Ri{bit} i{bit}_drive i{bit} 1k"]
     lines += [
         "xpump up upb dn dnb en preset psel0 psel1 i0 i1 i2 i3 out VDD 0 charge_pump",
+
+        # second pump on its own filter, disabled and presetting at PSEL = 00
+        "xpreset off hold off hold off hold off off i0 i1 i2 i3 preset_out VDD 0 charge_pump",
+        "xpreset_filter preset_out preset_vctrl 0 loop_filter",
         ".control",
         "setplot const",
-        "let sink = 0", "let source = 0", "let idle = 0",
+        "let sink = 0", "let source = 0", "let idle = 0", "let preset_level = 0",
         f"alter vup dc = {vdd}", "alter vupb dc = 0", "op", "let sink = -i(Vout)",
         "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
         "op", "let source = i(Vout)",
-        "alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op", "let idle = i(Vout)",
-        "print sink source idle",
+        "alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op", "let idle = i(Vout)", "let preset_level = v(preset_vctrl)",
+        "print sink source idle preset_level",
         ".endc",
         ".end",
     ]
@@ -188,17 +325,17 @@ def filter_deck(header, cells, c_ring):
 
 
 def closing_control(vdd, total, saved, data_file, max_step):
-    """Pre-roll with the pump off, then the reference placed 2 ns ahead of the next FB edge.
+    """Pre-roll with the pump off and VCTRL preset, then the reference placed 2 ns ahead of the next FB edge.
 
-    The PFD is released between that FB edge's predecessor and the first reference edge, so the
-    first edge pair it sees carries exactly the intended error.
+    The PFD is released and the preset opened between that FB edge's predecessor and the first reference
+    edge, so the first edge pair it sees carries exactly the intended error.
     """
     return [
         ".control",
         f"let half = {vdd / 2}",
         f"stop when time > {PRE_ROLL}",
         f"save {saved}",
-        f"tran {max_step} {total}",
+        f"tran {max_step} {total:.6g}",
         "meas tran fb_a when v(FB)=$&half rise=LAST",
         "let fb_to = fb_a - 1e-9",
         "meas tran fb_b when v(FB)=$&half rise=LAST to=$&fb_to",
@@ -211,6 +348,7 @@ def closing_control(vdd, total, saved, data_file, max_step):
         "let release_end = release + 50e-12",
         f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {decks.EDGE} {decks.EDGE} {0.5 / F_REF - 50e-12:.6g} {1 / F_REF:.6g} ]",
         f"alter @ven_cp[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]",
+        f"alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]",
         "print fb_period ref_delay release",
         "delete all",
         "resume",
@@ -222,37 +360,53 @@ def closing_control(vdd, total, saved, data_file, max_step):
     ]
 
 
+def replace_source(text, pin, waveform):
+    """Logic sources with the dc level of one pin replaced by a waveform."""
+    name = pin.lower()
+    text, count = re.subn(rf"^V{name} {name}_drive 0 dc \S+$", f"V{name} {name}_drive 0 {waveform}", text,
+                          flags=re.M)
+    if count != 1:
+        raise spice.SimulationError(f"no source for {pin} among the logic sources")
+    return text
+
+
+def held_sources(levels, vdd):
+    """Logic sources with the pump held off and the preset closed until the bench releases them."""
+    text = replace_source(decks.logic_sources(levels, vdd), "EN_CP", "pwl(0 0 1 0)")
+    return replace_source(text, "PRESET", f"pwl(0 {vdd} 1 {vdd})")
+
+
 def reference_source(vdd):
     return [f"Vref ref_drive 0 pulse(0 {vdd} 1 {decks.EDGE} {decks.EDGE} {0.5 / F_REF - 50e-12:.6g} {1 / F_REF:.6g})",
             f"Rref ref_drive REF {decks.REF_SOURCE_OHMS}"]
 
 
-def loop_deck(header, cells, vdd, band, icp_code, initial, closed_run, vreg):
-    """Whole transistor loop at N = 12, from the lock voltage with a reference phase step."""
-    levels = dict(decks.code_levels(band, N_TARGET - 8, icp_code), EN_REG=1, EN_DIV=0, EN_CP=0)
+def loop_deck(header, cells, vdd, band, icp_code, initial, total):
+    """Whole transistor loop at N = 12, from the preset level with a reference phase step."""
+    levels = dict(decks.code_levels(band, N_TARGET - 8, icp_code), EN_REG=1, EN_DIV=0, EN_CP=0, PRESET=1)
+    sources = replace_source(held_sources(levels, vdd), "EN_DIV", f"pwl(0 0 5n 0 5.05n {vdd})")
     lines = [
         "* closed loop on transistors",
         decks.includes(header, cells),
         f"Vdd VDD 0 dc {vdd}",
-        decks.logic_sources(levels, vdd).replace(
-            "Ven_div en_div_drive 0 dc 0", f"Ven_div en_div_drive 0 pwl(0 0 5n 0 5.05n {vdd})").replace(
-            "Ven_cp en_cp_drive 0 dc 0", "Ven_cp en_cp_drive 0 pwl(0 0 1 0)"),
+        sources,
         *reference_source(vdd),
         "xpll VDD 0 REF B0 B1 B2 B3 B4 P0 P1 P2 I0 I1 I2 I3 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1",
         "+ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 FB VCTRL PHASE_OK pll",
         decks.phase_loads(vdd),
-        ".ic " + initial,
-        f".param vclamp={vreg:.4f}",
+        ".ic " + initial["filter"] + " " + initial["regulator"],
+        f".param vclamp={initial['vreg']:.4f}",
         decks.RING_KICK.format(p="xpll."),
         ".options method=trap klu",
     ]
-    lines += closing_control(vdd, PRE_ROLL + closed_run, "v(REF) v(FB) v(VCTRL) v(PH0) i(Vdd)", "closed.txt", MAX_STEP)
+    saved = "v(REF) v(FB) v(VCTRL) v(PH0) i(Vdd) v(xpll.VREG)"
+    lines += closing_control(vdd, total, saved, "closed.txt", MAX_STEP)
     return "\n".join(lines)
 
 
 def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_ring, closed_run):
     """Settling run: PFD, pump and filter on transistors, oscillator and divider behavioural."""
-    levels = dict(decks.code_levels(0, 0, icp_code), EN_CP=0)
+    levels = dict(decks.code_levels(0, 0, icp_code), EN_CP=0, PRESET=1)
     controls = " ".join(f"{v:.4f}" for v in sweep)
     rates = " ".join(f"{f:.6g}" for f in frequencies)
     lines = [
@@ -261,13 +415,13 @@ def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_r
         f".include {cells}",
         f".include {spice.standard_cells()}",
         f"Vdd VDD 0 dc {vdd}",
-        decks.logic_sources(levels, vdd).replace("Ven_cp en_cp_drive 0 dc 0", "Ven_cp en_cp_drive 0 pwl(0 0 1 0)"),
+        held_sources(levels, vdd),
         *reference_source(vdd),
         "xpfd REF FB EN_CP UP UPB DN DNB VDD 0 pfd",
         "xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 PUMP VDD 0 charge_pump",
         "xfilter PUMP VCTRL 0 loop_filter",
 
-        # oscillator from the tuning curve just measured, and its VCTRL load
+        # oscillator from the settled tuning curve, and its VCTRL load
         f"Cring VCTRL 0 {c_ring:.4g}",
         "aoscillator VCTRL clock oscillator",
         f".model oscillator d_osc(cntl_array=[{controls}] freq_array=[{rates}] duty_cycle=0.5 init_phase=0 "
@@ -276,73 +430,153 @@ def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_r
         f".model divider d_fdiv(div_factor={N_TARGET} high_cycles={N_TARGET // 2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)",
         "abridge [feedback] [FB] bridge",
         f".model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=40p t_fall=40p)",
-        ".ic " + initial.replace("xpll.xfilter.", "xfilter.").replace("xpll.PUMP", "PUMP"),
+        ".ic " + initial["settling_filter"],
         ".options method=trap",
     ]
     lines += closing_control(vdd, PRE_ROLL + closed_run, "v(REF) v(FB) v(VCTRL)", "settling.txt", SETTLING_STEP)
     return "\n".join(lines)
 
 
-def phase_record(path, vdd, ref_delay):
-    """Reference edge times after closing, and the phase error at each."""
+def phase_record(path, vdd, ref_delay, stop=None):
+    """Reference edge times after closing, and the phase error at each, from a record cut at stop."""
     waves = measure.read_wrdata(path)
     names = list(waves)
     t = waves[names[0]]
+    if stop is not None:
+        if t[-1] < stop:
+            raise spice.SimulationError(f"{path.name} ends at {t[-1]:.6g} s, before {stop:.6g} s")
+        waves = {name: wave[t <= stop] for name, wave in waves.items()}
+        t = waves[names[0]]
     closed = t >= ref_delay - 1 / F_REF
     times, errors = measure.phase_errors(t[closed], waves[names[1]][closed], waves[names[2]][closed], vdd / 2)
     return waves, names, times - ref_delay, errors
 
 
-def whole_run(header, cells, vdd, band, icp_code, initial, run_dir, closed_run, started, vreg):
+def pre_roll_checks(waves, names, vdd, regulator, f_preset, ref_delay):
+    """VREG and ring frequency of the transistor run just before closing, against the settled oscillator."""
+    t, ph0, vreg = waves[names[0]], waves[names[4]], waves[names[6]]
+    window = (PRE_ROLL - PRE_ROLL_WINDOW, PRE_ROLL)
+    vreg_error = measure.mean(t, vreg, *window) - regulator["VREG"]
+    frequency_error = 100 * (measure.frequency(t, ph0, vdd / 2, *window) / f_preset - 1)
+    spice.report("transistor_preroll_vreg_error_mv", vreg_error * 1e3)
+    spice.report("transistor_preroll_frequency_error_pct", frequency_error)
+    problems = []
+    if abs(vreg_error) > PRE_ROLL_VREG_LIMIT:
+        problems.append(f"VREG before closing is {vreg_error * 1e3:.2f} mV from its settled value")
+    if abs(frequency_error) > PRE_ROLL_FREQUENCY_LIMIT:
+        problems.append(f"the ring before closing runs {frequency_error:.3f} % from its settled tuning point")
+    return problems
+
+
+def model_response(parameters, band, icp_code, v_preset, cycles, run_dir):
+    """Phase error of the model at each reference edge after closing, from the transistor run's start."""
+    from strobe import model
+    folder = run_dir / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    errors = model.step_response(parameters, band, icp_code, v_preset, PHASE_STEP, cycles, folder)
+    errors = np.asarray(errors, dtype=float)
+    if errors.size != cycles:
+        raise spice.SimulationError(f"the model gave {errors.size} phase errors, not {cycles}")
+    return errors
+
+
+def write_series(path, times, errors):
+    """Phase errors at the reference edges after closing, in the layout of an ngspice wrdata file."""
+    rows = "".join(f" {time_point:.9e} {error:.9e}\n" for time_point, error in zip(times, errors))
+    path.write_text(" time phase_error\n" + rows)
+
+
+def compare_with_model(calibration, band, icp_code, v_preset, times, errors, run_dir, prefix=""):
+    """Print the model's response and model_error_pct against the transistor errors."""
+    if calibration["parameters"] is None:
+        raise spice.SimulationError("no model parameters, so model_error_pct cannot be computed")
+    modelled = model_response(calibration["parameters"], band, icp_code, v_preset, len(errors), run_dir)
+    write_series(run_dir / f"{prefix}model_errors.txt", times, modelled)
+    for k, (transistor, predicted) in enumerate(zip(errors, modelled)):
+        print(f"reference edge {k}: transistor {transistor * 1e12:9.2f} ps, model {predicted * 1e12:9.2f} ps",
+              flush=True)
+    spice.report(f"{prefix}model_initial_error_ps", modelled[0] * 1e12)
+    spice.report(f"{prefix}model_last_error_ps", modelled[-1] * 1e12)
+    spice.report("model_error_pct", measure.largest_difference_pct(errors, modelled, errors[0]))
+
+
+def calibrate(bench, target):
+    """Band and pump code as the logic chooses them on the model at N = 12, with its parameter set."""
+    try:
+        from strobe.modelbench import model_bench
+    except ImportError:
+        print("model bench not available: band from the ngspice search, pump code from the measured gain",
+              flush=True)
+        return {"band": search_band(bench, target), "icp": None, "parameters": None}
+    parameters, results = model_bench(bench)
+    if N_TARGET not in results:
+        raise spice.SimulationError(f"the model bench gave no calibration at N = {N_TARGET}")
+    chosen = results[N_TARGET]
+    return {"band": int(chosen["band"]), "icp": int(chosen["icp"]), "parameters": parameters}
+
+
+def whole_run(bench, calibration, band, icp_code, initial, v_preset, closed_run, started):
     """Every analog block on transistors for the whole settling, outside CI."""
+    vdd, run_dir = bench.vdd, bench.run_dir
     print(f"whole transistor run: {closed_run * 1e6:.2f} us after closing", flush=True)
-    found, _ = spice.run(loop_deck(header, cells, vdd, band, icp_code, initial, closed_run, vreg), run_dir, "whole")
+    deck = loop_deck(bench.header, bench.cells, vdd, band, icp_code, initial, PRE_ROLL + closed_run)
+    found, _ = spice.run(deck, run_dir, "whole")
     (ref_delay,) = spice.need(found, "ref_delay")
     waves, names, times, errors = phase_record(run_dir / "closed.txt", vdd, ref_delay)
     t = waves[names[0]]
+    problems = pre_roll_checks(waves, names, vdd, initial["regulator_values"], initial["f_preset"], ref_delay)
     spice.report("whole_initial_error_ps", errors[0] * 1e12)
     power = measure.average_power(t, -waves[names[5]], vdd, t[-1] - SETTLE_WINDOW, t[-1])
     spice.report("whole_power_mw", power * 1e3)
-    spice.report("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
-    print(f"wall time {(time.time() - started) / 60:.1f} min", flush=True)
     for time_point, error in zip(times, errors):
         print(f"phase error at {time_point * 1e6:8.4f} us: {error * 1e12:9.2f} ps", flush=True)
     try:
         lock = measure.settling(times, errors, SETTLE_WINDOW, SETTLE_TOLERANCE, 0.0, OFFSET_TOLERANCE)
+        spice.report("whole_lock_us", lock * 1e6)
     except measure.NotSettled as problem:
-        raise spice.SimulationError(f"the whole transistor loop did not settle: {problem}")
-    spice.report("whole_lock_us", lock * 1e6)
+        problems.append(f"the whole transistor loop did not settle: {problem}")
+    write_series(run_dir / "whole_transistor_errors.txt", times, errors)
+    compare_with_model(calibration, band, icp_code, v_preset, times, errors, run_dir, prefix="whole_")
+    spice.report("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
+    print(f"wall time {(time.time() - started) / 60:.1f} min", flush=True)
+    if problems:
+        raise spice.SimulationError("; ".join(problems))
 
 
 def main():
     arguments = parse_arguments()
     started = time.time()
-    bench = decks.Bench("loop", [b for b in arguments.stand_ins.split(",") if b])
+    stand_ins = [block for block in arguments.stand_ins.split(",") if block]
+    bench = decks.Bench(arguments.bench, stand_ins)
+    if arguments.bench == "model":
+        from strobe.modelbench import model_bench
+        model_bench(bench)
+        return
     run_dir, header, vdd, cells, netlist = bench.run_dir, bench.header, bench.vdd, bench.cells, bench.netlist
     target = N_TARGET * F_REF
 
-    # find the band and the tuning curve
-    deck, sweep = oscillator_deck(header, cells, vdd, target)
-    found, _ = spice.run(deck, run_dir, "oscillator")
-    band, f_low, f_high, failures, vreg, c_ring = spice.need(
-        found, "band", "flow_code", "fhigh_code", "failures", "vreg_final", "capacitance")
-    if failures:
-        raise spice.SimulationError(f"{int(failures)} frequency measures failed in the band search")
-    frequencies = spice.need(found, *[f"fsweep{k}" for k in range(len(sweep))])
-    band = int(round(band))
-    v_lock, kvco = lock_point(sweep, frequencies, target)
+    # band and pump code from the calibration
+    calibration = calibrate(bench, target)
+    band = calibration["band"]
     spice.report("band", band)
-    spice.report("vreg_v", vreg)
+
+    # preset level of the pump on its filter, at a nominal code
+    found, _ = spice.run(pump_deck(header, cells, vdd, vdd / 2, 7), run_dir, "preset")
+    (v_preset,) = spice.need(found, "preset_level")
+    spice.report("vpreset_v", v_preset)
+
+    # tuning curve of the band with the regulator settled at the preset level
+    sweep, frequencies, c_ring, regulator, f_preset = settled_oscillator(bench, band, v_preset)
+    v_lock, kvco = lock_point(sweep, frequencies, target)
     spice.report("vlock_v", v_lock)
     spice.report("kvco_mhz_per_v", kvco / 1e6)
     spice.report("kvco_per_f", kvco / target)
-    if not 0 < c_ring < 5e-12:
-        raise spice.SimulationError(f"implausible VCTRL capacitance {c_ring:.3g} F")
-    spice.report("c_vctrl_ff", c_ring * 1e15)
 
-    # pump code from the measured gain
-    wanted = NOMINAL_ICP * NOMINAL_GAIN_PER_F * target / abs(kvco)
-    icp_code = min(15, max(3, round(wanted / ICP_STEP - 1)))
+    # pump current at the chosen code
+    icp_code = calibration["icp"]
+    if icp_code is None:
+        wanted = NOMINAL_ICP * NOMINAL_GAIN_PER_F * target / abs(kvco)
+        icp_code = min(15, max(3, round(wanted / ICP_STEP - 1)))
     found, _ = spice.run(pump_deck(header, cells, vdd, v_lock, icp_code), run_dir, "pump")
     sink, source, idle = spice.need(found, "sink", "source", "idle")
     icp = 0.5 * (sink + source)
@@ -354,45 +588,57 @@ def main():
     spice.run(filter_deck(header, cells, c_ring), run_dir, "filter")
     table = measure.read_wrdata(run_dir / "filter.txt")
     names = list(table)
-    frequency_axis = table[names[0]]
     impedance = table[names[1]] + 1j * table[names[2]]
-    crossover, margin = loopcalc.margin_from_impedance(frequency_axis, impedance, icp, abs(kvco), N_TARGET, F_REF)
+    crossover, margin = loopcalc.margin_from_impedance(table[names[0]], impedance, icp, abs(kvco), N_TARGET, F_REF)
     spice.report("crossover_mhz", crossover / 1e6)
     spice.report("margin_deg", margin)
 
+    initial = {"filter": filter_state(netlist, v_preset), "settling_filter": filter_state(netlist, v_preset, ""),
+               "regulator": regulator_state(regulator), "regulator_values": regulator,
+               "vreg": regulator["VREG"], "f_preset": f_preset}
     if os.environ.get("LOOP_WHOLE_US"):
-        whole_run(header, cells, vdd, band, icp_code, filter_state(netlist, v_lock), run_dir,
-                  float(os.environ["LOOP_WHOLE_US"]) * 1e-6, started, vreg)
+        whole_run(bench, calibration, band, icp_code, initial, v_preset, float(os.environ["LOOP_WHOLE_US"]) * 1e-6,
+                  started)
         return
 
     # settling run with the oscillator and divider fitted to this corner
-    initial = filter_state(netlist, v_lock)
-    closed_run = CLOSED_RUN
     print("settling run: PFD, pump and filter on transistors; oscillator and divider behavioural, "
-          "fitted to the tuning curve and VCTRL capacitance above", flush=True)
-    found, _ = spice.run(settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_ring, closed_run),
-                         run_dir, "settling")
+          "fitted to the settled tuning curve and VCTRL capacitance above", flush=True)
+    deck = settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_ring, CLOSED_RUN)
+    found, _ = spice.run(deck, run_dir, "settling")
     (ref_delay,) = spice.need(found, "ref_delay")
     _, _, settle_times, settle_errors = phase_record(run_dir / "settling.txt", vdd, ref_delay)
     spice.report("settling_initial_error_ps", settle_errors[0] * 1e12)
+    spice.report("settling_error_after_ten_cycles_ps", settle_errors[TEN_CYCLES] * 1e12)
+    problems = []
+    lock = None
     try:
         lock = measure.settling(settle_times, settle_errors, SETTLE_WINDOW, SETTLE_TOLERANCE, 0.0, OFFSET_TOLERANCE)
+        final = settle_errors[settle_times >= settle_times[-1] - SETTLE_WINDOW].mean()
+        spice.report("settling_final_error_ps", final * 1e12)
     except measure.NotSettled as problem:
-        raise spice.SimulationError(f"the settling run did not settle: {problem}")
-    final = settle_errors[settle_times >= settle_times[-1] - SETTLE_WINDOW].mean()
-    spice.report("settling_final_error_ps", final * 1e12)
+        problems.append(f"the settling run did not settle: {problem}")
 
     # ten reference cycles with every block on transistors
-    print("transistor run: every analog block on transistors, ten reference cycles from the lock voltage", flush=True)
-    found, _ = spice.run(loop_deck(header, cells, vdd, band, icp_code, initial, TEN_CYCLES, vreg), run_dir, "closed")
+    print("transistor run: every analog block on transistors, ten reference cycles from the preset level", flush=True)
+    cycles_span = TEN_CYCLES / F_REF
+    total = PRE_ROLL + 10e-9 + 1 / F_REF + cycles_span + CYCLE_TAIL
+    found, _ = spice.run(loop_deck(header, cells, vdd, band, icp_code, initial, total), run_dir, "closed")
     (ref_delay,) = spice.need(found, "ref_delay")
-    waves, names, times, errors = phase_record(run_dir / "closed.txt", vdd, ref_delay)
+    waves, names, times, errors = phase_record(run_dir / "closed.txt", vdd, ref_delay,
+                                               stop=ref_delay + cycles_span + CYCLE_TAIL)
+    problems += pre_roll_checks(waves, names, vdd, regulator, f_preset, ref_delay)
     t = waves[names[0]]
     vctrl, clock, supply = (waves[name] for name in names[3:6])
     counts = measure.cycles_between(t, clock, waves[names[2]], vdd / 2, ref_delay)
     spice.report("transistor_cycles", len(counts))
     spice.report("transistor_count_min", min(counts))
     spice.report("transistor_count_max", max(counts))
+    for time_point, error, settling_error in zip(times, errors, settle_errors):
+        print(f"reference edge at {time_point * 1e9:6.1f} ns: transistor {error * 1e12:9.2f} ps, "
+              f"settling run {settling_error * 1e12:9.2f} ps", flush=True)
+    write_series(run_dir / "transistor_errors.txt", times, errors)
+    write_series(run_dir / "settling_errors.txt", settle_times, settle_errors)
     spice.report("transistor_initial_error_ps", errors[0] * 1e12)
     spice.report("transistor_last_error_ps", errors[-1] * 1e12)
     closing = t >= ref_delay
@@ -400,23 +646,32 @@ def main():
     power = measure.average_power(t, -supply, vdd, t[-1] - POWER_WINDOW, t[-1])
     spice.report("power_mw", power * 1e3)
     shared = min(len(errors), len(settle_errors))
-    difference = abs(errors[:shared] - settle_errors[:shared]).max() / abs(errors[0])
-    spice.report("ten_cycle_difference_pct", 100 * difference)
-    minutes = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
-    spice.report("cpu_minutes", minutes)
-    print(f"wall time {(time.time() - started) / 60:.1f} min", flush=True)
+    spice.report("ten_cycle_difference_pct",
+                 measure.largest_difference_pct(errors[:shared], settle_errors[:shared], errors[0]))
 
     # judge the transistor cycles: right count, correction of the right sign
-    if len(counts) < 8 or min(counts) != N_TARGET or max(counts) != N_TARGET:
-        raise spice.SimulationError(f"the transistor divider gave {counts} clock cycles per FB period, not {N_TARGET}")
+    if len(counts) != TEN_CYCLES or min(counts) != N_TARGET or max(counts) != N_TARGET:
+        problems.append(f"the transistor divider gave {counts} clock cycles per FB period, "
+                        f"not {TEN_CYCLES} periods of {N_TARGET}")
     if not (errors[0] > 0 and abs(errors[-1]) < abs(errors[0]) and vctrl[closing][-1] < vctrl[closing][0]):
-        raise spice.SimulationError("the transistor loop did not pull the late FB edge in by lowering VCTRL")
-    print("lock_us comes from the settling run; the transistor run shows the count and the correction", flush=True)
-    spice.report("lock_us", lock * 1e6)
+        problems.append("the transistor loop did not pull the late FB edge in by lowering VCTRL")
+    if lock is not None:
+        print("lock_us comes from the settling run; the transistor run shows the count and the correction", flush=True)
+        spice.report("lock_us", lock * 1e6)
+
+    # model against the transistor cycles
+    try:
+        compare_with_model(calibration, band, icp_code, v_preset, times, errors, run_dir)
+    except spice.SimulationError as problem:
+        problems.append(str(problem))
+    spice.report("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
+    print(f"wall time {(time.time() - started) / 60:.1f} min", flush=True)
+    if problems:
+        raise spice.SimulationError("; ".join(problems))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, OSError, ValueError) as problem:
+    except (spice.SimulationError, measure.MeasurementError, OSError, ValueError) as problem:
         spice.fail(str(problem))

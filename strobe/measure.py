@@ -287,3 +287,19 @@ def largest_difference_pct(first, second, scale):
     if not np.isfinite(scale) or scale == 0:
         raise MeasurementError(f"scale {scale} is not a finite, non-zero value")
     return float(100 * np.max(np.abs(first - second)) / abs(scale))
+
+
+def settled_value(first, second, third):
+    """Limit of a settling quantity from three samples equally spaced in time, taken as one exponential."""
+    samples = np.array([first, second, third], dtype=float)
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("a settling sample is not finite")
+    step_one, step_two = second - first, third - second
+    if step_one == 0:
+        if step_two != 0:
+            raise MeasurementError("the samples stand still, then move")
+        return float(third)
+    ratio = step_two / step_one
+    if not -1 < ratio < 1:
+        raise MeasurementError(f"the samples do not settle (step ratio {ratio:.3g})")
+    return float(third + step_two * ratio / (1 - ratio))

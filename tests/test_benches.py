@@ -129,3 +129,48 @@ def test_judge_fails_a_missing_end(text):
 def test_judge_fails_on_exit_status():
     with pytest.raises(spice.SimulationError, match="exit 1"):
         spice.judge("rc", 1, finished_log([90e-9], [90e-9]), 1)
+
+
+# Deck pieces of the loop bench
+
+def test_tuning_levels_move_the_middle_point_beside_the_preset():
+    levels = loop.tuning_levels(1.2, 0.597)
+    print("levels", levels)
+    assert levels == pytest.approx([0.3, 0.4, 0.5, 0.547, 0.647, 0.7, 0.8, 0.9])
+    assert levels == sorted(levels)
+
+
+def test_tuning_levels_follow_the_supply():
+    levels = loop.tuning_levels(1.14, 0.57)
+    assert levels[0] == pytest.approx(0.3)
+    assert levels[-1] == pytest.approx(0.84)
+    assert 0.57 not in levels
+    assert 0.52 == pytest.approx(levels[3])
+
+
+def test_replace_source_swaps_one_pin():
+    text = loop.held_sources({"PRESET": 0, "EN_CP": 1}, 1.2)
+    assert "Ven_cp en_cp_drive 0 pwl(0 0 1 0)" in text
+    assert "Vpreset preset_drive 0 pwl(0 1.2 1 1.2)" in text
+    assert "Vpsel0 psel0_drive 0 dc 0" in text
+
+
+def test_replace_source_fails_on_a_missing_pin():
+    with pytest.raises(spice.SimulationError, match="EN_CP"):
+        loop.replace_source("Vpreset preset_drive 0 dc 0\n", "EN_CP", "pwl(0 0 1 0)")
+
+
+def test_regulator_state_names_the_top_level_nets():
+    text = loop.regulator_state({"VREG": 0.80012, "gate": 0.41234, "feedback_half": 0.40006})
+    assert text == "v(xpll.VREG)=0.80012 v(xpll.xregulator.gate)=0.41234 v(xpll.xregulator.feedback_half)=0.40006"
+
+
+def test_filter_state_sets_every_capacitor_node():
+    netlist = (".subckt loop_filter VIN VCTRL VSS\nXR1 VIN mid VSS rppd w=1u l=10u\n"
+               "XC1 mid VSS cap_cmim w=10u l=10u\nXC2 VIN VSS cap_cmim w=5u l=5u\n"
+               "XR3 VIN VCTRL VSS rppd w=1u l=5u\nXC3 VCTRL VSS cap_cmim w=5u l=5u\n.ends loop_filter\n")
+    top = loop.filter_state(netlist, 0.6)
+    bare = loop.filter_state(netlist, 0.6, "")
+    print(top)
+    assert sorted(top.split()) == ["v(VCTRL)=0.6000", "v(xpll.PUMP)=0.6000", "v(xpll.xfilter.mid)=0.6000"]
+    assert sorted(bare.split()) == ["v(PUMP)=0.6000", "v(VCTRL)=0.6000", "v(xfilter.mid)=0.6000"]

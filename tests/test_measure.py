@@ -20,6 +20,7 @@ from strobe.measure import (  # noqa: E402
     largest_difference_pct,
     mean,
     phase_errors,
+    settled_value,
     read_wrdata,
     settling,
 )
@@ -463,3 +464,30 @@ def test_largest_difference_pct_keeps_the_sign_out():
 def test_largest_difference_pct_rejects_bad_input(first, second, scale):
     with pytest.raises(MeasurementError):
         largest_difference_pct(first, second, scale)
+
+
+# Settled value of a slow tail
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_value_of_an_exponential(sign):
+    tau = 340e-9
+    final = 0.8853
+    samples = [final + sign * 6e-3 * np.exp(-t / tau) for t in (200e-9, 400e-9, 600e-9)]
+    found = settled_value(*samples)
+    print(f"samples {samples}, limit {found:.6f}")
+    assert found == pytest.approx(final, abs=1e-9)
+
+
+def test_settled_value_of_a_ringing_tail():
+    samples = [1.0 + 0.4 * (-0.5) ** k for k in range(3)]
+    assert settled_value(*samples) == pytest.approx(1.0)
+
+
+def test_settled_value_of_a_flat_trace():
+    assert settled_value(0.7, 0.7, 0.7) == 0.7
+
+
+@pytest.mark.parametrize("samples", [(1.0, 1.1, 1.3), (1.0, 1.1, 0.9), (1.0, 1.0, 1.1), (1.0, np.nan, 1.1)])
+def test_settled_value_rejects_a_trace_that_does_not_settle(samples):
+    with pytest.raises(MeasurementError):
+        settled_value(*samples)

@@ -29,36 +29,34 @@ def figures_of(log):
     return found
 
 
-def phase_series(path, vdd):
-    waves = measure.read_wrdata(path)
-    names = list(waves)
-    t = waves[names[0]]
-    ref_edges = measure.crossings(t, waves[names[1]], vdd / 2, "rise")
-    start = ref_edges[0]
-    keep = t >= start - 1 / F_REF
-    times, errors = measure.phase_errors(t[keep], waves[names[1]][keep], waves[names[2]][keep], vdd / 2)
-    return times - start, errors, t - start, waves[names[3]]
+def error_series(folder, name):
+    """Reference edge times after closing (s) and phase errors (s) that the loop bench wrote."""
+    table = measure.read_wrdata(folder / name)
+    names = list(table)
+    if names != ["time", "phase_error"]:
+        raise SystemExit(f"{folder / name} holds {names}, not time and phase_error")
+    return table["time"], table["phase_error"]
 
 
-def lock_transient(folder, corner="typical", vdd=1.2):
-    settle_times, settle_errors, settle_t, settle_vctrl = phase_series(folder / "settling.txt", vdd)
-    times, errors, t, vctrl = phase_series(folder / "closed.txt", vdd)
+def lock_transient(folder, corner="typical"):
+    settle_times, settle_errors = error_series(folder, "settling_errors.txt")
+    times, errors = error_series(folder, "transistor_errors.txt")
+    model_times, model_errors = error_series(folder, "model_errors.txt")
 
-    # draw phase error and VCTRL of both runs
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    top.plot(settle_times * 1e6, settle_errors * 1e12, "o-", markersize=2, label="settling run")
-    top.plot(times * 1e6, errors * 1e12, "s", markersize=4, label="transistor run, ten cycles")
-    top.axhspan(-50, 50, color="0.9")
-    top.set_ylabel("phase error (ps)")
-    top.legend()
-    shown = settle_t >= 0
-    bottom.plot(settle_t[shown] * 1e6, settle_vctrl[shown], label="settling run")
-    shown = t >= 0
-    bottom.plot(t[shown] * 1e6, vctrl[shown], label="transistor run")
-    bottom.set_ylabel("VCTRL (V)")
-    bottom.set_xlabel("time after the first reference edge (us)")
-    bottom.legend()
-    figure.suptitle(f"Lock from a 2 ns phase step, N = 12, {corner} corner (schematic)")
+    # draw the first cycles, then the whole settling run
+    figure, (near, whole) = plt.subplots(2, 1, figsize=(7, 6))
+    for axis, span in ((near, 1.5 * times[-1]), (whole, settle_times[-1])):
+        shown = settle_times <= span
+        axis.plot(settle_times[shown] * 1e6, settle_errors[shown] * 1e12, "o-", markersize=2,
+                  label="settling run (behavioural ring and divider)")
+        axis.plot(times * 1e6, errors * 1e12, "s", markersize=5, label="transistor run, ten cycles")
+        axis.plot(model_times * 1e6, model_errors * 1e12, "x--", markersize=6, label="model")
+        axis.axhspan(-50, 50, color="0.9")
+        axis.set_ylabel("phase error (ps)")
+    near.legend()
+    whole.set_xlabel("time after closing the loop (us)")
+    figure.suptitle(f"Phase error after a 2 ns step from the preset level, N = 12, {corner} corner\n"
+                    "settling and transistor runs of the loop bench (schematic) and the model")
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
     print(f"wrote {OUT / 'lock_transient.png'}")
