@@ -29,13 +29,6 @@ MAX_STEP = 50e-12
 SETTLING_STEP = 200e-12
 POWER_WINDOW = 100e-9
 
-# band search, kept until the model bench gives the band
-START = 60e-9
-MEASURE_WINDOW = 30e-9
-NOMINAL_ICP = 50e-6
-NOMINAL_GAIN_PER_F = 0.4
-ICP_STEP = 6.25e-6
-
 # tuning curve in the regulator's settled state
 START_RUN = 600e-9
 REGULATOR_SETTLE = 400e-9
@@ -48,6 +41,7 @@ POINT_WAIT = 8e-9
 POINT_HOLD = 26e-9
 CAP_STEP = 0.05
 CAP_WINDOW = 30e-9
+STOP_MARGIN = 1e-9
 VREG_DRIFT_LIMIT = 0.1e-3
 FREQUENCY_DRIFT_LIMIT = 0.02
 
@@ -63,48 +57,6 @@ def parse_arguments():
                         help="model: the model bench alone; loop: the model bench, then the lock runs")
     parser.add_argument("--stand-ins", default="", help="comma-separated blocks to replace by stand-ins")
     return parser.parse_args()
-
-
-def search_deck(header, cells, vdd, target):
-    """Band search by successive approximation on regulator, ring, buffers and loads."""
-    body = [
-        decks.oscillator(header, cells, vdd, 16, f"dc {vdd / 2}"),
-        ".control",
-        "save v(PH0)",
-        "setplot const",
-        f"let vdd_level = {vdd}",
-        f"let half = {vdd / 2}",
-        f"let target = {target}",
-        "let failures = 0", "let code = 0", "let bit = 16", "let trial = 0", "let ftrial = 0",
-        "let upper = 0", "let band = 0", "let flow_code = 0", "let fhigh_code = 0", "let rest = 0", "let clamp = 0",
-        *[f"let bit{b} = 0" for b in range(5)],
-    ]
-
-    # try each bit from a fresh operating point
-    def trial(name, code):
-        return decks.control_code(code) + [f"tran {MAX_STEP} {START + MEASURE_WINDOW}"] + \
-            decks.control_frequency(name, START, cycles=8, count_failure=False) + ["destroy all"]
-
-    for step in range(5):
-        body += ["let trial = code + bit"] + trial("ftrial", "trial")
-        body += [f"echo trial {step}: code $&trial, $&ftrial Hz", "if ftrial <= target", "let code = trial", "end",
-                 "let bit = bit/2"]
-
-    # keep the nearer of the two bands around the target
-    body += trial("flow_code", "code")
-    body += ["let upper = code + 1", "if upper > 31", "let upper = 31", "end"]
-    body += trial("fhigh_code", "upper")
-    body += ["let band = code", "if abs(fhigh_code - target) < abs(flow_code - target)", "let band = upper", "end",
-             "print band flow_code fhigh_code", ".endc", ".end"]
-    return "\n".join(body)
-
-
-def search_band(bench, target):
-    found, _ = spice.run(search_deck(bench.header, bench.cells, bench.vdd, target), bench.run_dir, "search")
-    band, f_low, f_high = spice.need(found, "band", "flow_code", "fhigh_code")
-    if min(f_low, f_high) <= 0:
-        raise spice.SimulationError("a band trial of the search gave no frequency")
-    return int(round(band))
 
 
 def tuning_levels(vdd, v_preset):
@@ -124,10 +76,10 @@ def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regul
         points += [f"{edge:.6g} {v_preset:.4f}", f"{edge + 50e-12:.6g} {level:.4f}",
                    f"{edge + POINT_HOLD:.6g} {level:.4f}", f"{edge + POINT_HOLD + 50e-12:.6g} {v_preset:.4f}"]
     cap_edge = settle + len(levels) * POINT_PERIOD + CAP_WINDOW
-    stop = settle
+    stop = settle + STOP_MARGIN
     if levels:
         points += [f"{cap_edge:.6g} {v_preset:.4f}", f"{cap_edge + 50e-12:.6g} {v_preset + CAP_STEP:.4f}"]
-        stop = cap_edge + CAP_WINDOW
+        stop = cap_edge + CAP_WINDOW + STOP_MARGIN
     force = f"pwl({' '.join(points)})" if len(points) > 1 else f"dc {v_preset:.4f}"
     saved = "v(PH0) v(VREG) i(Vforce) v(xregulator.gate) v(xregulator.feedback_half)"
     body = [decks.oscillator(header, cells, vdd, band, force)]
@@ -473,7 +425,10 @@ def model_response(parameters, band, icp_code, v_preset, cycles, run_dir):
     from strobe import model
     folder = run_dir / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    errors = model.step_response(parameters, band, icp_code, v_preset, PHASE_STEP, cycles, folder)
+    try:
+        errors = model.step_response(parameters, band, icp_code, v_preset, PHASE_STEP, cycles, folder)
+    except model.ModelError as problem:
+        raise spice.SimulationError(f"the model's step response failed: {problem}") from None
     errors = np.asarray(errors, dtype=float)
     if errors.size != cycles:
         raise spice.SimulationError(f"the model gave {errors.size} phase errors, not {cycles}")
@@ -488,8 +443,6 @@ def write_series(path, times, errors):
 
 def compare_with_model(calibration, band, icp_code, v_preset, times, errors, run_dir, prefix=""):
     """Print the model's response and model_error_pct against the transistor errors."""
-    if calibration["parameters"] is None:
-        raise spice.SimulationError("no model parameters, so model_error_pct cannot be computed")
     modelled = model_response(calibration["parameters"], band, icp_code, v_preset, len(errors), run_dir)
     write_series(run_dir / f"{prefix}model_errors.txt", times, modelled)
     for k, (transistor, predicted) in enumerate(zip(errors, modelled)):
@@ -500,14 +453,9 @@ def compare_with_model(calibration, band, icp_code, v_preset, times, errors, run
     spice.report("model_error_pct", measure.largest_difference_pct(errors, modelled, errors[0]))
 
 
-def calibrate(bench, target):
+def calibrate(bench):
     """Band and pump code as the logic chooses them on the model at N = 12, with its parameter set."""
-    try:
-        from strobe.modelbench import model_bench
-    except ImportError:
-        print("model bench not available: band from the ngspice search, pump code from the measured gain",
-              flush=True)
-        return {"band": search_band(bench, target), "icp": None, "parameters": None}
+    from strobe.modelbench import model_bench
     parameters, results = model_bench(bench)
     if N_TARGET not in results:
         raise spice.SimulationError(f"the model bench gave no calibration at N = {N_TARGET}")
@@ -556,8 +504,9 @@ def main():
     target = N_TARGET * F_REF
 
     # band and pump code from the calibration
-    calibration = calibrate(bench, target)
-    band = calibration["band"]
+    calibration = calibrate(bench)
+    band, icp_code = calibration["band"], calibration["icp"]
+    print(f"calibration on the model at N = {N_TARGET}: band {band}, ICP code {icp_code}", flush=True)
     spice.report("band", band)
 
     # preset level of the pump on its filter, at a nominal code
@@ -573,10 +522,6 @@ def main():
     spice.report("kvco_per_f", kvco / target)
 
     # pump current at the chosen code
-    icp_code = calibration["icp"]
-    if icp_code is None:
-        wanted = NOMINAL_ICP * NOMINAL_GAIN_PER_F * target / abs(kvco)
-        icp_code = min(15, max(3, round(wanted / ICP_STEP - 1)))
     found, _ = spice.run(pump_deck(header, cells, vdd, v_lock, icp_code), run_dir, "pump")
     sink, source, idle = spice.need(found, "sink", "source", "idle")
     icp = 0.5 * (sink + source)
@@ -622,7 +567,7 @@ def main():
     # ten reference cycles with every block on transistors
     print("transistor run: every analog block on transistors, ten reference cycles from the preset level", flush=True)
     cycles_span = TEN_CYCLES / F_REF
-    total = PRE_ROLL + 10e-9 + 1 / F_REF + cycles_span + CYCLE_TAIL
+    total = PRE_ROLL + 10e-9 + 1.1 / F_REF + cycles_span + CYCLE_TAIL + STOP_MARGIN
     found, _ = spice.run(loop_deck(header, cells, vdd, band, icp_code, initial, total), run_dir, "closed")
     (ref_delay,) = spice.need(found, "ref_delay")
     waves, names, times, errors = phase_record(run_dir / "closed.txt", vdd, ref_delay,
@@ -673,5 +618,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, OSError, ValueError) as problem:
+    except (RuntimeError, measure.MeasurementError, OSError, ValueError) as problem:
         spice.fail(str(problem))
