@@ -404,7 +404,7 @@ def phase_record(path, vdd, ref_delay, stop=None):
     return waves, names, times - ref_delay, errors
 
 
-def pre_roll_checks(waves, names, vdd, regulator, f_preset, ref_delay):
+def pre_roll_checks(waves, names, vdd, regulator, f_preset):
     """VREG and ring frequency of the transistor run just before closing, against the settled oscillator."""
     t, ph0, vreg = waves[names[0]], waves[names[4]], waves[names[6]]
     window = (PRE_ROLL - PRE_ROLL_WINDOW, PRE_ROLL)
@@ -472,7 +472,7 @@ def whole_run(bench, calibration, band, icp_code, initial, v_preset, closed_run,
     (ref_delay,) = spice.need(found, "ref_delay")
     waves, names, times, errors = phase_record(run_dir / "closed.txt", vdd, ref_delay)
     t = waves[names[0]]
-    problems = pre_roll_checks(waves, names, vdd, initial["regulator_values"], initial["f_preset"], ref_delay)
+    problems = pre_roll_checks(waves, names, vdd, initial["regulator_values"], initial["f_preset"])
     spice.report("whole_initial_error_ps", errors[0] * 1e12)
     power = measure.average_power(t, -waves[names[5]], vdd, t[-1] - SETTLE_WINDOW, t[-1])
     spice.report("whole_power_mw", power * 1e3)
@@ -572,7 +572,7 @@ def main():
     (ref_delay,) = spice.need(found, "ref_delay")
     waves, names, times, errors = phase_record(run_dir / "closed.txt", vdd, ref_delay,
                                                stop=ref_delay + cycles_span + CYCLE_TAIL)
-    problems += pre_roll_checks(waves, names, vdd, regulator, f_preset, ref_delay)
+    problems += pre_roll_checks(waves, names, vdd, regulator, f_preset)
     t = waves[names[0]]
     vctrl, clock, supply = (waves[name] for name in names[3:6])
     counts = measure.cycles_between(t, clock, waves[names[2]], vdd / 2, ref_delay)

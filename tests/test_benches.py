@@ -174,3 +174,32 @@ def test_filter_state_sets_every_capacitor_node():
     print(top)
     assert sorted(top.split()) == ["v(VCTRL)=0.6000", "v(xpll.PUMP)=0.6000", "v(xpll.xfilter.mid)=0.6000"]
     assert sorted(bare.split()) == ["v(PUMP)=0.6000", "v(VCTRL)=0.6000", "v(xfilter.mid)=0.6000"]
+
+
+def test_series_file_reads_back(tmp_path):
+    from strobe import measure
+    path = tmp_path / "errors.txt"
+    loop.write_series(path, [0.0, 20e-9, 40e-9], [2e-9, 1.5e-9, -0.25e-9])
+    table = measure.read_wrdata(path)
+    assert list(table) == ["time", "phase_error"]
+    assert table["phase_error"] == pytest.approx([2e-9, 1.5e-9, -0.25e-9])
+
+
+def pre_roll_waves(frequency, vreg):
+    import numpy as np
+    t = np.arange(0, loop.PRE_ROLL + 20e-9, 10e-12)
+    ph0 = 0.6 + 0.6 * np.sin(2 * np.pi * frequency * t)
+    names = ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(ph0)", "i(vdd)", "v(xpll.vreg)"]
+    columns = [t, 0 * t, 0 * t, 0 * t + 0.6, ph0, 0 * t, 0 * t + vreg]
+    return dict(zip(names, columns)), names
+
+
+@pytest.mark.parametrize("frequency, vreg, problems", [(600e6, 0.8125, 0), (600.3e6, 0.8125, 0),
+                                                        (601.2e6, 0.8125, 1), (598.8e6, 0.8125, 1),
+                                                        (600e6, 0.8140, 1), (600e6, 0.8110, 1),
+                                                        (598.8e6, 0.8140, 2)])
+def test_pre_roll_checks_bound_vreg_and_frequency(frequency, vreg, problems):
+    waves, names = pre_roll_waves(frequency, vreg)
+    found = loop.pre_roll_checks(waves, names, 1.2, {"VREG": 0.8125}, 600e6)
+    print(f"{frequency / 1e6:.1f} MHz, VREG {vreg:.4f} V: {found}")
+    assert len(found) == problems

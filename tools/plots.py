@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Plots for the documentation"""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -85,12 +86,24 @@ def tuning_curves(folder, corner="typical", vdd=1.2):
     print(f"wrote {OUT / 'tuning_curves.png'}")
 
 
+def parse_arguments():
+    parser = argparse.ArgumentParser(description="plots under doc/ from the last sign-off run")
+    parser.add_argument("--range", type=Path, default=RUNS / "range" / "typical",
+                        help="run folder of the range bench at the typical corner")
+    parser.add_argument("--loop", type=Path, default=RUNS / "loop" / "typical",
+                        help="run folder of the loop bench at the typical corner")
+    parser.add_argument("--only", choices=("range", "loop"), help="draw one plot")
+    return parser.parse_args()
+
+
 if __name__ == "__main__":
-    # take the typical corner of the last sign-off run, or the two run folders given
-    folders = [Path(name) for name in sys.argv[1:3]]
-    if not folders:
-        folders = [RUNS / "range" / "typical", RUNS / "loop" / "typical"]
-    if len(folders) != 2 or not all(folder.is_dir() for folder in folders):
-        raise SystemExit("usage: plots.py [RANGE_FOLDER LOOP_FOLDER]; run make signoff first")
-    tuning_curves(folders[0])
-    lock_transient(folders[1])
+    arguments = parse_arguments()
+    wanted = [arguments.only] if arguments.only else ["range", "loop"]
+    for name in wanted:
+        folder = getattr(arguments, name)
+        if not folder.is_dir():
+            raise SystemExit(f"no run folder {folder}; run make signoff first or name one with --{name}")
+    if "range" in wanted:
+        tuning_curves(arguments.range)
+    if "loop" in wanted:
+        lock_transient(arguments.loop)
