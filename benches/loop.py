@@ -43,7 +43,10 @@ CAP_STEP = 0.05
 CAP_WINDOW = 30e-9
 STOP_MARGIN = 1e-9
 VREG_DRIFT_LIMIT = 0.1e-3
-FREQUENCY_DRIFT_LIMIT = 0.02
+
+# The ring alone wanders by up to 0.02% between 100 ns windows at the typical corner with VREG steady to 5 uV,
+# so VREG bounds the settling and the frequency limit catches only a gross drift.
+FREQUENCY_DRIFT_LIMIT = 0.05
 
 # checks of the transistor run before closing
 PRE_ROLL_WINDOW = 40e-9
