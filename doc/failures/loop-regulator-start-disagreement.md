@@ -42,7 +42,14 @@ On the data above, the extrapolation from 200, 400 and 600 ns gives 812.85 mV at
 
 ## Figures after the fix
 
-The figures below come from the loop bench (schematic) at the named corner.
+Both runs now start at the preset level, so the error after ten cycles is no longer near zero. The ring starts
+2.2% fast at typical (613.0 MHz on band 20) and 1.6% slow at slow (590.4 MHz on band 26). The figures come from
+the loop bench on the schematic. The slow run took band 26 and ICP code 5 by hand, because the model bench stopped
+at that corner on its filter fit.
 
-| Corner | Settling run after ten cycles | Transistor run after ten cycles | Largest difference over the ten cycles |
-|---|---|---|---|
+| Corner | Transistor run before closing | Settling run after ten cycles | Transistor run after ten cycles | Largest difference over the ten cycles |
+|---|---|---|---|---|
+| typical | VREG +0.0003 mV, ring +0.023% | -2033 ps | -1980 ps | 2.6% of the initial error |
+| slow | VREG -0.0002 mV, ring +0.0004% | 1205 ps | 1254 ps | 3.5% of the initial error |
+
+The first bench's 394 ps against 0 ps at typical was 20% of the initial error.
