@@ -44,7 +44,7 @@ CAP_WINDOW = 30e-9
 STOP_MARGIN = 1e-9
 VREG_DRIFT_LIMIT = 0.1e-3
 
-# The ring alone wanders by up to 0.02% between 100 ns windows at the typical corner with VREG steady to 5 uV,
+# The ring alone wandered by 0.019% between 100 ns windows with VREG steady to 5 uV (loop bench, typical, schematic),
 # so VREG bounds the settling and the frequency limit catches only a gross drift.
 FREQUENCY_DRIFT_LIMIT = 0.05
 
@@ -117,8 +117,9 @@ def running_state(t, vreg, gate, feedback, start, stop):
 def regulator_estimate(bench, band, v_preset):
     """Running state of the regulator, extrapolated from the first part of its slow recovery after the start.
 
-    The held ring draws less than its running current, so the regulator starts a few mV high and recovers
-    with a time constant of 250 to 350 ns. Waiting it out costs about 1.5 us of the oscillator deck.
+    The held ring draws less than its running current, so VREG starts high and recovers with a time constant of
+    250 to 350 ns (0.9 mV on band 20 at typical and 6 mV on band 26 at slow, 1.5 us runs of this deck on the
+    schematic). Waiting it out would cost about 1.5 us of the oscillator deck.
     """
     deck, _ = oscillator_deck(bench.header, bench.cells, bench.vdd, band, v_preset, START_RUN, name="start")
     print(f"oscillator start: band {band}, {START_RUN * 1e9:.0f} ns at {v_preset:.4f} V", flush=True)
