@@ -424,6 +424,18 @@ def pre_roll_checks(waves, names, vdd, regulator, f_preset):
     return problems
 
 
+def first_correction(errors, f_preset):
+    """FB drift per reference cycle of the free ring at the preset level, and the first cycle's change beyond it.
+
+    The ring starts off frequency at the preset level, so the first correction is judged against the drift that
+    the free ring would give at its settled preset frequency.
+    """
+    if len(errors) < 2:
+        raise spice.SimulationError("the transistor run has fewer than two phase errors")
+    free_drift = N_TARGET / f_preset - 1 / F_REF
+    return free_drift, errors[1] - errors[0] - free_drift
+
+
 def model_response(parameters, band, icp_code, v_preset, cycles, run_dir):
     """Phase error of the model at each reference edge after closing, from the transistor run's start."""
     from strobe import model
@@ -593,10 +605,7 @@ def main():
     closing = t >= ref_delay
     spice.report("transistor_vctrl_move_mv", 1e3 * (vctrl[closing][-1] - vctrl[closing][0]))
 
-    # The ring starts off frequency at the preset level, so the first cycle's correction is judged against the
-    # drift that the free ring would give at its settled preset frequency.
-    free_drift = N_TARGET / f_preset - 1 / F_REF
-    correction = errors[1] - errors[0] - free_drift
+    free_drift, correction = first_correction(errors, f_preset)
     spice.report("transistor_free_drift_ps", free_drift * 1e12)
     spice.report("transistor_first_correction_ps", correction * 1e12)
     power = measure.average_power(t, -supply, vdd, t[-1] - POWER_WINDOW, t[-1])

@@ -203,3 +203,20 @@ def test_pre_roll_checks_bound_vreg_and_frequency(frequency, vreg, problems):
     found = loop.pre_roll_checks(waves, names, 1.2, {"VREG": 0.8125}, 600e6)
     print(f"{frequency / 1e6:.1f} MHz, VREG {vreg:.4f} V: {found}")
     assert len(found) == problems
+
+
+@pytest.mark.parametrize("f_preset, first, second, drift_ps, correction_ps", [
+    (613.046e6, 2034.64e-12, 1366.47e-12, -425.6, -242.6),
+    (590.381e6, 2130.90e-12, 2223.49e-12, 325.9, -233.3),
+    (590.381e6, 2130.90e-12, 2700.00e-12, 325.9, 243.2),
+])
+def test_first_correction_against_the_free_ring(f_preset, first, second, drift_ps, correction_ps):
+    drift, correction = loop.first_correction([first, second], f_preset)
+    print(f"{f_preset / 1e6:.3f} MHz: free drift {drift * 1e12:.1f} ps, correction {correction * 1e12:.1f} ps")
+    assert drift * 1e12 == pytest.approx(drift_ps, abs=0.1)
+    assert correction * 1e12 == pytest.approx(correction_ps, abs=0.1)
+
+
+def test_first_correction_needs_two_edges():
+    with pytest.raises(spice.SimulationError):
+        loop.first_correction([2e-9], 600e6)
