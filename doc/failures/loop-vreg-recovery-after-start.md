@@ -12,3 +12,7 @@ trial patterns at band 19. The band 19 trial of the next calibration read 580.9 
 in the run above. Other bands and corners were not checked this way. The load regulation
 of the regulator (about 17 mV for 1 mA) and its slow recovery remain, and they act on the loop too, because the ring
 current changes with VCTRL.
+
+The held levels still leave VREG 0.9 mV high on band 20 at typical and 6 mV high on band 26 at slow, and the
+recovery takes over 1 us at slow. The loop bench now extrapolates the regulator's running state from a first run
+and starts its tuning curve and its transistor run from that state, as the note on the regulator start describes.
