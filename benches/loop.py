@@ -117,9 +117,10 @@ def running_state(t, vreg, gate, feedback, start, stop):
 def regulator_estimate(bench, band, v_preset):
     """Running state of the regulator, extrapolated from the first part of its slow recovery after the start.
 
-    The held ring draws less than its running current, so VREG starts high and recovers with a time constant of
-    250 to 350 ns (0.9 mV on band 20 at typical and 6 mV on band 26 at slow, 1.5 us runs of this deck on the
-    schematic). Waiting it out would cost about 1.5 us of the oscillator deck.
+    The held ring draws another current than the running ring, so VREG starts away from its running value and
+    recovers with a time constant of 250 to 350 ns. It started 0.9 mV high on band 20 at typical and 6 mV high on
+    band 26 at slow in 1.5 us runs of this deck, and 0.26 mV low on band 13 at fast by this extrapolation, all on
+    the schematic. Waiting it out would cost about 1.5 us of the oscillator deck.
     """
     deck, _ = oscillator_deck(bench.header, bench.cells, bench.vdd, band, v_preset, START_RUN, name="start")
     print(f"oscillator start: band {band}, {START_RUN * 1e9:.0f} ns at {v_preset:.4f} V", flush=True)
