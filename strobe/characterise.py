@@ -1,6 +1,5 @@
 """Block measurements for the model"""
 
-
 import numpy as np
 
 from strobe import decks, measure, spice
