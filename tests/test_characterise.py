@@ -223,7 +223,7 @@ def test_settled_value_rejects_other_shapes(samples):
         characterise.settled_value(*samples)
 
 
-def drifting_clock(settled, excess, tau=300e-9, stop=305e-9, points=200000):
+def drifting_clock(settled, excess, tau=300e-9, stop=605e-9, points=400000):
     """A sine whose frequency decays from settled*(1 + excess) to settled, and its VREG."""
     t = np.linspace(0, stop, points)
     frequency = settled * (1 + excess * np.exp(-t / tau))
