@@ -130,27 +130,46 @@ def ramp(rate, start=20e-9, stop=320e-9, level=0.74):
 
 
 @pytest.mark.parametrize("rate, step", [(-0.125e6, -0.125), (-0.25e6, -0.125), (0.4e6, 0.1)])
-def test_slew_time_of_a_ramp(rate, step):
+def test_equivalent_tau_of_a_ramp(rate, step):
     t, v = ramp(rate)
-    assert characterise.slew_time(t, v, 20e-9, step) == pytest.approx(step / rate, rel=1e-6)
+    assert characterise.equivalent_tau(t, v, 20e-9, step) == pytest.approx(step / rate, rel=1e-6)
 
 
-def test_slew_time_rejects_the_wrong_direction():
+@pytest.mark.parametrize("tau", [0.3e-6, 0.6e-6])
+def test_equivalent_tau_of_a_first_order_step(tau):
+    t = np.linspace(0, 320e-9, 3201)
+    v = 0.74 - 0.125 * (1 - np.exp(-np.clip(t - 20e-9, 0, None) / tau))
+    found = characterise.equivalent_tau(t, v, 20e-9, -0.125)
+    print(f"tau {tau * 1e9:.0f} ns read as {found * 1e9:.1f} ns")
+
+    # The first window's mean slope reads the time constant late by about half a window
+    assert found == pytest.approx(tau + characterise.VREG_WINDOW / 2, rel=0.01)
+
+
+def test_equivalent_tau_takes_the_steepest_part():
+    # A delayed, S-shaped approach is judged by its inflection
+    t = np.linspace(0, 320e-9, 3201)
+    v = 0.74 - 0.125 * 0.5 * (1 + np.tanh((t - 170e-9) / 60e-9))
+    peak = 0.125 * 0.5 / 60e-9
+    assert characterise.equivalent_tau(t, v, 20e-9, -0.125) == pytest.approx(0.125 / peak, rel=0.03)
+
+
+def test_equivalent_tau_rejects_the_wrong_direction():
     t, v = ramp(0.125e6)
-    with pytest.raises(CharacterisationError, match="moves at"):
-        characterise.slew_time(t, v, 20e-9, -0.125)
+    with pytest.raises(CharacterisationError, match="never moves"):
+        characterise.equivalent_tau(t, v, 20e-9, -0.125)
 
 
-def test_slew_time_rejects_a_flat_record():
+def test_equivalent_tau_rejects_a_flat_record():
     t, v = ramp(0.0)
     with pytest.raises(CharacterisationError):
-        characterise.slew_time(t, v, 20e-9, -0.125)
+        characterise.equivalent_tau(t, v, 20e-9, -0.125)
 
 
-def test_slew_time_rejects_a_short_record():
-    t, v = ramp(-0.125e6, stop=10e-9)
+def test_equivalent_tau_rejects_a_short_record():
+    t, v = ramp(-0.125e6, stop=60e-9)
     with pytest.raises(CharacterisationError, match="too short"):
-        characterise.slew_time(t[:5], v[:5], 20e-9, -0.125)
+        characterise.equivalent_tau(t, v, 20e-9, -0.125)
 
 
 # Band table deck
@@ -170,7 +189,9 @@ def test_band_table_levels_fall_from_the_slowest():
     levels = characterise.window_levels(VDD)
     assert levels == sorted(levels, reverse=True)
     assert levels[0] == pytest.approx(VDD - 0.3)
+    assert levels[len(levels) // 2] == pytest.approx(VDD / 2)
     assert levels[-1] == pytest.approx(0.3)
+    assert 3 * VDD / 8 in levels and 5 * VDD / 8 in levels
 
 
 def test_charge_node_is_the_zero_capacitor():
@@ -182,3 +203,49 @@ def test_charge_node_needs_one_inner_capacitor():
     netlist = ".subckt loop_filter VIN VCTRL VSS\nXR1 VIN VCTRL VSS rppd w=1u l=1u\n.ends\n"
     with pytest.raises(CharacterisationError, match="0 inner"):
         characterise.charge_node(netlist)
+
+
+# Regulator settling
+
+@pytest.mark.parametrize("final, start, tau", [(600e6, 610e6, 300e-9), (0.8128, 0.8137, 250e-9), (590e6, 580e6, 350e-9)])
+def test_settled_value_of_an_exponential(final, start, tau):
+    samples = [final + (start - final) * np.exp(-mark / tau) for mark in characterise.SETTLE_MARKS]
+    assert characterise.settled_value(*samples) == pytest.approx(final, rel=1e-9)
+
+
+def test_settled_value_of_a_flat_record():
+    assert characterise.settled_value(600e6, 600.01e6, 600.0e6) == 600.0e6
+
+
+@pytest.mark.parametrize("samples", [(600e6, 601e6, 600e6), (600e6, 601e6, 602e6), (600e6, 601e6, 603e6)])
+def test_settled_value_rejects_other_shapes(samples):
+    with pytest.raises(CharacterisationError, match="not one settling"):
+        characterise.settled_value(*samples)
+
+
+def drifting_clock(settled, excess, tau=300e-9, stop=605e-9, points=400000):
+    """A sine whose frequency decays from settled*(1 + excess) to settled, and its VREG."""
+    t = np.linspace(0, stop, points)
+    frequency = settled * (1 + excess * np.exp(-t / tau))
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    clock = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    vreg = 0.8128 + 0.0009 * np.exp(-t / tau)
+    return t, clock, vreg
+
+
+@pytest.mark.parametrize("excess", [0.0167, 0.0043, -0.01])
+def test_settling_ratio_of_a_drifting_clock(excess):
+    t, clock, vreg = drifting_clock(600e6, excess)
+    ratio, settled_vreg, early_vreg = characterise.settling_ratio(t, clock, vreg, VDD, 600e6)
+    start = characterise.FIRST_SETTLE_CYCLES / 600e6
+    early = 1 + excess * np.exp(-(start + characterise.EARLY_WINDOW / 2) / 300e-9)
+    print(f"excess {100 * excess:+.2f}%: ratio {ratio:.5f}, expected {1 / early:.5f}")
+    assert ratio == pytest.approx(1 / early, abs=5e-5)
+    assert settled_vreg == pytest.approx(0.8128, abs=2e-5)
+    assert early_vreg > settled_vreg
+
+
+def test_settling_ratio_needs_edges():
+    t = np.linspace(0, 300e-9, 1000)
+    with pytest.raises(CharacterisationError, match="too few PH0 edges"):
+        characterise.settling_ratio(t, np.zeros_like(t), np.full_like(t, 0.8), VDD, 600e6)
