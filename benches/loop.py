@@ -617,16 +617,19 @@ def main():
     closing = t >= ref_delay
     spice.report("transistor_vctrl_move_mv", 1e3 * (vctrl[closing][-1] - vctrl[closing][0]))
 
+    # size the first correction against the free ring
     free_drift, correction = first_correction(errors, f_preset)
     spice.report("transistor_free_drift_ps", free_drift * 1e12)
     spice.report("transistor_first_correction_ps", correction * 1e12)
+
+    # power and the settling run's agreement
     power = measure.average_power(t, -supply, vdd, t[-1] - POWER_WINDOW, t[-1])
     spice.report("power_mw", power * 1e3)
     shared = min(len(errors), len(settle_errors))
     spice.report("ten_cycle_difference_pct",
                  measure.largest_difference_pct(errors[:shared], settle_errors[:shared], errors[0]))
 
-    # judge the transistor cycles: right count, correction of the right sign
+    # judge the count and the sign of the first correction
     if len(counts) != TEN_CYCLES or min(counts) != N_TARGET or max(counts) != N_TARGET:
         problems.append(f"the transistor divider gave {counts} clock cycles per FB period, "
                         f"not {TEN_CYCLES} periods of {N_TARGET}")
