@@ -1,8 +1,16 @@
-# Model misses the transistor step response by 25% at typical
+# Model misses the transistor step response at typical and slow
 
-The loop bench compares the model's step response with the ten transistor cycles from the same start (band 20,
-ICP code 5, preset level 0.6018 V, 2 ns step). At the typical corner model_error_pct is 25.3% against the
-specification's 20%. The largest difference is 514 ps at the fourth reference edge.
+The loop bench compares the model's step response with the ten transistor cycles from the same start (preset
+level, 2 ns step, band and ICP code from the model bench). model_error_pct misses the specification's 20% at both
+corners run so far. The figures below come from the loop bench on the schematic and from the model with the
+parameter set that the model bench measured in the same run.
+
+| Corner | Band, ICP code, preset level | model_error_pct | Largest difference |
+|---|---|---|---|
+| typical | 20, 5, 0.6018 V | 25.3% | 514 ps at reference edge 3 (edge 0 is the first) |
+| slow | 26, 5, 0.5721 V | 39.6% | 844 ps at reference edge 8 |
+
+At typical the errors run as follows.
 
 | Reference edge | 0 | 1 | 2 | 3 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|---|---|
@@ -14,26 +22,32 @@ specification's 20%. The largest difference is 514 ps at the fourth reference ed
 The model's ring runs away from the transistor ring faster, for two reasons.
 
 1. The band table of the model bench reads each code a few ring cycles after its operating point, while VREG still
-   stands above its running value. The model reads band 20 at 615.6 MHz at the preset level, where the settled
-   transistor ring runs at 613.05 MHz (0.42% slower). The cause is the one in the note on the regulator start.
+   stands above its running value. At typical the model reads band 20 at 615.6 MHz at the preset level, where the
+   settled transistor ring runs at 613.05 MHz (0.42% slower). At slow the model bench scales its table by a
+   settled-over-early ratio taken on one band, and still reads band 26 at 594.7 MHz at 0.57 V against 591.1 MHz
+   settled (0.61% faster). The cause is the one in the note on the regulator start.
 2. The model interpolates linearly between three VCTRL levels (0.3, 0.6 and 0.9 V). Below 0.6 V its gain is
    -318 MHz/V, against -256 MHz/V in the settled curve between 0.55 and 0.60 V, so the first UP pulses correct
    too much.
 
-A third, smaller part is a VCTRL kick at the release that the model does not have. When EN_CP rises and PRESET falls
+A third part is a VCTRL kick at the release that the model does not have. When EN_CP rises and PRESET falls
 together, VCTRL rises by 44 mV within 3 ns and is still 18 mV up at the first reference edge. It adds 35 ps to the
-initial error at typical and 137 ps at slow.
+initial error at typical and 131 ps at slow, and it slows the ring during the first cycle. The transistor ring's
+first correction, judged against its free drift at the preset level, is -243 ps at typical and -233 ps at slow,
+while the model with the settled curve gives -379 ps and -397 ps.
 
 ## Attempts
 
 Each attempt reran the model's step response on the parameter set that the model bench measured in the same loop
-bench run (typical corner, model parameters from the schematic), with only band 20 changed.
+bench run, with only the chosen band changed. The typical run had the model bench's three-level table, the slow run
+its five-level table with the settled-over-early scaling.
 
-| Attempt | Band 20 in the parameter set | model_error_pct |
-|---|---|---|
-| 1 | As measured by the model bench | 25.3% |
-| 2 | The loop bench's settled tuning curve at the model's three levels (708.2, 613.5, 556.2 MHz) | 16.3% |
-| 3 | All nine settled tuning points as the level set, other bands interpolated onto it | 10.7% |
+| Attempt | Chosen band in the parameter set | typical | slow |
+|---|---|---|---|
+| 1 | As measured by the model bench | 25.3% | 39.6% |
+| 2 | The loop bench's settled tuning curve at the model's own levels | 16.3% | 19.6% |
+| 3 | All nine settled tuning points as the level set, other bands interpolated onto it | 10.7% | 17.3% |
 
-The row stays open until the model bench measures a settled band table with closer VCTRL levels near mid-window.
-The bench prints the figure from the model bench's own parameter set, never from an edited one.
+The row stays open. It needs a band table measured on a settled regulator and, at slow, the release kick either
+removed from the pump or carried by the model. The bench prints the figure from the model bench's own parameter
+set, never from an edited one.

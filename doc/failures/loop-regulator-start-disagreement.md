@@ -44,8 +44,8 @@ On the data above, the extrapolation from 200, 400 and 600 ns gives 812.85 mV at
 
 Both runs now start at the preset level, so the error after ten cycles is no longer near zero. The ring starts
 2.2% fast at typical (613.0 MHz on band 20) and 1.6% slow at slow (590.4 MHz on band 26). The figures come from
-the loop bench on the schematic. The slow run took band 26 and ICP code 5 by hand, because the model bench stopped
-at that corner on its filter fit.
+the loop bench on the schematic, with band and ICP code from the model bench (band 20 and code 5 at typical, band
+26 and code 5 at slow).
 
 | Corner | Transistor run before closing | Settling run after ten cycles | Transistor run after ten cycles | Largest difference over the ten cycles |
 |---|---|---|---|---|
