@@ -19,16 +19,16 @@ At typical the errors run as follows.
 
 ## Cause
 
-The model's ring runs away from the transistor ring faster, for two reasons.
+The model's error falls faster than the transistor's, for two reasons.
 
 1. The band table of the model bench reads each code a few ring cycles after its operating point, while VREG still
    stands above its running value. At typical the model reads band 20 at 615.6 MHz at the preset level, where the
    settled transistor ring runs at 613.05 MHz (0.42% slower). At slow the model bench scales its table by a
    settled-over-early ratio taken on one band, and still reads band 26 at 594.7 MHz at 0.57 V against 591.1 MHz
    settled (0.61% faster). The cause is the one in the note on the regulator start.
-2. The model interpolates linearly between three VCTRL levels (0.3, 0.6 and 0.9 V). Below 0.6 V its gain is
-   -318 MHz/V, against -256 MHz/V in the settled curve between 0.55 and 0.60 V, so the first UP pulses correct
-   too much.
+2. In the typical run the model interpolates linearly between three VCTRL levels (0.3, 0.6 and 0.9 V). Below
+   0.6 V its gain is -318 MHz/V, against -256 MHz/V in the settled curve between 0.55 and 0.60 V, so the first UP
+   pulses correct too much.
 
 A third part is a VCTRL kick at the release that the model does not have. When EN_CP rises and PRESET falls
 together, VCTRL rises by 44 mV within 3 ns and is still 18 mV up at the first reference edge. It adds 35 ps to the
