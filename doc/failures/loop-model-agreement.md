@@ -1,16 +1,18 @@
-# Model misses the transistor step response at typical and slow
+# Model missed the transistor step response at typical, and still misses at slow
 
 The loop bench compares the model's step response with the ten transistor cycles from the same start (preset
-level, 2 ns step, band and ICP code from the model bench). model_error_pct misses the specification's 20% at both
-corners run so far. The figures below come from the loop bench on the schematic and from the model with the
-parameter set that the model bench measured in the same run.
+level, 2 ns step, band and ICP code from the model bench). The figures below come from the loop bench on the
+schematic and from the model with the parameter set that the model bench measured in the same run. The first
+model bench read a three-level band table. The later one reads five levels and scales its table by a
+settled-over-early ratio taken on one band.
 
-| Corner | Band, ICP code, preset level | model_error_pct | Largest difference |
-|---|---|---|---|
-| typical | 20, 5, 0.6018 V | 25.3% | 514 ps at reference edge 3 (edge 0 is the first) |
-| slow | 26, 5, 0.5721 V | 39.6% | 844 ps at reference edge 8 |
+| Corner | Model bench | Band, ICP code, preset level | model_error_pct | Largest difference |
+|---|---|---|---|---|
+| typical | three levels | 20, 5, 0.6018 V | 25.3% | 514 ps at reference edge 3 (edge 0 is the first) |
+| typical | five levels, scaled | 20, 5, 0.6018 V | 16.1% | 328 ps at reference edge 3 |
+| slow | five levels, scaled | 26, 5, 0.5721 V | 39.6% | 844 ps at reference edge 8 |
 
-At typical the errors run as follows.
+At typical, with the three-level table, the errors ran as follows.
 
 | Reference edge | 0 | 1 | 2 | 3 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|---|---|
@@ -19,7 +21,7 @@ At typical the errors run as follows.
 
 ## Cause
 
-The model's error falls faster than the transistor's, for two reasons.
+The model's error fell faster than the transistor's, for two reasons.
 
 1. The band table of the model bench reads each code a few ring cycles after its operating point, while VREG still
    stands above its running value. At typical the model reads band 20 at 615.6 MHz at the preset level, where the
@@ -48,6 +50,8 @@ its five-level table with the settled-over-early scaling.
 | 2 | The loop bench's settled tuning curve at the model's own levels | 16.3% | 19.6% |
 | 3 | All nine settled tuning points as the level set, other bands interpolated onto it | 10.7% | 17.3% |
 
-The row stays open. It needs a band table measured on a settled regulator and, at slow, the release kick either
-removed from the pump or carried by the model. The bench prints the figure from the model bench's own parameter
+The typical row is met with the five-level scaled table. The slow row stays open. It needs a band table measured
+on a settled regulator at every band and the release kick either removed from the pump or carried by the model.
+A deck of PFD, pump and filter alone at typical puts most of the kick on the opening of the preset switch
+(PUMP +65 mV within 1 ns with the pump still disabled), not on the enable. The bench prints the figure from the model bench's own parameter
 set, never from an edited one.
