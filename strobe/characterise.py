@@ -1,7 +1,5 @@
 """Block measurements for the model"""
 
-import math
-
 import numpy as np
 
 from strobe import decks, measure, spice
@@ -48,7 +46,7 @@ VREG_WINDOW = 25e-9
 VREG_STEPS_PER_CYCLE = 20
 WINDOW_DEFAULT_S = 1.3e-9
 
-SETTLE_MARKS = (100e-9, 200e-9, 300e-9)
+SETTLE_MARKS = (200e-9, 400e-9, 600e-9)
 SETTLE_WINDOW = 20e-9
 EARLY_WINDOW = 10e-9
 SETTLE_NOISE = 2e-4

@@ -71,3 +71,152 @@ def test_corner_values_from_a_header():
     assert spice.corner_temperature(header) == pytest.approx(125)
     with pytest.raises(spice.SimulationError):
         spice.corner_vdd(".temp 27\n")
+
+
+# Transient end checks
+
+DECK = "* rc\n.control\nstop when time > 20n\ntran 0.1n 90n\ndelete all\nresume\nwrdata out.txt v(b)\ntran 0.1n 1.5u\n.endc\n.end"
+
+
+def test_transient_prints_follow_resume_and_tran():
+    watched, count = spice.watch_transients(DECK)
+    lines = watched.splitlines()
+    print(watched)
+    assert count == 2
+    assert lines[lines.index("resume") + 2] == "let transient_stop_0 = 90n"
+    assert lines[lines.index("tran 0.1n 1.5u") + 2] == "let transient_stop_1 = 1.5u"
+    assert lines.index("print transient_end_0 transient_stop_0") < lines.index("wrdata out.txt v(b)")
+
+
+def test_measure_tran_is_not_a_transient():
+    _, count = spice.watch_transients(".control\nmeas tran x avg v(a) from=0 to=1n\n.endc")
+    assert count == 0
+
+
+def finished_log(ends, stops):
+    lines = ["Circuit: * rc"]
+    for index, (end, stop) in enumerate(zip(ends, stops)):
+        lines += [f"transient_end_{index} = {end:e}", f"transient_stop_{index} = {stop:e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_judge_passes_whole_transients():
+    found, _ = spice.judge("rc", 0, finished_log([90e-9, 1.5e-6], [90e-9, 1.5e-6]), 2)
+    assert found["transient_end_1"] == pytest.approx(1.5e-6)
+
+
+@pytest.mark.parametrize("ends", [[20.03e-9, 1.5e-6], [90e-9, 0.75e-6]])
+def test_judge_fails_a_short_transient(ends):
+    with pytest.raises(spice.SimulationError, match="short of its stop"):
+        spice.judge("rc", 0, finished_log(ends, [90e-9, 1.5e-6]), 2)
+
+
+def test_judge_fails_an_aborted_transient():
+    text = finished_log([90e-9], [90e-9]) + "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"
+    with pytest.raises(spice.SimulationError, match="aborted"):
+        spice.judge("rc", 0, text, 1)
+    text = finished_log([90e-9], [90e-9]) + "tran simulation(s) aborted\n"
+    with pytest.raises(spice.SimulationError, match="aborted"):
+        spice.judge("rc", 0, text, 1)
+
+
+@pytest.mark.parametrize("text", ["", "Circuit: * rc\ntransient_stop_0 = 9.0e-08\n", "transient_end_0 = 9.0e-08\n"])
+def test_judge_fails_a_missing_end(text):
+    with pytest.raises(spice.SimulationError, match="no end time"):
+        spice.judge("rc", 0, text, 1)
+
+
+def test_judge_fails_on_exit_status():
+    with pytest.raises(spice.SimulationError, match="exit 1"):
+        spice.judge("rc", 1, finished_log([90e-9], [90e-9]), 1)
+
+
+# Deck pieces of the loop bench
+
+def test_tuning_levels_move_the_middle_point_beside_the_preset():
+    levels = loop.tuning_levels(1.2, 0.597)
+    print("levels", levels)
+    assert levels == pytest.approx([0.3, 0.4, 0.5, 0.547, 0.647, 0.7, 0.8, 0.9])
+    assert levels == sorted(levels)
+
+
+def test_tuning_levels_follow_the_supply():
+    levels = loop.tuning_levels(1.14, 0.57)
+    assert levels[0] == pytest.approx(0.3)
+    assert levels[-1] == pytest.approx(0.84)
+    assert 0.57 not in levels
+    assert 0.52 == pytest.approx(levels[3])
+
+
+def test_replace_source_swaps_one_pin():
+    text = loop.held_sources({"PRESET": 0, "EN_CP": 1}, 1.2)
+    assert "Ven_cp en_cp_drive 0 pwl(0 0 1 0)" in text
+    assert "Vpreset preset_drive 0 pwl(0 1.2 1 1.2)" in text
+    assert "Vpsel0 psel0_drive 0 dc 0" in text
+
+
+def test_replace_source_fails_on_a_missing_pin():
+    with pytest.raises(spice.SimulationError, match="EN_CP"):
+        loop.replace_source("Vpreset preset_drive 0 dc 0\n", "EN_CP", "pwl(0 0 1 0)")
+
+
+def test_regulator_state_names_the_top_level_nets():
+    text = loop.regulator_state({"VREG": 0.80012, "gate": 0.41234, "feedback_half": 0.40006})
+    assert text == "v(xpll.VREG)=0.80012 v(xpll.xregulator.gate)=0.41234 v(xpll.xregulator.feedback_half)=0.40006"
+
+
+def test_filter_state_sets_every_capacitor_node():
+    netlist = (".subckt loop_filter VIN VCTRL VSS\nXR1 VIN mid VSS rppd w=1u l=10u\n"
+               "XC1 mid VSS cap_cmim w=10u l=10u\nXC2 VIN VSS cap_cmim w=5u l=5u\n"
+               "XR3 VIN VCTRL VSS rppd w=1u l=5u\nXC3 VCTRL VSS cap_cmim w=5u l=5u\n.ends loop_filter\n")
+    top = loop.filter_state(netlist, 0.6)
+    bare = loop.filter_state(netlist, 0.6, "")
+    print(top)
+    assert sorted(top.split()) == ["v(VCTRL)=0.6000", "v(xpll.PUMP)=0.6000", "v(xpll.xfilter.mid)=0.6000"]
+    assert sorted(bare.split()) == ["v(PUMP)=0.6000", "v(VCTRL)=0.6000", "v(xfilter.mid)=0.6000"]
+
+
+def test_series_file_reads_back(tmp_path):
+    from strobe import measure
+    path = tmp_path / "errors.txt"
+    loop.write_series(path, [0.0, 20e-9, 40e-9], [2e-9, 1.5e-9, -0.25e-9])
+    table = measure.read_wrdata(path)
+    assert list(table) == ["time", "phase_error"]
+    assert table["phase_error"] == pytest.approx([2e-9, 1.5e-9, -0.25e-9])
+
+
+def pre_roll_waves(frequency, vreg):
+    import numpy as np
+    t = np.arange(0, loop.PRE_ROLL + 20e-9, 10e-12)
+    ph0 = 0.6 + 0.6 * np.sin(2 * np.pi * frequency * t)
+    names = ["time", "v(ref)", "v(fb)", "v(vctrl)", "v(ph0)", "i(vdd)", "v(xpll.vreg)"]
+    columns = [t, 0 * t, 0 * t, 0 * t + 0.6, ph0, 0 * t, 0 * t + vreg]
+    return dict(zip(names, columns)), names
+
+
+@pytest.mark.parametrize("frequency, vreg, problems", [(600e6, 0.8125, 0), (600.3e6, 0.8125, 0),
+                                                        (601.2e6, 0.8125, 1), (598.8e6, 0.8125, 1),
+                                                        (600e6, 0.8140, 1), (600e6, 0.8110, 1),
+                                                        (598.8e6, 0.8140, 2)])
+def test_pre_roll_checks_bound_vreg_and_frequency(frequency, vreg, problems):
+    waves, names = pre_roll_waves(frequency, vreg)
+    found = loop.pre_roll_checks(waves, names, 1.2, {"VREG": 0.8125}, 600e6)
+    print(f"{frequency / 1e6:.1f} MHz, VREG {vreg:.4f} V: {found}")
+    assert len(found) == problems
+
+
+@pytest.mark.parametrize("f_preset, first, second, drift_ps, correction_ps", [
+    (613.046e6, 2034.64e-12, 1366.47e-12, -425.6, -242.6),
+    (590.381e6, 2130.90e-12, 2223.49e-12, 325.9, -233.3),
+    (590.381e6, 2130.90e-12, 2700.00e-12, 325.9, 243.2),
+])
+def test_first_correction_against_the_free_ring(f_preset, first, second, drift_ps, correction_ps):
+    drift, correction = loop.first_correction([first, second], f_preset)
+    print(f"{f_preset / 1e6:.3f} MHz: free drift {drift * 1e12:.1f} ps, correction {correction * 1e12:.1f} ps")
+    assert drift * 1e12 == pytest.approx(drift_ps, abs=0.1)
+    assert correction * 1e12 == pytest.approx(correction_ps, abs=0.1)
+
+
+def test_first_correction_needs_two_edges():
+    with pytest.raises(spice.SimulationError):
+        loop.first_correction([2e-9], 600e6)
