@@ -34,8 +34,6 @@ def lock_point(levels, frequencies, target):
 
 def measure_parameters(bench):
     """Every block measurement at the bench's corner, as the model's parameter set and the filter table."""
-    from strobe.spice import corner_temperature
-
     run_dir, header, cells, vdd = bench.run_dir, bench.header, bench.cells, bench.vdd
     probe = vdd / 2
 
@@ -93,7 +91,7 @@ def measure_parameters(bench):
     parameters = {
         "corner": bench.corner,
         "vdd": vdd,
-        "temp": corner_temperature(Path(header).read_text()),
+        "temp": spice.corner_temperature(Path(header).read_text()),
         "vctrl_levels": [table["levels"][k] for k in order],
         "bands": [{"vreg": table["vreg"][code], "freq": [ratio * table["curves"][code][k][1] for k in order]}
                   for code in range(characterise.CODES)],
