@@ -1,5 +1,5 @@
 # Model bench above its CPU aim
 
-The model bench runs six times in CI and once more at each corner for a planted fault, so it aims at about 4 CPU minutes a run. Its runs on the schematic took 10.0 CPU minutes at the typical corner (27 C), from `signoff sim -j 1 signoff/pll.toml model --corner typical --at temp=27`. Before the regulator settling run was lengthened from 300 to 600 ns the runs took 8.0 CPU minutes at the typical corner, 8.0 at the slow corner and 8.7 at the fast corner (-40 C). About 6.7 minutes of each run are the band table, the same deck as the range bench, which took 6.7, 5.7 and 5.8 CPU minutes at the typical, slow and fast corners. The 600 ns settling run takes about 2 minutes, and the cold starts in Icarus about 3 s for each N.
+The model bench runs six times in CI and once more at each corner for a planted fault, so it aims at about 4 CPU minutes a run. Its runs on the schematic took 10.0 CPU minutes at the typical corner, 9.0 at the slow corner and 10.0 at the fast corner at their own temperatures, and 10.6 and 9.9 at the typical and fast corners at 125 C (`signoff sim -j 1 signoff/pll.toml model --corner CORNER --at temp=T`). Before the regulator settling run was lengthened from 300 to 600 ns the runs took 8.0, 8.0 and 8.7 CPU minutes at the typical, slow and fast corners. About 6.7 minutes of each run are the band table, the same deck as the range bench, which took 6.7, 5.7 and 5.8 CPU minutes at the typical, slow and fast corners. The 600 ns settling run takes about 2 minutes, and the cold starts in Icarus about 3 s for each N.
 
 The band table costs about 50 time steps for each ring cycle at 15 to 20 ms a step, because every step evaluates the regulator's decoder and switch devices as well as the ring and buffers. It already counts only 8 to 12 ring cycles for each code (two to settle from the operating point, then half a period to settle and one period to count at each of the five levels). A looser truncation error check (trtol = 20) cut a three-level band table from 4.9 to 3.5 CPU minutes at the typical corner (the band table deck alone, on the headers of tools/hand_inputs.py), but it moved single frequencies by up to 3.9% and the slope of a band by up to 17% against the default. It is therefore used only in the two runs that give a ratio of frequencies or a load current. With three VCTRL levels a model bench run took 5.3 CPU minutes at the typical corner, before the regulator settling run was added, but the lock voltage then falls on a segment 0.3 V wide across the slope change near VDD/2 and the gain count's preset levels fall between points. The case stays open.
