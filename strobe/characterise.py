@@ -44,7 +44,15 @@ VREG_AT = 20e-9
 VREG_RUN = 300e-9
 VREG_WINDOW = 25e-9
 VREG_STEPS_PER_CYCLE = 20
-WINDOW_DEFAULT_S = 1.3e-9
+
+WINDOW_LADDER = tuple(0.45e-9 + 100e-12 * k for k in range(16))
+WINDOW_FIRST_EDGE = 5e-9
+WINDOW_RELEASE = 2e-9
+WINDOW_WARM_CYCLES = 1
+WINDOW_READ_AT = 0.4
+WINDOW_STEP = 2e-9
+WINDOW_HIGH = 2 / 3
+WINDOW_LOW = 1 / 3
 
 SETTLE_MARKS = (200e-9, 400e-9, 600e-9)
 SETTLE_WINDOW = 20e-9
@@ -643,3 +651,121 @@ def regulator_settling(header, cells, vdd, run_dir, code, level, expected_hz):
     if len(names) != 3:
         raise CharacterisationError(f"settle.txt holds {len(names)} columns, expected time, PH0 and VREG")
     return settling_ratio(table[names[0]], table[names[1]], table[names[2]], vdd, expected_hz)
+
+
+def window_schedule(ladder=WINDOW_LADDER):
+    """FB offset of every reference cycle, and the cycle of each late and early rung.
+
+    Late and early rungs take turns, so each path's sample is retaken clean on the cycle between
+    two of its rungs and the pump's charge stays balanced.
+    """
+    offsets = [0.0] * WINDOW_WARM_CYCLES
+    rungs = {"late": [], "early": []}
+    for error in ladder:
+        for side, sign in (("late", 1), ("early", -1)):
+            rungs[side].append(len(offsets))
+            offsets.append(sign * error)
+    offsets += [0.0, 0.0]
+    return offsets, rungs
+
+
+def _fb_points(offsets, vdd, period):
+    edge = 50e-12
+    points = ["0 0"]
+    for k, offset in enumerate(offsets):
+        rise = WINDOW_FIRST_EDGE + k * period + offset
+        fall = rise + period / 2 - edge
+        points += [f"{rise:.5e} 0", f"{rise + edge:.5e} {vdd}", f"{fall:.5e} {vdd}", f"{fall + edge:.5e} 0"]
+    return points
+
+
+def lock_window_deck(header, cells, vdd, c_vctrl, ladder=WINDOW_LADDER):
+    """FB late and early by each rung of the ladder in turn, in one transient, PHASE_OK read after each cycle."""
+    period = 1 / F_REF
+    offsets, rungs = window_schedule(ladder)
+    stop = WINDOW_FIRST_EDGE + (len(offsets) - 1 + WINDOW_READ_AT) * period
+    points = _fb_points(offsets, vdd, period)
+    fb_lines = ["Vfb fb_drive 0 pwl("] + ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)] + ["+ )"]
+    pins = {"preset": 0, "psel0": 0, "psel1": 0}
+    pins.update({f"i{bit}": (PUMP_PROBE_CODE >> bit) & 1 for bit in range(4)})
+
+    # Read each cycle's result after the next REF edge, the lock before and after the ladder as well.
+    # A reading starts at half the supply, so that a failed measure reads as garbled, never as a drop.
+    reads = [("before", WINDOW_WARM_CYCLES - 1), ("after", len(offsets) - 2)]
+    reads += [(f"{side}_rung{n}", cycle) for side in rungs for n, cycle in enumerate(rungs[side])]
+    lines = [
+        "* lock window ladder",
+        decks.includes(header, cells, with_top=False),
+        f"Vdd VDD 0 dc {vdd}",
+        f"Vrstb rstb_drive 0 pwl(0 0 {WINDOW_RELEASE:g} 0 {WINDOW_RELEASE + 50e-12:g} {vdd})",
+        f"Rrstb rstb_drive rstb {decks.LOGIC_SOURCE_OHMS}",
+        *_source_lines(pins, vdd),
+        f"Vref ref_drive 0 pulse(0 {vdd} {WINDOW_FIRST_EDGE:g} {decks.EDGE} {decks.EDGE} "
+        f"{period / 2 - 50e-12:g} {period:g})",
+        f"Rref ref_drive ref {decks.REF_SOURCE_OHMS}",
+        *fb_lines,
+        f"Rfb fb_drive fb {decks.REF_SOURCE_OHMS}",
+        "xpfd ref fb rstb up upb dn dnb VDD 0 pfd",
+        "xpump up upb dn dnb rstb preset psel0 psel1 i0 i1 i2 i3 pump VDD 0 charge_pump",
+        "xfilter pump vctrl 0 loop_filter",
+        f"Cring vctrl 0 {c_vctrl:.4g}",
+        "xlock ref fb up dn rstb phase_ok VDD 0 lock_window",
+        "xload load_q load_qn ref phase_ok VDD VDD 0 sg13g2_dfrbp_1",
+        f".ic v(pump)={vdd / 2} v(vctrl)={vdd / 2}",
+        ".options method=trap klu",
+        ".control",
+        "save v(phase_ok)",
+        f"tran {WINDOW_STEP:g} {stop:.5e}",
+    ]
+    for name, cycle in reads:
+        time = WINDOW_FIRST_EDGE + (cycle + 1 + WINDOW_READ_AT) * period
+        lines += [f"let {name} = {vdd / 2}", f"meas tran {name} find v(phase_ok) at={time:.5e}"]
+    lines += [f"print {name}" for name, _ in reads]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def _level(value, vdd, where):
+    if value > WINDOW_HIGH * vdd:
+        return True
+    if value < WINDOW_LOW * vdd:
+        return False
+    raise CharacterisationError(f"PHASE_OK reads {value:.3g} V {where}")
+
+
+def ladder_window(errors, levels, vdd):
+    """Midpoint between the last error that kept PHASE_OK high and the first that dropped it."""
+    if len(errors) < 2 or len(levels) != len(errors):
+        raise CharacterisationError(f"a ladder of {len(errors)} errors with {len(levels)} readings")
+    if any(later <= earlier for earlier, later in zip(errors, errors[1:])):
+        raise CharacterisationError("the ladder's errors do not rise")
+    states = [_level(level, vdd, f"at {error * 1e12:.0f} ps") for error, level in zip(errors, levels)]
+    if not states[0]:
+        raise CharacterisationError(f"PHASE_OK never holds, low already at {errors[0] * 1e12:.0f} ps")
+    if states[-1]:
+        raise CharacterisationError(f"PHASE_OK never drops, high still at {errors[-1] * 1e12:.0f} ps")
+    first_low = states.index(False)
+    if any(states[first_low:]):
+        again = errors[first_low + states[first_low:].index(True)]
+        raise CharacterisationError(f"PHASE_OK drops at {errors[first_low] * 1e12:.0f} ps "
+                                    f"but holds again at {again * 1e12:.0f} ps")
+    return (errors[first_low - 1] + errors[first_low]) / 2
+
+
+def read_window(found, vdd, ladder=WINDOW_LADDER):
+    """Late and early windows from the printed PHASE_OK readings of the ladder."""
+    before, after = spice.need(found, "before", "after")
+    if not _level(before, vdd, "before the ladder"):
+        raise CharacterisationError("PHASE_OK is low before the ladder")
+    if not _level(after, vdd, "after the ladder"):
+        raise CharacterisationError("PHASE_OK stays low after the ladder")
+    windows = []
+    for side in ("late", "early"):
+        levels = spice.need(found, *[f"{side}_rung{n}" for n in range(len(ladder))])
+        windows.append(ladder_window(list(ladder), levels, vdd))
+    return tuple(windows)
+
+
+def lock_window(header, cells, vdd, run_dir, c_vctrl):
+    found, _ = spice.run(lock_window_deck(header, cells, vdd, c_vctrl), run_dir, "lock_window")
+    return read_window(found, vdd)

@@ -73,8 +73,17 @@ def measure_parameters(bench):
     step = table["vreg"][second] - table["vreg"][first]
     vreg_tau = characterise.vreg_settling(header, cells, vdd, run_dir, fastest, step)
     spice.report("vreg_tau_ns", vreg_tau * 1e9)
-    print(f"lock window delay: {characterise.WINDOW_DEFAULT_S * 1e9:.2f} ns taken as given, "
-          "no lock window circuit is measured", flush=True)
+
+    # lock window
+    print(f"lock window: FB late and early by {characterise.WINDOW_LADDER[0] * 1e12:.0f} to "
+          f"{characterise.WINDOW_LADDER[-1] * 1e12:.0f} ps, PHASE_OK read after each cycle", flush=True)
+    late, early = characterise.lock_window(header, cells, vdd, run_dir, table["c_vctrl"])
+    spice.report("window_late_ps", late * 1e12)
+    spice.report("window_early_ps", early * 1e12)
+
+    # Add the reset pulse, because the model's UP pulse starts on the REF edge and its sample delay is the whole window
+    window = (late + early) / 2 + reset
+    spice.report("window_ps", window * 1e12)
 
     # Scale the table to the settled regulator, measured on the band that the ring input charge used
     code = table["charge_code"]
@@ -100,7 +109,7 @@ def measure_parameters(bench):
         "leak_a": leak,
         "filter": elements,
         "pfd_reset_s": reset,
-        "window_s": characterise.WINDOW_DEFAULT_S,
+        "window_s": window,
         "vreg_tau_s": vreg_tau,
         "preset_levels": presets,
         "preset_tau_s": preset_tau,

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from strobe import characterise  # noqa: E402
+from strobe import characterise, spice  # noqa: E402
 from strobe.characterise import CharacterisationError  # noqa: E402
 
 ELEMENTS = {"r1": 12.6e3, "c1": 25e-12, "c2": 0.4e-12, "r3": 15e3, "c3": 0.16e-12}
@@ -249,3 +249,96 @@ def test_settling_ratio_needs_edges():
     t = np.linspace(0, 300e-9, 1000)
     with pytest.raises(CharacterisationError, match="too few PH0 edges"):
         characterise.settling_ratio(t, np.zeros_like(t), np.full_like(t, 0.8), VDD, 600e6)
+
+
+# Lock window ladder
+
+LADDER = tuple(0.45e-9 + 100e-12 * k for k in range(17))
+
+
+def ladder_readings(late, early, ladder=LADDER, vdd=VDD):
+    """Printed PHASE_OK readings of a circuit whose window is late and early wide."""
+    found = {"before": vdd, "after": vdd}
+    for side, window in (("late", late), ("early", early)):
+        for n, error in enumerate(ladder):
+            found[f"{side}_rung{n}"] = vdd if error < window else 1e-6
+    return found
+
+
+@pytest.mark.parametrize("late, early", [(1.0e-9, 0.8e-9), (0.8e-9, 1.0e-9)])
+def test_read_window_of_known_sides(late, early):
+    found = ladder_readings(late, early)
+    read_late, read_early = characterise.read_window(found, VDD, LADDER)
+    print(f"late {read_late * 1e12:.0f} ps, early {read_early * 1e12:.0f} ps")
+    assert read_late == pytest.approx(late, abs=1e-15)
+    assert read_early == pytest.approx(early, abs=1e-15)
+
+
+def test_ladder_window_is_the_midpoint():
+    errors = [0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9]
+    window = characterise.ladder_window(errors, [VDD, VDD, 0.0, 0.0], VDD)
+    print(f"window {window * 1e12:.0f} ps")
+    assert window == pytest.approx(0.7e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("levels, message", [
+    ([VDD, VDD, VDD, VDD], "never drops"),
+    ([0.0, 0.0, 0.0, 0.0], "never holds"),
+    ([VDD, 0.0, VDD, 0.0], "holds again"),
+    ([VDD, VDD, 0.6, 0.0], "reads 0.6"),
+    ([VDD, float("nan"), 0.0, 0.0], "reads nan"),
+    ([VDD, VDD, 0.0], "readings"),
+])
+def test_ladder_window_rejects_bad_records(levels, message):
+    print(f"levels {levels}")
+    with pytest.raises(CharacterisationError, match=message):
+        characterise.ladder_window([0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9], levels, VDD)
+
+
+def test_ladder_window_needs_rising_errors():
+    with pytest.raises(CharacterisationError, match="do not rise"):
+        characterise.ladder_window([0.4e-9, 0.8e-9, 0.6e-9, 1.0e-9], [VDD, VDD, 0.0, 0.0], VDD)
+
+
+@pytest.mark.parametrize("name", ["late_rung5", "early_rung16", "before", "after"])
+def test_read_window_needs_every_reading(name):
+    found = ladder_readings(1.0e-9, 0.9e-9)
+    del found[name]
+    with pytest.raises(spice.SimulationError, match=name):
+        characterise.read_window(found, VDD, LADDER)
+
+
+@pytest.mark.parametrize("name", ["before", "after"])
+def test_read_window_needs_lock_around_the_ladder(name):
+    found = ladder_readings(1.0e-9, 0.9e-9)
+    found[name] = 0.0
+    with pytest.raises(CharacterisationError, match="PHASE_OK"):
+        characterise.read_window(found, VDD, LADDER)
+
+
+def test_failed_measure_reads_as_garbled():
+    found = ladder_readings(1.0e-9, 0.9e-9)
+    found["early_rung3"] = VDD / 2
+    with pytest.raises(CharacterisationError, match="reads 0.6"):
+        characterise.read_window(found, VDD, LADDER)
+
+
+def test_window_schedule_alternates_sides():
+    offsets, rungs = characterise.window_schedule(LADDER)
+    late = [offsets[cycle] for cycle in rungs["late"]]
+    early = [offsets[cycle] for cycle in rungs["early"]]
+    assert late == pytest.approx(list(LADDER))
+    assert early == pytest.approx([-error for error in LADDER])
+    assert all(b - a == 1 for a, b in zip(rungs["late"], rungs["early"]))
+    assert offsets[:characterise.WINDOW_WARM_CYCLES] == [0.0] * characterise.WINDOW_WARM_CYCLES
+    assert offsets[-2:] == [0.0, 0.0]
+
+
+def test_lock_window_deck_reads_every_rung(tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    deck = characterise.lock_window_deck(header, cells, VDD, 0.5e-12, LADDER)
+    for side in ("late", "early"):
+        for n in range(len(LADDER)):
+            assert f"meas tran {side}_rung{n} find v(phase_ok)" in deck
+    assert "xlock ref fb up dn rstb phase_ok VDD 0 lock_window" in deck
+    assert deck.count("Rref ref_drive ref 200") == 1 and deck.count("Rfb fb_drive fb 200") == 1
