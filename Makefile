@@ -27,6 +27,7 @@ unit:
 # plots committed under doc/
 plots:
 	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/cold_start_plot.py
 
 clean:
 	rm -rf build
