@@ -26,7 +26,8 @@ SETTLE_WINDOW = 1e-6
 SETTLE_TOLERANCE = 50e-12
 OFFSET_TOLERANCE = 100e-12
 MAX_STEP = 50e-12
-SETTLING_STEP = 200e-12
+# A 200 ps ceiling let the fast corner's settling run stop on a too-small time step just after closing.
+SETTLING_STEP = 100e-12
 POWER_WINDOW = 100e-9
 
 # tuning curve in the regulator's settled state

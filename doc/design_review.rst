@@ -1,16 +1,18 @@
 Design review
 =============
 
-The plan of the PLL was reviewed before any circuit was designed, by reviewers who had no part in it and worked only
-from the specification and the plan. They worked concrete cases through it and recomputed its budgets. The table
-below keeps each fault that was shown, with its fix and the test or run that covers it. A second reading of the plan
-added the cases R2-1 to R2-5, each checked by the shortest simulation that shows it where a built block allows.
+The plan of the PLL was reviewed before any circuit was designed, in readings that had no part in it and worked only
+from the specification and the plan. The review worked concrete cases through the plan and recomputed its budgets.
+The table below keeps each fault that it showed, with its fix and the test or run that covers it. A second reading
+of the plan added the cases R2-1 to R2-5. The first closed loop was then reviewed as netlists, benches and
+waveforms, and that review added the cases 13 to 29, with the changes it made to the plan.
 
-Figures in the failing cases are the reviewers' hand calculations on the plan. Figures in the other columns come
-from schematic runs, named where they are given.
+Figures in the failing cases are the review's hand calculations, or figures of the schematic runs that it read.
+Figures in the other columns come from schematic runs or from the model, named where they are given.
 
-"Now" means that the test or run exists in this tree and is part of ``make test``. "Planned" means that the part
-that carries the test is not built yet, and the part stands in ``signoff/pending``.
+"Now" means that the test or run exists in this tree and is part of ``make test``. "Outside CI" names a make
+target whose results are recorded in ``doc/runs/``. "Planned" means that the part that carries the test is not
+built yet, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -27,19 +29,19 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
      - Serious
      - About 0.55 pF of shunt in all, counting the pump output and the ring's VCTRL input. Third pole at 40 MHz or
        above.
-     - Now: the loop bench measures the VCTRL capacitance and computes the margin on the simulated filter network
-       with the half-period delay (``margin_deg``). Planned: ``pm_deg`` of the model bench at every N.
+     - Now: ``pm_deg`` of the model bench at every corner and N, on the filter fitted to an AC run with the pump's
+       output and the measured VCTRL capacitance, with the half-period delay.
    * - 2
      - The bandwidth was not defined, and the closed-loop -3 dB figure is 1.6 to 1.8 times the crossover.
      - Moderate
      - ``bw_mhz`` is the open-loop crossover. ``bw_3db_mhz`` is printed beside it.
-     - Now: ``crossover_mhz`` of the loop bench. Planned: model bench.
+     - Now: ``bw_mhz`` and ``bw_3db_mhz`` of the model bench at every corner and N.
    * - 3
      - The RTN is referred to VREG but VCTRL to ground, so Kvco is no fixed fraction of f across bands.
      - Moderate
      - Kvco is printed for every band, and the calibration sets the pump current from the measured gain.
-     - Now: ``kvco<code>_per_f`` of the range bench, and the pump code chosen from the measured Kvco in the loop
-       bench. Planned: logic bench cases for weak and strong gain.
+     - Now: ``kvco<code>_per_f`` of the range bench, the pump code chosen by the logic's gain count in the model
+       bench, and the logic bench's weak, strong and reversed gain cases.
    * - 4
      - An NMOS input pair fails at the bottom codes of the regulator and a PMOS pair at the top codes.
      - Moderate
@@ -66,8 +68,8 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
      - Moderate
      - Measured cost was ten times the estimate (about 30 CPU minutes for each simulated µs of the whole loop), so
        the loop bench uses the two runs that the specification allows: a settling run with the oscillator and
-       divider fitted at the corner, and ten reference cycles on transistors. Each band trial starts from its own
-       operating point, so no regulator settling is simulated in the search.
+       divider fitted at the corner, and ten reference cycles on transistors. The band search and the gain
+       measurement run on the model.
      - Now: ``cpu_minutes`` of the loop bench. The whole transistor loop is ``make loop-whole``.
    * - 9
      - VREG is a fixed fraction of VDD, so a 5% supply change moves the frequency by 7.5% or more and lock is lost.
@@ -79,17 +81,18 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
      - Each 32-cycle window was judged alone, so a frequency error under 3% never dropped lock.
      - Serious
      - Lock on the running REF minus FB count, dropped on a move of two. A DIVIDE write drops lock.
-     - Planned: logic bench cases.
+     - Now: logic bench cases with a frequency step, a sustained offset and a DIVIDE write in lock.
    * - 11
      - A counter in the FB domain hung or ended the search with a dead ring.
      - Serious
      - Gray counter sampled on the falling edge of REF, saturating differences, zero count as a failed trial.
-     - Planned: logic bench cases for a dead ring and a fast ring.
+     - Now: logic bench cases for a dead ring, its retry, and FB three times too fast.
    * - 12
      - Standby during the band search held a partial code, and lock never came.
      - Serious
      - Standby only from lock. No lock within 10 µs restarts the calibration.
-     - Planned: logic bench cases with standby at each search step.
+     - Now: logic bench cases with standby requested in the start wait, in the second and fifth trials and in the
+       gain count.
    * - R2-1
      - The string divides VDD, so a loop calibrated at 1.14 V and run at 1.26 V sees VREG 10.5% higher, which the
        VCTRL window cannot correct.
@@ -103,7 +106,7 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
      - Serious
      - The lock detector also needs a phase window of about 1 ns on UP and DN for all 96 cycles, and drops lock
        when the error stays outside it.
-     - Planned: logic bench case with a stopped pump after standby.
+     - Now: the lock window and PHASE_OK, and the logic bench's slow phase drift and FB held 2 ns early and late.
    * - R2-3
      - A 3 µs loop run cannot report a lock time above 3 µs, so a loop that never settles passed.
      - Serious
@@ -124,9 +127,160 @@ that carries the test is not built yet, and the part stands in ``signoff/pending
      - The settling time after the largest code steps (0 to 31 and 31 to 0) is measured on the transistor regulator
        and ring, and the logic's wait is set above the worst value. On the transistor regulator and ring (``make settle``,
        schematic) the worst step took 3.0, 4.0 and 2.2 µs at the typical, slow and fast corners.
-     - Now: ``make settle`` (band step bench, regulator and ring, outside CI because each step is a 5 µs run).
-       Planned: the wait in the logic and the model.
+     - Outside CI: ``make settle`` (band step bench, regulator and ring, because each step is a 5 µs run). Now: the
+       logic waits 5 µs after every band change, and the model settles VREG after each code step.
+   * - 13
+     - The settling run started every filter node at the lock voltage read from the same tuning points as its fitted
+       oscillator, so it measured only the 2 ns phase step. The preset levels lie about 82 mV (18 MHz) from the lock
+       voltage at typical.
+     - Serious
+     - Both lock runs start from the pump's VDD/2 preset, which the logic uses before it closes the loop, with a
+       2 ns phase error.
+     - Now: ``lock_us`` of the loop bench at every corner.
+   * - 14
+     - After the ten transistor cycles the error was 394 ps at typical while the settling run from the same start
+       was near 0 ps, because the transistor ring ran 0.2 to 1.5% below its tuning curve while VREG still settled.
+     - Serious
+     - The cause was the regulator's recovery from the operating point, about 250 ns at typical and 350 ns at slow,
+       which the tuning curve and the transistor run sampled at different points. Both runs now start from a
+       settled regulator and ring, checked before closing. The two runs then differ by 2.6% of the initial error at
+       typical and 3.5% at slow (loop bench, schematic).
+     - Now: ``model_error_pct`` of the loop bench at every corner. Outside CI: ``make loop-whole``.
+   * - 15
+     - The "ten cycles" run held 8 or 9 FB periods, and the sign check had no bound on the size of the correction.
+     - Moderate
+     - Ten whole reference cycles after closing, each counted. The model comparison bounds the size.
+     - Now: ``transistor_cycles`` and ``model_error_pct`` of the loop bench.
+   * - 16
+     - The filter's AC deck left out the pump's output capacitance, and the band step bench drove the ring without
+       its buffers.
+     - Moderate
+     - The model bench fits the filter to an AC run with the pump enabled and idle on its input and the ring's
+       VCTRL capacitance on its output. The band step bench loads the ring with its buffers, the divider input and
+       the phase loads.
+     - Now: ``pm_deg`` of the model bench. Outside CI: ``make settle``.
+   * - 17
+     - The band plan assumed frequency rises with the code, and its tests passed with the lowest and highest picks
+       swapped.
+     - Moderate
+     - The band plan fails unless every band's edges rise with the code. Its tests give every pick inputs in both
+       orders.
+     - Now: unit tests of the band plan.
+   * - 18
+     - Out-of-CI runs wrote the corner headers by hand, a second copy of the locked corners.
+     - Moderate
+     - ``make loop-whole``, ``make settle`` and ``make block`` run ``signoff sim`` on ``runs/long.toml``, which
+       includes the locked limits and defines no corner of its own.
+     - Outside CI: the three make targets.
+   * - 19
+     - In the slow-cold crossing the first search code, 16, leaves core A in its common-mode latch from rest, so
+       the first trial counts zero.
+     - Serious
+     - The logic enables the regulator at code 31 with the divider off, waits a fixed start time, and searches
+       from code 16 on the running ring.
+     - Outside CI: ``ring_start`` at the slow-cold crossing gives the start time. Now: logic bench dead-ring cases.
+   * - 20
+     - VREG follows VDD, so a 10 mV supply step moves every phase by 0.5 to 0.8 ns.
+     - Serious for a strobe clock
+     - A bandgap-fed string and pump bias, and 24 dB of regulator supply rejection, after the specification's parts
+       are built.
+     - Planned: supply-step bench and regulator rejection bench.
+   * - 21
+     - The buffers' input pairs give 10 to 15 mV of threshold mismatch, and one slow sample spread the buffer delays
+       by 31.9 ps and the duty over 47.3 to 51.9%.
+     - Serious
+     - Larger input devices behind a lighter first stage.
+     - Planned: phases bench on the extracted ring.
+   * - 22
+     - The regulator's output noise is 64 nV/√Hz at 100 kHz at the slow corner against a 12 nV/√Hz share.
+     - Moderate
+     - Budget it by source in the jitter bench, and filter the reference path harder if the row needs it.
+     - Planned: jitter bench.
+   * - 23
+     - The divider miscounts at 1.2 GHz at the slow corner and was checked only to 750 MHz, so an acquisition with
+       VCTRL at ground could run the loop away.
+     - Serious
+     - The divider was measured against the ring on the chosen band at VCTRL = 0 V, the highest frequency it can
+       see (939 to 964 MHz). It counts right to 1.1 GHz at the slow corner and to 1.6 GHz or more elsewhere, so no
+       change was needed. The 1.2 GHz miscount at the slow corner stays recorded.
+     - Outside CI: ``divider_margin`` and ``divider_need`` at every corner.
+   * - 24
+     - Standby stopped FB while the REF count ran on, so lock dropped as lost and a 50 µs calibration followed.
+     - Serious
+     - The lock detector is frozen in standby, lock drops without lost lock, and the count restarts at the
+       divider's release.
+     - Now: ``relock_us`` of the model bench and the logic bench's standby case.
+   * - 25
+     - A gain count over 128 cycles and a 3-bit pump ladder spread the crossover from about 1.1 to 3.5 MHz, so the
+       -3 dB bandwidth could pass 4 MHz at the fast corner.
+     - Serious
+     - Gain counted over 1024 cycles at 3/8 and 5/8 of VDD, a 4-bit pump ladder of 6.25 µA units, and a target
+       crossover near 1.7 MHz. The gain count averages a slope that changes up to 1.8 times across VDD/2, so the
+       crossover spreads 1.28 to 2.42 MHz and the -3 dB bandwidth reaches 4.02 MHz at the fast process at 125 °C
+       (model bench, listed open).
+     - Now: ``bw_mhz``, ``bw_3db_mhz`` and ``pm_deg`` of the model bench at every corner and N.
+   * - 26
+     - A bandgap-fed string removes only the slow path, because the regulator passes about 8 mV of a 10 mV supply
+       step to VREG for about 160 ns.
+     - Serious (plan target)
+     - At least 24 dB of regulator supply rejection from 0.1 to 20 MHz.
+     - Planned: regulator rejection bench and supply-step bench.
+   * - 27
+     - Starting at the top code ran the divider near 2 GHz at the fast corner, outside its range, so the logic read
+       a dead ring.
+     - Serious
+     - The divider stays off at the top code. A zero count sends the logic back to the top code once, then sets
+       the failure flag.
+     - Now: logic bench dead-ring and retry cases.
+   * - 28
+     - Sampling UP and DN after the REF edge alone never sees an early FB.
+     - Moderate
+     - The lock window samples DN the same delay after each FB edge and carries it into the REF domain.
+     - Now: logic bench cases with FB 2 ns early and late, and the ``lock_window`` bench at every corner.
+   * - 29
+     - The lowest tap gave 0.494 V at 1.14 V, under the 0.5 V floor of the ring and buffers.
+     - Minor
+     - The bottom tap is raised to 0.446 of VDD with 2.18% steps and the same top tap. Code 0 gives 0.507 V at the
+       slow corner and 0.505 V at the slow-cold crossing (``regulator_static``, schematic).
+     - Now: ``vreg0_v`` of the range bench at the slow corner.
 
 These cases were worked through in the review and held: the sign chain from PFD through pump to VCTRL with a negative
 Kvco, the direction of the band search, the single stable coupler mode with core B at +45°, the standby droop, the
 reference spur estimate, the power estimate, the filter area and the refusal of N outside 8 to 12.
+
+Work on the loop added these cases, each listed in ``signoff/pending`` while it stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W-1
+     - The range bench's count windows ran past the next VCTRL step below about 300 MHz, so codes 0 to 11 read up
+       to 11% off in frequency and 24% low in Kvco.
+     - Moderate
+     - Windows sized in periods predicted from the codes below. Codes 12 to 31 agree with the old bench within 0.4%.
+     - Now: range bench.
+   * - W-2
+     - Opening the pump's preset switch kicks VCTRL up by 44 mV within 3 ns, which adds 35 to 131 ps to the start
+       error and slows the first cycle. The model has no such step.
+     - Moderate
+     - Open. The switch's charge injection must be balanced or the model must carry it.
+     - Now: ``model_error_pct`` of the loop bench.
+   * - W-3
+     - The PFD's reset pulse is 575 ps at typical (412 to 815 ps over corners), not 300 ps.
+     - Minor
+     - The lock window's delay chain is sized for the measured pulse, and the model bench measures it at each
+       corner.
+     - Now: ``pfd_reset_ps`` of the model bench and the ``lock_window`` bench.
+   * - W-4
+     - The gain calibration does not see the pump current, so an error in the pump's reference goes straight into
+       the bandwidth.
+     - Moderate
+     - None in the loop. The pump's reference is an rppd resistor of the filter's type, so Icp·R1 holds over the
+       resistor corner, and the planted circuit fault shows the size of the effect.
+     - Now: the planted pump fault against ``loop_bandwidth``.

@@ -462,7 +462,7 @@ def pfd_deck(header, cells, vdd):
 
 
 def pfd_reset(header, cells, vdd, run_dir):
-    """Width of the PFD's reset pulse, checked against the lead of the earlier input."""
+    """Width of the PFD's reset pulse, checked against the head start of the earlier input."""
     found, _ = spice.run(pfd_deck(header, cells, vdd), run_dir, "pfd")
     up, down = spice.need(found, "up_width", "dn_width")
     if not 20e-12 < down < 2e-9:
