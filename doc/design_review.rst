@@ -216,8 +216,8 @@ built yet, and the part stands in ``signoff/pending``.
      - Serious
      - Gain counted over 1024 cycles at 3/8 and 5/8 of VDD, a 4-bit pump ladder of 6.25 µA units, and a target
        crossover near 1.7 MHz. The gain count averages a slope that changes up to 1.8 times across VDD/2, so the
-       crossover spreads 1.28 to 2.42 MHz and the -3 dB bandwidth reaches 4.02 MHz at the fast process at 125 °C
-       (model bench, listed open).
+       crossover spreads 1.21 to 2.46 MHz and the -3 dB bandwidth reaches 4.12 MHz at the fast process at 125 °C
+       (model bench in CI, listed open).
      - Now: ``bw_mhz``, ``bw_3db_mhz`` and ``pm_deg`` of the model bench at every corner and N.
    * - 26
      - A bandgap-fed string removes only the slow path, because the regulator passes about 8 mV of a 10 mV supply
@@ -236,7 +236,8 @@ built yet, and the part stands in ``signoff/pending``.
      - Sampling UP and DN after the REF edge alone never sees an early FB.
      - Moderate
      - The lock window samples DN the same delay after each FB edge and carries it into the REF domain.
-     - Now: logic bench cases with FB 2 ns early and late, and the ``lock_window`` bench at every corner.
+     - Now: logic bench cases with FB 2 ns early and late, and the model bench's lock window ladder at every
+       corner. Outside CI: the ``lock_window`` bench.
    * - 29
      - The lowest tap gave 0.494 V at 1.14 V, under the 0.5 V floor of the ring and buffers.
      - Minor
@@ -276,7 +277,7 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
      - Minor
      - The lock window's delay chain is sized for the measured pulse, and the model bench measures it at each
        corner.
-     - Now: ``pfd_reset_ps`` of the model bench and the ``lock_window`` bench.
+     - Now: ``pfd_reset_ps`` of the model bench. Outside CI: the ``lock_window`` bench.
    * - W-4
      - The gain calibration does not see the pump current, so an error in the pump's reference goes straight into
        the bandwidth.

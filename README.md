@@ -4,69 +4,77 @@ khakistrobe is an eight-phase clock PLL for the read and write strobe timing of 
 with sg13_lv devices. From a 50 MHz reference it makes 400 to 600 MHz in 50 MHz steps (N = 8 to 12), with eight
 phases 45° apart, from 1.2 V ±5% between -40 and 125 °C. The oscillator is a dual-core coupled ring: two
 two-stage differential cores with R-C hybrid fine tuning, held 45° apart by an eight-MOSFET diode-ring coupler, and
-supplied by a regulator whose output sets one of 32 bands.
+supplied by a regulator whose output sets one of 32 bands. The control logic starts the ring, picks the band by
+counting, measures the gain of that band, and sets the pump current so that the loop bandwidth does not follow
+process, band or N.
 
 ```
  REF 50 MHz ──► PFD ──UP/DN──► charge pump ──► loop filter ──VCTRL──► ring (2 cores + coupler) ──N0..N7──► 8 buffers ──► PH0..PH7
-                 ▲                  ▲                                  ▲                                     │
-                 │ FB               │ EN, PRESET, ICP                  │ VREG                                │ PH0
+                 ▲    │             ▲                                  ▲                                     │
+                 │ FB └► lock window│ EN, PRESET, ICP                  │ VREG                                │ PH0
                  └──── divider ◄────┼──────────────────────────────────┼─────────────────────────────────────┘
-                       (P = N - 8)  │                          regulator (band code B)
-                                    └───────── control logic (not built yet)
+                       (P = N - 8)  │            PHASE_OK              │ regulator (band code B)
+                                    └──────── pll_ctrl (start-up, calibration, lock, registers, standby)
 ```
 
 VCTRL lowers the frequency as it rises, so the pump's UP output discharges the filter.
 
 ## Results
 
-Each figure names the run that made it. "Schematic" means the transistor netlists of circuits/ with their estimated
-wire loads; nothing here comes from an extracted layout yet.
+Each figure names the run that made it and its source. "Schematic" means the transistor netlists of circuits/ with
+their estimated wire loads, and "model" means the real-number model in Icarus with the parameters that the model
+bench measured on the schematic at the same corner. Nothing here comes from an extracted layout yet.
 
-Figures from `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of this tree (schematic with estimated
-wire loads). The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff,
-1.26 V, -40 °C, passives bcs).
+The figures below come from `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of commit 2dc2ad2, whose fast loop bench stopped on its time step (fixed since, doc/failures/loop-settling-time-step.md). The corners
+are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives
+bcs). The relock row is judged at 125 °C at each process corner.
 
-| Row of the specification | Limit | Typical | Slow | Fast | Bench and run |
+| Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, lowest band | at most 400 MHz | 143 MHz | 126 MHz | 211 MHz | range, code 0, VCTRL at VDD - 0.3 V |
-| Highest frequency, highest band | at least 600 MHz | 1280 MHz | 891 MHz | 1792 MHz | range, code 31, VCTRL 0.3 V |
-| Least overlap of adjacent bands | at least 5% | 16.7% | 17.0% | 18.7% | range, all 32 codes |
-| Power at 600 MHz, eight loaded phases | at most 20 mW | 3.56 mW | (3.12 mW) | (4.19 mW) | loop, transistor run, last 100 ns |
-| Lock from a 2 ns phase step | at most 5 µs | 0.86 µs | 1.00 µs | 0.72 µs | loop, settling run |
-| Jitter, phase spacing, duty cycle, spur, model rows, logic and flow | | not built | not built | not built | see `signoff/pending` |
+| range_low | at most 400 MHz | 151 MHz | 123 MHz | 228 MHz | range |
+| range_high | at least 600 MHz | 1292 MHz | 900 MHz | 1812 MHz | range |
+| band_overlap | at least 5% | 19.1% | 21.2% | 19.1% | range |
+| loop_bandwidth | 1 to 4 MHz | 1.36 to 2.22 MHz | 1.36 to 2.01 MHz | 1.72 to 2.13 MHz | model |
+| phase_margin | at least 50° | 60.5 to 62.4° | 63.6 to 64.3° | 59.1 to 60.2° | model |
+| relock (125 °C) | at most 5 µs | 2.03 to 2.11 µs | 2.03 to 2.03 µs | 2.03 to 2.11 µs | model |
+| power | at most 20 mW | 3.54 mW | (3.16 mW) | (no figure) | loop |
+| lock | at most 5 µs | 0.84 µs | 0.88 µs | no figure | loop |
+| model_agreement | at most 20% | 24.1% | 33.7% | no figure | loop |
 
-Power is a row at the typical corner only, so the other two figures are printed and not judged.
+Power is a row at the typical corner only, so the other two figures are printed and not judged. The lock figures
+come from the settling run, with the PFD, pump and filter on transistors. The model agreement is missed, and
+`signoff/pending` gives the cause and the three recorded attempts.
 
-| Other figure at N = 12 | Typical | Slow | Fast | Bench and run |
-|---|---|---|---|---|---|
-| Band chosen by the search | 20 | 26 | 13 | loop, oscillator calibration |
-| VREG of that band | 0.814 V | 0.891 V | 0.728 V | loop, oscillator calibration |
-| Lock voltage | 0.682 V | 0.585 V | 0.602 V | loop, tuning curve of the band |
-| Kvco at the lock voltage | -215 MHz/V | -288 MHz/V | -220 MHz/V | loop, tuning curve of the band |
-| Ring VCTRL capacitance | 125 fF | 130 fF | 129 fF | loop, charge of a 50 mV step |
-| Pump code and current | 3, 50.4 µA | 2, 30.0 µA | 3, 63.7 µA | loop, pump at the lock voltage |
-| Pump up and down mismatch | 1.2% | 1.2% | -0.9% | loop, pump at the lock voltage |
-| Crossover and phase margin | 1.84 MHz, 63.2° | 1.64 MHz, 64.9° | 2.14 MHz, 61.1° | loop, simulated filter network with the half-period delay |
-| Transistor run, FB periods of exactly 12 clocks | 9 of 9 | 8 of 8 | 9 of 9 | loop, transistor run |
-| Transistor run, phase error over ten cycles | 1925 to 394 ps | 2009 to 1073 ps | 1913 to -5 ps | loop, transistor run |
-| Static phase offset after lock | 16 ps | 33 ps | 35 ps | loop, settling run, mean of the last 1 µs |
-| Kvco of the bands, as a share of f per volt | -0.39 to -0.45 | -0.35 to -0.49 | -0.37 to -0.42 | range, VCTRL 0.3 V to VDD - 0.3 V |
-| Worst VREG error | 5.3 mV, code 31 | 8.5 mV, code 31 | 5.4 mV, code 31 | range, VREG less its tap with the ring as load |
-| VREG settling, codes 0 to 31 and 31 to 0 | 3.0 µs | 4.0 µs | 2.2 µs | `make settle`, regulator and ring (doc/runs/) |
-| CPU of the loop bench | 14 min | 12 min | 18 min | loop |
-| Whole transistor loop, 4.5 µs after closing | lock 1.56 µs, 3.44 mW, 92 CPU min | | | `make loop-whole`, doc/runs/loop-whole.txt |
+| Model bench, per N: band, pump code, crossover / closed-loop -3 dB bandwidth, phase margin | Typical | Slow | Fast |
+|---|---|---|---|
+| N = 8 | band 12, code 5, 1.92 / 3.02 MHz, 62.4° | band 18, code 5, 1.36 / 2.02 MHz, 63.6° | band 6, code 6, 2.13 / 3.42 MHz, 60.2° |
+| N = 9 | band 14, code 5, 2.09 / 3.35 MHz, 62.4° | band 20, code 5, 1.97 / 3.10 MHz, 64.3° | band 8, code 6, 1.72 / 2.68 MHz, 59.1° |
+| N = 10 | band 16, code 5, 1.36 / 2.05 MHz, 60.5° | band 22, code 5, 2.01 / 3.17 MHz, 64.3° | band 9, code 6, 1.95 / 3.09 MHz, 59.9° |
+| N = 11 | band 17, code 6, 2.22 / 3.62 MHz, 62.3° | band 24, code 5, 1.98 / 3.12 MHz, 64.3° | band 11, code 6, 1.72 / 2.67 MHz, 59.1° |
+| N = 12 | band 19, code 6, 1.50 / 2.28 MHz, 61.3° | band 26, code 5, 1.52 / 2.28 MHz, 64.2° | band 12, code 6, 1.99 / 3.16 MHz, 60.0° |
 
-The whole transistor run settled within 50 ps of a 45 ps static offset and held it for the last 1 µs. It ran before
-the band trials started the ring near its running current, so its calibration chose band 19 and read the frequency
-about 4% high, and the loop pulled in that error as well as the phase step.
+| Other figure | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|
+| Band chosen by the logic at N = 12 | 19 | 26 | 12 | model bench in loop |
+| Preset level and ring frequency there | 0.602 V, 599.4 MHz | 0.572 V, 598.9 MHz | 0.632 V, 588.7 MHz | loop, settled tuning curve |
+| Lock voltage and Kvco there | 0.599 V, -258 MHz/V | 0.569 V, -343 MHz/V | 0.579 V, -225 MHz/V | loop, settled tuning curve |
+| Pump code and current at N = 12 | 6, 43.6 µA | 5, 29.5 µA | 6, 55.1 µA | loop, pump at the lock voltage |
+| Pump up and down mismatch | 0.4% | 0.9% | -1.3% | loop, pump at the lock voltage |
+| Transistor run: FB periods of exactly 12 clocks | 10 of 10 | 10 of 10 | no figure | loop, transistor run |
+| Transistor run: first cycle's correction against the free drift | -311 ps against 20 ps | -231 ps against 36 ps | no figure against no figure | loop, transistor run |
+| PFD reset pulse | 572 ps | 807 ps | 411 ps | model bench |
+| Lock window, FB late and early | 1000 and 1000 ps | 1400 and 1400 ps | 700 and 700 ps | model bench, ladder of ±50 ps |
+| Ring VCTRL capacitance | 107 fF | 84 fF | 119 fF | model bench |
+| Pump leakage into VCTRL, disabled | 0.022 nA | -0.014 nA | 0.044 nA | model bench |
+| VREG of code 0 and code 31 | 0.533 and 1.049 V | 0.509 and 0.998 V | 0.557 and 1.102 V | range |
+| Worst VREG error | 3.8 mV, code 31 | 5.4 mV, code 31 | 4.6 mV, code 31 | range |
+| Kvco of the bands, as a share of f per volt | -0.40 to -0.50 | -0.47 to -0.58 | -0.36 to -0.44 | range |
+| CPU minutes: range, model, loop | 7.6, 13.0, 32.6 | 7.3, 12.3, 26.9 | 8.3, 13.4, 11.8 | each bench |
+| Wall minutes: range, model, loop | 8, 13, 33 | 7, 12, 27 | 8, 13, 24 | file times of each run folder |
 
-The pump code is chosen from the measured Kvco so that Icp·|Kvco|/N stays near 50 µA times 0.4·f per volt over
-12. The pump current follows VDD and the process corner (about -20% at the slow corner and +27% at the fast corner), which the
-code only partly corrects.
-
-The tuning curves and the lock transient at the typical corner of that run are in doc/tuning_curves.png and
-doc/lock_transient.png (`make plots`).
-Phase noise and random jitter are not estimated yet.
+The lock transient at the typical corner, with the settling run, the transistor cycles and the model, is in
+doc/lock_transient.png, the tuning curves are in doc/tuning_curves.png, and the model's cold start at N = 12 is in
+doc/cold_start.png (`make plots`). Phase noise and random jitter are not estimated yet.
 
 The rows that are not met, and the parts of the specification that are not built, are listed with their reasons in
 `signoff/pending`, which CI prints at the end of every run.
@@ -81,12 +89,13 @@ Run the sign-off and print its table of results:
 
     make signoff
 
-Run the tests (unit tests of the measurement code, then the whole sign-off, then the pending list):
+Run the tests (unit tests of the measurement code and the model, then the whole sign-off, then the pending list):
 
     make test
 
-Both need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and a copy
-of the locked limits in `signoff/pll.limits.toml`.
+Both need ngspice, Icarus Verilog (`iverilog` and `vvp`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the
+packages of `requirements.txt`, and a copy of the locked limits in `signoff/pll.limits.toml` and
+`signoff/ring.limits.toml`. `.ci/run` installs Icarus Verilog from the distribution when the machine lacks it.
 
 ## Blocks
 
@@ -96,38 +105,132 @@ of the locked limits in `signoff/pll.limits.toml`.
 | Phase buffer | circuits/buffer.sp | INP INN OUT VDD VSS |
 | Band regulator | circuits/regulator.sp | VDD VSS EN B0..B4 VREG |
 | Phase-frequency detector | circuits/pfd.sp | REF FB RSTB UP UPB DN DNB VDD VSS |
-| Charge pump | circuits/charge_pump.sp | UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 VOUT VDD VSS |
+| Charge pump | circuits/charge_pump.sp | UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 I3 VOUT VDD VSS |
 | Loop filter | circuits/loop_filter.sp | VIN VCTRL VSS |
 | Divider | circuits/divider.sp | CLK P0 P1 P2 EN FB VDD VSS |
-| Top level | circuits/pll.sp | VDD VSS REF B0..B4 P0..P2 I0..I2 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1 PH0..PH7 FB VCTRL |
+| Lock window | circuits/lock_window.sp | REF FB UP DN RSTB PHASE_OK VDD VSS |
+| Top level | circuits/pll.sp | VDD VSS REF B0..B4 P0..P2 I0..I3 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1 PH0..PH7 FB VCTRL PHASE_OK |
+| Control logic | rtl/pll_ctrl.sv | see below |
+| Model | model/*.sv, top pll_model | the analog top level's controls, FB and PHASE_OK |
+
+The pump gives Icp = 6.25 µA·(code + 1), so codes 3 to 15 span 25 to 100 µA in steps of 1.14 or less from 50 µA up.
+The lock window samples UP a fixed delay after each REF edge and DN the same delay after each FB edge, carries the
+DN sample into the REF domain, and raises PHASE_OK when both samples were low. The delay is five kit delay cells and
+one shorter one, about 1.9 ns at the typical corner, so PHASE_OK stays high while the phase error lies within about
+±1 ns (`make block BENCH=lock_window`, typical corner, schematic: 991 ps late and 994 ps early).
 
 Behavioural stand-ins with the same ports are kept in benches/stand_ins/ for bring-up. They never appear in a
 sign-off run.
+
+## Control logic
+
+pll_ctrl runs from REF and an asynchronous active-low reset. It drives the band code, the divider modulus, the
+pump code and the enables of the analog top level, and reads FB and PHASE_OK.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref_clk, rst_n | in | Reference clock and reset |
+| fb_clk | in | Divider output, counted by a free-running 10-bit Gray counter in its own domain |
+| standby | in | Standby request |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | Register address and write, sampled on the rising edge of ref_clk |
+| reg_rdata[7:0] | out | Read data of reg_addr |
+| band[4:0], div_p[2:0], icp[3:0] | out | Band code, N - 8, pump code |
+| reg_en, div_en, cp_en, preset, psel[1:0] | out | Regulator enable, divider run, pump and PFD run, VCTRL preset and its level (00 VDD/2, 01 3/8 VDD, 10 5/8 VDD) |
+| phase_ok | in | From the lock window |
+| lock | out | Lock indicator |
+
+After reset the logic presets VCTRL to VDD/2 and enables the regulator at band 31 with the divider held off,
+because the ring does not start from rest at low VREG. It then runs the divider and searches the band.
+
+| Step | Duration | What happens |
+|---|---|---|
+| Start | 250 cycles (5 µs) | Band 31, divider off. The ring starts and VREG settles in 3.20 µs at the slow-cold crossing |
+| Band search | six trials of 250 + 128 cycles | Successive approximation from code 16, then the nearer of the code and the next to a count of 128. A trial waits 5 µs for VREG, over the 4.01 µs worst step of `make settle` |
+| Gain measurement | 250 + 1024, then 100 + 1024 cycles | Counts at VCTRL preset to 3/8 and 5/8 of VDD. The difference D sets the pump code to round(833 / D) - 1, clamped to 3..15 |
+| Centre | 100 cycles (2 µs) | VCTRL preset to VDD/2 |
+| Track | up to 500 cycles (10 µs) | Preset released, divider and pump enabled on one REF edge. Lock after 96 cycles with the count difference within one and PHASE_OK high |
+| Locked | | Lock drops on a count move of two or PHASE_OK low for 4 cycles, sets lost lock and recalibrates |
+
+A zero count is a dead ring: the logic returns to band 31 once and then flags a calibration failure. A band whose
+count lies more than 8 from 128 also fails the calibration. A failed calibration leaves the pump off. A DIVIDE
+write, a recalibrate request or no lock within 10 µs of closing restarts the calibration.
+
+Standby is taken only from lock, and a request during calibration waits. The divider and pump stop while the band,
+the pump code and VCTRL are held. Lock drops without lost lock, and on leaving the divider and pump are released on
+one REF edge and the lock count starts afresh.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CONTROL | 0 enable (reset 1), 1 recalibrate (self-clearing), 2 band override, 3 current override. The overrides take effect at the next calibration |
+| 1 | DIVIDE | N, 8 to 12, reset 12. Other values are refused, set bad write, and keep N |
+| 2 | BAND | Write the override code (reset 16), read the chosen code |
+| 3 | CURRENT | Write the override pump code (reset 7), read the chosen code |
+| 4 | STATUS | 0 lock, 1 calibration done, 2 calibration fail, 3 lost lock (sticky), 4 bad write (sticky). Writing 1 clears a sticky bit |
+| 5 | COUNT | Last frequency count, saturating at 255 |
+| 6 | GAIN | Last gain count difference, saturating at 255 |
+
+BAND above 31, CURRENT above 15 and writes to COUNT, GAIN or address 7 are refused and set bad write. Writes in the
+first two REF cycles after reset are lost to the reset synchroniser. The fb_clk domain holds only the counter, and
+the REF domain samples it through two flip-flops on the falling edge of REF.
+
+## Model
+
+The real-number model in model/ closes the loop around pll_ctrl in Icarus for cold start, calibration, standby and
+relock, which the transistor loop cannot reach in CI time. It reads its parameters from a file that the model bench
+measures at each corner (`+model_params=PATH`), and stops on a missing or garbled file.
+
+| Block | Equation | Parameters |
+|---|---|---|
+| Regulator | VREG = V_B + (V0 - V_B)·exp(-(t - t_step)/τ) after a code step, 0 when disabled | VREG of each band, τ |
+| Ring | f = F(band, VREG, VCTRL)·freq_scale, linear in VCTRL between the table's levels, each edge half a period after the last | band table |
+| Divider | FB rises on every Nth ring edge, held low while disabled | |
+| PFD | REF sets UP, FB sets DN, both clear a reset delay after both are high | reset pulse width |
+| Charge pump | I = DN·I_source(code) - UP·I_sink(code) + I_leak | current of each code, leakage |
+| Loop filter | C·dv/dt = G·v + I, solved exactly between events through its modes | R1, C1, C2, R3, C3 fitted to the AC run |
+| Lock window | UP sampled a window after each REF edge, DN the same after each FB edge | window |
+
+tests/cases/model_typical.params is a set that the model bench measured at the typical corner, before the
+regulator's bottom tap was raised, so the model chooses band 20 at N = 12 on it where the CI run chose band 19. The logic bench
+uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_start.png).
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL at VDD - 0.3 V, VDD/2 and 0.3 V | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
-| loop | Band search by successive approximation at N = 12, tuning curve and VCTRL capacitance of the chosen band, pump current at the lock voltage, linear loop on the simulated filter network, then two closed-loop runs | band, kvco_mhz_per_v, icp_ua, crossover_mhz, margin_deg, lock_us, power_mw, cpu_minutes |
+| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL at five levels from 0.3 V to VDD - 0.3 V | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
+| model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, lock window, preset levels, VREG step), then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us |
+| loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run, ten transistor cycles and the model's response from the same start | lock_us, power_mw, transistor_cycles, model_error_pct |
+| lock_window | PFD, pump, filter and lock window with FB stepped late and early, each side bisected to 2.4 ps. No row judges it, so `signoff run` leaves it out, and you run it with `make block BENCH=lock_window` | window_late_ps, window_early_ps |
+| logic | The self-checking bench of pll_ctrl around the model on the committed typical parameters, 20 cases, and the reset test | failures, cases, unknown_outputs |
+
+The model bench runs six times in CI, because the relock row is judged at 125 °C at every process corner. The
+bandwidth and margin come from the linear loop on the fitted filter with the PFD's half-period sampling delay, the
+measured current of the chosen pump code and the slope of the chosen band at its lock voltage. bw_mhz is the
+crossover of the open-loop gain, and bw_3db_mhz is the closed-loop -3 dB bandwidth beside it.
 
 The closed transistor loop costs about 30 minutes of CPU for each simulated microsecond, so the loop bench uses the
-two runs that the specification allows in its place. The settling run keeps the PFD, pump and filter on transistors
-and replaces the regulator, ring, buffers and divider by an oscillator fitted to the tuning curve and VCTRL
-capacitance measured a moment before at the same corner. It gives lock_us: the time after which every reference
-cycle's phase error stays within 50 ps of its final value. The bench fails unless every error of the last 1 µs lies
-within 50 ps of that window's mean, and the mean lies within 100 ps of zero. The transistor run then closes the whole
-transistor loop from the same start for ten reference cycles. It must count exactly N clock cycles in every FB period
-and pull the late FB edge in by lowering VCTRL, and it gives power_mw.
+two runs that the specification allows in its place. Both start from the pump's VDD/2 preset, the level that the
+logic holds before it closes the loop, with FB 2 ns late, on a regulator and ring that a first run has settled. The
+settling run keeps the PFD, pump and filter on transistors and replaces the regulator, ring, buffers and divider by
+an oscillator fitted to the tuning curve and VCTRL capacitance measured at the same corner. It gives lock_us, the
+time after which every reference cycle's phase error stays within 50 ps of its final value. The bench fails unless
+every error of the last 1 µs lies within 50 ps of that window's mean, and the mean lies within 100 ps of zero. The
+transistor run closes the whole transistor loop from the same start for ten reference cycles, each counted. It must
+count exactly N clock cycles in every FB period and correct the first cycle's error in the right sense against the
+free ring's drift, and it gives power_mw. The model then runs from the same start, and model_error_pct is the
+largest difference of the two phase-error sequences over the ten cycles, as a share of the initial error.
 
-Each block also has its own testbenches, benches/BLOCK_*.sp, written while it was designed. Run one at one corner
-with `make block BENCH=ring_tune CORNER=slow`. These are not part of the sign-off.
+Each block also has its own testbenches, benches/BLOCK_*.sp, written while it was designed. They run through
+`signoff sim` on runs/long.toml, a configuration outside signoff/ that includes the locked corners. Run one at one
+corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the sign-off.
 
 ## Known limitations
 
-You must enable the regulator at a band code whose VREG is 0.7 V or more. Brought up directly to 0.55 V or less the
-ring does not start, and at 0.6 V core B can settle 84 to 98° after core A (ring start bench). A running ring keeps
-its 45° spacing when VREG is then lowered to 0.5 V.
+The ring does not start from rest when VREG comes up directly to 0.55 V or less, and at 0.6 V core B can settle 84
+to 98° after core A (ring start bench). The logic therefore starts the ring at band 31 and waits 5 µs before it
+searches. A running ring keeps its 45° spacing when VREG is then lowered to 0.5 V. At the slow-cold crossing (ss,
+-40 °C, 1.14 V) the ring was running in its 45° mode with VREG settled 3.20 µs after the enable (`make block
+BENCH=ring_start`, schematic). The other corners were not run with the regulator start.
 
 VREG is a fixed fraction of VDD, so a band chosen at one supply moves by about 10% in VREG between 1.14 V and 1.26 V,
 which the VCTRL window cannot follow. Recalibrate after a supply change.
@@ -135,12 +238,24 @@ which the VCTRL window cannot follow. Recalibrate after a supply change.
 The regulator's output noise is 64 nV/√Hz at 100 kHz at the slow corner (regulator noise bench), above the 12 nV/√Hz
 that the jitter budget allows it.
 
+The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that slope changes up to 1.8 times across
+VDD/2. The crossover therefore spreads from 1.21 to 2.46 MHz over corners and N, and at the fast process at 125 °C
+the closed-loop -3 dB bandwidth reaches 4.12 MHz at N = 11 (model bench, run at 125 °C in CI).
+
+Opening the pump's preset switch kicks VCTRL up by about 44 mV within 3 ns, which adds 35 to 131 ps to the error of
+the first cycle after closing. The model does not carry this step.
+
 ## Longer runs
 
-These runs take too long for CI. Their results are kept in doc/runs/, failures too.
+These runs take too long for CI. They run through `signoff sim` on runs/long.toml, which includes the locked
+corners, one corner and one core at a time, and their results are kept in doc/runs/, failures too.
 
 | Command | What it runs |
 |---|---|
 | `make loop-whole` | The loop bench with the whole transistor loop for 4.5 µs after closing, judged like the settling run (about two hours of CPU) |
-| `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, regulator and ring, at one corner |
-| `make plots` | The two plots in doc/, from the typical corner of the last `make signoff` |
+| `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
+| `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
+| `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, and the model's cold start at N = 12 from tests/cases/model_typical.params |
+
+doc/runs/loop-whole.txt predates the preset start and the settled regulator of the loop bench, and was not run
+again.

@@ -55,3 +55,9 @@ on a settled regulator at every band and the release kick either removed from th
 A deck of PFD, pump and filter alone at typical puts most of the kick on the opening of the preset switch
 (PUMP +65 mV within 1 ns with the pump still disabled), not on the enable. The bench prints the figure from the model bench's own parameter
 set, never from an edited one.
+
+After the regulator's bottom tap was raised, the CI run of `signoff run signoff/pll.toml` on the merged tree chose
+band 19 with pump code 6 at typical and band 26 with code 5 at slow, and gave 24.1% at typical and 33.7% at slow
+(loop bench, schematic, and the model on that run's own parameters). The row is missed at typical as well, so it
+stays open at both corners with the causes above.
+
