@@ -25,7 +25,7 @@ Each figure names the run that made it and its source. "Schematic" means the tra
 their estimated wire loads, and "model" means the real-number model in Icarus with the parameters that the model
 bench measured on the schematic at the same corner. Nothing here comes from an extracted layout yet.
 
-The figures below come from `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of commit 2dc2ad2, whose fast loop bench stopped on its time step (fixed since, doc/failures/loop-settling-time-step.md). The corners
+The figures below come from `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of commit 870722b. The corners
 are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives
 bcs). The relock row is judged at 125 °C at each process corner.
 
@@ -37,9 +37,9 @@ bcs). The relock row is judged at 125 °C at each process corner.
 | loop_bandwidth | 1 to 4 MHz | 1.36 to 2.22 MHz | 1.36 to 2.01 MHz | 1.72 to 2.13 MHz | model |
 | phase_margin | at least 50° | 60.5 to 62.4° | 63.6 to 64.3° | 59.1 to 60.2° | model |
 | relock (125 °C) | at most 5 µs | 2.03 to 2.11 µs | 2.03 to 2.03 µs | 2.03 to 2.11 µs | model |
-| power | at most 20 mW | 3.54 mW | (3.16 mW) | (no figure) | loop |
-| lock | at most 5 µs | 0.84 µs | 0.88 µs | no figure | loop |
-| model_agreement | at most 20% | 24.1% | 33.7% | no figure | loop |
+| power | at most 20 mW | 3.54 mW | (3.16 mW) | (4.20 mW) | loop |
+| lock | at most 5 µs | 0.82 µs | 0.88 µs | 0.60 µs | loop |
+| model_agreement | at most 20% | 24.1% | 33.7% | 24.4% | loop |
 
 Power is a row at the typical corner only, so the other two figures are printed and not judged. The lock figures
 come from the settling run, with the PFD, pump and filter on transistors. The model agreement is missed, and
@@ -60,8 +60,8 @@ come from the settling run, with the PFD, pump and filter on transistors. The mo
 | Lock voltage and Kvco there | 0.599 V, -258 MHz/V | 0.569 V, -343 MHz/V | 0.579 V, -225 MHz/V | loop, settled tuning curve |
 | Pump code and current at N = 12 | 6, 43.6 µA | 5, 29.5 µA | 6, 55.1 µA | loop, pump at the lock voltage |
 | Pump up and down mismatch | 0.4% | 0.9% | -1.3% | loop, pump at the lock voltage |
-| Transistor run: FB periods of exactly 12 clocks | 10 of 10 | 10 of 10 | no figure | loop, transistor run |
-| Transistor run: first cycle's correction against the free drift | -311 ps against 20 ps | -231 ps against 36 ps | no figure against no figure | loop, transistor run |
+| Transistor run: FB periods of exactly 12 clocks | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
+| Transistor run: first cycle's correction against the free drift | -311 ps against 20 ps | -231 ps against 36 ps | -335 ps against 383 ps | loop, transistor run |
 | PFD reset pulse | 572 ps | 807 ps | 411 ps | model bench |
 | Lock window, FB late and early | 1000 and 1000 ps | 1400 and 1400 ps | 700 and 700 ps | model bench, ladder of ±50 ps |
 | Ring VCTRL capacitance | 107 fF | 84 fF | 119 fF | model bench |
@@ -69,8 +69,8 @@ come from the settling run, with the PFD, pump and filter on transistors. The mo
 | VREG of code 0 and code 31 | 0.533 and 1.049 V | 0.509 and 0.998 V | 0.557 and 1.102 V | range |
 | Worst VREG error | 3.8 mV, code 31 | 5.4 mV, code 31 | 4.6 mV, code 31 | range |
 | Kvco of the bands, as a share of f per volt | -0.40 to -0.50 | -0.47 to -0.58 | -0.36 to -0.44 | range |
-| CPU minutes: range, model, loop | 7.6, 13.0, 32.6 | 7.3, 12.3, 26.9 | 8.3, 13.4, 11.8 | each bench |
-| Wall minutes: range, model, loop | 8, 13, 33 | 7, 12, 27 | 8, 13, 24 | file times of each run folder |
+| CPU minutes: range, model, loop | 7.2, 12.7, 35.5 | 6.8, 11.8, 29.1 | 6.9, 12.8, 41.6 | each bench |
+| Wall minutes: range, model, loop | 7, 13, 36 | 7, 12, 29 | 7, 13, 42 | file times of each run folder |
 
 The lock transient at the typical corner, with the settling run, the transistor cycles and the model, is in
 doc/lock_transient.png, the tuning curves are in doc/tuning_curves.png, and the model's cold start at N = 12 is in
