@@ -1,0 +1,269 @@
+"""Jitter budget tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from strobe import jitter
+
+FILTER = {"r1": 12.6e3, "c1": 25e-12, "c2": 0.3e-12, "r3": 10e3, "c3": 0.25e-12}
+ICP = 37.5e-6
+KVCO = -300e6
+N = 12
+F_REF = 50e6
+
+
+def edge_train(period, count, kicks, shifts, start=1e-9):
+    """Rising edges of a clean clock that each kick moves later by its shift from then on."""
+    edges = start + period * np.arange(count)
+    for kick, shift in zip(kicks, shifts):
+        edges[edges > kick] += shift
+    return edges
+
+
+# Kick shifts
+
+def test_kick_shifts_recover_known_steps():
+    print("kick shifts: three kicks of +2, -1 and +0.5 ps on a 1.6 ns clock")
+    period = 1.6e-9
+    kicks = np.array([8.3, 16.7, 25.1]) * period + 1e-9
+    shifts = [2e-12, -1e-12, 0.5e-12]
+    edges = edge_train(period, 34, kicks, shifts)
+    fitted_period, first, found = jitter.kick_shifts(edges, kicks, settle_cycles=2)
+    assert fitted_period == pytest.approx(period, rel=1e-9)
+    assert first == pytest.approx(1e-9, abs=1e-15)
+    assert np.allclose(found, shifts, atol=1e-16)
+
+
+def test_kick_shifts_ignore_recovering_edges():
+    print("kick shifts: a transient on the two edges after each kick is left out")
+    period = 1e-9
+    kicks = np.array([6.5, 13.5]) * period
+    edges = edge_train(period, 22, kicks, [1e-12, 1e-12], start=0.0)
+    disturbed = edges.copy()
+    for kick in kicks:
+        after = np.flatnonzero(edges > kick)[:2]
+        disturbed[after] += 5e-12
+    _, _, found = jitter.kick_shifts(disturbed, kicks, settle_cycles=2)
+    assert np.allclose(found, [1e-12, 1e-12], atol=1e-16)
+
+
+def test_kick_phases_follow_the_moved_edges():
+    print("kick phases: a kick at 0.25 of a cycle after a 0.1-cycle shift")
+    period = 1e-9
+    kicks = np.array([3.5, 7.25]) * period
+    shifts = np.array([0.1 * period, 0.0])
+    phases = jitter.kick_phases(kicks, period, 0.0, shifts)
+    assert phases == pytest.approx([0.5, 0.15])
+
+
+def test_kick_shifts_refuse_bad_input():
+    print("kick shifts: falling edges, kicks outside the run and a stretch without edges fail")
+    edges = np.arange(10) * 1e-9
+    with pytest.raises(jitter.BudgetError):
+        jitter.kick_shifts(edges[::-1], [4.5e-9], 1)
+    with pytest.raises(jitter.BudgetError):
+        jitter.kick_shifts(edges, [12e-9], 1)
+    with pytest.raises(jitter.BudgetError):
+        jitter.kick_shifts(edges, [4.5e-9, 5.5e-9], 1)
+    with pytest.raises(jitter.BudgetError):
+        jitter.kick_shifts(np.array([0, 1e-9, np.nan, 3e-9, 4e-9]), [2.5e-9], 0)
+
+
+def test_sensitivity_sign_and_scale():
+    print("sensitivity: a 1 ps delay from 1 fC on a 1 ns cycle is -2 pi mrad/fC")
+    isf = jitter.sensitivity([1e-12, -2e-12], 1e-9, 1e-15)
+    assert isf == pytest.approx([-2 * math.pi * 1e-3 / 1e-15, 4 * math.pi * 1e-3 / 1e-15])
+    with pytest.raises(jitter.BudgetError):
+        jitter.sensitivity([1e-12], 1e-9, 0.0)
+
+
+# Fourier coefficients
+
+def test_fourier_fit_of_a_known_sine():
+    print("Fourier fit: 0.2 + 0.5 sin(2 pi x) - 0.3 cos(4 pi x) on 24 spread phases")
+    phases = np.mod(np.arange(24) * (1 + 1 / 24) + 0.013, 1.0)
+    values = 0.2 + 0.5 * np.sin(2 * np.pi * phases) - 0.3 * np.cos(4 * np.pi * phases)
+    mean, a, b = jitter.fourier_fit(phases, values, 4)
+    assert mean == pytest.approx(0.2, abs=1e-12)
+    assert a == pytest.approx([0, -0.3, 0, 0], abs=1e-12)
+    assert b == pytest.approx([0.5, 0, 0, 0], abs=1e-12)
+    assert jitter.fourier_rms((mean, a, b)) == pytest.approx(math.sqrt(0.04 + 0.125 + 0.045))
+    assert jitter.fourier_value((mean, a, b), [0.25]) == pytest.approx([0.2 + 0.5 + 0.3])
+
+
+def test_fourier_fit_refuses_too_few_samples():
+    print("Fourier fit: five samples cannot carry three harmonics, and a NaN fails")
+    with pytest.raises(jitter.BudgetError):
+        jitter.fourier_fit(np.linspace(0, 0.8, 5), np.ones(5), 3)
+    with pytest.raises(jitter.BudgetError):
+        jitter.fourier_fit([0.0, 0.5, 0.7], [1.0, np.nan, 2.0], 0)
+
+
+# Device noise
+
+def test_white_and_flicker_split():
+    print("noise fit: 4e-24 A^2/Hz white with a 2 MHz flicker corner")
+    f = np.logspace(3, 8, 26)
+    density = 4e-24 * (1 + 2e6 / f)
+    white, flicker = jitter.white_and_flicker(f, density)
+    assert white == pytest.approx(4e-24, rel=1e-6)
+    assert flicker == pytest.approx(8e-18, rel=1e-6)
+
+
+def test_white_and_flicker_refuse_garbled_spectra():
+    print("noise fit: a negative density and unequal lengths fail")
+    with pytest.raises(jitter.BudgetError):
+        jitter.white_and_flicker([1e3, 1e4, 1e5], [1e-24, -1e-24, 1e-24])
+    with pytest.raises(jitter.BudgetError):
+        jitter.white_and_flicker([1e3, 1e4, 1e5], [1e-24, 1e-24])
+
+
+def test_ring_coefficients_of_a_constant_sensitivity():
+    print("ring: a flat 1e12 rad/C sensitivity on eight nodes of 1e-24 A^2/Hz")
+    isf = (1e12, np.zeros(2), np.zeros(2))
+    phases = np.arange(8) / 8
+    white = np.full((8, 8), 1e-24)
+    flicker = np.full((8, 8), 4e-18)
+    w, f = jitter.ring_coefficients(isf, phases, white, flicker)
+    assert w == pytest.approx(8 * 1e24 * 1e-24)
+    assert f == pytest.approx(8 * 1e24 * 4e-18)
+
+
+def test_ring_coefficients_follow_the_node_delay():
+    print("ring: noise only at phase 0.25 of node 2, seen through node 0's sensitivity at phase 0")
+    isf = (0.0, np.array([1.0]), np.array([0.0]))
+    phases = np.arange(4) / 4
+    white = np.zeros((4, 8))
+    white[1, 2] = 4.0
+    delays = np.arange(8) / 8
+    w, _ = jitter.ring_coefficients(isf, phases, white, np.zeros((4, 8)), delays)
+    assert w == pytest.approx(math.cos(2 * math.pi * 0.0) ** 2 * 4.0 / 4)
+    delays[2] = 0.0
+    w, _ = jitter.ring_coefficients(isf, phases, white, np.zeros((4, 8)), delays)
+    assert w == pytest.approx(math.cos(2 * math.pi * 0.25) ** 2 * 4.0 / 4, abs=1e-12)
+
+
+def test_ring_coefficients_refuse_a_short_table():
+    print("ring: a noise table with seven nodes fails")
+    with pytest.raises(jitter.BudgetError):
+        jitter.ring_coefficients((1.0, np.zeros(1), np.zeros(1)), [0.0, 0.5], np.ones((2, 7)), np.ones((2, 7)))
+
+
+def test_free_running_slopes():
+    print("free ring: -20 dB a decade above the flicker corner, -30 below")
+    w, f_corner = 1e6, 1e5
+    s = jitter.free_running(np.array([1e4, 1e5, 1e7, 1e8]), w, w * f_corner)
+    assert s[2] / s[3] == pytest.approx(100 * (1 + 1e5 / 1e7) / (1 + 1e5 / 1e8))
+    assert s[1] == pytest.approx(2 * w / (2 * math.pi * 1e5) ** 2)
+    assert jitter.dbc(2e-10) == pytest.approx(-100.0)
+
+
+# Loop shaping
+
+def test_loop_transfers_add_to_one_and_track_inside_the_band():
+    print("loop: G/(1+G) + 1/(1+G) = 1, near 1 and 0 well inside the band, and the reverse far outside")
+    f = np.array([1e3, 1e4, 1e8])
+    closed, oscillator = jitter.transfers(f, ICP, KVCO, N, FILTER, F_REF)
+    assert np.allclose(closed + oscillator, 1.0)
+    assert abs(closed[0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(oscillator[0]) < 1e-3
+    assert abs(closed[-1]) < 0.01
+    assert abs(oscillator[-1]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_loop_suppression_scales_with_pump_current():
+    print("loop: doubling Icp halves 1/(1+G) where the loop gain is large")
+    f = np.array([2e4])
+    _, single = jitter.transfers(f, ICP, KVCO, N, FILTER, F_REF)
+    _, double = jitter.transfers(f, 2 * ICP, KVCO, N, FILTER, F_REF)
+    assert abs(double[0]) / abs(single[0]) == pytest.approx(0.5, rel=0.02)
+
+
+def test_loop_transfer_refuses_a_sign_error():
+    print("loop: a wrong-signed gain (1 - G) changes the suppression, so the sign is caught")
+    f = np.array([1e6])
+    closed, oscillator = jitter.transfers(f, ICP, KVCO, N, FILTER, F_REF)
+    from strobe import loopcalc
+    gain = loopcalc.open_loop(f, ICP, KVCO, N, *FILTER.values(), F_REF)
+    assert oscillator == pytest.approx(1 / (1 + gain))
+    assert abs(oscillator[0] - 1 / (1 - gain[0])) > 0.1
+
+
+def test_pump_current_referral():
+    print("pump: 1e-22 A^2/Hz at 37.5 uA and N = 12 with a unit transfer")
+    s = jitter.pump_current(np.array([1e-22]), ICP, N, np.array([1.0]))
+    assert s[0] == pytest.approx(1e-22 * (2 * math.pi * N / ICP) ** 2)
+    with pytest.raises(jitter.BudgetError):
+        jitter.pump_current(np.array([1e-22]), -ICP, N, np.array([1.0]))
+
+
+def test_control_voltage_referral():
+    print("control input: 10 nV/rtHz at 1 MHz on 1 GHz/V is 1e-10 rad^2/Hz")
+    s = jitter.control_voltage(np.array([1e6]), np.array([1e-16]), 1e9, np.array([1.0]))
+    assert s[0] == pytest.approx(1e-10)
+    halved = jitter.control_voltage(np.array([1e6]), np.array([1e-16]), 0.5e9, np.array([1.0]))
+    assert halved[0] == pytest.approx(0.25e-10)
+
+
+def test_edge_timing_referral():
+    print("edges: 1 ps rms on each 50 MHz edge at 600 MHz")
+    s = jitter.edge_timing(1e-12, F_REF, 600e6, np.array([1.0, 1.0]))
+    f = np.array([10e3, 25e6])
+    rms = jitter.rms_seconds(f, s, 600e6)
+    assert rms == pytest.approx(1e-12 * math.sqrt(2 * (25e6 - 10e3) / F_REF), rel=1e-6)
+
+
+# Integration
+
+def test_white_phase_noise_integrates_to_known_rms():
+    print("integration: -110 dBc/Hz flat from 10 kHz to 25 MHz at 600 MHz")
+    f = jitter.offset_grid()
+    s_phi = np.full_like(f, 2e-11)
+    expected = math.sqrt(2e-11 * (25e6 - 10e3)) / (2 * math.pi * 600e6)
+    assert jitter.rms_seconds(f, s_phi, 600e6) == pytest.approx(expected, rel=1e-4)
+
+
+def test_integration_of_a_one_over_f_squared_slope():
+    print("integration: S = 1e2/f^2 integrates to 1e2 (1/10k - 1/25M)")
+    f = jitter.offset_grid(points=4000)
+    value = jitter.integrate(f, 1e2 / f ** 2)
+    assert value == pytest.approx(1e2 * (1 / 10e3 - 1 / 25e6), rel=1e-4)
+
+
+def test_integration_refuses_a_short_grid_and_bad_values():
+    print("integration: a grid that stops at 1 MHz, a negative and a NaN density fail")
+    f = np.logspace(4, 6, 50)
+    with pytest.raises(jitter.BudgetError):
+        jitter.integrate(f, np.ones_like(f))
+    f = jitter.offset_grid()
+    bad = np.ones_like(f)
+    bad[10] = -1
+    with pytest.raises(jitter.BudgetError):
+        jitter.integrate(f, bad)
+    bad[10] = np.nan
+    with pytest.raises(jitter.BudgetError):
+        jitter.integrate(f, bad)
+
+
+def test_budget_adds_sources_in_power():
+    print("budget: 3 ps and 4 ps sources give 5 ps, each share kept under its name")
+    f = jitter.offset_grid()
+    unit = jitter.rms_seconds(f, np.ones_like(f), 600e6)
+    sources = {"first": np.full_like(f, (3e-12 / unit) ** 2), "second": np.full_like(f, (4e-12 / unit) ** 2)}
+    total, shares, _ = jitter.budget(f, sources, 600e6)
+    assert total == pytest.approx(5e-12, rel=1e-6)
+    assert shares["first"] == pytest.approx(3e-12, rel=1e-6)
+    assert shares["second"] == pytest.approx(4e-12, rel=1e-6)
+    with pytest.raises(jitter.BudgetError):
+        jitter.budget(f, {}, 600e6)
+
+
+def test_interpolate_in_log_log():
+    print("interpolation: a 1/f table read between its points")
+    table_f = np.array([1e3, 1e5, 1e7])
+    value = jitter.interpolate(np.array([1e4, 1e6]), table_f, 1 / table_f)
+    assert value == pytest.approx([1e-4, 1e-6])
+    with pytest.raises(jitter.BudgetError):
+        jitter.interpolate(np.array([1e4]), table_f[::-1], 1 / table_f)
