@@ -40,7 +40,7 @@ START_HOLD = 20e-9
 SUPPLY_HOLD = 12e-9
 SUPPLY_WINDOW = 8e-9
 RING_SETTLE = 16e-9
-HARMONICS = 8
+HARMONICS = 6
 
 # noise runs
 BIAS_POINTS = 16
@@ -178,9 +178,9 @@ def pump_code(difference):
 
 
 def tuning(bench, vreg):
-    """Frequencies at 5/8, 1/2 and 3/8 of VDD on the chosen band, then the VCTRL input charge."""
+    """Frequencies from 5/8 to 3/8 of VDD in sixteenths on the chosen band, then the VCTRL input charge."""
     vdd = bench.vdd
-    levels = [5 * vdd / 8, vdd / 2, 3 * vdd / 8]
+    levels = [k * vdd / 16 for k in (10, 9, 8, 7, 6)]
     period = 1 / TARGET_HZ
     points = [f"0 {levels[0]:.4f}"]
     for k in range(1, len(levels)):
@@ -216,15 +216,22 @@ def tuning(bench, vreg):
 
 
 def lock_point(levels, frequencies, target):
+    """Lock voltage on the falling tuning curve, and the gain there from a parabola through the three
+    nearest points, since the curve's slope changes across the window."""
     pairs = sorted(zip(levels, frequencies))
     for (v1, f1), (v2, f2) in zip(pairs, pairs[1:]):
         if f2 >= f1:
             raise spice.SimulationError(f"the tuning curve does not fall between {v1:.3f} and {v2:.3f} V")
     for (v1, f1), (v2, f2) in zip(pairs, pairs[1:]):
         if f1 >= target >= f2:
-            return v1 + (f1 - target) * (v2 - v1) / (f1 - f2), (f2 - f1) / (v2 - v1)
-    raise spice.SimulationError(f"{target / 1e6:.0f} MHz lies outside {pairs[-1][1] / 1e6:.1f} to "
-                                f"{pairs[0][1] / 1e6:.1f} MHz on the chosen band")
+            v_lock = v1 + (f1 - target) * (v2 - v1) / (f1 - f2)
+            break
+    else:
+        raise spice.SimulationError(f"{target / 1e6:.0f} MHz lies outside {pairs[-1][1] / 1e6:.1f} to "
+                                    f"{pairs[0][1] / 1e6:.1f} MHz on the chosen band")
+    nearest = sorted(pairs, key=lambda pair: abs(pair[0] - v_lock))[:3]
+    curve = np.polyfit([v for v, _ in nearest], [f for _, f in nearest], 2)
+    return v_lock, float(np.polyval(np.polyder(curve), v_lock))
 
 
 # Kick run
@@ -532,12 +539,12 @@ def main():
     spice.report("band", band)
     vreg = levels[band]
     spice.report("vreg_v", vreg)
-    print(f"tuning: band {band} at 5/8, 1/2 and 3/8 of VDD, then a {CHARGE_STEP * 1e3:.0f} mV VCTRL step", flush=True)
+    print(f"tuning: band {band} from 5/8 to 3/8 of VDD, then a {CHARGE_STEP * 1e3:.0f} mV VCTRL step", flush=True)
     tuning_levels, frequencies, c_vctrl = tuning(bench, vreg)
     for level, frequency in zip(tuning_levels, frequencies):
         print(f"tuning point {level:.4f} V: {frequency / 1e6:.3f} MHz", flush=True)
     vlock, kvco = lock_point(tuning_levels, frequencies, TARGET_HZ)
-    counts = [math.floor(GAIN_CYCLES * f / (N * F_REF)) for f in (frequencies[2], frequencies[0])]
+    counts = [math.floor(GAIN_CYCLES * f / (N * F_REF)) for f in (frequencies[-1], frequencies[0])]
     difference = counts[0] - counts[1]
     icp_code = pump_code(difference)
     spice.report("vlock_v", vlock)
@@ -559,9 +566,13 @@ def main():
     coefficients = jitter.fourier_fit(phases, isf, HARMONICS)
     spice.report("isf_rms_rad_per_fc", jitter.fourier_rms(coefficients) * 1e-15)
     spice.report("isf_mean_rad_per_fc", coefficients[0] * 1e-15)
+    spice.report("isf_sample_rms_rad_per_fc", float(np.sqrt(np.mean(isf ** 2))) * 1e-15)
+    spice.report("n0_swing_v", float(np.ptp(nodes[0][t >= settle_end])))
     spice.report("isf_peak_shift_fs", float(np.max(np.abs(shifts))) * 1e15)
 
     # ring noise at the bias points
+    print("assumed: every phase node has N0's sensitivity, shifted by its own delay, by the symmetry of the "
+          "two cores and the coupler", flush=True)
     bias_phases, voltages, delays = bias_points(t, nodes, first, period, level)
     print("node delays in cycles: " + " ".join(f"{d:.3f}" for d in delays), flush=True)
     print(f"ring noise: {BIAS_POINTS} bias points, noise current into each of the eight phase nodes", flush=True)
@@ -577,8 +588,10 @@ def main():
 
     # regulator noise with the ring's own load
     print(f"regulator noise: band {band}, loaded by {vreg / ring_current:.0f} ohm for the ring's current", flush=True)
-    spice.run(regulator_noise_deck(bench.header, bench.cells, vdd, band, vreg / ring_current),
+    found, _ = spice.run(regulator_noise_deck(bench.header, bench.cells, vdd, band, vreg / ring_current),
                          bench.run_dir, "regulator_noise")
+    (loaded,) = spice.need(found, "vreg_dc")
+    spice.report("vreg_loaded_mv_from_held", 1e3 * (loaded - vreg))
     f_vreg, vreg_density = read_spectrum(bench.run_dir / "regulator_noise.txt")
     spice.report("vreg_noise_nv_100khz", float(np.interp(1e5, f_vreg, vreg_density)) * 1e9)
     spice.report("vreg_noise_nv_1mhz", float(np.interp(1e6, f_vreg, vreg_density)) * 1e9)
@@ -604,6 +617,9 @@ def main():
     print("pump noise: output held at the lock voltage, both switches on and both off", flush=True)
     spice.run(pump_noise_deck(bench.header, bench.cells, vdd, icp_code, vlock, True), bench.run_dir, "pump_on")
     f_pump, pump_density = read_spectrum(bench.run_dir / "pump_on.txt")
+    pump_white, pump_flicker = jitter.white_and_flicker(f_pump, (pump_density / HOLD_OHMS) ** 2)
+    spice.report("pump_white_pa", math.sqrt(pump_white) * 1e12)
+    spice.report("pump_flicker_corner_khz", pump_flicker / pump_white / 1e3)
     print("filter noise: VCTRL with the pump idle", flush=True)
     spice.run(filter_noise_deck(bench.header, bench.cells, vdd, icp_code, vlock, c_vctrl), bench.run_dir, "filter_noise")
     f_filter, filter_density = read_spectrum(bench.run_dir / "filter_noise.txt")
@@ -618,11 +634,11 @@ def main():
     f = jitter.offset_grid()
     closed, oscillator = jitter.transfers(f, icp, kvco, N, elements, F_REF)
     duty = reset * F_REF
+    spice.report("pump_duty_pct", 100 * duty)
     sources = {
         "ring": jitter.oscillator_side(jitter.free_running(f, white_coefficient, flicker_coefficient), oscillator),
         "regulator": jitter.control_voltage(f, jitter.interpolate(f, f_vreg, vreg_density ** 2), kvreg, oscillator),
-        "pump": jitter.pump_current(duty * jitter.interpolate(f, f_pump, (pump_density / HOLD_OHMS) ** 2), icp, N,
-                                    closed),
+        "pump": jitter.pump_current(jitter.gated(f, pump_white, pump_flicker, duty), icp, N, closed),
         "filter": jitter.control_voltage(f, jitter.interpolate(f, f_filter, filter_density ** 2), kvco, oscillator),
         "divider_pfd": jitter.edge_timing(path_sigma, F_REF, TARGET_HZ, closed),
     }

@@ -205,6 +205,18 @@ def control_voltage(f, voltage_density, gain_hz_per_v, oscillator_transfer):
     return (gain_hz_per_v / f) ** 2 * np.asarray(voltage_density, dtype=float) * np.abs(oscillator_transfer) ** 2
 
 
+def gated(f, white, flicker, duty):
+    """Low-frequency density of a noise current that reaches the output only for a share duty of each cycle.
+
+    White noise is uncorrelated from one pulse to the next, so its density scales with the duty. Flicker noise
+    barely changes within a cycle, so its amplitude scales with the duty and its density with the square.
+    """
+    if not 0 < duty <= 1:
+        raise BudgetError(f"a duty of {duty:g} lies outside 0 to 1")
+    f = np.asarray(f, dtype=float)
+    return duty * white + duty ** 2 * flicker / f
+
+
 def pump_current(current_density, icp, n, input_transfer):
     """S_phi from a noise current (A^2/Hz) at the pump output, referred through the PFD gain Icp/(2 pi)."""
     if icp <= 0 or n <= 0:

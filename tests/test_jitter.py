@@ -267,3 +267,13 @@ def test_interpolate_in_log_log():
     assert value == pytest.approx([1e-4, 1e-6])
     with pytest.raises(jitter.BudgetError):
         jitter.interpolate(np.array([1e4]), table_f[::-1], 1 / table_f)
+
+
+def test_gated_pump_noise():
+    print("gating: a 4% duty keeps 4% of the white density and 0.16% of the flicker")
+    f = np.array([1e4, 1e8])
+    density = jitter.gated(f, 1e-24, 1e-18, 0.04)
+    assert density[0] == pytest.approx(0.04 * 1e-24 + 0.0016 * 1e-18 / 1e4)
+    assert density[1] == pytest.approx(0.04 * 1e-24 + 0.0016 * 1e-18 / 1e8)
+    with pytest.raises(jitter.BudgetError):
+        jitter.gated(f, 1e-24, 1e-18, 1.5)
