@@ -39,6 +39,8 @@ KICK_WIDTH = 20e-12
 START_HOLD = 20e-9
 SUPPLY_HOLD = 12e-9
 SUPPLY_WINDOW = 8e-9
+STEADY_HOLD = 12e-9
+STEADY_CURRENT = 5e-6
 RING_SETTLE = 16e-9
 HARMONICS = 6
 
@@ -253,14 +255,19 @@ def kick_run(bench, levels, band, vlock, period):
     """Supply at the codes beside the band, then the band, then the kicks, in one transient."""
     below, here, above = levels[band - 1], levels[band], levels[band + 1]
     first_step, second_step = START_HOLD, START_HOLD + SUPPLY_HOLD
-    settle_end = second_step + RING_SETTLE
+    steady_end = second_step + STEADY_HOLD
+    settle_end = steady_end + RING_SETTLE
     supply = (f"pwl(0 {below:.5f} {first_step:.6g} {below:.5f} {first_step + 50e-12:.6g} {above:.5f} "
               f"{second_step:.6g} {above:.5f} {second_step + 50e-12:.6g} {here:.5f})")
     kicks, centres = kick_source(settle_end + 2 * period, period)
+
+    # Add a steady current into N0 on the band before the kicks, which checks the sensitivity's mean
+    steady = (f"Isteady 0 N0 pwl(0 0 {second_step:.6g} 0 {second_step + 50e-12:.6g} {STEADY_CURRENT:g} "
+              f"{steady_end:.6g} {STEADY_CURRENT:g} {steady_end + 50e-12:.6g} 0)")
     stop = centres[-1] + (KICK_SPACING + 1) * period
     step = period / KICK_STEPS_PER_CYCLE
     saved = "v(PH0) i(Vsupply) " + " ".join(f"v(N{k})" for k in range(8))
-    deck = "\n".join([oscillator_body(bench, supply, below, f"dc {vlock:.4f}", [kicks]), ".control",
+    deck = "\n".join([oscillator_body(bench, supply, below, f"dc {vlock:.4f}", [kicks, steady]), ".control",
                       f"save {saved}", f"tran {step:.4g} {stop:.6g}", "set wr_singlescale", "set wr_vecnames",
                       f"wrdata kicks.txt {saved}", ".endc", ".end"])
     print(f"kick run: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC into N0, {KICK_SPACING} cycles apart, "
@@ -284,6 +291,11 @@ def supply_sensitivity(bench, t, ph0, current, levels, band):
     if not (f_above > f_below and i_above > i_below):
         raise spice.SimulationError("the ring's frequency or current does not rise with VREG")
     return (f_above - f_below) / dv, dv / (i_above - i_below)
+
+
+def steady_frequency(bench, t, ph0):
+    stop = START_HOLD + SUPPLY_HOLD + STEADY_HOLD
+    return measure.frequency(t, ph0, bench.vdd / 2, stop - SUPPLY_WINDOW, stop)
 
 
 def isf_samples(t, nodes, centres, settle_end):
@@ -566,8 +578,13 @@ def main():
     coefficients = jitter.fourier_fit(phases, isf, HARMONICS)
     spice.report("isf_rms_rad_per_fc", jitter.fourier_rms(coefficients) * 1e-15)
     spice.report("isf_mean_rad_per_fc", coefficients[0] * 1e-15)
-    spice.report("isf_sample_rms_rad_per_fc", float(np.sqrt(np.mean(isf ** 2))) * 1e-15)
     spice.report("n0_swing_v", float(np.ptp(nodes[0][t >= settle_end])))
+
+    # Compare the sensitivity's mean with the frequency moved by a steady current
+    moved = steady_frequency(bench, t, ph0) - 1 / period
+    predicted = coefficients[0] * STEADY_CURRENT / (2 * np.pi)
+    spice.report("steady_shift_khz", moved / 1e3)
+    spice.report("steady_shift_from_isf_khz", predicted / 1e3)
     spice.report("isf_peak_shift_fs", float(np.max(np.abs(shifts))) * 1e15)
 
     # ring noise at the bias points
@@ -624,7 +641,8 @@ def main():
     spice.run(filter_noise_deck(bench.header, bench.cells, vdd, icp_code, vlock, c_vctrl), bench.run_dir, "filter_noise")
     f_filter, filter_density = read_spectrum(bench.run_dir / "filter_noise.txt")
 
-    print("divider and PFD: kit inv_1 edge noise from .noise over its charging current", flush=True)
+    print(f"divider and PFD: kit inv_1 edge noise from .noise over its charging current, taken for {PATH_GATES} "
+          "gate edges a reference cycle; the reference input is taken as clean", flush=True)
     gate_sigma, rise, fall = gate_timing(bench)
     spice.report("gate_sigma_fs", gate_sigma * 1e15)
     path_sigma = gate_sigma * math.sqrt(PATH_GATES)
