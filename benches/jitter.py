@@ -144,29 +144,42 @@ def search_frequency(bench, vreg, vctrl, name):
     return measure.frequency(t, ph0, bench.vdd / 2, SEARCH_FROM, SEARCH_RUN)
 
 
-def choose_band(bench, levels):
-    """Band whose mid-window frequency lies nearest 600 MHz, by halving over the rising codes."""
-    vctrl = bench.vdd / 2
+def nearest_band(frequency, target, codes=CODES):
+    """Code whose frequency lies nearest the target, by halving over codes whose frequency rises.
+
+    frequency(code) runs the ring at that code; each code is run at most once.
+    """
     seen = {}
 
-    def frequency(code):
+    def measured(code):
         if code not in seen:
-            seen[code] = search_frequency(bench, levels[code], vctrl, f"search{code}")
-            print(f"band {code}: VREG {levels[code]:.4f} V, {seen[code] / 1e6:.2f} MHz at {vctrl:.3f} V", flush=True)
+            seen[code] = frequency(code)
         return seen[code]
 
-    low, high = -1, CODES
+    low, high = -1, codes
     while high - low > 1:
         middle = (low + high) // 2
-        if frequency(middle) < TARGET_HZ:
+        if measured(middle) < target:
             low = middle
         else:
             high = middle
-    candidates = [code for code in (low, high) if 0 <= code < CODES]
-    band = min(candidates, key=lambda code: abs(frequency(code) - TARGET_HZ))
-    if not 0.9 * TARGET_HZ < frequency(band) < 1.1 * TARGET_HZ:
+    candidates = [code for code in (low, high) if 0 <= code < codes]
+    return min(candidates, key=lambda code: abs(measured(code) - target)), seen
+
+
+def choose_band(bench, levels):
+    """Band whose mid-window frequency lies nearest 600 MHz."""
+    vctrl = bench.vdd / 2
+
+    def frequency(code):
+        value = search_frequency(bench, levels[code], vctrl, f"search{code}")
+        print(f"band {code}: VREG {levels[code]:.4f} V, {value / 1e6:.2f} MHz at {vctrl:.3f} V", flush=True)
+        return value
+
+    band, seen = nearest_band(frequency, TARGET_HZ)
+    if not 0.9 * TARGET_HZ < seen[band] < 1.1 * TARGET_HZ:
         raise spice.SimulationError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz at mid-window "
-                                    f"(band {band} gives {frequency(band) / 1e6:.1f} MHz)")
+                                    f"(band {band} gives {seen[band] / 1e6:.1f} MHz)")
     return band
 
 

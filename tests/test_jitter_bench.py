@@ -61,3 +61,23 @@ def test_kick_source_charge_and_spacing():
     charge = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))
     assert charge == pytest.approx(bench.KICKS * bench.KICK_CHARGE, rel=1e-3)
     assert np.diff(centres) == pytest.approx((bench.KICK_SPACING + 1 / bench.KICKS) * 1e-9 / 0.6)
+
+
+@pytest.mark.parametrize("offset, expected", [(0.3, 20), (0.7, 21)])
+def test_nearest_band_from_either_side(offset, expected):
+    print(f"band search: 600 MHz lies {offset:.1f} of a step above band 20, band {expected} is nearest")
+    calls = []
+
+    def frequency(code):
+        calls.append(code)
+        return 600e6 * 1.04 ** (code - 20 - offset)
+
+    band, seen = bench.nearest_band(frequency, 600e6)
+    assert band == expected
+    assert len(calls) == len(set(calls)) <= 7
+
+
+def test_nearest_band_at_the_ends():
+    print("band search: a target below every band picks code 0, above every band code 31")
+    assert bench.nearest_band(lambda code: 700e6 + code * 1e6, 600e6)[0] == 0
+    assert bench.nearest_band(lambda code: 300e6 + code * 1e6, 600e6)[0] == 31
