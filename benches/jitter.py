@@ -41,6 +41,7 @@ SUPPLY_HOLD = 12e-9
 SUPPLY_WINDOW = 8e-9
 STEADY_HOLD = 12e-9
 STEADY_CURRENT = 5e-6
+STEADY_TOLERANCE = 0.15
 RING_SETTLE = 16e-9
 HARMONICS = 6
 
@@ -386,7 +387,12 @@ def ring_noise(bench, vreg, vlock, voltages):
 
 # Regulator, pump and filter noise
 
-def regulator_noise_deck(header, cells, vdd, band, load):
+def regulator_noise_deck(header, cells, vdd, band, current, ohms, vreg):
+    """Regulator at the band, loaded as the running ring loads it.
+
+    The ring is a noiseless resistor of its incremental supply resistance, returned to the level that makes it
+    draw the ring's mean current, so the regulator sees the right bias and the right load on its loop.
+    """
     return "\n".join([
         "* regulator output noise at the band",
         f".include {header}",
@@ -394,7 +400,8 @@ def regulator_noise_deck(header, cells, vdd, band, load):
         f"Vdd VDD 0 dc {vdd} ac 1",
         decks.logic_sources(dict(code_bits(band), EN_REG=1), vdd),
         "xregulator VDD 0 EN_REG B0 B1 B2 B3 B4 VREG regulator",
-        f"Rload VREG 0 {load:.6g}",
+        f"Vreturn return 0 dc {vreg - current * ohms:.5f}",
+        f"Rload VREG return {ohms:.6g} noisy=0",
         ".options itl1=500 itl6=200",
         ".control",
         "op",
@@ -598,6 +605,9 @@ def main():
     predicted = coefficients[0] * STEADY_CURRENT / (2 * np.pi)
     spice.report("steady_shift_khz", moved / 1e3)
     spice.report("steady_shift_from_isf_khz", predicted / 1e3)
+    if not abs(moved - predicted) <= STEADY_TOLERANCE * abs(moved):
+        raise spice.SimulationError(f"the sensitivity's mean predicts {predicted / 1e3:.0f} kHz for a steady "
+                                    f"{STEADY_CURRENT * 1e6:g} uA into N0, the ring moved {moved / 1e3:.0f} kHz")
     spice.report("isf_peak_shift_fs", float(np.max(np.abs(shifts))) * 1e15)
 
     # ring noise at the bias points
@@ -617,8 +627,9 @@ def main():
     spice.report("ring_free_dbc_1mhz", ring_1mhz)
 
     # regulator noise with the ring's own load
-    print(f"regulator noise: band {band}, loaded by {vreg / ring_current:.0f} ohm for the ring's current", flush=True)
-    found, _ = spice.run(regulator_noise_deck(bench.header, bench.cells, vdd, band, vreg / ring_current),
+    print(f"regulator noise: band {band}, loaded by {ring_current * 1e3:.3f} mA through the ring's "
+          f"{supply_ohms:.0f} ohm", flush=True)
+    found, _ = spice.run(regulator_noise_deck(bench.header, bench.cells, vdd, band, ring_current, supply_ohms, vreg),
                          bench.run_dir, "regulator_noise")
     (loaded,) = spice.need(found, "vreg_dc")
     spice.report("vreg_loaded_mv_from_held", 1e3 * (loaded - vreg))
