@@ -1,10 +1,10 @@
 # Regulator, ring and filter over their jitter shares
 
-The jitter bench at the slow corner (`signoff sim signoff/pll.toml jitter --corner slow`, bench at commit 24610fc, schematic) estimates 9.41 ps rms from 10 kHz to 25 MHz. That meets the specification's 14 ps and its 11 ps stretch, but three sources miss the shares that the plan gives them. Every figure here is an estimate from .noise at the cycle's bias points and the measured impulse sensitivity, not a random jitter from a transient.
+The jitter bench at the slow corner (`signoff sim signoff/pll.toml jitter --corner slow`, bench at commit 827c4ae, schematic) estimates 8.56 ps rms from 10 kHz to 25 MHz. That meets the specification's 14 ps and its 11 ps stretch, but three sources miss the shares that the plan gives them. Every figure here is an estimate from .noise at the cycle's bias points and the measured impulse sensitivity, not a random jitter from a transient.
 
 | Source | Estimate | Share | Spot figure |
 |---|---|---|---|
-| Regulator (VREG noise times dF/dVREG) | 8.47 ps | 3 ps | 63 nV/√Hz at 100 kHz, 25 nV/√Hz at 1 MHz, against 12 nV/√Hz |
+| Regulator (VREG noise times dF/dVREG) | 7.50 ps | 3 ps | 62 nV/√Hz at 100 kHz, 22 nV/√Hz at 1 MHz, against 12 nV/√Hz |
 | Ring devices | 3.34 ps | 4 ps | -101.1 dBc/Hz at 1 MHz from 600 MHz, free running, against -105 dBc/Hz |
 | Filter resistors with the idle pump | 2.05 ps | 1.5 ps | |
 | Pump, gated by its 807 ps reset pulse | 1.21 ps | 2 ps | |
@@ -12,9 +12,9 @@ The jitter bench at the slow corner (`signoff sim signoff/pll.toml jitter --corn
 
 ## Regulator
 
-The regulator dominates between 100 kHz and 3 MHz, where the loop no longer suppresses the ring's own phase and the regulator still passes its amplifier's noise. Two things add up. The VREG noise is five times its share at 100 kHz, as recorded in regulator-output-noise.md. The ring's supply gain, measured in the same run from the codes beside band 26, is 1.48 GHz/V, or 2.2 times f/VREG, against about 1.5 times f/VREG in the plan. The crossover at this corner is 1.76 MHz, so the loop holds down only the part well below 1 MHz.
+The regulator dominates between 100 kHz and 3 MHz, where the loop no longer suppresses the ring's own phase and the regulator still passes its amplifier's noise. Two things add up. The VREG noise is five times its share at 100 kHz, as recorded in regulator-output-noise.md. This run loads the regulator as the running ring does (1.243 mA through the ring's incremental 216 Ω), which gives 62 and 22 nV/√Hz at 100 kHz and 1 MHz. The ring's supply gain, measured in the same run from the codes beside band 26, is 1.48 GHz/V, or 2.2 times f/VREG, against about 1.5 times f/VREG in the plan. The crossover at this corner is 1.76 MHz, so the loop holds down only the part well below 1 MHz.
 
-No change was made, because the row is met. The tap's RC low-pass is not the lever. By regulator-output-noise.md the string, tree and tap resistor give about 15 of the 63 nV/√Hz at 100 kHz, so even a perfect tap filter would remove about 6% of the noise power. The rest comes from the amplifier, which the tap filter never sees. A quieter amplifier, or a VREG loop that is slow against the PLL's crossover with the ring's current pulses taken by the output capacitors, would cut this source. Halving the VREG noise from 100 kHz to 3 MHz would bring the regulator to about 4.2 ps and the total to about 6 ps, by scaling this run's table.
+No change was made, because the row is met. The tap's RC low-pass is not the lever. By regulator-output-noise.md the string, tree and tap resistor give about 15 of the 63 nV/√Hz at 100 kHz, so even a perfect tap filter would remove about 6% of the noise power. The rest comes from the amplifier, which the tap filter never sees. A quieter amplifier, or a VREG loop that is slow against the PLL's crossover with the ring's current pulses taken by the output capacitors, would cut this source. Halving the VREG noise from 100 kHz to 3 MHz would bring the regulator to about 3.8 ps and the total to about 5.6 ps, by scaling this run's figures.
 
 ## Ring and filter
 
