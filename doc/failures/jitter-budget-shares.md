@@ -18,6 +18,6 @@ No change was made, because the row is met. The tap's RC low-pass is not the lev
 
 ## Ring and filter
 
-The ring's flicker corner is 0.59 MHz, inside the plan's 1 MHz. Its spot noise is 4 dB above the target, but its integrated share still fits, because the loop takes out its flicker region. The sensitivity's mean is large (0.63 of its rms), which raises the flicker upconversion. A steady 5 µA into N0 moved the ring by 2195 kHz in the same run, against 2206 kHz from the sensitivity's mean, so that mean is a property of the circuit, not an artefact of the kick reading.
+The ring's flicker corner is 0.59 MHz, inside the plan's 1 MHz. Its spot noise is 4 dB above the target, but its integrated share still fits, because the loop takes out its flicker region. The sensitivity's mean is large (0.63 of its rms), which raises the flicker upconversion. A steady 5 µA into N0 moved the ring by 2195 kHz in the same run, against 2206 kHz from the sensitivity's mean, so that mean is a property of the circuit, not an artefact of the kick reading. Two runs of the bench at commit 24610fc, on the same slow-corner header but started by hand, changed one setting each: 1 fC kicks in place of 2 fC moved the sensitivity's rms by 0.03%, and 32 bias points in place of 16 moved the ring's share from 3.343 to 3.357 ps.
 
 The filter share comes from R1 and R3 at 125 °C and the wcs resistor corner (14.2 kΩ and 15.9 kΩ fitted), with Kvco at -315 MHz/V. It is 0.55 ps over its share and stays open with the others.
