@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from strobe import characterise, decks, jitter, measure, spice  # noqa: E402
+from strobe import characterise, decks, jitter, loopcalc, measure, spice  # noqa: E402
 
 F_REF = 50e6
 N = 12
@@ -424,12 +424,11 @@ def pump_pins(levels, vdd):
     return lines
 
 
-def pump_noise_deck(header, cells, vdd, icp_code, vlock, both_on):
-    """Pump at the chosen code with its output held at the lock voltage, noise current read at the output."""
-    on = 1 if both_on else 0
-    levels = {"up": on, "upb": 1 - on, "dn": on, "dnb": 1 - on, "en": 1, "preset": 0, "psel0": 0, "psel1": 0}
+def pump_noise_deck(header, cells, vdd, icp_code, vlock):
+    """Pump at the chosen code with both switches on and its output held at the lock voltage, as during the
+    PFD's reset pulse, noise current read at the output."""
+    levels = {"up": 1, "upb": 0, "dn": 1, "dnb": 0, "en": 1, "preset": 0, "psel0": 0, "psel1": 0}
     levels.update({f"i{bit}": (icp_code >> bit) & 1 for bit in range(4)})
-    name = "pump_on" if both_on else "pump_idle"
     return "\n".join([
         "* pump output noise current",
         f".include {header}",
@@ -444,7 +443,7 @@ def pump_noise_deck(header, cells, vdd, icp_code, vlock, both_on):
         "setplot previous",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt onoise_spectrum",
+        "wrdata pump_on.txt onoise_spectrum",
         ".endc",
         ".end",
     ])
@@ -562,7 +561,7 @@ def main():
     print("the figures below are estimates from .noise at the cycle's bias points and the impulse sensitivity, "
           "not random jitter from a transient, whose devices are silent", flush=True)
 
-    # band and gain as the calibration finds them
+    # find the band and gain as the calibration does
     print("regulator: VREG at every band code", flush=True)
     levels = regulator_levels(bench)
     band = choose_band(bench, levels)
@@ -585,7 +584,7 @@ def main():
     spice.report("gain_count", difference)
     spice.report("icp_code", icp_code)
 
-    # impulse sensitivity
+    # read the impulse sensitivity
     t, ph0, current, nodes, centres, settle_end = kick_run(bench, levels, band, vlock, 1 / TARGET_HZ)
     kvreg, supply_ohms = supply_sensitivity(bench, t, ph0, current, levels, band)
     spice.report("kvreg_mhz_per_v", kvreg / 1e6)
@@ -600,7 +599,7 @@ def main():
     spice.report("isf_mean_rad_per_fc", coefficients[0] * 1e-15)
     spice.report("n0_swing_v", float(np.ptp(nodes[0][t >= settle_end])))
 
-    # Compare the sensitivity's mean with the frequency moved by a steady current
+    # compare its mean with a steady current's shift
     moved = steady_frequency(bench, t, ph0) - 1 / period
     predicted = coefficients[0] * STEADY_CURRENT / (2 * np.pi)
     spice.report("steady_shift_khz", moved / 1e3)
@@ -610,7 +609,7 @@ def main():
                                     f"{STEADY_CURRENT * 1e6:g} uA into N0, the ring moved {moved / 1e3:.0f} kHz")
     spice.report("isf_peak_shift_fs", float(np.max(np.abs(shifts))) * 1e15)
 
-    # ring noise at the bias points
+    # measure ring noise at the bias points
     print("assumed: every phase node has N0's sensitivity, shifted by its own delay, by the symmetry of the "
           "two cores and the coupler", flush=True)
     bias_phases, voltages, delays = bias_points(t, nodes, first, period, level)
@@ -626,7 +625,7 @@ def main():
     ring_1mhz = float(jitter.dbc(jitter.free_running(1e6, white_coefficient, flicker_coefficient)))
     spice.report("ring_free_dbc_1mhz", ring_1mhz)
 
-    # regulator noise with the ring's own load
+    # load the regulator as the ring does
     print(f"regulator noise: band {band}, loaded by {ring_current * 1e3:.3f} mA through the ring's "
           f"{supply_ohms:.0f} ohm", flush=True)
     found, _ = spice.run(regulator_noise_deck(bench.header, bench.cells, vdd, band, ring_current, supply_ohms, vreg),
@@ -637,7 +636,7 @@ def main():
     spice.report("vreg_noise_nv_100khz", float(np.interp(1e5, f_vreg, vreg_density)) * 1e9)
     spice.report("vreg_noise_nv_1mhz", float(np.interp(1e6, f_vreg, vreg_density)) * 1e9)
 
-    # pump, filter and loop
+    # measure pump, filter and loop
     print(f"pump: every code at {vlock:.3f} V; filter: AC from the pump node with the ring input", flush=True)
     sink, source = characterise.pump_currents(bench.header, bench.cells, vdd, bench.run_dir, vlock)
     icp = 0.5 * (sink[icp_code] + source[icp_code])
@@ -647,16 +646,16 @@ def main():
         spice.report(f"filter_{key}_kohm", elements[key] / 1e3)
     for key in ("c1", "c2", "c3"):
         spice.report(f"filter_{key}_pf", elements[key] * 1e12)
+    spice.report("filter_fit_error_pct", fit_error * 100)
     reset = characterise.pfd_reset(bench.header, bench.cells, vdd, bench.run_dir)
     spice.report("pfd_reset_ps", reset * 1e12)
-    from strobe import loopcalc
-    crossover, margin = loopcalc.crossover_and_margin(icp, kvco, N, *[elements[k] for k in ("r1", "c1", "c2", "r3", "c3")],
-                                                      F_REF)
+    passives = [elements[key] for key in ("r1", "c1", "c2", "r3", "c3")]
+    crossover, margin = loopcalc.crossover_and_margin(icp, kvco, N, *passives, F_REF)
     spice.report("crossover_mhz", crossover / 1e6)
     spice.report("margin_deg", margin)
 
-    print("pump noise: output held at the lock voltage, both switches on and both off", flush=True)
-    spice.run(pump_noise_deck(bench.header, bench.cells, vdd, icp_code, vlock, True), bench.run_dir, "pump_on")
+    print("pump noise: output held at the lock voltage, both switches on", flush=True)
+    spice.run(pump_noise_deck(bench.header, bench.cells, vdd, icp_code, vlock), bench.run_dir, "pump_on")
     f_pump, pump_density = read_spectrum(bench.run_dir / "pump_on.txt")
     pump_white, pump_flicker = jitter.white_and_flicker(f_pump, (pump_density / HOLD_OHMS) ** 2)
     spice.report("pump_white_pa", math.sqrt(pump_white) * 1e12)
@@ -666,8 +665,11 @@ def main():
     f_filter, filter_density = read_spectrum(bench.run_dir / "filter_noise.txt")
 
     print(f"divider and PFD: kit inv_1 edge noise from .noise over its charging current, taken for {PATH_GATES} "
-          "gate edges a reference cycle; the reference input is taken as clean", flush=True)
+          "gate edges a reference cycle; the reference input is taken as clean, and the phase buffers' own edge "
+          "noise is left out", flush=True)
     gate_sigma, rise, fall = gate_timing(bench)
+    spice.report("gate_rise_ps", rise * 1e12)
+    spice.report("gate_fall_ps", fall * 1e12)
     spice.report("gate_sigma_fs", gate_sigma * 1e15)
     path_sigma = gate_sigma * math.sqrt(PATH_GATES)
     spice.report("path_sigma_fs", path_sigma * 1e15)
