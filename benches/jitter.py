@@ -420,7 +420,8 @@ def regulator_noise_deck(header, cells, vdd, band, current, ohms, vreg):
 def pump_pins(levels, vdd):
     lines = []
     for name, level in levels.items():
-        lines += [f"V{name} {name}_drive 0 dc {vdd * level:.4g}", f"R{name} {name}_drive {name} {decks.LOGIC_SOURCE_OHMS}"]
+        lines += [f"V{name} {name}_drive 0 dc {vdd * level:.4g}",
+                  f"R{name} {name}_drive {name} {decks.LOGIC_SOURCE_OHMS}"]
     return lines
 
 
@@ -661,7 +662,8 @@ def main():
     spice.report("pump_white_pa", math.sqrt(pump_white) * 1e12)
     spice.report("pump_flicker_corner_khz", pump_flicker / pump_white / 1e3)
     print("filter noise: VCTRL with the pump idle", flush=True)
-    spice.run(filter_noise_deck(bench.header, bench.cells, vdd, icp_code, vlock, c_vctrl), bench.run_dir, "filter_noise")
+    spice.run(filter_noise_deck(bench.header, bench.cells, vdd, icp_code, vlock, c_vctrl), bench.run_dir,
+              "filter_noise")
     f_filter, filter_density = read_spectrum(bench.run_dir / "filter_noise.txt")
 
     print(f"divider and PFD: kit inv_1 edge noise from .noise over its charging current, taken for {PATH_GATES} "

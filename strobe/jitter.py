@@ -140,8 +140,8 @@ def ring_coefficients(isf, bias_phases, white, flicker, delays=None):
 
     isf holds the Fourier coefficients of phase node 0's sensitivity. white and flicker hold, for every bias
     point and phase node, the noise current into that node. Node m runs delays[m] of a cycle behind node 0
-    (m/8 when not given), so its sensitivity is node 0's shifted by that much. The white term is the mean of (h^2 S) over the cycle,
-    the flicker term the square of the mean of (h sqrt(S)), summed over the nodes.
+    (m/8 when not given), so its sensitivity is node 0's shifted by that much. The white term is the mean of
+    (h^2 S) over the cycle, the flicker term the square of the mean of (h sqrt(S)), summed over the nodes.
     Returns (W, F) with S_phi(f) = W/(2 pi f)^2 + F/(f (2 pi f)^2).
     """
     bias_phases = np.asarray(bias_phases, dtype=float)
