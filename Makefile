@@ -1,12 +1,13 @@
 # Eight-phase strobe PLL
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
 SHELL := /bin/bash
 
-.PHONY: signoff test unit plots clean loop-whole settle block
+.PHONY: signoff test unit plots clean loop-whole settle block build layout
 
 # sign-off and its table of results
 signoff:
@@ -16,8 +17,14 @@ signoff:
 	done
 	@cat build/signoff/pll/spec/table.md 2>/dev/null || true
 
+# drawn blocks, written under build/
+build: layout
+
+layout:
+	$(PYTHON_EXE) layout/ring.py build/layout/ring.gds
+
 # unit tests, then the whole sign-off, then the open items
-test: unit signoff
+test: build unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

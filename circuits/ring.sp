@@ -5,13 +5,9 @@
 * FDSOI" (Duan et al.). Section II.A gives the diode-ring coupler, section II.B
 * the choice of two stages, section III the delay cell, the RTN and the CTN.
 *
-* Junctions use as = ad = w*0.29u and ps = pd = 2*(w+0.29u), one finger each.
-*
-* Wire loads come from a floorplan sketch with the two cores side by side in
-* about 20 x 20 um and the coupler between them. Each phase net is taken as
-* 20 um inside its core, 10 um to its two coupler devices and 40 um to its two
-* buffer inputs, 70 um of Metal2 and Metal3 over substrate at 0.12 fF/um, so
-* 8.4 fF. VCTRL reaches sixteen gates over about 80 um, so 10 fF.
+* Devices follow layout/ring.py finger by finger. Junctions are those of the
+* kit's PCells, 0.34 um of diffusion on an outer strip and 0.38 um on a shared
+* one, so a wide device with even ng has its sources on the outer strips.
 
 .subckt ring VREG VSS VCTRL N0 N1 N2 N3 N4 N5 N6 N7
 
@@ -26,31 +22,28 @@ XB2 VREG VSS VCTRL N7 N3 N1 N5 ring_stage
 * diode-ring coupler
 * Gate and drain sit on Nk and the source on Nk+1. With this direction the
 * ring settles with core B 45 degrees after core A from every simulated start.
-XK0 N0 N0 N1 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; brings core B to 45 degrees within about 50 cycles at VREG 0.5 V
-XK1 N1 N1 N2 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0
-XK2 N2 N2 N3 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0
-XK3 N3 N3 N4 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0
-XK4 N4 N4 N5 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0
-XK5 N5 N5 N6 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0
-XK6 N6 N6 N7 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0
-XK7 N7 N7 N0 VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; same as XK0
-
-* control wire
-XWC VCTRL VSS cparasitic c=10f ; 80 um to sixteen gates
+XK0 N0 N0 N1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; brings core B to 45 degrees within about 50 cycles at VREG 0.5 V
+XK1 N1 N1 N2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; same as XK0
+XK2 N2 N2 N3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; same as XK0
+XK3 N3 N3 N4 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; same as XK0
+XK4 N4 N4 N5 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; same as XK0
+XK5 N5 N5 N6 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; same as XK0
+XK6 N6 N6 N7 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; same as XK0
+XK7 N7 N7 N0 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; same as XK0
 .ends ring
 
 * Differential stage, INP drives OUTN and INN drives OUTP
 .subckt ring_stage VREG VSS VCTRL INP INN OUTP OUTN
 
 * NMOS drivers
-XD1 OUTN INP VSS VSS sg13_lv_nmos w=12u l=0.26u as=3.48p ad=3.48p ps=24.58u pd=24.58u ; 2x Lmin for flicker, W for 700 MHz at the slow corner
-XD2 OUTP INN VSS VSS sg13_lv_nmos w=12u l=0.26u as=3.48p ad=3.48p ps=24.58u pd=24.58u ; same as XD1
+XD1 OUTN INP VSS VSS sg13_lv_nmos w=12u l=0.26u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; 2x Lmin for flicker, W for 700 MHz at the slow corner
+XD2 OUTP INN VSS VSS sg13_lv_nmos w=12u l=0.26u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; same as XD1
 
 * PMOS latch
 * The latch is kept weaker than the drivers at full gate drive so that the
 * drivers can always flip it (the zero-frequency latch-up of section III).
-XL1 OUTN OUTP VREG VREG sg13_lv_pmos w=18u l=0.26u as=5.22p ad=5.22p ps=36.58u pd=36.58u ; 1.5x driver width, still weaker than the drivers at full gate drive
-XL2 OUTP OUTN VREG VREG sg13_lv_pmos w=18u l=0.26u as=5.22p ad=5.22p ps=36.58u pd=36.58u ; same as XL1
+XL1 OUTN OUTP VREG VREG sg13_lv_pmos w=18u l=0.26u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u ; 1.5x driver width, still weaker than the drivers at full gate drive
+XL2 OUTP OUTN VREG VREG sg13_lv_pmos w=18u l=0.26u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u ; same as XL1
 
 * tuning networks
 XTP OUTP VREG VSS VCTRL ring_tuning
@@ -62,14 +55,20 @@ XTN OUTN VREG VSS VCTRL ring_tuning
 
 * RTN
 XR1 VREG S VSS rppd w=0.5u l=2u b=0 ; about 1.2 kOhm of source degeneration for a linear turn-off
-XM1 D VCTRL S VREG sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; Lmin to keep VCTRL load low, R2 isolates its noise
-XR3 S D VSS rppd w=0.5u l=100u b=0 ; about 51 kOhm, residual pull-up with the PMOS off
+XM1 D VCTRL S VREG sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; Lmin to keep VCTRL load low, R2 isolates its noise
+
+* R3 in eight series pieces of 12.5 um, about 52 kOhm in all: the residual pull-up with the PMOS off
+XR3A S R3A VSS rppd w=0.5u l=12.5u b=0 ; one piece of R3
+XR3B R3A R3B VSS rppd w=0.5u l=12.5u b=0 ; one piece of R3
+XR3C R3B R3C VSS rppd w=0.5u l=12.5u b=0 ; one piece of R3
+XR3D R3C R3D VSS rppd w=0.5u l=12.5u b=0 ; one piece of R3
+XR3E R3D R3E VSS rppd w=0.5u l=12.5u b=0 ; one piece of R3
+XR3F R3E R3F VSS rppd w=0.5u l=12.5u b=0 ; one piece of R3
+XR3G R3F R3G VSS rppd w=0.5u l=12.5u b=0 ; one piece of R3
+XR3H R3G D VSS rppd w=0.5u l=12.5u b=0 ; one piece of R3
 XR2 D OUT VSS rppd w=0.5u l=2u b=0 ; about 1.2 kOhm between the PMOS drain and the node
 
 * CTN, capacitor grounded
-XM2 OUT VCTRL C VSS sg13_lv_nmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; wide enough to switch the cap without a lossy onset
+XM2 OUT VCTRL C VSS sg13_lv_nmos w=4u l=0.26u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; wide enough to switch the cap without a lossy onset
 XC1 C VSS cap_cmim w=5u l=5u ; 38 fF, sets Kvco near -0.4 f per volt at mid-window
-
-* phase wire
-XWN OUT VSS cparasitic c=8.4f ; 70 um at 0.12 fF/um
 .ends ring_tuning
