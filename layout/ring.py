@@ -49,9 +49,9 @@ VCTRL_DROP_X = 7.3
 HALF_WIDTH = 9.1
 STAGE_PITCH = 2 * HALF_WIDTH + 0.4
 
-# Tracks inside a stage between its NMOS and PMOS rows
-CROSS_Y = (5.45, 5.95)
-VCTRL_Y = 6.45
+# Tracks inside a stage between its NMOS and PMOS rows, VCTRL between the two cross wires
+CROSS_Y = (5.45, 6.45)
+VCTRL_Y = 5.95
 CROSS_DROP_X = 3.0
 OUT_BAR_N = NMOS_Y + DRIVER_FINGER / 2
 OUT_BAR_P = PMOS_Y + 1.2
@@ -241,7 +241,7 @@ def draw_half(d):
     plate = (0.6, 0.2)
     d.pcell(half, "cmim", {"w": "5u", "l": "5u"}, plate[0] + 0.6, plate[1] + 1.2)
     d.box(half, "Metal5", plate[0], plate[1], plate[0] + 6.2, plate[1] + 7.4 - 0.6)
-    d.stack(half, 1, 5, 3.0, 0.5)
+    d.stack(half, 1, 5, 3.0, 0.6)
     # Set the top plate's via 0.29 um inside the C line, so that TopMetal1 keeps 1.64 um from the next stage.
     island = (c_x - 0.29, 8.0)
     d.wire(half, "Metal4", [(c_x, C_BAR), (c_x, island[1]), island], width=0.3)
@@ -333,8 +333,16 @@ def draw_ring(d):
         d.wire(ring, "Metal2", [(x, y), (x, tracks[k])], width=0.3 if abs(y) >= CHANNEL_EDGE else WIRE)
         d.via(ring, 2, x, tracks[k], pads=(False, False))
 
-    # NWell carried past the taps at the ends of both rows
+    # Shield both edges of each group of four tracks with a VSS track at the same pitch, so that every
+    # phase track has two neighbours at the same spacing.
     ends = (-HALF_WIDTH - 0.1, STAGE_PITCH + HALF_WIDTH + 0.1)
+    for sign in (1, -1):
+        for y in (TRACK_FIRST - TRACK_PITCH, TRACK_FIRST + 4 * TRACK_PITCH):
+            d.wire(ring, "Metal3", [(ends[0], sign * y), (ends[1], sign * y)])
+            for x in ends:
+                d.stack(ring, 1, 3, x, sign * y)
+
+    # NWell carried past the taps at the ends of both rows
     for sign in (1, -1):
         d.box(ring, "NWell", ends[0] - 0.4, sign * (CHANNEL_EDGE + NWELL_Y[0]), ends[1] + 0.4, sign * (CHANNEL_EDGE + NWELL_Y[1]))
 
