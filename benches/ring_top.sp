@@ -68,10 +68,10 @@ XCwire7 PH7 0 cparasitic c=50f
 set noaskquit
 let failures = 0
 
-* Run 150 ns at a 10 ps ceiling, then count 20 whole cycles after 100 ns
-* The ceiling gives 50 steps a cycle up to 2 GHz; the check below fails a faster ring.
+* Run 150 ns at an 8 ps ceiling, then count 20 whole cycles after 100 ns
+* The ceiling gives 50 steps a cycle up to 2.5 GHz; the check below fails a faster ring.
 save v(n0) v(n1) v(n4) v(n5)
-tran 10p 150n 0 10p
+tran 8p 150n 0 8p
 let d04 = v(n0) - v(n4)
 let d15 = v(n1) - v(n5)
 let period = 0
@@ -89,7 +89,7 @@ let steps = 0
 if period > 0
   let high_mhz = 20 / period / 1e6
   let core_b_deg = 360 * (t_b - t_a) / (period / 20)
-  let steps = period / 20 / 10p
+  let steps = period / 20 / 8p
 else
   echo "ring_top: the period measure failed"
   let failures = failures + 1
