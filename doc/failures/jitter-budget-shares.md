@@ -23,7 +23,7 @@ The jitter bench at the slow corner (`signoff sim signoff/pll.toml jitter --corn
 
 The regulator dominates between 100 kHz and 3 MHz, where the loop no longer suppresses the ring's own phase and the regulator still passes its amplifier's noise. Two things add up. The VREG noise is five times its share at 100 kHz, as recorded in regulator-output-noise.md. The bench loads the regulator as the running ring does (1.12 mA through the extracted ring's incremental 227 Ω). The ring's supply gain, measured in the same run from the codes beside the band, is 1.59 GHz/V, or 2.3 times f/VREG, against about 1.5 times f/VREG in the plan. The crossover at this corner is 1.78 MHz, so the loop holds down only the part well below 1 MHz.
 
-No change was made, because the row is met. The tap's RC low-pass is not the lever. By regulator-output-noise.md the string, tree and tap resistor give about 15 of the 63 nV/√Hz at 100 kHz, so even a perfect tap filter would remove about 6% of the noise power. The rest comes from the amplifier, which the tap filter never sees. A quieter amplifier, or a VREG loop that is slow against the PLL's crossover with the ring's current pulses taken by the output capacitors, would cut this source. Halving the VREG noise from 100 kHz to 3 MHz would bring the regulator to about 4.0 ps and the total to about 5.9 ps on the extracted ring, by scaling that run's figures.
+No change was made, because the row is met. The tap's RC low-pass is not the lever. By regulator-output-noise.md the string, tree and tap resistor give about 15 of the 63 nV/√Hz at 100 kHz, so even a perfect tap filter would remove about 6% of the noise power. The rest comes from the amplifier, which the tap filter never sees. A quieter amplifier, or a VREG loop that is slow against the PLL's crossover with the ring's current pulses taken by the output capacitors, would cut this source. Halving the VREG noise from 100 kHz to 3 MHz would bring the regulator to about 4.0 ps and the total to about 5.8 ps on the extracted ring, by scaling that run's figures.
 
 ## Ring and filter
 
