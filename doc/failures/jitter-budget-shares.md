@@ -11,7 +11,7 @@ The jitter bench at the slow corner (`signoff sim signoff/pll.toml jitter --corn
 | Divider and PFD | 0.24 ps | 0.23 ps | 1 ps |
 | Total | 9.02 ps | 8.56 ps | 5.6 ps |
 
-| Spot figure | Extracted ring | Schematic ring | Target |
+| Spot figure | Extracted ring | Schematic ring | Plan |
 |---|---|---|---|
 | VREG noise at 100 kHz | 62.6 nV/√Hz | 62.4 nV/√Hz | 12 nV/√Hz |
 | VREG noise at 1 MHz | 21.7 nV/√Hz | 21.5 nV/√Hz | 12 nV/√Hz |
