@@ -4,6 +4,7 @@
 import argparse
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -76,7 +77,8 @@ def main():
     axis.set_xlim(offsets[0], offsets[-1])
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left")
-    axis.set_title(f"Phase noise by source, estimate\n{arguments.title}", fontsize=9)
+    title = "\n".join(textwrap.wrap(arguments.title, 90))
+    axis.set_title(f"Phase noise by source, estimate\n{title}", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=120)
     print(f"wrote {arguments.out}", flush=True)
