@@ -27,6 +27,6 @@ No change was made, because the row is met. The tap's RC low-pass is not the lev
 
 ## Ring and filter
 
-The ring's spot noise is 4 dB above the target, but its integrated share still fits, because the loop takes out its flicker region. The sensitivity's mean is large (0.63 of its rms), which raises the flicker upconversion. A steady 5 µA into N0 moved the extracted ring by 2550 kHz, against 2563 kHz from the sensitivity's mean (2195 and 2206 kHz on the schematic), so that mean is a property of the circuit, not an artefact of the kick reading. Two runs of the bench at commit 24610fc on the schematic ring, on the same slow-corner header but started by hand, changed one setting each: 1 fC kicks in place of 2 fC moved the sensitivity's rms by 0.03%, and 32 bias points in place of 16 moved the ring's share from 3.343 to 3.357 ps.
+The ring's spot noise is 4 dB above the target, but its integrated share still fits, because the loop takes out its flicker region. The sensitivity's mean is large (0.63 of its rms), which raises the flicker upconversion. A steady 5 µA into N0 moved the extracted ring by 2550 kHz, against 2563 kHz from the sensitivity's mean (2195 and 2206 kHz on the schematic), so that mean is a property of the circuit, not an artefact of the kick reading. Two runs of the bench at commit 24610fc on the schematic ring, on the same slow-corner header but started by hand, changed one setting each: 1 fC kicks in place of 2 fC moved the sensitivity's rms by 0.03%, and 32 bias points in place of 16 moved the ring's share from 3.343 to 3.357 ps. The bench assumes that every phase node has N0's sensitivity, shifted by its own delay. A third hand-started run at commit b731ea2 kicked N1 (core B) in place of N0 on the extracted ring: its sensitivity's rms and mean came out 0.4% and 0.7% above N0's, and with its phase taken back by N1's measured delay (0.127 of a cycle) it gives -101.05 dBc/Hz at 1 MHz against N0's -100.99 dBc/Hz.
 
 The filter share comes from R1 and R3 at 125 °C and the wcs resistor corner (14.2 kΩ and 15.8 kΩ fitted), with Kvco at -320 MHz/V. It is 0.57 ps over its share and stays open with the others.
