@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Phases bench"""
+
+import math
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from strobe import decks, measure, phases, spice  # noqa: E402
+
+TARGETS = ((600e6, ""), (400e6, "_400"))
+
+# bands the logic chose on the schematic at N = 12 and N = 8 (model bench, CI run)
+START_BANDS = {"typical": {600e6: 19, 400e6: 12}, "slow": {600e6: 26, 400e6: 18}, "fast": {600e6: 12, 400e6: 6}}
+CODES = 32
+BAND_RATIO = 1.045
+KVCO_SHARE = -0.45
+WINDOW_MARGIN = 0.3
+
+# search runs
+SEARCH_RUNS = 8
+SEARCH_START = 1.5e-9
+SEARCH_CYCLES = 4.5
+SEARCH_STEPS = 30
+SEARCH_TOLERANCE = 0.004
+BAND_JUMP = 0.08
+
+# measuring run
+PRE_ROLL = 2e-9
+MEASURE_CYCLES = 4
+MEASURE_STEPS = 200
+MEASURE_TOLERANCE = 0.015
+
+# Core B must sit 45 degrees after core A. Spacing errors from mismatch are a degree or two, while a wrong
+# coupling mode is off by 90 degrees or more.
+CORE_ANGLE = 45.0
+CORE_BOUND = 5.0
+
+PHASE_NODES = " ".join(f"v(PH{k})" for k in range(phases.PHASES))
+CORE_NODES = "v(N0) v(N4) v(N1) v(N5)"
+
+# The kit draws mismatch as each session loads, from the header's seed. Two buffer devices are printed in every
+# session so that the runs of one sample can be checked to share one draw.
+FINGERPRINT = ("@n.xbuffer0.xm1a.nsg13_lv_pmos[delvto]", "@n.xbuffer5.xm4b.nsg13_lv_nmos[delvto]")
+
+
+def oscillator_deck(bench, band, vctrl, saved, step, stop, data):
+    return "\n".join([
+        decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}"),
+        ".control",
+        f"save {saved}",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} {saved}",
+        "print " + " ".join(FINGERPRINT),
+        ".endc",
+        ".end",
+    ])
+
+
+def fingerprint(text):
+    values = []
+    for name in FINGERPRINT:
+        for line in text.splitlines():
+            words = line.split("=")
+            if len(words) == 2 and words[0].strip().lower() == name.lower():
+                values.append(float(words[1]))
+                break
+        else:
+            raise spice.SimulationError(f"the run printed no {name}")
+    return tuple(values)
+
+
+class Sample:
+    """One mismatch sample: every run of it must show the same device draw."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.draw = None
+        self.count = 0
+
+    def run(self, band, vctrl, saved, step, stop, name):
+        self.count += 1
+        data = f"{name}.txt"
+        deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, data)
+        _, text = spice.run(deck, self.bench.run_dir, name)
+        draw = fingerprint(text)
+        if self.draw is None:
+            self.draw = draw
+        elif draw != self.draw:
+            raise spice.SimulationError(f"run {name} drew other mismatch than the first run of this sample")
+        return measure.read_wrdata(self.bench.run_dir / data)
+
+    def frequency(self, band, vctrl, target, tag):
+        step = 1 / (target * SEARCH_STEPS)
+        name = f"search{tag}_{self.count}"
+        stop = SEARCH_START + SEARCH_CYCLES / target
+        waves = self.run(band, vctrl, "v(PH0)", step, stop, name)
+        try:
+            value = measure.frequency(waves["time"], waves["v(PH0)"], self.bench.vdd / 2, SEARCH_START)
+        except measure.MeasurementError as problem:
+            raise spice.SimulationError(f"band {band} at {vctrl:.4f} V: {problem}") from None
+        print(f"search {tag or '_600'}: band {band}, VCTRL {vctrl:.4f} V, {value / 1e6:.2f} MHz", flush=True)
+        return value
+
+
+def find_point(sample, target, band, tag):
+    """Band and VCTRL that put PH0 within the search tolerance of target, in a bounded count of short runs."""
+    vdd = sample.bench.vdd
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    vctrl = vdd / 2
+    points = []
+    for _ in range(SEARCH_RUNS):
+        value = sample.frequency(band, vctrl, target, tag)
+        if abs(value / target - 1) < SEARCH_TOLERANCE:
+            return band, vctrl, value
+
+        # jump bands first when the middle of the window is far off
+        if not points and abs(math.log(target / value)) > BAND_JUMP:
+            band = min(CODES - 1, max(0, band + phases.band_step(value, target, BAND_RATIO)))
+            continue
+        points.append((vctrl, value))
+        if len(points) == 1:
+            following = vctrl + (target - value) / (KVCO_SHARE * value)
+        else:
+            following = phases.secant(points[-2], points[-1], target)
+
+        # Frequency falls as VCTRL rises, so a level under the window needs the next band up
+        if following < low or following > high:
+            step = 1 if following < low else -1
+            if not 0 <= band + step < CODES:
+                raise spice.SimulationError(f"{target / 1e6:.0f} MHz lies outside the bands at VCTRL {following:.3f} V")
+            band += step
+            vctrl = vdd / 2
+            points = []
+        else:
+            vctrl = following
+    raise spice.SimulationError(f"no band and VCTRL for {target / 1e6:.0f} MHz within {SEARCH_RUNS} runs")
+
+
+def measure_point(sample, band, vctrl, target, tag):
+    """Spacing, duty cycles, frequency and core phase from one run at 200 steps a cycle."""
+    vdd = sample.bench.vdd
+    cycle = 1 / target
+    stop = PRE_ROLL + (MEASURE_CYCLES + 1.5) * cycle
+    saved = f"{PHASE_NODES} {CORE_NODES} v(VREG)"
+    waves = sample.run(band, vctrl, saved, cycle / MEASURE_STEPS, stop, f"measure{tag or '_600'}")
+    t = waves["time"]
+    outputs = [waves[f"v(PH{k})"] for k in range(phases.PHASES)]
+    try:
+        error, index, period = phases.spacing_error(t, outputs, vdd / 2, PRE_ROLL)
+        duties = phases.duties(t, outputs, vdd / 2, PRE_ROLL)
+        angle = phases.core_phase(t, waves["v(N0)"], waves["v(N4)"], waves["v(N1)"], waves["v(N5)"], PRE_ROLL)
+        vreg = measure.mean(t, waves["v(VREG)"], PRE_ROLL, t[-1])
+    except measure.MeasurementError as problem:
+        raise spice.SimulationError(f"measuring run at {target / 1e6:.0f} MHz: {problem}") from None
+    frequency = 1 / period
+    print(f"measure {tag or '_600'}: worst spacing PH{index} to PH{(index + 1) % phases.PHASES}, "
+          f"{error * 1e12:+.2f} ps from T/8", flush=True)
+
+    spice.report(f"spacing_error{tag}_ps", abs(error) * 1e12)
+    spice.report(f"spacing_worst{tag}_index", index)
+    for duty in duties:
+        spice.report(f"duty{tag}_pct", 100 * duty)
+    spice.report(f"freq{tag}_mhz", frequency / 1e6)
+    spice.report(f"band{tag}", band)
+    spice.report(f"vctrl{tag}_v", vctrl)
+    spice.report(f"vreg{tag}_v", vreg)
+    spice.report(f"core_b{tag}_deg", angle)
+    if abs(frequency / target - 1) > MEASURE_TOLERANCE:
+        raise spice.SimulationError(f"the measuring run ran at {frequency / 1e6:.2f} MHz, not {target / 1e6:.0f} MHz")
+    if abs(angle - CORE_ANGLE) > CORE_BOUND:
+        raise spice.SimulationError(f"core B sits {angle:.2f} degrees after core A, not {CORE_ANGLE:.0f} "
+                                    f"within {CORE_BOUND:.0f}")
+
+
+def main():
+    bench = decks.Bench("phases")
+    if bench.corner not in START_BANDS:
+        raise spice.SimulationError(f"no start band for corner {bench.corner}")
+    sample = Sample(bench)
+    for target, tag in TARGETS:
+        print(f"phases at {target / 1e6:.0f} MHz: ring, eight buffers with phase loads, regulator", flush=True)
+        band, vctrl, _ = find_point(sample, target, START_BANDS[bench.corner][target], tag)
+        measure_point(sample, band, vctrl, target, tag)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.report("runs", sample.count)
+    spice.report("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, ValueError) as problem:
+        spice.fail(str(problem))
