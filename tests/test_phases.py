@@ -1,0 +1,252 @@
+"""Phase spacing, duty and core phase tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import phases as bench  # noqa: E402
+from strobe import spice  # noqa: E402
+from strobe.measure import MeasurementError  # noqa: E402
+from strobe.phases import (  # noqa: E402
+    band_step,
+    core_phase,
+    duties,
+    period,
+    secant,
+    spacing_error,
+    spacings,
+)
+
+F_OUT = 600e6
+PERIOD = 1 / F_OUT
+STEP = PERIOD / 400
+EDGE = 30e-12
+VDD = 1.2
+MID = VDD / 2
+PS = 1e-12
+CYCLES = 6
+
+
+def pulse_train(t, rises, high_time):
+    """Trapezoids whose mid-rail crossings sit exactly at rises and rises + high_time."""
+    points_t = [t[0]]
+    points_v = [0.0]
+    for rise in rises:
+        points_t += [rise - EDGE / 2, rise + EDGE / 2, rise + high_time - EDGE / 2, rise + high_time + EDGE / 2]
+        points_v += [0.0, VDD, VDD, 0.0]
+    points_t.append(t[-1])
+    points_v.append(0.0)
+    return np.interp(t, points_t, points_v)
+
+
+def eight_phases(offsets=None, duty=None, order=range(8)):
+    """Eight clocks 45 degrees apart, phase k moved by offsets[k] seconds and high for duty[k] of a period."""
+    offsets = offsets or {}
+    duty = duty or {}
+    t = np.arange(0, (CYCLES + 1) * PERIOD, STEP)
+    waves = []
+    for k in order:
+        first = PERIOD / 4 + k * PERIOD / 8 + offsets.get(k, 0.0)
+        rises = first + PERIOD * np.arange(CYCLES)
+        waves.append(pulse_train(t, rises, duty.get(k, 0.5) * PERIOD))
+    return t, waves
+
+
+def test_ideal_phases_have_no_spacing_error():
+    t, waves = eight_phases()
+    error, index, cycle = spacing_error(t, waves, MID, 0.0)
+    print(f"ideal: {error / PS:.4f} ps at spacing {index}, period {cycle / PS:.2f} ps")
+    assert abs(error) < 0.01 * PS
+    assert cycle == pytest.approx(PERIOD, rel=1e-6)
+
+
+@pytest.mark.parametrize("late, other, index, sign", [(3, 4, 2, +1), (4, 3, 4, -1)])
+def test_worst_spacing_in_both_orders(late, other, index, sign):
+    # PH(late) 5 ps late and PH(other) 2 ps late give spacing errors of 5, 3 and 2 ps, the 5 ps one worst
+    t, waves = eight_phases({late: 5 * PS, other: 2 * PS})
+    error, worst, _ = spacing_error(t, waves, MID, 0.0)
+    print(f"PH{late} +5 ps, PH{other} +2 ps: {error / PS:+.3f} ps at spacing {worst}")
+    assert worst == index
+    assert error == pytest.approx(sign * 5 * PS, abs=0.05 * PS)
+
+
+def test_early_edge_gives_a_negative_spacing_before_it():
+    t, waves = eight_phases({5: -6 * PS, 6: -2 * PS})
+    error, worst, _ = spacing_error(t, waves, MID, 0.0)
+    assert worst == 4
+    assert error == pytest.approx(-6 * PS, abs=0.05 * PS)
+
+
+def test_every_spacing_of_a_moved_phase():
+    t, waves = eight_phases({0: 7 * PS})
+    gaps, cycle, per_cycle = spacings(t, waves, MID, 0.0)
+    errors = (gaps - cycle / 8) / PS
+    print("spacing errors, ps:", " ".join(f"{e:+.3f}" for e in errors))
+    assert errors[0] == pytest.approx(-7, abs=0.05)
+    assert errors[7] == pytest.approx(+7, abs=0.05)
+    assert np.allclose(errors[1:7], 0, atol=0.05)
+    assert per_cycle.shape[1] == 8 and per_cycle.shape[0] >= CYCLES - 2
+
+
+def test_swapped_phases_read_as_a_quarter_period_back():
+    # PH1 and PH2 swapped: spacings of 2/8, -1/8 and 2/8 of a period
+    t, waves = eight_phases(order=[0, 2, 1, 3, 4, 5, 6, 7])
+    error, worst, _ = spacing_error(t, waves, MID, 0.0)
+    assert worst == 1
+    assert error == pytest.approx(-PERIOD / 4, rel=1e-3)
+
+
+def test_duty_of_each_phase():
+    t, waves = eight_phases(duty={3: 0.47, 6: 0.52})
+    values = duties(t, waves, MID, 0.0)
+    print("duty:", " ".join(f"{100 * d:.3f}" for d in values))
+    assert values[3] == pytest.approx(0.47, abs=1e-4)
+    assert values[6] == pytest.approx(0.52, abs=1e-4)
+    assert values[0] == pytest.approx(0.50, abs=1e-4)
+
+
+def test_inverted_phase_reads_the_complement_duty():
+    t, waves = eight_phases(duty={2: 0.45})
+    waves[2] = VDD - waves[2]
+    assert duties(t, waves, MID, 0.0)[2] == pytest.approx(0.55, abs=1e-4)
+
+
+def sine_cores(lag_degrees, cycles=CYCLES):
+    t = np.arange(0, cycles * PERIOD, STEP)
+    omega = 2 * math.pi * F_OUT
+    lag = math.radians(lag_degrees)
+    a_plus, a_minus = 0.45 + 0.4 * np.sin(omega * t), 0.45 - 0.4 * np.sin(omega * t)
+    b_plus, b_minus = 0.45 + 0.4 * np.sin(omega * t - lag), 0.45 - 0.4 * np.sin(omega * t - lag)
+    return t, a_plus, a_minus, b_plus, b_minus
+
+
+@pytest.mark.parametrize("lag", [45.0, 30.0, -45.0, 135.0])
+def test_core_phase_reads_lag_and_lead(lag):
+    t, *nodes = sine_cores(lag)
+    angle = core_phase(t, *nodes, 0.0)
+    print(f"core B at {lag:+.0f} degrees reads {angle:+.3f}")
+    assert angle == pytest.approx(lag, abs=0.1)
+
+
+def test_core_phase_needs_core_b_running():
+    t, a_plus, a_minus, _, _ = sine_cores(45.0)
+    with pytest.raises(MeasurementError, match="core B"):
+        core_phase(t, a_plus, a_minus, np.full_like(t, 0.45), np.full_like(t, 0.44), 0.0)
+
+
+def test_seven_phases_fail():
+    t, waves = eight_phases()
+    with pytest.raises(MeasurementError, match="8 needed"):
+        spacing_error(t, waves[:7], MID, 0.0)
+    with pytest.raises(MeasurementError, match="8 needed"):
+        duties(t, waves[:7], MID, 0.0)
+
+
+def test_a_stopped_phase_fails():
+    t, waves = eight_phases()
+    waves[5] = np.zeros_like(t)
+    with pytest.raises(MeasurementError, match="phase 5"):
+        spacing_error(t, waves, MID, 0.0)
+
+
+def test_a_start_past_the_record_fails():
+    t, waves = eight_phases()
+    with pytest.raises(MeasurementError):
+        spacing_error(t, waves, MID, t[-1] - PERIOD)
+
+
+def test_garbled_samples_fail():
+    t, waves = eight_phases()
+    waves[1] = waves[1].copy()
+    waves[1][100] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        spacing_error(t, waves, MID, 0.0)
+    with pytest.raises(MeasurementError, match="samples"):
+        spacing_error(t, [w[:-5] for w in waves], MID, 0.0)
+
+
+def test_period_needs_three_edges():
+    assert period([0.0, 1.0, 2.0, 3.0]) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        period([0.0, 1.0])
+
+
+@pytest.mark.parametrize("frequency, steps", [(580e6, 1), (650e6, -2), (600e6, 0), (450e6, 7)])
+def test_band_step_both_ways(frequency, steps):
+    assert band_step(frequency, 600e6, 1.045) == steps
+
+
+def test_band_step_rejects_a_dead_ring():
+    with pytest.raises(MeasurementError):
+        band_step(0.0, 600e6, 1.045)
+
+
+def test_secant_on_a_falling_line():
+    line = [(v, 700e6 - 200e6 * v) for v in (0.5, 0.6)]
+    assert secant(line[0], line[1], 590e6) == pytest.approx(0.55)
+    assert secant(line[1], line[0], 590e6) == pytest.approx(0.55)
+    with pytest.raises(MeasurementError):
+        secant(line[0], line[0], 590e6)
+
+
+class FakeSample:
+    """Bands 4.5% apart, f = 600 MHz at band 20 and 0.6 V, gain a share of f per volt."""
+
+    class Bench:
+        vdd = 1.2
+
+    def __init__(self, gain=-0.45):
+        self.bench = self.Bench()
+        self.gain = gain
+        self.calls = []
+
+    def frequency(self, band, vctrl, target, tag):
+        self.calls.append((band, vctrl))
+        return 600e6 * 1.045 ** (band - 20) * (1 + self.gain * (vctrl - 0.6))
+
+
+@pytest.mark.parametrize("start", [20, 14, 27])
+def test_search_finds_the_band_and_level(start):
+    sample = FakeSample()
+    band, vctrl, value = bench.find_point(sample, 600e6, start, "")
+    print(f"from band {start}: band {band}, {vctrl:.4f} V in {len(sample.calls)} runs")
+    assert abs(value / 600e6 - 1) < bench.SEARCH_TOLERANCE
+    assert 0.3 <= vctrl <= 0.9
+    assert len(sample.calls) <= bench.SEARCH_RUNS
+
+
+def test_search_steps_the_band_when_the_level_leaves_the_window():
+    # With a weak gain of -0.1 f per volt, band 21 needs VCTRL past VDD - 0.3 V, so band 20 follows at mid-window
+    sample = FakeSample(gain=-0.1)
+    band, vctrl, _ = bench.find_point(sample, 600e6, 21, "")
+    print("runs:", ", ".join(f"band {b} at {v:.3f} V" for b, v in sample.calls))
+    assert sample.calls[0] == (21, 0.6)
+    assert (20, 0.6) in sample.calls
+    assert band == 20 and vctrl == pytest.approx(0.6)
+
+
+def test_search_steps_the_band_up_when_the_level_falls_under_the_window():
+    sample = FakeSample(gain=-0.1)
+    band, _, _ = bench.find_point(sample, 600e6, 19, "")
+    assert band == 20
+
+
+def test_search_fails_outside_every_band():
+    with pytest.raises(spice.SimulationError):
+        bench.find_point(FakeSample(), 2e9, 31, "")
+
+
+def test_fingerprint_read_and_missing():
+    text = "\n".join(f"{name} = {value}" for name, value in zip(bench.FINGERPRINT, ("1.5e-03", "-2e-03")))
+    assert bench.fingerprint(text) == (1.5e-3, -2e-3)
+    with pytest.raises(spice.SimulationError, match="printed no"):
+        bench.fingerprint(text.splitlines()[0])
+    with pytest.raises(ValueError):
+        bench.fingerprint(text.replace("1.5e-03", "garbled"))
