@@ -2,6 +2,7 @@
 """Phases bench"""
 
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -41,12 +42,28 @@ CORE_BOUND = 5.0
 PHASE_NODES = " ".join(f"v(PH{k})" for k in range(phases.PHASES))
 CORE_NODES = "v(N0) v(N4) v(N1) v(N5)"
 
-# The kit draws mismatch as each session loads, from the header's seed. Two buffer devices are printed in every
-# session so that the runs of one sample can be checked to share one draw.
-FINGERPRINT = ("@n.xbuffer0.xm1a.nsg13_lv_pmos[delvto]", "@n.xbuffer5.xm4b.nsg13_lv_nmos[delvto]")
 
 
-def oscillator_deck(bench, band, vctrl, saved, step, stop, data):
+def fingerprint_names(netlist_text):
+    """Threshold shifts of the first PMOS and NMOS of the buffer, in two of its instances.
+
+    The kit draws mismatch as each session loads, from the header's seed. These values are printed in every
+    session so that the runs of one sample can be checked to share one draw.
+    """
+    match = re.search(r"^\.subckt\s+buffer\b.*?$(.*?)^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise spice.SimulationError("no buffer subcircuit in the cell netlist")
+    names = []
+    for kind, instance in (("pmos", 0), ("nmos", 5)):
+        devices = [line.split()[0].lower() for line in match.group(1).splitlines()
+                   if line.split() and line.split()[0][:1].lower() == "x" and f"sg13_lv_{kind}" in line.split()]
+        if not devices:
+            raise spice.SimulationError(f"the buffer holds no sg13_lv_{kind}")
+        names.append(f"@n.xbuffer{instance}.{devices[0]}.nsg13_lv_{kind}[delvto]")
+    return tuple(names)
+
+
+def oscillator_deck(bench, band, vctrl, saved, step, stop, data, names):
     return "\n".join([
         decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}"),
         ".control",
@@ -55,15 +72,15 @@ def oscillator_deck(bench, band, vctrl, saved, step, stop, data):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {saved}",
-        "print " + " ".join(FINGERPRINT),
+        "print " + " ".join(names),
         ".endc",
         ".end",
     ])
 
 
-def fingerprint(text):
+def fingerprint(text, names):
     values = []
-    for name in FINGERPRINT:
+    for name in names:
         for line in text.splitlines():
             words = line.split("=")
             if len(words) == 2 and words[0].strip().lower() == name.lower():
@@ -79,15 +96,16 @@ class Sample:
 
     def __init__(self, bench):
         self.bench = bench
+        self.names = fingerprint_names(bench.netlist)
         self.draw = None
         self.count = 0
 
     def run(self, band, vctrl, saved, step, stop, name):
         self.count += 1
         data = f"{name}.txt"
-        deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, data)
+        deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, data, self.names)
         _, text = spice.run(deck, self.bench.run_dir, name)
-        draw = fingerprint(text)
+        draw = fingerprint(text, self.names)
         if self.draw is None:
             self.draw = draw
         elif draw != self.draw:

@@ -243,10 +243,28 @@ def test_search_fails_outside_every_band():
         bench.find_point(FakeSample(), 2e9, 31, "")
 
 
+BUFFER = """.subckt buffer INP INN OUT VDD VSS
+XRB bias VSS VSS rppd w=0.5u l=40u b=0
+XMT tail bias VDD VDD sg13_lv_pmos w=4u l=0.5u
+XN1 mid d VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends buffer
+"""
+
+
+def test_fingerprint_names_from_the_buffer():
+    names = bench.fingerprint_names("* cells\n" + BUFFER)
+    assert names == ("@n.xbuffer0.xmt.nsg13_lv_pmos[delvto]", "@n.xbuffer5.xn1.nsg13_lv_nmos[delvto]")
+    with pytest.raises(spice.SimulationError, match="no buffer"):
+        bench.fingerprint_names(BUFFER.replace("buffer", "other"))
+    with pytest.raises(spice.SimulationError, match="nmos"):
+        bench.fingerprint_names(BUFFER.replace("sg13_lv_nmos", "sg13_lv_pmos"))
+
+
 def test_fingerprint_read_and_missing():
-    text = "\n".join(f"{name} = {value}" for name, value in zip(bench.FINGERPRINT, ("1.5e-03", "-2e-03")))
-    assert bench.fingerprint(text) == (1.5e-3, -2e-3)
+    names = bench.fingerprint_names(BUFFER)
+    text = "\n".join(f"{name} = {value}" for name, value in zip(names, ("1.5e-03", "-2e-03")))
+    assert bench.fingerprint(text, names) == (1.5e-3, -2e-3)
     with pytest.raises(spice.SimulationError, match="printed no"):
-        bench.fingerprint(text.splitlines()[0])
+        bench.fingerprint(text.splitlines()[0], names)
     with pytest.raises(ValueError):
-        bench.fingerprint(text.replace("1.5e-03", "garbled"))
+        bench.fingerprint(text.replace("1.5e-03", "garbled"), names)
