@@ -13,8 +13,8 @@ from strobe import decks, measure, phases, spice  # noqa: E402
 
 TARGETS = ((600e6, ""), (400e6, "_400"))
 
-# bands the logic chose on the schematic at N = 12 and N = 8 (model bench, CI run)
-START_BANDS = {"typical": {600e6: 19, 400e6: 12}, "slow": {600e6: 26, 400e6: 18}, "fast": {600e6: 12, 400e6: 6}}
+# bands that this bench found on the extracted ring, two samples at each corner
+START_BANDS = {"typical": {600e6: 16, 400e6: 10}, "slow": {600e6: 23, 400e6: 15}, "fast": {600e6: 10, 400e6: 5}}
 CODES = 32
 BAND_RATIO = 1.045
 KVCO_SHARE = -0.45
