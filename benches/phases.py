@@ -43,7 +43,6 @@ PHASE_NODES = " ".join(f"v(PH{k})" for k in range(phases.PHASES))
 CORE_NODES = "v(N0) v(N4) v(N1) v(N5)"
 
 
-
 def fingerprint_names(netlist_text):
     """Threshold shifts of the first PMOS and NMOS of the buffer, in two of its instances.
 
