@@ -57,10 +57,10 @@ OUT_BAR_N = NMOS_Y + DRIVER_FINGER / 2
 OUT_BAR_P = PMOS_Y + 1.2
 C_BAR = NMOS_Y + 0.5
 
-# Phase channel between the two rows of stages
-CHANNEL_EDGE = 5.6
-TRACK_PITCH = 0.8
-TRACK_FIRST = 2.4
+# Phase channel between the two rows of stages, a VSS shield on either side of every phase track
+CHANNEL_EDGE = 6.4
+TRACK_PITCH = 1.2
+TRACK_FIRST = 2.2
 COUPLER_X = (-5.6, -2.4, 2.4, 5.6)
 
 
@@ -180,6 +180,12 @@ def draw_half(d):
     d.wire(half, "Metal2", [(latch[1] + 0.08, OUT_BAR_P), (OUT_X, OUT_BAR_P)], width=0.3)
     res_bottom = RES_Y - 0.28
     d.wire(half, "Metal2", [(OUT_X, res_bottom), (OUT_X, RAIL_VSS[0] - 0.15)], width=0.3)
+
+    # Shield the output vertical from the next stage's with a VSS line on the half's outer edge, so that
+    # the outputs at the two ends of a row see the same neighbour as those in the middle.
+    shield_x = HALF_WIDTH + 0.2
+    d.via(half, 1, shield_x, RAIL_VSS[0] + 0.7, pads=(False, False))
+    d.wire(half, "Metal2", [(shield_x, RAIL_VSS[0] + 0.7), (shield_x, res_bottom)])
 
     # CTN switch, 4 um in two fingers, drains on the outer strips
     d.pcell(half, "nmos", {"w": "4u", "l": "0.26u", "ng": 2}, TUNE_N_X, NMOS_Y)
@@ -333,11 +339,11 @@ def draw_ring(d):
         d.wire(ring, "Metal2", [(x, y), (x, tracks[k])], width=0.3 if abs(y) >= CHANNEL_EDGE else WIRE)
         d.via(ring, 2, x, tracks[k], pads=(False, False))
 
-    # Shield both edges of each group of four tracks with a VSS track at the same pitch, so that every
-    # phase track has two neighbours at the same spacing.
-    ends = (-HALF_WIDTH - 0.1, STAGE_PITCH + HALF_WIDTH + 0.1)
+    # Put a VSS track on either side of every phase track, so that no phase couples to another in the
+    # channel and every phase track sees the same neighbours.
+    ends = (-HALF_WIDTH - 0.7, STAGE_PITCH + HALF_WIDTH + 0.7)
     for sign in (1, -1):
-        for y in (TRACK_FIRST - TRACK_PITCH, TRACK_FIRST + 4 * TRACK_PITCH):
+        for y in (TRACK_FIRST + (i - 0.5) * TRACK_PITCH for i in range(5)):
             d.wire(ring, "Metal3", [(ends[0], sign * y), (ends[1], sign * y)])
             for x in ends:
                 d.stack(ring, 1, 3, x, sign * y)
@@ -346,16 +352,17 @@ def draw_ring(d):
     for sign in (1, -1):
         d.box(ring, "NWell", ends[0] - 0.4, sign * (CHANNEL_EDGE + NWELL_Y[0]), ends[1] + 0.4, sign * (CHANNEL_EDGE + NWELL_Y[1]))
 
-    # VSS: both stage rails joined at the ends of the channel
-    for x in ends:
-        d.box(ring, "Metal1", x - 0.5, -CHANNEL_EDGE - 1.0, x + 0.5, CHANNEL_EDGE + 1.0)
-    d.label(ring, "Metal1", "VSS", ends[0], 0.0)
+    # Join both VSS rails at the ends of the channel. Keep the joins clear of the output verticals at the
+    # ends of the rows, which would otherwise see more VSS than the outputs in the middle.
+    d.box(ring, "Metal1", ends[0] - 0.5, -CHANNEL_EDGE - 1.0, ends[0] + 0.6, CHANNEL_EDGE + 1.0)
+    d.box(ring, "Metal1", ends[1] - 0.6, -CHANNEL_EDGE - 1.0, ends[1] + 0.5, CHANNEL_EDGE + 1.0)
+    d.label(ring, "Metal1", "VSS", ends[0], -3.0)
 
     # VREG: both rails to a Metal4 line on the right
     vreg_x = ends[1] + 1.0
     for sign in (1, -1):
         y = sign * (CHANNEL_EDGE + sum(RAIL_VREG) / 2)
-        d.box(ring, "Metal1", ends[1] - 0.5, y - 0.5, vreg_x + 0.5, y + 0.5)
+        d.box(ring, "Metal1", ends[1] - 0.8, y - 0.5, vreg_x + 0.5, y + 0.5)
         d.stack(ring, 1, 4, vreg_x, y)
     d.box(ring, "Metal4", vreg_x - 0.5, -(CHANNEL_EDGE + RAIL_VREG[1]), vreg_x + 0.5, CHANNEL_EDGE + RAIL_VREG[1])
     d.label(ring, "Metal4", "VREG", vreg_x, 0.0)
@@ -367,7 +374,7 @@ def draw_ring(d):
         d.wire(ring, "Metal3", [(vctrl_x, y), (-HALF_WIDTH, y)])
         d.via(ring, 3, vctrl_x, y)
     d.box(ring, "Metal4", vctrl_x - 0.3, -(CHANNEL_EDGE + VCTRL_Y) - 0.2, vctrl_x + 0.3, CHANNEL_EDGE + VCTRL_Y + 0.2)
-    d.label(ring, "Metal4", "VCTRL", vctrl_x, 0.0)
+    d.label(ring, "Metal4", "VCTRL", vctrl_x, 3.0)
     return ring
 
 
