@@ -70,8 +70,11 @@ let failures = 0
 
 * Run 150 ns at an 8 ps ceiling, then count 20 whole cycles after 100 ns
 * The ceiling gives 50 steps a cycle up to 2.5 GHz; the check below fails a faster ring.
+* Start from the held levels without an operating point (uic). With the phase nodes held, the
+* extracted ring's operating point fails gmin and source stepping at typical and fast, and the
+* transient operating point that follows had not ended after 20 minutes.
 save v(n0) v(n1) v(n4) v(n5)
-tran 8p 150n 0 8p
+tran 8p 150n 0 8p uic
 let d04 = v(n0) - v(n4)
 let d15 = v(n1) - v(n5)
 let period = 0
