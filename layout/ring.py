@@ -58,6 +58,11 @@ OUT_BAR_P = PMOS_Y + 1.2
 C_BAR = NMOS_Y + 0.5
 
 # Phase channel between the two rows of stages, a VSS shield on either side of every phase track
+# Every phase node carries the same wire: 37.0 um of Metal3 track and 10.0 um of Metal2 risers in the
+# channel (two from its stages and two from its couplers, whichever track it has), and in its stages a
+# 12.9 um Metal2 output vertical, 13.7 um of Metal2 drain bars, an 11.6 um Metal3 cross wire and a
+# 5.1 um Metal2 input riser. The cross wire's drop to the latch gate is 1.5 um on an OUTN node and
+# 0.5 um on an OUTP node, the one difference left.
 CHANNEL_EDGE = 6.4
 TRACK_PITCH = 1.2
 TRACK_FIRST = 2.2
