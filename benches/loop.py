@@ -44,6 +44,7 @@ CAP_STEP = 0.05
 CAP_WINDOW = 30e-9
 STOP_MARGIN = 1e-9
 VREG_DRIFT_LIMIT = 0.1e-3
+REUSE_LEVEL_LIMIT = 0.02
 
 # The ring alone wandered by 0.019% between 100 ns windows with VREG steady to 5 uV (loop bench, typical, schematic),
 # so VREG bounds the settling and the frequency limit catches only a gross drift.
@@ -142,32 +143,66 @@ def regulator_estimate(bench, band, v_preset):
     return estimate
 
 
-def settled_oscillator(bench, band, v_preset):
-    """Tuning curve, VCTRL capacitance and the regulator's running state, all at the settled preset level."""
-    vdd = bench.vdd
-    levels = tuning_levels(vdd, v_preset)
-    estimate = regulator_estimate(bench, band, v_preset)
-    settle = REGULATOR_SETTLE
-    deck, cap_edge = oscillator_deck(bench.header, bench.cells, vdd, band, v_preset, settle, levels, estimate)
-    print(f"oscillator: band {band} from the extrapolated regulator state, {settle * 1e9:.0f} ns at "
-          f"{v_preset:.4f} V, then {len(levels)} sweep levels", flush=True)
-    spice.run(deck, bench.run_dir, "oscillator")
-    t, ph0, vreg, current, gate, feedback = oscillator_waves(bench.run_dir / "oscillator.txt")
-    half = vdd / 2
+def reused_estimate(settle, band, v_preset):
+    """Running state of the regulator from the model bench's settling run, when that run held this band.
 
-    # judge the settling over two windows
+    The settling run holds the band at VDD/2 with the same marks as the start run, so its extrapolated state
+    serves the oscillator run when the pump's preset level lies close to VDD/2.
+    """
+    if not settle or settle.get("code") != band or abs(settle["level"] - v_preset) > REUSE_LEVEL_LIMIT:
+        return None
+    estimate = dict(settle["state"])
+    for key, value in estimate.items():
+        print(f"regulator {key}: {settle['first'][key]:.5f} V at the first mark of the settling run, "
+              f"limit {value:.5f} V", flush=True)
+    spice.report("start_vreg_move_mv", 1e3 * (estimate["VREG"] - settle["first"]["VREG"]))
+    return estimate
+
+
+def oscillator_drift(t, ph0, vreg, half, settle):
+    """VREG and ring frequency moves between the two windows before the sweep, in mV and percent."""
     early = (settle - 2 * DRIFT_WINDOW, settle - DRIFT_WINDOW)
     late = (settle - DRIFT_WINDOW, settle)
     f_early, f_late = (measure.frequency(t, ph0, half, *window) for window in (early, late))
     vreg_early, vreg_late = (measure.mean(t, vreg, *window) for window in (early, late))
-    frequency_drift = 100 * (f_late - f_early) / f_late
-    vreg_drift = vreg_late - vreg_early
-    spice.report("oscillator_vreg_drift_mv", vreg_drift * 1e3)
-    spice.report("oscillator_frequency_drift_pct", frequency_drift)
-    if abs(vreg_drift) > VREG_DRIFT_LIMIT or abs(frequency_drift) > FREQUENCY_DRIFT_LIMIT:
-        raise spice.SimulationError(f"the regulator had not settled after {settle * 1e9:.0f} ns: VREG moved "
-                                    f"{vreg_drift * 1e3:.3f} mV and the ring {frequency_drift:.3f} % "
-                                    f"over the last {DRIFT_WINDOW * 1e9:.0f} ns")
+    return 1e3 * (vreg_late - vreg_early), 100 * (f_late - f_early) / f_late, f_late
+
+
+def settled_oscillator(bench, band, v_preset, settle_run=None):
+    """Tuning curve, VCTRL capacitance and the regulator's running state, all at the settled preset level.
+
+    The regulator starts from the model bench's settling run when that run held this band, and from a start
+    run of its own otherwise or when the drift check fails on the reused state.
+    """
+    vdd = bench.vdd
+    levels = tuning_levels(vdd, v_preset)
+    settle = REGULATOR_SETTLE
+    half = vdd / 2
+    estimate = reused_estimate(settle_run, band, v_preset)
+    source = "the model bench's settling run"
+    for _ in range(2):
+        if estimate is None:
+            estimate = regulator_estimate(bench, band, v_preset)
+            source = "a start run"
+        deck, cap_edge = oscillator_deck(bench.header, bench.cells, vdd, band, v_preset, settle, levels, estimate)
+        print(f"oscillator: band {band} from the regulator state extrapolated from {source}, "
+              f"{settle * 1e9:.0f} ns at {v_preset:.4f} V, then {len(levels)} sweep levels", flush=True)
+        spice.run(deck, bench.run_dir, "oscillator")
+        t, ph0, vreg, current, gate, feedback = oscillator_waves(bench.run_dir / "oscillator.txt")
+
+        # judge the settling over two windows
+        vreg_drift, frequency_drift, f_late = oscillator_drift(t, ph0, vreg, half, settle)
+        spice.report("oscillator_vreg_drift_mv", vreg_drift)
+        spice.report("oscillator_frequency_drift_pct", frequency_drift)
+        settled = abs(vreg_drift) <= VREG_DRIFT_LIMIT * 1e3 and abs(frequency_drift) <= FREQUENCY_DRIFT_LIMIT
+        if settled:
+            break
+        problem = (f"the regulator had not settled after {settle * 1e9:.0f} ns: VREG moved {vreg_drift:.3f} mV "
+                   f"and the ring {frequency_drift:.3f} % over the last {DRIFT_WINDOW * 1e9:.0f} ns")
+        if source == "a start run":
+            raise spice.SimulationError(problem)
+        print(f"{problem}, so the oscillator starts again from a start run of its own", flush=True)
+        estimate = None
 
     # take the running state for the closed runs
     regulator = running_state(t, vreg, gate, feedback, settle - STATE_WINDOW, settle)
@@ -475,14 +510,15 @@ def calibrate(bench):
     """Band and pump code as the logic chooses them on the model at N = 12, with its parameter set."""
     from strobe import model
     from strobe.modelbench import model_bench
+    settle = {}
     try:
-        parameters, results = model_bench(bench)
+        parameters, results = model_bench(bench, record=settle)
     except model.ModelError as problem:
         raise spice.SimulationError(f"model run failed: {problem}")
     if N_TARGET not in results:
         raise spice.SimulationError(f"the model bench gave no calibration at N = {N_TARGET}")
     chosen = results[N_TARGET]
-    return {"band": int(chosen["band"]), "icp": int(chosen["icp"]), "parameters": parameters}
+    return {"band": int(chosen["band"]), "icp": int(chosen["icp"]), "parameters": parameters, "settle": settle}
 
 
 def whole_run(bench, calibration, band, icp_code, initial, v_preset, closed_run, started):
@@ -544,7 +580,8 @@ def main():
     spice.report("vpreset_v", v_preset)
 
     # tuning curve of the band with the regulator settled at the preset level
-    sweep, frequencies, c_ring, regulator, f_preset = settled_oscillator(bench, band, v_preset)
+    sweep, frequencies, c_ring, regulator, f_preset = settled_oscillator(bench, band, v_preset,
+                                                                         calibration["settle"])
     v_lock, kvco = lock_point(sweep, frequencies, target)
     spice.report("vlock_v", v_lock)
     spice.report("kvco_mhz_per_v", kvco / 1e6)

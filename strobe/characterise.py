@@ -59,6 +59,10 @@ SETTLE_WINDOW = 20e-9
 EARLY_WINDOW = 10e-9
 SETTLE_NOISE = 2e-4
 SETTLE_RATIO_LIMIT = 0.9
+SETTLE_FIT_START = 100e-9
+SETTLE_FIT_WINDOW = 50e-9
+SETTLE_SAVED = "v(PH0) v(VREG) v(xregulator.gate) v(xregulator.feedback_half)"
+REGULATOR_NODES = ("VREG", "gate", "feedback_half")
 
 
 class CharacterisationError(spice.SimulationError):
@@ -72,6 +76,15 @@ def window_levels(vdd):
     model's count difference and its Kvco near the lock voltage need no interpolation across the window.
     """
     return [vdd - 0.3, 5 * vdd / 8, vdd / 2, 3 * vdd / 8, 0.3]
+
+
+def gain_levels(vdd):
+    """VCTRL levels of the model's band table, the slowest first.
+
+    The search counts at VDD/2 and the gain count at the 3/8 and 5/8 presets, and the loop locks between
+    them, so the model reads no other level. Leaving out the window's ends cuts the table by a third.
+    """
+    return [5 * vdd / 8, vdd / 2, 3 * vdd / 8]
 
 
 def _expectation_lines(code, count):
@@ -106,11 +119,15 @@ def _timeline_lines(levels):
     return lines
 
 
-def _period_lines(name, start):
-    """Control lines that measure one period of PH0 from its first crossing after start, either edge."""
+def _period_lines(name, start, end):
+    """Control lines that measure one period of PH0 from its first crossing after start, either edge.
+
+    The period must end before the level does, so a ring slower than its prediction fails rather than
+    reads a period across the next VCTRL step.
+    """
     return ["let period = 0",
-            f"meas tran period trig v(PH0) val=$&half cross=1 from=$&{start} "
-            f"targ v(PH0) val=$&half cross=3 from=$&{start}",
+            f"meas tran period trig v(PH0) val=$&half cross=1 from=$&{start} to=$&{end} "
+            f"targ v(PH0) val=$&half cross=3 from=$&{start} to=$&{end}",
             f"let {name} = 0", "if period > 0", f"let {name} = 1/period", "end"]
 
 
@@ -175,7 +192,7 @@ def band_table_deck(header, cells, vdd, levels, charge_target=None):
         body += _expectation_lines(code, count) + _timeline_lines(levels)
         body.append("tran $&max_step $&stop_time")
         for k in range(count):
-            body += _period_lines(f"f{code}_{k}", f"start{k}")
+            body += _period_lines(f"f{code}_{k}", f"start{k}", f"edge{k + 1}" if k + 1 < count else "stop_time")
 
             # Keep the next code's prediction alive when a level gives no frequency
             body += [f"if f{code}_{k} <= 0", f"let f{code}_{k} = expect{k}", "let failures = failures + 1",
@@ -194,9 +211,14 @@ def band_table_deck(header, cells, vdd, levels, charge_target=None):
     return "\n".join(body)
 
 
-def band_table(header, cells, vdd, run_dir, charge_target=None):
-    """Tuning points, VREG and tap of every band code, and the ring's VCTRL capacitance when asked."""
-    levels = window_levels(vdd)
+def band_table(header, cells, vdd, run_dir, charge_target=None, levels=None):
+    """Tuning points, VREG and tap of every band code, and the ring's VCTRL capacitance when asked.
+
+    The levels default to the whole VCTRL window.
+    """
+    levels = window_levels(vdd) if levels is None else list(levels)
+    if len(levels) < 3 or any(later >= earlier for earlier, later in zip(levels, levels[1:])):
+        raise CharacterisationError("the band table needs three or more VCTRL levels, the slowest first")
     found, _ = spice.run(band_table_deck(header, cells, vdd, levels, charge_target), run_dir, "band_table")
     (failures,) = spice.need(found, "failures")
     curves, vregs, taps = [], [], []
@@ -602,11 +624,11 @@ def settle_deck(header, cells, vdd, code, level, expected_hz):
         # Loosen the truncation error check, because only ratios of frequencies from this one run are used
         ".options trtol=20",
         ".control",
-        "save v(PH0) v(VREG)",
+        f"save {SETTLE_SAVED}",
         f"tran {step:.4g} {SETTLE_MARKS[-1] + 3 / expected_hz:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata settle.txt v(PH0) v(VREG)",
+        f"wrdata settle.txt {SETTLE_SAVED}",
         ".endc",
         ".end",
     ])
@@ -641,16 +663,55 @@ def settling_ratio(t, ph0, vreg, vdd, expected_hz):
     marks = [_window_frequency(t, ph0, vdd / 2, mark - SETTLE_WINDOW, mark) for mark in SETTLE_MARKS]
     levels = [float(np.mean(vreg[(t >= mark - SETTLE_WINDOW) & (t <= mark)])) for mark in SETTLE_MARKS]
     early_vreg = float(np.mean(vreg[(t >= start) & (t <= start + EARLY_WINDOW)]))
-    return settled_value(*marks) / early, settled_value(*levels), early_vreg
+    settled_vreg = settled_value(*levels)
+    return settled_frequency(t, ph0, vreg, vdd / 2, settled_vreg) / early, settled_vreg, early_vreg
+
+
+def settled_frequency(t, ph0, vreg, level, settled_vreg):
+    """Ring frequency at the settled VREG, from a straight line through the frequency and VREG of each window.
+
+    The regulator is the run's only slow state, so the ring follows VREG. Three frequency marks are not
+    extrapolated, because the ring's timing wanders by up to 0.1 MHz between 20 ns windows, as much as the
+    regulator moves it between marks (model bench, typical corner, schematic).
+    """
+    edges = np.arange(SETTLE_FIT_START, SETTLE_MARKS[-1] + SETTLE_FIT_WINDOW / 2, SETTLE_FIT_WINDOW)
+    windows = list(zip(edges, edges[1:]))
+    frequencies = np.array([_window_frequency(t, ph0, level, a, b) for a, b in windows])
+    levels = np.array([measure.mean(t, vreg, a, b) for a, b in windows])
+    if np.ptp(levels) <= SETTLE_NOISE * abs(settled_vreg):
+        return float(np.mean(frequencies))
+    slope, intercept = np.polyfit(levels, frequencies, 1)
+    return float(intercept + slope * settled_vreg)
+
+
+def settled_state(t, columns):
+    """Regulator nodes extrapolated to their settled levels from the windows ending at each mark, and the
+    level of the first window."""
+    t = np.asarray(t, dtype=float)
+    state, first = {}, {}
+    for name, values in zip(REGULATOR_NODES, columns):
+        values = np.asarray(values, dtype=float)
+        samples = [measure.mean(t, values, mark - SETTLE_WINDOW, mark) for mark in SETTLE_MARKS]
+        try:
+            state[name] = measure.settled_value(*samples)
+        except measure.MeasurementError as problem:
+            raise CharacterisationError(f"{name} of the regulator does not settle: {problem}") from None
+        first[name] = samples[0]
+    return state, first
 
 
 def regulator_settling(header, cells, vdd, run_dir, code, level, expected_hz):
+    """Settled-over-early frequency ratio and VREG levels of one band, and the regulator's settled state."""
     spice.run(settle_deck(header, cells, vdd, code, level, expected_hz), run_dir, "settle")
     table = measure.read_wrdata(run_dir / "settle.txt")
     names = list(table)
-    if len(names) != 3:
-        raise CharacterisationError(f"settle.txt holds {len(names)} columns, expected time, PH0 and VREG")
-    return settling_ratio(table[names[0]], table[names[1]], table[names[2]], vdd, expected_hz)
+    if len(names) != 5:
+        raise CharacterisationError(f"settle.txt holds {len(names)} columns, expected time, PH0, VREG, "
+                                    "the pass gate and the feedback")
+    t = table[names[0]]
+    ratio, settled_vreg, early_vreg = settling_ratio(t, table[names[1]], table[names[2]], vdd, expected_hz)
+    state, first = settled_state(t, [table[name] for name in names[2:]])
+    return ratio, settled_vreg, early_vreg, {"code": code, "level": level, "state": state, "first": first}
 
 
 def window_schedule(ladder=WINDOW_LADDER):

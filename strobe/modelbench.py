@@ -33,13 +33,15 @@ def lock_point(levels, frequencies, target):
 
 
 def measure_parameters(bench):
-    """Every block measurement at the bench's corner, as the model's parameter set and the filter table."""
+    """Every block measurement at the bench's corner, as the model's parameter set and the filter table, and
+    the band, level and settled regulator state of the settling run."""
     run_dir, header, cells, vdd = bench.run_dir, bench.header, bench.cells, bench.vdd
     probe = vdd / 2
 
     # band table and ring input
     print("band table: regulator, ring, buffers and phase loads at every code", flush=True)
-    table = characterise.band_table(header, cells, vdd, run_dir, charge_target=characterise.CHARGE_TARGET_HZ)
+    table = characterise.band_table(header, cells, vdd, run_dir, charge_target=characterise.CHARGE_TARGET_HZ,
+                                    levels=characterise.gain_levels(vdd))
     spice.report("c_vctrl_ff", table["c_vctrl"] * 1e15)
     spice.report("c_vctrl_code", table["charge_code"])
 
@@ -90,7 +92,7 @@ def measure_parameters(bench):
     middle = len(table["levels"]) // 2
     print(f"regulator settling: band {code} held at {table['levels'][middle]:.3f} V for "
           f"{characterise.SETTLE_MARKS[-1] * 1e9:.0f} ns", flush=True)
-    ratio, settled_vreg, early_vreg = characterise.regulator_settling(
+    ratio, settled_vreg, early_vreg, settle = characterise.regulator_settling(
         header, cells, vdd, run_dir, code, table["levels"][middle], table["curves"][code][middle][1])
     spice.report("settle_correction_pct", 100 * (ratio - 1))
     spice.report("settle_vreg_shift_mv", 1e3 * (settled_vreg - early_vreg))
@@ -114,7 +116,7 @@ def measure_parameters(bench):
         "preset_levels": presets,
         "preset_tau_s": preset_tau,
     }
-    return parameters, (f, transimpedance)
+    return parameters, (f, transimpedance), settle
 
 
 def loop_figures(parameters, network, band, icp_code, n):
@@ -130,14 +132,17 @@ def loop_figures(parameters, network, band, icp_code, n):
             "bw_mhz": crossover / 1e6, "bw_3db_mhz": bandwidth / 1e6, "pm_deg": margin}
 
 
-def model_bench(bench, parameter_path=None, title=None):
+def model_bench(bench, parameter_path=None, title=None, record=None):
     """Measure the parameter set at this corner, then cold-start the model for every N.
 
-    With parameter_path the set is also written there, headed by the title line when one is given.
+    With parameter_path the set is also written there, headed by the title line when one is given. A record
+    dict receives the settling run's band, level and settled regulator state.
     """
     from strobe import model
 
-    parameters, network = measure_parameters(bench)
+    parameters, network, settle = measure_parameters(bench)
+    if record is not None:
+        record.update(settle)
     written = model.write_parameters(bench.run_dir / "model.params", parameters)
     print(f"parameters written to {written}", flush=True)
     if parameter_path is not None:

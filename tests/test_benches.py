@@ -220,3 +220,44 @@ def test_first_correction_against_the_free_ring(f_preset, first, second, drift_p
 def test_first_correction_needs_two_edges():
     with pytest.raises(spice.SimulationError):
         loop.first_correction([2e-9], 600e6)
+
+
+SETTLE_RUN = {"code": 19, "level": 0.6, "state": {"VREG": 0.8461, "gate": 0.3102, "feedback_half": 0.4230},
+              "first": {"VREG": 0.8470, "gate": 0.3097, "feedback_half": 0.4235}}
+
+
+def test_reused_estimate_takes_the_settling_run_of_the_same_band(capsys):
+    estimate = loop.reused_estimate(SETTLE_RUN, 19, 0.6021)
+    assert estimate == SETTLE_RUN["state"]
+    assert estimate is not SETTLE_RUN["state"]
+    assert "start_vreg_move_mv = -0.9" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("band, v_preset", [(18, 0.6021), (20, 0.6021), (19, 0.6210), (19, 0.5790)])
+def test_reused_estimate_refuses_another_band_or_level(band, v_preset):
+    assert loop.reused_estimate(SETTLE_RUN, band, v_preset) is None
+
+
+def test_reused_estimate_without_a_settling_run():
+    assert loop.reused_estimate({}, 19, 0.6) is None
+    assert loop.reused_estimate(None, 19, 0.6) is None
+
+
+def drifting_oscillator(drift_hz, drift_v, settle=400e-9):
+    import numpy as np
+    t = np.arange(0, settle + 1e-9, 5e-12)
+    frequency = 600e6 + drift_hz * t / settle
+    phase = np.cumsum(frequency) * 5e-12
+    return t, 0.6 + 0.6 * np.sin(2 * np.pi * phase), 0.8461 + drift_v * t / settle
+
+
+@pytest.mark.parametrize("drift_hz, drift_v", [(0.0, 0.0), (1.2e6, 0.4e-3), (-1.2e6, -0.4e-3)])
+def test_oscillator_drift_sign_and_size(drift_hz, drift_v):
+    settle = 400e-9
+    t, ph0, vreg = drifting_oscillator(drift_hz, drift_v, settle)
+    vreg_mv, frequency_pct, f_late = loop.oscillator_drift(t, ph0, vreg, 0.6, settle)
+    share = loop.DRIFT_WINDOW / settle
+    print(f"drift {vreg_mv:.4f} mV, {frequency_pct:.4f} %, last window {f_late / 1e6:.3f} MHz")
+    assert vreg_mv == pytest.approx(1e3 * drift_v * share, abs=2e-3)
+    assert frequency_pct == pytest.approx(100 * drift_hz * share / 600e6, abs=2e-3)
+    assert f_late == pytest.approx(600e6 + drift_hz * (1 - share / 2), rel=2e-5)

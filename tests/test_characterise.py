@@ -194,6 +194,66 @@ def test_band_table_levels_fall_from_the_slowest():
     assert 3 * VDD / 8 in levels and 5 * VDD / 8 in levels
 
 
+def test_gain_levels_are_the_presets_and_the_middle():
+    levels = characterise.gain_levels(VDD)
+    assert levels == pytest.approx([0.75, 0.6, 0.45])
+    assert levels[len(levels) // 2] == pytest.approx(VDD / 2)
+    assert characterise.gain_levels(1.26)[0] == pytest.approx(0.7875)
+
+
+def test_band_table_deck_of_the_gain_levels():
+    levels = characterise.gain_levels(VDD)
+    deck = characterise.band_table_deck("header.spice", "cells.spice", VDD, levels, charge_target=600e6)
+    assert "print f31_2" in deck and "f31_3" not in deck
+    assert "alter @vforce[pwl] = [ 0 0.7500 $&edge1 0.7500 $&edge1b 0.6000 $&edge2 0.6000 $&edge2b 0.4500 ]" in deck
+
+
+def test_band_table_periods_end_with_their_level():
+    deck = characterise.band_table_deck("header.spice", "cells.spice", VDD, characterise.gain_levels(VDD))
+    lines = [line for line in deck.splitlines() if line.startswith("meas tran period trig")]
+    assert len(lines) == characterise.CODES * 3
+    for k, end in enumerate(("edge1", "edge2", "stop_time")):
+        assert f"from=$&start{k} to=$&{end} targ" in lines[k]
+        assert lines[k].endswith(f"from=$&start{k} to=$&{end}")
+
+
+@pytest.mark.parametrize("levels", [[0.75, 0.6], [0.45, 0.6, 0.75], [0.75, 0.6, 0.6]])
+def test_band_table_refuses_bad_levels(tmp_path, levels):
+    with pytest.raises(CharacterisationError, match="three or more VCTRL levels"):
+        characterise.band_table("header.spice", "cells.spice", VDD, tmp_path, levels=levels)
+
+
+def regulator_record(finals, starts, tau=300e-9, stop=605e-9):
+    t = np.linspace(0, stop, 20000)
+    return t, [final + (start - final) * np.exp(-t / tau) for final, start in zip(finals, starts)]
+
+
+@pytest.mark.parametrize("finals, starts", [((0.8128, 0.31, 0.40), (0.8152, 0.30, 0.41)),
+                                            ((0.8152, 0.30, 0.41), (0.8128, 0.31, 0.40))])
+def test_settled_state_extrapolates_each_node(finals, starts):
+    t, columns = regulator_record(finals, starts)
+    state, first = characterise.settled_state(t, columns)
+    for name, final, start in zip(characterise.REGULATOR_NODES, finals, starts):
+        print(f"{name}: first {first[name]:.5f} V, limit {state[name]:.5f} V, true {final:.5f} V")
+        assert state[name] == pytest.approx(final, abs=2e-6)
+        mark = characterise.SETTLE_MARKS[0]
+        assert abs(first[name] - final) > 0.3 * abs(start - final) * np.exp(-mark / 300e-9)
+        assert np.sign(first[name] - final) == np.sign(start - final)
+
+
+def test_settled_state_rejects_a_growing_node():
+    t, columns = regulator_record((0.8128, 0.31, 0.40), (0.8152, 0.30, 0.41))
+    columns[1] = 0.30 + 0.01 * np.exp(t / 300e-9)
+    with pytest.raises(CharacterisationError, match="gate of the regulator does not settle"):
+        characterise.settled_state(t, columns)
+
+
+def test_settled_state_needs_the_whole_record():
+    t, columns = regulator_record((0.8128, 0.31, 0.40), (0.8152, 0.30, 0.41), stop=500e-9)
+    with pytest.raises(Exception, match="outside the data"):
+        characterise.settled_state(t, columns)
+
+
 def test_charge_node_is_the_zero_capacitor():
     netlist = (Path(__file__).resolve().parents[1] / "circuits" / "loop_filter.sp").read_text()
     assert characterise.charge_node(netlist) == "xfilter.zero_node"
@@ -243,6 +303,50 @@ def test_settling_ratio_of_a_drifting_clock(excess):
     assert ratio == pytest.approx(1 / early, abs=5e-5)
     assert settled_vreg == pytest.approx(0.8128, abs=2e-5)
     assert early_vreg > settled_vreg
+
+
+def jittered_clock(settled, excess, seed, jitter=1e-12, tau=250e-9, stop=605e-9):
+    """A clock that settles with VREG, each period moved by seeded random jitter, so its edges wander."""
+    rng = np.random.default_rng(seed)
+    edges = [0.0]
+    while edges[-1] < stop + 2e-9:
+        frequency = settled * (1 + excess * np.exp(-edges[-1] / tau))
+        edges.append(edges[-1] + 1 / frequency + rng.normal(0, jitter))
+    t = np.arange(0, stop, 5e-12)
+    phase = np.interp(t, edges, np.arange(len(edges)))
+    clock = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    vreg = 0.8055 + 0.0009 * np.exp(-t / tau)
+    return t, clock, vreg
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_settled_frequency_rides_out_the_wander(seed):
+    t, clock, vreg = jittered_clock(598.6e6, 0.0015, seed)
+    found = characterise.settled_frequency(t, clock, vreg, VDD / 2, 0.8055)
+    print(f"seed {seed}: settled {found / 1e6:.4f} MHz against 598.6000 MHz")
+    assert found == pytest.approx(598.6e6, abs=0.08e6)
+
+
+@pytest.mark.parametrize("excess", [0.0015, -0.0015])
+def test_settled_frequency_follows_vreg_either_way(excess):
+    t, clock, vreg = jittered_clock(598.6e6, excess, 5, jitter=0.0)
+    if excess < 0:
+        vreg = 0.8055 - 0.0009 * np.exp(-t / 250e-9)
+    found = characterise.settled_frequency(t, clock, vreg, VDD / 2, 0.8055)
+    assert found == pytest.approx(598.6e6, abs=0.01e6)
+    assert abs(found - characterise._window_frequency(t, clock, VDD / 2, 550e-9, 600e-9)) > 0.02e6
+
+
+def test_settled_frequency_of_a_steady_regulator():
+    t, clock, _ = jittered_clock(598.6e6, 0.0, 6, jitter=0.0)
+    found = characterise.settled_frequency(t, clock, np.full_like(t, 0.8055), VDD / 2, 0.8055)
+    assert found == pytest.approx(598.6e6, rel=1e-6)
+
+
+def test_settled_frequency_needs_edges():
+    t = np.linspace(0, 605e-9, 2000)
+    with pytest.raises(CharacterisationError, match="too few PH0 edges"):
+        characterise.settled_frequency(t, np.zeros_like(t), np.full_like(t, 0.8), VDD / 2, 0.8)
 
 
 def test_settling_ratio_needs_edges():

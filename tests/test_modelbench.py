@@ -136,7 +136,7 @@ def stand_in_model(results, written):
 
 def run_bench(monkeypatch, tmp_path, results, parameter_path=None):
     written = []
-    monkeypatch.setattr(modelbench, "measure_parameters", lambda bench: (parameter_set(), network()))
+    monkeypatch.setattr(modelbench, "measure_parameters", lambda bench: (parameter_set(), network(), {"code": 11}))
     monkeypatch.setitem(sys.modules, "strobe.model", stand_in_model(results, written))
     import strobe
     monkeypatch.setattr(strobe, "model", sys.modules["strobe.model"], raising=False)
