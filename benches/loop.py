@@ -19,7 +19,9 @@ F_REF = 50e6
 N_TARGET = 12
 PHASE_STEP = 2e-9
 PRE_ROLL = 100e-9
-CLOSED_RUN = 4.5e-6
+# Cut at 3.0, 3.5 and 4.5 us the typical settling run gave the same 0.820 us lock and a final error within 0.1 ps
+# (loop bench, schematic), so 3 us still holds the 1 us window after a lock up to 2 us.
+CLOSED_RUN = 3.0e-6
 TEN_CYCLES = 10
 CYCLE_TAIL = 5e-9
 SETTLE_WINDOW = 1e-6
@@ -32,7 +34,9 @@ POWER_WINDOW = 100e-9
 
 # tuning curve in the regulator's settled state
 START_RUN = 600e-9
-REGULATOR_SETTLE = 400e-9
+# From an extrapolated state the regulator moved 0.5 uV and the ring 0.004% between the windows ending at 200 and
+# 300 ns (loop bench, typical corner, schematic), against limits of 100 uV and 0.05%, so 300 ns is held.
+REGULATOR_SETTLE = 300e-9
 DRIFT_WINDOW = 100e-9
 STATE_WINDOW = 20e-9
 SWEEP_POINTS = 7
