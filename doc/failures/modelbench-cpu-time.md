@@ -31,6 +31,8 @@ with other runs, so the shares are wall minutes.
 | `signoff sim -j 1 signoff/pll.toml model --corner typical --at temp=27` | 11.6 (model part of the loop bench run) | 9.7 |
 | `signoff sim -j 1 signoff/pll.toml model --corner slow --at temp=125` | 11.8 (CI run of 870722b) | 8.3 |
 
+The VREG step run takes its time step from the fastest table point of codes 8 and 16, now at 3/8 of VDD instead of 0.3 V, so its ceiling rose by about 5% and vreg_tau_s moved from 926.9 to 932.4 ns at typical.
+
 The bench stays above its aim of about 5 CPU minutes. The table still costs 4.6 minutes, because every time step
 evaluates about 400 MOSFETs and 50 kit resistors at about 5 Newton iterations a step, with 60 to 110 steps a cycle
 set by the truncation error check (ngspice rusage on a hand-run deck of four codes, typical headers). Gear
