@@ -1,6 +1,8 @@
 # Design failures
 
 Each note here records one failure met while the blocks and benches were designed, with its cause and its fix or the
-reason it stays open. Every figure in these notes comes from a simulation of the schematic (the transistor netlists of
-circuits/ with their estimated wire loads) in the bench and at the corner that the note names, or from the model (the
-real-number SystemVerilog model in Icarus) where the note says so. None comes from an extracted layout.
+reason it stays open. Each figure comes from a simulation in the bench and at the corner that the note names. A note
+says where a figure comes from the extracted ring (the drawn ring of layout/ring.py, capacitance only, with the other
+blocks on their schematics), from the model (the real-number SystemVerilog model in Icarus) or from the jitter budget,
+which is an estimate. Otherwise the figure comes from the schematic, the transistor netlists of circuits/ with their
+estimated wire loads, and for the ring before it was drawn.

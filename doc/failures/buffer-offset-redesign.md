@@ -17,3 +17,15 @@ With the buffer's devices held free of mismatch one group at a time, the mirror 
 The mirror-less variant halved the phase-spacing error on the phases bench (8.1 to 11.5 ps over four slow-corner samples, against 15.0 to 27.6 ps for today's buffer), with duty cycles of 49.7 to 51.3%. Its resistor-loaded pair leaves both stage nodes at the same level whenever the inputs are equal, so the two output halves fight, and at 1.14 V the tail device leaves saturation for a common mode above about 0.3 V. A skew of 20 to 30% between its two load resistors removed the fight only for inputs near 0.25 V.
 
 Pelgrom's rule with the kit's coefficient (2.2 mV um for sg13_lv_pmos) puts about 1.1 um² of gate on each input device for 3 mV of pair offset, roughly 13 fF of input capacitance a pin, about three times today's load. Meeting the share therefore needs either that extra ring load, accepted and re-planned with the band table, or a first stage whose gate swing is bootstrapped. Either is open.
+
+Two more variants were run as netlists outside the project, through the mismatch bench with its measurement moved
+to cycles 40 to 43 so that the coupling settles (slow corner, three samples each). Both couple INP and INN through
+cap_cmim of 4 um by 4 um into inverters held at their own trip point by an rhigh resistor of about 290 kOhm, which
+removes the inverters' threshold mismatch, and keep today's two paths and shared output driver.
+
+| Variant | Delay spread at VREG 0.5 V | Delay spread at VREG 0.9 V | Result |
+|---|---|---|---|
+| One self-biased inverter an input (0.6 um and 1.5 um by 0.3 um) | 16.8 to 22.4 ps | 11.6 to 17.3 ps | No better than the mirror-less pair. The next inverter's trip point, set against a slow first-stage edge, keeps the mismatch |
+| The same with a second self-biased stage, coupled again through 3 um by 3 um | not run | 8.0 to 21.7 ps | No gain |
+
+With the mismatch turned off the same bench gave a spread of 0.01 ps, so the spread is all mismatch.
