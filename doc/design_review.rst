@@ -8,7 +8,8 @@ of the plan added the cases R2-1 to R2-5. The first closed loop was then reviewe
 waveforms, and that review added the cases 13 to 29, with the changes it made to the plan.
 
 Figures in the failing cases are the review's hand calculations, or figures of the schematic runs that it read.
-Figures in the other columns come from schematic runs or from the model, named where they are given.
+Figures in the other columns come from schematic runs, from the extracted ring or from the model, named where they
+are given. Jitter and phase noise figures are estimates.
 
 "Now" means that the test or run exists in this tree and is part of ``make test``. "Outside CI" names a make
 target whose results are recorded in ``doc/runs/``. "Planned" means that the part that carries the test is not
@@ -285,3 +286,41 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
      - None in the loop. The pump's reference is an rppd resistor of the filter's type, so Icp·R1 holds over the
        resistor corner, and the planted circuit fault shows the size of the effect.
      - Now: the planted pump fault against ``loop_bandwidth``.
+   * - W-5
+     - The drawn ring runs at 0.87 to 0.90 of its bare schematic (ring bench, ``signoff run signoff/ring.toml``),
+       not at the 0.45 to 0.8 that the plan allowed for, and the range bench on the first drawing ran 9 to 14% faster
+       than the schematic with its estimated wire loads. Each phase node carries 28.5 to 28.9 fF of extracted wire.
+     - Minor
+     - None needed. The top band stays at 917 MHz on the ring alone at the slow corner, so the band plan and the
+       gain calibration's target were kept.
+     - Now: ``ring_top`` of ``signoff/ring.toml`` and the range bench, both on the extracted ring.
+   * - W-6
+     - The phase buffer's input offset is 16 mV sigma at the slow corner. On the extracted ring the phases bench gives
+       8.5 to 42.8 ps of spacing error and 47.4 to 53.7% duty over 20 samples, while the ring alone, with the buffers
+       held free of mismatch, gives 3.3 to 4.6 ps. The current mirror gives about three times the pair's share,
+       because at a crossing near VREG/2 the PMOS pair and its tail have little headroom from a 1.14 V supply.
+     - Serious
+     - Open. Seven variants are recorded in ``doc/failures/buffer-offset-redesign.md``. Larger input devices need about
+       three times the ring node load, and the mirror-less pair raises the stopped-input current to about 1 mA.
+     - Now: ``phase_spacing`` and ``duty_cycle`` of the phases bench, and the ``buffer_offset`` bench.
+   * - W-7
+     - The jitter budget (an estimate) gives 9.02 ps at the slow corner on the extracted ring, of which the regulator's
+       output noise gives 7.98 ps against its 3 ps share. The free ring gives -101.0 dBc/Hz at 1 MHz against the
+       -105 dBc/Hz target, and VREG moves the ring by 1.59 GHz/V.
+     - Moderate
+     - The row and its stretch are met. A quieter error amplifier or a regulator loop slow against the PLL's
+       crossover would lower the largest share. The tap's RC filter would not, because the string and tap give about
+       6% of the noise power.
+     - Now: jitter bench, ``doc/phase_noise.png``.
+   * - W-8
+     - The model's band table reads one period within a few cycles of each VCTRL step, so its points scatter by 0.3
+       to 0.7% from code to code. Kvco at the lock point can move by about 12% and the pump code by one, and the model
+       agreement moved from 24.1% to 31.5% at typical on the schematic when the table was cut to three levels.
+     - Moderate
+     - Open. Each level must be read over more periods after a longer settle.
+     - Now: ``model_agreement`` of the loop bench.
+   * - W-9
+     - On the extracted ring the ring bench's operating point failed gmin and source stepping at typical and fast.
+     - Minor
+     - The ring bench starts from its held levels without an operating point.
+     - Now: the ring bench of ``signoff/ring.toml``.
