@@ -32,9 +32,13 @@ unit:
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
 # plots committed under doc/
+PLOT_RUN ?= the slow corner's jitter run of the last make signoff, extracted ring
+
 plots:
 	$(PYTHON) tools/plots.py
 	$(PYTHON) tools/cold_start_plot.py
+	$(PYTHON) tools/phase_noise_plot.py --run build/signoff/pll/spec/jitter/slow --title "$(PLOT_RUN)"
+	$(PYTHON_EXE) tools/ring_layout_plot.py
 
 clean:
 	rm -rf build

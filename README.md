@@ -101,7 +101,7 @@ packages of `requirements.txt`, and a copy of the locked limits in `signoff/pll.
 
 | Block | File | Ports |
 |---|---|---|
-| Ring oscillator | circuits/ring.sp | VREG VSS VCTRL N0..N7 |
+| Ring oscillator | circuits/ring.sp, drawn by layout/ring.py | VREG VSS VCTRL N0..N7 |
 | Phase buffer | circuits/buffer.sp | INP INN OUT VDD VSS |
 | Band regulator | circuits/regulator.sp | VDD VSS EN B0..B4 VREG |
 | Phase-frequency detector | circuits/pfd.sp | REF FB RSTB UP UPB DN DNB VDD VSS |
@@ -118,6 +118,20 @@ The lock window samples UP a fixed delay after each REF edge and DN the same del
 DN sample into the REF domain, and raises PHASE_OK when both samples were low. The delay is five kit delay cells and
 one shorter one, about 1.9 ns at the typical corner, so PHASE_OK stays high while the phase error lies within about
 ±1 ns (`make block BENCH=lock_window`, typical corner, schematic: 991 ps late and 994 ps early).
+
+The ring is the drawn block. `make layout` runs layout/ring.py with the KLayout Python module of `$PYTHON_EXE` and
+writes build/layout/ring.gds, which is never committed. The script places the kit's device PCells and draws every
+wire itself. One stage is drawn once and placed four times, core A above a channel of phase tracks and core B mirrored
+below it, with the coupler in the channel and a VSS track on each side of every phase track. signoff/ring.toml judges
+the layout on its own (DRC, LVS, extraction of capacitance and the ring_top row), and every bench of signoff/pll.toml
+simulates the extracted ring. doc/ring_layout.png shows the drawing.
+
+| Ring layout figure | Value | Source |
+|---|---|---|
+| Size | 41.2 µm by 65.0 µm, 2679 µm² | layout/ring.py |
+| Extracted wiring capacitance | 382 fF in all, 28.5 to 28.9 fF on each phase node | `signoff run signoff/ring.toml`, extracted |
+| Ring alone at VREG = VDD - 0.15 V, VCTRL = 0.3 V | 1356 / 917 / 1925 MHz at typical / slow / fast | ring bench, extracted |
+| Extracted over bare schematic | 0.886 / 0.874 / 0.902 (fast against an earlier deck of the same bench) | ring bench, extracted and `--schematic` |
 
 Behavioural stand-ins with the same ports are kept in benches/stand_ins/ for bring-up. They never appear in a
 sign-off run.
@@ -200,6 +214,8 @@ uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/co
 | range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL at five levels from 0.3 V to VDD - 0.3 V | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
 | model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, lock window, preset levels, VREG step), then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us |
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run, ten transistor cycles and the model's response from the same start | lock_us, power_mw, transistor_cycles, model_error_pct |
+| phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band and VCTRL for 600 MHz with short runs, then measures four cycles at 200 steps a cycle; the same at 400 MHz on a low band. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
+| jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
 | lock_window | PFD, pump, filter and lock window with FB stepped late and early, each side bisected to 2.4 ps. No row judges it, so `signoff run` leaves it out, and you run it with `make block BENCH=lock_window` | window_late_ps, window_early_ps |
 | logic | The self-checking bench of pll_ctrl around the model on the committed typical parameters, 20 cases, and the reset test | failures, cases, unknown_outputs |
 
@@ -220,6 +236,15 @@ count exactly N clock cycles in every FB period and correct the first cycle's er
 free ring's drift, and it gives power_mw. The model then runs from the same start, and model_error_pct is the
 largest difference of the two phase-error sequences over the ten cycles, as a share of the initial error.
 
+signoff/ring.toml has one bench, ring (benches/ring_top.sp): the extracted ring with VREG at VDD - 0.15 V through
+2 Ω, VCTRL at 0.3 V, every phase node loaded by its two buffer inputs, the divider (held in reset) or a dummy on each
+output, and a buf_8 and 50 fF on each output. It counts 20 whole cycles after 100 ns and prints high_mhz.
+
+The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient,
+so the bench combines the ring's impulse sensitivity with the device noise of `.noise` runs, assuming that every phase
+node has N0's sensitivity shifted by its own delay (kicks on N1 agreed within 0.7%), that the reference is clean, and
+that the pump's noise enters only during the PFD's reset pulse. The phase buffers' own edge noise is left out.
+
 Each block also has its own testbenches, benches/BLOCK_*.sp, written while it was designed. They run through
 `signoff sim` on runs/long.toml, a configuration outside signoff/ that includes the locked corners. Run one at one
 corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the sign-off.
@@ -235,8 +260,12 @@ BENCH=ring_start`, schematic). The other corners were not run with the regulator
 VREG is a fixed fraction of VDD, so a band chosen at one supply moves by about 10% in VREG between 1.14 V and 1.26 V,
 which the VCTRL window cannot follow. Recalibrate after a supply change.
 
-The regulator's output noise is 64 nV/√Hz at 100 kHz at the slow corner (regulator noise bench), above the 12 nV/√Hz
-that the jitter budget allows it.
+The regulator's output noise is 62.6 nV/√Hz at 100 kHz at the slow corner, and it gives 7.98 ps of the 9.02 ps
+estimate of the jitter bench (slow corner, extracted ring). The row is met, but the regulator is over its 3 ps share.
+
+The phase buffers' input offset is 16 mV sigma at the slow corner (buffer_offset bench), so phase spacing and duty
+cycle miss their rows over mismatch. With the buffers held free of mismatch the ring alone gives 3.3 to 4.6 ps.
+doc/failures/buffer-offset-redesign.md records the variants tried.
 
 The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that slope changes up to 1.8 times across
 VDD/2. The crossover therefore spreads from 1.21 to 2.46 MHz over corners and N, and at the fast process at 125 °C
@@ -255,7 +284,7 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 | `make loop-whole` | The loop bench with the whole transistor loop for 4.5 µs after closing, judged like the settling run (about two hours of CPU) |
 | `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
-| `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, and the model's cold start at N = 12 from tests/cases/model_typical.params |
+| `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source from the slow corner's jitter run, and the ring layout from build/layout/ring.gds |
 
 doc/runs/loop-whole.txt predates the preset start and the settled regulator of the loop bench, and was not run
 again.
