@@ -21,63 +21,35 @@ VCTRL lowers the frequency as it rises, so the pump's UP output discharges the f
 
 ## Results
 
-Each figure names the run that made it and its source. "Schematic" means the transistor netlists of circuits/ with
-their estimated wire loads, and "model" means the real-number model in Icarus with the parameters that the model
-bench measured on the schematic at the same corner. Nothing here comes from an extracted layout yet.
+The figures below come from `signoff run` in `.ci/run` on a clean clone of commit 947eac6 (74 minutes on 8 cores,
+exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only) with the other
+blocks on their schematics, although signoff's table labels each row "on the schematic". "Model" means the
+real-number model in Icarus with the parameters that the model bench measured at the same corner. The jitter figure is
+an estimate. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff,
+1.26 V, -40 °C, passives bcs). signoff/ring.toml ended SIGNOFF PASS and signoff/pll.toml SIGNOFF OPEN, with every
+failing row in `signoff/pending`. The three planted faults were caught.
 
-The figures below come from `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of commit 870722b. The corners
-are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives
-bcs). The relock row is judged at 125 °C at each process corner.
-
-| Row | Limit | Typical | Slow | Fast | Bench |
+| Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| range_low | at most 400 MHz | 151 MHz | 123 MHz | 228 MHz | range |
-| range_high | at least 600 MHz | 1292 MHz | 900 MHz | 1812 MHz | range |
-| band_overlap | at least 5% | 19.1% | 21.2% | 19.1% | range |
-| loop_bandwidth | 1 to 4 MHz | 1.36 to 2.22 MHz | 1.36 to 2.01 MHz | 1.72 to 2.13 MHz | model |
-| phase_margin | at least 50° | 60.5 to 62.4° | 63.6 to 64.3° | 59.1 to 60.2° | model |
-| relock (125 °C) | at most 5 µs | 2.03 to 2.11 µs | 2.03 to 2.03 µs | 2.03 to 2.11 µs | model |
-| power | at most 20 mW | 3.54 mW | (3.16 mW) | (4.20 mW) | loop |
-| lock | at most 5 µs | 0.82 µs | 0.88 µs | 0.60 µs | loop |
-| model_agreement | at most 20% | 24.1% | 33.7% | 24.4% | loop |
+| range_low | at most 400 MHz | 253.8 MHz | fast (133.4 at slow) | extracted ring | range |
+| range_high | at least 600 MHz | 957.3 MHz | slow (1948.9 at fast) | extracted ring | range |
+| band_overlap | at least 5% | 19.8% | typical | extracted ring | range |
+| jitter (stretch 11 ps) | at most 14 ps | 8.95 ps, regulator 7.96 ps, ring 3.33 ps | slow | estimate, extracted ring | jitter |
+| phase_spacing | at most 7 ps | 37.3 ps (6.5 to 37.3 over 20 samples) | slow | extracted ring | phases |
+| duty_cycle | 48 to 52% | 47.1 to 53.6%, 15 of 480 outside | every corner | extracted ring | phases |
+| loop_bandwidth | 1 to 4 MHz | 1.28 to 2.25 MHz | every corner and N | model | model |
+| phase_margin | at least 50° | 58.9° | fast | model | model |
+| relock (125 °C) | at most 5 µs | 2.11 µs | fast at 125 °C | model | model |
+| power | at most 20 mW | 3.50 mW | typical | extracted ring | loop |
+| lock | at most 5 µs | 1.0 µs at typical, 0.84 to 1.2 µs | every corner | settling run | loop |
+| model_agreement | at most 20% | 32.0% (22.1 to 32.0) | fast | model and transistors | loop |
+| ring_top | at least 600 MHz | 917 MHz (1356 typical, 1925 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 
-Power is a row at the typical corner only, so the other two figures are printed and not judged. The lock figures
-come from the settling run, with the PFD, pump and filter on transistors. The model agreement is missed, and
-`signoff/pending` gives the cause and the three recorded attempts.
-
-| Model bench, per N: band, pump code, crossover / closed-loop -3 dB bandwidth, phase margin | Typical | Slow | Fast |
-|---|---|---|---|
-| N = 8 | band 12, code 5, 1.92 / 3.02 MHz, 62.4° | band 18, code 5, 1.36 / 2.02 MHz, 63.6° | band 6, code 6, 2.13 / 3.42 MHz, 60.2° |
-| N = 9 | band 14, code 5, 2.09 / 3.35 MHz, 62.4° | band 20, code 5, 1.97 / 3.10 MHz, 64.3° | band 8, code 6, 1.72 / 2.68 MHz, 59.1° |
-| N = 10 | band 16, code 5, 1.36 / 2.05 MHz, 60.5° | band 22, code 5, 2.01 / 3.17 MHz, 64.3° | band 9, code 6, 1.95 / 3.09 MHz, 59.9° |
-| N = 11 | band 17, code 6, 2.22 / 3.62 MHz, 62.3° | band 24, code 5, 1.98 / 3.12 MHz, 64.3° | band 11, code 6, 1.72 / 2.67 MHz, 59.1° |
-| N = 12 | band 19, code 6, 1.50 / 2.28 MHz, 61.3° | band 26, code 5, 1.52 / 2.28 MHz, 64.2° | band 12, code 6, 1.99 / 3.16 MHz, 60.0° |
-
-| Other figure | Typical | Slow | Fast | Bench |
-|---|---|---|---|---|
-| Band chosen by the logic at N = 12 | 19 | 26 | 12 | model bench in loop |
-| Preset level and ring frequency there | 0.602 V, 599.4 MHz | 0.572 V, 598.9 MHz | 0.632 V, 588.7 MHz | loop, settled tuning curve |
-| Lock voltage and Kvco there | 0.599 V, -258 MHz/V | 0.569 V, -343 MHz/V | 0.579 V, -225 MHz/V | loop, settled tuning curve |
-| Pump code and current at N = 12 | 6, 43.6 µA | 5, 29.5 µA | 6, 55.1 µA | loop, pump at the lock voltage |
-| Pump up and down mismatch | 0.4% | 0.9% | -1.3% | loop, pump at the lock voltage |
-| Transistor run: FB periods of exactly 12 clocks | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
-| Transistor run: first cycle's correction against the free drift | -311 ps against 20 ps | -231 ps against 36 ps | -335 ps against 383 ps | loop, transistor run |
-| PFD reset pulse | 572 ps | 807 ps | 411 ps | model bench |
-| Lock window, FB late and early | 1000 and 1000 ps | 1400 and 1400 ps | 700 and 700 ps | model bench, ladder of ±50 ps |
-| Ring VCTRL capacitance | 107 fF | 84 fF | 119 fF | model bench |
-| Pump leakage into VCTRL, disabled | 0.022 nA | -0.014 nA | 0.044 nA | model bench |
-| VREG of code 0 and code 31 | 0.533 and 1.049 V | 0.509 and 0.998 V | 0.557 and 1.102 V | range |
-| Worst VREG error | 3.8 mV, code 31 | 5.4 mV, code 31 | 4.6 mV, code 31 | range |
-| Kvco of the bands, as a share of f per volt | -0.40 to -0.50 | -0.47 to -0.58 | -0.36 to -0.44 | range |
-| CPU minutes: range, model, loop | 7.2, 12.7, 35.5 | 6.8, 11.8, 29.1 | 6.9, 12.8, 41.6 | each bench |
-| Wall minutes: range, model, loop | 7, 13, 36 | 7, 12, 29 | 7, 13, 42 | file times of each run folder |
-
-The lock transient at the typical corner, with the settling run, the transistor cycles and the model, is in
-doc/lock_transient.png, the tuning curves are in doc/tuning_curves.png, and the model's cold start at N = 12 is in
-doc/cold_start.png (`make plots`). Phase noise and random jitter are not estimated yet.
-
-The rows that are not met, and the parts of the specification that are not built, are listed with their reasons in
-`signoff/pending`, which CI prints at the end of every run.
+The phases bench took about 1.0 CPU minute a sample (60 samples), the jitter bench about 6 CPU minutes at the slow
+corner, the model bench 10.5 to 12.5 CPU minutes a run (six runs) and the loop bench about 28 to 31 wall minutes a
+corner. The reference spur and the flow rows have no bench yet. The lock transient, tuning curves and cold start plots
+in doc/ predate the drawn ring. doc/phase_noise.png gives the jitter budget's phase noise by source and
+doc/ring_layout.png the layout (`make plots`).
 
 ## Using it
 
