@@ -46,7 +46,7 @@ failing row in `signoff/pending`. The three planted faults were caught.
 | ring_top | at least 600 MHz | 917 MHz (1356 typical, 1925 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 
 The phases bench took about 1.0 CPU minute a sample (60 samples), the jitter bench about 6 CPU minutes at the slow
-corner, the model bench 10.5 to 12.5 CPU minutes a run (six runs) and the loop bench about 28 to 31 wall minutes a
+corner, the model bench 10.5 to 12.5 CPU minutes a run (six runs) and the loop bench 28 to 35 wall minutes a
 corner. The reference spur and the flow rows have no bench yet. The lock transient, tuning curves and cold start plots
 in doc/ predate the drawn ring. doc/phase_noise.png gives the jitter budget's phase noise by source and
 doc/ring_layout.png the layout (`make plots`).
