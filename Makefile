@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
 SHELL := /bin/bash
 
-.PHONY: signoff test unit plots clean loop-whole settle block build layout
+.PHONY: signoff test unit plots clean loop-whole settle block build layout flow
 
 # sign-off and its table of results
 signoff:
@@ -22,6 +22,10 @@ build: layout
 
 layout:
 	$(PYTHON_EXE) layout/ring.py build/layout/ring.gds
+
+# control logic through the stock OpenROAD flow, under build/flow (the flow bench runs it in CI)
+flow:
+	$(PYTHON) flow/run.py
 
 # unit tests, then the whole sign-off, then the open items
 test: build unit signoff
@@ -39,6 +43,7 @@ plots:
 	$(PYTHON) tools/cold_start_plot.py
 	$(PYTHON) tools/phase_noise_plot.py --run build/signoff/pll/spec/jitter/slow --title "$(PLOT_RUN)"
 	$(PYTHON_EXE) tools/ring_layout_plot.py
+	$(PYTHON_EXE) tools/flow_layout_plot.py
 
 clean:
 	rm -rf build
