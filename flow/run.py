@@ -17,6 +17,7 @@ DESIGN = "pll_ctrl"
 PLATFORM = "ihp-sg13g2"
 VARIANT = "base"
 THREADS = 2
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CORNER_LIBS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -97,10 +98,11 @@ def folders(work):
 
 
 def run_flow(work):
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise ReportError("FLOW_HOME is not set")
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
+    if not (FLOW_HOME / "Makefile").is_file():
+        raise ReportError(f"no flow in {FLOW_HOME}")
+
+    # Stop at finish, because the flow's lvs target fails as installed.
+    command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
                f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={THREADS}", "finish"]
     log = work / "flow.log"
     print(f"running the flow, log in {log}", flush=True)
@@ -115,7 +117,7 @@ def run_flow(work):
 def time_corner(corner, results, work):
     env = dict(os.environ)
     env.update({
-        "CORNER_LIB": str(Path(os.environ["FLOW_HOME"]) / "platforms" / PLATFORM / "lib" / CORNER_LIBS[corner]),
+        "CORNER_LIB": str(FLOW_HOME / "platforms" / PLATFORM / "lib" / CORNER_LIBS[corner]),
         "FINAL_ODB": str(results / "6_final.odb"),
         "FINAL_SPEF": str(results / "6_final.spef"),
         "FLOW_SDC": str(FLOW / "constraint.sdc"),

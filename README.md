@@ -44,12 +44,16 @@ failing row in `signoff/pending`. The three planted faults were caught.
 | lock | at most 5 µs | 1.0 µs at typical, 0.84 to 1.2 µs | every corner | settling run | loop |
 | model_agreement | at most 20% | 32.0% (22.1 to 32.0) | fast | model and transistors | loop |
 | ring_top | at least 600 MHz | 917 MHz (1356 typical, 1925 fast) | slow | extracted ring | ring (signoff/ring.toml) |
+| flow_violations | at most 0 | 0 (routing 0, antenna 0) | slow and fast libraries | routed logic | flow |
+| setup_slack | at least 0 ns | 0.822 ns (6.055 at fast) | slow library | routed logic | flow |
+| hold_slack | at least 0 ns | 0.131 ns (0.163 at slow) | fast library | routed logic | flow |
 
 The phases bench took about 1.0 CPU minute a sample (60 samples), the jitter bench about 6 CPU minutes at the slow
 corner, the model bench 10.5 to 12.5 CPU minutes a run (six runs) and the loop bench 28 to 35 wall minutes a
-corner. The reference spur and the flow rows have no bench yet. The lock transient, tuning curves and cold start plots
-in doc/ predate the drawn ring. doc/phase_noise.png gives the jitter budget's phase noise by source and
-doc/ring_layout.png the layout (`make plots`).
+corner. The three flow rows come from `signoff sim signoff/pll.toml flow -j 1` on commit 4fc8ba0, outside the CI run,
+and are judged at the flow's own library corners (see Control logic layout). The reference spur has no bench yet.
+The lock transient, tuning curves and cold start plots in doc/ predate the drawn ring. doc/phase_noise.png gives the
+jitter budget's phase noise by source and doc/ring_layout.png the layout (`make plots`).
 
 ## Using it
 
@@ -159,6 +163,40 @@ BAND above 31, CURRENT above 15 and writes to COUNT, GAIN or address 7 are refus
 first two REF cycles after reset are lost to the reset synchroniser. The fb_clk domain holds only the counter, and
 the REF domain samples it through two flip-flops on the falling edge of REF.
 
+## Control logic layout
+
+`make flow` takes pll_ctrl through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform, with
+flow/config.mk and flow/constraint.sdc, and keeps all of the flow's work under build/flow. The flow repairs timing at
+the platform's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries, which bracket the supply range. flow/run.py
+then loads the final database with the flow's SPEF and the constraint file, one library at a time, and prints the
+figures. The constraints carry 5% early and late derates on cells and nets. The flow bench of signoff/pll.toml runs
+the same script in CI, so `make build` does not run the flow. The flow's `make lvs` fails as installed, so the script
+stops at the finish step and the routed logic has no LVS.
+
+| Clock or port | Constraint | Reason |
+|---|---|---|
+| ref_clk | 20 ns | 50 MHz reference |
+| fb_clk | 8.3 ns | 964 MHz, the highest ring frequency with the divider running (divider_need, typical corner, doc/runs/divider.md), divided by N = 8 |
+| ref_clk against fb_clk | asynchronous groups | The Gray count crosses through two flip-flops on the falling edge of REF |
+| reg_addr, reg_wdata, reg_we, standby, rst_n | input 0.5 to 4 ns after ref_clk | Host registers on the reference clock. standby and rst_n pass synchronisers |
+| reg_rdata | output, 6 ns before the next edge | Captured by the host on the next rising edge |
+| phase_ok | input 1.5 to 3.5 ns after ref_clk | The lock window's flip-flop samples about 1.9 ns after REF |
+| band, div_p, icp, reg_en, div_en, cp_en, preset, psel, lock | output, 5 ns before the next edge | The analog blocks act on the next REF edge |
+
+| Figure | Value |
+|---|---|
+| Cells, fill excluded | 2414 |
+| Core | 50,635 µm², placed at 60% utilisation, die 262.5 µm square |
+| Worst setup slack | 0.822 ns at the slow library, 6.055 ns at the fast one |
+| Worst hold slack | 0.131 ns at the fast library, 0.163 ns at the slow one |
+| Routing and antenna violations | 0 and 0 |
+| Run time | 12.9 CPU minutes, 7.5 minutes on two threads |
+
+These figures come from `signoff sim signoff/pll.toml flow -j 1` on commit 4fc8ba0, timed on the parasitics that the
+flow extracted from the routed layout. The tightest path runs from the falling-edge Gray sample to the calibration
+timer in half a reference period. The flow's final report shows no slew, capacitance or fanout violations.
+doc/flow_layout.png shows the routed block (`make plots`).
+
 ## Model
 
 The real-number model in model/ closes the loop around pll_ctrl in Icarus for cold start, calibration, standby and
@@ -190,6 +228,7 @@ uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/co
 | jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
 | lock_window | PFD, pump, filter and lock window with FB stepped late and early, each side bisected to 2.4 ps. No row judges it, so `signoff run` leaves it out, and you run it with `make block BENCH=lock_window` | window_late_ps, window_early_ps |
 | logic | The self-checking bench of pll_ctrl around the model on the committed typical parameters, 20 cases, and the reset test | failures, cases, unknown_outputs |
+| flow | pll_ctrl through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py), then the routed block timed on its extracted parasitics at the slow and fast libraries, one at a time. It runs once, and its rows are judged at the typical corner | violations, drc_violations, antenna_violations, setup_slack_ns, hold_slack_ns, cells, core_area_um2, cpu_minutes |
 
 The model bench runs six times in CI, because the relock row is judged at 125 °C at every process corner. The
 bandwidth and margin come from the linear loop on the fitted filter with the PFD's half-period sampling delay, the
@@ -256,7 +295,7 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 | `make loop-whole` | The loop bench with the whole transistor loop for 4.5 µs after closing, judged like the settling run (about two hours of CPU) |
 | `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
-| `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source from the slow corner's jitter run, and the ring layout from build/layout/ring.gds |
+| `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source from the slow corner's jitter run, the ring layout from build/layout/ring.gds, and the routed control logic from build/flow |
 
 doc/runs/loop-whole.txt predates the preset start and the settled regulator of the loop bench, and was not run
 again.
