@@ -10,6 +10,8 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/pll_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# Map the logic for fb_clk, the faster clock, rather than the first period in the SDC.
 export ABC_CLOCK_PERIOD_IN_PS = 8300
 
 # repair at both library corners

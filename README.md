@@ -50,7 +50,7 @@ failing row in `signoff/pending`. The three planted faults were caught.
 
 The phases bench took about 1.0 CPU minute a sample (60 samples), the jitter bench about 6 CPU minutes at the slow
 corner, the model bench 10.5 to 12.5 CPU minutes a run (six runs) and the loop bench 28 to 35 wall minutes a
-corner. The three flow rows come from `signoff sim signoff/pll.toml flow -j 1` on commit 4fc8ba0, outside the CI run,
+corner. The three flow rows come from `signoff sim signoff/pll.toml flow -j 1` on commit 03a3f1f, outside the CI run,
 and are judged at the flow's own library corners (see Control logic layout). The reference spur has no bench yet.
 The lock transient, tuning curves and cold start plots in doc/ predate the drawn ring. doc/phase_noise.png gives the
 jitter budget's phase noise by source and doc/ring_layout.png the layout (`make plots`).
@@ -190,9 +190,9 @@ stops at the finish step and the routed logic has no LVS.
 | Worst setup slack | 0.822 ns at the slow library, 6.055 ns at the fast one |
 | Worst hold slack | 0.131 ns at the fast library, 0.163 ns at the slow one |
 | Routing and antenna violations | 0 and 0 |
-| Run time | 12.9 CPU minutes, 7.5 minutes on two threads |
+| Run time | 13.0 CPU minutes, 8.5 minutes on two threads |
 
-These figures come from `signoff sim signoff/pll.toml flow -j 1` on commit 4fc8ba0, timed on the parasitics that the
+These figures come from `signoff sim signoff/pll.toml flow -j 1` on commit 03a3f1f, timed on the parasitics that the
 flow extracted from the routed layout. The tightest path runs from the falling-edge Gray sample to the calibration
 timer in half a reference period. The flow's final report shows no slew, capacitance or fanout violations.
 doc/flow_layout.png shows the routed block (`make plots`).
