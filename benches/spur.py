@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""Reference spur bench"""
+
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from strobe import characterise, decks, measure, spice, spur  # noqa: E402
+
+import jitter as jitter_bench  # noqa: E402
+import phases as phases_bench  # noqa: E402
+
+F_REF = 50e6
+PERIOD = 1 / F_REF
+DIVIDES = (12, 8)
+
+# tuning run on the ring at its band
+TUNING_STEPS = 50
+FIRST_HOLD = 16e-9
+LEVEL_HOLD = 12e-9
+LEVEL_WAIT = 4e-9
+KVCO_SPAN = 0.05
+CHARGE_STEP = 0.05
+CHARGE_CYCLES = 8
+
+# held loop runs
+# The step stays at 10 ps: with a 20 ps limit the time step collapsed at an FB falling edge at the typical corner.
+REF_START = 5e-9
+QUIET_BEFORE_EDGE = 1e-9
+RUN_STEP = 10e-12
+SEARCH_CYCLES = 6
+SEARCH_SKIP = 3
+SEARCH_STEPS = 6
+DRIFT_TOLERANCE = 1e-6
+FIRST_OFFSETS = (0.0, 20e-12)
+RIPPLE_CYCLES = 10
+RIPPLE_PERIODS = 6
+HARMONICS = 6
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+# Ring gain, gain count and VCTRL load
+
+def tuning_levels(vdd, v_lock):
+    """VCTRL levels of the tuning run: the two gain presets and two points either side of the lock voltage."""
+    return [5 * vdd / 8, v_lock + KVCO_SPAN, v_lock - KVCO_SPAN, 3 * vdd / 8]
+
+
+def tuning_deck(bench, band, v_lock, target, data):
+    levels = tuning_levels(bench.vdd, v_lock)
+    cycle = 1 / target
+    points = [f"0 {levels[0]:.4f}"]
+    edge = FIRST_HOLD
+    for previous, level in zip(levels, levels[1:]):
+        points += [f"{edge:.6g} {previous:.4f}", f"{edge + 50e-12:.6g} {level:.4f}"]
+        edge += LEVEL_HOLD
+    charge_edge = edge + CHARGE_CYCLES * cycle
+    points += [f"{edge:.6g} {levels[-1]:.4f}", f"{edge + 50e-12:.6g} {v_lock:.4f}",
+               f"{charge_edge:.6g} {v_lock:.4f}", f"{charge_edge + 50e-12:.6g} {v_lock + CHARGE_STEP:.4f}"]
+    stop = charge_edge + (CHARGE_CYCLES + 1) * cycle
+    step = cycle / TUNING_STEPS
+    deck = "\n".join([
+        decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"pwl({' '.join(points)})"),
+        ".control",
+        "save v(PH0) i(Vforce)",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} v(PH0) i(Vforce)",
+        ".endc",
+        ".end",
+    ])
+    windows = []
+    start = 0.0
+    for k in range(len(levels)):
+        hold = FIRST_HOLD if k == 0 else LEVEL_HOLD
+        windows.append((start + hold - (LEVEL_HOLD - LEVEL_WAIT), start + hold))
+        start += hold
+    return deck, levels, windows, edge, charge_edge, stop
+
+
+def ring_gain(bench, band, v_lock, target, n, tag):
+    """Kvco at the lock voltage, the gain count difference and pump code, and the ring's VCTRL capacitance."""
+    data = f"tuning{tag}.txt"
+    deck, levels, windows, settle_from, charge_edge, stop = tuning_deck(bench, band, v_lock, target, data)
+    spice.run(deck, bench.run_dir, f"tuning{tag}")
+    waves = measure.read_wrdata(bench.run_dir / data)
+    t, ph0, current = waves["time"], waves["v(PH0)"], waves["i(Vforce)"]
+    half = bench.vdd / 2
+    try:
+        frequencies = [measure.frequency(t, ph0, half, begin, end) for begin, end in windows]
+        held = measure.frequency(t, ph0, half, settle_from + LEVEL_WAIT, charge_edge)
+        stepped = measure.frequency(t, ph0, half, charge_edge + 1 / target, stop)
+        c_ring = spur.step_capacitance(t, current, charge_edge, (CHARGE_CYCLES - 2) / held,
+                                       CHARGE_CYCLES / stepped, CHARGE_STEP)
+    except measure.MeasurementError as problem:
+        raise spice.SimulationError(f"tuning run at N = {n}: {problem}") from None
+    for level, value in zip(levels, frequencies):
+        print(f"tuning N = {n}: VCTRL {level:.4f} V, {value / 1e6:.2f} MHz", flush=True)
+    kvco = (frequencies[1] - frequencies[2]) / (levels[1] - levels[2])
+    if kvco >= 0:
+        raise spice.SimulationError(f"Kvco of {kvco / 1e6:.1f} MHz/V at N = {n} does not fall with VCTRL")
+
+    # Count as the logic does, 1024 reference cycles at each preset
+    counts = [value / n * jitter_bench.GAIN_CYCLES / F_REF for value in (frequencies[3], frequencies[0])]
+    difference = int(counts[0]) - int(counts[1])
+    code = jitter_bench.pump_code(difference)
+    if not 10e-15 < c_ring < 5e-12:
+        raise spice.SimulationError(f"implausible VCTRL capacitance {c_ring:.3g} F at N = {n}")
+    return kvco, difference, code, c_ring
+
+
+# PFD, pump and filter held in lock
+
+def held_deck(bench, code, v_lock, c_ring, offset, cycles, data):
+    vdd = bench.vdd
+    width = PERIOD / 2 - 50e-12
+    levels = dict(decks.code_levels(0, 0, code), EN_CP=1)
+    node = characterise.charge_node(bench.netlist)
+    stop = REF_START + cycles * PERIOD
+    return "\n".join([
+        "* PFD, pump and filter held in lock",
+        decks.includes(bench.header, bench.cells, with_top=False),
+        "Vss VSS 0 dc 0",
+        f"Vdd VDD 0 dc {vdd}",
+        f"Vref ref_drive 0 pulse(0 {vdd} {REF_START:.6g} {decks.EDGE} {decks.EDGE} {width:.6g} {PERIOD:.6g})",
+        f"Rref ref_drive REF {decks.REF_SOURCE_OHMS}",
+        f"Vfb fb_drive 0 pulse(0 {vdd} {REF_START + offset:.6g} {decks.EDGE} {decks.EDGE} {width:.6g} {PERIOD:.6g})",
+        f"Rfb fb_drive FB {decks.REF_SOURCE_OHMS}",
+        decks.logic_sources(levels, vdd),
+        decks.top_instances(("pfd", "charge_pump", "loop_filter")),
+
+        # The ring's VCTRL input, measured on the running ring at this band
+        f"Cring VCTRL VSS {c_ring:.4g}",
+        f".ic v(VCTRL)={v_lock:.5f} v(PUMP)={v_lock:.5f} v({node})={v_lock:.5f}",
+        ".options method=trap klu",
+        ".control",
+        "save v(VCTRL)",
+        f"tran {RUN_STEP:.4g} {stop:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} v(VCTRL)",
+        ".endc",
+        ".end",
+    ])
+
+
+class HeldLoop:
+    def __init__(self, bench, code, v_lock, c_ring, tag):
+        self.bench, self.code, self.v_lock, self.c_ring, self.tag = bench, code, v_lock, c_ring, tag
+        self.runs = 0
+
+    def record(self, offset, cycles):
+        self.runs += 1
+        name = f"held{self.tag}_{self.runs}"
+        deck = held_deck(self.bench, self.code, self.v_lock, self.c_ring, offset, cycles, f"{name}.txt")
+        spice.run(deck, self.bench.run_dir, name)
+        waves = measure.read_wrdata(self.bench.run_dir / f"{name}.txt")
+        return waves["time"], waves["v(VCTRL)"]
+
+    def drift(self, offset):
+        t, vctrl = self.record(offset, SEARCH_CYCLES)
+        first = REF_START + SEARCH_SKIP * PERIOD - QUIET_BEFORE_EDGE
+        value = spur.drift_per_cycle(t, vctrl, first, PERIOD, SEARCH_CYCLES - SEARCH_SKIP)
+        print(f"held loop {self.tag}: FB {offset * 1e12:+.2f} ps after REF, VCTRL drift "
+              f"{value * 1e6:+.3f} uV a cycle", flush=True)
+        return value
+
+
+def spur_at(bench, target, n):
+    tag = f"_n{n}"
+    print(f"divide by {n}: band and lock voltage for {target / 1e6:.0f} MHz", flush=True)
+    sample = phases_bench.Sample(bench)
+    band, v_lock, found = phases_bench.find_point(sample, target, phases_bench.START_BANDS[bench.corner][target], tag)
+    kvco, difference, code, c_ring = ring_gain(bench, band, v_lock, target, n, tag)
+    print(f"divide by {n}: band {band}, lock at {v_lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, gain count {difference}, "
+          f"ICP code {code}, VCTRL load {c_ring * 1e15:.1f} fF", flush=True)
+
+    # Null the net charge, then record periodic ripple
+    loop = HeldLoop(bench, code, v_lock, c_ring, tag)
+    try:
+        offset, residual, _ = spur.null_offset(loop.drift, *FIRST_OFFSETS, SEARCH_STEPS, DRIFT_TOLERANCE)
+        t, vctrl = loop.record(offset, RIPPLE_CYCLES)
+        start = REF_START + (RIPPLE_CYCLES - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
+        amplitudes = spur.harmonic_amplitudes(t, vctrl, F_REF, start, RIPPLE_PERIODS, HARMONICS)
+        worst, harmonic, sidebands = spur.reference_spur(kvco, amplitudes, F_REF)
+    except measure.MeasurementError as problem:
+        raise spice.SimulationError(f"held loop at N = {n}: {problem}") from None
+    for k, (amplitude, sideband) in enumerate(zip(amplitudes, sidebands), start=1):
+        print(f"divide by {n}: ripple at {k * F_REF / 1e6:.0f} MHz {amplitude * 1e6:.3f} uV, sideband {sideband:.2f} dBc",
+              flush=True)
+
+    spice.report(f"n{n}_band", band)
+    spice.report(f"n{n}_vlock_v", v_lock)
+    spice.report(f"n{n}_freq_mhz", found / 1e6)
+    spice.report(f"n{n}_kvco_mhz_per_v", kvco / 1e6)
+    spice.report(f"n{n}_gain_count", difference)
+    spice.report(f"n{n}_icp_code", code)
+    spice.report(f"n{n}_vctrl_load_ff", c_ring * 1e15)
+    spice.report(f"n{n}_offset_ps", offset * 1e12)
+    spice.report(f"n{n}_drift_uv", residual * 1e6)
+    for k, amplitude in enumerate(amplitudes, start=1):
+        spice.report(f"n{n}_ripple{k}_uv", amplitude * 1e6)
+    spice.report(f"n{n}_spur_dbc", worst)
+    spice.report(f"n{n}_spur_harmonic", harmonic)
+    return worst
+
+
+def main():
+    bench = decks.Bench("spur")
+    if bench.corner not in phases_bench.START_BANDS:
+        raise spice.SimulationError(f"no start band for corner {bench.corner}")
+    worst = max(spur_at(bench, n * F_REF, n) for n in DIVIDES)
+    spice.report("ref_spur_dbc", worst)
+    spice.report("cpu_minutes", cpu_minutes())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, ValueError) as problem:
+        spice.fail(str(problem))

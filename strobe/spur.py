@@ -1,0 +1,135 @@
+"""Reference spur from VCTRL ripple"""
+
+import math
+
+import numpy as np
+
+from strobe.measure import MeasurementError, mean
+
+POINTS_PER_PERIOD = 512
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size < 4:
+        raise MeasurementError("the waveform needs at least four samples")
+    if v.shape != t.shape:
+        raise MeasurementError(f"the waveform has {v.size} values for {t.size} times")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("the waveform holds a value that is not a number")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("the waveform's time runs backwards")
+
+    # Keep the last value at a repeated time point, which ngspice writes at a breakpoint
+    unique = np.append(np.diff(t) > 0, True)
+    if unique.sum() < 4:
+        raise MeasurementError("the waveform needs at least four distinct times")
+    return t[unique], v[unique]
+
+
+def cycle_samples(t, v, first, period, count):
+    """Values of v at first + k * period for k = 0 .. count - 1."""
+    t, v = _waveform(t, v)
+    if period <= 0 or count < 2:
+        raise MeasurementError("cycle samples need a positive period and at least two cycles")
+    times = first + period * np.arange(count)
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasurementError(f"cycles from {times[0]:.4g} to {times[-1]:.4g} s lie outside the record")
+    return np.interp(times, t, v)
+
+
+def drift_per_cycle(t, v, first, period, count):
+    """Slope (V per cycle) of a straight line through v sampled once a cycle."""
+    samples = cycle_samples(t, v, first, period, count)
+    slope, _ = np.polyfit(np.arange(count), samples, 1)
+    return float(slope)
+
+
+def harmonic_amplitudes(t, v, f_ref, start, periods, harmonics):
+    """Peak amplitude (V) of v at f_ref, 2 f_ref, ... over whole periods from start, with its drift removed.
+
+    The straight line through the values at the period boundaries is taken out first, so a small residual
+    drift of the held loop does not leak into the harmonics.
+    """
+    t, v = _waveform(t, v)
+    if f_ref <= 0 or periods < 1 or harmonics < 1:
+        raise MeasurementError("harmonics need a positive frequency, a whole period and one harmonic")
+    if harmonics >= POINTS_PER_PERIOD // 2:
+        raise MeasurementError(f"at most {POINTS_PER_PERIOD // 2 - 1} harmonics")
+    period = 1 / f_ref
+    stop = start + periods * period
+    if start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise MeasurementError(f"{periods} periods from {start:.4g} s do not fit the record to {t[-1]:.4g} s")
+
+    # Resample evenly and take out the drift
+    grid = start + period * np.arange(periods * POINTS_PER_PERIOD + 1) / POINTS_PER_PERIOD
+    values = np.interp(grid, t, v)
+    boundaries = values[::POINTS_PER_PERIOD]
+    slope, offset = np.polyfit(np.arange(periods + 1), boundaries, 1)
+    values = values - (offset + slope * (grid - start) / period)
+
+    # Transform whole periods only
+    spectrum = np.fft.rfft(values[:-1]) / (periods * POINTS_PER_PERIOD)
+    return [float(2 * abs(spectrum[k * periods])) for k in range(1, harmonics + 1)]
+
+
+def sideband_dbc(kvco, amplitude, harmonic, f_ref):
+    """Narrowband FM sideband (dBc) at harmonic * f_ref from a VCTRL tone of peak amplitude (V)."""
+    if harmonic < 1 or f_ref <= 0 or kvco == 0:
+        raise MeasurementError("a sideband needs harmonic 1 or above, positive f_ref and nonzero Kvco")
+    if not (amplitude > 0 and math.isfinite(amplitude)):
+        raise MeasurementError(f"ripple amplitude {amplitude!r} is not positive")
+    deviation = abs(kvco) * amplitude
+    return 20 * math.log10(deviation / (2 * harmonic * f_ref))
+
+
+def reference_spur(kvco, amplitudes, f_ref):
+    """Worst sideband (dBc) over the harmonics, its harmonic number, and every sideband."""
+    if not amplitudes:
+        raise MeasurementError("no ripple amplitudes")
+    sidebands = [sideband_dbc(kvco, amplitude, k, f_ref) for k, amplitude in enumerate(amplitudes, start=1)]
+    worst = int(np.argmax(sidebands))
+    return sidebands[worst], worst + 1, sidebands
+
+
+def null_offset(drift, first, second, steps, tolerance):
+    """Offset at which drift(offset) crosses zero, by a fixed count of secant steps.
+
+    drift is called once a step. The answer is taken once a drift falls within tolerance, and a search that
+    never gets there fails.
+    """
+    if steps < 2 or tolerance <= 0 or first == second:
+        raise MeasurementError("the offset search needs two distinct starts, two steps and a tolerance")
+    points = []
+    offset = first
+    for step in range(steps):
+        value = drift(offset)
+        if not math.isfinite(value):
+            raise MeasurementError(f"drift at offset {offset:.4g} is not a number")
+        points.append((offset, value))
+        if abs(value) <= tolerance:
+            return offset, value, points
+        if step == 0:
+            offset = second
+            continue
+        (x1, y1), (x2, y2) = points[-2], points[-1]
+        if y1 == y2:
+            raise MeasurementError(f"equal drift at offsets {x1:.4g} and {x2:.4g} gives no slope")
+        offset = x2 - y2 * (x2 - x1) / (y2 - y1)
+    raise MeasurementError(f"drift still {points[-1][1]:.3g} after {steps} offsets, not within {tolerance:.3g}")
+
+
+def step_capacitance(t, current, edge, before, after, step_volts):
+    """Capacitance (F) that a source charges across a voltage step at edge.
+
+    current is the source's own branch current (negative while it charges the node), averaged over a window
+    before the edge and one after it. Each window should span whole oscillator cycles, so the gate current that
+    the running ring draws cancels.
+    """
+    if step_volts == 0 or before <= 0 or after <= 0:
+        raise MeasurementError("a capacitance needs a nonzero step and two windows")
+    t, current = _waveform(t, current)
+    held = mean(t, current, edge - before, edge) * after
+    charged = mean(t, current, edge, edge + after) * after
+    return (held - charged) / step_volts

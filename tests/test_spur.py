@@ -1,0 +1,165 @@
+"""Reference spur tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from strobe import spur  # noqa: E402
+from strobe.measure import MeasurementError  # noqa: E402
+
+F_REF = 50e6
+PERIOD = 1 / F_REF
+KVCO = -240e6
+
+
+def ripple(tones, periods=8, drift=0.0, points=4000):
+    """VCTRL at 0.6 V with tones {harmonic: peak volts} and a drift in volts a period."""
+    t = np.linspace(0, periods * PERIOD, points * periods + 1)
+    v = 0.6 + drift * t / PERIOD
+    for harmonic, amplitude in tones.items():
+        v = v + amplitude * np.sin(2 * np.pi * harmonic * F_REF * t + 0.3 * harmonic)
+    return t, v
+
+
+def test_known_tone_gives_known_sideband():
+    print("1 mV at 50 MHz with 240 MHz/V")
+    t, v = ripple({1: 1e-3})
+    amplitudes = spur.harmonic_amplitudes(t, v, F_REF, PERIOD, 6, 4)
+    assert amplitudes[0] == pytest.approx(1e-3, rel=1e-3)
+    assert max(amplitudes[1:]) < 1e-6
+
+    # 240e6 * 1e-3 / (2 * 50e6) = 2.4e-3
+    worst, harmonic, _ = spur.reference_spur(KVCO, amplitudes, F_REF)
+    assert harmonic == 1
+    assert worst == pytest.approx(20 * math.log10(2.4e-3), abs=0.02)
+    assert worst == pytest.approx(-52.40, abs=0.02)
+
+
+def test_harmonic_index_divides_the_deviation():
+    print("the same tone at 100 MHz gives a sideband 6 dB lower")
+    t, v = ripple({2: 1e-3})
+    amplitudes = spur.harmonic_amplitudes(t, v, F_REF, 0.0, 6, 4)
+    assert amplitudes[1] == pytest.approx(1e-3, rel=1e-3)
+    assert amplitudes[0] < 1e-6
+    worst, harmonic, _ = spur.reference_spur(KVCO, amplitudes, F_REF)
+    assert harmonic == 2
+    assert worst == pytest.approx(20 * math.log10(1.2e-3), abs=0.02)
+
+
+def test_drift_is_taken_out():
+    print("a drift of 50 uV a period leaves the 200 uV tone alone")
+    t, v = ripple({1: 200e-6}, drift=50e-6)
+    amplitudes = spur.harmonic_amplitudes(t, v, F_REF, PERIOD, 5, 3)
+    assert amplitudes[0] == pytest.approx(200e-6, rel=2e-3)
+    assert max(amplitudes[1:]) < 1e-7
+
+
+@pytest.mark.parametrize("order", [(1, 3), (3, 1)])
+def test_worst_sideband_in_both_orders(order):
+    print(f"unequal sidebands, larger at harmonic {order[1]}")
+    small, large = order
+    tones = {small: 100e-6, large: 3e-3}
+    t, v = ripple(tones)
+    amplitudes = spur.harmonic_amplitudes(t, v, F_REF, 0.0, 6, 4)
+    worst, harmonic, sidebands = spur.reference_spur(KVCO, amplitudes, F_REF)
+    assert harmonic == large
+    assert worst == max(sidebands)
+    assert worst == pytest.approx(20 * math.log10(240e6 * 3e-3 / (2 * large * F_REF)), abs=0.02)
+
+
+def test_worst_picks_the_larger_list_entry_in_both_orders():
+    print("sideband list in both orders")
+    first, _, _ = spur.reference_spur(KVCO, [1e-3, 1e-4], F_REF)
+    second, harmonic, _ = spur.reference_spur(KVCO, [1e-4, 4e-3], F_REF)
+    assert first == pytest.approx(-52.40, abs=0.02)
+    assert harmonic == 2
+    assert second == pytest.approx(20 * math.log10(240e6 * 4e-3 / (4 * F_REF)), abs=0.02)
+
+
+def test_sign_of_kvco_does_not_matter():
+    assert spur.sideband_dbc(-240e6, 1e-3, 1, F_REF) == spur.sideband_dbc(240e6, 1e-3, 1, F_REF)
+
+
+def test_drift_per_cycle():
+    print("a ramp of 3 uV a cycle under the ripple")
+    t, v = ripple({1: 1e-3, 2: 5e-4}, drift=3e-6)
+    assert spur.drift_per_cycle(t, v, 0.3 * PERIOD, PERIOD, 6) == pytest.approx(3e-6, rel=1e-3)
+
+
+def test_repeated_time_points_are_accepted():
+    t, v = ripple({1: 1e-3})
+    t = np.insert(t, 100, t[100])
+    v = np.insert(v, 100, v[100])
+    assert spur.harmonic_amplitudes(t, v, F_REF, 0.0, 6, 2)[0] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_null_offset_finds_the_root():
+    print("secant on a drift line through 12.5 ps")
+    calls = []
+
+    def drift(offset):
+        calls.append(offset)
+        return 1.1e-6 * (offset - 12.5e-12) / 1e-12 + 2e-9 * ((offset - 12.5e-12) / 1e-12) ** 2
+
+    offset, residual, points = spur.null_offset(drift, 0.0, 20e-12, 6, 1e-8)
+    assert offset == pytest.approx(12.5e-12, abs=0.05e-12)
+    assert abs(residual) <= 1e-8
+    assert len(points) == len(calls) <= 6
+
+
+def test_null_offset_fails_without_a_root():
+    with pytest.raises(MeasurementError):
+        spur.null_offset(lambda offset: 1e-6 + 1e-12 * math.sin(offset * 1e11), 0.0, 20e-12, 4, 1e-8)
+
+
+def test_null_offset_fails_on_a_flat_drift():
+    with pytest.raises(MeasurementError):
+        spur.null_offset(lambda offset: 5e-6, 0.0, 20e-12, 6, 1e-8)
+
+
+def test_step_capacitance():
+    print("120 fF charged by a 50 mV step over a periodic gate current")
+    t = np.linspace(0, 40e-9, 40001)
+    edge = 20e-9
+    cycle = 1 / 600e6
+    current = 2e-6 * np.sin(2 * np.pi * t / cycle)
+    current = current - np.where(t >= edge, 120e-15 * 0.05 / 1e-9 * np.exp(-(t - edge) / 1e-9), 0.0)
+    value = spur.step_capacitance(t, current, edge, 6 * cycle, 8 * cycle, 0.05)
+    assert value == pytest.approx(120e-15, rel=0.02)
+
+
+@pytest.mark.parametrize("case", ["empty", "nan", "short", "backwards", "lengths", "outside"])
+def test_garbled_waveforms_fail(case):
+    print(f"garbled waveform: {case}")
+    t, v = ripple({1: 1e-3})
+    periods = 6
+    if case == "empty":
+        t, v = np.array([]), np.array([])
+    elif case == "nan":
+        v = v.copy()
+        v[500] = np.nan
+    elif case == "short":
+        t, v = t[:3], v[:3]
+    elif case == "backwards":
+        t = t.copy()
+        t[500], t[501] = t[501], t[500]
+    elif case == "lengths":
+        v = v[:-10]
+    elif case == "outside":
+        periods = 9
+    with pytest.raises(MeasurementError):
+        spur.harmonic_amplitudes(t, v, F_REF, 0.0, periods, 4)
+
+
+def test_missing_ripple_fails():
+    with pytest.raises(MeasurementError):
+        spur.reference_spur(KVCO, [], F_REF)
+    with pytest.raises(MeasurementError):
+        spur.reference_spur(KVCO, [0.0, 1e-3], F_REF)
+    with pytest.raises(MeasurementError):
+        spur.sideband_dbc(0.0, 1e-3, 1, F_REF)
