@@ -43,11 +43,14 @@ failing row in `signoff/pending`. The three planted faults were caught.
 | power | at most 20 mW | 3.50 mW | typical | extracted ring | loop |
 | lock | at most 5 µs | 1.0 µs at typical, 0.84 to 1.2 µs | every corner | settling run | loop |
 | model_agreement | at most 20% | 32.0% (22.1 to 32.0) | fast | model and transistors | loop |
+| reference_spur | at most -35 dBc | -55.6 dBc (N = 12), -57.6 at fast, -58.8 at typical | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
 | ring_top | at least 600 MHz | 917 MHz (1356 typical, 1925 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 
 The phases bench took about 1.0 CPU minute a sample (60 samples), the jitter bench about 6 CPU minutes at the slow
 corner, the model bench 10.5 to 12.5 CPU minutes a run (six runs) and the loop bench 28 to 35 wall minutes a
-corner. The reference spur and the flow rows have no bench yet. The lock transient, tuning curves and cold start plots
+corner. The reference_spur row was not in that run. Its figures come from `signoff sim signoff/pll.toml spur
+--corner X -j 1` at each corner on this bench as committed (spur bench below), and the bench took 7.5 to 7.8 CPU
+minutes a corner. The flow rows have no bench yet. The lock transient, tuning curves and cold start plots
 in doc/ predate the drawn ring. doc/phase_noise.png gives the jitter budget's phase noise by source and
 doc/ring_layout.png the layout (`make plots`).
 
@@ -188,6 +191,7 @@ uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/co
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run, ten transistor cycles and the model's response from the same start | lock_us, power_mw, transistor_cycles, model_error_pct |
 | phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band and VCTRL for 600 MHz with short runs, then measures four cycles at 200 steps a cycle; the same at 400 MHz on a low band. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
 | jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
+| spur | At 600 MHz (N = 12) and 400 MHz (N = 8): the band and lock voltage from the phases bench's short runs, then one run of the regulator, extracted ring, buffers and phase loads with VCTRL stepped to 5/8 of VDD, 50 mV either side of the lock voltage and 3/8 of VDD, and a 50 mV step at the lock voltage. That run gives Kvco at the lock voltage, the gain count and so the pump code that the logic would set, and the ring's VCTRL capacitance. The PFD, pump and filter then run on transistors with REF and FB at 50 MHz from pulse sources through 200 Ω with 50 ps edges and the ring's VCTRL input as a capacitor of the measured value. FB's offset from REF is found by a secant on VCTRL's drift a cycle (at most six runs of six cycles, to 1 µV a cycle), and a ten-cycle run at that offset gives the ripple of the last six cycles | ref_spur_dbc, and per N the spur, Kvco, gain count, pump code, offset, residual drift and the ripple at 50 to 300 MHz |
 | lock_window | PFD, pump, filter and lock window with FB stepped late and early, each side bisected to 2.4 ps. No row judges it, so `signoff run` leaves it out, and you run it with `make block BENCH=lock_window` | window_late_ps, window_early_ps |
 | logic | The self-checking bench of pll_ctrl around the model on the committed typical parameters, 20 cases, and the reset test | failures, cases, unknown_outputs |
 
@@ -212,6 +216,25 @@ signoff/ring.toml has one bench, ring (benches/ring_top.sp): the extracted ring 
 2 Ω, VCTRL at 0.3 V, every phase node loaded by its two buffer inputs, the divider (held in reset) or a dummy on each
 output, and a buf_8 and 50 fF on each output. It counts 20 whole cycles after 100 ns and prints high_mhz.
 
+The spur bench takes each harmonic k of the ripple (peak amplitude A_k, drift removed) as narrowband FM of the ring
+and gives its sideband as 20·log10(|Kvco|·A_k / (2·k·50 MHz)). Each harmonic is a separate line at its own offset
+from the carrier, so ref_spur_dbc is the worst line over the first six harmonics and both N, not their sum. The
+first harmonic is the worst at every corner. The ring's VCTRL input is a capacitor rather than the running ring,
+because the held loop costs about 4 CPU minutes a simulated microsecond and the whole transistor loop about 30. The
+running ring's own gate current into VCTRL is therefore left out.
+
+| Corner | N | Band | Lock voltage | Kvco | Gain count | Pump code | FB after REF | Ripple at 50 MHz | Spur |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 12 | 18 | 0.659 V | -237 MHz/V | 144 | 5 | 14.8 ps | 437 µV | -59.7 dBc |
+| typical | 8 | 10 | 0.511 V | -231 MHz/V | 146 | 5 | 48.0 ps | 496 µV | -58.8 dBc |
+| slow | 12 | 23 | 0.452 V | -260 MHz/V | 141 | 5 | 64.5 ps | 638 µV | -55.6 dBc |
+| slow | 8 | 15 | 0.444 V | -224 MHz/V | 159 | 4 | 68.2 ps | 604 µV | -57.4 dBc |
+| fast | 12 | 10 | 0.494 V | -312 MHz/V | 124 | 6 | 44.1 ps | 422 µV | -57.6 dBc |
+| fast | 8 | 5 | 0.684 V | -160 MHz/V | 140 | 5 | 12.2 ps | 361 µV | -64.8 dBc |
+
+The table comes from `signoff sim signoff/pll.toml spur --corner X -j 1` at each corner, with the extracted ring in
+the tuning runs and the PFD, pump and filter on their schematics. The measured VCTRL load of the ring is 106 to 125 fF.
+
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the bench combines the ring's impulse sensitivity with the device noise of `.noise` runs, assuming that every phase
 node has N0's sensitivity shifted by its own delay (kicks on N1 agreed within 0.7%), that the reference is clean, and
@@ -220,6 +243,17 @@ that the pump's noise enters only during the PFD's reset pulse. The phase buffer
 Each block also has its own testbenches, benches/BLOCK_*.sp, written while it was designed. They run through
 `signoff sim` on runs/long.toml, a configuration outside signoff/ that includes the locked corners. Run one at one
 corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the sign-off.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and its row must then fail.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| logic_slip_bound.patch | The lock detector takes a move of three counts as a slip, not two | logic_bench |
+| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about three times its current | loop_bandwidth |
+| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of about 3.6 ns each cycle | reference_spur (-18.5 dBc at typical, SLOWFAULT) |
+| layout_coupler_source.patch | One coupler source drawn to the wrong phase track | lvs of signoff/ring.toml |
 
 ## Known limitations
 
