@@ -247,12 +247,14 @@ corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and its row must then fail.
+The figures of the pump sink-unit fault come from `signoff sim signoff/pll.toml spur --corner X -j 1` on a patched
+copy at each corner (extracted ring, schematic PFD, pump and filter).
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | logic_slip_bound.patch | The lock detector takes a move of three counts as a slip, not two | logic_bench |
 | circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about three times its current | loop_bandwidth |
-| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of about 3.6 ns each cycle | reference_spur (-18.5 dBc at typical, SLOWFAULT) |
+| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-18.5, -20.2 and -13.2 dBc at typical, slow and fast) |
 | layout_coupler_source.patch | One coupler source drawn to the wrong phase track | lvs of signoff/ring.toml |
 
 ## Known limitations
