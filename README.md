@@ -49,7 +49,7 @@ failing row in `signoff/pending`. The three planted faults were caught.
 The phases bench took about 1.0 CPU minute a sample (60 samples), the jitter bench about 6 CPU minutes at the slow
 corner, the model bench 10.5 to 12.5 CPU minutes a run (six runs) and the loop bench 28 to 35 wall minutes a
 corner. The reference_spur row was not in that run. Its figures come from `signoff sim signoff/pll.toml spur
---corner X -j 1` at each corner on this bench as committed (spur bench below), and the bench took 7.5 to 7.8 CPU
+--corner X -j 1` at each corner on this bench as committed (spur bench below), and the bench took 7.5 to 8.0 CPU
 minutes a corner. The flow rows have no bench yet. The lock transient, tuning curves and cold start plots
 in doc/ predate the drawn ring. doc/phase_noise.png gives the jitter budget's phase noise by source and
 doc/ring_layout.png the layout (`make plots`).
