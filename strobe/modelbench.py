@@ -32,16 +32,20 @@ def lock_point(levels, frequencies, target):
         f"{target / 1e6:.1f} MHz lies outside the band ({points[-1][1] / 1e6:.1f} to {points[0][1] / 1e6:.1f} MHz)")
 
 
-def measure_parameters(bench):
+def measure_parameters(bench, levels=None):
     """Every block measurement at the bench's corner, as the model's parameter set and the filter table, and
-    the band, level and settled regulator state of the settling run."""
+    the band, level and settled regulator state of the settling run.
+
+    The band table is read at the gain count's three levels unless other levels are given, the slowest first.
+    """
     run_dir, header, cells, vdd = bench.run_dir, bench.header, bench.cells, bench.vdd
     probe = vdd / 2
+    levels = characterise.gain_levels(vdd) if levels is None else levels
 
     # band table and ring input
     print("band table: regulator, ring, buffers and phase loads at every code", flush=True)
     table = characterise.band_table(header, cells, vdd, run_dir, charge_target=characterise.CHARGE_TARGET_HZ,
-                                    levels=characterise.gain_levels(vdd))
+                                    levels=levels)
     spice.report("c_vctrl_ff", table["c_vctrl"] * 1e15)
     spice.report("c_vctrl_code", table["charge_code"])
 
