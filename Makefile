@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
 SHELL := /bin/bash
 
-.PHONY: signoff test unit plots clean loop-whole settle block build layout
+.PHONY: signoff test unit plots clean loop-whole settle block build layout drift datasheet
 
 # sign-off and its table of results
 signoff:
@@ -71,3 +71,33 @@ block:
 	@test -n "$(BENCH)" || { echo "name a bench: make block BENCH=ring_tune"; exit 1; }
 	signoff sim $(LONG) $(BENCH) --corner $(CORNER) -j 1
 	@grep -h " = " build/signoff/long.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/run.log
+
+# Calibrated at the fast corner's 1.26 V and -40 C, then ramped on the model to 125 C and 1.14 V without a
+# recalibration. Each end's measurement is kept under build/drift and reused while it is there.
+DRIFT := build/drift
+DRIFT_CALIBRATION := signoff sim $(LONG) drift --corner fast --at temp=-40 --at vdd=1.26 -j 1 --out $(DRIFT)/calibration
+DRIFT_END := signoff sim $(LONG) drift --corner fast --at temp=125 --at vdd=1.14 -j 1 --out $(DRIFT)/drift
+DRIFT_MODEL := python3 benches/drift.py --model $(DRIFT)/calibration $(DRIFT)/drift --out $(DRIFT)/model
+
+$(DRIFT)/calibration/spec/drift/fast_temp_-40.0_vdd_1.26/model.params:
+	$(DRIFT_CALIBRATION)
+
+$(DRIFT)/drift/spec/drift/fast_temp_125.0_vdd_1.14/model.params:
+	$(DRIFT_END)
+
+drift: layout $(DRIFT)/calibration/spec/drift/fast_temp_-40.0_vdd_1.26/model.params \
+       $(DRIFT)/drift/spec/drift/fast_temp_125.0_vdd_1.14/model.params
+	@{ echo "# written by make drift at commit $$(git rev-parse --short HEAD)"; \
+	  echo "# $(DRIFT_CALIBRATION)"; \
+	  echo "# $(DRIFT_END)"; \
+	  echo "# $(DRIFT_MODEL)"; \
+	  echo "# block measurements on the extracted ring (build/layout/ring.gds, parasitics c) with every other block on its schematic;"; \
+	  echo "# the ramp on the real-number model in Icarus with rtl/pll_ctrl.sv"; } > doc/runs/drift.txt
+	@for end in calibration drift; do \
+	  echo "## $$end point, drift bench log" >> doc/runs/drift.txt; \
+	  cat $(DRIFT)/$$end/spec/drift/*/command.log >> doc/runs/drift.txt; \
+	done
+	@echo "## model ramp" >> doc/runs/drift.txt
+	$(DRIFT_MODEL) | tee $(DRIFT)/model.txt; \
+	status=$${PIPESTATUS[0]}; \
+	cat $(DRIFT)/model.txt >> doc/runs/drift.txt; exit $$status
