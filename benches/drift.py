@@ -96,6 +96,11 @@ def model_ramp(calibration_folder, drift_folder, out):
           "faster", flush=True)
     print(f"at the drift point band {code} needs {needed:.3f} V for {TARGET_HZ / 1e6:.0f} MHz, window "
           f"{floor:.3f} to {ceiling:.3f} V", flush=True)
+    left = next((record for record in records if record["fraction"] > 0
+                 and not floor <= record["vctrl"] <= ceiling), None)
+    if left is not None:
+        spice.report("window_left_fraction", left["fraction"])
+        print(f"VCTRL left the window at {100 * left['fraction']:.0f} % of the ramp ({left['vctrl']:.3f} V)", flush=True)
     if final < floor or final > ceiling:
         outside = 1e3 * (floor - final if final < floor else final - ceiling)
         spice.report("final_vctrl_outside_window_mv", outside)
