@@ -255,6 +255,7 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 |---|---|
 | `make loop-whole` | The loop bench with the whole transistor loop for 4.5 µs after closing, judged like the settling run (about two hours of CPU) |
 | `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
+| `make drift` | The model calibrated at the fast process, 1.26 V and -40 C, then ramped over 200 µs to its block measurements at 125 C and 1.14 V without a recalibration (doc/runs/drift.txt) |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
 | `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source from the slow corner's jitter run, and the ring layout from build/layout/ring.gds |
 
