@@ -101,3 +101,12 @@ drift: layout $(DRIFT)/calibration/spec/drift/fast_temp_-40.0_vdd_1.26/model.par
 	$(DRIFT_MODEL) | tee $(DRIFT)/model.txt; \
 	status=$${PIPESTATUS[0]}; \
 	cat $(DRIFT)/model.txt >> doc/runs/drift.txt; exit $$status
+
+# datasheet from a sign-off run's tables, for example make datasheet RUN=build/signoff COMMIT=abc1234
+RUN ?= build/signoff
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet: layout
+	$(PYTHON_EXE) tools/datasheet.py --run pll=$(RUN)/pll --run ring=$(RUN)/ring \
+	  --command "pll=signoff run signoff/pll.toml" --command "ring=signoff run signoff/ring.toml" \
+	  --commit $(COMMIT) --invocation "make datasheet RUN=$(RUN) COMMIT=$(COMMIT)"

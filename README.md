@@ -61,6 +61,8 @@ Run the sign-off and print its table of results:
 
     make signoff
 
+doc/datasheet.md gives every row at each corner with its source, the pins, registers, start-up, power, area and drift. Regenerate it from the sign-off run with `make datasheet RUN=build/signoff`.
+
 Run the tests (unit tests of the measurement code and the model, then the whole sign-off, then the pending list):
 
     make test
