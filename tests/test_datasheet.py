@@ -124,11 +124,11 @@ def test_specification_lines_per_corner():
     lines, reasons = datasheet.spec_rows("pll", rows, corners, pending, "pll run")
     bandwidth = [line for line in lines if line.startswith("| loop_bandwidth |")]
     assert bandwidth == [
-        "| loop_bandwidth | typical | 1.7 to 1.9 MHz (2 values) | 1 to 4 | met | model | pll run |",
-        "| loop_bandwidth | slow (worst) | 1.21 to 1.5 MHz (2 values) | 1 to 4 | met | model | pll run |",
-        "| loop_bandwidth | fast | 2.46 MHz | 1 to 4 | met | model | pll run |",
+        "| loop_bandwidth | typical | 1.7 to 1.9 MHz (2 values) | 1 to 4 MHz | met | model | pll run |",
+        "| loop_bandwidth | slow (worst) | 1.21 to 1.5 MHz (2 values) | 1 to 4 MHz | met | model | pll run |",
+        "| loop_bandwidth | fast | 2.46 MHz | 1 to 4 MHz | met | model | pll run |",
     ]
-    assert "| power | typical (worst) | 3.5 mW | at most 20 | met (pending) | extracted | pll run |" in lines
+    assert "| power | typical (worst) | 3.5 mW | at most 20 mW | met (pending) | extracted | pll run |" in lines
     assert "| jitter_stretch (stretch) | | | at most 11 ps | not in this run | estimate | |" in lines
     assert reasons == ["- power: a made-up reason for the test"]
 
@@ -203,3 +203,9 @@ def test_drift_record_figures():
         datasheet.drift_figures(text.replace("lock_held = 1\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="no model ramp"):
         datasheet.drift_figures(text.replace("## model ramp", ""))
+
+
+def test_instances_of_the_top_level():
+    print("instances of the committed top level")
+    counts = datasheet.instances((ROOT / "circuits" / "pll.sp").read_text())
+    assert counts["buffer"] == 8 and counts["ring"] == 1 and counts["regulator"] == 1

@@ -227,7 +227,8 @@ def spec_rows(config, rows, corners, pending, run_label):
         wheres = sorted(row["figures"], key=lambda where: (order.index(where) if where in order else len(order), where))
         for where in wheres:
             worst = " (worst)" if where == line["Where"] else ""
-            lines.append(f"| {name} | {where}{worst} | {figure_text(row['figures'][where], unit)} | {line['Limit']} "
+            limit = f"{line['Limit']} {line['Unit']}".strip()
+            lines.append(f"| {name} | {where}{worst} | {figure_text(row['figures'][where], unit)} | {limit} "
                          f"| {verdict} | {source} | {run_label} |")
     return lines, reasons
 
@@ -547,19 +548,51 @@ def power(values):
     return lines
 
 
+def instances(netlist_text):
+    """Instance count of each subcircuit in the pll top level."""
+    counts = {}
+    inside = False
+    for line in netlist_text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith(".subckt pll"):
+            inside = True
+        elif lowered.startswith(".ends"):
+            inside = False
+        elif inside and line[:1].upper() == "X":
+            cell = line.split(";")[0].split("$")[0].split()[-1]
+            counts[cell] = counts.get(cell, 0) + 1
+    return counts
+
+
+def standard_cells(netlist_text):
+    return sum(1 for line in netlist_text.splitlines()
+               if line[:1].upper() == "X" and re.search(r"\bsg13g2_\w+", line.split("$")[0].split(";")[0]))
+
+
 def area(gds):
     width, height = ring_size(gds)
+    counts = instances((ROOT / "circuits" / "pll.sp").read_text())
     lines = ["## Area", "", f"The ring is drawn: {width:.2f} µm by {height:.2f} µm, {width * height:.0f} µm² "
              "(bounding box of build/layout/ring.gds from `make layout`). The other blocks are not drawn. For them "
              "the table gives the sum of W·L over the kit's capacitors, resistors and transistors of each schematic, "
-             "an estimate that leaves out spacing, wiring, wells and the standard cells.", "",
-             "| Block | Area | Source |", "|---|---|---|", f"| ring | {width * height:.0f} µm² | layout |"]
+             "times its instances in the top level, an estimate that leaves out spacing, wiring and wells. The "
+             "kit's standard cells are counted but not sized.", "",
+             "| Block | Instances | Area | Standard cells | Source |", "|---|---|---|---|---|",
+             f"| ring | 1 | {width * height:.0f} µm² | 0 | layout |"]
     total = width * height
+    cells = counts.get("sg13g2_inv_1", 0)
     for block in AREA_BLOCKS:
-        block_area = device_area((ROOT / "circuits" / f"{block}.sp").read_text())
+        if block not in counts:
+            raise DatasheetError(f"the top level has no instance of {block}")
+        text = (ROOT / "circuits" / f"{block}.sp").read_text()
+        block_area = counts[block] * device_area(text)
+        block_cells = counts[block] * standard_cells(text)
         total += block_area
-        lines.append(f"| {block} | {block_area:.0f} µm² | estimate |")
-    lines.append(f"| total | {total:.0f} µm² | estimate |")
+        cells += block_cells
+        lines.append(f"| {block} | {counts[block]} | {block_area:.0f} µm² | {block_cells} | estimate |")
+    lines.append(f"| total | | {total:.0f} µm² | {cells} | estimate |")
+    lines += ["", f"The total counts the {counts.get('sg13g2_inv_1', 0)} dummy divider inputs of the top level "
+              "among the standard cells."]
     return lines
 
 
