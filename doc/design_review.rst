@@ -100,7 +100,8 @@ built yet, and the part stands in ``signoff/pending``.
      - Serious
      - Open. The fix is a string top that does not follow VDD, with the fine range sized for the remaining drift.
        The regulator bench measures the VREG change with VDD.
-     - Planned: a check that a band chosen at one supply and temperature extreme reaches its target at the others.
+     - Now: ``make drift`` calibrates the model at the fast process, 1.26 V and -40 °C and ramps it to 125 °C and
+       1.14 V (doc/runs/drift.txt). Lock held, but VCTRL ended 28 mV under the window.
    * - R2-2
      - Lock asserted on counts alone passes the relock row with a dead pump, because a 0.2% error slips one count
        in 500 cycles.

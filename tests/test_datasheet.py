@@ -209,3 +209,15 @@ def test_instances_of_the_top_level():
     print("instances of the committed top level")
     counts = datasheet.instances((ROOT / "circuits" / "pll.sp").read_text())
     assert counts["buffer"] == 8 and counts["ring"] == 1 and counts["regulator"] == 1
+
+
+def test_bench_figures_per_corner(tmp_path):
+    print("cold-start lock times from two model bench logs")
+    for where, text in (("typical", "n8_lock_us = 95.2\nn12_lock_us = 102.5\nrelock_us = 2.1\n"),
+                        ("fast_temp_125", "n8_lock_us = 90\n")):
+        folder = tmp_path / "spec" / "model" / where
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    found = datasheet.bench_figures(tmp_path, "model", r"n\d+_lock_us")
+    assert [value for value, _, _ in found["typical"]] == [95.2, 102.5]
+    assert [value for value, _, _ in found["fast_temp_125"]] == [90]

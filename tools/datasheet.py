@@ -5,6 +5,7 @@ import argparse
 import csv
 import io
 import re
+import shlex
 import sys
 import tomllib
 from pathlib import Path
@@ -488,7 +489,8 @@ def build(arguments):
             f"failure, and a band more than {parameters['BAND_TOLERANCE']} counts from {parameters['TRIAL_CYCLES']} "
             f"fails the calibration. No lock within {parameters['LOCK_TIMEOUT_CYCLES']} cycles of closing restarts it.",
             ""] + steps + [""]
-    out += lock_times(values_of["pll"], parameters, least) + [""]
+    cold_starts = bench_figures(runs["pll"], "model", r"n\d+_lock_us")
+    out += lock_times(values_of["pll"], parameters, least, cold_starts) + [""]
 
     # registers
     out += ["## Registers", "", "You write a register with reg_addr, reg_wdata and reg_we on a rising edge of "
@@ -515,7 +517,17 @@ def build(arguments):
     return "\n".join(out).rstrip() + "\n"
 
 
-def lock_times(values, parameters, least):
+def bench_figures(run_dir, bench, pattern):
+    """Figures that a bench printed in its log at each corner, for those that no row holds."""
+    found = {}
+    for log in sorted(Path(run_dir).glob(f"spec/{bench}/*/command.log")):
+        values = [float(value) for value in re.findall(rf"^{pattern} = (\S+)$", log.read_text(), re.MULTILINE)]
+        if values:
+            found[log.parent.name] = [(value, "", "") for value in values]
+    return found
+
+
+def lock_times(values, parameters, least, cold_starts=None):
     lines = []
     lock = values.get("lock", {})
     relock = values.get("relock", {})
@@ -532,6 +544,9 @@ def lock_times(values, parameters, least):
     else:
         lines.append("The model bench's relock time is not in this run.")
     lines.append(f"From reset, lock cannot come sooner than {least:.1f} µs, the sum of the start-up steps.")
+    if cold_starts:
+        spread = ", ".join(f"{figure_text(figures, 'µs')} at {where}" for where, figures in sorted(cold_starts.items()))
+        lines.append(f"The model locks from reset in {spread} (model bench, N = 8 to 12).")
     return ["## Lock and relock", "", " ".join(lines)]
 
 
@@ -626,9 +641,11 @@ def main():
     parser.add_argument("--partial", action="store_true", help="accept runs that lack rows, and mark those rows")
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "ring.gds"))
     parser.add_argument("--drift", default=str(ROOT / "doc" / "runs" / "drift.txt"))
-    parser.add_argument("--invocation", default="make datasheet", help="command named at the top of the datasheet")
+    parser.add_argument("--invocation", help="command named at the top of the datasheet, this one by default")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     arguments = parser.parse_args()
+    if arguments.invocation is None:
+        arguments.invocation = shlex.join(["tools/datasheet.py", *sys.argv[1:]])
     try:
         text = build(arguments)
     except (DatasheetError, OSError) as problem:
