@@ -177,9 +177,11 @@ def test_registers_refuse_an_unread_field():
 def test_start_up_sums_the_steps():
     print("start-up time from the RTL's constants")
     parameters = datasheet.rtl_parameters((ROOT / "rtl" / "pll_ctrl.sv").read_text())
-    _, least = datasheet.start_up(parameters)
-    cycles = 250 + 6 * (250 + 128) + 250 + 1024 + 100 + 1024 + 100 + 96
+    lines, least, most = datasheet.start_up(parameters)
+    cycles = 250 + 5 * (250 + 128) + 250 + 1024 + 100 + 1024 + 100 + 96
     assert least == pytest.approx(cycles * 0.02)
+    assert most == pytest.approx((cycles + 250 + 128) * 0.02)
+    assert "| Band search | 1890 to 2268 | 37.80 to 45.36 µs |" in next(line for line in lines if "Band search" in line)
 
 
 def test_device_area_of_a_small_block():
@@ -220,4 +222,11 @@ def test_bench_figures_per_corner(tmp_path):
         (folder / "command.log").write_text(text)
     found = datasheet.bench_figures(tmp_path, "model", r"n\d+_lock_us")
     assert [value for value, _, _ in found["typical"]] == [95.2, 102.5]
-    assert [value for value, _, _ in found["fast_temp_125"]] == [90]
+    assert [value for value, _, _ in found["fast temp=125"]] == [90]
+
+
+def test_verdict_drops_the_netlist_label():
+    print("verdicts with and without signoff's netlist label")
+    assert datasheet.verdict_of("met on the schematic") == "met"
+    assert datasheet.verdict_of("failed on the schematic") == "failed"
+    assert datasheet.verdict_of("met") == "met"

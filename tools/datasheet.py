@@ -224,7 +224,8 @@ def spec_rows(config, rows, corners, pending, run_label):
             limit = limit_text(spec)
             lines.append(f"| {name} | | | {limit} | {verdict} | {source} | |")
             continue
-        verdict = line["Status"] + (" (pending)" if key in pending and "pending" not in line["Status"] else "")
+        verdict = verdict_of(line["Status"])
+        verdict += " (pending)" if key in pending and "pending" not in verdict else ""
         wheres = sorted(row["figures"], key=lambda where: (order.index(where) if where in order else len(order), where))
         for where in wheres:
             worst = " (worst)" if where == line["Where"] else ""
@@ -232,6 +233,11 @@ def spec_rows(config, rows, corners, pending, run_label):
             lines.append(f"| {name} | {where}{worst} | {figure_text(row['figures'][where], unit)} | {limit} "
                          f"| {verdict} | {source} | {run_label} |")
     return lines, reasons
+
+
+def verdict_of(status):
+    """The run's verdict without signoff's netlist label, which the source column replaces."""
+    return re.sub(r"\s+on the (schematic|extracted\w*|layout)$", "", status.strip())
 
 
 def limit_text(spec):
@@ -346,28 +352,38 @@ def registers(rtl_text):
 
 
 def start_up(parameters):
-    """Start-up steps and their durations in reference cycles and microseconds."""
+    """Start-up steps with their shortest and longest durations, and the sum of each, in reference cycles."""
     us = 1e6 / REF_HZ
-    search = 6 * (parameters["BAND_CYCLES"] + parameters["TRIAL_CYCLES"])
+    trial = parameters["BAND_CYCLES"] + parameters["TRIAL_CYCLES"]
     gain = (max(parameters["BAND_CYCLES"], parameters["PRESET_CYCLES"]) + parameters["GAIN_CYCLES"]
             + parameters["PRESET_CYCLES"] + parameters["GAIN_CYCLES"])
+
+    # The search takes five trials, and a sixth on the code above when the last trial counted under target
     steps = [
-        ("Start", parameters["START_CYCLES"], "Regulator at band 31, VCTRL preset to VDD/2, divider off"),
-        ("Band search", search, f"Six trials of {parameters['BAND_CYCLES']} settling and {parameters['TRIAL_CYCLES']} "
-                                "counted cycles, successive approximation from code 16"),
-        ("Gain count", gain, f"VCTRL preset to 3/8 and then 5/8 of VDD, {parameters['GAIN_CYCLES']} cycles counted "
-                             "at each"),
-        ("Centre", parameters["PRESET_CYCLES"], "VCTRL preset to VDD/2"),
-        ("Track", parameters["LOCK_CYCLES"], f"Lock after {parameters['LOCK_CYCLES']} cycles with the count "
-                                             "difference within one and PHASE_OK high"),
+        ("Start", (parameters["START_CYCLES"],) * 2, "Regulator at band 31, VCTRL preset to VDD/2, divider off"),
+        ("Band search", (5 * trial, 6 * trial), f"Five or six trials of {parameters['BAND_CYCLES']} settling and "
+                                                f"{parameters['TRIAL_CYCLES']} counted cycles, successive "
+                                                "approximation from code 16, then the nearer of two codes"),
+        ("Gain count", (gain,) * 2, f"VCTRL preset to 3/8 and then 5/8 of VDD, {parameters['GAIN_CYCLES']} cycles "
+                                    "counted at each"),
+        ("Centre", (parameters["PRESET_CYCLES"],) * 2, "VCTRL preset to VDD/2"),
+        ("Track", (parameters["LOCK_CYCLES"],) * 2, f"Lock after {parameters['LOCK_CYCLES']} cycles with the count "
+                                                    "difference within one and PHASE_OK high"),
     ]
     lines = ["| Step | Cycles | Time | What happens |", "|---|---|---|---|"]
-    total = 0
-    for name, cycles, text in steps:
-        total += cycles
-        lines.append(f"| {name} | {cycles} | {cycles * us:.2f} µs | {text} |")
-    lines.append(f"| Total | {total} | {total * us:.2f} µs | Least time from reset to lock |")
-    return lines, total * us
+    least = most = 0
+    for name, (shortest, longest), text in steps:
+        least += shortest
+        most += longest
+        lines.append(f"| {name} | {span(shortest, longest, '{:d}')} | {span(shortest * us, longest * us, '{:.2f}')} µs "
+                     f"| {text} |")
+    lines.append(f"| Total | {span(least, most, '{:d}')} | {span(least * us, most * us, '{:.2f}')} µs "
+                 "| From reset to lock, without a restart |")
+    return lines, least * us, most * us
+
+
+def span(low, high, form):
+    return form.format(low) if low == high else f"{form.format(low)} to {form.format(high)}"
 
 
 def device_area(netlist_text):
@@ -454,8 +470,11 @@ def build(arguments):
 
     out = []
     label = {config: f"{config} run" for config in CONFIGS}
+    generator = f"`{arguments.invocation}`"
+    if not arguments.invocation.startswith("tools/datasheet.py"):
+        generator += " (tools/datasheet.py)"
     out += ["# khakistrobe datasheet", "",
-            f"This file is generated by `{arguments.invocation}` (tools/datasheet.py) from the sign-off run at commit "
+            f"This file is generated by {generator} from the sign-off run at commit "
             f"{arguments.commit}: `{commands['pll']}` in {runs['pll']} (pll run) and `{commands['ring']}` in "
             f"{runs['ring']} (ring run). Regenerate it rather than edit it.", ""]
     if arguments.partial:
@@ -483,14 +502,14 @@ def build(arguments):
 
     # start-up
     parameters = rtl_parameters(rtl)
-    steps, least = start_up(parameters)
+    steps, least, most = start_up(parameters)
     out += ["## Start-up", "", "After reset, pll_ctrl runs these steps on the reference clock (from its "
             "parameters in rtl/pll_ctrl.sv). A zero count restarts once at band 31 and then flags a calibration "
             f"failure, and a band more than {parameters['BAND_TOLERANCE']} counts from {parameters['TRIAL_CYCLES']} "
             f"fails the calibration. No lock within {parameters['LOCK_TIMEOUT_CYCLES']} cycles of closing restarts it.",
             ""] + steps + [""]
     cold_starts = bench_figures(runs["pll"], "model", r"n\d+_lock_us")
-    out += lock_times(values_of["pll"], parameters, least, cold_starts) + [""]
+    out += lock_times(values_of["pll"], least, most, cold_starts) + [""]
 
     # registers
     out += ["## Registers", "", "You write a register with reg_addr, reg_wdata and reg_we on a rising edge of "
@@ -523,11 +542,12 @@ def bench_figures(run_dir, bench, pattern):
     for log in sorted(Path(run_dir).glob(f"spec/{bench}/*/command.log")):
         values = [float(value) for value in re.findall(rf"^{pattern} = (\S+)$", log.read_text(), re.MULTILINE)]
         if values:
-            found[log.parent.name] = [(value, "", "") for value in values]
+            where = log.parent.name.replace("_temp_", " temp=").replace("_vdd_", " vdd=")
+            found[where] = [(value, "", "") for value in values]
     return found
 
 
-def lock_times(values, parameters, least, cold_starts=None):
+def lock_times(values, least, most, cold_starts=None):
     lines = []
     lock = values.get("lock", {})
     relock = values.get("relock", {})
@@ -543,7 +563,7 @@ def lock_times(values, parameters, least, cold_starts=None):
         lines.append(f"After 100 µs of standby the model relocks within {spread} (model bench, every N).")
     else:
         lines.append("The model bench's relock time is not in this run.")
-    lines.append(f"From reset, lock cannot come sooner than {least:.1f} µs, the sum of the start-up steps.")
+    lines.append(f"From reset, the start-up steps add up to {least:.1f} to {most:.1f} µs before lock.")
     if cold_starts:
         spread = ", ".join(f"{figure_text(figures, 'µs')} at {where}" for where, figures in sorted(cold_starts.items()))
         lines.append(f"The model locks from reset in {spread} (model bench, N = 8 to 12).")
