@@ -641,7 +641,8 @@ def drift(path):
              f"N = 12, VCTRL {figures['calibrated_vctrl_v']:.3f} V), the fine range takes up "
              f"{figures['fine_range_slower_pct']:.1f}% of a slower ring and {figures['fine_range_faster_pct']:.1f}% "
              "of a faster one before VCTRL reaches an end of its 0.3 V to VDD - 0.3 V window. At 125 °C and 1.14 V "
-             f"the same band at the same VCTRL runs {figures['frequency_change_pct']:+.1f}%."]
+             f"the same band at the same VCTRL runs {abs(figures['frequency_change_pct']):.1f}% "
+             f"{'slower' if figures['frequency_change_pct'] < 0 else 'faster'}."]
     if held:
         lines[-1] += (f" The model held lock over a 200 µs ramp between the two points, but VCTRL ended at "
                       f"{figures['final_vctrl_v']:.3f} V")

@@ -141,4 +141,4 @@ The total counts the 7 dummy divider inputs of the top level among the standard 
 
 ## Drift without recalibration
 
-Calibrated at the fast process, 1.26 V and -40 °C (band 11 at N = 12, VCTRL 0.610 V), the fine range takes up 11.2% of a slower ring and 13.6% of a faster one before VCTRL reaches an end of its 0.3 V to VDD - 0.3 V window. At 125 °C and 1.14 V the same band at the same VCTRL runs -21.1%. The model held lock over a 200 µs ramp between the two points, but VCTRL ended at 0.272 V, outside the window, where the model extends the ring's table and keeps the pump's full current. Recalibrate after a change of supply or temperature (write CONTROL bit 1). The figures come from block measurements on the extracted ring and a ramp on the model (`make drift`, record in doc/runs/drift.txt, written by make drift at commit e1e333b).
+Calibrated at the fast process, 1.26 V and -40 °C (band 11 at N = 12, VCTRL 0.610 V), the fine range takes up 11.2% of a slower ring and 13.6% of a faster one before VCTRL reaches an end of its 0.3 V to VDD - 0.3 V window. At 125 °C and 1.14 V the same band at the same VCTRL runs 21.1% slower. The model held lock over a 200 µs ramp between the two points, but VCTRL ended at 0.272 V, outside the window, where the model extends the ring's table and keeps the pump's full current. Recalibrate after a change of supply or temperature (write CONTROL bit 1). The figures come from block measurements on the extracted ring and a ramp on the model (`make drift`, record in doc/runs/drift.txt, written by make drift at commit e1e333b).
