@@ -64,7 +64,7 @@ REGISTER_WRITE = {
     "GAIN": "Refused",
 }
 SIGNAL_WIDTHS = {
-    "enable": 1, "band_override": 1, "current_override": 1, "div_p": 3, "band": 5, "icp": 4, "lock": 1,
+    "enable": 1, "band_override": 1, "current_override": 1, "band": 5, "icp": 4, "lock": 1,
     "calibration_done": 1, "calibration_fail": 1, "lost_lock": 1, "bad_write": 1, "count_value": 8, "gain_value": 8,
 }
 DEVICE_MODELS = ("cap_cmim", "rppd", "sg13_lv_nmos", "sg13_lv_pmos")
