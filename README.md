@@ -232,7 +232,10 @@ searches. A running ring keeps its 45° spacing when VREG is then lowered to 0.5
 BENCH=ring_start`, schematic). The other corners were not run with the regulator start.
 
 VREG is a fixed fraction of VDD, so a band chosen at one supply moves by about 10% in VREG between 1.14 V and 1.26 V,
-which the VCTRL window cannot follow. Recalibrate after a supply change.
+which the VCTRL window cannot follow. Calibrated at the fast process, 1.26 V and -40 °C and ramped to 125 °C and 1.14 V,
+the chosen band ran 21.1% slower at the same VCTRL against a fine range of 11.2%, and the model held lock only with
+VCTRL 28 mV under the window (`make drift`, extracted ring measurements, model ramp). Recalibrate after a supply or
+temperature change.
 
 The regulator's output noise is 62.6 nV/√Hz at 100 kHz at the slow corner, and it gives 7.98 ps of the 9.02 ps
 estimate of the jitter bench (slow corner, extracted ring). The row is met, but the regulator is over its 3 ps share.
