@@ -67,6 +67,8 @@ Run the sign-off and print its table of results:
 
     make signoff
 
+doc/datasheet.md gives every row at each corner with its source, the pins, registers, start-up, power, area and drift. Regenerate it from the sign-off run with `make datasheet RUN=build/signoff`.
+
 Run the tests (unit tests of the measurement code and the model, then the whole sign-off, then the pending list):
 
     make test
@@ -304,7 +306,10 @@ searches. A running ring keeps its 45° spacing when VREG is then lowered to 0.5
 BENCH=ring_start`, schematic). The other corners were not run with the regulator start.
 
 VREG is a fixed fraction of VDD, so a band chosen at one supply moves by about 10% in VREG between 1.14 V and 1.26 V,
-which the VCTRL window cannot follow. Recalibrate after a supply change.
+which the VCTRL window cannot follow. Calibrated at the fast process, 1.26 V and -40 °C and ramped to 125 °C and 1.14 V,
+the chosen band ran 21.1% slower at the same VCTRL against a fine range of 11.2%, and the model held lock only with
+VCTRL 28 mV under the window (`make drift`, extracted ring measurements, model ramp). Recalibrate after a supply or
+temperature change.
 
 The regulator's output noise is 62.6 nV/√Hz at 100 kHz at the slow corner, and it gives 7.98 ps of the 9.02 ps
 estimate of the jitter bench (slow corner, extracted ring). The row is met, but the regulator is over its 3 ps share.
@@ -329,6 +334,7 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 |---|---|
 | `make loop-whole` | The loop bench with the whole transistor loop for 4.5 µs after closing, judged like the settling run (about two hours of CPU) |
 | `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
+| `make drift` | The model calibrated at the fast process, 1.26 V and -40 C, then ramped over 200 µs to its block measurements at 125 C and 1.14 V without a recalibration (doc/runs/drift.txt) |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
 | `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source from the slow corner's jitter run, the ring layout from build/layout/ring.gds, and the routed control logic from build/flow |
 
