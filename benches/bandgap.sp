@@ -82,13 +82,13 @@ destroy all
 echo "bandgap: supply rejection"
 alter vsupply ac = 1
 ac dec 20 10k 100meg
-let gain_100k = 1
-let gain_1m = 1
-let gain_20m = 1
+let gain_100k = 1000
+let gain_1m = 1000
+let gain_20m = 1000
 meas ac gain_100k find vdb(vbg) at=100k
 meas ac gain_1m find vdb(vbg) at=1meg
 meas ac gain_20m find vdb(vbg) at=20meg
-if gain_100k > 0 | gain_1m > 0 | gain_20m > 0
+if gain_100k > 999 | gain_1m > 999 | gain_20m > 999
   echo "rejection measure failed"
   set failures = 1
 end
@@ -98,6 +98,25 @@ let rejection_20m = -gain_20m
 echo "rejection_db_100k = $&rejection_100k"
 echo "rejection_db_1meg = $&rejection_1m"
 echo "rejection_db_20meg = $&rejection_20m"
+
+* The string current's rejection is its relative change over the supply's relative change.
+let string_relative = db(i(vstr)*$corner_vdd/$string_nominal)
+let string_100k = 1000
+let string_1m = 1000
+let string_20m = 1000
+meas ac string_100k find string_relative at=100k
+meas ac string_1m find string_relative at=1meg
+meas ac string_20m find string_relative at=20meg
+if string_100k > 999 | string_1m > 999 | string_20m > 999
+  echo "string rejection measure failed"
+  set failures = 1
+end
+let string_rejection_100k = -string_100k
+let string_rejection_1m = -string_1m
+let string_rejection_20m = -string_20m
+echo "string_rejection_db_100k = $&string_rejection_100k"
+echo "string_rejection_db_1meg = $&string_rejection_1m"
+echo "string_rejection_db_20meg = $&string_rejection_20m"
 alter vsupply ac = 0
 destroy all
 
