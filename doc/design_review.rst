@@ -186,7 +186,9 @@ built yet, and the part stands in ``signoff/pending``.
      - Serious for a strobe clock
      - A bandgap-fed string and pump bias, and 24 dB of regulator supply rejection, after the specification's parts
        are built.
-     - Planned: supply-step bench and regulator rejection bench.
+     - Outside CI: the bandgap bench (``make block BENCH=bandgap``) for the reference on its own, against supply
+       and temperature, with its rejection and start-up, in ``doc/runs/bandgap.md``. Planned: supply-step bench
+       with the bandgap connected, and the regulator rejection of case 26.
    * - 21
      - The buffers' input pairs give 10 to 15 mV of threshold mismatch, and one slow sample spread the buffer delays
        by 31.9 ps and the duty over 47.3 to 51.9%.
@@ -226,7 +228,8 @@ built yet, and the part stands in ``signoff/pending``.
        step to VREG for about 160 ns.
      - Serious (plan target)
      - At least 24 dB of regulator supply rejection from 0.1 to 20 MHz.
-     - Planned: regulator rejection bench and supply-step bench.
+     - Outside CI: ``make block BENCH=regulator_rejection`` gives today's rejection at codes 0, 16 and 31, in
+       ``doc/runs/bandgap.md``. Planned: the same at every code after the fix, and the supply-step bench.
    * - 27
      - Starting at the top code ran the divider near 2 GHz at the fast corner, outside its range, so the logic read
        a dead ring.

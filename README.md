@@ -89,6 +89,7 @@ packages of `requirements.txt`, and a copy of the locked limits in `signoff/pll.
 | Loop filter | circuits/loop_filter.sp | VIN VCTRL VSS |
 | Divider | circuits/divider.sp | CLK P0 P1 P2 EN FB VDD VSS |
 | Lock window | circuits/lock_window.sp | REF FB UP DN RSTB PHASE_OK VDD VSS |
+| Bandgap reference (built, not yet connected) | circuits/bandgap.sp | VDD VSS EN IREF_STRING IREF_PUMP VBG |
 | Top level | circuits/pll.sp | VDD VSS REF B0..B4 P0..P2 I0..I3 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1 PH0..PH7 FB VCTRL PHASE_OK |
 | Control logic | rtl/pll_ctrl.sv | see below |
 | Model | model/*.sv, top pll_model | the analog top level's controls, FB and PHASE_OK |
@@ -296,6 +297,27 @@ copy at each corner (extracted ring, schematic PFD, pump and filter).
 | circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about three times its current | loop_bandwidth |
 | circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-18.5, -20.2 and -13.2 dBc at typical, slow and fast) |
 | layout_coupler_source.patch | One coupler source drawn to the wrong phase track | lvs of signoff/ring.toml |
+
+## Bandgap reference
+
+circuits/bandgap.sp is a current-mode bandgap on the kit's npn13G2 (1:8 emitters, rppd resistors, an NMOS
+amplifier and a start-up that cannot leave it at zero current). It is built but not yet connected, so the regulator's
+string still divides VDD and the pump's reference is still (VDD - VGS)/Rref. IREF_STRING sources 12.5 µA and
+IREF_PUMP 25 µA at typical, both V_BG over an rppd resistance, and VBG gives about 0.6 V. doc/runs/bandgap.md has
+every figure and the ring's temperature coefficient at a fixed VREG.
+
+| Figure | Worst | Where |
+|---|---|---|
+| VBG | 0.5990 to 0.6076 V | fast and slow-cold |
+| VBG span, -40 to 125 °C | 2.26 mV (22.9 ppm/K) | fast |
+| IREF_STRING, -40 to 125 °C | -167 to -203 ppm/K | fast and slow |
+| VBG against supply, 1.14 to 1.26 V | -23.8 mV/V | fast |
+| VBG rejection at 0.1, 1 and 20 MHz | 29.4, 24.9, 31.7 dB | slow-cold, slow, fast |
+| Start-up to 1%, VDD ramped in 1 µs | 1.41 µs | slow |
+| Supply current | 70.2 µA (under 12 nA with EN low) | fast |
+
+The figures come from the schematic with `signoff sim runs/long.toml bandgap --corner X -j 1` at typical, slow and
+fast and with `--corner slow --at temp=-40` at the slow-cold crossing.
 
 ## Known limitations
 
