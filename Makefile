@@ -71,3 +71,18 @@ block:
 	@test -n "$(BENCH)" || { echo "name a bench: make block BENCH=ring_tune"; exit 1; }
 	signoff sim $(LONG) $(BENCH) --corner $(CORNER) -j 1
 	@grep -h " = " build/signoff/long.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/run.log
+
+# Each block's shortest bench once at the crossings of the specification's ranges, records in doc/runs/crossings/.
+# make -j2 crossings runs two at a time. The table is written even when a run stops, and the target then fails.
+CROSSING_BENCHES := ring_phase buffer_duty regulator_static pfd_transfer charge_pump_dc loop_filter_ac \
+  divider_count divider_need lock_window
+CROSSING_POINTS := typical slow-cold fast-hot-low slow-bcs fast-wcs
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach point,$(CROSSING_POINTS),crossing.$(bench).$(point)))
+
+.PHONY: crossings $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) tools/crossings.py table
+
+$(CROSSING_RUNS): crossing.%: layout
+	$(PYTHON) tools/crossings.py run $*
