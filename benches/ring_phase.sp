@@ -28,10 +28,12 @@ XLOAD5 N5 VDD ring_load
 XLOAD6 N6 VDD ring_load
 XLOAD7 N7 VDD ring_load
 
-* core A in quadrature, core B in phase with it
-.ic v(N0)={vreg_set} v(N4)=0 v(N2)=0 v(N6)={vreg_set} v(N1)={vreg_set} v(N5)=0 v(N3)=0 v(N7)={vreg_set}
+* Start core A in quadrature and core B in phase with it, the nodes held apart
+* at 0.54 and 0.085 of VREG. From the rails the operating point of the
+* extracted ring does not converge.
+.ic v(N0)={0.54*vreg_set} v(N4)={0.085*vreg_set} v(N2)={0.085*vreg_set} v(N6)={0.54*vreg_set} v(N1)={0.54*vreg_set} v(N5)={0.085*vreg_set} v(N3)={0.085*vreg_set} v(N7)={0.54*vreg_set}
 
-.options method=trap
+.options method=trap klu
 
 .control
 set noaskquit
