@@ -324,3 +324,21 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
      - Minor
      - The ring bench starts from its held levels without an operating point.
      - Now: the ring bench of ``signoff/ring.toml``.
+   * - X-1
+     - At the fast-hot-low crossing (ff, 125 °C, 1.14 V, passives bcs) VREG sits 5.61 mV above its tap at code 0,
+       0.51 of a code step, while the typical corner and the other crossings give -2.2 to -3.5 mV. The wide,
+       short pass device leaks on the fast process when hot, and the cascoded amplifier output stops about 0.2 V
+       under VDD, so at the lightest load the output cannot be shut far enough.
+     - Minor
+     - Open. Lengthen the pass device or give the amplifier's output a path nearer VDD
+       (``doc/failures/regulator-fast-hot-low-code0.md``). The lowest band stays far under 400 MHz.
+     - Outside CI: ``make crossings``, regulator_static at fast-hot-low.
+   * - X-2
+     - The pump's bias comes from rppd so that Icp·R1 does not follow the resistor corner. With the passives swapped
+       it moves a sixth to a quarter as far as R1 does: 0.531 V for ss with bcs passives against 0.558 V at the slow
+       corner, and 0.730 V for ff with wcs passives against 0.707 V at the fast corner (0.627 V at typical). The
+       locked corners therefore do not bracket the loop gain.
+     - Minor
+     - None. Scaled from the model's crossovers of 1.21 to 2.46 MHz, the crossings give about 1.15 to 2.54 MHz,
+       inside 1 to 4 MHz. The model bench was not run at the crossings.
+     - Outside CI: ``make crossings``, charge_pump_dc and loop_filter_ac at slow-bcs and fast-wcs.

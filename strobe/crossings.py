@@ -41,6 +41,19 @@ BLOCKS = {
     "lock_window": "lock_window",
 }
 
+SOURCES = {
+    "ring_phase": "the architecture, Blocks (regulator's top) and Budgets (ring and coupler's share of the phase spacing)",
+    "buffer_duty": "the architecture, Budgets (the buffers' share of the duty cycle)",
+    "regulator_static": "the string's ratio of 1.0218 a code, and the architecture, Blocks (ring and buffers work from 0.5 V)",
+    "pfd_transfer": "a tristate PFD's transfer, with no dead zone",
+    "charge_pump_dc": "code 7 at the locked corners, where the model met the bandwidth and margin rows, and the "
+                      "architecture, Loop parameters and Budgets (relock)",
+    "loop_filter_ac": "the architecture, Loop parameters",
+    "divider_count": "the architecture, Blocks (a lost or added clock moves a period by a whole cycle)",
+    "divider_need": "the architecture, Blocks (count right up to the highest frequency of the chosen band)",
+    "lock_window": "the architecture, Blocks (about 1 ns)",
+}
+
 HEADER = "# written by make crossings"
 FIGURE = re.compile(r"^(.+?) = (.*)$")
 NOISE = ("Doing analysis", "progress =")
@@ -185,7 +198,7 @@ def ring_checks(record):
     return [
         Check("freq_at_vreg_600_mhz", f"{found:.1f} MHz", f"600 ± {RING_FOUND_MHZ} MHz found",
               abs(found - RING_TARGET_MHZ) <= RING_FOUND_MHZ),
-        Check("vreg_600mhz_v", f"{vreg:.3f} V", f"at most {top:.2f} V (VDD - 0.15 V)", vreg <= top),
+        Check("vreg_600mhz_v", f"{vreg:.3f} V", "at most VDD - 0.15 V", vreg <= top),
         Check("spacing_error_ps", f"{spacing:.2f} ps", f"at most {RING_SPACING_PS:g} ps (45° mode)",
               spacing <= RING_SPACING_PS),
         Check("i_vreg_ma", f"{record.value('i_vreg_ma'):.3f} mA", "recorded", None),
@@ -336,24 +349,30 @@ CHECKS = {
 }
 
 
+SIMULATOR_ERROR = re.compile(r"ngspice: .*error|\berror:", re.IGNORECASE)
+
+
 def stop_reason(record):
     text = " ".join(record.signoff)
-    match = re.search(r": (ngspice: .*?|error.*?)(?: and \d+ more|;|$)", text)
+    match = re.search(r": (ngspice: .*?|error.*?)(?:, Error:| and \d+ more|;|$)", text)
     return match.group(1).strip() if match else f"exit status {record.status}"
 
 
 def verdict(record):
-    """Checks and verdict of one record; a stopped run has no checks."""
-    if record.status != 0:
-        try:
-            checks = CHECKS[record.bench](record)
-        except RecordError:
-            return [], f"stopped: {stop_reason(record)}"
-        missed = [check.figure for check in checks if check.ok is False]
-        words = f"misses {', '.join(missed)}" if missed else "stopped"
-        return checks, f"{words} (exit status {record.status}: {stop_reason(record)})"
-    checks = CHECKS[record.bench](record)
+    """Checks and verdict of one record. A run that the simulator stopped is reported as stopped, with whatever
+    figures it printed before it stopped."""
+    try:
+        checks = CHECKS[record.bench](record)
+    except RecordError:
+        if record.status == 0:
+            raise
+        return [], f"stopped: {stop_reason(record)}"
     missed = [check.figure for check in checks if check.ok is False]
+    if record.status != 0 and SIMULATOR_ERROR.search(" ".join(record.signoff)):
+        return checks, f"stopped: {stop_reason(record)}"
+    if record.status != 0:
+        words = f"misses {', '.join(missed)}" if missed else "stopped"
+        return checks, f"{words} (exit status {record.status})"
     return checks, f"misses {', '.join(missed)}" if missed else "works"
 
 
@@ -395,21 +414,22 @@ def table(records):
         typical_values = {check.figure: check.value for check in typical_checks}
         shown = "<br>".join(f"{check.figure} {check.value}" for check in checks) or "none"
         compared = "<br>".join(typical_values.get(check.figure, "not run") for check in checks) or "-"
-        if not checks:
+        if words.startswith("stopped"):
             stopped += 1
         rows.append(f"| {BLOCKS[bench]} | {bench} | {crossing} | {shown} | {compared} | {words} |")
     return rows, stopped
 
 
 def needs_table(records):
-    rows = ["| Bench | Figure | Need |", "|---|---|---|"]
+    rows = ["| Bench | Figure | Need | Source |", "|---|---|---|---|"]
     seen = set()
     for (bench, _), record in records.items():
         checks = verdict(record)[0]
         for check in checks:
             if (bench, check.figure) not in seen:
                 seen.add((bench, check.figure))
-                rows.append(f"| {bench} | {check.figure} | {check.need} |")
+                source = SOURCES[bench] if check.ok is not None else ""
+                rows.append(f"| {bench} | {check.figure} | {check.need} | {source} |")
     return rows
 
 

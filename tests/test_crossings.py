@@ -208,6 +208,24 @@ def test_stopped_run(tmp_path):
     assert words == "stopped: ngspice: Error: Transient op failed, timestep too small"
 
 
+def need_lines(cycles=(12.04, 8.02, 12.03), failures=0):
+    return [f"fb_cycles_ground_n12 = {cycles[0]}", f"fb_cycles_ground_n8 = {cycles[1]}",
+            f"fb_cycles_gain_n12 = {cycles[2]}", f"divider_need_failures = {failures}", "divider_need_mhz = 928.6",
+            "band_n12 = 17"]
+
+
+def test_divider_need_miscount_and_stop(tmp_path):
+    assert crossings.verdict(parsed(tmp_path, "divider_need", need_lines()))[1] == "works"
+    record = parsed(tmp_path, "divider_need", need_lines((13.02, 8.02, 12.03), 1), status=1)
+    assert crossings.verdict(record)[1] == "misses fb_cycles, divider_need_failures (exit status 1)"
+    signoff = ["divider_need slow temp=-40.0: ngspice: Error: Transient op failed, timestep too small, Error: The "
+               "operating point could not be simulated successfully. and 10 more; see run.log"]
+    record = parsed(tmp_path, "divider_need", need_lines((0, 0, 0), 3), status=1, signoff=signoff)
+    checks, words = crossings.verdict(record)
+    assert words == "stopped: ngspice: Error: Transient op failed, timestep too small"
+    assert checks[0].ok is False
+
+
 def test_table_compares_with_typical(tmp_path):
     records = {
         ("lock_window", "typical"): parsed(tmp_path, "lock_window", window_lines(), crossing="typical"),

@@ -69,9 +69,9 @@ def table():
     lines = TABLE.read_text().split("<!-- table -->")[0] if TABLE.is_file() else ""
     if not lines:
         raise SystemExit(f"{TABLE} lacks its text above the table")
-    text = [lines.rstrip("\n"), "<!-- table -->", "",
+    text = [lines.rstrip("\n") + "\n", "<!-- table -->", "",
             f"Written by `tools/crossings.py table` from the records of commit {', '.join(commits)}.", "", *rows,
-            "", "## Needs", "", *crossings.needs_table(records), "", "## Runs", "", *crossings.runs_table(records),
+            "", "## Need of each figure", "", *crossings.needs_table(records), "", "## Runs", "", *crossings.runs_table(records),
             ""]
     TABLE.write_text("\n".join(text))
     missed = sum(1 for record in records.values() if crossings.verdict(record)[1] != "works")

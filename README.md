@@ -255,8 +255,37 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 |---|---|
 | `make loop-whole` | The loop bench with the whole transistor loop for 4.5 µs after closing, judged like the settling run (about two hours of CPU) |
 | `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
+| `make -j2 crossings` | Each block's shortest bench at the crossings of the specification's ranges, doc/runs/crossings.md |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
 | `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source from the slow corner's jitter run, and the ring layout from build/layout/ring.gds |
 
 doc/runs/loop-whole.txt predates the preset start and the settled regulator of the loop bench, and was not run
 again.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, where the specification's ranges cross the locked corners: slow
+and cold (ss, -40 °C, 1.14 V, passives wcs), fast and hot at low supply (ff, 125 °C, 1.14 V, passives bcs), and the
+passives swapped against the transistors at the transistor corner's own supply and temperature (ss with bcs passives,
+ff with wcs passives). `make -j2 crossings` runs them through `signoff sim runs/crossings.toml` and writes
+doc/runs/crossings.md, with one record for each run in doc/runs/crossings/. The ring runs extracted and the other
+blocks on their schematics.
+
+| Block | Bench | slow-cold | fast-hot-low | slow-bcs | fast-wcs |
+|---|---|---|---|---|---|
+| ring | ring_phase (extracted) | works | works | works | works |
+| buffer | buffer_duty | works | works | works | works |
+| regulator | regulator_static | works | misses: VREG 5.61 mV over its tap at code 0 | works | works |
+| pfd | pfd_transfer | works | works | works | works |
+| charge_pump | charge_pump_dc | works | works | works | works |
+| loop_filter | loop_filter_ac | works | works | works | works |
+| divider | divider_count | works | works | works | works |
+| divider | divider_need (extracted ring) | stopped: operating point with VCTRL at 0 V | works | works | works |
+| lock_window | lock_window | works | works | works | works |
+
+The regulator's miss (doc/failures/regulator-fast-hot-low-code0.md) and the stopped divider run
+(doc/failures/divider_need-slow-cold-operating-point.md) are listed in signoff/pending. With the passives swapped,
+Icp·R1 spans 0.531 to 0.730 V against 0.558 to 0.707 V at the locked corners, an estimated crossover of about 1.15
+to 2.54 MHz. The ring's start from rest was run at the slow-cold crossing alone (ring_start), and the model,
+loop and range benches were not run at the crossings.
+

@@ -1,0 +1,196 @@
+# Block benches at the crossings
+
+The locked corners pair slow transistors with heat and fast ones with cold, each at its own end of the supply range
+and with passives of the same side. Every block's shortest bench is also run once, outside CI, where the
+specification's ranges cross the other way:
+
+| Crossing | Transistors | Temperature | Supply | Passives (res, cap, hbt) | signoff sim arguments |
+|---|---|---|---|---|---|
+| slow-cold | ss | -40 °C | 1.14 V | wcs | `--corner slow --at temp=-40` |
+| fast-hot-low | ff | 125 °C | 1.14 V | bcs | `--corner fast --at temp=125 --at vdd=1.14` |
+| slow-bcs | ss | 125 °C | 1.14 V | bcs | `--corner slow_bcs` |
+| fast-wcs | ff | -40 °C | 1.26 V | wcs | `--corner fast_wcs` |
+| typical, for comparison | tt | 27 °C | 1.2 V | typical | `--corner typical` |
+
+The two passives crossings keep the transistor corner's own supply and temperature and swap only the passives, so
+each differs from a locked corner in one respect. They are [[corner]] entries of runs/crossings.toml, which includes
+runs/long.toml and through it the locked limits, and signoff writes their model headers as it does for the locked
+corners.
+
+Run them all with:
+
+    make -j2 crossings
+
+Each run writes one record to doc/runs/crossings/, named BENCH.CROSSING.txt. Its first line names the command, the
+commit and the netlists (the ring extracted with capacitance only, the other blocks on their schematics with
+estimated wire loads). Then come the exit status, the CPU seconds and every "name = value" line of the bench's log,
+and last what `signoff sim` printed. A run that stops is recorded in the same way. `tools/crossings.py table` then
+judges each record against the block's own need and writes the table below. It exits non-zero when a run stopped
+or a record is missing or garbled.
+
+## Needs
+
+Each figure is judged against the block's own need, which strobe/crossings.py gives once with its source. The
+generated table under "Need of each figure" lists them. A figure marked "recorded" has no target and is kept only
+to compare with the typical run.
+
+The ring's start from rest and the regulator's settling are judged by ring_start and settle, which take 40 to 120
+CPU minutes a run and are not part of this set. ring_start was run at the slow-cold crossing alone
+(doc/runs/ring-start-slow-cold-extracted.txt).
+
+## Loop gain at the crossings
+
+The loop's crossover follows Icp·R1, which the pump's rppd bias is meant to hold against the resistor corner. The
+products below multiply the UP current at code 7 and mid-window (charge_pump_dc) by R1 (loop_filter_ac) from the
+records of the same crossing, both on the schematic. With the passives swapped the product moves a sixth to a quarter
+as far as R1, so the crossings lie just outside the locked corners (0.558 V at slow and 0.707 V at fast, from the same
+benches in the pump's corner-spread note).
+
+| Crossing | Icp at code 7 | R1 | Icp·R1 |
+|---|---|---|---|
+| typical | 49.8 µA | 12.60 kΩ | 0.627 V |
+| slow-cold | 40.3 µA | 13.73 kΩ | 0.553 V |
+| fast-hot-low | 51.7 µA | 11.57 kΩ | 0.598 V |
+| slow-bcs | 45.9 µA | 11.57 kΩ | 0.531 V |
+| fast-wcs | 53.2 µA | 13.73 kΩ | 0.730 V |
+
+Scaled from the model's crossovers of 1.21 to 2.46 MHz over the locked corners and N, this is an estimate of about
+1.15 to 2.54 MHz, inside the specification's 1 to 4 MHz. The model bench was not run at the crossings.
+
+## Results
+
+The Typical column gives the typical run's value of each figure, from the same commit. Of the 36 crossing runs, 34
+work, the regulator misses its need at fast-hot-low and divider_need stopped at slow-cold, so
+`tools/crossings.py table` exits non-zero. The 45 runs took 134 CPU minutes, most of it in divider_need and
+lock_window (50 minutes each).
+
+<!-- table -->
+
+Written by `tools/crossings.py table` from the records of commit c5a2a64.
+
+| Block | Bench | Crossing | Key figures | Typical | Verdict |
+|---|---|---|---|---|---|
+| ring | ring_phase | slow-cold | freq_at_vreg_600_mhz 599.8 MHz<br>vreg_600mhz_v 0.827 V<br>spacing_error_ps 0.84 ps<br>i_vreg_ma 1.010 mA<br>vctrl_cin_ff 130.9 fF | 599.6 MHz<br>0.785 V<br>1.21 ps<br>1.058 mA<br>107.4 fF | works |
+| ring | ring_phase | fast-hot-low | freq_at_vreg_600_mhz 600.4 MHz<br>vreg_600mhz_v 0.725 V<br>spacing_error_ps 1.25 ps<br>i_vreg_ma 1.106 mA<br>vctrl_cin_ff 124.2 fF | 599.6 MHz<br>0.785 V<br>1.21 ps<br>1.058 mA<br>107.4 fF | works |
+| ring | ring_phase | slow-bcs | freq_at_vreg_600_mhz 600.0 MHz<br>vreg_600mhz_v 0.862 V<br>spacing_error_ps 0.96 ps<br>i_vreg_ma 1.169 mA<br>vctrl_cin_ff 115.0 fF | 599.6 MHz<br>0.785 V<br>1.21 ps<br>1.058 mA<br>107.4 fF | works |
+| ring | ring_phase | fast-wcs | freq_at_vreg_600_mhz 600.0 MHz<br>vreg_600mhz_v 0.720 V<br>spacing_error_ps 1.46 ps<br>i_vreg_ma 1.018 mA<br>vctrl_cin_ff 123.9 fF | 599.6 MHz<br>0.785 V<br>1.21 ps<br>1.058 mA<br>107.4 fF | works |
+| buffer | buffer_duty | slow-cold | duty_pct 49.54 to 50.18 % (24 values)<br>measure_failures 0<br>delay_ps 315.5 to 478.9 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
+| buffer | buffer_duty | fast-hot-low | duty_pct 49.52 to 50.41 % (24 values)<br>measure_failures 0<br>delay_ps 204.4 to 293.2 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
+| buffer | buffer_duty | slow-bcs | duty_pct 49.44 to 50.30 % (24 values)<br>measure_failures 0<br>delay_ps 304.4 to 417.3 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
+| buffer | buffer_duty | fast-wcs | duty_pct 49.33 to 50.15 % (24 values)<br>measure_failures 0<br>delay_ps 180.8 to 269.3 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
+| regulator | regulator_static | slow-cold | error_mv -3.34 mV at code 0, 0.30 of a code step<br>vreg_code0 0.5051 V<br>bias_ua_code16 71.2 uA | -3.23 mV at code 0, 0.28 of a code step<br>0.5320 V<br>102.2 uA | works |
+| regulator | regulator_static | fast-hot-low | error_mv 5.61 mV at code 0, 0.51 of a code step<br>vreg_code0 0.5141 V<br>bias_ua_code16 137.2 uA | -3.23 mV at code 0, 0.28 of a code step<br>0.5320 V<br>102.2 uA | misses error_mv |
+| regulator | regulator_static | slow-bcs | error_mv -2.24 mV at code 0, 0.20 of a code step<br>vreg_code0 0.5062 V<br>bias_ua_code16 120.1 uA | -3.23 mV at code 0, 0.28 of a code step<br>0.5320 V<br>102.2 uA | works |
+| regulator | regulator_static | fast-wcs | error_mv -3.46 mV at code 0, 0.28 of a code step<br>vreg_code0 0.5585 V<br>bias_ua_code16 90.9 uA | -3.23 mV at code 0, 0.28 of a code step<br>0.5320 V<br>102.2 uA | works |
+| pfd | pfd_transfer | slow-cold | pfd_diff_ps 1.02 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 791 ps<br>pfd_reset_delay_ps 442 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
+| pfd | pfd_transfer | fast-hot-low | pfd_diff_ps 1.01 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 522 ps<br>pfd_reset_delay_ps 293 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
+| pfd | pfd_transfer | slow-bcs | pfd_diff_ps 1.01 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 805 ps<br>pfd_reset_delay_ps 451 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
+| pfd | pfd_transfer | fast-wcs | pfd_diff_ps 1.00 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 415 ps<br>pfd_reset_delay_ps 232 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
+| charge_pump | charge_pump_dc | slow-cold | up/down_amps_at_mid_code7 40.3 / 40.1 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 12 pA<br>worst_mismatch_pct 1.12 % | 49.8 / 49.7 uA<br>1.125<br>46 pA<br>0.71 % | works |
+| charge_pump | charge_pump_dc | fast-hot-low | up/down_amps_at_mid_code7 51.7 / 51.4 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 231 pA<br>worst_mismatch_pct 1.56 % | 49.8 / 49.7 uA<br>1.125<br>46 pA<br>0.71 % | works |
+| charge_pump | charge_pump_dc | slow-bcs | up/down_amps_at_mid_code7 45.9 / 45.5 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 87 pA<br>worst_mismatch_pct 1.57 % | 49.8 / 49.7 uA<br>1.125<br>46 pA<br>0.71 % | works |
+| charge_pump | charge_pump_dc | fast-wcs | up/down_amps_at_mid_code7 53.2 / 53.7 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 85 pA<br>worst_mismatch_pct 1.49 % | 49.8 / 49.7 uA<br>1.125<br>46 pA<br>0.71 % | works |
+| loop_filter | loop_filter_ac | slow-cold | pole3_hz 51.3 MHz<br>zero_hz 0.442 MHz<br>pole2_hz 21.6 MHz<br>r1_ohms 13.73 kOhm | 61.2 MHz<br>0.529 MHz<br>24.7 MHz<br>12.60 kOhm | works |
+| loop_filter | loop_filter_ac | fast-hot-low | pole3_hz 73.7 MHz<br>zero_hz 0.641 MHz<br>pole2_hz 27.4 MHz<br>r1_ohms 11.57 kOhm | 61.2 MHz<br>0.529 MHz<br>24.7 MHz<br>12.60 kOhm | works |
+| loop_filter | loop_filter_ac | slow-bcs | pole3_hz 73.7 MHz<br>zero_hz 0.641 MHz<br>pole2_hz 26.9 MHz<br>r1_ohms 11.57 kOhm | 61.2 MHz<br>0.529 MHz<br>24.7 MHz<br>12.60 kOhm | works |
+| loop_filter | loop_filter_ac | fast-wcs | pole3_hz 51.3 MHz<br>zero_hz 0.441 MHz<br>pole2_hz 22.7 MHz<br>r1_ohms 13.73 kOhm | 61.2 MHz<br>0.529 MHz<br>24.7 MHz<br>12.60 kOhm | works |
+| divider | divider_count | slow-cold | n_measured worst 0.000 cycles from N<br>divider_measure_failures 0<br>clk_to_fb_ps_12 534 ps | worst 0.000 cycles from N<br>0<br>396 ps | works |
+| divider | divider_count | fast-hot-low | n_measured worst 0.000 cycles from N<br>divider_measure_failures 0<br>clk_to_fb_ps_12 363 ps | worst 0.000 cycles from N<br>0<br>396 ps | works |
+| divider | divider_count | slow-bcs | n_measured worst 0.000 cycles from N<br>divider_measure_failures 0<br>clk_to_fb_ps_12 542 ps | worst 0.000 cycles from N<br>0<br>396 ps | works |
+| divider | divider_count | fast-wcs | n_measured worst 0.000 cycles from N<br>divider_measure_failures 0<br>clk_to_fb_ps_12 289 ps | worst 0.000 cycles from N<br>0<br>396 ps | works |
+| divider | divider_need | slow-cold | fb_cycles 0.000, 0.000, 0.000<br>divider_need_failures 3<br>divider_need_mhz 671 MHz<br>band_n12 22 | 12.038, 8.021, 12.025<br>0<br>929 MHz<br>17 | stopped: ngspice: Error: Transient op failed, timestep too small |
+| divider | divider_need | fast-hot-low | fb_cycles 12.040, 8.017, 12.038<br>divider_need_failures 0<br>divider_need_mhz 991 MHz<br>band_n12 15 | 12.038, 8.021, 12.025<br>0<br>929 MHz<br>17 | works |
+| divider | divider_need | slow-bcs | fb_cycles 12.042, 8.019, 12.033<br>divider_need_failures 0<br>divider_need_mhz 940 MHz<br>band_n12 24 | 12.038, 8.021, 12.025<br>0<br>929 MHz<br>17 | works |
+| divider | divider_need | fast-wcs | fb_cycles 12.035, 8.017, 12.014<br>divider_need_failures 0<br>divider_need_mhz 949 MHz<br>band_n12 11 | 12.038, 8.021, 12.025<br>0<br>929 MHz<br>17 | works |
+| lock_window | lock_window | slow-cold | window_late/early_ps 884 / 884 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 2133 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
+| lock_window | lock_window | fast-hot-low | window_late/early_ps 1270 / 1272 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 2085 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
+| lock_window | lock_window | slow-bcs | window_late/early_ps 1445 / 1450 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 2720 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
+| lock_window | lock_window | fast-wcs | window_late/early_ps 732 / 732 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 1388 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
+
+## Need of each figure
+
+| Bench | Figure | Need | Source |
+|---|---|---|---|
+| ring_phase | freq_at_vreg_600_mhz | 600 ± 1.2 MHz found | the architecture, Blocks (regulator's top) and Budgets (ring and coupler's share of the phase spacing) |
+| ring_phase | vreg_600mhz_v | at most VDD - 0.15 V | the architecture, Blocks (regulator's top) and Budgets (ring and coupler's share of the phase spacing) |
+| ring_phase | spacing_error_ps | at most 3 ps (45° mode) | the architecture, Blocks (regulator's top) and Budgets (ring and coupler's share of the phase spacing) |
+| ring_phase | i_vreg_ma | recorded |  |
+| ring_phase | vctrl_cin_ff | recorded |  |
+| buffer_duty | duty_pct | 50 ± 1.2 % | the architecture, Budgets (the buffers' share of the duty cycle) |
+| buffer_duty | measure_failures | 0 | the architecture, Budgets (the buffers' share of the duty cycle) |
+| buffer_duty | delay_ps | recorded |  |
+| regulator_static | error_mv | within half a code step at every code | the string's ratio of 1.0218 a code, and the architecture, Blocks (ring and buffers work from 0.5 V) |
+| regulator_static | vreg_code0 | at least 0.5 V | the string's ratio of 1.0218 a code, and the architecture, Blocks (ring and buffers work from 0.5 V) |
+| regulator_static | bias_ua_code16 | recorded |  |
+| pfd_transfer | pfd_diff_ps | same sign as the offset, at least 0.5 of it from 10 ps | a tristate PFD's transfer, with no dead zone |
+| pfd_transfer | pfd_measure_failures | 0 | a tristate PFD's transfer, with no dead zone |
+| pfd_transfer | pfd_min_up_ps | recorded |  |
+| pfd_transfer | pfd_reset_delay_ps | recorded |  |
+| charge_pump_dc | up/down_amps_at_mid_code7 | 39.1 to 63.3 uA (locked corners) | code 7 at the locked corners, where the model met the bandwidth and margin rows, and the architecture, Loop parameters and Budgets (relock) |
+| charge_pump_dc | worst_step_ratio_from_50ua | at most 1.14 | code 7 at the locked corners, where the model met the bandwidth and margin rows, and the architecture, Loop parameters and Budgets (relock) |
+| charge_pump_dc | leakage_amps_worst | under 1 nA | code 7 at the locked corners, where the model met the bandwidth and margin rows, and the architecture, Loop parameters and Budgets (relock) |
+| charge_pump_dc | worst_mismatch_pct | recorded |  |
+| loop_filter_ac | pole3_hz | at least 40 MHz | the architecture, Loop parameters |
+| loop_filter_ac | zero_hz | recorded |  |
+| loop_filter_ac | pole2_hz | recorded |  |
+| loop_filter_ac | r1_ohms | recorded |  |
+| divider_count | n_measured | within 0.05 for N = 8 to 12 at 700 and 800 MHz | the architecture, Blocks (a lost or added clock moves a period by a whole cycle) |
+| divider_count | divider_measure_failures | 0 | the architecture, Blocks (a lost or added clock moves a period by a whole cycle) |
+| divider_count | clk_to_fb_ps_12 | recorded |  |
+| divider_need | fb_cycles | within 0.05 of 12, 8, 12 | the architecture, Blocks (count right up to the highest frequency of the chosen band) |
+| divider_need | divider_need_failures | 0 | the architecture, Blocks (count right up to the highest frequency of the chosen band) |
+| divider_need | divider_need_mhz | recorded |  |
+| divider_need | band_n12 | recorded |  |
+| lock_window | window_late/early_ps | 500 to 1500 ps each side | the architecture, Blocks (about 1 ns) |
+| lock_window | failures | 0, both right | the architecture, Blocks (about 1 ns) |
+| lock_window | delay_ps | recorded |  |
+
+## Runs
+
+| Record | Commit | CPU s | Command |
+|---|---|---|---|
+| ring_phase.typical.txt | c5a2a64 | 42 | `signoff sim runs/crossings.toml ring_phase --corner typical -j 1` |
+| ring_phase.slow-cold.txt | c5a2a64 | 44 | `signoff sim runs/crossings.toml ring_phase --corner slow --at temp=-40 -j 1` |
+| ring_phase.fast-hot-low.txt | c5a2a64 | 40 | `signoff sim runs/crossings.toml ring_phase --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| ring_phase.slow-bcs.txt | c5a2a64 | 40 | `signoff sim runs/crossings.toml ring_phase --corner slow_bcs -j 1` |
+| ring_phase.fast-wcs.txt | c5a2a64 | 48 | `signoff sim runs/crossings.toml ring_phase --corner fast_wcs -j 1` |
+| buffer_duty.typical.txt | c5a2a64 | 21 | `signoff sim runs/crossings.toml buffer_duty --corner typical -j 1` |
+| buffer_duty.slow-cold.txt | c5a2a64 | 23 | `signoff sim runs/crossings.toml buffer_duty --corner slow --at temp=-40 -j 1` |
+| buffer_duty.fast-hot-low.txt | c5a2a64 | 18 | `signoff sim runs/crossings.toml buffer_duty --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| buffer_duty.slow-bcs.txt | c5a2a64 | 20 | `signoff sim runs/crossings.toml buffer_duty --corner slow_bcs -j 1` |
+| buffer_duty.fast-wcs.txt | c5a2a64 | 21 | `signoff sim runs/crossings.toml buffer_duty --corner fast_wcs -j 1` |
+| regulator_static.typical.txt | c5a2a64 | 12 | `signoff sim runs/crossings.toml regulator_static --corner typical -j 1` |
+| regulator_static.slow-cold.txt | c5a2a64 | 9 | `signoff sim runs/crossings.toml regulator_static --corner slow --at temp=-40 -j 1` |
+| regulator_static.fast-hot-low.txt | c5a2a64 | 8 | `signoff sim runs/crossings.toml regulator_static --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| regulator_static.slow-bcs.txt | c5a2a64 | 5 | `signoff sim runs/crossings.toml regulator_static --corner slow_bcs -j 1` |
+| regulator_static.fast-wcs.txt | c5a2a64 | 12 | `signoff sim runs/crossings.toml regulator_static --corner fast_wcs -j 1` |
+| pfd_transfer.typical.txt | c5a2a64 | 81 | `signoff sim runs/crossings.toml pfd_transfer --corner typical -j 1` |
+| pfd_transfer.slow-cold.txt | c5a2a64 | 76 | `signoff sim runs/crossings.toml pfd_transfer --corner slow --at temp=-40 -j 1` |
+| pfd_transfer.fast-hot-low.txt | c5a2a64 | 83 | `signoff sim runs/crossings.toml pfd_transfer --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| pfd_transfer.slow-bcs.txt | c5a2a64 | 79 | `signoff sim runs/crossings.toml pfd_transfer --corner slow_bcs -j 1` |
+| pfd_transfer.fast-wcs.txt | c5a2a64 | 61 | `signoff sim runs/crossings.toml pfd_transfer --corner fast_wcs -j 1` |
+| charge_pump_dc.typical.txt | c5a2a64 | 24 | `signoff sim runs/crossings.toml charge_pump_dc --corner typical -j 1` |
+| charge_pump_dc.slow-cold.txt | c5a2a64 | 24 | `signoff sim runs/crossings.toml charge_pump_dc --corner slow --at temp=-40 -j 1` |
+| charge_pump_dc.fast-hot-low.txt | c5a2a64 | 18 | `signoff sim runs/crossings.toml charge_pump_dc --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| charge_pump_dc.slow-bcs.txt | c5a2a64 | 23 | `signoff sim runs/crossings.toml charge_pump_dc --corner slow_bcs -j 1` |
+| charge_pump_dc.fast-wcs.txt | c5a2a64 | 27 | `signoff sim runs/crossings.toml charge_pump_dc --corner fast_wcs -j 1` |
+| loop_filter_ac.typical.txt | c5a2a64 | 2 | `signoff sim runs/crossings.toml loop_filter_ac --corner typical -j 1` |
+| loop_filter_ac.slow-cold.txt | c5a2a64 | 2 | `signoff sim runs/crossings.toml loop_filter_ac --corner slow --at temp=-40 -j 1` |
+| loop_filter_ac.fast-hot-low.txt | c5a2a64 | 2 | `signoff sim runs/crossings.toml loop_filter_ac --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| loop_filter_ac.slow-bcs.txt | c5a2a64 | 2 | `signoff sim runs/crossings.toml loop_filter_ac --corner slow_bcs -j 1` |
+| loop_filter_ac.fast-wcs.txt | c5a2a64 | 2 | `signoff sim runs/crossings.toml loop_filter_ac --corner fast_wcs -j 1` |
+| divider_count.typical.txt | c5a2a64 | 225 | `signoff sim runs/crossings.toml divider_count --corner typical -j 1` |
+| divider_count.slow-cold.txt | c5a2a64 | 241 | `signoff sim runs/crossings.toml divider_count --corner slow --at temp=-40 -j 1` |
+| divider_count.fast-hot-low.txt | c5a2a64 | 230 | `signoff sim runs/crossings.toml divider_count --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| divider_count.slow-bcs.txt | c5a2a64 | 220 | `signoff sim runs/crossings.toml divider_count --corner slow_bcs -j 1` |
+| divider_count.fast-wcs.txt | c5a2a64 | 265 | `signoff sim runs/crossings.toml divider_count --corner fast_wcs -j 1` |
+| divider_need.typical.txt | c5a2a64 | 728 | `signoff sim runs/crossings.toml divider_need --corner typical -j 1` |
+| divider_need.slow-cold.txt | c5a2a64 | 260 | `signoff sim runs/crossings.toml divider_need --corner slow --at temp=-40 -j 1` |
+| divider_need.fast-hot-low.txt | c5a2a64 | 654 | `signoff sim runs/crossings.toml divider_need --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| divider_need.slow-bcs.txt | c5a2a64 | 463 | `signoff sim runs/crossings.toml divider_need --corner slow_bcs -j 1` |
+| divider_need.fast-wcs.txt | c5a2a64 | 890 | `signoff sim runs/crossings.toml divider_need --corner fast_wcs -j 1` |
+| lock_window.typical.txt | c5a2a64 | 609 | `signoff sim runs/crossings.toml lock_window --corner typical -j 1` |
+| lock_window.slow-cold.txt | c5a2a64 | 598 | `signoff sim runs/crossings.toml lock_window --corner slow --at temp=-40 -j 1` |
+| lock_window.fast-hot-low.txt | c5a2a64 | 566 | `signoff sim runs/crossings.toml lock_window --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| lock_window.slow-bcs.txt | c5a2a64 | 507 | `signoff sim runs/crossings.toml lock_window --corner slow_bcs -j 1` |
+| lock_window.fast-wcs.txt | c5a2a64 | 696 | `signoff sim runs/crossings.toml lock_window --corner fast_wcs -j 1` |
