@@ -115,3 +115,18 @@ datasheet: layout
 	$(PYTHON_EXE) tools/datasheet.py --run pll=$(RUN)/pll --run ring=$(RUN)/ring \
 	  --command "pll=signoff run signoff/pll.toml" --command "ring=signoff run signoff/ring.toml" \
 	  --commit $(COMMIT) --invocation "make datasheet RUN=$(RUN) COMMIT=$(COMMIT)"
+
+# Each block's shortest bench once at the crossings of the specification's ranges, records in doc/runs/crossings/.
+# make -j2 crossings runs two at a time. The table is written even when a run stops, and the target then fails.
+CROSSING_BENCHES := ring_phase buffer_duty regulator_static pfd_transfer charge_pump_dc loop_filter_ac \
+  divider_count divider_need lock_window
+CROSSING_POINTS := typical slow-cold fast-hot-low slow-bcs fast-wcs
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach point,$(CROSSING_POINTS),crossing.$(bench).$(point)))
+
+.PHONY: crossings $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) tools/crossings.py table
+
+$(CROSSING_RUNS): crossing.%: layout
+	$(PYTHON) tools/crossings.py run $*
