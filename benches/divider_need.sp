@@ -40,7 +40,9 @@ Ven_div en_div_drive 0 pwl(0 0 {en_time} 0 {en_time+50p} {vdd})
 Ren_div en_div_drive EN_DIV 1k
 
 * force VCTRL through 100 ohm
-Vforce force 0 dc {vshare*vdd}
+* Start at VDD/2 and ramp to the forced level by 10 ns. Forced to 0 V from the start, the operating point of the
+* extracted ring fails at ss and -40 C, where the turned-off tuning devices leave RTN nodes almost floating.
+Vforce force 0 pwl(0 {vdd/2} 2n {vdd/2} 10n {vshare*vdd})
 Rforce force VCTRL 100
 
 * regulator, ring and phase buffers as in the top level
