@@ -1,23 +1,7 @@
 # khakistrobe
 
-khakistrobe is an eight-phase clock PLL for the read and write strobe timing of a DRAM controller PHY, on IHP SG13G2
-with sg13_lv devices. From a 50 MHz reference it makes 400 to 600 MHz in 50 MHz steps (N = 8 to 12), with eight
-phases 45° apart, from 1.2 V ±5% between -40 and 125 °C. The oscillator is a dual-core coupled ring: two
-two-stage differential cores with R-C hybrid fine tuning, held 45° apart by an eight-MOSFET diode-ring coupler, and
-supplied by a regulator whose output sets one of 32 bands. The control logic starts the ring, picks the band by
-counting, measures the gain of that band, and sets the pump current so that the loop bandwidth does not follow
-process, band or N.
-
-```
- REF 50 MHz ──► PFD ──UP/DN──► charge pump ──► loop filter ──VCTRL──► ring (2 cores + coupler) ──N0..N7──► 8 buffers ──► PH0..PH7
-                 ▲    │             ▲                                  ▲                                     │
-                 │ FB └► lock window│ EN, PRESET, ICP                  │ VREG                                │ PH0
-                 └──── divider ◄────┼──────────────────────────────────┼─────────────────────────────────────┘
-                       (P = N - 8)  │            PHASE_OK              │ regulator (band code B)
-                                    └──────── pll_ctrl (start-up, calibration, lock, registers, standby)
-```
-
-VCTRL lowers the frequency as it rises, so the pump's UP output discharges the filter.
+khakistrobe is an eight-phase clock PLL for the strobe timing of a DRAM controller PHY on IHP SG13G2: 50 MHz in,
+400 to 600 MHz out (N = 8 to 12), eight phases 45° apart, from 1.2 V ±5% between -40 and 125 °C.
 
 ## Results
 
@@ -56,6 +40,27 @@ and are judged at the flow's own library corners (see Control logic layout). The
 `signoff sim signoff/pll.toml spur --corner X -j 1` at each corner (spur bench below), 7.5 to 8.0 CPU minutes a corner.
 The lock transient, tuning curves and cold start plots in doc/ predate the drawn ring. doc/phase_noise.png gives the
 jitter budget's phase noise by source and doc/ring_layout.png the layout (`make plots`).
+
+## Design
+
+khakistrobe is an eight-phase clock PLL for the read and write strobe timing of a DRAM controller PHY, on IHP SG13G2
+with sg13_lv devices. From a 50 MHz reference it makes 400 to 600 MHz in 50 MHz steps (N = 8 to 12), with eight
+phases 45° apart, from 1.2 V ±5% between -40 and 125 °C. The oscillator is a dual-core coupled ring: two
+two-stage differential cores with R-C hybrid fine tuning, held 45° apart by an eight-MOSFET diode-ring coupler, and
+supplied by a regulator whose output sets one of 32 bands. The control logic starts the ring, picks the band by
+counting, measures the gain of that band, and sets the pump current so that the loop bandwidth does not follow
+process, band or N.
+
+```
+ REF 50 MHz ──► PFD ──UP/DN──► charge pump ──► loop filter ──VCTRL──► ring (2 cores + coupler) ──N0..N7──► 8 buffers ──► PH0..PH7
+                 ▲    │             ▲                                  ▲                                     │
+                 │ FB └► lock window│ EN, PRESET, ICP                  │ VREG                                │ PH0
+                 └──── divider ◄────┼──────────────────────────────────┼─────────────────────────────────────┘
+                       (P = N - 8)  │            PHASE_OK              │ regulator (band code B)
+                                    └──────── pll_ctrl (start-up, calibration, lock, registers, standby)
+```
+
+VCTRL lowers the frequency as it rises, so the pump's UP output discharges the filter.
 
 ## Using it
 
@@ -323,9 +328,10 @@ fast and with `--corner slow --at temp=-40` at the slow-cold crossing.
 
 The ring does not start from rest when VREG comes up directly to 0.55 V or less, and at 0.6 V core B can settle 84
 to 98° after core A (ring start bench). The logic therefore starts the ring at band 31 and waits 5 µs before it
-searches. A running ring keeps its 45° spacing when VREG is then lowered to 0.5 V. At the slow-cold crossing (ss,
--40 °C, 1.14 V) the ring was running in its 45° mode with VREG settled 3.20 µs after the enable (`make block
-BENCH=ring_start`, schematic). The other corners were not run with the regulator start.
+searches. A running ring keeps its 45° spacing when VREG is then lowered to 0.5 V. From rest on the regulator at band 31 the extracted ring
+reaches its 45° mode (44.8 to 45.2°) and VREG settles to 5 mV within 1.53 µs at fast, 2.28 µs at typical, 2.92 µs at
+slow and 3.20 µs at the slow-cold crossing (ss, -40 °C, 1.14 V), inside the logic's 5 µs start time (`signoff sim
+runs/long.toml ring_start --at modes=0`, extracted ring, doc/runs/ring-start-*-extracted.txt).
 
 VREG is a fixed fraction of VDD, so a band chosen at one supply moves by about 10% in VREG between 1.14 V and 1.26 V,
 which the VCTRL window cannot follow. Calibrated at the fast process, 1.26 V and -40 °C and ramped to 125 °C and 1.14 V,

@@ -66,7 +66,7 @@ lock_window (50 minutes each).
 
 <!-- table -->
 
-Written by `tools/crossings.py table` from the records of commit c5a2a64.
+Written by `tools/crossings.py table` from the records of commit 3d2ba94, c5a2a64.
 
 | Block | Bench | Crossing | Key figures | Typical | Verdict |
 |---|---|---|---|---|---|
@@ -98,10 +98,10 @@ Written by `tools/crossings.py table` from the records of commit c5a2a64.
 | divider | divider_count | fast-hot-low | n_measured worst 0.000 cycles from N<br>divider_measure_failures 0<br>clk_to_fb_ps_12 363 ps | worst 0.000 cycles from N<br>0<br>396 ps | works |
 | divider | divider_count | slow-bcs | n_measured worst 0.000 cycles from N<br>divider_measure_failures 0<br>clk_to_fb_ps_12 542 ps | worst 0.000 cycles from N<br>0<br>396 ps | works |
 | divider | divider_count | fast-wcs | n_measured worst 0.000 cycles from N<br>divider_measure_failures 0<br>clk_to_fb_ps_12 289 ps | worst 0.000 cycles from N<br>0<br>396 ps | works |
-| divider | divider_need | slow-cold | fb_cycles 0.000, 0.000, 0.000<br>divider_need_failures 3<br>divider_need_mhz 671 MHz<br>band_n12 22 | 12.038, 8.021, 12.025<br>0<br>929 MHz<br>17 | stopped: ngspice: Error: Transient op failed, timestep too small |
-| divider | divider_need | fast-hot-low | fb_cycles 12.040, 8.017, 12.038<br>divider_need_failures 0<br>divider_need_mhz 991 MHz<br>band_n12 15 | 12.038, 8.021, 12.025<br>0<br>929 MHz<br>17 | works |
-| divider | divider_need | slow-bcs | fb_cycles 12.042, 8.019, 12.033<br>divider_need_failures 0<br>divider_need_mhz 940 MHz<br>band_n12 24 | 12.038, 8.021, 12.025<br>0<br>929 MHz<br>17 | works |
-| divider | divider_need | fast-wcs | fb_cycles 12.035, 8.017, 12.014<br>divider_need_failures 0<br>divider_need_mhz 949 MHz<br>band_n12 11 | 12.038, 8.021, 12.025<br>0<br>929 MHz<br>17 | works |
+| divider | divider_need | slow-cold | fb_cycles 12.006, 7.999, 12.013<br>divider_need_failures 0<br>divider_need_mhz 809 MHz<br>band_n12 22 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
+| divider | divider_need | fast-hot-low | fb_cycles 12.008, 8.009, 12.031<br>divider_need_failures 0<br>divider_need_mhz 949 MHz<br>band_n12 15 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
+| divider | divider_need | slow-bcs | fb_cycles 12.042, 8.019, 12.033<br>divider_need_failures 0<br>divider_need_mhz 940 MHz<br>band_n12 24 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
+| divider | divider_need | fast-wcs | fb_cycles 12.035, 8.017, 12.014<br>divider_need_failures 0<br>divider_need_mhz 949 MHz<br>band_n12 11 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
 | lock_window | lock_window | slow-cold | window_late/early_ps 884 / 884 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 2133 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
 | lock_window | lock_window | fast-hot-low | window_late/early_ps 1270 / 1272 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 2085 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
 | lock_window | lock_window | slow-bcs | window_late/early_ps 1445 / 1450 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 2720 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
@@ -184,9 +184,9 @@ Written by `tools/crossings.py table` from the records of commit c5a2a64.
 | divider_count.fast-hot-low.txt | c5a2a64 | 230 | `signoff sim runs/crossings.toml divider_count --corner fast --at temp=125 --at vdd=1.14 -j 1` |
 | divider_count.slow-bcs.txt | c5a2a64 | 220 | `signoff sim runs/crossings.toml divider_count --corner slow_bcs -j 1` |
 | divider_count.fast-wcs.txt | c5a2a64 | 265 | `signoff sim runs/crossings.toml divider_count --corner fast_wcs -j 1` |
-| divider_need.typical.txt | c5a2a64 | 728 | `signoff sim runs/crossings.toml divider_need --corner typical -j 1` |
-| divider_need.slow-cold.txt | c5a2a64 | 260 | `signoff sim runs/crossings.toml divider_need --corner slow --at temp=-40 -j 1` |
-| divider_need.fast-hot-low.txt | c5a2a64 | 654 | `signoff sim runs/crossings.toml divider_need --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| divider_need.typical.txt | 3d2ba94 | 822 | `signoff sim runs/crossings.toml divider_need --corner typical -j 1` |
+| divider_need.slow-cold.txt | 3d2ba94 | 682 | `signoff sim runs/crossings.toml divider_need --corner slow --at temp=-40 -j 1` |
+| divider_need.fast-hot-low.txt | 3d2ba94 | 819 | `signoff sim runs/crossings.toml divider_need --corner fast --at temp=125 --at vdd=1.14 -j 1` |
 | divider_need.slow-bcs.txt | c5a2a64 | 463 | `signoff sim runs/crossings.toml divider_need --corner slow_bcs -j 1` |
 | divider_need.fast-wcs.txt | c5a2a64 | 890 | `signoff sim runs/crossings.toml divider_need --corner fast_wcs -j 1` |
 | lock_window.typical.txt | c5a2a64 | 609 | `signoff sim runs/crossings.toml lock_window --corner typical -j 1` |
