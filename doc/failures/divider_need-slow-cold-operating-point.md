@@ -17,3 +17,10 @@ and then ramped to 0 V by 10 ns, the operating point converged and the divider c
 
 The proposed fix is to give the count runs this ramp (Vforce as a PWL from VDD/2 to the forced level) and to run
 divider_need again at every corner and crossing, since the start of every count run changes.
+
+## Fix
+
+The count runs now hold VCTRL at VDD/2 for 2 ns and ramp it to the forced level by 10 ns. With that deck
+divider_need ran at the typical corner and at all four crossings (`make crossings`, records in doc/runs/crossings/).
+At slow-cold it chose band 22 and counted 12.006, 7.999 and 12.013 PH0 cycles at up to 809 MHz, so the divider counts
+right at its need there.

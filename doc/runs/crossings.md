@@ -59,14 +59,16 @@ Scaled from the model's crossovers of 1.21 to 2.46 MHz over the locked corners a
 
 ## Results
 
-The Typical column gives the typical run's value of each figure, from the same commit. Of the 36 crossing runs, 34
-work, the regulator misses its need at fast-hot-low and divider_need stopped at slow-cold, so
-`tools/crossings.py table` exits non-zero. The 45 runs took 134 CPU minutes, most of it in divider_need and
-lock_window (50 minutes each).
+The Typical column gives the typical run's value of each figure. Of the 36 crossing runs, 35 work and the regulator
+misses its need at fast-hot-low, so `tools/crossings.py table` exits non-zero. divider_need first stopped at
+slow-cold on its operating point with VCTRL forced to 0 V (doc/failures/divider_need-slow-cold-operating-point.md).
+Its deck now ramps VCTRL from VDD/2 to the forced level, and its five runs were made again on that deck (commits
+3d2ba94 and 43cd8aa). The other runs are from commit c5a2a64. The first 45 runs took 134 CPU minutes, most of it in
+divider_need and lock_window (about 50 minutes each), and the five divider_need runs again took 62 CPU minutes.
 
 <!-- table -->
 
-Written by `tools/crossings.py table` from the records of commit 3d2ba94, c5a2a64.
+Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8aa, c5a2a64.
 
 | Block | Bench | Crossing | Key figures | Typical | Verdict |
 |---|---|---|---|---|---|
@@ -100,8 +102,8 @@ Written by `tools/crossings.py table` from the records of commit 3d2ba94, c5a2a6
 | divider | divider_count | fast-wcs | n_measured worst 0.000 cycles from N<br>divider_measure_failures 0<br>clk_to_fb_ps_12 289 ps | worst 0.000 cycles from N<br>0<br>396 ps | works |
 | divider | divider_need | slow-cold | fb_cycles 12.006, 7.999, 12.013<br>divider_need_failures 0<br>divider_need_mhz 809 MHz<br>band_n12 22 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
 | divider | divider_need | fast-hot-low | fb_cycles 12.008, 8.009, 12.031<br>divider_need_failures 0<br>divider_need_mhz 949 MHz<br>band_n12 15 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
-| divider | divider_need | slow-bcs | fb_cycles 12.042, 8.019, 12.033<br>divider_need_failures 0<br>divider_need_mhz 940 MHz<br>band_n12 24 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
-| divider | divider_need | fast-wcs | fb_cycles 12.035, 8.017, 12.014<br>divider_need_failures 0<br>divider_need_mhz 949 MHz<br>band_n12 11 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
+| divider | divider_need | slow-bcs | fb_cycles 12.005, 7.997, 12.022<br>divider_need_failures 0<br>divider_need_mhz 901 MHz<br>band_n12 24 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
+| divider | divider_need | fast-wcs | fb_cycles 12.000, 8.000, 12.014<br>divider_need_failures 0<br>divider_need_mhz 907 MHz<br>band_n12 11 | 12.008, 8.008, 12.020<br>0<br>885 MHz<br>17 | works |
 | lock_window | lock_window | slow-cold | window_late/early_ps 884 / 884 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 2133 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
 | lock_window | lock_window | fast-hot-low | window_late/early_ps 1270 / 1272 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 2085 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
 | lock_window | lock_window | slow-bcs | window_late/early_ps 1445 / 1450 ps<br>failures 0, zero offset and RSTB right<br>delay_ps 2720 ps | 991 / 994 ps<br>0, zero offset and RSTB right<br>1897 ps | works |
@@ -187,8 +189,8 @@ Written by `tools/crossings.py table` from the records of commit 3d2ba94, c5a2a6
 | divider_need.typical.txt | 3d2ba94 | 822 | `signoff sim runs/crossings.toml divider_need --corner typical -j 1` |
 | divider_need.slow-cold.txt | 3d2ba94 | 682 | `signoff sim runs/crossings.toml divider_need --corner slow --at temp=-40 -j 1` |
 | divider_need.fast-hot-low.txt | 3d2ba94 | 819 | `signoff sim runs/crossings.toml divider_need --corner fast --at temp=125 --at vdd=1.14 -j 1` |
-| divider_need.slow-bcs.txt | c5a2a64 | 463 | `signoff sim runs/crossings.toml divider_need --corner slow_bcs -j 1` |
-| divider_need.fast-wcs.txt | c5a2a64 | 890 | `signoff sim runs/crossings.toml divider_need --corner fast_wcs -j 1` |
+| divider_need.slow-bcs.txt | 43cd8aa | 522 | `signoff sim runs/crossings.toml divider_need --corner slow_bcs -j 1` |
+| divider_need.fast-wcs.txt | 43cd8aa | 880 | `signoff sim runs/crossings.toml divider_need --corner fast_wcs -j 1` |
 | lock_window.typical.txt | c5a2a64 | 609 | `signoff sim runs/crossings.toml lock_window --corner typical -j 1` |
 | lock_window.slow-cold.txt | c5a2a64 | 598 | `signoff sim runs/crossings.toml lock_window --corner slow --at temp=-40 -j 1` |
 | lock_window.fast-hot-low.txt | c5a2a64 | 566 | `signoff sim runs/crossings.toml lock_window --corner fast --at temp=125 --at vdd=1.14 -j 1` |
