@@ -42,8 +42,8 @@ plots:
 	$(PYTHON) tools/plots.py
 	$(PYTHON) tools/cold_start_plot.py
 	$(PYTHON) tools/phase_noise_plot.py --run build/signoff/pll/spec/jitter/slow --title "$(PLOT_RUN)"
-	$(PYTHON_EXE) tools/ring_layout_plot.py
-	$(PYTHON_EXE) tools/flow_layout_plot.py
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/ring.gds doc/ring_layout.png --size 640 1000 --labels --hide-markers
+	$(PYTHON_EXE) tools/layout_plot.py build/flow/results/ihp-sg13g2/pll_ctrl/base/6_final.gds doc/flow_layout.png
 
 clean:
 	rm -rf build
