@@ -5,13 +5,14 @@ khakistrobe is an eight-phase clock PLL for the strobe timing of a DRAM controll
 
 ## Results
 
-The figures below come from `signoff run` in `.ci/run` on a clean clone of commit 947eac6 (74 minutes on 8 cores,
+The figures below come from `signoff run` in `.ci/run` on a clean clone of commit 0fdfcec (80 minutes on 8 cores,
 exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only) with the other
 blocks on their schematics, although signoff's table labels each row "on the schematic". "Model" means the
 real-number model in Icarus with the parameters that the model bench measured at the same corner. The jitter figure is
 an estimate. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff,
-1.26 V, -40 °C, passives bcs). signoff/ring.toml ended SIGNOFF PASS and signoff/pll.toml SIGNOFF OPEN, with every
-failing row in `signoff/pending`. The three planted faults were caught.
+1.26 V, -40 °C, passives bcs). signoff/ring.toml ended SIGNOFF PASS and signoff/pll.toml SIGNOFF OPEN, with the three
+failing rows in `signoff/pending`. The four planted faults were caught. doc/datasheet.md gives every row at each
+corner from the same run.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
@@ -33,13 +34,13 @@ failing row in `signoff/pending`. The three planted faults were caught.
 | setup_slack | at least 0 ns | 0.822 ns (6.055 at fast) | slow library | routed logic | flow |
 | hold_slack | at least 0 ns | 0.131 ns (0.163 at slow) | fast library | routed logic | flow |
 
-The phases bench took about 1.0 CPU minute a sample (60 samples), the jitter bench about 6 CPU minutes at the slow
-corner, the model bench 10.5 to 12.5 CPU minutes a run (six runs) and the loop bench 28 to 35 wall minutes a
-corner. The three flow rows come from `signoff sim signoff/pll.toml flow -j 1` on commit 03a3f1f, outside the CI run,
-and are judged at the flow's own library corners (see Control logic layout). The reference_spur figures come from
-`signoff sim signoff/pll.toml spur --corner X -j 1` at each corner (spur bench below), 7.5 to 8.0 CPU minutes a corner.
-The lock transient, tuning curves and cold start plots in doc/ predate the drawn ring. doc/phase_noise.png gives the
-jitter budget's phase noise by source and doc/ring_layout.png the layout (`make plots`).
+The rows of signoff/pll.toml took 53 minutes of that run. The phases bench took about 1.0 CPU minute a sample (60
+samples), the jitter bench 6.5 CPU minutes at the slow corner, the range bench 7.6 to 8.1 CPU minutes a corner, the
+spur bench 7.6 to 8.0, the model bench 10.0 to 11.5 a run (six runs), the loop bench 25 to 31 a corner after its own
+block measurements of 9 to 11, and the flow 12.1 CPU minutes on two threads. The flow rows are judged at the flow's own
+library corners (see Control logic layout). The lock transient, tuning curves and cold start plots in doc/ predate
+the drawn ring. doc/phase_noise.png gives the jitter budget's phase noise by source, doc/ring_layout.png the ring's
+layout and doc/flow_layout.png the routed control logic (`make plots`).
 
 ## Design
 
