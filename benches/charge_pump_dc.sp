@@ -1,6 +1,7 @@
 Charge pump DC currents, leakage and supply
 
 .include circuits/charge_pump.sp
+.include circuits/bandgap.sp
 .options method=trap
 
 * Force the supply and the output
@@ -33,7 +34,12 @@ RI2 i2_source I2 1k
 VI3 i3_source 0 0
 RI3 i3_source I3 1k
 
-Xpump UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 I3 VOUT VDD 0 charge_pump
+Xpump UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 I3 IREF_PUMP VOUT VDD 0 charge_pump
+
+* Feed the reference from the bandgap, on while EN is low as in the PLL, its string output on a string's resistance
+* The supply current below therefore includes the bandgap's.
+XBG VDD 0 VDD IREF_STRING IREF_PUMP VBG bandgap
+XRSTRING IREF_STRING 0 0 rppd w=8u l=1200u b=0
 
 * Load a second pump in preset with the filter
 Vsupply_preset VDD_PRESET 0 {vdd}
@@ -41,7 +47,9 @@ VHOLD hold_source 0 {vdd}
 RHOLD hold_source HOLD 1k
 VOFF off_source 0 0
 ROFF off_source OFF 1k
-Xpreset OFF HOLD OFF HOLD OFF PRESET PSEL0 PSEL1 I0 I1 I2 I3 preset_out VDD_PRESET 0 charge_pump
+Xpreset OFF HOLD OFF HOLD OFF PRESET PSEL0 PSEL1 I0 I1 I2 I3 PRESET_IREF_PUMP preset_out VDD_PRESET 0 charge_pump
+XBGPRESET VDD_PRESET 0 VDD_PRESET PRESET_IREF_STRING PRESET_IREF_PUMP PRESET_VBG bandgap
+XRSTRINGPRESET PRESET_IREF_STRING 0 0 rppd w=8u l=1200u b=0
 .include circuits/loop_filter.sp
 Xfilter preset_out preset_ctrl 0 loop_filter
 XCring preset_ctrl 0 cap_cmim w=9.98u l=9.98u

@@ -1,6 +1,7 @@
 Charge pump preset into the loop filter
 
 .include circuits/charge_pump.sp
+.include circuits/bandgap.sp
 .include circuits/loop_filter.sp
 .options method=trap
 
@@ -20,7 +21,11 @@ VPRESET preset_source 0 pulse(0 {vdd} 20n 40p 40p 10u 20u)
 RPRESET preset_source PRESET 1k
 
 * Hold EN low at code 7 and load the pump with the filter and ring input
-Xpump LOW HIGH LOW HIGH LOW PRESET PSEL0 PSEL1 HIGH HIGH HIGH LOW VOUT VDD 0 charge_pump
+Xpump LOW HIGH LOW HIGH LOW PRESET PSEL0 PSEL1 HIGH HIGH HIGH LOW IREF_PUMP VOUT VDD 0 charge_pump
+
+* feed the reference from the bandgap, its string output on a string's resistance
+XBG VDD 0 VDD IREF_STRING IREF_PUMP VBG bandgap
+XRSTRING IREF_STRING 0 0 rppd w=8u l=1200u b=0
 Xfilter VOUT VCTRL 0 loop_filter
 XCring VCTRL 0 cap_cmim w=9.98u l=9.98u
 

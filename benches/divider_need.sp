@@ -1,5 +1,6 @@
 Highest ring frequency that the divider sees on the chosen band
 .include circuits/regulator.sp
+.include circuits/bandgap.sp
 .include circuits/ring.sp
 .include circuits/buffer.sp
 .include circuits/divider.sp
@@ -9,9 +10,9 @@ Highest ring frequency that the divider sees on the chosen band
 .param vshare=0.5
 .param en_time=1
 
-* Place the start levels from the string's design ratios, so that the held ring draws about its running current.
+* Place the start levels from the string's design values, so that the held ring draws about its running current.
 .param code_value={bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4}
-.param vclamp={vdd*0.446*pow(1.0218, code_value)}
+.param vclamp={0.508*pow(1.0218, code_value)}
 
 * supply
 Vss VSS 0 dc 0
@@ -46,7 +47,10 @@ Vforce force 0 pwl(0 {vdd/2} 2n {vdd/2} 10n {vshare*vdd})
 Rforce force VCTRL 100
 
 * regulator, ring and phase buffers as in the top level
-xregulator VDD VSS EN_REG B0 B1 B2 B3 B4 VREG regulator
+xbandgap VDD VSS EN_REG IREF_STRING IREF_PUMP VBG bandgap
+* load the pump output near the pump diode's voltage
+XRPUMP IREF_PUMP VSS VSS rppd w=1u l=80u b=0
+xregulator VDD VSS EN_REG B0 B1 B2 B3 B4 IREF_STRING VREG regulator
 xring VREG VSS VCTRL N0 N1 N2 N3 N4 N5 N6 N7 ring
 xbuffer0 N0 N4 PH0 VDD VSS buffer
 xbuffer1 N1 N5 PH1 VDD VSS buffer

@@ -2,6 +2,7 @@ Lock window against FB phase steps
 
 .include circuits/pfd.sp
 .include circuits/charge_pump.sp
+.include circuits/bandgap.sp
 .include circuits/loop_filter.sp
 .include circuits/lock_window.sp
 
@@ -33,7 +34,11 @@ Rfb fb_source fb 200
 
 * PFD, pump at code 7 and filter as in the PLL
 Xpfd ref fb rstb up upb dn dnb vdd 0 pfd
-Xpump up upb dn dnb rstb low low low high high high low pump vdd 0 charge_pump
+Xpump up upb dn dnb rstb low low low high high high low IREF_PUMP pump vdd 0 charge_pump
+
+* feed the reference from the bandgap, its string output on a string's resistance
+XBG vdd 0 vdd IREF_STRING IREF_PUMP VBG bandgap
+XRSTRING IREF_STRING 0 0 rppd w=8u l=1200u b=0
 Xfilter pump vctrl 0 loop_filter
 XCring vctrl 0 cap_cmim w=9.98u l=9.98u
 Xlock ref fb up dn rstb phase_ok vdd 0 lock_window

@@ -281,10 +281,12 @@ def pump_deck(header, cells, vdd, v_lock, icp_code):
     for bit in range(4):
         lines += [f"Vi{bit} i{bit}_drive 0 dc {vdd * ((icp_code >> bit) & 1)}", f"Ri{bit} i{bit}_drive i{bit} 1k"]
     lines += [
-        "xpump up upb dn dnb en preset psel0 psel1 i0 i1 i2 i3 out VDD 0 charge_pump",
+        "xpump up upb dn dnb en preset psel0 psel1 i0 i1 i2 i3 IREF_PUMP out VDD 0 charge_pump",
+        decks.reference("VDD"),
 
         # second pump on its own filter, disabled and presetting at PSEL = 00
-        "xpreset off hold off hold off hold off off i0 i1 i2 i3 preset_out VDD 0 charge_pump",
+        "xpreset off hold off hold off hold off off i0 i1 i2 i3 preset_IREF_PUMP preset_out VDD 0 charge_pump",
+        decks.reference("VDD", prefix="preset_"),
         "xpreset_filter preset_out preset_vctrl 0 loop_filter",
         ".control",
         "setplot const",
@@ -415,7 +417,8 @@ def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_r
         held_sources(levels, vdd),
         *reference_source(vdd),
         "xpfd REF FB EN_CP UP UPB DN DNB VDD 0 pfd",
-        "xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 PUMP VDD 0 charge_pump",
+        "xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 IREF_PUMP PUMP VDD 0 charge_pump",
+        decks.reference("VDD"),
         "xfilter PUMP VCTRL 0 loop_filter",
 
         # oscillator from the settled tuning curve, and its VCTRL load

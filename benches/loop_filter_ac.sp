@@ -2,6 +2,7 @@ Loop filter impedance and resistor values
 
 .include circuits/loop_filter.sp
 .include circuits/charge_pump.sp
+.include circuits/bandgap.sp
 
 * Drive VIN with 1 A of AC current, so v(VIN) reads the impedance in ohms
 Iin 0 VIN dc 0 ac 1
@@ -20,7 +21,11 @@ VHIGH high_source 0 {vdd}
 RHIGH high_source HIGH 1k
 VLOW low_source 0 0
 RLOW low_source LOW 1k
-Xpump LOW HIGH LOW HIGH HIGH LOW LOW LOW HIGH HIGH HIGH LOW VIN VDD 0 charge_pump
+Xpump LOW HIGH LOW HIGH HIGH LOW LOW LOW HIGH HIGH HIGH LOW IREF_PUMP VIN VDD 0 charge_pump
+
+* feed the reference from the bandgap, its string output on a string's resistance
+XBG VDD 0 VDD IREF_STRING IREF_PUMP VBG bandgap
+XRSTRING IREF_STRING 0 0 rppd w=8u l=1200u b=0
 
 * Copy R1 and R3 alone for their DC values
 Vr1 r1_top 0 0.01

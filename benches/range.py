@@ -27,7 +27,8 @@ def main():
         spice.report(f"kvco{code}_mhz_per_v", slope / 1e6)
         spice.report(f"kvco{code}_per_f", slope / points[middle][1])
         spice.report(f"vreg{code}_v", table["vreg"][code])
-        spice.report(f"vreg{code}_error_mv", 1e3 * (table["vreg"][code] - table["tap"][code]))
+        # The amplifier holds VREG at twice its tap
+        spice.report(f"vreg{code}_error_mv", 1e3 * (table["vreg"][code] - 2 * table["tap"][code]))
     for code, value in enumerate(overlaps):
         spice.report(f"overlap{code}_pct", value)
 

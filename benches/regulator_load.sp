@@ -1,5 +1,6 @@
 Regulator load step and ripple
 .include circuits/regulator.sp
+.include circuits/bandgap.sp
 
 .options method=trap
 
@@ -20,7 +21,10 @@ RB2 b2_drive b2 100
 RB3 b3_drive b3 100
 RB4 b4_drive b4 100
 
-XREG vdd 0 en b0 b1 b2 b3 b4 vreg regulator
+* feed the string from the bandgap, whose pump output sees a resistor near the pump's diode voltage
+XBG vdd 0 en iref_string iref_pump vbg bandgap
+XRPUMP iref_pump 0 0 rppd w=1u l=80u b=0
+XREG vdd 0 en b0 b1 b2 b3 b4 iref_string vreg regulator
 
 * load with the ring resistor, a 20 percent step and the switching pulses
 RLOAD vreg 0 1k
@@ -31,7 +35,7 @@ IPULSE vreg 0 pulse(0 0 0 50p 50p 158p 1)
 set noaskquit
 op
 set vdd_value = "$&v(vdd)"
-set first = 0.446
+set first = 0.508
 set ratio = 1.0218
 set exponent = 3.3492
 
@@ -46,7 +50,7 @@ foreach code 0 16 31
   alter vb2 dc = $&b2*$vdd_value
   alter vb3 dc = $&b3*$vdd_value
   alter vb4 dc = $&b4*$vdd_value
-  let target = $first*$ratio^$code*$vdd_value
+  let target = $first*$ratio^$code
   let current = 0.5m*(target/0.5)^$exponent
   let load = target/current
   let step = 0.2*current

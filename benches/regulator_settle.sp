@@ -1,5 +1,6 @@
 Regulator settling after code steps
 .include circuits/regulator.sp
+.include circuits/bandgap.sp
 
 .options method=trap
 .param edge=40p
@@ -21,7 +22,10 @@ RB2 b2_drive b2 100
 RB3 b3_drive b3 100
 RB4 b4_drive b4 100
 
-XREG vdd 0 en b0 b1 b2 b3 b4 vreg regulator
+* feed the string from the bandgap, whose pump output sees a resistor near the pump's diode voltage
+XBG vdd 0 en iref_string iref_pump vbg bandgap
+XRPUMP iref_pump 0 0 rppd w=1u l=80u b=0
+XREG vdd 0 en b0 b1 b2 b3 b4 iref_string vreg regulator
 
 * Model the ring as a current rising with VREG (0.5 mA at 0.5 V, 6 mA at 1.05 V),
 * because a fixed resistor is only right for one code.

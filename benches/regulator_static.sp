@@ -1,5 +1,6 @@
 Regulator static sweep
 .include circuits/regulator.sp
+.include circuits/bandgap.sp
 
 * supply the block
 VSUPPLY vdd 0 dc {vdd}
@@ -18,7 +19,10 @@ RB2 b2_drive b2 100
 RB3 b3_drive b3 100
 RB4 b4_drive b4 100
 
-XREG vdd 0 en b0 b1 b2 b3 b4 vreg regulator
+* feed the string from the bandgap, whose pump output sees a resistor near the pump's diode voltage
+XBG vdd 0 en iref_string iref_pump vbg bandgap
+XRPUMP iref_pump 0 0 rppd w=1u l=80u b=0
+XREG vdd 0 en b0 b1 b2 b3 b4 iref_string vreg regulator
 
 * load with the ring resistor, resized for each code
 RLOAD vreg 0 1k
@@ -32,7 +36,7 @@ set vdd_value = "$&v(vdd)"
 echo "vdd = $vdd_value"
 
 * set the ideal taps and the ring current law
-set first = 0.446
+set first = 0.508
 set ratio = 1.0218
 set exponent = 3.3492
 
@@ -51,12 +55,12 @@ repeat 32
   alter vb2 dc = $&b2*$vdd_value
   alter vb3 dc = $&b3*$vdd_value
   alter vb4 dc = $&b4*$vdd_value
-  let target = $first*$ratio^$code*$vdd_value
+  let target = $first*$ratio^$code
   let load = target/(0.5m*(target/0.5)^$exponent)
   alter rload = $&load
   op
   let vout = v(vreg)
-  let target = $first*$ratio^$code*$vdd_value
+  let target = $first*$ratio^$code
   let load = target/(0.5m*(target/0.5)^$exponent)
   let error_mv = (vout - target)*1000
   let supply_ma = -i(vsupply)*1000
@@ -89,7 +93,7 @@ alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = 0
 alter vb3 dc = 0
-let target = $first*$ratio^16*$vdd_value
+let target = $first*$ratio^16
 let load = target/(0.5m*(target/0.5)^$exponent)
 alter rload = $&load
 foreach supply 1.14 1.2 1.26

@@ -1,6 +1,7 @@
 Ring start-up from rest on the regulator, and coupled mode from several starting states
 
 .include circuits/regulator.sp
+.include circuits/bandgap.sp
 .include circuits/ring.sp
 .include circuits/buffer.sp
 
@@ -16,7 +17,10 @@ VEN en_source 0 pwl(0 0 10n 0 10.05n {vdd*enable})
 REN en_source EN 1k
 VCODE code_source 0 {vdd}
 RCODE code_source CODE 1k
-Xregulator VDD 0 EN CODE CODE CODE CODE CODE VREG regulator
+Xbandgap VDD 0 EN IREF_STRING IREF_PUMP VBG bandgap
+* load the pump output near the pump diode's voltage
+XRPUMP IREF_PUMP 0 0 rppd w=1u l=80u b=0
+Xregulator VDD 0 EN CODE CODE CODE CODE CODE IREF_STRING VREG regulator
 
 * Force VREG only for the starting-state cases
 * rforce is 2 Ohm there and 1 GOhm for the start from rest, where the regulator drives VREG.

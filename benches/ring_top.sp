@@ -4,7 +4,8 @@ Top of the range on the ring alone, phase nodes loaded as in the PLL
 .include circuits/divider.sp
 
 * VREG at the regulator's highest output and VCTRL at the bottom of its window
-.param vreg_level={vdd-0.15}
+* The bandgap sets code 31 at 0.99 V, and the pass device needs 0.15 V below VDD at the low supply.
+.param vreg_level={min(vdd-0.15, 0.99)}
 VDD VDD 0 {vdd}
 VVREG vreg_source 0 {vreg_level}
 RVREG vreg_source VREG 2

@@ -122,7 +122,7 @@ def ring_gain(bench, band, v_lock, target, n, tag):
 def held_deck(bench, code, v_lock, c_ring, offset, cycles, data):
     vdd = bench.vdd
     width = PERIOD / 2 - 50e-12
-    levels = dict(decks.code_levels(0, 0, code), EN_CP=1)
+    levels = dict(decks.code_levels(0, 0, code), EN_CP=1, EN_REG=1)
     node = characterise.charge_node(bench.netlist)
     stop = REF_START + cycles * PERIOD
     return "\n".join([

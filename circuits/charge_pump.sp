@@ -1,13 +1,13 @@
 * Steered charge pump
 
-.subckt charge_pump UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 I3 VOUT VDD VSS
+.subckt charge_pump UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 I3 IREF VOUT VDD VSS
 * Junctions of every MOSFET follow as = ad = w*0.29u and ps = pd = 2*(w + ng*0.29u).
 * Wire loads are estimated at 0.13 fF/um of Metal2 over substrate.
 
-* Set the reference current
-* The reference is (VDD - VGS)/Rref. It rises about 1.4% for every 1% of VDD and
-* falls with the rppd sheet resistance, which keeps Icp x R1 off the resistor corner.
-XRref VDD nbias VSS rppd w=1u l=112.604u b=0 $ 29 kOhm sets 25 uA at 1.2 V
+* Take the reference current
+* IREF is the bandgap's V_BG/R copy, sourced into the diode. R is rppd like R1, so Icp x R1 follows
+* neither the supply nor the resistor corner.
+XRin IREF nbias VSS rppd w=1u l=2u b=0 $ route from the bandgap, in series with its current source so the diode sees the whole current
 XMNref nbias nbias VSS VSS sg13_lv_nmos w=8u l=4u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u $ four sink units, so each unit carries 6.25 uA
 XMNleg pbias nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ two sink units, 12.5 uA into the source diode
 XMPdiode pbias pbias VDD VDD sg13_lv_pmos w=12.24u l=2u ng=2 as=3.5496p ad=3.5496p ps=25.64u pd=25.64u $ 2% wider than two source units, which centres DN on UP at mid-window

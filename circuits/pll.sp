@@ -4,8 +4,11 @@
 .subckt pll VDD VSS REF B0 B1 B2 B3 B4 P0 P1 P2 I0 I1 I2 I3 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 FB VCTRL PHASE_OK
 
+* reference currents
+xbandgap VDD VSS EN_REG IREF_STRING IREF_PUMP VBG bandgap
+
 * supply and band
-xregulator VDD VSS EN_REG B0 B1 B2 B3 B4 VREG regulator
+xregulator VDD VSS EN_REG B0 B1 B2 B3 B4 IREF_STRING VREG regulator
 
 * oscillator, two coupled cores
 xring VREG VSS VCTRL N0 N1 N2 N3 N4 N5 N6 N7 ring
@@ -35,7 +38,7 @@ xdummy7 dummy7 PH7 VDD VSS sg13g2_inv_1
 
 * detector, pump and filter
 xpfd REF FB EN_CP UP UPB DN DNB VDD VSS pfd
-xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 PUMP VDD VSS charge_pump
+xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 IREF_PUMP PUMP VDD VSS charge_pump
 xfilter PUMP VCTRL VSS loop_filter
 
 * phase window for the lock detector

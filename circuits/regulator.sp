@@ -1,6 +1,6 @@
 * Band-setting regulator
 
-.subckt regulator VDD VSS EN B0 B1 B2 B3 B4 VREG
+.subckt regulator VDD VSS EN B0 B1 B2 B3 B4 IREF VREG
 
 * Junction areas follow as = ad = w*0.29u and ps = pd = 2*(w + ng*0.29u), with w the total width.
 
@@ -32,41 +32,43 @@ XMC4P b4_bar B4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58
 XMD4N b4_on b4_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives half the gates of one tree level
 XMD4P b4_on b4_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 
-* divide the supply into 32 taps
-XMFOOT string_foot en_on VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u $ about 30 ohm, under 1 mV drop at the string current
-XRBOT string_foot tap0 VSS rppd w=8u l=545.7788u b=0 $ sets code 0
-XRS0 tap0 tap1 VSS rppd w=8u l=11.8980u b=0 $ 2.2 percent geometric step, 8u wide so contact drift stays small
-XRS1 tap1 tap2 VSS rppd w=8u l=12.1574u b=0 $ 2.2 percent step
-XRS2 tap2 tap3 VSS rppd w=8u l=12.4224u b=0 $ 2.2 percent step
-XRS3 tap3 tap4 VSS rppd w=8u l=12.6932u b=0 $ 2.2 percent step
-XRS4 tap4 tap5 VSS rppd w=8u l=12.9699u b=0 $ 2.2 percent step
-XRS5 tap5 tap6 VSS rppd w=8u l=13.2526u b=0 $ 2.2 percent step
-XRS6 tap6 tap7 VSS rppd w=8u l=13.5416u b=0 $ 2.2 percent step
-XRS7 tap7 tap8 VSS rppd w=8u l=13.8368u b=0 $ 2.2 percent step
-XRS8 tap8 tap9 VSS rppd w=8u l=14.1384u b=0 $ 2.2 percent step
-XRS9 tap9 tap10 VSS rppd w=8u l=14.4466u b=0 $ 2.2 percent step
-XRS10 tap10 tap11 VSS rppd w=8u l=14.7616u b=0 $ 2.2 percent step
-XRS11 tap11 tap12 VSS rppd w=8u l=15.0834u b=0 $ 2.2 percent step
-XRS12 tap12 tap13 VSS rppd w=8u l=15.4122u b=0 $ 2.2 percent step
-XRS13 tap13 tap14 VSS rppd w=8u l=15.7482u b=0 $ 2.2 percent step
-XRS14 tap14 tap15 VSS rppd w=8u l=16.0915u b=0 $ 2.2 percent step
-XRS15 tap15 tap16 VSS rppd w=8u l=16.4423u b=0 $ 2.2 percent step
-XRS16 tap16 tap17 VSS rppd w=8u l=16.8007u b=0 $ 2.2 percent step
-XRS17 tap17 tap18 VSS rppd w=8u l=17.1670u b=0 $ 2.2 percent step
-XRS18 tap18 tap19 VSS rppd w=8u l=17.5412u b=0 $ 2.2 percent step
-XRS19 tap19 tap20 VSS rppd w=8u l=17.9236u b=0 $ 2.2 percent step
-XRS20 tap20 tap21 VSS rppd w=8u l=18.3143u b=0 $ 2.2 percent step
-XRS21 tap21 tap22 VSS rppd w=8u l=18.7136u b=0 $ 2.2 percent step
-XRS22 tap22 tap23 VSS rppd w=8u l=19.1215u b=0 $ 2.2 percent step
-XRS23 tap23 tap24 VSS rppd w=8u l=19.5384u b=0 $ 2.2 percent step
-XRS24 tap24 tap25 VSS rppd w=8u l=19.9643u b=0 $ 2.2 percent step
-XRS25 tap25 tap26 VSS rppd w=8u l=20.3995u b=0 $ 2.2 percent step
-XRS26 tap26 tap27 VSS rppd w=8u l=20.8443u b=0 $ 2.2 percent step
-XRS27 tap27 tap28 VSS rppd w=8u l=21.2987u b=0 $ 2.2 percent step
-XRS28 tap28 tap29 VSS rppd w=8u l=21.7630u b=0 $ 2.2 percent step
-XRS29 tap29 tap30 VSS rppd w=8u l=22.2374u b=0 $ 2.2 percent step
-XRS30 tap30 tap31 VSS rppd w=8u l=22.7222u b=0 $ 2.2 percent step
-XRTOP tap31 VDD VSS rppd w=8u l=158.6950u b=0 $ sets code 31
+* run the bandgap current down 32 taps
+* The tap is IREF_STRING times rppd, and the bandgap makes that current from its own rppd, so each tap is a
+* fixed fraction of the bandgap voltage and does not follow VDD.
+XMFOOT string_foot en_on VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u $ about 30 ohm, under 0.4 mV drop at the string current
+XRBOT string_foot tap0 VSS rppd w=8u l=623.4800u b=0 $ code 0 at 0.254 V, so VREG 0.508 V
+XRS0 tap0 tap1 VSS rppd w=8u l=13.3468u b=0 $ 2.18 percent geometric step, 8u wide so contact drift stays small
+XRS1 tap1 tap2 VSS rppd w=8u l=13.6436u b=0 $ 2.18 percent step
+XRS2 tap2 tap3 VSS rppd w=8u l=13.9470u b=0 $ 2.18 percent step
+XRS3 tap3 tap4 VSS rppd w=8u l=14.2569u b=0 $ 2.18 percent step
+XRS4 tap4 tap5 VSS rppd w=8u l=14.5736u b=0 $ 2.18 percent step
+XRS5 tap5 tap6 VSS rppd w=8u l=14.8972u b=0 $ 2.18 percent step
+XRS6 tap6 tap7 VSS rppd w=8u l=15.2279u b=0 $ 2.18 percent step
+XRS7 tap7 tap8 VSS rppd w=8u l=15.5658u b=0 $ 2.18 percent step
+XRS8 tap8 tap9 VSS rppd w=8u l=15.9110u b=0 $ 2.18 percent step
+XRS9 tap9 tap10 VSS rppd w=8u l=16.2638u b=0 $ 2.18 percent step
+XRS10 tap10 tap11 VSS rppd w=8u l=16.6243u b=0 $ 2.18 percent step
+XRS11 tap11 tap12 VSS rppd w=8u l=16.9926u b=0 $ 2.18 percent step
+XRS12 tap12 tap13 VSS rppd w=8u l=17.3690u b=0 $ 2.18 percent step
+XRS13 tap13 tap14 VSS rppd w=8u l=17.7535u b=0 $ 2.18 percent step
+XRS14 tap14 tap15 VSS rppd w=8u l=18.1464u b=0 $ 2.18 percent step
+XRS15 tap15 tap16 VSS rppd w=8u l=18.5480u b=0 $ 2.18 percent step
+XRS16 tap16 tap17 VSS rppd w=8u l=18.9582u b=0 $ 2.18 percent step
+XRS17 tap17 tap18 VSS rppd w=8u l=19.3774u b=0 $ 2.18 percent step
+XRS18 tap18 tap19 VSS rppd w=8u l=19.8057u b=0 $ 2.18 percent step
+XRS19 tap19 tap20 VSS rppd w=8u l=20.2434u b=0 $ 2.18 percent step
+XRS20 tap20 tap21 VSS rppd w=8u l=20.6906u b=0 $ 2.18 percent step
+XRS21 tap21 tap22 VSS rppd w=8u l=21.1476u b=0 $ 2.18 percent step
+XRS22 tap22 tap23 VSS rppd w=8u l=21.6145u b=0 $ 2.18 percent step
+XRS23 tap23 tap24 VSS rppd w=8u l=22.0916u b=0 $ 2.18 percent step
+XRS24 tap24 tap25 VSS rppd w=8u l=22.5792u b=0 $ 2.18 percent step
+XRS25 tap25 tap26 VSS rppd w=8u l=23.0773u b=0 $ 2.18 percent step
+XRS26 tap26 tap27 VSS rppd w=8u l=23.5863u b=0 $ 2.18 percent step
+XRS27 tap27 tap28 VSS rppd w=8u l=24.1064u b=0 $ 2.18 percent step
+XRS28 tap28 tap29 VSS rppd w=8u l=24.6378u b=0 $ 2.18 percent step
+XRS29 tap29 tap30 VSS rppd w=8u l=25.1808u b=0 $ 2.18 percent step
+XRS30 tap30 tap31 VSS rppd w=8u l=25.7357u b=0 $ 2.18 percent step
+XRIN IREF tap31 VSS rppd w=8u l=2u b=0 $ route from the bandgap, in series with its current source so no tap moves
 
 * select one tap
 XMT0_0_0N tap0 b0_bar mux1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ low series resistance, its noise adds to the string's
@@ -197,19 +199,7 @@ XCWT tap_select VSS cparasitic c=50f $ tree output route
 
 * filter the tap
 XRF tap_select reference VSS rppd w=0.5u l=9.571u b=0 $ filter resistance, kept low for noise
-XCF0 reference VSS cap_cmim w=75u l=75u $ with the divider series capacitance sets about 0.35 us
-
-* divide the reference by two
-* Both dividers are compensated (equal R and equal C), which keeps the ratio flat and shunts
-* the resistor noise. Keep them identical, because a difference leaves a 200 us tail after a code step.
-XRDRT reference reference_half VSS rhigh w=0.5u l=3088.13u b=0 $ high value so its noise current is small
-XRDRB reference_half VSS VSS rhigh w=0.5u l=3088.13u b=0 $ equal to the top half
-XCDRT0 reference reference_half cap_cmim w=75u l=75u $ shunts the divider noise
-XCDRT1 reference reference_half cap_cmim w=75u l=75u $ one of three units
-XCDRT2 reference reference_half cap_cmim w=75u l=75u $ one of three units
-XCDRB0 reference_half VSS cap_cmim w=75u l=75u $ equal to the top half
-XCDRB1 reference_half VSS cap_cmim w=75u l=75u $ one of three units
-XCDRB2 reference_half VSS cap_cmim w=75u l=75u $ one of three units
+XCF0 reference VSS cap_cmim w=75u l=75u $ with the tap's own 20 to 40 kOhm sets 0.2 to 0.4 us
 
 * divide the output by two
 XRDFT VREG feedback_half VSS rhigh w=0.5u l=3088.13u b=0 $ high value so its noise current is small
@@ -234,7 +224,7 @@ XMBIASOFF bias en_on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps
 
 * compare reference and feedback
 XMTAIL tail bias VDD VDD sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=34.32u pd=34.32u $ eight times the bias
-XMINR left reference_half tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.3u pd=265.3u $ weak inversion for gm, large area for flicker
+XMINR left reference tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.3u pd=265.3u $ weak inversion for gm, large area for flicker
 XMINF right feedback_half tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.3u pd=265.3u $ matches the reference side
 XMLL left left VSS VSS sg13_lv_nmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ low gate voltage keeps the pair saturated
 XMLR right right VSS VSS sg13_lv_nmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ matches the left load

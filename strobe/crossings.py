@@ -61,6 +61,7 @@ NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 # Needs of the blocks, each with its source
 RING_TOP_BELOW_VDD = 0.15        # regulator's highest VREG below VDD (architecture, Blocks)
+REGULATOR_TOP_V = 0.99           # code 31 from the bandgap-fed string (circuits/regulator.sp)
 RING_SPACING_PS = 3.0            # ring and coupler share of the phase-spacing budget (architecture, Budgets)
 RING_TARGET_MHZ = 600.0
 RING_FOUND_MHZ = 1.2             # the deck's own search stops within 0.2 %
@@ -194,11 +195,11 @@ def ring_checks(record):
     vreg = record.value("vreg_600mhz_v")
     found = record.value("freq_at_vreg_600_mhz")
     spacing = record.value("spacing_error_ps")
-    top = vdd - RING_TOP_BELOW_VDD
+    top = min(vdd - RING_TOP_BELOW_VDD, REGULATOR_TOP_V)
     return [
         Check("freq_at_vreg_600_mhz", f"{found:.1f} MHz", f"600 ± {RING_FOUND_MHZ} MHz found",
               abs(found - RING_TARGET_MHZ) <= RING_FOUND_MHZ),
-        Check("vreg_600mhz_v", f"{vreg:.3f} V", "at most VDD - 0.15 V", vreg <= top),
+        Check("vreg_600mhz_v", f"{vreg:.3f} V", f"at most {top:.3f} V, the regulator's top", vreg <= top),
         Check("spacing_error_ps", f"{spacing:.2f} ps", f"at most {RING_SPACING_PS:g} ps (45° mode)",
               spacing <= RING_SPACING_PS),
         Check("i_vreg_ma", f"{record.value('i_vreg_ma'):.3f} mA", "recorded", None),

@@ -14,6 +14,7 @@ LOGIC_SOURCE_OHMS = 1000
 REF_SOURCE_OHMS = 200
 EDGE = "50p"
 WIRE_LOAD = "50f"
+FED_BY_BANDGAP = ("regulator", "charge_pump")
 
 
 def cell_netlist(netlist_path, stand_ins=()):
@@ -55,7 +56,12 @@ def includes(header, cells_file, with_top=True):
 
 
 def top_instances(kinds):
-    """Instance lines of the top level whose cell is one of kinds, nets kept."""
+    """Instance lines of the top level whose cell is one of kinds, nets kept.
+
+    The bandgap comes with the regulator and the pump, which it feeds, and runs from EN_REG as in the PLL.
+    """
+    if any(kind in FED_BY_BANDGAP for kind in kinds):
+        kinds = tuple(kinds) + ("bandgap",)
     body = []
     inside = False
     for line in TOP.read_text().splitlines():
@@ -69,6 +75,14 @@ def top_instances(kinds):
     if not body:
         raise SimulationError(f"the top level has no instance of {', '.join(kinds)}")
     return "\n".join(body)
+
+
+def reference(enable, vss="0", prefix=""):
+    """A bandgap for a deck that places the regulator or the pump by hand, enabled from the named net.
+
+    A second pump or regulator in the same deck takes a bandgap of its own, named by prefix.
+    """
+    return f"x{prefix}bandgap VDD {vss} {enable} {prefix}IREF_STRING {prefix}IREF_PUMP {prefix}VBG bandgap"
 
 
 def cap_nodes(netlist_text, block, instance):
@@ -127,13 +141,16 @@ def phase_loads(vdd):
 RING_KICK = (".ic v({p}N0)={{0.085*vclamp}} v({p}N4)={{0.54*vclamp}} v({p}N2)={{0.54*vclamp}} "
              "v({p}N6)={{0.085*vclamp}} v({p}N1)={{0.085*vclamp}} v({p}N5)={{0.54*vclamp}} "
              "v({p}N3)={{0.54*vclamp}} v({p}N7)={{0.085*vclamp}}")
-TAP_BOTTOM = 0.446
+TAP_BOTTOM = 0.508
 TAP_STEP = 1.0218
 
 
-def expected_vreg(code, vdd):
-    """VREG of a band code from the string's design ratios, used only to place the start levels."""
-    return vdd * TAP_BOTTOM * TAP_STEP ** code
+def expected_vreg(code, vdd=None):
+    """VREG of a band code from the string's design values, used only to place the start levels.
+
+    The string is fed from the bandgap, so VREG does not follow the supply and vdd is not used.
+    """
+    return TAP_BOTTOM * TAP_STEP ** code
 
 
 def oscillator(header, cells, vdd, band, force):
@@ -174,7 +191,7 @@ def control_code(variable):
     for bit in (4, 3, 2, 1, 0):
         text += [f"let bit{bit} = floor(rest/{2 ** bit})", f"let rest = rest - {2 ** bit}*bit{bit}",
                  f"alterparam bit{bit} = $&bit{bit}"]
-    text += [f"let clamp = vdd_level*{TAP_BOTTOM}*{TAP_STEP}^({variable})", "alterparam vclamp = $&clamp", "reset"]
+    text += [f"let clamp = {TAP_BOTTOM}*{TAP_STEP}^({variable})", "alterparam vclamp = $&clamp", "reset"]
     return text
 
 
