@@ -14,7 +14,7 @@ from strobe import decks, measure, phases, spice  # noqa: E402
 TARGETS = ((600e6, ""), (400e6, "_400"))
 
 # bands that this bench found on the extracted ring, two samples at each corner
-START_BANDS = {"typical": {600e6: 16, 400e6: 10}, "slow": {600e6: 23, 400e6: 15}, "fast": {600e6: 10, 400e6: 5}}
+START_BANDS = {"typical": {600e6: 20, 400e6: 13}, "slow": {600e6: 23, 400e6: 15}, "fast": {600e6: 16, 400e6: 9}}
 CODES = 32
 BAND_RATIO = 1.045
 KVCO_SHARE = -0.45
@@ -180,8 +180,11 @@ def measure_point(sample, band, vctrl, target, tag):
 
     spice.report(f"spacing_error{tag}_ps", abs(error) * 1e12)
     spice.report(f"spacing_worst{tag}_index", index)
+    # Report every duty under duty_pct too, because the duty row judges both frequencies
     for duty in duties:
-        spice.report(f"duty{tag}_pct", 100 * duty)
+        spice.report("duty_pct", 100 * duty)
+        if tag:
+            spice.report(f"duty{tag}_pct", 100 * duty)
     spice.report(f"freq{tag}_mhz", frequency / 1e6)
     spice.report(f"band{tag}", band)
     spice.report(f"vctrl{tag}_v", vctrl)
