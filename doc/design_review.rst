@@ -75,9 +75,11 @@ built yet, and the part stands in ``signoff/pending``.
    * - 9
      - VREG is a fixed fraction of VDD, so a 5% supply change moves the frequency by 7.5% or more and lock is lost.
      - Serious
-     - 32 narrow bands, VCTRL within 0.1 V of mid-window after calibration, recalibration after a lost lock. A string
-       top that does not follow VDD is the next improvement.
-     - Planned: model case across supply and temperature. See R2-1.
+     - 32 narrow bands, VCTRL within 0.1 V of mid-window after calibration, recalibration after a lost lock. The
+       string is now fed from the bandgap, and VREG at code 16 moves at most 0.6% from 1.14 to 1.26 V, against 10%
+       before (``regulator_static``, schematic, every corner and the slow-cold crossing).
+     - Outside CI: ``regulator_static`` before and after the connection, in ``doc/runs/reference.md``. Planned: model
+       case across supply and temperature on the connected reference (``make drift`` was not run again). See R2-1.
    * - 10
      - Each 32-cycle window was judged alone, so a frequency error under 3% never dropped lock.
      - Serious
@@ -187,8 +189,9 @@ built yet, and the part stands in ``signoff/pending``.
      - A bandgap-fed string and pump bias, and 24 dB of regulator supply rejection, after the specification's parts
        are built.
      - Outside CI: the bandgap bench (``make block BENCH=bandgap``) for the reference on its own, against supply
-       and temperature, with its rejection and start-up, in ``doc/runs/bandgap.md``. Planned: supply-step bench
-       with the bandgap connected, and the regulator rejection of case 26.
+       and temperature, with its rejection and start-up, in ``doc/runs/bandgap.md``, and the connected string and
+       pump against supply in ``doc/runs/reference.md`` (VREG at most 0.6% over the supply range, Icp at most 0.11%
+       for each 1% of VDD). Planned: supply-step bench, and the regulator rejection of case 26.
    * - 21
      - The buffers' input pairs give 10 to 15 mV of threshold mismatch, and one slow sample spread the buffer delays
        by 31.9 ps and the duty over 47.3 to 51.9%.
@@ -246,8 +249,9 @@ built yet, and the part stands in ``signoff/pending``.
    * - 29
      - The lowest tap gave 0.494 V at 1.14 V, under the 0.5 V floor of the ring and buffers.
      - Minor
-     - The bottom tap is raised to 0.446 of VDD with 2.18% steps and the same top tap. Code 0 gives 0.507 V at the
-       slow corner and 0.505 V at the slow-cold crossing (``regulator_static``, schematic).
+     - The string is fed from the bandgap with code 0 at 0.508 V and 2.18% steps. Code 0 gives 0.505 to 0.516 V at
+       the three corners and the slow-cold crossing, and 0.506 to 0.517 V at the other crossings
+       (``regulator_static``, schematic, ``doc/runs/reference.md``).
      - Now: ``vreg0_v`` of the range bench at the slow corner.
 
 These cases were worked through in the review and held: the sign chain from PFD through pump to VCTRL with a negative

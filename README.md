@@ -95,7 +95,7 @@ packages of `requirements.txt`, and a copy of the locked limits in `signoff/pll.
 | Loop filter | circuits/loop_filter.sp | VIN VCTRL VSS |
 | Divider | circuits/divider.sp | CLK P0 P1 P2 EN FB VDD VSS |
 | Lock window | circuits/lock_window.sp | REF FB UP DN RSTB PHASE_OK VDD VSS |
-| Bandgap reference (built, not yet connected) | circuits/bandgap.sp | VDD VSS EN IREF_STRING IREF_PUMP VBG |
+| Bandgap reference | circuits/bandgap.sp | VDD VSS EN IREF_STRING IREF_PUMP VBG |
 | Top level | circuits/pll.sp | VDD VSS REF B0..B4 P0..P2 I0..I3 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1 PH0..PH7 FB VCTRL PHASE_OK |
 | Control logic | rtl/pll_ctrl.sv | see below |
 | Model | model/*.sv, top pll_model | the analog top level's controls, FB and PHASE_OK |
@@ -307,10 +307,11 @@ copy at each corner (extracted ring, schematic PFD, pump and filter).
 ## Bandgap reference
 
 circuits/bandgap.sp is a current-mode bandgap on the kit's npn13G2 (1:8 emitters, rppd resistors, an NMOS
-amplifier and a start-up that cannot leave it at zero current). It is built but not yet connected, so the regulator's
-string still divides VDD and the pump's reference is still (VDD - VGS)/Rref. IREF_STRING sources 12.5 µA and
-IREF_PUMP 25 µA at typical, both V_BG over an rppd resistance, and VBG gives about 0.6 V. doc/runs/bandgap.md has
-every figure and the ring's temperature coefficient at a fixed VREG.
+amplifier and a start-up that cannot leave it at zero current). It runs from EN_REG. IREF_STRING sources 12.5 µA at
+typical into the regulator's string, so code 0 sits at 0.508 V and each code 2.18% above the one below, whatever the
+supply. IREF_PUMP sources 25 µA into the pump's reference diode, so Icp·R1 is a constant times V_BG. Both are V_BG over
+an rppd resistance, and VBG gives about 0.6 V and is left open. doc/runs/bandgap.md has the block's own figures and
+doc/runs/reference.md the regulator and pump before and after the connection.
 
 | Figure | Worst | Where |
 |---|---|---|
@@ -334,11 +335,13 @@ reaches its 45° mode (44.8 to 45.2°) and VREG settles to 5 mV within 1.53 µs 
 slow and 3.20 µs at the slow-cold crossing (ss, -40 °C, 1.14 V), inside the logic's 5 µs start time (`signoff sim
 runs/long.toml ring_start --at modes=0`, extracted ring, doc/runs/ring-start-*-extracted.txt).
 
-VREG is a fixed fraction of VDD, so a band chosen at one supply moves by about 10% in VREG between 1.14 V and 1.26 V,
-which the VCTRL window cannot follow. Calibrated at the fast process, 1.26 V and -40 °C and ramped to 125 °C and 1.14 V,
-the chosen band ran 21.1% slower at the same VCTRL against a fine range of 11.2%, and the model held lock only with
-VCTRL 28 mV under the window (`make drift`, extracted ring measurements, model ramp). Recalibrate after a supply or
-temperature change.
+Until the bandgap was connected VREG was a fixed fraction of VDD, so a band chosen at one supply moved by about 10% in
+VREG between 1.14 V and 1.26 V, which the VCTRL window could not follow. Calibrated at the fast process, 1.26 V and
+-40 °C and ramped to 125 °C and 1.14 V, the chosen band ran 21.1% slower at the same VCTRL against a fine range of
+11.2%, and the model held lock only with VCTRL 28 mV under the window (`make drift`, extracted ring measurements,
+model ramp, on that string). With the string fed from the bandgap, VREG at code 16 moves at most 0.6% over the supply
+range (regulator_static, schematic, doc/runs/reference.md), but `make drift` was not run again. Recalibrate after a
+supply or temperature change.
 
 The regulator's output noise is 62.6 nV/√Hz at 100 kHz at the slow corner, and it gives 7.98 ps of the 9.02 ps
 estimate of the jitter bench (slow corner, extracted ring). The row is met, but the regulator is over its 3 ps share.
@@ -384,7 +387,7 @@ blocks on their schematics.
 |---|---|---|---|---|---|
 | ring | ring_phase (extracted) | works | works | works | works |
 | buffer | buffer_duty | works | works | works | works |
-| regulator | regulator_static | works | misses: VREG 5.61 mV over its tap at code 0 | works | works |
+| regulator | regulator_static | works | misses: VREG 9.48 mV over its target at code 0 | works | works |
 | pfd | pfd_transfer | works | works | works | works |
 | charge_pump | charge_pump_dc | works | works | works | works |
 | loop_filter | loop_filter_ac | works | works | works | works |
@@ -392,10 +395,10 @@ blocks on their schematics.
 | divider | divider_need (extracted ring) | works | works | works | works |
 | lock_window | lock_window | works | works | works | works |
 
-The regulator's miss (doc/failures/regulator-fast-hot-low-code0.md) is listed in signoff/pending. divider_need
-first stopped at slow-cold on its operating point with VCTRL forced to 0 V, and counts right there since its deck
-ramps VCTRL to the forced level (doc/failures/divider_need-slow-cold-operating-point.md). With the passives swapped,
-Icp·R1 spans 0.531 to 0.730 V against 0.558 to 0.707 V at the locked corners, an estimated crossover of about 1.15
-to 2.54 MHz. The ring's start from rest (ring_start) was run at the slow-cold crossing and the three corners, and the model,
-loop and range benches were not run at the crossings.
+The regulator's miss (doc/failures/regulator-fast-hot-low-code0.md) is listed in signoff/pending. divider_need first
+stopped at slow-cold on its operating point with VCTRL forced to 0 V, and counts right there since its deck ramps
+VCTRL to the forced level (doc/failures/divider_need-slow-cold-operating-point.md). With the passives swapped, Icp·R1
+spans 0.622 to 0.653 V with the pump fed from the bandgap, against 0.629 to 0.644 V at the locked corners. The ring's
+start from rest (ring_start) was run at the slow-cold crossing and the three corners, and the model, loop and range
+benches were not run at the crossings.
 

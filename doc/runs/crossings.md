@@ -40,35 +40,37 @@ CPU minutes a run and are not part of this set. ring_start was run at the slow-c
 
 ## Loop gain at the crossings
 
-The loop's crossover follows Icp·R1, which the pump's rppd bias is meant to hold against the resistor corner. The
-products below multiply the UP current at code 7 and mid-window (charge_pump_dc) by R1 (loop_filter_ac) from the
-records of the same crossing, both on the schematic. With the passives swapped the product moves a sixth to a quarter
-as far as R1, so the crossings lie just outside the locked corners (0.558 V at slow and 0.707 V at fast, from the same
-benches in the pump's corner-spread note).
+The loop's crossover follows Icp·R1. The products below multiply the UP current at code 7 and mid-window
+(charge_pump_dc) by R1 (loop_filter_ac) from the records of the same crossing, both on the schematic. The pump's
+reference now comes from the bandgap (commit 972b504), whose current is V_BG over rppd like R1, so the product holds
+within 0.622 to 0.653 V at every crossing. The earlier column is the pump with its (VDD - VGS)/Rref reference (commit
+c5a2a64), and doc/runs/reference.md gives the same products at the locked corners (0.629 to 0.644 V, 0.553 to 0.707 V
+before).
 
-| Crossing | Icp at code 7 | R1 | Icp·R1 |
-|---|---|---|---|
-| typical | 49.8 µA | 12.60 kΩ | 0.627 V |
-| slow-cold | 40.3 µA | 13.73 kΩ | 0.553 V |
-| fast-hot-low | 51.7 µA | 11.57 kΩ | 0.598 V |
-| slow-bcs | 45.9 µA | 11.57 kΩ | 0.531 V |
-| fast-wcs | 53.2 µA | 13.73 kΩ | 0.730 V |
+| Crossing | Icp at code 7 | R1 | Icp·R1 | Icp·R1 with the earlier reference |
+|---|---|---|---|---|
+| typical | 50.5 µA | 12.60 kΩ | 0.636 V | 0.627 V |
+| slow-cold | 45.8 µA | 13.73 kΩ | 0.629 V | 0.553 V |
+| fast-hot-low | 55.0 µA | 11.57 kΩ | 0.637 V | 0.598 V |
+| slow-bcs | 53.7 µA | 11.57 kΩ | 0.622 V | 0.531 V |
+| fast-wcs | 47.5 µA | 13.73 kΩ | 0.653 V | 0.730 V |
 
-Scaled from the model's crossovers of 1.21 to 2.46 MHz over the locked corners and N, this is an estimate of about
-1.15 to 2.54 MHz, inside the specification's 1 to 4 MHz. The model bench was not run at the crossings.
+The model bench was not run at the crossings, nor again at the locked corners with the connected reference.
 
 ## Results
 
 The Typical column gives the typical run's value of each figure. Of the 36 crossing runs, 35 work and the regulator
-misses its need at fast-hot-low, so `tools/crossings.py table` exits non-zero. divider_need first stopped at
-slow-cold on its operating point with VCTRL forced to 0 V (doc/failures/divider_need-slow-cold-operating-point.md).
-Its deck now ramps VCTRL from VDD/2 to the forced level, and its five runs were made again on that deck (commits
-3d2ba94 and 43cd8aa). The other runs are from commit c5a2a64. The first 45 runs took 134 CPU minutes, most of it in
-divider_need and lock_window (about 50 minutes each), and the five divider_need runs again took 62 CPU minutes.
+misses its need at fast-hot-low, which the table marks. divider_need first stopped at slow-cold on its operating point
+with VCTRL forced to 0 V (doc/failures/divider_need-slow-cold-operating-point.md). Its deck now ramps VCTRL from VDD/2
+to the forced level, and its five runs were made again on that deck (commits 3d2ba94 and 43cd8aa). The
+regulator_static and charge_pump_dc runs were made again on commit 972b504, with the bandgap feeding the string and
+the pump, and took 7.6 CPU minutes. The other runs are from commit c5a2a64. The first 45 runs took 134 CPU minutes,
+most of it in divider_need and lock_window (about 50 minutes each), and the five divider_need runs again took 62 CPU
+minutes.
 
 <!-- table -->
 
-Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8aa, c5a2a64.
+Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8aa, 972b504, c5a2a64.
 
 | Block | Bench | Crossing | Key figures | Typical | Verdict |
 |---|---|---|---|---|---|
@@ -80,18 +82,18 @@ Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8a
 | buffer | buffer_duty | fast-hot-low | duty_pct 49.52 to 50.41 % (24 values)<br>measure_failures 0<br>delay_ps 204.4 to 293.2 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
 | buffer | buffer_duty | slow-bcs | duty_pct 49.44 to 50.30 % (24 values)<br>measure_failures 0<br>delay_ps 304.4 to 417.3 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
 | buffer | buffer_duty | fast-wcs | duty_pct 49.33 to 50.15 % (24 values)<br>measure_failures 0<br>delay_ps 180.8 to 269.3 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
-| regulator | regulator_static | slow-cold | error_mv -3.34 mV at code 0, 0.30 of a code step<br>vreg_code0 0.5051 V<br>bias_ua_code16 71.2 uA | -3.23 mV at code 0, 0.28 of a code step<br>0.5320 V<br>102.2 uA | works |
-| regulator | regulator_static | fast-hot-low | error_mv 5.61 mV at code 0, 0.51 of a code step<br>vreg_code0 0.5141 V<br>bias_ua_code16 137.2 uA | -3.23 mV at code 0, 0.28 of a code step<br>0.5320 V<br>102.2 uA | misses error_mv |
-| regulator | regulator_static | slow-bcs | error_mv -2.24 mV at code 0, 0.20 of a code step<br>vreg_code0 0.5062 V<br>bias_ua_code16 120.1 uA | -3.23 mV at code 0, 0.28 of a code step<br>0.5320 V<br>102.2 uA | works |
-| regulator | regulator_static | fast-wcs | error_mv -3.46 mV at code 0, 0.28 of a code step<br>vreg_code0 0.5585 V<br>bias_ua_code16 90.9 uA | -3.23 mV at code 0, 0.28 of a code step<br>0.5320 V<br>102.2 uA | works |
+| regulator | regulator_static | slow-cold | error_mv 9.95 mV at code 31, 0.48 of a code step<br>vreg_code0 0.5133 V<br>bias_ua_code16 102.9 uA | -0.83 mV at code 31, 0.04 of a code step<br>0.5076 V<br>134.9 uA | works |
+| regulator | regulator_static | fast-hot-low | error_mv 9.48 mV at code 0, 0.86 of a code step<br>vreg_code0 0.5175 V<br>bias_ua_code16 174.5 uA | -0.83 mV at code 31, 0.04 of a code step<br>0.5076 V<br>134.9 uA | misses error_mv |
+| regulator | regulator_static | slow-bcs | error_mv 2.88 mV at code 0, 0.26 of a code step<br>vreg_code0 0.5109 V<br>bias_ua_code16 157.0 uA | -0.83 mV at code 31, 0.04 of a code step<br>0.5076 V<br>134.9 uA | works |
+| regulator | regulator_static | fast-wcs | error_mv -1.74 mV at code 31, 0.15 of a code step<br>vreg_code0 0.5064 V<br>bias_ua_code16 119.9 uA | -0.83 mV at code 31, 0.04 of a code step<br>0.5076 V<br>134.9 uA | works |
 | pfd | pfd_transfer | slow-cold | pfd_diff_ps 1.02 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 791 ps<br>pfd_reset_delay_ps 442 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
 | pfd | pfd_transfer | fast-hot-low | pfd_diff_ps 1.01 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 522 ps<br>pfd_reset_delay_ps 293 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
 | pfd | pfd_transfer | slow-bcs | pfd_diff_ps 1.01 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 805 ps<br>pfd_reset_delay_ps 451 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
 | pfd | pfd_transfer | fast-wcs | pfd_diff_ps 1.00 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 415 ps<br>pfd_reset_delay_ps 232 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
-| charge_pump | charge_pump_dc | slow-cold | up/down_amps_at_mid_code7 40.3 / 40.1 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 12 pA<br>worst_mismatch_pct 1.12 % | 49.8 / 49.7 uA<br>1.125<br>46 pA<br>0.71 % | works |
-| charge_pump | charge_pump_dc | fast-hot-low | up/down_amps_at_mid_code7 51.7 / 51.4 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 231 pA<br>worst_mismatch_pct 1.56 % | 49.8 / 49.7 uA<br>1.125<br>46 pA<br>0.71 % | works |
-| charge_pump | charge_pump_dc | slow-bcs | up/down_amps_at_mid_code7 45.9 / 45.5 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 87 pA<br>worst_mismatch_pct 1.57 % | 49.8 / 49.7 uA<br>1.125<br>46 pA<br>0.71 % | works |
-| charge_pump | charge_pump_dc | fast-wcs | up/down_amps_at_mid_code7 53.2 / 53.7 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 85 pA<br>worst_mismatch_pct 1.49 % | 49.8 / 49.7 uA<br>1.125<br>46 pA<br>0.71 % | works |
+| charge_pump | charge_pump_dc | slow-cold | up/down_amps_at_mid_code7 45.8 / 45.5 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 13 pA<br>worst_mismatch_pct 1.36 % | 50.5 / 50.3 uA<br>1.125<br>47 pA<br>0.74 % | works |
+| charge_pump | charge_pump_dc | fast-hot-low | up/down_amps_at_mid_code7 55.0 / 54.6 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 236 pA<br>worst_mismatch_pct 1.63 % | 50.5 / 50.3 uA<br>1.125<br>47 pA<br>0.74 % | works |
+| charge_pump | charge_pump_dc | slow-bcs | up/down_amps_at_mid_code7 53.7 / 53.0 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 98 pA<br>worst_mismatch_pct 1.87 % | 50.5 / 50.3 uA<br>1.125<br>47 pA<br>0.74 % | works |
+| charge_pump | charge_pump_dc | fast-wcs | up/down_amps_at_mid_code7 47.5 / 48.1 uA<br>worst_step_ratio_from_50ua 1.125<br>leakage_amps_worst 81 pA<br>worst_mismatch_pct 1.75 % | 50.5 / 50.3 uA<br>1.125<br>47 pA<br>0.74 % | works |
 | loop_filter | loop_filter_ac | slow-cold | pole3_hz 51.3 MHz<br>zero_hz 0.442 MHz<br>pole2_hz 21.6 MHz<br>r1_ohms 13.73 kOhm | 61.2 MHz<br>0.529 MHz<br>24.7 MHz<br>12.60 kOhm | works |
 | loop_filter | loop_filter_ac | fast-hot-low | pole3_hz 73.7 MHz<br>zero_hz 0.641 MHz<br>pole2_hz 27.4 MHz<br>r1_ohms 11.57 kOhm | 61.2 MHz<br>0.529 MHz<br>24.7 MHz<br>12.60 kOhm | works |
 | loop_filter | loop_filter_ac | slow-bcs | pole3_hz 73.7 MHz<br>zero_hz 0.641 MHz<br>pole2_hz 26.9 MHz<br>r1_ohms 11.57 kOhm | 61.2 MHz<br>0.529 MHz<br>24.7 MHz<br>12.60 kOhm | works |
@@ -114,7 +116,7 @@ Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8a
 | Bench | Figure | Need | Source |
 |---|---|---|---|
 | ring_phase | freq_at_vreg_600_mhz | 600 ± 1.2 MHz found | the architecture, Blocks (regulator's top) and Budgets (ring and coupler's share of the phase spacing) |
-| ring_phase | vreg_600mhz_v | at most VDD - 0.15 V | the architecture, Blocks (regulator's top) and Budgets (ring and coupler's share of the phase spacing) |
+| ring_phase | vreg_600mhz_v | at most 0.990 V, the regulator's top | the architecture, Blocks (regulator's top) and Budgets (ring and coupler's share of the phase spacing) |
 | ring_phase | spacing_error_ps | at most 3 ps (45° mode) | the architecture, Blocks (regulator's top) and Budgets (ring and coupler's share of the phase spacing) |
 | ring_phase | i_vreg_ma | recorded |  |
 | ring_phase | vctrl_cin_ff | recorded |  |
@@ -161,21 +163,21 @@ Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8a
 | buffer_duty.fast-hot-low.txt | c5a2a64 | 18 | `signoff sim runs/crossings.toml buffer_duty --corner fast --at temp=125 --at vdd=1.14 -j 1` |
 | buffer_duty.slow-bcs.txt | c5a2a64 | 20 | `signoff sim runs/crossings.toml buffer_duty --corner slow_bcs -j 1` |
 | buffer_duty.fast-wcs.txt | c5a2a64 | 21 | `signoff sim runs/crossings.toml buffer_duty --corner fast_wcs -j 1` |
-| regulator_static.typical.txt | c5a2a64 | 12 | `signoff sim runs/crossings.toml regulator_static --corner typical -j 1` |
-| regulator_static.slow-cold.txt | c5a2a64 | 9 | `signoff sim runs/crossings.toml regulator_static --corner slow --at temp=-40 -j 1` |
-| regulator_static.fast-hot-low.txt | c5a2a64 | 8 | `signoff sim runs/crossings.toml regulator_static --corner fast --at temp=125 --at vdd=1.14 -j 1` |
-| regulator_static.slow-bcs.txt | c5a2a64 | 5 | `signoff sim runs/crossings.toml regulator_static --corner slow_bcs -j 1` |
-| regulator_static.fast-wcs.txt | c5a2a64 | 12 | `signoff sim runs/crossings.toml regulator_static --corner fast_wcs -j 1` |
+| regulator_static.typical.txt | 972b504 | 35 | `signoff sim runs/crossings.toml regulator_static --corner typical -j 1` |
+| regulator_static.slow-cold.txt | 972b504 | 32 | `signoff sim runs/crossings.toml regulator_static --corner slow --at temp=-40 -j 1` |
+| regulator_static.fast-hot-low.txt | 972b504 | 38 | `signoff sim runs/crossings.toml regulator_static --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| regulator_static.slow-bcs.txt | 972b504 | 24 | `signoff sim runs/crossings.toml regulator_static --corner slow_bcs -j 1` |
+| regulator_static.fast-wcs.txt | 972b504 | 28 | `signoff sim runs/crossings.toml regulator_static --corner fast_wcs -j 1` |
 | pfd_transfer.typical.txt | c5a2a64 | 81 | `signoff sim runs/crossings.toml pfd_transfer --corner typical -j 1` |
 | pfd_transfer.slow-cold.txt | c5a2a64 | 76 | `signoff sim runs/crossings.toml pfd_transfer --corner slow --at temp=-40 -j 1` |
 | pfd_transfer.fast-hot-low.txt | c5a2a64 | 83 | `signoff sim runs/crossings.toml pfd_transfer --corner fast --at temp=125 --at vdd=1.14 -j 1` |
 | pfd_transfer.slow-bcs.txt | c5a2a64 | 79 | `signoff sim runs/crossings.toml pfd_transfer --corner slow_bcs -j 1` |
 | pfd_transfer.fast-wcs.txt | c5a2a64 | 61 | `signoff sim runs/crossings.toml pfd_transfer --corner fast_wcs -j 1` |
-| charge_pump_dc.typical.txt | c5a2a64 | 24 | `signoff sim runs/crossings.toml charge_pump_dc --corner typical -j 1` |
-| charge_pump_dc.slow-cold.txt | c5a2a64 | 24 | `signoff sim runs/crossings.toml charge_pump_dc --corner slow --at temp=-40 -j 1` |
-| charge_pump_dc.fast-hot-low.txt | c5a2a64 | 18 | `signoff sim runs/crossings.toml charge_pump_dc --corner fast --at temp=125 --at vdd=1.14 -j 1` |
-| charge_pump_dc.slow-bcs.txt | c5a2a64 | 23 | `signoff sim runs/crossings.toml charge_pump_dc --corner slow_bcs -j 1` |
-| charge_pump_dc.fast-wcs.txt | c5a2a64 | 27 | `signoff sim runs/crossings.toml charge_pump_dc --corner fast_wcs -j 1` |
+| charge_pump_dc.typical.txt | 972b504 | 43 | `signoff sim runs/crossings.toml charge_pump_dc --corner typical -j 1` |
+| charge_pump_dc.slow-cold.txt | 972b504 | 95 | `signoff sim runs/crossings.toml charge_pump_dc --corner slow --at temp=-40 -j 1` |
+| charge_pump_dc.fast-hot-low.txt | 972b504 | 45 | `signoff sim runs/crossings.toml charge_pump_dc --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| charge_pump_dc.slow-bcs.txt | 972b504 | 36 | `signoff sim runs/crossings.toml charge_pump_dc --corner slow_bcs -j 1` |
+| charge_pump_dc.fast-wcs.txt | 972b504 | 83 | `signoff sim runs/crossings.toml charge_pump_dc --corner fast_wcs -j 1` |
 | loop_filter_ac.typical.txt | c5a2a64 | 2 | `signoff sim runs/crossings.toml loop_filter_ac --corner typical -j 1` |
 | loop_filter_ac.slow-cold.txt | c5a2a64 | 2 | `signoff sim runs/crossings.toml loop_filter_ac --corner slow --at temp=-40 -j 1` |
 | loop_filter_ac.fast-hot-low.txt | c5a2a64 | 2 | `signoff sim runs/crossings.toml loop_filter_ac --corner fast --at temp=125 --at vdd=1.14 -j 1` |
