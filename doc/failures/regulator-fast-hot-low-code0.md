@@ -23,16 +23,16 @@ at the three corners, and then with the range and jitter benches. circuits/ was 
 
 ## With the bandgap connected
 
-After the string was fed from the bandgap (commit 972b504), `make crossing.regulator_static.fast-hot-low` gives
-9.48 mV above the 0.508 V target at code 0, 0.86 of a code step, then 3.28 mV at code 16 and 1.69 mV at code 31
-(schematic, doc/runs/crossings/regulator_static.fast-hot-low.txt). The miss is larger than before.
+After the string was fed from the bandgap (commit 972b504), `make crossing.regulator_static.fast-hot-low` gives 9.48
+mV above the 0.508 V target at code 0, 0.86 of a code step, then 3.28 mV at code 16 and 1.69 mV at code 31 (schematic,
+doc/runs/crossings/regulator_static.fast-hot-low.txt). The miss is larger than before.
 
 A hand run of the same deck at code 0 (kept under build/ only) confirms the cause. The pass gate sits at 0.864 V with
 VDD at 1.14 V, and the output cascode's source at 0.924 V, so the output stage has run out of swing 0.28 V below VDD.
 The amplifier's inputs then stand 4.24 mV apart (feedback 0.2597 V against the tap's 0.2554 V), which is 8.5 mV at
-VREG. The tap itself is 1.4 mV (2.9 mV at VREG) over its nominal value, the bandgap's spread at this crossing, and
-the feedback divider takes 1.9 mV off. With the load lightened to 100 kΩ the pass device's leak alone holds VREG at
-0.709 V with the gate at 1.088 V.
+VREG. The tap itself is 1.4 mV (2.9 mV at VREG) over its nominal value, the bandgap's spread and the tap tree's
+leakage into the string when hot (doc/failures/reference-vreg-absolute-spread.md), and the feedback divider takes 1.9
+mV off. With the load lightened to 100 kΩ the pass device's leak alone holds VREG at 0.709 V with the gate at 1.088 V.
 
 The fix proposed above, an output stage that reaches closer to VDD or a pass device that leaks less, stands. It
 belongs to the regulator's redesign for supply rejection.

@@ -78,10 +78,12 @@ A code step is 2.18% of the code's target, 11.1 mV at code 0 and 21.6 mV at code
 Before the connection the target moved with VDD and only the regulator's own error showed. Now the target is absolute,
 and VREG carries the spread of V_BG. At code 16 VREG over VBG is 1.1912 at typical, 1.1913 at fast and 1.1926 at
 slow-cold, so VREG follows VBG within 0.12% there, and VBG itself spans -0.45% to +0.98% of its typical value. At the
-slow corner VREG over VBG is 1.1986, 0.6% higher, and at the typical process VREG rises 0.73% from 27 to 125 °C, so a
-part of the error grows with heat on top of V_BG. Its cause was not found. The slow corner misses half a step at every
-code from 0 to 30 (0.46 to 0.68), which moves a band by about 1% and which the band search absorbs, but the range
-bench's band plan assumes the nominal taps (doc/failures/reference-vreg-absolute-spread.md).
+slow corner VREG over VBG is 1.1986, 0.6% higher, and at the typical process VREG rises 0.73% from 27 to 125 °C. That
+part is leakage. At 125 °C the string's bottom resistor carries 88 nA (0.72%) more than IREF_STRING brings in at its
+top, while the two agree within 0.01% at -40 and 27 °C, so the tap tree leaks current into the string when hot (hand
+run of the bench's deck at code 16, kept under build/ only). The slow corner misses half a step at every code from 0
+to 30 (0.46 to 0.68), which moves a band by about 1% and which the band search absorbs, but the range bench's band
+plan assumes the nominal taps (doc/failures/reference-vreg-absolute-spread.md).
 
 ## Pump current at code 7
 
@@ -163,10 +165,11 @@ changes sign near 0.7 V as before. At 0.785 V, where the extracted ring runs at 
 doc/runs/crossings.md), the wish is about +210 ppm/K by interpolation.
 
 The string gives +18 to +57 ppm/K over the codes, +31 ppm/K at code 16 (VREG 0.7184, 0.7168 and 0.7220 V at -40, 27
-and 125 °C), rather than the 10.7 ppm/K of VBG. At 125 °C the bench stopped at codes 12, 20, 21 and 31 on its
-operating point (doc/failures/regulator_static-operating-point-125c.md), so code 20 at 125 °C below is code 19 times
-the string's 1.0218. The band's drift at a fixed code is the frequency at that code's VREG at 125 °C against -40 °C,
-read from the ring table by log-log interpolation between its VREG points.
+and 125 °C), rather than the 10.7 ppm/K of VBG, mostly from the tap tree's leakage into the string at 125 °C. At 125
+°C the bench stopped at codes 12, 20, 21 and 31 on its operating point
+(doc/failures/regulator_static-operating-point-125c.md), so code 20 at 125 °C below is code 19 times the string's
+1.0218. The band's drift at a fixed code is the frequency at that code's VREG at 125 °C against -40 °C, read from the
+ring table by log-log interpolation between its VREG points.
 
 | Code | VREG at -40 and 125 °C | Frequency at -40 and 125 °C | Drift, -40 to 125 °C |
 |---|---|---|---|
@@ -211,6 +214,6 @@ records changed, with the need text of ring_phase's vreg_600mhz_v.
 
 Code 0 at fast-hot-low is not within half a code step. It is 9.48 mV, 0.86 of a step, over its target, worse than the
 5.61 mV (0.51 of a step) before the connection. The amplifier's output runs out of swing 0.28 V below VDD, so the hot,
-fast pass device cannot be shut far enough for the ring's light load at code 0, and the bandgap adds 2.9 mV of its own
-spread (doc/failures/regulator-fast-hot-low-code0.md). The pump works at every crossing, with its code 7 current
-inside the 39.1 to 63.3 µA of the locked corners.
+fast pass device cannot be shut far enough for the ring's light load at code 0, and the tap adds 2.9 mV from the
+bandgap's spread and the tap tree's leakage when hot (doc/failures/regulator-fast-hot-low-code0.md). The pump works at
+every crossing, with its code 7 current inside the 39.1 to 63.3 µA of the locked corners.
