@@ -68,7 +68,18 @@ XRS27 tap27 tap28 VSS rppd w=8u l=24.1064u b=0 $ 2.18 percent step
 XRS28 tap28 tap29 VSS rppd w=8u l=24.6378u b=0 $ 2.18 percent step
 XRS29 tap29 tap30 VSS rppd w=8u l=25.1808u b=0 $ 2.18 percent step
 XRS30 tap30 tap31 VSS rppd w=8u l=25.7357u b=0 $ 2.18 percent step
-XRIN IREF tap31 VSS rppd w=8u l=2u b=0 $ route from the bandgap, in series with its current source so no tap moves
+
+* filter the bandgap's current noise
+* The bandgap's own noise reaches every tap as current noise times the string. These capacitors shunt it above
+* 57 kHz. The current never changes with the code, so band steps do not wait for this 2.8 us filter, only the
+* start from enable does, and the logic's start wait covers it.
+XCS0 IREF VSS cap_cmim w=75u l=75u $ with XRIN and the string, 50 pF on 55.6 kOhm
+XCS1 IREF VSS cap_cmim w=75u l=75u $ one of six units
+XCS2 IREF VSS cap_cmim w=75u l=75u $ one of six units
+XCS3 IREF VSS cap_cmim w=75u l=75u $ one of six units
+XCS4 IREF VSS cap_cmim w=75u l=75u $ one of six units
+XCS5 IREF VSS cap_cmim w=75u l=75u $ one of six units
+XRIN IREF tap31 VSS rppd w=1u l=62u b=0 $ 16 kOhm lowers the corner for the same capacitance, and leaves the bandgap's source 0.44 V at 1.14 V
 
 * select one tap
 XMT0_0_0N tap0 b0_bar mux1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ low series resistance, its noise adds to the string's

@@ -2,7 +2,7 @@
 `timescale 1ns/1fs
 
 module pll_ctrl #(
-  parameter int START_CYCLES        = 250,
+  parameter int START_CYCLES        = 500,
   parameter int BAND_CYCLES         = 250,
   parameter int TRIAL_CYCLES        = 128,
   parameter int PRESET_CYCLES       = 100,
