@@ -37,9 +37,10 @@ set first = 0.508
 set ratio = 1.0218
 set exponent = 3.3492
 set worst = 1000
+set worst_code = -1
 
-* run codes 0, 16 and 31
-foreach code 0 16 31
+* run every code
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   echo "regulator: supply rejection at code $code"
   let b4 = floor($code/16)
   let b3 = floor($code/8) - 2*floor($code/16)
@@ -74,10 +75,12 @@ foreach code 0 16 31
   echo "least_rejection_db_code$code = $&least"
   if least < $worst
     set worst = "$&least"
+    set worst_code = $code
   end
   destroy all
 end
 echo "least_rejection_db = $worst"
+echo "least_rejection_code = $worst_code"
 echo "regulator: done"
 .endc
 .end
