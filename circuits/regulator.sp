@@ -239,9 +239,9 @@ XMPOC gate pcascode source VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p 
 XCWG gate VSS cparasitic c=30f $ route to the pass gate
 
 * compensate the loop
-XCM0 gate VREG cap_cmim w=75u l=75u $ Miller capacitance sets the loop bandwidth near 1 MHz
-XCM1 gate VREG cap_cmim w=75u l=75u $ one of three units
-XCM2 gate VREG cap_cmim w=75u l=75u $ one of three units
+XCM0 gate VDD cap_cmim w=75u l=75u $ dominant pole at the pass gate, which then follows VDD
+XCM1 gate VDD cap_cmim w=75u l=75u $ one of three units
+XCM2 gate VDD cap_cmim w=75u l=75u $ one of three units
 
 * drive the output
 XMPASS VREG gate VDD VDD sg13_lv_pmos w=400u l=0.13u ng=80 as=116p ad=116p ps=846.4u pd=846.4u $ 6 mA with 0.15 V headroom at the slow corner
