@@ -227,6 +227,23 @@ XMNCASC ncascode ncascode nstack VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1
 XMNSTACK nstack nstack VSS VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ quarter replica of a load, so the sinks see the load drain voltage
 XMPBIAS pcascode nstack VSS VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ copies the stack current
 XMPCASB pcascode pcascode VDD VDD sg13_lv_pmos w=1u l=1.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ narrow diode holds the p mirror about 0.2 V from the supply
+* quiet the bias lines
+* ncascode drives the output cascode, whose source the compensation capacitors tie to VREG, so any
+* supply ripple or noise on it reaches VREG directly. These capacitors hold each bias line to its rail.
+XCNC0 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ about 12 pF, with the diode stack a pole near 0.1 to 0.2 MHz
+XCNC1 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
+XCNC2 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
+XCNC3 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
+XCNC4 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
+XCNC5 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
+XCNC6 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
+XCNC7 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
+XCNS0 VSS nstack VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ holds the stack copy that sets the p cascode
+XCNS1 VSS nstack VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ second unit
+XCPC0 VDD pcascode VDD VDD sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ holds the p cascode bias to VDD
+XCPC1 VDD pcascode VDD VDD sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ second unit
+XCBI0 VDD bias VDD VDD sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ holds the tail bias to VDD, so the tail current does not follow the supply
+XCBI1 VDD bias VDD VDD sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ second unit
 XMBIASOFF bias en_on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the tail off when disabled
 
 * compare reference and feedback
@@ -246,12 +263,12 @@ XMPOC gate pcascode source VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p 
 XCWG gate VSS cparasitic c=30f $ route to the pass gate
 
 * compensate the loop
-* The capacitors go to VDD, so the pass gate follows the supply above the zero. XRZ sets the amplifier's
-* gain above the zero, near 4.5, and with the output capacitance the loop crossing at 1 to 6 MHz.
-XRZ gate comp VSS rppd w=2u l=100u b=0 $ 13 kOhm, zero near 0.5 MHz with XCM
-XCM0 comp VDD cap_cmim w=75u l=75u $ integrator for the DC gain
-XCM1 comp VDD cap_cmim w=75u l=75u $ one of three units
-XCM2 comp VDD cap_cmim w=75u l=75u $ one of three units
+* The capacitors feed VREG's current into the source of the output cascode rather than the pass gate.
+* The loop keeps the Miller crossing near 0.5 to 0.8 MHz, while the pass gate is left on its own gate
+* capacitance to VDD and follows the supply at high frequency.
+XCM0 VREG sink cap_cmim w=75u l=75u $ sets the loop crossing near 0.5 to 0.8 MHz
+XCM1 VREG sink cap_cmim w=75u l=75u $ one of three units
+XCM2 VREG sink cap_cmim w=75u l=75u $ one of three units
 
 * drive the output
 XMPASS VREG gate VDD VDD sg13_lv_pmos w=400u l=0.13u ng=80 as=116p ad=116p ps=846.4u pd=846.4u $ 6 mA with 0.15 V headroom at the slow corner
@@ -269,10 +286,6 @@ XCO8 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
 XCO9 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
 XCO10 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
 XCO11 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
-XCOM0 VSS VREG VSS VSS sg13_lv_nmos w=8000u l=5u ng=800 as=2320p ad=2320p ps=16464u pd=16464u $ about 0.47 nF gate capacitor, 10 um fingers keep its channel resistance under 1 ohm
-XCOM1 VSS VREG VSS VSS sg13_lv_nmos w=8000u l=5u ng=800 as=2320p ad=2320p ps=16464u pd=16464u $ one of four units, the four carry the supply ripple above the loop crossing
-XCOM2 VSS VREG VSS VSS sg13_lv_nmos w=8000u l=5u ng=800 as=2320p ad=2320p ps=16464u pd=16464u $ one of four units
-XCOM3 VSS VREG VSS VSS sg13_lv_nmos w=8000u l=5u ng=800 as=2320p ad=2320p ps=16464u pd=16464u $ one of four units
 XCWV VREG VSS cparasitic c=200f $ supply route to both ring cores
 
 .ends regulator
