@@ -29,7 +29,7 @@ RLOAD vreg 0 1k
 
 .control
 set noaskquit
-option klu
+* Use the default solver, because with KLU the slow corner lost the operating point at single codes.
 echo "regulator: starting static sweep"
 op
 set vdd_value = "$&v(vdd)"

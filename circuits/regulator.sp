@@ -10,34 +10,27 @@ XMENP en_bar EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58
 XMEBN en_on en_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives footer and pull-ups
 XMEBP en_on en_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 
-* filter the supply of the code lines
-* The tree's gates and n-wells sit on code_supply, because switch gates at VDD coupled the supply
-* into the 20 to 40 kOhm taps. The buffers draw no static current, so code_supply sits at VDD.
-XRCODE VDD code_supply VSS rppd w=0.5u l=192.31u b=0 $ 100 kOhm, with the capacitors a 2.4 us filter
-XCCODE0 VSS code_supply VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ about 12 pF gate capacitor, a hundred times the gate load of one code line
-XCCODE1 VSS code_supply VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ second half of the filter capacitor
-
 * buffer the code lines
 XMC0N b0_bar B0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one gate load on the code line
-XMC0P b0_bar B0 code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMC0P b0_bar B0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMD0N b0_on b0_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives half the gates of one tree level
-XMD0P b0_on b0_bar code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMD0P b0_on b0_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMC1N b1_bar B1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one gate load on the code line
-XMC1P b1_bar B1 code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMC1P b1_bar B1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMD1N b1_on b1_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives half the gates of one tree level
-XMD1P b1_on b1_bar code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMD1P b1_on b1_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMC2N b2_bar B2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one gate load on the code line
-XMC2P b2_bar B2 code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMC2P b2_bar B2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMD2N b2_on b2_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives half the gates of one tree level
-XMD2P b2_on b2_bar code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMD2P b2_on b2_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMC3N b3_bar B3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one gate load on the code line
-XMC3P b3_bar B3 code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMC3P b3_bar B3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMD3N b3_on b3_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives half the gates of one tree level
-XMD3P b3_on b3_bar code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMD3P b3_on b3_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMC4N b4_bar B4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one gate load on the code line
-XMC4P b4_bar B4 code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMC4P b4_bar B4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 XMD4N b4_on b4_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives half the gates of one tree level
-XMD4P b4_on b4_bar code_supply code_supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
+XMD4P b4_on b4_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edge
 
 * run the bandgap current down 32 taps
 * The tap is IREF_STRING times rppd, and the bandgap makes that current from its own rppd, so each tap is a
@@ -79,129 +72,129 @@ XRIN IREF tap31 VSS rppd w=8u l=2u b=0 $ route from the bandgap, in series with 
 
 * select one tap
 XMT0_0_0N tap0 b0_bar mux1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ low series resistance, its noise adds to the string's
-XMT0_0_0P tap0 b0_on mux1_0 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_0_0P tap0 b0_on mux1_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_0_1N tap1 b0_on mux1_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_0_1P tap1 b0_bar mux1_0 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_0_1P tap1 b0_bar mux1_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_1_0N tap2 b0_bar mux1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_1_0P tap2 b0_on mux1_1 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_1_0P tap2 b0_on mux1_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_1_1N tap3 b0_on mux1_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_1_1P tap3 b0_bar mux1_1 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_1_1P tap3 b0_bar mux1_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_2_0N tap4 b0_bar mux1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_2_0P tap4 b0_on mux1_2 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_2_0P tap4 b0_on mux1_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_2_1N tap5 b0_on mux1_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_2_1P tap5 b0_bar mux1_2 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_2_1P tap5 b0_bar mux1_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_3_0N tap6 b0_bar mux1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_3_0P tap6 b0_on mux1_3 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_3_0P tap6 b0_on mux1_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_3_1N tap7 b0_on mux1_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_3_1P tap7 b0_bar mux1_3 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_3_1P tap7 b0_bar mux1_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_4_0N tap8 b0_bar mux1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_4_0P tap8 b0_on mux1_4 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_4_0P tap8 b0_on mux1_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_4_1N tap9 b0_on mux1_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_4_1P tap9 b0_bar mux1_4 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_4_1P tap9 b0_bar mux1_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_5_0N tap10 b0_bar mux1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_5_0P tap10 b0_on mux1_5 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_5_0P tap10 b0_on mux1_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_5_1N tap11 b0_on mux1_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_5_1P tap11 b0_bar mux1_5 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_5_1P tap11 b0_bar mux1_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_6_0N tap12 b0_bar mux1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_6_0P tap12 b0_on mux1_6 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_6_0P tap12 b0_on mux1_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_6_1N tap13 b0_on mux1_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_6_1P tap13 b0_bar mux1_6 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_6_1P tap13 b0_bar mux1_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_7_0N tap14 b0_bar mux1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_7_0P tap14 b0_on mux1_7 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_7_0P tap14 b0_on mux1_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_7_1N tap15 b0_on mux1_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_7_1P tap15 b0_bar mux1_7 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_7_1P tap15 b0_bar mux1_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_8_0N tap16 b0_bar mux1_8 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_8_0P tap16 b0_on mux1_8 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_8_0P tap16 b0_on mux1_8 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_8_1N tap17 b0_on mux1_8 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_8_1P tap17 b0_bar mux1_8 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_8_1P tap17 b0_bar mux1_8 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_9_0N tap18 b0_bar mux1_9 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_9_0P tap18 b0_on mux1_9 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_9_0P tap18 b0_on mux1_9 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_9_1N tap19 b0_on mux1_9 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_9_1P tap19 b0_bar mux1_9 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_9_1P tap19 b0_bar mux1_9 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_10_0N tap20 b0_bar mux1_10 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_10_0P tap20 b0_on mux1_10 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_10_0P tap20 b0_on mux1_10 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_10_1N tap21 b0_on mux1_10 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_10_1P tap21 b0_bar mux1_10 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_10_1P tap21 b0_bar mux1_10 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_11_0N tap22 b0_bar mux1_11 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_11_0P tap22 b0_on mux1_11 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_11_0P tap22 b0_on mux1_11 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_11_1N tap23 b0_on mux1_11 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_11_1P tap23 b0_bar mux1_11 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_11_1P tap23 b0_bar mux1_11 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_12_0N tap24 b0_bar mux1_12 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_12_0P tap24 b0_on mux1_12 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_12_0P tap24 b0_on mux1_12 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_12_1N tap25 b0_on mux1_12 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_12_1P tap25 b0_bar mux1_12 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_12_1P tap25 b0_bar mux1_12 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_13_0N tap26 b0_bar mux1_13 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_13_0P tap26 b0_on mux1_13 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_13_0P tap26 b0_on mux1_13 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_13_1N tap27 b0_on mux1_13 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_13_1P tap27 b0_bar mux1_13 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_13_1P tap27 b0_bar mux1_13 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_14_0N tap28 b0_bar mux1_14 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_14_0P tap28 b0_on mux1_14 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_14_0P tap28 b0_on mux1_14 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_14_1N tap29 b0_on mux1_14 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_14_1P tap29 b0_bar mux1_14 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_14_1P tap29 b0_bar mux1_14 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_15_0N tap30 b0_bar mux1_15 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_15_0P tap30 b0_on mux1_15 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_15_0P tap30 b0_on mux1_15 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT0_15_1N tap31 b0_on mux1_15 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT0_15_1P tap31 b0_bar mux1_15 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT0_15_1P tap31 b0_bar mux1_15 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_0_0N mux1_0 b1_bar mux2_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_0_0P mux1_0 b1_on mux2_0 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_0_0P mux1_0 b1_on mux2_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_0_1N mux1_1 b1_on mux2_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_0_1P mux1_1 b1_bar mux2_0 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_0_1P mux1_1 b1_bar mux2_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_1_0N mux1_2 b1_bar mux2_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_1_0P mux1_2 b1_on mux2_1 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_1_0P mux1_2 b1_on mux2_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_1_1N mux1_3 b1_on mux2_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_1_1P mux1_3 b1_bar mux2_1 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_1_1P mux1_3 b1_bar mux2_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_2_0N mux1_4 b1_bar mux2_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_2_0P mux1_4 b1_on mux2_2 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_2_0P mux1_4 b1_on mux2_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_2_1N mux1_5 b1_on mux2_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_2_1P mux1_5 b1_bar mux2_2 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_2_1P mux1_5 b1_bar mux2_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_3_0N mux1_6 b1_bar mux2_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_3_0P mux1_6 b1_on mux2_3 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_3_0P mux1_6 b1_on mux2_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_3_1N mux1_7 b1_on mux2_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_3_1P mux1_7 b1_bar mux2_3 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_3_1P mux1_7 b1_bar mux2_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_4_0N mux1_8 b1_bar mux2_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_4_0P mux1_8 b1_on mux2_4 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_4_0P mux1_8 b1_on mux2_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_4_1N mux1_9 b1_on mux2_4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_4_1P mux1_9 b1_bar mux2_4 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_4_1P mux1_9 b1_bar mux2_4 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_5_0N mux1_10 b1_bar mux2_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_5_0P mux1_10 b1_on mux2_5 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_5_0P mux1_10 b1_on mux2_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_5_1N mux1_11 b1_on mux2_5 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_5_1P mux1_11 b1_bar mux2_5 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_5_1P mux1_11 b1_bar mux2_5 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_6_0N mux1_12 b1_bar mux2_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_6_0P mux1_12 b1_on mux2_6 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_6_0P mux1_12 b1_on mux2_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_6_1N mux1_13 b1_on mux2_6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_6_1P mux1_13 b1_bar mux2_6 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_6_1P mux1_13 b1_bar mux2_6 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_7_0N mux1_14 b1_bar mux2_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_7_0P mux1_14 b1_on mux2_7 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_7_0P mux1_14 b1_on mux2_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT1_7_1N mux1_15 b1_on mux2_7 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT1_7_1P mux1_15 b1_bar mux2_7 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT1_7_1P mux1_15 b1_bar mux2_7 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT2_0_0N mux2_0 b2_bar mux3_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT2_0_0P mux2_0 b2_on mux3_0 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_0_0P mux2_0 b2_on mux3_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT2_0_1N mux2_1 b2_on mux3_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT2_0_1P mux2_1 b2_bar mux3_0 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_0_1P mux2_1 b2_bar mux3_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT2_1_0N mux2_2 b2_bar mux3_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT2_1_0P mux2_2 b2_on mux3_1 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_1_0P mux2_2 b2_on mux3_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT2_1_1N mux2_3 b2_on mux3_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT2_1_1P mux2_3 b2_bar mux3_1 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_1_1P mux2_3 b2_bar mux3_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT2_2_0N mux2_4 b2_bar mux3_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT2_2_0P mux2_4 b2_on mux3_2 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_2_0P mux2_4 b2_on mux3_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT2_2_1N mux2_5 b2_on mux3_2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT2_2_1P mux2_5 b2_bar mux3_2 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_2_1P mux2_5 b2_bar mux3_2 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT2_3_0N mux2_6 b2_bar mux3_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT2_3_0P mux2_6 b2_on mux3_3 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_3_0P mux2_6 b2_on mux3_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT2_3_1N mux2_7 b2_on mux3_3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT2_3_1P mux2_7 b2_bar mux3_3 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT2_3_1P mux2_7 b2_bar mux3_3 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT3_0_0N mux3_0 b3_bar mux4_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT3_0_0P mux3_0 b3_on mux4_0 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT3_0_0P mux3_0 b3_on mux4_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT3_0_1N mux3_1 b3_on mux4_0 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT3_0_1P mux3_1 b3_bar mux4_0 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT3_0_1P mux3_1 b3_bar mux4_0 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT3_1_0N mux3_2 b3_bar mux4_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT3_1_0P mux3_2 b3_on mux4_1 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT3_1_0P mux3_2 b3_on mux4_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT3_1_1N mux3_3 b3_on mux4_1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT3_1_1P mux3_3 b3_bar mux4_1 code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT3_1_1P mux3_3 b3_bar mux4_1 VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT4_0_0N mux4_0 b4_bar tap_select VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT4_0_0P mux4_0 b4_on tap_select code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT4_0_0P mux4_0 b4_on tap_select VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XMT4_0_1N mux4_1 b4_on tap_select VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tree switch, low resistance
-XMT4_0_1P mux4_1 b4_bar tap_select code_supply sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
+XMT4_0_1P mux4_1 b4_bar tap_select VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the n width for the top taps
 XCWT tap_select VSS cparasitic c=50f $ tree output route
 
 * filter the tap
@@ -227,23 +220,6 @@ XMNCASC ncascode ncascode nstack VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1
 XMNSTACK nstack nstack VSS VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ quarter replica of a load, so the sinks see the load drain voltage
 XMPBIAS pcascode nstack VSS VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ copies the stack current
 XMPCASB pcascode pcascode VDD VDD sg13_lv_pmos w=1u l=1.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ narrow diode holds the p mirror about 0.2 V from the supply
-* quiet the bias lines
-* ncascode drives the output cascode, whose source the compensation capacitors tie to VREG, so any
-* supply ripple or noise on it reaches VREG directly. These capacitors hold each bias line to its rail.
-XCNC0 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ about 12 pF, with the diode stack a pole near 0.1 to 0.2 MHz
-XCNC1 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
-XCNC2 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
-XCNC3 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
-XCNC4 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
-XCNC5 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
-XCNC6 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
-XCNC7 VSS ncascode VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ one of eight units
-XCNS0 VSS nstack VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ holds the stack copy that sets the p cascode
-XCNS1 VSS nstack VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ second unit
-XCPC0 VDD pcascode VDD VDD sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ holds the p cascode bias to VDD
-XCPC1 VDD pcascode VDD VDD sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ second unit
-XCBI0 VDD bias VDD VDD sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ holds the tail bias to VDD, so the tail current does not follow the supply
-XCBI1 VDD bias VDD VDD sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u $ second unit
 XMBIASOFF bias en_on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the tail off when disabled
 
 * compare reference and feedback
@@ -263,12 +239,9 @@ XMPOC gate pcascode source VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p 
 XCWG gate VSS cparasitic c=30f $ route to the pass gate
 
 * compensate the loop
-* The capacitors feed VREG's current into the source of the output cascode rather than the pass gate.
-* The loop keeps the Miller crossing near 0.5 to 0.8 MHz, while the pass gate is left on its own gate
-* capacitance to VDD and follows the supply at high frequency.
-XCM0 VREG sink cap_cmim w=75u l=75u $ sets the loop crossing near 0.5 to 0.8 MHz
-XCM1 VREG sink cap_cmim w=75u l=75u $ one of three units
-XCM2 VREG sink cap_cmim w=75u l=75u $ one of three units
+XCM0 gate VREG cap_cmim w=75u l=75u $ Miller capacitance sets the loop bandwidth near 1 MHz
+XCM1 gate VREG cap_cmim w=75u l=75u $ one of three units
+XCM2 gate VREG cap_cmim w=75u l=75u $ one of three units
 
 * drive the output
 XMPASS VREG gate VDD VDD sg13_lv_pmos w=400u l=0.13u ng=80 as=116p ad=116p ps=846.4u pd=846.4u $ 6 mA with 0.15 V headroom at the slow corner
