@@ -15,7 +15,7 @@ and VREG follows the supply almost fully somewhere above 1 MHz at every code.
 
 Three attempts at the plan's 24 dB of rejection from 0.1 to 20 MHz were made and are recorded in doc/failures. None
 reached 24 dB at any code, and each missed at least one of the figures that the regulator must hold, so none was kept.
-The best, compensation into the output cascode (commit 2097cb1), is in the last column of the tables below.
+The best, compensation into the output cascode (commit 2097cb1), gives the figures in brackets in the tables below.
 
 | Attempt | Commit | Least rejection, every code, at typical, slow, fast, slow-cold | Missed | Note |
 |---|---|---|---|---|
