@@ -39,9 +39,11 @@ output capacitor carries the ripple alone. In trial AC runs on an uncommitted co
 made a resonance between the cascode path and the output near 10 to 20 MHz and lowered the figure there, and a
 capacitor from the pass gate to VDD did the same.
 
-The next steps are a lower output stage current noise (longer, narrower mirrors, or degeneration) so that the cascode
-path no longer adds noise above 3 MHz, more current in the output cascode so that output decoupling does not resonate,
-and a larger compensation capacitance at code 31, where this loop crosses higher than today's.
+In a trial on an uncommitted copy, five compensation units instead of three brought the noise below today's up to 1
+MHz at codes 0 and 16 and left the rejection as it was, but the noise above 3 MHz stayed and the ringing at the fast
+corner grew. The next steps are a lower output stage current noise (longer, narrower mirrors, or degeneration) so that
+the cascode path no longer adds noise above 3 MHz, more current in the output cascode so that output decoupling does
+not resonate, and a larger compensation capacitance at code 31, where this loop crosses higher than today's.
 
 The figures come from the schematic with `signoff sim runs/long.toml BENCH --corner C -j 1 --out build/NAME` for
 regulator_rejection, regulator_static, regulator_settle and regulator_load at each corner (`--corner slow --at
