@@ -230,9 +230,12 @@ built yet, and the part stands in ``signoff/pending``.
      - A bandgap-fed string removes only the slow path, because the regulator passes about 8 mV of a 10 mV supply
        step to VREG for about 160 ns.
      - Serious (plan target)
-     - At least 24 dB of regulator supply rejection from 0.1 to 20 MHz.
-     - Outside CI: ``make block BENCH=regulator_rejection`` gives today's rejection at codes 0, 16 and 31, in
-       ``doc/runs/bandgap.md``. Planned: the same at every code after the fix, and the supply-step bench.
+     - At least 24 dB of regulator supply rejection from 0.1 to 20 MHz. Open: three redesigns (compensation to VDD,
+       an integrator with MOS decoupling, compensation into the output cascode) reached at most 8.9 to 20.8 dB over
+       the corners and broke the settling, ringing or noise, so the regulator of commit 972b504 stays, with 0.07 dB at
+       its worst code at typical (``doc/runs/regulator.md``).
+     - Outside CI: ``make block BENCH=regulator_rejection`` at every code, in ``doc/runs/regulator.md``, and the
+       supply-step bench.
    * - 27
      - Starting at the top code ran the divider near 2 GHz at the fast corner, outside its range, so the logic read
        a dead ring.
@@ -291,8 +294,9 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
      - The gain calibration does not see the pump current, so an error in the pump's reference goes straight into
        the bandwidth.
      - Moderate
-     - None in the loop. The pump's reference is an rppd resistor of the filter's type, so Icp·R1 holds over the
-       resistor corner, and the planted circuit fault shows the size of the effect.
+     - None in the loop. The pump's reference is the bandgap's V_BG over rppd, the filter's type, so Icp·R1 holds
+       over the resistor corner and the supply (0.629 to 0.644 V at the three corners, ``doc/runs/reference.md``),
+       and the planted circuit fault shows the size of the effect.
      - Now: the planted pump fault against ``loop_bandwidth``.
    * - W-5
      - The drawn ring runs at 0.87 to 0.90 of its bare schematic (ring bench, ``signoff run signoff/ring.toml``),
@@ -359,3 +363,12 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
      - None. Scaled from the model's crossovers of 1.21 to 2.46 MHz, the crossings give about 1.15 to 2.54 MHz,
        inside 1 to 4 MHz. The model bench was not run at the crossings.
      - Outside CI: ``make crossings``, charge_pump_dc and loop_filter_ac at slow-bcs and fast-wcs.
+   * - X-3
+     - Fed straight from the bandgap, the string carries the bandgap's current noise at its full resistance. VREG
+       noise at the slow corner rose from 64 to 671 nV/√Hz at 100 kHz, and the jitter estimate from 8.95 to 37.1 ps.
+     - Serious
+     - Six cap_cmim units on the bandgap's output with 16 kΩ in series filter the string current above 57 kHz, which
+       a band step never waits for because the current does not change with the code. The logic's start wait grows
+       from 5 to 10 µs so that the filter's 2.8 µs settles before the first count. The estimate is 11.7 ps, and the
+       stretch row is missed (``doc/failures/reference-string-noise.md``).
+     - Now: ``jitter`` of the jitter bench at the slow corner, and the logic bench's start-wait check.

@@ -89,9 +89,9 @@ packages of `requirements.txt`, and a copy of the locked limits in `signoff/pll.
 |---|---|---|
 | Ring oscillator | circuits/ring.sp, drawn by layout/ring.py | VREG VSS VCTRL N0..N7 |
 | Phase buffer | circuits/buffer.sp | INP INN OUT VDD VSS |
-| Band regulator | circuits/regulator.sp | VDD VSS EN B0..B4 VREG |
+| Band regulator | circuits/regulator.sp | VDD VSS EN B0..B4 IREF VREG |
 | Phase-frequency detector | circuits/pfd.sp | REF FB RSTB UP UPB DN DNB VDD VSS |
-| Charge pump | circuits/charge_pump.sp | UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 I3 VOUT VDD VSS |
+| Charge pump | circuits/charge_pump.sp | UP UPB DN DNB EN PRESET PSEL0 PSEL1 I0 I1 I2 I3 IREF VOUT VDD VSS |
 | Loop filter | circuits/loop_filter.sp | VIN VCTRL VSS |
 | Divider | circuits/divider.sp | CLK P0 P1 P2 EN FB VDD VSS |
 | Lock window | circuits/lock_window.sp | REF FB UP DN RSTB PHASE_OK VDD VSS |
@@ -145,7 +145,7 @@ because the ring does not start from rest at low VREG. It then runs the divider 
 
 | Step | Duration | What happens |
 |---|---|---|
-| Start | 250 cycles (5 µs) | Band 31, divider off. The ring starts and VREG settles in 3.20 µs at the slow-cold crossing |
+| Start | 500 cycles (10 µs) | Band 31, divider off. The ring starts, and the string's noise filter (2.8 µs) settles to a quarter of a code step before the first count |
 | Band search | six trials of 250 + 128 cycles | Successive approximation from code 16, then the nearer of the code and the next to a count of 128. A trial waits 5 µs for VREG, over the 4.01 µs worst step of `make settle` |
 | Gain measurement | 250 + 1024, then 100 + 1024 cycles | Counts at VCTRL preset to 3/8 and 5/8 of VDD. The difference D sets the pump code to round(833 / D) - 1, clamped to 3..15 |
 | Centre | 100 cycles (2 µs) | VCTRL preset to VDD/2 |
@@ -300,7 +300,7 @@ copy at each corner (extracted ring, schematic PFD, pump and filter).
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | logic_slip_bound.patch | The lock detector takes a move of three counts as a slip, not two | logic_bench |
-| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about three times its current | loop_bandwidth |
+| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth |
 | circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-18.5, -20.2 and -13.2 dBc at typical, slow and fast) |
 | layout_coupler_source.patch | One coupler source drawn to the wrong phase track | lvs of signoff/ring.toml |
 
@@ -312,6 +312,11 @@ typical into the regulator's string, so code 0 sits at 0.508 V and each code 2.1
 supply. IREF_PUMP sources 25 µA into the pump's reference diode, so Icp·R1 is a constant times V_BG. Both are V_BG over
 an rppd resistance, and VBG gives about 0.6 V and is left open. doc/runs/bandgap.md has the block's own figures and
 doc/runs/reference.md the regulator and pump before and after the connection.
+
+The bandgap's branches carry 6.25 µA, so its current is noisy, and a current-fed string turns that noise into tap
+noise at the string's full resistance. Six cap_cmim units on IREF with 16 kΩ in series filter it above 57 kHz. The
+current does not change with the code, so a band step does not wait for the filter, but the start from enable does,
+and the logic's start wait is 10 µs for that reason (doc/failures/reference-string-noise.md).
 
 | Figure | Worst | Where |
 |---|---|---|
@@ -329,11 +334,14 @@ fast and with `--corner slow --at temp=-40` at the slow-cold crossing.
 ## Known limitations
 
 The ring does not start from rest when VREG comes up directly to 0.55 V or less, and at 0.6 V core B can settle 84
-to 98° after core A (ring start bench). The logic therefore starts the ring at band 31 and waits 5 µs before it
+to 98° after core A (ring start bench). The logic therefore starts the ring at band 31 and waits 10 µs before it
 searches. A running ring keeps its 45° spacing when VREG is then lowered to 0.5 V. From rest on the regulator at band 31 the extracted ring
 reaches its 45° mode (44.8 to 45.2°) and VREG settles to 5 mV within 1.53 µs at fast, 2.28 µs at typical, 2.92 µs at
-slow and 3.20 µs at the slow-cold crossing (ss, -40 °C, 1.14 V), inside the logic's 5 µs start time (`signoff sim
-runs/long.toml ring_start --at modes=0`, extracted ring, doc/runs/ring-start-*-extracted.txt).
+slow and 3.20 µs at the slow-cold crossing (ss, -40 °C, 1.14 V), inside the logic's start time (`signoff sim
+runs/long.toml ring_start --at modes=0`, extracted ring, doc/runs/ring-start-*-extracted.txt). Those runs predate
+the bandgap's connection. With the bandgap and its string filter, the slow-cold start reaches the 45° mode at 1.95 µs
+while VREG is still rising under the filter, 0.881 V at 3.5 µs where the bench stops, so that run does not time
+VREG's settling (doc/runs/ring-start-slow-cold-reference.txt).
 
 Until the bandgap was connected VREG was a fixed fraction of VDD, so a band chosen at one supply moved by about 10% in
 VREG between 1.14 V and 1.26 V, which the VCTRL window could not follow. Calibrated at the fast process, 1.26 V and
@@ -343,8 +351,15 @@ model ramp, on that string). With the string fed from the bandgap, VREG at code 
 range (regulator_static, schematic, doc/runs/reference.md), but `make drift` was not run again. Recalibrate after a
 supply or temperature change.
 
-The regulator's output noise is 62.6 nV/√Hz at 100 kHz at the slow corner, and it gives 7.98 ps of the 9.02 ps
-estimate of the jitter bench (slow corner, extracted ring). The row is met, but the regulator is over its 3 ps share.
+The regulator gives most of the jitter estimate. With the string dividing VDD its output noise was 62.6 nV/√Hz at
+100 kHz at the slow corner and gave 7.98 ps of a 9.02 ps estimate. Fed from the bandgap through its filter, it gives
+284 nV/√Hz at 100 kHz, 11.1 ps of an 11.7 ps estimate (`signoff sim signoff/pll.toml jitter --corner slow`,
+extracted ring, doc/failures/reference-string-noise.md). The row is met, the 11 ps stretch row is not, and the
+regulator is over its 3 ps share.
+
+The regulator passes most of a fast supply change to VREG. Its rejection from 0.1 to 20 MHz is 0.07 dB at its worst
+code at typical, against the plan's 24 dB, and three redesigns of its compensation and pass device reached at most
+8.9 to 20.8 dB while breaking its settling, ringing or noise (doc/runs/regulator.md).
 
 The phase buffers' input offset is 16 mV sigma at the slow corner (buffer_offset bench), so phase spacing and duty
 cycle miss their rows over mismatch. With the buffers held free of mismatch the ring alone gives 3.3 to 4.6 ps.
