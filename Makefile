@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
 SHELL := /bin/bash
 
-.PHONY: signoff test unit plots clean loop-whole settle block build layout flow drift datasheet
+.PHONY: signoff test unit plots clean loop-whole settle block build layout flow drift supply-ramp supply-step datasheet
 
 # sign-off and its table of results
 signoff:
@@ -71,41 +71,59 @@ settle:
 	cat build/signoff/long.sim.settle/spec/settle/$(CORNER)/command.log >> doc/runs/settle-$(CORNER).txt; \
 	cat build/settle-$(CORNER).txt >> doc/runs/settle-$(CORNER).txt; exit $$status
 
+# whole transistor loop in lock with a 10 mV step on VDD, at one corner (about 1.5 hours of CPU)
+supply-step: layout
+	@mkdir -p build
+	@echo "# written by make supply-step CORNER=$(CORNER) at commit $$(git rev-parse --short HEAD) (signoff sim $(LONG) supply_step --corner $(CORNER) -j 1), extracted ring (build/layout/ring.gds, parasitics c), every other block schematic" > doc/runs/supply-step-$(CORNER).txt
+	signoff sim $(LONG) supply_step --corner $(CORNER) -j 1 | tee build/supply-step-$(CORNER).txt; \
+	status=$${PIPESTATUS[0]}; \
+	cat build/signoff/long.sim.supply_step/spec/supply_step/$(CORNER)/command.log >> doc/runs/supply-step-$(CORNER).txt; \
+	cat build/supply-step-$(CORNER).txt >> doc/runs/supply-step-$(CORNER).txt; exit $$status
+
 # one block bench at one corner, for example make block BENCH=ring_tune CORNER=slow
 block:
 	@test -n "$(BENCH)" || { echo "name a bench: make block BENCH=ring_tune"; exit 1; }
 	signoff sim $(LONG) $(BENCH) --corner $(CORNER) -j 1
 	@grep -h " = " build/signoff/long.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/run.log
 
-# Calibrated at the fast corner's 1.26 V and -40 C, then ramped on the model to 125 C and 1.14 V without a
-# recalibration. Each end's measurement is kept under build/drift and reused while it is there.
+# Drift cases on the model. The drift bench measures the blocks at each point CORNER_TEMP_VDD, kept under
+# build/DRIFT/POINT and reused while it is there, then benches/drift.py calibrates the model at the first point
+# of each ramp and ramps it to the second without a recalibration. doc/runs/CASE.txt keeps the record.
 DRIFT := build/drift
-DRIFT_CALIBRATION := signoff sim $(LONG) drift --corner fast --at temp=-40 --at vdd=1.26 -j 1 --out $(DRIFT)/calibration
-DRIFT_END := signoff sim $(LONG) drift --corner fast --at temp=125 --at vdd=1.14 -j 1 --out $(DRIFT)/drift
-DRIFT_MODEL := python3 benches/drift.py --model $(DRIFT)/calibration $(DRIFT)/drift --out $(DRIFT)/model
+drift_words = $(subst _, ,$(1))
+drift_points = $(sort $(subst :, ,$($(1)_RAMPS)))
+drift_measure = signoff sim $(LONG) drift --corner $(word 1,$(call drift_words,$(1))) \
+  --at temp=$(word 2,$(call drift_words,$(1))) --at vdd=$(word 3,$(call drift_words,$(1))) -j 1 --out $(DRIFT)/$(1)
+drift_ramp = python3 benches/drift.py --model $(addprefix $(DRIFT)/,$(subst :, ,$(1))) --ramp-us $(2) \
+  --out $(DRIFT)/$(subst :,-to-,$(1))
 
-$(DRIFT)/calibration/spec/drift/fast_temp_-40.0_vdd_1.26/model.params:
-	$(DRIFT_CALIBRATION)
+# make drift: the fast process from 1.26 V and -40 C to 1.14 V and 125 C
+drift_RAMPS := fast_-40_1.26:fast_125_1.14
+drift_RAMP_US := 200
 
-$(DRIFT)/drift/spec/drift/fast_temp_125.0_vdd_1.14/model.params:
-	$(DRIFT_END)
+# make supply-ramp: the typical process at 27 C from each supply end to the other
+# A board supply moves over a few hundred microseconds and the loop settles in a few, so 300 us is quasi-static.
+supply-ramp_RAMPS := typical_27_1.26:typical_27_1.14 typical_27_1.14:typical_27_1.26
+supply-ramp_RAMP_US := 300
 
-drift: layout $(DRIFT)/calibration/spec/drift/fast_temp_-40.0_vdd_1.26/model.params \
-       $(DRIFT)/drift/spec/drift/fast_temp_125.0_vdd_1.14/model.params
-	@{ echo "# written by make drift at commit $$(git rev-parse --short HEAD)"; \
-	  echo "# $(DRIFT_CALIBRATION)"; \
-	  echo "# $(DRIFT_END)"; \
-	  echo "# $(DRIFT_MODEL)"; \
+$(DRIFT)/%/measured: | layout
+	$(call drift_measure,$*)
+	@touch $@
+
+.SECONDEXPANSION:
+drift supply-ramp: layout $$(foreach point,$$(call drift_points,$$@),$(DRIFT)/$$(point)/measured)
+	@{ echo "# written by make $@ at commit $$(git rev-parse --short HEAD)"; \
+	  $(foreach point,$(call drift_points,$@),echo "# $(call drift_measure,$(point))";) \
+	  $(foreach ramp,$($@_RAMPS),echo "# $(call drift_ramp,$(ramp),$($@_RAMP_US))";) \
 	  echo "# block measurements on the extracted ring (build/layout/ring.gds, parasitics c) with every other block on its schematic;"; \
-	  echo "# the ramp on the real-number model in Icarus with rtl/pll_ctrl.sv"; } > doc/runs/drift.txt
-	@for end in calibration drift; do \
-	  echo "## $$end point, drift bench log" >> doc/runs/drift.txt; \
-	  cat $(DRIFT)/$$end/spec/drift/*/command.log >> doc/runs/drift.txt; \
-	done
-	@echo "## model ramp" >> doc/runs/drift.txt
-	$(DRIFT_MODEL) | tee $(DRIFT)/model.txt; \
-	status=$${PIPESTATUS[0]}; \
-	cat $(DRIFT)/model.txt >> doc/runs/drift.txt; exit $$status
+	  echo "# the ramp on the real-number model in Icarus with rtl/pll_ctrl.sv"; } > doc/runs/$@.txt
+	@$(foreach point,$(call drift_points,$@),{ echo "## $(point) point, drift bench log"; \
+	  cat $(DRIFT)/$(point)/spec/drift/*/command.log; } >> doc/runs/$@.txt;)
+	@status=0; \
+	$(foreach ramp,$($@_RAMPS),echo "## model ramp from $(subst :, to ,$(ramp))" >> doc/runs/$@.txt; \
+	  $(call drift_ramp,$(ramp),$($@_RAMP_US)) | tee $(DRIFT)/$(subst :,-to-,$(ramp)).txt; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; cat $(DRIFT)/$(subst :,-to-,$(ramp)).txt >> doc/runs/$@.txt;) \
+	exit $$status
 
 # datasheet from a sign-off run's tables, for example make datasheet RUN=build/signoff COMMIT=abc1234
 RUN ?= build/signoff

@@ -25,6 +25,7 @@ def parse_arguments():
     parser.add_argument("--model", nargs=2, metavar=("CALIBRATION", "DRIFT"),
                         help="signoff sim output folders of the drift bench at the calibration and drift points")
     parser.add_argument("--out", default="build/drift/model", help="folder for the model run")
+    parser.add_argument("--ramp-us", type=float, default=RAMP_US, help="time of the ramp from one point to the other")
     return parser.parse_args()
 
 
@@ -40,7 +41,7 @@ def describe(parameters):
     return f"{parameters['corner']} process, {parameters['vdd']:g} V, {parameters['temp']:g} C"
 
 
-def model_ramp(calibration_folder, drift_folder, out):
+def model_ramp(calibration_folder, drift_folder, out, ramp_us=RAMP_US):
     """Calibrate the model at the first point, then ramp its ring table, pump currents and leakage to the second."""
     start_file, end_file = parameter_file(calibration_folder), parameter_file(drift_folder)
     start, end = model.read_parameters(start_file), model.read_parameters(end_file)
@@ -52,9 +53,14 @@ def model_ramp(calibration_folder, drift_folder, out):
     print(f"drift end on the calibration levels written to {written}", flush=True)
 
     # run the logic and the model through the ramp
-    print(f"model: N = {N}, lock, {HOLD_US:g} us held, {RAMP_US:g} us ramp, {AFTER_US:g} us at the drift point",
+    print(f"model: N = {N}, lock, {HOLD_US:g} us held, {ramp_us:g} us ramp, {AFTER_US:g} us at the drift point",
           flush=True)
-    lines = drift.run(start_file, written, out, N, HOLD_US, RAMP_US, AFTER_US)
+    # Keep the output of a run that took VCTRL past a rail, report it, and fail at the end
+    rail_problem = None
+    try:
+        lines = drift.run(start_file, written, out, N, HOLD_US, ramp_us, AFTER_US)
+    except drift.RailError as problem:
+        lines, rail_problem = problem.lines, problem
     results, events, records = drift.read_output(lines)
 
     # figures of the calibrated band at both ends
@@ -88,6 +94,20 @@ def model_ramp(calibration_folder, drift_folder, out):
     spice.report("lost_lock_flag", results["lost_lock_flag"])
     spice.report("calibration_fail", results["calibration_fail"])
 
+    # VCTRL over the ramp against the window at each point's supply
+    use = drift.window_use(records, start["vdd"], end["vdd"])
+    margin = drift.WINDOW_MARGIN_V
+    spice.report("ramp_vctrl_lowest_v", use["lowest"])
+    spice.report("ramp_vctrl_highest_v", use["highest"])
+    spice.report("window_floor_margin_mv", 1e3 * use["floor_margin"])
+    spice.report("window_ceiling_margin_mv", 1e3 * use["ceiling_margin"])
+    spice.report("lock_held_in_window", int(bool(results["lock_held"]) and use["left_fraction"] is None))
+    print(f"VCTRL ran from {use['lowest']:.3f} to {use['highest']:.3f} V over the ramp and after it, against a window "
+          f"of {margin:g} V to VDD - {margin:g} V ({start['vdd'] - margin:.2f} V at the calibration point, "
+          f"{end['vdd'] - margin:.2f} V at the drift point); its least margin is "
+          f"{1e3 * use['floor_margin']:.1f} mV to the floor and {1e3 * use['ceiling_margin']:.1f} mV to the ceiling",
+          flush=True)
+
     # say where the loop ended against the drift point's window
     floor, ceiling = min(end["vctrl_levels"]), max(end["vctrl_levels"])
     final = results["final_vctrl"]
@@ -96,18 +116,25 @@ def model_ramp(calibration_folder, drift_folder, out):
           "faster", flush=True)
     print(f"at the drift point band {code} needs {needed:.3f} V for {TARGET_HZ / 1e6:.0f} MHz, window "
           f"{floor:.3f} to {ceiling:.3f} V", flush=True)
-    left = next((record for record in records if record["fraction"] > 0
-                 and not floor <= record["vctrl"] <= ceiling), None)
-    if left is not None:
-        spice.report("window_left_fraction", left["fraction"])
-        print(f"VCTRL left the window at {100 * left['fraction']:.0f} % of the ramp ({left['vctrl']:.3f} V)", flush=True)
+    if use["left_fraction"] is not None:
+        spice.report("window_left_fraction", use["left_fraction"])
+        print(f"VCTRL left the window at {100 * use['left_fraction']:.0f} % of the ramp", flush=True)
+    if use["rail_fraction"] is not None:
+        spice.report("rail_fraction", use["rail_fraction"])
+        print(f"VCTRL passed a rail at {100 * use['rail_fraction']:.0f} % of the ramp, where the circuit's VCTRL "
+              "stops, so the ring cannot reach the target there", flush=True)
     if final < floor or final > ceiling:
         outside = 1e3 * (floor - final if final < floor else final - ceiling)
         spice.report("final_vctrl_outside_window_mv", outside)
         print(f"VCTRL ended {outside:.1f} mV outside the window, where the model extends the ring's table linearly "
               "and keeps the pump's full current", flush=True)
-    if results["lock_held"]:
-        print("lock held over the ramp and after it, with no recalibration", flush=True)
+    if results["lock_held"] and use["left_fraction"] is None:
+        print("lock was never lost: it held over the ramp and after it, with no recalibration and VCTRL inside the "
+              "window", flush=True)
+    elif results["lock_held"]:
+        print("the model never lost lock over the ramp and after it, but only with VCTRL outside the window, where the "
+              "model extends the ring's table and keeps the pump's full current, so the run does not show that the "
+              "circuit holds lock", flush=True)
     else:
         print(f"lock was lost {results['lost_us']:.2f} us into the ramp, at {100 * results['lost_fraction']:.1f} % of "
               f"it, with VCTRL at {results['lost_vctrl']:.3f} V", flush=True)
@@ -126,12 +153,15 @@ def model_ramp(calibration_folder, drift_folder, out):
                   f"lock {int(record['lock'])}, {drift.STATES[int(record['state'])]}, ramp {record['fraction']:.3f}, "
                   f"ring {record['f_ring'] / 1e6:.1f} MHz", flush=True)
             step += TRACE_EVERY_US
+    if rail_problem is not None:
+        raise drift.DriftError("the model's VCTRL passed a rail, where its lock does not stand for the circuit: "
+                               f"{rail_problem}")
 
 
 def main():
     arguments = parse_arguments()
     if arguments.model:
-        model_ramp(*arguments.model, arguments.out)
+        model_ramp(*arguments.model, arguments.out, arguments.ramp_us)
         return
     bench = decks.Bench("drift")
     temperature = spice.corner_temperature(Path(bench.header).read_text())

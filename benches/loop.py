@@ -54,6 +54,9 @@ REUSE_LEVEL_LIMIT = 0.02
 # so VREG bounds the settling and the frequency limit catches only a gross drift.
 FREQUENCY_DRIFT_LIMIT = 0.05
 
+# Keep these first and in this order, because the readers of closed.txt take the columns by position.
+LOOP_SAVED = "v(REF) v(FB) v(VCTRL) v(PH0) i(Vdd) v(xpll.VREG)"
+
 # checks of the transistor run before closing
 PRE_ROLL_WINDOW = 40e-9
 PRE_ROLL_VREG_LIMIT = 1e-3
@@ -321,12 +324,14 @@ def filter_deck(header, cells, c_ring):
     return "\n".join(lines)
 
 
-def closing_control(vdd, total, saved, data_file, max_step):
-    """Pre-roll with the pump off and VCTRL preset, then the reference placed 2 ns ahead of the next FB edge.
+def closing_control(vdd, total, saved, data_file, max_step, phase_step=PHASE_STEP, preset=True):
+    """Pre-roll with the pump off and VCTRL preset, then the reference placed phase_step ahead of the next FB edge.
 
     The PFD is released and the preset opened between that FB edge's predecessor and the first reference
-    edge, so the first edge pair it sees carries exactly the intended error.
+    edge, so the first edge pair it sees carries exactly the intended error. Without the preset the filter
+    keeps its initial state through the pre-roll.
     """
+    release_preset = [f"alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]"] if preset else []
     return [
         ".control",
         f"let half = {vdd / 2}",
@@ -337,15 +342,15 @@ def closing_control(vdd, total, saved, data_file, max_step):
         "let fb_to = fb_a - 1e-9",
         "meas tran fb_b when v(FB)=$&half rise=LAST to=$&fb_to",
         "let fb_period = fb_a - fb_b",
-        f"let ref_delay = fb_a + fb_period - {PHASE_STEP}",
+        f"let ref_delay = fb_a + fb_period - {phase_step}",
         f"while ref_delay < {PRE_ROLL + 10e-9}",
         "let ref_delay = ref_delay + fb_period",
         "end",
-        f"let release = ref_delay + {PHASE_STEP} - fb_period/2",
+        f"let release = ref_delay + {phase_step} - fb_period/2",
         "let release_end = release + 50e-12",
         f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {decks.EDGE} {decks.EDGE} {0.5 / F_REF - 50e-12:.6g} {1 / F_REF:.6g} ]",
         f"alter @ven_cp[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]",
-        f"alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]",
+        *release_preset,
         "print fb_period ref_delay release",
         "delete all",
         "resume",
@@ -378,14 +383,22 @@ def reference_source(vdd):
             f"Rref ref_drive REF {decks.REF_SOURCE_OHMS}"]
 
 
-def loop_deck(header, cells, vdd, band, icp_code, initial, total):
-    """Whole transistor loop at N = 12, from the preset level with a reference phase step."""
-    levels = dict(decks.code_levels(band, N_TARGET - 8, icp_code), EN_REG=1, EN_DIV=0, EN_CP=0, PRESET=1)
-    sources = replace_source(held_sources(levels, vdd), "EN_DIV", f"pwl(0 0 5n 0 5.05n {vdd})")
+def loop_deck(header, cells, vdd, band, icp_code, initial, total, in_lock=False, supply=None, saved=LOOP_SAVED,
+              data_file="closed.txt"):
+    """Whole transistor loop at N = 12, from the preset level with a reference phase step.
+
+    In lock the preset stays open, the filter keeps its initial state and the first reference edge meets FB with
+    no error. supply gives the lines that drive VDD in place of a plain source, with the source named Vdd.
+    """
+    levels = dict(decks.code_levels(band, N_TARGET - 8, icp_code), EN_REG=1, EN_DIV=0, EN_CP=0,
+                  PRESET=0 if in_lock else 1)
+    held = (replace_source(decks.logic_sources(levels, vdd), "EN_CP", "pwl(0 0 1 0)") if in_lock
+            else held_sources(levels, vdd))
+    sources = replace_source(held, "EN_DIV", f"pwl(0 0 5n 0 5.05n {vdd})")
     lines = [
         "* closed loop on transistors",
         decks.includes(header, cells),
-        f"Vdd VDD 0 dc {vdd}",
+        *(supply or [f"Vdd VDD 0 dc {vdd}"]),
         sources,
         *reference_source(vdd),
         "xpll VDD 0 REF B0 B1 B2 B3 B4 P0 P1 P2 I0 I1 I2 I3 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1",
@@ -396,8 +409,8 @@ def loop_deck(header, cells, vdd, band, icp_code, initial, total):
         decks.RING_KICK.format(p="xpll."),
         ".options method=trap klu",
     ]
-    saved = "v(REF) v(FB) v(VCTRL) v(PH0) i(Vdd) v(xpll.VREG)"
-    lines += closing_control(vdd, total, saved, "closed.txt", MAX_STEP)
+    lines += closing_control(vdd, total, saved, data_file, MAX_STEP, phase_step=0.0 if in_lock else PHASE_STEP,
+                             preset=not in_lock)
     return "\n".join(lines)
 
 

@@ -1,5 +1,6 @@
 """Supply and temperature drift on the model"""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -14,12 +15,22 @@ RESULTS = ("lock_us", "calibrated_band", "calibrated_icp", "calibrated_vctrl", "
            "final_band", "final_icp", "final_vctrl", "final_lock", "final_state", "lost_lock_flag",
            "calibration_fail")
 RECORD_FIELDS = ("time_s", "vctrl", "vreg", "band", "icp", "lock", "state", "fraction", "f_ring")
+WINDOW_MARGIN_V = 0.3
+RAIL_LINE = re.compile(r"loop_filter: VCTRL \S+ V outside the rails")
 COMPILE_TIMEOUT_S = 120
 RUN_TIMEOUT_S = 1800
 
 
 class DriftError(RuntimeError):
     pass
+
+
+class RailError(DriftError):
+    """A run that reached its end with VCTRL past a rail, which keeps the run's output lines."""
+
+    def __init__(self, message, lines):
+        super().__init__(message)
+        self.lines = lines
 
 
 def _rising(levels, frequencies):
@@ -95,6 +106,32 @@ def table_change(start_parameters, end_parameters):
     return min(changes), max(changes)
 
 
+def window_use(records, start_vdd, end_vdd):
+    """VCTRL from the start of the ramp on, against the window of WINDOW_MARGIN_V to VDD - WINDOW_MARGIN_V.
+
+    The supply of each record is taken along the ramp from start_vdd to end_vdd by the record's fraction. Returns
+    the lowest and highest VCTRL, the least margin to the floor and to the ceiling (negative outside the window),
+    and the ramp fractions at which VCTRL first left the window and first passed a rail, None where it did not.
+    """
+    ramp = [record for record in records if record["fraction"] > 0]
+    if not ramp:
+        raise DriftError("no record after the start of the ramp")
+    if not all(0 < record["fraction"] <= 1 for record in ramp):
+        raise DriftError("a record's ramp fraction lies outside 0 to 1")
+    floors, ceilings, left, rail = [], [], None, None
+    for record in ramp:
+        vdd = start_vdd + record["fraction"] * (end_vdd - start_vdd)
+        floors.append(record["vctrl"] - WINDOW_MARGIN_V)
+        ceilings.append(vdd - WINDOW_MARGIN_V - record["vctrl"])
+        if left is None and min(floors[-1], ceilings[-1]) < 0:
+            left = record["fraction"]
+        if rail is None and not 0 <= record["vctrl"] <= vdd:
+            rail = record["fraction"]
+    vctrl = [record["vctrl"] for record in ramp]
+    return {"lowest": min(vctrl), "highest": max(vctrl), "floor_margin": min(floors),
+            "ceiling_margin": min(ceilings), "left_fraction": left, "rail_fraction": rail}
+
+
 def write_end(path, start_parameters, end_parameters):
     """The drift end for model/bench/drift_tb.sv: every band on the first set's levels, pump currents, leakage."""
     grid = start_parameters["vctrl_levels"]
@@ -109,6 +146,7 @@ def write_end(path, start_parameters, end_parameters):
             raise DriftError(f"{name} needs {PUMP_CODES} currents")
         lines.append(f"{name} " + " ".join(repr(float(value)) for value in end_parameters[name]))
     lines.append(f"leak_a {float(end_parameters['leak_a'])!r}")
+    lines.append(f"vdd {float(end_parameters['vdd'])!r}")
     lines.append("end")
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
@@ -163,8 +201,12 @@ def run(parameter_file, end_file, run_dir, n, hold_us, ramp_us, after_us, lock_l
     lines = text.splitlines()
     problems = [line for line in lines if model.PROBLEM_LINE.search(line)]
     if finished.returncode != 0 or problems:
-        raise DriftError(f"vvp drift_tb failed (exit {finished.returncode}), see {run_dir / 'drift_tb.log'}:\n"
-                         + "\n".join(problems[:10] or lines[-10:]))
+        message = (f"vvp drift_tb failed (exit {finished.returncode}), see {run_dir / 'drift_tb.log'}:\n"
+                   + "\n".join(problems[:10] or lines[-10:]))
+        if (finished.returncode == 0 and "drift_tb: done" in lines
+                and all(RAIL_LINE.search(line) for line in problems)):
+            raise RailError(message, lines)
+        raise DriftError(message)
     if "drift_tb: done" not in lines:
         raise DriftError(f"vvp drift_tb stopped before its end, see {run_dir / 'drift_tb.log'}")
     return lines

@@ -175,3 +175,72 @@ def test_output_refuses_a_garbled_line(line):
     lines = [f"result {name} 1" for name in drift.RESULTS if name != "lock_us"] + [line]
     with pytest.raises(drift.DriftError):
         drift.read_output(lines)
+
+
+# VCTRL against the window
+
+
+def record(fraction, vctrl):
+    return {"time_s": 0.0, "vctrl": vctrl, "vreg": 0.7, "band": 17, "icp": 4, "lock": 1, "state": 8,
+            "fraction": fraction, "f_ring": 600e6}
+
+
+def test_window_use_follows_the_supply_along_the_ramp():
+    print("VCTRL rising to 0.93 V while the supply falls from 1.26 to 1.14 V")
+    records = [record(0.0, 0.10), record(0.25, 0.60), record(0.5, 0.80), record(1.0, 0.93)]
+    use = drift.window_use(records, 1.26, 1.14)
+    assert use["lowest"] == pytest.approx(0.60) and use["highest"] == pytest.approx(0.93)
+    assert use["floor_margin"] == pytest.approx(0.30)
+    assert use["ceiling_margin"] == pytest.approx(1.14 - 0.3 - 0.93)
+    assert use["left_fraction"] == pytest.approx(1.0)
+
+
+def test_window_use_takes_the_worst_margin_in_either_order():
+    print("VCTRL low early and high late, then the same records reversed")
+    records = [record(0.2, 0.28), record(0.6, 0.55), record(0.9, 0.70)]
+    for ordered in (records, records[::-1]):
+        use = drift.window_use(ordered, 1.14, 1.26)
+        assert use["lowest"] == pytest.approx(0.28) and use["highest"] == pytest.approx(0.70)
+        assert use["floor_margin"] == pytest.approx(-0.02)
+        assert use["ceiling_margin"] == pytest.approx(1.14 + 0.9 * 0.12 - 0.3 - 0.70)
+    assert drift.window_use(records, 1.14, 1.26)["left_fraction"] == pytest.approx(0.2)
+    assert drift.window_use(records[1:], 1.14, 1.26)["left_fraction"] is None
+
+
+@pytest.mark.parametrize("records", [[], [record(0.0, 0.5)], [record(0.5, 0.5), record(1.5, 0.5)]])
+def test_window_use_refuses_records_without_a_ramp(records):
+    print(f"{len(records)} records without a valid ramp")
+    with pytest.raises(drift.DriftError):
+        drift.window_use(records, 1.2, 1.2)
+
+
+def test_window_use_finds_the_rail_at_each_point_supply():
+    print("VCTRL passing 1.2 V while the supply rises from 1.14 to 1.26 V, then below 0 V")
+    records = [record(0.5, 1.19), record(0.9, 1.21), record(1.0, 1.25)]
+    assert drift.window_use(records, 1.14, 1.26)["rail_fraction"] is None
+    assert drift.window_use(records, 1.26, 1.14)["rail_fraction"] == pytest.approx(0.9)
+    falling = [record(0.3, 0.2), record(0.6, -0.05), record(0.9, -0.2)]
+    assert drift.window_use(falling, 1.26, 1.14)["rail_fraction"] == pytest.approx(0.6)
+
+
+def test_model_ramp_past_the_rail_keeps_its_output(tmp_path):
+    print("model slowed by 30 percent over 20 us keeps its records when VCTRL passes the rail")
+    start = read_parameters(CASES / "model_typical.params")
+    start_file = write_parameters(tmp_path / "start.params", start)
+    end_file = drift.write_end(tmp_path / "end.txt", start, scaled(start, 0.7))
+    with pytest.raises(drift.RailError) as caught:
+        drift.run(start_file, end_file, tmp_path, 12, 2, 20, 5)
+    results, _, records = drift.read_output(caught.value.lines)
+    assert drift.window_use(records, start["vdd"], start["vdd"])["rail_fraction"] is not None
+    assert results["final_vctrl"] < 0
+
+
+def test_model_refuses_an_end_file_without_its_supply(tmp_path):
+    print("drift end without its vdd line")
+    start = read_parameters(CASES / "model_typical.params")
+    start_file = write_parameters(tmp_path / "start.params", start)
+    end_file = drift.write_end(tmp_path / "end.txt", start, start)
+    lines = [line for line in end_file.read_text().splitlines() if not line.startswith("vdd ")]
+    end_file.write_text("\n".join(lines) + "\n")
+    with pytest.raises(drift.DriftError, match="vdd missing"):
+        drift.run(start_file, end_file, tmp_path, 12, 2, 20, 5)

@@ -26,6 +26,7 @@ module drift_tb;
   real start_sink[PUMP_CODES], start_source[PUMP_CODES];
   real end_sink[PUMP_CODES], end_source[PUMP_CODES];
   real start_leak, end_leak;
+  real start_vdd, end_vdd;
 
   logic ref_clk = 1'b0;
   logic rst_n;
@@ -103,7 +104,7 @@ module drift_tb;
     int fd, count, code;
     string key, rest;
     bit seen_band[CODES];
-    bit seen_levels = 1'b0, seen_sink = 1'b0, seen_source = 1'b0, seen_leak = 1'b0;
+    bit seen_levels = 1'b0, seen_sink = 1'b0, seen_source = 1'b0, seen_leak = 1'b0, seen_vdd = 1'b0;
     if (!$value$plusargs("drift=%s", drift_path)) $fatal(1, "drift_tb: no +drift=PATH");
     fd = $fopen(drift_path, "r");
     if (fd == 0) $fatal(1, "drift_tb %s: cannot open the file", drift_path);
@@ -145,11 +146,16 @@ module drift_tb;
         end_leak = number(fd, key);
         seen_leak = 1'b1;
       end
+      else if (key == "vdd") begin
+        end_vdd = number(fd, key);
+        if (!(end_vdd > 0.9 && end_vdd < 1.5)) $fatal(1, "drift_tb %s: vdd %g V out of range", drift_path, end_vdd);
+        seen_vdd = 1'b1;
+      end
       else $fatal(1, "drift_tb %s: unknown key '%s'", drift_path, key);
     end
     $fclose(fd);
-    if (!(seen_levels && seen_sink && seen_source && seen_leak))
-      $fatal(1, "drift_tb %s: levels, icp_sink, icp_source or leak_a missing", drift_path);
+    if (!(seen_levels && seen_sink && seen_source && seen_leak && seen_vdd))
+      $fatal(1, "drift_tb %s: levels, icp_sink, icp_source, leak_a or vdd missing", drift_path);
     for (int b = 0; b < CODES; b++)
       if (!seen_band[b]) $fatal(1, "drift_tb %s: band %0d missing", drift_path, b);
     for (int i = 0; i < PUMP_CODES; i++)
@@ -166,9 +172,10 @@ module drift_tb;
       start_source[i] = dut.charge_pump.parameter_set.icp_source[i];
     end
     start_leak = dut.charge_pump.parameter_set.leak_a;
+    start_vdd = dut.loop_filter.parameter_set.vdd;
   endtask
 
-  // Move the ring's table, the pump currents and the leakage to a point of the ramp
+  // Move the ring's table, the pump currents, the leakage and the filter's rails to a point of the ramp
   task apply(real x);
     fraction = x;
     for (int b = 0; b < CODES; b++)
@@ -179,6 +186,7 @@ module drift_tb;
       dut.charge_pump.parameter_set.icp_source[i] = start_source[i] + x * (end_source[i] - start_source[i]);
     end
     dut.charge_pump.parameter_set.leak_a = start_leak + x * (end_leak - start_leak);
+    dut.loop_filter.parameter_set.vdd = start_vdd + x * (end_vdd - start_vdd);
   endtask
 
   task read_settings();
