@@ -115,17 +115,20 @@ def main():
     half = vdd / 2
     ref_edges = measure.crossings(t, wave["REF"], half, "rise")
     ref_edges = ref_edges[ref_edges >= ref_delay - 1e-12]
-    peaks = {}
-    for k in range(PHASES):
-        clock_edges = measure.crossings(t, wave[f"PH{k}"], half, "rise")
-        times, errors = supply.output_errors(ref_edges, clock_edges, N)
-        figures = supply.excursion(times, errors, step_at, PRE_WINDOW)
-        peaks[k] = figures["peak"]
-        spice.report(f"ph{k}_peak_ps", figures["peak"] * 1e12)
-        if k == 0:
-            ph0 = (times, errors, figures)
-    times, errors, figures = ph0
+    times, errors = supply.output_errors(ref_edges, measure.crossings(t, wave["PH0"], half, "rise"), N)
+    figures = supply.excursion(times, errors, step_at, PRE_WINDOW)
     loop.write_series(run_dir / "ph0_errors.txt", times, errors)
+    peaks = {0: figures["peak"]}
+    spice.report("ph0_peak_ps", figures["peak"] * 1e12)
+    for k in range(1, PHASES):
+        try:
+            phase_times, phase_errors = supply.output_errors(
+                ref_edges, measure.crossings(t, wave[f"PH{k}"], half, "rise"), N)
+            peaks[k] = supply.excursion(phase_times, phase_errors, step_at, PRE_WINDOW)["peak"]
+        except supply.SupplyError as problem:
+            problems.append(f"PH{k}: {problem}")
+            continue
+        spice.report(f"ph{k}_peak_ps", peaks[k] * 1e12)
     report_series("PH0 error", times, errors, step_at)
     spice.report("pre_step_mean_ps", figures["mean"] * 1e12)
     spice.report("pre_step_spread_ps", figures["spread"] * 1e12)
@@ -150,6 +153,9 @@ def main():
     # supply, regulator and control voltage a reference cycle at a time
     for name, label in (("VDD", "vdd"), ("VREG", "vreg"), ("VCTRL", "vctrl")):
         cycle_times, means = supply.cycle_means(t, wave[name], ref_edges)
+        for time_point, value in zip(cycle_times, means) if label != "vdd" else ():
+            print(f"{name} over the cycle ending {(time_point - step_at) * 1e9:8.1f} ns from the step: "
+                  f"{value:.5f} V", flush=True)
         moved = supply.excursion(cycle_times, means, step_at, PRE_WINDOW)
         final, final_spread = supply.final_value(cycle_times, means, FINAL_TAIL)
         spice.report(f"{label}_peak_move_mv", moved["peak"] * 1e3)
