@@ -338,7 +338,20 @@ VREG is a fixed fraction of VDD, so a band chosen at one supply moves by about 1
 which the VCTRL window cannot follow. Calibrated at the fast process, 1.26 V and -40 °C and ramped to 125 °C and 1.14 V,
 the chosen band ran 21.1% slower at the same VCTRL against a fine range of 11.2%, and the model held lock only with
 VCTRL 28 mV under the window (`make drift`, extracted ring measurements, model ramp). Recalibrate after a supply or
-temperature change.
+temperature change. These drift figures predate the bandgap that now feeds the string.
+
+With the bandgap feeding the string, a supply ramp of ±5% keeps the loop in lock without a recalibration. `make
+supply-ramp` calibrates the model at the typical process and 27 °C at one supply end and ramps it over 300 µs to the
+other, with the block measurements on the extracted ring at both ends (commit a22205b, doc/runs/supply-ramp.txt).
+Only the typical process was run.
+
+| Ramp | Band | Band's change at fixed VCTRL | VCTRL used | Least margin to the window | Lock |
+|---|---|---|---|---|---|
+| 1.26 V to 1.14 V | 20 | +0.7% at 0.587 V | 0.587 to 0.606 V | 287 mV to 0.3 V, 234 mV to VDD - 0.3 V | held |
+| 1.14 V to 1.26 V | 20 | -0.9% at 0.603 V | 0.590 to 0.603 V | 290 mV to 0.3 V, 237 mV to VDD - 0.3 V | held |
+
+Before the bandgap the same ramps moved the band by -23.2% and +28.0%, and VCTRL left the window at 61% and 45% of
+the ramp (doc/failures/supply-ramp-before-bandgap.md).
 
 The regulator's output noise is 62.6 nV/√Hz at 100 kHz at the slow corner, and it gives 7.98 ps of the 9.02 ps
 estimate of the jitter bench (slow corner, extracted ring). The row is met, but the regulator is over its 3 ps share.
@@ -364,6 +377,8 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 | `make loop-whole` | The loop bench with the whole transistor loop for 4.5 µs after closing, judged like the settling run (about two hours of CPU) |
 | `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
 | `make drift` | The model calibrated at the fast process, 1.26 V and -40 C, then ramped over 200 µs to its block measurements at 125 C and 1.14 V without a recalibration (doc/runs/drift.txt) |
+| `make supply-step CORNER=typical` | The whole transistor loop at N = 12 started in lock on the calibrated band, with VDD stepped by 10 mV over 1 ns through 0.1 Ω about 0.9 µs after closing and run 1.5 µs on, and the phase error of PH0 to PH7 against REF at every reference cycle (doc/runs/supply-step-CORNER.txt, about 1.5 hours of CPU) |
+| `make supply-ramp` | The model calibrated at the typical process and 27 C at 1.26 V, then ramped over 300 µs to its block measurements at 1.14 V without a recalibration, and the same from 1.14 V to 1.26 V (doc/runs/supply-ramp.txt) |
 | `make -j2 crossings` | Each block's shortest bench at the crossings of the specification's ranges, doc/runs/crossings.md |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
 | `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source from the slow corner's jitter run, the ring layout from build/layout/ring.gds, and the routed control logic from build/flow |
