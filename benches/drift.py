@@ -94,7 +94,7 @@ def model_ramp(calibration_folder, drift_folder, out, ramp_us=RAMP_US):
     spice.report("lost_lock_flag", results["lost_lock_flag"])
     spice.report("calibration_fail", results["calibration_fail"])
 
-    # VCTRL over the ramp against the window at each point's supply
+    # compare VCTRL over the ramp with the window at each point's supply
     use = drift.window_use(records, start["vdd"], end["vdd"])
     margin = drift.WINDOW_MARGIN_V
     spice.report("ramp_vctrl_lowest_v", use["lowest"])

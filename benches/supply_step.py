@@ -22,8 +22,8 @@ STEP_EDGE = 1e-9
 SOURCE_OHMS = 0.1
 
 # The step comes about 0.9 us after closing, so the loop has taken up the small frequency error of the start.
-# A short run before the bandgap fed the string (typical, step at 0.5 us) still showed 1.3 ns of error 0.38 us
-# after the step, decaying with the filter's 0.3 us zero, so the run goes on 1.5 us after the step.
+# A short run before the bandgap fed the string (typical, step at 0.5 us) still showed about 1 ns of error 0.38 us
+# after the step, decaying with a time constant near 0.35 us, so the run goes on 1.5 us after the step.
 STEP_AT = 1.0e-6
 AFTER_STEP = 1.5e-6
 PRE_WINDOW = 300e-9
@@ -60,12 +60,12 @@ def lock_start(bench, calibration):
     header, cells, vdd, run_dir = bench.header, bench.cells, bench.vdd, bench.run_dir
     band = calibration["band"]
 
-    # preset level, where the model bench's settling run held the regulator
+    # read the preset level, where the model bench's settling run held the regulator
     found, _ = spice.run(loop.pump_deck(header, cells, vdd, vdd / 2, 7), run_dir, "preset")
     (v_preset,) = spice.need(found, "preset_level")
     spice.report("vpreset_v", v_preset)
 
-    # tuning curve on the settled regulator, and the lock point
+    # measure the tuning curve on the settled regulator and find the lock point
     sweep, frequencies, _, regulator, _ = loop.settled_oscillator(bench, band, v_preset, calibration["settle"])
     v_lock, kvco = loop.lock_point(sweep, frequencies, TARGET_HZ)
     spice.report("vlock_v", v_lock)
@@ -84,7 +84,7 @@ def main():
     bench = decks.Bench("supply_step")
     vdd, run_dir = bench.vdd, bench.run_dir
 
-    # band and pump code as the logic chooses them on the model
+    # choose the band and pump code on the model, as the logic does
     calibration = loop.calibrate(bench)
     band, icp_code = calibration["band"], calibration["icp"]
     print(f"calibration on the model at N = {N}: band {band}, ICP code {icp_code}", flush=True)
@@ -92,7 +92,7 @@ def main():
     spice.report("icp_code", icp_code)
     v_lock, regulator = lock_start(bench, calibration)
 
-    # whole transistor loop started in lock, VDD stepped
+    # run the whole transistor loop from lock and step VDD
     initial = {"filter": loop.filter_state(bench.netlist, v_lock), "regulator": loop.regulator_state(regulator),
                "vreg": regulator["VREG"]}
     total = step_at + after
@@ -114,7 +114,7 @@ def main():
     problems = [problem for problem in loop.pre_roll_checks(waves, names, vdd, regulator, TARGET_HZ)
                 if problem.startswith("VREG")]
 
-    # reference edges and the phase error of every output
+    # measure every output's phase error against REF
     t = waves[names[0]]
     half = vdd / 2
     ref_edges = measure.crossings(t, wave["REF"], half, "rise")
@@ -150,11 +150,11 @@ def main():
     else:
         spice.report("recovery_ns", recovery * 1e9)
 
-    # what the divider hands the detector
+    # measure FB's error, which the detector sees
     fb_times, fb_errors = supply.output_errors(ref_edges, measure.crossings(t, wave["FB"], half, "rise"), 1)
     spice.report("fb_peak_ps", supply.excursion(fb_times, fb_errors, step_at, PRE_WINDOW)["peak"] * 1e12)
 
-    # supply, regulator and control voltage a reference cycle at a time
+    # average VDD, VREG and VCTRL over each reference cycle
     for name, label in (("VDD", "vdd"), ("VREG", "vreg"), ("VCTRL", "vctrl")):
         cycle_times, means = supply.cycle_means(t, wave[name], ref_edges)
         for time_point, value in zip(cycle_times, means) if label != "vdd" else ():

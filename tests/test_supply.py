@@ -208,6 +208,7 @@ def test_worst_output_by_size_in_any_order(peaks, name, value):
 
 @pytest.mark.parametrize("peaks", [{}, {0: math.nan}])
 def test_worst_output_refuses_no_peak_or_a_garbled_one(peaks):
+    print(f"peaks {peaks}")
     with pytest.raises(supply.SupplyError):
         supply.worst(peaks)
 
