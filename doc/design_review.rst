@@ -105,7 +105,7 @@ built yet, and the part stands in ``signoff/pending``.
      - Now: ``make drift`` calibrates the model at the fast process, 1.26 V and -40 °C and ramps it to 125 °C and
        1.14 V (doc/runs/drift.txt). Lock held, but VCTRL ended 28 mV under the window. ``make supply-ramp`` ramps
        the typical process between 1.26 V and 1.14 V both ways on the bandgap-fed string (doc/runs/supply-ramp.txt):
-       the band moves +0.7% and -0.9%, and lock holds with VCTRL at least 234 mV inside the window.
+       the band moves +0.25% and +0.13%, and lock holds with VCTRL at least 162 mV inside the window.
    * - R2-2
      - Lock asserted on counts alone passes the relock row with a dead pump, because a 0.2% error slips one count
        in 500 cycles.

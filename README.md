@@ -345,13 +345,13 @@ supply or temperature change.
 
 With the bandgap feeding the string, a supply ramp of ±5% keeps the loop in lock without a recalibration. `make
 supply-ramp` calibrates the model at the typical process and 27 °C at one supply end and ramps it over 300 µs to the
-other, with the block measurements on the extracted ring at both ends (commit a22205b, doc/runs/supply-ramp.txt).
+other, with the block measurements on the extracted ring at both ends (commit b1463e0, doc/runs/supply-ramp.txt).
 Only the typical process was run.
 
 | Ramp | Band | Band's change at fixed VCTRL | VCTRL used | Least margin to the window | Lock |
 |---|---|---|---|---|---|
-| 1.26 V to 1.14 V | 20 | +0.7% at 0.587 V | 0.587 to 0.606 V | 287 mV to 0.3 V, 234 mV to VDD - 0.3 V | held |
-| 1.14 V to 1.26 V | 20 | -0.9% at 0.603 V | 0.590 to 0.603 V | 290 mV to 0.3 V, 237 mV to VDD - 0.3 V | held |
+| 1.26 V to 1.14 V | 21 | +0.25% at 0.668 V | 0.668 to 0.678 V | 368 mV to 0.3 V, 162 mV to VDD - 0.3 V | held |
+| 1.14 V to 1.26 V | 20 | +0.13% at 0.549 V | 0.549 to 0.550 V | 249 mV to 0.3 V, 291 mV to VDD - 0.3 V | held |
 
 Before the bandgap the same ramps moved the band by -23.2% and +28.0%, and VCTRL left the window at 61% and 45% of
 the ramp (doc/failures/supply-ramp-before-bandgap.md).

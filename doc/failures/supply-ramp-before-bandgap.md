@@ -20,6 +20,7 @@ The first runs also showed that the model's drift bench kept the rails of the ca
 1.15 V as outside the rails at the end of the 1.14 V to 1.26 V ramp. The drift end file now carries the end supply,
 and the filter model's rails follow the supply along the ramp.
 
-Fix: the bandgap now feeds the string and the pump (merged from 972b504). On that tree `make supply-ramp` at
-a22205b gives +0.7% and -0.9% at fixed VCTRL, VCTRL between 0.587 and 0.606 V, and lock held both ways with at least
-234 mV to either end of the window (doc/runs/supply-ramp.txt).
+Fix: the bandgap now feeds the string and the pump (972b504), and the string's input is filtered (e91a4e8). On that
+tree `make supply-ramp` at b1463e0 gives +0.25% and +0.13% at fixed VCTRL, VCTRL within 10 mV of its calibrated
+level, and lock held both ways with at least 162 mV to either end of the window (doc/runs/supply-ramp.txt). A first
+run on the tree with the bandgap but without the filter (a22205b) gave +0.7% and -0.9%.
