@@ -68,7 +68,7 @@ SIGNAL_WIDTHS = {
     "calibration_done": 1, "calibration_fail": 1, "lost_lock": 1, "bad_write": 1, "count_value": 8, "gain_value": 8,
 }
 DEVICE_MODELS = ("cap_cmim", "rppd", "sg13_lv_nmos", "sg13_lv_pmos")
-AREA_BLOCKS = ("regulator", "buffer", "pfd", "charge_pump", "loop_filter", "divider", "lock_window")
+AREA_BLOCKS = ("regulator", "bandgap", "buffer", "pfd", "charge_pump", "loop_filter", "divider", "lock_window")
 
 
 class DatasheetError(RuntimeError):
@@ -611,7 +611,7 @@ def area(gds):
     counts = instances((ROOT / "circuits" / "pll.sp").read_text())
     lines = ["## Area", "", f"The ring is drawn: {width:.2f} µm by {height:.2f} µm, {width * height:.0f} µm² "
              "(bounding box of build/layout/ring.gds from `make layout`). The other blocks are not drawn. For them "
-             "the table gives the sum of W·L over the kit's capacitors, resistors and transistors of each schematic, "
+             "the table gives the sum of W·L over the kit's capacitors, resistors and MOS transistors of each schematic, "
              "times its instances in the top level, an estimate that leaves out spacing, wiring and wells. The "
              "kit's standard cells are counted but not sized.", "",
              "| Block | Instances | Area | Standard cells | Source |", "|---|---|---|---|---|",
