@@ -193,7 +193,9 @@ built yet, and the part stands in ``signoff/pending``.
      - Outside CI: the bandgap bench (``make block BENCH=bandgap``) for the reference on its own, against supply
        and temperature, with its rejection and start-up, in ``doc/runs/bandgap.md``, and the connected string and
        pump against supply in ``doc/runs/reference.md`` (VREG at most 0.6% over the supply range, Icp at most 0.11%
-       for each 1% of VDD). Planned: supply-step bench, and the regulator rejection of case 26.
+       for each 1% of VDD). ``make supply-step CORNER=typical`` with the bandgap connected gives 1928 ps of peak
+       phase error for a 10 mV step (``doc/runs/supply-step-typical.txt``), open until the regulator rejection of
+       case 26.
    * - 21
      - The buffers' input pairs give 10 to 15 mV of threshold mismatch, and one slow sample spread the buffer delays
        by 31.9 ps and the duty over 47.3 to 51.9%.
@@ -236,8 +238,8 @@ built yet, and the part stands in ``signoff/pending``.
        an integrator with MOS decoupling, compensation into the output cascode) reached at most 8.9 to 20.8 dB over
        the corners and broke the settling, ringing or noise, so the regulator of commit 972b504 stays, with 0.07 dB at
        its worst code at typical (``doc/runs/regulator.md``).
-     - Outside CI: ``make block BENCH=regulator_rejection`` at every code, in ``doc/runs/regulator.md``, and the
-       supply-step bench.
+     - Outside CI: ``make block BENCH=regulator_rejection`` at every code, in ``doc/runs/regulator.md``, and
+       ``make supply-step CORNER=typical``: VREG moves +7.57 mV within 41 ns of a 10 mV step and the outputs 1928 ps.
    * - 27
      - Starting at the top code ran the divider near 2 GHz at the fast corner, outside its range, so the logic read
        a dead ring.

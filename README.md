@@ -374,6 +374,25 @@ The regulator passes most of a fast supply change to VREG. Its rejection from 0.
 code at typical, against the plan's 24 dB, and three redesigns of its compensation and pass device reached at most
 8.9 to 20.8 dB while breaking its settling, ringing or noise (doc/runs/regulator.md).
 
+A 10 mV step on VDD therefore moves the outputs by almost 2 ns, against the plan's 50 ps. `make supply-step
+CORNER=typical` closes the whole transistor loop in lock on band 21 at 0.660 V, steps VDD by 10 mV over 1 ns through
+0.1 Ω 0.88 µs after closing, and measures every output against REF at each reference cycle for 1.5 µs more (commit
+b1463e0, extracted ring, every other block on its schematic, doc/runs/supply-step-typical.txt). Only the typical
+corner was run.
+
+| Figure | Value |
+|---|---|
+| Peak phase error, worst of PH0 to PH7 | 1928 ps (PH6), the eight outputs within 17 ps of each other |
+| PH0 at its peak | 1915 ps early, 161 ns after the step |
+| VREG's largest move | +7.57 mV at 41 ns, within 1 mV of its final level from 581 ns, final +0.06 mV |
+| VCTRL's largest move | +46.9 mV at 261 ns, final -2.3 mV |
+| PH0 after the peak | 951 ps late at 781 ns, and 102 ps from its level before the step when the run ends |
+| Spread before the step | 18.6 ps over 300 ns |
+
+The bench fails its own checks of the spread before the step (10 ps) and of the return to within 20 ps, which the
+run was too short to show. doc/failures/supply-step-regulator-pass-through.md compares it with a short run before
+the bandgap fed the string (1849 ps).
+
 The phase buffers' input offset is 16 mV sigma at the slow corner (buffer_offset bench), so phase spacing and duty
 cycle miss their rows over mismatch. With the buffers held free of mismatch the ring alone gives 3.3 to 4.6 ps.
 doc/failures/buffer-offset-redesign.md records the variants tried.
@@ -395,7 +414,7 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 | `make loop-whole` | The loop bench with the whole transistor loop for 4.5 µs after closing, judged like the settling run (about two hours of CPU) |
 | `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
 | `make drift` | The model calibrated at the fast process, 1.26 V and -40 C, then ramped over 200 µs to its block measurements at 125 C and 1.14 V without a recalibration (doc/runs/drift.txt) |
-| `make supply-step CORNER=typical` | The whole transistor loop at N = 12 started in lock on the calibrated band, with VDD stepped by 10 mV over 1 ns through 0.1 Ω about 0.9 µs after closing and run 1.5 µs on, and the phase error of PH0 to PH7 against REF at every reference cycle (doc/runs/supply-step-CORNER.txt, about 1.5 hours of CPU) |
+| `make supply-step CORNER=typical` | The whole transistor loop at N = 12 started in lock on the calibrated band, with VDD stepped by 10 mV over 1 ns through 0.1 Ω about 0.9 µs after closing and run 1.5 µs on, and the phase error of PH0 to PH7 against REF at every reference cycle (doc/runs/supply-step-CORNER.txt, 82.5 CPU minutes at typical) |
 | `make supply-ramp` | The model calibrated at the typical process and 27 C at 1.26 V, then ramped over 300 µs to its block measurements at 1.14 V without a recalibration, and the same from 1.14 V to 1.26 V (doc/runs/supply-ramp.txt) |
 | `make -j2 crossings` | Each block's shortest bench at the crossings of the specification's ranges, doc/runs/crossings.md |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
