@@ -74,6 +74,8 @@ def top_instances(kinds):
             body.append(line)
     if not body:
         raise SimulationError(f"the top level has no instance of {', '.join(kinds)}")
+    if "bandgap" in kinds:
+        body.append(reference_nodeset("xbandgap", "VBG"))
     return "\n".join(body)
 
 
@@ -82,7 +84,23 @@ def reference(enable, vss="0", prefix=""):
 
     A second pump or regulator in the same deck takes a bandgap of its own, named by prefix.
     """
-    return f"x{prefix}bandgap VDD {vss} {enable} {prefix}IREF_STRING {prefix}IREF_PUMP {prefix}VBG bandgap"
+    return (f"x{prefix}bandgap VDD {vss} {enable} {prefix}IREF_STRING {prefix}IREF_PUMP {prefix}VBG bandgap\n"
+            + reference_nodeset(f"x{prefix}bandgap", f"{prefix}VBG"))
+
+
+def reference_nodeset(instance, vbg):
+    """Start values for the bandgap's operating point, on the running side of its two states.
+
+    In a deck with the regulator and the ring, ngspice found no operating point at some band codes at the fast
+    process, 1.14 V and 125 C when it started the bandgap from nothing (doc/failures/bandgap-operating-point.md).
+    The values are near the running bandgap's at typical: the source gates and the amplifier's diode about 0.6 V
+    below the supply, the base-emitter nodes near 0.7 V (0.56 at 125 C, 0.77 at -40 C), the tail and its bias
+    diode, and the output at 0.6 V. They only start the solution. Four of them alone (gates, base-emitter nodes and
+    output) still left codes 7, 16 and 21 without a solution at that corner; all eight solved every code.
+    """
+    return (f".nodeset v({instance}.gate)={{vdd-0.6}} v({instance}.amp_left)={{vdd-0.6}} "
+            f"v({instance}.node_a)=0.68 v({instance}.node_b)=0.7 v({instance}.emitter_b)=0.63 "
+            f"v({instance}.tail_bias)=0.35 v({instance}.amp_tail)=0.24 v({vbg})=0.6")
 
 
 def cap_nodes(netlist_text, block, instance):
