@@ -81,7 +81,8 @@ Run the tests (unit tests of the measurement code and the model, then the whole 
 
 Both need ngspice, Icarus Verilog (`iverilog` and `vvp`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the
 packages of `requirements.txt`, and a copy of the locked limits in `signoff/pll.limits.toml` and
-`signoff/ring.limits.toml`. `.ci/run` installs Icarus Verilog from the distribution when the machine lacks it.
+`signoff/ring.limits.toml`. `.ci/run` installs Icarus Verilog from the distribution when the machine lacks it, and the Python packages in a
+virtual environment under build/venv, whose `python3` it puts first on PATH.
 
 ## Blocks
 
