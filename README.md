@@ -345,12 +345,14 @@ while VREG is still rising under the filter, 0.881 V at 3.5 µs where the bench 
 VREG's settling (doc/runs/ring-start-slow-cold-reference.txt).
 
 Until the bandgap was connected VREG was a fixed fraction of VDD, so a band chosen at one supply moved by about 10% in
-VREG between 1.14 V and 1.26 V, which the VCTRL window could not follow. Calibrated at the fast process, 1.26 V and
+VREG between 1.14 V and 1.26 V, which the VCTRL window could not follow: calibrated at the fast process, 1.26 V and
 -40 °C and ramped to 125 °C and 1.14 V, the chosen band ran 21.1% slower at the same VCTRL against a fine range of
-11.2%, and the model held lock only with VCTRL 28 mV under the window (`make drift`, extracted ring measurements,
-model ramp, on that string). With the string fed from the bandgap, VREG at code 16 moves at most 0.6% over the supply
-range (regulator_static, schematic, doc/runs/reference.md), but `make drift` was not run again. Recalibrate after a
-supply or temperature change.
+11.2%, and the model held lock only with VCTRL 28 mV under the window (doc/failures/drift-vctrl-below-window.md). With
+the string fed from the bandgap, the same drift moves the chosen band (16) by -2.8% at fixed VCTRL against a fine range
+of 10.4% slower and 14.4% faster; VCTRL ran from 0.555 to 0.592 V, 255 mV above the window's floor at its least, and
+lock held with no recalibration (`make drift` at commit d293281, block measurements on the extracted ring with the
+other blocks on their schematics, ramp on the model, doc/runs/drift.txt). Only that one drift, fast process from cold
+and high supply to hot and low supply, was run.
 
 With the bandgap feeding the string, a supply ramp of ±5% keeps the loop in lock without a recalibration. `make
 supply-ramp` calibrates the model at the typical process and 27 °C at one supply end and ramps it over 300 µs to the

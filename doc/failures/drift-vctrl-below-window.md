@@ -16,3 +16,11 @@ pump's compliance range. The run therefore does not show that the transistor loo
 open. The drift moves the band by more than the fine range because VREG is a fixed fraction of VDD. A string
 reference that does not follow the supply would remove most of it. Until then, recalibrate after a supply or
 temperature change (the logic recalibrates by itself after a lost lock).
+
+## Fix
+
+The string is now fed from the bandgap (commit 972b504) instead of dividing VDD. `make drift` was run again on that
+tree (commit d293281, doc/runs/drift.txt): calibration chose band 16 and ICP code 5 at N = 12 and locked at 0.592 V;
+at 125 C and 1.14 V the band runs 2.8% slower at that VCTRL against a fine range of 10.4% slower and 14.4% faster,
+and it needs 0.542 V for 600 MHz. Over the ramp and after it VCTRL stayed between 0.555 and 0.592 V, 255 mV above
+the window's floor at its least, and lock held with no recalibration. The case is closed.
