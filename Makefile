@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
 SHELL := /bin/bash
 
-.PHONY: signoff test unit plots clean loop-whole settle block build layout flow drift supply-ramp supply-step datasheet
+.PHONY: signoff test unit plots clean loop-whole settle block build layout flow drift supply-ramp supply-step spur-ring datasheet
 
 # sign-off and its table of results
 signoff:
@@ -79,6 +79,15 @@ supply-step: layout
 	status=$${PIPESTATUS[0]}; \
 	cat build/signoff/long.sim.supply_step/spec/supply_step/$(CORNER)/command.log >> doc/runs/supply-step-$(CORNER).txt; \
 	cat build/supply-step-$(CORNER).txt >> doc/runs/supply-step-$(CORNER).txt; exit $$status
+
+# reference spur at N = 12 with the running ring on VCTRL beside the capacitor-loaded run, at one corner
+spur-ring: layout
+	@mkdir -p build
+	@echo "# written by make spur-ring CORNER=$(CORNER) at commit $$(git rev-parse --short HEAD) (signoff sim $(LONG) spur_ring --corner $(CORNER) -j 1 --out build/spur-ring-$(CORNER)), extracted ring (build/layout/ring.gds, parasitics c), every other block schematic" > doc/runs/spur-running-ring-$(CORNER).txt
+	signoff sim $(LONG) spur_ring --corner $(CORNER) -j 1 --out build/spur-ring-$(CORNER) | tee build/spur-ring-$(CORNER).txt; \
+	status=$${PIPESTATUS[0]}; \
+	cat build/spur-ring-$(CORNER)/spec/spur_ring/$(CORNER)/command.log >> doc/runs/spur-running-ring-$(CORNER).txt; \
+	cat build/spur-ring-$(CORNER).txt >> doc/runs/spur-running-ring-$(CORNER).txt; exit $$status
 
 # one block bench at one corner, for example make block BENCH=ring_tune CORNER=slow
 block:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur bench"""
 
+import argparse
 import resource
 import sys
 from pathlib import Path
@@ -39,6 +40,11 @@ FIRST_OFFSETS = (0.0, 20e-12)
 RIPPLE_CYCLES = 10
 RIPPLE_PERIODS = 6
 HARMONICS = 6
+LINE_ABOVE = HARMONICS * F_REF
+
+# held loop with the running ring, started from the capacitor's offset
+RING_SECOND_OFFSET = 5e-12
+RING_KINDS = ("regulator", "ring", "buffer", "sg13g2_inv_1")
 
 
 def cpu_minutes():
@@ -119,12 +125,32 @@ def ring_gain(bench, band, v_lock, target, n, tag):
 
 # PFD, pump and filter held in lock
 
-def held_deck(bench, code, v_lock, c_ring, offset, cycles, data):
+def ring_load(bench, band):
+    """The running ring on VCTRL as the tuning run has it: regulator at the band, buffers, phase loads."""
+    return [
+        f".param vclamp={decks.expected_vreg(band):.4f}",
+
+        # The divider's clock input is a kit inv_1, so one stands in for the divider held in reset.
+        "xdummy0 dummy0 PH0 VDD VSS sg13g2_inv_1",
+        decks.phase_loads(bench.vdd),
+        decks.RING_KICK.format(p=""),
+    ]
+
+
+def held_deck(bench, code, v_lock, c_ring, offset, cycles, data, band=None):
+    """The held loop with the ring's VCTRL input as a capacitor, or as the running ring when a band is given."""
     vdd = bench.vdd
     width = PERIOD / 2 - 50e-12
-    levels = dict(decks.code_levels(0, 0, code), EN_CP=1, EN_REG=1)
+    levels = dict(decks.code_levels(0 if band is None else band, 0, code), EN_CP=1, EN_REG=1)
     node = characterise.charge_node(bench.netlist)
     stop = REF_START + cycles * PERIOD
+    if band is None:
+        kinds, saved = ("pfd", "charge_pump", "loop_filter"), "v(VCTRL)"
+        load = ["* The ring's VCTRL input, measured on the running ring at this band",
+                f"Cring VCTRL VSS {c_ring:.4g}"]
+    else:
+        kinds, saved = ("pfd", "charge_pump", "loop_filter") + RING_KINDS, "v(VCTRL) v(PH0)"
+        load = ring_load(bench, band)
     return "\n".join([
         "* PFD, pump and filter held in lock",
         decks.includes(bench.header, bench.cells, with_top=False),
@@ -135,46 +161,99 @@ def held_deck(bench, code, v_lock, c_ring, offset, cycles, data):
         f"Vfb fb_drive 0 pulse(0 {vdd} {REF_START + offset:.6g} {decks.EDGE} {decks.EDGE} {width:.6g} {PERIOD:.6g})",
         f"Rfb fb_drive FB {decks.REF_SOURCE_OHMS}",
         decks.logic_sources(levels, vdd),
-        decks.top_instances(("pfd", "charge_pump", "loop_filter")),
-
-        # The ring's VCTRL input, measured on the running ring at this band
-        f"Cring VCTRL VSS {c_ring:.4g}",
+        decks.top_instances(kinds),
+        *load,
         f".ic v(VCTRL)={v_lock:.5f} v(PUMP)={v_lock:.5f} v({node})={v_lock:.5f}",
         ".options method=trap klu",
         ".control",
-        "save v(VCTRL)",
+        f"save {saved}",
         f"tran {RUN_STEP:.4g} {stop:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data} v(VCTRL)",
+        f"wrdata {data} {saved}",
         ".endc",
         ".end",
     ])
 
 
 class HeldLoop:
-    def __init__(self, bench, code, v_lock, c_ring, tag):
+    def __init__(self, bench, code, v_lock, c_ring, tag, band=None):
         self.bench, self.code, self.v_lock, self.c_ring, self.tag = bench, code, v_lock, c_ring, tag
+        self.band = band
         self.runs = 0
 
     def record(self, offset, cycles):
         self.runs += 1
         name = f"held{self.tag}_{self.runs}"
-        deck = held_deck(self.bench, self.code, self.v_lock, self.c_ring, offset, cycles, f"{name}.txt")
+        deck = held_deck(self.bench, self.code, self.v_lock, self.c_ring, offset, cycles, f"{name}.txt", self.band)
         spice.run(deck, self.bench.run_dir, name)
-        waves = measure.read_wrdata(self.bench.run_dir / f"{name}.txt")
-        return waves["time"], waves["v(VCTRL)"]
+        return measure.read_wrdata(self.bench.run_dir / f"{name}.txt")
 
     def drift(self, offset):
-        t, vctrl = self.record(offset, SEARCH_CYCLES)
+        waves = self.record(offset, SEARCH_CYCLES)
         first = REF_START + SEARCH_SKIP * PERIOD - QUIET_BEFORE_EDGE
-        value = spur.drift_per_cycle(t, vctrl, first, PERIOD, SEARCH_CYCLES - SEARCH_SKIP)
+        value = spur.drift_per_cycle(waves["time"], waves["v(VCTRL)"], first, PERIOD, SEARCH_CYCLES - SEARCH_SKIP)
         print(f"held loop {self.tag}: FB {offset * 1e12:+.2f} ps after REF, VCTRL drift "
               f"{value * 1e6:+.3f} uV a cycle", flush=True)
         return value
 
 
-def spur_at(bench, target, n):
+def held_ripple(bench, loop, kvco, first, second, n, label):
+    """Offset search, then the ripple, its sidebands and its largest line above the harmonics."""
+    try:
+        offset, residual, points = spur.null_offset(loop.drift, first, second, SEARCH_STEPS, DRIFT_TOLERANCE)
+        waves = loop.record(offset, RIPPLE_CYCLES)
+        t, vctrl = waves["time"], waves["v(VCTRL)"]
+        start = REF_START + (RIPPLE_CYCLES - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
+        amplitudes = spur.harmonic_amplitudes(t, vctrl, F_REF, start, RIPPLE_PERIODS, HARMONICS)
+        worst, harmonic, sidebands = spur.reference_spur(kvco, amplitudes, F_REF)
+        line = spur.largest_line(t, vctrl, F_REF, start, RIPPLE_PERIODS, LINE_ABOVE)
+        ring = None
+        if "v(PH0)" in waves:
+            ring = measure.frequency(t, waves["v(PH0)"], bench.vdd / 2, start)
+    except measure.MeasurementError as problem:
+        raise spice.SimulationError(f"held loop{label} at N = {n}: {problem}") from None
+    for k, (amplitude, sideband) in enumerate(zip(amplitudes, sidebands), start=1):
+        print(f"divide by {n}{label}: ripple at {k * F_REF / 1e6:.0f} MHz {amplitude * 1e6:.3f} uV, "
+              f"sideband {sideband:.2f} dBc", flush=True)
+    print(f"divide by {n}{label}: largest line above {LINE_ABOVE / 1e6:.0f} MHz at {line[0] / 1e6:.1f} MHz, "
+          f"{line[1] * 1e6:.3f} uV", flush=True)
+    return dict(offset=offset, residual=residual, runs=len(points) + 1, amplitudes=amplitudes, worst=worst,
+                harmonic=harmonic, line=line, ring=ring)
+
+
+def report_held(prefix, held):
+    spice.report(f"{prefix}_offset_ps", held["offset"] * 1e12)
+    spice.report(f"{prefix}_drift_uv", held["residual"] * 1e6)
+    for k, amplitude in enumerate(held["amplitudes"], start=1):
+        spice.report(f"{prefix}_ripple{k}_uv", amplitude * 1e6)
+    spice.report(f"{prefix}_line_mhz", held["line"][0] / 1e6)
+    spice.report(f"{prefix}_line_uv", held["line"][1] * 1e6)
+    if held["ring"] is not None:
+        spice.report(f"{prefix}_freq_mhz", held["ring"] / 1e6)
+    spice.report(f"{prefix}_spur_dbc", held["worst"])
+    spice.report(f"{prefix}_spur_harmonic", held["harmonic"])
+
+
+def side_by_side(n, capacitor, ring):
+    rows = [("held loop runs", lambda held: f"{held['runs']}"),
+            ("FB after REF (ps)", lambda held: f"{held['offset'] * 1e12:.2f}"),
+            ("residual drift (uV a cycle)", lambda held: f"{held['residual'] * 1e6:+.3f}")]
+    for k in range(HARMONICS):
+        rows.append((f"ripple at {(k + 1) * F_REF / 1e6:.0f} MHz (uV)",
+                     lambda held, k=k: f"{held['amplitudes'][k] * 1e6:.3f}"))
+    rows += [(f"largest line above {LINE_ABOVE / 1e6:.0f} MHz (MHz)", lambda held: f"{held['line'][0] / 1e6:.1f}"),
+             ("its amplitude (uV)", lambda held: f"{held['line'][1] * 1e6:.3f}"),
+             ("ring frequency (MHz)", lambda held: "" if held["ring"] is None else f"{held['ring'] / 1e6:.2f}"),
+             ("spur (dBc)", lambda held: f"{held['worst']:.2f}"),
+             ("worst harmonic", lambda held: f"{held['harmonic']}")]
+    print(f"divide by {n}: capacitor load against the running ring", flush=True)
+    print(f"{'':34s} {'capacitor':>12s} {'running ring':>12s}", flush=True)
+    for title, cell in rows:
+        print(f"{title:34s} {cell(capacitor):>12s} {cell(ring):>12s}", flush=True)
+
+
+def spur_at(bench, target, n, running_ring=False):
     tag = f"_n{n}"
     print(f"divide by {n}: band and lock voltage for {target / 1e6:.0f} MHz", flush=True)
     sample = phases_bench.Sample(bench)
@@ -185,17 +264,7 @@ def spur_at(bench, target, n):
 
     # Null the net charge, then record periodic ripple
     loop = HeldLoop(bench, code, v_lock, c_ring, tag)
-    try:
-        offset, residual, _ = spur.null_offset(loop.drift, *FIRST_OFFSETS, SEARCH_STEPS, DRIFT_TOLERANCE)
-        t, vctrl = loop.record(offset, RIPPLE_CYCLES)
-        start = REF_START + (RIPPLE_CYCLES - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
-        amplitudes = spur.harmonic_amplitudes(t, vctrl, F_REF, start, RIPPLE_PERIODS, HARMONICS)
-        worst, harmonic, sidebands = spur.reference_spur(kvco, amplitudes, F_REF)
-    except measure.MeasurementError as problem:
-        raise spice.SimulationError(f"held loop at N = {n}: {problem}") from None
-    for k, (amplitude, sideband) in enumerate(zip(amplitudes, sidebands), start=1):
-        print(f"divide by {n}: ripple at {k * F_REF / 1e6:.0f} MHz {amplitude * 1e6:.3f} uV, sideband {sideband:.2f} dBc",
-              flush=True)
+    capacitor = held_ripple(bench, loop, kvco, *FIRST_OFFSETS, n, "")
 
     spice.report(f"n{n}_band", band)
     spice.report(f"n{n}_vlock_v", v_lock)
@@ -204,21 +273,36 @@ def spur_at(bench, target, n):
     spice.report(f"n{n}_gain_count", difference)
     spice.report(f"n{n}_icp_code", code)
     spice.report(f"n{n}_vctrl_load_ff", c_ring * 1e15)
-    spice.report(f"n{n}_offset_ps", offset * 1e12)
-    spice.report(f"n{n}_drift_uv", residual * 1e6)
-    for k, amplitude in enumerate(amplitudes, start=1):
-        spice.report(f"n{n}_ripple{k}_uv", amplitude * 1e6)
-    spice.report(f"n{n}_spur_dbc", worst)
-    spice.report(f"n{n}_spur_harmonic", harmonic)
-    return worst
+    report_held(f"n{n}", capacitor)
+    if not running_ring:
+        return capacitor["worst"], capacitor["worst"]
+
+    # Same loop with the running ring, from the capacitor's offset
+    print(f"divide by {n}: held loop with the running ring at band {band}", flush=True)
+    before = cpu_minutes()
+    ring_loop = HeldLoop(bench, code, v_lock, c_ring, f"{tag}_ring", band)
+    first = capacitor["offset"]
+    ring = held_ripple(bench, ring_loop, kvco, first, first + RING_SECOND_OFFSET, n, " with the ring")
+    report_held(f"n{n}_ring", ring)
+    spice.report(f"n{n}_ring_cpu_minutes", cpu_minutes() - before)
+    side_by_side(n, capacitor, ring)
+    return ring["worst"], capacitor["worst"]
 
 
 def main():
+    parser = argparse.ArgumentParser(description="reference spur bench")
+    parser.add_argument("--divide", type=int, action="append", choices=DIVIDES,
+                        help="run this N only (repeat for more); both by default")
+    parser.add_argument("--running-ring", action="store_true",
+                        help="run the held loop again with the running ring on VCTRL in place of the capacitor")
+    arguments = parser.parse_args()
     bench = decks.Bench("spur")
     if bench.corner not in phases_bench.START_BANDS:
         raise spice.SimulationError(f"no start band for corner {bench.corner}")
-    worst = max(spur_at(bench, n * F_REF, n) for n in DIVIDES)
-    spice.report("ref_spur_dbc", worst)
+    results = [spur_at(bench, n * F_REF, n, arguments.running_ring) for n in arguments.divide or DIVIDES]
+    spice.report("ref_spur_dbc", max(worst for worst, _ in results))
+    if arguments.running_ring:
+        spice.report("ref_spur_capacitor_dbc", max(worst for _, worst in results))
     spice.report("cpu_minutes", cpu_minutes())
 
 

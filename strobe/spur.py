@@ -46,17 +46,14 @@ def drift_per_cycle(t, v, first, period, count):
     return float(slope)
 
 
-def harmonic_amplitudes(t, v, f_ref, start, periods, harmonics):
-    """Peak amplitude (V) of v at f_ref, 2 f_ref, ... over whole periods from start, with its drift removed.
+def _whole_periods(t, v, f_ref, start, periods):
+    """v resampled evenly over whole periods of f_ref from start, less the line through the period boundaries.
 
-    The straight line through the values at the period boundaries is taken out first, so a small residual
-    drift of the held loop does not leak into the harmonics.
+    Taking that line out first keeps a small residual drift of the held loop out of the spectrum.
     """
     t, v = _waveform(t, v)
-    if f_ref <= 0 or periods < 1 or harmonics < 1:
-        raise MeasurementError("harmonics need a positive frequency, a whole period and one harmonic")
-    if harmonics >= POINTS_PER_PERIOD // 2:
-        raise MeasurementError(f"at most {POINTS_PER_PERIOD // 2 - 1} harmonics")
+    if f_ref <= 0 or periods < 1:
+        raise MeasurementError("a spectrum needs a positive frequency and a whole period")
     period = 1 / f_ref
     stop = start + periods * period
     if start < t[0] or stop > t[-1] * (1 + 1e-12):
@@ -68,10 +65,37 @@ def harmonic_amplitudes(t, v, f_ref, start, periods, harmonics):
     boundaries = values[::POINTS_PER_PERIOD]
     slope, offset = np.polyfit(np.arange(periods + 1), boundaries, 1)
     values = values - (offset + slope * (grid - start) / period)
+    return values[:-1]
 
-    # Transform whole periods only
-    spectrum = np.fft.rfft(values[:-1]) / (periods * POINTS_PER_PERIOD)
+
+def harmonic_amplitudes(t, v, f_ref, start, periods, harmonics):
+    """Peak amplitude (V) of v at f_ref, 2 f_ref, ... over whole periods from start, with its drift removed."""
+    if harmonics < 1:
+        raise MeasurementError("harmonics need at least one harmonic")
+    if harmonics >= POINTS_PER_PERIOD // 2:
+        raise MeasurementError(f"at most {POINTS_PER_PERIOD // 2 - 1} harmonics")
+    values = _whole_periods(t, v, f_ref, start, periods)
+    spectrum = np.fft.rfft(values) / values.size
     return [float(2 * abs(spectrum[k * periods])) for k in range(1, harmonics + 1)]
+
+
+def largest_line(t, v, f_ref, start, periods, above):
+    """Frequency (Hz) and peak amplitude (V) of the largest spectral line of v above a frequency.
+
+    The record is taken over whole periods of f_ref from start, drift removed, through a Hann window, so a tone
+    between two bins reads at most 15 percent low and its frequency is good to f_ref / periods.
+    """
+    values = _whole_periods(t, v, f_ref, start, periods)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(values.size) / values.size)
+    spectrum = 2 * np.abs(np.fft.rfft(values * window)) / window.sum()
+    frequencies = np.arange(spectrum.size) * f_ref / periods
+
+    # Leave out the bin at half the sampling rate, whose amplitude is not doubled
+    chosen = np.flatnonzero(frequencies[:-1] > above)
+    if chosen.size == 0:
+        raise MeasurementError(f"no line above {above:.4g} Hz below {frequencies[-1]:.4g} Hz")
+    index = chosen[np.argmax(spectrum[chosen])]
+    return float(frequencies[index]), float(spectrum[index])
 
 
 def sideband_dbc(kvco, amplitude, harmonic, f_ref):
