@@ -88,10 +88,12 @@ def largest_line(t, v, f_ref, start, periods, above):
     values = _whole_periods(t, v, f_ref, start, periods)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(values.size) / values.size)
     spectrum = 2 * np.abs(np.fft.rfft(values * window)) / window.sum()
-    frequencies = np.arange(spectrum.size) * f_ref / periods
+    resolution = f_ref / periods
+    frequencies = np.arange(spectrum.size) * resolution
 
-    # Leave out the bin at half the sampling rate, whose amplitude is not doubled
-    chosen = np.flatnonzero(frequencies[:-1] > above)
+    # Search from two bins above the limit, because the window spreads a line at the limit into the next bin.
+    # The bin at half the sampling rate is left out, since its amplitude is not doubled.
+    chosen = np.flatnonzero(frequencies[:-1] > above + 1.5 * resolution)
     if chosen.size == 0:
         raise MeasurementError(f"no line above {above:.4g} Hz below {frequencies[-1]:.4g} Hz")
     index = chosen[np.argmax(spectrum[chosen])]

@@ -163,3 +163,57 @@ def test_missing_ripple_fails():
         spur.reference_spur(KVCO, [0.0, 1e-3], F_REF)
     with pytest.raises(MeasurementError):
         spur.sideband_dbc(0.0, 1e-3, 1, F_REF)
+
+
+def test_largest_line_finds_a_known_tone():
+    print("30 uV at 600 MHz under 400 uV at 50 MHz")
+    t, v = ripple({1: 400e-6, 12: 30e-6})
+    frequency, amplitude = spur.largest_line(t, v, F_REF, PERIOD, 6, 6 * F_REF)
+    assert frequency == pytest.approx(600e6)
+    assert amplitude == pytest.approx(30e-6, rel=1e-3)
+
+
+def test_largest_line_between_bins_reads_within_the_window_loss():
+    print("a tone half a bin off 600 MHz")
+    t = np.linspace(0, 8 * PERIOD, 32001)
+    tone = 600e6 + F_REF / 12
+    v = 0.6 + 400e-6 * np.sin(2 * np.pi * F_REF * t) + 30e-6 * np.sin(2 * np.pi * tone * t + 0.2)
+    frequency, amplitude = spur.largest_line(t, v, F_REF, PERIOD, 6, 6 * F_REF)
+    assert abs(frequency - tone) <= F_REF / 6
+    assert 0.84 * 30e-6 < amplitude <= 1.01 * 30e-6
+
+
+@pytest.mark.parametrize("order", [(7, 13), (13, 7)])
+def test_largest_line_in_both_orders(order):
+    print(f"two lines above 300 MHz, larger at harmonic {order[1]}")
+    small, large = order
+    t, v = ripple({1: 400e-6, small: 10e-6, large: 25e-6})
+    frequency, amplitude = spur.largest_line(t, v, F_REF, 0.0, 6, 6 * F_REF)
+    assert frequency == pytest.approx(large * F_REF)
+    assert amplitude == pytest.approx(25e-6, rel=1e-3)
+
+
+def test_largest_line_leaves_out_lines_at_or_below_the_limit():
+    print("a large 300 MHz tone is not above 300 MHz")
+    t, v = ripple({6: 1e-3, 9: 5e-6})
+    frequency, amplitude = spur.largest_line(t, v, F_REF, 0.0, 6, 6 * F_REF)
+    assert frequency == pytest.approx(450e6)
+    assert amplitude == pytest.approx(5e-6, rel=1e-2)
+
+
+@pytest.mark.parametrize("case", ["nan", "outside", "above", "lengths"])
+def test_largest_line_fails_on_garbled_input(case):
+    print(f"garbled line search: {case}")
+    t, v = ripple({12: 30e-6})
+    periods, above = 6, 6 * F_REF
+    if case == "nan":
+        v = v.copy()
+        v[700] = np.inf
+    elif case == "outside":
+        periods = 9
+    elif case == "above":
+        above = 20e9
+    elif case == "lengths":
+        t = t[:-5]
+    with pytest.raises(MeasurementError):
+        spur.largest_line(t, v, F_REF, 0.0, periods, above)
