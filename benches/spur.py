@@ -40,7 +40,7 @@ FIRST_OFFSETS = (0.0, 20e-12)
 RIPPLE_CYCLES = 10
 RIPPLE_PERIODS = 6
 HARMONICS = 6
-LINE_ABOVE = HARMONICS * F_REF
+LINE_BANDS = ((HARMONICS * F_REF, 1e9, "line"), (1e9, None, "high_line"))
 
 # held loop with the running ring, started from the capacitor's offset
 RING_SECOND_OFFSET = 5e-12
@@ -192,14 +192,28 @@ class HeldLoop:
     def drift(self, offset):
         waves = self.record(offset, SEARCH_CYCLES)
         first = REF_START + SEARCH_SKIP * PERIOD - QUIET_BEFORE_EDGE
-        value = spur.drift_per_cycle(waves["time"], waves["v(VCTRL)"], first, PERIOD, SEARCH_CYCLES - SEARCH_SKIP)
+        count = SEARCH_CYCLES - SEARCH_SKIP
+
+        # Average over the ring's last cycle before each sample, because the running ring kicks VCTRL by about
+        # 1 mV at eight times its own frequency and a point sample then reads hundreds of uV a cycle of drift.
+        if self.band is None:
+            value = spur.drift_per_cycle(waves["time"], waves["v(VCTRL)"], first, PERIOD, count)
+        else:
+            value = spur.drift_per_cycle(waves["time"], waves["v(VCTRL)"], first, PERIOD, count,
+                                         waves["v(PH0)"], self.bench.vdd / 2)
         print(f"held loop {self.tag}: FB {offset * 1e12:+.2f} ps after REF, VCTRL drift "
               f"{value * 1e6:+.3f} uV a cycle", flush=True)
         return value
 
 
+def band_name(above, below):
+    if below is None:
+        return f"above {above / 1e6:.0f} MHz"
+    return f"from {above / 1e6:.0f} to {below / 1e6:.0f} MHz"
+
+
 def held_ripple(bench, loop, kvco, first, second, n, label):
-    """Offset search, then the ripple, its sidebands and its largest line above the harmonics."""
+    """Offset search, then the ripple, its sidebands and its largest lines above the harmonics."""
     try:
         offset, residual, points = spur.null_offset(loop.drift, first, second, SEARCH_STEPS, DRIFT_TOLERANCE)
         waves = loop.record(offset, RIPPLE_CYCLES)
@@ -207,7 +221,8 @@ def held_ripple(bench, loop, kvco, first, second, n, label):
         start = REF_START + (RIPPLE_CYCLES - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
         amplitudes = spur.harmonic_amplitudes(t, vctrl, F_REF, start, RIPPLE_PERIODS, HARMONICS)
         worst, harmonic, sidebands = spur.reference_spur(kvco, amplitudes, F_REF)
-        line = spur.largest_line(t, vctrl, F_REF, start, RIPPLE_PERIODS, LINE_ABOVE)
+        lines = [spur.largest_line(t, vctrl, F_REF, start, RIPPLE_PERIODS, above, below)
+                 for above, below, _ in LINE_BANDS]
         ring = None
         if "v(PH0)" in waves:
             ring = measure.frequency(t, waves["v(PH0)"], bench.vdd / 2, start)
@@ -216,10 +231,11 @@ def held_ripple(bench, loop, kvco, first, second, n, label):
     for k, (amplitude, sideband) in enumerate(zip(amplitudes, sidebands), start=1):
         print(f"divide by {n}{label}: ripple at {k * F_REF / 1e6:.0f} MHz {amplitude * 1e6:.3f} uV, "
               f"sideband {sideband:.2f} dBc", flush=True)
-    print(f"divide by {n}{label}: largest line above {LINE_ABOVE / 1e6:.0f} MHz at {line[0] / 1e6:.1f} MHz, "
-          f"{line[1] * 1e6:.3f} uV", flush=True)
+    for (above, below, _), (frequency, amplitude) in zip(LINE_BANDS, lines):
+        print(f"divide by {n}{label}: largest line {band_name(above, below)} at {frequency / 1e6:.1f} MHz, "
+              f"{amplitude * 1e6:.3f} uV", flush=True)
     return dict(offset=offset, residual=residual, runs=len(points) + 1, amplitudes=amplitudes, worst=worst,
-                harmonic=harmonic, line=line, ring=ring)
+                harmonic=harmonic, lines=lines, ring=ring)
 
 
 def report_held(prefix, held):
@@ -227,8 +243,9 @@ def report_held(prefix, held):
     spice.report(f"{prefix}_drift_uv", held["residual"] * 1e6)
     for k, amplitude in enumerate(held["amplitudes"], start=1):
         spice.report(f"{prefix}_ripple{k}_uv", amplitude * 1e6)
-    spice.report(f"{prefix}_line_mhz", held["line"][0] / 1e6)
-    spice.report(f"{prefix}_line_uv", held["line"][1] * 1e6)
+    for (_, _, name), (frequency, amplitude) in zip(LINE_BANDS, held["lines"]):
+        spice.report(f"{prefix}_{name}_mhz", frequency / 1e6)
+        spice.report(f"{prefix}_{name}_uv", amplitude * 1e6)
     if held["ring"] is not None:
         spice.report(f"{prefix}_freq_mhz", held["ring"] / 1e6)
     spice.report(f"{prefix}_spur_dbc", held["worst"])
@@ -242,15 +259,17 @@ def side_by_side(n, capacitor, ring):
     for k in range(HARMONICS):
         rows.append((f"ripple at {(k + 1) * F_REF / 1e6:.0f} MHz (uV)",
                      lambda held, k=k: f"{held['amplitudes'][k] * 1e6:.3f}"))
-    rows += [(f"largest line above {LINE_ABOVE / 1e6:.0f} MHz (MHz)", lambda held: f"{held['line'][0] / 1e6:.1f}"),
-             ("its amplitude (uV)", lambda held: f"{held['line'][1] * 1e6:.3f}"),
-             ("ring frequency (MHz)", lambda held: "" if held["ring"] is None else f"{held['ring'] / 1e6:.2f}"),
+    for index, (above, below, _) in enumerate(LINE_BANDS):
+        rows += [(f"largest line {band_name(above, below)} (MHz)",
+                  lambda held, index=index: f"{held['lines'][index][0] / 1e6:.1f}"),
+                 ("its amplitude (uV)", lambda held, index=index: f"{held['lines'][index][1] * 1e6:.3f}")]
+    rows += [("ring frequency (MHz)", lambda held: "" if held["ring"] is None else f"{held['ring'] / 1e6:.2f}"),
              ("spur (dBc)", lambda held: f"{held['worst']:.2f}"),
              ("worst harmonic", lambda held: f"{held['harmonic']}")]
     print(f"divide by {n}: capacitor load against the running ring", flush=True)
-    print(f"{'':34s} {'capacitor':>12s} {'running ring':>12s}", flush=True)
+    print(f"{'':40s} {'capacitor':>12s} {'running ring':>12s}", flush=True)
     for title, cell in rows:
-        print(f"{title:34s} {cell(capacitor):>12s} {cell(ring):>12s}", flush=True)
+        print(f"{title:40s} {cell(capacitor):>12s} {cell(ring):>12s}", flush=True)
 
 
 def spur_at(bench, target, n, running_ring=False):

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from strobe.measure import MeasurementError, mean
+from strobe.measure import MeasurementError, crossings, mean
 
 POINTS_PER_PERIOD = 512
 
@@ -39,9 +39,40 @@ def cycle_samples(t, v, first, period, count):
     return np.interp(times, t, v)
 
 
-def drift_per_cycle(t, v, first, period, count):
-    """Slope (V per cycle) of a straight line through v sampled once a cycle."""
-    samples = cycle_samples(t, v, first, period, count)
+def clock_averaged_samples(t, v, clock, level, first, period, count):
+    """Means of v over the clock cycle that ends at first + k * period, for k = 0 .. count - 1.
+
+    Each window is as long as the clock's last whole cycle before its end, so a tone at the clock frequency and
+    its harmonics average out while the sample keeps its place in the slower period.
+    """
+    clock = np.asarray(clock, dtype=float)
+    if clock.shape != np.shape(t) or not np.all(np.isfinite(clock)):
+        raise MeasurementError("the clock needs a finite value at each time of the waveform")
+    rises = crossings(t, clock, level, "rise")
+    t, v = _waveform(t, v)
+    if period <= 0 or count < 2:
+        raise MeasurementError("cycle samples need a positive period and at least two cycles")
+    ends = first + period * np.arange(count)
+    if ends[-1] > t[-1]:
+        raise MeasurementError(f"cycles to {ends[-1]:.4g} s lie outside the record")
+    values = []
+    for end in ends:
+        before = rises[rises <= end]
+        if before.size < 2:
+            raise MeasurementError(f"the clock has no whole cycle before {end:.4g} s")
+        values.append(mean(t, v, end - (before[-1] - before[-2]), end))
+    return np.array(values)
+
+
+def drift_per_cycle(t, v, first, period, count, clock=None, level=None):
+    """Slope (V per cycle) of a straight line through v taken once a cycle.
+
+    With a clock, each value is the mean over the clock's last cycle (clock_averaged_samples), not a point sample.
+    """
+    if clock is None:
+        samples = cycle_samples(t, v, first, period, count)
+    else:
+        samples = clock_averaged_samples(t, v, clock, level, first, period, count)
     slope, _ = np.polyfit(np.arange(count), samples, 1)
     return float(slope)
 
@@ -79,8 +110,8 @@ def harmonic_amplitudes(t, v, f_ref, start, periods, harmonics):
     return [float(2 * abs(spectrum[k * periods])) for k in range(1, harmonics + 1)]
 
 
-def largest_line(t, v, f_ref, start, periods, above):
-    """Frequency (Hz) and peak amplitude (V) of the largest spectral line of v above a frequency.
+def largest_line(t, v, f_ref, start, periods, above, below=None):
+    """Frequency (Hz) and peak amplitude (V) of the largest spectral line of v above a frequency and below another.
 
     The record is taken over whole periods of f_ref from start, drift removed, through a Hann window, so a tone
     between two bins reads at most 15 percent low and its frequency is good to f_ref / periods.
@@ -93,9 +124,13 @@ def largest_line(t, v, f_ref, start, periods, above):
 
     # Search from two bins above the limit, because the window spreads a line at the limit into the next bin.
     # The bin at half the sampling rate is left out, since its amplitude is not doubled.
-    chosen = np.flatnonzero(frequencies[:-1] > above + 1.5 * resolution)
+    inside = frequencies > above + 1.5 * resolution
+    inside[-1] = False
+    if below is not None:
+        inside &= frequencies < below
+    chosen = np.flatnonzero(inside)
     if chosen.size == 0:
-        raise MeasurementError(f"no line above {above:.4g} Hz below {frequencies[-1]:.4g} Hz")
+        raise MeasurementError(f"no line above {above:.4g} Hz below {below or frequencies[-1]:.4g} Hz")
     index = chosen[np.argmax(spectrum[chosen])]
     return float(frequencies[index]), float(spectrum[index])
 

@@ -217,3 +217,66 @@ def test_largest_line_fails_on_garbled_input(case):
         t = t[:-5]
     with pytest.raises(MeasurementError):
         spur.largest_line(t, v, F_REF, 0.0, periods, above)
+
+
+def running_ring(drift, cycles=6, kick=1e-3, ring=604e6):
+    """VCTRL with a 50 MHz ripple, a drift a period and a ring kick at eight times the ring, and PH0 of that ring."""
+    t = np.linspace(0, cycles * PERIOD, 200 * 1000 * cycles // 8 + 1)
+    v = 0.56 + drift * t / PERIOD + 400e-6 * np.sin(2 * np.pi * F_REF * t)
+    v = v + kick * np.sin(2 * np.pi * 8 * ring * t + 0.4)
+    clock = 0.6 + 0.6 * np.tanh(20 * np.sin(2 * np.pi * ring * t + 0.1))
+    return t, v, clock
+
+
+@pytest.mark.parametrize("drift", [3e-6, -3e-6])
+def test_clock_averaged_drift_sees_through_the_ring_kick(drift):
+    print(f"{drift * 1e6:+.0f} uV a period under a 1 mV kick at 4.83 GHz")
+    t, v, clock = running_ring(drift)
+    first = 3 * PERIOD - 1e-9
+    averaged = spur.drift_per_cycle(t, v, first, PERIOD, 3, clock, 0.6)
+    assert averaged == pytest.approx(drift, abs=0.1e-6)
+
+    # A point sample lands on the kick
+    sampled = spur.drift_per_cycle(t, v, first, PERIOD, 3)
+    assert abs(sampled - drift) > 10e-6
+
+
+def test_clock_averaged_samples_know_the_level():
+    print("a flat 0.56 V under the kick reads 0.56 V in every cycle")
+    t, v, clock = running_ring(0.0, kick=2e-3)
+    v = v - 400e-6 * np.sin(2 * np.pi * F_REF * t)
+    samples = spur.clock_averaged_samples(t, v, clock, 0.6, 2 * PERIOD, PERIOD, 4)
+    assert samples == pytest.approx([0.56] * 4, abs=2e-6)
+
+
+@pytest.mark.parametrize("case", ["stopped", "lengths", "nan", "outside", "first"])
+def test_clock_averaged_samples_fail_on_garbled_input(case):
+    print(f"garbled clock: {case}")
+    t, v, clock = running_ring(1e-6)
+    first, count = 2 * PERIOD, 3
+    if case == "stopped":
+        clock = np.full_like(t, 1.2)
+    elif case == "lengths":
+        clock = clock[:-3]
+    elif case == "nan":
+        clock = clock.copy()
+        clock[800] = np.nan
+    elif case == "outside":
+        count = 6
+    elif case == "first":
+        first = 1e-10
+    with pytest.raises(MeasurementError):
+        spur.clock_averaged_samples(t, v, clock, 0.6, first, PERIOD, count)
+
+
+def test_largest_line_keeps_below_its_upper_limit():
+    print("lines at 350 MHz and 4.8 GHz, split at 1 GHz")
+    t, v = ripple({1: 400e-6, 7: 50e-6, 96: 1e-3})
+    low = spur.largest_line(t, v, F_REF, PERIOD, 6, 6 * F_REF, 1e9)
+    high = spur.largest_line(t, v, F_REF, PERIOD, 6, 1e9)
+    assert low[0] == pytest.approx(350e6)
+    assert low[1] == pytest.approx(50e-6, rel=1e-2)
+    assert high[0] == pytest.approx(4.8e9)
+    assert high[1] == pytest.approx(1e-3, rel=1e-2)
+    with pytest.raises(MeasurementError):
+        spur.largest_line(t, v, F_REF, PERIOD, 6, 1e9, 1e9)
