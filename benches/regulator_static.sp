@@ -22,6 +22,12 @@ RB4 b4_drive b4 100
 * feed the string from the bandgap, whose pump output sees a resistor near the pump's diode voltage
 XBG vdd 0 en iref_string iref_pump vbg bandgap
 XRPUMP iref_pump 0 0 rppd w=1u l=80u b=0
+
+* start the bandgap on its running side
+* Every code solves its operating point from this start, because the bandgap also has a zero-current solution
+* that a hot deck can fall into. The values are those of the decks that strobe/decks.py builds.
+.nodeset v(xbg.gate)={vdd-0.6} v(xbg.amp_left)={vdd-0.6} v(xbg.node_a)=0.68 v(xbg.node_b)=0.7
++ v(xbg.emitter_b)=0.63 v(xbg.tail_bias)=0.35 v(xbg.amp_tail)=0.24 v(vbg)=0.6
 XREG vdd 0 en b0 b1 b2 b3 b4 iref_string vreg regulator
 
 * load with the ring resistor, resized for each code

@@ -35,39 +35,42 @@ XMD4P b4_on b4_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 * run the bandgap current down 32 taps
 * The tap is IREF_STRING times rppd, and the bandgap makes that current from its own rppd, so each tap is a
 * fixed fraction of the bandgap voltage and does not follow VDD.
+* The string is 0.43 percent longer than the 0.254 V tap at 12.5 uA needs. XRIN's 16 kOhm takes 0.8 percent of
+* the bandgap's string current through its source's drain conductance, and the longer string centres VREG between
+* the slow and fast corners.
 XMFOOT string_foot en_on VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u $ about 30 ohm, under 0.4 mV drop at the string current
-XRBOT string_foot tap0 VSS rppd w=8u l=623.4800u b=0 $ code 0 at 0.254 V, so VREG 0.508 V
-XRS0 tap0 tap1 VSS rppd w=8u l=13.3468u b=0 $ 2.18 percent geometric step, 8u wide so contact drift stays small
-XRS1 tap1 tap2 VSS rppd w=8u l=13.6436u b=0 $ 2.18 percent step
-XRS2 tap2 tap3 VSS rppd w=8u l=13.9470u b=0 $ 2.18 percent step
-XRS3 tap3 tap4 VSS rppd w=8u l=14.2569u b=0 $ 2.18 percent step
-XRS4 tap4 tap5 VSS rppd w=8u l=14.5736u b=0 $ 2.18 percent step
-XRS5 tap5 tap6 VSS rppd w=8u l=14.8972u b=0 $ 2.18 percent step
-XRS6 tap6 tap7 VSS rppd w=8u l=15.2279u b=0 $ 2.18 percent step
-XRS7 tap7 tap8 VSS rppd w=8u l=15.5658u b=0 $ 2.18 percent step
-XRS8 tap8 tap9 VSS rppd w=8u l=15.9110u b=0 $ 2.18 percent step
-XRS9 tap9 tap10 VSS rppd w=8u l=16.2638u b=0 $ 2.18 percent step
-XRS10 tap10 tap11 VSS rppd w=8u l=16.6243u b=0 $ 2.18 percent step
-XRS11 tap11 tap12 VSS rppd w=8u l=16.9926u b=0 $ 2.18 percent step
-XRS12 tap12 tap13 VSS rppd w=8u l=17.3690u b=0 $ 2.18 percent step
-XRS13 tap13 tap14 VSS rppd w=8u l=17.7535u b=0 $ 2.18 percent step
-XRS14 tap14 tap15 VSS rppd w=8u l=18.1464u b=0 $ 2.18 percent step
-XRS15 tap15 tap16 VSS rppd w=8u l=18.5480u b=0 $ 2.18 percent step
-XRS16 tap16 tap17 VSS rppd w=8u l=18.9582u b=0 $ 2.18 percent step
-XRS17 tap17 tap18 VSS rppd w=8u l=19.3774u b=0 $ 2.18 percent step
-XRS18 tap18 tap19 VSS rppd w=8u l=19.8057u b=0 $ 2.18 percent step
-XRS19 tap19 tap20 VSS rppd w=8u l=20.2434u b=0 $ 2.18 percent step
-XRS20 tap20 tap21 VSS rppd w=8u l=20.6906u b=0 $ 2.18 percent step
-XRS21 tap21 tap22 VSS rppd w=8u l=21.1476u b=0 $ 2.18 percent step
-XRS22 tap22 tap23 VSS rppd w=8u l=21.6145u b=0 $ 2.18 percent step
-XRS23 tap23 tap24 VSS rppd w=8u l=22.0916u b=0 $ 2.18 percent step
-XRS24 tap24 tap25 VSS rppd w=8u l=22.5792u b=0 $ 2.18 percent step
-XRS25 tap25 tap26 VSS rppd w=8u l=23.0773u b=0 $ 2.18 percent step
-XRS26 tap26 tap27 VSS rppd w=8u l=23.5863u b=0 $ 2.18 percent step
-XRS27 tap27 tap28 VSS rppd w=8u l=24.1064u b=0 $ 2.18 percent step
-XRS28 tap28 tap29 VSS rppd w=8u l=24.6378u b=0 $ 2.18 percent step
-XRS29 tap29 tap30 VSS rppd w=8u l=25.1808u b=0 $ 2.18 percent step
-XRS30 tap30 tap31 VSS rppd w=8u l=25.7357u b=0 $ 2.18 percent step
+XRBOT string_foot tap0 VSS rppd w=8u l=626.1610u b=0 $ code 0 near 0.254 V, so VREG near 0.508 V
+XRS0 tap0 tap1 VSS rppd w=8u l=13.4042u b=0 $ 2.18 percent geometric step, 8u wide so contact drift stays small
+XRS1 tap1 tap2 VSS rppd w=8u l=13.7023u b=0 $ 2.18 percent step
+XRS2 tap2 tap3 VSS rppd w=8u l=14.0070u b=0 $ 2.18 percent step
+XRS3 tap3 tap4 VSS rppd w=8u l=14.3182u b=0 $ 2.18 percent step
+XRS4 tap4 tap5 VSS rppd w=8u l=14.6363u b=0 $ 2.18 percent step
+XRS5 tap5 tap6 VSS rppd w=8u l=14.9613u b=0 $ 2.18 percent step
+XRS6 tap6 tap7 VSS rppd w=8u l=15.2934u b=0 $ 2.18 percent step
+XRS7 tap7 tap8 VSS rppd w=8u l=15.6327u b=0 $ 2.18 percent step
+XRS8 tap8 tap9 VSS rppd w=8u l=15.9794u b=0 $ 2.18 percent step
+XRS9 tap9 tap10 VSS rppd w=8u l=16.3337u b=0 $ 2.18 percent step
+XRS10 tap10 tap11 VSS rppd w=8u l=16.6958u b=0 $ 2.18 percent step
+XRS11 tap11 tap12 VSS rppd w=8u l=17.0657u b=0 $ 2.18 percent step
+XRS12 tap12 tap13 VSS rppd w=8u l=17.4437u b=0 $ 2.18 percent step
+XRS13 tap13 tap14 VSS rppd w=8u l=17.8298u b=0 $ 2.18 percent step
+XRS14 tap14 tap15 VSS rppd w=8u l=18.2244u b=0 $ 2.18 percent step
+XRS15 tap15 tap16 VSS rppd w=8u l=18.6278u b=0 $ 2.18 percent step
+XRS16 tap16 tap17 VSS rppd w=8u l=19.0397u b=0 $ 2.18 percent step
+XRS17 tap17 tap18 VSS rppd w=8u l=19.4607u b=0 $ 2.18 percent step
+XRS18 tap18 tap19 VSS rppd w=8u l=19.8909u b=0 $ 2.18 percent step
+XRS19 tap19 tap20 VSS rppd w=8u l=20.3304u b=0 $ 2.18 percent step
+XRS20 tap20 tap21 VSS rppd w=8u l=20.7796u b=0 $ 2.18 percent step
+XRS21 tap21 tap22 VSS rppd w=8u l=21.2385u b=0 $ 2.18 percent step
+XRS22 tap22 tap23 VSS rppd w=8u l=21.7074u b=0 $ 2.18 percent step
+XRS23 tap23 tap24 VSS rppd w=8u l=22.1866u b=0 $ 2.18 percent step
+XRS24 tap24 tap25 VSS rppd w=8u l=22.6763u b=0 $ 2.18 percent step
+XRS25 tap25 tap26 VSS rppd w=8u l=23.1765u b=0 $ 2.18 percent step
+XRS26 tap26 tap27 VSS rppd w=8u l=23.6877u b=0 $ 2.18 percent step
+XRS27 tap27 tap28 VSS rppd w=8u l=24.2101u b=0 $ 2.18 percent step
+XRS28 tap28 tap29 VSS rppd w=8u l=24.7437u b=0 $ 2.18 percent step
+XRS29 tap29 tap30 VSS rppd w=8u l=25.2891u b=0 $ 2.18 percent step
+XRS30 tap30 tap31 VSS rppd w=8u l=25.8464u b=0 $ 2.18 percent step
 
 * filter the bandgap's current noise
 * The bandgap's own noise reaches every tap as current noise times the string. These capacitors shunt it above
@@ -258,6 +261,7 @@ XCM2 gate VREG cap_cmim w=75u l=75u $ one of three units
 XMPASS VREG gate VDD VDD sg13_lv_pmos w=400u l=0.13u ng=80 as=116p ad=116p ps=846.4u pd=846.4u $ 6 mA with 0.15 V headroom at the slow corner
 XMGOFF gate en_on VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ turns the pass device off when disabled
 XMVOFF VREG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ small pull-down, VREG only has to reach ground while disabled
+XRMIN VREG VSS VSS rppd w=4u l=38u b=0 $ 2.5 kOhm keeps 0.2 mA in the pass device at code 0, above its hot fast leak, and 4u carries 0.4 mA at code 31
 XCO0 VREG VSS cap_cmim w=75u l=75u $ output decoupling, takes the ring current pulses
 XCO1 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
 XCO2 VREG VSS cap_cmim w=75u l=75u $ one of twelve units
