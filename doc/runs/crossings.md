@@ -59,18 +59,19 @@ The model bench was not run at the crossings, nor again at the locked corners wi
 
 ## Results
 
-The Typical column gives the typical run's value of each figure. Of the 36 crossing runs, 35 work and the regulator
-misses its need at fast-hot-low, which the table marks. divider_need first stopped at slow-cold on its operating point
-with VCTRL forced to 0 V (doc/failures/divider_need-slow-cold-operating-point.md). Its deck now ramps VCTRL from VDD/2
-to the forced level, and its five runs were made again on that deck (commits 3d2ba94 and 43cd8aa). The
-regulator_static and charge_pump_dc runs were made again on commit 972b504, with the bandgap feeding the string and
-the pump, and took 7.6 CPU minutes. The other runs are from commit c5a2a64. The first 45 runs took 134 CPU minutes,
-most of it in divider_need and lock_window (about 50 minutes each), and the five divider_need runs again took 62 CPU
-minutes.
+The Typical column gives the typical run's value of each figure. All 36 crossing runs work. divider_need first
+stopped at slow-cold on its operating point with VCTRL forced to 0 V
+(doc/failures/divider_need-slow-cold-operating-point.md). Its deck now ramps VCTRL from VDD/2 to the forced level, and
+its five runs were made again on that deck (commits 3d2ba94 and 43cd8aa). The charge_pump_dc runs were made again on
+commit 972b504, with the bandgap feeding the string and the pump. The five regulator_static runs were made again on
+commit a8e4e6a, which adds the regulator's minimum load and centres its string (doc/runs/regulator.md), and took 2.4
+CPU minutes. Their bias_ua_code16 now includes the 0.29 mA that the minimum load draws at code 16. The other runs are
+from commit c5a2a64. The first 45 runs took 134 CPU minutes, most of it in divider_need and lock_window (about 50
+minutes each), and the five divider_need runs again took 62 CPU minutes.
 
 <!-- table -->
 
-Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8aa, 972b504, c5a2a64.
+Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8aa, 972b504, a8e4e6a, c5a2a64.
 
 | Block | Bench | Crossing | Key figures | Typical | Verdict |
 |---|---|---|---|---|---|
@@ -82,10 +83,10 @@ Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8a
 | buffer | buffer_duty | fast-hot-low | duty_pct 49.52 to 50.41 % (24 values)<br>measure_failures 0<br>delay_ps 204.4 to 293.2 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
 | buffer | buffer_duty | slow-bcs | duty_pct 49.44 to 50.30 % (24 values)<br>measure_failures 0<br>delay_ps 304.4 to 417.3 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
 | buffer | buffer_duty | fast-wcs | duty_pct 49.33 to 50.15 % (24 values)<br>measure_failures 0<br>delay_ps 180.8 to 269.3 ps | 49.26 to 50.09 % (24 values)<br>0<br>234.2 to 328.8 ps | works |
-| regulator | regulator_static | slow-cold | error_mv 9.95 mV at code 31, 0.48 of a code step<br>vreg_code0 0.5133 V<br>bias_ua_code16 102.9 uA | -0.83 mV at code 31, 0.04 of a code step<br>0.5076 V<br>134.9 uA | works |
-| regulator | regulator_static | fast-hot-low | error_mv 9.48 mV at code 0, 0.86 of a code step<br>vreg_code0 0.5175 V<br>bias_ua_code16 174.5 uA | -0.83 mV at code 31, 0.04 of a code step<br>0.5076 V<br>134.9 uA | misses error_mv |
-| regulator | regulator_static | slow-bcs | error_mv 2.88 mV at code 0, 0.26 of a code step<br>vreg_code0 0.5109 V<br>bias_ua_code16 157.0 uA | -0.83 mV at code 31, 0.04 of a code step<br>0.5076 V<br>134.9 uA | works |
-| regulator | regulator_static | fast-wcs | error_mv -1.74 mV at code 31, 0.15 of a code step<br>vreg_code0 0.5064 V<br>bias_ua_code16 119.9 uA | -0.83 mV at code 31, 0.04 of a code step<br>0.5076 V<br>134.9 uA | works |
+| regulator | regulator_static | slow-cold | error_mv 3.51 mV at code 31, 0.18 of a code step<br>vreg_code0 0.5100 V<br>bias_ua_code16 369.3 uA | -4.73 mV at code 31, 0.22 of a code step<br>0.5056 V<br>422.7 uA | works |
+| regulator | regulator_static | fast-hot-low | error_mv 4.25 mV at code 0, 0.38 of a code step<br>vreg_code0 0.5122 V<br>bias_ua_code16 489.0 uA | -4.73 mV at code 31, 0.22 of a code step<br>0.5056 V<br>422.7 uA | works |
+| regulator | regulator_static | slow-bcs | error_mv -3.42 mV at code 31, 0.16 of a code step<br>vreg_code0 0.5081 V<br>bias_ua_code16 471.3 uA | -4.73 mV at code 31, 0.22 of a code step<br>0.5056 V<br>422.7 uA | works |
+| regulator | regulator_static | fast-wcs | error_mv -5.55 mV at code 31, 0.32 of a code step<br>vreg_code0 0.5044 V<br>bias_ua_code16 383.7 uA | -4.73 mV at code 31, 0.22 of a code step<br>0.5056 V<br>422.7 uA | works |
 | pfd | pfd_transfer | slow-cold | pfd_diff_ps 1.02 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 791 ps<br>pfd_reset_delay_ps 442 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
 | pfd | pfd_transfer | fast-hot-low | pfd_diff_ps 1.01 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 522 ps<br>pfd_reset_delay_ps 293 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
 | pfd | pfd_transfer | slow-bcs | pfd_diff_ps 1.01 ps at 1 ps, 23 offsets<br>pfd_measure_failures 0<br>pfd_min_up_ps 805 ps<br>pfd_reset_delay_ps 451 ps | 1.01 ps at 1 ps, 23 offsets<br>0<br>574 ps<br>321 ps | works |
@@ -163,11 +164,11 @@ Written by `tools/crossings.py table` from the records of commit 3d2ba94, 43cd8a
 | buffer_duty.fast-hot-low.txt | c5a2a64 | 18 | `signoff sim runs/crossings.toml buffer_duty --corner fast --at temp=125 --at vdd=1.14 -j 1` |
 | buffer_duty.slow-bcs.txt | c5a2a64 | 20 | `signoff sim runs/crossings.toml buffer_duty --corner slow_bcs -j 1` |
 | buffer_duty.fast-wcs.txt | c5a2a64 | 21 | `signoff sim runs/crossings.toml buffer_duty --corner fast_wcs -j 1` |
-| regulator_static.typical.txt | 972b504 | 35 | `signoff sim runs/crossings.toml regulator_static --corner typical -j 1` |
-| regulator_static.slow-cold.txt | 972b504 | 32 | `signoff sim runs/crossings.toml regulator_static --corner slow --at temp=-40 -j 1` |
-| regulator_static.fast-hot-low.txt | 972b504 | 38 | `signoff sim runs/crossings.toml regulator_static --corner fast --at temp=125 --at vdd=1.14 -j 1` |
-| regulator_static.slow-bcs.txt | 972b504 | 24 | `signoff sim runs/crossings.toml regulator_static --corner slow_bcs -j 1` |
-| regulator_static.fast-wcs.txt | 972b504 | 28 | `signoff sim runs/crossings.toml regulator_static --corner fast_wcs -j 1` |
+| regulator_static.typical.txt | a8e4e6a | 27 | `signoff sim runs/crossings.toml regulator_static --corner typical -j 1` |
+| regulator_static.slow-cold.txt | a8e4e6a | 27 | `signoff sim runs/crossings.toml regulator_static --corner slow --at temp=-40 -j 1` |
+| regulator_static.fast-hot-low.txt | a8e4e6a | 28 | `signoff sim runs/crossings.toml regulator_static --corner fast --at temp=125 --at vdd=1.14 -j 1` |
+| regulator_static.slow-bcs.txt | a8e4e6a | 27 | `signoff sim runs/crossings.toml regulator_static --corner slow_bcs -j 1` |
+| regulator_static.fast-wcs.txt | a8e4e6a | 35 | `signoff sim runs/crossings.toml regulator_static --corner fast_wcs -j 1` |
 | pfd_transfer.typical.txt | c5a2a64 | 81 | `signoff sim runs/crossings.toml pfd_transfer --corner typical -j 1` |
 | pfd_transfer.slow-cold.txt | c5a2a64 | 76 | `signoff sim runs/crossings.toml pfd_transfer --corner slow --at temp=-40 -j 1` |
 | pfd_transfer.fast-hot-low.txt | c5a2a64 | 83 | `signoff sim runs/crossings.toml pfd_transfer --corner fast --at temp=125 --at vdd=1.14 -j 1` |
