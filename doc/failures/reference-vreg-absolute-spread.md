@@ -23,3 +23,11 @@ The miss costs about 1% of frequency on a band, which the band search absorbs by
 bench measures VREG at every code and was not run again here. A larger string current, or tree switches that leak less
 into the string, would remove the heat part, and a trim of the bottom resistor the bandgap's own spread. None was
 tried, because the bandgap is held as it is and circuits/regulator.sp is being redesigned elsewhere.
+
+## After the minimum load
+
+On the circuits of commit a8e4e6a, with the minimum load on VREG and the string 0.43 percent longer, `signoff sim
+runs/long.toml regulator_static --corner slow -j 1` puts code 0 at +4.97 mV, 0.45 of a code step, and no code over
+that. Fast gives -5.15 mV at code 0, 0.47 of a step, typical 0.22 and the slow-cold crossing 0.18 (schematic,
+doc/runs/regulator.md). Every code is now within half a step, but the spread is about the same, 0.92 of a step from
+slow to fast at code 0 against 0.98 before, and the centred string only shares it out between the two ends.

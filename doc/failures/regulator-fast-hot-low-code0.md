@@ -36,3 +36,35 @@ mV off. With the load lightened to 100 kΩ the pass device's leak alone holds VR
 
 The fix proposed above, an output stage that reaches closer to VDD or a pass device that leaks less, stands. It
 belongs to the regulator's redesign for supply rejection.
+
+## Fix
+
+Commit a8e4e6a gives VREG a minimum load instead of a new output stage. XRMIN, an rppd of 2.5 kΩ from VREG to ground,
+draws about 0.2 mA at code 0, so at this crossing the pass device carries about 0.75 mA where the ring alone takes
+0.53 mA. The gate then sits lower, further from the end of the output stage's swing. A hand run of the bench's deck at
+the crossing (kept under build/ only) puts the pass gate at 0.842 V against 0.864 V before, with the output cascode's
+source at 0.911 V. The resistor draws 0.4 mA at code 31, which is 7 percent of the 6 mA that the pass device was sized
+for, and the slow corner keeps its headroom there (doc/runs/regulator.md). It is 4 µm wide and 38 µm long so that it
+carries that 0.4 mA. The same commit lengthens every resistor of the string by 0.43 percent, which centres VREG
+between the slow and fast corners.
+
+`make crossing.regulator_static.CROSSING` on the circuits of a8e4e6a gives these figures (schematic,
+doc/runs/crossings.md). A code step is 11.1 mV at code 0 and 21.6 mV at code 31.
+
+| Crossing | Error at code 0 | Largest error | Largest share of a code step | Largest share at 972b504 |
+|---|---|---|---|---|
+| typical | -2.39 mV | -4.73 mV at code 31 | 0.22, at code 31 | 0.04 |
+| slow-cold | +1.99 mV | +3.51 mV at code 31 | 0.18, at code 0 | 0.48 |
+| fast-hot-low | +4.25 mV | +4.25 mV at code 0 | 0.38, at code 0 | 0.86 |
+| slow-bcs | +0.12 mV | -3.42 mV at code 31 | 0.16, at code 31 | 0.26 |
+| fast-wcs | -3.59 mV | -5.55 mV at code 31 | 0.32, at code 0 | 0.15 |
+
+Code 0 at fast-hot-low is now within half a code step, and so is every code at every crossing. The output cascode
+still stands only 69 mV above the pass gate there, so the margin at this crossing rests on the minimum load. The
+locked corners are closer to the limit than the crossings, with 0.45 of a step at slow and 0.47 at fast, both at code
+0.
+
+The minimum load costs supply current, because it is load drawn through the pass device. At typical it adds 204 µA at
+code 0, 288 µA at code 16 and 398 µA at code 31, which is 0.24, 0.35 and 0.48 mW at 1.2 V. Over the crossings it adds
+264 to 315 µA at code 16. The regulator and bandgap together draw 422.7 µA at code 16 at typical, against 134.9 µA
+before.
