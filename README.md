@@ -268,8 +268,13 @@ The spur bench takes each harmonic k of the ripple (peak amplitude A_k, drift re
 and gives its sideband as 20·log10(|Kvco|·A_k / (2·k·50 MHz)). Each harmonic is a separate line at its own offset
 from the carrier, so ref_spur_dbc is the worst line over the first six harmonics and both N, not their sum. The
 first harmonic is the worst at every corner. The ring's VCTRL input is a capacitor rather than the running ring,
-because the held loop costs about 4 CPU minutes a simulated microsecond and the whole transistor loop about 30. The
-running ring's own gate current into VCTRL is therefore left out.
+because the held loop costs about 4 CPU minutes a simulated microsecond and the whole transistor loop about 30.
+`make spur-ring` holds the loop again at N = 12 with the running ring on VCTRL in place of the capacitor, from the
+capacitor's offset, and reads VCTRL's drift as its mean over the ring's last cycle, because the ring kicks VCTRL at
+eight times its own frequency (doc/failures/spur-ring-drift-sampling.md). With the ring the spur is -55.87 dBc against
+-56.81 with the capacitor at typical (commit f2f2d00) and -55.10 against -55.16 at slow (commit 68ce99f), extracted
+ring, other blocks schematic (doc/runs/spur-running-ring-typical.txt and -slow.txt). The ring's kick itself lies at
+4.81 to 4.84 GHz, 883 µV at typical and 315 µV at slow. The fast corner and N = 8 were not run with the running ring.
 
 | Corner | N | Band | Lock voltage | Kvco | Gain count | Pump code | FB after REF | Ripple at 50 MHz | Spur |
 |---|---|---|---|---|---|---|---|---|---|
@@ -418,6 +423,7 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 | `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
 | `make drift` | The model calibrated at the fast process, 1.26 V and -40 C, then ramped over 200 µs to its block measurements at 125 C and 1.14 V without a recalibration (doc/runs/drift.txt) |
 | `make supply-step CORNER=typical` | The whole transistor loop at N = 12 started in lock on the calibrated band, with VDD stepped by 10 mV over 1 ns through 0.1 Ω about 0.9 µs after closing and run 1.5 µs on, and the phase error of PH0 to PH7 against REF at every reference cycle (doc/runs/supply-step-CORNER.txt, 82.5 CPU minutes at typical) |
+| `make spur-ring CORNER=slow` | The spur bench's held loop at N = 12 again with the running ring on VCTRL in place of its capacitance (doc/runs/spur-running-ring-CORNER.txt, 14 to 18 CPU minutes) |
 | `make supply-ramp` | The model calibrated at the typical process and 27 C at 1.26 V, then ramped over 300 µs to its block measurements at 1.14 V without a recalibration, and the same from 1.14 V to 1.26 V (doc/runs/supply-ramp.txt) |
 | `make -j2 crossings` | Each block's shortest bench at the crossings of the specification's ranges, doc/runs/crossings.md |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
