@@ -74,8 +74,8 @@ XRS30 tap30 tap31 VSS rppd w=8u l=25.8464u b=0 $ 2.18 percent step
 
 * filter the bandgap's current noise
 * The bandgap's own noise reaches every tap as current noise times the string. These capacitors shunt it above
-* 57 kHz. The current never changes with the code, so band steps do not wait for this 2.8 us filter, only the
-* start from enable does, and the logic's start wait covers it.
+* 57 kHz. The tap tree's charge at each band step comes through the string from these capacitors, so VREG then
+* recovers with this 2.8 us filter, and the logic's 8 us band wait and 10 us start wait cover it.
 XCS0 IREF VSS cap_cmim w=75u l=75u $ with XRIN and the string, 50 pF on 55.6 kOhm
 XCS1 IREF VSS cap_cmim w=75u l=75u $ one of six units
 XCS2 IREF VSS cap_cmim w=75u l=75u $ one of six units

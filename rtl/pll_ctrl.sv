@@ -3,7 +3,7 @@
 
 module pll_ctrl #(
   parameter int START_CYCLES        = 500,
-  parameter int BAND_CYCLES         = 250,
+  parameter int BAND_CYCLES         = 400,  // 8 us, the string filter stretches an 8-code VREG step to 6.5 us at slow
   parameter int TRIAL_CYCLES        = 128,
   parameter int PRESET_CYCLES       = 100,
   parameter int GAIN_CYCLES         = 1024,

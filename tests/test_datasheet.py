@@ -178,10 +178,10 @@ def test_start_up_sums_the_steps():
     print("start-up time from the RTL's constants")
     parameters = datasheet.rtl_parameters((ROOT / "rtl" / "pll_ctrl.sv").read_text())
     lines, least, most = datasheet.start_up(parameters)
-    cycles = 500 + 5 * (250 + 128) + 250 + 1024 + 100 + 1024 + 100 + 96
+    cycles = 500 + 5 * (400 + 128) + 400 + 1024 + 100 + 1024 + 100 + 96
     assert least == pytest.approx(cycles * 0.02)
-    assert most == pytest.approx((cycles + 250 + 128) * 0.02)
-    assert "| Band search | 1890 to 2268 | 37.80 to 45.36 µs |" in next(line for line in lines if "Band search" in line)
+    assert most == pytest.approx((cycles + 400 + 128) * 0.02)
+    assert "| Band search | 2640 to 3168 | 52.80 to 63.36 µs |" in next(line for line in lines if "Band search" in line)
 
 
 def test_device_area_of_a_small_block():

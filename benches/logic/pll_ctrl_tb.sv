@@ -6,7 +6,7 @@ module pll_ctrl_tb;
   localparam real REF_PERIOD_NS = 20.0;
   localparam real REF_HZ = 50.0e6;
   localparam int START_CYCLES = 500;
-  localparam int BAND_CYCLES = 250;
+  localparam int BAND_CYCLES = 400;
   localparam int TRIAL_CYCLES = 128;
   localparam int PRESET_CYCLES = 100;
   localparam int GAIN_CYCLES = 1024;

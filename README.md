@@ -147,8 +147,8 @@ because the ring does not start from rest at low VREG. It then runs the divider 
 | Step | Duration | What happens |
 |---|---|---|
 | Start | 500 cycles (10 µs) | Band 31, divider off. The ring starts, and the string's noise filter (2.8 µs) settles to a quarter of a code step before the first count |
-| Band search | six trials of 250 + 128 cycles | Successive approximation from code 16, then the nearer of the code and the next to a count of 128. A trial waits 5 µs for VREG, over the 4.01 µs worst step of `make settle` |
-| Gain measurement | 250 + 1024, then 100 + 1024 cycles | Counts at VCTRL preset to 3/8 and 5/8 of VDD. The difference D sets the pump code to round(833 / D) - 1, clamped to 3..15 |
+| Band search | six trials of 400 + 128 cycles | Successive approximation from code 16, then the nearer of the code and the next to a count of 128. A trial waits 8 µs for VREG, over the 6.47 µs slowest step of the search that regulator_settle gives at the slow corner (doc/failures/regulator-settle-string-filter.md) |
+| Gain measurement | 400 + 1024, then 100 + 1024 cycles | Counts at VCTRL preset to 3/8 and 5/8 of VDD. The difference D sets the pump code to round(833 / D) - 1, clamped to 3..15 |
 | Centre | 100 cycles (2 µs) | VCTRL preset to VDD/2 |
 | Track | up to 500 cycles (10 µs) | Preset released, divider and pump enabled on one REF edge. Lock after 96 cycles with the count difference within one and PHASE_OK high |
 | Locked | | Lock drops on a count move of two or PHASE_OK low for 4 cycles, sets lost lock and recalibrates |
@@ -423,7 +423,7 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 | `make settle CORNER=slow` | VREG settling to 1 mV after band steps 0 to 31 and 31 to 0, on the regulator, ring, buffers and phase loads |
 | `make drift` | The model calibrated at the fast process, 1.26 V and -40 C, then ramped over 200 µs to its block measurements at 125 C and 1.14 V without a recalibration (doc/runs/drift.txt) |
 | `make supply-step CORNER=typical` | The whole transistor loop at N = 12 started in lock on the calibrated band, with VDD stepped by 10 mV over 1 ns through 0.1 Ω about 0.9 µs after closing and run 1.5 µs on, and the phase error of PH0 to PH7 against REF at every reference cycle (doc/runs/supply-step-CORNER.txt, 82.5 CPU minutes at typical) |
-| `make spur-ring CORNER=slow` | The spur bench's held loop at N = 12 again with the running ring on VCTRL in place of its capacitance (doc/runs/spur-running-ring-CORNER.txt, 14 to 18 CPU minutes) |
+| `make spur-ring CORNER=slow` | The spur bench's held loop at N = 12 again with the running ring on VCTRL in place of its capacitance (doc/runs/spur-running-ring-CORNER.txt, 13 to 18 CPU minutes) |
 | `make supply-ramp` | The model calibrated at the typical process and 27 C at 1.26 V, then ramped over 300 µs to its block measurements at 1.14 V without a recalibration, and the same from 1.14 V to 1.26 V (doc/runs/supply-ramp.txt) |
 | `make -j2 crossings` | Each block's shortest bench at the crossings of the specification's ranges, doc/runs/crossings.md |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
@@ -445,7 +445,7 @@ blocks on their schematics.
 |---|---|---|---|---|---|
 | ring | ring_phase (extracted) | works | works | works | works |
 | buffer | buffer_duty | works | works | works | works |
-| regulator | regulator_static | works | misses: VREG 9.48 mV over its target at code 0 | works | works |
+| regulator | regulator_static | works | works | works | works |
 | pfd | pfd_transfer | works | works | works | works |
 | charge_pump | charge_pump_dc | works | works | works | works |
 | loop_filter | loop_filter_ac | works | works | works | works |
@@ -453,7 +453,9 @@ blocks on their schematics.
 | divider | divider_need (extracted ring) | works | works | works | works |
 | lock_window | lock_window | works | works | works | works |
 
-The regulator's miss (doc/failures/regulator-fast-hot-low-code0.md) is listed in signoff/pending. divider_need first
+The regulator first missed half a code step at code 0 at fast-hot-low, because the hot fast pass device leaks more than
+code 0's light ring load. A 2.5 kΩ minimum load on VREG mends it, 4.25 mV or 0.38 of a code step (commit a8e4e6a,
+doc/failures/regulator-fast-hot-low-code0.md). divider_need first
 stopped at slow-cold on its operating point with VCTRL forced to 0 V, and counts right there since its deck ramps
 VCTRL to the forced level (doc/failures/divider_need-slow-cold-operating-point.md). With the passives swapped, Icp·R1
 spans 0.622 to 0.653 V with the pump fed from the bandgap, against 0.629 to 0.644 V at the locked corners. The ring's

@@ -30,3 +30,12 @@ The fix belongs to the filter or to the wait. A device between the filter and th
 bandgap's current but not the tap's charge would keep the filtering, a shorter time constant gives back part of the
 noise that the filter removed (doc/failures/reference-string-noise.md), and a band wait of about 8 µs in the logic
 covers the recovery as it is. None was tried here. Settling at typical, fast and slow-cold was not run again.
+
+## Fix
+
+The logic now waits 400 reference cycles (8 µs) after each band step of its search, against 250 (5 µs) before, which
+covers the 6.47 µs of the slowest step with 1.5 µs to spare. The filter stays as it is, because it takes the VREG
+noise at the slow corner from 53.5 to 16.1 nV/√Hz at code 16. The search's first step, from the start's code 31 down
+to 16, was not run on its own, and the full step down from 31 to 0, 6.65 µs, bounds it. The calibration takes 5 to 6
+trials of 150 cycles more, 15 to 18 µs in all. The logic bench (`signoff sim signoff/pll.toml logic`) passes its 20
+cases on the new wait. The band search was not run on the transistor regulator.
