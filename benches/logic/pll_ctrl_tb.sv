@@ -216,6 +216,7 @@ module pll_ctrl_tb;
   bit lock_before = 0;
   bit cp_before = 0;
   bit div_before = 0;
+  bit reg_before = 0;
   bit preset_before = 0;
   logic [4:0] band_before = 5'd31;
   logic [1:0] psel_before = 2'b00;
@@ -289,6 +290,9 @@ module pll_ctrl_tb;
                                                                         mid_hold));
       end
     end
+    // Check that the regulator comes up only at the top code, where the ring starts from rest
+    if (reg_en && !reg_before) check(band == 5'd31, $sformatf("regulator enabled at band %0d", band));
+
     if (lock && !lock_before) lock_rises++;
     if (!lock && lock_before) lock_falls++;
     if (sequence_checks) check(!(lock && !cp_en), "lock asserted with the pump off");
@@ -297,6 +301,7 @@ module pll_ctrl_tb;
     lock_before = lock;
     cp_before = cp_en;
     div_before = div_en;
+    reg_before = reg_en;
     preset_before = preset;
     band_before = band;
     psel_before = psel;
