@@ -19,6 +19,8 @@ F_REF = 50e6
 N_TARGET = 12
 PHASE_STEP = 2e-9
 PRE_ROLL = 100e-9
+# The first reference edge lies a step or two past the pre-roll's last FB edge, so more steps mean FB never ran
+CLOSING_STEPS = 20
 # Cut at 3.0, 3.5 and 4.5 us the typical settling run gave the same 0.820 us lock and a final error within 0.1 ps
 # (loop bench, schematic), so 3 us still holds the 1 us window after a lock up to 2 us.
 CLOSED_RUN = 3.0e-6
@@ -345,8 +347,14 @@ def closing_control(vdd, total, saved, data_file, max_step, phase_step=PHASE_STE
         "meas tran fb_b when v(FB)=$&half rise=LAST to=$&fb_to",
         "let fb_period = fb_a - fb_b",
         f"let ref_delay = fb_a + fb_period - {phase_step}",
+        "let steps = 0",
         f"while ref_delay < {PRE_ROLL + 10e-9}",
         "let ref_delay = ref_delay + fb_period",
+        "let steps = steps + 1",
+        f"if steps > {CLOSING_STEPS}",
+        'echo "closing: no FB period in the pre-roll"',
+        "quit 1",
+        "end",
         "end",
         f"let release = ref_delay + {phase_step} - fb_period/2",
         "let release_end = release + 50e-12",
@@ -444,7 +452,10 @@ def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_r
         "abridge [feedback] [FB] bridge",
         f".model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=40p t_fall=40p)",
         ".ic " + initial["settling_filter"],
-        ".options method=trap",
+
+        # Newton's first try at the operating point ends in NaN at the slow corner with the bandgap in the deck,
+        # so the solver goes straight to gmin stepping, which finds the same point at typical and fast
+        ".options method=trap noopiter",
     ]
     lines += closing_control(vdd, PRE_ROLL + closed_run, "v(REF) v(FB) v(VCTRL)", "settling.txt", SETTLING_STEP)
     return "\n".join(lines)

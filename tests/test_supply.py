@@ -1,6 +1,7 @@
 """Supply step tests"""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -242,3 +243,20 @@ def test_saved_columns_keep_the_loop_bench_order():
     for key, index in supply_step.COLUMNS.items():
         expected = "v(xpll.VREG)" if key == "VREG" else f"v({key})"
         assert names[index] == expected
+
+
+
+def test_closing_stops_when_fb_has_no_period(tmp_path):
+    print("closing control's search for the first reference edge, run with a zero FB period")
+    control = loop.closing_control(1.2, 200e-9, "v(REF)", "closed.txt", 1e-10)
+    first = control.index("let steps = 0")
+    last = first + control[first:].index("quit 1") + 3
+    deck = ["* zero FB period", "R1 a 0 1k", "V1 a 0 1", ".control", "let ref_delay = 0", "let fb_period = 0",
+            *control[first:last], 'echo "search ended"', ".endc", ".end"]
+    (tmp_path / "search.sp").write_text("\n".join(deck))
+    finished = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True,
+                              timeout=60)
+    print(finished.stdout[-300:])
+    assert finished.returncode != 0
+    assert "closing: no FB period in the pre-roll" in finished.stdout
+    assert "search ended" not in finished.stdout
