@@ -16,3 +16,26 @@ These changes were tried at the typical corner. The first three rows started fro
 | Coupler of 24 or 32 um | no start | no start | 45 degrees |
 
 None of them gives a clean start at 0.5 V, so the 8 um coupler was kept. The design relies on the band search, which starts at code 16 (about 0.8 V). You must enable the regulator at a code that gives 0.7 V or more (about code 13 at the slow corner) and move to lower codes only while the ring runs. benches/ring_start.sp keeps the ramp start at VREG = 0.5 V as a listed miss and shows the ramp start at 0.7 V. The hand decks for the falling-VREG case and the table above are not kept in the project.
+
+## With the buffers and the bandgap-fed regulator
+
+The logic enables the regulator only at code 31 (the architecture's Control logic section) and keeps it enabled in
+standby, so the ring never starts from rest at a low code. The logic bench checks that the regulator comes up only at
+band 31, and a copy of the logic that enters the start wait at band 16 fails that check.
+
+The starting-state cases were run again at the typical corner with the extracted ring, the eight schematic buffers
+and their phase loads (`signoff sim runs/long.toml ring_start --corner typical -j 1`, commit 68ce99f,
+doc/runs/ring-start-typical-modes.txt). The run reached its 120 minute limit during the cases at 0.8 V, so the cases
+at 0.8 V and at VDD - 0.15 V were not run.
+
+| VREG | Core B 0° after core A | 90° | 180° | 270° | Ramp from zero |
+|---|---|---|---|---|---|
+| 0.5 V | time step too small at 10 ns | 44.0° | 44.0° | time step too small at 10 ns | no start, 4.5 µV swing |
+| 0.7 V | 44.9° | 44.9° | 44.9° | 44.9° | time step too small at 10.05 ns |
+
+The start from rest at code 31 of the same run reached the 45° mode (45.0°) 1.08 µs after enable. VREG was still rising
+under the string filter at 0.836 V when the run stopped at 3.5 µs, so its settling time was not measured.
+
+Every stop comes at the enable source's breakpoint at 10 ns, which is still placed when the case holds EN low, and
+ngspice names the noise source on N1, which these cases set to zero. Neither was changed, so three of the ten cases
+give no figure.
