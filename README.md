@@ -348,8 +348,8 @@ runs/long.toml ring_start --at modes=0`, extracted ring, doc/runs/ring-start-*-e
 the bandgap's connection. With the bandgap and its string filter, the slow-cold start reaches the 45° mode at 1.95 µs
 while VREG is still rising under the filter, 0.881 V at 3.5 µs where the bench stops, so that run does not time
 VREG's settling (doc/runs/ring-start-slow-cold-reference.txt). The logic bench checks that the regulator comes up only
-at band 31. With the buffers on the ring and VREG forced, the ring held at typical from running states reaches 44.0°
-at 0.5 V and 44.9° at 0.7 V, while three of the ten cases stopped on a time step error in the bench and the cases
+at band 31. At typical, with the buffers on the ring and VREG forced, a ring started from a running state reaches
+44.0° at 0.5 V and 44.9° at 0.7 V, while three of the ten cases stopped on a time step error in the bench and the cases
 at 0.8 V and above were cut off by the run's time limit (doc/runs/ring-start-typical-modes.txt).
 
 Until the bandgap was connected VREG was a fixed fraction of VDD, so a band chosen at one supply moved by about 10% in
