@@ -1,0 +1,17 @@
+# Phases bench sample stops on the bandgap's operating point at the slow corner
+
+In the CI run of commit c7b6662 the phases bench's sample 4 at the slow corner (ss, 1.14 V, 125 °C, mismatch on)
+stopped in its second band search run before the first time point. ngspice gave NaN at every node and "Timestep too
+small; initial timepoint: trouble with xbandgap.xq1", so that sample printed no spacing or duty figure and the bench
+gave its figures over 19 samples at the slow corner. The first search run of the same sample, and every other sample,
+converged. The CI run of commit 0fdfcec, before the bandgap was in the bench, measured all 20 samples.
+
+Hand runs of the failed deck, with the transient cut to 0.2 ns and kept under build/ only, converged to VBG 0.613 V
+and VREG 0.854 V when any one of three lines was taken out: the ring's .ic, the bandgap's .nodeset, or KLU. With all
+three in place it gave NaN, with noopiter added and with gmin stepping turned off. The bandgap's operating point at
+the slow corner is therefore fragile in decks that also start the ring from an .ic, the same failure that the loop
+bench's settling run met (doc/failures/loop-settling-slow-operating-point.md).
+
+No fix was made in this run. The robust cure is a start for the bandgap's operating point that does not depend on the
+solver's path, for example solving the operating point without the ring's .ic and starting the transient from it,
+and then running the phases bench again at the slow corner.
