@@ -8,7 +8,7 @@ converged. The CI run of commit 0fdfcec, before the bandgap was in the bench, me
 
 Hand runs of the failed deck, with the transient cut to 0.2 ns and kept under build/ only, converged to VBG 0.613 V
 and VREG 0.854 V when any one of three lines was taken out: the ring's .ic, the bandgap's .nodeset, or KLU. With all
-three in place it gave NaN, with noopiter added and with gmin stepping turned off. The bandgap's operating point at
+three in place it gave NaN, also with noopiter added or with gmin stepping turned off. The bandgap's operating point at
 the slow corner is therefore fragile in decks that also start the ring from an .ic, the same failure that the loop
 bench's settling run met (doc/failures/loop-settling-slow-operating-point.md).
 
