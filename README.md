@@ -321,8 +321,21 @@ doc/runs/reference.md the regulator and pump before and after the connection.
 
 The bandgap's branches carry 6.25 µA, so its current is noisy, and a current-fed string turns that noise into tap
 noise at the string's full resistance. Six cap_cmim units on IREF with 16 kΩ in series filter it above 57 kHz. The
-current does not change with the code, so a band step does not wait for the filter, but the start from enable does,
-and the logic's start wait is 10 µs for that reason (doc/failures/reference-string-noise.md).
+start from enable waits for the filter, and so does a band step, because the tap tree's charge at each step comes
+through the string from the filter's capacitors. The logic therefore waits 10 µs after enable and 8 µs after each
+band step (doc/failures/reference-string-noise.md, doc/failures/regulator-settle-string-filter.md).
+
+The string holds VREG's ratio to V_BG, not the ring's frequency. Its coefficient is +18 to +57 ppm/K, most of it the
+tap tree's leakage into the string at 125 °C, while the extracted ring at typical would need -321 to +632 ppm/K from
+VREG 0.61 to 1.05 V to hold its frequency. The bands from 400 to 600 MHz therefore drift +6.9 to -7.5% from -40 to
+125 °C at a fixed VCTRL (ring_tune at -40 and 125 °C, typical corner only), and no single PTAT term narrows that. The
+fine range tracks the drift without a recalibration (see Known limitations). The bandgap's string current rejects a
+supply change by only 18.9 to 22.5 dB at 1 MHz (doc/failures/bandgap-supply-rejection.md), which adds to the
+regulator's pass-through in the supply step.
+
+At the slow corner the bandgap's operating point is fragile in decks that also start the ring from an .ic. The loop
+bench's settling run needed gmin stepping (doc/failures/loop-settling-slow-operating-point.md), and one phases sample
+still stops there (doc/failures/phases-slow-sample-operating-point.md).
 
 | Figure | Worst | Where |
 |---|---|---|
