@@ -15,3 +15,12 @@ bench's settling run met (doc/failures/loop-settling-slow-operating-point.md).
 No fix was made in this run. The robust cure is a start for the bandgap's operating point that does not depend on the
 solver's path, for example solving the operating point without the ring's .ic and starting the transient from it,
 and then running the phases bench again at the slow corner.
+
+## A 400 MHz search at the fast corner
+
+The same CI run lost the 400 MHz half of sample 9 at the fast corner. Its fifth band search run, band 10 with VCTRL at
+0.63 V, found one rising crossing of PH0 where three are needed, so the ring was not running in that run, and the
+sample gave its 600 MHz figures only. Band 10 puts VREG near 0.63 V at the fast corner, where a ring started from the
+deck's initial state need not reach oscillation (doc/failures/ring-cold-start-low-vreg.md). The logic never starts
+the ring there, because it lowers the band only while the ring runs, but each search run of the bench starts its ring
+afresh. The run was not repeated, and the deck was not changed.
