@@ -278,15 +278,15 @@ ring, other blocks schematic (doc/runs/spur-running-ring-typical.txt and -slow.t
 
 | Corner | N | Band | Lock voltage | Kvco | Gain count | Pump code | FB after REF | Ripple at 50 MHz | Spur |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 12 | 18 | 0.659 V | -237 MHz/V | 144 | 5 | 14.8 ps | 437 µV | -59.7 dBc |
-| typical | 8 | 10 | 0.511 V | -231 MHz/V | 146 | 5 | 48.0 ps | 496 µV | -58.8 dBc |
-| slow | 12 | 23 | 0.452 V | -260 MHz/V | 141 | 5 | 64.5 ps | 638 µV | -55.6 dBc |
-| slow | 8 | 15 | 0.444 V | -224 MHz/V | 159 | 4 | 68.2 ps | 604 µV | -57.4 dBc |
-| fast | 12 | 10 | 0.494 V | -312 MHz/V | 124 | 6 | 44.1 ps | 422 µV | -57.6 dBc |
-| fast | 8 | 5 | 0.684 V | -160 MHz/V | 140 | 5 | 12.2 ps | 361 µV | -64.8 dBc |
+| typical | 12 | 20 | 0.585 V | -282 MHz/V | 141 | 5 | 34.3 ps | 466 µV | -57.6 dBc |
+| typical | 8 | 13 | 0.566 V | -190 MHz/V | 148 | 5 | 38.3 ps | 469 µV | -61.0 dBc |
+| slow | 12 | 23 | 0.475 V | -277 MHz/V | 139 | 5 | 56.8 ps | 649 µV | -54.9 dBc |
+| slow | 8 | 15 | 0.477 V | -250 MHz/V | 158 | 4 | 57.8 ps | 607 µV | -56.4 dBc |
+| fast | 12 | 16 | 0.630 V | -224 MHz/V | 132 | 5 | 27.2 ps | 373 µV | -61.5 dBc |
+| fast | 8 | 9 | 0.550 V | -174 MHz/V | 133 | 5 | 44.5 ps | 395 µV | -63.3 dBc |
 
-The table comes from `signoff sim signoff/pll.toml spur --corner X -j 1` at each corner, with the extracted ring in
-the tuning runs and the PFD, pump and filter on their schematics. The measured VCTRL load of the ring is 106 to 125 fF.
+The table comes from the spur bench of the CI run of commit c7b6662, with the extracted ring in the tuning runs and
+the PFD, pump, filter, regulator and bandgap on their schematics. The measured VCTRL load of the ring is 107 to 121 fF.
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the bench combines the ring's impulse sensitivity with the device noise of `.noise` runs, assuming that every phase
@@ -390,7 +390,7 @@ the ramp (doc/failures/supply-ramp-before-bandgap.md).
 
 The regulator gives most of the jitter estimate. With the string dividing VDD its output noise was 62.6 nV/√Hz at
 100 kHz at the slow corner and gave 7.98 ps of a 9.02 ps estimate. Fed from the bandgap through its filter, it gives
-284 nV/√Hz at 100 kHz, 11.1 ps of an 11.7 ps estimate (`signoff sim signoff/pll.toml jitter --corner slow`,
+280 nV/√Hz at 100 kHz on band 24, 11.31 ps of an 11.98 ps estimate (jitter bench of the CI run of commit c7b6662,
 extracted ring, doc/failures/reference-string-noise.md). The row is met, the 11 ps stretch row is not, and the
 regulator is over its 3 ps share.
 
@@ -422,8 +422,8 @@ cycle miss their rows over mismatch. With the buffers held free of mismatch the 
 doc/failures/buffer-offset-redesign.md records the variants tried.
 
 The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that slope changes up to 1.8 times across
-VDD/2. The crossover therefore spreads from 1.21 to 2.46 MHz over corners and N, and at the fast process at 125 °C
-the closed-loop -3 dB bandwidth reaches 4.12 MHz at N = 11 (model bench, run at 125 °C in CI).
+VDD/2. The crossover therefore spreads from 1.32 to 2.31 MHz over corners and N, and the closed-loop -3 dB bandwidth
+from 1.99 to 3.84 MHz (model bench of the CI run of commit c7b6662, at every corner and at 125 °C).
 
 Opening the pump's preset switch kicks VCTRL up by about 44 mV within 3 ns, which adds 35 to 131 ps to the error of
 the first cycle after closing. The model does not carry this step.
