@@ -92,6 +92,25 @@ def test_a_row_missing_from_the_values_fails():
         joined(values_text=text)
 
 
+def test_a_row_not_measured_joins_without_figures():
+    print("table.md row that the run could not measure, without figures")
+    table = case("table.md") + ("| Worst phase-spacing error at 600 MHz, untrimmed, over mismatch (extracted ring, "
+                                "schematic buffers) | at most 7 |  | ps |  |  |  | not measured |\n")
+    rows = joined(table_text=table)
+    assert rows["phase_spacing"]["figures"] == {}
+    specs, corners = datasheet.read_limits(LIMITS)
+    lines, _ = datasheet.spec_rows("pll", [rows["phase_spacing"]], corners, {}, "pll run")
+    assert lines[2:] == ["| phase_spacing | | | at most 7 ps | not measured | extracted | pll run |"]
+
+
+def test_a_measured_row_without_figures_still_fails():
+    print("table.md row that claims a verdict but has no figures")
+    table = case("table.md") + ("| Worst phase-spacing error at 600 MHz, untrimmed, over mismatch (extracted ring, "
+                                "schematic buffers) | at most 7 | 9 | ps | slow | 9 | 9 | missed |\n")
+    with pytest.raises(datasheet.DatasheetError, match="phase_spacing has no figures"):
+        joined(table_text=table)
+
+
 def test_a_row_missing_from_the_table_fails():
     print("figures without a table.md row")
     text = "\n".join(line for line in case("table.md").splitlines() if "Supply power" not in line)

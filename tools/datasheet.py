@@ -159,7 +159,7 @@ def join_rows(config, specs, table, values, partial=False):
             raise DatasheetError(f"{config}: table row '{line['Row']}' is not a row of the limits")
         if spec["name"] in found:
             raise DatasheetError(f"{config}: row {spec['name']} appears twice in the table")
-        if spec["name"] not in values:
+        if spec["name"] not in values and line["Status"].strip() != "not measured":
             raise DatasheetError(f"{config}: row {spec['name']} has no figures in values.csv")
         found[spec["name"]] = line
     for name in values:
@@ -226,6 +226,10 @@ def spec_rows(config, rows, corners, pending, run_label):
             continue
         verdict = verdict_of(line["Status"])
         verdict += " (pending)" if key in pending and "pending" not in verdict else ""
+        if not row["figures"]:
+            limit = f"{line['Limit']} {line['Unit']}".strip()
+            lines.append(f"| {name} | | | {limit} | {verdict} | {source} | {run_label} |")
+            continue
         wheres = sorted(row["figures"], key=lambda where: (order.index(where) if where in order else len(order), where))
         for where in wheres:
             worst = " (worst)" if where == line["Where"] else ""

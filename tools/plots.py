@@ -57,7 +57,7 @@ def lock_transient(folder, corner="typical"):
     near.legend()
     whole.set_xlabel("time after closing the loop (us)")
     figure.suptitle(f"Phase error after a 2 ns step from the preset level, N = 12, {corner} corner\n"
-                    "settling and transistor runs of the loop bench (schematic) and the model")
+                    "settling and transistor runs of the loop bench (extracted ring) and the model")
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
     print(f"wrote {OUT / 'lock_transient.png'}")
@@ -80,7 +80,7 @@ def tuning_curves(folder, corner="typical", vdd=1.2):
     axis.axhspan(400, 600, color="0.92")
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title(f"Tuning curves of the {code} bands, {corner} corner (schematic)")
+    axis.set_title(f"Tuning curves of the {code} bands, {corner} corner (extracted ring)")
     figure.tight_layout()
     figure.savefig(OUT / "tuning_curves.png", dpi=90)
     print(f"wrote {OUT / 'tuning_curves.png'}")

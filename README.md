@@ -5,42 +5,46 @@ khakistrobe is an eight-phase clock PLL for the strobe timing of a DRAM controll
 
 ## Results
 
-The figures below come from `signoff run` in `.ci/run` on a clean clone of commit 0fdfcec (80 minutes on 8 cores,
-exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only) with the other
-blocks on their schematics, although signoff's table labels each row "on the schematic". "Model" means the
-real-number model in Icarus with the parameters that the model bench measured at the same corner. The jitter figure is
-an estimate. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff,
-1.26 V, -40 °C, passives bcs). signoff/ring.toml ended SIGNOFF PASS and signoff/pll.toml SIGNOFF OPEN, with the three
-failing rows in `signoff/pending`. The four planted faults were caught. doc/datasheet.md gives every row at each
-corner from the same run.
+The figures below come from `signoff run` in `.ci/run` on a clean clone of commit c7b6662 (121 minutes on 8
+cores, exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only)
+with the other blocks, the bandgap included, on their schematics, although signoff's table labels each row "on the
+schematic". "Model" means the real-number model in Icarus with the parameters that the model bench measured at the
+same corner. The jitter figure is an estimate. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V,
+125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). signoff/ring.toml ended SIGNOFF PASS and
+signoff/pll.toml SIGNOFF OPEN, with the failing rows in `signoff/pending`. The four planted faults were caught,
+three in signoff/pll.toml and the layout fault in signoff/ring.toml. doc/datasheet.md gives every row at each corner
+from the same run.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| range_low | at most 400 MHz | 253.8 MHz | fast (133.4 at slow) | extracted ring | range |
-| range_high | at least 600 MHz | 957.3 MHz | slow (1948.9 at fast) | extracted ring | range |
-| band_overlap | at least 5% | 19.8% | typical | extracted ring | range |
-| jitter (stretch 11 ps) | at most 14 ps | 8.95 ps, regulator 7.96 ps, ring 3.33 ps | slow | estimate, extracted ring | jitter |
-| phase_spacing | at most 7 ps | 37.3 ps (6.5 to 37.3 over 20 samples) | slow | extracted ring | phases |
-| duty_cycle | 48 to 52% | 47.1 to 53.6%, 15 of 480 outside | every corner | extracted ring | phases |
-| loop_bandwidth | 1 to 4 MHz | 1.28 to 2.25 MHz | every corner and N | model | model |
-| phase_margin | at least 50° | 58.9° | fast | model | model |
+| range_low | at most 400 MHz | 173.7 MHz | fast (137.2 at slow) | extracted ring | range |
+| range_high | at least 600 MHz | 963.9 MHz | slow (1567.4 at fast) | extracted ring | range |
+| band_overlap | at least 5% | 19.6% | typical | extracted ring | range |
+| jitter | at most 14 ps | 11.98 ps, regulator 11.31 ps, ring 3.25 ps | slow | estimate, extracted ring | jitter |
+| jitter_stretch (goal) | at most 11 ps | 11.98 ps, missed | slow | estimate, extracted ring | jitter |
+| phase_spacing | at most 7 ps | not measured by the row, one sample stopped; 11.4 to 33.4 ps over the other 19 | slow | extracted ring | phases |
+| duty_cycle | 48 to 52% | not measured by the row, one sample and one 400 MHz search stopped; 46.4 to 52.2% over the rest, 36 of 936 outside | every corner | extracted ring | phases |
+| loop_bandwidth | 1 to 4 MHz | 1.32 to 2.31 MHz | every corner and N | model | model |
+| phase_margin | at least 50° | 58.2° | fast | model | model |
 | relock (125 °C) | at most 5 µs | 2.11 µs | fast at 125 °C | model | model |
-| power | at most 20 mW | 3.50 mW | typical | extracted ring | loop |
-| lock | at most 5 µs | 1.0 µs at typical, 0.84 to 1.2 µs | every corner | settling run | loop |
-| model_agreement | at most 20% | 32.0% (22.1 to 32.0) | fast | model and transistors | loop |
-| reference_spur | at most -35 dBc | -55.6 dBc (N = 12), -57.6 at fast, -58.8 at typical | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
-| ring_top | at least 600 MHz | 917 MHz (1356 typical, 1925 fast) | slow | extracted ring | ring (signoff/ring.toml) |
+| power | at most 20 mW | 3.83 mW | typical | extracted ring | loop |
+| lock | at most 5 µs | 0.84 µs at typical, 0.84 to 1.18 µs | every corner | settling run | loop |
+| model_agreement | at most 20% | 47.0% (31.8 to 47.0) | typical | model and transistors | loop |
+| reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.6 at typical, -61.5 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
+| ring_top | at least 600 MHz | 917.4 MHz (1199.3 typical, 1541.2 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 | flow_violations | at most 0 | 0 (routing 0, antenna 0) | slow and fast libraries | routed logic | flow |
-| setup_slack | at least 0 ns | 0.822 ns (6.055 at fast) | slow library | routed logic | flow |
-| hold_slack | at least 0 ns | 0.131 ns (0.163 at slow) | fast library | routed logic | flow |
+| setup_slack | at least 0 ns | 0.837 ns (6.105 at fast) | slow library | routed logic | flow |
+| hold_slack | at least 0 ns | 0.127 ns (0.200 at slow) | fast library | routed logic | flow |
 
-The rows of signoff/pll.toml took 53 minutes of that run. The phases bench took about 1.0 CPU minute a sample (60
-samples), the jitter bench 6.5 CPU minutes at the slow corner, the range bench 7.6 to 8.1 CPU minutes a corner, the
-spur bench 7.6 to 8.0, the model bench 10.0 to 11.5 a run (six runs), the loop bench 25 to 31 a corner after its own
-block measurements of 9 to 11, and the flow 12.1 CPU minutes on two threads. The flow rows are judged at the flow's own
-library corners (see Control logic layout). The lock transient, tuning curves and cold start plots in doc/ predate
-the drawn ring. doc/phase_noise.png gives the jitter budget's phase noise by source, doc/ring_layout.png the ring's
-layout and doc/flow_layout.png the routed control logic (`make plots`).
+The rows of signoff/pll.toml took 78 minutes of that run (4698 s), its faults 34 minutes more. The phases
+bench took 1.7 CPU minutes a run (58 runs), the jitter bench 7.9 CPU minutes at the slow corner, the range bench 9.7
+to 11.2 CPU minutes a corner, the spur bench 10.3 to 12.0, the model bench 13.4 to 17.4 a run (six runs), the loop
+bench 29.4 to 45.2 a corner including its own block measurements of 12.0 to 15.4, and the flow 10.5 CPU minutes on
+two threads. Every bench became slower when the bandgap went into its decks. The flow rows are judged at the flow's
+own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
+typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source from its slow
+corner, doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png
+the ring's layout and doc/flow_layout.png the routed control logic (`make plots`).
 
 ## Design
 
@@ -300,14 +304,14 @@ corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and its row must then fail.
-The figures of the pump sink-unit fault come from `signoff sim signoff/pll.toml spur --corner X -j 1` on a patched
-copy at each corner (extracted ring, schematic PFD, pump and filter).
+The figures below come from the fault runs of the CI run of commit c7b6662 (extracted ring, the other blocks on their
+schematics).
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | logic_slip_bound.patch | The lock detector takes a move of three counts as a slip, not two | logic_bench |
-| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth |
-| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-18.5, -20.2 and -13.2 dBc at typical, slow and fast) |
+| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth (4.58 to 7.35 MHz over corners and N) |
+| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-16.8, -18.6 and -17.1 dBc at typical, slow and fast) |
 | layout_coupler_source.patch | One coupler source drawn to the wrong phase track | lvs of signoff/ring.toml |
 
 ## Bandgap reference
