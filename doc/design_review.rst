@@ -134,7 +134,9 @@ built yet, and the part stands in ``signoff/pending``.
        and ring, and the logic's wait is set above the worst value. On the transistor regulator and ring (``make settle``,
        schematic) the worst step took 3.0, 4.0 and 2.2 µs at the typical, slow and fast corners.
      - Outside CI: ``make settle`` (band step bench, regulator and ring, because each step is a 5 µs run). Now: the
-       logic waits 5 µs after every band change, and the model settles VREG after each code step.
+       logic waits 8 µs after every band change, because the string filter stretches the slowest step of the search to
+       6.47 µs at the slow corner (regulator_settle, doc/failures/regulator-settle-string-filter.md), and the model
+       settles VREG after each code step.
    * - 13
      - The settling run started every filter node at the lock voltage read from the same tuning points as its fitted
        oscillator, so it measured only the 2 ns phase step. The preset levels lie about 82 mV (18 MHz) from the lock
