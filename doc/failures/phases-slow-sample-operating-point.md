@@ -12,6 +12,10 @@ three in place it gave NaN, also with noopiter added or with gmin stepping turne
 the slow corner is therefore fragile in decks that also start the ring from an .ic, the same failure that the loop
 bench's settling run met (doc/failures/loop-settling-slow-operating-point.md).
 
+More hand runs of the same cut deck converged with gmin raised to 1e-10 S and with a 1e15 Ω shunt on every node, and
+stayed at NaN with more source steps or more iterations. The 1e15 Ω shunt did not cure the loop bench's settling deck,
+so no single solver option cures both decks, and a gmin of 1e-10 S would add leakage of its own at 125 °C.
+
 No fix was made in this run. The robust cure is a start for the bandgap's operating point that does not depend on the
 solver's path, for example solving the operating point without the ring's .ic and starting the transient from it,
 and then running the phases bench again at the slow corner.
