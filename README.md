@@ -230,7 +230,8 @@ measures at each corner (`+model_params=PATH`), and stops on a missing or garble
 | Lock window | UP sampled a window after each REF edge, DN the same after each FB edge | window |
 
 tests/cases/model_typical.params is a set that the model bench measured at the typical corner, before the
-regulator's bottom tap was raised, so the model chooses band 20 at N = 12 on it where the CI run chose band 19. The logic bench
+regulator's bottom tap was raised and before the bandgap fed the string. The model chooses band 20 at N = 12 on it, as
+the model bench of the CI run of commit c7b6662 did at typical. The logic bench
 uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_start.png).
 
 ## Benches
