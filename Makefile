@@ -9,12 +9,18 @@ SHELL := /bin/bash
 
 .PHONY: signoff test unit plots clean loop-whole settle block build layout flow drift supply-ramp supply-step spur-ring datasheet
 
-# sign-off and its table of results
+# sign-off and its table of results, the configurations side by side, each log printed when all have ended
 signoff:
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/signoff-$$name.log; \
+	  [ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 	@cat build/signoff/pll/spec/table.md 2>/dev/null || true
 
 # drawn blocks, written under build/

@@ -14,8 +14,10 @@ def main():
     bench = decks.Bench("range")
 
     # tune every band across the window
+    # The ring input's charge step goes with it, so that the model and loop benches share this run
     print("band table: regulator, ring, buffers and phase loads at every code", flush=True)
-    table = characterise.band_table(bench.header, bench.cells, bench.vdd, bench.run_dir)
+    table = characterise.band_table(bench.header, bench.cells, bench.vdd, bench.run_dir,
+                                    charge_target=characterise.CHARGE_TARGET_HZ)
     curves = table["curves"]
     low, high, overlap, overlaps = bands.plan(curves)
     middle = len(table["levels"]) // 2

@@ -239,6 +239,18 @@ def band_table(header, cells, vdd, run_dir, charge_target=None, levels=None):
     return table
 
 
+def table_at(table, levels):
+    """The band table cut down to some of its levels, in the order given."""
+    index = []
+    for level in levels:
+        found = [k for k, read in enumerate(table["levels"]) if abs(read - level) < 1e-9]
+        if not found:
+            raise CharacterisationError(f"the band table holds no level {level:.4f} V")
+        index.append(found[0])
+    return dict(table, levels=[table["levels"][k] for k in index],
+                curves=[[points[k] for k in index] for points in table["curves"]])
+
+
 def _source_lines(levels, vdd):
     lines = []
     for name, level in levels.items():

@@ -36,16 +36,19 @@ def measure_parameters(bench, levels=None):
     """Every block measurement at the bench's corner, as the model's parameter set and the filter table, and
     the band, level and settled regulator state of the settling run.
 
-    The band table is read at the gain count's three levels unless other levels are given, the slowest first.
+    The model reads the band table at the gain count's three levels unless other levels are given, the slowest
+    first. Those three are read from the range bench's table across the whole window, the same deck at the same
+    corner, so that one run of it serves the range, model and loop benches.
     """
     run_dir, header, cells, vdd = bench.run_dir, bench.header, bench.cells, bench.vdd
     probe = vdd / 2
-    levels = characterise.gain_levels(vdd) if levels is None else levels
 
     # band table and ring input
     print("band table: regulator, ring, buffers and phase loads at every code", flush=True)
     table = characterise.band_table(header, cells, vdd, run_dir, charge_target=characterise.CHARGE_TARGET_HZ,
-                                    levels=levels)
+                                    levels=characterise.window_levels(vdd) if levels is None else levels)
+    if levels is None:
+        table = characterise.table_at(table, characterise.gain_levels(vdd))
     spice.report("c_vctrl_ff", table["c_vctrl"] * 1e15)
     spice.report("c_vctrl_code", table["charge_code"])
 

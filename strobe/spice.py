@@ -1,7 +1,10 @@
 """ngspice runs for the benches"""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +24,16 @@ TRAN_LINE = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.IGNORECASE)
 RESUME_LINE = re.compile(r"^\s*resume\b", re.IGNORECASE)
 END_NAME = "transient_end_{}"
 STOP_NAME = "transient_stop_{}"
+
+
+# Identical runs of one sign-off run are simulated once and shared
+SHARED_FOLDER = "shared_runs"
+INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
+OUTPUT_LINE = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)", re.IGNORECASE)
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS_LINE = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+CONTROL_LINE = re.compile(r"^\s*\.control\b", re.IGNORECASE)
+ENDC_LINE = re.compile(r"^\s*\.endc\b", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -114,19 +127,232 @@ def check_transients(found, count):
                                   f"short of its stop at {found[requested]:.6g} s")
 
 
+def joined_lines(text):
+    """Lines of a netlist with the continuation lines joined to the line before."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance_cell(line):
+    """The subcircuit that an instance line names, or None for another line."""
+    words = line.split()
+    if not words or words[0][:1].lower() != "x":
+        return None
+    names = [word for word in words[1:] if "=" not in word and not word.endswith(":")]
+    return names[-1].lower() if names else None
+
+
+def netlist_parts(text):
+    """Lines outside any subcircuit, and each subcircuit's definitions in the order given."""
+    outside, blocks, current = [], {}, None
+    for line in joined_lines(text):
+        start = SUBCKT_LINE.match(line)
+        if start:
+            current = [line]
+            blocks.setdefault(start.group(1).lower(), []).append(current)
+        elif current is not None:
+            current.append(line)
+            if ENDS_LINE.match(line):
+                current = None
+        else:
+            outside.append(line)
+    return outside, blocks
+
+
+def used_cells(deck_lines, netlists):
+    """Every subcircuit that the deck's instances reach through the included netlists."""
+    definitions = {}
+    for _, blocks in netlists:
+        for cell, bodies in blocks.items():
+            definitions.setdefault(cell, []).extend(bodies)
+    pending = [cell for cell in map(instance_cell, deck_lines) if cell]
+    used = set()
+    while pending:
+        cell = pending.pop()
+        if cell in used:
+            continue
+        used.add(cell)
+        for body in definitions.get(cell, []):
+            pending += [inner for inner in map(instance_cell, body[1:]) if inner]
+    return used
+
+
+def _included(line, base):
+    match = INCLUDE_LINE.match(line)
+    if not match:
+        return None
+    path = Path(match.group(2).strip("'\""))
+    return (path if path.is_absolute() else base / path), match.group(3).strip()
+
+
+def run_key(deck_text, run_dir):
+    """Digest of everything that decides a run's result, or None where a file it includes is missing.
+
+    Kit files count by their path, which one sign-off run never changes. Every other included netlist counts by
+    its lines outside subcircuits. The subcircuits that the deck reaches count once for each different
+    definition, wherever it stands, so that a bench whose netlist holds more blocks, or its own copies of the
+    kit's cells, shares the run of one that holds fewer. Comments and the run folder's own path do not count.
+    """
+    run_dir = Path(run_dir)
+    kit = str(pdk_root())
+    deck_lines = _significant(joined_lines(deck_text))
+    files, pending = {}, [(line, run_dir) for line in deck_lines]
+    while pending:
+        line, base = pending.pop(0)
+        included = _included(line, base)
+        if not included or included[0] in files:
+            continue
+        path, section = included
+        if str(path).startswith(kit):
+            if not section:
+                files[path] = ([], _kit_cells(path), path.parent)
+            continue
+        if not path.is_file():
+            return None
+        outside, blocks = netlist_parts(path.read_text(errors="replace"))
+        files[path] = (outside, blocks, path.parent)
+        pending += [(inner, path.parent) for inner in outside]
+    used = used_cells(deck_lines, [(outside, blocks) for outside, blocks, _ in files.values()])
+    digest = hashlib.sha256()
+    ngspice = shutil.which("ngspice") or "ngspice"
+    state = Path(ngspice).stat() if Path(ngspice).is_file() else None
+    digest.update(f"{ngspice} {state.st_size if state else ''} {state.st_mtime if state else ''}\n".encode())
+    init = run_dir / ".spiceinit"
+    digest.update(init.read_bytes() if init.is_file() else b"")
+    for line in deck_lines:
+        digest.update((_key_line(line, run_dir, kit, files).replace(str(run_dir), "$RUN") + "\n").encode())
+    definitions = []
+    for _, blocks, _ in files.values():
+        for cell in sorted(used):
+            for body in blocks.get(cell, []):
+                text = "\n".join(".ends" if ENDS_LINE.match(line) else line for line in _significant(body))
+                if text not in definitions:
+                    definitions.append(text)
+    for text in sorted(definitions):
+        digest.update((text + "\n").encode())
+    return digest.hexdigest()
+
+
+KIT_CELLS = {}
+
+
+def _kit_cells(path):
+    """Subcircuits of a kit netlist, read once."""
+    if path not in KIT_CELLS:
+        KIT_CELLS[path] = netlist_parts(path.read_text(errors="replace"))[1] if path.is_file() else {}
+    return KIT_CELLS[path]
+
+
+def _significant(lines):
+    """Lines without the blank and comment lines, which ngspice skips."""
+    return [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def _key_line(line, base, kit, files):
+    """A line as it counts in the key, an included netlist of the project replaced by its lines outside
+    subcircuits."""
+    included = _included(line, base)
+    if not included or str(included[0]).startswith(kit):
+        return line
+    outside, _, inner_base = files[included[0]]
+    digest = hashlib.sha256()
+    for inner in _significant(outside):
+        digest.update((_key_line(inner, inner_base, kit, files) + "\n").encode())
+    return f"include {digest.hexdigest()} {included[1]}"
+
+
+def shared_folder(run_dir):
+    """Where runs are shared: the sign-off run's output folder, faults included, or None outside signoff.
+
+    signoff gives each bench run OUT/spec/BENCH/CORNER, and each fault OUT/faults/NAME/run as its OUT.
+    """
+    if not os.environ.get("SIGNOFF_DIR"):
+        return None
+    run_dir = Path(run_dir).resolve()
+    if len(run_dir.parents) < 3 or run_dir.parents[1].name != "spec":
+        return None
+    out = run_dir.parents[2]
+    if out.name == "run" and out.parent.parent.name == "faults":
+        out = out.parents[2]
+    return out / SHARED_FOLDER
+
+
+def outputs(deck_text):
+    """Files that a deck writes into its run folder."""
+    return sorted({match.group(1) for match in map(OUTPUT_LINE.match, deck_text.splitlines()) if match})
+
+
+def _simulate(run_dir, deck, log):
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, env=environment,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def _take(entry, run_dir, name, files):
+    """Copy a shared run's log and written files into this run folder."""
+    wanted = ["log"] + files
+    missing = [item for item in wanted if not (entry / item).is_file()]
+    if missing or not (entry / "origin").is_file():
+        raise SimulationError(f"shared run {entry} lacks {', '.join(missing) or 'its origin'}")
+    shutil.copyfile(entry / "log", run_dir / f"{name}.log")
+    for item in files:
+        shutil.copyfile(entry / item, run_dir / item)
+    return (entry / "origin").read_text().strip()
+
+
+def _keep(entry, run_dir, name, files, origin):
+    """Store a finished run under its key, whole or not at all."""
+    staging = entry.with_name(entry.name + f".{os.getpid()}")
+    staging.mkdir(parents=True)
+    shutil.copyfile(run_dir / f"{name}.log", staging / "log")
+    for item in files:
+        shutil.copyfile(run_dir / item, staging / item)
+    (staging / "origin").write_text(origin + "\n")
+    os.rename(staging, entry)
+
+
 def run(deck_text, run_dir, name):
-    """Run one deck in batch mode and return its figures and log."""
+    """Run one deck in batch mode and return its figures and log.
+
+    Inside a sign-off run, a deck whose inputs match one already run is not simulated again: its log and written
+    files are copied from the shared run, and a run still going is waited for.
+    """
     run_dir = prepare(run_dir)
     deck = run_dir / f"{name}.sp"
     log = run_dir / f"{name}.log"
     watched, transients = watch_transients(deck_text)
     deck.write_text(watched)
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
-    print(f"ngspice {name} in {run_dir}", flush=True)
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
-    return judge(name, status, log.read_text(errors="replace"), transients)
+    folder = shared_folder(run_dir)
+    key = run_key(watched, run_dir) if folder else None
+    if key is None:
+        print(f"ngspice {name} in {run_dir}", flush=True)
+        status, seconds = _simulate(run_dir, deck, log)
+        print(f"ngspice {name}: {seconds:.1f} s CPU", flush=True)
+        return judge(name, status, log.read_text(errors="replace"), transients)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [item for item in outputs(watched) if "/" not in item]
+    entry = folder / key
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if entry.exists():
+            origin = _take(entry, run_dir, name, files)
+            print(f"ngspice {name} in {run_dir}: shared with the identical run {origin}", flush=True)
+            return judge(name, 0, log.read_text(errors="replace"), transients)
+        print(f"ngspice {name} in {run_dir}", flush=True)
+        status, seconds = _simulate(run_dir, deck, log)
+        print(f"ngspice {name}: {seconds:.1f} s CPU", flush=True)
+        result = judge(name, status, log.read_text(errors="replace"), transients)
+        _keep(entry, run_dir, name, files, str(deck))
+        return result
 
 
 def judge(name, status, text, transients):
