@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,7 +93,11 @@ def prepare(run_dir):
     if not kit_init.is_file():
         raise SimulationError(f"missing {kit_init}")
     text = kit_init.read_text() + "\nset num_threads=1\n"
-    (run_dir / ".spiceinit").write_text(text)
+
+    # Replace the file whole, since another run may be starting in the same folder
+    staging = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    staging.write_text(text)
+    os.replace(staging, run_dir / ".spiceinit")
     return run_dir
 
 
