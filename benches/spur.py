@@ -2,8 +2,10 @@
 """Reference spur bench"""
 
 import argparse
+import copy
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -32,18 +34,33 @@ CHARGE_CYCLES = 8
 REF_START = 5e-9
 QUIET_BEFORE_EDGE = 1e-9
 RUN_STEP = 10e-12
-SEARCH_CYCLES = 6
 SEARCH_SKIP = 3
+SEARCH_SAMPLES = 3
 SEARCH_STEPS = 6
 DRIFT_TOLERANCE = 1e-6
-FIRST_OFFSETS = (0.0, 20e-12)
-RIPPLE_CYCLES = 10
+
+# End a search run at its last drift sample. The ripple repeats from the second cycle on to within 0.1 uV, so
+# the ripple run takes its periods from there, and it also gives the drift of the run that ends the search.
+SEARCH_CYCLES = SEARCH_SKIP + SEARCH_SAMPLES - 1
+RIPPLE_CYCLES = 8
 RIPPLE_PERIODS = 6
 HARMONICS = 6
 LINE_BANDS = ((HARMONICS * F_REF, 1e9, "line"), (1e9, None, "high_line"))
 
+# offsets at which this bench nulled the drift, at each corner and N
+NULL_OFFSETS = {"typical": {12: 34.33e-12, 8: 38.34e-12}, "slow": {12: 56.84e-12, 8: 57.80e-12},
+                "fast": {12: 27.16e-12, 8: 44.47e-12}}
+
+# Take the second offset from a drift slope of -1.2 uV a cycle per ps, the middle of the corners' -0.9 to -1.5.
+# After a drift within 50 uV the secant has always landed within the tolerance, so that run is recorded in full.
+DRIFT_SLOPE = -1.2e-6 / 1e-12
+NEAR_DRIFT = 50e-6
+
+# The two chains share nothing until the figures, so they run side by side, one ngspice process each. Each
+# keeps its runs in a folder of its own, because every run rewrites the folder's start-up file.
+CHAINS = 2
+
 # held loop with the running ring, started from the capacitor's offset
-RING_SECOND_OFFSET = 5e-12
 RING_KINDS = ("regulator", "ring", "buffer", "sg13g2_inv_1")
 
 
@@ -181,18 +198,22 @@ class HeldLoop:
         self.bench, self.code, self.v_lock, self.c_ring, self.tag = bench, code, v_lock, c_ring, tag
         self.band = band
         self.runs = 0
+        self.last = None
 
     def record(self, offset, cycles):
         self.runs += 1
         name = f"held{self.tag}_{self.runs}"
         deck = held_deck(self.bench, self.code, self.v_lock, self.c_ring, offset, cycles, f"{name}.txt", self.band)
         spice.run(deck, self.bench.run_dir, name)
-        return measure.read_wrdata(self.bench.run_dir / f"{name}.txt")
+        waves = measure.read_wrdata(self.bench.run_dir / f"{name}.txt")
+        self.last = (offset, cycles, waves)
+        return waves
 
-    def drift(self, offset):
-        waves = self.record(offset, SEARCH_CYCLES)
+    def drift(self, offset, final=False):
+        """Drift a cycle at this offset, from a run long enough for the ripple when it is expected to be the last."""
+        waves = self.record(offset, RIPPLE_CYCLES if final else SEARCH_CYCLES)
         first = REF_START + SEARCH_SKIP * PERIOD - QUIET_BEFORE_EDGE
-        count = SEARCH_CYCLES - SEARCH_SKIP
+        count = SEARCH_SAMPLES
 
         # Average over the ring's last cycle before each sample, because the running ring kicks VCTRL by about
         # 1 mV at eight times its own frequency and a point sample then reads hundreds of uV a cycle of drift.
@@ -202,8 +223,14 @@ class HeldLoop:
             value = spur.drift_per_cycle(waves["time"], waves["v(VCTRL)"], first, PERIOD, count,
                                          waves["v(PH0)"], self.bench.vdd / 2)
         print(f"held loop {self.tag}: FB {offset * 1e12:+.2f} ps after REF, VCTRL drift "
-              f"{value * 1e6:+.3f} uV a cycle", flush=True)
+              f"{value * 1e6:+.3f} uV a cycle over {self.last[1]} cycles", flush=True)
         return value
+
+    def ripple_waves(self, offset):
+        """The last run when it was at this offset and long enough for the ripple, else a new one."""
+        if self.last is not None and self.last[0] == offset and self.last[1] == RIPPLE_CYCLES:
+            return self.last[2]
+        return self.record(offset, RIPPLE_CYCLES)
 
 
 def band_name(above, below):
@@ -212,11 +239,12 @@ def band_name(above, below):
     return f"from {above / 1e6:.0f} to {below / 1e6:.0f} MHz"
 
 
-def held_ripple(bench, loop, kvco, first, second, n, label):
+def held_ripple(bench, loop, kvco, first, slope, trusted, n, label):
     """Offset search, then the ripple, its sidebands and its largest lines above the harmonics."""
     try:
-        offset, residual, points = spur.null_offset(loop.drift, first, second, SEARCH_STEPS, DRIFT_TOLERANCE)
-        waves = loop.record(offset, RIPPLE_CYCLES)
+        offset, residual, points = spur.null_offset(loop.drift, first, slope, SEARCH_STEPS, DRIFT_TOLERANCE,
+                                                    NEAR_DRIFT, trusted)
+        waves = loop.ripple_waves(offset)
         t, vctrl = waves["time"], waves["v(VCTRL)"]
         start = REF_START + (RIPPLE_CYCLES - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
         amplitudes = spur.harmonic_amplitudes(t, vctrl, F_REF, start, RIPPLE_PERIODS, HARMONICS)
@@ -234,22 +262,20 @@ def held_ripple(bench, loop, kvco, first, second, n, label):
     for (above, below, _), (frequency, amplitude) in zip(LINE_BANDS, lines):
         print(f"divide by {n}{label}: largest line {band_name(above, below)} at {frequency / 1e6:.1f} MHz, "
               f"{amplitude * 1e6:.3f} uV", flush=True)
-    return dict(offset=offset, residual=residual, runs=len(points) + 1, amplitudes=amplitudes, worst=worst,
-                harmonic=harmonic, lines=lines, ring=ring)
+    return dict(offset=offset, residual=residual, runs=loop.runs, slope=spur.drift_slope(points),
+                amplitudes=amplitudes, worst=worst, harmonic=harmonic, lines=lines, ring=ring)
 
 
-def report_held(prefix, held):
-    spice.report(f"{prefix}_offset_ps", held["offset"] * 1e12)
-    spice.report(f"{prefix}_drift_uv", held["residual"] * 1e6)
+def held_figures(prefix, held):
+    figures = [(f"{prefix}_offset_ps", held["offset"] * 1e12), (f"{prefix}_drift_uv", held["residual"] * 1e6)]
     for k, amplitude in enumerate(held["amplitudes"], start=1):
-        spice.report(f"{prefix}_ripple{k}_uv", amplitude * 1e6)
+        figures.append((f"{prefix}_ripple{k}_uv", amplitude * 1e6))
     for (_, _, name), (frequency, amplitude) in zip(LINE_BANDS, held["lines"]):
-        spice.report(f"{prefix}_{name}_mhz", frequency / 1e6)
-        spice.report(f"{prefix}_{name}_uv", amplitude * 1e6)
+        figures += [(f"{prefix}_{name}_mhz", frequency / 1e6), (f"{prefix}_{name}_uv", amplitude * 1e6)]
     if held["ring"] is not None:
-        spice.report(f"{prefix}_freq_mhz", held["ring"] / 1e6)
-    spice.report(f"{prefix}_spur_dbc", held["worst"])
-    spice.report(f"{prefix}_spur_harmonic", held["harmonic"])
+        figures.append((f"{prefix}_freq_mhz", held["ring"] / 1e6))
+    figures += [(f"{prefix}_spur_dbc", held["worst"]), (f"{prefix}_spur_harmonic", held["harmonic"])]
+    return figures
 
 
 def side_by_side(n, capacitor, ring):
@@ -274,6 +300,8 @@ def side_by_side(n, capacitor, ring):
 
 def spur_at(bench, target, n, running_ring=False):
     tag = f"_n{n}"
+    bench = copy.copy(bench)
+    bench.run_dir = bench.run_dir / f"n{n}"
     print(f"divide by {n}: band and lock voltage for {target / 1e6:.0f} MHz", flush=True)
     sample = phases_bench.Sample(bench)
     band, v_lock, found = phases_bench.find_point(sample, target, phases_bench.START_BANDS[bench.corner][target], tag)
@@ -283,29 +311,27 @@ def spur_at(bench, target, n, running_ring=False):
 
     # Null the net charge, then record periodic ripple
     loop = HeldLoop(bench, code, v_lock, c_ring, tag)
-    capacitor = held_ripple(bench, loop, kvco, *FIRST_OFFSETS, n, "")
+    known = NULL_OFFSETS.get(bench.corner, {}).get(n)
+    first = 0.0 if known is None else known
+    capacitor = held_ripple(bench, loop, kvco, first, DRIFT_SLOPE, known is not None, n, "")
 
-    spice.report(f"n{n}_band", band)
-    spice.report(f"n{n}_vlock_v", v_lock)
-    spice.report(f"n{n}_freq_mhz", found / 1e6)
-    spice.report(f"n{n}_kvco_mhz_per_v", kvco / 1e6)
-    spice.report(f"n{n}_gain_count", difference)
-    spice.report(f"n{n}_icp_code", code)
-    spice.report(f"n{n}_vctrl_load_ff", c_ring * 1e15)
-    report_held(f"n{n}", capacitor)
+    figures = [(f"n{n}_band", band), (f"n{n}_vlock_v", v_lock), (f"n{n}_freq_mhz", found / 1e6),
+               (f"n{n}_kvco_mhz_per_v", kvco / 1e6), (f"n{n}_gain_count", difference), (f"n{n}_icp_code", code),
+               (f"n{n}_vctrl_load_ff", c_ring * 1e15)]
+    figures += held_figures(f"n{n}", capacitor)
     if not running_ring:
-        return capacitor["worst"], capacitor["worst"]
+        return capacitor["worst"], capacitor["worst"], figures
 
-    # Same loop with the running ring, from the capacitor's offset
+    # Same loop with the running ring, from the capacitor's offset and slope
     print(f"divide by {n}: held loop with the running ring at band {band}", flush=True)
     before = cpu_minutes()
     ring_loop = HeldLoop(bench, code, v_lock, c_ring, f"{tag}_ring", band)
-    first = capacitor["offset"]
-    ring = held_ripple(bench, ring_loop, kvco, first, first + RING_SECOND_OFFSET, n, " with the ring")
-    report_held(f"n{n}_ring", ring)
-    spice.report(f"n{n}_ring_cpu_minutes", cpu_minutes() - before)
+    slope = capacitor["slope"] or DRIFT_SLOPE
+    ring = held_ripple(bench, ring_loop, kvco, capacitor["offset"], slope, False, n, " with the ring")
+    figures += held_figures(f"n{n}_ring", ring)
+    figures.append((f"n{n}_ring_cpu_minutes", cpu_minutes() - before))
     side_by_side(n, capacitor, ring)
-    return ring["worst"], capacitor["worst"]
+    return ring["worst"], capacitor["worst"], figures
 
 
 def main():
@@ -318,10 +344,19 @@ def main():
     bench = decks.Bench("spur")
     if bench.corner not in phases_bench.START_BANDS:
         raise spice.SimulationError(f"no start band for corner {bench.corner}")
-    results = [spur_at(bench, n * F_REF, n, arguments.running_ring) for n in arguments.divide or DIVIDES]
-    spice.report("ref_spur_dbc", max(worst for worst, _ in results))
+    divides = arguments.divide or DIVIDES
+
+    # Run the chains one at a time with the running ring, whose CPU figure counts one chain's runs
+    chains = 1 if arguments.running_ring else CHAINS
+    with ThreadPoolExecutor(max_workers=chains) as pool:
+        running = [pool.submit(spur_at, bench, n * F_REF, n, arguments.running_ring) for n in divides]
+        results = [chain.result() for chain in running]
+    for _, _, figures in results:
+        for name, value in figures:
+            spice.report(name, value)
+    spice.report("ref_spur_dbc", max(worst for worst, _, _ in results))
     if arguments.running_ring:
-        spice.report("ref_spur_capacitor_dbc", max(worst for _, worst in results))
+        spice.report("ref_spur_capacitor_dbc", max(worst for _, worst, _ in results))
     spice.report("cpu_minutes", cpu_minutes())
 
 

@@ -154,31 +154,45 @@ def reference_spur(kvco, amplitudes, f_ref):
     return sidebands[worst], worst + 1, sidebands
 
 
-def null_offset(drift, first, second, steps, tolerance):
-    """Offset at which drift(offset) crosses zero, by a fixed count of secant steps.
+def null_offset(drift, first, slope, steps, tolerance, near, trusted=False):
+    """Offset at which drift(offset, final) crosses zero, in at most steps calls.
 
-    drift is called once a step. The answer is taken once a drift falls within tolerance, and a search that
-    never gets there fails.
+    The second offset follows from slope, the drift per second of offset, and later ones from the secant. final
+    tells drift that its run is expected to end the search, so that the caller can record that run at full length:
+    the first run when the first offset is trusted, and any run after a drift within near. The answer is taken
+    once a drift falls within tolerance, and a search that never gets there fails.
     """
-    if steps < 2 or tolerance <= 0 or first == second:
-        raise MeasurementError("the offset search needs two distinct starts, two steps and a tolerance")
+    if steps < 2 or tolerance <= 0 or near < tolerance or not (math.isfinite(slope) and slope != 0):
+        raise MeasurementError("the offset search needs a nonzero slope, two steps and a tolerance within near")
     points = []
     offset = first
+    final = trusted
     for step in range(steps):
-        value = drift(offset)
+        value = drift(offset, final)
         if not math.isfinite(value):
             raise MeasurementError(f"drift at offset {offset:.4g} is not a number")
         points.append((offset, value))
         if abs(value) <= tolerance:
             return offset, value, points
+        final = abs(value) <= near
         if step == 0:
-            offset = second
+            offset = offset - value / slope
             continue
         (x1, y1), (x2, y2) = points[-2], points[-1]
         if y1 == y2:
             raise MeasurementError(f"equal drift at offsets {x1:.4g} and {x2:.4g} gives no slope")
         offset = x2 - y2 * (x2 - x1) / (y2 - y1)
     raise MeasurementError(f"drift still {points[-1][1]:.3g} after {steps} offsets, not within {tolerance:.3g}")
+
+
+def drift_slope(points):
+    """Drift per second of offset through the last two points of a search, or None after a single point."""
+    if len(points) < 2:
+        return None
+    (x1, y1), (x2, y2) = points[-2], points[-1]
+    if x1 == x2 or y1 == y2:
+        return None
+    return (y2 - y1) / (x2 - x1)
 
 
 def step_capacitance(t, current, edge, before, after, step_volts):

@@ -98,28 +98,81 @@ def test_repeated_time_points_are_accepted():
     assert spur.harmonic_amplitudes(t, v, F_REF, 0.0, 6, 2)[0] == pytest.approx(1e-3, rel=1e-3)
 
 
-def test_null_offset_finds_the_root():
-    print("secant on a drift line through 12.5 ps")
-    calls = []
-
+def line_drift(root=12.5e-12, slope=-1.1e-6):
+    """Drift in volts a cycle against the offset, nearly a line through root with slope volts per ps."""
     def drift(offset):
-        calls.append(offset)
-        return 1.1e-6 * (offset - 12.5e-12) / 1e-12 + 2e-9 * ((offset - 12.5e-12) / 1e-12) ** 2
+        picoseconds = (offset - root) / 1e-12
+        return slope * picoseconds + 2e-9 * picoseconds ** 2
+    return drift
 
-    offset, residual, points = spur.null_offset(drift, 0.0, 20e-12, 6, 1e-8)
+
+def test_null_offset_finds_the_root():
+    print("slope step and secant on a drift line through 12.5 ps")
+    calls = []
+    line = line_drift()
+
+    def drift(offset, final):
+        calls.append((offset, final))
+        return line(offset)
+
+    offset, residual, points = spur.null_offset(drift, 0.0, -1.5e-6 / 1e-12, 6, 1e-8, 5e-7)
     assert offset == pytest.approx(12.5e-12, abs=0.05e-12)
     assert abs(residual) <= 1e-8
     assert len(points) == len(calls) <= 6
+    assert calls[1][0] == pytest.approx(0.0 - line(0.0) / (-1.5e-6 / 1e-12))
+    assert not calls[0][1]
+
+
+def test_null_offset_marks_the_runs_expected_to_end_it():
+    print("runs after a drift within 0.5 uV are marked final, and a trusted start is final")
+    seen = []
+    line = line_drift()
+
+    def drift(offset, final):
+        seen.append((line(offset), final))
+        return line(offset)
+
+    spur.null_offset(drift, 0.0, -1.0e-6 / 1e-12, 6, 1e-8, 5e-7)
+    for (before, _), (_, final) in zip(seen, seen[1:]):
+        assert final == (abs(before) <= 5e-7)
+    assert seen[-1][1]
+
+    seen.clear()
+    offset, _, points = spur.null_offset(drift, 12.5e-12, -1.0e-6 / 1e-12, 6, 1e-8, 5e-7, trusted=True)
+    assert len(points) == 1 and seen[0][1]
+    assert offset == 12.5e-12
+
+
+def test_null_offset_takes_a_close_start_at_once():
+    print("a start within the tolerance ends the search in one run")
+    offset, residual, points = spur.null_offset(lambda offset, final: 3e-9, 7e-12, -1e6, 6, 1e-8, 5e-7)
+    assert offset == 7e-12 and residual == 3e-9 and len(points) == 1
 
 
 def test_null_offset_fails_without_a_root():
     with pytest.raises(MeasurementError):
-        spur.null_offset(lambda offset: 1e-6 + 1e-12 * math.sin(offset * 1e11), 0.0, 20e-12, 4, 1e-8)
+        spur.null_offset(lambda offset, final: 1e-6 + 1e-12 * math.sin(offset * 1e11), 0.0, -1e6, 4, 1e-8, 5e-7)
 
 
 def test_null_offset_fails_on_a_flat_drift():
     with pytest.raises(MeasurementError):
-        spur.null_offset(lambda offset: 5e-6, 0.0, 20e-12, 6, 1e-8)
+        spur.null_offset(lambda offset, final: 5e-6, 0.0, -1e6, 6, 1e-8, 5e-7)
+
+
+@pytest.mark.parametrize("slope, steps, tolerance, near", [(0.0, 6, 1e-8, 5e-7), (math.nan, 6, 1e-8, 5e-7),
+                                                           (-1e6, 1, 1e-8, 5e-7), (-1e6, 6, 0.0, 5e-7),
+                                                           (-1e6, 6, 1e-8, 1e-9)])
+def test_null_offset_refuses_bad_settings(slope, steps, tolerance, near):
+    print(f"offset search with slope {slope}, {steps} steps, tolerance {tolerance}, near {near}")
+    with pytest.raises(MeasurementError):
+        spur.null_offset(lambda offset, final: 1e-6, 0.0, slope, steps, tolerance, near)
+
+
+def test_drift_slope_through_the_last_two_points():
+    print("slope of the last two search points")
+    assert spur.drift_slope([(0.0, 60e-6), (20e-12, 40e-6), (56e-12, 1e-6)]) == pytest.approx(-39e-6 / 36e-12)
+    assert spur.drift_slope([(0.0, 60e-6)]) is None
+    assert spur.drift_slope([(1e-12, 60e-6), (1e-12, 50e-6)]) is None
 
 
 def test_step_capacitance():
