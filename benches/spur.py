@@ -52,9 +52,10 @@ NULL_OFFSETS = {"typical": {12: 34.33e-12, 8: 38.34e-12}, "slow": {12: 56.84e-12
                 "fast": {12: 27.16e-12, 8: 44.47e-12}}
 
 # Take the second offset from a drift slope of -1.2 uV a cycle per ps, the middle of the corners' -0.9 to -1.5.
-# After a drift within 50 uV the secant has always landed within the tolerance, so that run is recorded in full.
+# After a drift within 100 uV the secant landed within the tolerance in every search so far, with or without
+# the pump fault, so the run that follows is recorded in full.
 DRIFT_SLOPE = -1.2e-6 / 1e-12
-NEAR_DRIFT = 50e-6
+NEAR_DRIFT = 100e-6
 
 # The two chains share nothing until the figures, so they run side by side, one ngspice process each. Each
 # keeps its runs in a folder of its own, because every run rewrites the folder's start-up file.
