@@ -52,7 +52,7 @@ NULL_OFFSETS = {"typical": {12: 34.33e-12, 8: 38.34e-12}, "slow": {12: 56.84e-12
                 "fast": {12: 27.16e-12, 8: 44.47e-12}}
 
 # Take the second offset from a drift slope of -1.2 uV a cycle per ps, the middle of the corners' -0.9 to -1.5.
-# After a drift within 100 uV the secant landed within the tolerance in every search so far, with or without
+# After a drift within 100 uV the secant landed within the tolerance in every search on record, with or without
 # the pump fault, so the run that follows is recorded in full.
 DRIFT_SLOPE = -1.2e-6 / 1e-12
 NEAR_DRIFT = 100e-6
