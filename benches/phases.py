@@ -13,12 +13,18 @@ from strobe import decks, measure, phases, spice  # noqa: E402
 
 TARGETS = ((600e6, ""), (400e6, "_400"))
 
-# bands that this bench found on the extracted ring, two samples at each corner
-START_BANDS = {"typical": {600e6: 20, 400e6: 13}, "slow": {600e6: 23, 400e6: 15}, "fast": {600e6: 16, 400e6: 9}}
+# 600 MHz start bands that this bench found on the extracted ring, two samples at each corner
+START_BANDS = {"typical": 20, "slow": 23, "fast": 16}
 CODES = 32
 BAND_RATIO = 1.045
-KVCO_SHARE = -0.45
 WINDOW_MARGIN = 0.3
+
+# Tuning slope d(ln f)/d(VCTRL) in 1/V at each target, and the 400 MHz point as a band offset and VCTRL shift
+# from the 600 MHz one. Both are medians over the 60 samples of the CI run of commit c7b6662, where the shift
+# spread by 12 mV or less at every corner.
+TUNING_SLOPES = {"typical": {600e6: -0.47, 400e6: -0.45}, "slow": {600e6: -0.53, 400e6: -0.57},
+                 "fast": {600e6: -0.38, 400e6: -0.42}}
+LOW_BAND_OFFSETS = {"typical": (-7, -0.018), "slow": (-8, 0.001), "fast": (-7, -0.097)}
 
 # search runs
 SEARCH_RUNS = 8
@@ -28,10 +34,11 @@ SEARCH_STEPS = 30
 SEARCH_TOLERANCE = 0.004
 BAND_JUMP = 0.08
 
-# measuring run
+# Measuring run. At 100 steps a cycle the spacing and duty of slow sample 1 moved by 0.03 ps and 0.01 % from
+# 200 steps, for 30 % less CPU.
 PRE_ROLL = 2e-9
 MEASURE_CYCLES = 4
-MEASURE_STEPS = 200
+MEASURE_STEPS = 100
 MEASURE_TOLERANCE = 0.015
 
 # Core B must sit 45 degrees after core A. Spacing errors from mismatch are a degree or two, while a wrong
@@ -41,6 +48,15 @@ CORE_BOUND = 5.0
 
 PHASE_NODES = " ".join(f"v(PH{k})" for k in range(phases.PHASES))
 CORE_NODES = "v(N0) v(N4) v(N1) v(N5)"
+RING_NODES = {f"n{k}" for k in range(phases.PHASES)}
+
+# ngspice's messages for a transient that found no operating point
+START_FAILURE = re.compile(r"initial timepoint|operating point could not", re.IGNORECASE)
+NODE_LINE = re.compile(r"^\s*([a-z0-9_.]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+class Stalled(spice.SimulationError):
+    """A search run whose ring did not oscillate."""
 
 
 def fingerprint_names(netlist_text):
@@ -62,9 +78,10 @@ def fingerprint_names(netlist_text):
     return tuple(names)
 
 
-def oscillator_deck(bench, band, vctrl, saved, step, stop, data, names):
+def oscillator_deck(bench, band, vctrl, saved, step, stop, data, names, start=""):
     return "\n".join([
         decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}"),
+        start,
         ".control",
         f"save {saved}",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -75,6 +92,32 @@ def oscillator_deck(bench, band, vctrl, saved, step, stop, data, names):
         ".endc",
         ".end",
     ])
+
+
+def operating_deck(bench, band, vctrl, names):
+    """The oscillator's operating point without the ring's start levels, every node printed."""
+    circuit = decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}")
+    circuit = "\n".join(line for line in circuit.splitlines() if not line.lower().startswith(".ic"))
+    return "\n".join([circuit, ".control", "op", "print all", "print " + " ".join(names), ".endc", ".end"])
+
+
+def node_starts(text):
+    """A .nodeset of every circuit node that an operating point printed, the ring's started nodes left out."""
+    values = []
+    for line in text.splitlines():
+        match = NODE_LINE.match(line)
+        if not match:
+            continue
+        node = match.group(1).lower()
+        if node in RING_NODES or node.startswith("n.") or node.startswith("transient_"):
+            continue
+        try:
+            values.append(f"v({node})={float(match.group(2)):.6g}")
+        except ValueError:
+            continue
+    if not values:
+        raise spice.SimulationError("the operating point printed no node")
+    return "\n".join(".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8))
 
 
 def fingerprint(text, names):
@@ -98,18 +141,43 @@ class Sample:
         self.names = fingerprint_names(bench.netlist)
         self.draw = None
         self.count = 0
+        self.starts = {}
 
-    def run(self, band, vctrl, saved, step, stop, name):
-        self.count += 1
-        data = f"{name}.txt"
-        deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, data, self.names)
-        _, text = spice.run(deck, self.bench.run_dir, name)
+    def check_draw(self, text, name):
         draw = fingerprint(text, self.names)
         if self.draw is None:
             self.draw = draw
         elif draw != self.draw:
             raise spice.SimulationError(f"run {name} drew other mismatch than the first run of this sample")
-        return measure.read_wrdata(self.bench.run_dir / data)
+
+    def run(self, band, vctrl, saved, step, stop, name):
+        self.count += 1
+        deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, f"{name}.txt", self.names,
+                               self.starts.get(band, ""))
+        try:
+            _, text = spice.run(deck, self.bench.run_dir, name)
+        except spice.SimulationError as problem:
+            if band in self.starts or not START_FAILURE.search(str(problem)):
+                raise
+
+            # Start again from every node of an operating point solved without the ring's .ic, which at the slow
+            # corner the solver finds where the transient's own start ends in NaN at the bandgap
+            print(f"{name}: no operating point with the ring held, starting band {band} from the free one",
+                  flush=True)
+            self.starts[band] = self.operating_point(band, vctrl, f"{name}_op")
+            name = f"{name}_restart"
+            self.count += 1
+            deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, f"{name}.txt", self.names,
+                                   self.starts[band])
+            _, text = spice.run(deck, self.bench.run_dir, name)
+        self.check_draw(text, name)
+        return measure.read_wrdata(self.bench.run_dir / f"{name}.txt")
+
+    def operating_point(self, band, vctrl, name):
+        self.count += 1
+        _, text = spice.run(operating_deck(self.bench, band, vctrl, self.names), self.bench.run_dir, name)
+        self.check_draw(text, name)
+        return node_starts(text)
 
     def frequency(self, band, vctrl, target, tag):
         step = 1 / (target * SEARCH_STEPS)
@@ -119,31 +187,50 @@ class Sample:
         try:
             value = measure.frequency(waves["time"], waves["v(PH0)"], self.bench.vdd / 2, SEARCH_START)
         except measure.MeasurementError as problem:
-            raise spice.SimulationError(f"band {band} at {vctrl:.4f} V: {problem}") from None
+            raise Stalled(f"band {band} at {vctrl:.4f} V: {problem}") from None
         print(f"search {tag or '_600'}: band {band}, VCTRL {vctrl:.4f} V, {value / 1e6:.2f} MHz", flush=True)
         return value
 
 
-def find_point(sample, target, band, tag):
-    """Band and VCTRL that put PH0 within the search tolerance of target, in a bounded count of short runs."""
+def find_point(sample, target, band, tag, vctrl=None, slope=-0.45):
+    """Band and VCTRL that put PH0 within the search tolerance of target, in a bounded count of short runs.
+
+    slope is the expected d(ln f)/d(VCTRL) in 1/V, replaced by the measured one once two runs share a band.
+    """
     vdd = sample.bench.vdd
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    vctrl = vdd / 2
+    vctrl = vdd / 2 if vctrl is None or not low <= vctrl <= high else vctrl
     points = []
     for _ in range(SEARCH_RUNS):
-        value = sample.frequency(band, vctrl, target, tag)
+        # Move up a band when the ring does not start, as at low VREG in the fast corner
+        try:
+            value = sample.frequency(band, vctrl, target, tag)
+        except Stalled as problem:
+            if band + 1 >= CODES:
+                raise
+            print(f"search {tag or '_600'}: {problem}, trying band {band + 1}", flush=True)
+            band += 1
+            points = []
+            continue
         if abs(value / target - 1) < SEARCH_TOLERANCE:
             return band, vctrl, value
 
-        # jump bands first when the middle of the window is far off
+        # Jump bands first when the first level is far off, to the level that the slope predicts there
         if not points and abs(math.log(target / value)) > BAND_JUMP:
-            band = min(CODES - 1, max(0, band + phases.band_step(value, target, BAND_RATIO)))
+            step = phases.band_step(value, target, BAND_RATIO)
+            step = min(CODES - 1, max(0, band + step)) - band
+            following = vctrl + (math.log(target / value) - step * math.log(BAND_RATIO)) / slope
+            band += step
+            vctrl = following if low <= following <= high else vdd / 2
             continue
         points.append((vctrl, value))
         if len(points) == 1:
-            following = vctrl + (target - value) / (KVCO_SHARE * value)
+            following = vctrl + math.log(target / value) / slope
         else:
+            (v1, f1), (v2, f2) = points[-2:]
             following = phases.secant(points[-2], points[-1], target)
+            if f1 > 0 and f2 > 0 and math.log(f2 / f1) / (v2 - v1) < 0:
+                slope = math.log(f2 / f1) / (v2 - v1)
 
         # Frequency falls as VCTRL rises, so a level under the window needs the next band up
         if following < low or following > high:
@@ -151,7 +238,8 @@ def find_point(sample, target, band, tag):
             if not 0 <= band + step < CODES:
                 raise spice.SimulationError(f"{target / 1e6:.0f} MHz lies outside the bands at VCTRL {following:.3f} V")
             band += step
-            vctrl = vdd / 2
+            following -= step * math.log(BAND_RATIO) / slope
+            vctrl = following if low <= following <= high else vdd / 2
             points = []
         else:
             vctrl = following
@@ -202,10 +290,16 @@ def main():
     if bench.corner not in START_BANDS:
         raise spice.SimulationError(f"no start band for corner {bench.corner}")
     sample = Sample(bench)
+    band, vctrl = START_BANDS[bench.corner], None
     for target, tag in TARGETS:
         print(f"phases at {target / 1e6:.0f} MHz: ring, eight buffers with phase loads, regulator", flush=True)
-        band, vctrl, _ = find_point(sample, target, START_BANDS[bench.corner][target], tag)
+        slope = TUNING_SLOPES[bench.corner][target]
+        band, vctrl, _ = find_point(sample, target, band, tag, vctrl, slope)
         measure_point(sample, band, vctrl, target, tag)
+
+        # Start 400 MHz from the 600 MHz point
+        offset, shift = LOW_BAND_OFFSETS[bench.corner]
+        band, vctrl = max(0, band + offset), vctrl + shift
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.report("runs", sample.count)
     spice.report("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)

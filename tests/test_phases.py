@@ -223,13 +223,13 @@ def test_search_finds_the_band_and_level(start):
 
 
 def test_search_steps_the_band_when_the_level_leaves_the_window():
-    # With a weak gain of -0.1 f per volt, band 21 needs VCTRL past VDD - 0.3 V, so band 20 follows at mid-window
+    # With a weak gain of -0.1 f per volt, band 21 needs VCTRL past VDD - 0.3 V, so band 20 follows near 0.6 V
     sample = FakeSample(gain=-0.1)
-    band, vctrl, _ = bench.find_point(sample, 600e6, 21, "")
+    band, vctrl, value = bench.find_point(sample, 600e6, 21, "")
     print("runs:", ", ".join(f"band {b} at {v:.3f} V" for b, v in sample.calls))
     assert sample.calls[0] == (21, 0.6)
-    assert (20, 0.6) in sample.calls
-    assert band == 20 and vctrl == pytest.approx(0.6)
+    assert band == 20 and vctrl == pytest.approx(0.6, abs=0.01)
+    assert abs(value / 600e6 - 1) < bench.SEARCH_TOLERANCE
 
 
 def test_search_steps_the_band_up_when_the_level_falls_under_the_window():
@@ -268,3 +268,89 @@ def test_fingerprint_read_and_missing():
         bench.fingerprint(text.splitlines()[0], names)
     with pytest.raises(ValueError):
         bench.fingerprint(text.replace("1.5e-03", "garbled"), names)
+
+
+class StallingSample(FakeSample):
+    """A ring that does not start under band 19."""
+
+    def frequency(self, band, vctrl, target, tag):
+        if band < 19:
+            self.calls.append((band, vctrl))
+            raise bench.Stalled(f"band {band} at {vctrl:.4f} V: 1 rising crossings")
+        return super().frequency(band, vctrl, target, tag)
+
+
+def test_search_from_a_near_point_takes_one_run():
+    sample = FakeSample()
+    band, vctrl, _ = bench.find_point(sample, 600e6, 20, "", 0.601, -0.45)
+    print(f"band {band}, {vctrl:.4f} V in {len(sample.calls)} runs")
+    assert len(sample.calls) == 1 and band == 20
+
+
+def test_search_moves_up_a_band_when_the_ring_stalls():
+    sample = StallingSample()
+    band, vctrl, value = bench.find_point(sample, 600e6, 17, "")
+    print("runs:", ", ".join(f"band {b} at {v:.3f} V" for b, v in sample.calls))
+    assert sample.calls[:2] == [(17, 0.6), (18, 0.6)]
+    assert band >= 19 and abs(value / 600e6 - 1) < bench.SEARCH_TOLERANCE
+
+
+def test_search_level_outside_the_window_starts_mid_window():
+    sample = FakeSample()
+    bench.find_point(sample, 600e6, 20, "", 0.1, -0.45)
+    assert sample.calls[0] == (20, 0.6)
+
+
+OPERATING_POINT = """b0 = 1.140000e+00
+xbandgap.gate = 5.104490e-01
+vbg = 6.130070e-01
+n0 = 4.0e-01
+n.xring.x72.nr1 = 1.0e-01
+vdd#branch = -2.6e-03
+@n.xbuffer0.xmt.nsg13_lv_pmos[delvto] = 1.5e-03
+"""
+
+
+def test_node_starts_leave_out_the_ring_and_branches():
+    text = bench.node_starts(OPERATING_POINT)
+    print(text)
+    assert text.startswith(".nodeset ")
+    assert "v(xbandgap.gate)=0.510449" in text and "v(vbg)=0.613007" in text and "v(b0)=1.14" in text
+    assert "n0" not in text and "branch" not in text and "n.xring" not in text and "delvto" not in text
+    with pytest.raises(spice.SimulationError, match="no node"):
+        bench.node_starts("vdd#branch = 1\n")
+
+
+def test_failed_start_runs_again_from_the_free_operating_point(monkeypatch, tmp_path):
+    class Bench:
+        netlist = BUFFER
+        run_dir = tmp_path
+        vdd = 1.14
+
+    names = bench.fingerprint_names(BUFFER)
+    draw = "\n".join(f"{name} = 1.5e-03" for name in names)
+    decks_run = []
+
+    def run(deck, run_dir, name):
+        decks_run.append((name, deck))
+        if name == "search_1":
+            raise spice.SimulationError("ngspice search_1 failed (exit 1):\nTimestep too small; initial timepoint")
+        if name.endswith("_op"):
+            return {}, OPERATING_POINT + draw
+        return {}, draw
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench, "oscillator_deck", lambda *args: f"deck {args[-1]}")
+    monkeypatch.setattr(bench, "operating_deck", lambda *args: "op")
+    monkeypatch.setattr(bench.measure, "read_wrdata", lambda path: {"name": path.name})
+    sample = bench.Sample(Bench())
+    sample.count = 1
+    waves = sample.run(23, 0.54, "v(PH0)", 1e-11, 1e-9, "search_1")
+    print("runs:", [name for name, _ in decks_run])
+    assert [name for name, _ in decks_run] == ["search_1", "search_1_op", "search_1_restart"]
+    assert waves == {"name": "search_1_restart.txt"}
+    assert "v(vbg)=0.613007" in decks_run[-1][1]
+
+    # Later runs in that band start from the same operating point
+    sample.run(23, 0.55, "v(PH0)", 1e-11, 1e-9, "search_2")
+    assert "v(vbg)=0.613007" in decks_run[-1][1] and len(decks_run) == 4
