@@ -19,12 +19,16 @@ CODES = 32
 BAND_RATIO = 1.045
 WINDOW_MARGIN = 0.3
 
-# Tuning slope d(ln f)/d(VCTRL) in 1/V at each target, and the 400 MHz point as a band offset and VCTRL shift
-# from the 600 MHz one. Both are medians over the 60 samples of the CI run of commit c7b6662, where the shift
-# spread by 12 mV or less at every corner.
-TUNING_SLOPES = {"typical": {600e6: -0.47, 400e6: -0.45}, "slow": {600e6: -0.53, 400e6: -0.57},
-                 "fast": {600e6: -0.38, 400e6: -0.42}}
+# Tuning slope d(ln f)/d(VCTRL) in 1/V at each target as its value at 0.6 V and its change per volt, and the
+# 400 MHz point as a band offset and VCTRL shift from the 600 MHz one. Both come from the search runs of the
+# 60 samples in the CI run of commit c7b6662: the slope fits left 0.05/V or less, and the shift spread by 12 mV or
+# less at every corner.
+TUNING_SLOPES = {"typical": {600e6: (-0.47, 0.89), 400e6: (-0.48, 1.1)},
+                 "slow": {600e6: (-0.52, 0.09), 400e6: (-0.53, 0.66)},
+                 "fast": {600e6: (-0.41, 0.46), 400e6: (-0.44, 0.35)}}
 LOW_BAND_OFFSETS = {"typical": (-7, -0.018), "slow": (-8, 0.001), "fast": (-7, -0.097)}
+SLOPE_CENTRE = 0.6
+WEAKEST_SLOPE = -0.1
 
 # search runs
 SEARCH_RUNS = 8
@@ -50,8 +54,7 @@ PHASE_NODES = " ".join(f"v(PH{k})" for k in range(phases.PHASES))
 CORE_NODES = "v(N0) v(N4) v(N1) v(N5)"
 RING_NODES = {f"n{k}" for k in range(phases.PHASES)}
 
-# ngspice's messages for a transient that found no operating point
-START_FAILURE = re.compile(r"initial timepoint|operating point could not", re.IGNORECASE)
+PSEUDO_TRANSIENT = re.compile(r"transient op started", re.IGNORECASE)
 NODE_LINE = re.compile(r"^\s*([a-z0-9_.]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -151,31 +154,25 @@ class Sample:
             raise spice.SimulationError(f"run {name} drew other mismatch than the first run of this sample")
 
     def run(self, band, vctrl, saved, step, stop, name):
+        # Start each band from every node of its operating point without the ring's .ic. With the ring held, the
+        # solver's own start ended in NaN at the bandgap (slow corner) or in a pseudo-transient whose end state
+        # ran the ring in another mode (fast corner).
+        if band not in self.starts:
+            self.starts[band] = self.operating_point(band, vctrl, f"{name}_op")
         self.count += 1
         deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, f"{name}.txt", self.names,
-                               self.starts.get(band, ""))
-        try:
-            _, text = spice.run(deck, self.bench.run_dir, name)
-        except spice.SimulationError as problem:
-            if band in self.starts or not START_FAILURE.search(str(problem)):
-                raise
-
-            # Start again from every node of an operating point solved without the ring's .ic, which at the slow
-            # corner the solver finds where the transient's own start ends in NaN at the bandgap
-            print(f"{name}: no operating point with the ring held, starting band {band} from the free one",
-                  flush=True)
-            self.starts[band] = self.operating_point(band, vctrl, f"{name}_op")
-            name = f"{name}_restart"
-            self.count += 1
-            deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, f"{name}.txt", self.names,
-                                   self.starts[band])
-            _, text = spice.run(deck, self.bench.run_dir, name)
+                               self.starts[band])
+        _, text = spice.run(deck, self.bench.run_dir, name)
+        if PSEUDO_TRANSIENT.search(text):
+            raise spice.SimulationError(f"ngspice {name} found its operating point only by a pseudo-transient")
         self.check_draw(text, name)
         return measure.read_wrdata(self.bench.run_dir / f"{name}.txt")
 
     def operating_point(self, band, vctrl, name):
         self.count += 1
         _, text = spice.run(operating_deck(self.bench, band, vctrl, self.names), self.bench.run_dir, name)
+        if PSEUDO_TRANSIENT.search(text):
+            raise spice.SimulationError(f"ngspice {name} found the operating point only by a pseudo-transient")
         self.check_draw(text, name)
         return node_starts(text)
 
@@ -192,17 +189,27 @@ class Sample:
         return value
 
 
-def find_point(sample, target, band, tag, vctrl=None, slope=-0.45):
+def level_for(vctrl, ratio, slope):
+    """VCTRL that moves ln f by ratio from vctrl, along a slope (value at the centre, change per volt)."""
+    at_centre, change = slope
+    following = vctrl + ratio / at_centre
+    for _ in range(3):
+        middle = (vctrl + following) / 2
+        following = vctrl + ratio / min(WEAKEST_SLOPE, at_centre + change * (middle - SLOPE_CENTRE))
+    return following
+
+
+def find_point(sample, target, band, tag, vctrl=None, slope=(-0.45, 0.0)):
     """Band and VCTRL that put PH0 within the search tolerance of target, in a bounded count of short runs.
 
-    slope is the expected d(ln f)/d(VCTRL) in 1/V, replaced by the measured one once two runs share a band.
+    slope gives the expected d(ln f)/d(VCTRL) in 1/V, replaced by the measured one once two runs share a band.
     """
     vdd = sample.bench.vdd
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
     vctrl = vdd / 2 if vctrl is None or not low <= vctrl <= high else vctrl
     points = []
     for _ in range(SEARCH_RUNS):
-        # Move up a band when the ring does not start, as at low VREG in the fast corner
+        # Move up a band when the ring does not start
         try:
             value = sample.frequency(band, vctrl, target, tag)
         except Stalled as problem:
@@ -219,18 +226,18 @@ def find_point(sample, target, band, tag, vctrl=None, slope=-0.45):
         if not points and abs(math.log(target / value)) > BAND_JUMP:
             step = phases.band_step(value, target, BAND_RATIO)
             step = min(CODES - 1, max(0, band + step)) - band
-            following = vctrl + (math.log(target / value) - step * math.log(BAND_RATIO)) / slope
+            following = level_for(vctrl, math.log(target / value) - step * math.log(BAND_RATIO), slope)
             band += step
             vctrl = following if low <= following <= high else vdd / 2
             continue
         points.append((vctrl, value))
         if len(points) == 1:
-            following = vctrl + math.log(target / value) / slope
+            following = level_for(vctrl, math.log(target / value), slope)
         else:
             (v1, f1), (v2, f2) = points[-2:]
             following = phases.secant(points[-2], points[-1], target)
-            if f1 > 0 and f2 > 0 and math.log(f2 / f1) / (v2 - v1) < 0:
-                slope = math.log(f2 / f1) / (v2 - v1)
+            if f1 > 0 and f2 > 0 and math.log(f2 / f1) / (v2 - v1) < WEAKEST_SLOPE:
+                slope = (math.log(f2 / f1) / (v2 - v1), 0.0)
 
         # Frequency falls as VCTRL rises, so a level under the window needs the next band up
         if following < low or following > high:
@@ -238,7 +245,7 @@ def find_point(sample, target, band, tag, vctrl=None, slope=-0.45):
             if not 0 <= band + step < CODES:
                 raise spice.SimulationError(f"{target / 1e6:.0f} MHz lies outside the bands at VCTRL {following:.3f} V")
             band += step
-            following -= step * math.log(BAND_RATIO) / slope
+            following = level_for(following, -step * math.log(BAND_RATIO), slope)
             vctrl = following if low <= following <= high else vdd / 2
             points = []
         else:

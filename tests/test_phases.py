@@ -282,7 +282,7 @@ class StallingSample(FakeSample):
 
 def test_search_from_a_near_point_takes_one_run():
     sample = FakeSample()
-    band, vctrl, _ = bench.find_point(sample, 600e6, 20, "", 0.601, -0.45)
+    band, vctrl, _ = bench.find_point(sample, 600e6, 20, "", 0.601, (-0.45, 0.0))
     print(f"band {band}, {vctrl:.4f} V in {len(sample.calls)} runs")
     assert len(sample.calls) == 1 and band == 20
 
@@ -295,9 +295,20 @@ def test_search_moves_up_a_band_when_the_ring_stalls():
     assert band >= 19 and abs(value / 600e6 - 1) < bench.SEARCH_TOLERANCE
 
 
+def test_level_along_a_changing_slope():
+    # ln f = -0.5 (v - 0.6) + 0.5 (v - 0.6)^2 has the slope -0.5 + 1.0 (v - 0.6)
+    def log_frequency(v):
+        return -0.5 * (v - 0.6) + 0.5 * (v - 0.6) ** 2
+
+    following = bench.level_for(0.5, log_frequency(0.4) - log_frequency(0.5), (-0.5, 1.0))
+    print(f"level {following:.5f} V")
+    assert following == pytest.approx(0.4, abs=1e-4)
+    assert bench.level_for(0.6, 0.01, (-0.45, 0.0)) == pytest.approx(0.6 - 0.01 / 0.45)
+
+
 def test_search_level_outside_the_window_starts_mid_window():
     sample = FakeSample()
-    bench.find_point(sample, 600e6, 20, "", 0.1, -0.45)
+    bench.find_point(sample, 600e6, 20, "", 0.1, (-0.45, 0.0))
     assert sample.calls[0] == (20, 0.6)
 
 
@@ -321,7 +332,7 @@ def test_node_starts_leave_out_the_ring_and_branches():
         bench.node_starts("vdd#branch = 1\n")
 
 
-def test_failed_start_runs_again_from_the_free_operating_point(monkeypatch, tmp_path):
+def test_each_band_starts_from_its_free_operating_point(monkeypatch, tmp_path):
     class Bench:
         netlist = BUFFER
         run_dir = tmp_path
@@ -333,10 +344,10 @@ def test_failed_start_runs_again_from_the_free_operating_point(monkeypatch, tmp_
 
     def run(deck, run_dir, name):
         decks_run.append((name, deck))
-        if name == "search_1":
-            raise spice.SimulationError("ngspice search_1 failed (exit 1):\nTimestep too small; initial timepoint")
         if name.endswith("_op"):
             return {}, OPERATING_POINT + draw
+        if name == "search_3":
+            return {}, "Note: Transient op started\n" + draw
         return {}, draw
 
     monkeypatch.setattr(bench.spice, "run", run)
@@ -344,13 +355,15 @@ def test_failed_start_runs_again_from_the_free_operating_point(monkeypatch, tmp_
     monkeypatch.setattr(bench, "operating_deck", lambda *args: "op")
     monkeypatch.setattr(bench.measure, "read_wrdata", lambda path: {"name": path.name})
     sample = bench.Sample(Bench())
-    sample.count = 1
     waves = sample.run(23, 0.54, "v(PH0)", 1e-11, 1e-9, "search_1")
-    print("runs:", [name for name, _ in decks_run])
-    assert [name for name, _ in decks_run] == ["search_1", "search_1_op", "search_1_restart"]
-    assert waves == {"name": "search_1_restart.txt"}
-    assert "v(vbg)=0.613007" in decks_run[-1][1]
-
-    # Later runs in that band start from the same operating point
     sample.run(23, 0.55, "v(PH0)", 1e-11, 1e-9, "search_2")
-    assert "v(vbg)=0.613007" in decks_run[-1][1] and len(decks_run) == 4
+    print("runs:", [name for name, _ in decks_run])
+    assert [name for name, _ in decks_run] == ["search_1_op", "search_1", "search_2"]
+    assert waves == {"name": "search_1.txt"}
+    assert all("v(vbg)=0.613007" in deck for _, deck in decks_run[1:])
+    assert sample.count == 3
+
+    # A start that needed ngspice's pseudo-transient fails the run
+    with pytest.raises(spice.SimulationError, match="pseudo-transient"):
+        sample.run(15, 0.55, "v(PH0)", 1e-11, 1e-9, "search_3")
+    assert [name for name, _ in decks_run][-2:] == ["search_3_op", "search_3"]
