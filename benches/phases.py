@@ -13,8 +13,8 @@ from strobe import decks, measure, phases, spice  # noqa: E402
 
 TARGETS = ((600e6, ""), (400e6, "_400"))
 
-# 600 MHz start bands that this bench found on the extracted ring, two samples at each corner
-START_BANDS = {"typical": 20, "slow": 23, "fast": 16}
+# bands that this bench found on the extracted ring, two samples at each corner
+START_BANDS = {"typical": {600e6: 20, 400e6: 13}, "slow": {600e6: 23, 400e6: 15}, "fast": {600e6: 16, 400e6: 9}}
 CODES = 32
 BAND_RATIO = 1.045
 WINDOW_MARGIN = 0.3
@@ -297,7 +297,7 @@ def main():
     if bench.corner not in START_BANDS:
         raise spice.SimulationError(f"no start band for corner {bench.corner}")
     sample = Sample(bench)
-    band, vctrl = START_BANDS[bench.corner], None
+    band, vctrl = START_BANDS[bench.corner][TARGETS[0][0]], None
     for target, tag in TARGETS:
         print(f"phases at {target / 1e6:.0f} MHz: ring, eight buffers with phase loads, regulator", flush=True)
         slope = TUNING_SLOPES[bench.corner][target]
