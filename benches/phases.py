@@ -30,6 +30,13 @@ LOW_BAND_OFFSETS = {"typical": (-7, -0.018), "slow": (-8, 0.001), "fast": (-7, -
 SLOPE_CENTRE = 0.6
 WEAKEST_SLOPE = -0.1
 
+# Samples whose 600 MHz point left the start band need more than the nominal ratio per band between the two targets'
+# bands: ln f changed by these amounts per band in that CI run.
+LOW_BAND_STEPS = {"typical": 0.063, "slow": 0.055, "fast": 0.067}
+
+# Where the predicted first 400 MHz run at mid-window falls this close to the jump rule's bound, run it instead
+JUMP_DOUBT = 0.015
+
 # search runs
 SEARCH_RUNS = 8
 SEARCH_START = 1.5e-9
@@ -199,6 +206,53 @@ def level_for(vctrl, ratio, slope):
     return following
 
 
+def log_change(start, end, slope):
+    """Change of ln f from VCTRL start to end along a slope (value at the centre, change per volt)."""
+    at_centre, change = slope
+    return (end - start) * min(WEAKEST_SLOPE, at_centre + change * ((start + end) / 2 - SLOPE_CENTRE))
+
+
+def jump_band(band, log_frequency, target, per_band):
+    """Band on which the jump rule settles, from the predicted ln f at mid-window in band.
+
+    The rule moves by whole band steps while mid-window is more than BAND_JUMP off target, as runs started at
+    mid-window in each band would. None when a prediction falls within JUMP_DOUBT of that bound or of a rounding.
+    """
+    for _ in range(CODES):
+        offset = abs(math.log(target) - log_frequency)
+        if abs(offset - BAND_JUMP) < JUMP_DOUBT:
+            return None
+        if offset <= BAND_JUMP:
+            break
+        steps = (math.log(target) - log_frequency) / math.log(BAND_RATIO)
+        if abs(steps - math.floor(steps) - 0.5) < JUMP_DOUBT / per_band:
+            return None
+        following = min(CODES - 1, max(0, band + phases.band_step(math.exp(log_frequency), target, BAND_RATIO)))
+        if following == band:
+            break
+        log_frequency += (following - band) * per_band
+        band = following
+    return band
+
+
+def low_start(corner, band, vctrl, vdd, target):
+    """Start band and VCTRL for target from the 600 MHz point.
+
+    The band is the one that a search from the start band at mid-window would pick. When the prediction cannot tell,
+    the search starts there as before, with no VCTRL given.
+    """
+    offset, shift = LOW_BAND_OFFSETS[corner]
+    slope = TUNING_SLOPES[corner][target]
+    per_band = LOW_BAND_STEPS[corner]
+    guess_band, guess = max(0, band + offset), vctrl + shift
+    start = START_BANDS[corner][target]
+    middle = math.log(target) + log_change(guess, vdd / 2, slope) + (start - guess_band) * per_band
+    chosen = jump_band(start, middle, target, per_band)
+    if chosen is None:
+        return start, None
+    return chosen, level_for(guess, -(chosen - guess_band) * per_band, slope)
+
+
 def find_point(sample, target, band, tag, vctrl=None, slope=(-0.45, 0.0)):
     """Band and VCTRL that put PH0 within the search tolerance of target, in a bounded count of short runs.
 
@@ -226,6 +280,8 @@ def find_point(sample, target, band, tag, vctrl=None, slope=(-0.45, 0.0)):
         if not points and abs(math.log(target / value)) > BAND_JUMP:
             step = phases.band_step(value, target, BAND_RATIO)
             step = min(CODES - 1, max(0, band + step)) - band
+            middle = math.log(value) + step * math.log(BAND_RATIO) + log_change(vctrl, vdd / 2, slope)
+            step = (jump_band(band + step, middle, target, math.log(BAND_RATIO)) or band + step) - band
             following = level_for(vctrl, math.log(target / value) - step * math.log(BAND_RATIO), slope)
             band += step
             vctrl = following if low <= following <= high else vdd / 2
@@ -305,8 +361,8 @@ def main():
         measure_point(sample, band, vctrl, target, tag)
 
         # Start 400 MHz from the 600 MHz point
-        offset, shift = LOW_BAND_OFFSETS[bench.corner]
-        band, vctrl = max(0, band + offset), vctrl + shift
+        if tag == "":
+            band, vctrl = low_start(bench.corner, band, vctrl, bench.vdd, TARGETS[1][0])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.report("runs", sample.count)
     spice.report("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)

@@ -367,3 +367,21 @@ def test_each_band_starts_from_its_free_operating_point(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError, match="pseudo-transient"):
         sample.run(15, 0.55, "v(PH0)", 1e-11, 1e-9, "search_3")
     assert [name for name, _ in decks_run][-2:] == ["search_3_op", "search_3"]
+
+
+def test_jump_band_follows_the_rule_and_doubts_its_bounds():
+    step = math.log(1.045)
+    assert bench.jump_band(15, math.log(400e6 * 1.05), 400e6, step) == 15
+    assert bench.jump_band(15, math.log(400e6 / 1.045 ** 3), 400e6, step) == 18
+    assert bench.jump_band(15, math.log(400e6) + 0.08, 400e6, step) is None
+    assert bench.jump_band(15, math.log(400e6) - 2.5 * step, 400e6, step) is None
+
+
+def test_low_start_from_the_start_band():
+    # A sample whose 600 MHz point sits in the start band starts 400 MHz at the offset band and shifted level
+    band, vctrl = bench.low_start("slow", 23, 0.55, 1.14, 400e6)
+    print(f"400 MHz start: band {band}, {vctrl:.4f} V")
+    assert band == 15 and vctrl == pytest.approx(0.551, abs=1e-3)
+    band, vctrl = bench.low_start("slow", 27, 0.64, 1.14, 400e6)
+    print(f"from band 27: band {band}, {vctrl}")
+    assert vctrl is None or band > 15
