@@ -35,7 +35,7 @@ WEAKEST_SLOPE = -0.1
 LOW_BAND_STEPS = {"typical": 0.063, "slow": 0.055, "fast": 0.067}
 
 # Where the predicted first 400 MHz run at mid-window falls this close to the jump rule's bound, run it instead
-JUMP_DOUBT = 0.015
+JUMP_DOUBT = 0.01
 
 # search runs
 SEARCH_RUNS = 8
