@@ -45,8 +45,9 @@ SEARCH_STEPS = 30
 SEARCH_TOLERANCE = 0.004
 BAND_JUMP = 0.08
 
-# Measuring run. At 100 steps a cycle the spacing and duty of slow sample 1 moved by 0.03 ps and 0.01 % from
-# 200 steps, for 30 % less CPU.
+# Measuring run. From 200 to 100 steps a cycle the 600 MHz spacing and the duties moved by 0.03 ps and 0.01 % at
+# slow sample 1 and by 0.01 ps and 0.03 % at fast sample 7, whose 400 MHz spacing, which no row judges, moved by
+# 0.5 ps. The run takes 30 to 45 % less CPU. At 50 steps the fast 600 MHz spacing moved by 0.5 ps.
 PRE_ROLL = 2e-9
 MEASURE_CYCLES = 4
 MEASURE_STEPS = 100
@@ -61,6 +62,7 @@ PHASE_NODES = " ".join(f"v(PH{k})" for k in range(phases.PHASES))
 CORE_NODES = "v(N0) v(N4) v(N1) v(N5)"
 RING_NODES = {f"n{k}" for k in range(phases.PHASES)}
 
+# ngspice's note for a start found by its pseudo-transient
 PSEUDO_TRANSIENT = re.compile(r"transient op started", re.IGNORECASE)
 NODE_LINE = re.compile(r"^\s*([a-z0-9_.]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
