@@ -223,13 +223,13 @@ def test_search_finds_the_band_and_level(start):
 
 
 def test_search_steps_the_band_when_the_level_leaves_the_window():
-    # With a weak gain of -0.1 f per volt, band 21 needs VCTRL past VDD - 0.3 V, so band 20 follows at mid-window
+    # With a weak gain of -0.1 f per volt, band 21 needs VCTRL past VDD - 0.3 V, so band 20 follows near 0.6 V
     sample = FakeSample(gain=-0.1)
-    band, vctrl, _ = bench.find_point(sample, 600e6, 21, "")
+    band, vctrl, value = bench.find_point(sample, 600e6, 21, "")
     print("runs:", ", ".join(f"band {b} at {v:.3f} V" for b, v in sample.calls))
     assert sample.calls[0] == (21, 0.6)
-    assert (20, 0.6) in sample.calls
-    assert band == 20 and vctrl == pytest.approx(0.6)
+    assert band == 20 and vctrl == pytest.approx(0.6, abs=0.01)
+    assert abs(value / 600e6 - 1) < bench.SEARCH_TOLERANCE
 
 
 def test_search_steps_the_band_up_when_the_level_falls_under_the_window():
@@ -268,3 +268,120 @@ def test_fingerprint_read_and_missing():
         bench.fingerprint(text.splitlines()[0], names)
     with pytest.raises(ValueError):
         bench.fingerprint(text.replace("1.5e-03", "garbled"), names)
+
+
+class StallingSample(FakeSample):
+    """A ring that does not start under band 19."""
+
+    def frequency(self, band, vctrl, target, tag):
+        if band < 19:
+            self.calls.append((band, vctrl))
+            raise bench.Stalled(f"band {band} at {vctrl:.4f} V: 1 rising crossings")
+        return super().frequency(band, vctrl, target, tag)
+
+
+def test_search_from_a_near_point_takes_one_run():
+    sample = FakeSample()
+    band, vctrl, _ = bench.find_point(sample, 600e6, 20, "", 0.601, (-0.45, 0.0))
+    print(f"band {band}, {vctrl:.4f} V in {len(sample.calls)} runs")
+    assert len(sample.calls) == 1 and band == 20
+
+
+def test_search_moves_up_a_band_when_the_ring_stalls():
+    sample = StallingSample()
+    band, vctrl, value = bench.find_point(sample, 600e6, 17, "")
+    print("runs:", ", ".join(f"band {b} at {v:.3f} V" for b, v in sample.calls))
+    assert sample.calls[:2] == [(17, 0.6), (18, 0.6)]
+    assert band >= 19 and abs(value / 600e6 - 1) < bench.SEARCH_TOLERANCE
+
+
+def test_level_along_a_changing_slope():
+    # ln f = -0.5 (v - 0.6) + 0.5 (v - 0.6)^2 has the slope -0.5 + 1.0 (v - 0.6)
+    def log_frequency(v):
+        return -0.5 * (v - 0.6) + 0.5 * (v - 0.6) ** 2
+
+    following = bench.level_for(0.5, log_frequency(0.4) - log_frequency(0.5), (-0.5, 1.0))
+    print(f"level {following:.5f} V")
+    assert following == pytest.approx(0.4, abs=1e-4)
+    assert bench.level_for(0.6, 0.01, (-0.45, 0.0)) == pytest.approx(0.6 - 0.01 / 0.45)
+
+
+def test_search_level_outside_the_window_starts_mid_window():
+    sample = FakeSample()
+    bench.find_point(sample, 600e6, 20, "", 0.1, (-0.45, 0.0))
+    assert sample.calls[0] == (20, 0.6)
+
+
+OPERATING_POINT = """b0 = 1.140000e+00
+xbandgap.gate = 5.104490e-01
+vbg = 6.130070e-01
+n0 = 4.0e-01
+n.xring.x72.nr1 = 1.0e-01
+vdd#branch = -2.6e-03
+@n.xbuffer0.xmt.nsg13_lv_pmos[delvto] = 1.5e-03
+"""
+
+
+def test_node_starts_leave_out_the_ring_and_branches():
+    text = bench.node_starts(OPERATING_POINT)
+    print(text)
+    assert text.startswith(".nodeset ")
+    assert "v(xbandgap.gate)=0.510449" in text and "v(vbg)=0.613007" in text and "v(b0)=1.14" in text
+    assert "n0" not in text and "branch" not in text and "n.xring" not in text and "delvto" not in text
+    with pytest.raises(spice.SimulationError, match="no node"):
+        bench.node_starts("vdd#branch = 1\n")
+
+
+def test_each_band_starts_from_its_free_operating_point(monkeypatch, tmp_path):
+    class Bench:
+        netlist = BUFFER
+        run_dir = tmp_path
+        vdd = 1.14
+
+    names = bench.fingerprint_names(BUFFER)
+    draw = "\n".join(f"{name} = 1.5e-03" for name in names)
+    decks_run = []
+
+    def run(deck, run_dir, name):
+        decks_run.append((name, deck))
+        if name.endswith("_op"):
+            return {}, OPERATING_POINT + draw
+        if name == "search_3":
+            return {}, "Note: Transient op started\n" + draw
+        return {}, draw
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench, "oscillator_deck", lambda *args: f"deck {args[-1]}")
+    monkeypatch.setattr(bench, "operating_deck", lambda *args: "op")
+    monkeypatch.setattr(bench.measure, "read_wrdata", lambda path: {"name": path.name})
+    sample = bench.Sample(Bench())
+    waves = sample.run(23, 0.54, "v(PH0)", 1e-11, 1e-9, "search_1")
+    sample.run(23, 0.55, "v(PH0)", 1e-11, 1e-9, "search_2")
+    print("runs:", [name for name, _ in decks_run])
+    assert [name for name, _ in decks_run] == ["search_1_op", "search_1", "search_2"]
+    assert waves == {"name": "search_1.txt"}
+    assert all("v(vbg)=0.613007" in deck for _, deck in decks_run[1:])
+    assert sample.count == 3
+
+    # A start that needed ngspice's pseudo-transient fails the run
+    with pytest.raises(spice.SimulationError, match="pseudo-transient"):
+        sample.run(15, 0.55, "v(PH0)", 1e-11, 1e-9, "search_3")
+    assert [name for name, _ in decks_run][-2:] == ["search_3_op", "search_3"]
+
+
+def test_jump_band_follows_the_rule_and_doubts_its_bounds():
+    step = math.log(1.045)
+    assert bench.jump_band(15, math.log(400e6 * 1.05), 400e6, step) == 15
+    assert bench.jump_band(15, math.log(400e6 / 1.045 ** 3), 400e6, step) == 18
+    assert bench.jump_band(15, math.log(400e6) + 0.08, 400e6, step) is None
+    assert bench.jump_band(15, math.log(400e6) - 2.5 * step, 400e6, step) is None
+
+
+def test_low_start_from_the_start_band():
+    # A sample whose 600 MHz point sits in the start band starts 400 MHz at the offset band and shifted level
+    band, vctrl = bench.low_start("slow", 23, 0.55, 1.14, 400e6)
+    print(f"400 MHz start: band {band}, {vctrl:.4f} V")
+    assert band == 15 and vctrl == pytest.approx(0.551, abs=1e-3)
+    band, vctrl = bench.low_start("slow", 27, 0.64, 1.14, 400e6)
+    print(f"from band 27: band {band}, {vctrl}")
+    assert vctrl is None or band > 15
