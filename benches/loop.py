@@ -7,6 +7,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -43,9 +44,12 @@ DRIFT_WINDOW = 100e-9
 STATE_WINDOW = 20e-9
 SWEEP_POINTS = 7
 NEAR_STEP = 0.05
-POINT_PERIOD = 36e-9
-POINT_WAIT = 8e-9
-POINT_HOLD = 26e-9
+# Read over 4 to 16 ns in place of 8 to 26 ns of each visit, the oscillator records of c7b6662 gave the lock voltage
+# within 0.3 mV and the gain within 0.7% at all three corners (loop bench, schematic), inside the 0.05% scatter
+# that the ring shows between windows anyway.
+POINT_PERIOD = 20e-9
+POINT_WAIT = 4e-9
+POINT_HOLD = 16e-9
 CAP_STEP = 0.05
 CAP_WINDOW = 30e-9
 STOP_MARGIN = 1e-9
@@ -63,6 +67,10 @@ LOOP_SAVED = "v(REF) v(FB) v(VCTRL) v(PH0) i(Vdd) v(xpll.VREG)"
 PRE_ROLL_WINDOW = 40e-9
 PRE_ROLL_VREG_LIMIT = 1e-3
 PRE_ROLL_FREQUENCY_LIMIT = 0.1
+
+# The transistor run gets a folder of its own, because each run rewrites the folder's .spiceinit as it starts
+# and the other ngspice may be reading it at that moment.
+CLOSED_FOLDER = "closed"
 
 
 def parse_arguments():
@@ -177,18 +185,26 @@ def oscillator_drift(t, ph0, vreg, half, settle):
     return 1e3 * (vreg_late - vreg_early), 100 * (f_late - f_early) / f_late, f_late
 
 
-def settled_oscillator(bench, band, v_preset, settle_run=None):
+def first_estimate(bench, band, v_preset, settle_run=None):
+    """Regulator state from the model bench's settling run when that run held this band, else from a start run,
+    and the name of its source."""
+    estimate = reused_estimate(settle_run, band, v_preset)
+    if estimate is not None:
+        return estimate, "the model bench's settling run"
+    return regulator_estimate(bench, band, v_preset), "a start run"
+
+
+def settled_oscillator(bench, band, v_preset, settle_run=None, start=None):
     """Tuning curve, VCTRL capacitance and the regulator's running state, all at the settled preset level.
 
-    The regulator starts from the model bench's settling run when that run held this band, and from a start
-    run of its own otherwise or when the drift check fails on the reused state.
+    The regulator starts from start, an estimate and its source as first_estimate gives them, or from
+    first_estimate itself, and from a start run of its own when the drift check fails on a reused state.
     """
     vdd = bench.vdd
     levels = tuning_levels(vdd, v_preset)
     settle = REGULATOR_SETTLE
     half = vdd / 2
-    estimate = reused_estimate(settle_run, band, v_preset)
-    source = "the model bench's settling run"
+    estimate, source = start or first_estimate(bench, band, v_preset, settle_run)
     for _ in range(2):
         if estimate is None:
             estimate = regulator_estimate(bench, band, v_preset)
@@ -552,6 +568,38 @@ def calibrate(bench):
     return {"band": int(chosen["band"]), "icp": int(chosen["icp"]), "parameters": parameters, "settle": settle}
 
 
+def transistor_folder(bench):
+    return bench.run_dir / CLOSED_FOLDER
+
+
+def transistor_deck(bench, band, icp_code, v_preset, regulator):
+    """Transistor loop over ten reference cycles, from the preset level and a regulator state."""
+    initial = {"filter": filter_state(bench.netlist, v_preset), "regulator": regulator_state(regulator),
+               "vreg": regulator["VREG"]}
+    total = PRE_ROLL + 10e-9 + 1.1 / F_REF + TEN_CYCLES / F_REF + CYCLE_TAIL + STOP_MARGIN
+    return loop_deck(bench.header, bench.cells, bench.vdd, band, icp_code, initial, total)
+
+
+def start_transistor_run(pool, bench, band, icp_code, v_preset, estimate, source):
+    """Transistor run in a second ngspice, from the regulator state that also starts the oscillator run.
+
+    The run needs only the band, the pump code, the preset level and the regulator state, so it goes ahead of
+    the oscillator. Its pre-roll is still judged against the oscillator's running state afterwards.
+    """
+    print(f"transistor run: every analog block on transistors, ten reference cycles from the preset level, "
+          f"regulator state extrapolated from {source}, beside the oscillator and settling runs", flush=True)
+    deck = transistor_deck(bench, band, icp_code, v_preset, estimate)
+    return pool.submit(spice.run, deck, transistor_folder(bench), "closed")
+
+
+def transistor_record(bench, found):
+    """Closing time and the transistor run's record over ten reference cycles."""
+    (ref_delay,) = spice.need(found, "ref_delay")
+    stop = ref_delay + TEN_CYCLES / F_REF + CYCLE_TAIL
+    waves, names, times, errors = phase_record(transistor_folder(bench) / "closed.txt", bench.vdd, ref_delay, stop)
+    return ref_delay, waves, names, times, errors
+
+
 def whole_run(bench, calibration, band, icp_code, initial, v_preset, closed_run, started):
     """Every analog block on transistors for the whole settling, outside CI."""
     vdd, run_dir = bench.vdd, bench.run_dir
@@ -610,9 +658,14 @@ def main():
     (v_preset,) = spice.need(found, "preset_level")
     spice.report("vpreset_v", v_preset)
 
+    # start the transistor run beside the oscillator chain
+    start = first_estimate(bench, band, v_preset, calibration["settle"])
+    whole = os.environ.get("LOOP_WHOLE_US")
+    pool = ThreadPoolExecutor(max_workers=1)
+    transistor = None if whole else start_transistor_run(pool, bench, band, icp_code, v_preset, *start)
+
     # tuning curve of the band with the regulator settled at the preset level
-    sweep, frequencies, c_ring, regulator, f_preset = settled_oscillator(bench, band, v_preset,
-                                                                         calibration["settle"])
+    sweep, frequencies, c_ring, regulator, f_preset = settled_oscillator(bench, band, v_preset, start=start)
     v_lock, kvco = lock_point(sweep, frequencies, target)
     spice.report("vlock_v", v_lock)
     spice.report("kvco_mhz_per_v", kvco / 1e6)
@@ -638,9 +691,8 @@ def main():
     initial = {"filter": filter_state(netlist, v_preset), "settling_filter": filter_state(netlist, v_preset, ""),
                "regulator": regulator_state(regulator), "regulator_values": regulator,
                "vreg": regulator["VREG"], "f_preset": f_preset}
-    if os.environ.get("LOOP_WHOLE_US"):
-        whole_run(bench, calibration, band, icp_code, initial, v_preset, float(os.environ["LOOP_WHOLE_US"]) * 1e-6,
-                  started)
+    if whole:
+        whole_run(bench, calibration, band, icp_code, initial, v_preset, float(whole) * 1e-6, started)
         return
 
     # settling run with the oscillator and divider fitted to this corner
@@ -662,14 +714,18 @@ def main():
         problems.append(f"the settling run did not settle: {problem}")
 
     # ten reference cycles with every block on transistors
-    print("transistor run: every analog block on transistors, ten reference cycles from the preset level", flush=True)
-    cycles_span = TEN_CYCLES / F_REF
-    total = PRE_ROLL + 10e-9 + 1.1 / F_REF + cycles_span + CYCLE_TAIL + STOP_MARGIN
-    found, _ = spice.run(loop_deck(header, cells, vdd, band, icp_code, initial, total), run_dir, "closed")
-    (ref_delay,) = spice.need(found, "ref_delay")
-    waves, names, times, errors = phase_record(run_dir / "closed.txt", vdd, ref_delay,
-                                               stop=ref_delay + cycles_span + CYCLE_TAIL)
-    problems += pre_roll_checks(waves, names, vdd, regulator, f_preset)
+    print("transistor run: waiting for its ngspice", flush=True)
+    found, _ = transistor.result()
+    pool.shutdown()
+    ref_delay, waves, names, times, errors = transistor_record(bench, found)
+    early = pre_roll_checks(waves, names, vdd, regulator, f_preset)
+    if early:
+        print(f"{'; '.join(early)}, so the transistor run starts again from the oscillator's running state",
+              flush=True)
+        found, _ = spice.run(transistor_deck(bench, band, icp_code, v_preset, regulator), transistor_folder(bench),
+                             "closed")
+        ref_delay, waves, names, times, errors = transistor_record(bench, found)
+        problems += pre_roll_checks(waves, names, vdd, regulator, f_preset)
     t = waves[names[0]]
     vctrl, clock, supply = (waves[name] for name in names[3:6])
     counts = measure.cycles_between(t, clock, waves[names[2]], vdd / 2, ref_delay)
