@@ -5,7 +5,7 @@ khakistrobe is an eight-phase clock PLL for the strobe timing of a DRAM controll
 
 ## Results
 
-The figures below come from `signoff run` in `.ci/run` on a clean clone of commit c7b6662 (121 minutes on 8
+The figures below come from `signoff run` in `.ci/run` on a clean clone of commit d465357 (48 minutes on 8
 cores, exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only)
 with the other blocks, the bandgap included, on their schematics, although signoff's table labels each row "on the
 schematic". "Model" means the real-number model in Icarus with the parameters that the model bench measured at the
@@ -22,26 +22,30 @@ from the same run.
 | band_overlap | at least 5% | 19.6% | typical | extracted ring | range |
 | jitter | at most 14 ps | 11.98 ps, regulator 11.31 ps, ring 3.25 ps | slow | estimate, extracted ring | jitter |
 | jitter_stretch (goal) | at most 11 ps | 11.98 ps, missed | slow | estimate, extracted ring | jitter |
-| phase_spacing | at most 7 ps | not measured by the row, one sample stopped; 11.4 to 33.4 ps over the other 19 | slow | extracted ring | phases |
-| duty_cycle | 48 to 52% | not measured by the row, one sample and one 400 MHz search stopped; 46.4 to 52.2% over the rest, 36 of 936 outside | every corner | extracted ring | phases |
-| loop_bandwidth | 1 to 4 MHz | 1.32 to 2.31 MHz | every corner and N | model | model |
-| phase_margin | at least 50° | 58.2° | fast | model | model |
-| relock (125 °C) | at most 5 µs | 2.11 µs | fast at 125 °C | model | model |
-| power | at most 20 mW | 3.83 mW | typical | extracted ring | loop |
-| lock | at most 5 µs | 0.84 µs at typical, 0.84 to 1.18 µs | every corner | settling run | loop |
-| model_agreement | at most 20% | 47.0% (31.8 to 47.0) | typical | model and transistors | loop |
-| reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.6 at typical, -61.5 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
+| phase_spacing | at most 7 ps | 33.4 ps, missed (11.4 to 33.4 over 20 samples) | slow | extracted ring | phases |
+| duty_cycle | 48 to 52% | 46.3%, missed (46.3 to 52.2%, 36 of 960 outside) | every corner | extracted ring | phases |
+| loop_bandwidth | 1 to 4 MHz | 1.47 to 2.18 MHz | every corner and N | model | model |
+| phase_margin | at least 50° | 57.6° | fast | model | model |
+| relock (125 °C) | at most 5 µs | 2.09 µs | typical at 125 °C | model | model |
+| power | at most 20 mW | 3.84 mW | typical | extracted ring | loop |
+| lock | at most 5 µs | 0.86 µs at typical, 0.86 to 1.22 µs | every corner | settling run | loop |
+| model_agreement | at most 20% | 41.2%, missed (26.5 to 41.2) | slow | model and transistors | loop |
+| reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.5 at typical, -61.8 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
 | ring_top | at least 600 MHz | 917.4 MHz (1199.3 typical, 1541.2 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 | flow_violations | at most 0 | 0 (routing 0, antenna 0) | slow and fast libraries | routed logic | flow |
 | setup_slack | at least 0 ns | 0.837 ns (6.105 at fast) | slow library | routed logic | flow |
 | hold_slack | at least 0 ns | 0.127 ns (0.200 at slow) | fast library | routed logic | flow |
 
-The rows of signoff/pll.toml took 78 minutes of that run (4698 s), its faults 34 minutes more. The phases
-bench took 1.7 CPU minutes a run (58 runs), the jitter bench 7.9 CPU minutes at the slow corner, the range bench 9.7
-to 11.2 CPU minutes a corner, the spur bench 10.3 to 12.0, the model bench 13.4 to 17.4 a run (six runs), the loop
-bench 29.4 to 45.2 a corner including its own block measurements of 12.0 to 15.4, and the flow 10.5 CPU minutes on
-two threads. Every bench became slower when the bandgap went into its decks. The flow rows are judged at the flow's
-own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
+The rows of signoff/pll.toml took 41 minutes of that run (2454 s), its faults 7 minutes more, and signoff/ring.toml
+ran beside them (its spec 570 s). The benches used 318 CPU minutes in all. The phases bench took 0.65 to 2.3 CPU
+minutes a run (60 runs, 79 in all), the jitter bench 8.2 at the slow corner, the range bench 11.4 to 14.0 a corner,
+the spur bench 4.4 to 6.6, the model bench 6.5 to 7.7 at the three corners, 17.5 and 17.8 at typical and fast at
+125 °C and 0.3 at slow at 125 °C, the loop bench 16.5 to 23.3 a corner (13.0 to 16.8 minutes of wall time with its
+transistor run beside the oscillator runs), and the flow 14.3 CPU minutes on two threads. A deck that another bench
+of the same sign-off run has already simulated with the same inputs is not simulated again: the model bench takes
+the range bench's band table, the loop bench the model bench's block measurements, the slow corner at 125 °C the
+slow corner's runs, and the pump faults every run that the patch does not reach (doc/failures/ci-two-hour-limit.md).
+The flow rows are judged at the flow's own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
 typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source from its slow
 corner, doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png
 the ring's layout and doc/flow_layout.png the routed control logic (`make plots`).
@@ -283,14 +287,14 @@ ring, other blocks schematic (doc/runs/spur-running-ring-typical.txt and -slow.t
 
 | Corner | N | Band | Lock voltage | Kvco | Gain count | Pump code | FB after REF | Ripple at 50 MHz | Spur |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 12 | 20 | 0.585 V | -282 MHz/V | 141 | 5 | 34.3 ps | 466 µV | -57.6 dBc |
-| typical | 8 | 13 | 0.566 V | -190 MHz/V | 148 | 5 | 38.3 ps | 469 µV | -61.0 dBc |
+| typical | 12 | 20 | 0.584 V | -285 MHz/V | 141 | 5 | 34.3 ps | 467 µV | -57.5 dBc |
+| typical | 8 | 13 | 0.564 V | -190 MHz/V | 148 | 5 | 38.3 ps | 470 µV | -61.0 dBc |
 | slow | 12 | 23 | 0.475 V | -277 MHz/V | 139 | 5 | 56.8 ps | 649 µV | -54.9 dBc |
-| slow | 8 | 15 | 0.477 V | -250 MHz/V | 158 | 4 | 57.8 ps | 607 µV | -56.4 dBc |
-| fast | 12 | 16 | 0.630 V | -224 MHz/V | 132 | 5 | 27.2 ps | 373 µV | -61.5 dBc |
-| fast | 8 | 9 | 0.550 V | -174 MHz/V | 133 | 5 | 44.5 ps | 395 µV | -63.3 dBc |
+| slow | 8 | 15 | 0.477 V | -254 MHz/V | 159 | 4 | 57.8 ps | 606 µV | -56.3 dBc |
+| fast | 12 | 16 | 0.640 V | -221 MHz/V | 131 | 5 | 24.7 ps | 369 µV | -61.8 dBc |
+| fast | 8 | 9 | 0.551 V | -170 MHz/V | 132 | 5 | 44.5 ps | 395 µV | -63.5 dBc |
 
-The table comes from the spur bench of the CI run of commit c7b6662, with the extracted ring in the tuning runs and
+The table comes from the spur bench of the CI run of commit d465357, with the extracted ring in the tuning runs and
 the PFD, pump, filter, regulator and bandgap on their schematics. The measured VCTRL load of the ring is 107 to 121 fF.
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient,
@@ -305,14 +309,14 @@ corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and its row must then fail.
-The figures below come from the fault runs of the CI run of commit c7b6662 (extracted ring, the other blocks on their
+The figures below come from the fault runs of the CI run of commit d465357 (extracted ring, the other blocks on their
 schematics).
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | logic_slip_bound.patch | The lock detector takes a move of three counts as a slip, not two | logic_bench |
-| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth (4.58 to 7.35 MHz over corners and N) |
-| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-16.8, -18.6 and -17.1 dBc at typical, slow and fast) |
+| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth (5.03 to 7.54 MHz over corners and N) |
+| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-16.7, -18.6 and -17.3 dBc at typical, slow and fast) |
 | layout_coupler_source.patch | One coupler source drawn to the wrong phase track | lvs of signoff/ring.toml |
 
 ## Bandgap reference
@@ -428,8 +432,8 @@ cycle miss their rows over mismatch. With the buffers held free of mismatch the 
 doc/failures/buffer-offset-redesign.md records the variants tried.
 
 The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that slope changes up to 1.8 times across
-VDD/2. The crossover therefore spreads from 1.32 to 2.31 MHz over corners and N, and the closed-loop -3 dB bandwidth
-from 1.99 to 3.84 MHz (model bench of the CI run of commit c7b6662, at every corner and at 125 °C).
+VDD/2. The crossover therefore spreads from 1.37 to 2.22 MHz over corners and N, and the closed-loop -3 dB bandwidth
+from 2.07 to 3.63 MHz (model bench of the CI run of commit d465357, at every corner and at 125 °C).
 
 Opening the pump's preset switch kicks VCTRL up by about 44 mV within 3 ns, which adds 35 to 131 ps to the error of
 the first cycle after closing. The model does not carry this step.
