@@ -31,3 +31,14 @@ of c7b6662. The range figures stayed the same to the last digit (137.944 and 122
 capacitance read 122.3 fF against 118.1, because the charge step's period now comes from the five-level table, and
 the model's crossover over N = 8 to 12 became 1.54 to 2.18 MHz against 1.32 to 2.12, with the phase margin at
 61.3° or more and relock at 2.03 to 2.11 µs.
+
+The phases bench now takes fewer and shorter search runs (doc/failures/phases-slow-sample-operating-point.md), the spur
+bench starts its offset search where it last nulled the drift and runs its two chains side by side, and the loop
+bench runs its transistor run beside the oscillator chain. The CI run of commit d465357 on a clean clone then took
+48 minutes on 8 cores and 318 CPU minutes, against 121 and 505. The rows of signoff/pll.toml took 41 minutes, its
+faults 7, and signoff/ring.toml ran beside them. Every row met before stayed met, and all 60 phases samples gave
+their figures.
+
+It is still above the 30 minute aim. The phases bench takes 79 CPU minutes over its 60 runs and starts first, the
+model bench takes 17.5 and 17.8 CPU minutes at typical and fast at 125 °C, where nothing is shared, and the loop
+benches start last and run 13 to 17 minutes each.
