@@ -274,14 +274,16 @@ def _key_line(line, base, kit, files):
 def shared_folder(run_dir):
     """Where runs are shared: the sign-off run's output folder, faults included, or None outside signoff.
 
-    signoff gives each bench run OUT/spec/BENCH/CORNER, and each fault OUT/faults/NAME/run as its OUT.
+    signoff gives each bench run OUT/spec/BENCH/CORNER, and each fault OUT/faults/NAME/run as its OUT. A bench may
+    keep some runs in subfolders of its own folder.
     """
     if not os.environ.get("SIGNOFF_DIR"):
         return None
     run_dir = Path(run_dir).resolve()
-    if len(run_dir.parents) < 3 or run_dir.parents[1].name != "spec":
+    depth = next((k for k, parent in enumerate(run_dir.parents) if k >= 1 and parent.name == "spec"), None)
+    if depth is None or depth + 1 >= len(run_dir.parents):
         return None
-    out = run_dir.parents[2]
+    out = run_dir.parents[depth + 1]
     if out.name == "run" and out.parent.parent.name == "faults":
         out = out.parents[2]
     return out / SHARED_FOLDER

@@ -99,7 +99,10 @@ def test_shared_folder_of_the_rows_and_the_faults(tmp_path, kit, monkeypatch):
     fault = bench_folder(tmp_path, "model", fault="pump")
     assert spice.shared_folder(model) == (tmp_path / "pll" / spice.SHARED_FOLDER).resolve()
     assert spice.shared_folder(fault) == (tmp_path / "pll" / spice.SHARED_FOLDER).resolve()
+    assert spice.shared_folder(model / "n12") == (tmp_path / "pll" / spice.SHARED_FOLDER).resolve()
+    assert spice.shared_folder(fault / "n8") == (tmp_path / "pll" / spice.SHARED_FOLDER).resolve()
     assert spice.shared_folder(tmp_path / "elsewhere" / "run") is None
+    assert spice.shared_folder(tmp_path / "spec" / "model") is None
     monkeypatch.delenv("SIGNOFF_DIR")
     assert spice.shared_folder(model) is None
 
