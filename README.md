@@ -271,7 +271,8 @@ largest difference of the two phase-error sequences over the ten cycles, as a sh
 
 signoff/ring.toml has one bench, ring (benches/ring_top.sp): the extracted ring with VREG at VDD - 0.15 V through
 2 Ω, VCTRL at 0.3 V, every phase node loaded by its two buffer inputs, the divider (held in reset) or a dummy on each
-output, and a buf_8 and 50 fF on each output. It counts 20 whole cycles after 100 ns and prints high_mhz.
+output, and a buf_8 and 50 fF on each output. It counts 20 whole cycles after 40 ns of a 70 ns run and prints
+high_mhz.
 
 The spur bench takes each harmonic k of the ripple (peak amplitude A_k, drift removed) as narrowband FM of the ring
 and gives its sideband as 20·log10(|Kvco|·A_k / (2·k·50 MHz)). Each harmonic is a separate line at its own offset
