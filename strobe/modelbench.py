@@ -1,6 +1,7 @@
 """Model bench"""
 
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from strobe import characterise, loopcalc, spice
@@ -8,6 +9,7 @@ from strobe import characterise, loopcalc, spice
 F_REF = 50e6
 DIVIDES = range(8, 13)
 STANDBY_US = 100.0
+BLOCK_RUNS = 4
 
 
 def _cpu_minutes():
@@ -52,15 +54,33 @@ def measure_parameters(bench, levels=None):
     spice.report("c_vctrl_ff", table["c_vctrl"] * 1e15)
     spice.report("c_vctrl_code", table["charge_code"])
 
-    # pump currents and leakage
+    # Start the block runs side by side, the longest first, as each needs only the table
+    first, second = characterise.VREG_CODES
+    fastest = max(max(f for _, f in table["curves"][code]) for code in (first, second))
+    step = table["vreg"][second] - table["vreg"][first]
+    code = table["charge_code"]
+    middle = len(table["levels"]) // 2
+    with ThreadPoolExecutor(max_workers=BLOCK_RUNS) as pool:
+        settling = pool.submit(characterise.regulator_settling, header, cells, vdd, run_dir, code,
+                               table["levels"][middle], table["curves"][code][middle][1])
+        window_run = pool.submit(characterise.lock_window, header, cells, vdd, run_dir, table["c_vctrl"])
+        vreg_run = pool.submit(characterise.vreg_settling, header, cells, vdd, run_dir, fastest, step)
+        pfd_run = pool.submit(characterise.pfd_reset, header, cells, vdd, run_dir)
+        preset_run = pool.submit(lambda: characterise.preset(header, cells, vdd, run_dir, table["c_vctrl"],
+                                                             characterise.charge_node(bench.netlist)))
+        pump_run = pool.submit(characterise.pump_currents, header, cells, vdd, run_dir, probe)
+        leak_run = pool.submit(characterise.leakage, header, cells, vdd, run_dir, probe)
+        filter_run = pool.submit(characterise.filter_network, header, cells, vdd, run_dir, table["c_vctrl"])
+
+    # Report in the order of the blocks, so that the first failure among them is raised as before
     print(f"pump: every code at {probe:.3f} V, then the disabled pump's leakage", flush=True)
-    sink, source = characterise.pump_currents(header, cells, vdd, run_dir, probe)
-    leak = characterise.leakage(header, cells, vdd, run_dir, probe)
+    sink, source = pump_run.result()
+    leak = leak_run.result()
     spice.report("leak_na", leak * 1e9)
 
     # filter network
     print("filter: AC from the pump node with the pump idle and the ring input attached", flush=True)
-    f, transimpedance, elements, error = characterise.filter_network(header, cells, vdd, run_dir, table["c_vctrl"])
+    f, transimpedance, elements, error = filter_run.result()
     spice.report("filter_r1_kohm", elements["r1"] / 1e3)
     spice.report("filter_c1_pf", elements["c1"] * 1e12)
     spice.report("filter_c2_pf", elements["c2"] * 1e12)
@@ -70,23 +90,19 @@ def measure_parameters(bench, levels=None):
 
     # PFD, preset and regulator timing
     print("timing: PFD reset, VCTRL preset, VREG after a band step", flush=True)
-    reset = characterise.pfd_reset(header, cells, vdd, run_dir)
+    reset = pfd_run.result()
     spice.report("pfd_reset_ps", reset * 1e12)
-    presets, preset_tau = characterise.preset(header, cells, vdd, run_dir, table["c_vctrl"],
-                                              characterise.charge_node(bench.netlist))
+    presets, preset_tau = preset_run.result()
     for name, level in zip(("low", "mid", "high"), presets):
         spice.report(f"preset_{name}_v", level)
     spice.report("preset_tau_ns", preset_tau * 1e9)
-    first, second = characterise.VREG_CODES
-    fastest = max(max(f for _, f in table["curves"][code]) for code in (first, second))
-    step = table["vreg"][second] - table["vreg"][first]
-    vreg_tau = characterise.vreg_settling(header, cells, vdd, run_dir, fastest, step)
+    vreg_tau = vreg_run.result()
     spice.report("vreg_tau_ns", vreg_tau * 1e9)
 
     # lock window
     print(f"lock window: FB late and early by {characterise.WINDOW_LADDER[0] * 1e12:.0f} to "
           f"{characterise.WINDOW_LADDER[-1] * 1e12:.0f} ps, PHASE_OK read after each cycle", flush=True)
-    late, early = characterise.lock_window(header, cells, vdd, run_dir, table["c_vctrl"])
+    late, early = window_run.result()
     spice.report("window_late_ps", late * 1e12)
     spice.report("window_early_ps", early * 1e12)
 
@@ -95,12 +111,9 @@ def measure_parameters(bench, levels=None):
     spice.report("window_ps", window * 1e12)
 
     # Scale the table to the settled regulator, measured on the band that the ring input charge used
-    code = table["charge_code"]
-    middle = len(table["levels"]) // 2
     print(f"regulator settling: band {code} held at {table['levels'][middle]:.3f} V for "
           f"{characterise.SETTLE_MARKS[-1] * 1e9:.0f} ns", flush=True)
-    ratio, settled_vreg, early_vreg, settle = characterise.regulator_settling(
-        header, cells, vdd, run_dir, code, table["levels"][middle], table["curves"][code][middle][1])
+    ratio, settled_vreg, early_vreg, settle = settling.result()
     spice.report("settle_correction_pct", 100 * (ratio - 1))
     spice.report("settle_vreg_shift_mv", 1e3 * (settled_vreg - early_vreg))
 

@@ -325,6 +325,11 @@ def _keep(entry, run_dir, name, files, origin):
     os.rename(staging, entry)
 
 
+def _say(line):
+    """Print one line in a single write, so that runs in other threads cannot split it."""
+    print(line + "\n", end="", flush=True)
+
+
 def run(deck_text, run_dir, name):
     """Run one deck in batch mode and return its figures and log.
 
@@ -339,9 +344,9 @@ def run(deck_text, run_dir, name):
     folder = shared_folder(run_dir)
     key = run_key(watched, run_dir) if folder else None
     if key is None:
-        print(f"ngspice {name} in {run_dir}", flush=True)
+        _say(f"ngspice {name} in {run_dir}")
         status, seconds = _simulate(run_dir, deck, log)
-        print(f"ngspice {name}: {seconds:.1f} s CPU", flush=True)
+        _say(f"ngspice {name}: {seconds:.1f} s CPU")
         return judge(name, status, log.read_text(errors="replace"), transients)
     folder.mkdir(parents=True, exist_ok=True)
     files = [item for item in outputs(watched) if "/" not in item]
@@ -350,11 +355,11 @@ def run(deck_text, run_dir, name):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if entry.exists():
             origin = _take(entry, run_dir, name, files)
-            print(f"ngspice {name} in {run_dir}: shared with the identical run {origin}", flush=True)
+            _say(f"ngspice {name} in {run_dir}: shared with the identical run {origin}")
             return judge(name, 0, log.read_text(errors="replace"), transients)
-        print(f"ngspice {name} in {run_dir}", flush=True)
+        _say(f"ngspice {name} in {run_dir}")
         status, seconds = _simulate(run_dir, deck, log)
-        print(f"ngspice {name}: {seconds:.1f} s CPU", flush=True)
+        _say(f"ngspice {name}: {seconds:.1f} s CPU")
         result = judge(name, status, log.read_text(errors="replace"), transients)
         _keep(entry, run_dir, name, files, str(deck))
         return result

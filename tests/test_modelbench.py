@@ -1,6 +1,7 @@
 """Model bench tests"""
 
 import sys
+import threading
 import types
 from pathlib import Path
 
@@ -189,3 +190,79 @@ def test_bench_fails_without_a_lock(monkeypatch, tmp_path, capsys, missing):
     with pytest.raises(spice.SimulationError, match="N = 9: no"):
         run_bench(monkeypatch, tmp_path, runs)
     assert capsys.readouterr().out.count("\nrelock_us = ") == len(modelbench.DIVIDES) - 1
+
+
+# Block runs after the band table
+
+class MeasureBench:
+    corner = "typical"
+    vdd = 1.2
+    netlist = "cells.spice"
+    cells = "cells.spice"
+
+    def __init__(self, run_dir):
+        self.run_dir = Path(run_dir)
+        self.header = self.run_dir / "header.spice"
+        self.header.write_text(".temp 27\n.param vdd=1.2\n")
+
+
+def stand_in_table():
+    levels = [1.2 - 0.3, 0.75, 0.6, 0.45, 0.3]
+    curves = [[(level, 300e6 * 1.06 ** code * (1 + 0.1 * k)) for k, level in enumerate(levels)] for code in range(32)]
+    return {"levels": levels, "curves": curves, "vreg": [0.5 + 0.01 * code for code in range(32)],
+            "tap": [0.25] * 32, "charge_code": 12, "c_vctrl": 122e-15}
+
+
+def stand_in_blocks(monkeypatch, together=4, failures=()):
+    """Block measurements that answer at once, the longest four only when all four run at the same time."""
+    meeting = threading.Barrier(together, timeout=10)
+    answers = {
+        "pump_currents": ([1e-6] * 16, [1e-6] * 16),
+        "leakage": 2e-11,
+        "filter_network": (np.array([1e3, 1e4]), np.array([1e4, 1e3]), ELEMENTS, 0.009),
+        "pfd_reset": 5.7e-10,
+        "preset": ([0.45, 0.6, 0.75], 3.7e-7),
+        "vreg_settling": 5.7e-7,
+        "lock_window": (1e-9, 1e-9),
+        "regulator_settling": (0.985, 0.79, 0.795, {"code": 12}),
+    }
+    longest = ("pfd_reset", "vreg_settling", "lock_window", "regulator_settling")
+
+    def stand_in(name):
+        def measure(*arguments):
+            print(f"stand-in {name}")
+            if name in longest:
+                meeting.wait()
+            if name in failures:
+                raise CharacterisationError(f"{name} failed")
+            return answers[name]
+        return measure
+
+    monkeypatch.setattr(characterise, "band_table", lambda *arguments, **options: stand_in_table())
+    monkeypatch.setattr(characterise, "charge_node", lambda netlist: "xring.vctrl")
+    for name in answers:
+        monkeypatch.setattr(characterise, name, stand_in(name))
+
+
+def test_block_runs_go_side_by_side_and_report_in_order(monkeypatch, tmp_path, capsys):
+    stand_in_blocks(monkeypatch)
+    parameters, _, settle = modelbench.measure_parameters(MeasureBench(tmp_path))
+    out = capsys.readouterr().out
+    names = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
+    assert names == ["c_vctrl_ff", "c_vctrl_code", "leak_na", "filter_r1_kohm", "filter_c1_pf", "filter_c2_pf",
+                     "filter_r3_kohm", "filter_c3_pf", "filter_fit_error_pct", "pfd_reset_ps", "preset_low_v",
+                     "preset_mid_v", "preset_high_v", "preset_tau_ns", "vreg_tau_ns", "window_late_ps",
+                     "window_early_ps", "window_ps", "settle_correction_pct", "settle_vreg_shift_mv"]
+    assert "window_ps = 1570" in out
+    assert parameters["window_s"] == pytest.approx(1.57e-9)
+    assert parameters["bands"][12]["freq"][0] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.3)
+    assert settle == {"code": 12}
+
+
+def test_first_failing_block_in_order_is_raised(monkeypatch, tmp_path, capsys):
+    stand_in_blocks(monkeypatch, failures=("pfd_reset", "regulator_settling"))
+    with pytest.raises(CharacterisationError, match="pfd_reset failed"):
+        modelbench.measure_parameters(MeasureBench(tmp_path))
+    out = capsys.readouterr().out
+    assert "filter_fit_error_pct = 0.9" in out
+    assert "pfd_reset_ps" not in out and "preset_tau_ns" not in out
