@@ -1,5 +1,7 @@
 """Block measurements for the model"""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from strobe import decks, measure, spice
@@ -14,10 +16,18 @@ FIRST_SETTLE_CYCLES = 2
 LEVEL_SETTLE_CYCLES = 0.5
 WINDOW_CYCLES = 1.7
 
-# Code 0 has no neighbours to predict it, so its windows assume the slowest ring and its time step the fastest.
+# First code of a run
+# The frequency grows by 1.042 a code at the least (drift bench, fast, 125 C, 1.14 V, d293281) and by 1.064
+# at the most (range bench, typical, extracted ring, 52324dd), so the bounds grow more slowly and faster.
 FIRST_SLOWEST_HZ = 100e6
 FIRST_FASTEST_HZ = 300e6
+SLOWEST_GROWTH = 1.04
+FASTEST_GROWTH = 1.08
 FIRST_RATIO = 1.04
+
+# Band table runs side by side
+TABLE_RUNS = 4
+WARM_UP_CODES = 1
 
 CHARGE_STEP = 0.05
 CHARGE_CYCLES = 8
@@ -87,19 +97,31 @@ def gain_levels(vdd):
     return [5 * vdd / 8, vdd / 2, 3 * vdd / 8]
 
 
-def _expectation_lines(code, count):
-    """Control lines that predict each level's frequency of one code from the two codes below it."""
+def _expectation_lines(code, count, first=0):
+    """Control lines that predict each level's frequency of one code from the two codes run before it.
+
+    The first code of a run has nothing to predict it, so its windows assume the slowest ring and its time
+    step the fastest, both scaled from code 0 by a conservative growth per code.
+    """
     lines = []
     for k in range(count):
-        if code == 0:
-            lines.append(f"let expect{k} = {FIRST_SLOWEST_HZ:g}")
-        elif code == 1:
-            lines.append(f"let expect{k} = f0_{k}*{FIRST_RATIO}")
+        if code == first:
+            lines.append(f"let expect{k} = {_slowest_hz(code):g}")
+        elif code == first + 1:
+            lines.append(f"let expect{k} = f{code - 1}_{k}*{FIRST_RATIO}")
         else:
             lines.append(f"let expect{k} = f{code - 1}_{k}*f{code - 1}_{k}/f{code - 2}_{k}")
-    fastest = f"{FIRST_FASTEST_HZ:g}" if code == 0 else f"expect{count - 1}"
+    fastest = f"{_fastest_hz(code):g}" if code == first else f"expect{count - 1}"
     lines.append(f"let max_step = 1/({fastest}*{STEPS_PER_CYCLE})")
     return lines
+
+
+def _slowest_hz(code):
+    return FIRST_SLOWEST_HZ * SLOWEST_GROWTH ** code
+
+
+def _fastest_hz(code):
+    return FIRST_FASTEST_HZ * FASTEST_GROWTH ** code
 
 
 def _timeline_lines(levels):
@@ -131,65 +153,45 @@ def _period_lines(name, start, end):
             f"let {name} = 0", "if period > 0", f"let {name} = 1/period", "end"]
 
 
-def _charge_lines(levels, target):
-    """Control lines that step VCTRL by a little at mid-window on the code nearest target."""
-    middle = len(levels) // 2
-    level = levels[middle]
-    lines = ["let charge_code = 0", f"let nearest = abs(f0_{middle} - {target:g})", f"let period = 1/f0_{middle}"]
-    for code in range(1, CODES):
-        lines += [f"if abs(f{code}_{middle} - {target:g}) < nearest",
-                  f"let nearest = abs(f{code}_{middle} - {target:g})", f"let charge_code = {code}",
-                  f"let period = 1/f{code}_{middle}", "end"]
-    lines += ["let code = charge_code"] + decks.control_code("code")
-
-    # Integrate whole cycles on both sides of the step, so the ring's periodic gate current cancels
-    lines += [f"let before = {FIRST_SETTLE_CYCLES}*period",
-              f"let edge = before + {CHARGE_CYCLES}*period",
-              "let edgeb = edge + 50e-12",
-              f"let stop_time = edge + {CHARGE_CYCLES + 2}*period",
-              f"let max_step = period/{STEPS_PER_CYCLE}",
-              f"alter @vforce[pwl] = [ 0 {level:.4f} $&edge {level:.4f} $&edgeb {level + CHARGE_STEP:.4f} ]",
-              "tran $&max_step $&stop_time",
-              "let after = edge + period",
-              "meas tran period_after trig v(PH0) val=$&half rise=1 from=$&after "
-              "targ v(PH0) val=$&half rise=2 from=$&after",
-              f"let after_end = edge + {CHARGE_CYCLES}*period_after",
-              "meas tran charge_before integ i(Vforce) from=$&before to=$&edge",
-              "meas tran charge_after integ i(Vforce) from=$&edge to=$&after_end",
-              f"let c_vctrl = (charge_before - charge_after)/{CHARGE_STEP}",
-              "print charge_code c_vctrl", "destroy all"]
-    return lines
+def table_runs(count=CODES, runs=TABLE_RUNS):
+    """First and stop code of each band table run, the codes shared out as evenly as they divide."""
+    if not 0 < runs <= count:
+        raise CharacterisationError(f"{count} codes do not fill {runs} band table runs")
+    edges = [round(count * index / runs) for index in range(runs + 1)]
+    return list(zip(edges, edges[1:]))
 
 
-def band_table_deck(header, cells, vdd, levels, charge_target=None):
-    """Every band code from its own operating point, VCTRL stepped across the window.
+def band_run_deck(header, cells, vdd, levels, first, stop, warm_up=WARM_UP_CODES):
+    """Band codes first to stop - 1, each from its own operating point, VCTRL stepped across the window.
 
-    Each code's windows are sized in cycles of a frequency predicted from the two codes below it, and
-    its time step is a fixed share of the fastest level's period. With charge_target, the code whose
-    middle level lies nearest that frequency is run once more with a small VCTRL step.
+    Each code's windows are sized in cycles of a frequency predicted from the two codes run before it, and its
+    time step is a fixed share of the fastest level's period. Up to warm_up codes below first are run ahead of
+    it to predict it, and are not printed.
     """
     count = len(levels)
+    start = max(0, first - warm_up)
+    codes = range(start, stop)
     body = [
         decks.oscillator(header, cells, vdd, 0, f"pwl(0 {levels[0]:.4f})"),
         ".control",
-        "save v(PH0) v(VREG) i(Vforce) " + " ".join(f"v(xregulator.tap{code})" for code in range(CODES)),
+        "save v(PH0) v(VREG) i(Vforce) " + " ".join(f"v(xregulator.tap{code})" for code in codes),
         "setplot const",
         f"let vdd_level = {vdd}",
         f"let half = {vdd / 2}",
         "let failures = 0", "let rest = 0", "let clamp = 0", "let code = 0", "let max_step = 0",
-        "let stop_time = 0", "let c_vctrl = 0", "let charge_code = -1", "let period = 0",
+        "let stop_time = 0", "let period = 0",
         *[f"let bit{b} = 0" for b in range(5)],
         *[f"let expect{k} = 0" for k in range(count)],
         *[f"let start{k} = 0" for k in range(count)],
         *[f"let edge{k} = 0" for k in range(1, count)],
         *[f"let edge{k}b = 0" for k in range(1, count)],
-        *[f"let f{code}_{k} = 0" for code in range(CODES) for k in range(count)],
-        *[f"let vreg{code} = 0" for code in range(CODES)],
-        *[f"let tap{code} = 0" for code in range(CODES)],
+        *[f"let f{code}_{k} = 0" for code in codes for k in range(count)],
+        *[f"let vreg{code} = 0" for code in codes],
+        *[f"let tap{code} = 0" for code in codes],
     ]
-    for code in range(CODES):
+    for code in codes:
         body += [f"let code = {code}"] + decks.control_code("code")
-        body += _expectation_lines(code, count) + _timeline_lines(levels)
+        body += _expectation_lines(code, count, start) + _timeline_lines(levels)
         body.append("tran $&max_step $&stop_time")
         for k in range(count):
             body += _period_lines(f"f{code}_{k}", f"start{k}", f"edge{k + 1}" if k + 1 < count else "stop_time")
@@ -202,40 +204,109 @@ def band_table_deck(header, cells, vdd, levels, charge_target=None):
                  f"let vreg{code} = vreg_mean", f"let tap{code} = tap_mean",
                  f"echo code {code}: " + " ".join(f"$&f{code}_{k}" for k in range(count)) + " Hz, VREG $&vreg_mean V",
                  "destroy all"]
-    if charge_target is not None:
-        body += _charge_lines(levels, charge_target)
-    body.append("print failures charge_code c_vctrl")
-    body += [f"print f{code}_{k}" for code in range(CODES) for k in range(count)]
-    body += [f"print vreg{code} tap{code}" for code in range(CODES)]
+    body.append("print failures")
+    body += [f"print f{code}_{k}" for code in range(first, stop) for k in range(count)]
+    body += [f"print vreg{code} tap{code}" for code in range(first, stop)]
     body += [".endc", ".end"]
     return "\n".join(body)
+
+
+def charge_deck(header, cells, vdd, levels, code, frequency):
+    """One band code at the middle level, VCTRL stepped by a little after whole cycles.
+
+    The ring's VCTRL capacitance is the charge that the step moves, less the charge of the periodic gate
+    current, which cancels over whole cycles on both sides of the step.
+    """
+    level = levels[len(levels) // 2]
+    body = [
+        decks.oscillator(header, cells, vdd, 0, f"pwl(0 {levels[0]:.4f})"),
+        ".control",
+        "save v(PH0) i(Vforce)",
+        "setplot const",
+        f"let half = {vdd / 2}",
+        "let rest = 0", "let clamp = 0", "let c_vctrl = 0",
+        *[f"let bit{b} = 0" for b in range(5)],
+        f"let code = {code}",
+        *decks.control_code("code"),
+        f"let period = {1 / frequency:.9e}",
+        f"let before = {FIRST_SETTLE_CYCLES}*period",
+        f"let edge = before + {CHARGE_CYCLES}*period",
+        "let edgeb = edge + 50e-12",
+        f"let stop_time = edge + {CHARGE_CYCLES + 2}*period",
+        f"let max_step = period/{STEPS_PER_CYCLE}",
+        f"alter @vforce[pwl] = [ 0 {level:.4f} $&edge {level:.4f} $&edgeb {level + CHARGE_STEP:.4f} ]",
+        "tran $&max_step $&stop_time",
+        "let after = edge + period",
+        "meas tran period_after trig v(PH0) val=$&half rise=1 from=$&after "
+        "targ v(PH0) val=$&half rise=2 from=$&after",
+        f"let after_end = edge + {CHARGE_CYCLES}*period_after",
+        "meas tran charge_before integ i(Vforce) from=$&before to=$&edge",
+        "meas tran charge_after integ i(Vforce) from=$&edge to=$&after_end",
+        f"let c_vctrl = (charge_before - charge_after)/{CHARGE_STEP}",
+        "print c_vctrl",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body)
+
+
+def join_runs(found_runs, spans, count):
+    """Tuning points, VREG and tap of every code from the printed figures of each run, in code order."""
+    if len(found_runs) != len(spans):
+        raise CharacterisationError(f"{len(found_runs)} band table runs printed, {len(spans)} expected")
+    if sorted(code for first, stop in spans for code in range(first, stop)) != list(range(CODES)):
+        raise CharacterisationError("the band table runs do not cover every code exactly once")
+    frequencies, vregs, taps, failures = {}, {}, {}, 0
+    for found, (first, stop) in zip(found_runs, spans):
+        (failed,) = spice.need(found, "failures")
+        failures += failed
+        for code in range(first, stop):
+            frequencies[code] = spice.need(found, *[f"f{code}_{k}" for k in range(count)])
+            vregs[code], taps[code] = spice.need(found, f"vreg{code}", f"tap{code}")
+    if failures:
+        raise CharacterisationError(f"{int(failures)} band table frequencies were not measured")
+    return [frequencies[code] for code in range(CODES)], [vregs[code] for code in range(CODES)], \
+        [taps[code] for code in range(CODES)]
+
+
+def nearest_code(frequencies, target):
+    """Lowest code whose frequency lies nearest the target."""
+    distances = [abs(frequency - target) for frequency in frequencies]
+    return distances.index(min(distances))
 
 
 def band_table(header, cells, vdd, run_dir, charge_target=None, levels=None):
     """Tuning points, VREG and tap of every band code, and the ring's VCTRL capacitance when asked.
 
-    The levels default to the whole VCTRL window.
+    The levels default to the whole VCTRL window. The codes are run in a few ngspice runs side by side, then
+    the charge step on the code whose middle level lies nearest the charge target.
     """
     levels = window_levels(vdd) if levels is None else list(levels)
     if len(levels) < 3 or any(later >= earlier for earlier, later in zip(levels, levels[1:])):
         raise CharacterisationError("the band table needs three or more VCTRL levels, the slowest first")
-    found, _ = spice.run(band_table_deck(header, cells, vdd, levels, charge_target), run_dir, "band_table")
-    (failures,) = spice.need(found, "failures")
-    curves, vregs, taps = [], [], []
-    for code in range(CODES):
-        curves.append(list(zip(levels, spice.need(found, *[f"f{code}_{k}" for k in range(len(levels))]))))
-        vreg, tap = spice.need(found, f"vreg{code}", f"tap{code}")
-        vregs.append(vreg)
-        taps.append(tap)
-    if failures:
-        raise CharacterisationError(f"{int(failures)} band table frequencies were not measured")
+    spans = table_runs()
+
+    # Run the codes side by side
+    with ThreadPoolExecutor(max_workers=len(spans)) as pool:
+        jobs = [pool.submit(spice.run, band_run_deck(header, cells, vdd, levels, first, stop), run_dir,
+                            f"band_table_{index}") for index, (first, stop) in enumerate(spans)]
+        found_runs = [job.result()[0] for job in jobs]
+    frequencies, vregs, taps = join_runs(found_runs, spans, len(levels))
+    curves = [list(zip(levels, points)) for points in frequencies]
     table = {"levels": levels, "curves": curves, "vreg": vregs, "tap": taps}
-    if charge_target is not None:
-        code, capacitance = spice.need(found, "charge_code", "c_vctrl")
-        if not 10e-15 < capacitance < 5e-12:
-            raise CharacterisationError(f"implausible VCTRL capacitance {capacitance:.3g} F at code {int(code)}")
-        table["charge_code"] = int(round(code))
-        table["c_vctrl"] = capacitance
+    if charge_target is None:
+        return table
+
+    # Step VCTRL on the band nearest the target
+    middle = len(levels) // 2
+    code = nearest_code([points[middle] for points in frequencies], charge_target)
+    found, _ = spice.run(charge_deck(header, cells, vdd, levels, code, frequencies[code][middle]), run_dir,
+                         "band_charge")
+    (capacitance,) = spice.need(found, "c_vctrl")
+    if not 10e-15 < capacitance < 5e-12:
+        raise CharacterisationError(f"implausible VCTRL capacitance {capacitance:.3g} F at code {code}")
+    table["charge_code"] = code
+    table["c_vctrl"] = capacitance
     return table
 
 

@@ -1,5 +1,6 @@
 """Block measurement tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -174,17 +175,6 @@ def test_equivalent_tau_rejects_a_short_record():
 
 # Band table deck
 
-def test_band_table_deck_measures_every_code_and_level():
-    levels = characterise.window_levels(VDD)
-    deck = characterise.band_table_deck("header.spice", "cells.spice", VDD, levels, charge_target=600e6)
-    for code in range(characterise.CODES):
-        for k in range(len(levels)):
-            assert f"print f{code}_{k}" in deck
-        assert f"let vreg{code} = vreg_mean" in deck
-    assert deck.count("tran $&max_step $&stop_time") == characterise.CODES + 1
-    assert "print failures charge_code c_vctrl" in deck
-
-
 def test_band_table_levels_fall_from_the_slowest():
     levels = characterise.window_levels(VDD)
     assert levels == sorted(levels, reverse=True)
@@ -201,20 +191,201 @@ def test_gain_levels_are_the_presets_and_the_middle():
     assert characterise.gain_levels(1.26)[0] == pytest.approx(0.7875)
 
 
-def test_band_table_deck_of_the_gain_levels():
+def test_table_runs_share_out_every_code_once():
+    spans = characterise.table_runs()
+    print(f"band table runs {spans}")
+    assert spans == [(0, 8), (8, 16), (16, 24), (24, 32)]
+    assert characterise.table_runs(32, 3) == [(0, 11), (11, 21), (21, 32)]
+    assert characterise.table_runs(5, 1) == [(0, 5)]
+
+
+@pytest.mark.parametrize("runs", [0, 33])
+def test_table_runs_refuse_a_count_that_does_not_divide(runs):
+    with pytest.raises(CharacterisationError, match="do not fill"):
+        characterise.table_runs(32, runs)
+
+
+def test_band_run_deck_measures_its_codes_at_every_level():
+    levels = characterise.window_levels(VDD)
+    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, levels, 8, 16)
+    for code in range(8, 16):
+        for k in range(len(levels)):
+            assert f"print f{code}_{k}" in deck
+        assert f"print vreg{code} tap{code}" in deck
+    assert "print f7_" not in deck and "print f16_" not in deck and "print vreg7" not in deck
+    assert deck.count("tran $&max_step $&stop_time") == 9
+    assert "print failures" in deck
+
+
+def test_band_run_deck_predicts_its_first_code_from_a_warm_up_code():
     levels = characterise.gain_levels(VDD)
-    deck = characterise.band_table_deck("header.spice", "cells.spice", VDD, levels, charge_target=600e6)
+    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, levels, 8, 16).splitlines()
+    assert deck.index("let code = 7") < deck.index("let code = 8")
+    slowest = characterise.FIRST_SLOWEST_HZ * characterise.SLOWEST_GROWTH ** 7
+    fastest = characterise.FIRST_FASTEST_HZ * characterise.FASTEST_GROWTH ** 7
+    assert f"let expect0 = {slowest:g}" in deck
+    assert f"let max_step = 1/({fastest:g}*{characterise.STEPS_PER_CYCLE})" in deck
+    assert f"let expect2 = f7_2*{characterise.FIRST_RATIO}" in deck
+    assert "let expect2 = f8_2*f8_2/f7_2" in deck
+    assert "let code = 6" not in deck
+
+
+def test_first_band_run_starts_from_code_0_as_the_single_table_did():
+    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, characterise.gain_levels(VDD), 0, 8)
+    lines = deck.splitlines()
+    assert lines.index("let code = 0") < lines.index("let code = 1")
+    assert "let expect0 = 1e+08" in lines
+    assert f"let max_step = 1/(3e+08*{characterise.STEPS_PER_CYCLE})" in lines
+    assert "let expect1 = f0_1*1.04" in lines
+    assert "let expect1 = f1_1*f1_1/f0_1" in lines
+
+
+def test_band_run_deck_of_the_gain_levels():
+    levels = characterise.gain_levels(VDD)
+    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, levels, 24, 32)
     assert "print f31_2" in deck and "f31_3" not in deck
     assert "alter @vforce[pwl] = [ 0 0.7500 $&edge1 0.7500 $&edge1b 0.6000 $&edge2 0.6000 $&edge2b 0.4500 ]" in deck
 
 
-def test_band_table_periods_end_with_their_level():
-    deck = characterise.band_table_deck("header.spice", "cells.spice", VDD, characterise.gain_levels(VDD))
+def test_band_run_periods_end_with_their_level():
+    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, characterise.gain_levels(VDD), 0, 8)
     lines = [line for line in deck.splitlines() if line.startswith("meas tran period trig")]
-    assert len(lines) == characterise.CODES * 3
+    assert len(lines) == 8 * 3
     for k, end in enumerate(("edge1", "edge2", "stop_time")):
         assert f"from=$&start{k} to=$&{end} targ" in lines[k]
         assert lines[k].endswith(f"from=$&start{k} to=$&{end}")
+
+
+def test_charge_deck_steps_the_middle_level_of_its_code():
+    deck = characterise.charge_deck("header.spice", "cells.spice", VDD, characterise.window_levels(VDD), 20, 600e6)
+    lines = deck.splitlines()
+    assert "let code = 20" in lines
+    assert "let period = 1.666666667e-09" in lines
+    assert "alter @vforce[pwl] = [ 0 0.6000 $&edge 0.6000 $&edgeb 0.6500 ]" in lines
+    assert lines.count("tran $&max_step $&stop_time") == 1
+    assert "print c_vctrl" in lines
+
+
+def synthetic_frequency(code, k):
+    return 1e8 * 1.06 ** code * (1 + 0.1 * k)
+
+
+def run_figures(first, stop, count=5, failures=0):
+    found = {"failures": float(failures)}
+    for code in range(first, stop):
+        found.update({f"f{code}_{k}": synthetic_frequency(code, k) for k in range(count)})
+        found[f"vreg{code}"] = 0.5 + 0.01 * code
+        found[f"tap{code}"] = 0.25 + 0.005 * code
+    return found
+
+
+def test_join_runs_puts_the_codes_back_in_order():
+    spans = characterise.table_runs()
+    found = [run_figures(first, stop) for first, stop in spans]
+    frequencies, vregs, taps = characterise.join_runs(list(reversed(found))[::-1], spans, 5)
+    assert len(frequencies) == len(vregs) == len(taps) == characterise.CODES
+    assert frequencies[9][3] == pytest.approx(1e8 * 1.06 ** 9 * 1.3)
+    assert frequencies[31][0] == pytest.approx(1e8 * 1.06 ** 31)
+    assert vregs[17] == pytest.approx(0.67)
+    assert taps[24] == pytest.approx(0.37)
+
+
+def test_failed_level_in_one_run_fails_the_table():
+    spans = characterise.table_runs()
+    found = [run_figures(first, stop, failures=2 if first == 16 else 0) for first, stop in spans]
+    with pytest.raises(CharacterisationError, match="2 band table frequencies were not measured"):
+        characterise.join_runs(found, spans, 5)
+
+
+def test_missing_figure_of_one_run_fails_the_table():
+    spans = characterise.table_runs()
+    found = [run_figures(first, stop) for first, stop in spans]
+    del found[2]["f19_4"]
+    with pytest.raises(spice.SimulationError, match="f19_4"):
+        characterise.join_runs(found, spans, 5)
+
+
+@pytest.mark.parametrize("spans", [[(0, 8), (8, 16), (16, 24)], [(0, 8), (8, 16), (15, 24), (24, 32)]])
+def test_runs_that_miss_or_repeat_a_code_fail(spans):
+    found = [run_figures(first, stop) for first, stop in spans]
+    with pytest.raises(CharacterisationError, match="every code exactly once"):
+        characterise.join_runs(found, spans, 5)
+
+
+def test_join_needs_one_output_for_each_run():
+    spans = characterise.table_runs()
+    with pytest.raises(CharacterisationError, match="3 band table runs printed, 4 expected"):
+        characterise.join_runs([run_figures(first, stop) for first, stop in spans[:3]], spans, 5)
+
+
+def test_nearest_code_takes_the_lower_of_a_tie():
+    assert characterise.nearest_code([100, 200, 300, 400], 260) == 2
+    assert characterise.nearest_code([100, 200, 300, 400], 250) == 1
+
+
+def fake_table_runs(decks, broken=None, capacitance=122e-15):
+    def run(deck_text, run_dir, name):
+        decks[name] = deck_text
+        print(f"fake ngspice {name}")
+        if name == broken:
+            raise spice.SimulationError(f"ngspice {name} failed (exit 1)")
+        if name == "band_charge":
+            return {"c_vctrl": capacitance}, ""
+        first, stop = characterise.table_runs()[int(name.rsplit("_", 1)[1])]
+        return run_figures(first, stop), ""
+    return run
+
+
+def test_band_table_joins_the_runs_and_steps_the_nearest_code(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(spice, "run", fake_table_runs(decks))
+    table = characterise.band_table("header.spice", "cells.spice", VDD, tmp_path, charge_target=600e6)
+    assert sorted(decks) == ["band_charge", "band_table_0", "band_table_1", "band_table_2", "band_table_3"]
+    assert [point[1] for point in table["curves"][5]] == pytest.approx([synthetic_frequency(5, k) for k in range(5)])
+    assert table["levels"] == characterise.window_levels(VDD)
+
+    # 600 MHz lies between code 27 (578 MHz) and code 28 (613 MHz) at the middle level
+    assert table["charge_code"] == 28
+    assert table["c_vctrl"] == pytest.approx(122e-15)
+    assert "let code = 28" in decks["band_charge"].splitlines()
+    assert f"let period = {1 / synthetic_frequency(28, 2):.9e}" in decks["band_charge"].splitlines()
+
+
+def test_band_table_without_a_target_runs_no_charge_step(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(spice, "run", fake_table_runs(decks))
+    table = characterise.band_table("header.spice", "cells.spice", VDD, tmp_path)
+    assert "band_charge" not in decks and "c_vctrl" not in table
+
+
+@pytest.mark.parametrize("broken", ["band_table_2", "band_charge"])
+def test_failed_run_fails_the_band_table(tmp_path, monkeypatch, broken):
+    monkeypatch.setattr(spice, "run", fake_table_runs({}, broken=broken))
+    with pytest.raises(spice.SimulationError, match=f"ngspice {broken} failed"):
+        characterise.band_table("header.spice", "cells.spice", VDD, tmp_path, charge_target=600e6)
+
+
+def test_implausible_capacitance_fails_the_band_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_table_runs({}, capacitance=-3e-15))
+    with pytest.raises(CharacterisationError, match="implausible VCTRL capacitance"):
+        characterise.band_table("header.spice", "cells.spice", VDD, tmp_path, charge_target=600e6)
+
+
+def test_garbled_run_output_fails_the_band_table(tmp_path, monkeypatch):
+    def simulate(run_dir, deck, log):
+        ends = re.findall(r"^print (transient_end_\d+) (transient_stop_\d+)$", deck.read_text(), re.M)
+        log.write_text("".join(f"{end} = 1e-08\n{stop} = 1e-08\n" for end, stop in ends) +
+                       "f0_0 = 1.4e+08x\nfailures = \n")
+        return 0, 0.1
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / spice.KIT / "libs.tech/ngspice").mkdir(parents=True)
+    (tmp_path / spice.KIT / "libs.tech/ngspice/.spiceinit").write_text("* kit\n")
+    (tmp_path / spice.KIT / "libs.ref/sg13g2_stdcell/spice").mkdir(parents=True)
+    (tmp_path / spice.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").write_text("* cells\n")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(spice, "_simulate", simulate)
+    with pytest.raises(spice.SimulationError, match="no value printed for failures"):
+        characterise.band_table("header.spice", "cells.spice", VDD, tmp_path / "run")
 
 
 @pytest.mark.parametrize("levels", [[0.75, 0.6], [0.45, 0.6, 0.75], [0.75, 0.6, 0.6]])
