@@ -166,7 +166,8 @@ def band_run_deck(header, cells, vdd, levels, first, stop, warm_up=WARM_UP_CODES
 
     Each code's windows are sized in cycles of a frequency predicted from the two codes run before it, and its
     time step is a fixed share of the fastest level's period. Up to warm_up codes below first are run ahead of
-    it to predict it, and are not printed.
+    it to predict it, and are not printed. Note that a code predicted otherwise reads its levels on another time
+    grid, so its points can move by a few tenths of a percent (doc/failures/modelbench-table-reading-noise.md).
     """
     count = len(levels)
     start = max(0, first - warm_up)

@@ -23,3 +23,25 @@ bench stays met at the typical and slow corners on the schematic.
 The case stays open. Reading each level over two periods, after a longer settle, would cut the spread, but it costs
 more than the five-level table did. Starting core B 45° after core A, instead of in phase, would shorten the start
 transient of every deck. Neither is tried yet.
+
+The band table now runs as four runs of eight codes side by side, and each run after the first starts from one
+warm-up code. Codes 0 to 7 read exactly as they did in the single session. Codes 8 to 31 are read on a time grid
+that differs by a few tenths of a percent, so their points are drawn afresh from the same spread. At typical 39 of
+their 120 points moved by more than 0.1%, by 0.15% rms and 0.58% at most, and the table is no rougher than before
+(rms second difference 0.24 to 0.42% per level, against 0.25 to 0.32%). The range figures moved as follows (range
+bench, extracted ring, commit f03c305 against the CI run of 52324dd).
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| low_mhz | 0 | 0 | 0 |
+| high_mhz | +0.007% | -0.001% | +0.040% |
+| overlap_pct | +0.39% | -0.50% | -1.01% |
+| band low, high and mid, largest move | 0.58% | 0.37% | 0.91% |
+| Kvco of a band, largest move | 1.7% | 1.4% | 1.3% |
+| c_vctrl | -2.9% | -8.1% | +1.5% |
+
+The VCTRL charge step is the most sensitive. Its windows are whole periods of the band table's middle-level
+frequency, and the charge before the step, which should cancel, is 0.1 to 0.6 fC against a step of about 5 fC. Run
+by hand on code 20 at typical, the charge deck gives 122.3 fF with the single session's 599.339 MHz, exactly the
+single session's figure, and 120.6 fF with 598.052 MHz. The four runs read 598.051 MHz and give 118.7 fF, so a
+change of 1.5 parts per million in the period moves c_vctrl by 1.6%.
