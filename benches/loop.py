@@ -19,7 +19,10 @@ from strobe import decks, loopcalc, measure, spice  # noqa: E402
 F_REF = 50e6
 N_TARGET = 12
 PHASE_STEP = 2e-9
-PRE_ROLL = 100e-9
+# The ring settles within 10 ns of its start, so the pre-roll checks' 40 ns window fits in 50 ns. Over 10 to 50 ns
+# the records of 52324dd gave VREG within 0.15 mV and the ring within 0.061% of the oscillator's settled point at
+# all three corners, as close as over 60 to 100 ns (loop bench, transistor run, extracted ring).
+PRE_ROLL = 50e-9
 # The first reference edge lies a step or two past the pre-roll's last FB edge, so more steps mean FB never ran
 CLOSING_STEPS = 20
 # Cut at 3.0, 3.5 and 4.5 us the typical settling run gave the same 0.820 us lock and a final error within 0.1 ps
@@ -37,9 +40,10 @@ POWER_WINDOW = 100e-9
 
 # tuning curve in the regulator's settled state
 START_RUN = 600e-9
-# From an extrapolated state the regulator moved 0.5 uV and the ring 0.004% between the windows ending at 200 and
-# 300 ns (loop bench, typical corner, schematic), against limits of 100 uV and 0.05%, so 300 ns is held.
-REGULATOR_SETTLE = 300e-9
+# Cut at 280 ns, the oscillator records of 52324dd gave drifts of at most 0.058 mV and 0.025% over the three
+# corners, against limits of 0.1 mV and 0.05% (loop bench, extracted ring). At 240 ns the typical ring's slow
+# wander already exceeded the frequency limit.
+REGULATOR_SETTLE = 280e-9
 DRIFT_WINDOW = 100e-9
 STATE_WINDOW = 20e-9
 SWEEP_POINTS = 7
