@@ -589,8 +589,8 @@ def start_transistor_run(pool, bench, band, icp_code, v_preset, estimate, source
 
     The run needs only the band, the pump code, the preset level and the regulator state, so it goes ahead of
     the oscillator. Its pre-roll is still judged against the oscillator's running state afterwards. From the
-    extrapolated state it stayed within 0.12 mV and 0.06% of that state at the typical and slow corners (loop
-    bench, schematic), against limits of 1 mV and 0.1%.
+    extrapolated state and over the 50 ns pre-roll it stayed within 0.14 mV and 0.06% of that state at all three
+    corners (loop bench on 36e2352, extracted ring), against limits of 1 mV and 0.1%.
     """
     print(f"transistor run: every analog block on transistors, ten reference cycles from the preset level, "
           f"regulator state extrapolated from {source}, beside the oscillator and settling runs", flush=True)

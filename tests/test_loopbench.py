@@ -69,6 +69,27 @@ def test_transistor_run_goes_beside_the_caller(bench, monkeypatch):
     assert calls == [(bench.run_dir / loop.CLOSED_FOLDER, "closed")]
 
 
+def starting_ring(fast_until, stop, excess=0.011):
+    """PH0 of a 600 MHz ring that runs excess fast until fast_until, with VREG steady at 0.7784 V."""
+    import numpy as np
+    t = np.arange(0, stop, 5e-12)
+    frequency = np.where(t < fast_until, 600e6 * (1 + excess), 600e6)
+    phase = np.cumsum(frequency) * 5e-12
+    names = ["time", "v(REF)", "v(FB)", "v(VCTRL)", "v(PH0)", "i(Vdd)", "v(xpll.VREG)"]
+    columns = [t, 0 * t, 0 * t, 0 * t + 0.6, 0.6 + 0.6 * np.sin(2 * np.pi * phase), 0 * t, 0 * t + 0.7784]
+    return dict(zip(names, columns)), names
+
+
+# The transistor run's ring ran 1.0 to 1.4% fast for its first 10 ns in the records of 52324dd.
+@pytest.mark.parametrize("fast_until, problems", [(10e-9, 0), (20e-9, 1)])
+def test_pre_roll_checks_leave_out_the_ring_start(fast_until, problems):
+    waves, names = starting_ring(fast_until, loop.PRE_ROLL + 20e-9)
+    found = loop.pre_roll_checks(waves, names, 1.2, {"VREG": 0.7784}, 600e6)
+    print(f"ring fast until {fast_until * 1e9:.0f} ns, pre-roll of {loop.PRE_ROLL * 1e9:.0f} ns: {found}")
+    assert len(found) == problems
+    assert not found or found[0].startswith("the ring before closing")
+
+
 # Oscillator sweep
 
 def test_oscillator_visits_each_level_once_per_period(bench):
@@ -85,6 +106,17 @@ def test_oscillator_visits_each_level_once_per_period(bench):
     assert loop.POINT_WAIT < loop.POINT_HOLD <= loop.POINT_PERIOD - 50e-12
     assert cap_edge == pytest.approx(loop.REGULATOR_SETTLE + len(levels) * loop.POINT_PERIOD + loop.CAP_WINDOW)
     assert tran_stop(deck) == pytest.approx(cap_edge + loop.CAP_WINDOW + loop.STOP_MARGIN, rel=1e-5)
+
+
+# The oscillator run's ring ran 0.4 to 0.6% fast over its first 20 ns in the records of 52324dd.
+@pytest.mark.parametrize("settle, settled", [(loop.REGULATOR_SETTLE, True), (2 * loop.DRIFT_WINDOW, False)])
+def test_drift_windows_leave_out_the_ring_start(settle, settled):
+    waves, names = starting_ring(20e-9, settle + 1e-9, excess=0.004)
+    t, ph0, vreg = waves["time"], waves["v(PH0)"], waves["v(xpll.VREG)"]
+    vreg_mv, frequency_pct, _ = loop.oscillator_drift(t, ph0, vreg, 0.6, settle)
+    print(f"settle {settle * 1e9:.0f} ns: VREG moved {vreg_mv:.4f} mV, the ring {frequency_pct:.4f} %")
+    assert abs(vreg_mv) < 1e-6
+    assert (abs(frequency_pct) <= loop.FREQUENCY_DRIFT_LIMIT) == settled
 
 
 def test_first_estimate_prefers_the_settling_run(bench, monkeypatch):

@@ -31,3 +31,58 @@ file times of the typical runs (`signoff sim -j 1 signoff/pll.toml loop --corner
 The ten transistor cycles are now the largest part. Their pre-roll could not be cut: the ring ran 0.094% from its
 settled tuning point over the 40 ns window ending at 60 ns, against the check's 0.1%, and 0.023% over the window
 ending at 100 ns.
+
+## Shorter pre-roll and regulator settle
+
+Since the transistor run starts from the regulator state extrapolated from the model bench's settling run, its ring
+settles much sooner than in the runs above. In the transistor records of the whole sign-off run of 52324dd it ran
+1.0 to 1.4% fast over its first 10 ns and then stayed within 0.085% of the oscillator's settled tuning point, so the
+pre-roll checks' 40 ns window fits in a pre-roll of 50 ns. Over 10 to 50 ns those records gave errors within
+0.025 mV and 0.011% of those over 60 to 100 ns, and the pre-roll is now 50 ns. The oscillator records of the same
+run were cut at shorter settles in the same way. At 280 ns the drift check still read at most 0.058 mV and 0.025%,
+against 0.1 mV and 0.05%, while at 240 ns the typical ring's frequency drift (0.054%) already failed. The
+oscillator now settles for 280 ns.
+
+You can compare the loop bench of 36e2352 with that run in the tables below. It was run by hand at each corner from a
+copy of the run's output folder, so the model bench's runs and the preset run were shared and the oscillator,
+settling and transistor runs were simulated, with the extracted ring and every other block on its schematic. Time
+points follow a run's cost closely. CPU seconds are shown as well, but the run of 52324dd shared the machine with
+the whole sign-off, so its seconds are 12 to 28% higher per point.
+
+| Run | Typical, before | Typical, after | Slow, before | Slow, after | Fast, before | Fast, after |
+|---|---|---|---|---|---|---|
+| Transistor run, time points | 8383 | 7171 | 7181 | 6072 | 11161 | 9326 |
+| Transistor run, CPU s | 663 | 443 | 473 | 315 | 850 | 572 |
+| Oscillator run, time points | 13090 | 12602 | 11159 | 10753 | 17190 | 16620 |
+| Oscillator run, CPU s | 335 | 262 | 253 | 179 | 464 | 318 |
+| Settling run, time points | 42760 | 42288 | 41427 | 40909 | 43101 | 42543 |
+| Settling run, CPU s | 236 | 207 | 209 | 190 | 217 | 200 |
+| Bench wall time, min | 17.1 | 8.0 | 11.6 | 6.6 | 16.9 | 9.7 |
+
+The bench's wall times are not comparable, because the run of 52324dd also waited for the model bench's runs. Scaled
+by time points to the machine of that run, the longer branch (the transistor run, or the oscillator, pump, filter
+and settling runs) comes down from 663 to about 567 s at typical, from 473 to about 454 s at slow and from 850 to
+about 710 s at fast. At typical the two branches now lie within 2% of each other, and at slow the oscillator chain
+is the longer one.
+
+| Figure | Typical, before | Typical, after | Slow, before | Slow, after | Fast, before | Fast, after |
+|---|---|---|---|---|---|---|
+| transistor_preroll_vreg_error_mv | -0.061 | -0.072 | -0.118 | -0.132 | -0.032 | -0.046 |
+| transistor_preroll_frequency_error_pct | 0.054 | 0.059 | -0.021 | -0.028 | 0.009 | 0.007 |
+| oscillator_vreg_drift_mv | 0.027 | 0.032 | 0.055 | 0.058 | 0.015 | 0.017 |
+| oscillator_frequency_drift_pct | -0.016 | -0.025 | 0.016 | 0.018 | -0.004 | 0.001 |
+| f_preset_mhz | 587.442 | 587.448 | 586.063 | 586.040 | 595.323 | 595.335 |
+| c_vctrl_ff | 114.9 | 116.1 | 110.7 | 109.2 | 133.6 | 121.4 |
+| transistor_initial_error_ps | 2073.2 | 2076.3 | 2119.1 | 2104.8 | 2037.6 | 2031.7 |
+| transistor_first_correction_ps | -291.0 | -308.0 | -271.9 | -254.6 | -267.6 | -265.0 |
+| transistor_last_error_ps | 1459.3 | 1455.5 | 1582.0 | 1579.4 | 685.5 | 698.4 |
+| transistor_vctrl_move_mv | -93.0 | -92.7 | -99.8 | -99.7 | -48.6 | -49.4 |
+| power_mw | 3.8365 | 3.8364 | 3.4203 | 3.4201 | 4.5654 | 4.5659 |
+| model_error_pct | 35.19 | 34.91 | 41.16 | 41.48 | 26.51 | 27.56 |
+| ten_cycle_difference_pct | 2.93 | 2.75 | 1.27 | 1.48 | 0.90 | 1.12 |
+| lock_us | 0.860 | 0.880 | 1.220 | 1.180 | 0.880 | 0.900 |
+
+The first correction moved by up to 17 ps, because the ring's frequency wanders by a few hundredths of a percent
+over a reference cycle, which is 4 to 12 ps. The lock time moved by one or two reference cycles of 20 ns, which is
+its resolution. The fast corner's VCTRL capacitance moved by 9%. That is the scatter of its reading, because the two
+records give 120 to 137 fF when the 30 ns windows on each side of the step are shortened to 15 to 28 ns.
