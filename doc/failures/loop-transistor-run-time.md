@@ -47,7 +47,10 @@ You can compare the loop bench of 36e2352 with that run in the tables below. It 
 copy of the run's output folder, so the model bench's runs and the preset run were shared and the oscillator,
 settling and transistor runs were simulated, with the extracted ring and every other block on its schematic. Time
 points follow a run's cost closely. CPU seconds are shown as well, but the run of 52324dd shared the machine with
-the whole sign-off, so its seconds are 12 to 28% higher per point.
+the whole sign-off, so its seconds are 12 to 28% higher per point. A full `signoff sim signoff/pll.toml loop
+--corner typical -j 2` on 5d0b882 gave the same figures as the hand run at typical. Its loop part took 7.8 minutes
+from the preset run to the end, with the transistor run and the oscillator chain finishing within 26 s of each other,
+and the whole bench took 22.6 minutes because it made the band table and the model bench's runs itself.
 
 | Run | Typical, before | Typical, after | Slow, before | Slow, after | Fast, before | Fast, after |
 |---|---|---|---|---|---|---|
