@@ -52,6 +52,7 @@ PRE_ROLL = 2e-9
 MEASURE_CYCLES = 4
 MEASURE_STEPS = 100
 MEASURE_TOLERANCE = 0.015
+MEASURE_RUNS = 3
 
 # Core B must sit 45 degrees after core A. Spacing errors from mismatch are a degree or two, while a wrong
 # coupling mode is off by 90 degrees or more.
@@ -148,8 +149,9 @@ def fingerprint(text, names):
 class Sample:
     """One mismatch sample: every run of it must show the same device draw."""
 
-    def __init__(self, bench):
+    def __init__(self, bench, borrow=False):
         self.bench = bench
+        self.borrow = borrow
         self.names = fingerprint_names(bench.netlist)
         self.draw = None
         self.count = 0
@@ -163,14 +165,27 @@ class Sample:
             raise spice.SimulationError(f"run {name} drew other mismatch than the first run of this sample")
 
     def run(self, band, vctrl, saved, step, stop, name):
-        # Start each band from every node of its operating point without the ring's .ic. With the ring held, the
+        # Start from every node of an operating point solved without the ring's .ic. With the ring held, the
         # solver's own start ended in NaN at the bandgap (slow corner) or in a pseudo-transient whose end state
         # ran the ring in another mode (fast corner).
-        if band not in self.starts:
+        if band not in self.starts and not (self.borrow and self.starts):
             self.starts[band] = self.operating_point(band, vctrl, f"{name}_op")
+        if band in self.starts:
+            return self.transient(band, vctrl, saved, step, stop, name, self.starts[band])
+
+        # Borrow the nearest band's start when allowed, and find this band's own only when that fails. The nodes
+        # differ mostly in VREG, and each further band saves an operating-point session.
+        nearest = min(self.starts, key=lambda known: (abs(known - band), known))
+        try:
+            return self.transient(band, vctrl, saved, step, stop, name, self.starts[nearest])
+        except (spice.SimulationError, measure.MeasurementError) as problem:
+            print(f"ngspice {name} from the start of band {nearest}: {problem}", flush=True)
+        self.starts[band] = self.operating_point(band, vctrl, f"{name}_op")
+        return self.transient(band, vctrl, saved, step, stop, name, self.starts[band])
+
+    def transient(self, band, vctrl, saved, step, stop, name, start):
         self.count += 1
-        deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, f"{name}.txt", self.names,
-                               self.starts[band])
+        deck = oscillator_deck(self.bench, band, vctrl, saved, step, stop, f"{name}.txt", self.names, start)
         _, text = spice.run(deck, self.bench.run_dir, name)
         if PSEUDO_TRANSIENT.search(text):
             raise spice.SimulationError(f"ngspice {name} found its operating point only by a pseudo-transient")
@@ -255,10 +270,12 @@ def low_start(corner, band, vctrl, vdd, target):
     return chosen, level_for(guess, -(chosen - guess_band) * per_band, slope)
 
 
-def find_point(sample, target, band, tag, vctrl=None, slope=(-0.45, 0.0)):
+def find_point(sample, target, band, tag, vctrl=None, slope=(-0.45, 0.0), unchecked=False):
     """Band and VCTRL that put PH0 within the search tolerance of target, in a bounded count of short runs.
 
     slope gives the expected d(ln f)/d(VCTRL) in 1/V, replaced by the measured one once two runs share a band.
+    With unchecked set, a level that the slope puts inside the window of the band just run is returned without a
+    run of its own, and with no frequency, for a measuring run to check.
     """
     vdd = sample.bench.vdd
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
@@ -306,18 +323,20 @@ def find_point(sample, target, band, tag, vctrl=None, slope=(-0.45, 0.0)):
             following = level_for(following, -step * math.log(BAND_RATIO), slope)
             vctrl = following if low <= following <= high else vdd / 2
             points = []
+        elif unchecked:
+            return band, following, None
         else:
             vctrl = following
     raise spice.SimulationError(f"no band and VCTRL for {target / 1e6:.0f} MHz within {SEARCH_RUNS} runs")
 
 
-def measure_point(sample, band, vctrl, target, tag):
-    """Spacing, duty cycles, frequency and core phase from one run at 200 steps a cycle."""
+def measuring_run(sample, band, vctrl, target, name):
+    """Spacing, duty cycles, frequency, core phase and VREG from one run at MEASURE_STEPS a cycle."""
     vdd = sample.bench.vdd
     cycle = 1 / target
     stop = PRE_ROLL + (MEASURE_CYCLES + 1.5) * cycle
     saved = f"{PHASE_NODES} {CORE_NODES} v(VREG)"
-    waves = sample.run(band, vctrl, saved, cycle / MEASURE_STEPS, stop, f"measure{tag or '_600'}")
+    waves = sample.run(band, vctrl, saved, cycle / MEASURE_STEPS, stop, name)
     t = waves["time"]
     outputs = [waves[f"v(PH{k})"] for k in range(phases.PHASES)]
     try:
@@ -327,26 +346,48 @@ def measure_point(sample, band, vctrl, target, tag):
         vreg = measure.mean(t, waves["v(VREG)"], PRE_ROLL, t[-1])
     except measure.MeasurementError as problem:
         raise spice.SimulationError(f"measuring run at {target / 1e6:.0f} MHz: {problem}") from None
-    frequency = 1 / period
+    return {"error": error, "index": index, "frequency": 1 / period, "duties": duties, "angle": angle, "vreg": vreg}
+
+
+def measure_point(sample, band, vctrl, target, tag, slope):
+    """Measure at a band and VCTRL, moving VCTRL and measuring again while the run misses the measuring tolerance.
+
+    The level moves along the slope from the missed run. A level outside the window starts a search from it.
+    """
+    vdd = sample.bench.vdd
+    for attempt in range(MEASURE_RUNS):
+        name = f"measure{tag or '_600'}" + (f"_{attempt + 1}" if attempt else "")
+        result = measuring_run(sample, band, vctrl, target, name)
+        frequency = result["frequency"]
+        if abs(frequency / target - 1) <= MEASURE_TOLERANCE or attempt + 1 == MEASURE_RUNS:
+            break
+        following = level_for(vctrl, math.log(target / frequency), slope)
+        print(f"measure {tag or '_600'}: {frequency / 1e6:.2f} MHz at band {band}, VCTRL {vctrl:.4f} V, "
+              f"measuring again at {following:.4f} V", flush=True)
+        if WINDOW_MARGIN <= following <= vdd - WINDOW_MARGIN:
+            vctrl = following
+        else:
+            band, vctrl, _ = find_point(sample, target, band, tag, following, slope, unchecked=True)
+
+    error, index = result["error"], result["index"]
     print(f"measure {tag or '_600'}: worst spacing PH{index} to PH{(index + 1) % phases.PHASES}, "
           f"{error * 1e12:+.2f} ps from T/8", flush=True)
-
     spice.report(f"spacing_error{tag}_ps", abs(error) * 1e12)
     spice.report(f"spacing_worst{tag}_index", index)
     # Report every duty under duty_pct too, because the duty row judges both frequencies
-    for duty in duties:
+    for duty in result["duties"]:
         spice.report("duty_pct", 100 * duty)
         if tag:
             spice.report(f"duty{tag}_pct", 100 * duty)
     spice.report(f"freq{tag}_mhz", frequency / 1e6)
     spice.report(f"band{tag}", band)
     spice.report(f"vctrl{tag}_v", vctrl)
-    spice.report(f"vreg{tag}_v", vreg)
-    spice.report(f"core_b{tag}_deg", angle)
+    spice.report(f"vreg{tag}_v", result["vreg"])
+    spice.report(f"core_b{tag}_deg", result["angle"])
     if abs(frequency / target - 1) > MEASURE_TOLERANCE:
         raise spice.SimulationError(f"the measuring run ran at {frequency / 1e6:.2f} MHz, not {target / 1e6:.0f} MHz")
-    if abs(angle - CORE_ANGLE) > CORE_BOUND:
-        raise spice.SimulationError(f"core B sits {angle:.2f} degrees after core A, not {CORE_ANGLE:.0f} "
+    if abs(result["angle"] - CORE_ANGLE) > CORE_BOUND:
+        raise spice.SimulationError(f"core B sits {result['angle']:.2f} degrees after core A, not {CORE_ANGLE:.0f} "
                                     f"within {CORE_BOUND:.0f}")
 
 
@@ -354,13 +395,16 @@ def main():
     bench = decks.Bench("phases")
     if bench.corner not in START_BANDS:
         raise spice.SimulationError(f"no start band for corner {bench.corner}")
-    sample = Sample(bench)
+    sample = Sample(bench, borrow=True)
     band, vctrl = START_BANDS[bench.corner][TARGETS[0][0]], None
     for target, tag in TARGETS:
         print(f"phases at {target / 1e6:.0f} MHz: ring, eight buffers with phase loads, regulator", flush=True)
         slope = TUNING_SLOPES[bench.corner][target]
-        band, vctrl, _ = find_point(sample, target, band, tag, vctrl, slope)
-        measure_point(sample, band, vctrl, target, tag)
+
+        # Search unless the 600 MHz point gave a trusted level in the window
+        if vctrl is None or not WINDOW_MARGIN <= vctrl <= bench.vdd - WINDOW_MARGIN:
+            band, vctrl, _ = find_point(sample, target, band, tag, vctrl, slope, unchecked=True)
+        measure_point(sample, band, vctrl, target, tag, slope)
 
         # Start 400 MHz from the 600 MHz point
         if tag == "":

@@ -207,9 +207,12 @@ class FakeSample:
         self.gain = gain
         self.calls = []
 
+    def at(self, band, vctrl):
+        return 600e6 * 1.045 ** (band - 20) * (1 + self.gain * (vctrl - 0.6))
+
     def frequency(self, band, vctrl, target, tag):
         self.calls.append((band, vctrl))
-        return 600e6 * 1.045 ** (band - 20) * (1 + self.gain * (vctrl - 0.6))
+        return self.at(band, vctrl)
 
 
 @pytest.mark.parametrize("start", [20, 14, 27])
@@ -241,6 +244,27 @@ def test_search_steps_the_band_up_when_the_level_falls_under_the_window():
 def test_search_fails_outside_every_band():
     with pytest.raises(spice.SimulationError):
         bench.find_point(FakeSample(), 2e9, 31, "")
+
+
+@pytest.mark.parametrize("start, runs", [(20, 1), (14, 2), (27, 2)])
+def test_unchecked_search_stops_at_the_predicted_level(start, runs):
+    # Band 20 at 0.6 V runs at exactly 600 MHz, so only the start band's run is needed there
+    checked, unchecked = FakeSample(), FakeSample()
+    band, vctrl, value = bench.find_point(checked, 600e6, start, "")
+    found = bench.find_point(unchecked, 600e6, start, "", unchecked=True)
+    print(f"from band {start}: checked {len(checked.calls)} runs to band {band}, {vctrl:.4f} V; "
+          f"unchecked {len(unchecked.calls)} runs to band {found[0]}, {found[1]:.4f} V")
+    assert len(unchecked.calls) == runs and len(checked.calls) >= runs
+    assert found[0] == band and found[1] == pytest.approx(vctrl, abs=0.01)
+    assert found[2] is None or found[2] == pytest.approx(600e6, rel=bench.SEARCH_TOLERANCE)
+    assert unchecked.at(found[0], found[1]) == pytest.approx(600e6, rel=bench.MEASURE_TOLERANCE / 3)
+
+
+def test_unchecked_search_still_steps_out_of_the_window():
+    sample = FakeSample(gain=-0.1)
+    band, vctrl, value = bench.find_point(sample, 600e6, 21, "", slope=(-0.1, 0.0), unchecked=True)
+    print("runs:", ", ".join(f"band {b} at {v:.3f} V" for b, v in sample.calls))
+    assert band == 20 and vctrl == pytest.approx(0.6, abs=0.01)
 
 
 BUFFER = """.subckt buffer INP INN OUT VDD VSS
@@ -385,3 +409,164 @@ def test_low_start_from_the_start_band():
     band, vctrl = bench.low_start("slow", 27, 0.64, 1.14, 400e6)
     print(f"from band 27: band {band}, {vctrl}")
     assert vctrl is None or band > 15
+
+
+class MeasuredSample(FakeSample):
+    """Measuring runs of FakeSample that read a share above the search runs, as the finer steps do."""
+
+    def __init__(self, gain=-0.45, offset=0.005):
+        super().__init__(gain)
+        self.offset = offset
+        self.measured = []
+
+
+@pytest.fixture
+def measuring(monkeypatch):
+    def run(sample, band, vctrl, target, name):
+        sample.measured.append((name, band, vctrl))
+        frequency = sample.at(band, vctrl) * (1 + sample.offset)
+        return {"error": 3e-12, "index": 2, "frequency": frequency, "duties": [0.5] * 8, "angle": 45.5,
+                "vreg": 0.8}
+
+    monkeypatch.setattr(bench, "measuring_run", run)
+
+
+def reported(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_measuring_run_reads_spacing_duty_and_frequency(monkeypatch):
+    t, waves = eight_phases({3: 5 * PS, 4: 2 * PS}, {6: 0.48})
+    record = {"time": t, **{f"v(PH{k})": wave for k, wave in enumerate(waves)}}
+    record.update({"v(N0)": waves[0], "v(N4)": waves[4], "v(N1)": waves[1], "v(N5)": waves[5],
+                   "v(VREG)": np.full(t.size, 0.8)})
+    sample = FakeSample()
+    sample.run = lambda *args: record
+    monkeypatch.setattr(bench, "PRE_ROLL", 0.0)
+    result = bench.measuring_run(sample, 20, 0.6, 600e6, "measure_600")
+    print(f"{result['error'] / PS:+.2f} ps at {result['index']}, {result['frequency'] / 1e6:.2f} MHz, "
+          f"duty {result['duties'][6]:.4f}, core {result['angle']:.2f} degrees")
+    assert result["error"] == pytest.approx(5 * PS, abs=0.05 * PS) and result["index"] == 2
+    assert result["frequency"] == pytest.approx(600e6, rel=1e-4)
+    assert result["duties"][6] == pytest.approx(0.48, abs=1e-3)
+    assert result["angle"] == pytest.approx(45, abs=0.5) and result["vreg"] == pytest.approx(0.8)
+
+    # A ring that stopped after two cycles fails
+    record = {name: wave[t < 2 * PERIOD] for name, wave in record.items()}
+    with pytest.raises(spice.SimulationError, match="measuring run"):
+        bench.measuring_run(sample, 20, 0.6, 600e6, "measure_600")
+
+
+def test_measure_point_accepts_a_level_within_the_tolerance(measuring, capsys):
+    sample = MeasuredSample()
+    bench.measure_point(sample, 20, 0.6, 600e6, "", (-0.45, 0.0))
+    values = reported(capsys.readouterr().out)
+    print(values)
+    assert sample.measured == [("measure_600", 20, 0.6)]
+    assert values["freq_mhz"] == pytest.approx(603.0) and values["vctrl_v"] == 0.6 and values["band"] == 20
+
+
+@pytest.mark.parametrize("vctrl, direction", [(0.53, +1), (0.67, -1)])
+def test_measure_point_moves_vctrl_after_a_miss_both_ways(measuring, capsys, vctrl, direction):
+    # 70 mV off at -0.45 f per volt misses 400 MHz by 3 %, above under 0.6 V and below over it
+    sample = MeasuredSample(offset=0.0)
+    low = 400e6 / 600e6
+    sample.at = lambda band, level: 400e6 * (1 - 0.45 * (level - 0.6) / 1.0) if band == 11 else 600e6 * low
+    bench.measure_point(sample, 11, vctrl, 400e6, "_400", (-0.45, 0.0))
+    values = reported(capsys.readouterr().out)
+    names = [name for name, _, _ in sample.measured]
+    print(names, values["vctrl_400_v"], values["freq_400_mhz"])
+    assert names == ["measure_400", "measure_400_2"]
+    assert (values["vctrl_400_v"] - vctrl) * direction > 0.06
+    assert values["freq_400_mhz"] == pytest.approx(400, rel=bench.MEASURE_TOLERANCE / 3)
+    assert values["band_400"] == 11 and "duty_400_pct" in values
+
+
+def test_measure_point_searches_when_the_level_leaves_the_window(measuring, capsys):
+    # At -0.1 f per volt a 4 % miss needs 0.4 V more than the window has, so the search moves down a band
+    sample = MeasuredSample(gain=-0.1, offset=0.0)
+    bench.measure_point(sample, 21, 0.6, 600e6, "", (-0.1, 0.0))
+    values = reported(capsys.readouterr().out)
+    print(sample.calls, sample.measured)
+    assert sample.calls and values["band"] == 20
+    assert len(sample.measured) == 2 and abs(values["freq_mhz"] / 600 - 1) < bench.MEASURE_TOLERANCE
+
+
+def test_measure_point_fails_when_every_run_misses(measuring, capsys):
+    # A ring that does not tune stays 4.5 % high whatever the level
+    sample = MeasuredSample(gain=0.0, offset=0.045)
+    with pytest.raises(spice.SimulationError, match="not 600 MHz"):
+        bench.measure_point(sample, 20, 0.6, 600e6, "", (-0.45, 0.0))
+    assert len(sample.measured) == bench.MEASURE_RUNS
+
+
+@pytest.fixture
+def banded(monkeypatch, tmp_path):
+    """A Sample whose operating point of band b prints VBG = b / 100 V, and the decks and op names it ran."""
+    class Bench:
+        netlist = BUFFER
+        run_dir = tmp_path
+        vdd = 1.14
+
+    draw = "\n".join(f"{name} = 1.5e-03" for name in bench.fingerprint_names(BUFFER))
+    ran = []
+    failing = set()
+
+    def run(deck, run_dir, name):
+        ran.append((name, deck))
+        if deck.startswith("op "):
+            return {}, f"vbg = {int(deck.split()[1]) / 100:.2f}\n" + draw
+        if name in failing:
+            failing.discard(name)
+            raise spice.SimulationError(f"ngspice {name} failed: timestep too small")
+        return {}, draw
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench, "oscillator_deck", lambda *args: f"deck {args[-1]}")
+    monkeypatch.setattr(bench, "operating_deck", lambda bench_, band, vctrl, names: f"op {band}")
+    monkeypatch.setattr(bench.measure, "read_wrdata", lambda path: {"name": path.name})
+    return bench.Sample(Bench(), borrow=True), ran, failing
+
+
+@pytest.mark.parametrize("band, nearest", [(20, 23), (18, 15), (19, 15)])
+def test_a_new_band_borrows_the_nearest_start(banded, band, nearest):
+    sample, ran, _ = banded
+    sample.run(15, 0.5, "v(PH0)", 1e-11, 1e-9, "search_1")
+    sample.run(23, 0.5, "v(PH0)", 1e-11, 1e-9, "search_2")
+    print("runs:", [name for name, _ in ran])
+    assert [name for name, _ in ran] == ["search_1_op", "search_1", "search_2"]
+    assert "v(vbg)=0.15" in ran[-1][1] and list(sample.starts) == [15]
+
+    sample.starts[23] = ".nodeset v(vbg)=0.23"
+    sample.run(band, 0.5, "v(PH0)", 1e-11, 1e-9, "search_3")
+    assert [name for name, _ in ran][-1] == "search_3"
+    assert f"v(vbg)={nearest / 100:g}" in ran[-1][1]
+    assert sample.count == 4
+
+
+def test_a_sample_that_does_not_borrow_solves_every_band(banded):
+    sample, ran, _ = banded
+    sample.borrow = False
+    sample.run(23, 0.5, "v(PH0)", 1e-11, 1e-9, "search_1")
+    sample.run(15, 0.5, "v(PH0)", 1e-11, 1e-9, "search_2")
+    print("runs:", [name for name, _ in ran])
+    assert [name for name, _ in ran] == ["search_1_op", "search_1", "search_2_op", "search_2"]
+    assert "v(vbg)=0.15" in ran[-1][1] and sorted(sample.starts) == [15, 23]
+
+
+def test_a_failed_borrowed_start_finds_its_own(banded):
+    sample, ran, failing = banded
+    sample.run(23, 0.5, "v(PH0)", 1e-11, 1e-9, "search_1")
+    failing.add("measure_400")
+    waves = sample.run(15, 0.5, "v(PH0)", 1e-11, 1e-9, "measure_400")
+    names = [name for name, _ in ran]
+    print("runs:", names)
+    assert names == ["search_1_op", "search_1", "measure_400", "measure_400_op", "measure_400"]
+    assert "v(vbg)=0.23" in ran[2][1] and "v(vbg)=0.15" in ran[-1][1]
+    assert waves == {"name": "measure_400.txt"}
+
+    # A band that fails from its own start fails the run
+    failing.add("measure_400_2")
+    with pytest.raises(spice.SimulationError, match="timestep"):
+        sample.run(15, 0.5, "v(PH0)", 1e-11, 1e-9, "measure_400_2")
+    assert [name for name, _ in ran][-1] == "measure_400_2"

@@ -245,7 +245,7 @@ uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/co
 | range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL at five levels from 0.3 V to VDD - 0.3 V | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
 | model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, lock window, preset levels, VREG step), then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us |
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run, ten transistor cycles and the model's response from the same start | lock_us, power_mw, transistor_cycles, model_error_pct |
-| phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band and VCTRL for 600 MHz with short runs, then measures four cycles at 100 steps a cycle; the same at 400 MHz on a low band predicted from the 600 MHz point. Each band's runs start from an operating point solved once without the ring's .ic. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
+| phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band for 600 MHz with short runs and measures four cycles at 100 steps a cycle at the VCTRL that the tuning slope predicts from the last of them; the same at 400 MHz, on a band and VCTRL predicted from the 600 MHz point where that prediction is clear. A measuring run more than 1.5% off its target is repeated at a corrected VCTRL, up to three measuring runs in all. The first band's runs start from an operating point solved without the ring's .ic. Later bands borrow the nearest band's start and solve their own only when it fails. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
 | jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
 | spur | At 600 MHz (N = 12) and 400 MHz (N = 8): the band and lock voltage from the phases bench's short runs, then one run of the regulator, extracted ring, buffers and phase loads with VCTRL stepped to 5/8 of VDD, 50 mV either side of the lock voltage and 3/8 of VDD, and a 50 mV step at the lock voltage. That run gives Kvco at the lock voltage, the gain count and so the pump code that the logic would set, and the ring's VCTRL capacitance. The PFD, pump and filter then run on transistors with REF and FB at 50 MHz from pulse sources through 200 Ω with 50 ps edges and the ring's VCTRL input as a capacitor of the measured value. FB's offset from REF is found by a secant on VCTRL's drift a cycle (at most six runs, to 1 µV a cycle), starting from the offset that nulled the drift at that corner and N. Search runs last five cycles, and the run expected to end the search lasts eight, whose last six give the ripple. The N = 12 and N = 8 chains run side by side | ref_spur_dbc, and per N the spur, Kvco, gain count, pump code, offset, residual drift and the ripple at 50 to 300 MHz |
 | lock_window | PFD, pump, filter and lock window with FB stepped late and early, each side bisected to 2.4 ps. No row judges it, so `signoff run` leaves it out, and you run it with `make block BENCH=lock_window` | window_late_ps, window_early_ps |
@@ -344,8 +344,8 @@ regulator's pass-through in the supply step.
 
 At the slow corner the bandgap's operating point is fragile in decks that also start the ring from an .ic. The loop
 bench's settling run needed gmin stepping (doc/failures/loop-settling-slow-operating-point.md). The phases bench solves
-each band's operating point without the ring's .ic first and starts its runs from it, and it fails a run that still
-needs ngspice's fallback start (doc/failures/phases-slow-sample-operating-point.md).
+the operating point without the ring's .ic first and starts its runs from it, and it fails a run that still needs
+ngspice's fallback start (doc/failures/phases-slow-sample-operating-point.md).
 
 | Figure | Worst | Where |
 |---|---|---|
