@@ -53,3 +53,14 @@ commit 434838d (extracted ring, same headers and netlists as the CI run) complet
 
 A search run whose ring still does not oscillate now moves up a band instead of stopping the sample, since a higher
 band gives a higher VREG (doc/failures/ring-cold-start-low-vreg.md).
+
+## Borrowed starts
+
+Later, to save run time, only the first band of a sample gets its own operating point. A run in any other band starts
+from the nearest band's, and that band's own operating point is solved only when such a run fails or needs ngspice's
+pseudo-transient. The nodes that differ between bands are mostly the regulator's, and the ring's held nodes are still
+set by the .ic. In the phases runs of commit ecb994d at slow, typical and fast (`signoff sim signoff/pll.toml phases
+--corner C -j 2`, 20 samples each, extracted ring, schematic buffers), every 400 MHz measuring run and every run after
+a band jump started from a borrowed start, and none of them fell back to its own. At the 96 of 120 measuring points
+whose band and VCTRL matched those of the previous bench (benches/phases.py as at d465357), the frequency moved by
+0.01 % or less and the spacing error by 0.16 ps or less.
