@@ -242,8 +242,8 @@ uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/co
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL at five levels from 0.3 V to VDD - 0.3 V | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
-| model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, lock window, preset levels, VREG step), then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us |
+| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL at five levels from 0.3 V to VDD - 0.3 V, in four runs of eight codes side by side, then the VCTRL charge step on the code nearest 600 MHz | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
+| model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, lock window, preset levels, VREG step), run four at a time once the band table has ended, then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us |
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run, ten transistor cycles and the model's response from the same start | lock_us, power_mw, transistor_cycles, model_error_pct |
 | phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band for 600 MHz with short runs and measures four cycles at 100 steps a cycle at the VCTRL that the tuning slope predicts from the last of them; the same at 400 MHz, on a band and VCTRL predicted from the 600 MHz point where that prediction is clear. A measuring run more than 1.5% off its target is repeated at a corrected VCTRL, up to three measuring runs in all. The first band's runs start from an operating point solved without the ring's .ic. Later bands borrow the nearest band's start and solve their own only when it fails. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
 | jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
