@@ -5,7 +5,7 @@ khakistrobe is an eight-phase clock PLL for the strobe timing of a DRAM controll
 
 ## Results
 
-The figures below come from `signoff run` in `.ci/run` on a clean clone of commit d465357 (48 minutes on 8
+The figures below come from `signoff run` in `.ci/run` on a clean clone of commit df33c8e (44.5 minutes on 8
 cores, exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only)
 with the other blocks, the bandgap included, on their schematics, although signoff's table labels each row "on the
 schematic". "Model" means the real-number model in Icarus with the parameters that the model bench measured at the
@@ -19,32 +19,36 @@ from the same run.
 |---|---|---|---|---|---|
 | range_low | at most 400 MHz | 173.7 MHz | fast (137.2 at slow) | extracted ring | range |
 | range_high | at least 600 MHz | 963.9 MHz | slow (1567.4 at fast) | extracted ring | range |
-| band_overlap | at least 5% | 19.6% | typical | extracted ring | range |
+| band_overlap | at least 5% | 19.7% | typical | extracted ring | range |
 | jitter | at most 14 ps | 11.98 ps, regulator 11.31 ps, ring 3.25 ps | slow | estimate, extracted ring | jitter |
 | jitter_stretch (goal) | at most 11 ps | 11.98 ps, missed | slow | estimate, extracted ring | jitter |
 | phase_spacing | at most 7 ps | 33.4 ps, missed (11.4 to 33.4 over 20 samples) | slow | extracted ring | phases |
 | duty_cycle | 48 to 52% | 46.3%, missed (46.3 to 52.2%, 36 of 960 outside) | every corner | extracted ring | phases |
-| loop_bandwidth | 1 to 4 MHz | 1.47 to 2.18 MHz | every corner and N | model | model |
-| phase_margin | at least 50° | 57.6° | fast | model | model |
+| loop_bandwidth | 1 to 4 MHz | 1.36 to 2.23 MHz | every corner and N | model | model |
+| phase_margin | at least 50° | 56.6° | fast | model | model |
 | relock (125 °C) | at most 5 µs | 2.09 µs | typical at 125 °C | model | model |
 | power | at most 20 mW | 3.84 mW | typical | extracted ring | loop |
-| lock | at most 5 µs | 0.86 µs at typical, 0.86 to 1.22 µs | every corner | settling run | loop |
-| model_agreement | at most 20% | 41.2%, missed (26.5 to 41.2) | slow | model and transistors | loop |
+| lock | at most 5 µs | 0.88 µs at typical, 0.88 to 1.18 µs | every corner | settling run | loop |
+| model_agreement | at most 20% | 41.2%, missed (30.9 to 41.2) | slow | model and transistors | loop |
 | reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.5 at typical, -61.8 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
 | ring_top | at least 600 MHz | 917.4 MHz (1199.3 typical, 1541.2 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 | flow_violations | at most 0 | 0 (routing 0, antenna 0) | slow and fast libraries | routed logic | flow |
 | setup_slack | at least 0 ns | 0.837 ns (6.105 at fast) | slow library | routed logic | flow |
 | hold_slack | at least 0 ns | 0.127 ns (0.200 at slow) | fast library | routed logic | flow |
 
-The rows of signoff/pll.toml took 41 minutes of that run (2454 s), its faults 7 minutes more, and signoff/ring.toml
-ran beside them (its spec 570 s). The benches used 318 CPU minutes in all. The phases bench took 0.65 to 2.3 CPU
-minutes a run (60 runs, 79 in all), the jitter bench 8.2 at the slow corner, the range bench 11.4 to 14.0 a corner,
-the spur bench 4.4 to 6.6, the model bench 6.5 to 7.7 at the three corners, 17.5 and 17.8 at typical and fast at
-125 °C and 0.3 at slow at 125 °C, the loop bench 16.5 to 23.3 a corner (13.0 to 16.8 minutes of wall time with its
-transistor run beside the oscillator runs), and the flow 14.3 CPU minutes on two threads. A deck that another bench
-of the same sign-off run has already simulated with the same inputs is not simulated again: the model bench takes
-the range bench's band table, the loop bench the model bench's block measurements, the slow corner at 125 °C the
-slow corner's runs, and the pump faults every run that the patch does not reach (doc/failures/ci-two-hour-limit.md).
+The rows of signoff/pll.toml took 38 minutes of that run (2269 s), its faults 6 minutes more (365 s), and
+signoff/ring.toml ran beside them (its spec 614 s). The whole `.ci/run` took 44.5 minutes of wall time, and its
+ngspice runs about 280 CPU minutes. The phases bench took 0.6 to 1.9 CPU minutes a sample (60 samples, 57 in all),
+the jitter bench 9.6 at the slow corner, the range bench 15.7 to 19.2 a corner, the spur bench 5.0 to 7.8, the
+model bench 7.0 to 7.9 at the three corners, 21.3 and 22.1 at typical and fast at 125 °C and none at slow at 125 °C,
+the loop bench 14.0 to 20.7 a corner (10.1 to 14.3 minutes of wall time), and the flow 12.1 CPU minutes on two
+threads. The range and model benches split the band table's four runs between them, whichever starts each first,
+so their own CPU figures depend on that. Each CPU minute was measured with every core busy, where a run takes up to
+a third more CPU than alone. A deck that another bench of the same sign-off run has already simulated with the same
+inputs is not simulated again: the model bench takes the range bench's band table, the loop bench the model bench's
+block measurements, the slow corner at 125 °C the slow corner's runs, and the pump faults every run that the patch
+does not reach, the spur fault's ring runs included (doc/failures/ci-two-hour-limit.md). Each bench's time-out in
+signoff/pll.toml is twice its longest wall time in that run.
 The flow rows are judged at the flow's own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
 typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source from its slow
 corner, doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png
@@ -310,13 +314,13 @@ corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and its row must then fail.
-The figures below come from the fault runs of the CI run of commit d465357 (extracted ring, the other blocks on their
+The figures below come from the fault runs of the CI run of commit df33c8e (extracted ring, the other blocks on their
 schematics).
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | logic_slip_bound.patch | The lock detector takes a move of three counts as a slip, not two | logic_bench |
-| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth (5.03 to 7.54 MHz over corners and N) |
+| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth (4.61 to 7.69 MHz over corners and N) |
 | circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-16.7, -18.6 and -17.3 dBc at typical, slow and fast) |
 | layout_coupler_source.patch | One coupler source drawn to the wrong phase track | lvs of signoff/ring.toml |
 
@@ -433,8 +437,8 @@ cycle miss their rows over mismatch. With the buffers held free of mismatch the 
 doc/failures/buffer-offset-redesign.md records the variants tried.
 
 The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that slope changes up to 1.8 times across
-VDD/2. The crossover therefore spreads from 1.37 to 2.22 MHz over corners and N, and the closed-loop -3 dB bandwidth
-from 2.07 to 3.63 MHz (model bench of the CI run of commit d465357, at every corner and at 125 °C).
+VDD/2. The crossover therefore spreads from 1.23 to 2.23 MHz over corners and N, and the closed-loop -3 dB bandwidth
+from 1.87 to 3.65 MHz (model bench of the CI run of commit df33c8e, at every corner and at 125 °C).
 
 Opening the pump's preset switch kicks VCTRL up by about 44 mV within 3 ns, which adds 35 to 131 ps to the error of
 the first cycle after closing. The model does not carry this step.

@@ -42,3 +42,37 @@ their figures.
 It is still above the 30 minute aim. The phases bench takes 79 CPU minutes over its 60 runs and starts first, the
 model bench takes 17.5 and 17.8 CPU minutes at typical and fast at 125 °C, where nothing is shared, and the loop
 benches start last and run 13 to 17 minutes each.
+
+## Second round
+
+The CI run of commit 52324dd took 50 minutes on this machine: the rows 42 minutes and the faults 8. Its record
+showed the loop benches starting 20 to 25 minutes in and running 11.6 to 17.1 minutes, the model bench at typical
+and fast at 125 °C taking 19.5 and 20.1 minutes, almost all of it the band table that nothing shares there, and the
+spur fault simulating the healthy ring's search and tuning runs again, because the spur bench keeps them in
+subfolders that the shared runs did not reach.
+
+These changes followed, each measured on its own bench before it was merged:
+
+- The band table runs as four runs of eight codes side by side, each after the first starting from one warm-up code
+  below it, then the charge step as its own run. Its wall time at typical fell from about 12.8 to 5.8 minutes for 3%
+  more CPU. The codes read on another time grid moved by up to 0.6% at typical and c_vctrl by up to 8% at slow,
+  which is the table's reading noise (doc/failures/modelbench-table-reading-noise.md).
+- The model bench runs its eight block measurements four at a time once the table has ended.
+- The phases bench measures at the level that the tuning slope predicts in place of a last search run, goes to the
+  400 MHz measuring run directly when the 600 MHz point predicts it, and lets later bands borrow the first band's
+  operating point (doc/failures/phases-slow-sample-operating-point.md). Its CPU fell by 43%, and the judged spacing
+  moved by 0.21 ps at most.
+- The loop bench's transistor run has a 50 ns pre-roll in place of 100 ns, and its oscillator run a 280 ns settle
+  in place of 300 ns (doc/failures/loop-transistor-run-time.md).
+- The shared runs reach a bench's subfolders, so the spur fault takes the ring runs of the healthy spur bench.
+- The ring top bench counts its 20 cycles from 40 ns of a 70 ns run in place of 100 ns of 150 ns, with the same
+  period to 1e-6 at every corner.
+
+The CI run of commit df33c8e on a clean clone then took 44.5 minutes: the rows 38 minutes and the faults 6. Every
+row met before stayed met and the three missed rows kept their worst figures, apart from model_agreement at fast
+(32.4% against 26.5%). The model bench at 125 °C took 13.9 minutes and the phases samples were all dispatched by
+minute 16, but the machine ran with up to 13 processes on 8 cores through the first 25 minutes. Each run then took
+up to a third more CPU than alone, so the range benches used 15.7 to 19.2 CPU minutes against 11.1 to 13.7 before,
+and the spur benches 5.0 to 7.8 against 4.1 to 6.1. The loop benches still started 21 to 25 minutes in, because
+signoff dispatches them after every phases, spur and model job, and their transistor runs set the end at minute 38.
+The 30 minute aim is still missed; the open row bench-cpu-time keeps this run's figures.
