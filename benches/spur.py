@@ -48,12 +48,19 @@ HARMONICS = 6
 LINE_BANDS = ((HARMONICS * F_REF, 1e9, "line"), (1e9, None, "high_line"))
 
 # offsets at which this bench nulled the drift, at each corner and N
+# Fast at N = 12 is from the CI run of 3745b3c, where 27.16 ps left 3.8 uV a cycle and the null was 24.74 ps.
 NULL_OFFSETS = {"typical": {12: 34.33e-12, 8: 38.34e-12}, "slow": {12: 56.84e-12, 8: 57.80e-12},
-                "fast": {12: 27.16e-12, 8: 44.47e-12}}
+                "fast": {12: 24.74e-12, 8: 44.47e-12}}
 
-# Take the second offset from a drift slope of -1.2 uV a cycle per ps, the middle of the corners' -0.9 to -1.5.
+# Take the second offset from the drift slope of the pump's pulse step on this capacitance. In the CI run of
+# 3745b3c the searches read -1.368 uV a cycle per ps at typical with a 37.8 uA DN step (spur, typical, under the
+# pump fault) and -1.58 at fast with a 43.1 uA UP step (spur, fast, N = 12), so 27.6 and 27.3 pF. The other
+# corners read 25 to 31 pF, where a fixed slope of -1.2 uV a cycle per ps was up to 30 percent off.
 # After a drift within 100 uV the secant landed within the tolerance in every search on record, with or without
 # the pump fault, so the run that follows is recorded in full.
+# A pump whose currents give no start keeps the recorded null and the middle of the corners' slopes, so that the
+# search itself meets whatever the pump does.
+DRIFT_CAPACITANCE = 27.6e-12
 DRIFT_SLOPE = -1.2e-6 / 1e-12
 NEAR_DRIFT = 100e-6
 
@@ -194,6 +201,71 @@ def held_deck(bench, code, v_lock, c_ring, offset, cycles, data, band=None):
     ])
 
 
+def pump_deck(bench, code, v_lock):
+    """The pump alone with VOUT held at the lock voltage, idle, then UP on, then DN on."""
+    vdd = bench.vdd
+    levels = dict(decks.code_levels(0, 0, code), EN_CP=1, EN_REG=1)
+    return "\n".join([
+        "* Pump currents at the lock voltage",
+        decks.includes(bench.header, bench.cells, with_top=False),
+        "Vss VSS 0 dc 0",
+        f"Vdd VDD 0 dc {vdd}",
+        f"Vhold PUMP 0 dc {v_lock:.5f}",
+        "Vup UP 0 dc 0",
+        f"Vupb UPB 0 dc {vdd}",
+        "Vdn DN 0 dc 0",
+        f"Vdnb DNB 0 dc {vdd}",
+        decks.logic_sources(levels, vdd),
+        decks.top_instances(("charge_pump",)),
+        ".options klu",
+        ".control",
+        "setplot const",
+        "let idle_current = 0",
+        "let sinking_current = 0",
+        "let sourcing_current = 0",
+        "op",
+        "let idle_current = i(Vhold)",
+        f"alter vup dc = {vdd}",
+        "alter vupb dc = 0",
+        "op",
+        "let sinking_current = i(Vhold)",
+        "alter vup dc = 0",
+        f"alter vupb dc = {vdd}",
+        f"alter vdn dc = {vdd}",
+        "alter vdnb dc = 0",
+        "op",
+        "let sourcing_current = i(Vhold)",
+        "print idle_current sinking_current sourcing_current",
+        ".endc",
+        ".end",
+    ])
+
+
+def search_start(bench, code, v_lock, n, tag):
+    """First offset of the search, whether it is trusted, and the drift slope, from the pump's currents."""
+    found, _ = spice.run(pump_deck(bench, code, v_lock), bench.run_dir, f"pump{tag}")
+    idle, sinking, sourcing = spice.need(found, "idle_current", "sinking_current", "sourcing_current")
+    print(f"pump at N = {n}: idle {idle * 1e6:+.3f} uA, UP {sinking * 1e6:+.2f} uA, DN {sourcing * 1e6:+.2f} uA "
+          "into VOUT at the lock voltage", flush=True)
+    known = NULL_OFFSETS.get(bench.corner, {}).get(n)
+    first = 0.0 if known is None else known
+    trusted = known is not None
+    try:
+        shift = spur.leak_offset(idle, sinking, sourcing, PERIOD)
+        slope = spur.pulse_slope(idle, sinking, sourcing, first, DRIFT_CAPACITANCE)
+
+        # Move off the recorded null when the idle current alone would drift VCTRL beyond NEAR_DRIFT
+        if abs(shift * slope) > NEAR_DRIFT:
+            slope = spur.pulse_slope(idle, sinking, sourcing, first + shift, DRIFT_CAPACITANCE)
+            first, trusted = first + shift, False
+    except measure.MeasurementError as problem:
+        print(f"divide by {n}: {problem}, so the search starts from the recorded null", flush=True)
+        return first, trusted, DRIFT_SLOPE
+    print(f"divide by {n}: search from FB {first * 1e12:+.2f} ps after REF, idle current moves it "
+          f"{shift * 1e12:+.1f} ps, drift slope {slope * 1e-6:+.3f} uV a cycle per ps", flush=True)
+    return first, trusted, slope
+
+
 class HeldLoop:
     def __init__(self, bench, code, v_lock, c_ring, tag, band=None):
         self.bench, self.code, self.v_lock, self.c_ring, self.tag = bench, code, v_lock, c_ring, tag
@@ -311,10 +383,9 @@ def spur_at(bench, target, n, running_ring=False):
           f"ICP code {code}, VCTRL load {c_ring * 1e15:.1f} fF", flush=True)
 
     # Null the net charge, then record periodic ripple
+    first, trusted, slope = search_start(bench, code, v_lock, n, tag)
     loop = HeldLoop(bench, code, v_lock, c_ring, tag)
-    known = NULL_OFFSETS.get(bench.corner, {}).get(n)
-    first = 0.0 if known is None else known
-    capacitor = held_ripple(bench, loop, kvco, first, DRIFT_SLOPE, known is not None, n, "")
+    capacitor = held_ripple(bench, loop, kvco, first, slope, trusted, n, "")
 
     figures = [(f"n{n}_band", band), (f"n{n}_vlock_v", v_lock), (f"n{n}_freq_mhz", found / 1e6),
                (f"n{n}_kvco_mhz_per_v", kvco / 1e6), (f"n{n}_gain_count", difference), (f"n{n}_icp_code", code),
@@ -327,7 +398,7 @@ def spur_at(bench, target, n, running_ring=False):
     print(f"divide by {n}: held loop with the running ring at band {band}", flush=True)
     before = cpu_minutes()
     ring_loop = HeldLoop(bench, code, v_lock, c_ring, f"{tag}_ring", band)
-    slope = capacitor["slope"] or DRIFT_SLOPE
+    slope = capacitor["slope"] or slope
     ring = held_ripple(bench, ring_loop, kvco, capacitor["offset"], slope, False, n, " with the ring")
     figures += held_figures(f"n{n}_ring", ring)
     figures.append((f"n{n}_ring_cpu_minutes", cpu_minutes() - before))

@@ -154,6 +154,38 @@ def reference_spur(kvco, amplitudes, f_ref):
     return sidebands[worst], worst + 1, sidebands
 
 
+def leak_offset(idle, sinking, sourcing, period):
+    """Change of FB offset (s) that cancels a steady pump current in the held loop.
+
+    idle, sinking and sourcing are the currents (A) into VOUT with UP and DN off, UP on and DN on. A leak out of
+    VOUT is made up by a longer DN pulse, FB earlier, and a leak into it by a longer UP pulse, FB later.
+    """
+    currents = (idle, sinking, sourcing, period)
+    if not all(math.isfinite(value) for value in currents) or period <= 0:
+        raise MeasurementError(f"pump currents {idle!r}, {sinking!r}, {sourcing!r} A over {period!r} s")
+    step = sourcing - idle if idle < 0 else idle - sinking
+    if step <= 0:
+        raise MeasurementError(f"the pump's pulse current does not oppose an idle current of {idle:.3g} A")
+    width = abs(idle) * period / step
+    if width >= period / 2:
+        raise MeasurementError(f"an idle current of {idle:.3g} A needs a pulse of {width:.3g} s, "
+                               "over half the period")
+    return -width if idle < 0 else width
+
+
+def pulse_slope(idle, sinking, sourcing, offset, capacitance):
+    """Drift (V a cycle) per second of FB offset from the pump pulse that the offset lengthens, on capacitance.
+
+    The currents are into VOUT as for leak_offset. A later FB lengthens UP, which sinks, and an earlier one DN.
+    """
+    if not all(math.isfinite(value) for value in (idle, sinking, sourcing, offset, capacitance)) or capacitance <= 0:
+        raise MeasurementError(f"pump currents {idle!r}, {sinking!r}, {sourcing!r} A on {capacitance!r} F")
+    step = sourcing - idle if offset < 0 else idle - sinking
+    if step <= 0:
+        raise MeasurementError(f"the pump's {'DN' if offset < 0 else 'UP'} step of {step:.3g} A is not positive")
+    return -step / capacitance
+
+
 def null_offset(drift, first, slope, steps, tolerance, near, trusted=False):
     """Offset at which drift(offset, final) crosses zero, in at most steps calls.
 

@@ -168,6 +168,52 @@ def test_null_offset_refuses_bad_settings(slope, steps, tolerance, near):
         spur.null_offset(lambda offset, final: 1e-6, 0.0, slope, steps, tolerance, near)
 
 
+def test_leak_offset_for_a_sink_leak():
+    print("6.25 uA out of VOUT against a 37.5 uA DN step moves FB 3.33 ns earlier")
+    shift = spur.leak_offset(-6.25e-6, -43.75e-6, 31.25e-6, PERIOD)
+    assert shift == pytest.approx(-6.25e-6 * PERIOD / 37.5e-6, rel=1e-9)
+    assert shift == pytest.approx(-3.333e-9, abs=1e-12)
+
+
+def test_leak_offset_for_a_source_leak():
+    print("5 uA into VOUT against a 40 uA UP step moves FB 2.5 ns later")
+    assert spur.leak_offset(5e-6, -35e-6, 45e-6, PERIOD) == pytest.approx(2.5e-9, abs=1e-12)
+
+
+def test_leak_offset_without_a_leak():
+    print("no idle current, no change")
+    assert spur.leak_offset(0.0, -37.9e-6, 37.8e-6, PERIOD) == 0.0
+    assert abs(spur.leak_offset(-1e-9, -37.9e-6, 37.8e-6, PERIOD)) < 1e-12
+
+
+@pytest.mark.parametrize("idle, sinking, sourcing, period", [
+    (math.nan, -37e-6, 37e-6, PERIOD), (-6e-6, -37e-6, math.inf, PERIOD), (-6e-6, -37e-6, 37e-6, 0.0),
+    (-6e-6, -37e-6, -8e-6, PERIOD), (6e-6, 8e-6, 37e-6, PERIOD), (-30e-6, -37e-6, 20e-6, PERIOD)])
+def test_leak_offset_refuses_bad_currents(idle, sinking, sourcing, period):
+    print(f"idle {idle}, UP {sinking}, DN {sourcing} A over {period} s")
+    with pytest.raises(MeasurementError):
+        spur.leak_offset(idle, sinking, sourcing, period)
+
+
+def test_pulse_slope_takes_the_lengthened_pulse():
+    print("37.8 uA DN step before REF and 31.6 uA UP step after it, on 27.6 pF")
+    currents = (-6.37e-6, -38.0e-6, 31.43e-6)
+    early = spur.pulse_slope(*currents, -3.3e-9, 27.6e-12)
+    late = spur.pulse_slope(*currents, 30e-12, 27.6e-12)
+    assert early * 1e-12 == pytest.approx(-37.8e-6 / 27.6, rel=1e-9)
+    assert early * 1e-12 == pytest.approx(-1.3696e-6, rel=1e-3)
+    assert late * 1e-12 == pytest.approx(-31.63e-6 / 27.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("idle, sinking, sourcing, offset, capacitance", [
+    (0.0, -37e-6, 37e-6, 1e-12, 0.0), (0.0, -37e-6, math.nan, -1e-12, 27e-12), (0.0, 2e-6, 37e-6, 1e-12, 27e-12),
+    (0.0, -37e-6, -1e-6, -1e-12, 27e-12)])
+def test_pulse_slope_refuses_bad_currents(idle, sinking, sourcing, offset, capacitance):
+    print(f"idle {idle}, UP {sinking}, DN {sourcing} A at {offset} s on {capacitance} F")
+    with pytest.raises(MeasurementError):
+        spur.pulse_slope(idle, sinking, sourcing, offset, capacitance)
+
+
 def test_drift_slope_through_the_last_two_points():
     print("slope of the last two search points")
     assert spur.drift_slope([(0.0, 60e-6), (20e-12, 40e-6), (56e-12, 1e-6)]) == pytest.approx(-39e-6 / 36e-12)

@@ -251,7 +251,7 @@ uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/co
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run, ten transistor cycles and the model's response from the same start | lock_us, power_mw, transistor_cycles, model_error_pct |
 | phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band for 600 MHz with short runs and measures four cycles at 100 steps a cycle at the VCTRL that the tuning slope predicts from the last of them; the same at 400 MHz, on a band and VCTRL predicted from the 600 MHz point where that prediction is clear. A measuring run more than 1.5% off its target is repeated at a corrected VCTRL, up to three measuring runs in all. The first band's runs start from an operating point solved without the ring's .ic. Later bands borrow the nearest band's start and solve their own only when it fails. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
 | jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
-| spur | At 600 MHz (N = 12) and 400 MHz (N = 8): the band and lock voltage from the phases bench's short runs, then one run of the regulator, extracted ring, buffers and phase loads with VCTRL stepped to 5/8 of VDD, 50 mV either side of the lock voltage and 3/8 of VDD, and a 50 mV step at the lock voltage. That run gives Kvco at the lock voltage, the gain count and so the pump code that the logic would set, and the ring's VCTRL capacitance. The PFD, pump and filter then run on transistors with REF and FB at 50 MHz from pulse sources through 200 Ω with 50 ps edges and the ring's VCTRL input as a capacitor of the measured value. FB's offset from REF is found by a secant on VCTRL's drift a cycle (at most six runs, to 1 µV a cycle), starting from the offset that nulled the drift at that corner and N. Search runs last five cycles, and the run expected to end the search lasts eight, whose last six give the ripple. The N = 12 and N = 8 chains run side by side | ref_spur_dbc, and per N the spur, Kvco, gain count, pump code, offset, residual drift and the ripple at 50 to 300 MHz |
+| spur | At 600 MHz (N = 12) and 400 MHz (N = 8): the band and lock voltage from the phases bench's short runs, then one run of the regulator, extracted ring, buffers and phase loads with VCTRL stepped to 5/8 of VDD, 50 mV either side of the lock voltage and 3/8 of VDD, and a 50 mV step at the lock voltage. That run gives Kvco at the lock voltage, the gain count and so the pump code that the logic would set, and the ring's VCTRL capacitance. The PFD, pump and filter then run on transistors with REF and FB at 50 MHz from pulse sources through 200 Ω with 50 ps edges and the ring's VCTRL input as a capacitor of the measured value. FB's offset from REF is found by a secant on VCTRL's drift a cycle (at most six runs, to 1 µV a cycle), starting from the offset that nulled the drift at that corner and N. Three operating points of the pump alone, with VOUT held at the lock voltage, give its idle, UP and DN currents. When the idle current alone would drift VCTRL by over 100 µV a cycle, the search starts from the offset whose longer pulse cancels it instead, and the second offset follows from the pulse's current on 27.6 pF. Search runs last five cycles, and the run expected to end the search lasts eight, whose last six give the ripple. The N = 12 and N = 8 chains run side by side | ref_spur_dbc, and per N the spur, Kvco, gain count, pump code, offset, residual drift and the ripple at 50 to 300 MHz |
 | lock_window | PFD, pump, filter and lock window with FB stepped late and early, each side bisected to 2.4 ps. No row judges it, so `signoff run` leaves it out, and you run it with `make block BENCH=lock_window` | window_late_ps, window_early_ps |
 | logic | The self-checking bench of pll_ctrl around the model on the committed typical parameters, 20 cases, and the reset test | failures, cases, unknown_outputs |
 | flow | pll_ctrl through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py), then the routed block timed on its extracted parasitics at the slow and fast libraries, one at a time. It runs once, and its rows are judged at the typical corner | violations, drc_violations, antenna_violations, setup_slack_ns, hold_slack_ns, cells, core_area_um2, cpu_minutes |
