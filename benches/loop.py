@@ -25,9 +25,11 @@ PHASE_STEP = 2e-9
 PRE_ROLL = 50e-9
 # The first reference edge lies a step or two past the pre-roll's last FB edge, so more steps mean FB never ran
 CLOSING_STEPS = 20
-# Cut at 3.0, 3.5 and 4.5 us the typical settling run gave the same 0.820 us lock and a final error within 0.1 ps
-# (loop bench, schematic), so 3 us still holds the 1 us window after a lock up to 2 us.
-CLOSED_RUN = 3.0e-6
+# Cut at 2.5 us, the settling records of 3745b3c gave the same lock as at 3 us at all three corners (0.88, 1.18
+# and 0.90 us) and final errors within 2.4 ps (loop bench, schematic). A run that has not settled by then is made
+# again long enough to hold the 1 us window after a lock at the 5 us limit.
+CLOSED_RUN = 2.5e-6
+LONG_CLOSED_RUN = 6.0e-6
 TEN_CYCLES = 10
 CYCLE_TAIL = 5e-9
 SETTLE_WINDOW = 1e-6
@@ -54,7 +56,6 @@ NEAR_STEP = 0.05
 POINT_PERIOD = 20e-9
 POINT_WAIT = 4e-9
 POINT_HOLD = 16e-9
-CAP_STEP = 0.05
 CAP_WINDOW = 30e-9
 STOP_MARGIN = 1e-9
 VREG_DRIFT_LIMIT = 0.1e-3
@@ -94,18 +95,37 @@ def tuning_levels(vdd, v_preset):
     return sorted(levels)
 
 
+def sweep_visits(settle, v_preset, levels):
+    """Start, level and hold of each visit of the sweep, the level nearest one NEAR_STEP above the preset first.
+
+    The first visit steps VCTRL straight from the settled preset level and is held for CAP_WINDOW, so it gives
+    the VCTRL capacitance as well as its tuning point. Every visit returns to the preset level for the rest of a
+    POINT_PERIOD before the next.
+    """
+    if not levels:
+        return []
+    first = min(range(len(levels)), key=lambda k: abs(levels[k] - v_preset - NEAR_STEP))
+    order = [levels[first]] + [level for k, level in enumerate(levels) if k != first]
+    visits = []
+    edge = settle
+    for k, level in enumerate(order):
+        hold = CAP_WINDOW if k == 0 else POINT_HOLD
+        visits.append((edge, level, hold))
+        edge += hold + POINT_PERIOD - POINT_HOLD
+    return visits
+
+
 def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regulator=None, name="oscillator"):
-    """Regulator, ring and buffers held at the preset level, then a short visit to each sweep level."""
+    """Regulator, ring and buffers held at the preset level, then a visit to each sweep level, and the visits."""
+    visits = sweep_visits(settle, v_preset, levels)
     points = [f"0 {v_preset:.4f}"]
-    for k, level in enumerate(levels):
-        edge = settle + k * POINT_PERIOD
+    for edge, level, hold in visits:
         points += [f"{edge:.6g} {v_preset:.4f}", f"{edge + 50e-12:.6g} {level:.4f}",
-                   f"{edge + POINT_HOLD:.6g} {level:.4f}", f"{edge + POINT_HOLD + 50e-12:.6g} {v_preset:.4f}"]
-    cap_edge = settle + len(levels) * POINT_PERIOD + CAP_WINDOW
+                   f"{edge + hold:.6g} {level:.4f}", f"{edge + hold + 50e-12:.6g} {v_preset:.4f}"]
     stop = settle + STOP_MARGIN
-    if levels:
-        points += [f"{cap_edge:.6g} {v_preset:.4f}", f"{cap_edge + 50e-12:.6g} {v_preset + CAP_STEP:.4f}"]
-        stop = cap_edge + CAP_WINDOW + STOP_MARGIN
+    if visits:
+        edge, _, hold = visits[-1]
+        stop = edge + hold + STOP_MARGIN
     force = f"pwl({' '.join(points)})" if len(points) > 1 else f"dc {v_preset:.4f}"
     saved = "v(PH0) v(VREG) i(Vforce) v(xregulator.gate) v(xregulator.feedback_half)"
     body = [decks.oscillator(header, cells, vdd, band, force)]
@@ -121,7 +141,7 @@ def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regul
         ".endc",
         ".end",
     ]
-    return "\n".join(body), cap_edge
+    return "\n".join(body), visits
 
 
 def oscillator_waves(path):
@@ -213,7 +233,7 @@ def settled_oscillator(bench, band, v_preset, settle_run=None, start=None):
         if estimate is None:
             estimate = regulator_estimate(bench, band, v_preset)
             source = "a start run"
-        deck, cap_edge = oscillator_deck(bench.header, bench.cells, vdd, band, v_preset, settle, levels, estimate)
+        deck, visits = oscillator_deck(bench.header, bench.cells, vdd, band, v_preset, settle, levels, estimate)
         print(f"oscillator: band {band} from the regulator state extrapolated from {source}, "
               f"{settle * 1e9:.0f} ns at {v_preset:.4f} V, then {len(levels)} sweep levels", flush=True)
         spice.run(deck, bench.run_dir, "oscillator")
@@ -240,21 +260,27 @@ def settled_oscillator(bench, band, v_preset, settle_run=None, start=None):
 
     # read each sweep level
     curve = [(v_preset, f_late)]
-    for k, level in enumerate(levels):
-        edge = settle + k * POINT_PERIOD
+    for edge, level, _ in visits:
         curve.append((level, measure.frequency(t, ph0, half, edge + POINT_WAIT, edge + POINT_HOLD)))
     curve.sort()
     for level, frequency in curve:
         print(f"tuning point {level:.4f} V: {frequency / 1e6:.3f} MHz", flush=True)
 
-    # charge into VCTRL across the step
-    charge_before = measure.mean(t, current, cap_edge - CAP_WINDOW, cap_edge) * CAP_WINDOW
-    charge_after = measure.mean(t, current, cap_edge, cap_edge + CAP_WINDOW) * CAP_WINDOW
-    c_ring = (charge_before - charge_after) / CAP_STEP
-    if not 0 < c_ring < 5e-12:
-        raise spice.SimulationError(f"implausible VCTRL capacitance {c_ring:.3g} F")
+    # charge into VCTRL across the first step
+    c_ring = vctrl_capacitance(t, current, v_preset, visits[0])
     spice.report("c_vctrl_ff", c_ring * 1e15)
     return [level for level, _ in curve], [frequency for _, frequency in curve], c_ring, regulator, f_late
+
+
+def vctrl_capacitance(t, current, v_preset, visit):
+    """Capacitance at VCTRL from the charge that the forcing source gives across a visit's step."""
+    edge, level, _ = visit
+    charge_before = measure.mean(t, current, edge - CAP_WINDOW, edge) * CAP_WINDOW
+    charge_after = measure.mean(t, current, edge, edge + CAP_WINDOW) * CAP_WINDOW
+    c_ring = (charge_before - charge_after) / (level - v_preset)
+    if not 0 < c_ring < 5e-12:
+        raise spice.SimulationError(f"implausible VCTRL capacitance {c_ring:.3g} F")
+    return c_ring
 
 
 def lock_point(sweep, frequencies, target):
@@ -481,6 +507,34 @@ def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_r
     return "\n".join(lines)
 
 
+def settling_run(bench, icp_code, initial, sweep, frequencies, c_ring):
+    """Phase errors of the settling run, its lock time and its problems, from a longer run when the first has
+    not settled."""
+    for span in (CLOSED_RUN, LONG_CLOSED_RUN):
+        deck = settling_deck(bench.header, bench.cells, bench.vdd, icp_code, initial, sweep, frequencies, c_ring,
+                             span)
+        found, _ = spice.run(deck, bench.run_dir, "settling")
+        (ref_delay,) = spice.need(found, "ref_delay")
+        _, _, times, errors = phase_record(bench.run_dir / "settling.txt", bench.vdd, ref_delay)
+        try:
+            lock = measure.settling(times, errors, SETTLE_WINDOW, SETTLE_TOLERANCE, 0.0, OFFSET_TOLERANCE)
+            break
+        except measure.NotSettled as problem:
+            lock, failure = None, problem
+            if span == CLOSED_RUN:
+                print(f"the settling run had not settled after {span * 1e6:.1f} us ({problem}), "
+                      f"so it runs again for {LONG_CLOSED_RUN * 1e6:.1f} us", flush=True)
+
+    # report the run that was judged
+    spice.report("settling_initial_error_ps", errors[0] * 1e12)
+    spice.report("settling_error_after_ten_cycles_ps", errors[TEN_CYCLES] * 1e12)
+    if lock is None:
+        return times, errors, None, [f"the settling run did not settle: {failure}"]
+    final = errors[times >= times[-1] - SETTLE_WINDOW].mean()
+    spice.report("settling_final_error_ps", final * 1e12)
+    return times, errors, lock, []
+
+
 def phase_record(path, vdd, ref_delay, stop=None):
     """Reference edge times after closing, and the phase error at each, from a record cut at stop."""
     waves = measure.read_wrdata(path)
@@ -704,20 +758,7 @@ def main():
     # settling run with the oscillator and divider fitted to this corner
     print("settling run: PFD, pump and filter on transistors; oscillator and divider behavioural, "
           "fitted to the settled tuning curve and VCTRL capacitance above", flush=True)
-    deck = settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_ring, CLOSED_RUN)
-    found, _ = spice.run(deck, run_dir, "settling")
-    (ref_delay,) = spice.need(found, "ref_delay")
-    _, _, settle_times, settle_errors = phase_record(run_dir / "settling.txt", vdd, ref_delay)
-    spice.report("settling_initial_error_ps", settle_errors[0] * 1e12)
-    spice.report("settling_error_after_ten_cycles_ps", settle_errors[TEN_CYCLES] * 1e12)
-    problems = []
-    lock = None
-    try:
-        lock = measure.settling(settle_times, settle_errors, SETTLE_WINDOW, SETTLE_TOLERANCE, 0.0, OFFSET_TOLERANCE)
-        final = settle_errors[settle_times >= settle_times[-1] - SETTLE_WINDOW].mean()
-        spice.report("settling_final_error_ps", final * 1e12)
-    except measure.NotSettled as problem:
-        problems.append(f"the settling run did not settle: {problem}")
+    settle_times, settle_errors, lock, problems = settling_run(bench, icp_code, initial, sweep, frequencies, c_ring)
 
     # ten reference cycles with every block on transistors
     print("transistor run: waiting for its ngspice", flush=True)

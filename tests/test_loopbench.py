@@ -6,6 +6,7 @@ import threading
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,20 +93,58 @@ def test_pre_roll_checks_leave_out_the_ring_start(fast_until, problems):
 
 # Oscillator sweep
 
-def test_oscillator_visits_each_level_once_per_period(bench):
+def test_oscillator_visits_each_level_once(bench):
     levels = loop.tuning_levels(1.2, 0.6018)
-    deck, cap_edge = loop.oscillator_deck("header.spice", "cells.spice", 1.2, 20, 0.6018, loop.REGULATOR_SETTLE,
-                                          levels, ESTIMATE)
+    deck, visits = loop.oscillator_deck("header.spice", "cells.spice", 1.2, 20, 0.6018, loop.REGULATOR_SETTLE,
+                                        levels, ESTIMATE)
     force = re.search(r"^Vforce force 0 pwl\((.*)\)$", deck, re.M).group(1).split()
     points = list(zip(map(float, force[0::2]), map(float, force[1::2])))
-    print(f"{len(levels)} levels, capacitance step at {cap_edge * 1e9:.0f} ns, stop at {tran_stop(deck) * 1e9:.0f} ns")
-    for k, level in enumerate(levels):
-        edge = loop.REGULATOR_SETTLE + k * loop.POINT_PERIOD
+    print(f"{len(levels)} levels, first step at {visits[0][0] * 1e9:.0f} ns, stop at {tran_stop(deck) * 1e9:.0f} ns")
+    assert sorted(level for _, level, _ in visits) == levels
+    for edge, level, hold in visits:
         assert (pytest.approx(edge + 50e-12), pytest.approx(level, abs=1e-4)) in points
-        assert (pytest.approx(edge + loop.POINT_HOLD), pytest.approx(level, abs=1e-4)) in points
+        assert (pytest.approx(edge + hold), pytest.approx(level, abs=1e-4)) in points
+        assert (pytest.approx(edge + hold + 50e-12), pytest.approx(0.6018, abs=1e-4)) in points
     assert loop.POINT_WAIT < loop.POINT_HOLD <= loop.POINT_PERIOD - 50e-12
-    assert cap_edge == pytest.approx(loop.REGULATOR_SETTLE + len(levels) * loop.POINT_PERIOD + loop.CAP_WINDOW)
-    assert tran_stop(deck) == pytest.approx(cap_edge + loop.CAP_WINDOW + loop.STOP_MARGIN, rel=1e-5)
+    last_edge, _, last_hold = visits[-1]
+    assert tran_stop(deck) == pytest.approx(last_edge + last_hold + loop.STOP_MARGIN, rel=1e-5)
+
+
+def test_first_visit_steps_up_beside_the_preset_and_holds_for_the_capacitance():
+    levels = loop.tuning_levels(1.2, 0.6018)
+    visits = loop.sweep_visits(loop.REGULATOR_SETTLE, 0.6018, levels)
+    edges = [edge for edge, _, _ in visits]
+    print("visits at " + ", ".join(f"{edge * 1e9:.0f} ns" for edge in edges))
+    assert visits[0] == (loop.REGULATOR_SETTLE, pytest.approx(0.6018 + loop.NEAR_STEP), loop.CAP_WINDOW)
+    assert edges[1] == pytest.approx(loop.REGULATOR_SETTLE + loop.CAP_WINDOW + loop.POINT_PERIOD - loop.POINT_HOLD)
+    assert [b - a for a, b in zip(edges[1:], edges[2:])] == pytest.approx([loop.POINT_PERIOD] * (len(levels) - 2))
+    assert all(hold == loop.POINT_HOLD for _, _, hold in visits[1:])
+    assert loop.sweep_visits(loop.REGULATOR_SETTLE, 0.6018, []) == []
+
+
+def forced_charge(c_vctrl, step, edge, stop=400e-9, ripple=20e-6):
+    """Current of the forcing source as VCTRL takes c_vctrl * step in 0.2 ns, under a 600 MHz gate ripple."""
+    import numpy as np
+    t = np.arange(0, stop, 5e-12)
+    tau = 0.2e-9
+    charging = np.where(t >= edge, np.exp(-np.clip(t - edge, 0, None) / tau), 0.0) * c_vctrl * step / tau
+    return t, ripple * np.sin(2 * np.pi * 600e6 * t) - charging
+
+
+@pytest.mark.parametrize("step", [0.05, -0.05])
+def test_vctrl_capacitance_from_the_charge_across_the_step(step):
+    edge = loop.REGULATOR_SETTLE
+    t, current = forced_charge(120e-15, step, edge)
+    c_vctrl = loop.vctrl_capacitance(t, current, 0.6, (edge, 0.6 + step, loop.CAP_WINDOW))
+    print(f"step {step * 1e3:+.0f} mV: {c_vctrl * 1e15:.2f} fF")
+    assert c_vctrl == pytest.approx(120e-15, rel=0.02)
+
+
+def test_vctrl_capacitance_rejects_a_charge_of_the_wrong_sign():
+    edge = loop.REGULATOR_SETTLE
+    t, current = forced_charge(120e-15, -0.05, edge)
+    with pytest.raises(loop.spice.SimulationError, match="implausible VCTRL capacitance"):
+        loop.vctrl_capacitance(t, current, 0.6, (edge, 0.65, loop.CAP_WINDOW))
 
 
 # The oscillator run's ring ran 0.4 to 0.6% fast over its first 20 ns in the records of 52324dd.
@@ -132,3 +171,59 @@ def test_first_estimate_falls_back_to_a_start_run(bench, monkeypatch):
     estimate, source = loop.first_estimate(bench, 21, 0.6018, {"code": 20, "level": 0.6})
     assert estimate == ESTIMATE
     assert source == "a start run"
+
+
+# Settling run
+
+def decaying_errors(tau, span, offset=40e-12):
+    """Phase errors every reference cycle of a loop that settles with time constant tau, over span."""
+    import numpy as np
+    times = np.arange(0, span - 60e-9, 1 / loop.F_REF)
+    return times, 2e-9 * np.exp(-times / tau) + offset
+
+
+@pytest.fixture
+def settling(bench, monkeypatch):
+    """Fake settling runs of a loop with the given time constant, with the span of each run made."""
+    spans = []
+
+    def fake_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_ring, closed_run):
+        return f"deck {closed_run}"
+
+    def fake_run(deck, run_dir, name):
+        spans.append(float(deck.split()[1]))
+        return {"ref_delay": 60e-9}, ""
+
+    def run_with(tau):
+        monkeypatch.setattr(loop, "phase_record", lambda *_: (None, None, *decaying_errors(tau, spans[-1])))
+        return loop.settling_run(bench, 5, {}, [], [], 1e-13), spans
+
+    monkeypatch.setattr(loop, "settling_deck", fake_deck)
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    return run_with
+
+
+def test_settling_run_settles_in_its_first_span(settling, capsys):
+    (times, errors, lock, problems), spans = settling(0.15e-6)
+    print(f"lock at {lock * 1e6:.3f} us after runs of {spans}")
+    assert spans == [loop.CLOSED_RUN]
+    assert problems == []
+    assert lock == pytest.approx(0.15e-6 * np.log(40), abs=1 / loop.F_REF)
+    assert "settling_final_error_ps = 40" in capsys.readouterr().out
+
+
+def test_settling_run_runs_again_for_a_slow_lock(settling):
+    (times, errors, lock, problems), spans = settling(0.5e-6)
+    print(f"lock at {lock * 1e6:.3f} us after runs of {spans}")
+    assert spans == [loop.CLOSED_RUN, loop.LONG_CLOSED_RUN]
+    assert problems == []
+    assert lock == pytest.approx(0.5e-6 * np.log(40), abs=1 / loop.F_REF)
+    assert lock + loop.SETTLE_WINDOW > loop.CLOSED_RUN
+
+
+def test_settling_run_that_never_settles_is_a_problem(settling):
+    (times, errors, lock, problems), spans = settling(3e-6)
+    print(f"after runs of {spans}: {problems}")
+    assert spans == [loop.CLOSED_RUN, loop.LONG_CLOSED_RUN]
+    assert lock is None
+    assert len(problems) == 1 and problems[0].startswith("the settling run did not settle")
