@@ -100,7 +100,9 @@ def sweep_visits(settle, v_preset, levels):
 
     The first visit steps VCTRL straight from the settled preset level and is held for CAP_WINDOW, so it gives
     the VCTRL capacitance as well as its tuning point. Every visit returns to the preset level for the rest of a
-    POINT_PERIOD before the next.
+    POINT_PERIOD before the next. Against a separate step after the sweep, this moved the capacitance by -4.2, +3.0
+    and +8.4% at typical, slow and fast, inside the spread of its reading over 15 to 30 ns windows, and the gain
+    by at most 0.5% (loop bench on f0a23c3, extracted ring).
     """
     if not levels:
         return []

@@ -268,6 +268,8 @@ settling run keeps the PFD, pump and filter on transistors and replaces the regu
 an oscillator fitted to the tuning curve and VCTRL capacitance measured at the same corner. It gives lock_us, the
 time after which every reference cycle's phase error stays within 50 ps of its final value. The bench fails unless
 every error of the last 1 µs lies within 50 ps of that window's mean, and the mean lies within 100 ps of zero. The
+settling run lasts 2.5 µs after the pre-roll. A run that has not settled by then is made again for 6 µs, so that a
+lock up to the 5 µs limit is still measured. The
 transistor run closes the whole transistor loop from the same start for ten reference cycles, each counted. It must
 count exactly N clock cycles in every FB period and correct the first cycle's error in the right sense against the
 free ring's drift, and it gives power_mw. The model then runs from the same start, and model_error_pct is the

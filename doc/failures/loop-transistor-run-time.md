@@ -89,3 +89,52 @@ The first correction moved by up to 17 ps, because the ring's frequency wanders 
 over a reference cycle, which is 4 to 12 ps. The lock time moved by one or two reference cycles of 20 ns, which is
 its resolution. The fast corner's VCTRL capacitance moved by 9%. That is the scatter of its reading, because the two
 records give 120 to 137 fF when the 30 ns windows on each side of the step are shortened to 15 to 28 ns.
+
+## Capacitance step first and a shorter settling run
+
+The oscillator run now steps VCTRL 50 mV up straight after the regulator settle and holds it for 30 ns, so that one
+visit gives the VCTRL capacitance and the tuning point above the preset level. The separate step after the sweep, and
+the 30 ns at the preset level that it needed, are gone, so the run lasts 451 ns instead of 501 ns. The settling run
+lasts 2.5 µs after the pre-roll instead of 3 µs, and one that has not settled by then is made again for 6 µs, which
+holds the 1 µs window after a lock at the 5 µs limit. Cut at 2.5 µs, the settling records of the CI run of 3745b3c
+gave the same lock at every corner, with 12.7 ps of spread over the last microsecond at slow against the 50 ps
+tolerance. In the runs below the spread was at most 10.1 ps and the final error at most 42.5 ps against 100 ps, and
+the last microsecond began 0.28 µs after the slow lock.
+
+You can compare the loop bench of f0a23c3 with the CI run of 3745b3c in the tables below. It was run by hand at each
+corner from a copy of that run's output folder, so the model bench's runs, the preset run and the transistor run were
+shared, and the oscillator and settling runs were simulated, with the extracted ring and every other block on its
+schematic. The transistor run's deck did not change, so the transistor figures, power_mw, model_error_pct and
+start_vreg_move_mv are those of the CI run, and so are the model bench's bw_mhz and pm_deg.
+
+| Run | Typical, before | Typical, after | Slow, before | Slow, after | Fast, before | Fast, after |
+|---|---|---|---|---|---|---|
+| Oscillator run, time points | 12602 | 11325 | 10753 | 9659 | 16620 | 14857 |
+| Settling run, time points | 42288 | 35437 | 40909 | 34304 | 42543 | 35611 |
+
+Time points fell by 10 to 11% in the oscillator run and by 16% in the settling run at every corner. CPU seconds follow them
+only loosely on a shared machine. The typical decks of both versions were run side by side while other simulations
+shared the machine. The oscillator run took 293 and 286 s before and 280 and 244 s after in two such pairs, and the
+settling run took 251 s before and 198 s after.
+
+| Figure | Typical, before | Typical, after | Slow, before | Slow, after | Fast, before | Fast, after |
+|---|---|---|---|---|---|---|
+| c_vctrl_ff | 116.1 | 111.2 | 109.2 | 112.5 | 121.4 | 131.6 |
+| vlock_v | 0.5600 | 0.5598 | 0.5289 | 0.5290 | 0.6121 | 0.6121 |
+| kvco_mhz_per_v | -300.5 | -299.1 | -323.3 | -324.2 | -234.0 | -233.7 |
+| crossover_mhz | 1.927 | 1.919 | 2.026 | 2.031 | 1.591 | 1.588 |
+| margin_deg | 63.43 | 63.50 | 65.25 | 65.19 | 59.20 | 59.07 |
+| settling_final_error_ps | 42.00 | 41.89 | 40.85 | 42.54 | 32.33 | 32.65 |
+| ten_cycle_difference_pct | 2.75 | 2.11 | 1.48 | 1.51 | 1.12 | 1.03 |
+| lock_us | 0.880 | 0.880 | 1.180 | 1.200 | 0.900 | 0.900 |
+
+The capacitance moved by -4.2, +3.0 and +8.4%. That is the scatter of its reading, because windows of 15 to 30 ns on
+each side of the step give 103 to 121 fF before and 110 to 127 fF after at typical, and 121 to 137 fF before and 119
+to 139 fF after at fast. The gain moved by at most 0.5% and the lock voltage by at most 0.2 mV. The settling run's
+first ten cycles depend on the capacitance and the gain, and the typical ten-cycle difference moved by 0.6 points. The slow lock moved
+by one reference cycle, its resolution, and the slow final error by 1.7 ps, most of it from the shorter window.
+
+Shorter visits (read over 4 to 12 ns of a 12 ns hold, 16 ns apart) cut another 6% of the oscillator run's time
+points, but they moved the typical gain by 1.6% and the lock voltage by 0.7 mV, so they were not kept. A shorter
+regulator settle, a larger time step in the settling run (see Settling run stopped on its time step at the fast corner) and any change to the
+transistor run were not tried.
