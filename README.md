@@ -5,7 +5,7 @@ khakistrobe is an eight-phase clock PLL for the strobe timing of a DRAM controll
 
 ## Results
 
-The figures below come from `signoff run` in `.ci/run` on a clean clone of commit df33c8e (44.5 minutes on 8
+The figures below come from `signoff run` in `.ci/run` on a clean clone of commit c59238a (41.1 minutes on 8
 cores, exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only)
 with the other blocks, the bandgap included, on their schematics, although signoff's table labels each row "on the
 schematic". "Model" means the real-number model in Icarus with the parameters that the model bench measured at the
@@ -28,7 +28,7 @@ from the same run.
 | phase_margin | at least 50° | 56.6° | fast | model | model |
 | relock (125 °C) | at most 5 µs | 2.09 µs | typical at 125 °C | model | model |
 | power | at most 20 mW | 3.84 mW | typical | extracted ring | loop |
-| lock | at most 5 µs | 0.88 µs at typical, 0.88 to 1.18 µs | every corner | settling run | loop |
+| lock | at most 5 µs | 0.88 µs at typical, 0.88 to 1.20 µs | every corner | settling run | loop |
 | model_agreement | at most 20% | 41.2%, missed (30.9 to 41.2) | slow | model and transistors | loop |
 | reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.5 at typical, -61.8 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
 | ring_top | at least 600 MHz | 917.4 MHz (1199.3 typical, 1541.2 fast) | slow | extracted ring | ring (signoff/ring.toml) |
@@ -36,19 +36,21 @@ from the same run.
 | setup_slack | at least 0 ns | 0.837 ns (6.105 at fast) | slow library | routed logic | flow |
 | hold_slack | at least 0 ns | 0.127 ns (0.200 at slow) | fast library | routed logic | flow |
 
-The rows of signoff/pll.toml took 38 minutes of that run (2269 s), its faults 6 minutes more (365 s), and
-signoff/ring.toml ran beside them (its spec 614 s). The whole `.ci/run` took 44.5 minutes of wall time, and its
-ngspice runs about 280 CPU minutes. The phases bench took 0.6 to 1.9 CPU minutes a sample (60 samples, 57 in all),
-the jitter bench 9.6 at the slow corner, the range bench 15.7 to 19.2 a corner, the spur bench 5.0 to 7.8, the
-model bench 7.0 to 7.9 at the three corners, 21.3 and 22.1 at typical and fast at 125 °C and none at slow at 125 °C,
-the loop bench 14.0 to 20.7 a corner (10.1 to 14.3 minutes of wall time), and the flow 12.1 CPU minutes on two
-threads. The range and model benches split the band table's four runs between them, whichever starts each first,
+The rows of signoff/pll.toml took 36 minutes of that run (2184 s), its faults 4 minutes more (251 s), and
+signoff/ring.toml ran beside them (its spec 526 s). The whole `.ci/run` took 41.1 minutes of wall time, and its
+ngspice runs of signoff/pll.toml 252 CPU minutes, its faults 17 of them, while the three ring runs of
+signoff/ring.toml took 7.3 to 8.6 minutes each beside them.
+The phases bench took 0.5 to 1.5 CPU minutes a sample (60 samples, 49 in all), the jitter bench 8.0 at the slow
+corner, the range bench 13.2 to 16.0 a corner, the spur bench 4.9 to 6.1, the model bench 7.1 to 8.3 at the three
+corners, 22.2 and 22.0 at typical and fast at 125 °C and none at slow at 125 °C, the loop bench 13.1 to 21.1 a
+corner (11.4 to 14.1 minutes of wall time), and the flow 12.8 CPU minutes on two threads. The range and model
+benches split the band table's four runs between them, whichever starts each first,
 so their own CPU figures depend on that. Each CPU minute was measured with every core busy, where a run takes up to
 a third more CPU than alone. A deck that another bench of the same sign-off run has already simulated with the same
 inputs is not simulated again: the model bench takes the range bench's band table, the loop bench the model bench's
 block measurements, the slow corner at 125 °C the slow corner's runs, and the pump faults every run that the patch
 does not reach, the spur fault's ring runs included (doc/failures/ci-two-hour-limit.md). Each bench's time-out in
-signoff/pll.toml is twice its longest wall time in that run.
+signoff/pll.toml is twice its longest wall time in that run or in the CI run of df33c8e.
 The flow rows are judged at the flow's own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
 typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source from its slow
 corner, doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png
@@ -316,7 +318,7 @@ corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and its row must then fail.
-The figures below come from the fault runs of the CI run of commit df33c8e (extracted ring, the other blocks on their
+The figures below come from the fault runs of the CI run of commit c59238a (extracted ring, the other blocks on their
 schematics).
 
 | Patch | Slip | Row that catches it |
@@ -440,7 +442,7 @@ doc/failures/buffer-offset-redesign.md records the variants tried.
 
 The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that slope changes up to 1.8 times across
 VDD/2. The crossover therefore spreads from 1.23 to 2.23 MHz over corners and N, and the closed-loop -3 dB bandwidth
-from 1.87 to 3.65 MHz (model bench of the CI run of commit df33c8e, at every corner and at 125 °C).
+from 1.87 to 3.65 MHz (model bench of the CI run of commit c59238a, at every corner and at 125 °C).
 
 Opening the pump's preset switch kicks VCTRL up by about 44 mV within 3 ns, which adds 35 to 131 ps to the error of
 the first cycle after closing. The model does not carry this step.

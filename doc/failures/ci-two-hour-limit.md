@@ -76,3 +76,46 @@ up to a third more CPU than alone, so the range benches used 15.7 to 19.2 CPU mi
 and the spur benches 5.0 to 7.8 against 4.1 to 6.1. The loop benches still started 21 to 25 minutes in, because
 signoff dispatches them after every phases, spur and model job, and their transistor runs set the end at minute 38.
 The 30 minute aim is still missed; the open row bench-cpu-time keeps this run's figures.
+
+## Third round
+
+The CI run of commit 3745b3c took 43.8 minutes: the rows ended at 36.0 minutes and the faults took 7.3 more. Its
+ngspice runs took 267 CPU minutes for signoff/pll.toml, the three ring runs of signoff/ring.toml about 24 and the
+flow 13.5 on two threads, so about 305 CPU minutes had to fit on 8 cores, 38 minutes even without a gap. The wall
+time is set by the total CPU, and the faults' tail by the spur fault, whose corners signoff runs two at a time and
+whose chains each needed four or five held runs to find the null near -3.6 ns.
+
+These changes were kept, each measured on its own bench against that run's shared runs:
+
+- The spur bench solves three operating points of the pump alone at the lock voltage (its idle, UP and DN currents)
+  and starts the offset search where the longer pulse cancels the idle current, when that current alone would
+  drift VCTRL by over 100 µV a cycle. The second offset follows from the pulse's current on 27.6 pF. Under the pump
+  sink fault each chain takes three held runs, and the bench 4.1 to 4.4 CPU minutes a corner against 5.8 to 7.3, with
+  the fault's spur within 0.001 dB. The healthy figures did not move.
+- The loop bench's oscillator run reads the VCTRL capacitance from its first sweep step, so the step after the sweep
+  is gone (10 to 11% fewer time points), and the settling run lasts 2.5 µs with a 6 µs run as its fallback (16%
+  fewer time points). The slow corner's lock moved from 1.18 to 1.20 µs, one reference cycle
+  (doc/failures/loop-transistor-run-time.md).
+
+These were measured and not kept:
+
+| Change | CPU | Effect on the figures |
+|---|---|---|
+| Band table at 20 steps a cycle | 5% more, from more rejected steps | rms second difference 0.39 to 0.73% against 0.24 to 0.42% |
+| Band table at 40 steps a cycle | fast codes 5% less, slow codes the same, the warm-up code 27% more | not run through the model |
+| Band table at 125 °C read at the three levels only | table 36% fewer time points | levels 0.4 to 0.5% off, Kvco at N = 12 from -256 to -432 MHz/V, bw from 1.40 to 2.28 MHz |
+| Settle run at 20 or 24 steps a cycle | 187 and 193 s against 209 s | settle correction 0.13 points off at fast, where N = 9 then took band 12 for 11 (bw 1.75 to 1.55 MHz) |
+| Phases runs in a band already run, started from that run's solution | 4% less over 12 samples | spacing within 0.06 ps, but the saving lay within a run's own CPU spread |
+| Phases measuring run at 75 steps a cycle | | spacing 0.23 ps off at fast sample 1 |
+| Loop sweep visits of 12 ns, 16 ns apart | 6% fewer oscillator points | gain 1.6% and lock voltage 0.7 mV off |
+
+The band table's operating point takes 630 to 760 Newton iterations at every code, because a singular matrix at an
+extracted ring net starts gmin stepping, and its slow codes take their step from the truncation error, not from the
+maximum step. A phases measuring run spends 2 to 2.5 s loading the netlist, 4.5 to 6 s on gmin stepping where its
+operating point needs it (59 of 60 measuring runs at 400 MHz) and 8 to 10 s on a transient held at its maximum step.
+
+The CI run of commit c59238a on a clean clone then took 41.1 minutes: the rows 36.4 minutes and the faults 4.2. Its
+ngspice runs took 252 CPU minutes for signoff/pll.toml, 17 of them in the faults. Every figure matched that of
+3745b3c apart from the slow corner's lock (1.20 µs). The loop benches still started 19 to 22 minutes in, after the
+model bench's block runs at their corner, and set the end of the rows at minute 36. With about 289 CPU minutes in all,
+the 30 minute aim needs about a fifth less CPU than the benches now take, and it stays open as bench-cpu-time.
