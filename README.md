@@ -37,9 +37,11 @@ from the same run.
 | hold_slack | at least 0 ns | 0.127 ns (0.200 at slow) | fast library | routed logic | flow |
 
 The rows of signoff/pll.toml took 36 minutes of that run (2184 s), its faults 4 minutes more (251 s), and
-signoff/ring.toml ran beside them (its spec 526 s). The whole `.ci/run` took 41.1 minutes of wall time, and its
-ngspice runs of signoff/pll.toml 252 CPU minutes, its faults 17 of them, while the three ring runs of
-signoff/ring.toml took 7.3 to 8.6 minutes each beside them.
+signoff/ring.toml ran beside them (its spec 526 s). The whole `.ci/run` took 41.1 minutes of wall time. The CI run
+of commit c19e396, which changed only documents and two time-outs, gave every value again in 35.5 minutes (rows 1866
+s, faults 236 s), its ngspice runs taking 219 CPU minutes against 252, so the machine's own load moves the wall time
+by about 14%. In the run of c59238a the ngspice runs of signoff/pll.toml took 252 CPU minutes, its faults 17 of
+them, while the three ring runs of signoff/ring.toml took 7.3 to 8.6 minutes each beside them.
 The phases bench took 0.5 to 1.5 CPU minutes a sample (60 samples, 49 in all), the jitter bench 8.0 at the slow
 corner, the range bench 13.2 to 16.0 a corner, the spur bench 4.9 to 6.1, the model bench 7.1 to 8.3 at the three
 corners, 22.2 and 22.0 at typical and fast at 125 °C and none at slow at 125 °C, the loop bench 13.1 to 21.1 a

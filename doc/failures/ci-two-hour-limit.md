@@ -119,3 +119,8 @@ ngspice runs took 252 CPU minutes for signoff/pll.toml, 17 of them in the faults
 3745b3c apart from the slow corner's lock (1.20 µs). The loop benches still started 19 to 22 minutes in, after the
 model bench's block runs at their corner, and set the end of the rows at minute 36. With about 289 CPU minutes in all,
 the 30 minute aim needs about a fifth less CPU than the benches now take, and it stays open as bench-cpu-time.
+
+The CI run of commit c19e396, which changed only documents and the model and flow time-outs, gave every value of
+c59238a again in 35.5 minutes: the rows 31.1 minutes and the faults 3.9. The same benches took 219 ngspice CPU minutes
+there against 252 in the run of c59238a, so the machine's own load moves the wall time by as much as this round of
+cuts did.
