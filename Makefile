@@ -1,5 +1,9 @@
 # Eight-phase strobe PLL
 
+# Python packages of requirements.txt in a virtual environment of the project's own, made on first use. Its
+# python3 comes first on PATH, so the benches that signoff starts run in it too.
+VENV := $(abspath build/venv)
+export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
@@ -7,10 +11,18 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
 SHELL := /bin/bash
 
-.PHONY: signoff test unit plots clean loop-whole settle block build layout flow drift supply-ramp supply-step spur-ring datasheet
+.PHONY: venv signoff test unit plots clean loop-whole settle block build layout flow drift supply-ramp supply-step spur-ring datasheet
+
+$(VENV)/ready: requirements.txt
+	@echo "making the Python environment in build/venv"
+	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@touch $@
+
+venv: $(VENV)/ready
 
 # sign-off and its table of results, the configurations side by side, each log printed when all have ended
-signoff:
+signoff: venv
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -38,7 +50,7 @@ test: build unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
 # plots committed under doc/

@@ -6,6 +6,8 @@ from pathlib import Path
 from strobe.spice import ROOT, SimulationError, standard_cells
 
 TOP = ROOT / "circuits" / "pll.sp"
+DECKS = ROOT / "benches" / "decks"
+SLOT = re.compile(r"\{\{(\w+)\}\}")
 STAND_INS = ROOT / "benches" / "stand_ins"
 BLOCKS = ("ring", "buffer", "regulator", "pfd", "charge_pump", "loop_filter", "divider", "lock_window")
 LOGIC_PINS = ("B0", "B1", "B2", "B3", "B4", "P0", "P1", "P2", "I0", "I1", "I2", "I3",
@@ -15,6 +17,25 @@ REF_SOURCE_OHMS = 200
 EDGE = "50p"
 WIRE_LOAD = "50f"
 FED_BY_BANDGAP = ("regulator", "charge_pump")
+
+
+def template(name, **values):
+    """A committed deck of benches/decks with each {{slot}} filled in.
+
+    A slot without a value, or a value without a slot, fails, so a renamed slot cannot leave a deck half filled.
+    """
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"no deck {path}")
+    text = path.read_text()
+    slots = set(SLOT.findall(text))
+    missing = sorted(slots - set(values))
+    unused = sorted(set(values) - slots)
+    if missing or unused:
+        raise SimulationError(f"deck {name}: " + "; ".join(
+            part for part in (f"no value for {', '.join(missing)}" if missing else "",
+                              f"no slot for {', '.join(unused)}" if unused else "") if part))
+    return SLOT.sub(lambda match: str(values[match.group(1)]), text)
 
 
 def cell_netlist(netlist_path, stand_ins=()):
