@@ -95,10 +95,12 @@ Run the tests (unit tests of the measurement code and the model, then the whole 
 
     make test
 
-Both need ngspice, Icarus Verilog (`iverilog` and `vvp`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the
-packages of `requirements.txt`, and a copy of the locked limits in `signoff/pll.limits.toml` and
-`signoff/ring.limits.toml`. `.ci/run` installs Icarus Verilog from the distribution when the machine lacks it, and the Python packages in a
-virtual environment under build/venv, whose `python3` it puts first on PATH.
+Both need ngspice, Icarus Verilog (`iverilog` and `vvp`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its
+venv module, and a copy of the locked limits in `signoff/pll.limits.toml` and `signoff/ring.limits.toml`. These two
+commands are all the set-up you need: on first use either of them makes a virtual environment under build/venv,
+installs the packages of `requirements.txt` into it, and puts its `python3` first on PATH for the tests and for every
+bench that signoff starts. It is made again when `requirements.txt` changes. `.ci/run` also installs Icarus Verilog
+and the venv module from the distribution when the machine lacks them.
 
 ## Blocks
 
