@@ -7,13 +7,13 @@ The table below keeps each fault that it showed, with its fix and the test or ru
 of the plan added the cases R2-1 to R2-5. The first closed loop was then reviewed as netlists, benches and
 waveforms, and that review added the cases 13 to 29, with the changes it made to the plan.
 
-Figures in the failing cases are the review's hand calculations, or figures of the schematic runs that it read.
+Figures in the failing cases are the review's hand calculations, or figures of the runs that it read.
 Figures in the other columns come from schematic runs, from the extracted ring or from the model, named where they
 are given. Jitter and phase noise figures are estimates.
 
 "Now" means that the test or run exists in this tree and is part of ``make test``. "Outside CI" names a make
 target whose results are recorded in ``doc/runs/``. "Planned" means that the part that carries the test is not
-built yet, and the part stands in ``signoff/pending``.
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -378,3 +378,326 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
        from 5 to 10 µs so that the filter's 2.8 µs settles before the first count. The estimate is 11.7 ps, and the
        stretch row is missed (``doc/failures/reference-string-noise.md``).
      - Now: ``jitter`` of the jitter bench at the slow corner, and the logic bench's start-wait check.
+
+The tree was reviewed again at commit 2d0cd3f as netlists, benches and waveforms, with its CI run whole on a clean
+clone. That review read the phase buffer and its failure notes, the pump's preset path and the filter, the regulator
+and its noise record, the model bench's parameter runs, the ring layout, the phase noise by source, the lock transient
+and cold start plots, the datasheet and the pending list. The phase margin at N = 8 at typical, recomputed by hand
+from the model bench's printed filter, Kvco and pump current, agreed with the bench within 1°. The changes that the
+review made to the plan (the phase outputs, the preset switch and the noise levers) were then read against the
+specification by a reading that had no part in them. The review added the cases 30 to 42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - The phase buffers were held to about 4 fF an input, so their 1 µm by 0.13 µm input pair and near-threshold
+       mirror give 16 mV rms of input offset, about 5 ps rms of delay a buffer at 3.4 mV/ps of slew. The phases bench
+       gave 6.5 to 37.3 ps of spacing error and 47.1 to 53.6% duty at the slow corner. The 4 fF limit was never
+       needed, because a ring node carries about 200 fF of its own.
+     - Serious
+     - Open. The plan's Phase outputs section asks for 3 mV rms input-referred, accepts 20 to 25 fF an input with
+       the band plan measured again, and adds EN so that a stopped ring draws nothing. The buffer is unchanged (case
+       W-6).
+     - Now: the phases bench with 20 samples at every corner at 600 and 400 MHz, whose ``phase_spacing`` and
+       ``duty_cycle`` rows are missed and listed in ``signoff/pending``. Outside CI: the ``buffer_offset`` bench.
+   * - 31
+     - The 400 MHz duty figures were printed only as ``duty_400_pct``, which no row judges, so a buffer that missed
+       at 400 MHz passed.
+     - Moderate
+     - The duty figures of both frequencies are printed as ``duty_pct``, which the duty row reads, and the 400 MHz
+       ones again as ``duty_400_pct``. The row's description names both frequencies.
+     - Now: ``duty_cycle`` of the phases bench at every corner.
+   * - 32
+     - The preset switch (8 µm and 16 µm, about 250 Ω) sits on VOUT, where the shunt is 0.55 pF, although R1
+       (12.6 kΩ) sets the preset's time constant anyway. Opening it kicks VCTRL by 44 mV within 3 ns, which adds 35
+       to 131 ps to the error of the first cycle, and the model has no such step.
+     - Serious (model agreement)
+     - A charge-balanced switch of a few kΩ, so that the kick is 5 mV or less, and the model carries what remains.
+       See case W-2.
+     - Outside CI: ``charge_pump_preset`` prints the kick and the settling time at every corner. Now:
+       ``model_error_pct`` of the loop bench.
+   * - 33
+     - The model's band table read each code two cycles after its start and half a cycle after each VCTRL step,
+       while VREG still moved. The table scattered 0.3 to 0.7% from code to code, which moves Kvco by about 12% and
+       the pump code by one, and a kink of the piecewise-linear curve at VDD/2 gave N = 11 a Kvco of 361 MHz/V
+       against 173 to 233 MHz/V at the other N (typical). The model missed the transistors by 22 to 32%.
+     - Serious (model agreement)
+     - Each code is read on a settled regulator over several periods, with more VCTRL levels near the lock region.
+       The model's VREG step is still a single time constant rather than the regulator's measured shape, which
+       stays open (``model-vreg-step`` in ``signoff/pending``).
+     - Now: ``table_smoothness_pct`` of the model bench, and ``model_error_pct`` of the loop bench at every corner.
+   * - 34
+     - CI took 80 minutes (53 for the rows and 21 for the faults) against the specification's 30-minute aim, and
+       four model runs timed out on a busy machine. The model bench ran six times, and its run at the slow corner
+       at 125 °C repeated the slow corner, which is at 125 °C already.
+     - Serious (CI time)
+     - The band table and the model bench's block runs go in parallel single-thread runs, and the loop bench's
+       settling and transistor runs go side by side. A deck that another bench of the same run has simulated with
+       the same inputs is not simulated again, and each time-out is twice the measured wall time. The CI runs of
+       commits c59238a and c19e396 still took 41.1 and 35.5 minutes, so the aim stays open.
+     - The wall time of every whole CI run, recorded in the README, and ``bench-cpu-time`` in ``signoff/pending``.
+       Now: unit tests of the shared runs and of the runs placed side by side.
+   * - 35
+     - The regulator gave 7.98 ps of the 9.02 ps jitter estimate. Almost all of it is the error amplifier's flicker
+       noise, doubled by the halved feedback and passed by the 1 MHz regulator loop, so the reference filter is not
+       the lever.
+     - Moderate (row met)
+     - Open. The levers are those of case 44, taken together with the supply rejection of cases 45 and 54. With
+       the bandgap feeding the string the regulator gives 11.31 ps of an
+       11.98 ps estimate (jitter bench of the CI run of commit c59238a, extracted ring), and the stretch row is
+       missed (case X-3).
+     - Now: ``regulator_ps`` and the other shares of the jitter bench at the slow corner.
+   * - 36
+     - The datasheet named a scratch folder of the run that made it, and the lock transient, tuning curve and cold
+       start plots came from runs made before the ring was drawn.
+     - Minor
+     - The datasheet names its runs by paths inside the project, and the lock transient and tuning curves come from
+       CI runs of the extracted ring. The cold start plot still comes from ``tests/cases/model_typical.params``,
+       which was measured on the schematic before the ring was drawn.
+     - Reading. The datasheet names the command and commit of its runs, and the plot titles name the extracted
+       ring. No test checks either.
+   * - 37
+     - The ring's own share of the spacing error is over its 1.5 ps. The phases bench's ``core_b_deg`` gives a skew
+       of core B against core A of 2.7 ps rms at 600 MHz at the slow corner (5.9 ps at worst in 20 samples), 3.0 ps
+       rms at typical and 3.8 ps rms at fast (8.2 ps at worst), and 5.5 to 8.7 ps rms at 400 MHz. With perfect
+       buffers the slow corner keeps 1.1 ps of margin to the specification's 7 ps, and the fast corner none.
+     - Serious
+     - Open. Stronger coupling and better matched cores, after the device group that sets the skew is found by
+       holding one group at a time free of mismatch, with the layout following any change of size. The ring is
+       unchanged.
+     - Now: ``core_b_deg`` and ``spacing_error_ps`` of the phases bench at every corner, 20 samples. Case 51 shows
+       that ``core_b_deg`` is not the ring's whole share.
+   * - 38
+     - The buffer budget turned DC offset into delay at 3.4 mV/ps, which predicts 4.7 ps rms a buffer from the
+       first stage's 16 mV, while the phases bench showed about twice that (37.3 ps at worst). The later stages'
+       mismatch is referred through the first stage's slow output, which a DC offset bench does not see, so a buffer
+       could meet 3 mV and still miss.
+     - Serious
+     - The buffer is judged by its delay spread at speed, 0.9 ps rms on the mismatch bench, and its DC offset is
+       only a guide.
+     - Outside CI: ``buffer_mismatch`` gives the spread of eight buffer delays at 600 MHz over 20 slow samples,
+       against a 2.5 ps stretch row that gates nothing. Planned: the 0.9 ps rms target, and the buffers' delay
+       spread in each sample of the phases bench.
+   * - 39
+     - Averaging resistors between neighbouring buffers' first stages were offered as a fallback. At 600 MHz the
+       neighbours of a switching buffer sit ±0.64 V from the crossing, far outside the pair's linear range of ±0.2
+       to ±0.4 V, so the resistors add clipped levels and halve the stage's slope instead of averaging the offset.
+     - Moderate
+     - None. The resistors were dropped, and device area is the lever.
+     - None needed. The buffer has no averaging resistors.
+   * - 40
+     - Taking the buffers' EN from the regulator enable leaves them on in the one recorded stopped-ring case (core A
+       latched at 0.71 V with the regulator on) and in calibration failure, where reg_en stays high. A first stage
+       freed from the equal-input rule would then draw 0.86 to 1.47 mA a buffer, 3.4 to 5.9 mA in all, until the
+       host writes CONTROL.
+     - Moderate
+     - A logic output ph_en, low in reset, in the start wait, after a dead-ring return and in calibration failure.
+       Until the buffer has EN, a stopped ring with equal inputs still draws the fight current of
+       ``buffer-stopped-inputs`` in ``signoff/pending``.
+     - Planned: the logic bench's check of ph_en in each state, and ``buffer_static`` with EN low.
+   * - 41
+     - A regulator loop slowed under the PLL's bandwidth was offered against the amplifier's flicker noise. With the
+       ring's load of about 1 kΩ the output pole already sits near 1.5 MHz on 101 pF, so a 50 kHz loop needs about
+       30 nF (20 mm² of cap_cmim), takes over 10 µs to settle a band step, and leaves no loop gain for 24 dB of
+       supply rejection from 0.1 to 20 MHz.
+     - Moderate
+     - None. The slow loop was dropped in favour of gate area and bias in the amplifier, a feedback that does not
+       double its noise, or chopping above 25 MHz.
+     - Outside CI: ``regulator_noise`` at codes 0, 16 and 31. Now: ``regulator_ps`` of the jitter bench.
+   * - 42
+     - The phase-spacing budget also put 7 ps on 400 MHz, where the ring alone gave 6.4 to 7.0 ps in two samples at
+       half the slew. The specification judges spacing at 600 MHz only.
+     - Moderate
+     - The budget holds 7 ps at 600 MHz. The 400 MHz figure is printed and not judged.
+     - Now: ``spacing_error_400_ps`` of the phases bench. The ``phase_spacing`` row reads the 600 MHz figure alone.
+
+The tree was reviewed once more at commit e8b34c5 as netlists, benches, records and waveforms, with its CI run whole
+on a clean clone. That review read the regulator and the bandgap with their noise, rejection and supply-step records,
+the phase buffer and the phases bench with the waveforms of its slow samples, and the loop bench's comparison with
+the model and its failure notes. Six short runs at the slow corner (the regulator's noise and AC at code 24, and
+operating points of single devices) backed its regulator and buffer figures. A reading of the changed plan that had
+no part in it added the cases 54 to 58, and replaced the charge-pumped NMOS follower of case 45 by the pass stage of
+case 54. The review added the cases 43 to 59.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 43
+     - ``model_agreement`` compared the model with the ten transistor cycles from the preset level, where the
+       model's band table runs 0.42% (typical) to 0.61% (slow) off the settled transistor ring. At N = 12 a 0.1%
+       frequency error alone drifts 20 ps a reference cycle, 10% of the 2 ns step over ten cycles, so the table
+       error by itself is the size of the 30.9 to 41.2% misses, while the settling run agrees with the transistors
+       within 1.4%. The specification starts the ten transistor cycles in lock, and case 13 had moved them to the
+       preset level too.
+     - Serious
+     - The ten transistor cycles and the model each start in their own lock with a 2 ns phase step, and
+       ``model_error_pct`` compares those two responses. The settling run keeps the preset start for ``lock_us``.
+       The model's frequency error at the preset level is printed beside it, with a target of 0.2%.
+     - Now: ``model_error_pct`` of the loop bench from lock, and ``model_preset_error_pct``, at the three corners.
+   * - 44
+     - The regulator gives 11.3 ps of the 11.98 ps jitter estimate. VREG carries 280 nV/√Hz at 100 kHz and
+       25 nV/√Hz at 1 MHz at code 24 at the slow corner, and the ring's VREG gain is about 1.6 GHz/V. Half of that
+       jitter power is the bandgap, 38% the error amplifier and 12% the string, tap tree and tap filter. VREG noise
+       times f² is flat from 57 kHz to 1 MHz, so even an infinitely slow filter on IREF would leave 8 ps.
+     - Serious
+     - In place of the IREF filter, a slow filter after the tap tree at the amplifier's reference input (about
+       1.25 MΩ of rhigh and 20 pF) with a bypass that the logic's ref_bypass closes from enable to the end of each
+       band wait, and an error amplifier with about four times its current. The estimate is about 3 ps. Until then
+       the stretch row stays missed (``jitter-stretch`` in ``signoff/pending``).
+     - Now: ``regulator_ps`` of the jitter bench at the slow corner. Planned: ``regulator_noise`` by device group at
+       the slow corner, and the logic bench's ref_bypass cases.
+   * - 45
+     - Supply rejection is near 0 dB from 0.1 to 20 MHz. The Miller capacitor ties the pass gate to VREG, so the
+       PMOS pass device acts as a diode to VDD, and a 10 mV step moves VREG by 7.6 mV and the phases by 1.9 ns. The
+       plan's 24 dB would still leave about 160 ps, and 50 ps needs 34 dB. At the lock code at slow the PMOS has
+       0.28 V of headroom and a drain conductance a quarter of the ring's load conductance, which allows about
+       13.6 dB at best.
+     - Serious (plan target)
+     - Open. The NMOS follower on a charge-pumped gate rail first proposed here gave way to the pass stage of case
+       54. The target is 34 dB from 0.1 to 5 MHz and 24 dB on to 20 MHz at the lock codes.
+     - Outside CI: ``regulator_rejection`` at every code (0.09 dB at its worst code at typical, commit a106e1d,
+       schematic) and ``make supply-step CORNER=typical`` (1928 ps at commit b1463e0), both open in
+       ``signoff/pending``. Planned: the supply step at the slow and fast corners.
+   * - 46
+     - The tap tree's code buffers and n-wells move the reference node by 58.5 mV/V at 1 MHz, -24 dB at VREG after
+       the doubling feedback, which alone holds any pass stage near the old target.
+     - Moderate
+     - A filtered rail for the code buffers and the tree's wells, or the slow filter of case 44 placed after the
+       tree.
+     - Planned: ``regulator_rejection`` printing the reference node's rejection beside VREG's, which it does not
+       print today.
+   * - 47
+     - No corner locks above code 24, while codes 25 to 31 (0.88 to 1.00 V) put the pass device in triode at slow
+       (0.14 V of headroom at code 31) and size it for a current that only the start needs.
+     - Moderate
+     - Cap the string near 0.90 V, which still reaches about 780 MHz at slow against the band plan's 700 MHz, and
+       run ``ring_start`` again at the new top code. The string still rises to about 0.99 V at code 31.
+     - Now: the range bench at every code and corner. Outside CI: ``regulator_static`` and ``ring_start``.
+       Planned: both at the new top code at the slow corner.
+   * - 48
+     - The IREF filter turns the start into a ramp (0.881 V after 3.5 µs at slow-cold on the way to 1.0 V), while
+       the ring does not start from rest at 0.55 V or less. Only slow-cold was run again after the filter went in.
+     - Moderate
+     - The bypass of case 44 brings the rise back under 1 µs, and ``ring_start`` is run again at four corners on
+       the final reference. Until then the logic waits 10 µs at band 31 before the search.
+     - Outside CI: ``ring_start`` at slow-cold on the filtered reference, in its 45° mode from 1.95 µs (commit
+       e91a4e8, ``doc/runs/ring-start-slow-cold-reference.txt``). Planned: ``ring_start`` at typical, slow, fast and
+       slow-cold on the final reference.
+   * - 49
+     - The buffer's delay, not its DC offset, sets both phase rows. It takes 339 ps from the ring crossing to PHk at
+       slow and spreads by 8.5 ps rms within a sample, of which the 16 mV offset explains 4.1 ps. The later stages
+       give the rest, because a stage spreads by 2 to 3% of its delay, so a perfect 3 mV pair ahead of today's later
+       stages would still leave about 10 ps rms. The kit draws a length error once for each device line, worth
+       3.5 mV at a 1 µm by 0.13 µm PMOS gate whatever its area.
+     - Serious
+     - A delay of 90 ps or less at slow with about 1% rms a stage, a rise-minus-fall spread of 6 ps rms at 600 MHz
+       and 9 ps at 400 MHz, and an input pair with L of 0.26 µm or more whose fingers are separate device lines.
+     - Planned: ``buffer_mismatch`` at speed on recorded ring nodes, and the phases bench printing each buffer's
+       delay. Now: ``phase_spacing`` and ``duty_cycle`` of the phases bench show the miss.
+   * - 50
+     - Each buffer input drives two gates (paths A and B) and each ring node two inputs. A 2.5 mV pair needs about
+       1.5 µm² a gate, about 19 fF, so 76 fF a node, which brings ``ring_top`` from 917 to about 690 MHz at slow, and
+       a coupler three to four times as strong, as the core skew needs, would bring it to 565 to 660 MHz. The buffer
+       and core skew fixes drew on the same unstated margin.
+     - Serious
+     - One input pair shared by both paths of a buffer, a node-load budget that keeps ``ring_top`` at 700 MHz or
+       more at slow with 600 MHz locking at or below code 24, and the ring scaled by a common factor k to pay for the
+       loads.
+     - Now: ``ring_top`` of ``signoff/ring.toml`` (917.4 MHz at slow in the CI run of commit c59238a, extracted
+       ring), the range bench, and the band that the loop bench picks for 600 MHz at slow. Planned: the same after
+       each change of the buffer or ring.
+   * - 51
+     - ``core_b_deg`` is not the ring's share. The bench saves N0, N4, N1 and N5 only and times the rising N1 - N5
+       crossing after N0 - N4. Over eight slow samples the falling-edge skew is 2.44 ps rms against 1.83 ps rising,
+       the half-period error of N0 - N4 is 1.8 ps rms, and the quadrature inside a core is not recorded.
+     - Serious
+     - The ring's crossing error from all eight differential crossings on both edges, printed in each sample, with a
+       target of 1.5 ps rms.
+     - Planned: phases bench at every corner. Today it prints ``core_b_deg`` from the rising crossings of two
+       pairs.
+   * - 52
+     - At 45° neighbouring coupler nodes differ by about 0.46 V, where an 8 µm diode conducts only about 20 µA, so
+       the linear model of the coupler does not hold. A VREG ramp to 0.6 V locks core B 84 to 98° after core A, and
+       the mode cases of ``ring_start`` never ran at slow, fast or slow-cold, while three of ten stopped at typical.
+     - Serious
+     - Every change of the coupler is checked for the 45° mode from rest, from the top code, and on a step from the
+       top code to the fast corner's 400 MHz band, at four corners. The coupler has not changed since.
+     - Outside CI: ``ring_start`` from rest at code 31 at four corners, and its mode cases at typical
+       (``ring-cold-start`` in ``signoff/pending``). Now: the phases bench fails a sample whose core B lies more than
+       5° from 45°. Planned: the step to the 400 MHz band, and the mode cases at slow, fast and slow-cold.
+   * - 53
+     - The phases record is not settled. The start kick puts core B in phase with core A 2 ns before the record,
+       the first of the four averaged cycles differs from the last by up to 4.9 ps at 600 MHz and 8.6 ps at
+       400 MHz, VREG still climbs by 0.7 to 3 mV a cycle, and falling edges are not judged. The short buffer benches
+       drive the buffer at 0.25 to 0.45 V rather than at the ring's crossing of 0.10 to 0.14 V.
+     - Moderate
+     - Core B starts at 45°, ten cycles or more pass before the measurement, each cycle is judged against its own
+       period on both edges, and the short benches are driven by piecewise-linear copies of recorded ring nodes.
+     - Planned: phases bench, and ``buffer_mismatch`` and ``buffer_offset`` on recorded nodes.
+   * - 54
+     - The first change of the plan put the pass device on an NMOS follower with a charge-pumped gate rail (about
+       1.35 V at slow). With its clock static the rail sits below VDD, so no operating point reaches the lock codes
+       (VREG would stop near 0.65 V), and the operating point, AC and noise analyses that ``regulator_static``,
+       ``regulator_rejection``, ``regulator_noise``, the jitter bench and the phases bench rest on could not bias it
+       without an ideal source.
+     - Serious
+     - The regulator keeps a DC operating point with a PMOS pass stage whose gate follows VDD at high frequency, a
+       feed-forward path that cancels its drain-conductance path, more loop gain and a ring scaled by k. The target
+       is unchanged, and if three recorded attempts miss it, it stays pending with its best figure. The
+       charge-pumped rail was never built.
+     - Outside CI: ``regulator_rejection`` and ``regulator_noise`` on the present regulator. Planned: both at the
+       lock codes on the new pass stage.
+   * - 55
+     - The bypass was to close from enable to the end of each band wait, but the final band choice can move the
+       band one code before the gain counts, and a dead-ring retry, a lost lock, a DIVIDE write or a time-out enters
+       the start wait with the regulator already on. With the 25 µs filter unsettled the gain counts read 15 counts
+       wrong (12.6%), Icp comes out one code high and the -3 dB bandwidth reaches about 4.1 MHz.
+     - Serious
+     - ref_bypass closes on every entry to the start wait, through each band wait and through the hold after the
+       final choice, and opens from the gain counts on. The model carries the filter and ref_bypass.
+     - Planned: the logic bench's check of ref_bypass in each state, with a case where the final choice differs
+       from the last trial.
+   * - 56
+     - Ten more cycles at the phases bench's measuring step add about 70% to its CPU (49 to about 83 CPU minutes),
+       about 5 minutes of CI wall time, while CI is already over the specification's 30-minute aim.
+     - Serious (CI time)
+     - The settling cycles start from the node voltages of the last search run, or run at 30 steps a cycle.
+     - Now: ``cpu_minutes`` of the phases bench (49 CPU minutes for 60 samples in the CI run of commit c59238a).
+       Planned: the same with the settling cycles of case 53.
+   * - 57
+     - VREG moves the ring 5.4 times as hard as VCTRL, so 1.1 mV of VREG ripple at 50 MHz alone gives about
+       -35 dBc, while the spur bench sees only the PFD, pump and filter.
+     - Moderate
+     - The regulator's transient bench prints VREG's ripple at the reference frequency and its second harmonic at
+       the lock codes, with a target of 0.2 mV, and the spur figure adds that path once anything clocked feeds the
+       regulator. The regulator contains no clocked circuit today.
+     - Planned: the ripple at 50 and 100 MHz in the regulator's transient bench. ``regulator_load`` prints only the
+       ripple from 1.2 GHz load pulses at code 31.
+   * - 58
+     - Scaling the ring by k scales its VCTRL input (105 to 124 fF today) to 0.32 to 0.57 pF at k of 3 to 4.6,
+       which pulls the second pole to 15 to 19 MHz and the worst phase margin from 56.6° to 51 to 55°.
+     - Moderate
+     - The tuning devices keep their size when the ring is scaled, or the filter is derived again from the measured
+       VCTRL input. The ring is not scaled yet.
+     - Now: ``pm_deg`` of the model bench at every corner and N, on the filter fitted with the measured VCTRL input
+       (56.6° at worst in the CI run of commit c59238a, model).
+   * - 59
+     - The logic runs from REF, so a stopped reference leaves lock asserted while the PFD, seeing only FB edges,
+       drives VCTRL to one end and the phases run off frequency.
+     - Moderate
+     - A watchdog in the FB domain drops lock and the pump enable after 64 FB cycles without a REF edge and sets a
+       sticky reference-lost flag, and the logic recalibrates when REF returns.
+     - Planned: a logic bench case with REF stopped for 5 µs in lock and then restarted.
