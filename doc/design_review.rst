@@ -554,8 +554,8 @@ case 54. The review added the cases 43 to 59.
        times f² is flat from 57 kHz to 1 MHz, so even an infinitely slow filter on IREF would leave 8 ps.
      - Serious
      - In place of the IREF filter, a slow filter after the tap tree at the amplifier's reference input (about
-       1.25 MΩ of rhigh and 20 pF) with a bypass that the logic's ref_bypass closes from enable to the end of each
-       band wait, and an error amplifier with about four times its current. The estimate is about 3 ps. Until then
+       1.25 MΩ of rhigh and 20 pF) with a bypass that the logic's ref_bypass closes while the band moves (case 55),
+       and an error amplifier with about four times its current. The estimate is about 3 ps. Until then
        the stretch row stays missed (``jitter-stretch`` in ``signoff/pending``).
      - Now: ``regulator_ps`` of the jitter bench at the slow corner. Planned: ``regulator_noise`` by device group at
        the slow corner, and the logic bench's ref_bypass cases.
