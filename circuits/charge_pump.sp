@@ -24,31 +24,44 @@ XMPenint2 en_int PRESET enint_stack VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.
 XMNenintb en_int_b en_int VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ static path
 XMPenintb en_int_b en_int VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 
+* Keep the arrays running through preset
+* The arrays start with preset and stop only once both EN and the delayed preset are low. Starting
+* them on the release edge would pull nbias and pbias while the unit gates charge, and the replica
+* would carry that step onto VOUT.
+XMNarray1 array_off EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ three-input NOR
+XMNarray2 array_off PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ three-input NOR
+XMNarray3 array_off preset_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ three-input NOR
+XMParray1 array_stack1 EN VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ three-input NOR
+XMParray2 array_stack2 PRESET array_stack1 VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ three-input NOR
+XMParray3 array_off preset_late array_stack2 VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ three-input NOR
+XMNarrayon array_on array_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
+XMParrayon array_on array_off VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
+
 * Enable the code groups
-* The arrays stop while EN is low, so both tails settle onto the idle node and the
-* switch junctions next to VOUT see almost no reverse voltage.
+* The arrays stop while EN is low outside preset, so both tails settle onto the idle node
+* and the switch junctions next to VOUT see almost no reverse voltage.
 XMNgroup11 group1_off I0 group1_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
-XMNgroup12 group1_stack en_int VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMNgroup12 group1_stack array_on VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMPgroup11 group1_off I0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
-XMPgroup12 group1_off en_int VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMPgroup12 group1_off array_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMNgroup1on group1_on group1_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ static path
 XMPgroup1on group1_on group1_off VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMNgroup21 group2_off I1 group2_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
-XMNgroup22 group2_stack en_int VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMNgroup22 group2_stack array_on VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMPgroup21 group2_off I1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
-XMPgroup22 group2_off en_int VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMPgroup22 group2_off array_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMNgroup2on group2_on group2_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ static path
 XMPgroup2on group2_on group2_off VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMNgroup31 group3_off I2 group3_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
-XMNgroup32 group3_stack en_int VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMNgroup32 group3_stack array_on VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMPgroup31 group3_off I2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
-XMPgroup32 group3_off en_int VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMPgroup32 group3_off array_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMNgroup3on group3_on group3_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ static path
 XMPgroup3on group3_on group3_off VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMNgroup41 group4_off I3 group4_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
-XMNgroup42 group4_stack en_int VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMNgroup42 group4_stack array_on VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMPgroup41 group4_off I3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
-XMPgroup42 group4_off en_int VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
+XMPgroup42 group4_off array_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 XMNgroup4on group4_on group4_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ static path
 XMPgroup4on group4_on group4_off VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static path
 
@@ -58,9 +71,9 @@ XMNsink1 sink_tail sink_gate1 VSS VSS sg13_lv_nmos w=2u l=4u as=0.58p ad=0.58p p
 XMNsink2 sink_tail sink_gate2 VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ two units for I1
 XMNsink3 sink_tail sink_gate3 VSS VSS sg13_lv_nmos w=8u l=4u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u $ four units for I2
 XMNsink4 sink_tail sink_gate4 VSS VSS sg13_lv_nmos w=16u l=4u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u $ eight units for I3
-XMNsinkpass0 nbias en_int sink_gate0 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
-XMPsinkpass0 nbias en_int_b sink_gate0 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
-XMNsinkoff0 sink_gate0 en_int_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the group off
+XMNsinkpass0 nbias array_on sink_gate0 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
+XMPsinkpass0 nbias array_off sink_gate0 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
+XMNsinkoff0 sink_gate0 array_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the group off
 XMNsinkpass1 nbias group1_on sink_gate1 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsinkpass1 nbias group1_off sink_gate1 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMNsinkoff1 sink_gate1 group1_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the group off
@@ -81,9 +94,9 @@ XMPsource1 source_tail source_gate1 VDD VDD sg13_lv_pmos w=6u l=2u as=1.74p ad=1
 XMPsource2 source_tail source_gate2 VDD VDD sg13_lv_pmos w=12u l=2u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ two units for I1
 XMPsource3 source_tail source_gate3 VDD VDD sg13_lv_pmos w=24u l=2u ng=4 as=6.96p ad=6.96p ps=50.32u pd=50.32u $ four units for I2
 XMPsource4 source_tail source_gate4 VDD VDD sg13_lv_pmos w=48u l=2u ng=8 as=13.92p ad=13.92p ps=100.64u pd=100.64u $ eight units for I3
-XMNsourcepass0 pbias en_int source_gate0 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
-XMPsourcepass0 pbias en_int_b source_gate0 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
-XMPsourceoff0 source_gate0 en_int VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the group off
+XMNsourcepass0 pbias array_on source_gate0 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
+XMPsourcepass0 pbias array_off source_gate0 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
+XMPsourceoff0 source_gate0 array_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the group off
 XMNsourcepass1 pbias group1_on source_gate1 VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsourcepass1 pbias group1_off source_gate1 VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ gate switch, no DC current
 XMPsourceoff1 source_gate1 group1_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the group off
@@ -150,9 +163,23 @@ XMNloadout idle p_mirror VSS VSS sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.
 XCidle idle VSS cap_cmim w=25.8u l=25.8u $ 1 pF holds the idle node through a one-sided pulse
 XCWidle idle VSS cparasitic c=10f $ idle node between switches and replica, about 80 um
 
+* Delay the preset in two steps
+* The output switch opens on PRESET itself, the taps one step later and the string a step after
+* that, so nothing on the string side moves while VOUT is still connected. Preset starts in the
+* reverse order.
+XMNdelay1 delay_1 PRESET VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ long gates for about 0.5 ns
+XMPdelay1 delay_1 PRESET VDD VDD sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long gates for about 0.5 ns
+XMNdelay2 tap_on delay_1 VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ long gates for about 0.5 ns
+XMPdelay2 tap_on delay_1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long gates for about 0.5 ns
+XMNdelay3 delay_3 tap_on VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ long gates for about 0.5 ns
+XMPdelay3 delay_3 tap_on VDD VDD sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long gates for about 0.5 ns
+XMNdelay4 preset_late delay_3 VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ long gates for about 0.5 ns
+XMPdelay4 preset_late delay_3 VDD VDD sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long gates for about 0.5 ns
+XMNtapoff tap_off tap_on VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
+XMPtapoff tap_off tap_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
+XCWtapon tap_on VSS cparasitic c=5f $ line to three tap gates and the park switch, about 40 um
+
 * Decode the preset level
-XMNpreset preset_b PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
-XMPpreset preset_b PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
 XMNpsel0 psel0_b PSEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
 XMPpsel0 psel0_b PSEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
 XMNpsel1 psel1_b PSEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
@@ -169,15 +196,46 @@ XMNselmid1 select_mid select_low VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p a
 XMNselmid2 select_mid select_high VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ 00, and 11 as a fallback
 XMPselmid1 selmid_stack select_low VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 00, and 11 as a fallback
 XMPselmid2 select_mid select_high selmid_stack VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 00, and 11 as a fallback
-XMNsellowb select_low_b select_low VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
-XMPsellowb select_low_b select_low VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
-XMNselhighb select_high_b select_high VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
-XMPselhighb select_high_b select_high VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
-XMNselmidb select_mid_b select_mid VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
-XMPselmidb select_mid_b select_mid VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
+XMNtaplowb1 tap_low_b select_low taplow_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMNtaplowb2 taplow_stack tap_on VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMPtaplowb1 tap_low_b select_low VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMPtaplowb2 tap_low_b tap_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMNtaplowgate tap_low tap_low_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
+XMPtaplowgate tap_low tap_low_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
+XMNtaphighb1 tap_high_b select_high taphigh_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMNtaphighb2 taphigh_stack tap_on VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMPtaphighb1 tap_high_b select_high VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMPtaphighb2 tap_high_b tap_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMNtaphighgate tap_high tap_high_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
+XMPtaphighgate tap_high tap_high_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
+XMNtapmidb1 tap_mid_b select_mid tapmid_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMNtapmidb2 tapmid_stack tap_on VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMPtapmidb1 tap_mid_b select_mid VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMPtapmidb2 tap_mid_b tap_on VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND with tap_on
+XMNtapmidgate tap_mid tap_mid_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum logic
+XMPtapmidgate tap_mid tap_mid_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum logic
+
+* Gate the output switch and the string
+XMNswitchb1 switch_on_b PRESET switchb_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND, opens the output switch first
+XMNswitchb2 switchb_stack preset_late VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ NAND, opens the output switch first
+XMPswitchb1 switch_on_b PRESET VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND, opens the output switch first
+XMPswitchb2 switch_on_b preset_late VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NAND, opens the output switch first
+XMNswitch switch_on switch_on_b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one gate behind switch_on_b
+XMPswitch switch_on switch_on_b VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one gate behind switch_on_b
+XCWswitch switch_on VSS cparasitic c=3f $ gate line, about 20 um
+XCWswitchb switch_on_b VSS cparasitic c=3f $ gate line, about 20 um
+XMNstringoff1 string_off PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NOR, stops the string last
+XMNstringoff2 string_off preset_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NOR, stops the string last
+XMPstringoff1 stringoff_stack PRESET VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NOR, stops the string last
+XMPstringoff2 string_off preset_late stringoff_stack VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ NOR, stops the string last
+XMNstringon string_on string_off VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives the footer
+XMPstringon string_on string_off VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives the footer
+XMNheadergate header_gate string_on VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives the 160u header
+XMPheadergate header_gate string_on VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives the 160u header
+XCWheader header_gate VSS cparasitic c=7f $ gate line along the header fingers, about 50 um
 
 * Divide VDD during preset only
-XMPheader divider_top preset_b VDD VDD sg13_lv_pmos w=160u l=0.13u ng=8 as=46.4p ad=46.4p ps=324.64u pd=324.64u $ about 30 Ohm, matches the footer so the midpoint holds
+XMPheader divider_top header_gate VDD VDD sg13_lv_pmos w=160u l=0.13u ng=8 as=46.4p ad=46.4p ps=324.64u pd=324.64u $ about 30 Ohm, matches the footer so the midpoint holds
 XRdiv8 divider_top divider_7 VSS rppd w=2u l=4.372u b=0 $ 600 Ohm segments keep the source near 1.2 kOhm
 XRdiv7 divider_7 divider_6 VSS rppd w=2u l=4.372u b=0 $ 600 Ohm segments keep the source near 1.2 kOhm
 XRdiv6 divider_6 tap_5_8 VSS rppd w=2u l=4.372u b=0 $ 600 Ohm segments keep the source near 1.2 kOhm
@@ -186,20 +244,29 @@ XRdiv4 tap_1_2 tap_3_8 VSS rppd w=2u l=4.372u b=0 $ 600 Ohm segments keep the so
 XRdiv3 tap_3_8 divider_2 VSS rppd w=2u l=4.372u b=0 $ 600 Ohm segments keep the source near 1.2 kOhm
 XRdiv2 divider_2 divider_1 VSS rppd w=2u l=4.372u b=0 $ 600 Ohm segments keep the source near 1.2 kOhm
 XRdiv1 divider_1 divider_bottom VSS rppd w=2u l=4.372u b=0 $ 600 Ohm segments keep the source near 1.2 kOhm
-XMNfooter divider_bottom PRESET VSS VSS sg13_lv_nmos w=20u l=0.13u as=5.8p ad=5.8p ps=40.58u pd=40.58u $ about 30 Ohm, so the string loses under 2%
+XMNfooter divider_bottom string_on VSS VSS sg13_lv_nmos w=20u l=0.13u as=5.8p ad=5.8p ps=40.58u pd=40.58u $ about 30 Ohm, so the string loses under 2%
 
 * Connect the tap through a T-switch
 * The middle node is tied to the idle node outside preset, so the switch next to VOUT
 * sees almost no voltage and its leakage stays in the pA range at 125 C.
-XMNtaplow tap_3_8 select_low preset_mid VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ about 250 Ohm at mid-supply
-XMPtaplow tap_3_8 select_low_b preset_mid VDD sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ about 250 Ohm at mid-supply
-XMNtapmid tap_1_2 select_mid preset_mid VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ about 250 Ohm at mid-supply
-XMPtapmid tap_1_2 select_mid_b preset_mid VDD sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ about 250 Ohm at mid-supply
-XMNtaphigh tap_5_8 select_high preset_mid VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ about 250 Ohm at mid-supply
-XMPtaphigh tap_5_8 select_high_b preset_mid VDD sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ about 250 Ohm at mid-supply
-XMNpresetout preset_mid PRESET VOUT VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ about 250 Ohm at mid-supply
-XMPpresetout preset_mid preset_b VOUT preset_mid sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ about 250 Ohm at mid-supply
-XMNpresetpark preset_mid preset_b idle VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ carries leakage only
-XMPpresetpark preset_mid PRESET idle VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ carries leakage only
+XMNtaplow tap_3_8 tap_low preset_mid VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ about 250 Ohm at mid-supply
+XMPtaplow tap_3_8 tap_low_b preset_mid VDD sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ about 250 Ohm at mid-supply
+XMNtapmid tap_1_2 tap_mid preset_mid VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ about 250 Ohm at mid-supply
+XMPtapmid tap_1_2 tap_mid_b preset_mid VDD sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ about 250 Ohm at mid-supply
+XMNtaphigh tap_5_8 tap_high preset_mid VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ about 250 Ohm at mid-supply
+XMPtaphigh tap_5_8 tap_high_b preset_mid VDD sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ about 250 Ohm at mid-supply
+XMNpresetout preset_mid switch_on VOUT VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ about 1.5 kOhm at mid-supply, under an eighth of R1
+XMPpresetout preset_mid switch_on_b VOUT preset_mid sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 1.5 kOhm at mid-supply, under an eighth of R1
+
+* Take back the switch charge on the VOUT side
+* Each dummy is half its switch, shorted to VOUT and driven in antiphase, so it absorbs the half
+* of the channel charge and the overlap charge that the switch leaves on VOUT. The PMOS dummy
+* shares the switch's well at preset_mid.
+XMNpresetdummy VOUT switch_on_b VOUT VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half of MNpresetout
+XMPpresetdummy VOUT switch_on VOUT preset_mid sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ half of MPpresetout
+
+* Park the middle node on the idle node
+XMNpresetpark preset_mid tap_off idle VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ carries leakage only
+XMPpresetpark preset_mid tap_on idle VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ carries leakage only
 
 .ends charge_pump
