@@ -255,15 +255,15 @@ XMNtapmid tap_1_2 tap_mid preset_mid VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2
 XMPtapmid tap_1_2 tap_mid_b preset_mid VDD sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ about 250 Ohm at mid-supply
 XMNtaphigh tap_5_8 tap_high preset_mid VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ about 250 Ohm at mid-supply
 XMPtaphigh tap_5_8 tap_high_b preset_mid VDD sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ about 250 Ohm at mid-supply
-XMNpresetout preset_mid switch_on VOUT VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ about 1.5 kOhm at mid-supply, under an eighth of R1
-XMPpresetout preset_mid switch_on_b VOUT preset_mid sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 1.5 kOhm at mid-supply, under an eighth of R1
+XMNpresetout preset_mid switch_on VOUT VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 0.7 kOhm at mid-supply, 2.9 kOhm at slow and -40 C, beside 12.6 kOhm of R1
+XMPpresetout preset_mid switch_on_b VOUT preset_mid sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 0.7 kOhm at mid-supply, 2.9 kOhm at slow and -40 C, beside 12.6 kOhm of R1
 
 * Take back the switch charge on the VOUT side
 * Each dummy is half its switch, shorted to VOUT and driven in antiphase, so it absorbs the half
 * of the channel charge and the overlap charge that the switch leaves on VOUT. The PMOS dummy
 * shares the switch's well at preset_mid.
-XMNpresetdummy VOUT switch_on_b VOUT VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half of MNpresetout
-XMPpresetdummy VOUT switch_on VOUT preset_mid sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ half of MPpresetout
+XMNpresetdummy VOUT switch_on_b VOUT VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ half of MNpresetout
+XMPpresetdummy VOUT switch_on VOUT preset_mid sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ half of MPpresetout
 
 * Park the middle node on the idle node
 XMNpresetpark preset_mid tap_off idle VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ carries leakage only
