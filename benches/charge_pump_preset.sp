@@ -5,7 +5,7 @@ Charge pump preset into the loop filter
 .include circuits/loop_filter.sp
 .options method=trap
 
-* Release and level change times
+* Time the release and the level changes
 .param release=4.02u
 .param first_change=4.02u
 .param second_change=8.02u

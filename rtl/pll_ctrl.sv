@@ -5,7 +5,7 @@ module pll_ctrl #(
   parameter int START_CYCLES        = 500,
   parameter int BAND_CYCLES         = 400,  // 8 us, the string filter stretches an 8-code VREG step to 6.5 us at slow
   parameter int TRIAL_CYCLES        = 128,
-  parameter int PRESET_CYCLES       = 100,
+  parameter int PRESET_CYCLES       = 100,  // 2 us, the 3/8 to 5/8 step settles to 10 mV in 1.58 us at slow and -40 C
   parameter int GAIN_CYCLES         = 1024,
   parameter int LOCK_CYCLES         = 96,
   parameter int UNLOCK_CYCLES       = 4,
