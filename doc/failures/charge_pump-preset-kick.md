@@ -89,5 +89,6 @@ in the note on preset settling.
 
 ## What remains
 
-EN rising alone, as it does on leaving standby, still starts the arrays and pulls the bias lines. The preset bench
-does not measure that case.
+EN rising alone, as it does on leaving standby, still starts the arrays and pulls the bias lines. A hand-run deck of
+the pump, bandgap and filter at typical (commit a16e2cd, PRESET held low) moved VCTRL +5.8 mV at 2 ns and -8.1 mV at
+10 ns, while nbias fell 97 mV and pbias rose 121 mV. The preset bench does not measure that case.
