@@ -25,7 +25,7 @@ The loop bench saw the same step as a 44 mV rise within 3 ns (the note on model 
 ## Cause
 
 A hand-run deck of the pump, bandgap and filter at typical, released from a settled VDD/2 preset at commit b49cd48,
-showed the order of the edges. The footer of the string took its gate from PRESET and was off within 0.1 ns. The
+showed the order of the edges. The footer of the string took its gate from PRESET and was off within 0.2 ns. The
 160 µm header and the PMOS half of the output switch both hung on preset_b, a minimum inverter that needed 3 ns to
 rise under that load. The string was pulled up to VDD (its bottom rose 0.97 V and the 1/2 tap 0.39 V within 1 ns)
 while the PMOS half still conducted, and VOUT rose 86 mV within 1 ns. The switch's own channel charge was a small
