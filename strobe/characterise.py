@@ -49,11 +49,36 @@ PFD_TAIL = 3e-9
 PRESET_AT = 20e-9
 PRESET_RUN = 3e-6
 PRESET_STEP = 2e-9
+
+# Preset release, read PRESET_KICK_AT after the edge and as a mean once R1 has shared the charge out
+PRESET_RELEASE_AT = 20e-9
+PRESET_RELEASE_STEP = 20e-12
+PRESET_BEFORE = 10e-9
+PRESET_KICK_AT = 3e-9
+PRESET_SETTLED_FROM = 150e-9
+PRESET_SETTLED_TO = 200e-9
+
+# Ring current, averaged over whole periods after the start kick
+LOAD_FIRST_RISE = 2
+LOAD_PERIODS = 4
+LOAD_STEPS_PER_CYCLE = 20
+
+# VREG start and band steps
 VREG_CODES = (16, 8)
-VREG_AT = 20e-9
-VREG_RUN = 300e-9
-VREG_WINDOW = 25e-9
-VREG_STEPS_PER_CYCLE = 20
+VREG_START_AT = 20e-9
+VREG_STEP_AT = 20e-6
+VREG_BACK_AT = 25e-6
+VREG_STOP = 30e-6
+VREG_MAX_STEP = 2e-9
+VREG_FIT_SPAN = 3e-6
+VREG_CREEP_STEP = 100e-9
+VREG_CREEP_FROM = 30e-6
+VREG_CREEP_STOP = 600e-6
+VREG_FIT_LIMIT = 0.05
+STEP_FIT_ROUNDS = 400
+START_FIT_LOW = 0.2
+START_FIT_HIGH = 0.95
+CREEP_FLOOR = 5e-4
 
 WINDOW_LADDER = tuple(0.45e-9 + 100e-12 * k for k in range(16))
 WINDOW_FIRST_EDGE = 5e-9
@@ -590,43 +615,38 @@ def charge_node(netlist_text):
 
 
 def preset_deck(header, cells, vdd, c_vctrl, node):
-    """Preset levels at DC, then a preset from 3/8 to 1/2 of VDD, timed on the zero capacitor's node."""
-    pins = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 0, "psel1": 0, "i0": 1, "i1": 1, "i2": 1, "i3": 0}
-    return "\n".join([
-        "* VCTRL preset",
-        f".include {header}",
-        f".include {cells}",
-        f"Vdd VDD 0 dc {vdd}",
-        *_source_lines(pins, vdd),
-        f"Vpreset preset_drive 0 dc {vdd}",
-        f"Rpreset preset_drive preset {decks.LOGIC_SOURCE_OHMS}",
-        f"Vpsel0 psel0_drive 0 pwl(0 {vdd} {PRESET_AT:g} {vdd} {PRESET_AT + 50e-12:g} 0)",
-        f"Rpsel0 psel0_drive psel0 {decks.LOGIC_SOURCE_OHMS}",
-        f"xpump {_pump_pins()} IREF_PUMP vin VDD 0 charge_pump",
-        decks.reference("VDD"),
-        "xfilter vin vctrl 0 loop_filter",
-        f"Cring vctrl 0 {c_vctrl:.4g}",
-        ".options method=trap klu",
-        ".control",
-        "setplot const",
-        "let low = 0", "let middle = 0", "let high = 0", "let start = 0", "let preset_tau = 0",
-        f"alter vpsel0 dc = {vdd}", "op", "let low = v(vctrl)",
-        "alter vpsel0 dc = 0", f"alter vpsel1 dc = {vdd}", "op", "let high = v(vctrl)",
-        "alter vpsel1 dc = 0", "op", "let middle = v(vctrl)",
-        "destroy all",
-        f"tran {PRESET_STEP:g} {PRESET_AT + PRESET_RUN:g}",
-        f"let start = v({node})[0]",
-        "let mark = start + 0.632*(middle - start)",
-        f"meas tran crossing when v({node})=$&mark rise=1",
-        f"let preset_tau = crossing - {PRESET_AT:g}",
-        "destroy all",
-        "print low middle high start preset_tau",
-        ".endc",
-        ".end",
-    ])
+    """Preset levels at DC, a preset from 3/8 to 1/2 of VDD timed on the zero capacitor's node, then the release
+    from 1/2 of VDD with PRESET falling and EN rising on the same edge."""
+    pins = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "psel1": 0, "i0": 1, "i1": 1, "i2": 1, "i3": 0}
+    return decks.template(
+        "preset", header=header, cells=cells, vdd=vdd, sources="\n".join(_source_lines(pins, vdd)),
+        source_ohms=decks.LOGIC_SOURCE_OHMS, pump_pins=_pump_pins(), reference=decks.reference("VDD"),
+        c_vctrl=f"{c_vctrl:.4g}", node=node, preset_at=f"{PRESET_AT:g}", preset_edge=f"{PRESET_AT + 50e-12:g}",
+        preset_step=f"{PRESET_STEP:g}", preset_stop=f"{PRESET_AT + PRESET_RUN:g}",
+        preset_falls=f"0 {vdd} {PRESET_RELEASE_AT:g} {vdd} {PRESET_RELEASE_AT + 50e-12:g} 0",
+        enable_rises=f"0 0 {PRESET_RELEASE_AT:g} 0 {PRESET_RELEASE_AT + 50e-12:g} {vdd}",
+        release_step=f"{PRESET_RELEASE_STEP:g}", release_stop=f"{PRESET_RELEASE_AT + PRESET_SETTLED_TO:g}")
+
+
+def preset_kick(t, vctrl, release_at, read_after=PRESET_KICK_AT, settled_from=PRESET_SETTLED_FROM,
+                settled_to=PRESET_SETTLED_TO):
+    """VCTRL's move from its level before the release to read_after past it, and to its settled level."""
+    t = np.asarray(t, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if t.size < 10 or t.size != vctrl.size or not np.all(np.isfinite(vctrl)) or np.any(np.diff(t) < 0):
+        raise CharacterisationError("the release record is garbled")
+    if t[0] > release_at - PRESET_BEFORE or t[-1] < release_at + settled_to:
+        raise CharacterisationError(f"the release record covers {t[0]:.3g} to {t[-1]:.3g} s, not the release "
+                                    f"at {release_at:.3g} s and {settled_to:.3g} s after it")
+    before = measure.mean(t, vctrl, release_at - PRESET_BEFORE, release_at)
+    early = float(np.interp(release_at + read_after, t, vctrl))
+    settled = measure.mean(t, vctrl, release_at + settled_from, release_at + settled_to)
+    return early - before, settled - before
 
 
 def preset(header, cells, vdd, run_dir, c_vctrl, node):
+    """Preset levels and time constant, and VCTRL's move when the preset opens: PRESET_KICK_AT after the release
+    and settled."""
     found, _ = spice.run(preset_deck(header, cells, vdd, c_vctrl, node), run_dir, "preset")
     low, middle, high, start, tau = spice.need(found, "low", "middle", "high", "start", "preset_tau")
     if not 0.3 < low < middle < high < vdd - 0.3:
@@ -635,72 +655,243 @@ def preset(header, cells, vdd, run_dir, c_vctrl, node):
         raise CharacterisationError(f"the preset run starts at {start:.3f} V, not at the 3/8 level {low:.3f} V")
     if not 0 < tau < PRESET_RUN:
         raise CharacterisationError(f"implausible preset time constant {tau:.3g} s")
-    return [low, middle, high], tau
+    table = measure.read_wrdata(run_dir / "preset_release.txt")
+    names = list(table)
+    if len(names) != 2:
+        raise CharacterisationError(f"preset_release.txt holds {len(names)} columns, expected time and VCTRL")
+    kick, settled = preset_kick(table[names[0]], table[names[1]], PRESET_RELEASE_AT)
+    return [low, middle, high], tau, kick, settled
 
 
-def vreg_deck(header, cells, vdd, first, second, expected_hz):
-    """Regulator and ring stepped from one band code to another, VREG watched for a first-order fit."""
-    step = 1 / (expected_hz * VREG_STEPS_PER_CYCLE)
-    lines = [
-        "* VREG after a band step",
-        decks.includes(header, cells),
-        "Vss VSS 0 dc 0",
-        f"Vdd VDD 0 dc {vdd}",
-        decks.logic_sources(dict(decks.code_levels(first, 0, 0), EN_REG=1), vdd),
-        f"Vforce force 0 dc {vdd / 2}",
-        "Rforce force VCTRL 100",
-        decks.top_instances(("regulator", "ring")),
-        f".param vclamp={decks.expected_vreg(first, vdd):.4f}",
-        decks.RING_KICK.format(p=""),
+def load_law(first, second):
+    """Current, VREG and exponent of a power law I = amps (V/volts)^power through two (VREG, current) points."""
+    (v1, i1), (v2, i2) = first, second
+    if min(v1, v2, i1, i2) <= 0 or not all(np.isfinite([v1, v2, i1, i2])):
+        raise CharacterisationError(f"ring currents {i1:.3g} and {i2:.3g} A at {v1:.3g} and {v2:.3g} V "
+                                    "are not positive")
+    if abs(v1 - v2) < 0.01 * max(v1, v2) or (i2 - i1) * (v2 - v1) <= 0:
+        raise CharacterisationError(f"the ring current does not rise with VREG: {i1:.3g} A at {v1:.3g} V, "
+                                    f"{i2:.3g} A at {v2:.3g} V")
+    return i1, v1, float(np.log(i2 / i1) / np.log(v2 / v1))
 
-        # Loosen the truncation error check, because the ring only loads the regulator here
-        ".options method=trap klu trtol=20",
-        ".control",
-        "save v(VREG)",
-        f"stop when time > {VREG_AT:g}",
-        f"tran {step:.4g} {VREG_AT + VREG_RUN:g}",
-    ]
+
+def ring_load_deck(header, cells, vdd, vregs, slowest_hz, fastest_hz):
+    """Ring, buffers and phase loads from a fixed VREG at two levels, the current averaged over whole periods."""
+    return decks.template(
+        "ring_load", includes=decks.includes(header, cells), vdd=vdd, first_vreg=f"{vregs[0]:.4f}",
+        second_vreg=f"{vregs[1]:.4f}", vctrl=f"{vdd / 2:.4f}",
+        instances=decks.top_instances(("ring", "buffer", "sg13g2_inv_1")), phase_loads=decks.phase_loads(vdd),
+        ring_kick=decks.RING_KICK.format(p=""), half=f"{vdd / 2:.4f}", first_rise=LOAD_FIRST_RISE,
+        last_rise=LOAD_FIRST_RISE + LOAD_PERIODS, step=f"{1 / (fastest_hz * LOAD_STEPS_PER_CYCLE):.4g}",
+        stop=f"{(LOAD_FIRST_RISE + LOAD_PERIODS + 1) / slowest_hz:.4g}")
+
+
+def ring_load(header, cells, vdd, run_dir, vregs, slowest_hz, fastest_hz):
+    """Power law of the ring's current through its running current at the two VREG levels."""
+    found, _ = spice.run(ring_load_deck(header, cells, vdd, vregs, slowest_hz, fastest_hz), run_dir, "ring_load")
+    first, second = spice.need(found, "first_amps", "second_amps")
+    return load_law((vregs[0], first), (vregs[1], second))
+
+
+def _pwl(events, vdd, edge=50e-12):
+    """PWL points of a logic pin from (time, level) events, the first at time zero."""
+    points = [f"0 {vdd * events[0][1]:g}"]
+    for (time, level), (_, before) in zip(events[1:], events):
+        if level != before:
+            points += [f"{time:.9g} {vdd * before:g}", f"{time + edge:.9g} {vdd * level:g}"]
+    return " ".join(points)
+
+
+def vreg_deck(header, cells, vdd, load, first=VREG_CODES[0], second=VREG_CODES[1]):
+    """Regulator and bandgap on the ring's load: the settled VREG of two codes, then a start from a discharged
+    string at the first code and steps to the second code and back."""
+    amps, volts, power = load
+    timeline = [(0.0, first), (VREG_STEP_AT, second), (VREG_BACK_AT, first)]
+    pins = {"en_reg": _pwl([(0.0, 0), (VREG_START_AT, 1)], vdd)}
     for bit in range(5):
-        if (first >> bit) & 1 != (second >> bit) & 1:
-            lines.append(f"alter vb{bit} dc = {vdd * ((second >> bit) & 1)}")
-    lines += ["delete all", "resume", "set wr_singlescale", "set wr_vecnames", "wrdata vreg_step.txt v(VREG)", ".endc", ".end"]
-    return "\n".join(lines)
+        pins[f"b{bit}"] = _pwl([(time, (code >> bit) & 1) for time, code in timeline], vdd)
+    sources = []
+    for name, points in pins.items():
+        sources += [f"V{name} {name}_drive 0 pwl({points})", f"R{name} {name}_drive {name.upper()} "
+                    f"{decks.LOGIC_SOURCE_OHMS}"]
+    return decks.template(
+        "vreg_step", includes=decks.includes(header, cells), vdd=vdd, sources="\n".join(sources),
+        instances=decks.top_instances(("regulator",)), load_amps=f"{amps:.5g}", load_volts=f"{volts:.5g}",
+        load_power=f"{power:.5g}", first_code=_code_lines(first, vdd), second_code=_code_lines(second, vdd),
+        step=f"{VREG_MAX_STEP:g}", stop=f"{VREG_STOP:g}",
+        hold_first="\n".join(f"alter @vb{bit}[pwl] = [ 0 {vdd * ((first >> bit) & 1):g} ]" for bit in range(5)),
+        creep_step=f"{VREG_CREEP_STEP:g}", creep_stop=f"{VREG_CREEP_STOP:g}")
 
 
-def equivalent_tau(t, v, start, step_volts, window=VREG_WINDOW):
-    """Step size over the fastest rate of the settling record, the time constant of a first-order
-    response that is never slower than the record."""
+def _code_lines(code, vdd):
+    """Control lines that hold EN_REG high and the band pins at a code for an operating point."""
+    return "\n".join([f"alter ven_reg dc = {vdd}"] + [f"alter vb{bit} dc = {vdd * ((code >> bit) & 1):g}"
+                                                      for bit in range(5)])
+
+
+def creep_shape(t, v, enable_at, settled, start_from=VREG_CREEP_FROM):
+    """Share of the settled level and time constant of VREG's slow approach after enable, the deficit
+    share * settled * exp(-(t - enable_at) / tau) fitted from start_from on.
+
+    A deficit under CREEP_FLOOR of the level throughout reads as no creep, a share of zero with the record's
+    span as its time constant.
+    """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if t.size < 10 or t[-1] < start + 2 * window:
-        raise CharacterisationError("the settling record is too short")
-    if step_volts == 0:
-        raise CharacterisationError("the band step does not move VREG")
-
-    # Fit the slope over sliding windows and keep the steepest in the step's direction
-    fastest = 0.0
-    for left in np.arange(start, t[-1] - window + 1e-15, window / 5):
-        inside = (t >= left) & (t <= left + window)
-        if inside.sum() < 3:
-            continue
-        rate = float(np.polyfit(t[inside] - left, v[inside], 1)[0])
-        if rate * np.sign(step_volts) > fastest * np.sign(step_volts):
-            fastest = rate
-    if abs(fastest) * (t[-1] - start) < 0.01 * abs(step_volts):
-        raise CharacterisationError(f"VREG never moves towards a step of {step_volts:.3g} V")
-    return step_volts / fastest
+    if t.size != v.size or not np.all(np.isfinite(v)) or not np.isfinite(settled) or settled <= 0:
+        raise CharacterisationError("the creep record is garbled")
+    inside = t >= start_from
+    if inside.sum() < 10 or t[-1] < 2 * start_from:
+        raise CharacterisationError(f"the creep record ends at {t[-1]:.3g} s, too soon after {start_from:.3g} s")
+    deficit = settled - v[inside]
+    if np.abs(deficit).max() < CREEP_FLOOR * settled:
+        return 0.0, float(t[-1] - enable_at)
+    if not (np.all(deficit > 0) or np.all(deficit < 0)):
+        raise CharacterisationError("VREG crosses its settled level during the creep")
+    slope, intercept = np.polyfit(t[inside] - enable_at, np.log(np.abs(deficit)), 1)
+    if slope >= 0:
+        raise CharacterisationError("VREG does not creep towards its settled level")
+    return float(np.sign(deficit[0]) * np.exp(intercept) / settled), float(-1 / slope)
 
 
-def vreg_settling(header, cells, vdd, run_dir, expected_hz, step_volts):
-    first, second = VREG_CODES
-    spice.run(vreg_deck(header, cells, vdd, first, second, expected_hz), run_dir, "vreg_step")
-    table = measure.read_wrdata(run_dir / "vreg_step.txt")
+def start_shape(t, v, enable_at, settled, creep_share, creep_tau):
+    """Delay and time constant of the string's first-order rise after enable, fitted on its middle part with
+    the creep taken out."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or not np.all(np.isfinite(v)) or not np.isfinite(settled) or settled <= 0:
+        raise CharacterisationError("the start record is garbled")
+    elapsed = np.clip(t - enable_at, 0, None)
+    share = v / (settled * (1 - creep_share * np.exp(-elapsed / creep_tau)))
+    inside = (t > enable_at) & (share > START_FIT_LOW) & (share < START_FIT_HIGH)
+    if inside.sum() < 10 or share[t > enable_at].max() < START_FIT_HIGH:
+        raise CharacterisationError(f"VREG does not rise through {START_FIT_LOW:.0%} to {START_FIT_HIGH:.0%} of "
+                                    f"{settled:.4f} V within the record")
+    slope, intercept = np.polyfit(elapsed[inside], np.log(1 - share[inside]), 1)
+    if slope >= 0:
+        raise CharacterisationError("VREG does not approach its settled level after enable")
+    tau = -1 / slope
+    return float(intercept * tau), float(tau)
+
+
+def two_pole_step(elapsed, delay, slow, fast):
+    """Unit step response of a delay and two real poles, of time constants slow >= fast."""
+    x = np.clip(np.asarray(elapsed, dtype=float) - delay, 0, None)
+    if abs(slow - fast) < 1e-6 * slow:
+        return 1 - (1 + x / slow) * np.exp(-x / slow)
+    return 1 - (slow * np.exp(-x / slow) - fast * np.exp(-x / fast)) / (slow - fast)
+
+
+def regulator_model(t, events, enable_at, shape):
+    """VREG of the model's regulator at times t, for band levels (time, level) set from enable_at on.
+
+    VREG = string share x ((1 - creep share) x fast + creep share x slow), the fast part the delayed two-pole
+    response to each band step, the slow part a first-order lag of the level, the first level counted as a
+    step from zero for the slow part only.
+    """
+    t = np.asarray(t, dtype=float)
+    share = shape["vreg_creep_share"]
+    since = t - enable_at - shape["vreg_start_delay_s"]
+    string = np.where(since > 0, 1 - np.exp(-np.clip(since, 0, None) / shape["vreg_start_tau_s"]), 0.0)
+    fast = np.zeros_like(t)
+    slow = np.zeros_like(t)
+    previous = 0.0
+    for index, (time, level) in enumerate(events):
+        if index == 0:
+            fast += level
+        else:
+            fast += (level - previous) * two_pole_step(t - time, shape["vreg_delay_s"], shape["vreg_tau_s"],
+                                                       shape["vreg_fast_tau_s"])
+        slow += (level - previous) * (1 - np.exp(-np.clip(t - time, 0, None) / shape["vreg_creep_tau_s"]))
+        previous = level
+    return string * ((1 - share) * fast + share * slow)
+
+
+def step_shape(t, v, events, enable_at, known, span=VREG_FIT_SPAN):
+    """Delay and two time constants with which the model's regulator follows the record best over span after
+    each band step, and the rms misfit as a share of the smallest step.
+
+    The start and creep are known. A compass search in the delay and the logarithms of the time constants
+    starts from the first step's own delay and the area over its response.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or not np.all(np.isfinite(v)) or len(events) < 2:
+        raise CharacterisationError("the band step record is garbled or holds no step")
+    windows = []
+    for (time, level), (_, before) in zip(events[1:], events):
+        inside = (t >= time) & (t <= time + span)
+        if inside.sum() < 20 or t[-1] < time + span:
+            raise CharacterisationError(f"the record does not cover {span:.3g} s after the step at {time:.3g} s")
+        if abs(level - before) < 1e-3:
+            raise CharacterisationError(f"the step at {time:.3g} s moves VREG by under 1 mV")
+        windows.append(inside)
+    inside = np.any(windows, axis=0)
+    smallest = min(abs(level - before) for (_, level), (_, before) in zip(events[1:], events))
+
+    def misfit(point):
+        if point[0] < 0:
+            return np.inf
+        slow, fast = sorted(np.exp(point[1:]), reverse=True)
+        shape = dict(known, vreg_delay_s=point[0], vreg_tau_s=slow, vreg_fast_tau_s=fast)
+        return float(np.sqrt(np.mean((regulator_model(t[inside], events, enable_at, shape) - v[inside]) ** 2)))
+
+    # Start from where the first step has made 2% of its move and the area over its response
+    first, (step_at, level), before = windows[0], events[1], events[0][1]
+    share = (v[first] - v[first][0]) / (level - before)
+    elapsed = t[first] - step_at
+    if share[-1] < 0.5:
+        raise CharacterisationError(f"VREG makes only {share[-1]:.0%} of the step at {step_at:.3g} s")
+    delay = 0.5 * float(elapsed[np.argmax(share > 0.02)])
+    area = float(np.sum(0.5 * ((1 - share[1:]) + (1 - share[:-1])) * np.diff(elapsed)))
+    each = max(area - delay, 2e-9) / 2
+    point = np.array([delay, np.log(1.5 * each), np.log(0.5 * each)])
+    moves = np.array([each / 2, 0.5, 0.5])
+    best = misfit(point)
+    for _ in range(STEP_FIT_ROUNDS):
+        improved = False
+        for axis in range(3):
+            for sign in (1, -1):
+                trial = point.copy()
+                trial[axis] += sign * moves[axis]
+                value = misfit(trial)
+                if value < best:
+                    point, best, improved = trial, value, True
+        if not improved:
+            moves /= 2
+            if moves[0] < 1e-12 and moves[1] < 1e-4:
+                break
+    slow, fast = sorted((float(np.exp(point[1])), float(np.exp(point[2]))), reverse=True)
+    error = best / smallest
+    if error > VREG_FIT_LIMIT:
+        raise CharacterisationError(f"no delay and two time constants fit the band steps within "
+                                    f"{VREG_FIT_LIMIT:.0%} (best {error:.1%})")
+    return float(point[0]), slow, fast, error
+
+
+def _record(path):
+    table = measure.read_wrdata(path)
     names = list(table)
-    t, v = table[names[0]], table[names[1]]
-    before = v[t < VREG_AT]
-    if before.size == 0 or abs(v[-1] - before[-1]) < 0.1 * abs(step_volts):
-        raise CharacterisationError("VREG did not move after the band step")
-    return equivalent_tau(t, v, VREG_AT, step_volts)
+    if len(names) != 2:
+        raise CharacterisationError(f"{path.name} holds {len(names)} columns, expected time and VREG")
+    return table[names[0]], table[names[1]]
+
+
+def vreg_settling(header, cells, vdd, run_dir, vregs, slowest_hz, fastest_hz):
+    """The regulator's start, creep and band-step shape on a load that draws the ring's current at this corner."""
+    load = ring_load(header, cells, vdd, run_dir, vregs, slowest_hz, fastest_hz)
+    found, _ = spice.run(vreg_deck(header, cells, vdd, load), run_dir, "vreg_step")
+    first, second = spice.need(found, "first_level", "second_level")
+    share, creep_tau = creep_shape(*_record(run_dir / "vreg_creep.txt"), VREG_START_AT, first)
+    t, v = _record(run_dir / "vreg_step.txt")
+    before = t < VREG_STEP_AT
+    start_delay, start_tau = start_shape(t[before], v[before], VREG_START_AT, first, share, creep_tau)
+    shape = {"vreg_start_delay_s": start_delay, "vreg_start_tau_s": start_tau, "vreg_creep_share": share,
+             "vreg_creep_tau_s": creep_tau}
+    events = [(VREG_START_AT, first), (VREG_STEP_AT, second), (VREG_BACK_AT, first)]
+    delay, slow, fast, error = step_shape(t, v, events, VREG_START_AT, shape)
+    shape.update(vreg_delay_s=delay, vreg_tau_s=slow, vreg_fast_tau_s=fast)
+    return shape, {"fit_error": error, "load_amps": load[0], "load_volts": load[1], "load_power": load[2]}
 
 
 def settle_deck(header, cells, vdd, code, level, expected_hz):

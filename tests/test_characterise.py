@@ -123,54 +123,224 @@ def test_missing_table_fails(tmp_path):
         characterise.read_filter_table(tmp_path / "filter.txt")
 
 
-# VREG band step
+# VREG start, creep and band steps
 
-def ramp(rate, start=20e-9, stop=320e-9, level=0.74):
-    t = np.linspace(0, stop, 601)
-    return t, level + rate * np.clip(t - start, 0, None)
-
-
-@pytest.mark.parametrize("rate, step", [(-0.125e6, -0.125), (-0.25e6, -0.125), (0.4e6, 0.1)])
-def test_equivalent_tau_of_a_ramp(rate, step):
-    t, v = ramp(rate)
-    assert characterise.equivalent_tau(t, v, 20e-9, step) == pytest.approx(step / rate, rel=1e-6)
+SHAPE = {"vreg_start_delay_s": 0.4e-6, "vreg_start_tau_s": 2.9e-6, "vreg_creep_share": 0.009,
+         "vreg_creep_tau_s": 250e-6, "vreg_delay_s": 35e-9, "vreg_tau_s": 300e-9, "vreg_fast_tau_s": 120e-9}
+KNOWN = {name: SHAPE[name] for name in ("vreg_start_delay_s", "vreg_start_tau_s", "vreg_creep_share",
+                                        "vreg_creep_tau_s")}
+EVENTS = [(20e-9, 0.714), (20e-6, 0.601), (25e-6, 0.714)]
 
 
-@pytest.mark.parametrize("tau", [0.3e-6, 0.6e-6])
-def test_equivalent_tau_of_a_first_order_step(tau):
-    t = np.linspace(0, 320e-9, 3201)
-    v = 0.74 - 0.125 * (1 - np.exp(-np.clip(t - 20e-9, 0, None) / tau))
-    found = characterise.equivalent_tau(t, v, 20e-9, -0.125)
-    print(f"tau {tau * 1e9:.0f} ns read as {found * 1e9:.1f} ns")
-
-    # The first window's mean slope reads the time constant late by about half a window
-    assert found == pytest.approx(tau + characterise.VREG_WINDOW / 2, rel=0.01)
+def stepped_record(shape=SHAPE, events=EVENTS, stop=30e-6):
+    t = np.arange(0, stop, 2e-9)
+    return t, characterise.regulator_model(t, events, 20e-9, shape)
 
 
-def test_equivalent_tau_takes_the_steepest_part():
-    # A delayed, S-shaped approach is judged by its inflection
-    t = np.linspace(0, 320e-9, 3201)
-    v = 0.74 - 0.125 * 0.5 * (1 + np.tanh((t - 170e-9) / 60e-9))
-    peak = 0.125 * 0.5 / 60e-9
-    assert characterise.equivalent_tau(t, v, 20e-9, -0.125) == pytest.approx(0.125 / peak, rel=0.03)
+def test_two_pole_step_holds_for_its_delay_and_settles():
+    x = np.array([0.0, 35e-9, 5e-6])
+    assert list(characterise.two_pole_step(x, 35e-9, 300e-9, 120e-9)) == pytest.approx([0.0, 0.0, 1.0], abs=1e-6)
+
+    # The area over the response is the delay and both time constants
+    x = np.linspace(0, 10e-6, 200001)
+    area = np.trapezoid(1 - characterise.two_pole_step(x, 35e-9, 300e-9, 120e-9), x)
+    assert area == pytest.approx(455e-9, rel=1e-4)
 
 
-def test_equivalent_tau_rejects_the_wrong_direction():
-    t, v = ramp(0.125e6)
-    with pytest.raises(CharacterisationError, match="never moves"):
-        characterise.equivalent_tau(t, v, 20e-9, -0.125)
+def test_two_pole_step_of_equal_poles_is_continuous():
+    x = np.array([100e-9, 400e-9])
+    equal = characterise.two_pole_step(x, 0.0, 200e-9, 200e-9)
+    near = characterise.two_pole_step(x, 0.0, 200e-9, 199.9e-9)
+    assert list(equal) == pytest.approx(list(near), rel=1e-3)
 
 
-def test_equivalent_tau_rejects_a_flat_record():
-    t, v = ramp(0.0)
+def test_regulator_model_of_a_settled_start():
+    shape = dict(SHAPE, vreg_creep_share=0.0)
+    t = np.array([0.2e-6, 0.4e-6 + 2.9e-6 + 20e-9])
+    found = characterise.regulator_model(t, [(20e-9, 0.7)], 20e-9, shape)
+    assert found[0] == 0.0
+    assert found[1] == pytest.approx(0.7 * (1 - np.exp(-1.0)), rel=1e-9)
+
+
+def test_regulator_model_creeps_up_to_its_level():
+    t = np.array([100e-6, 1e-3])
+    found = characterise.regulator_model(t, [(0.0, 0.7)], 0.0, SHAPE)
+    assert found[0] == pytest.approx(0.7 * (1 - 0.009 * np.exp(-100e-6 / 250e-6)), rel=1e-6)
+    assert found[1] == pytest.approx(0.7 * (1 - 0.009 * np.exp(-4.0)), rel=1e-6)
+
+
+@pytest.mark.parametrize("slow, fast", [(300e-9, 120e-9), (120e-9, 300e-9), (450e-9, 60e-9)])
+def test_step_shape_recovers_known_steps(slow, fast):
+    shape = dict(SHAPE, vreg_tau_s=slow, vreg_fast_tau_s=fast)
+    t, v = stepped_record(shape)
+    delay, found_slow, found_fast, error = characterise.step_shape(t, v, EVENTS, 20e-9, KNOWN)
+    print(f"delay {delay * 1e9:.2f} ns, time constants {found_slow * 1e9:.1f} and {found_fast * 1e9:.1f} ns")
+    assert delay == pytest.approx(35e-9, rel=0.02)
+    assert found_slow == pytest.approx(max(slow, fast), rel=0.01)
+    assert found_fast == pytest.approx(min(slow, fast), rel=0.02)
+    assert error < 1e-3
+
+
+def test_step_shape_tells_a_factor_of_two():
+    t, v = stepped_record(dict(SHAPE, vreg_tau_s=600e-9, vreg_delay_s=70e-9))
+    delay, slow, _, _ = characterise.step_shape(t, v, EVENTS, 20e-9, KNOWN)
+    assert delay == pytest.approx(70e-9, rel=0.02)
+    assert slow == pytest.approx(600e-9, rel=0.01)
+
+
+def test_step_shape_rejects_a_record_it_cannot_follow():
+    t, v = stepped_record()
+    wrong = [(20e-9, 0.714), (20e-6, 0.65), (25e-6, 0.714)]
+    with pytest.raises(CharacterisationError, match="fit the band steps"):
+        characterise.step_shape(t, v, wrong, 20e-9, KNOWN)
+
+
+def test_step_shape_rejects_a_short_record():
+    t, v = stepped_record(stop=26e-6)
+    with pytest.raises(CharacterisationError, match="does not cover"):
+        characterise.step_shape(t, v, EVENTS, 20e-9, KNOWN)
+
+
+def test_step_shape_rejects_a_garbled_record():
+    t, v = stepped_record()
+    v[5000] = np.nan
+    with pytest.raises(CharacterisationError, match="garbled"):
+        characterise.step_shape(t, v, EVENTS, 20e-9, KNOWN)
+
+
+def test_step_shape_rejects_a_step_that_does_not_move():
+    t, v = stepped_record(events=[(20e-9, 0.714), (20e-6, 0.7142), (25e-6, 0.714)])
+    with pytest.raises(CharacterisationError, match="under 1 mV"):
+        characterise.step_shape(t, v, [(20e-9, 0.714), (20e-6, 0.7142), (25e-6, 0.714)], 20e-9, KNOWN)
+
+
+@pytest.mark.parametrize("delay, tau", [(0.4e-6, 2.9e-6), (0.8e-6, 1.4e-6)])
+def test_start_shape_of_a_delayed_first_order_rise(delay, tau):
+    shape = dict(SHAPE, vreg_start_delay_s=delay, vreg_start_tau_s=tau)
+    t, v = stepped_record(shape, events=[(20e-9, 0.714)], stop=20e-6)
+    found_delay, found_tau = characterise.start_shape(t, v, 20e-9, 0.714, 0.009, 250e-6)
+    assert found_delay == pytest.approx(delay, rel=1e-3)
+    assert found_tau == pytest.approx(tau, rel=1e-3)
+
+
+def test_start_shape_needs_the_creep_taken_out():
+    t, v = stepped_record(events=[(20e-9, 0.714)], stop=20e-6)
+    _, tau = characterise.start_shape(t, v, 20e-9, 0.714, 0.0, 250e-6)
+    assert tau != pytest.approx(2.9e-6, rel=0.01)
+
+
+def test_start_shape_rejects_a_record_that_stops_short():
+    t, v = stepped_record(events=[(20e-9, 0.714)], stop=4e-6)
+    with pytest.raises(CharacterisationError, match="does not rise"):
+        characterise.start_shape(t, v, 20e-9, 0.714, 0.009, 250e-6)
+
+
+@pytest.mark.parametrize("settled", [0.0, np.nan])
+def test_start_shape_rejects_a_garbled_level(settled):
+    t, v = stepped_record(events=[(20e-9, 0.714)], stop=20e-6)
+    with pytest.raises(CharacterisationError, match="garbled"):
+        characterise.start_shape(t, v, 20e-9, settled, 0.009, 250e-6)
+
+
+@pytest.mark.parametrize("share", [0.009, -0.004])
+def test_creep_shape_of_a_known_deficit(share):
+    t = np.arange(0, 600e-6, 100e-9)
+    v = 0.714 * (1 - share * np.exp(-t / 250e-6))
+    found_share, tau = characterise.creep_shape(t, v, 0.0, 0.714)
+    assert found_share == pytest.approx(share, rel=1e-6)
+    assert tau == pytest.approx(250e-6, rel=1e-6)
+
+
+def test_creep_shape_reads_no_creep_as_zero():
+    t = np.arange(0, 600e-6, 100e-9)
+    share, tau = characterise.creep_shape(t, np.full_like(t, 0.714), 0.0, 0.714)
+    assert share == 0.0 and tau > 0
+
+
+def test_creep_shape_rejects_a_crossing():
+    t = np.arange(0, 600e-6, 100e-9)
+    v = 0.714 + 0.005 * np.cos(t / 100e-6)
+    with pytest.raises(CharacterisationError, match="crosses"):
+        characterise.creep_shape(t, v, 0.0, 0.714)
+
+
+def test_creep_shape_rejects_a_short_record():
+    t = np.arange(0, 40e-6, 100e-9)
+    with pytest.raises(CharacterisationError, match="too soon"):
+        characterise.creep_shape(t, 0.7 + 0 * t, 0.0, 0.714)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_law_through_two_points(order):
+    points = [(0.62, 0.38e-3), (0.74, 0.38e-3 * (0.74 / 0.62) ** 4.5)][::order]
+    amps, volts, power = characterise.load_law(*points)
+    assert power == pytest.approx(4.5, rel=1e-9)
+    assert amps * (0.7 / volts) ** power == pytest.approx(0.38e-3 * (0.7 / 0.62) ** 4.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[(0.62, 0.5e-3), (0.74, 0.4e-3)], [(0.62, 0.0), (0.74, 0.4e-3)],
+                                    [(0.74, 0.4e-3), (0.74, 0.5e-3)], [(0.62, np.nan), (0.74, 0.4e-3)]])
+def test_load_law_rejects_bad_points(points):
     with pytest.raises(CharacterisationError):
-        characterise.equivalent_tau(t, v, 20e-9, -0.125)
+        characterise.load_law(*points)
 
 
-def test_equivalent_tau_rejects_a_short_record():
-    t, v = ramp(-0.125e6, stop=60e-9)
-    with pytest.raises(CharacterisationError, match="too short"):
-        characterise.equivalent_tau(t, v, 20e-9, -0.125)
+# Preset release
+
+def release_record(kick, settled, stop=230e-9):
+    t = np.arange(0, stop, 20e-12)
+    after = np.clip(t - 20e-9, 0, None)
+    bump = (kick - settled) * (after / 3e-9) * np.exp(1 - after / 3e-9)
+    return t, 0.6 + np.where(t > 20e-9, settled * (1 - np.exp(-after / 1e-9)) + bump, 0.0)
+
+
+@pytest.mark.parametrize("kick, settled", [(0.041, 0.0013), (-0.005, -0.0002)])
+def test_preset_kick_of_known_size_and_sign(kick, settled):
+    t, v = release_record(kick, settled)
+    found_kick, found_settled = characterise.preset_kick(t, v, 20e-9)
+    assert found_kick == pytest.approx(kick, rel=0.01)
+    assert found_settled == pytest.approx(settled, rel=0.01)
+
+
+def test_preset_kick_rejects_a_short_record():
+    t, v = release_record(0.041, 0.0013, stop=100e-9)
+    with pytest.raises(CharacterisationError, match="covers"):
+        characterise.preset_kick(t, v, 20e-9)
+
+
+def test_preset_kick_rejects_a_garbled_record():
+    t, v = release_record(0.041, 0.0013)
+    v[100] = np.inf
+    with pytest.raises(CharacterisationError, match="garbled"):
+        characterise.preset_kick(t, v, 20e-9)
+
+
+# Decks from templates
+
+def test_vreg_deck_enables_and_steps_the_code():
+    deck = characterise.vreg_deck("header.spice", "cells.spice", VDD, (0.86e-3, 0.74, 4.5))
+    assert "{{" not in deck
+    assert "Ven_reg en_reg_drive 0 pwl(0 0 2e-08 0 2.005e-08 1.2)" in deck
+    assert "Vb3 b3_drive 0 pwl(0 0 2e-05 0 2.000005e-05 1.2 2.5e-05 1.2 2.500005e-05 0)" in deck
+    assert "Vb4 b4_drive 0 pwl(0 1.2 2e-05 1.2 2.000005e-05 0 2.5e-05 0 2.500005e-05 1.2)" in deck
+    assert ".ic v(IREF_STRING)=0" in deck
+    assert "i = 0.00086*pow(max(v(VREG), 0)/0.74, 4.5)" in deck
+
+
+def test_ring_load_deck_reads_both_levels():
+    deck = characterise.ring_load_deck("header.spice", "cells.spice", VDD, (0.743, 0.619), 280e6, 520e6)
+    assert "{{" not in deck
+    assert ".param vclamp=0.7430" in deck and "alterparam vclamp = 0.6190" in deck
+    assert deck.count("meas tran amps avg i(Vsupply)") == 2
+    assert "xregulator" not in deck
+
+
+def test_preset_deck_releases_on_one_edge():
+    deck = characterise.preset_deck("header.spice", "cells.spice", VDD, 122e-15, "xfilter.zero_node")
+    assert "{{" not in deck
+    assert "alter @vpreset[pwl] = [ 0 1.2 2e-08 1.2 2.005e-08 0 ]" in deck
+    assert "alter @ven[pwl] = [ 0 0 2e-08 0 2.005e-08 1.2 ]" in deck
+    assert "wrdata preset_release.txt v(vctrl)" in deck
 
 
 # Band table deck
