@@ -24,6 +24,7 @@ module loop_filter (
   real drive_a = 0.0;
   logic holding = 1'b0;
   real hold_v = 0.0;
+  real kick_charge = 0.0;
   real last_s = 0.0;
   bit outside = 1'b0;
 
@@ -59,7 +60,18 @@ module loop_filter (
       for (int j = 0; j < 3; j++) projection[k][j] = capacitance[j] * mode[k][j] / mass;
       gain[k] = mode[k][1] / mass;
     end
+
+    // Size the preset switch's charge so that VCTRL moves by preset_kick_v at preset_kick_s after the release
+    kick_charge = parameter_set.preset_kick_v / vctrl_per_coulomb(parameter_set.preset_kick_s);
   endtask
+
+  // VCTRL a time t after a unit charge lands on the pump node
+  function real vctrl_per_coulomb(real t);
+    real sum;
+    sum = 0.0;
+    for (int k = 0; k < 3; k++) sum += gain[k] * mode[k][2] * $exp(rate[k] * t);
+    return sum;
+  endfunction
 
   // Advance every node exactly over a span of constant drive
   task advance(real t);
@@ -119,10 +131,11 @@ module loop_filter (
     hold_v = preset_level;
   end
 
-  // Change the drive at a pump or preset event
+  // Change the drive at a pump or preset event, and put the switch's charge on the pump node when the preset opens
   always @(current or presetting or preset_level)
     if (parameter_set.loaded) begin
       advance(now_s());
+      if (holding && presetting !== 1'b1) node[1] += kick_charge / capacitance[1];
       drive_a = current;
       holding = presetting;
       hold_v = preset_level;

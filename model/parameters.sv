@@ -5,7 +5,7 @@ module model_parameters;
   localparam int MAX_LEVELS = 16;
   localparam int CODES = 32;
   localparam int PUMP_CODES = 16;
-  localparam int KEYS = 19;
+  localparam int KEYS = 27;
 
   string corner;
   real vdd, temp;
@@ -17,7 +17,10 @@ module model_parameters;
   real icp_source[PUMP_CODES];
   real leak_a;
   real r1, c1, c2, r3, c3;
-  real pfd_reset_s, window_s, vreg_tau_s, preset_tau_s;
+  real pfd_reset_s, window_s;
+  real vreg_delay_s, vreg_tau_s, vreg_fast_tau_s, vreg_start_delay_s, vreg_start_tau_s;
+  real vreg_creep_share, vreg_creep_tau_s;
+  real preset_tau_s, preset_kick_v, preset_kick_s;
   real preset_level[3];
   logic loaded = 1'b0;
 
@@ -56,10 +59,18 @@ module model_parameters;
     key_name[12] = "c3";
     key_name[13] = "pfd_reset_s";
     key_name[14] = "window_s";
-    key_name[15] = "vreg_tau_s";
-    key_name[16] = "preset_levels";
-    key_name[17] = "preset_tau_s";
-    key_name[18] = "end";
+    key_name[15] = "vreg_delay_s";
+    key_name[16] = "vreg_tau_s";
+    key_name[17] = "vreg_fast_tau_s";
+    key_name[18] = "vreg_start_delay_s";
+    key_name[19] = "vreg_start_tau_s";
+    key_name[20] = "vreg_creep_share";
+    key_name[21] = "vreg_creep_tau_s";
+    key_name[22] = "preset_levels";
+    key_name[23] = "preset_tau_s";
+    key_name[24] = "preset_kick_v";
+    key_name[25] = "preset_kick_s";
+    key_name[26] = "end";
   endtask
 
   function automatic int key_index(string key);
@@ -123,9 +134,17 @@ module model_parameters;
       else if (key == "c3") c3 = number(fd, key);
       else if (key == "pfd_reset_s") pfd_reset_s = number(fd, key);
       else if (key == "window_s") window_s = number(fd, key);
+      else if (key == "vreg_delay_s") vreg_delay_s = number(fd, key);
       else if (key == "vreg_tau_s") vreg_tau_s = number(fd, key);
+      else if (key == "vreg_fast_tau_s") vreg_fast_tau_s = number(fd, key);
+      else if (key == "vreg_start_delay_s") vreg_start_delay_s = number(fd, key);
+      else if (key == "vreg_start_tau_s") vreg_start_tau_s = number(fd, key);
+      else if (key == "vreg_creep_share") vreg_creep_share = number(fd, key);
+      else if (key == "vreg_creep_tau_s") vreg_creep_tau_s = number(fd, key);
       else if (key == "preset_levels") for (int i = 0; i < 3; i++) preset_level[i] = number(fd, key);
       else if (key == "preset_tau_s") preset_tau_s = number(fd, key);
+      else if (key == "preset_kick_v") preset_kick_v = number(fd, key);
+      else if (key == "preset_kick_s") preset_kick_s = number(fd, key);
       else $fatal(1, "model_params %s: key %s has no reader", path, key);
     end
     $fclose(fd);
@@ -168,10 +187,26 @@ module model_parameters;
       else $fatal(1, "model_params %s: pfd_reset_s %g s out of range", path, pfd_reset_s);
     assert (window_s > 0.0 && window_s < 10e-9)
       else $fatal(1, "model_params %s: window_s %g s out of range", path, window_s);
+    assert (vreg_delay_s >= 0.0 && vreg_delay_s < 1e-5)
+      else $fatal(1, "model_params %s: vreg_delay_s %g s out of range", path, vreg_delay_s);
     assert (vreg_tau_s > 0.0 && vreg_tau_s < 1e-4)
       else $fatal(1, "model_params %s: vreg_tau_s %g s out of range", path, vreg_tau_s);
+    assert (vreg_fast_tau_s > 0.0 && vreg_fast_tau_s <= vreg_tau_s)
+      else $fatal(1, "model_params %s: vreg_fast_tau_s %g s out of range", path, vreg_fast_tau_s);
+    assert (vreg_start_delay_s >= 0.0 && vreg_start_delay_s < 1e-5)
+      else $fatal(1, "model_params %s: vreg_start_delay_s %g s out of range", path, vreg_start_delay_s);
+    assert (vreg_start_tau_s > 0.0 && vreg_start_tau_s < 1e-4)
+      else $fatal(1, "model_params %s: vreg_start_tau_s %g s out of range", path, vreg_start_tau_s);
+    assert (vreg_creep_share > -0.1 && vreg_creep_share < 0.1)
+      else $fatal(1, "model_params %s: vreg_creep_share %g out of range", path, vreg_creep_share);
+    assert (vreg_creep_tau_s > 0.0 && vreg_creep_tau_s < 0.1)
+      else $fatal(1, "model_params %s: vreg_creep_tau_s %g s out of range", path, vreg_creep_tau_s);
     assert (preset_tau_s > 0.0 && preset_tau_s < 1e-4)
       else $fatal(1, "model_params %s: preset_tau_s %g s out of range", path, preset_tau_s);
+    assert (preset_kick_v > -0.3 && preset_kick_v < 0.3)
+      else $fatal(1, "model_params %s: preset_kick_v %g V out of range", path, preset_kick_v);
+    assert (preset_kick_s > 0.0 && preset_kick_s < 1e-7)
+      else $fatal(1, "model_params %s: preset_kick_s %g s out of range", path, preset_kick_s);
     for (int i = 0; i < 3; i++)
       assert (preset_level[i] > 0.0 && preset_level[i] < vdd)
         else $fatal(1, "model_params %s: preset level %g V out of range", path, preset_level[i]);

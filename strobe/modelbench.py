@@ -55,16 +55,16 @@ def measure_parameters(bench, levels=None):
     spice.report("c_vctrl_code", table["charge_code"])
 
     # Start the block runs side by side, the longest first, as each needs only the table
-    first, second = characterise.VREG_CODES
-    fastest = max(max(f for _, f in table["curves"][code]) for code in (first, second))
-    step = table["vreg"][second] - table["vreg"][first]
+    vregs = [table["vreg"][code] for code in characterise.VREG_CODES]
+    ring_hz = [f for code in characterise.VREG_CODES for _, f in table["curves"][code]]
     code = table["charge_code"]
     middle = len(table["levels"]) // 2
     with ThreadPoolExecutor(max_workers=BLOCK_RUNS) as pool:
         settling = pool.submit(characterise.regulator_settling, header, cells, vdd, run_dir, code,
                                table["levels"][middle], table["curves"][code][middle][1])
         window_run = pool.submit(characterise.lock_window, header, cells, vdd, run_dir, table["c_vctrl"])
-        vreg_run = pool.submit(characterise.vreg_settling, header, cells, vdd, run_dir, fastest, step)
+        vreg_run = pool.submit(characterise.vreg_settling, header, cells, vdd, run_dir, vregs, min(ring_hz),
+                               max(ring_hz))
         pfd_run = pool.submit(characterise.pfd_reset, header, cells, vdd, run_dir)
         preset_run = pool.submit(lambda: characterise.preset(header, cells, vdd, run_dir, table["c_vctrl"],
                                                              characterise.charge_node(bench.netlist)))
@@ -89,15 +89,26 @@ def measure_parameters(bench, levels=None):
     spice.report("filter_fit_error_pct", error * 100)
 
     # PFD, preset and regulator timing
-    print("timing: PFD reset, VCTRL preset, VREG after a band step", flush=True)
+    print("timing: PFD reset, VCTRL preset and its release, VREG at enable and after a band step", flush=True)
     reset = pfd_run.result()
     spice.report("pfd_reset_ps", reset * 1e12)
-    presets, preset_tau = preset_run.result()
+    presets, preset_tau, kick, settled_kick = preset_run.result()
     for name, level in zip(("low", "mid", "high"), presets):
         spice.report(f"preset_{name}_v", level)
     spice.report("preset_tau_ns", preset_tau * 1e9)
-    vreg_tau = vreg_run.result()
-    spice.report("vreg_tau_ns", vreg_tau * 1e9)
+    spice.report("preset_kick_mv", kick * 1e3)
+    spice.report("preset_kick_settled_mv", settled_kick * 1e3)
+    vreg_shape, vreg_fit = vreg_run.result()
+    spice.report("vreg_load_ma", vreg_fit["load_amps"] * 1e3)
+    spice.report("vreg_load_power", vreg_fit["load_power"])
+    spice.report("vreg_delay_ns", vreg_shape["vreg_delay_s"] * 1e9)
+    spice.report("vreg_tau_ns", vreg_shape["vreg_tau_s"] * 1e9)
+    spice.report("vreg_fast_tau_ns", vreg_shape["vreg_fast_tau_s"] * 1e9)
+    spice.report("vreg_fit_error_pct", vreg_fit["fit_error"] * 100)
+    spice.report("vreg_start_delay_ns", vreg_shape["vreg_start_delay_s"] * 1e9)
+    spice.report("vreg_start_tau_us", vreg_shape["vreg_start_tau_s"] * 1e6)
+    spice.report("vreg_creep_pct", vreg_shape["vreg_creep_share"] * 100)
+    spice.report("vreg_creep_tau_us", vreg_shape["vreg_creep_tau_s"] * 1e6)
 
     # lock window
     print(f"lock window: FB late and early by {characterise.WINDOW_LADDER[0] * 1e12:.0f} to "
@@ -132,9 +143,11 @@ def measure_parameters(bench, levels=None):
         "filter": elements,
         "pfd_reset_s": reset,
         "window_s": window,
-        "vreg_tau_s": vreg_tau,
+        **vreg_shape,
         "preset_levels": presets,
         "preset_tau_s": preset_tau,
+        "preset_kick_v": kick,
+        "preset_kick_s": characterise.PRESET_KICK_AT,
     }
     return parameters, (f, transimpedance), settle
 

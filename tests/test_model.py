@@ -10,6 +10,7 @@ import pytest
 # Put the repository on the path so that a bare `pytest` run finds strobe
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from strobe.characterise import regulator_model  # noqa: E402
 from strobe.loopcalc import filter_impedance  # noqa: E402
 from strobe.model import (  # noqa: E402
     ModelError,
@@ -36,8 +37,10 @@ def tiny_parameters():
         "icp_sink": [6e-6 * (code + 1) for code in range(16)],
         "icp_source": [6.6e-6 * (code + 1) for code in range(16)],
         "leak_a": 2e-10, "filter": dict(FILTER),
-        "pfd_reset_s": 3e-10, "window_s": 1.3e-9, "vreg_tau_s": 5e-7,
-        "preset_levels": [0.45, 0.6, 0.75], "preset_tau_s": 3.6e-7,
+        "pfd_reset_s": 3e-10, "window_s": 1.3e-9,
+        "vreg_delay_s": 4e-8, "vreg_tau_s": 3e-7, "vreg_fast_tau_s": 1.4e-7,
+        "vreg_start_delay_s": 5e-7, "vreg_start_tau_s": 2.8e-6, "vreg_creep_share": 0.01, "vreg_creep_tau_s": 2.5e-4,
+        "preset_levels": [0.45, 0.6, 0.75], "preset_tau_s": 3.6e-7, "preset_kick_v": 0.02, "preset_kick_s": 3e-9,
     }
 
 
@@ -90,7 +93,28 @@ def short_band(line):
     return line.rsplit(" ", 1)[0] if line.startswith("band 7 ") else line
 
 
-@pytest.mark.parametrize("change", [drop_r3, garble_r1, short_band])
+def drop_start_tau(line):
+    return None if line.startswith("vreg_start_tau_s ") else line
+
+
+def garble_kick(line):
+    return "preset_kick_v 20mV" if line.startswith("preset_kick_v ") else line
+
+
+def drop_fast_tau(line):
+    return None if line.startswith("vreg_fast_tau_s ") else line
+
+
+def drop_creep(line):
+    return None if line.startswith("vreg_creep_share ") else line
+
+
+def garble_delay(line):
+    return "vreg_delay_s 4e-8 s" if line.startswith("vreg_delay_s ") else line
+
+
+@pytest.mark.parametrize("change", [drop_r3, garble_r1, short_band, drop_start_tau, garble_kick, drop_fast_tau,
+                                    drop_creep, garble_delay])
 def test_reader_refuses_broken_file(tmp_path, change):
     path = broken_file(tmp_path, change)
     with pytest.raises(ModelError):
@@ -102,6 +126,23 @@ def test_reader_refuses_missing_file(tmp_path):
         read_parameters(tmp_path / "absent.params")
 
 
+@pytest.mark.parametrize("name, value", [("vreg_delay_s", -1e-9), ("vreg_fast_tau_s", 4e-7), ("vreg_start_tau_s", 0.0),
+                                         ("vreg_creep_share", 0.2), ("vreg_creep_tau_s", -1.0),
+                                         ("preset_kick_v", 0.5), ("preset_kick_s", 0.0)])
+def test_writer_refuses_timing_out_of_range(tmp_path, name, value):
+    parameters = dict(tiny_parameters(), **{name: value})
+    with pytest.raises(ModelError, match=name):
+        write_parameters(tmp_path / "set.params", parameters)
+
+
+@pytest.mark.parametrize("name", ["vreg_delay_s", "vreg_start_delay_s", "vreg_creep_tau_s", "preset_kick_v"])
+def test_writer_refuses_missing_key(tmp_path, name):
+    parameters = tiny_parameters()
+    del parameters[name]
+    with pytest.raises(ModelError, match=name):
+        write_parameters(tmp_path / "set.params", parameters)
+
+
 def test_writer_refuses_short_table(tmp_path):
     parameters = tiny_parameters()
     parameters["bands"] = parameters["bands"][:31]
@@ -110,7 +151,12 @@ def test_writer_refuses_short_table(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [(drop_r3, "key r3 missing"), (garble_r1, "unparsed value '12.6k'"),
-                                             (short_band, "unparsed value 'band'")])
+                                             (short_band, "unparsed value 'band'"),
+                                             (drop_start_tau, "key vreg_start_tau_s missing"),
+                                             (garble_kick, "unparsed value '20mV'"),
+                                             (drop_fast_tau, "key vreg_fast_tau_s missing"),
+                                             (drop_creep, "key vreg_creep_share missing"),
+                                             (garble_delay, "unknown key 's'")])
 def test_model_refuses_broken_file(tmp_path, change, message):
     path = broken_file(tmp_path, change)
     with pytest.raises(ModelError, match=message):
@@ -236,18 +282,61 @@ def test_lock_window(tmp_path, lag_ns, inside):
 
 # Regulator and preset
 
-def test_regulator_settles_first_order(tmp_path):
+def regulator_keys():
+    parameters = tiny_parameters()
+    return {name: parameters[name] for name in parameters if name.startswith("vreg_")}
+
+
+def band_level(code):
+    return tiny_parameters()["bands"][code]["vreg"]
+
+
+def test_regulator_follows_its_step_response(tmp_path):
     found = unit(tmp_path, "regulator")
-    start, target = 0.5 + 0.02 * 3, 0.5 + 0.02 * 20
-    assert found["start"][1] == pytest.approx(start, rel=1e-9)
-    assert found["one_tau"][1] == pytest.approx(target + (start - target) * np.exp(-1.0), rel=1e-6)
-    assert found["three_tau"][1] == pytest.approx(target + (start - target) * np.exp(-3.0), rel=1e-6)
+    assert found["start"][1] == pytest.approx(band_level(3), rel=1e-9)
+    assert found["held"][1] == pytest.approx(band_level(3), rel=1e-5)
+
+    # A settled start is an enable long ago, and the second step adds its own delayed response to the first one's
+    events = [(-1.0, band_level(3)), (0.0, band_level(20)), (found["one_tau"][0], band_level(10))]
+    for name in ("held", "one_tau", "second"):
+        expected = regulator_model([found[name][0]], events, -1.0, regulator_keys())[0]
+        print(f"{name}: model {found[name][1]:.6f} V, equations {expected:.6f} V")
+        assert found[name][1] == pytest.approx(expected, rel=1e-6)
+    assert band_level(3) < found["one_tau"][1] < band_level(20)
     assert found["off"][1] == 0.0
 
 
-def test_preset_relaxes_to_its_level(tmp_path):
-    found = unit(tmp_path, "preset")
-    assert found["one_tau"][1] == pytest.approx(0.6 * (1 - np.exp(-1.0)), rel=1e-6)
+def test_regulator_start_follows_the_string(tmp_path):
+    parameters = tiny_parameters()
+    found = unit(tmp_path, "start")
+    assert found["dark"][1] == 0.0
+
+    # Without a step the start is the string's share times the level less the creep
+    elapsed = found["one_tau"][0]
+    creep = 1 - parameters["vreg_creep_share"] * np.exp(-elapsed / parameters["vreg_creep_tau_s"])
+    assert found["one_tau"][1] == pytest.approx(band_level(10) * (1 - np.exp(-1.0)) * creep, rel=1e-6)
+
+    # A band step during the start scales with the string's share
+    events = [(0.0, band_level(10)), (elapsed, band_level(12))]
+    expected = regulator_model([found["stepped"][0]], events, 0.0, regulator_keys())[0]
+    assert found["stepped"][1] == pytest.approx(expected, rel=1e-6)
+
+
+def vctrl_per_coulomb(t, dt=1e-13):
+    """VCTRL after a unit charge on the pump node, the slope of the current step response."""
+    return (filter_step(1.0, t + dt) - filter_step(1.0, t - dt)) / (2 * dt)
+
+
+def test_preset_release_kicks_vctrl(tmp_path):
+    parameters = tiny_parameters()
+    found = unit(tmp_path, "kick")
+    kick = parameters["preset_kick_v"]
+    later = kick * vctrl_per_coulomb(found["later"][0]) / vctrl_per_coulomb(found["kick"][0])
+    print(f"VCTRL {1e3 * (found['kick'][1] - 0.6):.3f} mV at the kick, {1e3 * (found['later'][1] - 0.6):.4f} mV later")
+    assert found["kick"][0] == pytest.approx(parameters["preset_kick_s"])
+    assert found["kick"][1] - 0.6 == pytest.approx(kick, rel=1e-6)
+    assert found["later"][1] - 0.6 == pytest.approx(later, rel=1e-3)
+    assert 0 < later < kick / 10
 
 
 # Closed loop

@@ -27,7 +27,10 @@ def parameter_set():
     source = [6.25e-6 * (code + 1) * 0.98 for code in range(16)]
     return {"corner": "typical", "vdd": 1.2, "temp": 27.0, "vctrl_levels": LEVELS, "bands": bands,
             "icp_sink": sink, "icp_source": source, "leak_a": 2e-11, "filter": ELEMENTS, "pfd_reset_s": 5.7e-10,
-            "window_s": 1.3e-9, "vreg_tau_s": 1e-6, "preset_levels": [0.45, 0.6, 0.75], "preset_tau_s": 3.7e-7}
+            "window_s": 1.3e-9, "vreg_delay_s": 3e-8, "vreg_tau_s": 3e-7, "vreg_fast_tau_s": 1.2e-7,
+            "vreg_start_delay_s": 5e-7, "vreg_start_tau_s": 2.9e-6, "vreg_creep_share": 0.009,
+            "vreg_creep_tau_s": 2.5e-4, "preset_levels": [0.45, 0.6, 0.75], "preset_tau_s": 3.7e-7,
+            "preset_kick_v": 0.04, "preset_kick_s": 3e-9}
 
 
 def network():
@@ -221,8 +224,11 @@ def stand_in_blocks(monkeypatch, together=4, failures=()):
         "leakage": 2e-11,
         "filter_network": (np.array([1e3, 1e4]), np.array([1e4, 1e3]), ELEMENTS, 0.009),
         "pfd_reset": 5.7e-10,
-        "preset": ([0.45, 0.6, 0.75], 3.7e-7),
-        "vreg_settling": 5.7e-7,
+        "preset": ([0.45, 0.6, 0.75], 3.7e-7, 0.041, 0.0013),
+        "vreg_settling": ({"vreg_delay_s": 3.2e-8, "vreg_tau_s": 3e-7, "vreg_fast_tau_s": 1.2e-7,
+                           "vreg_start_delay_s": 4.9e-7, "vreg_start_tau_s": 2.9e-6, "vreg_creep_share": 0.009,
+                           "vreg_creep_tau_s": 2.5e-4},
+                          {"fit_error": 0.011, "load_amps": 8.6e-4, "load_volts": 0.74, "load_power": 4.5}),
         "lock_window": (1e-9, 1e-9),
         "regulator_settling": (0.985, 0.79, 0.795, {"code": 12}),
     }
@@ -251,10 +257,15 @@ def test_block_runs_go_side_by_side_and_report_in_order(monkeypatch, tmp_path, c
     names = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
     assert names == ["c_vctrl_ff", "c_vctrl_code", "leak_na", "filter_r1_kohm", "filter_c1_pf", "filter_c2_pf",
                      "filter_r3_kohm", "filter_c3_pf", "filter_fit_error_pct", "pfd_reset_ps", "preset_low_v",
-                     "preset_mid_v", "preset_high_v", "preset_tau_ns", "vreg_tau_ns", "window_late_ps",
+                     "preset_mid_v", "preset_high_v", "preset_tau_ns", "preset_kick_mv", "preset_kick_settled_mv",
+                     "vreg_load_ma", "vreg_load_power", "vreg_delay_ns", "vreg_tau_ns", "vreg_fast_tau_ns",
+                     "vreg_fit_error_pct", "vreg_start_delay_ns", "vreg_start_tau_us", "vreg_creep_pct",
+                     "vreg_creep_tau_us", "window_late_ps",
                      "window_early_ps", "window_ps", "settle_correction_pct", "settle_vreg_shift_mv"]
     assert "window_ps = 1570" in out
     assert parameters["window_s"] == pytest.approx(1.57e-9)
+    assert parameters["vreg_delay_s"] == pytest.approx(3.2e-8)
+    assert parameters["preset_kick_v"] == pytest.approx(0.041)
     assert parameters["bands"][12]["freq"][0] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.3)
     assert settle == {"code": 12}
 

@@ -170,21 +170,41 @@ module unit_tb;
     $display("value phase_ok 0 %0d", window_ok);
   endtask
 
-  // Sample the regulator one and three time constants after a step
+  // Sample the regulator through a band step, a second step while it settles, and off
   task regulator_case();
-    real tau_ns;
+    real delay_ns, tau_ns;
+    delay_ns = supply.parameter_set.vreg_delay_s * 1e9;
+    tau_ns = supply.parameter_set.vreg_tau_s * 1e9;
     supply_band = 5'd3;
     supply_enable = 1'b1;
     supply.settle();
-    tau_ns = supply.parameter_set.vreg_tau_s * 1e9;
     $display("value start 0 %.15e", supply_v);
     supply_band = 5'd20;
-    #(tau_ns) supply_sample = ~supply_sample;
-    #0 $display("value one_tau 0 %.15e", supply_v);
-    #(2.0 * tau_ns) supply_sample = ~supply_sample;
-    #0 $display("value three_tau 0 %.15e", supply_v);
+    #(delay_ns / 2.0) supply_sample = ~supply_sample;
+    #0 $display("value held %.15e %.15e", delay_ns * 0.5e-9, supply_v);
+    #(delay_ns / 2.0 + tau_ns) supply_sample = ~supply_sample;
+    #0 $display("value one_tau %.15e %.15e", (delay_ns + tau_ns) * 1e-9, supply_v);
+    supply_band = 5'd10;
+    #(delay_ns + tau_ns) supply_sample = ~supply_sample;
+    #0 $display("value second %.15e %.15e", 2.0 * (delay_ns + tau_ns) * 1e-9, supply_v);
     supply_enable = 1'b0;
     #0 $display("value off 0 %.15e", supply_v);
+  endtask
+
+  // Enable the regulator and sample the string's rise, with a band step during it
+  task start_case();
+    real delay_ns, tau_ns;
+    delay_ns = supply.parameter_set.vreg_start_delay_s * 1e9;
+    tau_ns = supply.parameter_set.vreg_start_tau_s * 1e9;
+    supply_band = 5'd10;
+    supply_enable = 1'b1;
+    #(delay_ns / 2.0) supply_sample = ~supply_sample;
+    #0 $display("value dark %.15e %.15e", delay_ns * 0.5e-9, supply_v);
+    #(delay_ns / 2.0 + tau_ns) supply_sample = ~supply_sample;
+    #0 $display("value one_tau %.15e %.15e", (delay_ns + tau_ns) * 1e-9, supply_v);
+    supply_band = 5'd12;
+    #(tau_ns) supply_sample = ~supply_sample;
+    #0 $display("value stepped %.15e %.15e", (delay_ns + 2.0 * tau_ns) * 1e-9, supply_v);
   endtask
 
   // Release the preset switch one time constant after closing it on an empty filter
@@ -195,6 +215,19 @@ module unit_tb;
     hold_on = 1'b1;
     #(tau_ns) hold_sample = ~hold_sample;
     #0 $display("value one_tau 0 %.15e", hold_vctrl);
+  endtask
+
+  // Release the preset switch on a settled filter and read VCTRL at the kick's time and later
+  task kick_case();
+    real kick_ns;
+    kick_ns = held.parameter_set.preset_kick_s * 1e9;
+    hold_on = 1'b1;
+    held.initialize(0.6);
+    #10 hold_on = 1'b0;
+    #(kick_ns) hold_sample = ~hold_sample;
+    #0 $display("value kick %.15e %.15e", kick_ns * 1e-9, hold_vctrl);
+    #(200.0 - kick_ns) hold_sample = ~hold_sample;
+    #0 $display("value later %.15e %.15e", 200e-9, hold_vctrl);
   endtask
 
   initial begin
@@ -209,7 +242,9 @@ module unit_tb;
     else if (name == "divider") divider_case();
     else if (name == "detector") detector_case();
     else if (name == "regulator") regulator_case();
+    else if (name == "start") start_case();
     else if (name == "preset") preset_case();
+    else if (name == "kick") kick_case();
     else if (name != "params") $fatal(1, "unit_tb: unknown case %s", name);
     $display("unit_tb: done");
     $finish;
