@@ -53,6 +53,7 @@ PRESET_STEP = 2e-9
 # Preset release, read PRESET_KICK_AT after the edge and as a mean once R1 has shared the charge out
 PRESET_RELEASE_AT = 20e-9
 PRESET_RELEASE_STEP = 20e-12
+PRESET_RELEASE_PRINT = 100e-12
 PRESET_BEFORE = 10e-9
 PRESET_KICK_AT = 3e-9
 PRESET_SETTLED_FROM = 150e-9
@@ -625,7 +626,8 @@ def preset_deck(header, cells, vdd, c_vctrl, node):
         preset_step=f"{PRESET_STEP:g}", preset_stop=f"{PRESET_AT + PRESET_RUN:g}",
         preset_falls=f"0 {vdd} {PRESET_RELEASE_AT:g} {vdd} {PRESET_RELEASE_AT + 50e-12:g} 0",
         enable_rises=f"0 0 {PRESET_RELEASE_AT:g} 0 {PRESET_RELEASE_AT + 50e-12:g} {vdd}",
-        release_step=f"{PRESET_RELEASE_STEP:g}", release_stop=f"{PRESET_RELEASE_AT + PRESET_SETTLED_TO:g}")
+        release_step=f"{PRESET_RELEASE_STEP:g}", release_print=f"{PRESET_RELEASE_PRINT:g}",
+        release_stop=f"{PRESET_RELEASE_AT + PRESET_SETTLED_TO:g}")
 
 
 def preset_kick(t, vctrl, release_at, read_after=PRESET_KICK_AT, settled_from=PRESET_SETTLED_FROM,

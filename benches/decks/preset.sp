@@ -49,7 +49,10 @@ alter @vpsel0[pwl] = [ 0 0 ]
 alter @vpreset[pwl] = [ {{preset_falls}} ]
 alter @ven[pwl] = [ {{enable_rises}} ]
 save v(vctrl)
-tran {{release_step}} {{release_stop}}
+
+* Print on a coarser step than the largest time step. With both at 20 ps, ngspice failed with a time step too small
+* at the stop time for one value of the ring's capacitance.
+tran {{release_print}} {{release_stop}} 0 {{release_step}}
 set wr_singlescale
 set wr_vecnames
 wrdata preset_release.txt v(vctrl)
