@@ -66,25 +66,34 @@ reads the transistors' move at the same time and as a mean from 150 to 200 ns af
 
 ## Results
 
-The figures below come from the scratch runs of the three decks at the typical corner on commit fb79e43 (schematic
-regulator, bandgap and pump, extracted ring).
+The model bench at typical (`signoff sim signoff/pll.toml model --corner typical --at temp=27 -j 1`, commit 4896405,
+extracted ring, other blocks schematic) measured these figures. tests/cases/model_typical.params holds the set.
 
 | Figure | Value |
 |---|---|
-| Ring current at 0.743 V (code 16), power-law exponent | 0.862 mA, 4.47 |
-| vreg_delay_s, vreg_tau_s, vreg_fast_tau_s | 32.2 ns, 297 ns, 125 ns |
-| Misfit over both steps | 1.1% of the smaller step |
-| vreg_start_delay_s, vreg_start_tau_s | 490 ns, 2.91 µs |
-| vreg_creep_share, vreg_creep_tau_s | 0.92%, 253 µs |
-| preset_kick_mv (3 ns after the release), settled | 41.1 mV, 1.26 mV |
+| Ring current at the VREG of code 16, power-law exponent (vreg_load_ma, vreg_load_power) | 0.747 mA, 4.61 |
+| vreg_delay_ns, vreg_tau_ns, vreg_fast_tau_ns | 32.2, 298, 125 |
+| vreg_fit_error_pct | 1.14 |
+| vreg_start_delay_ns, vreg_start_tau_us | 489, 2.92 |
+| vreg_creep_pct, vreg_creep_tau_us | 0.915, 253 |
+| preset_kick_mv (3 ns after the release), preset_kick_settled_mv | 41.5, 1.26 |
 
-The model's filter takes 36 fC for the 41.1 mV at 3 ns, which leaves 1.41 mV once R1 has shared it with C1, against
-the transistors' 1.26 mV. The transistor VCTRL falls back faster than the model's over the first 10 ns.
+The model's filter takes about 36 fC for 41 mV at 3 ns, which leaves 1.41 mV once R1 has shared it with C1, against
+the transistors' 1.26 mV. The transistors' VCTRL falls back faster than the model's over the first 10 ns.
 
-On the typical set with these values the model's cold start chose the same bands as before at N = 8, 9, 11 and 12
-and band 17 instead of 16 at N = 10, and pump code 6 instead of 5 at N = 8, 9, 11 and 12 and 5 instead of 6 at
-N = 10. Lock came after 118 to 129 µs and relock after 2.03 to 2.13 µs. The logic bench
-(`signoff sim signoff/pll.toml logic --corner typical -j 1`, commit cdbfa0a) passed its 20 cases.
+| N | Band | Pump code | bw_mhz | pm_deg | Lock | relock_us |
+|---|---|---|---|---|---|---|
+| 8 | 14 | 4 | 1.37 | 60.4 | 128.7 µs | 2.19 |
+| 9 | 16 | 4 | 1.36 | 60.4 | 128.8 µs | 2.03 |
+| 10 | 17 | 5 | 2.23 | 62.1 | 128.7 µs | 2.03 |
+| 11 | 19 | 5 | 1.51 | 61.2 | 128.4 µs | 2.09 |
+| 12 | 21 | 5 | 1.59 | 61.6 | 118.2 µs | 2.09 |
+
+On the earlier typical set (commit 25caaa9) with only the new regulator and kick keys added, the cold start chose
+the same bands as the old model at N = 8, 9, 11 and 12 and band 17 instead of 16 at N = 10. The pump code moved by
+one at every N, 5 to 6 at N = 8, 9, 11 and 12 and 6 to 5 at N = 10, because the gain counts now run on a VREG that
+is still about 0.8% low. The logic bench (`signoff sim signoff/pll.toml logic --corner typical -j 1`) passed its 20
+cases on the new set.
 
 ## What is left
 
