@@ -36,18 +36,19 @@ Two slower effects were found in the same runs:
   operating point. Over that run feedback_half stays on the filtered tap (0.35745 V from 30 µs on) while VREG/2 moves
   from 0.35362 to 0.35674 V, so the feedback divider's ratio is what settles. That points at the high-value divider
   (two rhigh legs with three cap_cmim units across each), whose capacitive ratio differs from its resistive one, so
-  its charge settles with the legs' R·C. Each band step leaves the same share of the step to creep. During calibration VREG is therefore about 0.8% low,
-  a little under half a code step.
+  its charge settles with the legs' R·C. Each band step leaves the same share of the step to creep. During
+  calibration VREG is therefore about 0.8% low, a little under half a code step.
 
 ## What was changed
 
-The model bench now measures the regulator's shape at its own corner with three decks under benches/decks.
+The model bench now measures the regulator's shape at its own corner with three decks under benches/decks. The CPU
+column gives the range over four runs at typical, the higher figures on a busier machine.
 
 | Deck | Contents | CPU at typical |
 |---|---|---|
-| ring_load.sp | Extracted ring, buffers and phase loads from a bench source at the VREG of codes 16 and 8, VCTRL at VDD/2, the supply current averaged over four whole periods | 18 to 21 s |
-| vreg_step.sp | Regulator and bandgap with a power-law load through those two points. The settled VREG of both codes from operating points, then a transient from a discharged string (enable at 20 ns on code 16, code 8 at 20 µs, code 16 at 25 µs, 30 µs in all), then a 600 µs transient of the start alone on 100 ns steps | 51 to 54 s |
-| preset.sp | The preset deck as before, then a release from 1/2 of VDD with PRESET falling on the edge where EN rises, 200 ns on 20 ps steps | 22 s |
+| ring_load.sp | Extracted ring, buffers and phase loads from a bench source at the VREG of codes 16 and 8, VCTRL at VDD/2, the supply current averaged over four whole periods | 18 to 26 s |
+| vreg_step.sp | Regulator and bandgap with a power-law load through those two points. The settled VREG of both codes from operating points, then a transient from a discharged string (enable at 20 ns on code 16, code 8 at 20 µs, code 16 at 25 µs, 30 µs in all), then a 600 µs transient of the start alone on 100 ns steps | 51 to 64 s |
+| preset.sp | The preset deck as before, then a release from 1/2 of VDD with PRESET falling on the edge where EN rises, 200 ns with time steps of 20 ps or less | 22 to 30 s |
 
 The model's regulator (model/regulator.sv) now follows
 
@@ -91,8 +92,8 @@ the transistors' 1.26 mV. The transistors' VCTRL falls back faster than the mode
 
 On the earlier typical set (commit 25caaa9) with only the new regulator and kick keys added, the cold start chose
 the same bands as the old model at N = 8, 9, 11 and 12 and band 17 instead of 16 at N = 10. The pump code moved by
-one at every N, 5 to 6 at N = 8, 9, 11 and 12 and 6 to 5 at N = 10, because the gain counts now run on a VREG that
-is still about 0.8% low. The logic bench (`signoff sim signoff/pll.toml logic --corner typical -j 1`) passed its 20
+one at every N, 5 to 6 at N = 8, 9, 11 and 12 and 6 to 5 at N = 10, most likely because the gain counts now run on
+a VREG that is still about 0.8% low. The logic bench (`signoff sim signoff/pll.toml logic --corner typical -j 1`) passed its 20
 cases on the new set.
 
 ## What is left
