@@ -42,7 +42,7 @@ Two slower effects were found in the same runs:
 ## What was changed
 
 The model bench now measures the regulator's shape at its own corner with three decks under benches/decks. The CPU
-column gives the range over four runs at typical, the higher figures on a busier machine.
+column gives the range over the runs made at typical, the higher figures on a busier machine.
 
 | Deck | Contents | CPU at typical |
 |---|---|---|
