@@ -31,6 +31,8 @@ CLOSING_STEPS = 20
 CLOSED_RUN = 2.5e-6
 LONG_CLOSED_RUN = 6.0e-6
 TEN_CYCLES = 10
+# edges 0 to 10, the step and the error left after each of the ten cycles
+COMPARED_EDGES = TEN_CYCLES + 1
 CYCLE_TAIL = 5e-9
 SETTLE_WINDOW = 1e-6
 SETTLE_TOLERANCE = 50e-12
@@ -377,47 +379,16 @@ def filter_deck(header, cells, c_ring):
 
 
 def closing_control(vdd, total, saved, data_file, max_step, phase_step=PHASE_STEP, preset=True):
-    """Pre-roll with the pump off and VCTRL preset, then the reference placed phase_step ahead of the next FB edge.
+    """Pre-roll with the pump off, then the reference placed phase_step ahead of the next FB edge.
 
-    The PFD is released and the preset opened between that FB edge's predecessor and the first reference
-    edge, so the first edge pair it sees carries exactly the intended error. Without the preset the filter
-    keeps its initial state through the pre-roll.
+    The PFD is released, and the preset opened when it was held, between that FB edge's predecessor and the first
+    reference edge, so the first edge pair it sees carries exactly the intended error. Without the preset the
+    filter keeps its initial state through the pre-roll.
     """
-    release_preset = [f"alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]"] if preset else []
-    return [
-        ".control",
-        f"let half = {vdd / 2}",
-        f"stop when time > {PRE_ROLL}",
-        f"save {saved}",
-        f"tran {max_step} {total:.6g}",
-        "meas tran fb_a when v(FB)=$&half rise=LAST",
-        "let fb_to = fb_a - 1e-9",
-        "meas tran fb_b when v(FB)=$&half rise=LAST to=$&fb_to",
-        "let fb_period = fb_a - fb_b",
-        f"let ref_delay = fb_a + fb_period - {phase_step}",
-        "let steps = 0",
-        f"while ref_delay < {PRE_ROLL + 10e-9}",
-        "let ref_delay = ref_delay + fb_period",
-        "let steps = steps + 1",
-        f"if steps > {CLOSING_STEPS}",
-        'echo "closing: no FB period in the pre-roll"',
-        "quit 1",
-        "end",
-        "end",
-        f"let release = ref_delay + {phase_step} - fb_period/2",
-        "let release_end = release + 50e-12",
-        f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {decks.EDGE} {decks.EDGE} {0.5 / F_REF - 50e-12:.6g} {1 / F_REF:.6g} ]",
-        f"alter @ven_cp[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]",
-        *release_preset,
-        "print fb_period ref_delay release",
-        "delete all",
-        "resume",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_file} {saved}",
-        ".endc",
-        ".end",
-    ]
+    return decks.template("closing_control", half=vdd / 2, pre_roll=PRE_ROLL, saved=saved, max_step=max_step,
+                          total=f"{total:.6g}", phase_step=phase_step, first_reference=PRE_ROLL + 10e-9,
+                          closing_steps=CLOSING_STEPS, vdd=vdd, preset_level=vdd if preset else 0,
+                          data_file=data_file, **reference_pulse())
 
 
 def replace_source(text, pin, waveform):
@@ -430,83 +401,46 @@ def replace_source(text, pin, waveform):
     return text
 
 
-def held_sources(levels, vdd):
-    """Logic sources with the pump held off and the preset closed until the bench releases them."""
+def held_sources(levels, vdd, preset=True):
+    """Logic sources with the pump held off, and the preset closed or open, until the bench releases them."""
     text = replace_source(decks.logic_sources(levels, vdd), "EN_CP", "pwl(0 0 1 0)")
-    return replace_source(text, "PRESET", f"pwl(0 {vdd} 1 {vdd})")
+    level = vdd if preset else 0
+    return replace_source(text, "PRESET", f"pwl(0 {level} 1 {level})")
 
 
-def reference_source(vdd):
-    return [f"Vref ref_drive 0 pulse(0 {vdd} 1 {decks.EDGE} {decks.EDGE} {0.5 / F_REF - 50e-12:.6g} {1 / F_REF:.6g})",
-            f"Rref ref_drive REF {decks.REF_SOURCE_OHMS}"]
+def reference_pulse():
+    return {"edge": decks.EDGE, "ref_high": f"{0.5 / F_REF - 50e-12:.6g}", "ref_period": f"{1 / F_REF:.6g}"}
 
 
-def loop_deck(header, cells, vdd, band, icp_code, initial, total, in_lock=False, supply=None, saved=LOOP_SAVED,
-              data_file="closed.txt"):
-    """Whole transistor loop at N = 12, from the preset level with a reference phase step.
+def loop_deck(header, cells, vdd, band, icp_code, initial, total, in_lock=False, phase_step=PHASE_STEP, supply=None,
+              saved=LOOP_SAVED, data_file="closed.txt"):
+    """Whole transistor loop at N = 12 with the reference phase_step ahead of FB, from the preset level or in lock.
 
-    In lock the preset stays open, the filter keeps its initial state and the first reference edge meets FB with
-    no error. supply gives the lines that drive VDD in place of a plain source, with the source named Vdd.
+    In lock the preset stays open and the filter keeps its initial state. supply gives the lines that drive VDD in
+    place of a plain source, with the source named Vdd.
     """
-    levels = dict(decks.code_levels(band, N_TARGET - 8, icp_code), EN_REG=1, EN_DIV=0, EN_CP=0,
-                  PRESET=0 if in_lock else 1)
-    held = (replace_source(decks.logic_sources(levels, vdd), "EN_CP", "pwl(0 0 1 0)") if in_lock
-            else held_sources(levels, vdd))
-    sources = replace_source(held, "EN_DIV", f"pwl(0 0 5n 0 5.05n {vdd})")
-    lines = [
-        "* closed loop on transistors",
-        decks.includes(header, cells),
-        *(supply or [f"Vdd VDD 0 dc {vdd}"]),
-        sources,
-        *reference_source(vdd),
-        "xpll VDD 0 REF B0 B1 B2 B3 B4 P0 P1 P2 I0 I1 I2 I3 EN_REG EN_DIV EN_CP PRESET PSEL0 PSEL1",
-        "+ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 FB VCTRL PHASE_OK pll",
-        decks.phase_loads(vdd),
-        ".ic " + initial["filter"] + " " + initial["regulator"],
-        f".param vclamp={initial['vreg']:.4f}",
-        decks.RING_KICK.format(p="xpll."),
-        ".options method=trap klu",
-    ]
-    lines += closing_control(vdd, total, saved, data_file, MAX_STEP, phase_step=0.0 if in_lock else PHASE_STEP,
-                             preset=not in_lock)
-    return "\n".join(lines)
+    levels = dict(decks.code_levels(band, N_TARGET - 8, icp_code), EN_REG=1, EN_DIV=0, EN_CP=0, PRESET=0)
+    sources = replace_source(held_sources(levels, vdd, preset=not in_lock), "EN_DIV", f"pwl(0 0 5n 0 5.05n {vdd})")
+    control = closing_control(vdd, total, saved, data_file, MAX_STEP, phase_step=phase_step, preset=not in_lock)
+    return decks.template("closed_loop", includes=decks.includes(header, cells),
+                          supply="\n".join(supply or [f"Vdd VDD 0 dc {vdd}"]), sources=sources, vdd=vdd,
+                          ref_ohms=decks.REF_SOURCE_OHMS, phase_loads=decks.phase_loads(vdd),
+                          filter_state=initial["filter"], regulator_state=initial["regulator"],
+                          vclamp=f"{initial['vreg']:.4f}", ring_kick=decks.RING_KICK.format(p="xpll."),
+                          control=control, **reference_pulse())
 
 
 def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_ring, closed_run):
     """Settling run: PFD, pump and filter on transistors, oscillator and divider behavioural."""
     levels = dict(decks.code_levels(0, 0, icp_code), EN_CP=0, PRESET=1)
-    controls = " ".join(f"{v:.4f}" for v in sweep)
-    rates = " ".join(f"{f:.6g}" for f in frequencies)
-    lines = [
-        "* settling run, behavioural oscillator and divider fitted at this corner",
-        f".include {header}",
-        f".include {cells}",
-        f".include {spice.standard_cells()}",
-        f"Vdd VDD 0 dc {vdd}",
-        held_sources(levels, vdd),
-        *reference_source(vdd),
-        "xpfd REF FB EN_CP UP UPB DN DNB VDD 0 pfd",
-        "xpump UP UPB DN DNB EN_CP PRESET PSEL0 PSEL1 I0 I1 I2 I3 IREF_PUMP PUMP VDD 0 charge_pump",
-        decks.reference("VDD"),
-        "xfilter PUMP VCTRL 0 loop_filter",
-
-        # oscillator from the settled tuning curve, and its VCTRL load
-        f"Cring VCTRL 0 {c_ring:.4g}",
-        "aoscillator VCTRL clock oscillator",
-        f".model oscillator d_osc(cntl_array=[{controls}] freq_array=[{rates}] duty_cycle=0.5 init_phase=0 "
-        "rise_delay=1e-12 fall_delay=1e-12)",
-        "adivider clock feedback divider",
-        f".model divider d_fdiv(div_factor={N_TARGET} high_cycles={N_TARGET // 2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)",
-        "abridge [feedback] [FB] bridge",
-        f".model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=40p t_fall=40p)",
-        ".ic " + initial["settling_filter"],
-
-        # Newton's first try at the operating point ends in NaN at the slow corner with the bandgap in the deck,
-        # so the solver goes straight to gmin stepping, which finds the same point at typical and fast
-        ".options method=trap noopiter",
-    ]
-    lines += closing_control(vdd, PRE_ROLL + closed_run, "v(REF) v(FB) v(VCTRL)", "settling.txt", SETTLING_STEP)
-    return "\n".join(lines)
+    control = closing_control(vdd, PRE_ROLL + closed_run, "v(REF) v(FB) v(VCTRL)", "settling.txt", SETTLING_STEP)
+    return decks.template("settling", includes=decks.includes(header, cells, with_top=False), vdd=vdd,
+                          sources=held_sources(levels, vdd), ref_ohms=decks.REF_SOURCE_OHMS,
+                          bandgap=decks.reference("VDD"), c_ring=f"{c_ring:.4g}",
+                          controls=" ".join(f"{v:.4f}" for v in sweep),
+                          rates=" ".join(f"{f:.6g}" for f in frequencies), divide=N_TARGET,
+                          high_cycles=N_TARGET // 2, half=vdd / 2, filter_state=initial["settling_filter"],
+                          control=control, **reference_pulse())
 
 
 def settling_run(bench, icp_code, initial, sweep, frequencies, c_ring):
@@ -552,12 +486,18 @@ def phase_record(path, vdd, ref_delay, stop=None):
     return waves, names, times - ref_delay, errors
 
 
-def pre_roll_checks(waves, names, vdd, regulator, f_preset):
-    """VREG and ring frequency of the transistor run just before closing, against the settled oscillator."""
-    t, ph0, vreg = waves[names[0]], waves[names[4]], waves[names[6]]
-    window = (PRE_ROLL - PRE_ROLL_WINDOW, PRE_ROLL)
-    vreg_error = measure.mean(t, vreg, *window) - regulator["VREG"]
-    frequency_error = 100 * (measure.frequency(t, ph0, vdd / 2, *window) / f_preset - 1)
+def pre_roll_frequency(waves, names, vdd):
+    """Ring frequency of the transistor run over the window that ends at closing."""
+    t, ph0 = waves[names[0]], waves[names[4]]
+    return measure.frequency(t, ph0, vdd / 2, PRE_ROLL - PRE_ROLL_WINDOW, PRE_ROLL)
+
+
+def pre_roll_checks(waves, names, vdd, regulator, f_expected):
+    """VREG and ring frequency of the transistor run just before closing, against the settled regulator and the
+    frequency that the ring should run at there."""
+    t, vreg = waves[names[0]], waves[names[6]]
+    vreg_error = measure.mean(t, vreg, PRE_ROLL - PRE_ROLL_WINDOW, PRE_ROLL) - regulator["VREG"]
+    frequency_error = 100 * (pre_roll_frequency(waves, names, vdd) / f_expected - 1)
     spice.report("transistor_preroll_vreg_error_mv", vreg_error * 1e3)
     spice.report("transistor_preroll_frequency_error_pct", frequency_error)
     problems = []
@@ -568,25 +508,62 @@ def pre_roll_checks(waves, names, vdd, regulator, f_preset):
     return problems
 
 
-def first_correction(errors, f_preset):
-    """FB drift per reference cycle of the free ring at the preset level, and the first cycle's change beyond it.
+def first_correction(errors, f_free):
+    """FB drift per reference cycle of the free ring at f_free, and the first cycle's change beyond it.
 
-    The ring starts off frequency at the preset level, so the first correction is judged against the drift that
-    the free ring would give at its settled preset frequency.
+    A ring started off frequency drifts by itself, so the first correction is judged against that drift. In lock
+    f_free is the ring's own frequency before closing and the drift is close to zero.
     """
     if len(errors) < 2:
         raise spice.SimulationError("the transistor run has fewer than two phase errors")
-    free_drift = N_TARGET / f_preset - 1 / F_REF
+    if not f_free > 0:
+        raise spice.SimulationError(f"the free ring's frequency {f_free} Hz is not positive")
+    free_drift = N_TARGET / f_free - 1 / F_REF
     return free_drift, errors[1] - errors[0] - free_drift
 
 
-def model_response(parameters, band, icp_code, v_preset, cycles, run_dir):
-    """Phase error of the model at each reference edge after closing, from the transistor run's start."""
+def model_lock(parameters, band):
+    """Lock voltage and tuning slope of the model's band row at N = 12."""
+    from strobe import characterise, modelbench
+    try:
+        return modelbench.lock_point(parameters["vctrl_levels"], parameters["bands"][band]["freq"],
+                                     N_TARGET * F_REF)
+    except characterise.CharacterisationError as problem:
+        raise spice.SimulationError(f"the model's band {band} has no lock point: {problem}") from None
+
+
+def table_frequency(levels, frequencies, vctrl):
+    """Frequency of a band row at vctrl, linear between the levels and along the end segments beyond them."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or levels.shape != frequencies.shape:
+        raise spice.SimulationError(f"a band row of {frequencies.size} frequencies at {levels.size} levels")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(frequencies)) and np.isfinite(vctrl)):
+        raise spice.SimulationError("a band row or its VCTRL is not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise spice.SimulationError("the levels of a band row do not rise")
+    segment = int(np.clip(np.searchsorted(levels, vctrl) - 1, 0, levels.size - 2))
+    along = (vctrl - levels[segment]) / (levels[segment + 1] - levels[segment])
+    return float(frequencies[segment] + along * (frequencies[segment + 1] - frequencies[segment]))
+
+
+def preset_error_pct(parameters, band, v_preset, f_preset):
+    """The model's frequency at the preset level against the settled transistor ring there, in percent, positive
+    when the model runs fast."""
+    if not f_preset > 0:
+        raise spice.SimulationError(f"the transistor ring's frequency {f_preset} Hz at the preset level is not "
+                                    "positive")
+    modelled = table_frequency(parameters["vctrl_levels"], parameters["bands"][band]["freq"], v_preset)
+    return 100 * (modelled / f_preset - 1), modelled
+
+
+def model_response(parameters, band, icp_code, vctrl, cycles, run_dir, folder="model"):
+    """Phase error of the model at each reference edge after a 2 ns step, from VCTRL at vctrl."""
     from strobe import model
-    folder = run_dir / "model"
+    folder = run_dir / folder
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        errors = model.step_response(parameters, band, icp_code, v_preset, PHASE_STEP, cycles, folder)
+        errors = model.step_response(parameters, band, icp_code, vctrl, PHASE_STEP, cycles, folder)
     except model.ModelError as problem:
         raise spice.SimulationError(f"the model's step response failed: {problem}") from None
     errors = np.asarray(errors, dtype=float)
@@ -601,16 +578,50 @@ def write_series(path, times, errors):
     path.write_text(" time phase_error\n" + rows)
 
 
-def compare_with_model(calibration, band, icp_code, v_preset, times, errors, run_dir, prefix=""):
-    """Print the model's response and model_error_pct against the transistor errors."""
-    modelled = model_response(calibration["parameters"], band, icp_code, v_preset, len(errors), run_dir)
-    write_series(run_dir / f"{prefix}model_errors.txt", times, modelled)
-    for k, (transistor, predicted) in enumerate(zip(errors, modelled)):
-        print(f"reference edge {k}: transistor {transistor * 1e12:9.2f} ps, model {predicted * 1e12:9.2f} ps",
-              flush=True)
-    spice.report(f"{prefix}model_initial_error_ps", modelled[0] * 1e12)
-    spice.report(f"{prefix}model_last_error_ps", modelled[-1] * 1e12)
-    spice.report("model_error_pct", measure.largest_difference_pct(errors, modelled, errors[0]))
+def model_difference(name, errors, modelled):
+    """Largest difference of the transistor and model responses as a percentage of the step, with its edge."""
+    shared = min(len(errors), len(modelled))
+    if shared < COMPARED_EDGES:
+        raise spice.SimulationError(f"{name}: {shared} phase errors to compare, not {COMPARED_EDGES}")
+    errors, modelled = np.asarray(errors[:COMPARED_EDGES]), np.asarray(modelled[:COMPARED_EDGES])
+    difference = measure.largest_difference_pct(errors, modelled, PHASE_STEP)
+    edge = int(np.argmax(np.abs(errors - modelled)))
+    print(f"{name}: largest difference {difference:.2f} % of the step at reference edge {edge}", flush=True)
+    return difference
+
+
+def lock_comparison(calibration, band, icp_code, kvco, icp, times, errors, run_dir):
+    """The model in its own lock with the same step, against the transistor run in lock."""
+    parameters = calibration["parameters"]
+    v_model, kvco_model = model_lock(parameters, band)
+    icp_model = 0.5 * (parameters["icp_sink"][icp_code] + parameters["icp_source"][icp_code])
+    spice.report("model_vlock_v", v_model)
+    spice.report("model_kvco_mhz_per_v", kvco_model / 1e6)
+    spice.report("model_kvco_error_pct", 100 * (kvco_model / kvco - 1))
+    spice.report("model_icp_ua", icp_model * 1e6)
+    spice.report("model_icp_error_pct", 100 * (icp_model / icp - 1))
+    print(f"model in its own lock: band {band} at {v_model:.4f} V, ICP code {icp_code}, "
+          f"{PHASE_STEP * 1e9:g} ns step", flush=True)
+    modelled = model_response(parameters, band, icp_code, v_model, len(errors), run_dir)
+    write_series(run_dir / "model_errors.txt", times, modelled)
+    spice.report("model_initial_error_ps", modelled[0] * 1e12)
+    spice.report("model_last_error_ps", modelled[-1] * 1e12)
+    return modelled
+
+
+def preset_comparison(calibration, band, icp_code, v_preset, f_preset, times, settle_errors, run_dir):
+    """The model's frequency at the preset level, and its step response from there against the settling run's."""
+    parameters = calibration["parameters"]
+    error, modelled_hz = preset_error_pct(parameters, band, v_preset, f_preset)
+    print(f"model at the preset level {v_preset:.4f} V: {modelled_hz / 1e6:.3f} MHz against "
+          f"{f_preset / 1e6:.3f} MHz on the settled transistor ring, target 0.2 %, judged by no row", flush=True)
+    spice.report("model_preset_error_pct", error)
+    print("model from the preset level: compared with the settling run's first cycles, because the transistor run "
+          "now starts in lock; judged by no row", flush=True)
+    modelled = model_response(parameters, band, icp_code, v_preset, COMPARED_EDGES, run_dir, folder="model_preset")
+    write_series(run_dir / "preset_model_errors.txt", times[:COMPARED_EDGES], modelled)
+    spice.report("preset_start_model_error_pct", model_difference("preset start", settle_errors, modelled))
+    return modelled
 
 
 def calibrate(bench):
@@ -625,32 +636,27 @@ def calibrate(bench):
     if N_TARGET not in results:
         raise spice.SimulationError(f"the model bench gave no calibration at N = {N_TARGET}")
     chosen = results[N_TARGET]
-    return {"band": int(chosen["band"]), "icp": int(chosen["icp"]), "parameters": parameters, "settle": settle}
+    return {"band": int(chosen["band"]), "icp": int(chosen["icp"]), "parameters": parameters, "settle": settle,
+            "figures": chosen}
 
 
 def transistor_folder(bench):
     return bench.run_dir / CLOSED_FOLDER
 
 
-def transistor_deck(bench, band, icp_code, v_preset, regulator):
-    """Transistor loop over ten reference cycles, from the preset level and a regulator state."""
-    initial = {"filter": filter_state(bench.netlist, v_preset), "regulator": regulator_state(regulator),
+def transistor_deck(bench, band, icp_code, v_lock, regulator):
+    """Transistor loop over ten reference cycles in lock, every filter node at v_lock, with the phase step."""
+    initial = {"filter": filter_state(bench.netlist, v_lock), "regulator": regulator_state(regulator),
                "vreg": regulator["VREG"]}
     total = PRE_ROLL + 10e-9 + 1.1 / F_REF + TEN_CYCLES / F_REF + CYCLE_TAIL + STOP_MARGIN
-    return loop_deck(bench.header, bench.cells, bench.vdd, band, icp_code, initial, total)
+    return loop_deck(bench.header, bench.cells, bench.vdd, band, icp_code, initial, total, in_lock=True)
 
 
-def start_transistor_run(pool, bench, band, icp_code, v_preset, estimate, source):
-    """Transistor run in a second ngspice, from the regulator state that also starts the oscillator run.
-
-    The run needs only the band, the pump code, the preset level and the regulator state, so it goes ahead of
-    the oscillator. Its pre-roll is still judged against the oscillator's running state afterwards. From the
-    extrapolated state and over the 50 ns pre-roll it stayed within 0.14 mV and 0.06% of that state at all three
-    corners (loop bench on 36e2352, extracted ring), against limits of 1 mV and 0.1%.
-    """
-    print(f"transistor run: every analog block on transistors, ten reference cycles from the preset level, "
-          f"regulator state extrapolated from {source}, beside the oscillator and settling runs", flush=True)
-    deck = transistor_deck(bench, band, icp_code, v_preset, estimate)
+def start_transistor_run(pool, bench, band, icp_code, v_lock, regulator):
+    """Transistor run in a second ngspice, in lock at the lock voltage on the oscillator's settled regulator."""
+    print(f"transistor run: every analog block on transistors, ten reference cycles in lock at {v_lock:.4f} V "
+          f"with REF {PHASE_STEP * 1e9:g} ns early, beside the settling run", flush=True)
+    deck = transistor_deck(bench, band, icp_code, v_lock, regulator)
     return pool.submit(spice.run, deck, transistor_folder(bench), "closed")
 
 
@@ -663,7 +669,7 @@ def transistor_record(bench, found):
 
 
 def whole_run(bench, calibration, band, icp_code, initial, v_preset, closed_run, started):
-    """Every analog block on transistors for the whole settling, outside CI."""
+    """Every analog block on transistors for the whole settling from the preset level, outside CI."""
     vdd, run_dir = bench.vdd, bench.run_dir
     print(f"whole transistor run: {closed_run * 1e6:.2f} us after closing", flush=True)
     deck = loop_deck(bench.header, bench.cells, vdd, band, icp_code, initial, PRE_ROLL + closed_run)
@@ -683,7 +689,11 @@ def whole_run(bench, calibration, band, icp_code, initial, v_preset, closed_run,
     except measure.NotSettled as problem:
         problems.append(f"the whole transistor loop did not settle: {problem}")
     write_series(run_dir / "whole_transistor_errors.txt", times, errors)
-    compare_with_model(calibration, band, icp_code, v_preset, times, errors, run_dir, prefix="whole_")
+
+    # model from the same preset start
+    modelled = model_response(calibration["parameters"], band, icp_code, v_preset, len(errors), run_dir)
+    write_series(run_dir / "whole_model_errors.txt", times, modelled)
+    spice.report("whole_model_error_pct", measure.largest_difference_pct(errors, modelled, PHASE_STEP))
     spice.report("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
     print(f"wall time {(time.time() - started) / 60:.1f} min", flush=True)
     if problems:
@@ -720,18 +730,18 @@ def main():
     (v_preset,) = spice.need(found, "preset_level")
     spice.report("vpreset_v", v_preset)
 
-    # start the transistor run beside the oscillator chain
-    start = first_estimate(bench, band, v_preset, calibration["settle"])
-    whole = os.environ.get("LOOP_WHOLE_US")
-    pool = ThreadPoolExecutor(max_workers=1)
-    transistor = None if whole else start_transistor_run(pool, bench, band, icp_code, v_preset, *start)
-
     # tuning curve of the band with the regulator settled at the preset level
-    sweep, frequencies, c_ring, regulator, f_preset = settled_oscillator(bench, band, v_preset, start=start)
+    sweep, frequencies, c_ring, regulator, f_preset = settled_oscillator(bench, band, v_preset,
+                                                                         calibration["settle"])
     v_lock, kvco = lock_point(sweep, frequencies, target)
     spice.report("vlock_v", v_lock)
     spice.report("kvco_mhz_per_v", kvco / 1e6)
     spice.report("kvco_per_f", kvco / target)
+
+    # start the transistor run in lock beside the rest
+    whole = os.environ.get("LOOP_WHOLE_US")
+    pool = ThreadPoolExecutor(max_workers=1)
+    transistor = None if whole else start_transistor_run(pool, bench, band, icp_code, v_lock, regulator)
 
     # pump current at the chosen code
     found, _ = spice.run(pump_deck(header, cells, vdd, v_lock, icp_code), run_dir, "pump")
@@ -749,6 +759,8 @@ def main():
     crossover, margin = loopcalc.margin_from_impedance(table[names[0]], impedance, icp, abs(kvco), N_TARGET, F_REF)
     spice.report("crossover_mhz", crossover / 1e6)
     spice.report("margin_deg", margin)
+    spice.report("model_crossover_mhz", calibration["figures"]["bw_mhz"])
+    spice.report("model_margin_deg", calibration["figures"]["pm_deg"])
 
     initial = {"filter": filter_state(netlist, v_preset), "settling_filter": filter_state(netlist, v_preset, ""),
                "regulator": regulator_state(regulator), "regulator_values": regulator,
@@ -759,49 +771,39 @@ def main():
 
     # settling run with the oscillator and divider fitted to this corner
     print("settling run: PFD, pump and filter on transistors; oscillator and divider behavioural, "
-          "fitted to the settled tuning curve and VCTRL capacitance above", flush=True)
+          "fitted to the settled tuning curve and VCTRL capacitance above, from the preset level", flush=True)
     settle_times, settle_errors, lock, problems = settling_run(bench, icp_code, initial, sweep, frequencies, c_ring)
+    write_series(run_dir / "settling_errors.txt", settle_times, settle_errors)
 
-    # ten reference cycles with every block on transistors
+    # ten reference cycles in lock with every block on transistors
     print("transistor run: waiting for its ngspice", flush=True)
     found, _ = transistor.result()
     pool.shutdown()
     ref_delay, waves, names, times, errors = transistor_record(bench, found)
-    early = pre_roll_checks(waves, names, vdd, regulator, f_preset)
-    if early:
-        print(f"{'; '.join(early)}, so the transistor run starts again from the oscillator's running state",
-              flush=True)
-        found, _ = spice.run(transistor_deck(bench, band, icp_code, v_preset, regulator), transistor_folder(bench),
-                             "closed")
-        ref_delay, waves, names, times, errors = transistor_record(bench, found)
-        problems += pre_roll_checks(waves, names, vdd, regulator, f_preset)
+    problems += pre_roll_checks(waves, names, vdd, regulator, target)
     t = waves[names[0]]
     vctrl, clock, supply = (waves[name] for name in names[3:6])
     counts = measure.cycles_between(t, clock, waves[names[2]], vdd / 2, ref_delay)
     spice.report("transistor_cycles", len(counts))
     spice.report("transistor_count_min", min(counts))
     spice.report("transistor_count_max", max(counts))
-    for time_point, error, settling_error in zip(times, errors, settle_errors):
-        print(f"reference edge at {time_point * 1e9:6.1f} ns: transistor {error * 1e12:9.2f} ps, "
-              f"settling run {settling_error * 1e12:9.2f} ps", flush=True)
     write_series(run_dir / "transistor_errors.txt", times, errors)
-    write_series(run_dir / "settling_errors.txt", settle_times, settle_errors)
     spice.report("transistor_initial_error_ps", errors[0] * 1e12)
     spice.report("transistor_last_error_ps", errors[-1] * 1e12)
     closing = t >= ref_delay
     spice.report("transistor_vctrl_move_mv", 1e3 * (vctrl[closing][-1] - vctrl[closing][0]))
 
-    # size the first correction against the free ring
-    free_drift, correction = first_correction(errors, f_preset)
+    # size the first correction against the free ring before closing
+    f_free = pre_roll_frequency(waves, names, vdd)
+    free_drift, correction = first_correction(errors, f_free)
+    print(f"free ring before closing: {f_free / 1e6:.4f} MHz, drifting FB by {free_drift * 1e12:+.2f} ps a "
+          "reference cycle", flush=True)
     spice.report("transistor_free_drift_ps", free_drift * 1e12)
     spice.report("transistor_first_correction_ps", correction * 1e12)
 
-    # power and the settling run's agreement
+    # power in lock
     power = measure.average_power(t, -supply, vdd, t[-1] - POWER_WINDOW, t[-1])
     spice.report("power_mw", power * 1e3)
-    shared = min(len(errors), len(settle_errors))
-    spice.report("ten_cycle_difference_pct",
-                 measure.largest_difference_pct(errors[:shared], settle_errors[:shared], errors[0]))
 
     # judge the count and the sign of the first correction
     if len(counts) != TEN_CYCLES or min(counts) != N_TARGET or max(counts) != N_TARGET:
@@ -814,9 +816,16 @@ def main():
         print("lock_us comes from the settling run; the transistor run shows the count and the correction", flush=True)
         spice.report("lock_us", lock * 1e6)
 
-    # model against the transistor cycles
+    # model against the transistor run, each in its own lock, and both from the preset level
     try:
-        compare_with_model(calibration, band, icp_code, v_preset, times, errors, run_dir)
+        modelled = lock_comparison(calibration, band, icp_code, kvco, icp, times, errors, run_dir)
+        preset_modelled = preset_comparison(calibration, band, icp_code, v_preset, f_preset, settle_times,
+                                            settle_errors, run_dir)
+        for k in range(COMPARED_EDGES):
+            print(f"reference edge {k} at {times[k] * 1e9:6.1f} ns: in lock, transistor {errors[k] * 1e12:9.2f} ps "
+                  f"and model {modelled[k] * 1e12:9.2f} ps; from the preset level, settling run "
+                  f"{settle_errors[k] * 1e12:9.2f} ps and model {preset_modelled[k] * 1e12:9.2f} ps", flush=True)
+        spice.report("model_error_pct", model_difference("in lock", errors, modelled))
     except spice.SimulationError as problem:
         problems.append(str(problem))
     spice.report("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)

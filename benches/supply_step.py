@@ -100,7 +100,7 @@ def main():
           f"{STEP_EDGE * 1e9:g} ns through {SOURCE_OHMS:g} ohm at {step_at * 1e6:g} us, run to {total * 1e6:g} us",
           flush=True)
     deck = loop.loop_deck(bench.header, bench.cells, vdd, band, icp_code, initial, total, in_lock=True,
-                          supply=supply_lines(vdd, step_at), saved=SAVED, data_file="supply.txt")
+                          phase_step=0.0, supply=supply_lines(vdd, step_at), saved=SAVED, data_file="supply.txt")
     found, _ = spice.run(deck, run_dir, "supply")
     (ref_delay,) = spice.need(found, "ref_delay")
     spice.report("closing_us", ref_delay * 1e6)

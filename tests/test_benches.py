@@ -217,9 +217,25 @@ def test_first_correction_against_the_free_ring(f_preset, first, second, drift_p
     assert correction * 1e12 == pytest.approx(correction_ps, abs=0.1)
 
 
-def test_first_correction_needs_two_edges():
+# In lock the free drift is the pre-roll ring's small offset from 600 MHz
+@pytest.mark.parametrize("f_free, first, second, drift_ps, correction_ps", [
+    (600.12e6, 1998.40e-12, 1741.20e-12, -4.0, -253.2),
+    (599.88e6, 1998.40e-12, 1741.20e-12, 4.0, -261.2),
+    (600.00e6, 1998.40e-12, 2010.00e-12, 0.0, 11.6),
+])
+def test_first_correction_in_lock(f_free, first, second, drift_ps, correction_ps):
+    drift, correction = loop.first_correction([first, second], f_free)
+    print(f"{f_free / 1e6:.2f} MHz: free drift {drift * 1e12:.2f} ps, correction {correction * 1e12:.2f} ps")
+    assert drift * 1e12 == pytest.approx(drift_ps, abs=0.02)
+    assert correction * 1e12 == pytest.approx(correction_ps, abs=0.02)
+
+
+@pytest.mark.parametrize("errors, f_free", [([2e-9], 600e6), ([], 600e6), ([2e-9, 1.7e-9], 0.0),
+                                             ([2e-9, 1.7e-9], float("nan"))])
+def test_first_correction_needs_two_edges_and_a_running_ring(errors, f_free):
+    print(f"{len(errors)} errors, free ring at {f_free} Hz")
     with pytest.raises(spice.SimulationError):
-        loop.first_correction([2e-9], 600e6)
+        loop.first_correction(errors, f_free)
 
 
 SETTLE_RUN = {"code": 19, "level": 0.6, "state": {"VREG": 0.8461, "gate": 0.3102, "feedback_half": 0.4230},

@@ -33,20 +33,56 @@ def tran_stop(deck):
 
 # Transistor run
 
-def test_transistor_deck_starts_from_the_given_regulator_state(bench):
-    deck = loop.transistor_deck(bench, 20, 4, 0.6018, ESTIMATE)
+def test_transistor_deck_starts_in_lock_from_the_given_regulator_state(bench):
+    deck = loop.transistor_deck(bench, 20, 4, 0.5645, ESTIMATE)
     print("checking the initial conditions of the transistor deck")
     assert "v(xpll.VREG)=0.77831 v(xpll.xregulator.gate)=0.70695" in deck
-    assert "v(xpll.xfilter.mid)=0.6018" in deck
+    assert "v(xpll.xfilter.mid)=0.5645 v(xpll.PUMP)=0.5645 v(VCTRL)=0.5645" in deck
     assert ".param vclamp=0.7783" in deck
 
 
+def test_transistor_deck_keeps_the_preset_open_and_steps_the_reference(bench):
+    deck = loop.transistor_deck(bench, 20, 4, 0.5645, ESTIMATE)
+    print("checking the closing of the transistor deck")
+    assert "Vpreset preset_drive 0 pwl(0 0 1 0)" in deck
+    assert "alter @vpreset[pwl] = [ 0 0 $&release 0 $&release_end 0 ]" in deck
+    assert "Ven_cp en_cp_drive 0 pwl(0 0 1 0)" in deck
+    assert f"let ref_delay = fb_a + fb_period - {loop.PHASE_STEP}" in deck
+    assert f"let release = ref_delay + {loop.PHASE_STEP} - fb_period/2" in deck
+    assert "{{" not in deck
+
+
 def test_transistor_deck_covers_ten_cycles(bench):
-    deck = loop.transistor_deck(bench, 20, 4, 0.6018, ESTIMATE)
+    deck = loop.transistor_deck(bench, 20, 4, 0.5645, ESTIMATE)
     stop = tran_stop(deck)
     print(f"transistor run stops at {stop * 1e9:.1f} ns")
     assert stop > loop.PRE_ROLL + (loop.TEN_CYCLES + 1) / loop.F_REF + loop.CYCLE_TAIL
     assert "wrdata closed.txt" in deck
+
+
+def test_preset_deck_holds_the_preset_until_closing(bench):
+    initial = {"filter": loop.filter_state(bench.netlist, 0.6018), "regulator": loop.regulator_state(ESTIMATE),
+               "vreg": ESTIMATE["VREG"]}
+    deck = loop.loop_deck(bench.header, bench.cells, 1.2, 20, 4, initial, 3e-6)
+    print("checking the preset start of the whole transistor run")
+    assert "Vpreset preset_drive 0 pwl(0 1.2 1 1.2)" in deck
+    assert "alter @vpreset[pwl] = [ 0 1.2 $&release 1.2 $&release_end 0 ]" in deck
+    assert "v(VCTRL)=0.6018" in deck
+
+
+def test_settling_deck_fits_the_oscillator_to_the_curve(bench):
+    initial = {"settling_filter": loop.filter_state(bench.netlist, 0.6018, "")}
+    deck = loop.settling_deck(bench.header, bench.cells, 1.2, 5, initial, [0.3, 0.6018, 0.9],
+                              [668.87e6, 588.434e6, 524.791e6], 117.7e-15, loop.CLOSED_RUN)
+    print("\n".join(line for line in deck.splitlines() if line.startswith(".model")))
+    assert deck.startswith("* settling run")
+    assert "cntl_array=[0.3000 0.6018 0.9000] freq_array=[6.6887e+08 5.88434e+08 5.24791e+08]" in deck
+    assert f"d_fdiv(div_factor={loop.N_TARGET} high_cycles={loop.N_TARGET // 2} " in deck
+    assert "Cring VCTRL 0 1.177e-13" in deck
+    assert ".ic v(xfilter.mid)=0.6018 v(PUMP)=0.6018 v(VCTRL)=0.6018" in deck
+    assert "alter @vpreset[pwl] = [ 0 1.2 $&release 1.2 $&release_end 0 ]" in deck
+    assert tran_stop(deck) == pytest.approx(loop.PRE_ROLL + loop.CLOSED_RUN)
+    assert "{{" not in deck
 
 
 def test_transistor_run_goes_beside_the_caller(bench, monkeypatch):
@@ -61,7 +97,7 @@ def test_transistor_run_goes_beside_the_caller(bench, monkeypatch):
 
     monkeypatch.setattr(loop.spice, "run", held_run)
     with loop.ThreadPoolExecutor(max_workers=1) as pool:
-        future = loop.start_transistor_run(pool, bench, 20, 4, 0.6018, ESTIMATE, "a start run")
+        future = loop.start_transistor_run(pool, bench, 20, 4, 0.5645, ESTIMATE)
         print("caller goes on while the transistor run is held")
         assert not future.done()
         released.set()
@@ -227,3 +263,151 @@ def test_settling_run_that_never_settles_is_a_problem(settling):
     assert spans == [loop.CLOSED_RUN, loop.LONG_CLOSED_RUN]
     assert lock is None
     assert len(problems) == 1 and problems[0].startswith("the settling run did not settle")
+
+
+# Model against the transistors
+
+LEVELS = [0.3, 0.45, 0.6, 0.75, 0.9]
+
+
+def straight_parameters(band=17, f_at_03=690e6, slope=-300e6):
+    """A parameter set whose chosen band falls in a straight line, 600 MHz at 0.6 V with the defaults."""
+    rows = [{"vreg": 0.5 + 0.01 * code, "freq": [400e6 + 10e6 * code] * len(LEVELS)} for code in range(32)]
+    rows[band] = {"vreg": rows[band]["vreg"], "freq": [f_at_03 + slope * (v - 0.3) for v in LEVELS]}
+    return {"vctrl_levels": list(LEVELS), "bands": rows, "icp_sink": [30e-6] * 16, "icp_source": [32e-6] * 16}
+
+
+@pytest.mark.parametrize("f_at_03, v_lock", [(690e6, 0.6), (651e6, 0.47)])
+def test_model_lock_of_a_straight_band_row(f_at_03, v_lock):
+    v_model, kvco = loop.model_lock(straight_parameters(f_at_03=f_at_03), 17)
+    print(f"row from {f_at_03 / 1e6:.0f} MHz at 0.3 V: lock at {v_model:.4f} V, {kvco / 1e6:.1f} MHz/V")
+    assert v_model == pytest.approx(v_lock, abs=1e-9)
+    assert kvco == pytest.approx(-300e6, rel=1e-9)
+
+
+def test_model_lock_reads_the_chosen_band_only():
+    parameters = straight_parameters(band=12)
+    with pytest.raises(loop.spice.SimulationError, match="band 17 has no lock point"):
+        loop.model_lock(parameters, 17)
+    assert loop.model_lock(parameters, 12)[0] == pytest.approx(0.6)
+
+
+def test_model_lock_fails_on_a_garbled_row():
+    parameters = straight_parameters()
+    parameters["bands"][17]["freq"][2] = parameters["bands"][17]["freq"][3]
+    with pytest.raises(loop.spice.SimulationError, match="no lock point"):
+        loop.model_lock(parameters, 17)
+
+
+@pytest.mark.parametrize("vctrl, expected", [(0.6, 600e6), (0.52, 624e6), (0.3, 690e6), (0.2, 720e6),
+                                             (0.95, 495e6)])
+def test_table_frequency_interpolates_and_extends_the_row(vctrl, expected):
+    levels = [0.3, 0.6, 0.9]
+    frequencies = [690e6, 600e6, 510e6]
+    found = loop.table_frequency(levels, frequencies, vctrl)
+    print(f"{vctrl:.2f} V: {found / 1e6:.3f} MHz")
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_table_frequency_follows_each_segment():
+    found = loop.table_frequency([0.3, 0.6, 0.9], [700e6, 600e6, 560e6], 0.75)
+    print(f"bent row at 0.75 V: {found / 1e6:.3f} MHz")
+    assert found == pytest.approx(580e6)
+
+
+@pytest.mark.parametrize("levels, frequencies, vctrl", [
+    ([0.3, 0.6], [690e6], 0.5),
+    ([0.6], [600e6], 0.6),
+    ([0.3, 0.6, 0.6], [690e6, 600e6, 590e6], 0.5),
+    ([0.6, 0.3, 0.9], [600e6, 690e6, 510e6], 0.5),
+    ([0.3, 0.6, 0.9], [690e6, float("nan"), 510e6], 0.5),
+    ([0.3, 0.6, 0.9], [690e6, 600e6, 510e6], float("nan")),
+])
+def test_table_frequency_fails_on_a_garbled_row(levels, frequencies, vctrl):
+    with pytest.raises(loop.spice.SimulationError):
+        loop.table_frequency(levels, frequencies, vctrl)
+
+
+@pytest.mark.parametrize("f_preset, expected_pct", [(594.03e6, 0.5), (598.8e6, -0.3)])
+def test_preset_error_sign_and_size(f_preset, expected_pct):
+    parameters = straight_parameters()
+    error, modelled = loop.preset_error_pct(parameters, 17, 0.61, f_preset)
+    print(f"model {modelled / 1e6:.3f} MHz at 0.61 V against {f_preset / 1e6:.1f} MHz: {error:+.4f} %")
+    assert modelled == pytest.approx(597e6)
+    assert error == pytest.approx(100 * (597e6 / f_preset - 1), rel=1e-12)
+    assert error == pytest.approx(expected_pct, abs=0.002)
+
+
+@pytest.mark.parametrize("f_preset", [0.0, -600e6, float("nan")])
+def test_preset_error_needs_a_running_ring(f_preset):
+    with pytest.raises(loop.spice.SimulationError):
+        loop.preset_error_pct(straight_parameters(), 17, 0.61, f_preset)
+
+
+def step_errors(scale=1.0, bump=0.0, at=4):
+    errors = scale * 2e-9 * np.exp(-np.arange(loop.COMPARED_EDGES) / 4.0)
+    errors[at] += bump
+    return errors
+
+
+@pytest.mark.parametrize("bump, at", [(300e-12, 4), (-300e-12, 9), (300e-12, 10)])
+def test_model_difference_is_a_share_of_the_step(bump, at):
+    errors = step_errors()
+    for first, second in ((errors, step_errors(bump=bump, at=at)), (step_errors(bump=bump, at=at), errors)):
+        found = loop.model_difference("test", first, second)
+        print(f"{bump * 1e12:+.0f} ps at edge {at}: {found:.3f} %")
+        assert found == pytest.approx(15.0)
+
+
+def test_model_difference_reads_only_the_compared_edges():
+    errors = np.append(step_errors(), 5e-9)
+    modelled = np.append(step_errors(), -5e-9)
+    assert loop.model_difference("test", errors, modelled) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("errors, modelled", [
+    (step_errors()[:-1], step_errors()),
+    (step_errors(), step_errors()[:-1]),
+    (step_errors(), np.where(np.arange(loop.COMPARED_EDGES) == 3, np.nan, step_errors())),
+])
+def test_model_difference_fails_on_short_or_garbled_input(errors, modelled):
+    with pytest.raises((loop.spice.SimulationError, loop.measure.MeasurementError)):
+        loop.model_difference("test", errors, modelled)
+
+
+def test_lock_comparison_starts_the_model_in_its_own_lock(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def fake_response(parameters, band, icp_code, vctrl, cycles, run_dir, folder="model"):
+        calls.append((band, icp_code, vctrl, cycles, folder))
+        return step_errors()[:cycles]
+
+    monkeypatch.setattr(loop, "model_response", fake_response)
+    calibration = {"parameters": straight_parameters(f_at_03=651e6)}
+    times = np.arange(loop.COMPARED_EDGES) / loop.F_REF
+    loop.lock_comparison(calibration, 17, 4, -250e6, 31e-6, times, step_errors(), tmp_path)
+    out = capsys.readouterr().out
+    print(out)
+    assert calls == [(17, 4, pytest.approx(0.47), loop.COMPARED_EDGES, "model")]
+    assert "model_kvco_error_pct = 20" in out
+    assert "model_icp_ua = 31" in out
+    assert (tmp_path / "model_errors.txt").is_file()
+
+
+def test_preset_comparison_runs_the_model_from_the_preset_level(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def fake_response(parameters, band, icp_code, vctrl, cycles, run_dir, folder="model"):
+        calls.append((vctrl, cycles, folder))
+        return step_errors(bump=100e-12)[:cycles]
+
+    monkeypatch.setattr(loop, "model_response", fake_response)
+    times = np.arange(200) / loop.F_REF
+    settling = np.append(step_errors(), np.zeros(200 - loop.COMPARED_EDGES))
+    loop.preset_comparison({"parameters": straight_parameters()}, 17, 4, 0.61, 594.0e6, times, settling, tmp_path)
+    out = capsys.readouterr().out
+    print(out)
+    assert calls == [(0.61, loop.COMPARED_EDGES, "model_preset")]
+    assert "model_preset_error_pct = 0.50" in out
+    assert "preset_start_model_error_pct = 5" in out
+    assert "transistor run now starts in lock" in out

@@ -1,6 +1,7 @@
 """Supply step tests"""
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -227,13 +228,42 @@ def test_supply_source_steps_by_ten_millivolts_over_one_nanosecond():
 
 def test_closing_in_lock_keeps_the_preset_open_and_meets_fb():
     print("closing control of the loop bench and of the supply step bench")
-    preset = "\n".join(loop.closing_control(1.2, 1e-6, "v(REF)", "closed.txt", 50e-12))
-    in_lock = "\n".join(loop.closing_control(1.2, 1e-6, "v(REF)", "supply.txt", 50e-12, phase_step=0.0,
-                                             preset=False))
+    preset = loop.closing_control(1.2, 1e-6, "v(REF)", "closed.txt", 50e-12)
+    in_lock = loop.closing_control(1.2, 1e-6, "v(REF)", "supply.txt", 50e-12, phase_step=0.0, preset=False)
     assert f"let ref_delay = fb_a + fb_period - {loop.PHASE_STEP}" in preset
-    assert "alter @vpreset[pwl]" in preset
+    assert "alter @vpreset[pwl] = [ 0 1.2 $&release 1.2 $&release_end 0 ]" in preset
     assert "let ref_delay = fb_a + fb_period - 0.0" in in_lock
-    assert "alter @vpreset[pwl]" not in in_lock and "alter @ven_cp[pwl]" in in_lock
+    assert "alter @vpreset[pwl] = [ 0 0 $&release 0 $&release_end 0 ]" in in_lock
+    assert "alter @ven_cp[pwl]" in in_lock
+
+
+def supply_deck(monkeypatch):
+    monkeypatch.setattr(loop.decks, "standard_cells", lambda: "stdcells.spice")
+    netlist = (".subckt loop_filter VIN VCTRL VSS\nXR1 VIN mid VSS rppd w=1u l=10u\n"
+               "XC1 mid VSS cap_cmim w=10u l=10u\n.ends loop_filter\n")
+    regulator = {"VREG": 0.8461, "gate": 0.3102, "feedback_half": 0.4230}
+    initial = {"filter": loop.filter_state(netlist, 0.6602), "regulator": loop.regulator_state(regulator),
+               "vreg": regulator["VREG"]}
+    return loop.loop_deck("header.spice", "cells.spice", 1.2, 21, 6, initial, 2.5e-6, in_lock=True, phase_step=0.0,
+                          supply=supply_step.supply_lines(1.2, 1e-6), saved=supply_step.SAVED,
+                          data_file="supply.txt")
+
+
+def test_supply_deck_closes_in_lock_on_the_stepped_supply(monkeypatch):
+    deck = supply_deck(monkeypatch)
+    print("\n".join(deck.splitlines()[:6]))
+    assert deck.startswith("* closed loop on transistors\n")
+    assert "{{" not in deck and "}}" not in deck
+    assert deck.count("Vdd ") == 1
+    assert "Vdd vdd_source 0 pwl(0 1.2 1e-06 1.2 1.001e-06 1.21)" in deck
+    assert f"Rdd vdd_source VDD {supply_step.SOURCE_OHMS}" in deck
+    assert "v(xpll.xfilter.mid)=0.6602 v(xpll.PUMP)=0.6602 v(VCTRL)=0.6602" in deck
+    assert "v(xpll.VREG)=0.8461" in deck and ".param vclamp=0.8461" in deck
+    assert "Vpreset preset_drive 0 pwl(0 0 1 0)" in deck
+    assert "let ref_delay = fb_a + fb_period - 0.0" in deck
+    assert re.search(r"^tran 5e-11 2\.5e-06$", deck, re.M)
+    assert f"wrdata supply.txt {supply_step.SAVED}" in deck
+    assert deck.rstrip().endswith(".end")
 
 
 def test_saved_columns_keep_the_loop_bench_order():
@@ -248,7 +278,7 @@ def test_saved_columns_keep_the_loop_bench_order():
 
 def test_closing_stops_when_fb_has_no_period(tmp_path):
     print("closing control's search for the first reference edge, run with a zero FB period")
-    control = loop.closing_control(1.2, 200e-9, "v(REF)", "closed.txt", 1e-10)
+    control = loop.closing_control(1.2, 200e-9, "v(REF)", "closed.txt", 1e-10).splitlines()
     first = control.index("let steps = 0")
     last = first + control[first:].index("quit 1") + 3
     deck = ["* zero FB period", "R1 a 0 1k", "V1 a 0 1", ".control", "let ref_delay = 0", "let fb_period = 0",
