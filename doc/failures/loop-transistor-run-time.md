@@ -138,3 +138,30 @@ Shorter visits (read over 4 to 12 ns of a 12 ns hold, 16 ns apart) cut another 6
 points, but they moved the typical gain by 1.6% and the lock voltage by 0.7 mV, so they were not kept. A shorter
 regulator settle, a larger time step in the settling run (see Settling run stopped on its time step at the fast corner) and any change to the
 transistor run were not tried.
+
+## Transistor run after the oscillator run
+
+Since commit dd176ee the ten transistor cycles start in lock at the transistor ring's own lock voltage, which the
+oscillator run gives, so the transistor run can only start once that run has ended. It now goes beside the pump,
+filter and settling runs instead of beside the whole oscillator chain, and the oscillator run's time adds to the
+bench's wall time. Its time points did not change (7172 in lock at typical against 7171 from the preset level).
+The figures below come from `signoff sim signoff/pll.toml loop --corner CORNER -j 1` on dd176ee, where the bench
+made the band table and the model bench's runs itself, on a machine that other simulations shared. Times are wall
+minutes from the file times.
+
+| Part | typical | slow | fast |
+|---|---|---|---|
+| Model bench part | 7.4 | 7.1 | 9.5 |
+| Oscillator run | 3.9 | 3.4 | 6.6 |
+| Settling run | 3.1 | 3.1 | 3.9 |
+| Transistor run | 8.1 | 6.8 | over 12.5, cut by the time-out |
+| Whole bench, wall | 19.4 | 17.3 | over 29, cut by the time-out |
+| Whole bench, CPU minutes | 32.8 | 29.7 | not reported |
+| Of which the model bench part | 17.7 | 16.8 | 22.5 |
+
+Against the runs of 5d0b882 the loop part from the preset run to the end takes about 4 minutes longer at typical
+(12.0 against 7.8 minutes), which is the oscillator run. In a sign-off run the bench shares the model bench's runs,
+so its wall time should rise from 11.4 to 14.1 minutes to about 15 to 20. The fast corner's run above was stopped by
+the bench's 29 minute time-out while its transistor run was at 255 of 288 ns, with the machine heavily loaded. Run
+again by hand from the deck that run wrote, the transistor run took 13.6 minutes of wall time for 9515 time points
+in lock, against 9326 from the preset level in the runs of 36e2352.
