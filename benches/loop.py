@@ -624,6 +624,17 @@ def preset_comparison(calibration, band, icp_code, v_preset, f_preset, times, se
     return modelled
 
 
+def print_edges(times, errors, modelled, settle_errors, preset_modelled):
+    """Phase errors of the four responses at each compared reference edge, a missing response left out."""
+    def shown(series, k):
+        return f"{series[k] * 1e12:9.2f} ps" if series is not None and k < len(series) else "     none"
+
+    for k in range(min(COMPARED_EDGES, len(times))):
+        print(f"reference edge {k} at {times[k] * 1e9:6.1f} ns: in lock, transistor {shown(errors, k)} and model "
+              f"{shown(modelled, k)}; from the preset level, settling run {shown(settle_errors, k)} and model "
+              f"{shown(preset_modelled, k)}", flush=True)
+
+
 def calibrate(bench):
     """Band and pump code as the logic chooses them on the model at N = 12, with its parameter set."""
     from strobe import model
@@ -816,18 +827,22 @@ def main():
         print("lock_us comes from the settling run; the transistor run shows the count and the correction", flush=True)
         spice.report("lock_us", lock * 1e6)
 
-    # model against the transistor run, each in its own lock, and both from the preset level
+    # model against the transistor run, each in its own lock
+    modelled = preset_modelled = None
     try:
         modelled = lock_comparison(calibration, band, icp_code, kvco, icp, times, errors, run_dir)
+        spice.report("model_error_pct", model_difference("in lock", errors, modelled))
+    except (spice.SimulationError, measure.MeasurementError) as problem:
+        problems.append(str(problem))
+
+    # model and settling run, both from the preset level
+    try:
         preset_modelled = preset_comparison(calibration, band, icp_code, v_preset, f_preset, settle_times,
                                             settle_errors, run_dir)
-        for k in range(COMPARED_EDGES):
-            print(f"reference edge {k} at {times[k] * 1e9:6.1f} ns: in lock, transistor {errors[k] * 1e12:9.2f} ps "
-                  f"and model {modelled[k] * 1e12:9.2f} ps; from the preset level, settling run "
-                  f"{settle_errors[k] * 1e12:9.2f} ps and model {preset_modelled[k] * 1e12:9.2f} ps", flush=True)
-        spice.report("model_error_pct", model_difference("in lock", errors, modelled))
-    except spice.SimulationError as problem:
+    except (spice.SimulationError, measure.MeasurementError) as problem:
         problems.append(str(problem))
+    print_edges(times, errors, modelled, settle_errors, preset_modelled)
+
     spice.report("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
     print(f"wall time {(time.time() - started) / 60:.1f} min", flush=True)
     if problems:

@@ -411,3 +411,13 @@ def test_preset_comparison_runs_the_model_from_the_preset_level(tmp_path, monkey
     assert "model_preset_error_pct = 0.50" in out
     assert "preset_start_model_error_pct = 5" in out
     assert "transistor run now starts in lock" in out
+
+
+def test_edges_are_printed_with_a_missing_response(capsys):
+    times = np.arange(loop.COMPARED_EDGES + 3) / loop.F_REF
+    loop.print_edges(times, step_errors(), None, np.append(step_errors(), [0.0] * 3), step_errors(scale=0.5))
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines[:2]))
+    assert len(lines) == loop.COMPARED_EDGES
+    assert lines[0] == ("reference edge 0 at    0.0 ns: in lock, transistor   2000.00 ps and model      none; "
+                        "from the preset level, settling run   2000.00 ps and model   1000.00 ps")
