@@ -38,7 +38,9 @@ The settling run is unchanged. It still starts from the preset level with the 2 
 ## Figures
 
 The runs were made with `signoff sim signoff/pll.toml loop --corner CORNER -j 1 --out build/sim-loop-CORNER` on
-commit dd176ee, extracted ring, every other block schematic, the model on that run's own parameter set.
+commit dd176ee, extracted ring, every other block schematic, the model on that run's own parameter set. The
+typical run was made again on 6f2fd4b, which changed only the order in which the bench reports, and gave every
+figure again.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|

@@ -165,3 +165,5 @@ so its wall time should rise from 11.4 to 14.1 minutes to about 15 to 20. The fa
 the bench's 29 minute time-out while its transistor run was at 255 of 288 ns, with the machine heavily loaded. Run
 again by hand from the deck that run wrote, the transistor run took 13.6 minutes of wall time for 9515 time points
 in lock, against 9326 from the preset level in the runs of 36e2352.
+The typical bench run again on 6f2fd4b, with more simulations sharing the machine, took 24.4 minutes of wall time
+and 40.5 CPU minutes, 20.9 of them in the model bench part, with the same figures.
