@@ -10,11 +10,17 @@ CODES = 32
 PUMP_CODES = 16
 F_REF = 50e6
 
-# Band table timing, in cycles of the expected period
+# Band table timing, in cycles of the expected period. The first period after the start is about 4% fast, the
+# first whole period after a VCTRL step is already settled (hand-run oscillator, band 20, typical, from the settled
+# regulator), and the window allows a ring 5% slower than its prediction. The window's ends serve the range alone
+# and are read over one period.
 STEPS_PER_CYCLE = 30
-FIRST_SETTLE_CYCLES = 2
+START_CYCLES = 1.5
 LEVEL_SETTLE_CYCLES = 0.5
-WINDOW_CYCLES = 1.7
+PERIODS = 2
+END_PERIODS = 1
+WARM_UP_PERIODS = 1
+WINDOW_MARGIN = 1.05
 
 # First code of a run
 # The frequency grows by 1.042 a code at the least (drift bench, fast, 125 C, 1.14 V, d293281) and by 1.064
@@ -25,9 +31,22 @@ SLOWEST_GROWTH = 1.04
 FASTEST_GROWTH = 1.08
 FIRST_RATIO = 1.04
 
+# Spread of a band's levels about its middle level, wider than any band read so far, for the code that follows a
+# warm-up code read at the middle level only
+LOWEST_LEVEL_RATIO = 0.8
+HIGHEST_LEVEL_RATIO = 1.25
+
 # Band table runs side by side
 TABLE_RUNS = 4
 WARM_UP_CODES = 1
+
+# Regulator's settled state and the reading's correction to it
+PASS_CURRENT = "@n.xregulator.xmpass.nsg13_lv_pmos[ids]"
+RING_CURRENT_EXPONENT = 3.0
+GUESS_SHARE = 0.8
+READ_STATE = ("vreg", "pass", "gate", "feedback")
+SAVED = ("v(N0)", "v(N4)", "v(VREG)", "v(xregulator.gate)", "v(xregulator.feedback_half)", PASS_CURRENT)
+SENSITIVITY_RANGE = (0.5, 6.0)
 
 CHARGE_STEP = 0.05
 CHARGE_CYCLES = 8
@@ -64,14 +83,6 @@ WINDOW_STEP = 2e-9
 WINDOW_HIGH = 2 / 3
 WINDOW_LOW = 1 / 3
 
-SETTLE_MARKS = (200e-9, 400e-9, 600e-9)
-SETTLE_WINDOW = 20e-9
-EARLY_WINDOW = 10e-9
-SETTLE_NOISE = 2e-4
-SETTLE_RATIO_LIMIT = 0.9
-SETTLE_FIT_START = 100e-9
-SETTLE_FIT_WINDOW = 50e-9
-SETTLE_SAVED = "v(PH0) v(VREG) v(xregulator.gate) v(xregulator.feedback_half)"
 REGULATOR_NODES = ("VREG", "gate", "feedback_half")
 
 
@@ -82,38 +93,15 @@ class CharacterisationError(spice.SimulationError):
 def window_levels(vdd):
     """VCTRL levels of the band table, the slowest first.
 
-    The window's ends give the range, and the two preset levels of the gain count lie on the table, so the
-    model's count difference and its Kvco near the lock voltage need no interpolation across the window.
+    The window's ends give the range. The gain count's presets at 3/8 and 5/8 of VDD and the search level at VDD/2
+    are levels of their own, and the levels halfway between them follow the curve where the loop locks.
     """
-    return [vdd - 0.3, 5 * vdd / 8, vdd / 2, 3 * vdd / 8, 0.3]
+    return [vdd - 0.3, 5 * vdd / 8, 9 * vdd / 16, vdd / 2, 7 * vdd / 16, 3 * vdd / 8, 0.3]
 
 
 def gain_levels(vdd):
-    """VCTRL levels of the model's band table, the slowest first.
-
-    The search counts at VDD/2 and the gain count at the 3/8 and 5/8 presets, and the loop locks between
-    them, so the model reads no other level. Leaving out the window's ends cuts the table by a third.
-    """
-    return [5 * vdd / 8, vdd / 2, 3 * vdd / 8]
-
-
-def _expectation_lines(code, count, first=0):
-    """Control lines that predict each level's frequency of one code from the two codes run before it.
-
-    The first code of a run has nothing to predict it, so its windows assume the slowest ring and its time
-    step the fastest, both scaled from code 0 by a conservative growth per code.
-    """
-    lines = []
-    for k in range(count):
-        if code == first:
-            lines.append(f"let expect{k} = {_slowest_hz(code):g}")
-        elif code == first + 1:
-            lines.append(f"let expect{k} = f{code - 1}_{k}*{FIRST_RATIO}")
-        else:
-            lines.append(f"let expect{k} = f{code - 1}_{k}*f{code - 1}_{k}/f{code - 2}_{k}")
-    fastest = f"{_fastest_hz(code):g}" if code == first else f"expect{count - 1}"
-    lines.append(f"let max_step = 1/({fastest}*{STEPS_PER_CYCLE})")
-    return lines
+    """Levels of the band table from the 5/8 preset to the 3/8 preset, the slowest first."""
+    return [level for level in window_levels(vdd) if 3 * vdd / 8 - 1e-9 <= level <= 5 * vdd / 8 + 1e-9]
 
 
 def _slowest_hz(code):
@@ -124,33 +112,134 @@ def _fastest_hz(code):
     return FIRST_FASTEST_HZ * FASTEST_GROWTH ** code
 
 
-def _timeline_lines(levels):
-    """Control lines that place the VCTRL steps and measure windows in predicted cycles."""
-    window = WINDOW_CYCLES
-    lines = [f"let start0 = {FIRST_SETTLE_CYCLES}/expect0"]
-    for k in range(1, len(levels)):
-        lines += [f"let edge{k} = start{k - 1} + {window}/expect{k - 1}",
+def _expectation_lines(code, count, session_first, run_first, middle):
+    """Control lines that predict each level's frequency of one code from the codes run before it.
+
+    The first code of a session has nothing to predict it, so its windows assume the slowest ring and its time step
+    the fastest, both scaled from code 0 by a conservative growth a code. A code after a warm-up code takes that
+    code's middle level and the widest spread of levels about it.
+    """
+    fastest = f"expect{count - 1}"
+    if code == session_first:
+        lines = [f"let expect{k} = {_slowest_hz(code):g}" for k in range(count)]
+        fastest = f"{_fastest_hz(code):g}"
+    elif code == run_first:
+        lines = [f"let expect{k} = f{code - 1}_{middle}*{FIRST_RATIO}*{LOWEST_LEVEL_RATIO}" for k in range(count)]
+        fastest = f"f{code - 1}_{middle}*{FASTEST_GROWTH}*{HIGHEST_LEVEL_RATIO}"
+    elif code - 1 in (session_first, run_first):
+        lines = [f"let expect{k} = f{code - 1}_{k}*{FIRST_RATIO}" for k in range(count)]
+    else:
+        lines = [f"let expect{k} = f{code - 1}_{k}*f{code - 1}_{k}/f{code - 2}_{k}" for k in range(count)]
+    lines.append(f"let max_step = 1/({fastest}*{STEPS_PER_CYCLE})")
+    return lines
+
+
+def _timeline_lines(levels, read, periods):
+    """Control lines that place the VCTRL steps and each level's window in predicted cycles.
+
+    Each window holds the whole periods to be read from any first crossing, with a margin for a slow prediction.
+    """
+    window = {k: (periods[k] + 0.5) * WINDOW_MARGIN for k in read}
+    first = read[0]
+    lines = [f"let window_start{first} = {START_CYCLES}/expect{first}",
+             f"let window_end{first} = window_start{first} + {window[first]:g}/expect{first}"]
+    for before, k in zip(read, read[1:]):
+        lines += [f"let edge{k} = window_end{before}",
                   f"let edge{k}b = edge{k} + 50e-12",
-                  f"let start{k} = edge{k} + {LEVEL_SETTLE_CYCLES}/expect{k}"]
-    last = len(levels) - 1
-    lines.append(f"let stop_time = start{last} + {window}/expect{last}")
-    points = [f"0 {levels[0]:.4f}"]
-    for k in range(1, len(levels)):
-        points += [f"$&edge{k} {levels[k - 1]:.4f}", f"$&edge{k}b {levels[k]:.4f}"]
+                  f"let window_start{k} = edge{k} + {LEVEL_SETTLE_CYCLES}/expect{k}",
+                  f"let window_end{k} = window_start{k} + {window[k]:g}/expect{k}"]
+    lines.append(f"let stop_time = window_end{read[-1]}")
+    points = [f"0 {levels[first]:.4f}"]
+    for before, k in zip(read, read[1:]):
+        points += [f"$&edge{k} {levels[before]:.4f}", f"$&edge{k}b {levels[k]:.4f}"]
     lines.append(f"alter @vforce[pwl] = [ {' '.join(points)} ]")
     return lines
 
 
-def _period_lines(name, start, end):
-    """Control lines that measure one period of PH0 from its first crossing after start, either edge.
+def level_periods(levels, vdd):
+    """Whole periods read at each level: the levels from preset to preset over several, the others over one."""
+    inner = gain_levels(vdd)
+    return [PERIODS if any(abs(level - known) < 1e-9 for known in inner) else END_PERIODS for level in levels]
 
-    The period must end before the level does, so a ring slower than its prediction fails rather than
-    reads a period across the next VCTRL step.
+
+def _code_lines(levels, periods, code, session_first, run_first, saved):
+    """One code's control lines: its band, predictions, VCTRL steps and windows, and what each window reads.
+
+    A warm-up code ahead of the run's first code is read at the middle level only, over one period.
     """
-    return ["let period = 0",
-            f"meas tran period trig v(PH0) val=$&half cross=1 from=$&{start} to=$&{end} "
-            f"targ v(PH0) val=$&half cross=3 from=$&{start} to=$&{end}",
-            f"let {name} = 0", "if period > 0", f"let {name} = 1/period", "end"]
+    count = len(levels)
+    middle = count // 2
+    read = list(range(count))
+    if code < run_first:
+        read, periods = [middle], {middle: WARM_UP_PERIODS}
+    blocks = [decks.template("band_level", code=code, level=k, last=2 * periods[k] + 1, periods=periods[k])
+              for k in read]
+    figures = [f"{name}{code}_{k}" for k in read for name in ("f",) + READ_STATE] + [f"tap{code}"]
+    return decks.template(
+        "band_code", code=code, band="\n".join(decks.control_code("code")),
+        expect="\n".join(_expectation_lines(code, count, session_first, run_first, middle)),
+        timeline="\n".join(_timeline_lines(levels, read, periods)), current=PASS_CURRENT, levels="\n".join(blocks),
+        figures=" ".join(figures), saved=saved)
+
+
+def band_run_deck(header, cells, vdd, levels, first, stop, warm_up=WARM_UP_CODES):
+    """Band codes first to stop - 1, each from its own operating point, VCTRL stepped across the window.
+
+    Each code's windows are sized in cycles of a frequency predicted from the codes run before it, and its time step
+    is a fixed share of the fastest level's period. Up to warm_up codes below first are read at the middle level
+    ahead of it to predict it, and are not used. Each window reads the ring's frequency over whole periods of its
+    differential N0 - N4 crossing, which interpolates about four times closer than PH0's edge, and the regulator's
+    VREG, pass current, gate and feedback over the same span.
+    """
+    count = len(levels)
+    start = max(0, first - warm_up)
+    codes = range(start, stop)
+    names = ["rest", "clamp", "code", *[f"bit{b}" for b in range(5)], *[f"expect{k}" for k in range(count)],
+             *[f"window_start{k}" for k in range(count)], *[f"window_end{k}" for k in range(count)],
+             *[f"edge{k}" for k in range(1, count)], *[f"edge{k}b" for k in range(1, count)]]
+    names += [f"{name}{code}_{k}" for code in codes for k in range(count) for name in ("f",) + READ_STATE]
+    names += [f"tap{code}" for code in codes]
+    return decks.template(
+        "band_run", circuit=decks.oscillator(header, cells, vdd, 0, f"pwl(0 {levels[0]:.4f})"),
+        declared="\n".join(f"let {name} = 0" for name in dict.fromkeys(names)),
+        codes="\n".join(_code_lines(levels, level_periods(levels, vdd), code, start, first,
+                                    " ".join(SAVED + (f"v(xregulator.tap{code})",))) for code in codes))
+
+
+def regulator_deck(header, cells, vdd, reading, first, stop, exponent=RING_CURRENT_EXPONENT):
+    """The regulator alone at each band code, loaded by the running ring current that the band table read.
+
+    reading maps each code to the VREG and pass current read at the middle level. The ring's share of that
+    current is scaled to the settled VREG as a power of VREG.
+    """
+    codes = []
+    for code in range(first, stop):
+        vreg, current = reading[code]
+        bits = "\n".join(f"alter vb{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(5))
+        codes.append(decks.template(
+            "band_regulator_code", code=code, bits=bits, guess=f"{GUESS_SHARE * current:.6e}", current=PASS_CURRENT,
+            current_read=f"{current:.6e}", vreg_read=f"{vreg:.6f}", exponent=exponent))
+    names = [f"settled_{name}{code}" for code in range(first, stop) for name in ("vreg", "gate", "feedback", "load")]
+    return decks.template(
+        "band_regulator", includes=decks.includes(header, cells), vdd=vdd,
+        sources=decks.logic_sources(dict(decks.code_levels(first, 0, 0), EN_REG=1), vdd),
+        regulator=decks.top_instances(("regulator",)), declared="\n".join(f"let {name} = 0" for name in names),
+        codes="\n".join(codes))
+
+
+def charge_deck(header, cells, vdd, levels, code, frequency, state):
+    """One band code at the middle level from its settled regulator, VCTRL stepped by a little after whole cycles.
+
+    The ring's VCTRL capacitance is the charge that the step moves, less the charge of the periodic gate
+    current, which cancels over whole cycles on both sides of the step.
+    """
+    level = levels[len(levels) // 2]
+    return decks.template(
+        "band_charge", circuit=decks.oscillator(header, cells, vdd, code, f"pwl(0 {level:.4f})"),
+        vreg=f"{state['VREG']:.6f}", gate=f"{state['gate']:.6f}", feedback=f"{state['feedback_half']:.6f}",
+        period=f"{1 / frequency:.9e}", start_cycles=START_CYCLES, cycles=CHARGE_CYCLES,
+        tail_cycles=CHARGE_CYCLES + 2, steps=STEPS_PER_CYCLE, level=f"{level:.4f}",
+        stepped=f"{level + CHARGE_STEP:.4f}", step=CHARGE_STEP)
 
 
 def table_runs(count=CODES, runs=TABLE_RUNS):
@@ -161,113 +250,72 @@ def table_runs(count=CODES, runs=TABLE_RUNS):
     return list(zip(edges, edges[1:]))
 
 
-def band_run_deck(header, cells, vdd, levels, first, stop, warm_up=WARM_UP_CODES):
-    """Band codes first to stop - 1, each from its own operating point, VCTRL stepped across the window.
-
-    Each code's windows are sized in cycles of a frequency predicted from the two codes run before it, and its
-    time step is a fixed share of the fastest level's period. Up to warm_up codes below first are run ahead of
-    it to predict it, and are not printed. Note that a code predicted otherwise reads its levels on another time
-    grid, so its points can move by a few tenths of a percent (doc/failures/modelbench-table-reading-noise.md).
-    """
-    count = len(levels)
-    start = max(0, first - warm_up)
-    codes = range(start, stop)
-    body = [
-        decks.oscillator(header, cells, vdd, 0, f"pwl(0 {levels[0]:.4f})"),
-        ".control",
-        "save v(PH0) v(VREG) i(Vforce) " + " ".join(f"v(xregulator.tap{code})" for code in codes),
-        "setplot const",
-        f"let vdd_level = {vdd}",
-        f"let half = {vdd / 2}",
-        "let failures = 0", "let rest = 0", "let clamp = 0", "let code = 0", "let max_step = 0",
-        "let stop_time = 0", "let period = 0",
-        *[f"let bit{b} = 0" for b in range(5)],
-        *[f"let expect{k} = 0" for k in range(count)],
-        *[f"let start{k} = 0" for k in range(count)],
-        *[f"let edge{k} = 0" for k in range(1, count)],
-        *[f"let edge{k}b = 0" for k in range(1, count)],
-        *[f"let f{code}_{k} = 0" for code in codes for k in range(count)],
-        *[f"let vreg{code} = 0" for code in codes],
-        *[f"let tap{code} = 0" for code in codes],
-    ]
-    for code in codes:
-        body += [f"let code = {code}"] + decks.control_code("code")
-        body += _expectation_lines(code, count, start) + _timeline_lines(levels)
-        body.append("tran $&max_step $&stop_time")
-        for k in range(count):
-            body += _period_lines(f"f{code}_{k}", f"start{k}", f"edge{k + 1}" if k + 1 < count else "stop_time")
-
-            # Keep the next code's prediction alive when a level gives no frequency
-            body += [f"if f{code}_{k} <= 0", f"let f{code}_{k} = expect{k}", "let failures = failures + 1",
-                     f"echo code {code} level {k}: no frequency", "end"]
-        body += ["meas tran vreg_mean avg v(VREG) from=$&start0 to=$&edge1",
-                 f"meas tran tap_mean avg v(xregulator.tap{code}) from=$&start0 to=$&edge1",
-                 f"let vreg{code} = vreg_mean", f"let tap{code} = tap_mean",
-                 f"echo code {code}: " + " ".join(f"$&f{code}_{k}" for k in range(count)) + " Hz, VREG $&vreg_mean V",
-                 "destroy all"]
-    body.append("print failures")
-    body += [f"print f{code}_{k}" for code in range(first, stop) for k in range(count)]
-    body += [f"print vreg{code} tap{code}" for code in range(first, stop)]
-    body += [".endc", ".end"]
-    return "\n".join(body)
-
-
-def charge_deck(header, cells, vdd, levels, code, frequency):
-    """One band code at the middle level, VCTRL stepped by a little after whole cycles.
-
-    The ring's VCTRL capacitance is the charge that the step moves, less the charge of the periodic gate
-    current, which cancels over whole cycles on both sides of the step.
-    """
-    level = levels[len(levels) // 2]
-    body = [
-        decks.oscillator(header, cells, vdd, 0, f"pwl(0 {levels[0]:.4f})"),
-        ".control",
-        "save v(PH0) i(Vforce)",
-        "setplot const",
-        f"let half = {vdd / 2}",
-        "let rest = 0", "let clamp = 0", "let c_vctrl = 0",
-        *[f"let bit{b} = 0" for b in range(5)],
-        f"let code = {code}",
-        *decks.control_code("code"),
-        f"let period = {1 / frequency:.9e}",
-        f"let before = {FIRST_SETTLE_CYCLES}*period",
-        f"let edge = before + {CHARGE_CYCLES}*period",
-        "let edgeb = edge + 50e-12",
-        f"let stop_time = edge + {CHARGE_CYCLES + 2}*period",
-        f"let max_step = period/{STEPS_PER_CYCLE}",
-        f"alter @vforce[pwl] = [ 0 {level:.4f} $&edge {level:.4f} $&edgeb {level + CHARGE_STEP:.4f} ]",
-        "tran $&max_step $&stop_time",
-        "let after = edge + period",
-        "meas tran period_after trig v(PH0) val=$&half rise=1 from=$&after "
-        "targ v(PH0) val=$&half rise=2 from=$&after",
-        f"let after_end = edge + {CHARGE_CYCLES}*period_after",
-        "meas tran charge_before integ i(Vforce) from=$&before to=$&edge",
-        "meas tran charge_after integ i(Vforce) from=$&edge to=$&after_end",
-        f"let c_vctrl = (charge_before - charge_after)/{CHARGE_STEP}",
-        "print c_vctrl",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(body)
-
-
 def join_runs(found_runs, spans, count):
-    """Tuning points, VREG and tap of every code from the printed figures of each run, in code order."""
+    """Each code's readings at every level and its tap, from the printed figures of each run, in code order.
+
+    The readings of a code are a dict of lists over the levels: f, vreg, pass, gate and feedback.
+    """
     if len(found_runs) != len(spans):
         raise CharacterisationError(f"{len(found_runs)} band table runs printed, {len(spans)} expected")
     if sorted(code for first, stop in spans for code in range(first, stop)) != list(range(CODES)):
         raise CharacterisationError("the band table runs do not cover every code exactly once")
-    frequencies, vregs, taps, failures = {}, {}, {}, 0
-    for found, (first, stop) in zip(found_runs, spans):
-        (failed,) = spice.need(found, "failures")
-        failures += failed
-        for code in range(first, stop):
-            frequencies[code] = spice.need(found, *[f"f{code}_{k}" for k in range(count)])
-            vregs[code], taps[code] = spice.need(found, f"vreg{code}", f"tap{code}")
+    failures = sum(spice.need(found, "failures")[0] for found in found_runs)
     if failures:
         raise CharacterisationError(f"{int(failures)} band table frequencies were not measured")
-    return [frequencies[code] for code in range(CODES)], [vregs[code] for code in range(CODES)], \
-        [taps[code] for code in range(CODES)]
+    readings, taps = {}, {}
+    for found, (first, stop) in zip(found_runs, spans):
+        for code in range(first, stop):
+            readings[code] = {name: spice.need(found, *[f"{name}{code}_{k}" for k in range(count)])
+                              for name in ("f",) + READ_STATE}
+            (taps[code],) = spice.need(found, f"tap{code}")
+    return [readings[code] for code in range(CODES)], [taps[code] for code in range(CODES)]
+
+
+def join_regulator(found_runs, spans):
+    """Settled VREG, pass gate, feedback and ring load of every code, from the regulator runs."""
+    states = {}
+    for found, (first, stop) in zip(found_runs, spans):
+        for code in range(first, stop):
+            vreg, gate, feedback, load = spice.need(found, *[f"settled_{name}{code}"
+                                                             for name in ("vreg", "gate", "feedback", "load")])
+            if not (0 < vreg < 2 and load > 0):
+                raise CharacterisationError(f"code {code}: implausible settled VREG {vreg:.4g} V "
+                                            f"with a ring load of {load:.3g} A")
+            states[code] = {"VREG": vreg, "gate": gate, "feedback_half": feedback, "load": load}
+    return [states[code] for code in range(len(states))]
+
+
+def vreg_sensitivity(frequencies, vregs):
+    """d ln f / d ln VREG of every code at every level, from its neighbours at the same level.
+
+    frequencies and vregs hold one list over the levels for each code. The neighbours on both sides are used
+    inside the table and the one neighbour at either end.
+    """
+    f = np.log(np.asarray(frequencies, dtype=float))
+    v = np.log(np.asarray(vregs, dtype=float))
+    if f.shape != v.shape or f.ndim != 2 or f.shape[0] < 2:
+        raise CharacterisationError("the sensitivity needs two or more codes with the same levels")
+    sensitivity = np.empty_like(f)
+    for code in range(f.shape[0]):
+        low, high = max(code - 1, 0), min(code + 1, f.shape[0] - 1)
+        spread = v[high] - v[low]
+        if np.any(spread <= 0):
+            raise CharacterisationError(f"VREG does not rise from code {low} to code {high}")
+        sensitivity[code] = (f[high] - f[low]) / spread
+    low, high = SENSITIVITY_RANGE
+    if np.any(sensitivity < low) or np.any(sensitivity > high):
+        raise CharacterisationError(f"the ring's VREG sensitivity {sensitivity.min():.3g} to "
+                                    f"{sensitivity.max():.3g} lies outside {low:g} to {high:g}")
+    return sensitivity
+
+
+def settled_frequencies(frequencies, vregs, settled):
+    """Each reading moved from the VREG of its window to its code's settled VREG, along the ring's sensitivity."""
+    sensitivity = vreg_sensitivity(frequencies, vregs)
+    f = np.asarray(frequencies, dtype=float)
+    v = np.asarray(vregs, dtype=float)
+    target = np.asarray(settled, dtype=float)[:, None]
+    return (f * (target / v) ** sensitivity).tolist()
 
 
 def nearest_code(frequencies, target):
@@ -276,11 +324,28 @@ def nearest_code(frequencies, target):
     return distances.index(min(distances))
 
 
-def band_table(header, cells, vdd, run_dir, charge_target=None, levels=None):
-    """Tuning points, VREG and tap of every band code, and the ring's VCTRL capacitance when asked.
+def table_run(header, cells, vdd, run_dir, levels, span, index):
+    """One band table run, then the regulator alone at each of its codes, loaded as the run read it."""
+    first, stop = span
+    found, _ = spice.run(band_run_deck(header, cells, vdd, levels, first, stop), run_dir, f"band_table_{index}")
+    middle = len(levels) // 2
+    reading = {}
+    for code in range(first, stop):
+        vreg, current = spice.need(found, f"vreg{code}_{middle}", f"pass{code}_{middle}")
+        reading[code] = (vreg, current)
+    settled, _ = spice.run(regulator_deck(header, cells, vdd, reading, first, stop), run_dir,
+                           f"band_regulator_{index}")
+    return found, settled
 
-    The levels default to the whole VCTRL window. The codes are run in a few ngspice runs side by side, then
-    the charge step on the code whose middle level lies nearest the charge target.
+
+def band_table(header, cells, vdd, run_dir, charge_target=None, levels=None):
+    """Tuning points of every band code on its settled regulator, its settled VREG, tap and regulator state, and
+    the ring's VCTRL capacitance when asked.
+
+    The levels default to the whole VCTRL window. The codes are run in a few ngspice runs side by side, each
+    followed by the regulator alone at its codes, loaded by the ring current read at the middle level. Every
+    reading is then moved to its code's settled VREG along the ring's VREG sensitivity, and the charge step runs
+    on the code whose middle level lies nearest the charge target.
     """
     levels = window_levels(vdd) if levels is None else list(levels)
     if len(levels) < 3 or any(later >= earlier for earlier, later in zip(levels, levels[1:])):
@@ -289,20 +354,26 @@ def band_table(header, cells, vdd, run_dir, charge_target=None, levels=None):
 
     # Run the codes side by side
     with ThreadPoolExecutor(max_workers=len(spans)) as pool:
-        jobs = [pool.submit(spice.run, band_run_deck(header, cells, vdd, levels, first, stop), run_dir,
-                            f"band_table_{index}") for index, (first, stop) in enumerate(spans)]
-        found_runs = [job.result()[0] for job in jobs]
-    frequencies, vregs, taps = join_runs(found_runs, spans, len(levels))
-    curves = [list(zip(levels, points)) for points in frequencies]
-    table = {"levels": levels, "curves": curves, "vreg": vregs, "tap": taps}
+        jobs = [pool.submit(table_run, header, cells, vdd, run_dir, levels, span, index)
+                for index, span in enumerate(spans)]
+        results = [job.result() for job in jobs]
+    readings, taps = join_runs([found for found, _ in results], spans, len(levels))
+    states = join_regulator([settled for _, settled in results], spans)
+
+    # Move each reading to its code's settled VREG
+    raw = [reading["f"] for reading in readings]
+    settled = settled_frequencies(raw, [reading["vreg"] for reading in readings], [s["VREG"] for s in states])
+    table = {"levels": levels, "curves": [list(zip(levels, points)) for points in settled],
+             "raw": [list(zip(levels, points)) for points in raw], "vreg": [s["VREG"] for s in states],
+             "tap": taps, "states": states, "readings": readings}
     if charge_target is None:
         return table
 
     # Step VCTRL on the band nearest the target
     middle = len(levels) // 2
-    code = nearest_code([points[middle] for points in frequencies], charge_target)
-    found, _ = spice.run(charge_deck(header, cells, vdd, levels, code, frequencies[code][middle]), run_dir,
-                         "band_charge")
+    code = nearest_code([points[middle] for points in settled], charge_target)
+    found, _ = spice.run(charge_deck(header, cells, vdd, levels, code, settled[code][middle], states[code]),
+                         run_dir, "band_charge")
     (capacitance,) = spice.need(found, "c_vctrl")
     if not 10e-15 < capacitance < 5e-12:
         raise CharacterisationError(f"implausible VCTRL capacitance {capacitance:.3g} F at code {code}")
@@ -312,15 +383,20 @@ def band_table(header, cells, vdd, run_dir, charge_target=None, levels=None):
 
 
 def table_at(table, levels):
-    """The band table cut down to some of its levels, in the order given."""
+    """The band table cut down to some of its levels, in the order given, its readings with it."""
     index = []
     for level in levels:
         found = [k for k, read in enumerate(table["levels"]) if abs(read - level) < 1e-9]
         if not found:
             raise CharacterisationError(f"the band table holds no level {level:.4f} V")
         index.append(found[0])
-    return dict(table, levels=[table["levels"][k] for k in index],
-                curves=[[points[k] for k in index] for points in table["curves"]])
+    cut = dict(table, levels=[table["levels"][k] for k in index])
+    for name in ("curves", "raw"):
+        cut[name] = [[points[k] for k in index] for points in table[name]]
+    if "readings" in table:
+        cut["readings"] = [{name: [values[k] for k in index] for name, values in reading.items()}
+                           for reading in table["readings"]]
+    return cut
 
 
 def _source_lines(levels, vdd):
@@ -701,105 +777,6 @@ def vreg_settling(header, cells, vdd, run_dir, expected_hz, step_volts):
     if before.size == 0 or abs(v[-1] - before[-1]) < 0.1 * abs(step_volts):
         raise CharacterisationError("VREG did not move after the band step")
     return equivalent_tau(t, v, VREG_AT, step_volts)
-
-
-def settle_deck(header, cells, vdd, code, level, expected_hz):
-    """One band from its own operating point, VCTRL held, long enough to watch the regulator settle."""
-    step = 1 / (expected_hz * STEPS_PER_CYCLE)
-    return "\n".join([
-        decks.oscillator(header, cells, vdd, code, f"dc {level:.4f}"),
-
-        # Loosen the truncation error check, because only ratios of frequencies from this one run are used
-        ".options trtol=20",
-        ".control",
-        f"save {SETTLE_SAVED}",
-        f"tran {step:.4g} {SETTLE_MARKS[-1] + 3 / expected_hz:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata settle.txt {SETTLE_SAVED}",
-        ".endc",
-        ".end",
-    ])
-
-
-def settled_value(first, second, third):
-    """Limit of three equally spaced samples of one exponential approach."""
-    d1, d2 = second - first, third - second
-    if abs(d1) <= SETTLE_NOISE * abs(third) and abs(d2) <= SETTLE_NOISE * abs(third):
-        return third
-    if d1 == 0 or not 0 < d2 / d1 < SETTLE_RATIO_LIMIT:
-        raise CharacterisationError(f"steps of {d1:.4g} and {d2:.4g} are not one settling exponential")
-    ratio = d2 / d1
-    return third + d2 * ratio / (1 - ratio)
-
-
-def _window_frequency(t, v, level, start, stop):
-    """Mean frequency over exactly [start, stop], from the cycle count interpolated between PH0 edges."""
-    rises = measure.crossings(t, v, level, "rise")
-    inside = (rises >= start) & (rises <= stop)
-    if inside.sum() < 2 or rises[0] > start or rises[-1] < stop:
-        raise CharacterisationError(f"too few PH0 edges around {start:.3g} to {stop:.3g} s")
-    count = np.arange(rises.size, dtype=float)
-    return float((np.interp(stop, rises, count) - np.interp(start, rises, count)) / (stop - start))
-
-
-def settling_ratio(t, ph0, vreg, vdd, expected_hz):
-    """Settled frequency over the frequency the band table reads, and the settled and early VREG."""
-    t, ph0, vreg = (np.asarray(x, dtype=float) for x in (t, ph0, vreg))
-    start = FIRST_SETTLE_CYCLES / expected_hz
-    early = _window_frequency(t, ph0, vdd / 2, start, start + EARLY_WINDOW)
-    marks = [_window_frequency(t, ph0, vdd / 2, mark - SETTLE_WINDOW, mark) for mark in SETTLE_MARKS]
-    levels = [float(np.mean(vreg[(t >= mark - SETTLE_WINDOW) & (t <= mark)])) for mark in SETTLE_MARKS]
-    early_vreg = float(np.mean(vreg[(t >= start) & (t <= start + EARLY_WINDOW)]))
-    settled_vreg = settled_value(*levels)
-    return settled_frequency(t, ph0, vreg, vdd / 2, settled_vreg) / early, settled_vreg, early_vreg
-
-
-def settled_frequency(t, ph0, vreg, level, settled_vreg):
-    """Ring frequency at the settled VREG, from a straight line through the frequency and VREG of each window.
-
-    The regulator is the run's only slow state, so the ring follows VREG. Three frequency marks are not
-    extrapolated, because the ring's timing wanders by up to 0.1 MHz between 20 ns windows, as much as the
-    regulator moves it between marks (model bench, typical corner, schematic).
-    """
-    edges = np.arange(SETTLE_FIT_START, SETTLE_MARKS[-1] + SETTLE_FIT_WINDOW / 2, SETTLE_FIT_WINDOW)
-    windows = list(zip(edges, edges[1:]))
-    frequencies = np.array([_window_frequency(t, ph0, level, a, b) for a, b in windows])
-    levels = np.array([measure.mean(t, vreg, a, b) for a, b in windows])
-    if np.ptp(levels) <= SETTLE_NOISE * abs(settled_vreg):
-        return float(np.mean(frequencies))
-    slope, intercept = np.polyfit(levels, frequencies, 1)
-    return float(intercept + slope * settled_vreg)
-
-
-def settled_state(t, columns):
-    """Regulator nodes extrapolated to their settled levels from the windows ending at each mark, and the
-    level of the first window."""
-    t = np.asarray(t, dtype=float)
-    state, first = {}, {}
-    for name, values in zip(REGULATOR_NODES, columns):
-        values = np.asarray(values, dtype=float)
-        samples = [measure.mean(t, values, mark - SETTLE_WINDOW, mark) for mark in SETTLE_MARKS]
-        try:
-            state[name] = measure.settled_value(*samples)
-        except measure.MeasurementError as problem:
-            raise CharacterisationError(f"{name} of the regulator does not settle: {problem}") from None
-        first[name] = samples[0]
-    return state, first
-
-
-def regulator_settling(header, cells, vdd, run_dir, code, level, expected_hz):
-    """Settled-over-early frequency ratio and VREG levels of one band, and the regulator's settled state."""
-    spice.run(settle_deck(header, cells, vdd, code, level, expected_hz), run_dir, "settle")
-    table = measure.read_wrdata(run_dir / "settle.txt")
-    names = list(table)
-    if len(names) != 5:
-        raise CharacterisationError(f"settle.txt holds {len(names)} columns, expected time, PH0, VREG, "
-                                    "the pass gate and the feedback")
-    t = table[names[0]]
-    ratio, settled_vreg, early_vreg = settling_ratio(t, table[names[1]], table[names[2]], vdd, expected_hz)
-    state, first = settled_state(t, [table[name] for name in names[2:]])
-    return ratio, settled_vreg, early_vreg, {"code": code, "level": level, "state": state, "first": first}
 
 
 def window_schedule(ladder=WINDOW_LADDER):

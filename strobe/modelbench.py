@@ -1,5 +1,6 @@
 """Model bench"""
 
+import math
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -34,19 +35,59 @@ def lock_point(levels, frequencies, target):
         f"{target / 1e6:.1f} MHz lies outside the band ({points[-1][1] / 1e6:.1f} to {points[0][1] / 1e6:.1f} MHz)")
 
 
+def smoothness(curves):
+    """RMS second difference across codes of the logarithm of frequency at each level, in percent.
+
+    curves[code] lists (VCTRL, f) points at the same levels. A table whose codes step the frequency by a constant
+    ratio gives zero, and one code read 1% high inside 32 codes gives 0.45%.
+    """
+    if len(curves) < 3 or any(len(points) != len(curves[0]) for points in curves):
+        raise characterise.CharacterisationError("the smoothness needs three or more codes with the same levels")
+    logs = []
+    for code, points in enumerate(curves):
+        if any(not f > 0 or not math.isfinite(f) for _, f in points):
+            raise characterise.CharacterisationError(f"code {code} holds a frequency that is not positive")
+        logs.append([math.log(f) for _, f in points])
+    values = []
+    for k in range(len(curves[0])):
+        steps = [logs[code + 1][k] - 2 * logs[code][k] + logs[code - 1][k] for code in range(1, len(logs) - 1)]
+        values.append(100 * math.sqrt(sum(step * step for step in steps) / len(steps)))
+    return values
+
+
+def report_smoothness(table):
+    """Print the table's smoothness at each level, lowest VCTRL first, and the worst."""
+    values = smoothness(table["curves"])
+    for level, value in sorted(zip(table["levels"], values)):
+        spice.report(f"table_smoothness_{round(1000 * level)}mv_pct", value)
+    spice.report("table_smoothness_pct", max(values))
+
+
+def settle_record(table):
+    """Band, level and settled regulator state of the charge code at the middle level, and the state read there."""
+    code = table["charge_code"]
+    middle = len(table["levels"]) // 2
+    reading = table["readings"][code]
+    state = {key: table["states"][code][key] for key in characterise.REGULATOR_NODES}
+    first = {"VREG": reading["vreg"][middle], "gate": reading["gate"][middle],
+             "feedback_half": reading["feedback"][middle]}
+    return {"code": code, "level": table["levels"][middle], "state": state, "first": first}
+
+
 def measure_parameters(bench, levels=None):
     """Every block measurement at the bench's corner, as the model's parameter set and the filter table, and
-    the band, level and settled regulator state of the settling run.
+    the band, level and settled regulator state of the charge code.
 
-    The model reads the band table at the gain count's three levels unless other levels are given, the slowest
-    first. Those three are read from the range bench's table across the whole window, the same deck at the same
-    corner, so that one run of it serves the range, model and loop benches.
+    The model reads the band table from the 5/8 preset to the 3/8 preset unless other levels are given, the slowest
+    first. Those levels are read from the range bench's table across the whole window, the same decks at the same
+    corner, so that one run of them serves the range, model and loop benches.
     """
     run_dir, header, cells, vdd = bench.run_dir, bench.header, bench.cells, bench.vdd
     probe = vdd / 2
 
     # band table and ring input
-    print("band table: regulator, ring, buffers and phase loads at every code", flush=True)
+    print("band table: regulator, ring, buffers and phase loads at every code, then the regulator alone at the "
+          "running ring current", flush=True)
     table = characterise.band_table(header, cells, vdd, run_dir, charge_target=characterise.CHARGE_TARGET_HZ,
                                     levels=characterise.window_levels(vdd) if levels is None else levels)
     if levels is None:
@@ -58,11 +99,7 @@ def measure_parameters(bench, levels=None):
     first, second = characterise.VREG_CODES
     fastest = max(max(f for _, f in table["curves"][code]) for code in (first, second))
     step = table["vreg"][second] - table["vreg"][first]
-    code = table["charge_code"]
-    middle = len(table["levels"]) // 2
     with ThreadPoolExecutor(max_workers=BLOCK_RUNS) as pool:
-        settling = pool.submit(characterise.regulator_settling, header, cells, vdd, run_dir, code,
-                               table["levels"][middle], table["curves"][code][middle][1])
         window_run = pool.submit(characterise.lock_window, header, cells, vdd, run_dir, table["c_vctrl"])
         vreg_run = pool.submit(characterise.vreg_settling, header, cells, vdd, run_dir, fastest, step)
         pfd_run = pool.submit(characterise.pfd_reset, header, cells, vdd, run_dir)
@@ -110,12 +147,14 @@ def measure_parameters(bench, levels=None):
     window = (late + early) / 2 + reset
     spice.report("window_ps", window * 1e12)
 
-    # Scale the table to the settled regulator, measured on the band that the ring input charge used
-    print(f"regulator settling: band {code} held at {table['levels'][middle]:.3f} V for "
-          f"{characterise.SETTLE_MARKS[-1] * 1e9:.0f} ns", flush=True)
-    ratio, settled_vreg, early_vreg, settle = settling.result()
-    spice.report("settle_correction_pct", 100 * (ratio - 1))
-    spice.report("settle_vreg_shift_mv", 1e3 * (settled_vreg - early_vreg))
+    # Report how far the readings moved to the settled regulator, and the table's roughness across codes
+    print("band table: each reading moved to its code's settled VREG", flush=True)
+    settle = settle_record(table)
+    middle = len(table["levels"]) // 2
+    code = settle["code"]
+    spice.report("settle_correction_pct", 100 * (table["curves"][code][middle][1] / table["raw"][code][middle][1] - 1))
+    spice.report("settle_vreg_shift_mv", 1e3 * (settle["state"]["VREG"] - settle["first"]["VREG"]))
+    report_smoothness(table)
 
     # Order the levels upwards, as the parameter set wants them
     order = sorted(range(len(table["levels"])), key=lambda k: table["levels"][k])
@@ -124,7 +163,7 @@ def measure_parameters(bench, levels=None):
         "vdd": vdd,
         "temp": spice.corner_temperature(Path(header).read_text()),
         "vctrl_levels": [table["levels"][k] for k in order],
-        "bands": [{"vreg": table["vreg"][code], "freq": [ratio * table["curves"][code][k][1] for k in order]}
+        "bands": [{"vreg": table["vreg"][code], "freq": [table["curves"][code][k][1] for k in order]}
                   for code in range(characterise.CODES)],
         "icp_sink": list(sink),
         "icp_source": list(source),
@@ -156,7 +195,7 @@ def model_bench(bench, parameter_path=None, title=None, record=None):
     """Measure the parameter set at this corner, then cold-start the model for every N.
 
     With parameter_path the set is also written there, headed by the title line when one is given. A record
-    dict receives the settling run's band, level and settled regulator state.
+    dict receives the charge code's band, level and settled regulator state.
     """
     from strobe import model
 

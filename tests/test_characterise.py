@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from strobe import characterise, spice  # noqa: E402
+from strobe import characterise, decks, spice  # noqa: E402
 from strobe.characterise import CharacterisationError  # noqa: E402
 
 ELEMENTS = {"r1": 12.6e3, "c1": 25e-12, "c2": 0.4e-12, "r3": 15e3, "c3": 0.16e-12}
@@ -177,18 +177,19 @@ def test_equivalent_tau_rejects_a_short_record():
 
 def test_band_table_levels_fall_from_the_slowest():
     levels = characterise.window_levels(VDD)
+    print(f"levels {levels}")
     assert levels == sorted(levels, reverse=True)
     assert levels[0] == pytest.approx(VDD - 0.3)
     assert levels[len(levels) // 2] == pytest.approx(VDD / 2)
     assert levels[-1] == pytest.approx(0.3)
     assert 3 * VDD / 8 in levels and 5 * VDD / 8 in levels
+    assert levels == pytest.approx([0.9, 0.75, 0.675, 0.6, 0.525, 0.45, 0.3])
 
 
-def test_gain_levels_are_the_presets_and_the_middle():
-    levels = characterise.gain_levels(VDD)
-    assert levels == pytest.approx([0.75, 0.6, 0.45])
-    assert levels[len(levels) // 2] == pytest.approx(VDD / 2)
+def test_gain_levels_run_from_preset_to_preset():
+    assert characterise.gain_levels(VDD) == pytest.approx([0.75, 0.675, 0.6, 0.525, 0.45])
     assert characterise.gain_levels(1.26)[0] == pytest.approx(0.7875)
+    assert characterise.gain_levels(1.14)[-1] == pytest.approx(0.4275)
 
 
 def test_table_runs_share_out_every_code_once():
@@ -205,122 +206,290 @@ def test_table_runs_refuse_a_count_that_does_not_divide(runs):
         characterise.table_runs(32, runs)
 
 
-def test_band_run_deck_measures_its_codes_at_every_level():
+def code_block(deck, code):
+    """The control lines of one code, from its heading to the next code's or the run's last print."""
+    lines = deck.splitlines()
+    start = lines.index(f"* band code {code}")
+    later = [k for k in range(start + 1, len(lines)) if lines[k].startswith("* band code ")]
+    return lines[start:later[0] if later else lines.index("print failures")]
+
+
+def test_band_run_deck_reads_its_codes_at_every_level():
     levels = characterise.window_levels(VDD)
     deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, levels, 8, 16)
     for code in range(8, 16):
+        block = code_block(deck, code)
+        printed = [line for line in block if line.startswith("print ")]
+        assert len(printed) == 1
         for k in range(len(levels)):
-            assert f"print f{code}_{k}" in deck
-        assert f"print vreg{code} tap{code}" in deck
-    assert "print f7_" not in deck and "print f16_" not in deck and "print vreg7" not in deck
-    assert deck.count("tran $&max_step $&stop_time") == 9
+            for name in ("f", "vreg", "pass", "gate", "feedback"):
+                assert f"{name}{code}_{k}" in printed[0].split()
+        assert f"tap{code}" in printed[0].split()
+
+        # Print after the transient's plot is gone, so that ngspice names each figure without its plot
+        assert block.index("destroy all") < block.index(printed[0])
+    assert deck.count("\ntran $&max_step $&stop_time") == 9
     assert "print failures" in deck
 
 
-def test_band_run_deck_predicts_its_first_code_from_a_warm_up_code():
-    levels = characterise.gain_levels(VDD)
-    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, levels, 8, 16).splitlines()
-    assert deck.index("let code = 7") < deck.index("let code = 8")
+def test_band_run_deck_saves_after_each_reset():
+    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, characterise.window_levels(VDD), 16, 24)
+    for code in range(15, 24):
+        block = code_block(deck, code)
+        saved = [line for line in block if line.startswith("save ")]
+        assert len(saved) == 1
+        assert block.index("reset") < block.index(saved[0]) < block.index("tran $&max_step $&stop_time")
+        assert characterise.PASS_CURRENT in saved[0] and f"v(xregulator.tap{code})" in saved[0]
+        assert "v(N0)" in saved[0] and "v(N4)" in saved[0]
+
+
+def test_warm_up_code_is_read_at_the_middle_level_only():
+    levels = characterise.window_levels(VDD)
+    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, levels, 8, 16)
+    block = code_block(deck, 7)
+    measured = [line for line in block if line.startswith("meas tran t_first")]
+    assert measured == ["meas tran t_first when ring_phase=0 cross=1 from=$&window_start3 to=$&window_end3"]
+    assert f"meas tran t_last when ring_phase=0 cross={2 * characterise.WARM_UP_PERIODS + 1} " in "\n".join(block)
+    assert "alter @vforce[pwl] = [ 0 0.6000 ]" in block
+    assert "let code = 6" not in deck
+    assert "print f7_3 vreg7_3 pass7_3 gate7_3 feedback7_3 tap7" in block
+
+
+def test_band_run_deck_predicts_each_code_from_the_codes_before_it():
+    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, characterise.window_levels(VDD), 8, 16)
     slowest = characterise.FIRST_SLOWEST_HZ * characterise.SLOWEST_GROWTH ** 7
     fastest = characterise.FIRST_FASTEST_HZ * characterise.FASTEST_GROWTH ** 7
-    assert f"let expect0 = {slowest:g}" in deck
-    assert f"let max_step = 1/({fastest:g}*{characterise.STEPS_PER_CYCLE})" in deck
-    assert f"let expect2 = f7_2*{characterise.FIRST_RATIO}" in deck
-    assert "let expect2 = f8_2*f8_2/f7_2" in deck
-    assert "let code = 6" not in deck
+    assert f"let expect0 = {slowest:g}" in code_block(deck, 7)
+    assert f"let max_step = 1/({fastest:g}*{characterise.STEPS_PER_CYCLE})" in code_block(deck, 7)
+    ratio = f"{characterise.FIRST_RATIO}*{characterise.LOWEST_LEVEL_RATIO}"
+    assert f"let expect0 = f7_3*{ratio}" in code_block(deck, 8)
+    assert f"let expect6 = f7_3*{ratio}" in code_block(deck, 8)
+    assert (f"let max_step = 1/(f7_3*{characterise.FASTEST_GROWTH}*{characterise.HIGHEST_LEVEL_RATIO}"
+            f"*{characterise.STEPS_PER_CYCLE})") in code_block(deck, 8)
+    assert f"let expect2 = f8_2*{characterise.FIRST_RATIO}" in code_block(deck, 9)
+    assert "let expect2 = f9_2*f9_2/f8_2" in code_block(deck, 10)
+    assert f"let max_step = 1/(expect6*{characterise.STEPS_PER_CYCLE})" in code_block(deck, 10)
 
 
-def test_first_band_run_starts_from_code_0_as_the_single_table_did():
-    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, characterise.gain_levels(VDD), 0, 8)
+def test_first_band_run_starts_from_code_0_on_the_bounds():
+    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, characterise.window_levels(VDD), 0, 8)
+    assert "let expect0 = 1e+08" in code_block(deck, 0)
+    assert f"let max_step = 1/(3e+08*{characterise.STEPS_PER_CYCLE})" in code_block(deck, 0)
+    assert "let expect1 = f0_1*1.04" in code_block(deck, 1)
+    assert "let expect1 = f1_1*f1_1/f0_1" in code_block(deck, 2)
+    assert len([line for line in code_block(deck, 0) if line.startswith("meas tran t_first")]) == 7
+
+
+def test_band_run_windows_hold_whole_periods_and_end_at_the_next_step():
+    levels = characterise.window_levels(VDD)
+    block = code_block(characterise.band_run_deck("header.spice", "cells.spice", VDD, levels, 0, 8), 2)
+    window = (characterise.PERIODS + 0.5) * characterise.WINDOW_MARGIN
+    end = (characterise.END_PERIODS + 0.5) * characterise.WINDOW_MARGIN
+    assert f"let window_start0 = {characterise.START_CYCLES}/expect0" in block
+    assert f"let window_end0 = window_start0 + {end:g}/expect0" in block
+    assert f"let window_end3 = window_start3 + {window:g}/expect3" in block
+    assert f"let window_end6 = window_start6 + {end:g}/expect6" in block
+    for k in range(1, len(levels)):
+        assert f"let edge{k} = window_end{k - 1}" in block
+        assert f"let window_start{k} = edge{k} + {characterise.LEVEL_SETTLE_CYCLES}/expect{k}" in block
+    assert f"let stop_time = window_end{len(levels) - 1}" in block
+    assert ("alter @vforce[pwl] = [ 0 0.9000 $&edge1 0.9000 $&edge1b 0.7500 $&edge2 0.7500 $&edge2b 0.6750 "
+            "$&edge3 0.6750 $&edge3b 0.6000 $&edge4 0.6000 $&edge4b 0.5250 $&edge5 0.5250 $&edge5b 0.4500 "
+            "$&edge6 0.4500 $&edge6b 0.3000 ]") in block
+    for k in range(len(levels)):
+        periods = characterise.END_PERIODS if k in (0, len(levels) - 1) else characterise.PERIODS
+        assert (f"meas tran t_last when ring_phase=0 cross={2 * periods + 1} from=$&window_start{k} "
+                f"to=$&window_end{k}" in block)
+        assert f"    let f2_{k} = {periods}/(t_last - t_first)" in block
+
+
+def test_levels_from_preset_to_preset_are_read_over_several_periods():
+    assert characterise.level_periods(characterise.window_levels(VDD), VDD) == [1, 2, 2, 2, 2, 2, 1]
+    assert characterise.level_periods(characterise.window_levels(1.14), 1.14) == [1, 2, 2, 2, 2, 2, 1]
+    assert characterise.level_periods([0.75, 0.6, 0.45], VDD) == [2, 2, 2]
+
+
+def test_regulator_deck_loads_each_code_with_its_read_current():
+    reading = {code: (0.5 + 0.01 * code, 1e-3 + 1e-5 * code) for code in range(8, 16)}
+    deck = characterise.regulator_deck("header.spice", "cells.spice", VDD, reading, 8, 16, exponent=3.0)
     lines = deck.splitlines()
-    assert lines.index("let code = 0") < lines.index("let code = 1")
-    assert "let expect0 = 1e+08" in lines
-    assert f"let max_step = 1/(3e+08*{characterise.STEPS_PER_CYCLE})" in lines
-    assert "let expect1 = f0_1*1.04" in lines
-    assert "let expect1 = f1_1*f1_1/f0_1" in lines
+    assert "Iload VREG 0 dc 0" in lines
+    assert ".options klu" not in lines
+    assert "xregulator VDD VSS EN_REG B0 B1 B2 B3 B4 IREF_STRING VREG regulator" in lines
+    assert "xring" not in deck
+    for code in range(8, 16):
+        assert f"print settled_vreg{code} settled_gate{code} settled_feedback{code} settled_load{code}" in lines
+    start = lines.index("* band code 11")
+    block = lines[start:lines.index("* band code 12")]
+    assert block[1:6] == ["alter vb0 dc = 1.2", "alter vb1 dc = 1.2", "alter vb2 dc = 0", "alter vb3 dc = 1.2",
+                          "alter vb4 dc = 0"]
+    assert f"alter iload dc = {0.8 * 1.11e-3:.6e}" in block
+    assert ("let load = (1.110000e-03 - other*0.610000/v(VREG))*(v(VREG)/0.610000)^3.0" in block)
+    assert block.count("op") == 2
 
 
-def test_band_run_deck_of_the_gain_levels():
-    levels = characterise.gain_levels(VDD)
-    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, levels, 24, 32)
-    assert "print f31_2" in deck and "f31_3" not in deck
-    assert "alter @vforce[pwl] = [ 0 0.7500 $&edge1 0.7500 $&edge1b 0.6000 $&edge2 0.6000 $&edge2b 0.4500 ]" in deck
-
-
-def test_band_run_periods_end_with_their_level():
-    deck = characterise.band_run_deck("header.spice", "cells.spice", VDD, characterise.gain_levels(VDD), 0, 8)
-    lines = [line for line in deck.splitlines() if line.startswith("meas tran period trig")]
-    assert len(lines) == 8 * 3
-    for k, end in enumerate(("edge1", "edge2", "stop_time")):
-        assert f"from=$&start{k} to=$&{end} targ" in lines[k]
-        assert lines[k].endswith(f"from=$&start{k} to=$&{end}")
-
-
-def test_charge_deck_steps_the_middle_level_of_its_code():
-    deck = characterise.charge_deck("header.spice", "cells.spice", VDD, characterise.window_levels(VDD), 20, 600e6)
+def test_charge_deck_starts_its_code_on_the_settled_regulator():
+    state = {"VREG": 0.7784, "gate": 0.7067, "feedback_half": 0.3896}
+    deck = characterise.charge_deck("header.spice", "cells.spice", VDD, characterise.window_levels(VDD), 20, 600e6,
+                                    state)
     lines = deck.splitlines()
-    assert "let code = 20" in lines
+    assert ".ic v(VREG)=0.778400 v(xregulator.gate)=0.706700 v(xregulator.feedback_half)=0.389600" in lines
+    assert f".param bit0=0 bit1=0 bit2=1 bit3=0 bit4=1 vclamp={decks.expected_vreg(20):.4f}" in lines
     assert "let period = 1.666666667e-09" in lines
     assert "alter @vforce[pwl] = [ 0 0.6000 $&edge 0.6000 $&edgeb 0.6500 ]" in lines
     assert lines.count("tran $&max_step $&stop_time") == 1
-    assert "print c_vctrl" in lines
+    assert lines.index("destroy all") < lines.index("print c_vctrl")
 
 
-def synthetic_frequency(code, k):
-    return 1e8 * 1.06 ** code * (1 + 0.1 * k)
+# Joining the runs
+
+def power_frequency(code, k, vreg):
+    """A ring whose frequency at level k follows VREG with a sensitivity that falls as VREG rises."""
+    x = np.log(vreg)
+    return 1e9 * (1 + 0.05 * k) * np.exp(2.2 * x - 0.4 * x * x)
 
 
-def run_figures(first, stop, count=5, failures=0):
+def settled_vreg(code):
+    return 0.508 * 1.0218 ** code
+
+
+def read_vreg(code, k):
+    return settled_vreg(code) + 0.004 + 0.0002 * k
+
+
+def run_figures(first, stop, count=7, failures=0):
     found = {"failures": float(failures)}
     for code in range(first, stop):
-        found.update({f"f{code}_{k}": synthetic_frequency(code, k) for k in range(count)})
-        found[f"vreg{code}"] = 0.5 + 0.01 * code
+        for k in range(count):
+            vreg = read_vreg(code, k)
+            found.update({f"f{code}_{k}": power_frequency(code, k, vreg), f"vreg{code}_{k}": vreg,
+                          f"pass{code}_{k}": 1e-3 + 1e-5 * code, f"gate{code}_{k}": 0.7,
+                          f"feedback{code}_{k}": vreg / 2})
         found[f"tap{code}"] = 0.25 + 0.005 * code
+    return found
+
+
+def regulator_figures(first, stop):
+    found = {}
+    for code in range(first, stop):
+        found.update({f"settled_vreg{code}": settled_vreg(code), f"settled_gate{code}": 0.71,
+                      f"settled_feedback{code}": settled_vreg(code) / 2, f"settled_load{code}": 8e-4})
     return found
 
 
 def test_join_runs_puts_the_codes_back_in_order():
     spans = characterise.table_runs()
     found = [run_figures(first, stop) for first, stop in spans]
-    frequencies, vregs, taps = characterise.join_runs(list(reversed(found))[::-1], spans, 5)
-    assert len(frequencies) == len(vregs) == len(taps) == characterise.CODES
-    assert frequencies[9][3] == pytest.approx(1e8 * 1.06 ** 9 * 1.3)
-    assert frequencies[31][0] == pytest.approx(1e8 * 1.06 ** 31)
-    assert vregs[17] == pytest.approx(0.67)
+    readings, taps = characterise.join_runs(found, spans, 7)
+    assert len(readings) == len(taps) == characterise.CODES
+    assert readings[9]["f"][3] == pytest.approx(power_frequency(9, 3, read_vreg(9, 3)))
+    assert readings[31]["vreg"][0] == pytest.approx(read_vreg(31, 0))
+    assert readings[17]["pass"][6] == pytest.approx(1.17e-3)
     assert taps[24] == pytest.approx(0.37)
 
 
 def test_failed_level_in_one_run_fails_the_table():
     spans = characterise.table_runs()
     found = [run_figures(first, stop, failures=2 if first == 16 else 0) for first, stop in spans]
+    del found[2]["f19_4"]
     with pytest.raises(CharacterisationError, match="2 band table frequencies were not measured"):
-        characterise.join_runs(found, spans, 5)
+        characterise.join_runs(found, spans, 7)
 
 
-def test_missing_figure_of_one_run_fails_the_table():
+@pytest.mark.parametrize("name", ["f19_4", "gate19_4", "tap19", "failures"])
+def test_missing_figure_of_one_run_fails_the_table(name):
     spans = characterise.table_runs()
     found = [run_figures(first, stop) for first, stop in spans]
-    del found[2]["f19_4"]
-    with pytest.raises(spice.SimulationError, match="f19_4"):
-        characterise.join_runs(found, spans, 5)
+    del found[2][name]
+    with pytest.raises(spice.SimulationError, match=name):
+        characterise.join_runs(found, spans, 7)
 
 
 @pytest.mark.parametrize("spans", [[(0, 8), (8, 16), (16, 24)], [(0, 8), (8, 16), (15, 24), (24, 32)]])
 def test_runs_that_miss_or_repeat_a_code_fail(spans):
     found = [run_figures(first, stop) for first, stop in spans]
     with pytest.raises(CharacterisationError, match="every code exactly once"):
-        characterise.join_runs(found, spans, 5)
+        characterise.join_runs(found, spans, 7)
 
 
 def test_join_needs_one_output_for_each_run():
     spans = characterise.table_runs()
     with pytest.raises(CharacterisationError, match="3 band table runs printed, 4 expected"):
-        characterise.join_runs([run_figures(first, stop) for first, stop in spans[:3]], spans, 5)
+        characterise.join_runs([run_figures(first, stop) for first, stop in spans[:3]], spans, 7)
+
+
+def test_join_regulator_puts_the_codes_back_in_order():
+    spans = characterise.table_runs()
+    states = characterise.join_regulator([regulator_figures(first, stop) for first, stop in reversed(spans)],
+                                         list(reversed(spans)))
+    assert [state["VREG"] for state in states] == pytest.approx([settled_vreg(code) for code in range(32)])
+    assert states[5] == pytest.approx({"VREG": settled_vreg(5), "gate": 0.71, "feedback_half": settled_vreg(5) / 2,
+                                       "load": 8e-4})
+
+
+@pytest.mark.parametrize("name, value", [("settled_vreg12", -0.1), ("settled_load12", 0.0), ("settled_vreg12", None)])
+def test_join_regulator_rejects_a_bad_state(name, value):
+    spans = characterise.table_runs()
+    found = [regulator_figures(first, stop) for first, stop in spans]
+    if value is None:
+        del found[1][name]
+    else:
+        found[1][name] = value
+    with pytest.raises(spice.SimulationError, match="settled_vreg12|code 12"):
+        characterise.join_regulator(found, spans)
 
 
 def test_nearest_code_takes_the_lower_of_a_tie():
     assert characterise.nearest_code([100, 200, 300, 400], 260) == 2
     assert characterise.nearest_code([100, 200, 300, 400], 250) == 1
+
+
+# Moving the readings to the settled regulator
+
+def test_sensitivity_of_a_power_law_is_its_exponent():
+    vregs = [[settled_vreg(code)] * 2 for code in range(8)]
+    frequencies = [[1e9 * v ** 2.6 for v in row] for row in vregs]
+    assert characterise.vreg_sensitivity(frequencies, vregs) == pytest.approx(np.full((8, 2), 2.6))
+
+
+def test_sensitivity_uses_the_neighbours_on_both_sides():
+    vregs = [[settled_vreg(code)] for code in range(5)]
+    frequencies = [[power_frequency(0, 0, row[0])] for row in vregs]
+    logs = np.log([row[0] for row in vregs]), np.log([row[0] for row in frequencies])
+    sensitivity = characterise.vreg_sensitivity(frequencies, vregs)
+    assert sensitivity[2, 0] == pytest.approx((logs[1][3] - logs[1][1]) / (logs[0][3] - logs[0][1]))
+    assert sensitivity[0, 0] == pytest.approx((logs[1][1] - logs[1][0]) / (logs[0][1] - logs[0][0]))
+    assert sensitivity[4, 0] == pytest.approx((logs[1][4] - logs[1][3]) / (logs[0][4] - logs[0][3]))
+
+
+@pytest.mark.parametrize("damage", ["falling vreg", "flat ring", "steep ring", "one code", "ragged"])
+def test_sensitivity_rejects_a_garbled_table(damage):
+    vregs = [[settled_vreg(code)] * 2 for code in range(6)]
+    frequencies = [[1e9 * v ** 2.6 for v in row] for row in vregs]
+    if damage == "falling vreg":
+        vregs = vregs[::-1]
+    elif damage == "flat ring":
+        frequencies = [[1e9, 1e9] for _ in vregs]
+    elif damage == "steep ring":
+        frequencies = [[1e9 * v ** 9 for v in row] for row in vregs]
+    elif damage == "one code":
+        vregs, frequencies = vregs[:1], frequencies[:1]
+    else:
+        frequencies[3] = frequencies[3][:1]
+    with pytest.raises((CharacterisationError, ValueError)):
+        characterise.vreg_sensitivity(frequencies, vregs)
+
+
+def test_settled_frequencies_follow_the_ring_to_the_settled_vreg():
+    codes = range(32)
+    vregs = [[read_vreg(code, k) for k in range(7)] for code in codes]
+    frequencies = [[power_frequency(code, k, read_vreg(code, k)) for k in range(7)] for code in codes]
+    settled = characterise.settled_frequencies(frequencies, vregs, [settled_vreg(code) for code in codes])
+    for code in (0, 13, 31):
+        exact = [power_frequency(code, k, settled_vreg(code)) for k in range(7)]
+        print(f"code {code}: read {frequencies[code][3] / 1e6:.2f} MHz, settled {settled[code][3] / 1e6:.2f} MHz")
+        assert settled[code] == pytest.approx(exact, rel=2e-4)
+        assert settled[code][3] < frequencies[code][3]
 
 
 def fake_table_runs(decks, broken=None, capacitance=122e-15):
@@ -332,6 +501,8 @@ def fake_table_runs(decks, broken=None, capacitance=122e-15):
         if name == "band_charge":
             return {"c_vctrl": capacitance}, ""
         first, stop = characterise.table_runs()[int(name.rsplit("_", 1)[1])]
+        if name.startswith("band_regulator"):
+            return regulator_figures(first, stop), ""
         return run_figures(first, stop), ""
     return run
 
@@ -340,15 +511,27 @@ def test_band_table_joins_the_runs_and_steps_the_nearest_code(tmp_path, monkeypa
     decks = {}
     monkeypatch.setattr(spice, "run", fake_table_runs(decks))
     table = characterise.band_table("header.spice", "cells.spice", VDD, tmp_path, charge_target=600e6)
-    assert sorted(decks) == ["band_charge", "band_table_0", "band_table_1", "band_table_2", "band_table_3"]
-    assert [point[1] for point in table["curves"][5]] == pytest.approx([synthetic_frequency(5, k) for k in range(5)])
+    assert sorted(decks) == ["band_charge"] + [f"band_{kind}_{k}" for kind in ("regulator", "table") for k in range(4)]
     assert table["levels"] == characterise.window_levels(VDD)
+    assert [point[1] for point in table["curves"][5]] == pytest.approx(
+        [power_frequency(5, k, settled_vreg(5)) for k in range(7)], rel=2e-4)
+    assert [point[1] for point in table["raw"][5]] == pytest.approx(
+        [power_frequency(5, k, read_vreg(5, k)) for k in range(7)])
+    assert table["vreg"] == pytest.approx([settled_vreg(code) for code in range(32)])
+    assert table["readings"][5]["vreg"][3] == pytest.approx(read_vreg(5, 3))
 
-    # 600 MHz lies between code 27 (578 MHz) and code 28 (613 MHz) at the middle level
-    assert table["charge_code"] == 28
+    # The regulator run of codes 8 to 15 takes the current and VREG read at the middle level
+    assert f"let load = ({1.11e-3:.6e} - other*{read_vreg(11, 3):.6f}/v(VREG))" in decks["band_regulator_1"]
+
+    # The settled middle level passes 600 MHz between codes 18 and 19, code 18 the nearer
+    middle = [points[3][1] for points in table["curves"]]
+    print(f"codes 18 and 19 at the middle level: {middle[18] / 1e6:.1f} and {middle[19] / 1e6:.1f} MHz")
+    assert middle[18] < 600e6 < middle[19] and 600e6 - middle[18] < middle[19] - 600e6
+    code = 18
+    assert table["charge_code"] == code
     assert table["c_vctrl"] == pytest.approx(122e-15)
-    assert "let code = 28" in decks["band_charge"].splitlines()
-    assert f"let period = {1 / synthetic_frequency(28, 2):.9e}" in decks["band_charge"].splitlines()
+    assert f"let period = {1 / middle[code]:.9e}" in decks["band_charge"].splitlines()
+    assert f".ic v(VREG)={settled_vreg(code):.6f}" in decks["band_charge"]
 
 
 def test_band_table_without_a_target_runs_no_charge_step(tmp_path, monkeypatch):
@@ -358,7 +541,7 @@ def test_band_table_without_a_target_runs_no_charge_step(tmp_path, monkeypatch):
     assert "band_charge" not in decks and "c_vctrl" not in table
 
 
-@pytest.mark.parametrize("broken", ["band_table_2", "band_charge"])
+@pytest.mark.parametrize("broken", ["band_table_2", "band_regulator_3", "band_charge"])
 def test_failed_run_fails_the_band_table(tmp_path, monkeypatch, broken):
     monkeypatch.setattr(spice, "run", fake_table_runs({}, broken=broken))
     with pytest.raises(spice.SimulationError, match=f"ngspice {broken} failed"):
@@ -384,7 +567,7 @@ def test_garbled_run_output_fails_the_band_table(tmp_path, monkeypatch):
     (tmp_path / spice.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").write_text("* cells\n")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setattr(spice, "_simulate", simulate)
-    with pytest.raises(spice.SimulationError, match="no value printed for failures"):
+    with pytest.raises(spice.SimulationError, match="no value printed for"):
         characterise.band_table("header.spice", "cells.spice", VDD, tmp_path / "run")
 
 
@@ -394,35 +577,16 @@ def test_band_table_refuses_bad_levels(tmp_path, levels):
         characterise.band_table("header.spice", "cells.spice", VDD, tmp_path, levels=levels)
 
 
-def regulator_record(finals, starts, tau=300e-9, stop=605e-9):
-    t = np.linspace(0, stop, 20000)
-    return t, [final + (start - final) * np.exp(-t / tau) for final, start in zip(finals, starts)]
-
-
-@pytest.mark.parametrize("finals, starts", [((0.8128, 0.31, 0.40), (0.8152, 0.30, 0.41)),
-                                            ((0.8152, 0.30, 0.41), (0.8128, 0.31, 0.40))])
-def test_settled_state_extrapolates_each_node(finals, starts):
-    t, columns = regulator_record(finals, starts)
-    state, first = characterise.settled_state(t, columns)
-    for name, final, start in zip(characterise.REGULATOR_NODES, finals, starts):
-        print(f"{name}: first {first[name]:.5f} V, limit {state[name]:.5f} V, true {final:.5f} V")
-        assert state[name] == pytest.approx(final, abs=2e-6)
-        mark = characterise.SETTLE_MARKS[0]
-        assert abs(first[name] - final) > 0.3 * abs(start - final) * np.exp(-mark / 300e-9)
-        assert np.sign(first[name] - final) == np.sign(start - final)
-
-
-def test_settled_state_rejects_a_growing_node():
-    t, columns = regulator_record((0.8128, 0.31, 0.40), (0.8152, 0.30, 0.41))
-    columns[1] = 0.30 + 0.01 * np.exp(t / 300e-9)
-    with pytest.raises(CharacterisationError, match="gate of the regulator does not settle"):
-        characterise.settled_state(t, columns)
-
-
-def test_settled_state_needs_the_whole_record():
-    t, columns = regulator_record((0.8128, 0.31, 0.40), (0.8152, 0.30, 0.41), stop=500e-9)
-    with pytest.raises(Exception, match="outside the data"):
-        characterise.settled_state(t, columns)
+def test_table_at_cuts_curves_and_readings_alike():
+    table = {"levels": [0.9, 0.6, 0.3], "curves": [[(0.9, 1.0), (0.6, 2.0), (0.3, 3.0)]],
+             "raw": [[(0.9, 1.1), (0.6, 2.1), (0.3, 3.1)]], "readings": [{"vreg": [0.79, 0.78, 0.77]}],
+             "vreg": [0.5]}
+    cut = characterise.table_at(table, [0.3, 0.9])
+    assert cut["levels"] == [0.3, 0.9]
+    assert cut["curves"] == [[(0.3, 3.0), (0.9, 1.0)]] and cut["raw"] == [[(0.3, 3.1), (0.9, 1.1)]]
+    assert cut["readings"] == [{"vreg": [0.77, 0.79]}] and cut["vreg"] == [0.5]
+    with pytest.raises(CharacterisationError, match="no level 0.4500"):
+        characterise.table_at(table, [0.45])
 
 
 def test_charge_node_is_the_zero_capacitor():
@@ -434,96 +598,6 @@ def test_charge_node_needs_one_inner_capacitor():
     netlist = ".subckt loop_filter VIN VCTRL VSS\nXR1 VIN VCTRL VSS rppd w=1u l=1u\n.ends\n"
     with pytest.raises(CharacterisationError, match="0 inner"):
         characterise.charge_node(netlist)
-
-
-# Regulator settling
-
-@pytest.mark.parametrize("final, start, tau", [(600e6, 610e6, 300e-9), (0.8128, 0.8137, 250e-9), (590e6, 580e6, 350e-9)])
-def test_settled_value_of_an_exponential(final, start, tau):
-    samples = [final + (start - final) * np.exp(-mark / tau) for mark in characterise.SETTLE_MARKS]
-    assert characterise.settled_value(*samples) == pytest.approx(final, rel=1e-9)
-
-
-def test_settled_value_of_a_flat_record():
-    assert characterise.settled_value(600e6, 600.01e6, 600.0e6) == 600.0e6
-
-
-@pytest.mark.parametrize("samples", [(600e6, 601e6, 600e6), (600e6, 601e6, 602e6), (600e6, 601e6, 603e6)])
-def test_settled_value_rejects_other_shapes(samples):
-    with pytest.raises(CharacterisationError, match="not one settling"):
-        characterise.settled_value(*samples)
-
-
-def drifting_clock(settled, excess, tau=300e-9, stop=605e-9, points=400000):
-    """A sine whose frequency decays from settled*(1 + excess) to settled, and its VREG."""
-    t = np.linspace(0, stop, points)
-    frequency = settled * (1 + excess * np.exp(-t / tau))
-    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
-    clock = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
-    vreg = 0.8128 + 0.0009 * np.exp(-t / tau)
-    return t, clock, vreg
-
-
-@pytest.mark.parametrize("excess", [0.0167, 0.0043, -0.01])
-def test_settling_ratio_of_a_drifting_clock(excess):
-    t, clock, vreg = drifting_clock(600e6, excess)
-    ratio, settled_vreg, early_vreg = characterise.settling_ratio(t, clock, vreg, VDD, 600e6)
-    start = characterise.FIRST_SETTLE_CYCLES / 600e6
-    early = 1 + excess * np.exp(-(start + characterise.EARLY_WINDOW / 2) / 300e-9)
-    print(f"excess {100 * excess:+.2f}%: ratio {ratio:.5f}, expected {1 / early:.5f}")
-    assert ratio == pytest.approx(1 / early, abs=5e-5)
-    assert settled_vreg == pytest.approx(0.8128, abs=2e-5)
-    assert early_vreg > settled_vreg
-
-
-def jittered_clock(settled, excess, seed, jitter=1e-12, tau=250e-9, stop=605e-9):
-    """A clock that settles with VREG, each period moved by seeded random jitter, so its edges wander."""
-    rng = np.random.default_rng(seed)
-    edges = [0.0]
-    while edges[-1] < stop + 2e-9:
-        frequency = settled * (1 + excess * np.exp(-edges[-1] / tau))
-        edges.append(edges[-1] + 1 / frequency + rng.normal(0, jitter))
-    t = np.arange(0, stop, 5e-12)
-    phase = np.interp(t, edges, np.arange(len(edges)))
-    clock = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
-    vreg = 0.8055 + 0.0009 * np.exp(-t / tau)
-    return t, clock, vreg
-
-
-@pytest.mark.parametrize("seed", [1, 2, 3, 4])
-def test_settled_frequency_rides_out_the_wander(seed):
-    t, clock, vreg = jittered_clock(598.6e6, 0.0015, seed)
-    found = characterise.settled_frequency(t, clock, vreg, VDD / 2, 0.8055)
-    print(f"seed {seed}: settled {found / 1e6:.4f} MHz against 598.6000 MHz")
-    assert found == pytest.approx(598.6e6, abs=0.08e6)
-
-
-@pytest.mark.parametrize("excess", [0.0015, -0.0015])
-def test_settled_frequency_follows_vreg_either_way(excess):
-    t, clock, vreg = jittered_clock(598.6e6, excess, 5, jitter=0.0)
-    if excess < 0:
-        vreg = 0.8055 - 0.0009 * np.exp(-t / 250e-9)
-    found = characterise.settled_frequency(t, clock, vreg, VDD / 2, 0.8055)
-    assert found == pytest.approx(598.6e6, abs=0.01e6)
-    assert abs(found - characterise._window_frequency(t, clock, VDD / 2, 550e-9, 600e-9)) > 0.02e6
-
-
-def test_settled_frequency_of_a_steady_regulator():
-    t, clock, _ = jittered_clock(598.6e6, 0.0, 6, jitter=0.0)
-    found = characterise.settled_frequency(t, clock, np.full_like(t, 0.8055), VDD / 2, 0.8055)
-    assert found == pytest.approx(598.6e6, rel=1e-6)
-
-
-def test_settled_frequency_needs_edges():
-    t = np.linspace(0, 605e-9, 2000)
-    with pytest.raises(CharacterisationError, match="too few PH0 edges"):
-        characterise.settled_frequency(t, np.zeros_like(t), np.full_like(t, 0.8), VDD / 2, 0.8)
-
-
-def test_settling_ratio_needs_edges():
-    t = np.linspace(0, 300e-9, 1000)
-    with pytest.raises(CharacterisationError, match="too few PH0 edges"):
-        characterise.settling_ratio(t, np.zeros_like(t), np.full_like(t, 0.8), VDD, 600e6)
 
 
 # Lock window ladder

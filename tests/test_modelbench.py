@@ -207,10 +207,14 @@ class MeasureBench:
 
 
 def stand_in_table():
-    levels = [1.2 - 0.3, 0.75, 0.6, 0.45, 0.3]
-    curves = [[(level, 300e6 * 1.06 ** code * (1 + 0.1 * k)) for k, level in enumerate(levels)] for code in range(32)]
-    return {"levels": levels, "curves": curves, "vreg": [0.5 + 0.01 * code for code in range(32)],
-            "tap": [0.25] * 32, "charge_code": 12, "c_vctrl": 122e-15}
+    levels = [1.2 - 0.3, 0.75, 0.675, 0.6, 0.525, 0.45, 0.3]
+    raw = [[(level, 300e6 * 1.06 ** code * (1 + 0.1 * k)) for k, level in enumerate(levels)] for code in range(32)]
+    curves = [[(level, 0.985 * f) for level, f in points] for points in raw]
+    states = [{"VREG": 0.79, "gate": 0.71, "feedback_half": 0.395, "load": 1e-3} for _ in range(32)]
+    readings = [{"f": [f for _, f in points], "vreg": [0.795] * 7, "pass": [1.3e-3] * 7, "gate": [0.705] * 7,
+                 "feedback": [0.3975] * 7} for points in raw]
+    return {"levels": levels, "curves": curves, "raw": raw, "vreg": [0.5 + 0.01 * code for code in range(32)],
+            "tap": [0.25] * 32, "states": states, "readings": readings, "charge_code": 12, "c_vctrl": 122e-15}
 
 
 def stand_in_blocks(monkeypatch, together=4, failures=()):
@@ -224,9 +228,8 @@ def stand_in_blocks(monkeypatch, together=4, failures=()):
         "preset": ([0.45, 0.6, 0.75], 3.7e-7),
         "vreg_settling": 5.7e-7,
         "lock_window": (1e-9, 1e-9),
-        "regulator_settling": (0.985, 0.79, 0.795, {"code": 12}),
     }
-    longest = ("pfd_reset", "vreg_settling", "lock_window", "regulator_settling")
+    longest = ("pfd_reset", "vreg_settling", "lock_window", "preset")
 
     def stand_in(name):
         def measure(*arguments):
@@ -249,20 +252,87 @@ def test_block_runs_go_side_by_side_and_report_in_order(monkeypatch, tmp_path, c
     parameters, _, settle = modelbench.measure_parameters(MeasureBench(tmp_path))
     out = capsys.readouterr().out
     names = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
+    smoothness = [f"table_smoothness_{level}mv_pct" for level in (450, 525, 600, 675, 750)]
     assert names == ["c_vctrl_ff", "c_vctrl_code", "leak_na", "filter_r1_kohm", "filter_c1_pf", "filter_c2_pf",
                      "filter_r3_kohm", "filter_c3_pf", "filter_fit_error_pct", "pfd_reset_ps", "preset_low_v",
                      "preset_mid_v", "preset_high_v", "preset_tau_ns", "vreg_tau_ns", "window_late_ps",
-                     "window_early_ps", "window_ps", "settle_correction_pct", "settle_vreg_shift_mv"]
+                     "window_early_ps", "window_ps", "settle_correction_pct", "settle_vreg_shift_mv",
+                     *smoothness, "table_smoothness_pct"]
     assert "window_ps = 1570" in out
+    assert "settle_correction_pct = -1.5" in out and "settle_vreg_shift_mv = -5" in out
+    worst = [line for line in out.splitlines() if line.startswith("table_smoothness_pct = ")]
+    assert len(worst) == 1 and float(worst[0].split(" = ")[1]) < 1e-9
     assert parameters["window_s"] == pytest.approx(1.57e-9)
-    assert parameters["bands"][12]["freq"][0] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.3)
-    assert settle == {"code": 12}
+
+    # Each band as the table settled it, from preset to preset, levels upwards
+    assert parameters["vctrl_levels"] == pytest.approx([0.45, 0.525, 0.6, 0.675, 0.75])
+    assert parameters["bands"][12]["freq"][0] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.5)
+    assert parameters["bands"][12]["freq"][-1] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.1)
+    assert settle == {"code": 12, "level": 0.6, "state": {"VREG": 0.79, "gate": 0.71, "feedback_half": 0.395},
+                      "first": {"VREG": 0.795, "gate": 0.705, "feedback_half": 0.3975}}
 
 
 def test_first_failing_block_in_order_is_raised(monkeypatch, tmp_path, capsys):
-    stand_in_blocks(monkeypatch, failures=("pfd_reset", "regulator_settling"))
+    stand_in_blocks(monkeypatch, failures=("pfd_reset", "lock_window"))
     with pytest.raises(CharacterisationError, match="pfd_reset failed"):
         modelbench.measure_parameters(MeasureBench(tmp_path))
     out = capsys.readouterr().out
     assert "filter_fit_error_pct = 0.9" in out
     assert "pfd_reset_ps" not in out and "preset_tau_ns" not in out
+
+
+# Table smoothness
+
+def geometric_curves(codes=32, levels=(0.3, 0.6, 0.9)):
+    return [[(level, 200e6 * 1.05 ** code * (1.2 - 0.3 * level)) for level in levels] for code in range(codes)]
+
+
+def test_smoothness_of_a_geometric_table_is_zero():
+    assert modelbench.smoothness(geometric_curves()) == pytest.approx([0, 0, 0], abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [2, 15, 29])
+def test_smoothness_of_one_bumped_code(code):
+    curves = geometric_curves()
+    curves[code][1] = (0.6, curves[code][1][1] * 1.01)
+    values = modelbench.smoothness(curves)
+    expected = 100 * np.log(1.01) * np.sqrt(6 / 30)
+    print(f"code {code} 1% high: {values[1]:.4f}% at the bumped level, {expected:.4f}% expected")
+    assert values[1] == pytest.approx(expected, rel=1e-6)
+    assert values[1] == pytest.approx(0.445, abs=0.001)
+    assert values[0] == pytest.approx(0, abs=1e-9) and values[2] == pytest.approx(0, abs=1e-9)
+
+
+def test_smoothness_of_an_end_code_counts_once():
+    curves = geometric_curves()
+    curves[0][0] = (0.3, curves[0][0][1] * 1.01)
+    assert modelbench.smoothness(curves)[0] == pytest.approx(100 * np.log(1.01) / np.sqrt(30), rel=1e-6)
+
+
+def test_worst_smoothness_is_reported_whichever_level_holds_it(capsys):
+    for bumped in (0, 2):
+        curves = geometric_curves()
+        curves[10][bumped] = (curves[10][bumped][0], curves[10][bumped][1] * 1.02)
+        curves[20][2 - bumped] = (curves[20][2 - bumped][0], curves[20][2 - bumped][1] * 1.01)
+        modelbench.report_smoothness({"levels": [0.3, 0.6, 0.9], "curves": curves})
+        out = capsys.readouterr().out
+        assert f"table_smoothness_pct = {100 * np.log(1.02) * np.sqrt(6 / 30):.6g}" in out
+        middle = [line for line in out.splitlines() if line.startswith("table_smoothness_600mv_pct = ")]
+        assert len(middle) == 1 and float(middle[0].split(" = ")[1]) < 1e-9
+
+
+@pytest.mark.parametrize("damage", ["zero", "negative", "nan", "ragged", "two codes"])
+def test_smoothness_rejects_a_garbled_table(damage):
+    curves = geometric_curves()
+    if damage == "zero":
+        curves[4][1] = (0.6, 0.0)
+    elif damage == "negative":
+        curves[4][1] = (0.6, -1e8)
+    elif damage == "nan":
+        curves[4][1] = (0.6, float("nan"))
+    elif damage == "ragged":
+        curves[4] = curves[4][:2]
+    else:
+        curves = curves[:2]
+    with pytest.raises(CharacterisationError):
+        modelbench.smoothness(curves)
