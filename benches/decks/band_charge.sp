@@ -15,7 +15,7 @@ alter @vforce[pwl] = [ 0 {{level}} $&edge {{level}} $&edgeb {{stepped}} ]
 tran $&max_step $&stop_time
 let ring_phase = v(N0) - v(N4)
 
-* charge over whole periods either side of the step
+* integrate the charge over whole periods either side of the step
 let after = edge + period
 meas tran period_after trig ring_phase val=0 rise=1 from=$&after targ ring_phase val=0 rise=2 from=$&after
 let after_end = edge + {{cycles}}*period_after
