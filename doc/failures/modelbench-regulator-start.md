@@ -50,8 +50,9 @@ and went on from a wrong one (pass gate 654.6 mV at code 29 against 649.5 mV wit
 Starting each reading run on the settled state (.ic on VREG, pass gate and feedback) was tried by hand at band 20 at
 typical and held VREG within 0.25 mV of the solved 778.39 mV over 140 ns, with the ring at 588.6 MHz. It was not
 kept, because the running current that sets the pass gate is known only after a run of the code, and a separate
-start run of every code would cost about a quarter of the table again. The charge step and the loop bench's
-oscillator do start on the solved state of their band.
+start run of every code would cost about a quarter of the table again. The charge step starts on the solved state of
+its code, and the model bench hands that state to the loop bench, whose oscillator reuses it when the loop's band is
+the charge code.
 
 ## Settled truth
 
