@@ -51,9 +51,11 @@ VDD.
 | Second difference, typical, model's levels | 0.28 to 0.42% (0.75, 0.6, 0.45 V) | 0.121 to 0.141% (0.45 to 0.75 V) |
 | Its scatter about the mean bend, typical | | 0.061 to 0.069% |
 | Second difference, slow, model's levels | 0.26 to 0.45% (0.7125, 0.57, 0.4275 V) | 0.079 to 0.104% (0.4275 to 0.7125 V) |
+| Second difference, fast, model's levels | 0.26 to 0.60% (0.7875, 0.63, 0.4725 V) | 0.138 to 0.159% (0.4725 to 0.7875 V) |
 
 The "after" figures come from `signoff sim signoff/pll.toml model --corner CORNER -j 1 --out build/sim-model-CORNER`
-on commit 00c3dcd, the "before" figures from the range bench's table on 25caaa9 at the same corners.
+on commit 00c3dcd (at fast with `--at temp=-40`), the "before" figures from the range bench's table on 25caaa9 at the
+same corners.
 
 The VCTRL charge step deck starts its code on the settled regulator as well, so its windows, which are whole periods
 of the table's frequency, hold whole periods of the running ring. A change of 1.5 parts per million in that period
@@ -62,11 +64,17 @@ of a few percent from the time grid alone.
 
 ## What it costs
 
-Seven levels over whole periods cost more than five single periods. Back to back on the same loaded machine, the
-range bench at slow took 12.9 CPU minutes on 25caaa9 and 16.8 on 00c3dcd (1.30 times), of which the four table runs
-were 12.6 and 15.5 minutes, the regulator runs 1.0 and the charge step 0.3 (`signoff sim signoff/pll.toml range
---corner slow -j 1`). In the model bench the table took 21.5 CPU minutes at typical and 19.1 at slow, against 15.9 and
-11.1 for the range bench on 25caaa9 earlier, with less other work on the machine. The model bench no longer runs its
-600 ns settling run on one band (2.5 to 2.6 CPU minutes a run in the failure note "Model bench above its CPU aim"),
-which the table's correction replaces, so a corner's table and correction together cost about 1.1 to 1.25 times what
-they did.
+Seven levels over whole periods cost more than five single periods.
+
+| Corner | 25caaa9, range bench | 00c3dcd | Ratio |
+|---|---|---|---|
+| slow, range bench, back to back | 12.9 CPU minutes | 16.8 | 1.30 |
+| fast, model bench's table against a range bench run just after it | 16.4 | 25.5 | 1.56 |
+| typical, model bench's table against the range bench at the start of the session | 15.9 | 21.5 | 1.35 |
+
+Each figure counts the four table runs, the regulator runs (1.0 to 1.3 minutes) and the charge step, through
+`signoff sim ... -j 1` with other work on the machine. The model bench no longer runs its 600 ns settling run on one
+band (2.5 to 2.6 CPU minutes a run in the failure note "Model bench above its CPU aim"), which the table's correction
+replaces, so a corner's table and correction together cost 1.15 to 1.35 times what they did. The first code of each
+run, which is sized on conservative bounds or on a warm-up code, and the window ends read over a whole period
+take part of the rest.
