@@ -75,6 +75,5 @@ Seven levels over whole periods cost more than five single periods.
 Each figure counts the four table runs, the regulator runs (1.0 to 1.3 minutes) and the charge step, through
 `signoff sim ... -j 1` with other work on the machine. The model bench no longer runs its 600 ns settling run on one
 band (2.5 to 2.6 CPU minutes a run in the failure note "Model bench above its CPU aim"), which the table's correction
-replaces, so a corner's table and correction together cost 1.15 to 1.35 times what they did. The first code of each
-run, which is sized on conservative bounds or on a warm-up code, and the window ends read over a whole period
-take part of the rest.
+replaces, so a corner's table and correction together cost 1.1 to 1.35 times what they did. The case stays open on
+CPU at the fast corner.
