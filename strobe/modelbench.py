@@ -204,6 +204,14 @@ def loop_figures(parameters, network, band, icp_code, n):
             "bw_mhz": crossover / 1e6, "bw_3db_mhz": bandwidth / 1e6, "pm_deg": margin}
 
 
+def crossover_spread(results):
+    """Highest over lowest crossover of the calibrated loops, one for each N."""
+    crossovers = [figures["bw_mhz"] for figures in results.values()]
+    if len(crossovers) < 2 or min(crossovers) <= 0:
+        raise characterise.CharacterisationError(f"no spread from the crossovers {crossovers}")
+    return max(crossovers) / min(crossovers)
+
+
 def model_bench(bench, parameter_path=None, title=None, record=None):
     """Measure the parameter set at this corner, then cold-start the model for every N.
 
@@ -253,6 +261,8 @@ def model_bench(bench, parameter_path=None, title=None, record=None):
             failures.append(f"N = {n}: no relock after the standby")
             continue
         spice.report("relock_us", figures["relock_us"])
+    if len(results) > 1:
+        spice.report("bw_spread", crossover_spread(results))
     spice.report("cpu_minutes", _cpu_minutes())
     if failures:
         raise spice.SimulationError("; ".join(failures))

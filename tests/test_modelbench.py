@@ -163,6 +163,20 @@ def test_bench_reports_every_n(monkeypatch, tmp_path, capsys):
     for name in ("bw_mhz", "bw_3db_mhz", "pm_deg", "relock_us"):
         assert out.count(f"\n{name} = ") == len(modelbench.DIVIDES)
     assert written == [tmp_path / "model.params", tmp_path / "copy.params"]
+    crossovers = [results[n]["bw_mhz"] for n in modelbench.DIVIDES]
+    assert f"bw_spread = {max(crossovers) / min(crossovers):.6g}" in out
+
+
+@pytest.mark.parametrize("order", [(1.5, 2.25, 1.8), (2.25, 1.8, 1.5)])
+def test_crossover_spread_is_highest_over_lowest(order):
+    results = {n: {"bw_mhz": bw} for n, bw in zip((8, 10, 12), order)}
+    assert modelbench.crossover_spread(results) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("results", [{}, {12: {"bw_mhz": 1.9}}, {8: {"bw_mhz": 0.0}, 12: {"bw_mhz": 1.9}}])
+def test_crossover_spread_needs_two_positive_crossovers(results):
+    with pytest.raises(modelbench.characterise.CharacterisationError):
+        modelbench.crossover_spread(results)
 
 
 def test_bench_fails_on_a_calibration_failure(monkeypatch, tmp_path):
