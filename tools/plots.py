@@ -43,6 +43,7 @@ def lock_transient(folder, corner="typical"):
     settle_times, settle_errors = error_series(folder, "settling_errors.txt")
     times, errors = error_series(folder, "transistor_errors.txt")
     model_times, model_errors = error_series(folder, "model_errors.txt")
+    preset_times, preset_errors = error_series(folder, "preset_model_errors.txt")
 
     # draw the first cycles, then the whole settling run
     figure, (near, whole) = plt.subplots(2, 1, figsize=(7, 6))
@@ -50,14 +51,15 @@ def lock_transient(folder, corner="typical"):
         shown = settle_times <= span
         axis.plot(settle_times[shown] * 1e6, settle_errors[shown] * 1e12, "o-", markersize=2,
                   label="settling run (behavioural ring and divider)")
-        axis.plot(times * 1e6, errors * 1e12, "s", markersize=5, label="transistor run, ten cycles")
-        axis.plot(model_times * 1e6, model_errors * 1e12, "x--", markersize=6, label="model")
+        axis.plot(preset_times * 1e6, preset_errors * 1e12, "+:", markersize=6, label="model from the preset level")
+        axis.plot(times * 1e6, errors * 1e12, "s", markersize=5, label="transistor run from lock, ten cycles")
+        axis.plot(model_times * 1e6, model_errors * 1e12, "x--", markersize=6, label="model from its own lock")
         axis.axhspan(-50, 50, color="0.9")
         axis.set_ylabel("phase error (ps)")
     near.legend()
     whole.set_xlabel("time after closing the loop (us)")
-    figure.suptitle(f"Phase error after a 2 ns step from the preset level, N = 12, {corner} corner\n"
-                    "settling and transistor runs of the loop bench (extracted ring) and the model")
+    figure.suptitle(f"Phase error after a 2 ns step, N = 12, {corner} corner, loop bench\n"
+                    "extracted ring, settling run from the preset level, transistors from lock")
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
     print(f"wrote {OUT / 'lock_transient.png'}")
