@@ -235,26 +235,25 @@ measures at each corner (`+model_params=PATH`), and stops on a missing or garble
 
 | Block | Equation | Parameters |
 |---|---|---|
-| Regulator | VREG = V_B + (V0 - V_B)·exp(-(t - t_step)/τ) after a code step, 0 when disabled | VREG of each band, τ |
-| Ring | f = F(band, VREG, VCTRL)·freq_scale, linear in VCTRL between the table's levels, each edge half a period after the last | band table |
+| Regulator | VREG = s(t)·((1 - a)·F(t) + a·S(t)), with s the string's share after enable (a delay, then one pole), F the band level's response to each code step through a delay and two real poles, and S a slow first-order lag of the level weighted by the creep share a; 0 when disabled | VREG of each band, vreg_delay_s, vreg_tau_s, vreg_fast_tau_s, vreg_start_delay_s, vreg_start_tau_s, vreg_creep_share, vreg_creep_tau_s |
+| Ring | f = F(band, VREG, VCTRL)·freq_scale, linear in VCTRL between the table's five levels from 3/8 to 5/8 of VDD, each band read on its own settled regulator, each edge half a period after the last | band table |
 | Divider | FB rises on every Nth ring edge, held low while disabled | |
 | PFD | REF sets UP, FB sets DN, both clear a reset delay after both are high | reset pulse width |
 | Charge pump | I = DN·I_source(code) - UP·I_sink(code) + I_leak | current of each code, leakage |
-| Loop filter | C·dv/dt = G·v + I, solved exactly between events through its modes | R1, C1, C2, R3, C3 fitted to the AC run |
+| Loop filter | C·dv/dt = G·v + I, solved exactly between events through its modes. When the preset opens, the pump node takes the charge that moves VCTRL by preset_kick_v at preset_kick_s | R1, C1, C2, R3, C3 fitted to the AC run, preset_kick_v, preset_kick_s |
 | Lock window | UP sampled a window after each REF edge, DN the same after each FB edge | window |
 
-tests/cases/model_typical.params is a set that the model bench measured at the typical corner, before the
-regulator's bottom tap was raised and before the bandgap fed the string. The model chooses band 20 at N = 12 on it, as
-the model bench of the CI run of commit c7b6662 did at typical. The logic bench
-uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_start.png).
+tests/cases/model_typical.params is the set that the model bench measured at the typical corner (its title line gives
+the command and commit), with the keys added since then measured by their own decks at typical. The logic bench uses
+it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_start.png).
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL at five levels from 0.3 V to VDD - 0.3 V, in four runs of eight codes side by side, then the VCTRL charge step on the code nearest 600 MHz | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
-| model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, lock window, preset levels, VREG step), run four at a time once the band table has ended, then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us |
-| loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run, ten transistor cycles and the model's response from the same start | lock_us, power_mw, transistor_cycles, model_error_pct |
+| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL stepped across seven levels (VDD - 0.3 V, 5/8, 9/16, 1/2, 7/16 and 3/8 of VDD, 0.3 V) in four runs of eight codes side by side, each level read over whole periods of the ring's N0 - N4 crossing (two periods from 5/8 to 3/8 of VDD, one at the window's ends). The regulator alone is then solved at each code with the ring's running current as its load, and every reading is moved to that settled VREG along the ring's own VREG sensitivity. Last comes the VCTRL charge step on the code nearest 600 MHz, started on its settled regulator | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
+| model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, lock window, preset levels and the release kick with PRESET falling on the edge where EN rises, the ring's current at two VREG levels, and the regulator and bandgap on that load from a discharged string through a step of eight codes and back, with 600 µs of creep), run four at a time once the band table has ended, then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us; bw_spread over N, table_smoothness_pct |
+| loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run from the preset level, ten transistor cycles started in lock at the ring's own lock voltage with REF 2 ns early, and the model from its own lock with the same step | lock_us, power_mw, transistor_cycles, model_error_pct, model_preset_error_pct, preset_start_model_error_pct |
 | phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band for 600 MHz with short runs and measures four cycles at 100 steps a cycle at the VCTRL that the tuning slope predicts from the last of them; the same at 400 MHz, on a band and VCTRL predicted from the 600 MHz point where that prediction is clear. A measuring run more than 1.5% off its target is repeated at a corrected VCTRL, up to three measuring runs in all. The first band's runs start from an operating point solved without the ring's .ic. Later bands borrow the nearest band's start and solve their own only when it fails. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
 | jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
 | spur | At 600 MHz (N = 12) and 400 MHz (N = 8): the band and lock voltage from the phases bench's short runs, then one run of the regulator, extracted ring, buffers and phase loads with VCTRL stepped to 5/8 of VDD, 50 mV either side of the lock voltage and 3/8 of VDD, and a 50 mV step at the lock voltage. That run gives Kvco at the lock voltage, the gain count and so the pump code that the logic would set, and the ring's VCTRL capacitance. The PFD, pump and filter then run on transistors with REF and FB at 50 MHz from pulse sources through 200 Ω with 50 ps edges and the ring's VCTRL input as a capacitor of the measured value. FB's offset from REF is found by a secant on VCTRL's drift a cycle (at most six runs, to 1 µV a cycle), starting from the offset that nulled the drift at that corner and N. Three operating points of the pump alone, with VOUT held at the lock voltage, give its idle, UP and DN currents. When the idle current alone would drift VCTRL by over 100 µV a cycle, the search starts from the offset whose longer pulse cancels it instead, and the second offset follows from the pulse's current on 27.6 pF. Search runs last five cycles, and the run expected to end the search lasts eight, whose last six give the ripple. The N = 12 and N = 8 chains run side by side | ref_spur_dbc, and per N the spur, Kvco, gain count, pump code, offset, residual drift and the ripple at 50 to 300 MHz |
@@ -268,18 +267,26 @@ measured current of the chosen pump code and the slope of the chosen band at its
 crossover of the open-loop gain, and bw_3db_mhz is the closed-loop -3 dB bandwidth beside it.
 
 The closed transistor loop costs about 30 minutes of CPU for each simulated microsecond, so the loop bench uses the
-two runs that the specification allows in its place. Both start from the pump's VDD/2 preset, the level that the
-logic holds before it closes the loop, with FB 2 ns late, on a regulator and ring that a first run has settled. The
-settling run keeps the PFD, pump and filter on transistors and replaces the regulator, ring, buffers and divider by
-an oscillator fitted to the tuning curve and VCTRL capacitance measured at the same corner. It gives lock_us, the
-time after which every reference cycle's phase error stays within 50 ps of its final value. The bench fails unless
-every error of the last 1 µs lies within 50 ps of that window's mean, and the mean lies within 100 ps of zero. The
-settling run lasts 2.5 µs after the pre-roll. A run that has not settled by then is made again for 6 µs, so that a
-lock up to the 5 µs limit is still measured. The
-transistor run closes the whole transistor loop from the same start for ten reference cycles, each counted. It must
-count exactly N clock cycles in every FB period and correct the first cycle's error in the right sense against the
-free ring's drift, and it gives power_mw. The model then runs from the same start, and model_error_pct is the
-largest difference of the two phase-error sequences over the ten cycles, as a share of the initial error.
+two runs that the specification allows in its place. The settling run starts from the pump's VDD/2 preset, the level
+that the logic holds before it closes the loop, with FB 2 ns late, on a regulator and ring that a first run has
+settled. It keeps the PFD, pump and filter on transistors and replaces the regulator, ring, buffers and divider by an
+oscillator fitted to the tuning curve and VCTRL capacitance measured at the same corner. It gives lock_us, the time
+after which every reference cycle's phase error stays within 50 ps of its final value. The bench fails unless every
+error of the last 1 µs lies within 50 ps of that window's mean, and the mean lies within 100 ps of zero. The settling
+run lasts 2.5 µs after the pre-roll. A run that has not settled by then is made again for 6 µs, so that a lock up to
+the 5 µs limit is still measured.
+
+The transistor run starts in lock once the oscillator run has given the lock voltage. The regulator is settled, every
+filter node is at the transistor ring's own lock voltage for the chosen band, and the preset stays open. The pump is
+released half an FB period before the first reference edge, which comes 2 ns before its FB edge. The run closes the
+whole transistor loop for ten reference cycles, each counted. It must count exactly N clock cycles in every FB period
+and correct the first cycle's error in the right sense against the free ring's drift before closing, and it gives
+power_mw. The model starts in its own lock on the same band and pump code with the same step, and model_error_pct is
+the largest difference of the two phase-error sequences over reference edges 0 to 10, as a percentage of the step.
+Beside it the bench prints model_preset_error_pct, the model's frequency at the preset level against the settled
+transistor ring there (target 0.2%, because cold start and relock start from that level), and
+preset_start_model_error_pct, the model from the preset level against the settling run's first cycles. No row judges
+these two.
 
 signoff/ring.toml has one bench, ring (benches/ring_top.sp): the extracted ring with VREG at VDD - 0.15 V through
 2 Ω, VCTRL at 0.3 V, every phase node loaded by its two buffer inputs, the divider (held in reset) or a dummy on each
