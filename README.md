@@ -455,8 +455,13 @@ The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that sl
 VDD/2. The crossover therefore spreads from 1.23 to 2.23 MHz over corners and N, and the closed-loop -3 dB bandwidth
 from 1.87 to 3.65 MHz (model bench of the CI run of commit c59238a, at every corner and at 125 °C).
 
-Opening the pump's preset switch kicks VCTRL up by about 44 mV within 3 ns, which adds 35 to 131 ps to the error of
-the first cycle after closing. The model does not carry this step.
+Releasing the pump's preset moves VCTRL by 1.7 mV at most at typical, slow and fast and 1.1 mV at slow and -40 °C
+(`make block BENCH=charge_pump_preset CORNER=...`, schematic pump, bandgap and filter, commit 2287cbd), against 57 mV
+before. The output switch (4 µm and 8 µm, about 0.7 kΩ at typical) opens first and carries half-size dummies switched
+in antiphase, the taps open and the string stops about 1 and 2.5 ns later, and the pump's current arrays keep running
+through the release. The model bench measures the release at its corner and the model carries it (preset_kick_v).
+Leaving standby still starts the arrays on EN alone, which moved VCTRL by +5.8 and -8.1 mV in a hand-run deck at
+typical that no bench repeats (doc/failures/charge_pump-preset-kick.md).
 
 ## Longer runs
 
