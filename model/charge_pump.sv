@@ -18,6 +18,8 @@ module charge_pump (
   real sink_a, source_a;
 
   // Sum the switched currents, positive into VCTRL
+  // Each direction carries its charge gain, because a short PFD pulse moves less charge than the DC current
+  // times its width.
   always @(up or dn or enable or preset or icp or leak_extra_a or parameter_set.loaded)
     if (parameter_set.loaded) begin
       presetting = (preset === 1'b1);
@@ -25,8 +27,8 @@ module charge_pump (
       source_a = 0.0;
       if (enable === 1'b1 && !presetting) begin
         assert ((^icp) !== 1'bx) else $fatal(1, "charge_pump: ICP code %b unknown while enabled", icp);
-        if (up === 1'b1) sink_a = parameter_set.icp_sink[icp];
-        if (dn === 1'b1) source_a = parameter_set.icp_source[icp];
+        if (up === 1'b1) sink_a = parameter_set.pump_gain_up * parameter_set.icp_sink[icp];
+        if (dn === 1'b1) source_a = parameter_set.pump_gain_dn * parameter_set.icp_source[icp];
       end
       current = source_a - sink_a + parameter_set.leak_a + leak_extra_a;
     end

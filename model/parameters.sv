@@ -5,7 +5,7 @@ module model_parameters;
   localparam int MAX_LEVELS = 16;
   localparam int CODES = 32;
   localparam int PUMP_CODES = 16;
-  localparam int KEYS = 27;
+  localparam int KEYS = 29;
 
   string corner;
   real vdd, temp;
@@ -16,6 +16,7 @@ module model_parameters;
   real icp_sink[PUMP_CODES];
   real icp_source[PUMP_CODES];
   real leak_a;
+  real pump_gain_up, pump_gain_dn;
   real r1, c1, c2, r3, c3;
   real pfd_reset_s, window_s;
   real vreg_delay_s, vreg_tau_s, vreg_fast_tau_s, vreg_start_delay_s, vreg_start_tau_s;
@@ -70,7 +71,9 @@ module model_parameters;
     key_name[23] = "preset_tau_s";
     key_name[24] = "preset_kick_v";
     key_name[25] = "preset_kick_s";
-    key_name[26] = "end";
+    key_name[26] = "pump_gain_up";
+    key_name[27] = "pump_gain_dn";
+    key_name[28] = "end";
   endtask
 
   function automatic int key_index(string key);
@@ -127,6 +130,8 @@ module model_parameters;
       else if (key == "icp_sink") for (int i = 0; i < PUMP_CODES; i++) icp_sink[i] = number(fd, key);
       else if (key == "icp_source") for (int i = 0; i < PUMP_CODES; i++) icp_source[i] = number(fd, key);
       else if (key == "leak_a") leak_a = number(fd, key);
+      else if (key == "pump_gain_up") pump_gain_up = number(fd, key);
+      else if (key == "pump_gain_dn") pump_gain_dn = number(fd, key);
       else if (key == "r1") r1 = number(fd, key);
       else if (key == "c1") c1 = number(fd, key);
       else if (key == "c2") c2 = number(fd, key);
@@ -181,6 +186,8 @@ module model_parameters;
       assert (icp_sink[i] > 0.0 && icp_sink[i] < 1e-3 && icp_source[i] > 0.0 && icp_source[i] < 1e-3)
         else $fatal(1, "model_params %s: pump current of code %0d out of range", path, i);
     assert (leak_a > -1e-6 && leak_a < 1e-6) else $fatal(1, "model_params %s: leak_a %g A out of range", path, leak_a);
+    assert (pump_gain_up > 0.5 && pump_gain_up < 1.5 && pump_gain_dn > 0.5 && pump_gain_dn < 1.5)
+      else $fatal(1, "model_params %s: pump gain %g or %g out of range", path, pump_gain_up, pump_gain_dn);
     assert (r1 > 0.0 && c1 > 0.0 && c2 > 0.0 && r3 > 0.0 && c3 > 0.0)
       else $fatal(1, "model_params %s: filter values must be positive", path);
     assert (pfd_reset_s > 0.0 && pfd_reset_s < 5e-9)

@@ -1089,3 +1089,81 @@ def read_window(found, vdd, ladder=WINDOW_LADDER):
 def lock_window(header, cells, vdd, run_dir, c_vctrl):
     found, _ = spice.run(lock_window_deck(header, cells, vdd, c_vctrl), run_dir, "lock_window")
     return read_window(found, vdd)
+
+
+PULSE_LADDER = (-2e-9, -0.5e-9, 0.5e-9, 2e-9)
+PULSE_CODE = 5
+PULSE_FIRST_EDGE = 5e-9
+PULSE_STEP = 10e-12
+PULSE_MAX_STEP = 10e-12
+PULSE_BEFORE = 5e-9
+
+
+def pump_charge_deck(header, cells, vdd, errors=PULSE_LADDER, code=PULSE_CODE):
+    """The PFD driving the pump into VOUT at VDD/2, two reference cycles an error, the second one counted."""
+    period = 1 / F_REF
+    width = period / 2 - 50e-12
+    edge = float(decks.EDGE.rstrip("p")) * 1e-12
+    pins = {"en": 1, "preset": 0, "psel0": 0, "psel1": 0}
+    pins.update({f"i{bit}": (code >> bit) & 1 for bit in range(4)})
+
+    # Place FB behind or ahead of every REF edge by the error of its pair of cycles
+    points = ["0 0"]
+    for index, error in enumerate(errors):
+        for cycle in (2 * index, 2 * index + 1):
+            start = PULSE_FIRST_EDGE + cycle * period + error
+            points += [f"{start:.6g} 0", f"{start + edge:.6g} {vdd}", f"{start + edge + width:.6g} {vdd}",
+                       f"{start + 2 * edge + width:.6g} 0"]
+
+    names = [f"charge{index}" for index in range(len(errors))]
+    measures = []
+    for index, name in enumerate(names):
+        counted = PULSE_FIRST_EDGE + (2 * index + 1) * period
+        measures.append(f"meas tran {name} integ i(Vout) from={counted - PULSE_BEFORE:.6g} "
+                        f"to={counted - PULSE_BEFORE + period:.6g}")
+    stop = PULSE_FIRST_EDGE + 2 * len(errors) * period
+    return decks.template(
+        "pump_charge", includes=decks.includes(header, cells, with_top=False), vdd=vdd,
+        ref_delay=f"{PULSE_FIRST_EDGE:g}", edge=decks.EDGE, width=f"{width:g}", period=f"{period:g}",
+        ref_ohms=decks.REF_SOURCE_OHMS, fb_edges=" ".join(points), sources="\n".join(_source_lines(pins, vdd)),
+        pump_pins=_pump_pins(), reference=decks.reference("VDD"), vout=f"{vdd / 2:.4f}", step=f"{PULSE_STEP:g}",
+        max_step=f"{PULSE_MAX_STEP:g}", stop=f"{stop:g}", measures="\n".join(measures), names=" ".join(names))
+
+
+def fit_pump_gain(errors, charges, sink, source):
+    """Charge gain of each direction, from charge = gain Icp |error|, and the worst miss of the fit.
+
+    errors are FB minus REF (s), charges the net charge into the pump output (C). FB late makes UP the leading
+    pulse and sinks, FB early makes DN lead and sources. Returns (up gain, down gain, fit error as a fraction).
+    """
+    errors = [float(e) for e in errors]
+    charges = [float(q) for q in charges]
+    if len(errors) != len(charges) or not all(np.isfinite(errors + charges)):
+        raise CharacterisationError("the charge ladder is garbled")
+    if not sink > 0 or not source > 0:
+        raise CharacterisationError(f"pump currents {sink:.3g} and {source:.3g} A are not positive")
+
+    # Fit each direction by least squares through the origin
+    gains = {}
+    for side, sign, current in (("up", 1, sink), ("dn", -1, source)):
+        points = [(current * sign * e, -sign * q) for e, q in zip(errors, charges) if sign * e > 0]
+        if len(points) < 2:
+            raise CharacterisationError(f"the charge ladder has {len(points)} {side} points, two or more needed")
+        if any(q <= 0 for _, q in points):
+            raise CharacterisationError(f"an {side} pulse moved charge the wrong way")
+        gains[side] = sum(ideal * q for ideal, q in points) / sum(ideal * ideal for ideal, _ in points)
+
+    # Compare each charge with the fit of its own direction
+    worst = 0.0
+    for e, q in zip(errors, charges):
+        fitted = -gains["up"] * sink * e if e > 0 else -gains["dn"] * source * e
+        worst = max(worst, abs(fitted - q) / abs(q))
+    return gains["up"], gains["dn"], worst
+
+
+def pump_charge(header, cells, vdd, run_dir, sink, source, errors=PULSE_LADDER, code=PULSE_CODE):
+    """Net charge of each phase error and the fitted charge gain of each direction, at one pump code."""
+    found, _ = spice.run(pump_charge_deck(header, cells, vdd, errors, code), run_dir, "pump_charge")
+    charges = spice.need(found, *[f"charge{index}" for index in range(len(errors))])
+    gain_up, gain_dn, error = fit_pump_gain(errors, charges, sink[code], source[code])
+    return {"errors": list(errors), "charges": charges, "gain_up": gain_up, "gain_dn": gain_dn, "fit_error": error}

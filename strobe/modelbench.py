@@ -106,6 +106,7 @@ def measure_parameters(bench, levels=None):
         preset_run = pool.submit(lambda: characterise.preset(header, cells, vdd, run_dir, table["c_vctrl"],
                                                              characterise.charge_node(bench.netlist)))
         pump_run = pool.submit(characterise.pump_currents, header, cells, vdd, run_dir, probe)
+        pulse_run = pool.submit(lambda: characterise.pump_charge(header, cells, vdd, run_dir, *pump_run.result()))
         leak_run = pool.submit(characterise.leakage, header, cells, vdd, run_dir, probe)
         filter_run = pool.submit(characterise.filter_network, header, cells, vdd, run_dir, table["c_vctrl"])
 
@@ -114,6 +115,17 @@ def measure_parameters(bench, levels=None):
     sink, source = pump_run.result()
     leak = leak_run.result()
     spice.report("leak_na", leak * 1e9)
+
+    # pump charge for short phase errors
+    print(f"pump charge: PFD and pump at code {characterise.PULSE_CODE}, FB late and early by "
+          + ", ".join(f"{abs(e) * 1e9:g}" for e in characterise.PULSE_LADDER if e > 0) + " ns", flush=True)
+    pulse = pulse_run.result()
+    for error, charge in zip(pulse["errors"], pulse["charges"]):
+        side = "late" if error > 0 else "early"
+        spice.report(f"pump_charge_{side}_{round(abs(error) * 1e12)}ps_fc", charge * 1e15)
+    spice.report("pump_gain_up", pulse["gain_up"])
+    spice.report("pump_gain_dn", pulse["gain_dn"])
+    spice.report("pump_charge_fit_error_pct", pulse["fit_error"] * 100)
 
     # filter network
     print("filter: AC from the pump node with the pump idle and the ring input attached", flush=True)
@@ -179,6 +191,8 @@ def measure_parameters(bench, levels=None):
         "icp_sink": list(sink),
         "icp_source": list(source),
         "leak_a": leak,
+        "pump_gain_up": pulse["gain_up"],
+        "pump_gain_dn": pulse["gain_dn"],
         "filter": elements,
         "pfd_reset_s": reset,
         "window_s": window,

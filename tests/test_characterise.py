@@ -862,3 +862,72 @@ def test_lock_window_deck_reads_every_rung(tmp_path):
             assert f"meas tran {side}_rung{n} find v(phase_ok)" in deck
     assert "xlock ref fb up dn rstb phase_ok VDD 0 lock_window" in deck
     assert deck.count("Rref ref_drive ref 200") == 1 and deck.count("Rfb fb_drive fb 200") == 1
+
+
+# Pump charge ladder
+
+SINK = 38e-6
+SOURCE = 36e-6
+
+
+def ladder(gain_up, gain_dn, errors=characterise.PULSE_LADDER):
+    return [-gain_up * SINK * e if e > 0 else -gain_dn * SOURCE * e for e in errors]
+
+
+@pytest.mark.parametrize("gain_up, gain_dn", [(0.96, 0.98), (0.98, 0.96), (1.0, 0.9)])
+def test_charge_fit_recovers_each_direction(gain_up, gain_dn):
+    up, down, error = characterise.fit_pump_gain(characterise.PULSE_LADDER, ladder(gain_up, gain_dn), SINK, SOURCE)
+    assert up == pytest.approx(gain_up, rel=1e-9)
+    assert down == pytest.approx(gain_dn, rel=1e-9)
+    assert error < 1e-9
+
+
+def test_charge_fit_takes_either_order():
+    errors = list(reversed(characterise.PULSE_LADDER))
+    up, down, _ = characterise.fit_pump_gain(errors, ladder(0.9, 0.97, errors), SINK, SOURCE)
+    assert (up, down) == (pytest.approx(0.9), pytest.approx(0.97))
+
+
+def test_charge_fit_reports_a_pulse_loss():
+    # A fixed 100 ps loss per pulse misses a gain fit at the short pulses
+    errors = (-2e-9, -0.5e-9, 0.5e-9, 2e-9)
+    charges = [-SINK * (e - 100e-12) if e > 0 else -SOURCE * (e + 100e-12) for e in errors]
+    _, _, error = characterise.fit_pump_gain(errors, charges, SINK, SOURCE)
+    assert 0.1 < error < 0.2
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "sign", "one_side", "no_current"])
+def test_charge_fit_rejects_bad_ladders(damage):
+    errors = list(characterise.PULSE_LADDER)
+    charges = ladder(0.96, 0.97)
+    sink = SINK
+    if damage == "short":
+        charges = charges[:-1]
+    elif damage == "nan":
+        charges[1] = float("nan")
+    elif damage == "sign":
+        charges = [-q for q in charges]
+    elif damage == "one_side":
+        errors, charges = errors[:3], charges[:3]
+    else:
+        sink = 0.0
+    with pytest.raises(CharacterisationError):
+        characterise.fit_pump_gain(errors, charges, sink, SOURCE)
+
+
+def test_charge_deck_counts_each_error_once():
+    deck = characterise.pump_charge_deck("header.spice", "cells.spice", 1.2, errors=(-1e-9, 2e-9), code=5)
+    measures = [line for line in deck.splitlines() if line.startswith("meas tran charge")]
+    assert len(measures) == 2
+    assert "from=2e-08 to=4e-08" in measures[0] and "from=6e-08 to=8e-08" in measures[1]
+
+    # FB rises 2 ns after the fourth REF edge and 1 ns before the second
+    assert "6.7e-08 0 " in deck and "2.4e-08 0 " in deck
+    assert "xpump up upb dn dnb en preset psel0 psel1 i0 i1 i2 i3 " in deck
+    assert "Vi0 i0_drive 0 dc 1.2" in deck and "Vi1 i1_drive 0 dc 0" in deck and "Vi2 i2_drive 0 dc 1.2" in deck
+
+
+def test_charge_needs_every_printed_charge(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: ({"charge0": 1e-15}, ""))
+    with pytest.raises(spice.SimulationError, match="charge1"):
+        characterise.pump_charge("header.spice", "cells.spice", 1.2, tmp_path, [SINK] * 16, [SOURCE] * 16)

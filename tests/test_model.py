@@ -36,7 +36,7 @@ def tiny_parameters():
         "vctrl_levels": list(LEVELS), "bands": bands,
         "icp_sink": [6e-6 * (code + 1) for code in range(16)],
         "icp_source": [6.6e-6 * (code + 1) for code in range(16)],
-        "leak_a": 2e-10, "filter": dict(FILTER),
+        "leak_a": 2e-10, "pump_gain_up": 0.95, "pump_gain_dn": 0.9, "filter": dict(FILTER),
         "pfd_reset_s": 3e-10, "window_s": 1.3e-9,
         "vreg_delay_s": 4e-8, "vreg_tau_s": 3e-7, "vreg_fast_tau_s": 1.4e-7,
         "vreg_start_delay_s": 5e-7, "vreg_start_tau_s": 2.8e-6, "vreg_creep_share": 0.01, "vreg_creep_tau_s": 2.5e-4,
@@ -113,8 +113,16 @@ def garble_delay(line):
     return "vreg_delay_s 4e-8 s" if line.startswith("vreg_delay_s ") else line
 
 
+def drop_gain_dn(line):
+    return None if line.startswith("pump_gain_dn ") else line
+
+
+def garble_gain_up(line):
+    return "pump_gain_up 95%" if line.startswith("pump_gain_up ") else line
+
+
 @pytest.mark.parametrize("change", [drop_r3, garble_r1, short_band, drop_start_tau, garble_kick, drop_fast_tau,
-                                    drop_creep, garble_delay])
+                                    drop_creep, garble_delay, drop_gain_dn, garble_gain_up])
 def test_reader_refuses_broken_file(tmp_path, change):
     path = broken_file(tmp_path, change)
     with pytest.raises(ModelError):
@@ -143,6 +151,33 @@ def test_writer_refuses_missing_key(tmp_path, name):
         write_parameters(tmp_path / "set.params", parameters)
 
 
+@pytest.mark.parametrize("name, value", [("pump_gain_up", 0.4), ("pump_gain_dn", 1.6), ("pump_gain_up", -0.96)])
+def test_writer_refuses_pump_gain_out_of_range(tmp_path, name, value):
+    parameters = dict(tiny_parameters(), **{name: value})
+    with pytest.raises(ModelError, match=name):
+        write_parameters(tmp_path / "set.params", parameters)
+
+
+@pytest.mark.parametrize("name", ["pump_gain_up", "pump_gain_dn"])
+def test_writer_refuses_missing_pump_gain(tmp_path, name):
+    parameters = tiny_parameters()
+    del parameters[name]
+    with pytest.raises(ModelError, match=name):
+        write_parameters(tmp_path / "set.params", parameters)
+
+
+def test_pump_gains_round_trip(tmp_path):
+    path = write_parameters(tmp_path / "set.params", dict(tiny_parameters(), pump_gain_up=0.93, pump_gain_dn=0.97))
+    parameters = read_parameters(path)
+    assert (parameters["pump_gain_up"], parameters["pump_gain_dn"]) == (0.93, 0.97)
+
+
+def test_model_refuses_pump_gain_out_of_range(tmp_path):
+    path = broken_file(tmp_path, lambda line: "pump_gain_dn 1.7" if line.startswith("pump_gain_dn ") else line)
+    with pytest.raises(ModelError, match="pump gain"):
+        run_bench(path, "unit_tb", {"case": "params"}, tmp_path)
+
+
 def test_writer_refuses_short_table(tmp_path):
     parameters = tiny_parameters()
     parameters["bands"] = parameters["bands"][:31]
@@ -156,7 +191,9 @@ def test_writer_refuses_short_table(tmp_path):
                                              (garble_kick, "unparsed value '20mV'"),
                                              (drop_fast_tau, "key vreg_fast_tau_s missing"),
                                              (drop_creep, "key vreg_creep_share missing"),
-                                             (garble_delay, "unknown key 's'")])
+                                             (garble_delay, "unknown key 's'"),
+                                             (drop_gain_dn, "key pump_gain_dn missing"),
+                                             (garble_gain_up, "unparsed value '95%'")])
 def test_model_refuses_broken_file(tmp_path, change, message):
     path = broken_file(tmp_path, change)
     with pytest.raises(ModelError, match=message):
@@ -246,8 +283,8 @@ def test_pump_currents(tmp_path, code):
     leak = parameters["leak_a"]
     assert found["off"][1] == pytest.approx(leak, rel=1e-9)
     assert found["idle"][1] == pytest.approx(leak, rel=1e-9)
-    assert found["up"][1] == pytest.approx(leak - parameters["icp_sink"][code], rel=1e-9)
-    assert found["dn"][1] == pytest.approx(leak + parameters["icp_source"][code], rel=1e-9)
+    assert found["up"][1] == pytest.approx(leak - 0.95 * parameters["icp_sink"][code], rel=1e-9)
+    assert found["dn"][1] == pytest.approx(leak + 0.9 * parameters["icp_source"][code], rel=1e-9)
 
 
 def test_pump_takes_extra_leakage(tmp_path):

@@ -30,7 +30,7 @@ def parameter_set():
             "window_s": 1.3e-9, "vreg_delay_s": 3e-8, "vreg_tau_s": 3e-7, "vreg_fast_tau_s": 1.2e-7,
             "vreg_start_delay_s": 5e-7, "vreg_start_tau_s": 2.9e-6, "vreg_creep_share": 0.009,
             "vreg_creep_tau_s": 2.5e-4, "preset_levels": [0.45, 0.6, 0.75], "preset_tau_s": 3.7e-7,
-            "preset_kick_v": 0.04, "preset_kick_s": 3e-9}
+            "preset_kick_v": 0.04, "preset_kick_s": 3e-9, "pump_gain_up": 0.96, "pump_gain_dn": 0.97}
 
 
 def network():
@@ -225,6 +225,8 @@ def stand_in_blocks(monkeypatch, together=4, failures=()):
     meeting = threading.Barrier(together, timeout=10)
     answers = {
         "pump_currents": ([1e-6] * 16, [1e-6] * 16),
+        "pump_charge": {"errors": [-2e-9, 5e-10], "charges": [7.4e-14, -1.8e-14], "gain_up": 0.96, "gain_dn": 0.97,
+                        "fit_error": 0.012},
         "leakage": 2e-11,
         "filter_network": (np.array([1e3, 1e4]), np.array([1e4, 1e3]), ELEMENTS, 0.009),
         "pfd_reset": 5.7e-10,
@@ -259,7 +261,9 @@ def test_block_runs_go_side_by_side_and_report_in_order(monkeypatch, tmp_path, c
     out = capsys.readouterr().out
     names = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
     smoothness = [f"table_smoothness_{level}mv_pct" for level in (450, 525, 600, 675, 750)]
-    assert names == ["c_vctrl_ff", "c_vctrl_code", "leak_na", "filter_r1_kohm", "filter_c1_pf", "filter_c2_pf",
+    assert names == ["c_vctrl_ff", "c_vctrl_code", "leak_na", "pump_charge_early_2000ps_fc",
+                     "pump_charge_late_500ps_fc", "pump_gain_up", "pump_gain_dn", "pump_charge_fit_error_pct",
+                     "filter_r1_kohm", "filter_c1_pf", "filter_c2_pf",
                      "filter_r3_kohm", "filter_c3_pf", "filter_fit_error_pct", "pfd_reset_ps", "preset_low_v",
                      "preset_mid_v", "preset_high_v", "preset_tau_ns", "preset_kick_mv", "preset_kick_settled_mv",
                      "vreg_load_ma", "vreg_load_power", "vreg_delay_ns", "vreg_tau_ns", "vreg_fast_tau_ns",
