@@ -156,3 +156,60 @@ uses such a set. preset_start_model_error_pct keeps that comparison against the 
 at typical and 43.7% at slow, because the model's frequency at the preset level is 0.18% and 1.02% off the settled
 ring. The preset switch's 44 mV VCTRL kick on opening, which the model does not carry, no longer enters
 model_error_pct, because the preset stays open in lock.
+
+## The pump's charge for a short phase error
+
+The model bench now measures how much charge the schematic PFD and pump deliver for a short phase error. The deck
+(benches/decks/pump_charge.sp, filled by strobe.characterise.pump_charge_deck) drives the PFD from REF and FB through
+the bench's 200 Ω sources with 50 ps edges, and the PFD drives the pump at code 5. VOUT is held at VDD/2 by a bench
+source, as in the pump's DC decks. Each phase error (FB 2 ns and 0.5 ns early, then 0.5 ns and 2 ns late) is held
+for two reference cycles, and the net charge into VOUT is integrated over the second one. The transient uses a
+fixed 10 ps step. A 5 ps run at typical moved the gains by less than 0.03%, a 50 ps run missed the charges by up to
+10%, and a 20 ps run stopped with a time step too small.
+
+The fit takes the charge of each direction as a gain times the pump's DC current at VDD/2 times the error
+(strobe.characterise.fit_pump_gain, least squares through zero). The model's pump multiplies its sink current by
+pump_gain_up and its source current by pump_gain_dn. A fixed pulse loss (charge = Icp (error - t_loss)) was tried
+first. On a ladder of 0.5, 1 and 2 ns in both directions at typical it missed the 0.5 ns points by 5.8%, because
+the charge lost grows with the pulse width rather than staying fixed, while the gain fits every point within 1%.
+
+The figures below come from hand runs of strobe.characterise.pump_charge on commit 1886f2b, with each corner's
+header and cell netlist from the loop bench runs listed under Figures and the charge pump of circuits/charge_pump.sp
+at 1886f2b in place of theirs (schematic PFD and pump). The bench reports them as pump_charge_early_2000ps_fc and
+so on, pump_gain_up, pump_gain_dn and pump_charge_fit_error_pct.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| Icp sink and source, code 5 at VDD/2 | 37.97 and 37.77 µA | 33.64 and 33.24 µA | 43.09 and 43.34 µA |
+| Charge, FB 2 ns early | +73.97 fC | +65.04 fC | +84.69 fC |
+| Charge, FB 0.5 ns early | +18.35 fC | +16.16 fC | +20.73 fC |
+| Charge, FB 0.5 ns late | -18.37 fC | -16.38 fC | -20.89 fC |
+| Charge, FB 2 ns late | -73.00 fC | -64.57 fC | -83.20 fC |
+| pump_gain_up | 0.9617 | 0.9605 | 0.9656 |
+| pump_gain_dn | 0.9788 | 0.9780 | 0.9757 |
+| pump_charge_fit_error_pct | 0.74% | 1.38% | 2.02% |
+| CPU of the charge deck | 92 s | 84 s | 83 s |
+
+A run with the pump of the loop bench runs themselves (before the preset switch was resized) gave gains within 0.2%
+of these at every corner.
+
+## What the gains do to model_error_pct
+
+The model's step response was run again from its own lock voltage (modelbench.lock_point) with the 2 ns step, on
+each loop bench run's own parameter set, first with both gains at 1 and then with the gains above. The keys that
+the model gained after those runs (the regulator's shape and the preset kick) were taken from the typical set of
+the tests, because the step response starts with the regulator settled and the preset open. The transistor errors
+are the in-lock records of the same runs (transistor_errors.txt), and at fast the table above, read to 1 ps. This
+is a check of the model alone, made outside the bench. The loop bench was not run with the gains.
+
+| model_error_pct | typical | slow | fast |
+|---|---|---|---|
+| Gains at 1 | 11.74% | 2.35% | 19.03% |
+| Measured gains | 9.59% | 1.81% | 17.41% |
+
+With gains at 1 the check gives the bench's own figures at typical and slow, and 19.03% against 19.06% at fast,
+where the transistor errors are rounded. The gains take 2 to 4% off the model's first VCTRL move, against the 18 to
+28% by which it exceeds the transistors'. The PFD and pump with their output held at VDD/2 therefore account for
+only a small part of the difference, and the rest must come from elsewhere in the loop (the pump output's swing
+during the pulse on the real filter, or the filter and ring load as the transistor run sees them). Note that the
+main branch's new band table changes the model's Kvco, so the merged figures will differ from these.
