@@ -170,8 +170,9 @@ fixed 10 ps step. A 5 ps run at typical moved the gains by less than 0.03%, a 50
 The fit takes the charge of each direction as a gain times the pump's DC current at VDD/2 times the error
 (strobe.characterise.fit_pump_gain, least squares through zero). The model's pump multiplies its sink current by
 pump_gain_up and its source current by pump_gain_dn. A fixed pulse loss (charge = Icp (error - t_loss)) was tried
-first. On a ladder of 0.5, 1 and 2 ns in both directions at typical it missed the 0.5 ns points by 5.8%, because
-the charge lost grows with the pulse width rather than staying fixed, while the gain fits every point within 1%.
+first. On a ladder of 0.5, 1 and 2 ns in both directions at typical (pump of the loop bench runs) it missed the
+0.5 ns late point by 5.8%, because the charge lost grows with the pulse width rather than staying fixed, while the
+gain fitted every point of the same ladder within 0.8%.
 
 The figures below come from hand runs of strobe.characterise.pump_charge on commit 1886f2b, with each corner's
 header and cell netlist from the loop bench runs listed under Figures and the charge pump of circuits/charge_pump.sp
@@ -190,7 +191,7 @@ so on, pump_gain_up, pump_gain_dn and pump_charge_fit_error_pct.
 | pump_charge_fit_error_pct | 0.74% | 1.38% | 2.02% |
 | CPU of the charge deck | 92 s | 84 s | 83 s |
 
-A run with the pump of the loop bench runs themselves (before the preset switch was resized) gave gains within 0.2%
+A run with the pump of the loop bench runs themselves (before the preset switch was resized) gave gains within 0.3%
 of these at every corner.
 
 ## What the gains do to model_error_pct
