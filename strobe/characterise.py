@@ -1094,13 +1094,16 @@ def lock_window(header, cells, vdd, run_dir, c_vctrl):
 PULSE_LADDER = (-2e-9, -0.5e-9, 0.5e-9, 2e-9)
 PULSE_CODE = 5
 PULSE_FIRST_EDGE = 5e-9
+
+# Hold the step at 10 ps. At 20 ps ngspice stopped with a time step too small, and at 50 ps the charges moved by up
+# to 10%.
 PULSE_STEP = 10e-12
 PULSE_MAX_STEP = 10e-12
 PULSE_BEFORE = 5e-9
 
 
 def pump_charge_deck(header, cells, vdd, errors=PULSE_LADDER, code=PULSE_CODE):
-    """The PFD driving the pump into VOUT at VDD/2, two reference cycles an error, the second one counted."""
+    """The PFD driving the pump into VOUT at VDD/2, two reference cycles for each error, the second one counted."""
     period = 1 / F_REF
     width = period / 2 - 50e-12
     edge = float(decks.EDGE.rstrip("p")) * 1e-12
@@ -1115,6 +1118,7 @@ def pump_charge_deck(header, cells, vdd, errors=PULSE_LADDER, code=PULSE_CODE):
             points += [f"{start:.6g} 0", f"{start + edge:.6g} {vdd}", f"{start + edge + width:.6g} {vdd}",
                        f"{start + 2 * edge + width:.6g} 0"]
 
+    # Count the second cycle of each pair
     names = [f"charge{index}" for index in range(len(errors))]
     measures = []
     for index, name in enumerate(names):
@@ -1140,6 +1144,8 @@ def fit_pump_gain(errors, charges, sink, source):
     charges = [float(q) for q in charges]
     if len(errors) != len(charges) or not all(np.isfinite(errors + charges)):
         raise CharacterisationError("the charge ladder is garbled")
+    if 0.0 in errors:
+        raise CharacterisationError("the charge ladder holds a zero phase error, which belongs to neither side")
     if not sink > 0 or not source > 0:
         raise CharacterisationError(f"pump currents {sink:.3g} and {source:.3g} A are not positive")
 
@@ -1150,7 +1156,7 @@ def fit_pump_gain(errors, charges, sink, source):
         if len(points) < 2:
             raise CharacterisationError(f"the charge ladder has {len(points)} {side} points, two or more needed")
         if any(q <= 0 for _, q in points):
-            raise CharacterisationError(f"an {side} pulse moved charge the wrong way")
+            raise CharacterisationError(f"a leading {side.upper()} pulse moved charge the wrong way")
         gains[side] = sum(ideal * q for ideal, q in points) / sum(ideal * ideal for ideal, _ in points)
 
     # Compare each charge with the fit of its own direction

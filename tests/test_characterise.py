@@ -896,7 +896,7 @@ def test_charge_fit_reports_a_pulse_loss():
     assert 0.1 < error < 0.2
 
 
-@pytest.mark.parametrize("damage", ["short", "nan", "sign", "one_side", "no_current"])
+@pytest.mark.parametrize("damage", ["short", "nan", "sign", "one_side", "zero", "no_current"])
 def test_charge_fit_rejects_bad_ladders(damage):
     errors = list(characterise.PULSE_LADDER)
     charges = ladder(0.96, 0.97)
@@ -909,6 +909,8 @@ def test_charge_fit_rejects_bad_ladders(damage):
         charges = [-q for q in charges]
     elif damage == "one_side":
         errors, charges = errors[:3], charges[:3]
+    elif damage == "zero":
+        errors, charges = errors + [0.0], charges + [1e-16]
     else:
         sink = 0.0
     with pytest.raises(CharacterisationError):
