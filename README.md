@@ -239,7 +239,7 @@ measures at each corner (`+model_params=PATH`), and stops on a missing or garble
 | Ring | f = F(band, VREG, VCTRL)·freq_scale, linear in VCTRL between the table's five levels from 3/8 to 5/8 of VDD, each band read on its own settled regulator, each edge half a period after the last | band table |
 | Divider | FB rises on every Nth ring edge, held low while disabled | |
 | PFD | REF sets UP, FB sets DN, both clear a reset delay after both are high | reset pulse width |
-| Charge pump | I = DN·I_source(code) - UP·I_sink(code) + I_leak | current of each code, leakage |
+| Charge pump | I = g_dn·DN·I_source(code) - g_up·UP·I_sink(code) + I_leak | current of each code, leakage, charge gain of each direction (g_up, g_dn) fitted to the net charge of the schematic PFD and pump at code 5 for FB 0.5 and 2 ns late and early |
 | Loop filter | C·dv/dt = G·v + I, solved exactly between events through its modes. When the preset opens, the pump node takes the charge that moves VCTRL by preset_kick_v at preset_kick_s | R1, C1, C2, R3, C3 fitted to the AC run, preset_kick_v, preset_kick_s |
 | Lock window | UP sampled a window after each REF edge, DN the same after each FB edge | window |
 
@@ -252,7 +252,7 @@ it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_st
 | Bench | What it runs | Figures |
 |---|---|---|
 | range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL stepped across seven levels (VDD - 0.3 V, 5/8, 9/16, 1/2, 7/16 and 3/8 of VDD, 0.3 V) in four runs of eight codes side by side, each level read over whole periods of the ring's N0 - N4 crossing (two periods from 5/8 to 3/8 of VDD, one at the window's ends). The regulator alone is then solved at each code with the ring's running current as its load, and every reading is moved to that settled VREG along the ring's own VREG sensitivity. Last comes the VCTRL charge step on the code nearest 600 MHz, started on its settled regulator | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
-| model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, lock window, preset levels and the release kick with PRESET falling on the edge where EN rises, the ring's current at two VREG levels, and the regulator and bandgap on that load from a discharged string through a step of eight codes and back, with 600 µs of creep), run four at a time once the band table has ended, then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us; bw_spread over N, table_smoothness_pct |
+| model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, the PFD and pump's charge for short phase errors, lock window, preset levels and the release kick with PRESET falling on the edge where EN rises, the ring's current at two VREG levels, and the regulator and bandgap on that load from a discharged string through a step of eight codes and back, with 600 µs of creep), run four at a time once the band table has ended, then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us; bw_spread over N, table_smoothness_pct |
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run from the preset level, ten transistor cycles started in lock at the ring's own lock voltage with REF 2 ns early, and the model from its own lock with the same step | lock_us, power_mw, transistor_cycles, model_error_pct, model_preset_error_pct, preset_start_model_error_pct |
 | phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band for 600 MHz with short runs and measures four cycles at 100 steps a cycle at the VCTRL that the tuning slope predicts from the last of them; the same at 400 MHz, on a band and VCTRL predicted from the 600 MHz point where that prediction is clear. A measuring run more than 1.5% off its target is repeated at a corrected VCTRL, up to three measuring runs in all. The first band's runs start from an operating point solved without the ring's .ic. Later bands borrow the nearest band's start and solve their own only when it fails. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
 | jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
