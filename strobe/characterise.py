@@ -71,7 +71,9 @@ PRESET_STEP = 2e-9
 
 # Preset release, read PRESET_KICK_AT after the edge and as a mean once R1 has shared the charge out
 PRESET_RELEASE_AT = 20e-9
-PRESET_RELEASE_STEP = 20e-12
+# A largest step that divides neither the print step nor the stop time. At 20 ps the release stopped with a time
+# step too small at its stop time at typical (CI run of c2fe40a), and at 17 ps it ran at typical, slow and fast.
+PRESET_RELEASE_STEP = 17e-12
 PRESET_RELEASE_PRINT = 100e-12
 PRESET_BEFORE = 10e-9
 PRESET_KICK_AT = 3e-9

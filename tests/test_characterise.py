@@ -341,7 +341,7 @@ def test_preset_deck_releases_on_one_edge():
     assert "alter @vpreset[pwl] = [ 0 1.2 2e-08 1.2 2.005e-08 0 ]" in deck
     assert "alter @ven[pwl] = [ 0 0 2e-08 0 2.005e-08 1.2 ]" in deck
     assert "wrdata preset_release.txt v(vctrl)" in deck
-    assert "tran 1e-10 2.2e-07 0 2e-11" in deck
+    assert "tran 1e-10 2.2e-07 0 1.7e-11" in deck
 
 
 # Band table deck
