@@ -288,8 +288,9 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
      - Opening the pump's preset switch kicks VCTRL up by 44 mV within 3 ns, which adds 35 to 131 ps to the start
        error and slows the first cycle. The model has no such step.
      - Moderate
-     - Open. The switch's charge injection must be balanced or the model must carry it.
-     - Now: ``model_error_pct`` of the loop bench.
+     - The output switch opens first, with half-size dummies, before the taps and the string, and the arrays keep
+       running through the release, so the kick is 1.7 mV at most. The model carries the measured kick. See case 32.
+     - Now: ``preset_kick_mv`` of the model bench. Outside CI: ``charge_pump_preset``.
    * - W-3
      - The PFD's reset pulse is 575 ps at typical (412 to 815 ps over corners), not 300 ps.
      - Minor
@@ -419,8 +420,9 @@ specification by a reading that had no part in them. The review added the cases 
        (12.6 kΩ) sets the preset's time constant anyway. Opening it kicks VCTRL by 44 mV within 3 ns, which adds 35
        to 131 ps to the error of the first cycle, and the model has no such step.
      - Serious (model agreement)
-     - A charge-balanced switch of a few kΩ, so that the kick is 5 mV or less, and the model carries what remains.
-       See case W-2.
+     - A 4 µm and 8 µm switch with half-size dummies in antiphase, opened about 1 ns before the taps and 2.5 ns
+       before the string stops, with the pump's arrays running through the release. The kick is 1.7 mV at most at
+       typical, slow and fast, and the model carries the kick that the model bench measures.
      - Outside CI: ``charge_pump_preset`` prints the kick and the settling time at every corner. Now:
        ``model_error_pct`` of the loop bench.
    * - 33
@@ -430,8 +432,8 @@ specification by a reading that had no part in them. The review added the cases 
        against 173 to 233 MHz/V at the other N (typical). The model missed the transistors by 22 to 32%.
      - Serious (model agreement)
      - Each code is read on a settled regulator over several periods, with more VCTRL levels near the lock region.
-       The model's VREG step is still a single time constant rather than the regulator's measured shape, which
-       stays open (``model-vreg-step`` in ``signoff/pending``).
+       Each reading is moved to its own code's settled VREG, and the model's VREG takes the regulator's measured
+       delay, two poles, start and creep.
      - Now: ``table_smoothness_pct`` of the model bench, and ``model_error_pct`` of the loop bench at every corner.
    * - 34
      - CI took 80 minutes (53 for the rows and 21 for the faults) against the specification's 30-minute aim, and
