@@ -13,7 +13,8 @@ same corner. The jitter figure is an estimate. The corners are typical (tt, 1.2 
 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). signoff/ring.toml ended SIGNOFF PASS and
 signoff/pll.toml SIGNOFF OPEN, with the failing rows in `signoff/pending`. The four planted faults were caught,
 three in signoff/pll.toml and the layout fault in signoff/ring.toml. doc/datasheet.md gives every row at each corner
-from the same run.
+from the same run. The rows that the work on the model's agreement changed give their own source in the table and
+below it.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
@@ -24,12 +25,12 @@ from the same run.
 | jitter_stretch (goal) | at most 11 ps | 11.98 ps, missed | slow | estimate, extracted ring | jitter |
 | phase_spacing | at most 7 ps | 33.4 ps, missed (11.4 to 33.4 over 20 samples) | slow | extracted ring | phases |
 | duty_cycle | 48 to 52% | 46.3%, missed (46.3 to 52.2%, 36 of 960 outside) | every corner | extracted ring | phases |
-| loop_bandwidth | 1 to 4 MHz | 1.36 to 2.23 MHz | every corner and N | model | model |
-| phase_margin | at least 50° | 56.6° | fast | model | model |
-| relock (125 °C) | at most 5 µs | 2.09 µs | typical at 125 °C | model | model |
+| loop_bandwidth | 1 to 4 MHz | 1.52 to 2.07 MHz | slow, fast and at 125 °C, every N (CI run of c2fe40a) | model | model |
+| phase_margin | at least 50° | 58.1° | fast (CI run of c2fe40a) | model | model |
+| relock (125 °C) | at most 5 µs | 2.11 µs | every process at 125 °C (CI run of c2fe40a) | model | model |
 | power | at most 20 mW | 3.84 mW | typical | extracted ring | loop |
 | lock | at most 5 µs | 0.88 µs at typical, 0.88 to 1.20 µs | every corner | settling run | loop |
-| model_agreement | at most 20% | 41.2%, missed (30.9 to 41.2) | slow | model and transistors | loop |
+| model_agreement | at most 20% | 1.9% at slow (CI run of c2fe40a); 11.2% at fast and 11.7% at typical in single-bench runs | fast | model and transistors, each started in lock | loop |
 | reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.5 at typical, -61.8 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
 | ring_top | at least 600 MHz | 917.4 MHz (1199.3 typical, 1541.2 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 | flow_violations | at most 0 | 0 (routing 0, antenna 0) | slow and fast libraries | routed logic | flow |
@@ -452,8 +453,11 @@ cycle miss their rows over mismatch. With the buffers held free of mismatch the 
 doc/failures/buffer-offset-redesign.md records the variants tried.
 
 The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that slope changes up to 1.8 times across
-VDD/2. The crossover therefore spreads from 1.23 to 2.23 MHz over corners and N, and the closed-loop -3 dB bandwidth
-from 1.87 to 3.65 MHz (model bench of the CI run of commit c59238a, at every corner and at 125 °C).
+VDD/2. On the settled band table the crossover spreads by 1.18 to 1 over N at slow, 1.24 at fast, 1.26 at typical at
+125 °C and 1.13 at fast at 125 °C (bw_spread of the model bench in the CI run of commit c2fe40a, whose model bench at
+typical stopped on the preset deck's time step), and by 1.21 to 1 at typical (a single model bench run on the
+settled table). Every corner therefore stays within 1.3 to 1, so the gain is still counted between the 3/8 and 5/8
+presets. Before the table was read settled the spread reached 1.48 to 1 at typical.
 
 Releasing the pump's preset moves VCTRL by 1.7 mV at most at typical, slow and fast and 1.1 mV at slow and -40 °C
 (`make block BENCH=charge_pump_preset CORNER=...`, schematic pump, bandgap and filter, commit 2287cbd), against 57 mV
