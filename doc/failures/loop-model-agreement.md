@@ -214,3 +214,26 @@ where the transistor errors are rounded. The gains take 2 to 4% off the model's 
 only a small part of the difference, and the rest must come from elsewhere in the loop (the pump output's swing
 during the pulse on the real filter, or the filter and ring load as the transistor run sees them). Note that the
 main branch's new band table changes the model's Kvco, so the merged figures will differ from these.
+
+## On the merged tree
+
+The settled band table, the model's new regulator, the pump's charge gain and the reordered preset switch were
+merged after the figures above. These runs followed, all on the extracted ring with every other block schematic.
+
+| Corner | Run | model_error_pct | model_preset_error_pct | preset_start_model_error_pct |
+|---|---|---|---|---|
+| slow | loop bench in the CI run of c2fe40a (band 25, pump code 5) | 1.89% | 0.13% | 6.62% |
+| fast | `signoff sim signoff/pll.toml loop --corner fast` on 0c7d53b (band 16, pump code 6), gains at 1 | 11.16% | 0.01% | not reached |
+| fast | the same transistor record, the model with the gains measured at fast (0.9656 and 0.9757) | 9.47% | | |
+| typical | the in-lock transistor record of dd176ee, the model on the settled table of a model bench run at typical (band 20, pump code 5), gains at 1 | 8.29% | | |
+| typical | the same, with the gains measured at typical | 6.42% | | |
+
+The fast bench run stopped at the comparison, because the pump gains were merged while it ran and the model read a
+parameter file written before them. Its model_error_pct was computed from the run's own transistor record and
+parameter set with the bench's functions, with both gains at 1, as the bench would have done. The typical rows
+combine a transistor record with a model parameter set from another run, a check of the model only. The transistor
+record does not depend on the table, and the preset stays open in lock, so the switch's change does not enter it.
+The CI run of c2fe40a stopped its typical model bench on the preset deck's time step
+(doc/failures/modelbench-preset-release-time-step.md), so typical has no bench figure on the merged tree from that
+run. The settled table took the model's frequency at the preset level from 1.02% to 0.13% off the settled ring at
+slow, inside the 0.2% target, and the preset-level comparison from 43.7% to 6.6%.
