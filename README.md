@@ -453,11 +453,12 @@ cycle miss their rows over mismatch. With the buffers held free of mismatch the 
 doc/failures/buffer-offset-redesign.md records the variants tried.
 
 The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that slope changes up to 1.8 times across
-VDD/2. On the settled band table the crossover spreads by 1.18 to 1 over N at slow, 1.24 at fast, 1.26 at typical at
-125 °C and 1.13 at fast at 125 °C (bw_spread of the model bench in the CI run of commit c2fe40a, whose model bench at
-typical stopped on the preset deck's time step), and by 1.21 to 1 at typical (a single model bench run on the
-settled table). Every corner therefore stays within 1.3 to 1, so the gain is still counted between the 3/8 and 5/8
-presets. Before the table was read settled the spread reached 1.48 to 1 at typical.
+VDD/2. On the settled band table the crossover spreads by 1.32 to 1 over N at typical (1.45 MHz at N = 12 on band
+21 to 1.92 MHz at N = 10, pump code 5), 1.18 at slow, 1.24 at fast, 1.26 at typical at 125 °C and 1.13 at fast at
+125 °C (bw_spread of the model bench, the typical figure from the CI run of commit 2cfa204 and the others from that
+of c2fe40a). Typical is over the 1.3 to 1 aimed for, and the gain has not yet been measured nearer the lock point
+(presets closer to it with a longer count), so the case stays open as gain-count-spread in `signoff/pending`.
+Before the table was read settled the spread reached 1.48 to 1 at typical.
 
 Releasing the pump's preset moves VCTRL by 1.7 mV at most at typical, slow and fast and 1.1 mV at slow and -40 °C
 (`make block BENCH=charge_pump_preset CORNER=...`, schematic pump, bandgap and filter, commit 2287cbd), against 57 mV
