@@ -25,9 +25,9 @@ below it.
 | jitter_stretch (goal) | at most 11 ps | 11.98 ps, missed | slow | estimate, extracted ring | jitter |
 | phase_spacing | at most 7 ps | 33.4 ps, missed (11.4 to 33.4 over 20 samples) | slow | extracted ring | phases |
 | duty_cycle | 48 to 52% | 46.3%, missed (46.3 to 52.2%, 36 of 960 outside) | every corner | extracted ring | phases |
-| loop_bandwidth | 1 to 4 MHz | 1.52 to 2.07 MHz | slow, fast and at 125 °C, every N (CI run of c2fe40a) | model | model |
+| loop_bandwidth | 1 to 4 MHz | 1.45 to 2.07 MHz | every corner and N (typical from the CI run of 2cfa204, the others from that of c2fe40a) | model | model |
 | phase_margin | at least 50° | 58.1° | fast (CI run of c2fe40a) | model | model |
-| relock (125 °C) | at most 5 µs | 2.11 µs | every process at 125 °C (CI run of c2fe40a) | model | model |
+| relock (125 °C) | at most 5 µs | 2.11 µs | every process at 125 °C (CI run of c2fe40a; 2.15 µs at typical at 27 °C in that of 2cfa204) | model | model |
 | power | at most 20 mW | 3.84 mW | typical | extracted ring | loop |
 | lock | at most 5 µs | 0.88 µs at typical, 0.88 to 1.20 µs | every corner | settling run | loop |
 | model_agreement | at most 20% | 1.9% at slow (CI run of c2fe40a); typical and fast from single runs, 6.4 to 11.7% and 9.5 to 11.2% (doc/failures/loop-model-agreement.md) | fast | model and transistors, each started in lock | loop |
