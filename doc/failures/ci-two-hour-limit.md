@@ -124,3 +124,17 @@ The CI run of commit c19e396, which changed only documents and the model and flo
 c59238a again in 35.5 minutes: the rows 31.1 minutes and the faults 3.9. The same benches took 219 ngspice CPU minutes
 there against 252 in the run of c59238a, so the machine's own load moves the wall time by as much as this round of
 cuts did.
+
+## Fourth round: the settled band table
+
+The band table now reads each code over whole periods at seven levels and moves every reading to its code's settled
+VREG, and the loop bench's transistor run starts in lock once the oscillator run has given the lock voltage. Both
+made CI longer. In the CI run of commit 2cfa204 on a clean clone the range bench took 23.4 to 27.8 CPU minutes a
+corner (13.2 to 16.0 before), the spur bench 10.8 to 12.0 beside it, and the model bench's runs at slow, typical and
+fast 8.5 to 9.3 once they took the range bench's table. The loop benches started 30 minutes into the run, against 19
+to 22 before, and the run had not ended 36 minutes in, when this note was written. Single-bench runs gave the table
+1.30 times its old CPU at slow, 1.35 at typical and 1.56 at fast, and the model bench no longer runs its 600 ns
+settling run. The savings that the table's own runs still offer (7/16 and 9/16 of VDD over one period, tighter
+windows for the first code of each run, one regulator operating point a code) were not measured. The bench
+time-outs of range, model, loop and spur were raised to 40, 40, 50 and 30 minutes, because the old ones were set from
+runs of the smaller table.
