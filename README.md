@@ -54,6 +54,11 @@ inputs is not simulated again: the model bench takes the range bench's band tabl
 block measurements, the slow corner at 125 °C the slow corner's runs, and the pump faults every run that the patch
 does not reach, the spur fault's ring runs included (doc/failures/ci-two-hour-limit.md). Each bench's time-out in
 signoff/pll.toml is twice its longest wall time in that run or in the CI run of df33c8e.
+The band table read on each code's settled regulator made CI longer than these figures. In the CI run of commit
+2cfa204 the range bench took 23.4 to 27.8 CPU minutes a corner and the loop benches started 30 minutes in, so the
+whole run is expected to pass the 45 minute bound (bench-cpu-time in `signoff/pending`, and
+doc/failures/ci-two-hour-limit.md). The time-outs of range, model, loop and spur are 40, 40, 50 and 30 minutes until a
+whole run of the merged tree gives their times.
 The flow rows are judged at the flow's own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
 typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source from its slow
 corner, doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png
