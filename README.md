@@ -14,7 +14,8 @@ same corner. The jitter figure is an estimate. The corners are typical (tt, 1.2 
 signoff/pll.toml SIGNOFF OPEN, with the failing rows in `signoff/pending`. The four planted faults were caught,
 three in signoff/pll.toml and the layout fault in signoff/ring.toml. doc/datasheet.md gives every row at each corner
 from the same run. The rows that the work on the model's agreement changed give their own source in the table and
-below it.
+below it. The datasheet was not made again from those runs, so its model rows and model_agreement still give the
+figures of c59238a.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
