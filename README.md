@@ -31,7 +31,7 @@ figures of c59238a.
 | relock (125 °C) | at most 5 µs | 2.11 µs | every process at 125 °C (CI run of c2fe40a; 2.15 µs at typical at 27 °C in that of 2cfa204) | model | model |
 | power | at most 20 mW | 3.84 mW | typical | extracted ring | loop |
 | lock | at most 5 µs | 0.88 µs at typical, 0.88 to 1.20 µs | every corner | settling run | loop |
-| model_agreement | at most 20% | 9.47% at fast, 1.89% at slow (CI run of 2cfa204); typical 6.4 to 11.7% from single runs (doc/failures/loop-model-agreement.md) | fast | model and transistors, each started in lock | loop |
+| model_agreement | at most 20% | 9.47% at fast, 9.06% at typical, 1.89% at slow (CI run of 2cfa204) | fast | model and transistors, each started in lock | loop |
 | reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.5 at typical, -61.8 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
 | ring_top | at least 600 MHz | 917.4 MHz (1199.3 typical, 1541.2 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 | flow_violations | at most 0 | 0 (routing 0, antenna 0) | slow and fast libraries | routed logic | flow |
