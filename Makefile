@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONDONTWRITEBYTECODE := 1
 SHELL := /bin/bash
 
-.PHONY: venv signoff test unit plots clean loop-whole settle block build layout flow drift supply-ramp supply-step spur-ring datasheet
+.PHONY: venv signoff test unit plots clean loop-whole settle block build layout flow drift supply-ramp supply-step spur-ring datasheet gain-count
 
 $(VENV)/ready: requirements.txt
 	@echo "making the Python environment in build/venv"
@@ -151,6 +151,14 @@ drift supply-ramp: layout $$(foreach point,$$(call drift_points,$$@),$(DRIFT)/$$
 	  $(call drift_ramp,$(ramp),$($@_RAMP_US)) | tee $(DRIFT)/$(subst :,-to-,$(ramp)).txt; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; cat $(DRIFT)/$(subst :,-to-,$(ramp)).txt >> doc/runs/$@.txt;) \
 	exit $$status
+
+# crossover spread over N for each placement of the gain count, from the model bench's parameter sets, for example
+# make gain-count GAIN_PARAMS="build/signoff/pll/spec/model/typical/model.params build/signoff/pll/spec/model/slow/model.params"
+GAIN_PARAMS ?= $(wildcard build/signoff/pll/spec/model/*/model.params)
+
+gain-count: venv
+	@test -n "$(GAIN_PARAMS)" || { echo "no model parameter sets: run make signoff or name them in GAIN_PARAMS"; exit 1; }
+	$(PYTHON) tools/gain_count.py $(GAIN_PARAMS)
 
 # datasheet from a sign-off run's tables, for example make datasheet RUN=build/signoff COMMIT=abc1234
 RUN ?= build/signoff
