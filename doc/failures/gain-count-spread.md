@@ -37,7 +37,8 @@ curve. With the creep taken out of the typical set as a what-if, today's count g
 
 `make gain-count GAIN_PARAMS="..."` (tools/gain_count.py, commit c2c1723) was run on the model bench's six parameter
 sets of the CI run of 2cfa204 (build/signoff/pll/spec/model/CORNER/model.params of that run). The slow set at 125 C
-is the slow set itself, because the slow corner already runs at 125 C. No ngspice or Icarus run was made.
+is the slow set itself, because the slow corner already runs at 125 C. The tables come from the script alone,
+without an ngspice or Icarus run.
 
 For each set and N the script follows the calibration of pll_ctrl with the model's own equations:
 
