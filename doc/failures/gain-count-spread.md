@@ -26,8 +26,7 @@ The typical corner misses the aim. Every row of the specification is met there (
 At typical every N gets pump code 5 from a D of 139 to 148 counts (in the emulation below), but the loops lock
 between 0.58 and 0.69 V, where the slope of the band differs. Expressed as the D that the slope at the lock would
 give, the loops see 0.82 (N = 9 and 12, locked at 0.69 V) to 1.11 (N = 10, locked at 0.58 V) of the counted chord,
-a ratio of 1.36. The code steps
-add to this or take from it, because one code is 17 to 20% of the current.
+a ratio of 1.36. The code steps add to this or take from it, because one code is 17 to 20% of the current.
 
 The regulator's creep also takes part. During the search VREG is still about 0.7% under its settled level, so the
 search picks a band one code higher at N = 8, 9 and 12, whose lock lies near 0.69 V on the flattest part of the
