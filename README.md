@@ -462,8 +462,12 @@ The gain count averages the band's slope between 3/8 and 5/8 of VDD, and that sl
 VDD/2. On the settled band table the crossover spreads by 1.32 to 1 over N at typical (1.45 MHz at N = 12 on band
 21 to 1.92 MHz at N = 10, pump code 5), 1.18 at slow, 1.24 at fast, 1.26 at typical at 125 °C and 1.13 at fast at
 125 °C (bw_spread of the model bench, the typical figure from the CI run of commit 2cfa204 and the others from that
-of c2fe40a). Typical is over the 1.3 to 1 aimed for, and the gain has not yet been measured nearer the lock point
-(presets closer to it with a longer count), so the case stays open as gain-count-spread in `signoff/pending`.
+of c2fe40a). Typical is over the 1.3 to 1 aimed for. `make gain-count` replays the calibration on the model bench's
+parameter sets for other placements of the count (doc/failures/gain-count-spread.md). On the sets of the CI run of
+2cfa204, presets nearer VDD/2 (1/2 to 5/8, or 7/16 to 9/16 counted twice as long) still give 1.33 at typical,
+because the loops lock between 0.58 and 0.69 V there. A third count at VDD/2, with the pump code taken from the slope
+of the parabola through the three counts at the lock, gives 1.18 at worst over every corner (1.26 with any count one
+off) and needs no new preset tap. It is not built, so the case stays open as gain-count-spread in `signoff/pending`.
 Before the table was read settled the spread reached 1.48 to 1 at typical.
 
 Releasing the pump's preset moves VCTRL by 1.7 mV at most at typical, slow and fast and 1.1 mV at slow and -40 °C
@@ -489,6 +493,7 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 | `make supply-ramp` | The model calibrated at the typical process and 27 C at 1.26 V, then ramped over 300 µs to its block measurements at 1.14 V without a recalibration, and the same from 1.14 V to 1.26 V (doc/runs/supply-ramp.txt) |
 | `make -j2 crossings` | Each block's shortest bench at the crossings of the specification's ranges, doc/runs/crossings.md |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
+| `make gain-count` | The crossover spread over N for each placement of the gain count, from the model bench's parameter sets of the last `make signoff` (GAIN_PARAMS names others), doc/failures/gain-count-spread.md |
 | `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source from the slow corner's jitter run, the ring layout from build/layout/ring.gds, and the routed control logic from build/flow |
 
 doc/runs/loop-whole.txt predates the preset start and the settled regulator of the loop bench, and was not run
