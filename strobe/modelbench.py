@@ -12,6 +12,9 @@ DIVIDES = range(8, 13)
 STANDBY_US = 100.0
 BLOCK_RUNS = 4
 
+# Own temperature of each plain corner, at which the range bench reads the band table
+RANGE_TEMPERATURES = {"typical": 27.0, "slow": 125.0, "fast": -40.0}
+
 
 def _cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -74,13 +77,25 @@ def settle_record(table):
     return {"code": code, "level": table["levels"][middle], "state": state, "first": first}
 
 
+def range_shares_table(corner, temperature):
+    """Whether the range bench reads the band table of this corner and temperature.
+
+    The range bench runs at the plain corners. A corner named for another temperature (typical_temp_125) has a
+    table of its own unless that temperature is the plain corner's own (slow_temp_125). A corner of another name
+    is taken as shared.
+    """
+    base = corner.split("_temp_")[0]
+    return base not in RANGE_TEMPERATURES or temperature == RANGE_TEMPERATURES[base]
+
+
 def measure_parameters(bench, levels=None):
     """Every block measurement at the bench's corner, as the model's parameter set and the filter table, and
     the band, level and settled regulator state of the charge code.
 
     The model reads the band table from the 5/8 preset to the 3/8 preset unless other levels are given, the slowest
-    first. Those levels are read from the range bench's table across the whole window, the same decks at the same
-    corner, so that one run of them serves the range, model and loop benches.
+    first. Where the range bench runs at the same corner and temperature, those levels are read from its table
+    across the whole window, the same decks, so that one run of them serves the range, model and loop benches.
+    Elsewhere only those levels are read.
     """
     run_dir, header, cells, vdd = bench.run_dir, bench.header, bench.cells, bench.vdd
     probe = vdd / 2
@@ -88,8 +103,12 @@ def measure_parameters(bench, levels=None):
     # band table and ring input
     print("band table: regulator, ring, buffers and phase loads at every code, then the regulator alone at the "
           "running ring current", flush=True)
+    read = levels
+    if levels is None:
+        shared = range_shares_table(bench.corner, spice.corner_temperature(Path(header).read_text()))
+        read = characterise.window_levels(vdd) if shared else characterise.gain_levels(vdd)
     table = characterise.band_table(header, cells, vdd, run_dir, charge_target=characterise.CHARGE_TARGET_HZ,
-                                    levels=characterise.window_levels(vdd) if levels is None else levels)
+                                    levels=read)
     if levels is None:
         table = characterise.table_at(table, characterise.gain_levels(vdd))
     spice.report("c_vctrl_ff", table["c_vctrl"] * 1e15)

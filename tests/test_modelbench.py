@@ -301,6 +301,39 @@ def test_block_runs_go_side_by_side_and_report_in_order(monkeypatch, tmp_path, c
                       "first": {"VREG": 0.795, "gate": 0.705, "feedback_half": 0.3975}}
 
 
+@pytest.mark.parametrize("corner, temperature, shared", [
+    ("typical", 27, True), ("fast", -40, True), ("slow_temp_125", 125, True), ("slow_bcs", 125, True),
+    ("typical_temp_125", 125, False), ("fast_temp_125", 125, False), ("typical_temp_27", 27, True)])
+def test_range_bench_shares_the_table_at_its_own_temperature(corner, temperature, shared):
+    assert modelbench.range_shares_table(corner, temperature) is shared
+
+
+@pytest.mark.parametrize("corner, temperature, count", [
+    ("typical", 27, 7), ("slow_temp_125", 125, 7), ("typical_temp_125", 125, 5), ("fast_temp_125", 125, 5)])
+def test_unshared_corner_reads_only_the_model_levels(monkeypatch, tmp_path, corner, temperature, count):
+    stand_in_blocks(monkeypatch)
+    asked = []
+
+    def band_table(header, cells, vdd, run_dir, charge_target=None, levels=None):
+        asked.append(list(levels))
+        return characterise.table_at(stand_in_table(), levels)
+
+    monkeypatch.setattr(characterise, "band_table", band_table)
+    bench = MeasureBench(tmp_path)
+    bench.corner = corner
+    bench.header.write_text(f".temp {temperature}\n.param vdd=1.2\n")
+    parameters, _, settle = modelbench.measure_parameters(bench)
+    print(f"{corner}: table read at {len(asked[0])} levels")
+    assert len(asked) == 1 and len(asked[0]) == count
+    assert asked[0][0] > asked[0][-1]
+
+    # The model's levels, the middle level and the charge code are the same either way
+    assert parameters["vctrl_levels"] == pytest.approx([0.45, 0.525, 0.6, 0.675, 0.75])
+    assert parameters["bands"][12]["freq"][0] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.5)
+    assert settle["code"] == 12 and settle["level"] == pytest.approx(0.6)
+    assert settle["first"]["VREG"] == pytest.approx(0.795)
+
+
 def test_first_failing_block_in_order_is_raised(monkeypatch, tmp_path, capsys):
     stand_in_blocks(monkeypatch, failures=("pfd_reset", "lock_window"))
     with pytest.raises(CharacterisationError, match="pfd_reset failed"):
