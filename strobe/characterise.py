@@ -40,6 +40,15 @@ HIGHEST_LEVEL_RATIO = 1.25
 TABLE_RUNS = 4
 WARM_UP_CODES = 1
 
+# Expected CPU of each band code, in units of a high code's, from the time steps of each code in the CI run of
+# 2cfa204 at typical, slow, fast and both 125 C corners. The lower codes take up to twice as many, code 0 on the
+# bounds about two more, and a run's warm-up code and the first code after it about one more between them.
+LOW_CODE_EXTRA = 0.9
+LOW_CODE_SPAN = 26
+SESSION_FIRST_COST = 2.0
+WARM_UP_COST = 0.7
+RUN_FIRST_COST = 0.35
+
 # Regulator's settled state and the reading's correction to it
 PASS_CURRENT = "@n.xregulator.xmpass.nsg13_lv_pmos[ids]"
 RING_CURRENT_EXPONENT = 3.0
@@ -270,12 +279,31 @@ def charge_deck(header, cells, vdd, levels, code, frequency, state):
         stepped=f"{level + CHARGE_STEP:.4f}", step=CHARGE_STEP)
 
 
+def code_cost(code):
+    """Expected CPU of one band code read after the codes that predict it, in units of a high code's."""
+    return 1 + LOW_CODE_EXTRA * max(0.0, 1 - code / LOW_CODE_SPAN)
+
+
+def run_cost(first, stop):
+    """Expected CPU of a band table run of codes first to stop - 1, with its warm-up or its start on the bounds."""
+    start = SESSION_FIRST_COST if first == 0 else WARM_UP_COST + RUN_FIRST_COST
+    return start + sum(code_cost(code) for code in range(first, stop))
+
+
 def table_runs(count=CODES, runs=TABLE_RUNS):
-    """First and stop code of each band table run, the codes shared out as evenly as they divide."""
+    """First and stop code of each band table run, the codes shared out so that the largest expected CPU of a run
+    is the least it can be.
+    """
     if not 0 < runs <= count:
         raise CharacterisationError(f"{count} codes do not fill {runs} band table runs")
-    edges = [round(count * index / runs) for index in range(runs + 1)]
-    return list(zip(edges, edges[1:]))
+
+    # Find the best split of codes 0 to stop - 1 into each count of runs, one run more at a time
+    best = {0: (0.0, [])}
+    for index in range(1, runs + 1):
+        best = {stop: min((max(worst, run_cost(first, stop)), spans + [(first, stop)])
+                          for first, (worst, spans) in best.items() if first < stop)
+                for stop in range(index, count - runs + index + 1)}
+    return best[count][1]
 
 
 def join_runs(found_runs, spans, count):

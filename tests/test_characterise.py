@@ -365,10 +365,42 @@ def test_gain_levels_run_from_preset_to_preset():
 
 def test_table_runs_share_out_every_code_once():
     spans = characterise.table_runs()
-    print(f"band table runs {spans}")
-    assert spans == [(0, 8), (8, 16), (16, 24), (24, 32)]
-    assert characterise.table_runs(32, 3) == [(0, 11), (11, 21), (21, 32)]
+    costs = [characterise.run_cost(first, stop) for first, stop in spans]
+    print(f"band table runs {spans}, expected CPU " + " ".join(f"{cost:.2f}" for cost in costs))
+    assert spans == [(0, 6), (6, 13), (13, 21), (21, 32)]
+    assert [code for first, stop in spans for code in range(first, stop)] == list(range(32))
+    assert max(costs) < 1.15 * min(costs)
+    assert characterise.table_runs(32, 3) == [(0, 8), (8, 18), (18, 32)]
     assert characterise.table_runs(5, 1) == [(0, 5)]
+    assert characterise.table_runs(3, 3) == [(0, 1), (1, 2), (2, 3)]
+
+
+def test_code_cost_falls_to_one_at_the_high_codes():
+    assert characterise.code_cost(0) == pytest.approx(1 + characterise.LOW_CODE_EXTRA)
+    assert characterise.code_cost(characterise.LOW_CODE_SPAN // 2) == pytest.approx(1 + characterise.LOW_CODE_EXTRA / 2)
+    assert characterise.code_cost(characterise.LOW_CODE_SPAN) == characterise.code_cost(31) == 1
+    assert characterise.run_cost(0, 2) == pytest.approx(characterise.SESSION_FIRST_COST + 2 * characterise.LOW_CODE_EXTRA
+                                                        + 2 - characterise.LOW_CODE_EXTRA / characterise.LOW_CODE_SPAN)
+    assert characterise.run_cost(30, 32) == pytest.approx(2 + characterise.WARM_UP_COST + characterise.RUN_FIRST_COST)
+
+
+def test_table_runs_follow_the_expected_cost(monkeypatch):
+    # Give every code and every start the same cost, so that the runs hold equal counts
+    monkeypatch.setattr(characterise, "LOW_CODE_EXTRA", 0.0)
+    monkeypatch.setattr(characterise, "SESSION_FIRST_COST", 1.0)
+    monkeypatch.setattr(characterise, "WARM_UP_COST", 0.5)
+    monkeypatch.setattr(characterise, "RUN_FIRST_COST", 0.5)
+    assert characterise.table_runs() == [(0, 8), (8, 16), (16, 24), (24, 32)]
+
+    # Move codes out of whichever run starts dearer
+    monkeypatch.setattr(characterise, "SESSION_FIRST_COST", 5.0)
+    assert characterise.table_runs() == [(0, 5), (5, 14), (14, 23), (23, 32)]
+    monkeypatch.setattr(characterise, "SESSION_FIRST_COST", 1.0)
+    monkeypatch.setattr(characterise, "WARM_UP_COST", 2.0)
+    spans = characterise.table_runs()
+    print(f"dearer warm-up: {spans}")
+    assert spans == [(0, 9), (9, 16), (16, 24), (24, 32)]
+    assert max(characterise.run_cost(first, stop) for first, stop in spans) == pytest.approx(10.5)
 
 
 @pytest.mark.parametrize("runs", [0, 33])
@@ -561,7 +593,7 @@ def test_join_runs_puts_the_codes_back_in_order():
 
 def test_failed_level_in_one_run_fails_the_table():
     spans = characterise.table_runs()
-    found = [run_figures(first, stop, failures=2 if first == 16 else 0) for first, stop in spans]
+    found = [run_figures(first, stop, failures=2 if first <= 19 < stop else 0) for first, stop in spans]
     del found[2]["f19_4"]
     with pytest.raises(CharacterisationError, match="2 band table frequencies were not measured"):
         characterise.join_runs(found, spans, 7)
