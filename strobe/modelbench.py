@@ -78,14 +78,12 @@ def settle_record(table):
 
 
 def range_shares_table(corner, temperature):
-    """Whether the range bench reads the band table of this corner and temperature.
+    """Whether the range bench reads the band table of this corner at this temperature.
 
-    The range bench runs at the plain corners. A corner named for another temperature (typical_temp_125) has a
-    table of its own unless that temperature is the plain corner's own (slow_temp_125). A corner of another name
-    is taken as shared.
+    The range bench runs at each corner's own temperature. A run at another temperature (the relock row's 125 C at
+    typical and fast) has a table of its own, and a corner of another name is taken as shared.
     """
-    base = corner.split("_temp_")[0]
-    return base not in RANGE_TEMPERATURES or temperature == RANGE_TEMPERATURES[base]
+    return corner not in RANGE_TEMPERATURES or temperature == RANGE_TEMPERATURES[corner]
 
 
 def measure_parameters(bench, levels=None):

@@ -302,14 +302,14 @@ def test_block_runs_go_side_by_side_and_report_in_order(monkeypatch, tmp_path, c
 
 
 @pytest.mark.parametrize("corner, temperature, shared", [
-    ("typical", 27, True), ("fast", -40, True), ("slow_temp_125", 125, True), ("slow_bcs", 125, True),
-    ("typical_temp_125", 125, False), ("fast_temp_125", 125, False), ("typical_temp_27", 27, True)])
+    ("typical", 27, True), ("fast", -40, True), ("slow", 125, True), ("slow_bcs", 125, True),
+    ("typical", 125, False), ("fast", 125, False), ("slow", -40, False)])
 def test_range_bench_shares_the_table_at_its_own_temperature(corner, temperature, shared):
     assert modelbench.range_shares_table(corner, temperature) is shared
 
 
 @pytest.mark.parametrize("corner, temperature, count", [
-    ("typical", 27, 7), ("slow_temp_125", 125, 7), ("typical_temp_125", 125, 5), ("fast_temp_125", 125, 5)])
+    ("typical", 27, 7), ("slow", 125, 7), ("typical", 125, 5), ("fast", 125, 5)])
 def test_unshared_corner_reads_only_the_model_levels(monkeypatch, tmp_path, corner, temperature, count):
     stand_in_blocks(monkeypatch)
     asked = []
@@ -323,7 +323,7 @@ def test_unshared_corner_reads_only_the_model_levels(monkeypatch, tmp_path, corn
     bench.corner = corner
     bench.header.write_text(f".temp {temperature}\n.param vdd=1.2\n")
     parameters, _, settle = modelbench.measure_parameters(bench)
-    print(f"{corner}: table read at {len(asked[0])} levels")
+    print(f"{corner} at {temperature} C: table read at {len(asked[0])} levels")
     assert len(asked) == 1 and len(asked[0]) == count
     assert asked[0][0] > asked[0][-1]
 
