@@ -93,7 +93,7 @@ def measure_parameters(bench, levels=None):
     The model reads the band table from the 5/8 preset to the 3/8 preset unless other levels are given, the slowest
     first. Where the range bench runs at the same corner and temperature, those levels are read from its table
     across the whole window, the same decks, so that one run of them serves the range, model and loop benches.
-    Elsewhere only those levels are read.
+    Elsewhere the table reads those levels after the window's top level alone.
     """
     run_dir, header, cells, vdd = bench.run_dir, bench.header, bench.cells, bench.vdd
     probe = vdd / 2
@@ -104,7 +104,10 @@ def measure_parameters(bench, levels=None):
     read = levels
     if levels is None:
         shared = range_shares_table(bench.corner, spice.corner_temperature(Path(header).read_text()))
-        read = characterise.window_levels(vdd) if shared else characterise.gain_levels(vdd)
+        read = characterise.window_levels(vdd)
+        if not shared:
+            # Read the window's top first, because the first level after the start carries its transient
+            read = read[:1] + characterise.gain_levels(vdd)
     table = characterise.band_table(header, cells, vdd, run_dir, charge_target=characterise.CHARGE_TARGET_HZ,
                                     levels=read)
     if levels is None:

@@ -309,8 +309,8 @@ def test_range_bench_shares_the_table_at_its_own_temperature(corner, temperature
 
 
 @pytest.mark.parametrize("corner, temperature, count", [
-    ("typical", 27, 7), ("slow", 125, 7), ("typical", 125, 5), ("fast", 125, 5)])
-def test_unshared_corner_reads_only_the_model_levels(monkeypatch, tmp_path, corner, temperature, count):
+    ("typical", 27, 7), ("slow", 125, 7), ("typical", 125, 6), ("fast", 125, 6)])
+def test_unshared_corner_reads_the_model_levels_after_the_top(monkeypatch, tmp_path, corner, temperature, count):
     stand_in_blocks(monkeypatch)
     asked = []
 
@@ -325,7 +325,8 @@ def test_unshared_corner_reads_only_the_model_levels(monkeypatch, tmp_path, corn
     parameters, _, settle = modelbench.measure_parameters(bench)
     print(f"{corner} at {temperature} C: table read at {len(asked[0])} levels")
     assert len(asked) == 1 and len(asked[0]) == count
-    assert asked[0][0] > asked[0][-1]
+    assert asked[0][0] == pytest.approx(0.9) and asked[0][len(asked[0]) // 2] == pytest.approx(0.6)
+    assert asked[0][-1] == pytest.approx(0.45 if count == 6 else 0.3)
 
     # The model's levels, the middle level and the charge code are the same either way
     assert parameters["vctrl_levels"] == pytest.approx([0.45, 0.525, 0.6, 0.675, 0.75])
