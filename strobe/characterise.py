@@ -13,7 +13,8 @@ F_REF = 50e6
 # Band table timing, in cycles of the expected period. The first period after the start is about 4% fast, the
 # first whole period after a VCTRL step is already settled (hand-run oscillator, band 20, typical, from the settled
 # regulator), and the window allows a ring 5% slower than its prediction. The window's ends serve the range alone
-# and are read over one period.
+# and are read over one period. Most codes take their time step from the truncation error, so 20 or 24 steps a cycle
+# save only 3 to 4% of the time steps and move single readings by up to 0.1%, the highest codes 0.05% low.
 STEPS_PER_CYCLE = 30
 START_CYCLES = 1.5
 LEVEL_SETTLE_CYCLES = 0.5
