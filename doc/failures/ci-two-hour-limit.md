@@ -138,3 +138,45 @@ settling run. The savings that the table's own runs still offer (7/16 and 9/16 o
 windows for the first code of each run, one regulator operating point a code) were not measured. The bench
 time-outs of range, model, loop and spur were raised to 40, 40, 50 and 30 minutes, because the old ones were set from
 runs of the smaller table.
+
+## Fifth round: the band table's runs
+
+In the CI run of commit 2cfa204 the band table was the largest CPU item: four runs side by side at typical, slow
+and fast, shared by the range and model benches, and again in the model bench at typical and fast at 125 °C, about 25
+to 28 CPU minutes a table. Its first run (codes 0 to 7) cost most and set the range bench's wall time, because code 0
+is sized for the slowest ring and the shortest time step and the low codes take more time steps than the high ones.
+
+The figures below come from the extracted ring. The table was run alone through characterise.band_table on the
+corner header and cells of that CI run (typical, and the model bench's typical at 125 °C), and the model bench with
+`signoff sim signoff/pll.toml model --corner typical --at temp=125 -j 1`, on commits 04a7f06 (the runs' codes) and
+99a0b55 (the levels at 125 °C). The machine was shared with other runs, so the time steps (ngspice's data rows) are
+compared as well as the CPU seconds. Readings are the settled frequencies, compared code by code with the same CI
+run.
+
+These changes were kept:
+
+- The codes are shared out among the four runs by an expected CPU per code, fitted to the time steps of every code
+  in that CI run: codes 0 to 5, 6 to 12, 13 to 20 and 21 to 31. At typical the longest run fell from 13,792 to 10,914
+  time steps, and the runs took 313, 347, 315 and 289 s of CPU. The table took 384 s of wall time against 518 and
+  529 s for runs of eight codes at 20 and 24 steps a cycle, which need 3 to 4% fewer time steps. Codes 0 to 4 read
+  exactly as before. The later codes, read on other time grids, moved by up to 0.12% (code 19 at 0.45 V) and by
+  0.011% or less on average at each level, and the smoothness at the model's levels stayed at 0.121 to 0.142%.
+- Where no range bench runs at the model bench's corner and temperature (typical and fast at 125 °C), the model
+  bench reads the window's top level and the five levels from 5/8 to 3/8 of VDD, not the 0.3 V level. The middle
+  level stays at VDD/2. At typical and 125 °C the table took 35,402 time steps against 39,538, the charge code stayed
+  21 and c_vctrl read 112.7 fF against 114.1. Codes 0 to 23 moved by 0.07% or less, and the smoothness read 0.065%
+  against 0.057%. Every N kept its band and pump code and its relock time of 2.03 µs, the lock voltage moved by 0.15%
+  or less, Kvco by 0.11 to 1.26%, and bw_mhz by 0.73% at most.
+
+These were measured and not kept:
+
+| Change | Time steps | Effect on the table |
+|---|---|---|
+| 20 steps a cycle, typical | 4% fewer (40,057 against 41,701) | up to 0.075% at codes 14 to 26 and the model's levels, codes 24 to 31 about 0.05% low on average, smoothness 0.121 to 0.148% |
+| 24 steps a cycle, typical | 3% fewer | up to 0.097% at codes 14 to 26, smoothness 0.120 to 0.151% |
+| The five levels alone, typical at 125 °C | 21% fewer (31,313 against 39,538) | codes 1 to 5 up to 0.2% high at 5/8 of VDD, where the first level read takes the start's transient, codes 24 to 31 0.04 to 0.1% low, smoothness 0.075% against 0.057%, Kvco at N = 10 2.2% lower, bands and pump codes unchanged |
+
+Most codes take their time step from the truncation error, not from the largest step, so a longer largest step
+saves little. Leaving out the 0.3 V level lengthens the largest step by about 5%, because it follows the fastest
+level read. At typical and 125 °C that reads codes 24 to 31 0.01 to 0.08% low (about 0.04% on average), and at 31.5
+steps a cycle, the whole table's step, about half as low. That shift is still in the table.
