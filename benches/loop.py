@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from strobe import decks, loopcalc, measure, spice  # noqa: E402
+from strobe.characterise import REGULATOR_NODES  # noqa: E402
 
 F_REF = 50e6
 N_TARGET = 12
@@ -188,19 +189,38 @@ def regulator_estimate(bench, band, v_preset):
     return estimate
 
 
-def reused_estimate(settle, band, v_preset):
-    """Running state of the regulator from the model bench's settling run, when that run held this band.
+def reused_estimate(record, band, v_preset):
+    """Running state of the regulator on this band from the model bench's band table, or None.
 
-    The settling run holds the band at VDD/2 with the same marks as the start run, so its extrapolated state
-    serves the oscillator run when the pump's preset level lies close to VDD/2.
+    The band table solved the regulator alone at every code's running ring current at its middle level (VDD/2), so
+    that code's state serves the oscillator run when the pump's preset level lies within REUSE_LEVEL_LIMIT of it.
+    A record that lacks the band or lies too far gives None, so that a start run is made. A garbled record fails.
     """
-    if not settle or settle.get("code") != band or abs(settle["level"] - v_preset) > REUSE_LEVEL_LIMIT:
+    if not record:
         return None
-    estimate = dict(settle["state"])
+    try:
+        level = float(record["level"])
+        bands = record["bands"]
+        entry = bands.get(band)
+        if entry is not None:
+            estimate = {key: float(entry["state"][key]) for key in REGULATOR_NODES}
+            read = {key: float(entry["read"][key]) for key in REGULATOR_NODES}
+    except (KeyError, TypeError, ValueError, AttributeError) as problem:
+        raise spice.SimulationError(f"the model bench's band table record is garbled: {problem!r}")
+    values = [level] + ([] if entry is None else list(estimate.values()) + list(read.values()))
+    if not all(np.isfinite(values)) or (entry is not None and not 0 < estimate["VREG"] < 2):
+        raise spice.SimulationError(f"the model bench's band table record is garbled: {values}")
+    if entry is None:
+        print(f"the model bench's band table holds no settled state for band {band}", flush=True)
+        return None
+    if abs(level - v_preset) > REUSE_LEVEL_LIMIT:
+        print(f"the preset level {v_preset:.4f} V lies over {REUSE_LEVEL_LIMIT * 1e3:.0f} mV from the band table's "
+              f"{level:.4f} V", flush=True)
+        return None
     for key, value in estimate.items():
-        print(f"regulator {key}: {settle['first'][key]:.5f} V at the first mark of the settling run, "
-              f"limit {value:.5f} V", flush=True)
-    spice.report("start_vreg_move_mv", 1e3 * (estimate["VREG"] - settle["first"]["VREG"]))
+        print(f"regulator {key}: {read[key]:.5f} V read by the band table at {level:.4f} V, settled {value:.5f} V",
+              flush=True)
+    spice.report("start_vreg_move_mv", 1e3 * (estimate["VREG"] - read["VREG"]))
     return estimate
 
 
@@ -213,16 +233,16 @@ def oscillator_drift(t, ph0, vreg, half, settle):
     return 1e3 * (vreg_late - vreg_early), 100 * (f_late - f_early) / f_late, f_late
 
 
-def first_estimate(bench, band, v_preset, settle_run=None):
-    """Regulator state from the model bench's settling run when that run held this band, else from a start run,
+def first_estimate(bench, band, v_preset, record=None):
+    """Regulator state from the model bench's band table when reused_estimate takes it, else from a start run,
     and the name of its source."""
-    estimate = reused_estimate(settle_run, band, v_preset)
+    estimate = reused_estimate(record, band, v_preset)
     if estimate is not None:
-        return estimate, "the model bench's settling run"
+        return estimate, "the model bench's band table"
     return regulator_estimate(bench, band, v_preset), "a start run"
 
 
-def settled_oscillator(bench, band, v_preset, settle_run=None, start=None):
+def settled_oscillator(bench, band, v_preset, record=None, start=None):
     """Tuning curve, VCTRL capacitance and the regulator's running state, all at the settled preset level.
 
     The regulator starts from start, an estimate and its source as first_estimate gives them, or from
@@ -232,13 +252,13 @@ def settled_oscillator(bench, band, v_preset, settle_run=None, start=None):
     levels = tuning_levels(vdd, v_preset)
     settle = REGULATOR_SETTLE
     half = vdd / 2
-    estimate, source = start or first_estimate(bench, band, v_preset, settle_run)
+    estimate, source = start or first_estimate(bench, band, v_preset, record)
     for _ in range(2):
         if estimate is None:
             estimate = regulator_estimate(bench, band, v_preset)
             source = "a start run"
         deck, visits = oscillator_deck(bench.header, bench.cells, vdd, band, v_preset, settle, levels, estimate)
-        print(f"oscillator: band {band} from the regulator state extrapolated from {source}, "
+        print(f"oscillator: band {band} from the regulator state of {source}, "
               f"{settle * 1e9:.0f} ns at {v_preset:.4f} V, then {len(levels)} sweep levels", flush=True)
         spice.run(deck, bench.run_dir, "oscillator")
         t, ph0, vreg, current, gate, feedback = oscillator_waves(bench.run_dir / "oscillator.txt")

@@ -64,19 +64,23 @@ def report_smoothness(table):
 
 
 def settle_record(table):
-    """Band, level and settled regulator state of the charge code at the middle level, and the state read there."""
-    code = table["charge_code"]
+    """Middle level, charge code, and each code's settled regulator state with the state read there, by code."""
     middle = len(table["levels"]) // 2
-    reading = table["readings"][code]
-    state = {key: table["states"][code][key] for key in characterise.REGULATOR_NODES}
-    first = {"VREG": reading["vreg"][middle], "gate": reading["gate"][middle],
-             "feedback_half": reading["feedback"][middle]}
-    return {"code": code, "level": table["levels"][middle], "state": state, "first": first}
+    states, readings = table["states"], table["readings"]
+    if len(states) != len(readings):
+        raise characterise.CharacterisationError(f"the band table holds {len(states)} settled states and "
+                                                 f"{len(readings)} readings")
+    bands = {}
+    for code, (state, reading) in enumerate(zip(states, readings)):
+        bands[code] = {"state": {key: state[key] for key in characterise.REGULATOR_NODES},
+                       "read": {"VREG": reading["vreg"][middle], "gate": reading["gate"][middle],
+                                "feedback_half": reading["feedback"][middle]}}
+    return {"level": table["levels"][middle], "charge_code": table["charge_code"], "bands": bands}
 
 
 def measure_parameters(bench, levels=None):
     """Every block measurement at the bench's corner, as the model's parameter set and the filter table, and
-    the band, level and settled regulator state of the charge code.
+    the middle level with every code's settled regulator state there.
 
     The model reads the band table from the 5/8 preset to the 3/8 preset unless other levels are given, the slowest
     first. Those levels are read from the range bench's table across the whole window, the same decks at the same
@@ -174,9 +178,10 @@ def measure_parameters(bench, levels=None):
     print("band table: each reading moved to its code's settled VREG", flush=True)
     settle = settle_record(table)
     middle = len(table["levels"]) // 2
-    code = settle["code"]
+    code = settle["charge_code"]
+    charge = settle["bands"][code]
     spice.report("settle_correction_pct", 100 * (table["curves"][code][middle][1] / table["raw"][code][middle][1] - 1))
-    spice.report("settle_vreg_shift_mv", 1e3 * (settle["state"]["VREG"] - settle["first"]["VREG"]))
+    spice.report("settle_vreg_shift_mv", 1e3 * (charge["state"]["VREG"] - charge["read"]["VREG"]))
     report_smoothness(table)
 
     # Order the levels upwards, as the parameter set wants them
@@ -230,7 +235,7 @@ def model_bench(bench, parameter_path=None, title=None, record=None):
     """Measure the parameter set at this corner, then cold-start the model for every N.
 
     With parameter_path the set is also written there, headed by the title line when one is given. A record
-    dict receives the charge code's band, level and settled regulator state.
+    dict receives the middle level and every code's settled regulator state there.
     """
     from strobe import model
 
