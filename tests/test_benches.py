@@ -238,25 +238,76 @@ def test_first_correction_needs_two_edges_and_a_running_ring(errors, f_free):
         loop.first_correction(errors, f_free)
 
 
-SETTLE_RUN = {"code": 19, "level": 0.6, "state": {"VREG": 0.8461, "gate": 0.3102, "feedback_half": 0.4230},
-              "first": {"VREG": 0.8470, "gate": 0.3097, "feedback_half": 0.4235}}
+def band_record(codes=(19, 20, 21), level=0.6):
+    """Band table record whose settled VREG is 0.80 V plus 10 mV a code, each read 0.9 mV high."""
+    bands = {}
+    for code in codes:
+        vreg = 0.80 + 0.01 * code
+        bands[code] = {"state": {"VREG": vreg, "gate": 0.31 - 0.001 * code, "feedback_half": vreg / 2},
+                       "read": {"VREG": vreg + 0.0009, "gate": 0.31, "feedback_half": vreg / 2 + 0.0005}}
+    return {"level": level, "charge_code": codes[0], "bands": bands}
 
 
-def test_reused_estimate_takes_the_settling_run_of_the_same_band(capsys):
-    estimate = loop.reused_estimate(SETTLE_RUN, 19, 0.6021)
-    assert estimate == SETTLE_RUN["state"]
-    assert estimate is not SETTLE_RUN["state"]
+@pytest.mark.parametrize("band", [19, 21, 20])
+def test_reused_estimate_takes_the_state_of_the_calibrated_band(band, capsys):
+    record = band_record()
+    estimate = loop.reused_estimate(record, band, 0.6021)
+    print(f"band {band}: {estimate}")
+    assert estimate == pytest.approx(record["bands"][band]["state"])
+    assert estimate["VREG"] == pytest.approx(0.80 + 0.01 * band)
+    assert estimate is not record["bands"][band]["state"]
     assert "start_vreg_move_mv = -0.9" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("band, v_preset", [(18, 0.6021), (20, 0.6021), (19, 0.6210), (19, 0.5790)])
-def test_reused_estimate_refuses_another_band_or_level(band, v_preset):
-    assert loop.reused_estimate(SETTLE_RUN, band, v_preset) is None
+@pytest.mark.parametrize("v_preset, taken", [(0.6199, True), (0.5801, True), (0.6210, False), (0.5790, False)])
+def test_reused_estimate_refuses_a_level_too_far_away(v_preset, taken, capsys):
+    estimate = loop.reused_estimate(band_record(), 20, v_preset)
+    print(f"preset {v_preset} V: {estimate}")
+    assert (estimate is not None) == taken
+    assert ("start_vreg_move_mv" in capsys.readouterr().out) == taken
 
 
-def test_reused_estimate_without_a_settling_run():
+@pytest.mark.parametrize("band", [18, 22, 32, -1])
+def test_reused_estimate_without_the_band(band, capsys):
+    assert loop.reused_estimate(band_record(), band, 0.6) is None
+    assert f"no settled state for band {band}" in capsys.readouterr().out
+
+
+def test_reused_estimate_without_a_record():
     assert loop.reused_estimate({}, 19, 0.6) is None
     assert loop.reused_estimate(None, 19, 0.6) is None
+
+
+def garbled(case):
+    record = band_record()
+    entry = record["bands"][20]
+    if case == "no bands":
+        del record["bands"]
+    elif case == "bands as a list":
+        record["bands"] = list(record["bands"].values())
+    elif case == "no level":
+        del record["level"]
+    elif case == "level nan":
+        record["level"] = float("nan")
+    elif case == "no state":
+        del entry["state"]
+    elif case == "no gate":
+        del entry["state"]["gate"]
+    elif case == "vreg nan":
+        entry["state"]["VREG"] = float("nan")
+    elif case == "vreg zero":
+        entry["state"]["VREG"] = 0.0
+    elif case == "no reading":
+        del entry["read"]["feedback_half"]
+    return record
+
+
+@pytest.mark.parametrize("case", ["no bands", "bands as a list", "no level", "level nan", "no state", "no gate",
+                                  "vreg nan", "vreg zero", "no reading"])
+def test_reused_estimate_fails_on_a_garbled_record(case):
+    print(f"garbled record: {case}")
+    with pytest.raises(spice.SimulationError, match="garbled"):
+        loop.reused_estimate(garbled(case), 20, 0.6)
 
 
 def drifting_oscillator(drift_hz, drift_v, settle=400e-9):

@@ -194,19 +194,75 @@ def test_drift_windows_leave_out_the_ring_start(settle, settled):
     assert (abs(frequency_pct) <= loop.FREQUENCY_DRIFT_LIMIT) == settled
 
 
-def test_first_estimate_prefers_the_settling_run(bench, monkeypatch):
-    settle_run = {"code": 20, "level": 0.6, "state": dict(ESTIMATE), "first": dict(ESTIMATE)}
+def table_record(codes=(20, 21, 22)):
+    """Band table record at 0.6 V whose codes settle VREG 10 mV apart, code 21 at ESTIMATE."""
+    bands = {}
+    for code in codes:
+        state = dict(ESTIMATE, VREG=ESTIMATE["VREG"] + 0.01 * (code - 21))
+        bands[code] = {"state": state, "read": dict(state, VREG=state["VREG"] + 0.003)}
+    return {"level": 0.6, "charge_code": 20, "bands": bands}
+
+
+def test_first_estimate_prefers_the_band_table(bench, monkeypatch):
     monkeypatch.setattr(loop, "regulator_estimate", lambda *_: pytest.fail("a start run was made"))
-    estimate, source = loop.first_estimate(bench, 20, 0.6018, settle_run)
-    assert estimate == ESTIMATE
-    assert source == "the model bench's settling run"
+    estimate, source = loop.first_estimate(bench, 21, 0.6018, table_record())
+    assert estimate == pytest.approx(ESTIMATE)
+    assert source == "the model bench's band table"
 
 
-def test_first_estimate_falls_back_to_a_start_run(bench, monkeypatch):
-    monkeypatch.setattr(loop, "regulator_estimate", lambda *_: dict(ESTIMATE))
-    estimate, source = loop.first_estimate(bench, 21, 0.6018, {"code": 20, "level": 0.6})
-    assert estimate == ESTIMATE
+@pytest.mark.parametrize("record, v_preset", [(table_record(codes=(19, 20)), 0.6018), (table_record(), 0.6250),
+                                              ({}, 0.6018)])
+def test_first_estimate_falls_back_to_a_start_run(bench, monkeypatch, record, v_preset):
+    monkeypatch.setattr(loop, "regulator_estimate", lambda *_: dict(ESTIMATE, VREG=0.7))
+    estimate, source = loop.first_estimate(bench, 21, v_preset, record)
+    assert estimate["VREG"] == 0.7
     assert source == "a start run"
+
+
+@pytest.fixture
+def oscillator(bench, monkeypatch):
+    """Oscillator runs that report the given drifts in turn, with the regulator state each deck started from."""
+    import numpy as np
+    started, drifts = [], []
+    t = np.linspace(0, 1e-6, 1001)
+
+    def fake_deck(*arguments):
+        started.append(arguments[-1])
+        return "deck", [(0.5e-6, 0.65, 30e-9)]
+
+    monkeypatch.setattr(loop, "oscillator_deck", fake_deck)
+    monkeypatch.setattr(loop.spice, "run", lambda *_: ({}, ""))
+    monkeypatch.setattr(loop, "oscillator_waves", lambda _: (t, t, 0.78 + 0 * t, t, 0.7 + 0 * t, 0.39 + 0 * t))
+    monkeypatch.setattr(loop, "oscillator_drift", lambda *_: drifts.pop(0))
+    monkeypatch.setattr(loop.measure, "frequency", lambda *_: 590e6)
+    monkeypatch.setattr(loop, "vctrl_capacitance", lambda *_: 1.2e-13)
+    monkeypatch.setattr(loop, "regulator_estimate", lambda *_: dict(ESTIMATE, VREG=0.7))
+
+    def run_with(*moves):
+        drifts.extend(moves)
+        return loop.settled_oscillator(bench, 21, 0.6018, table_record()), started
+    return run_with
+
+
+def test_oscillator_runs_once_on_a_settled_band_table_state(oscillator, capsys):
+    (_, _, _, regulator, f_late), started = oscillator((0.02, 0.01, 600e6))
+    assert [state["VREG"] for state in started] == pytest.approx([ESTIMATE["VREG"]])
+    assert f_late == 600e6 and regulator["VREG"] == pytest.approx(0.78)
+    assert "of the model bench's band table" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("vreg_mv, frequency_pct", [(0.15, 0.01), (-0.02, -0.08)])
+def test_oscillator_runs_again_from_a_start_run_when_the_table_state_drifts(oscillator, capsys, vreg_mv,
+                                                                             frequency_pct):
+    _, started = oscillator((vreg_mv, frequency_pct, 600e6), (0.02, 0.01, 600e6))
+    assert [state["VREG"] for state in started] == pytest.approx([ESTIMATE["VREG"], 0.7])
+    out = capsys.readouterr().out
+    assert "starts again from a start run of its own" in out and "of a start run" in out
+
+
+def test_oscillator_fails_when_its_own_start_run_drifts(oscillator):
+    with pytest.raises(loop.spice.SimulationError, match="had not settled"):
+        oscillator((0.15, 0.01, 600e6), (0.15, 0.01, 600e6))
 
 
 # Settling run

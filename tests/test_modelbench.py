@@ -227,9 +227,10 @@ def stand_in_table():
     levels = [1.2 - 0.3, 0.75, 0.675, 0.6, 0.525, 0.45, 0.3]
     raw = [[(level, 300e6 * 1.06 ** code * (1 + 0.1 * k)) for k, level in enumerate(levels)] for code in range(32)]
     curves = [[(level, 0.985 * f) for level, f in points] for points in raw]
-    states = [{"VREG": 0.79, "gate": 0.71, "feedback_half": 0.395, "load": 1e-3} for _ in range(32)]
-    readings = [{"f": [f for _, f in points], "vreg": [0.795] * 7, "pass": [1.3e-3] * 7, "gate": [0.705] * 7,
-                 "feedback": [0.3975] * 7} for points in raw]
+    states = [{"VREG": 0.67 + 0.01 * code, "gate": 0.71, "feedback_half": 0.335 + 0.005 * code, "load": 1e-3}
+              for code in range(32)]
+    readings = [{"f": [f for _, f in points], "vreg": [0.8] * 3 + [0.675 + 0.01 * code] + [0.8] * 3,
+                 "pass": [1.3e-3] * 7, "gate": [0.705] * 7, "feedback": [0.3975] * 7} for code, points in enumerate(raw)]
     return {"levels": levels, "curves": curves, "raw": raw, "vreg": [0.5 + 0.01 * code for code in range(32)],
             "tap": [0.25] * 32, "states": states, "readings": readings, "charge_code": 12, "c_vctrl": 122e-15}
 
@@ -297,8 +298,39 @@ def test_block_runs_go_side_by_side_and_report_in_order(monkeypatch, tmp_path, c
     assert parameters["vctrl_levels"] == pytest.approx([0.45, 0.525, 0.6, 0.675, 0.75])
     assert parameters["bands"][12]["freq"][0] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.5)
     assert parameters["bands"][12]["freq"][-1] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.1)
-    assert settle == {"code": 12, "level": 0.6, "state": {"VREG": 0.79, "gate": 0.71, "feedback_half": 0.395},
-                      "first": {"VREG": 0.795, "gate": 0.705, "feedback_half": 0.3975}}
+
+    # Every code's settled state and its reading at the middle level
+    assert settle["level"] == 0.6 and settle["charge_code"] == 12
+    assert sorted(settle["bands"]) == list(range(32))
+    for code in (0, 12, 21, 31):
+        assert settle["bands"][code] == {
+            "state": {"VREG": pytest.approx(0.67 + 0.01 * code), "gate": 0.71,
+                      "feedback_half": pytest.approx(0.335 + 0.005 * code)},
+            "read": {"VREG": pytest.approx(0.675 + 0.01 * code), "gate": 0.705, "feedback_half": 0.3975}}
+
+
+def test_settle_record_reads_the_middle_of_the_cut_table():
+    table = characterise.table_at(stand_in_table(), [0.75, 0.675, 0.6, 0.525, 0.45])
+    record = modelbench.settle_record(table)
+    print(f"level {record['level']} V, code 21: {record['bands'][21]}")
+    assert record["level"] == 0.6
+    assert record["bands"][21]["read"]["VREG"] == pytest.approx(0.885)
+    assert record["bands"][21]["state"]["VREG"] == pytest.approx(0.88)
+    assert "load" not in record["bands"][21]["state"]
+
+
+@pytest.mark.parametrize("case", ["short states", "no charge code", "no gate"])
+def test_settle_record_of_a_garbled_table_fails(case):
+    table = stand_in_table()
+    if case == "short states":
+        table["states"] = table["states"][:31]
+    elif case == "no charge code":
+        del table["charge_code"]
+    else:
+        del table["states"][5]["gate"]
+    print(f"garbled table: {case}")
+    with pytest.raises((CharacterisationError, KeyError)):
+        modelbench.settle_record(table)
 
 
 def test_first_failing_block_in_order_is_raised(monkeypatch, tmp_path, capsys):
