@@ -51,8 +51,8 @@ Starting each reading run on the settled state (.ic on VREG, pass gate and feedb
 typical and held VREG within 0.25 mV of the solved 778.39 mV over 140 ns, with the ring at 588.6 MHz. It was not
 kept, because the running current that sets the pass gate is known only after a run of the code, and a separate
 start run of every code would cost about a quarter of the table again. The charge step starts on the solved state of
-its code, and the model bench hands that state to the loop bench, whose oscillator reuses it when the loop's band is
-the charge code.
+its code, and the model bench hands every code's solved state to the loop bench, whose oscillator starts from the
+state of the loop's band.
 
 ## Settled truth
 
