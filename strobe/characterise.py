@@ -103,6 +103,7 @@ START_FIT_HIGH = 0.95
 CREEP_FLOOR = 5e-4
 
 WINDOW_LADDER = tuple(0.45e-9 + 100e-12 * k for k in range(16))
+WINDOW_STRIDE = 4
 WINDOW_FIRST_EDGE = 5e-9
 WINDOW_RELEASE = 2e-9
 WINDOW_WARM_CYCLES = 1
@@ -974,20 +975,23 @@ def vreg_settling(header, cells, vdd, run_dir, vregs, slowest_hz, fastest_hz):
     return shape, {"fit_error": error, "load_amps": load[0], "load_volts": load[1], "load_power": load[2]}
 
 
-def window_schedule(ladder=WINDOW_LADDER):
-    """FB offset of every reference cycle, and the cycle of each late and early rung.
+def window_schedule(late, early):
+    """FB offset of every reference cycle, and the cycle of each late and early rung, from the errors of each side.
 
     Late and early rungs take turns, so each path's sample is retaken clean on the cycle between
-    two of its rungs and the pump's charge stays balanced.
+    two of its rungs and the pump's charge stays balanced. A side with fewer rungs rests at zero offset.
     """
     offsets = [0.0] * WINDOW_WARM_CYCLES
-    rungs = {"late": [], "early": []}
-    for error in ladder:
-        for side, sign in (("late", 1), ("early", -1)):
-            rungs[side].append(len(offsets))
-            offsets.append(sign * error)
+    cycles = {"late": [], "early": []}
+    for turn in range(max(len(late), len(early))):
+        for side, errors, sign in (("late", late, 1), ("early", early, -1)):
+            if turn < len(errors):
+                cycles[side].append(len(offsets))
+                offsets.append(sign * errors[turn])
+            else:
+                offsets.append(0.0)
     offsets += [0.0, 0.0]
-    return offsets, rungs
+    return offsets, cycles
 
 
 def _fb_points(offsets, vdd, period):
@@ -1000,10 +1004,11 @@ def _fb_points(offsets, vdd, period):
     return points
 
 
-def lock_window_deck(header, cells, vdd, c_vctrl, ladder=WINDOW_LADDER):
-    """FB late and early by each rung of the ladder in turn, in one transient, PHASE_OK read after each cycle."""
+def lock_window_deck(header, cells, vdd, c_vctrl, rungs, ladder=WINDOW_LADDER):
+    """FB late and early by the ladder's rungs of each side in turn, in one transient, PHASE_OK read after each
+    cycle. rungs holds the ladder indices of each side, and each reading is named after its index."""
     period = 1 / F_REF
-    offsets, rungs = window_schedule(ladder)
+    offsets, cycles = window_schedule([ladder[n] for n in rungs["late"]], [ladder[n] for n in rungs["early"]])
     stop = WINDOW_FIRST_EDGE + (len(offsets) - 1 + WINDOW_READ_AT) * period
     points = _fb_points(offsets, vdd, period)
     fb_lines = ["Vfb fb_drive 0 pwl("] + ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)] + ["+ )"]
@@ -1013,7 +1018,7 @@ def lock_window_deck(header, cells, vdd, c_vctrl, ladder=WINDOW_LADDER):
     # Read each cycle's result after the next REF edge, the lock before and after the ladder as well.
     # A reading starts at half the supply, so that a failed measure reads as garbled, never as a drop.
     reads = [("before", WINDOW_WARM_CYCLES - 1), ("after", len(offsets) - 2)]
-    reads += [(f"{side}_rung{n}", cycle) for side in rungs for n, cycle in enumerate(rungs[side])]
+    reads += [(f"{side}_rung{n}", cycle) for side in cycles for n, cycle in zip(rungs[side], cycles[side])]
     lines = [
         "* lock window ladder",
         decks.includes(header, cells, with_top=False),
@@ -1074,23 +1079,60 @@ def ladder_window(errors, levels, vdd):
     return (errors[first_low - 1] + errors[first_low]) / 2
 
 
-def read_window(found, vdd, ladder=WINDOW_LADDER):
-    """Late and early windows from the printed PHASE_OK readings of the ladder."""
+def read_rungs(found, vdd, rungs):
+    """PHASE_OK reading of each side's rungs by ladder index, with the lock checked before and after them."""
     before, after = spice.need(found, "before", "after")
     if not _level(before, vdd, "before the ladder"):
         raise CharacterisationError("PHASE_OK is low before the ladder")
     if not _level(after, vdd, "after the ladder"):
         raise CharacterisationError("PHASE_OK stays low after the ladder")
-    windows = []
-    for side in ("late", "early"):
-        levels = spice.need(found, *[f"{side}_rung{n}" for n in range(len(ladder))])
-        windows.append(ladder_window(list(ladder), levels, vdd))
-    return tuple(windows)
+    return {side: dict(zip(rungs[side], spice.need(found, *[f"{side}_rung{n}" for n in rungs[side]])))
+            for side in ("late", "early")}
 
 
-def lock_window(header, cells, vdd, run_dir, c_vctrl):
-    found, _ = spice.run(lock_window_deck(header, cells, vdd, c_vctrl), run_dir, "lock_window")
-    return read_window(found, vdd)
+def coarse_rungs(count=len(WINDOW_LADDER), stride=WINDOW_STRIDE):
+    """Every stride-th rung of the ladder, ending on its top rung."""
+    return list(range(count - 1, -1, -stride))[::-1]
+
+
+def fine_rungs(levels, vdd):
+    """The rungs between the first of a side's rungs that dropped PHASE_OK and the rung below it, or none when
+    no rung dropped."""
+    below = -1
+    for index in sorted(levels):
+        if not _level(levels[index], vdd, f"on rung {index}"):
+            return list(range(below + 1, index))
+        below = index
+    return []
+
+
+def side_window(levels, vdd, ladder=WINDOW_LADDER):
+    """Window of one side from the readings of the rungs it ran, by ladder index."""
+    indices = sorted(levels)
+    return ladder_window([ladder[n] for n in indices], [levels[n] for n in indices], vdd)
+
+
+def lock_window(header, cells, vdd, run_dir, c_vctrl, ladder=WINDOW_LADDER, stride=WINDOW_STRIDE):
+    """Late and early windows on the ladder, searched in two runs: every stride-th rung, then the rungs below
+    each side's first drop. While PHASE_OK drops only once along the ladder, the window is the one that every
+    rung would give."""
+    rungs = {side: coarse_rungs(len(ladder), stride) for side in ("late", "early")}
+    found, _ = spice.run(lock_window_deck(header, cells, vdd, c_vctrl, rungs, ladder), run_dir, "lock_window")
+    levels = read_rungs(found, vdd, rungs)
+
+    # Fail a side that never drops or drops on its lowest rung before the second run
+    fine = {side: fine_rungs(levels[side], vdd) for side in ("late", "early")}
+    for side in fine:
+        if not fine[side]:
+            side_window(levels[side], vdd, ladder)
+
+    # Fill each side's gap below its first drop
+    if any(fine.values()):
+        found, _ = spice.run(lock_window_deck(header, cells, vdd, c_vctrl, fine, ladder), run_dir,
+                             "lock_window_fine")
+        for side, more in read_rungs(found, vdd, fine).items():
+            levels[side].update(more)
+    return tuple(side_window(levels[side], vdd, ladder) for side in ("late", "early"))
 
 
 PULSE_LADDER = (-2e-9, -0.5e-9, 0.5e-9, 2e-9)

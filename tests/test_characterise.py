@@ -774,24 +774,122 @@ def test_charge_node_needs_one_inner_capacitor():
 # Lock window ladder
 
 LADDER = tuple(0.45e-9 + 100e-12 * k for k in range(17))
+READING = re.compile(r"^meas tran (\w+) find v\(phase_ok\) at=")
 
 
-def ladder_readings(late, early, ladder=LADDER, vdd=VDD):
-    """Printed PHASE_OK readings of a circuit whose window is late and early wide."""
-    found = {"before": vdd, "after": vdd}
-    for side, window in (("late", late), ("early", early)):
-        for n, error in enumerate(ladder):
-            found[f"{side}_rung{n}"] = vdd if error < window else 1e-6
-    return found
+class StandInWindow:
+    """A circuit whose PHASE_OK holds while FB is late or early by less than its window on each side, answering
+    each deck's readings as ngspice would print them."""
+
+    def __init__(self, late, early, ladder=LADDER, changes=None):
+        self.windows = {"late": late, "early": early}
+        self.ladder = ladder
+        self.changes = changes or {}
+        self.runs = []
+
+    def __call__(self, deck, folder, name):
+        names = [match.group(1) for match in map(READING.match, deck.splitlines()) if match]
+        self.runs.append((name, names))
+        found = {}
+        for reading in names:
+            if reading in ("before", "after"):
+                found[reading] = VDD
+            else:
+                side, index = reading.split("_rung")
+                found[reading] = VDD if self.ladder[int(index)] < self.windows[side] else 1e-6
+        for reading, value in self.changes.get(len(self.runs), {}).items():
+            if value is None:
+                del found[reading]
+            else:
+                found[reading] = value
+        return found, ""
 
 
-@pytest.mark.parametrize("late, early", [(1.0e-9, 0.8e-9), (0.8e-9, 1.0e-9)])
-def test_read_window_of_known_sides(late, early):
-    found = ladder_readings(late, early)
-    read_late, read_early = characterise.read_window(found, VDD, LADDER)
-    print(f"late {read_late * 1e12:.0f} ps, early {read_early * 1e12:.0f} ps")
+def search(monkeypatch, stand_in, ladder=LADDER):
+    monkeypatch.setattr(spice, "run", stand_in)
+    return characterise.lock_window("header.spice", "cells.spice", VDD, Path("run"), 0.12e-12, ladder)
+
+
+def whole_ladder(window, ladder=LADDER):
+    levels = [VDD if error < window else 0.0 for error in ladder]
+    return characterise.ladder_window(list(ladder), levels, VDD)
+
+
+@pytest.mark.parametrize("late, early", [(1.0e-9, 0.8e-9), (0.8e-9, 1.0e-9), (1.4e-9, 0.7e-9)])
+def test_lock_window_of_known_sides(monkeypatch, late, early):
+    stand_in = StandInWindow(late + 1e-12, early + 1e-12)
+    read_late, read_early = search(monkeypatch, stand_in)
+    print(f"late {read_late * 1e12:.0f} ps, early {read_early * 1e12:.0f} ps in {len(stand_in.runs)} runs")
     assert read_late == pytest.approx(late, abs=1e-15)
     assert read_early == pytest.approx(early, abs=1e-15)
+    assert [name for name, _ in stand_in.runs] == ["lock_window", "lock_window_fine"]
+
+
+@pytest.mark.parametrize("ladder", [LADDER, characterise.WINDOW_LADDER])
+def test_lock_window_matches_the_whole_ladder(monkeypatch, ladder):
+    for first_low in range(1, len(ladder)):
+        window = ladder[first_low] - 1e-12
+        found = search(monkeypatch, StandInWindow(window, window, ladder), ladder)
+        assert found == pytest.approx((whole_ladder(window, ladder),) * 2, abs=1e-15), f"first drop {first_low}"
+    print(f"{len(ladder) - 1} windows on a ladder of {len(ladder)} rungs as the whole ladder gives them")
+
+
+def test_lock_window_runs_fewer_rungs(monkeypatch):
+    stand_in = StandInWindow(1.0e-9, 1.0e-9, characterise.WINDOW_LADDER)
+    search(monkeypatch, stand_in, characterise.WINDOW_LADDER)
+    coarse, fine = (names for _, names in stand_in.runs)
+    assert coarse == ["before", "after"] + [f"{side}_rung{n}" for side in ("late", "early") for n in (3, 7, 11, 15)]
+    assert fine == ["before", "after"] + [f"{side}_rung{n}" for side in ("late", "early") for n in (4, 5, 6)]
+
+
+def test_coarse_rungs_end_on_the_top_rung():
+    assert characterise.coarse_rungs(16, 4) == [3, 7, 11, 15]
+    assert characterise.coarse_rungs(17, 4) == [0, 4, 8, 12, 16]
+
+
+def test_fine_rungs_fill_the_gap_below_the_first_drop():
+    assert characterise.fine_rungs({3: VDD, 7: 0.0, 11: 0.0, 15: 0.0}, VDD) == [4, 5, 6]
+    assert characterise.fine_rungs({3: 0.0, 7: 0.0, 11: 0.0, 15: 0.0}, VDD) == [0, 1, 2]
+    assert characterise.fine_rungs({3: VDD, 7: VDD, 11: VDD, 15: VDD}, VDD) == []
+
+
+@pytest.mark.parametrize("late, early, message", [
+    (3e-9, 1e-9, "never drops"),
+    (1e-9, 0.2e-9, "never holds"),
+])
+def test_lock_window_fails_a_side_off_the_ladder(monkeypatch, late, early, message):
+    stand_in = StandInWindow(late, early)
+    with pytest.raises(CharacterisationError, match=message):
+        search(monkeypatch, stand_in)
+    assert len(stand_in.runs) == 1
+
+
+@pytest.mark.parametrize("run, name", [(1, "late_rung12"), (1, "early_rung12"), (2, "late_rung7"), (2, "early_rung7")])
+def test_lock_window_fails_a_second_hold(monkeypatch, run, name):
+    stand_in = StandInWindow(1.0e-9, 1.0e-9, changes={run: {name: VDD}})
+    with pytest.raises(CharacterisationError, match="holds again"):
+        search(monkeypatch, stand_in)
+
+
+@pytest.mark.parametrize("run, name", [(1, "late_rung8"), (1, "before"), (2, "early_rung6"), (2, "after")])
+def test_lock_window_needs_every_reading(monkeypatch, run, name):
+    stand_in = StandInWindow(1.0e-9, 1.0e-9, changes={run: {name: None}})
+    with pytest.raises(spice.SimulationError, match=name):
+        search(monkeypatch, stand_in)
+
+
+@pytest.mark.parametrize("run, name", [(1, "early_rung4"), (2, "late_rung7")])
+def test_failed_measure_reads_as_garbled(monkeypatch, run, name):
+    stand_in = StandInWindow(1.0e-9, 1.0e-9, changes={run: {name: VDD / 2}})
+    with pytest.raises(CharacterisationError, match="reads 0.6"):
+        search(monkeypatch, stand_in)
+
+
+@pytest.mark.parametrize("run, name", [(1, "before"), (1, "after"), (2, "after")])
+def test_lock_window_needs_lock_around_the_ladder(monkeypatch, run, name):
+    stand_in = StandInWindow(1.0e-9, 1.0e-9, changes={run: {name: 0.0}})
+    with pytest.raises(CharacterisationError, match="PHASE_OK"):
+        search(monkeypatch, stand_in)
 
 
 def test_ladder_window_is_the_midpoint():
@@ -820,48 +918,35 @@ def test_ladder_window_needs_rising_errors():
         characterise.ladder_window([0.4e-9, 0.8e-9, 0.6e-9, 1.0e-9], [VDD, VDD, 0.0, 0.0], VDD)
 
 
-@pytest.mark.parametrize("name", ["late_rung5", "early_rung16", "before", "after"])
-def test_read_window_needs_every_reading(name):
-    found = ladder_readings(1.0e-9, 0.9e-9)
-    del found[name]
-    with pytest.raises(spice.SimulationError, match=name):
-        characterise.read_window(found, VDD, LADDER)
-
-
-@pytest.mark.parametrize("name", ["before", "after"])
-def test_read_window_needs_lock_around_the_ladder(name):
-    found = ladder_readings(1.0e-9, 0.9e-9)
-    found[name] = 0.0
-    with pytest.raises(CharacterisationError, match="PHASE_OK"):
-        characterise.read_window(found, VDD, LADDER)
-
-
-def test_failed_measure_reads_as_garbled():
-    found = ladder_readings(1.0e-9, 0.9e-9)
-    found["early_rung3"] = VDD / 2
-    with pytest.raises(CharacterisationError, match="reads 0.6"):
-        characterise.read_window(found, VDD, LADDER)
-
-
 def test_window_schedule_alternates_sides():
-    offsets, rungs = characterise.window_schedule(LADDER)
-    late = [offsets[cycle] for cycle in rungs["late"]]
-    early = [offsets[cycle] for cycle in rungs["early"]]
-    assert late == pytest.approx(list(LADDER))
-    assert early == pytest.approx([-error for error in LADDER])
-    assert all(b - a == 1 for a, b in zip(rungs["late"], rungs["early"]))
+    late, early = [0.75e-9, 1.15e-9], [0.85e-9, 1.25e-9]
+    offsets, cycles = characterise.window_schedule(late, early)
+    assert [offsets[cycle] for cycle in cycles["late"]] == pytest.approx(late)
+    assert [offsets[cycle] for cycle in cycles["early"]] == pytest.approx([-error for error in early])
+    assert all(b - a == 1 for a, b in zip(cycles["late"], cycles["early"]))
     assert offsets[:characterise.WINDOW_WARM_CYCLES] == [0.0] * characterise.WINDOW_WARM_CYCLES
     assert offsets[-2:] == [0.0, 0.0]
 
 
-def test_lock_window_deck_reads_every_rung(tmp_path):
+def test_window_schedule_rests_the_shorter_side():
+    offsets, cycles = characterise.window_schedule([0.5e-9], [0.5e-9, 0.6e-9])
+    warm = characterise.WINDOW_WARM_CYCLES
+    assert offsets[warm:] == pytest.approx([0.5e-9, -0.5e-9, 0.0, -0.6e-9, 0.0, 0.0])
+    assert cycles == {"late": [warm], "early": [warm + 1, warm + 3]}
+
+
+def test_lock_window_deck_reads_its_rungs(tmp_path):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
-    deck = characterise.lock_window_deck(header, cells, VDD, 0.5e-12, LADDER)
-    for side in ("late", "early"):
-        for n in range(len(LADDER)):
-            assert f"meas tran {side}_rung{n} find v(phase_ok)" in deck
+    rungs = {"late": [4, 5, 6], "early": [8, 9, 10]}
+    deck = characterise.lock_window_deck(header, cells, VDD, 0.5e-12, rungs, LADDER)
+    read = [match.group(1) for match in map(READING.match, deck.splitlines()) if match]
+    assert read == ["before", "after", "late_rung4", "late_rung5", "late_rung6", "early_rung8", "early_rung9",
+                    "early_rung10"]
     assert "xlock ref fb up dn rstb phase_ok VDD 0 lock_window" in deck
     assert deck.count("Rref ref_drive ref 200") == 1 and deck.count("Rfb fb_drive fb 200") == 1
+
+    # FB rises 850 ps late on the second cycle and 1250 ps early on the third
+    assert "2.58500e-08 0 " in deck and "4.37500e-08 0 " in deck
 
 
 # Pump charge ladder
