@@ -69,25 +69,26 @@ XCwire7 PH7 0 cparasitic c=50f
 set noaskquit
 let failures = 0
 
-* Run 70 ns at an 8 ps ceiling, then count 20 whole cycles after 40 ns
+* Run 50 ns at an 8 ps ceiling, then count 20 whole cycles after 20 ns
 * The ceiling gives 50 steps a cycle up to 2.5 GHz; the check below fails a faster ring.
-* Counted from 30, 40, 70 and 100 ns the 20 cycles agreed to 1e-6 at the three corners (this deck run to 150 ns by
-* hand on ba714f1), and at the slow corner's 917 MHz they end by 63 ns.
+* At the slow corner each period is within 2e-4 of the settled one from 10 ns on and within 1e-5 from 20 ns, and the
+* figures counted from 20 ns match those counted from 40 ns to 1e-5 (the slow deck of the CI run of 2cfa204, run to
+* 70 ns by hand with its waveform written). The 30 ns window holds 20 cycles down to about 700 MHz.
 * Start from the held levels without an operating point (uic). With the phase nodes held, the
 * extracted ring's operating point fails gmin and source stepping at typical and fast, and the
 * transient operating point that follows had not ended after 20 minutes.
 save v(n0) v(n1) v(n4) v(n5)
-tran 8p 70n 0 8p uic
+tran 8p 50n 0 8p uic
 let d04 = v(n0) - v(n4)
 let d15 = v(n1) - v(n5)
 let period = 0
-meas tran period trig d04 val=0 rise=1 from=40n targ d04 val=0 rise=21 from=40n
+meas tran period trig d04 val=0 rise=1 from=20n targ d04 val=0 rise=21 from=20n
 let t_a = 0
 let t_b = 0
-meas tran t_a when d04=0 rise=1 from=40n
+meas tran t_a when d04=0 rise=1 from=20n
 meas tran t_b when d15=0 rise=1 from=$&t_a
-meas tran swing_high max v(n0) from=40n
-meas tran swing_low min v(n0) from=40n
+meas tran swing_high max v(n0) from=20n
+meas tran swing_low min v(n0) from=20n
 let swing = swing_high - swing_low
 let high_mhz = 0
 let core_b_deg = -1
