@@ -1169,7 +1169,9 @@ def pump_charge_deck(header, cells, vdd, errors=PULSE_LADDER, code=PULSE_CODE):
         counted = PULSE_FIRST_EDGE + (2 * index + 1) * period
         measures.append(f"meas tran {name} integ i(Vout) from={counted - PULSE_BEFORE:.6g} "
                         f"to={counted - PULSE_BEFORE + period:.6g}")
-    stop = PULSE_FIRST_EDGE + 2 * len(errors) * period
+
+    # Stop where the last count ends
+    stop = PULSE_FIRST_EDGE + (2 * len(errors) - 1) * period - PULSE_BEFORE + period
     return decks.template(
         "pump_charge", includes=decks.includes(header, cells, with_top=False), vdd=vdd,
         ref_delay=f"{PULSE_FIRST_EDGE:g}", edge=decks.EDGE, width=f"{width:g}", period=f"{period:g}",

@@ -1008,6 +1008,10 @@ def test_charge_deck_counts_each_error_once():
     assert len(measures) == 2
     assert "from=2e-08 to=4e-08" in measures[0] and "from=6e-08 to=8e-08" in measures[1]
 
+    # Run to the end of the last count, keeping the pump current alone
+    control = deck[deck.index(".control"):].splitlines()
+    assert control[1:3] == ["save i(Vout)", "tran 1e-11 8e-08 0 1e-11"]
+
     # FB rises 2 ns after the fourth REF edge and 1 ns before the second
     assert "6.7e-08 0 " in deck and "2.4e-08 0 " in deck
     assert "xpump up upb dn dnb en preset psel0 psel1 i0 i1 i2 i3 " in deck

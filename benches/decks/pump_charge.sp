@@ -13,6 +13,7 @@ Vout out 0 dc {{vout}}
 .options method=trap klu
 
 .control
+save i(Vout)
 tran {{step}} {{stop}} 0 {{max_step}}
 
 * integrate the pump current over each counted cycle
