@@ -90,9 +90,12 @@ VREG_CODES = (16, 8)
 VREG_START_AT = 20e-9
 VREG_STEP_AT = 20e-6
 VREG_BACK_AT = 25e-6
-VREG_STOP = 30e-6
-VREG_MAX_STEP = 2e-9
 VREG_FIT_SPAN = 3e-6
+VREG_STOP = VREG_BACK_AT + VREG_FIT_SPAN + 0.2e-6
+
+# Hold the step at 2 ns. At 5 ns the start delay moved 1.1%, against 0.13% between 2 and 1 ns (this deck by hand at
+# typical on the circuits of 2cfa204).
+VREG_MAX_STEP = 2e-9
 VREG_CREEP_STEP = 100e-9
 VREG_CREEP_FROM = 30e-6
 VREG_CREEP_STOP = 600e-6

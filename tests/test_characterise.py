@@ -326,6 +326,9 @@ def test_vreg_deck_enables_and_steps_the_code():
     assert ".ic v(IREF_STRING)=0" in deck
     assert "i = 0.00086*pow(max(v(VREG), 0)/0.74, 4.5)" in deck
 
+    # Stop 200 ns after the fit span of the step back
+    assert "tran 2e-09 2.82e-05" in deck
+
 
 def test_ring_load_deck_reads_both_levels():
     deck = characterise.ring_load_deck("header.spice", "cells.spice", VDD, (0.743, 0.619), 280e6, 520e6)
