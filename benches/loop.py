@@ -64,6 +64,12 @@ STOP_MARGIN = 1e-9
 VREG_DRIFT_LIMIT = 0.1e-3
 REUSE_LEVEL_LIMIT = 0.02
 
+# Two visits 10 mV either side of the model's lock voltage follow the capacitance visit. The transistor run starts
+# from their record while the oscillator goes on with the rest of the sweep, which keeps them as tuning points.
+LOCK_SPAN = 0.01
+LOCK_GAP = 1e-3
+RECORD_POLL = 1.0
+
 # The ring alone wandered by 0.019% between 100 ns windows with VREG steady to 5 uV (loop bench, typical, schematic),
 # so VREG bounds the settling and the frequency limit catches only a gross drift.
 FREQUENCY_DRIFT_LIMIT = 0.05
@@ -98,8 +104,31 @@ def tuning_levels(vdd, v_preset):
     return sorted(levels)
 
 
-def sweep_visits(settle, v_preset, levels):
-    """Start, level and hold of each visit of the sweep, the level nearest one NEAR_STEP above the preset first.
+def lock_levels(levels, v_preset, guess):
+    """The sweep with lock visits added about the guessed lock voltage, the added levels, and the pair of levels
+    that brackets the guess.
+
+    The pair lies LOCK_SPAN either side of the guess. When the preset level or the capacitance visit's level lies
+    within the pair's span, that level takes the place of the pair's nearer member and one level 2 * LOCK_SPAN
+    beyond it on the guess's side is added. Other levels within the pair are dropped, so that the pair stays
+    adjacent on the curve.
+    """
+    low, high = guess - LOCK_SPAN, guess + LOCK_SPAN
+    anchors = [level for level in (v_preset, v_preset + NEAR_STEP) if low - LOCK_GAP <= level <= high + LOCK_GAP]
+    if anchors:
+        anchor = anchors[0]
+        added = [anchor - 2 * LOCK_SPAN if guess < anchor else anchor + 2 * LOCK_SPAN]
+        pair = sorted([anchor] + added)
+    else:
+        added = pair = [low, high]
+    kept = [level for level in levels if not pair[0] - LOCK_GAP <= level <= pair[1] + LOCK_GAP
+            or abs(level - v_preset - NEAR_STEP) < 1e-9]
+    return sorted(kept + added), added, pair
+
+
+def sweep_visits(settle, v_preset, levels, early=()):
+    """Start, level and hold of each visit of the sweep, the level nearest one NEAR_STEP above the preset first
+    and the early levels next.
 
     The first visit steps VCTRL straight from the settled preset level and is held for CAP_WINDOW, so it gives
     the VCTRL capacitance as well as its tuning point. Every visit returns to the preset level for the rest of a
@@ -110,7 +139,9 @@ def sweep_visits(settle, v_preset, levels):
     if not levels:
         return []
     first = min(range(len(levels)), key=lambda k: abs(levels[k] - v_preset - NEAR_STEP))
-    order = [levels[first]] + [level for k, level in enumerate(levels) if k != first]
+    rest = [level for k, level in enumerate(levels) if k != first]
+    order = [levels[first]] + [level for level in rest if level in early] + [level for level in rest
+                                                                               if level not in early]
     visits = []
     edge = settle
     for k, level in enumerate(order):
@@ -120,9 +151,14 @@ def sweep_visits(settle, v_preset, levels):
     return visits
 
 
-def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regulator=None, name="oscillator"):
-    """Regulator, ring and buffers held at the preset level, then a visit to each sweep level, and the visits."""
-    visits = sweep_visits(settle, v_preset, levels)
+def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regulator=None, name="oscillator",
+                    early=()):
+    """Regulator, ring and buffers held at the preset level, then a visit to each sweep level, and the visits.
+
+    With early levels the run writes its record up to the end of their visits as NAME_early.txt, then
+    NAME_early_done.txt once that file is closed, and goes on.
+    """
+    visits = sweep_visits(settle, v_preset, levels, early)
     points = [f"0 {v_preset:.4f}"]
     for edge, level, hold in visits:
         points += [f"{edge:.6g} {v_preset:.4f}", f"{edge + 50e-12:.6g} {level:.4f}",
@@ -136,17 +172,28 @@ def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regul
     body = [decks.oscillator(header, cells, vdd, band, force)]
     if regulator:
         body.append(".ic " + regulator_state(regulator, prefix=""))
-    body += [
-        ".control",
-        f"save {saved}",
-        f"tran {MAX_STEP} {stop:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt {saved}",
-        ".endc",
-        ".end",
-    ]
+    body += [".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames"]
+    if early:
+        body.append(f"stop when time > {early_end(visits, early):.6g}")
+    body.append(f"tran {MAX_STEP} {stop:.6g}")
+    if early:
+        body += [f"wrdata {name}_early.txt {saved}", f"wrdata {name}_early_done.txt v(VREG)", "resume"]
+    body += [f"wrdata {name}.txt {saved}", ".endc", ".end"]
     return "\n".join(body), visits
+
+
+def early_end(visits, early):
+    """End of the last early level's reading window."""
+    return max(edge + POINT_HOLD for edge, level, _ in visits if level in early)
+
+
+def wait_for_record(marker, job):
+    """True once the marker file of an early record exists, False when the run ends without it."""
+    while not marker.exists():
+        if job.done():
+            return False
+        time.sleep(RECORD_POLL)
+    return True
 
 
 def oscillator_waves(path):
@@ -174,8 +221,12 @@ def regulator_estimate(bench, band, v_preset):
     print(f"oscillator start: band {band}, {START_RUN * 1e9:.0f} ns at {v_preset:.4f} V", flush=True)
     spice.run(deck, bench.run_dir, "start")
     t, _, vreg, _, gate, feedback = oscillator_waves(bench.run_dir / "start.txt")
-    samples = [running_state(t, vreg, gate, feedback, START_RUN * k / 3 - STATE_WINDOW, START_RUN * k / 3)
-               for k in (1, 2, 3)]
+    return extrapolated_state(t, vreg, gate, feedback, START_RUN)
+
+
+def extrapolated_state(t, vreg, gate, feedback, span):
+    """Regulator state extrapolated from three marks at a third, two thirds and the whole of span."""
+    samples = [running_state(t, vreg, gate, feedback, span * k / 3 - STATE_WINDOW, span * k / 3) for k in (1, 2, 3)]
     estimate = {}
     for key in samples[0]:
         values = [sample[key] for sample in samples]
@@ -242,40 +293,57 @@ def first_estimate(bench, band, v_preset, record=None):
     return regulator_estimate(bench, band, v_preset), "a start run"
 
 
-def settled_oscillator(bench, band, v_preset, record=None, start=None):
+def settled_oscillator(bench, band, v_preset, record=None, start=None, guess=None, on_lock=None):
     """Tuning curve, VCTRL capacitance and the regulator's running state, all at the settled preset level.
 
     The regulator starts from start, an estimate and its source as first_estimate gives them, or from
-    first_estimate itself, and from a start run of its own when the drift check fails on a reused state.
+    first_estimate itself. When the drift check fails on a reused state, the run starts again from the state
+    extrapolated from its own settling, and then from a start run of its own. With a guessed lock voltage and
+    on_lock, on_lock(v_lock, regulator) is called from the early record of the two lock visits, while the run
+    goes on, once the drift check has passed there and the pair brackets the N = 12 frequency.
     """
     vdd = bench.vdd
     levels = tuning_levels(vdd, v_preset)
+    early, pair = [], []
+    if guess is not None and on_lock is not None:
+        levels, early, pair = lock_levels(levels, v_preset, guess)
     settle = REGULATOR_SETTLE
     half = vdd / 2
     estimate, source = start or first_estimate(bench, band, v_preset, record)
-    for _ in range(2):
+    extrapolated = False
+    while True:
         if estimate is None:
             estimate = regulator_estimate(bench, band, v_preset)
             source = "a start run"
-        deck, visits = oscillator_deck(bench.header, bench.cells, vdd, band, v_preset, settle, levels, estimate)
+        deck, visits = oscillator_deck(bench.header, bench.cells, vdd, band, v_preset, settle, levels, estimate,
+                                       early=early)
         print(f"oscillator: band {band} from the regulator state of {source}, "
               f"{settle * 1e9:.0f} ns at {v_preset:.4f} V, then {len(levels)} sweep levels", flush=True)
-        spice.run(deck, bench.run_dir, "oscillator")
+        called = run_oscillator(bench, deck, visits, early, pair, v_preset, on_lock)
         t, ph0, vreg, current, gate, feedback = oscillator_waves(bench.run_dir / "oscillator.txt")
 
         # judge the settling over two windows
         vreg_drift, frequency_drift, f_late = oscillator_drift(t, ph0, vreg, half, settle)
         spice.report("oscillator_vreg_drift_mv", vreg_drift)
         spice.report("oscillator_frequency_drift_pct", frequency_drift)
-        settled = abs(vreg_drift) <= VREG_DRIFT_LIMIT * 1e3 and abs(frequency_drift) <= FREQUENCY_DRIFT_LIMIT
-        if settled:
+        if settled(vreg_drift, frequency_drift):
             break
+        if called:
+            raise spice.SimulationError("the oscillator's early record passed the drift check and its whole "
+                                        "record failed it")
         problem = (f"the regulator had not settled after {settle * 1e9:.0f} ns: VREG moved {vreg_drift:.3f} mV "
                    f"and the ring {frequency_drift:.3f} % over the last {DRIFT_WINDOW * 1e9:.0f} ns")
         if source == "a start run":
             raise spice.SimulationError(problem)
-        print(f"{problem}, so the oscillator starts again from a start run of its own", flush=True)
-        estimate = None
+        if extrapolated:
+            print(f"{problem}, so the oscillator starts again from a start run of its own", flush=True)
+            estimate = None
+        else:
+            print(f"{problem}, so the oscillator starts again from the state extrapolated from its own settling",
+                  flush=True)
+            estimate = extrapolated_state(t, vreg, gate, feedback, settle)
+            source = "the last oscillator run's settling"
+            extrapolated = True
 
     # take the running state for the closed runs
     regulator = running_state(t, vreg, gate, feedback, settle - STATE_WINDOW, settle)
@@ -283,10 +351,7 @@ def settled_oscillator(bench, band, v_preset, record=None, start=None):
     spice.report("f_preset_mhz", f_late / 1e6)
 
     # read each sweep level
-    curve = [(v_preset, f_late)]
-    for edge, level, _ in visits:
-        curve.append((level, measure.frequency(t, ph0, half, edge + POINT_WAIT, edge + POINT_HOLD)))
-    curve.sort()
+    curve = tuning_curve(t, ph0, half, v_preset, f_late, visits)
     for level, frequency in curve:
         print(f"tuning point {level:.4f} V: {frequency / 1e6:.3f} MHz", flush=True)
 
@@ -294,6 +359,59 @@ def settled_oscillator(bench, band, v_preset, record=None, start=None):
     c_ring = vctrl_capacitance(t, current, v_preset, visits[0])
     spice.report("c_vctrl_ff", c_ring * 1e15)
     return [level for level, _ in curve], [frequency for _, frequency in curve], c_ring, regulator, f_late
+
+
+def settled(vreg_drift, frequency_drift):
+    return abs(vreg_drift) <= VREG_DRIFT_LIMIT * 1e3 and abs(frequency_drift) <= FREQUENCY_DRIFT_LIMIT
+
+
+def tuning_curve(t, ph0, half, v_preset, f_late, visits, early=None):
+    """Tuning points of the settled preset level and of each visit, or of the early visits only, by level."""
+    curve = [(v_preset, f_late)]
+    for edge, level, _ in visits:
+        if early is None or level in early:
+            curve.append((level, measure.frequency(t, ph0, half, edge + POINT_WAIT, edge + POINT_HOLD)))
+    return sorted(curve)
+
+
+def run_oscillator(bench, deck, visits, early, pair, v_preset, on_lock):
+    """Run the oscillator deck, calling on_lock from its early record when that record allows. True when called."""
+    run_dir = bench.run_dir
+    marker = run_dir / "oscillator_early_done.txt"
+    for path in (run_dir / "oscillator_early.txt", marker):
+        path.unlink(missing_ok=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        job = pool.submit(spice.run, deck, run_dir, "oscillator")
+        called = False
+        if early and wait_for_record(marker, job):
+            called = early_lock(bench, run_dir / "oscillator_early.txt", visits, pair, v_preset, on_lock)
+        job.result()
+    return called
+
+
+def early_lock(bench, path, visits, pair, v_preset, on_lock):
+    """Call on_lock from the early record when it passes the drift check and its lock visits bracket N = 12."""
+    half = bench.vdd / 2
+    t, ph0, vreg, _, gate, feedback = oscillator_waves(path)
+    vreg_drift, frequency_drift, f_late = oscillator_drift(t, ph0, vreg, half, REGULATOR_SETTLE)
+    if not settled(vreg_drift, frequency_drift):
+        print("early record: the regulator had not settled, so the transistor run waits for the whole sweep",
+              flush=True)
+        return False
+    points = [point for point in tuning_curve(t, ph0, half, v_preset, f_late, visits, pair) if point[0] in pair]
+    if len(points) != 2:
+        raise spice.SimulationError(f"the early record holds {len(points)} of the two lock levels")
+    target = N_TARGET * F_REF
+    (low, f_low), (high, f_high) = points
+    if not f_low >= target >= f_high:
+        print(f"early record: {f_low / 1e6:.3f} MHz at {low:.4f} V and {f_high / 1e6:.3f} MHz at {high:.4f} V do "
+              "not bracket the target, so the transistor run waits for the whole sweep", flush=True)
+        return False
+    v_lock, _ = lock_point([low, high], [f_low, f_high], target)
+    regulator = running_state(t, vreg, gate, feedback, REGULATOR_SETTLE - STATE_WINDOW, REGULATOR_SETTLE)
+    print(f"early record: lock at {v_lock:.4f} V between {low:.4f} and {high:.4f} V", flush=True)
+    on_lock(v_lock, regulator)
+    return True
 
 
 def vctrl_capacitance(t, current, v_preset, visit):
@@ -542,6 +660,18 @@ def first_correction(errors, f_free):
     return free_drift, errors[1] - errors[0] - free_drift
 
 
+def lock_guess(parameters, band):
+    """The model's lock voltage on the band, or None when its band row holds none."""
+    try:
+        v_lock, _ = model_lock(parameters, band)
+    except spice.SimulationError as problem:
+        print(f"no guess of the lock voltage: {problem}", flush=True)
+        return None
+    print(f"lock visits at {v_lock - LOCK_SPAN:.4f} and {v_lock + LOCK_SPAN:.4f} V about the model's lock voltage",
+          flush=True)
+    return v_lock
+
+
 def model_lock(parameters, band):
     """Lock voltage and tuning slope of the model's band row at N = 12."""
     from strobe import characterise, modelbench
@@ -761,18 +891,29 @@ def main():
     (v_preset,) = spice.need(found, "preset_level")
     spice.report("vpreset_v", v_preset)
 
-    # tuning curve of the band with the regulator settled at the preset level
-    sweep, frequencies, c_ring, regulator, f_preset = settled_oscillator(bench, band, v_preset,
-                                                                         calibration["settle"])
+    # tuning curve of the band, the transistor run starting in lock from the early record
+    whole = os.environ.get("LOOP_WHOLE_US")
+    pool = ThreadPoolExecutor(max_workers=1)
+    early = {}
+
+    def on_lock(v_lock, state):
+        early.update(v_lock=v_lock, job=start_transistor_run(pool, bench, band, icp_code, v_lock, state))
+
+    guess = lock_guess(calibration["parameters"], band)
+    sweep, frequencies, c_ring, regulator, f_preset = settled_oscillator(
+        bench, band, v_preset, calibration["settle"], guess=guess, on_lock=None if whole else on_lock)
     v_lock, kvco = lock_point(sweep, frequencies, target)
     spice.report("vlock_v", v_lock)
     spice.report("kvco_mhz_per_v", kvco / 1e6)
     spice.report("kvco_per_f", kvco / target)
 
-    # start the transistor run in lock beside the rest
-    whole = os.environ.get("LOOP_WHOLE_US")
-    pool = ThreadPoolExecutor(max_workers=1)
-    transistor = None if whole else start_transistor_run(pool, bench, band, icp_code, v_lock, regulator)
+    # start the transistor run in lock beside the rest, unless the early record started it
+    transistor = early.get("job")
+    if transistor is not None and abs(early["v_lock"] - v_lock) > 1e-6:
+        raise spice.SimulationError(f"the transistor run started at {early['v_lock']:.6f} V, and the whole sweep "
+                                    f"puts the lock at {v_lock:.6f} V")
+    if transistor is None and not whole:
+        transistor = start_transistor_run(pool, bench, band, icp_code, v_lock, regulator)
 
     # pump current at the chosen code
     found, _ = spice.run(pump_deck(header, cells, vdd, v_lock, icp_code), run_dir, "pump")

@@ -226,13 +226,15 @@ def oscillator(bench, monkeypatch):
     started, drifts = [], []
     t = np.linspace(0, 1e-6, 1001)
 
-    def fake_deck(*arguments):
+    def fake_deck(*arguments, **_):
         started.append(arguments[-1])
         return "deck", [(0.5e-6, 0.65, 30e-9)]
 
     monkeypatch.setattr(loop, "oscillator_deck", fake_deck)
     monkeypatch.setattr(loop.spice, "run", lambda *_: ({}, ""))
-    monkeypatch.setattr(loop, "oscillator_waves", lambda _: (t, t, 0.78 + 0 * t, t, 0.7 + 0 * t, 0.39 + 0 * t))
+    recovery = np.exp(-t / 300e-9)
+    monkeypatch.setattr(loop, "oscillator_waves", lambda _: (t, t, 0.78 + 0.003 * recovery, t,
+                                                             0.7 - 0.001 * recovery, 0.39 + 0.0015 * recovery))
     monkeypatch.setattr(loop, "oscillator_drift", lambda *_: drifts.pop(0))
     monkeypatch.setattr(loop.measure, "frequency", lambda *_: 590e6)
     monkeypatch.setattr(loop, "vctrl_capacitance", lambda *_: 1.2e-13)
@@ -247,22 +249,138 @@ def oscillator(bench, monkeypatch):
 def test_oscillator_runs_once_on_a_settled_band_table_state(oscillator, capsys):
     (_, _, _, regulator, f_late), started = oscillator((0.02, 0.01, 600e6))
     assert [state["VREG"] for state in started] == pytest.approx([ESTIMATE["VREG"]])
-    assert f_late == 600e6 and regulator["VREG"] == pytest.approx(0.78)
+    assert f_late == 600e6 and regulator["VREG"] == pytest.approx(0.78, abs=2e-3)
     assert "of the model bench's band table" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("vreg_mv, frequency_pct", [(0.15, 0.01), (-0.02, -0.08)])
-def test_oscillator_runs_again_from_a_start_run_when_the_table_state_drifts(oscillator, capsys, vreg_mv,
-                                                                             frequency_pct):
+def test_oscillator_runs_again_from_its_own_settling_when_the_table_state_drifts(oscillator, capsys, vreg_mv,
+                                                                                 frequency_pct):
     _, started = oscillator((vreg_mv, frequency_pct, 600e6), (0.02, 0.01, 600e6))
-    assert [state["VREG"] for state in started] == pytest.approx([ESTIMATE["VREG"], 0.7])
+    assert [state["VREG"] for state in started] == pytest.approx([ESTIMATE["VREG"], 0.78], abs=1e-5)
+    assert started[1]["gate"] == pytest.approx(0.7, abs=1e-5)
     out = capsys.readouterr().out
-    assert "starts again from a start run of its own" in out and "of a start run" in out
+    assert "extrapolated from its own settling" in out and "start run" not in out
+
+
+def test_oscillator_takes_a_start_run_when_its_own_settling_drifts_too(oscillator, capsys):
+    _, started = oscillator((0.15, 0.01, 600e6), (-0.15, 0.01, 600e6), (0.02, 0.01, 600e6))
+    assert [state["VREG"] for state in started] == pytest.approx([ESTIMATE["VREG"], 0.78, 0.7], abs=1e-5)
+    assert "starts again from a start run of its own" in capsys.readouterr().out
 
 
 def test_oscillator_fails_when_its_own_start_run_drifts(oscillator):
     with pytest.raises(loop.spice.SimulationError, match="had not settled"):
-        oscillator((0.15, 0.01, 600e6), (0.15, 0.01, 600e6))
+        oscillator((0.15, 0.01, 600e6), (0.15, 0.01, 600e6), (0.15, 0.01, 600e6))
+
+
+# Lock visits
+
+def test_lock_pair_brackets_the_guess_with_nothing_between():
+    levels = loop.tuning_levels(1.2, 0.6018)
+    swept, added, pair = loop.lock_levels(levels, 0.6018, 0.6877)
+    print(f"levels {[round(level, 4) for level in swept]}, pair {pair}")
+    assert added == pair == pytest.approx([0.6777, 0.6977])
+    assert not [level for level in swept if pair[0] < level < pair[1]]
+    assert 0.6018 + loop.NEAR_STEP in swept and set(pair) <= set(swept)
+    assert 0.7 in swept and 0.8 in swept
+
+
+@pytest.mark.parametrize("guess, added", [(0.6224, 0.6421), (0.6150, 0.6021), (0.6130, 0.6021)])
+def test_lock_pair_takes_a_nearby_visit_as_one_member(guess, added):
+    v_preset = 0.5721
+    swept, extra, pair = loop.lock_levels(loop.tuning_levels(1.14, v_preset), v_preset, guess)
+    print(f"guess {guess:.4f} V: pair {[round(level, 4) for level in pair]}")
+    assert extra == [pytest.approx(added)]
+    assert pair[0] <= guess <= pair[1]
+    assert not [level for level in swept if pair[0] < level < pair[1]]
+
+
+def test_lock_pair_takes_the_preset_level_beside_it():
+    swept, extra, pair = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6060)
+    assert pair == pytest.approx([0.6018, 0.6218]) and extra == [pytest.approx(0.6218)]
+    assert 0.6018 not in swept
+
+
+def test_lock_visits_follow_the_capacitance_visit_and_stop_the_run():
+    levels, early, _ = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6877)
+    deck, visits = loop.oscillator_deck("header.spice", "cells.spice", 1.2, 21, 0.6018, loop.REGULATOR_SETTLE,
+                                        levels, ESTIMATE, early=early)
+    assert visits[0][1] == pytest.approx(0.6018 + loop.NEAR_STEP)
+    assert [level for _, level, _ in visits[1:3]] == early
+    stop = float(re.search(r"^stop when time > (\S+)$", deck, re.M).group(1))
+    assert stop == pytest.approx(visits[2][0] + loop.POINT_HOLD, rel=1e-5)
+    lines = deck.splitlines()
+    order = [lines.index(line) for line in ("wrdata oscillator_early.txt v(PH0) v(VREG) i(Vforce) "
+                                            "v(xregulator.gate) v(xregulator.feedback_half)",
+                                            "wrdata oscillator_early_done.txt v(VREG)", "resume")]
+    assert order == sorted(order) and order[0] > lines.index(f"tran {loop.MAX_STEP} {tran_stop(deck):.6g}")
+    plain, _ = loop.oscillator_deck("header.spice", "cells.spice", 1.2, 21, 0.6018, loop.REGULATOR_SETTLE, levels,
+                                    ESTIMATE)
+    assert "stop when" not in plain and "resume" not in plain
+
+
+class FinishedJob:
+    def __init__(self, finished):
+        self.finished = finished
+
+    def done(self):
+        return self.finished
+
+
+def test_early_record_wait_sees_the_marker_or_the_end(tmp_path):
+    marker = tmp_path / "oscillator_early_done.txt"
+    assert loop.wait_for_record(marker, FinishedJob(True)) is False
+    marker.write_text("")
+    assert loop.wait_for_record(marker, FinishedJob(False)) is True
+
+
+@pytest.fixture
+def early_record(bench, monkeypatch):
+    """An early record whose lock visits read the given frequencies, and the locks that on_lock received."""
+    t = np.linspace(0, 400e-9, 401)
+    readings = {}
+    monkeypatch.setattr(loop, "oscillator_waves", lambda _: (t, t, 0.78 + 0 * t, t, 0.7 + 0 * t, 0.39 + 0 * t))
+    monkeypatch.setattr(loop.measure, "frequency", lambda _t, _w, _h, start, stop: readings[round(start, 12)])
+    visits = [(280e-9, 0.6518, 30e-9), (314e-9, 0.6777, 16e-9), (334e-9, 0.6977, 16e-9)]
+    locks = []
+    monkeypatch.setattr(loop, "oscillator_drift", lambda *_: (0.02, 0.01, 621e6))
+
+    def read(f_low, f_high, drift=(0.02, 0.01, 621e6)):
+        readings.update({round(314e-9 + loop.POINT_WAIT, 12): f_low, round(334e-9 + loop.POINT_WAIT, 12): f_high,
+                         round(280e-9 + loop.POINT_WAIT, 12): 610e6})
+        monkeypatch.setattr(loop, "oscillator_drift", lambda *_: drift)
+        called = loop.early_lock(bench, bench.run_dir / "early.txt", visits, [0.6777, 0.6977], 0.6018,
+                                 lambda v_lock, state: locks.append((v_lock, state["VREG"])))
+        return called, locks
+    return read
+
+
+def test_early_record_starts_the_transistor_run_at_the_lock(early_record):
+    called, locks = early_record(602e6, 598e6)
+    assert called and locks == [(pytest.approx(0.6877), pytest.approx(0.78))]
+
+
+def test_plain_pair_when_no_visit_lies_near():
+    swept, extra, pair = loop.lock_levels(loop.tuning_levels(1.14, 0.5721), 0.5721, 0.6100)
+    assert extra == pair == pytest.approx([0.6000, 0.6200])
+
+
+@pytest.mark.parametrize("f_low, f_high", [(604e6, 601e6), (599e6, 596e6), (598e6, 602e6)])
+def test_early_record_waits_when_the_pair_misses_the_target(early_record, f_low, f_high):
+    called, locks = early_record(f_low, f_high)
+    assert not called and not locks
+
+
+def test_early_record_waits_on_a_drifting_regulator(early_record):
+    called, locks = early_record(602e6, 598e6, drift=(0.15, 0.01, 621e6))
+    assert not called and not locks
+
+
+def test_early_record_without_the_lock_levels_fails(early_record, bench):
+    with pytest.raises(loop.spice.SimulationError, match="of the two lock levels"):
+        loop.early_lock(bench, bench.run_dir / "early.txt", [(280e-9, 0.6518, 30e-9)], [0.6777, 0.6977], 0.6018,
+                        lambda *_: None)
 
 
 # Settling run

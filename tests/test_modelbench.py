@@ -363,7 +363,7 @@ def test_unshared_corner_reads_the_model_levels_after_the_top(monkeypatch, tmp_p
     # The model's levels, the middle level and the charge code are the same either way
     assert parameters["vctrl_levels"] == pytest.approx([0.45, 0.525, 0.6, 0.675, 0.75])
     assert parameters["bands"][12]["freq"][0] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.5)
-    assert settle["code"] == 12 and settle["level"] == pytest.approx(0.6)
+    assert settle["charge_code"] == 12 and settle["level"] == pytest.approx(0.6)
     assert settle["first"]["VREG"] == pytest.approx(0.795)
 
 
