@@ -364,7 +364,7 @@ def test_unshared_corner_reads_the_model_levels_after_the_top(monkeypatch, tmp_p
     assert parameters["vctrl_levels"] == pytest.approx([0.45, 0.525, 0.6, 0.675, 0.75])
     assert parameters["bands"][12]["freq"][0] == pytest.approx(0.985 * 300e6 * 1.06 ** 12 * 1.5)
     assert settle["charge_code"] == 12 and settle["level"] == pytest.approx(0.6)
-    assert settle["first"]["VREG"] == pytest.approx(0.795)
+    assert settle["bands"][12]["read"]["VREG"] == pytest.approx(0.795)
 
 
 def test_first_failing_block_in_order_is_raised(monkeypatch, tmp_path, capsys):
