@@ -177,7 +177,8 @@ def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regul
         body.append(f"stop when time > {early_end(visits, early):.6g}")
     body.append(f"tran {MAX_STEP} {stop:.6g}")
     if early:
-        body += [f"wrdata {name}_early.txt {saved}", f"wrdata {name}_early_done.txt v(VREG)", "resume"]
+        body += [f"wrdata {name}_early.txt {saved}", f"wrdata {name}_early_done.txt v(VREG)", "delete all",
+                 "resume"]
     body += [f"wrdata {name}.txt {saved}", ".endc", ".end"]
     return "\n".join(body), visits
 

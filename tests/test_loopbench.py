@@ -313,7 +313,7 @@ def test_lock_visits_follow_the_capacitance_visit_and_stop_the_run():
     lines = deck.splitlines()
     order = [lines.index(line) for line in ("wrdata oscillator_early.txt v(PH0) v(VREG) i(Vforce) "
                                             "v(xregulator.gate) v(xregulator.feedback_half)",
-                                            "wrdata oscillator_early_done.txt v(VREG)", "resume")]
+                                            "wrdata oscillator_early_done.txt v(VREG)", "delete all", "resume")]
     assert order == sorted(order) and order[0] > lines.index(f"tran {loop.MAX_STEP} {tran_stop(deck):.6g}")
     plain, _ = loop.oscillator_deck("header.spice", "cells.spice", 1.2, 21, 0.6018, loop.REGULATOR_SETTLE, levels,
                                     ESTIMATE)
