@@ -184,8 +184,9 @@ def measure_parameters(bench, levels=None):
     spice.report("vreg_creep_tau_us", vreg_shape["vreg_creep_tau_s"] * 1e6)
 
     # lock window
-    print(f"lock window: FB late and early by {characterise.WINDOW_LADDER[0] * 1e12:.0f} to "
-          f"{characterise.WINDOW_LADDER[-1] * 1e12:.0f} ps, PHASE_OK read after each cycle", flush=True)
+    print(f"lock window: FB late and early on every fourth rung of {characterise.WINDOW_LADDER[0] * 1e12:.0f} to "
+          f"{characterise.WINDOW_LADDER[-1] * 1e12:.0f} ps, then the rungs below each side's drop, PHASE_OK read "
+          "after each cycle", flush=True)
     late, early = window_run.result()
     spice.report("window_late_ps", late * 1e12)
     spice.report("window_early_ps", early * 1e12)

@@ -258,7 +258,7 @@ it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_st
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL stepped across seven levels (VDD - 0.3 V, 5/8, 9/16, 1/2, 7/16 and 3/8 of VDD, 0.3 V) in four runs of eight codes side by side, each level read over whole periods of the ring's N0 - N4 crossing (two periods from 5/8 to 3/8 of VDD, one at the window's ends). The regulator alone is then solved at each code with the ring's running current as its load, and every reading is moved to that settled VREG along the ring's own VREG sensitivity. Last comes the VCTRL charge step on the code nearest 600 MHz, started on its settled regulator | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
+| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL stepped across seven levels (VDD - 0.3 V, 5/8, 9/16, 1/2, 7/16 and 3/8 of VDD, 0.3 V) in four runs side by side (codes 0 to 5, 6 to 12, 13 to 20 and 21 to 31, shared out by their expected CPU, because the low codes and each run's first code take the most time steps), each level read over whole periods of the ring's N0 - N4 crossing (two periods from 5/8 to 3/8 of VDD, one at the window's ends). The regulator alone is then solved at each code with the ring's running current as its load, and every reading is moved to that settled VREG along the ring's own VREG sensitivity. Last comes the VCTRL charge step on the code nearest 600 MHz, started on its settled regulator | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
 | model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, the PFD and pump's charge for short phase errors, lock window, preset levels and the release kick with PRESET falling on the edge where EN rises, the ring's current at two VREG levels, and the regulator and bandgap on that load from a discharged string through a step of eight codes and back, with 600 µs of creep), run four at a time once the band table has ended, then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us; bw_spread over N, table_smoothness_pct |
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run from the preset level, ten transistor cycles started in lock at the ring's own lock voltage with REF 2 ns early, and the model from its own lock with the same step | lock_us, power_mw, transistor_cycles, model_error_pct, model_preset_error_pct, preset_start_model_error_pct |
 | phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band for 600 MHz with short runs and measures four cycles at 100 steps a cycle at the VCTRL that the tuning slope predicts from the last of them; the same at 400 MHz, on a band and VCTRL predicted from the 600 MHz point where that prediction is clear. A measuring run more than 1.5% off its target is repeated at a corrected VCTRL, up to three measuring runs in all. The first band's runs start from an operating point solved without the ring's .ic. Later bands borrow the nearest band's start and solve their own only when it fails. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
@@ -275,7 +275,7 @@ crossover of the open-loop gain, and bw_3db_mhz is the closed-loop -3 dB bandwid
 
 The closed transistor loop costs about 30 minutes of CPU for each simulated microsecond, so the loop bench uses the
 two runs that the specification allows in its place. The settling run starts from the pump's VDD/2 preset, the level
-that the logic holds before it closes the loop, with FB 2 ns late, on a regulator and ring that a first run has
+that the logic holds before it closes the loop, with FB 2 ns late, on a regulator and ring that the oscillator run has
 settled. It keeps the PFD, pump and filter on transistors and replaces the regulator, ring, buffers and divider by an
 oscillator fitted to the tuning curve and VCTRL capacitance measured at the same corner. It gives lock_us, the time
 after which every reference cycle's phase error stays within 50 ps of its final value. The bench fails unless every
@@ -283,7 +283,16 @@ error of the last 1 µs lies within 50 ps of that window's mean, and the mean li
 run lasts 2.5 µs after the pre-roll. A run that has not settled by then is made again for 6 µs, so that a lock up to
 the 5 µs limit is still measured.
 
-The transistor run starts in lock once the oscillator run has given the lock voltage. The regulator is settled, every
+The oscillator run holds the chosen band at the preset level for 280 ns, its regulator started from the VREG, pass
+gate and feedback node that the band table solved for that band at VDD/2 (when the preset level lies within 20 mV of
+VDD/2). Between its last two 100 ns windows before the sweep, VREG must move less than 0.1 mV and the ring less than
+0.05%. A run that fails starts again from the state extrapolated from its own first 280 ns, and then from a 600 ns
+start run. After the capacitance visit come two visits 10 mV either side of the model's lock voltage (or one beside
+the preset or capacitance level when that lies between them). The run writes its record up to there and goes on with
+the sweep, and the transistor run starts from the lock voltage interpolated between those two visits. The whole sweep
+must give the same lock voltage.
+
+The transistor run starts in lock at that voltage. The regulator is settled, every
 filter node is at the transistor ring's own lock voltage for the chosen band, and the preset stays open. The pump is
 released half an FB period before the first reference edge, which comes 2 ns before its FB edge. The run closes the
 whole transistor loop for ten reference cycles, each counted. It must count exactly N clock cycles in every FB period
@@ -297,7 +306,7 @@ these two.
 
 signoff/ring.toml has one bench, ring (benches/ring_top.sp): the extracted ring with VREG at VDD - 0.15 V through
 2 Ω, VCTRL at 0.3 V, every phase node loaded by its two buffer inputs, the divider (held in reset) or a dummy on each
-output, and a buf_8 and 50 fF on each output. It counts 20 whole cycles after 40 ns of a 70 ns run and prints
+output, and a buf_8 and 50 fF on each output. It counts 20 whole cycles after 20 ns of a 50 ns run and prints
 high_mhz.
 
 The spur bench takes each harmonic k of the ripple (peak amplitude A_k, drift removed) as narrowband FM of the ring
