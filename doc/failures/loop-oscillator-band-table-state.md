@@ -57,3 +57,11 @@ windows, so the solved gate is kept in the initial conditions.
 
 The fallback keeps the bench correct at every corner, but at slow it costs one more oscillator run (219 s of CPU and
 3.7 minutes in the run above) than the start run alone.
+
+## Fix
+
+A reused state that fails the drift check is now followed by a second oscillator run from the state extrapolated
+from the failed run's own first 280 ns (three marks, one exponential), and only after that by a start run. In the
+next run at slow (`signoff sim signoff/pll.toml loop --corner slow -j 1` on b7d10da with the early lock record) the
+band table's state passed with -0.0999 mV and -0.025%, so neither fallback ran. The margin there is a few
+microvolts, so a CI run may still take the extrapolated restart at slow.
