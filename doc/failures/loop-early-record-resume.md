@@ -12,5 +12,5 @@ The stop condition stays armed after it fires, so the resumed transient stopped 
 ## Fix
 
 `delete all` clears the stop before `resume`, as the closing control of the closed runs already did. The runs on
-b7d10da's successor ended at their stop times at both corners. Note that when a bench fails after the early record
+9406bd4 ended at their stop times at both corners. Note that when a bench fails after the early record
 has started the transistor run, its process still waits for that ngspice before it exits.
