@@ -5,7 +5,7 @@ khakistrobe is an eight-phase clock PLL for the strobe timing of a DRAM controll
 
 ## Results
 
-The figures below come from `signoff run` in `.ci/run` on a clean clone of commit c59238a (41.1 minutes on 8
+The figures below come from `signoff run` in `.ci/run` on a clean clone of commit 2e6f2dd (52.4 minutes on 8
 cores, exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only)
 with the other blocks, the bandgap included, on their schematics, although signoff's table labels each row "on the
 schematic". "Model" means the real-number model in Icarus with the parameters that the model bench measured at the
@@ -13,53 +13,56 @@ same corner. The jitter figure is an estimate. The corners are typical (tt, 1.2 
 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). signoff/ring.toml ended SIGNOFF PASS and
 signoff/pll.toml SIGNOFF OPEN, with the failing rows in `signoff/pending`. The four planted faults were caught,
 three in signoff/pll.toml and the layout fault in signoff/ring.toml. doc/datasheet.md gives every row at each corner
-from the same run. The rows that the work on the model's agreement changed give their own source in the table and
-below it. The datasheet was not made again from those runs, so its model rows and model_agreement still give the
-figures of c59238a.
+from the same run.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| range_low | at most 400 MHz | 173.7 MHz | fast (137.2 at slow) | extracted ring | range |
-| range_high | at least 600 MHz | 963.9 MHz | slow (1567.4 at fast) | extracted ring | range |
-| band_overlap | at least 5% | 19.7% | typical | extracted ring | range |
-| jitter | at most 14 ps | 11.98 ps, regulator 11.31 ps, ring 3.25 ps | slow | estimate, extracted ring | jitter |
-| jitter_stretch (goal) | at most 11 ps | 11.98 ps, missed | slow | estimate, extracted ring | jitter |
+| range_low | at most 400 MHz | 171.4 MHz | fast (134.0 at slow) | extracted ring | range |
+| range_high | at least 600 MHz | 934.9 MHz | slow (1536.0 at fast) | extracted ring | range |
+| band_overlap | at least 5% | 19.5% | typical | extracted ring | range |
+| jitter | at most 14 ps | 11.99 ps, regulator 11.31 ps, ring 3.25 ps | slow | estimate, extracted ring | jitter |
+| jitter_stretch (goal) | at most 11 ps | 11.99 ps, missed | slow | estimate, extracted ring | jitter |
 | phase_spacing | at most 7 ps | 33.4 ps, missed (11.4 to 33.4 over 20 samples) | slow | extracted ring | phases |
 | duty_cycle | 48 to 52% | 46.3%, missed (46.3 to 52.2%, 36 of 960 outside) | every corner | extracted ring | phases |
-| loop_bandwidth | 1 to 4 MHz | 1.45 to 2.07 MHz | every corner and N (typical from the CI run of 2cfa204, the others from that of c2fe40a) | model | model |
-| phase_margin | at least 50° | 58.1° | fast (CI run of c2fe40a) | model | model |
-| relock (125 °C) | at most 5 µs | 2.11 µs | every process at 125 °C (CI run of c2fe40a; 2.15 µs at typical at 27 °C in that of 2cfa204) | model | model |
-| power | at most 20 mW | 3.84 mW | typical | extracted ring | loop |
-| lock | at most 5 µs | 0.88 µs at typical, 0.88 to 1.20 µs | every corner | settling run | loop |
-| model_agreement | at most 20% | 9.47% at fast, 9.06% at typical, 1.89% at slow (CI run of 2cfa204) | fast | model and transistors, each started in lock | loop |
+| loop_bandwidth | 1 to 4 MHz | 1.44 to 1.98 MHz | every corner and N | model | model |
+| phase_margin | at least 50° | 58.2° | fast | model | model |
+| relock (125 °C) | at most 5 µs | 2.13 µs | fast at 125 °C (2.03 to 2.13 µs at every process) | model | model |
+| power | at most 20 mW | 3.94 mW | typical | extracted ring | loop |
+| lock | at most 5 µs | 0.96 µs at typical, 0.76 to 1.26 µs | every corner | settling run | loop |
+| model_agreement | at most 20% | 9.11% at fast, 8.78% at typical, 1.02% at slow | fast | model and transistors, each started in lock | loop |
 | reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.5 at typical, -61.8 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
 | ring_top | at least 600 MHz | 917.4 MHz (1199.3 typical, 1541.2 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 | flow_violations | at most 0 | 0 (routing 0, antenna 0) | slow and fast libraries | routed logic | flow |
 | setup_slack | at least 0 ns | 0.837 ns (6.105 at fast) | slow library | routed logic | flow |
 | hold_slack | at least 0 ns | 0.127 ns (0.200 at slow) | fast library | routed logic | flow |
 
-The rows of signoff/pll.toml took 36 minutes of that run (2184 s), its faults 4 minutes more (251 s), and
-signoff/ring.toml ran beside them (its spec 526 s). The whole `.ci/run` took 41.1 minutes of wall time. The CI run
-of commit c19e396, which changed only documents and two time-outs, gave every value again in 35.5 minutes (rows 1866
-s, faults 236 s), its ngspice runs taking 219 CPU minutes against 252, so the machine's own load moves the wall time
-by about 14%. In the run of c59238a the ngspice runs of signoff/pll.toml took 252 CPU minutes, its faults 17 of
-them, while the three ring runs of signoff/ring.toml took 7.3 to 8.6 minutes each beside them.
-The phases bench took 0.5 to 1.5 CPU minutes a sample (60 samples, 49 in all), the jitter bench 8.0 at the slow
-corner, the range bench 13.2 to 16.0 a corner, the spur bench 4.9 to 6.1, the model bench 7.1 to 8.3 at the three
-corners, 22.2 and 22.0 at typical and fast at 125 °C and none at slow at 125 °C, the loop bench 13.1 to 21.1 a
-corner (11.4 to 14.1 minutes of wall time), and the flow 12.8 CPU minutes on two threads. The range and model
-benches split the band table's four runs between them, whichever starts each first,
-so their own CPU figures depend on that. Each CPU minute was measured with every core busy, where a run takes up to
-a third more CPU than alone. A deck that another bench of the same sign-off run has already simulated with the same
-inputs is not simulated again: the model bench takes the range bench's band table, the loop bench the model bench's
-block measurements, the slow corner at 125 °C the slow corner's runs, and the pump faults every run that the patch
-does not reach, the spur fault's ring runs included (doc/failures/ci-two-hour-limit.md). Each bench's time-out in
-signoff/pll.toml is twice its longest wall time in that run or in the CI run of df33c8e.
-The band table read on each code's settled regulator made CI longer than these figures. In the CI run of commit
-2cfa204 the range bench took 23.4 to 27.8 CPU minutes a corner and the loop benches started 30 minutes in, so the
-whole run is expected to pass the 45 minute bound (bench-cpu-time in `signoff/pending`, and
-doc/failures/ci-two-hour-limit.md). The time-outs of range, model, loop and spur are 40, 40, 50 and 30 minutes until a
-whole run of the merged tree gives their times.
+The rows of signoff/pll.toml took 44.7 minutes of that run (2682 s), its faults 6.8 minutes more (409 s), and
+signoff/ring.toml ran beside them (its spec 439 s). The whole `.ci/run` took 52.4 minutes of wall time, over the 45
+minute bound, so bench-cpu-time stays in `signoff/pending`. The loop benches set its end: they start once the model
+bench's three main corners have ended, 23 minutes into the rows, and the one at fast takes 21.8 minutes, most of it
+the transistor run in lock (about 15 CPU minutes, because the fast ring's sharper edges need a third more time
+steps). The CPU minutes of each bench in that run, with every core busy, were:
+
+| Bench | CPU minutes | Wall minutes |
+|---|---|---|
+| range | 20.9 to 25.3 a corner | 13.4 to 14.5 |
+| jitter | 9.2 (slow) | 16.5 |
+| phases | 54.4 over 60 samples | 0.5 to 4 a sample |
+| spur | 7.5 to 8.3 a corner | 8.0 to 9.1 |
+| model | 5.0 to 5.3 at the three corners, 23.3 and 22.4 at typical and fast at 125 °C, 0.4 at slow at 125 °C | 2.5 to 12.8 |
+| loop | 18.8, 14.6 and 24.3 at typical, slow and fast (the model bench's runs shared) | 17.8, 13.9 and 21.8 |
+| flow | 12.6 on two threads | 10.0 |
+
+Against the CI run of 2cfa204 the loop benches no longer make a start run (the oscillator run starts from the band
+table's regulator state), the transistor run starts from the oscillator's early record of two lock visits, the band
+table's four runs are balanced by expected CPU, the model bench at typical and fast at 125 °C reads six levels, and
+the lock window, pump charge, VREG step and ring runs are shorter (doc/failures/ci-two-hour-limit.md). The range and
+model benches split the band table's four runs between them, whichever starts each first, so their own CPU figures
+depend on that. A deck that another bench of the same sign-off run has already simulated with the same inputs is not
+simulated again: the model bench takes the range bench's band table, the loop bench the model bench's block
+measurements, the slow corner at 125 °C the slow corner's runs, and the pump faults every run that the patch does not
+reach, the spur fault's ring runs included. The time-outs of range, model, loop and spur in signoff/pll.toml are 40,
+40, 50 and 30 minutes, about twice their longest wall time in this run or an earlier one, and the logic bench has 6.
 The flow rows are judged at the flow's own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
 typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source from its slow
 corner, doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png

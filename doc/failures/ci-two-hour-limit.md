@@ -180,3 +180,14 @@ Most codes take their time step from the truncation error, not from the largest 
 saves little. Leaving out the 0.3 V level lengthens the largest step by about 5%, because it follows the fastest
 level read. At typical and 125 °C that reads codes 24 to 31 0.01 to 0.08% low (about 0.04% on average), and at 31.5
 steps a cycle, the whole table's step, about half as low. That shift is still in the table.
+
+## Whole run after these cuts
+
+`.ci/run` on a clean clone of 2e6f2dd with an empty HOME took 52.4 minutes on 8 cores (rows 2682 s, faults 409 s),
+still over the 45 minute bound. Besides the table changes above, the loop bench made no start run at any corner and
+started its transistor run from the oscillator's early record, and the lock window, pump charge, VREG step and ring
+runs were shorter. The range bench took 13.4 to 14.5 minutes of wall time against 16 to 17 in the CI run of
+2cfa204, and the loop benches took 17.8, 13.9 and 21.8 minutes at typical, slow and fast against 32.0, 25.4 and 29.6.
+They started 23 minutes into the rows, because signoff starts them after the model bench, whose main corners end
+once the phases, spur and 125 °C model runs have had their turn. The fast corner's transistor run in lock, about 15
+CPU minutes, now sets the end. Shortening it, or the work that runs ahead of the loop benches, is what is left.
