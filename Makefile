@@ -67,7 +67,9 @@ clean:
 	rm -rf build
 
 # Runs outside CI go through signoff sim on runs/long.toml, one corner and one core at a time.
-# Each record in doc/runs/ keeps the bench's own log under the command that wrote it.
+# Each record in doc/runs/ keeps the bench's own log under the command that wrote it, its paths given from the
+# project's root.
+TO_PROJECT := sed -e 's|$(CURDIR)/||g'
 LONG := runs/long.toml
 CORNER ?= slow
 
@@ -77,8 +79,8 @@ loop-whole:
 	@echo "# written by make loop-whole (signoff sim $(LONG) loop_whole --corner typical -j 1), schematic, typical corner" > doc/runs/loop-whole.txt
 	signoff sim $(LONG) loop_whole --corner typical -j 1 | tee build/loop-whole.txt; \
 	status=$${PIPESTATUS[0]}; \
-	cat build/signoff/long.sim.loop_whole/spec/loop_whole/typical/command.log >> doc/runs/loop-whole.txt; \
-	cat build/loop-whole.txt >> doc/runs/loop-whole.txt; exit $$status
+	$(TO_PROJECT) build/signoff/long.sim.loop_whole/spec/loop_whole/typical/command.log >> doc/runs/loop-whole.txt; \
+	$(TO_PROJECT) build/loop-whole.txt >> doc/runs/loop-whole.txt; exit $$status
 
 # VREG settling after the largest band steps on the loaded oscillator, at one corner
 settle:
@@ -86,8 +88,8 @@ settle:
 	@echo "# written by make settle CORNER=$(CORNER) (signoff sim $(LONG) settle --corner $(CORNER) -j 1), schematic" > doc/runs/settle-$(CORNER).txt
 	signoff sim $(LONG) settle --corner $(CORNER) -j 1 | tee build/settle-$(CORNER).txt; \
 	status=$${PIPESTATUS[0]}; \
-	cat build/signoff/long.sim.settle/spec/settle/$(CORNER)/command.log >> doc/runs/settle-$(CORNER).txt; \
-	cat build/settle-$(CORNER).txt >> doc/runs/settle-$(CORNER).txt; exit $$status
+	$(TO_PROJECT) build/signoff/long.sim.settle/spec/settle/$(CORNER)/command.log >> doc/runs/settle-$(CORNER).txt; \
+	$(TO_PROJECT) build/settle-$(CORNER).txt >> doc/runs/settle-$(CORNER).txt; exit $$status
 
 # whole transistor loop in lock with a 10 mV step on VDD, at one corner (about 1.5 hours of CPU)
 supply-step: layout
@@ -95,8 +97,8 @@ supply-step: layout
 	@echo "# written by make supply-step CORNER=$(CORNER) at commit $$(git rev-parse --short HEAD) (signoff sim $(LONG) supply_step --corner $(CORNER) -j 1), extracted ring (build/layout/ring.gds, parasitics c), every other block schematic" > doc/runs/supply-step-$(CORNER).txt
 	signoff sim $(LONG) supply_step --corner $(CORNER) -j 1 | tee build/supply-step-$(CORNER).txt; \
 	status=$${PIPESTATUS[0]}; \
-	cat build/signoff/long.sim.supply_step/spec/supply_step/$(CORNER)/command.log >> doc/runs/supply-step-$(CORNER).txt; \
-	cat build/supply-step-$(CORNER).txt >> doc/runs/supply-step-$(CORNER).txt; exit $$status
+	$(TO_PROJECT) build/signoff/long.sim.supply_step/spec/supply_step/$(CORNER)/command.log >> doc/runs/supply-step-$(CORNER).txt; \
+	$(TO_PROJECT) build/supply-step-$(CORNER).txt >> doc/runs/supply-step-$(CORNER).txt; exit $$status
 
 # reference spur at N = 12 with the running ring on VCTRL beside the capacitor-loaded run, at one corner
 spur-ring: layout
@@ -104,8 +106,8 @@ spur-ring: layout
 	@echo "# written by make spur-ring CORNER=$(CORNER) at commit $$(git rev-parse --short HEAD) (signoff sim $(LONG) spur_ring --corner $(CORNER) -j 1 --out build/spur-ring-$(CORNER)), extracted ring (build/layout/ring.gds, parasitics c), every other block schematic" > doc/runs/spur-running-ring-$(CORNER).txt
 	signoff sim $(LONG) spur_ring --corner $(CORNER) -j 1 --out build/spur-ring-$(CORNER) | tee build/spur-ring-$(CORNER).txt; \
 	status=$${PIPESTATUS[0]}; \
-	cat build/spur-ring-$(CORNER)/spec/spur_ring/$(CORNER)/command.log >> doc/runs/spur-running-ring-$(CORNER).txt; \
-	cat build/spur-ring-$(CORNER).txt >> doc/runs/spur-running-ring-$(CORNER).txt; exit $$status
+	$(TO_PROJECT) build/spur-ring-$(CORNER)/spec/spur_ring/$(CORNER)/command.log >> doc/runs/spur-running-ring-$(CORNER).txt; \
+	$(TO_PROJECT) build/spur-ring-$(CORNER).txt >> doc/runs/spur-running-ring-$(CORNER).txt; exit $$status
 
 # one block bench at one corner, for example make block BENCH=ring_tune CORNER=slow
 block:
@@ -145,11 +147,11 @@ drift supply-ramp: layout $$(foreach point,$$(call drift_points,$$@),$(DRIFT)/$$
 	  echo "# block measurements on the extracted ring (build/layout/ring.gds, parasitics c) with every other block on its schematic;"; \
 	  echo "# the ramp on the real-number model in Icarus with rtl/pll_ctrl.sv"; } > doc/runs/$@.txt
 	@$(foreach point,$(call drift_points,$@),{ echo "## $(point) point, drift bench log"; \
-	  cat $(DRIFT)/$(point)/spec/drift/*/command.log; } >> doc/runs/$@.txt;)
+	  $(TO_PROJECT) $(DRIFT)/$(point)/spec/drift/*/command.log; } >> doc/runs/$@.txt;)
 	@status=0; \
 	$(foreach ramp,$($@_RAMPS),echo "## model ramp from $(subst :, to ,$(ramp))" >> doc/runs/$@.txt; \
 	  $(call drift_ramp,$(ramp),$($@_RAMP_US)) | tee $(DRIFT)/$(subst :,-to-,$(ramp)).txt; \
-	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; cat $(DRIFT)/$(subst :,-to-,$(ramp)).txt >> doc/runs/$@.txt;) \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; $(TO_PROJECT) $(DRIFT)/$(subst :,-to-,$(ramp)).txt >> doc/runs/$@.txt;) \
 	exit $$status
 
 # crossover spread over N for each placement of the gain count, from the model bench's parameter sets, for example

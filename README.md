@@ -493,7 +493,7 @@ typical that no bench repeats (doc/failures/charge_pump-preset-kick.md).
 ## Longer runs
 
 These runs take too long for CI. They run through `signoff sim` on runs/long.toml, which includes the locked
-corners, one corner and one core at a time, and their results are kept in doc/runs/, failures too.
+corners, one corner and one core at a time, and their results are kept in doc/runs/, failures too. Paths in those records are given from the project's root.
 
 | Command | What it runs |
 |---|---|
