@@ -39,18 +39,20 @@ SEARCH_SAMPLES = 3
 SEARCH_STEPS = 6
 DRIFT_TOLERANCE = 1e-6
 
-# End a search run at its last drift sample. The ripple repeats from the second cycle on to within 0.1 uV, so
-# the ripple run takes its periods from there, and it also gives the drift of the run that ends the search.
+# End a search run at its last drift sample. In the held runs of the CI run of 2e6f2dd, VCTRL's step from one
+# cycle to the next came within 0.1 uV of its final value only from the fourth cycle (0.6 uV off from the third
+# at slow), so the drift skips three cycles. The ripple's amplitudes came within 0.05 percent from the second
+# cycle, so the ripple run skips one and also gives the drift of the run that ends the search.
 SEARCH_CYCLES = SEARCH_SKIP + SEARCH_SAMPLES - 1
-RIPPLE_CYCLES = 8
+RIPPLE_CYCLES = 7
 RIPPLE_PERIODS = 6
 HARMONICS = 6
 LINE_BANDS = ((HARMONICS * F_REF, 1e9, "line"), (1e9, None, "high_line"))
 
 # offsets at which this bench nulled the drift, at each corner and N
-# Fast at N = 12 is from the CI run of 3745b3c, where 27.16 ps left 3.8 uV a cycle and the null was 24.74 ps.
-NULL_OFFSETS = {"typical": {12: 34.33e-12, 8: 38.34e-12}, "slow": {12: 56.84e-12, 8: 57.80e-12},
-                "fast": {12: 24.74e-12, 8: 44.47e-12}}
+# From the CI run of 2e6f2dd (spur bench, schematic blocks), where they left 0.03 to 0.17 uV a cycle.
+NULL_OFFSETS = {"typical": {12: 35.51e-12, 8: 39.90e-12}, "slow": {12: 57.69e-12, 8: 59.11e-12},
+                "fast": {12: 25.76e-12, 8: 45.12e-12}}
 
 # Take the second offset from the drift slope of the pump's pulse step on this capacitance. In the CI run of
 # 3745b3c the searches read -1.368 uV a cycle per ps at typical with a 37.8 uA DN step (spur, typical, under the

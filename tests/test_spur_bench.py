@@ -54,7 +54,7 @@ def test_sink_leak_moves_the_start_earlier(tmp_path, pump_runs):
     first, trusted, slope = spur_bench.search_start(fake_bench(tmp_path), 5, 0.5843, 12, "_n12")
     shift = -6.367e-6 * spur_bench.PERIOD / (31.43e-6 + 6.367e-6)
     assert first == pytest.approx(spur_bench.NULL_OFFSETS["typical"][12] + shift)
-    assert first == pytest.approx(-3334.98e-12, abs=0.5e-12)
+    assert first == pytest.approx(-3333.54e-12, abs=0.5e-12)
     assert not trusted
     assert slope == pytest.approx(-(31.43e-6 + 6.367e-6) / spur_bench.DRIFT_CAPACITANCE)
 
@@ -107,3 +107,19 @@ def test_pump_deck_holds_vout_and_steps_the_switches(tmp_path, pump_runs):
     lines = deck.splitlines()
     assert lines.index("let sinking_current = i(Vhold)") > lines.index("alter vup dc = 1.2")
     assert lines.index("let sourcing_current = i(Vhold)") > lines.index("alter vdn dc = 1.2")
+
+
+def test_held_runs_hold_their_windows():
+    print("search run of 5 cycles, ripple run of 7: drift samples from cycle 3, ripple periods from cycle 1")
+    bench = spur_bench
+
+    # Fit the drift samples in a search run
+    last_sample = bench.REF_START + (bench.SEARCH_SKIP + bench.SEARCH_SAMPLES - 1) * bench.PERIOD
+    assert bench.SEARCH_CYCLES == 5
+    assert last_sample - bench.QUIET_BEFORE_EDGE < bench.REF_START + bench.SEARCH_CYCLES * bench.PERIOD
+
+    # Fit the drift samples and six periods in the ripple run
+    assert bench.RIPPLE_CYCLES == 7
+    assert bench.RIPPLE_CYCLES >= bench.SEARCH_CYCLES
+    ripple_start = bench.REF_START + (bench.RIPPLE_CYCLES - bench.RIPPLE_PERIODS) * bench.PERIOD
+    assert ripple_start == pytest.approx(bench.REF_START + bench.PERIOD)
