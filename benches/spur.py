@@ -43,8 +43,11 @@ DRIFT_TOLERANCE = 1e-6
 # cycle to the next came within 0.1 uV of its final value only from the fourth cycle (0.6 uV off from the third
 # at slow), so the drift skips three cycles. The ripple's amplitudes came within 0.05 percent from the second
 # cycle, so the ripple run skips one and also gives the drift of the run that ends the search.
+# With the running ring the ripple over five periods from the second cycle read 12 percent off that from the
+# third (typical, N = 12), so the ring-held loop keeps a ripple run of eight cycles.
 SEARCH_CYCLES = SEARCH_SKIP + SEARCH_SAMPLES - 1
 RIPPLE_CYCLES = 7
+RING_RIPPLE_CYCLES = 8
 RIPPLE_PERIODS = 6
 HARMONICS = 6
 LINE_BANDS = ((HARMONICS * F_REF, 1e9, "line"), (1e9, None, "high_line"))
@@ -272,6 +275,7 @@ class HeldLoop:
     def __init__(self, bench, code, v_lock, c_ring, tag, band=None):
         self.bench, self.code, self.v_lock, self.c_ring, self.tag = bench, code, v_lock, c_ring, tag
         self.band = band
+        self.ripple_cycles = RIPPLE_CYCLES if band is None else RING_RIPPLE_CYCLES
         self.runs = 0
         self.last = None
 
@@ -286,7 +290,7 @@ class HeldLoop:
 
     def drift(self, offset, final=False):
         """Drift a cycle at this offset, from a run long enough for the ripple when it is expected to be the last."""
-        waves = self.record(offset, RIPPLE_CYCLES if final else SEARCH_CYCLES)
+        waves = self.record(offset, self.ripple_cycles if final else SEARCH_CYCLES)
         first = REF_START + SEARCH_SKIP * PERIOD - QUIET_BEFORE_EDGE
         count = SEARCH_SAMPLES
 
@@ -303,9 +307,9 @@ class HeldLoop:
 
     def ripple_waves(self, offset):
         """The last run when it was at this offset and long enough for the ripple, else a new one."""
-        if self.last is not None and self.last[0] == offset and self.last[1] == RIPPLE_CYCLES:
+        if self.last is not None and self.last[0] == offset and self.last[1] == self.ripple_cycles:
             return self.last[2]
-        return self.record(offset, RIPPLE_CYCLES)
+        return self.record(offset, self.ripple_cycles)
 
 
 def band_name(above, below):
@@ -321,7 +325,7 @@ def held_ripple(bench, loop, kvco, first, slope, trusted, n, label):
                                                     NEAR_DRIFT, trusted)
         waves = loop.ripple_waves(offset)
         t, vctrl = waves["time"], waves["v(VCTRL)"]
-        start = REF_START + (RIPPLE_CYCLES - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
+        start = REF_START + (loop.ripple_cycles - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
         amplitudes = spur.harmonic_amplitudes(t, vctrl, F_REF, start, RIPPLE_PERIODS, HARMONICS)
         worst, harmonic, sidebands = spur.reference_spur(kvco, amplitudes, F_REF)
         lines = [spur.largest_line(t, vctrl, F_REF, start, RIPPLE_PERIODS, above, below)

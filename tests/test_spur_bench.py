@@ -123,3 +123,13 @@ def test_held_runs_hold_their_windows():
     assert bench.RIPPLE_CYCLES >= bench.SEARCH_CYCLES
     ripple_start = bench.REF_START + (bench.RIPPLE_CYCLES - bench.RIPPLE_PERIODS) * bench.PERIOD
     assert ripple_start == pytest.approx(bench.REF_START + bench.PERIOD)
+
+
+def test_ring_held_loop_keeps_eight_cycles(tmp_path):
+    print("ripple run: seven cycles on the capacitor, eight with the running ring")
+    bench = fake_bench(tmp_path)
+    capacitor = spur_bench.HeldLoop(bench, 5, 0.5843, 113.9e-15, "_n12")
+    ring = spur_bench.HeldLoop(bench, 5, 0.5843, 113.9e-15, "_n12_ring", band=20)
+    assert capacitor.ripple_cycles == 7
+    assert ring.ripple_cycles == 8
+    assert ring.ripple_cycles - spur_bench.RIPPLE_PERIODS == 2
