@@ -55,9 +55,9 @@ from that from cycle 2 by at most 0.16 percent, and its fifth and sixth harmonic
 The held loop with the running ring on VCTRL (`signoff sim runs/long.toml spur_ring --corner typical -j 1 --out
 build/spur-ring-typical`, extracted ring, other blocks schematic, N = 12) settles later and never becomes periodic
 within its record. At commit 341511b, with a seven-cycle ripple run, its 50 MHz ripple read 490.7 µV and its spur
--57.08 dBc. The harmonic amplitudes over five periods from cycle 1 read 11.6 percent below those from cycle 2, so the
-ring-held loop keeps its ripple run of eight cycles (commit a9ed0d3), which read 527.4 µV and -56.46 dBc. Even there
+-57.08 dBc. The 50 MHz ripple over five periods from cycle 1 read 11.6 percent below that from cycle 2, so the ring-held
+loop keeps its ripple run of eight cycles (commit a9ed0d3), which read 527.4 µV and -56.46 dBc. Even there
 the 50 MHz ripple over five periods reads 467.3, 528.8 and 506.3 µV from cycles 1, 2 and 3, and the ring's frequency
 falls from 603.9 to 599.9 MHz over the eight cycles while VCTRL drifts by under 1 µV a cycle from cycle 3 on. The
-ring-held spur therefore depends on where its window starts by about 0.5 dB. The capacitor-loaded rows are not
+ring-held spur therefore moves by up to 1 dB with the start of its window. The capacitor-loaded rows are not
 affected, because their ripple is periodic to 0.05 percent.
