@@ -39,18 +39,23 @@ SEARCH_SAMPLES = 3
 SEARCH_STEPS = 6
 DRIFT_TOLERANCE = 1e-6
 
-# End a search run at its last drift sample. The ripple repeats from the second cycle on to within 0.1 uV, so
-# the ripple run takes its periods from there, and it also gives the drift of the run that ends the search.
+# End a search run at its last drift sample. In the held runs of the CI run of 2e6f2dd, VCTRL's step from one
+# cycle to the next came within 0.1 uV of its final value only from the fourth cycle (0.6 uV off from the third
+# at slow), so the drift skips three cycles. The ripple's amplitudes came within 0.05 percent from the second
+# cycle, so the ripple run skips one and also gives the drift of the run that ends the search.
+# With the running ring the ripple over five periods from the second cycle read 12 percent off that from the
+# third (typical, N = 12), so the ring-held loop keeps a ripple run of eight cycles.
 SEARCH_CYCLES = SEARCH_SKIP + SEARCH_SAMPLES - 1
-RIPPLE_CYCLES = 8
+RIPPLE_CYCLES = 7
+RING_RIPPLE_CYCLES = 8
 RIPPLE_PERIODS = 6
 HARMONICS = 6
 LINE_BANDS = ((HARMONICS * F_REF, 1e9, "line"), (1e9, None, "high_line"))
 
 # offsets at which this bench nulled the drift, at each corner and N
-# Fast at N = 12 is from the CI run of 3745b3c, where 27.16 ps left 3.8 uV a cycle and the null was 24.74 ps.
-NULL_OFFSETS = {"typical": {12: 34.33e-12, 8: 38.34e-12}, "slow": {12: 56.84e-12, 8: 57.80e-12},
-                "fast": {12: 24.74e-12, 8: 44.47e-12}}
+# From the CI run of 2e6f2dd (spur bench, schematic blocks), where they left 0.03 to 0.17 uV a cycle.
+NULL_OFFSETS = {"typical": {12: 35.51e-12, 8: 39.90e-12}, "slow": {12: 57.69e-12, 8: 59.11e-12},
+                "fast": {12: 25.76e-12, 8: 45.12e-12}}
 
 # Take the second offset from the drift slope of the pump's pulse step on this capacitance. In the CI run of
 # 3745b3c the searches read -1.368 uV a cycle per ps at typical with a 37.8 uA DN step (spur, typical, under the
@@ -270,6 +275,7 @@ class HeldLoop:
     def __init__(self, bench, code, v_lock, c_ring, tag, band=None):
         self.bench, self.code, self.v_lock, self.c_ring, self.tag = bench, code, v_lock, c_ring, tag
         self.band = band
+        self.ripple_cycles = RIPPLE_CYCLES if band is None else RING_RIPPLE_CYCLES
         self.runs = 0
         self.last = None
 
@@ -284,7 +290,7 @@ class HeldLoop:
 
     def drift(self, offset, final=False):
         """Drift a cycle at this offset, from a run long enough for the ripple when it is expected to be the last."""
-        waves = self.record(offset, RIPPLE_CYCLES if final else SEARCH_CYCLES)
+        waves = self.record(offset, self.ripple_cycles if final else SEARCH_CYCLES)
         first = REF_START + SEARCH_SKIP * PERIOD - QUIET_BEFORE_EDGE
         count = SEARCH_SAMPLES
 
@@ -301,9 +307,9 @@ class HeldLoop:
 
     def ripple_waves(self, offset):
         """The last run when it was at this offset and long enough for the ripple, else a new one."""
-        if self.last is not None and self.last[0] == offset and self.last[1] == RIPPLE_CYCLES:
+        if self.last is not None and self.last[0] == offset and self.last[1] == self.ripple_cycles:
             return self.last[2]
-        return self.record(offset, RIPPLE_CYCLES)
+        return self.record(offset, self.ripple_cycles)
 
 
 def band_name(above, below):
@@ -319,7 +325,7 @@ def held_ripple(bench, loop, kvco, first, slope, trusted, n, label):
                                                     NEAR_DRIFT, trusted)
         waves = loop.ripple_waves(offset)
         t, vctrl = waves["time"], waves["v(VCTRL)"]
-        start = REF_START + (RIPPLE_CYCLES - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
+        start = REF_START + (loop.ripple_cycles - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
         amplitudes = spur.harmonic_amplitudes(t, vctrl, F_REF, start, RIPPLE_PERIODS, HARMONICS)
         worst, harmonic, sidebands = spur.reference_spur(kvco, amplitudes, F_REF)
         lines = [spur.largest_line(t, vctrl, F_REF, start, RIPPLE_PERIODS, above, below)
