@@ -46,7 +46,9 @@ flow:
 	$(PYTHON) flow/run.py
 
 # unit tests, then the whole sign-off, then the open items
-test: build unit signoff
+# The unit tests run beside the sign-off, which takes most of the time, and either failing fails the target.
+test: build venv
+	@$(MAKE) --no-print-directory -j2 unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -101,7 +101,7 @@ Run the sign-off and print its table of results:
 
 doc/datasheet.md gives every row at each corner with its source, the pins, registers, start-up, power, area and drift. Regenerate it from the sign-off run with `make datasheet RUN=build/signoff`.
 
-Run the tests (unit tests of the measurement code and the model, then the whole sign-off, then the pending list):
+Run the tests (unit tests of the measurement code and the model beside the whole sign-off, then the pending list):
 
     make test
 
