@@ -69,9 +69,19 @@ DRIFT_CAPACITANCE = 27.6e-12
 DRIFT_SLOPE = -1.2e-6 / 1e-12
 NEAR_DRIFT = 100e-6
 
+# A start moved by the idle current makes its first two search runs at once, the second this fraction of the move
+# further on, and goes on from their secant. Under the planted pump fault in the CI run of 2e6f2dd the nulls lay
+# 7.0 (slow, N = 8) to 11.8 percent (fast, N = 8) of the move beyond the start, and the drift was a line through
+# them to 0.1 percent. From the middle of that range the second run would have read within NEAR_DRIFT at five of
+# the six chains, and about 127 uV at fast, N = 8, which then makes one search run more.
+PAIR_FRACTION = 0.095
+
 # The two chains share nothing until the figures, so they run side by side, one ngspice process each. Each
 # keeps its runs in a folder of its own, because every run rewrites the folder's start-up file.
+# A chain with a moved start runs its first two search runs at once, each in a folder of its own, so a corner
+# never runs more than CHAINS * PAIR ngspice processes, four, at a time.
 CHAINS = 2
+PAIR = 2
 
 # held loop with the running ring, started from the capacitor's offset
 RING_KINDS = ("regulator", "ring", "buffer", "sg13g2_inv_1")
@@ -247,7 +257,10 @@ def pump_deck(bench, code, v_lock):
 
 
 def search_start(bench, code, v_lock, n, tag):
-    """First offset of the search, whether it is trusted, and the drift slope, from the pump's currents."""
+    """First offset of the search, whether it is trusted, the drift slope, and the offset run beside the first.
+
+    The last is None unless the idle current moved the start.
+    """
     found, _ = spice.run(pump_deck(bench, code, v_lock), bench.run_dir, f"pump{tag}")
     idle, sinking, sourcing = spice.need(found, "idle_current", "sinking_current", "sourcing_current")
     print(f"pump at N = {n}: idle {idle * 1e6:+.3f} uA, UP {sinking * 1e6:+.2f} uA, DN {sourcing * 1e6:+.2f} uA "
@@ -255,6 +268,7 @@ def search_start(bench, code, v_lock, n, tag):
     known = NULL_OFFSETS.get(bench.corner, {}).get(n)
     first = 0.0 if known is None else known
     trusted = known is not None
+    second = None
     try:
         shift = spur.leak_offset(idle, sinking, sourcing, PERIOD)
         slope = spur.pulse_slope(idle, sinking, sourcing, first, DRIFT_CAPACITANCE)
@@ -263,12 +277,15 @@ def search_start(bench, code, v_lock, n, tag):
         if abs(shift * slope) > NEAR_DRIFT:
             slope = spur.pulse_slope(idle, sinking, sourcing, first + shift, DRIFT_CAPACITANCE)
             first, trusted = first + shift, False
+            second = first + PAIR_FRACTION * shift
     except measure.MeasurementError as problem:
         print(f"divide by {n}: {problem}, so the search starts from the recorded null", flush=True)
-        return first, trusted, DRIFT_SLOPE
+        return first, trusted, DRIFT_SLOPE, None
     print(f"divide by {n}: search from FB {first * 1e12:+.2f} ps after REF, idle current moves it "
           f"{shift * 1e12:+.1f} ps, drift slope {slope * 1e-6:+.3f} uV a cycle per ps", flush=True)
-    return first, trusted, slope
+    if second is not None:
+        print(f"divide by {n}: second search run beside it at FB {second * 1e12:+.2f} ps", flush=True)
+    return first, trusted, slope, second
 
 
 class HeldLoop:
@@ -279,18 +296,19 @@ class HeldLoop:
         self.runs = 0
         self.last = None
 
+    def simulate(self, name, folder, offset, cycles):
+        deck = held_deck(self.bench, self.code, self.v_lock, self.c_ring, offset, cycles, f"{name}.txt", self.band)
+        spice.run(deck, folder, name)
+        return measure.read_wrdata(folder / f"{name}.txt")
+
     def record(self, offset, cycles):
         self.runs += 1
         name = f"held{self.tag}_{self.runs}"
-        deck = held_deck(self.bench, self.code, self.v_lock, self.c_ring, offset, cycles, f"{name}.txt", self.band)
-        spice.run(deck, self.bench.run_dir, name)
-        waves = measure.read_wrdata(self.bench.run_dir / f"{name}.txt")
+        waves = self.simulate(name, self.bench.run_dir, offset, cycles)
         self.last = (offset, cycles, waves)
         return waves
 
-    def drift(self, offset, final=False):
-        """Drift a cycle at this offset, from a run long enough for the ripple when it is expected to be the last."""
-        waves = self.record(offset, self.ripple_cycles if final else SEARCH_CYCLES)
+    def measured_drift(self, offset, cycles, waves):
         first = REF_START + SEARCH_SKIP * PERIOD - QUIET_BEFORE_EDGE
         count = SEARCH_SAMPLES
 
@@ -302,8 +320,27 @@ class HeldLoop:
             value = spur.drift_per_cycle(waves["time"], waves["v(VCTRL)"], first, PERIOD, count,
                                          waves["v(PH0)"], self.bench.vdd / 2)
         print(f"held loop {self.tag}: FB {offset * 1e12:+.2f} ps after REF, VCTRL drift "
-              f"{value * 1e6:+.3f} uV a cycle over {self.last[1]} cycles", flush=True)
+              f"{value * 1e6:+.3f} uV a cycle over {cycles} cycles", flush=True)
         return value
+
+    def drift(self, offset, final=False):
+        """Drift a cycle at this offset, from a run long enough for the ripple when it is expected to be the last."""
+        cycles = self.ripple_cycles if final else SEARCH_CYCLES
+        return self.measured_drift(offset, cycles, self.record(offset, cycles))
+
+    def drift_pair(self, first, second):
+        """Drifts at two offsets from search runs made at once, each in a folder of its own."""
+        names = [f"held{self.tag}_{self.runs + k}" for k in range(1, PAIR + 1)]
+        self.runs += PAIR
+        self.last = None
+
+        def search(name, offset):
+            waves = self.simulate(name, self.bench.run_dir / name, offset, SEARCH_CYCLES)
+            return self.measured_drift(offset, SEARCH_CYCLES, waves)
+
+        with ThreadPoolExecutor(max_workers=PAIR) as pool:
+            running = [pool.submit(search, name, offset) for name, offset in zip(names, (first, second))]
+            return [run.result() for run in running]
 
     def ripple_waves(self, offset):
         """The last run when it was at this offset and long enough for the ripple, else a new one."""
@@ -318,11 +355,18 @@ def band_name(above, below):
     return f"from {above / 1e6:.0f} to {below / 1e6:.0f} MHz"
 
 
-def held_ripple(bench, loop, kvco, first, slope, trusted, n, label):
-    """Offset search, then the ripple, its sidebands and its largest lines above the harmonics."""
+def held_ripple(bench, loop, kvco, first, slope, trusted, n, label, second=None):
+    """Offset search, then the ripple, its sidebands and its largest lines above the harmonics.
+
+    With a second offset the search starts from a pair of runs at first and second made at once.
+    """
     try:
-        offset, residual, points = spur.null_offset(loop.drift, first, slope, SEARCH_STEPS, DRIFT_TOLERANCE,
-                                                    NEAR_DRIFT, trusted)
+        if second is None:
+            offset, residual, points = spur.null_offset(loop.drift, first, slope, SEARCH_STEPS, DRIFT_TOLERANCE,
+                                                        NEAR_DRIFT, trusted)
+        else:
+            offset, residual, points = spur.paired_null_offset(loop.drift_pair, loop.drift, first, second,
+                                                               SEARCH_STEPS, DRIFT_TOLERANCE, NEAR_DRIFT)
         waves = loop.ripple_waves(offset)
         t, vctrl = waves["time"], waves["v(VCTRL)"]
         start = REF_START + (loop.ripple_cycles - RIPPLE_PERIODS) * PERIOD - QUIET_BEFORE_EDGE
@@ -389,9 +433,9 @@ def spur_at(bench, target, n, running_ring=False):
           f"ICP code {code}, VCTRL load {c_ring * 1e15:.1f} fF", flush=True)
 
     # Null the net charge, then record periodic ripple
-    first, trusted, slope = search_start(bench, code, v_lock, n, tag)
+    first, trusted, slope, second = search_start(bench, code, v_lock, n, tag)
     loop = HeldLoop(bench, code, v_lock, c_ring, tag)
-    capacitor = held_ripple(bench, loop, kvco, first, slope, trusted, n, "")
+    capacitor = held_ripple(bench, loop, kvco, first, slope, trusted, n, "", second)
 
     figures = [(f"n{n}_band", band), (f"n{n}_vlock_v", v_lock), (f"n{n}_freq_mhz", found / 1e6),
                (f"n{n}_kvco_mhz_per_v", kvco / 1e6), (f"n{n}_gain_count", difference), (f"n{n}_icp_code", code),

@@ -217,6 +217,49 @@ def null_offset(drift, first, slope, steps, tolerance, near, trusted=False):
     raise MeasurementError(f"drift still {points[-1][1]:.3g} after {steps} offsets, not within {tolerance:.3g}")
 
 
+def paired_null_offset(pair, drift, first, second, steps, tolerance, near):
+    """Offset at which drift(offset, final) crosses zero, in at most steps runs, the first two made at once.
+
+    pair(first, second) gives the drifts at both offsets from runs that are not expected to end the search, and
+    later offsets follow from the secant through the last two points. The first secant run is marked final when
+    the nearer drift of the pair is within near, and later ones as in null_offset. The answer is taken once a
+    drift falls within tolerance, at either offset of the pair too, and a search that never gets there fails.
+    """
+    if steps < 3 or tolerance <= 0 or near < tolerance:
+        raise MeasurementError("the paired offset search needs three steps and a tolerance within near")
+    if not (math.isfinite(first) and math.isfinite(second)) or first == second:
+        raise MeasurementError(f"the paired offset search needs two offsets, not {first!r} and {second!r}")
+    values = list(pair(first, second))
+    if len(values) != 2:
+        raise MeasurementError(f"the pair of runs gave {len(values)} drifts")
+    points = []
+    for offset, value in zip((first, second), values):
+        if not math.isfinite(value):
+            raise MeasurementError(f"drift at offset {offset:.4g} is not a number")
+        points.append((offset, value))
+
+    # Put the nearer drift of the pair last, so that the second secant goes through it
+    points.sort(key=lambda point: -abs(point[1]))
+    if abs(points[-1][1]) <= tolerance:
+        return points[-1][0], points[-1][1], points
+    final = abs(points[-1][1]) <= near
+
+    # Secant from the pair on
+    for _ in range(steps - 2):
+        (x1, y1), (x2, y2) = points[-2], points[-1]
+        if y1 == y2:
+            raise MeasurementError(f"equal drift at offsets {x1:.4g} and {x2:.4g} gives no slope")
+        offset = x2 - y2 * (x2 - x1) / (y2 - y1)
+        value = drift(offset, final)
+        if not math.isfinite(value):
+            raise MeasurementError(f"drift at offset {offset:.4g} is not a number")
+        points.append((offset, value))
+        if abs(value) <= tolerance:
+            return offset, value, points
+        final = abs(value) <= near
+    raise MeasurementError(f"drift still {points[-1][1]:.3g} after {steps} offsets, not within {tolerance:.3g}")
+
+
 def drift_slope(points):
     """Drift per second of offset through the last two points of a search, or None after a single point."""
     if len(points) < 2:
