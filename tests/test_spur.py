@@ -168,6 +168,129 @@ def test_null_offset_refuses_bad_settings(slope, steps, tolerance, near):
         spur.null_offset(lambda offset, final: 1e-6, 0.0, slope, steps, tolerance, near)
 
 
+def fault_drift(root=-3643e-12, slope=-1.36e-6, curve=0.0):
+    """Drift in volts a cycle under the pump fault: slope volts a cycle per ps through root, bent by curve."""
+    def drift(offset):
+        picoseconds = (offset - root) / 1e-12
+        return slope * picoseconds + curve * picoseconds ** 2
+    return drift
+
+
+def paired_search(line, first, second, steps=6, tolerance=1e-6, near=100e-6):
+    """Paired search on line, with every call to pair and drift in calls."""
+    calls = []
+
+    def pair(one, other):
+        calls.append(("pair", one, other))
+        return line(one), line(other)
+
+    def drift(offset, final):
+        calls.append(("drift", offset, final))
+        return line(offset)
+
+    return spur.paired_null_offset(pair, drift, first, second, steps, tolerance, near), calls
+
+
+def test_paired_search_on_a_line_ends_with_its_secant():
+    print("pair at -3335 and -3655 ps, line through -3643 ps: one secant run, marked final")
+    line = fault_drift()
+    (offset, residual, points), calls = paired_search(line, -3335e-12, -3655e-12)
+    assert calls[0] == ("pair", -3335e-12, -3655e-12)
+    assert [call[0] for call in calls] == ["pair", "drift"]
+    assert calls[1][1] == pytest.approx(-3643e-12, abs=1e-18)
+    assert calls[1][2]
+    assert offset == calls[1][1]
+    assert abs(residual) <= 1e-9
+    assert [point[0] for point in points] == [-3335e-12, -3655e-12, offset]
+
+
+def test_paired_search_on_a_curved_drift():
+    print("drift bent by 0.2 uV a cycle over 100 ps squared: within 1 uV with one secant run")
+    line = fault_drift(curve=2e-11)
+    (offset, residual, points), calls = paired_search(line, -3335e-12, -3655e-12)
+    assert abs(residual) <= 1e-6
+    assert residual == line(offset)
+    assert [call[0] for call in calls] == ["pair", "drift"]
+    assert calls[1][2]
+    assert len(points) == 3
+
+
+def test_paired_search_without_a_bracket_goes_on_by_secant():
+    print("both runs short of the null and the nearer 160 uV away: a search run, then the one marked final")
+    line = fault_drift(root=-3780e-12, curve=5e-11)
+    (offset, residual, points), calls = paired_search(line, -3335e-12, -3655e-12)
+    assert line(-3335e-12) < line(-3655e-12) < -100e-6
+    assert abs(residual) <= 1e-6
+    assert offset == pytest.approx(-3780e-12, abs=1e-12)
+    assert [call[0] for call in calls] == ["pair", "drift", "drift"]
+    assert not calls[1][2]
+    assert calls[2][2]
+
+
+@pytest.mark.parametrize("order", ["start", "second"])
+def test_paired_search_takes_a_run_within_tolerance(order):
+    print(f"the {order} run of the pair lands within 1 uV: the search ends there")
+    close, far = -3643e-12, -3335e-12
+    first, second = (close, far) if order == "start" else (far, close)
+    line = fault_drift(root=close + 0.3e-12)
+    (offset, residual, points), calls = paired_search(line, first, second)
+    assert offset == close
+    assert residual == pytest.approx(line(close))
+    assert len(calls) == 1 and len(points) == 2
+
+
+def test_paired_search_puts_the_nearer_run_last():
+    print("the later secants go through the nearer run of the pair")
+    line = fault_drift(curve=5e-11)
+    (_, _, points), _ = paired_search(line, -3700e-12, -3335e-12)
+    assert points[1][0] == -3700e-12
+    assert abs(points[1][1]) < abs(points[0][1])
+
+
+@pytest.mark.parametrize("values", [(math.nan, -2e-6), (-400e-6, math.inf), (-400e-6,), (-400e-6, -1e-6, 0.0)])
+def test_paired_search_fails_on_a_garbled_pair(values):
+    print(f"pair reads {values}")
+    with pytest.raises(MeasurementError):
+        spur.paired_null_offset(lambda one, other: values, lambda offset, final: 0.0, -3335e-12, -3655e-12, 6,
+                                1e-6, 100e-6)
+
+
+def test_paired_search_fails_on_a_later_nan():
+    with pytest.raises(MeasurementError, match="not a number"):
+        spur.paired_null_offset(lambda one, other: (-400e-6, 20e-6), lambda offset, final: math.nan, -3335e-12,
+                                -3655e-12, 6, 1e-6, 100e-6)
+
+
+def test_paired_search_passes_on_a_failed_run():
+    print("a run of the pair that fails ends the search")
+
+    def pair(one, other):
+        raise MeasurementError("the waveform needs at least four samples")
+
+    with pytest.raises(MeasurementError, match="four samples"):
+        spur.paired_null_offset(pair, lambda offset, final: 0.0, -3335e-12, -3655e-12, 6, 1e-6, 100e-6)
+
+
+def test_paired_search_fails_without_a_root():
+    with pytest.raises(MeasurementError, match="after 4 offsets"):
+        paired_search(lambda offset: 5e-6 + 1e-6 * math.sin(offset * 1e11), -3335e-12, -3655e-12, steps=4)
+
+
+def test_paired_search_fails_on_a_flat_pair():
+    with pytest.raises(MeasurementError, match="no slope"):
+        paired_search(lambda offset: 5e-6, -3335e-12, -3655e-12)
+
+
+@pytest.mark.parametrize("first, second, steps, tolerance, near", [
+    (-3335e-12, -3335e-12, 6, 1e-6, 100e-6), (math.nan, -3655e-12, 6, 1e-6, 100e-6),
+    (-3335e-12, -3655e-12, 2, 1e-6, 100e-6), (-3335e-12, -3655e-12, 6, 0.0, 100e-6),
+    (-3335e-12, -3655e-12, 6, 1e-6, 1e-7)])
+def test_paired_search_refuses_bad_settings(first, second, steps, tolerance, near):
+    print(f"paired search from {first} and {second}, {steps} steps, tolerance {tolerance}, near {near}")
+    with pytest.raises(MeasurementError):
+        paired_search(fault_drift(), first, second, steps, tolerance, near)
+
+
 def test_leak_offset_for_a_sink_leak():
     print("6.25 uA out of VOUT against a 37.5 uA DN step moves FB 3.33 ns earlier")
     shift = spur.leak_offset(-6.25e-6, -43.75e-6, 31.25e-6, PERIOD)
