@@ -71,9 +71,9 @@ NEAR_DRIFT = 100e-6
 
 # A start moved by the idle current makes its first two search runs at once, the second this fraction of the move
 # further on, and goes on from their secant. Under the planted pump fault in the CI run of 2e6f2dd the nulls lay
-# 7.0 (slow, N = 8) to 11.8 percent (fast, N = 8) of the move beyond the start, and the drift was a line through
-# them to 0.1 percent. From the middle of that range the second run would have read within NEAR_DRIFT at five of
-# the six chains, and about 127 uV at fast, N = 8, which then makes one search run more.
+# 7.0 (slow, N = 8) to 11.8 percent (fast, N = 8) of the move beyond the start, and the drift's slope held to
+# within 0.8 percent from the start to the null. From the middle of that range the second run would have read within
+# NEAR_DRIFT at five of the six chains, and about 127 uV at fast, N = 8, which then makes one search run more.
 PAIR_FRACTION = 0.095
 
 # The two chains share nothing until the figures, so they run side by side, one ngspice process each. Each
