@@ -67,6 +67,28 @@ The fault is still caught, with ref_spur_dbc at -18.57 dBc against the -35 dBc l
 in place of eight. Note that the five-cycle runs took 53 to 58 CPU seconds here against 48 to 50 in the CI run, on a
 machine shared with other runs.
 
+The fault at fast was run the same way (`--corner fast`, `--out build/sim-spur-fault-fast`, commit cbb1794). As
+expected from the CI run, N = 12 ended with its secant run, while N = 8 read -129.1 µV a cycle at its second run and
+so made a five-cycle secant run. That run read +0.955 µV a cycle, within the tolerance, and a seven-cycle run at the
+same offset gave the ripple, four held runs in three steps.
+
+| fast, pump fault | N = 12, CI run of 2e6f2dd | N = 12, cbb1794 | N = 8, CI run of 2e6f2dd | N = 8, cbb1794 |
+|---|---|---|---|---|
+| held runs | 3 | 3 | 3 | 4 |
+| drift at the start (µV a cycle) | -613.8 | -615.6 | -649.2 | -650.3 |
+| drift at the second run (µV a cycle) | +60.9 | -67.7 | +41.0 | -129.1 |
+| offset found (ps) | -3674.12 | -3674.20 | -3625.86 | -3626.61 |
+| residual drift (µV a cycle) | -0.048 | +0.089 | -0.306 | +0.955 |
+| spur (dBc) | -17.28 | -17.27 | -19.28 | -19.28 |
+| held runs' wall time (minutes) | 3.19 for the corner | 2.88 for the corner | | |
+| held runs' CPU (minutes) | 6.12 for the corner | 6.53 for the corner | | |
+
+The whole bench took 4.69 minutes of wall time and 10.06 CPU minutes, with ref_spur_dbc at -17.27 dBc, so the fault
+is caught at fast too. With typical and slow ending after two steps and fast after three, the fault's three corners,
+two at a time, should take about 5 minutes of held runs in place of 6.75. That estimate assumes the cores are free
+for eight ngspice processes while both corners of the first pair run their pairs, which a whole sign-off run was not
+used to check.
+
 The rows at typical were run at commit cbb1794 (`signoff sim signoff/pll.toml spur --corner typical -j 1 --out
 build/sim-spur-typical`, extracted ring, other blocks schematic) and again on the tracked files of e8e8681, side by
 side. Each chain made one held run of seven cycles, at +35.51 and +39.90 ps with +0.061 and +0.158 µV a cycle, and
