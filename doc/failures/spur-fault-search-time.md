@@ -46,12 +46,13 @@ in the ring-held loop, whose start is not moved by the pump, the search is uncha
 
 ## Runs
 
-The fault at slow was run on a copy of the tracked files of commit cbb1794 with the fault's patch applied
-(`signoff sim signoff/pll.toml spur --corner slow -j 1 --out build/sim-spur-fault-slow`, extracted ring, other
-blocks schematic). Its tuning runs were not shared with a rows run, so the bench took 3.39 minutes of wall time and
-8.42 CPU minutes in all, of which the held runs took 2.0 minutes and 5.78 CPU minutes.
+The fault at slow was run on a copy of the tracked files of commit 4a0b54f with the fault's patch applied (`signoff
+sim signoff/pll.toml spur --corner slow -j 1 --out build/sim-spur-fault-slow`, extracted ring, other blocks
+schematic). The commits after it up to 24811cf change only comments, tests and notes. Its tuning runs were not
+shared with a rows run, so the bench took 3.39 minutes of wall time and 8.42 CPU minutes in all, of which the held
+runs took 2.0 minutes and 5.78 CPU minutes.
 
-| slow, pump fault | N = 12, CI run of 2e6f2dd | N = 12, cbb1794 | N = 8, CI run of 2e6f2dd | N = 8, cbb1794 |
+| slow, pump fault | N = 12, CI run of 2e6f2dd | N = 12, 4a0b54f | N = 8, CI run of 2e6f2dd | N = 8, 4a0b54f |
 |---|---|---|---|---|
 | held runs | 3, one after another | 3, the first two at once | 3, one after another | 3, the first two at once |
 | drift at the start (µV a cycle) | -267.3 | -268.3 | -254.7 | -255.9 |
@@ -67,12 +68,12 @@ The fault is still caught, with ref_spur_dbc at -18.57 dBc against the -35 dBc l
 in place of eight. Note that the five-cycle runs took 53 to 58 CPU seconds here against 48 to 50 in the CI run, on a
 machine shared with other runs.
 
-The fault at fast was run the same way (`--corner fast`, `--out build/sim-spur-fault-fast`, commit cbb1794). As
+The fault at fast was run the same way (`--corner fast`, `--out build/sim-spur-fault-fast`, commit 527ed83). As
 expected from the CI run, N = 12 ended with its secant run, while N = 8 read -129.1 µV a cycle at its second run and
 so made a five-cycle secant run. That run read +0.955 µV a cycle, within the tolerance, and a seven-cycle run at the
 same offset gave the ripple, four held runs in three steps.
 
-| fast, pump fault | N = 12, CI run of 2e6f2dd | N = 12, cbb1794 | N = 8, CI run of 2e6f2dd | N = 8, cbb1794 |
+| fast, pump fault | N = 12, CI run of 2e6f2dd | N = 12, 527ed83 | N = 8, CI run of 2e6f2dd | N = 8, 527ed83 |
 |---|---|---|---|---|
 | held runs | 3 | 3 | 3 | 4 |
 | drift at the start (µV a cycle) | -613.8 | -615.6 | -649.2 | -650.3 |
