@@ -48,7 +48,7 @@ in the ring-held loop, whose start is not moved by the pump, the search is uncha
 
 The fault at slow was run on a copy of the tracked files of commit 4a0b54f with the fault's patch applied (`signoff
 sim signoff/pll.toml spur --corner slow -j 1 --out build/sim-spur-fault-slow`, extracted ring, other blocks
-schematic). The commits after it up to 24811cf change only comments, tests and notes. Its tuning runs were not
+schematic). The commits after it up to 24811cf change only comments, tests and notes. The bench's tuning runs were not
 shared with a rows run, so the bench took 3.39 minutes of wall time and 8.42 CPU minutes in all, of which the held
 runs took 2.0 minutes and 5.78 CPU minutes.
 
