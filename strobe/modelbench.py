@@ -272,11 +272,18 @@ def model_bench(bench, parameter_path=None, title=None, record=None):
         print(f"parameters copied to {parameter_path}", flush=True)
     spice.report("measure_cpu_minutes", _cpu_minutes())
 
+    # Cold-start every N side by side, then report in N order, so that the first failure is raised as before
+    print(f"cold start at N = {DIVIDES[0]} to {DIVIDES[-1]} side by side: pll_ctrl around the model, "
+          f"{STANDBY_US:g} us of standby after lock", flush=True)
+    with ThreadPoolExecutor(max_workers=len(DIVIDES)) as pool:
+        runs = {n: pool.submit(model.cold_start, parameters, n, bench.run_dir / f"cold_start_{n}",
+                               standby_us=STANDBY_US) for n in DIVIDES}
+
     results = {}
     failures = []
     for n in DIVIDES:
-        print(f"cold start at N = {n}: pll_ctrl around the model, {STANDBY_US:g} us of standby after lock", flush=True)
-        run = model.cold_start(parameters, n, bench.run_dir / f"cold_start_{n}", standby_us=STANDBY_US)
+        print(f"cold start at N = {n}", flush=True)
+        run = runs[n].result()
         if run["calibration_fail"]:
             failures.append(f"N = {n}: the calibration failed")
             continue

@@ -2,6 +2,7 @@
 
 import sys
 import threading
+import time
 import types
 from pathlib import Path
 
@@ -165,6 +166,39 @@ def test_bench_reports_every_n(monkeypatch, tmp_path, capsys):
     assert written == [tmp_path / "model.params", tmp_path / "copy.params"]
     crossovers = [results[n]["bw_mhz"] for n in modelbench.DIVIDES]
     assert f"bw_spread = {max(crossovers) / min(crossovers):.6g}" in out
+
+
+def test_cold_starts_run_side_by_side_and_report_in_n_order(monkeypatch, tmp_path, capsys):
+    print("cold starts that each wait for all the others, the highest N finishing first")
+    runs = good_runs()
+    started = threading.Barrier(len(modelbench.DIVIDES), timeout=10)
+    folders = []
+
+    def cold_start(parameters, n, run_dir, standby_us=100.0):
+        folders.append(Path(run_dir))
+        started.wait()
+        time.sleep(0.02 * (12 - n))
+        return dict(runs[n])
+
+    monkeypatch.setattr(modelbench, "measure_parameters", lambda bench: (parameter_set(), network(), {"code": 11}))
+    stand_in = stand_in_model(runs, [])
+    stand_in.cold_start = cold_start
+    monkeypatch.setitem(sys.modules, "strobe.model", stand_in)
+    modelbench.model_bench(StandInBench(tmp_path), None)
+    out = capsys.readouterr().out
+    print(out)
+    assert sorted(folders) == sorted(tmp_path / f"cold_start_{n}" for n in modelbench.DIVIDES)
+    places = [out.index(f"\nn{n}_band = ") for n in modelbench.DIVIDES]
+    assert places == sorted(places)
+    assert out.index("\nn12_lock_us = ") < out.index("\nbw_spread = ")
+
+
+def test_first_failed_cold_start_in_n_order_fails_the_bench(monkeypatch, tmp_path):
+    runs = good_runs()
+    runs[9] = RuntimeError("vvp stopped at N = 9")
+    runs[11] = RuntimeError("vvp stopped at N = 11")
+    with pytest.raises(RuntimeError, match="N = 9"):
+        run_bench(monkeypatch, tmp_path, runs)
 
 
 @pytest.mark.parametrize("order", [(1.5, 2.25, 1.8), (2.25, 1.8, 1.5)])
