@@ -64,8 +64,8 @@ STOP_MARGIN = 1e-9
 VREG_DRIFT_LIMIT = 0.1e-3
 REUSE_LEVEL_LIMIT = 0.02
 
-# Two visits 10 mV either side of the model's lock voltage follow the capacitance visit. The transistor run starts
-# from their record while the oscillator goes on with the rest of the sweep, which keeps them as tuning points.
+# Two visits 10 mV either side of the model's lock voltage open the sweep. The transistor run starts from their
+# record while the oscillator goes on with the rest of the sweep, which keeps them as tuning points.
 LOCK_SPAN = 0.01
 LOCK_GAP = 1e-3
 RECORD_POLL = 1.0
@@ -127,28 +127,46 @@ def lock_levels(levels, v_preset, guess):
 
 
 def sweep_visits(settle, v_preset, levels, early=()):
-    """Start, level and hold of each visit of the sweep, the level nearest one NEAR_STEP above the preset first
-    and the early levels next.
+    """Start, level and hold of each visit of the sweep, the early levels first.
 
-    The first visit steps VCTRL straight from the settled preset level and is held for CAP_WINDOW, so it gives
-    the VCTRL capacitance as well as its tuning point. Every visit returns to the preset level for the rest of a
-    POINT_PERIOD before the next. Against a separate step after the sweep, this moved the capacitance by -4.2, +3.0
-    and +8.4% at typical, slow and fast, inside the spread of its reading over 15 to 30 ns windows, and the gain
-    by at most 0.5% (loop bench on f0a23c3, extracted ring).
+    The capacitance visit, to the level nearest one NEAR_STEP above the preset, is held for CAP_WINDOW and gives
+    the VCTRL capacitance as well as its tuning point. It steps from the preset level held for a CAP_WINDOW
+    before it, so it comes straight after the settling when it is itself an early level and after the early
+    levels otherwise. Every visit returns to the preset level for the rest of a POINT_PERIOD before the next.
+    A step at the start of the sweep, against a separate step after it, moved the capacitance by -4.2, +3.0 and
+    +8.4% at typical, slow and fast, inside the spread of its reading over 15 to 30 ns windows, and the gain by at
+    most 0.5% (loop bench on f0a23c3, extracted ring).
     """
     if not levels:
         return []
-    first = min(range(len(levels)), key=lambda k: abs(levels[k] - v_preset - NEAR_STEP))
-    rest = [level for k, level in enumerate(levels) if k != first]
-    order = [levels[first]] + [level for level in rest if level in early] + [level for level in rest
-                                                                               if level not in early]
+    nearest = min(range(len(levels)), key=lambda k: abs(levels[k] - v_preset - NEAR_STEP))
+    capacitance = levels[nearest]
+    rest = [level for k, level in enumerate(levels) if k != nearest]
+    first = [level for level in rest if level in early]
+    if capacitance in early:
+        first = [capacitance] + first
+    else:
+        first.append(capacitance)
+    order = first + [level for level in rest if level not in early]
     visits = []
     edge = settle
-    for k, level in enumerate(order):
-        hold = CAP_WINDOW if k == 0 else POINT_HOLD
+    for level in order:
+        hold = POINT_HOLD
+        if level == capacitance:
+            hold = CAP_WINDOW
+            if edge > settle:
+                edge += CAP_WINDOW
         visits.append((edge, level, hold))
         edge += hold + POINT_PERIOD - POINT_HOLD
     return visits
+
+
+def capacitance_visit(visits):
+    """The visit held for CAP_WINDOW."""
+    held = [visit for visit in visits if visit[2] == CAP_WINDOW]
+    if len(held) != 1:
+        raise spice.SimulationError(f"the sweep holds {len(held)} capacitance visits, not one")
+    return held[0]
 
 
 def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regulator=None, name="oscillator",
@@ -307,7 +325,8 @@ def settled_oscillator(bench, band, v_preset, record=None, start=None, guess=Non
     levels = tuning_levels(vdd, v_preset)
     early, pair = [], []
     if guess is not None and on_lock is not None:
-        levels, early, pair = lock_levels(levels, v_preset, guess)
+        levels, _, pair = lock_levels(levels, v_preset, guess)
+        early = [level for level in pair if level in levels]
     settle = REGULATOR_SETTLE
     half = vdd / 2
     estimate, source = start or first_estimate(bench, band, v_preset, record)
@@ -357,7 +376,7 @@ def settled_oscillator(bench, band, v_preset, record=None, start=None, guess=Non
         print(f"tuning point {level:.4f} V: {frequency / 1e6:.3f} MHz", flush=True)
 
     # charge into VCTRL across the first step
-    c_ring = vctrl_capacitance(t, current, v_preset, visits[0])
+    c_ring = vctrl_capacitance(t, current, v_preset, capacitance_visit(visits))
     spice.report("c_vctrl_ff", c_ring * 1e15)
     return [level for level, _ in curve], [frequency for _, frequency in curve], c_ring, regulator, f_late
 

@@ -302,14 +302,18 @@ def test_lock_pair_takes_the_preset_level_beside_it():
     assert 0.6018 not in swept
 
 
-def test_lock_visits_follow_the_capacitance_visit_and_stop_the_run():
-    levels, early, _ = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6877)
+def test_lock_visits_open_the_sweep_and_stop_the_run():
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6877)
     deck, visits = loop.oscillator_deck("header.spice", "cells.spice", 1.2, 21, 0.6018, loop.REGULATOR_SETTLE,
-                                        levels, ESTIMATE, early=early)
-    assert visits[0][1] == pytest.approx(0.6018 + loop.NEAR_STEP)
-    assert [level for _, level, _ in visits[1:3]] == early
+                                        levels, ESTIMATE, early=pair)
+    settle = loop.REGULATOR_SETTLE
+    print("visits " + ", ".join(f"{level:.4f} V at {edge * 1e9:.0f} ns" for edge, level, _ in visits[:3]))
+    assert [level for _, level, _ in visits[:2]] == pair
+    assert [edge for edge, _, _ in visits[:2]] == pytest.approx([settle, settle + loop.POINT_PERIOD])
     stop = float(re.search(r"^stop when time > (\S+)$", deck, re.M).group(1))
-    assert stop == pytest.approx(visits[2][0] + loop.POINT_HOLD, rel=1e-5)
+    assert stop == pytest.approx(settle + loop.POINT_PERIOD + loop.POINT_HOLD, rel=1e-5)
+    assert stop == pytest.approx(settle + loop.CAP_WINDOW + 2 * loop.POINT_PERIOD - 34e-9,
+                                 rel=1e-5)
     lines = deck.splitlines()
     order = [lines.index(line) for line in ("wrdata oscillator_early.txt v(PH0) v(VREG) i(Vforce) "
                                             "v(xregulator.gate) v(xregulator.feedback_half)",
@@ -318,6 +322,65 @@ def test_lock_visits_follow_the_capacitance_visit_and_stop_the_run():
     plain, _ = loop.oscillator_deck("header.spice", "cells.spice", 1.2, 21, 0.6018, loop.REGULATOR_SETTLE, levels,
                                     ESTIMATE)
     assert "stop when" not in plain and "resume" not in plain
+
+
+def test_capacitance_visit_after_the_lock_visits_steps_from_a_held_preset():
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6877)
+    visits = loop.sweep_visits(loop.REGULATOR_SETTLE, 0.6018, levels, pair)
+    edge, level, hold = loop.capacitance_visit(visits)
+    print(f"capacitance visit {level:.4f} V at {edge * 1e9:.0f} ns, after {[round(v, 4) for _, v, _ in visits[:2]]}")
+    assert visits[2] == (edge, level, hold)
+    assert level == pytest.approx(0.6018 + loop.NEAR_STEP) and hold == loop.CAP_WINDOW
+    last_edge, _, last_hold = visits[1]
+    assert edge - (last_edge + last_hold) == pytest.approx(loop.CAP_WINDOW + loop.POINT_PERIOD - loop.POINT_HOLD)
+    edges = [visit[0] for visit in visits[2:]]
+    assert edges[1] - edges[0] == pytest.approx(loop.CAP_WINDOW + loop.POINT_PERIOD - loop.POINT_HOLD)
+    assert sorted(level for _, level, _ in visits) == levels
+
+
+def test_capacitance_reads_true_after_the_lock_visits():
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6877)
+    visits = loop.sweep_visits(loop.REGULATOR_SETTLE, 0.6018, levels, pair)
+    t, current = forced_charge(120e-15, 0.0, 0.0, stop=visits[-1][0] + 50e-9)
+    for edge, level, hold in visits:
+        for step_at, step in ((edge, level - 0.6018), (edge + hold, 0.6018 - level)):
+            current += forced_charge(120e-15, step, step_at, stop=t[-1] + 5e-12, ripple=0.0)[1][:len(t)]
+    c_vctrl = loop.vctrl_capacitance(t, current, 0.6018, loop.capacitance_visit(visits))
+    print(f"{c_vctrl * 1e15:.2f} fF from the visit after the lock pair")
+    assert c_vctrl == pytest.approx(120e-15, rel=0.02)
+
+
+@pytest.mark.parametrize("held", [0, 2])
+def test_capacitance_visit_must_be_one(held):
+    visits = [(280e-9, 0.65, loop.CAP_WINDOW)] * held + [(350e-9, 0.7, loop.POINT_HOLD)]
+    with pytest.raises(loop.spice.SimulationError, match=f"{held} capacitance visits"):
+        loop.capacitance_visit(visits)
+
+
+def test_capacitance_level_in_the_lock_pair_stays_first():
+    v_preset = 0.5721
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.14, v_preset), v_preset, 0.6224)
+    early = [level for level in pair if level in levels]
+    deck, visits = loop.oscillator_deck("header.spice", "cells.spice", 1.14, 21, v_preset, loop.REGULATOR_SETTLE,
+                                        levels, ESTIMATE, early=early)
+    print(f"pair {[round(level, 4) for level in pair]}, first visits "
+          f"{[(round(edge * 1e9), round(level, 4)) for edge, level, _ in visits[:2]]}")
+    assert early == pair
+    assert visits[0] == (loop.REGULATOR_SETTLE, pytest.approx(v_preset + loop.NEAR_STEP), loop.CAP_WINDOW)
+    assert visits[1][1] == pytest.approx(0.6421)
+    assert visits[1][0] == pytest.approx(loop.REGULATOR_SETTLE + loop.CAP_WINDOW + loop.POINT_PERIOD - loop.POINT_HOLD)
+    stop = float(re.search(r"^stop when time > (\S+)$", deck, re.M).group(1))
+    assert stop == pytest.approx(visits[1][0] + loop.POINT_HOLD, rel=1e-5)
+
+
+def test_preset_level_in_the_lock_pair_leaves_one_early_visit_ahead_of_the_capacitance():
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6060)
+    early = [level for level in pair if level in levels]
+    visits = loop.sweep_visits(loop.REGULATOR_SETTLE, 0.6018, levels, early)
+    assert early == [pytest.approx(0.6218)]
+    assert visits[0] == (loop.REGULATOR_SETTLE, pytest.approx(0.6218), loop.POINT_HOLD)
+    assert visits[1][1] == pytest.approx(0.6518) and visits[1][2] == loop.CAP_WINDOW
+    assert loop.early_end(visits, early) == pytest.approx(loop.REGULATOR_SETTLE + loop.POINT_HOLD)
 
 
 class FinishedJob:
