@@ -20,10 +20,15 @@ from strobe.characterise import REGULATOR_NODES  # noqa: E402
 F_REF = 50e6
 N_TARGET = 12
 PHASE_STEP = 2e-9
-# The ring settles within 10 ns of its start, so the pre-roll checks' 40 ns window fits in 50 ns. Over 10 to 50 ns
-# the records of 52324dd gave VREG within 0.15 mV and the ring within 0.061% of the oscillator's settled point at
-# all three corners, as close as over 60 to 100 ns (loop bench, transistor run, extracted ring).
-PRE_ROLL = 50e-9
+# The ring settles within 10 ns of its start, so the pre-roll checks read 10 to 30 ns. Over 10 to 50 ns the records
+# of 52324dd gave VREG within 0.15 mV and the ring within 0.061% of the oscillator's settled point at all three
+# corners, as close as over 60 to 100 ns (loop bench, transistor run, extracted ring).
+PRE_ROLL = 30e-9
+# FB first rises about 16 ns after EN_DIV, at 21 ns, so a 30 ns pre-roll holds one FB edge and the closing takes
+# the FB period from ten ring cycles of the pre-roll window. The settling run's ring is a digital node, so it
+# keeps a pre-roll that holds two FB edges (about 21 and 41 ns at all three corners in the records of 2e6f2dd).
+PRE_ROLL_RING_CYCLES = 10
+SETTLING_PRE_ROLL = 50e-9
 # The first reference edge lies a step or two past the pre-roll's last FB edge, so more steps mean FB never ran
 CLOSING_STEPS = 20
 # Cut at 2.5 us, the settling records of 3745b3c gave the same lock as at 3 us at all three corners (0.88, 1.18
@@ -78,7 +83,7 @@ FREQUENCY_DRIFT_LIMIT = 0.05
 LOOP_SAVED = "v(REF) v(FB) v(VCTRL) v(PH0) i(Vdd) v(xpll.VREG)"
 
 # checks of the transistor run before closing
-PRE_ROLL_WINDOW = 40e-9
+PRE_ROLL_WINDOW = 20e-9
 PRE_ROLL_VREG_LIMIT = 1e-3
 PRE_ROLL_FREQUENCY_LIMIT = 0.1
 
@@ -536,17 +541,24 @@ def filter_deck(header, cells, c_ring):
     return "\n".join(lines)
 
 
-def closing_control(vdd, total, saved, data_file, max_step, phase_step=PHASE_STEP, preset=True):
+def closing_control(vdd, total, saved, data_file, max_step, phase_step=PHASE_STEP, preset=True, pre_roll=PRE_ROLL,
+                    ring="PH0"):
     """Pre-roll with the pump off, then the reference placed phase_step ahead of the next FB edge.
 
     The PFD is released, and the preset opened when it was held, between that FB edge's predecessor and the first
     reference edge, so the first edge pair it sees carries exactly the intended error. Without the preset the
-    filter keeps its initial state through the pre-roll.
+    filter keeps its initial state through the pre-roll. The FB period comes from PRE_ROLL_RING_CYCLES cycles of
+    the ring node, or from the pre-roll's last two FB edges when ring is None.
     """
-    return decks.template("closing_control", half=vdd / 2, pre_roll=PRE_ROLL, saved=saved, max_step=max_step,
-                          total=f"{total:.6g}", phase_step=phase_step, first_reference=PRE_ROLL + 10e-9,
-                          closing_steps=CLOSING_STEPS, vdd=vdd, preset_level=vdd if preset else 0,
-                          data_file=data_file, **reference_pulse())
+    if ring is None:
+        period = decks.template("fb_period_edges")
+    else:
+        period = decks.template("fb_period_ring", ring=ring, start=f"{pre_roll - PRE_ROLL_WINDOW:.6g}",
+                                last_edge=PRE_ROLL_RING_CYCLES + 1, divide=N_TARGET, cycles=PRE_ROLL_RING_CYCLES)
+    return decks.template("closing_control", half=vdd / 2, pre_roll=pre_roll, saved=saved, max_step=max_step,
+                          total=f"{total:.6g}", fb_period=period.rstrip(), phase_step=phase_step,
+                          first_reference=pre_roll + 10e-9, closing_steps=CLOSING_STEPS, vdd=vdd,
+                          preset_level=vdd if preset else 0, data_file=data_file, **reference_pulse())
 
 
 def replace_source(text, pin, waveform):
@@ -591,7 +603,8 @@ def loop_deck(header, cells, vdd, band, icp_code, initial, total, in_lock=False,
 def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_ring, closed_run):
     """Settling run: PFD, pump and filter on transistors, oscillator and divider behavioural."""
     levels = dict(decks.code_levels(0, 0, icp_code), EN_CP=0, PRESET=1)
-    control = closing_control(vdd, PRE_ROLL + closed_run, "v(REF) v(FB) v(VCTRL)", "settling.txt", SETTLING_STEP)
+    control = closing_control(vdd, SETTLING_PRE_ROLL + closed_run, "v(REF) v(FB) v(VCTRL)", "settling.txt",
+                              SETTLING_STEP, pre_roll=SETTLING_PRE_ROLL, ring=None)
     return decks.template("settling", includes=decks.includes(header, cells, with_top=False), vdd=vdd,
                           sources=held_sources(levels, vdd), ref_ohms=decks.REF_SOURCE_OHMS,
                           bandgap=decks.reference("VDD"), c_ring=f"{c_ring:.4g}",

@@ -1,6 +1,7 @@
 """Loop bench run order tests"""
 
 import re
+import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -56,7 +57,9 @@ def test_transistor_deck_covers_ten_cycles(bench):
     deck = loop.transistor_deck(bench, 20, 4, 0.5645, ESTIMATE)
     stop = tran_stop(deck)
     print(f"transistor run stops at {stop * 1e9:.1f} ns")
-    assert stop > loop.PRE_ROLL + (loop.TEN_CYCLES + 1) / loop.F_REF + loop.CYCLE_TAIL
+    assert stop > loop.PRE_ROLL + 10e-9 + 1.1 / loop.F_REF + loop.TEN_CYCLES / loop.F_REF + loop.CYCLE_TAIL
+    assert stop == pytest.approx(268e-9)
+    assert "let fb_period = 12 * ring_span / 10" in deck
     assert "wrdata closed.txt" in deck
 
 
@@ -81,8 +84,58 @@ def test_settling_deck_fits_the_oscillator_to_the_curve(bench):
     assert "Cring VCTRL 0 1.177e-13" in deck
     assert ".ic v(xfilter.mid)=0.6018 v(PUMP)=0.6018 v(VCTRL)=0.6018" in deck
     assert "alter @vpreset[pwl] = [ 0 1.2 $&release 1.2 $&release_end 0 ]" in deck
-    assert tran_stop(deck) == pytest.approx(loop.PRE_ROLL + loop.CLOSED_RUN)
+    assert tran_stop(deck) == pytest.approx(loop.SETTLING_PRE_ROLL + loop.CLOSED_RUN)
+    assert f"stop when time > {loop.SETTLING_PRE_ROLL}" in deck
+    assert "meas tran fb_b when v(FB)=$&half rise=LAST to=$&fb_to" in deck and "ring_span" not in deck
     assert "{{" not in deck
+
+
+def closing_run(tmp_path, pre_roll, ring, fb_period=20e-9, first_fb=21e-9):
+    """fb_period, ref_delay and release printed by the closing control around a pulse ring and FB."""
+    ring_period = fb_period / loop.N_TARGET
+    control = loop.closing_control(1.2, pre_roll + 40e-9, "v(REF) v(FB) v(PH0)", "closed.txt", 50e-12,
+                                   preset=False, pre_roll=pre_roll, ring=ring)
+    deck = ["* closing on a pulse ring",
+            f"Vph0 PH0 0 pulse(0 1.2 0.3n 20p 20p {ring_period / 2 - 20e-12:.6g} {ring_period:.6g})",
+            f"Vfb FB 0 pulse(0 1.2 {first_fb:.6g} 20p 20p 1.6n {fb_period:.6g})",
+            "Vref REF 0 pulse(0 1.2 1 50p 50p 9.95n 20n)", "Ven_cp en_cp 0 pwl(0 0 1 0)",
+            "Vpreset preset 0 pwl(0 0 1 0)", "Rph0 PH0 0 1k", "Rfb FB 0 1k", "Rref REF 0 1k", "Ren en_cp 0 1k",
+            "Rpreset preset 0 1k", control]
+    (tmp_path / "closing.sp").write_text("\n".join(deck))
+    finished = subprocess.run(["ngspice", "-b", "closing.sp"], cwd=tmp_path, capture_output=True, text=True,
+                              timeout=120)
+    assert finished.returncode == 0, finished.stdout[-500:] + finished.stderr[-500:]
+    found = {}
+    for line in finished.stdout.splitlines():
+        match = loop.spice.FIGURE_LINE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    print(f"pre-roll {pre_roll * 1e9:.0f} ns, ring {ring}: " + ", ".join(f"{name} {found.get(name, 0) * 1e9:.4f} ns"
+                                                                      for name in ("fb_period", "ref_delay", "release")))
+    return found
+
+
+@pytest.mark.parametrize("fb_period", [20e-9, 20.3e-9])
+def test_short_pre_roll_takes_the_fb_period_from_the_ring(tmp_path, fb_period):
+    found = closing_run(tmp_path, loop.PRE_ROLL, "PH0", fb_period)
+    assert found["fb_period"] == pytest.approx(fb_period, rel=1e-4)
+    assert found["ref_delay"] == pytest.approx(21.01e-9 + 2 * fb_period - loop.PHASE_STEP, abs=2e-12)
+    assert found["release"] > loop.PRE_ROLL
+
+
+def test_settling_pre_roll_takes_the_fb_period_from_two_fb_edges(tmp_path):
+    found = closing_run(tmp_path, loop.SETTLING_PRE_ROLL, None, 20.3e-9)
+    assert found["fb_period"] == pytest.approx(20.3e-9, rel=1e-4)
+    assert found["ref_delay"] == pytest.approx(21.01e-9 + 3 * 20.3e-9 - loop.PHASE_STEP, abs=2e-12)
+
+
+def test_short_pre_roll_holds_one_fb_edge_and_ten_ring_cycles():
+    print(f"pre-roll {loop.PRE_ROLL * 1e9:.0f} ns, window {loop.PRE_ROLL_WINDOW * 1e9:.0f} ns, "
+          f"{loop.PRE_ROLL_RING_CYCLES} ring cycles of {1e9 / loop.N_TARGET / loop.F_REF:.3f} ns")
+    assert loop.PRE_ROLL - loop.PRE_ROLL_WINDOW == pytest.approx(10e-9)
+    ring_end = loop.PRE_ROLL - loop.PRE_ROLL_WINDOW + (loop.PRE_ROLL_RING_CYCLES + 1) / (loop.N_TARGET * loop.F_REF)
+    assert ring_end < loop.PRE_ROLL
+    assert 41e-9 < loop.SETTLING_PRE_ROLL
 
 
 def test_transistor_run_goes_beside_the_caller(bench, monkeypatch):

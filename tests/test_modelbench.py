@@ -184,6 +184,8 @@ def test_cold_starts_run_side_by_side_and_report_in_n_order(monkeypatch, tmp_pat
     stand_in = stand_in_model(runs, [])
     stand_in.cold_start = cold_start
     monkeypatch.setitem(sys.modules, "strobe.model", stand_in)
+    import strobe
+    monkeypatch.setattr(strobe, "model", stand_in, raising=False)
     modelbench.model_bench(StandInBench(tmp_path), None)
     out = capsys.readouterr().out
     print(out)

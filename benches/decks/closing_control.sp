@@ -4,11 +4,9 @@ stop when time > {{pre_roll}}
 save {{saved}}
 tran {{max_step}} {{total}}
 
-* find the last FB period of the pre-roll
+* find the last FB edge of the pre-roll and the FB period
 meas tran fb_a when v(FB)=$&half rise=LAST
-let fb_to = fb_a - 1e-9
-meas tran fb_b when v(FB)=$&half rise=LAST to=$&fb_to
-let fb_period = fb_a - fb_b
+{{fb_period}}
 
 * place the first REF edge the step ahead of an FB edge past the pre-roll
 let ref_delay = fb_a + fb_period - {{phase_step}}
