@@ -140,7 +140,9 @@ def sweep_visits(settle, v_preset, levels, early=()):
     levels otherwise. Every visit returns to the preset level for the rest of a POINT_PERIOD before the next.
     A step at the start of the sweep, against a separate step after it, moved the capacitance by -4.2, +3.0 and
     +8.4% at typical, slow and fast, inside the spread of its reading over 15 to 30 ns windows, and the gain by at
-    most 0.5% (loop bench on f0a23c3, extracted ring).
+    most 0.5% (loop bench on f0a23c3, extracted ring). With the lock visits ahead of it, the fast corner read 127.3
+    fF against 111.9 fF in the CI run of 2e6f2dd (loop bench on 88381ec, extracted ring). Over 10 to 30 ns windows
+    the two records read 113.5 to 127.3 and 111.9 to 125.7 fF.
     """
     if not levels:
         return []
