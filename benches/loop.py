@@ -22,7 +22,8 @@ N_TARGET = 12
 PHASE_STEP = 2e-9
 # The ring settles within 10 ns of its start, so the pre-roll checks read 10 to 30 ns. Over 10 to 50 ns the records
 # of 52324dd gave VREG within 0.15 mV and the ring within 0.061% of the oscillator's settled point at all three
-# corners, as close as over 60 to 100 ns (loop bench, transistor run, extracted ring).
+# corners, as close as over 60 to 100 ns. Over 10 to 30 ns the records of 88381ec gave VREG within 0.14 mV and the
+# ring within 0.050% at all three corners (loop bench, transistor run, extracted ring).
 PRE_ROLL = 30e-9
 # FB first rises about 16 ns after EN_DIV, at 21 ns, so a 30 ns pre-roll holds one FB edge and the closing takes
 # the FB period from ten ring cycles of the pre-roll window. The settling run's ring is a digital node, so it
@@ -140,9 +141,11 @@ def sweep_visits(settle, v_preset, levels, early=()):
     levels otherwise. Every visit returns to the preset level for the rest of a POINT_PERIOD before the next.
     A step at the start of the sweep, against a separate step after it, moved the capacitance by -4.2, +3.0 and
     +8.4% at typical, slow and fast, inside the spread of its reading over 15 to 30 ns windows, and the gain by at
-    most 0.5% (loop bench on f0a23c3, extracted ring). With the lock visits ahead of it, the fast corner read 127.3
-    fF against 111.9 fF in the CI run of 2e6f2dd (loop bench on 88381ec, extracted ring). Over 10 to 30 ns windows
-    the two records read 113.5 to 127.3 and 111.9 to 125.7 fF.
+    most 0.5% (loop bench on f0a23c3, extracted ring). With the lock visits ahead of it, the capacitance read 127.3
+    and 114.8 fF at fast and typical, against 111.9 and 112.9 fF in the CI run of 2e6f2dd with the capacitance
+    visit first, and each of the four records spread by 12 to 15% over 10 to 30 ns windows. The lock visits read
+    within 0.05% of that run, which moved the lock voltage by +0.54 and -0.23 mV and the gain by +3.0 and -9.5%,
+    inside the 0.01 to 0.09% between the two halves of one visit's reading (loop bench on 88381ec, extracted ring).
     """
     if not levels:
         return []
