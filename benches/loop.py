@@ -20,10 +20,16 @@ from strobe.characterise import REGULATOR_NODES  # noqa: E402
 F_REF = 50e6
 N_TARGET = 12
 PHASE_STEP = 2e-9
-# The ring settles within 10 ns of its start, so the pre-roll checks' 40 ns window fits in 50 ns. Over 10 to 50 ns
-# the records of 52324dd gave VREG within 0.15 mV and the ring within 0.061% of the oscillator's settled point at
-# all three corners, as close as over 60 to 100 ns (loop bench, transistor run, extracted ring).
-PRE_ROLL = 50e-9
+# The ring settles within 10 ns of its start, so the pre-roll checks read 10 to 30 ns. Over 10 to 50 ns the records
+# of 52324dd gave VREG within 0.15 mV and the ring within 0.061% of the oscillator's settled point at all three
+# corners, as close as over 60 to 100 ns. Over 10 to 30 ns the records of 88381ec gave VREG within 0.14 mV and the
+# ring within 0.050% at all three corners (loop bench, transistor run, extracted ring).
+PRE_ROLL = 30e-9
+# FB first rises about 16 ns after EN_DIV, at 21 ns, so a 30 ns pre-roll holds one FB edge and the closing takes
+# the FB period from ten ring cycles of the pre-roll window. The settling run's ring is a digital node, so it
+# keeps a pre-roll that holds two FB edges (about 21 and 41 ns at all three corners in the records of 2e6f2dd).
+PRE_ROLL_RING_CYCLES = 10
+SETTLING_PRE_ROLL = 50e-9
 # The first reference edge lies a step or two past the pre-roll's last FB edge, so more steps mean FB never ran
 CLOSING_STEPS = 20
 # Cut at 2.5 us, the settling records of 3745b3c gave the same lock as at 3 us at all three corners (0.88, 1.18
@@ -64,8 +70,8 @@ STOP_MARGIN = 1e-9
 VREG_DRIFT_LIMIT = 0.1e-3
 REUSE_LEVEL_LIMIT = 0.02
 
-# Two visits 10 mV either side of the model's lock voltage follow the capacitance visit. The transistor run starts
-# from their record while the oscillator goes on with the rest of the sweep, which keeps them as tuning points.
+# Two visits 10 mV either side of the model's lock voltage open the sweep. The transistor run starts from their
+# record while the oscillator goes on with the rest of the sweep, which keeps them as tuning points.
 LOCK_SPAN = 0.01
 LOCK_GAP = 1e-3
 RECORD_POLL = 1.0
@@ -78,7 +84,7 @@ FREQUENCY_DRIFT_LIMIT = 0.05
 LOOP_SAVED = "v(REF) v(FB) v(VCTRL) v(PH0) i(Vdd) v(xpll.VREG)"
 
 # checks of the transistor run before closing
-PRE_ROLL_WINDOW = 40e-9
+PRE_ROLL_WINDOW = 20e-9
 PRE_ROLL_VREG_LIMIT = 1e-3
 PRE_ROLL_FREQUENCY_LIMIT = 0.1
 
@@ -127,28 +133,50 @@ def lock_levels(levels, v_preset, guess):
 
 
 def sweep_visits(settle, v_preset, levels, early=()):
-    """Start, level and hold of each visit of the sweep, the level nearest one NEAR_STEP above the preset first
-    and the early levels next.
+    """Start, level and hold of each visit of the sweep, the early levels first.
 
-    The first visit steps VCTRL straight from the settled preset level and is held for CAP_WINDOW, so it gives
-    the VCTRL capacitance as well as its tuning point. Every visit returns to the preset level for the rest of a
-    POINT_PERIOD before the next. Against a separate step after the sweep, this moved the capacitance by -4.2, +3.0
-    and +8.4% at typical, slow and fast, inside the spread of its reading over 15 to 30 ns windows, and the gain
-    by at most 0.5% (loop bench on f0a23c3, extracted ring).
+    The capacitance visit, to the level nearest one NEAR_STEP above the preset, is held for CAP_WINDOW and gives
+    the VCTRL capacitance as well as its tuning point. It steps from the preset level held for a CAP_WINDOW
+    before it, so it comes straight after the settling when it is itself an early level and after the early
+    levels otherwise. Every visit returns to the preset level for the rest of a POINT_PERIOD before the next.
+    A step at the start of the sweep, against a separate step after it, moved the capacitance by -4.2, +3.0 and
+    +8.4% at typical, slow and fast, inside the spread of its reading over 15 to 30 ns windows, and the gain by at
+    most 0.5% (loop bench on f0a23c3, extracted ring). With the lock visits ahead of it, the capacitance read 127.3
+    and 114.8 fF at fast and typical, against 111.9 and 112.9 fF in the CI run of 2e6f2dd with the capacitance
+    visit first, and each of the four records spread by 12 to 15% over 10 to 30 ns windows. The lock visits read
+    within 0.05% of that run, which moved the lock voltage by +0.54 and -0.23 mV and the gain by +3.0 and -9.5%,
+    inside the 0.01 to 0.09% between the two halves of one visit's reading (loop bench on 88381ec, extracted ring).
     """
     if not levels:
         return []
-    first = min(range(len(levels)), key=lambda k: abs(levels[k] - v_preset - NEAR_STEP))
-    rest = [level for k, level in enumerate(levels) if k != first]
-    order = [levels[first]] + [level for level in rest if level in early] + [level for level in rest
-                                                                               if level not in early]
+    nearest = min(range(len(levels)), key=lambda k: abs(levels[k] - v_preset - NEAR_STEP))
+    capacitance = levels[nearest]
+    rest = [level for k, level in enumerate(levels) if k != nearest]
+    first = [level for level in rest if level in early]
+    if capacitance in early:
+        first = [capacitance] + first
+    else:
+        first.append(capacitance)
+    order = first + [level for level in rest if level not in early]
     visits = []
     edge = settle
-    for k, level in enumerate(order):
-        hold = CAP_WINDOW if k == 0 else POINT_HOLD
+    for level in order:
+        hold = POINT_HOLD
+        if level == capacitance:
+            hold = CAP_WINDOW
+            if edge > settle:
+                edge += CAP_WINDOW
         visits.append((edge, level, hold))
         edge += hold + POINT_PERIOD - POINT_HOLD
     return visits
+
+
+def capacitance_visit(visits):
+    """The visit held for CAP_WINDOW."""
+    held = [visit for visit in visits if visit[2] == CAP_WINDOW]
+    if len(held) != 1:
+        raise spice.SimulationError(f"the sweep holds {len(held)} capacitance visits, not one")
+    return held[0]
 
 
 def oscillator_deck(header, cells, vdd, band, v_preset, settle, levels=(), regulator=None, name="oscillator",
@@ -307,7 +335,8 @@ def settled_oscillator(bench, band, v_preset, record=None, start=None, guess=Non
     levels = tuning_levels(vdd, v_preset)
     early, pair = [], []
     if guess is not None and on_lock is not None:
-        levels, early, pair = lock_levels(levels, v_preset, guess)
+        levels, _, pair = lock_levels(levels, v_preset, guess)
+        early = [level for level in pair if level in levels]
     settle = REGULATOR_SETTLE
     half = vdd / 2
     estimate, source = start or first_estimate(bench, band, v_preset, record)
@@ -357,7 +386,7 @@ def settled_oscillator(bench, band, v_preset, record=None, start=None, guess=Non
         print(f"tuning point {level:.4f} V: {frequency / 1e6:.3f} MHz", flush=True)
 
     # charge into VCTRL across the first step
-    c_ring = vctrl_capacitance(t, current, v_preset, visits[0])
+    c_ring = vctrl_capacitance(t, current, v_preset, capacitance_visit(visits))
     spice.report("c_vctrl_ff", c_ring * 1e15)
     return [level for level, _ in curve], [frequency for _, frequency in curve], c_ring, regulator, f_late
 
@@ -517,17 +546,24 @@ def filter_deck(header, cells, c_ring):
     return "\n".join(lines)
 
 
-def closing_control(vdd, total, saved, data_file, max_step, phase_step=PHASE_STEP, preset=True):
+def closing_control(vdd, total, saved, data_file, max_step, phase_step=PHASE_STEP, preset=True, pre_roll=PRE_ROLL,
+                    ring="PH0"):
     """Pre-roll with the pump off, then the reference placed phase_step ahead of the next FB edge.
 
     The PFD is released, and the preset opened when it was held, between that FB edge's predecessor and the first
     reference edge, so the first edge pair it sees carries exactly the intended error. Without the preset the
-    filter keeps its initial state through the pre-roll.
+    filter keeps its initial state through the pre-roll. The FB period comes from PRE_ROLL_RING_CYCLES cycles of
+    the ring node, or from the pre-roll's last two FB edges when ring is None.
     """
-    return decks.template("closing_control", half=vdd / 2, pre_roll=PRE_ROLL, saved=saved, max_step=max_step,
-                          total=f"{total:.6g}", phase_step=phase_step, first_reference=PRE_ROLL + 10e-9,
-                          closing_steps=CLOSING_STEPS, vdd=vdd, preset_level=vdd if preset else 0,
-                          data_file=data_file, **reference_pulse())
+    if ring is None:
+        period = decks.template("fb_period_edges")
+    else:
+        period = decks.template("fb_period_ring", ring=ring, start=f"{pre_roll - PRE_ROLL_WINDOW:.6g}",
+                                last_edge=PRE_ROLL_RING_CYCLES + 1, divide=N_TARGET, cycles=PRE_ROLL_RING_CYCLES)
+    return decks.template("closing_control", half=vdd / 2, pre_roll=pre_roll, saved=saved, max_step=max_step,
+                          total=f"{total:.6g}", fb_period=period.rstrip(), phase_step=phase_step,
+                          first_reference=pre_roll + 10e-9, closing_steps=CLOSING_STEPS, vdd=vdd,
+                          preset_level=vdd if preset else 0, data_file=data_file, **reference_pulse())
 
 
 def replace_source(text, pin, waveform):
@@ -572,7 +608,8 @@ def loop_deck(header, cells, vdd, band, icp_code, initial, total, in_lock=False,
 def settling_deck(header, cells, vdd, icp_code, initial, sweep, frequencies, c_ring, closed_run):
     """Settling run: PFD, pump and filter on transistors, oscillator and divider behavioural."""
     levels = dict(decks.code_levels(0, 0, icp_code), EN_CP=0, PRESET=1)
-    control = closing_control(vdd, PRE_ROLL + closed_run, "v(REF) v(FB) v(VCTRL)", "settling.txt", SETTLING_STEP)
+    control = closing_control(vdd, SETTLING_PRE_ROLL + closed_run, "v(REF) v(FB) v(VCTRL)", "settling.txt",
+                              SETTLING_STEP, pre_roll=SETTLING_PRE_ROLL, ring=None)
     return decks.template("settling", includes=decks.includes(header, cells, with_top=False), vdd=vdd,
                           sources=held_sources(levels, vdd), ref_ohms=decks.REF_SOURCE_OHMS,
                           bandgap=decks.reference("VDD"), c_ring=f"{c_ring:.4g}",

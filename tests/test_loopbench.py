@@ -1,6 +1,7 @@
 """Loop bench run order tests"""
 
 import re
+import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -56,7 +57,9 @@ def test_transistor_deck_covers_ten_cycles(bench):
     deck = loop.transistor_deck(bench, 20, 4, 0.5645, ESTIMATE)
     stop = tran_stop(deck)
     print(f"transistor run stops at {stop * 1e9:.1f} ns")
-    assert stop > loop.PRE_ROLL + (loop.TEN_CYCLES + 1) / loop.F_REF + loop.CYCLE_TAIL
+    assert stop > loop.PRE_ROLL + 10e-9 + 1.1 / loop.F_REF + loop.TEN_CYCLES / loop.F_REF + loop.CYCLE_TAIL
+    assert stop == pytest.approx(268e-9)
+    assert "let fb_period = 12 * ring_span / 10" in deck
     assert "wrdata closed.txt" in deck
 
 
@@ -81,8 +84,58 @@ def test_settling_deck_fits_the_oscillator_to_the_curve(bench):
     assert "Cring VCTRL 0 1.177e-13" in deck
     assert ".ic v(xfilter.mid)=0.6018 v(PUMP)=0.6018 v(VCTRL)=0.6018" in deck
     assert "alter @vpreset[pwl] = [ 0 1.2 $&release 1.2 $&release_end 0 ]" in deck
-    assert tran_stop(deck) == pytest.approx(loop.PRE_ROLL + loop.CLOSED_RUN)
+    assert tran_stop(deck) == pytest.approx(loop.SETTLING_PRE_ROLL + loop.CLOSED_RUN)
+    assert f"stop when time > {loop.SETTLING_PRE_ROLL}" in deck
+    assert "meas tran fb_b when v(FB)=$&half rise=LAST to=$&fb_to" in deck and "ring_span" not in deck
     assert "{{" not in deck
+
+
+def closing_run(tmp_path, pre_roll, ring, fb_period=20e-9, first_fb=21e-9):
+    """fb_period, ref_delay and release printed by the closing control around a pulse ring and FB."""
+    ring_period = fb_period / loop.N_TARGET
+    control = loop.closing_control(1.2, pre_roll + 40e-9, "v(REF) v(FB) v(PH0)", "closed.txt", 50e-12,
+                                   preset=False, pre_roll=pre_roll, ring=ring)
+    deck = ["* closing on a pulse ring",
+            f"Vph0 PH0 0 pulse(0 1.2 0.3n 20p 20p {ring_period / 2 - 20e-12:.6g} {ring_period:.6g})",
+            f"Vfb FB 0 pulse(0 1.2 {first_fb:.6g} 20p 20p 1.6n {fb_period:.6g})",
+            "Vref REF 0 pulse(0 1.2 1 50p 50p 9.95n 20n)", "Ven_cp en_cp 0 pwl(0 0 1 0)",
+            "Vpreset preset 0 pwl(0 0 1 0)", "Rph0 PH0 0 1k", "Rfb FB 0 1k", "Rref REF 0 1k", "Ren en_cp 0 1k",
+            "Rpreset preset 0 1k", control]
+    (tmp_path / "closing.sp").write_text("\n".join(deck))
+    finished = subprocess.run(["ngspice", "-b", "closing.sp"], cwd=tmp_path, capture_output=True, text=True,
+                              timeout=120)
+    assert finished.returncode == 0, finished.stdout[-500:] + finished.stderr[-500:]
+    found = {}
+    for line in finished.stdout.splitlines():
+        match = loop.spice.FIGURE_LINE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    print(f"pre-roll {pre_roll * 1e9:.0f} ns, ring {ring}: " + ", ".join(f"{name} {found.get(name, 0) * 1e9:.4f} ns"
+                                                                      for name in ("fb_period", "ref_delay", "release")))
+    return found
+
+
+@pytest.mark.parametrize("fb_period", [20e-9, 20.3e-9])
+def test_short_pre_roll_takes_the_fb_period_from_the_ring(tmp_path, fb_period):
+    found = closing_run(tmp_path, loop.PRE_ROLL, "PH0", fb_period)
+    assert found["fb_period"] == pytest.approx(fb_period, rel=1e-4)
+    assert found["ref_delay"] == pytest.approx(21.01e-9 + 2 * fb_period - loop.PHASE_STEP, abs=2e-12)
+    assert found["release"] > loop.PRE_ROLL
+
+
+def test_settling_pre_roll_takes_the_fb_period_from_two_fb_edges(tmp_path):
+    found = closing_run(tmp_path, loop.SETTLING_PRE_ROLL, None, 20.3e-9)
+    assert found["fb_period"] == pytest.approx(20.3e-9, rel=1e-4)
+    assert found["ref_delay"] == pytest.approx(21.01e-9 + 3 * 20.3e-9 - loop.PHASE_STEP, abs=2e-12)
+
+
+def test_short_pre_roll_holds_one_fb_edge_and_ten_ring_cycles():
+    print(f"pre-roll {loop.PRE_ROLL * 1e9:.0f} ns, window {loop.PRE_ROLL_WINDOW * 1e9:.0f} ns, "
+          f"{loop.PRE_ROLL_RING_CYCLES} ring cycles of {1e9 / loop.N_TARGET / loop.F_REF:.3f} ns")
+    assert loop.PRE_ROLL - loop.PRE_ROLL_WINDOW == pytest.approx(10e-9)
+    ring_end = loop.PRE_ROLL - loop.PRE_ROLL_WINDOW + (loop.PRE_ROLL_RING_CYCLES + 1) / (loop.N_TARGET * loop.F_REF)
+    assert ring_end < loop.PRE_ROLL
+    assert 41e-9 < loop.SETTLING_PRE_ROLL
 
 
 def test_transistor_run_goes_beside_the_caller(bench, monkeypatch):
@@ -302,14 +355,18 @@ def test_lock_pair_takes_the_preset_level_beside_it():
     assert 0.6018 not in swept
 
 
-def test_lock_visits_follow_the_capacitance_visit_and_stop_the_run():
-    levels, early, _ = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6877)
+def test_lock_visits_open_the_sweep_and_stop_the_run():
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6877)
     deck, visits = loop.oscillator_deck("header.spice", "cells.spice", 1.2, 21, 0.6018, loop.REGULATOR_SETTLE,
-                                        levels, ESTIMATE, early=early)
-    assert visits[0][1] == pytest.approx(0.6018 + loop.NEAR_STEP)
-    assert [level for _, level, _ in visits[1:3]] == early
+                                        levels, ESTIMATE, early=pair)
+    settle = loop.REGULATOR_SETTLE
+    print("visits " + ", ".join(f"{level:.4f} V at {edge * 1e9:.0f} ns" for edge, level, _ in visits[:3]))
+    assert [level for _, level, _ in visits[:2]] == pair
+    assert [edge for edge, _, _ in visits[:2]] == pytest.approx([settle, settle + loop.POINT_PERIOD])
     stop = float(re.search(r"^stop when time > (\S+)$", deck, re.M).group(1))
-    assert stop == pytest.approx(visits[2][0] + loop.POINT_HOLD, rel=1e-5)
+    assert stop == pytest.approx(settle + loop.POINT_PERIOD + loop.POINT_HOLD, rel=1e-5)
+    assert stop == pytest.approx(settle + loop.CAP_WINDOW + 2 * loop.POINT_PERIOD - 34e-9,
+                                 rel=1e-5)
     lines = deck.splitlines()
     order = [lines.index(line) for line in ("wrdata oscillator_early.txt v(PH0) v(VREG) i(Vforce) "
                                             "v(xregulator.gate) v(xregulator.feedback_half)",
@@ -318,6 +375,65 @@ def test_lock_visits_follow_the_capacitance_visit_and_stop_the_run():
     plain, _ = loop.oscillator_deck("header.spice", "cells.spice", 1.2, 21, 0.6018, loop.REGULATOR_SETTLE, levels,
                                     ESTIMATE)
     assert "stop when" not in plain and "resume" not in plain
+
+
+def test_capacitance_visit_after_the_lock_visits_steps_from_a_held_preset():
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6877)
+    visits = loop.sweep_visits(loop.REGULATOR_SETTLE, 0.6018, levels, pair)
+    edge, level, hold = loop.capacitance_visit(visits)
+    print(f"capacitance visit {level:.4f} V at {edge * 1e9:.0f} ns, after {[round(v, 4) for _, v, _ in visits[:2]]}")
+    assert visits[2] == (edge, level, hold)
+    assert level == pytest.approx(0.6018 + loop.NEAR_STEP) and hold == loop.CAP_WINDOW
+    last_edge, _, last_hold = visits[1]
+    assert edge - (last_edge + last_hold) == pytest.approx(loop.CAP_WINDOW + loop.POINT_PERIOD - loop.POINT_HOLD)
+    edges = [visit[0] for visit in visits[2:]]
+    assert edges[1] - edges[0] == pytest.approx(loop.CAP_WINDOW + loop.POINT_PERIOD - loop.POINT_HOLD)
+    assert sorted(level for _, level, _ in visits) == levels
+
+
+def test_capacitance_reads_true_after_the_lock_visits():
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6877)
+    visits = loop.sweep_visits(loop.REGULATOR_SETTLE, 0.6018, levels, pair)
+    t, current = forced_charge(120e-15, 0.0, 0.0, stop=visits[-1][0] + 50e-9)
+    for edge, level, hold in visits:
+        for step_at, step in ((edge, level - 0.6018), (edge + hold, 0.6018 - level)):
+            current += forced_charge(120e-15, step, step_at, stop=t[-1] + 5e-12, ripple=0.0)[1][:len(t)]
+    c_vctrl = loop.vctrl_capacitance(t, current, 0.6018, loop.capacitance_visit(visits))
+    print(f"{c_vctrl * 1e15:.2f} fF from the visit after the lock pair")
+    assert c_vctrl == pytest.approx(120e-15, rel=0.02)
+
+
+@pytest.mark.parametrize("held", [0, 2])
+def test_capacitance_visit_must_be_one(held):
+    visits = [(280e-9, 0.65, loop.CAP_WINDOW)] * held + [(350e-9, 0.7, loop.POINT_HOLD)]
+    with pytest.raises(loop.spice.SimulationError, match=f"{held} capacitance visits"):
+        loop.capacitance_visit(visits)
+
+
+def test_capacitance_level_in_the_lock_pair_stays_first():
+    v_preset = 0.5721
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.14, v_preset), v_preset, 0.6224)
+    early = [level for level in pair if level in levels]
+    deck, visits = loop.oscillator_deck("header.spice", "cells.spice", 1.14, 21, v_preset, loop.REGULATOR_SETTLE,
+                                        levels, ESTIMATE, early=early)
+    print(f"pair {[round(level, 4) for level in pair]}, first visits "
+          f"{[(round(edge * 1e9), round(level, 4)) for edge, level, _ in visits[:2]]}")
+    assert early == pair
+    assert visits[0] == (loop.REGULATOR_SETTLE, pytest.approx(v_preset + loop.NEAR_STEP), loop.CAP_WINDOW)
+    assert visits[1][1] == pytest.approx(0.6421)
+    assert visits[1][0] == pytest.approx(loop.REGULATOR_SETTLE + loop.CAP_WINDOW + loop.POINT_PERIOD - loop.POINT_HOLD)
+    stop = float(re.search(r"^stop when time > (\S+)$", deck, re.M).group(1))
+    assert stop == pytest.approx(visits[1][0] + loop.POINT_HOLD, rel=1e-5)
+
+
+def test_preset_level_in_the_lock_pair_leaves_one_early_visit_ahead_of_the_capacitance():
+    levels, _, pair = loop.lock_levels(loop.tuning_levels(1.2, 0.6018), 0.6018, 0.6060)
+    early = [level for level in pair if level in levels]
+    visits = loop.sweep_visits(loop.REGULATOR_SETTLE, 0.6018, levels, early)
+    assert early == [pytest.approx(0.6218)]
+    assert visits[0] == (loop.REGULATOR_SETTLE, pytest.approx(0.6218), loop.POINT_HOLD)
+    assert visits[1][1] == pytest.approx(0.6518) and visits[1][2] == loop.CAP_WINDOW
+    assert loop.early_end(visits, early) == pytest.approx(loop.REGULATOR_SETTLE + loop.POINT_HOLD)
 
 
 class FinishedJob:
