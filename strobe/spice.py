@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -289,6 +291,39 @@ def shared_folder(run_dir):
     return out / SHARED_FOLDER
 
 
+# Benches started at a lowered priority share CPU_SLOTS slots of the sign-off run, one for each ngspice process.
+# The fast corner's band table and block runs took 24.4 CPU minutes in a loop bench run beside a few other
+# processes, and 35.6 in the CI run of 3868824, where about twice as many processes as cores ran. A bench at the
+# normal priority (the loop bench's chain) never waits for a slot.
+CPU_SLOTS = 8
+SLOTS_FOLDER = "cpu_slots"
+SLOT_POLL = 0.2
+
+
+@contextmanager
+def cpu_slot(folder):
+    """Hold one CPU slot of the sign-off run while a lowered-priority bench simulates."""
+    if folder is None or os.nice(0) == 0:
+        yield
+        return
+    slots = folder.parent / SLOTS_FOLDER
+    slots.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(CPU_SLOTS):
+            handle = open(slots / f"slot_{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
 def outputs(deck_text):
     """Files that a deck writes into its run folder."""
     return sorted({match.group(1) for match in map(OUTPUT_LINE.match, deck_text.splitlines()) if match})
@@ -360,7 +395,8 @@ def run(deck_text, run_dir, name):
             _say(f"ngspice {name} in {run_dir}: shared with the identical run {origin}")
             return judge(name, 0, log.read_text(errors="replace"), transients)
         _say(f"ngspice {name} in {run_dir}")
-        status, seconds = _simulate(run_dir, deck, log)
+        with cpu_slot(folder):
+            status, seconds = _simulate(run_dir, deck, log)
         _say(f"ngspice {name}: {seconds:.1f} s CPU")
         result = judge(name, status, log.read_text(errors="replace"), transients)
         _keep(entry, run_dir, name, files, str(deck))

@@ -1,6 +1,9 @@
 """Runs shared between benches of one sign-off run"""
 
+import fcntl
 import os
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -188,3 +191,81 @@ def test_key_takes_a_copy_of_a_kit_cell_as_the_kit_cell(tmp_path, kit):
                                 range_folder)
     netlist.write_text(netlist.read_text().replace("R1 y a 1k\n.ends inverter", "R1 y a 2k\n.ends inverter"))
     assert key != spice.run_key(text.format(model / "header.spice", netlist), model)
+
+
+def hold_slots(folder, count):
+    slots = folder.parent / spice.SLOTS_FOLDER
+    slots.mkdir(parents=True, exist_ok=True)
+    handles = [open(slots / f"slot_{index}", "w") for index in range(count)]
+    for handle in handles:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    return handles
+
+
+def test_lowered_priority_runs_share_the_slots(tmp_path, monkeypatch):
+    print("three runs at nice 10 with two slots: two at once, and all three end")
+    monkeypatch.setattr(spice, "CPU_SLOTS", 2)
+    monkeypatch.setattr(spice.os, "nice", lambda increment: 10)
+    folder = tmp_path / "pll" / spice.SHARED_FOLDER
+    guard = threading.Lock()
+    inside, most, ended = [0], [0], []
+
+    def simulate(index):
+        with spice.cpu_slot(folder):
+            with guard:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            time.sleep(0.3)
+            with guard:
+                inside[0] -= 1
+        ended.append(index)
+
+    threads = [threading.Thread(target=simulate, args=(index,)) for index in range(3)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(timeout=10)
+    assert most[0] == 2
+    assert sorted(ended) == [0, 1, 2]
+
+
+def test_lowered_priority_run_waits_for_a_free_slot(tmp_path, monkeypatch):
+    print("a run at nice 10 while both slots are held, then after one is let go")
+    monkeypatch.setattr(spice, "CPU_SLOTS", 2)
+    monkeypatch.setattr(spice.os, "nice", lambda increment: 10)
+    folder = tmp_path / "pll" / spice.SHARED_FOLDER
+    handles = hold_slots(folder, 2)
+    entered = threading.Event()
+
+    def simulate():
+        with spice.cpu_slot(folder):
+            entered.set()
+
+    thread = threading.Thread(target=simulate)
+    thread.start()
+    assert not entered.wait(timeout=1)
+    handles[1].close()
+    assert entered.wait(timeout=10)
+    thread.join(timeout=10)
+    handles[0].close()
+
+
+def test_normal_priority_and_outside_signoff_never_wait(tmp_path, monkeypatch):
+    print("every slot held: a run at nice 0, and a run at nice 10 outside a sign-off run")
+    monkeypatch.setattr(spice, "CPU_SLOTS", 2)
+    folder = tmp_path / "pll" / spice.SHARED_FOLDER
+    handles = hold_slots(folder, 2)
+    for niceness, place in ((0, folder), (10, None)):
+        monkeypatch.setattr(spice.os, "nice", lambda increment, niceness=niceness: niceness)
+        entered = threading.Event()
+
+        def simulate():
+            with spice.cpu_slot(place):
+                entered.set()
+
+        thread = threading.Thread(target=simulate)
+        thread.start()
+        assert entered.wait(timeout=10)
+        thread.join(timeout=10)
+    for handle in handles:
+        handle.close()
