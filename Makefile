@@ -46,9 +46,15 @@ flow:
 	$(PYTHON) flow/run.py
 
 # unit tests, then the whole sign-off, then the open items
-# The unit tests run beside the sign-off, which takes most of the time, and either failing fails the target.
+# The unit tests run beside the sign-off, which takes most of the time, and either failing fails the target. They
+# run from the shell, not under make -j, whose job server the flow bench's own make would inherit.
 test: build venv
-	@$(MAKE) --no-print-directory -j2 unit signoff
+	@rm -f build/unit.status; \
+	($(PYTHON) -m pytest -v -p no:cacheprovider tests > build/unit.log 2>&1; echo $$? > build/unit.status) & \
+	$(MAKE) --no-print-directory signoff; status=$$?; wait; \
+	cat build/unit.log; \
+	[ "$$(cat build/unit.status)" = 0 ] || { echo "unit tests failed"; status=1; }; \
+	exit $$status
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -31,6 +31,7 @@ WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
 CELL_COUNT = re.compile(r"^cell count (\d+)$", re.MULTILINE)
 CORE_AREA = re.compile(r"^core area " + NUMBER + r"$", re.MULTILINE)
 SLACK_BOUND_NS = 1000.0
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
 
 class ReportError(RuntimeError):
@@ -106,8 +107,11 @@ def run_flow(work):
                f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={THREADS}", "finish"]
     log = work / "flow.log"
     print(f"running the flow, log in {log}", flush=True)
+
+    # Drop a calling make's job server: the flow's targets run out of order under -j.
+    env = {name: value for name, value in os.environ.items() if name not in MAKE_VARIABLES}
     with open(log, "w") as handle:
-        status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, env=env, stdout=handle, stderr=subprocess.STDOUT).returncode
     if status:
         tail = log.read_text(errors="replace").splitlines()[-20:]
         print("\n".join(tail))

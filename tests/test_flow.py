@@ -107,3 +107,32 @@ def test_missing_run_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["run.py", "--work", str(tmp_path), "--reuse"])
     assert flow_run.main() == 1
     assert "flow failed" in capsys.readouterr().out
+
+
+# flow call
+
+def test_flow_make_runs_without_a_callers_job_server(tmp_path, monkeypatch):
+    print("the flow's make under a calling make -j2, and a failing flow")
+    monkeypatch.setattr(flow_run, "FLOW_HOME", tmp_path)
+    (tmp_path / "Makefile").write_text("finish:\n")
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:/tmp/nofifo")
+    monkeypatch.setenv("MFLAGS", "-j2")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("FLOW_KEPT", "yes")
+    seen = []
+
+    class Done:
+        returncode = 0
+
+    def run(command, env=None, **options):
+        seen.append(env)
+        return Done()
+
+    monkeypatch.setattr(flow_run.subprocess, "run", run)
+    flow_run.run_flow(tmp_path)
+    (env,) = seen
+    assert env is not None and env["FLOW_KEPT"] == "yes"
+    assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL"} & set(env)
+    Done.returncode = 2
+    with pytest.raises(ReportError, match="status 2"):
+        flow_run.run_flow(tmp_path)
