@@ -266,7 +266,7 @@ it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_st
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run from the preset level, ten transistor cycles started in lock at the ring's own lock voltage with REF 2 ns early, and the model from its own lock with the same step | lock_us, power_mw, transistor_cycles, model_error_pct, model_preset_error_pct, preset_start_model_error_pct |
 | phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band for 600 MHz with short runs and measures four cycles at 100 steps a cycle at the VCTRL that the tuning slope predicts from the last of them; the same at 400 MHz, on a band and VCTRL predicted from the 600 MHz point where that prediction is clear. A measuring run more than 1.5% off its target is repeated at a corrected VCTRL, up to three measuring runs in all. The first band's runs start from an operating point solved without the ring's .ic. Later bands borrow the nearest band's start and solve their own only when it fails. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
 | jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
-| spur | At 600 MHz (N = 12) and 400 MHz (N = 8): the band and lock voltage from the phases bench's short runs, then one run of the regulator, extracted ring, buffers and phase loads with VCTRL stepped to 5/8 of VDD, 50 mV either side of the lock voltage and 3/8 of VDD, and a 50 mV step at the lock voltage. That run gives Kvco at the lock voltage, the gain count and so the pump code that the logic would set, and the ring's VCTRL capacitance. The PFD, pump and filter then run on transistors with REF and FB at 50 MHz from pulse sources through 200 Ω with 50 ps edges and the ring's VCTRL input as a capacitor of the measured value. FB's offset from REF is found by a secant on VCTRL's drift a cycle (at most six runs, to 1 µV a cycle), starting from the offset that nulled the drift at that corner and N. Three operating points of the pump alone, with VOUT held at the lock voltage, give its idle, UP and DN currents. When the idle current alone would drift VCTRL by over 100 µV a cycle, the search starts from the offset whose longer pulse cancels it instead, and the second offset follows from the pulse's current on 27.6 pF. Search runs last five cycles, and the run expected to end the search lasts eight, whose last six give the ripple. The N = 12 and N = 8 chains run side by side | ref_spur_dbc, and per N the spur, Kvco, gain count, pump code, offset, residual drift and the ripple at 50 to 300 MHz |
+| spur | At 600 MHz (N = 12) and 400 MHz (N = 8): the band and lock voltage from the phases bench's short runs, then one run of the regulator, extracted ring, buffers and phase loads with VCTRL stepped to 5/8 of VDD, 50 mV either side of the lock voltage and 3/8 of VDD, and a 50 mV step at the lock voltage. That run gives Kvco at the lock voltage, the gain count and so the pump code that the logic would set, and the ring's VCTRL capacitance. The PFD, pump and filter then run on transistors with REF and FB at 50 MHz from pulse sources through 200 Ω with 50 ps edges and the ring's VCTRL input as a capacitor of the measured value. FB's offset from REF is found by a secant on VCTRL's drift a cycle (at most six runs, to 1 µV a cycle), starting from the offset that nulled the drift at that corner and N. Three operating points of the pump alone, with VOUT held at the lock voltage, give its idle, UP and DN currents. When the idle current alone would drift VCTRL by over 100 µV a cycle, the search starts from the offset whose longer pulse cancels it instead, and the second offset follows from the pulse's current on 27.6 pF. Search runs last five cycles and read the drift from the fourth cycle on, where it has settled to 0.1 µV. When the start was moved by the idle current, the first two search runs are made at once, the second 9.5% of the move further on, and the search goes on from their secant. The run expected to end the search lasts seven cycles, whose last six give the ripple. The N = 12 and N = 8 chains run side by side, so a corner runs at most four ngspice processes | ref_spur_dbc, and per N the spur, Kvco, gain count, pump code, offset, residual drift and the ripple at 50 to 300 MHz |
 | lock_window | PFD, pump, filter and lock window with FB stepped late and early, each side bisected to 2.4 ps. No row judges it, so `signoff run` leaves it out, and you run it with `make block BENCH=lock_window` | window_late_ps, window_early_ps |
 | logic | The self-checking bench of pll_ctrl around the model on the committed typical parameters, 20 cases, and the reset test | failures, cases, unknown_outputs |
 | flow | pll_ctrl through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py), then the routed block timed on its extracted parasitics at the slow and fast libraries, one at a time. It runs once, and its rows are judged at the typical corner | violations, drc_violations, antenna_violations, setup_slack_ns, hold_slack_ns, cells, core_area_um2, cpu_minutes |
@@ -290,14 +290,17 @@ The oscillator run holds the chosen band at the preset level for 280 ns, its reg
 gate and feedback node that the band table solved for that band at VDD/2 (when the preset level lies within 20 mV of
 VDD/2). Between its last two 100 ns windows before the sweep, VREG must move less than 0.1 mV and the ring less than
 0.05%. A run that fails starts again from the state extrapolated from its own first 280 ns, and then from a 600 ns
-start run. After the capacitance visit come two visits 10 mV either side of the model's lock voltage (or one beside
-the preset or capacitance level when that lies between them). The run writes its record up to there and goes on with
-the sweep, and the transistor run starts from the lock voltage interpolated between those two visits. The whole sweep
-must give the same lock voltage.
+start run. The sweep opens with two visits 10 mV either side of the model's lock voltage (or one beside the preset
+or capacitance level when that lies between them, the capacitance visit then coming first). The run writes its
+record up to there and goes on with the capacitance visit, which steps 50 mV up after 30 ns held at the preset level,
+and then with the rest of the sweep. The transistor run starts from the lock voltage interpolated between the two
+lock visits, and the whole sweep must give the same lock voltage.
 
 The transistor run starts in lock at that voltage. The regulator is settled, every
 filter node is at the transistor ring's own lock voltage for the chosen band, and the preset stays open. The pump is
-released half an FB period before the first reference edge, which comes 2 ns before its FB edge. The run closes the
+released half an FB period before the first reference edge, which comes 2 ns before its FB edge. The pre-roll lasts
+30 ns and holds a single FB edge, so that placement takes the FB period as 12 ring periods read on PH0 over 10 to
+30 ns. The settling run keeps a 50 ns pre-roll and reads the period between two FB edges. The run closes the
 whole transistor loop for ten reference cycles, each counted. It must count exactly N clock cycles in every FB period
 and correct the first cycle's error in the right sense against the free ring's drift before closing, and it gives
 power_mw. The model starts in its own lock on the same band and pump code with the same step, and model_error_pct is
