@@ -5,7 +5,7 @@ khakistrobe is an eight-phase clock PLL for the strobe timing of a DRAM controll
 
 ## Results
 
-The figures below come from `signoff run` in `.ci/run` on a clean clone of commit 2e6f2dd (52.4 minutes on 8
+The figures below come from `signoff run` in `.ci/run` on a clean clone of commit 83ff2ea (44.9 minutes on 8
 cores, exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only)
 with the other blocks, the bandgap included, on their schematics, although signoff's table labels each row "on the
 schematic". "Model" means the real-number model in Icarus with the parameters that the model bench measured at the
@@ -27,42 +27,46 @@ from the same run.
 | loop_bandwidth | 1 to 4 MHz | 1.44 to 1.98 MHz | every corner and N | model | model |
 | phase_margin | at least 50° | 58.2° | fast | model | model |
 | relock (125 °C) | at most 5 µs | 2.13 µs | fast at 125 °C (2.03 to 2.13 µs at every process) | model | model |
-| power | at most 20 mW | 3.94 mW | typical | extracted ring | loop |
-| lock | at most 5 µs | 0.96 µs at typical, 0.76 to 1.26 µs | every corner | settling run | loop |
-| model_agreement | at most 20% | 9.11% at fast, 8.78% at typical, 1.02% at slow | fast | model and transistors, each started in lock | loop |
-| reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.5 at typical, -61.8 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
+| power | at most 20 mW | 3.93 mW | typical | extracted ring | loop |
+| lock | at most 5 µs | 1.32 µs at typical, 0.76 to 1.32 µs | every corner | settling run | loop |
+| model_agreement | at most 20% | 9.90% at fast, 7.21% at typical, 0.76% at slow | fast | model and transistors, each started in lock | loop |
+| reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.5 at typical, -61.7 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
 | ring_top | at least 600 MHz | 917.4 MHz (1199.3 typical, 1541.2 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 | flow_violations | at most 0 | 0 (routing 0, antenna 0) | slow and fast libraries | routed logic | flow |
 | setup_slack | at least 0 ns | 0.837 ns (6.105 at fast) | slow library | routed logic | flow |
 | hold_slack | at least 0 ns | 0.127 ns (0.200 at slow) | fast library | routed logic | flow |
 
-The rows of signoff/pll.toml took 44.7 minutes of that run (2682 s), its faults 6.8 minutes more (409 s), and
-signoff/ring.toml ran beside them (its spec 439 s). The whole `.ci/run` took 52.4 minutes of wall time, over the 45
-minute bound, so bench-cpu-time stays in `signoff/pending`. The loop benches set its end: they start once the model
-bench's three main corners have ended, 23 minutes into the rows, and the one at fast takes 21.8 minutes, most of it
-the transistor run in lock (about 15 CPU minutes, because the fast ring's sharper edges need a third more time
-steps). The CPU minutes of each bench in that run, with every core busy, were:
+The rows of signoff/pll.toml took 39.6 minutes of that run (2377 s), its faults 5.0 minutes more (297 s), and
+signoff/ring.toml ran beside them (its spec 189 s). The whole `.ci/run` took 44.9 minutes of wall time, 5 s under the
+45 minute bound and well over the 30 minute aim, so bench-cpu-time stays in `signoff/pending` for the aim. The loop
+benches still set the end of the rows: they start once the model bench's three main corners have measured their
+blocks, 22 to 23 minutes in, and the one at fast takes 16.8 minutes, 12.2 of them the transistor run in lock. The
+CPU minutes of each bench in that run were:
 
 | Bench | CPU minutes | Wall minutes |
 |---|---|---|
-| range | 20.9 to 25.3 a corner | 13.4 to 14.5 |
-| jitter | 9.2 (slow) | 16.5 |
-| phases | 54.4 over 60 samples | 0.5 to 4 a sample |
-| spur | 7.5 to 8.3 a corner | 8.0 to 9.1 |
-| model | 5.0 to 5.3 at the three corners, 23.3 and 22.4 at typical and fast at 125 °C, 0.4 at slow at 125 °C | 2.5 to 12.8 |
-| loop | 18.8, 14.6 and 24.3 at typical, slow and fast (the model bench's runs shared) | 17.8, 13.9 and 21.8 |
-| flow | 12.6 on two threads | 10.0 |
+| range | 20.3 to 24.6 a corner | 9.0 to 13.5 |
+| jitter | 8.8 (slow) | 16.9 |
+| phases | 52.4 over 60 samples | 0.6 to 8.4 a sample |
+| spur | 4.4 to 4.9 a corner | 4.0 to 9.5 |
+| model | 3.6 to 4.6 at the three corners, 23.4 and 25.0 at typical and fast at 125 °C, 0.4 at slow at 125 °C | 5.0 to 16.7 |
+| loop | 20.2, 15.0 and 24.2 at typical, slow and fast (the model bench's runs shared) | 14.2, 12.0 and 16.8 |
+| flow | 13.5 on two threads | 8.7 |
 
-Against the CI run of 2cfa204 the loop benches no longer make a start run (the oscillator run starts from the band
-table's regulator state), the transistor run starts from the oscillator's early record of two lock visits, the band
-table's four runs are balanced by expected CPU, the model bench at typical and fast at 125 °C reads six levels, and
-the lock window, pump charge, VREG step and ring runs are shorter (doc/failures/ci-two-hour-limit.md). The range and
-model benches split the band table's four runs between them, whichever starts each first, so their own CPU figures
-depend on that. A deck that another bench of the same sign-off run has already simulated with the same inputs is not
+Against the CI run of 2e6f2dd, every bench but loop, logic and flow runs at nice 10, and its ngspice runs hold one
+of eight CPU slots of the sign-off run each, so that the machine no longer runs twice as many simulations as it has
+cores. In the CI run of 3868824, before the slots, the same decks took a fifth to a quarter more CPU (the range bench
+24.4 to 29.1 CPU minutes a corner, the model bench at 125 °C 29.4 and 30.3) and the whole run 52.4 minutes. The spur bench starts from the nulls of the CI run of 2e6f2dd and ends each
+search with one held run, and under the pump fault makes its first two search runs at once. The model bench
+cold-starts the model for N = 8 to 12 side by side, the loop bench's lock visits come ahead of the capacitance visit,
+and its transistor run closes after a 30 ns pre-roll. The unit tests run beside the sign-off
+(doc/failures/ci-two-hour-limit.md). The range and model benches split the band table's four runs between them,
+whichever starts each first, so their own CPU figures depend on that. A deck that another bench of the same sign-off run has already simulated with the same inputs is not
 simulated again: the model bench takes the range bench's band table, the loop bench the model bench's block
 measurements, the slow corner at 125 °C the slow corner's runs, and the pump faults every run that the patch does not
 reach, the spur fault's ring runs included. The time-outs of range, model, loop and spur in signoff/pll.toml are 40,
-40, 50 and 30 minutes, about twice their longest wall time in this run or an earlier one, and the logic bench has 6.
+40, 50 and 30 minutes, about twice their longest wall time in this run or an earlier one, a phases sample has 18
+(the first slow samples waited up to 8.4 minutes for CPU slots), and the logic bench has 6.
 The flow rows are judged at the flow's own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
 typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source from its slow
 corner, doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png
@@ -351,14 +355,14 @@ corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and its row must then fail.
-The figures below come from the fault runs of the CI run of commit c59238a (extracted ring, the other blocks on their
+The figures below come from the fault runs of the CI run of commit 83ff2ea (extracted ring, the other blocks on their
 schematics).
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | logic_slip_bound.patch | The lock detector takes a move of three counts as a slip, not two | logic_bench |
-| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth (4.61 to 7.69 MHz over corners and N) |
-| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-16.7, -18.6 and -17.3 dBc at typical, slow and fast) |
+| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth (5.02 to 6.65 MHz over corners and N) |
+| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-16.6, -18.6 and -17.3 dBc at typical, slow and fast) |
 | layout_coupler_source.patch | One coupler source drawn to the wrong phase track | lvs of signoff/ring.toml |
 
 ## Bandgap reference

@@ -191,3 +191,34 @@ runs were shorter. The range bench took 13.4 to 14.5 minutes of wall time agains
 They started 23 minutes into the rows, because signoff starts them after the model bench, whose main corners end
 once the phases, spur and 125 °C model runs have had their turn. The fast corner's transistor run in lock, about 15
 CPU minutes, now sets the end. Shortening it, or the work that runs ahead of the loop benches, is what is left.
+
+## Sixth round: the chain, the spur searches and the CPU slots
+
+These changes followed the CI run of 2e6f2dd:
+
+- The model bench cold-starts the model for N = 8 to 12 side by side (5 to 7 s against 40 to 43 s).
+- The loop bench's two lock visits open the oscillator sweep, so its early record ends at 316 ns in place of 350 ns
+  at typical and fast, and the transistor run closes after a 30 ns pre-roll, 268 ns in place of 288 ns
+  (doc/failures/loop-short-pre-roll-fb-period.md).
+- The spur bench starts its rows from the nulls of that run and ends each search with one seven-cycle held run, and
+  under the sink fault makes its first two search runs at once (doc/failures/spur-stale-null-offsets.md and
+  spur-fault-search-time.md).
+- Every bench but loop, logic and flow runs at nice 10, so that the loop benches' chain takes the cores it needs.
+- The unit tests run beside the sign-off.
+
+The CI run of 3868824 on a clean clone still took 52.4 minutes (rows 2742 s, faults 383 s), and its flow bench
+failed (doc/failures/flow-make-jobserver.md). Its record showed why the cuts did not show: up to about 30 ngspice
+processes ran on the 8 cores, and the same decks took a fifth to a quarter more CPU than in the run of 2e6f2dd (the
+range bench 24.4 to 29.1 CPU minutes a corner against 20.9 to 25.3, the model bench at 125 °C 29.4 and 30.3
+against 22.4 and 23.3). The phases samples ended 4 minutes later and the loop benches started 27 minutes in. In a
+loop bench run beside a few other processes, the fast corner's band table and block runs had taken 24.4 CPU
+minutes, against 35.6 in that CI run.
+
+Since then each ngspice run of a bench at a lowered priority holds one of eight CPU slots of the sign-off run (lock
+files beside the shared runs), and the loop bench, at the normal priority, never waits for one. The CI run of
+83ff2ea on a clean clone took 44.9 minutes (rows 2377 s, faults 297 s), 5 s under the 45 minute bound. The range
+bench took 20.3 to 24.6 CPU minutes a corner, the loop benches started 22 to 23 minutes in, and the fast one took
+16.8 minutes, 4.6 to its early record and 12.2 for the transistor run in lock. The first slow phases samples waited
+for slots behind the band tables and took up to 8.4 minutes, so a phases sample now has 18 minutes. The bound is met
+without margin, and the 30 minute aim is not. What is left is the fast transistor run in lock (about 11.6 CPU
+minutes) and the work that has to end before the loop benches can start.
