@@ -186,6 +186,20 @@ def pulse_slope(idle, sinking, sourcing, offset, capacitance):
     return -step / capacitance
 
 
+def _finite(offset, value):
+    if not math.isfinite(value):
+        raise MeasurementError(f"drift at offset {offset:.4g} is not a number")
+    return value
+
+
+def _secant(points):
+    """Offset where the line through the last two (offset, drift) points crosses zero."""
+    (x1, y1), (x2, y2) = points[-2], points[-1]
+    if y1 == y2:
+        raise MeasurementError(f"equal drift at offsets {x1:.4g} and {x2:.4g} gives no slope")
+    return x2 - y2 * (x2 - x1) / (y2 - y1)
+
+
 def null_offset(drift, first, slope, steps, tolerance, near, trusted=False):
     """Offset at which drift(offset, final) crosses zero, in at most steps calls.
 
@@ -200,9 +214,7 @@ def null_offset(drift, first, slope, steps, tolerance, near, trusted=False):
     offset = first
     final = trusted
     for step in range(steps):
-        value = drift(offset, final)
-        if not math.isfinite(value):
-            raise MeasurementError(f"drift at offset {offset:.4g} is not a number")
+        value = _finite(offset, drift(offset, final))
         points.append((offset, value))
         if abs(value) <= tolerance:
             return offset, value, points
@@ -210,10 +222,7 @@ def null_offset(drift, first, slope, steps, tolerance, near, trusted=False):
         if step == 0:
             offset = offset - value / slope
             continue
-        (x1, y1), (x2, y2) = points[-2], points[-1]
-        if y1 == y2:
-            raise MeasurementError(f"equal drift at offsets {x1:.4g} and {x2:.4g} gives no slope")
-        offset = x2 - y2 * (x2 - x1) / (y2 - y1)
+        offset = _secant(points)
     raise MeasurementError(f"drift still {points[-1][1]:.3g} after {steps} offsets, not within {tolerance:.3g}")
 
 
@@ -234,9 +243,7 @@ def paired_null_offset(pair, drift, first, second, steps, tolerance, near):
         raise MeasurementError(f"the pair of runs gave {len(values)} drifts")
     points = []
     for offset, value in zip((first, second), values):
-        if not math.isfinite(value):
-            raise MeasurementError(f"drift at offset {offset:.4g} is not a number")
-        points.append((offset, value))
+        points.append((offset, _finite(offset, value)))
 
     # Put the nearer drift of the pair last, so that the second secant goes through it
     points.sort(key=lambda point: -abs(point[1]))
@@ -246,13 +253,8 @@ def paired_null_offset(pair, drift, first, second, steps, tolerance, near):
 
     # Secant from the pair on
     for _ in range(steps - 2):
-        (x1, y1), (x2, y2) = points[-2], points[-1]
-        if y1 == y2:
-            raise MeasurementError(f"equal drift at offsets {x1:.4g} and {x2:.4g} gives no slope")
-        offset = x2 - y2 * (x2 - x1) / (y2 - y1)
-        value = drift(offset, final)
-        if not math.isfinite(value):
-            raise MeasurementError(f"drift at offset {offset:.4g} is not a number")
+        offset = _secant(points)
+        value = _finite(offset, drift(offset, final))
         points.append((offset, value))
         if abs(value) <= tolerance:
             return offset, value, points

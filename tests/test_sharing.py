@@ -202,6 +202,19 @@ def hold_slots(folder, count):
     return handles
 
 
+def enter_slot(folder):
+    """A thread that takes a slot, and the event that it sets once inside."""
+    entered = threading.Event()
+
+    def simulate():
+        with spice.cpu_slot(folder):
+            entered.set()
+
+    thread = threading.Thread(target=simulate)
+    thread.start()
+    return thread, entered
+
+
 def test_lowered_priority_runs_share_the_slots(tmp_path, monkeypatch):
     print("three runs at nice 10 with two slots: two at once, and all three end")
     monkeypatch.setattr(spice, "CPU_SLOTS", 2)
@@ -235,14 +248,7 @@ def test_lowered_priority_run_waits_for_a_free_slot(tmp_path, monkeypatch):
     monkeypatch.setattr(spice.os, "nice", lambda increment: 10)
     folder = tmp_path / "pll" / spice.SHARED_FOLDER
     handles = hold_slots(folder, 2)
-    entered = threading.Event()
-
-    def simulate():
-        with spice.cpu_slot(folder):
-            entered.set()
-
-    thread = threading.Thread(target=simulate)
-    thread.start()
+    thread, entered = enter_slot(folder)
     assert not entered.wait(timeout=1)
     handles[1].close()
     assert entered.wait(timeout=10)
@@ -257,14 +263,7 @@ def test_normal_priority_and_outside_signoff_never_wait(tmp_path, monkeypatch):
     handles = hold_slots(folder, 2)
     for niceness, place in ((0, folder), (10, None)):
         monkeypatch.setattr(spice.os, "nice", lambda increment, niceness=niceness: niceness)
-        entered = threading.Event()
-
-        def simulate():
-            with spice.cpu_slot(place):
-                entered.set()
-
-        thread = threading.Thread(target=simulate)
-        thread.start()
+        thread, entered = enter_slot(place)
         assert entered.wait(timeout=10)
         thread.join(timeout=10)
     for handle in handles:
