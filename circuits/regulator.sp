@@ -237,25 +237,34 @@ XMPCASB pcascode pcascode VDD VDD sg13_lv_pmos w=1u l=1.3u ng=1 as=0.29p ad=0.29
 XMBIASOFF bias en_on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the tail off when disabled
 
 * compare reference and feedback
-XMTAIL tail bias VDD VDD sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=34.32u pd=34.32u $ eight times the bias
-XMINR left reference tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.3u pd=265.3u $ weak inversion for gm, large area for flicker
-XMINF right feedback_half tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.3u pd=265.3u $ matches the reference side
-XMLL left left VSS VSS sg13_lv_nmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ low gate voltage keeps the pair saturated
-XMLR right right VSS VSS sg13_lv_nmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ matches the left load
-XMML sink_left left VSS VSS sg13_lv_nmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ unity copy of the left side
-XMMLC mirror ncascode sink_left VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ matches the output cascode
-XMMR sink right VSS VSS sg13_lv_nmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ unity copy of the right side
-XMMRC gate ncascode sink VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ cascode raises the output resistance
-XMPD mirror_top mirror VDD VDD sg13_lv_pmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ long for low noise
-XMPDC mirror pcascode mirror_top VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ gives the diode side the same drain voltage as the output side
-XMPO source mirror VDD VDD sg13_lv_pmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ matches the diode
-XMPOC gate pcascode source VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ cascode raises the output resistance
+XMTAIL tail bias VDD VDD sg13_lv_pmos w=64u l=2u ng=16 as=18.56p ad=18.56p ps=137.28u pd=137.28u $ 32 times the bias, about 100 uA, so the pair's thermal noise is low
+XMINR left reference tail tail sg13_lv_pmos w=512u l=2u ng=64 as=148.5p ad=148.5p ps=1061.1u pd=1061.1u $ weak inversion for gm, large area for flicker
+XMINF right feedback_half tail tail sg13_lv_pmos w=512u l=2u ng=64 as=148.5p ad=148.5p ps=1061.1u pd=1061.1u $ matches the reference side
+XMLL left left VSS VSS sg13_lv_nmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ low gate voltage keeps the pair saturated
+XMLR right right VSS VSS sg13_lv_nmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ matches the left load
+XMML sink_left left VSS VSS sg13_lv_nmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ unity copy of the left side
+XMMLC mirror ncascode sink_left VSS sg13_lv_nmos w=64u l=0.5u ng=8 as=18.56p ad=18.56p ps=132.64u pd=132.64u $ matches the output cascode
+XMMR sink right VSS VSS sg13_lv_nmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ unity copy of the right side
+XMMRC gate ncascode sink VSS sg13_lv_nmos w=64u l=0.5u ng=8 as=18.56p ad=18.56p ps=132.64u pd=132.64u $ cascode raises the output resistance
+XMPD mirror_top mirror VDD VDD sg13_lv_pmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ long for low noise
+XMPDC mirror pcascode mirror_top VDD sg13_lv_pmos w=64u l=0.5u ng=8 as=18.56p ad=18.56p ps=132.64u pd=132.64u $ gives the diode side the same drain voltage as the output side
+XMPO source mirror VDD VDD sg13_lv_pmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ matches the diode
+XMPOC gate pcascode source VDD sg13_lv_pmos w=64u l=0.5u ng=8 as=18.56p ad=18.56p ps=132.64u pd=132.64u $ cascode raises the output resistance
 XCWG gate VSS cparasitic c=30f $ route to the pass gate
 
 * compensate the loop
-XCM0 gate VREG cap_cmim w=75u l=75u $ Miller capacitance sets the loop bandwidth near 1 MHz
-XCM1 gate VREG cap_cmim w=75u l=75u $ one of three units
-XCM2 gate VREG cap_cmim w=75u l=75u $ one of three units
+XCM0 gate VREG cap_cmim w=75u l=75u $ Miller capacitance sets the loop bandwidth near 1 MHz, scaled with the amplifier's gm
+XCM1 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM2 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM3 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM4 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM5 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM6 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM7 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM8 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM9 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM10 gate VREG cap_cmim w=75u l=75u $ one of twelve units
+XCM11 gate VREG cap_cmim w=75u l=75u $ one of twelve units
 
 * drive the output
 XMPASS VREG gate VDD VDD sg13_lv_pmos w=400u l=0.13u ng=80 as=116p ad=116p ps=846.4u pd=846.4u $ 6 mA with 0.15 V headroom at the slow corner
