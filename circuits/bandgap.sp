@@ -78,7 +78,7 @@ XR3A VBG VSS VSS rppd w=1u l=375.0u b=0 $ about 98 kOhm each, four in parallel, 
 XR3B VBG VSS VSS rppd w=1u l=375.0u b=0 $ one of four
 XR3C VBG VSS VSS rppd w=1u l=375.0u b=0 $ one of four
 XR3D VBG VSS VSS rppd w=1u l=375.0u b=0 $ one of four
-XCVBG VBG VSS cap_cmim w=20u l=20u $ filters the output above a few MHz
+XCVBG VBG VSS cap_cmim w=40u l=40u $ with the four XR3 filters the output above a few MHz
 XCWV VBG VSS cparasitic c=10f $ output route
 
 * copy the current to the outputs

@@ -35,11 +35,11 @@ XMD4P b4_on b4_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 * run the bandgap current down 32 taps
 * The tap is IREF_STRING times rppd, and the bandgap makes that current from its own rppd, so each tap is a
 * fixed fraction of the bandgap voltage and does not follow VDD.
-* The string is 0.43 percent longer than the 0.254 V tap at 12.5 uA needs. XRIN's 16 kOhm takes 0.8 percent of
-* the bandgap's string current through its source's drain conductance, and the longer string centres VREG between
-* the slow and fast corners.
+* XRBOT is 0.22 percent and every step 0.43 percent longer than the 0.254 V tap at 12.5 uA needs. XRIN's 16 kOhm
+* takes 0.8 percent of the bandgap's string current through its source's drain conductance, and the longer string
+* centres VREG between the slow and fast corners.
 XMFOOT string_foot en_on VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u $ about 30 ohm, under 0.4 mV drop at the string current
-XRBOT string_foot tap0 VSS rppd w=8u l=626.1610u b=0 $ code 0 near 0.254 V, so VREG near 0.508 V
+XRBOT string_foot tap0 VSS rppd w=8u l=624.8460u b=0 $ code 0 near 0.254 V, so VREG near 0.508 V
 XRS0 tap0 tap1 VSS rppd w=8u l=13.4042u b=0 $ 2.18 percent geometric step, 8u wide so contact drift stays small
 XRS1 tap1 tap2 VSS rppd w=8u l=13.7023u b=0 $ 2.18 percent step
 XRS2 tap2 tap3 VSS rppd w=8u l=14.0070u b=0 $ 2.18 percent step
@@ -216,8 +216,8 @@ XRF tap_select reference VSS rppd w=0.5u l=9.571u b=0 $ filter resistance, kept 
 XCF0 reference VSS cap_cmim w=75u l=75u $ with the tap's own 20 to 40 kOhm sets 0.2 to 0.4 us
 
 * divide the output by two
-XRDFT VREG feedback_half VSS rhigh w=0.5u l=3088.13u b=0 $ high value so its noise current is small
-XRDFB feedback_half VSS VSS rhigh w=0.5u l=3088.13u b=0 $ equal to the top half
+XRDFT VREG feedback_half VSS rhigh w=0.5u l=77.2u b=0 $ about 250 kOhm, so the divider settles in about 6 us after enable and the pair's gate charge leaves no slow creep
+XRDFB feedback_half VSS VSS rhigh w=0.5u l=77.2u b=0 $ equal to the top half
 XCDFT0 VREG feedback_half cap_cmim w=75u l=75u $ shunts the divider noise
 XCDFT1 VREG feedback_half cap_cmim w=75u l=75u $ one of three units
 XCDFT2 VREG feedback_half cap_cmim w=75u l=75u $ one of three units
@@ -238,8 +238,8 @@ XMBIASOFF bias en_on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps
 
 * compare reference and feedback
 XMTAIL tail bias VDD VDD sg13_lv_pmos w=64u l=2u ng=16 as=18.56p ad=18.56p ps=137.28u pd=137.28u $ 32 times the bias, about 100 uA, so the pair's thermal noise is low
-XMINR left reference tail tail sg13_lv_pmos w=512u l=2u ng=64 as=148.5p ad=148.5p ps=1061.1u pd=1061.1u $ weak inversion for gm, large area for flicker
-XMINF right feedback_half tail tail sg13_lv_pmos w=512u l=2u ng=64 as=148.5p ad=148.5p ps=1061.1u pd=1061.1u $ matches the reference side
+XMINR left reference tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.28u pd=265.28u $ moderate inversion for gm, large area for flicker, small gate capacitance on the divider
+XMINF right feedback_half tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.28u pd=265.28u $ matches the reference side
 XMLL left left VSS VSS sg13_lv_nmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ low gate voltage keeps the pair saturated
 XMLR right right VSS VSS sg13_lv_nmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ matches the left load
 XMML sink_left left VSS VSS sg13_lv_nmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ unity copy of the left side
