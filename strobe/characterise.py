@@ -502,8 +502,8 @@ def pump_deck(header, cells, vdd, v_probe):
     return "\n".join(lines)
 
 
-def pump_currents(header, cells, vdd, run_dir, v_probe):
-    found, _ = spice.run(pump_deck(header, cells, vdd, v_probe), run_dir, "pump_codes")
+def pump_currents(header, cells, vdd, run_dir, v_probe, name="pump_codes"):
+    found, _ = spice.run(pump_deck(header, cells, vdd, v_probe), run_dir, name)
     sink = spice.need(found, *[f"sink{code}" for code in range(PUMP_CODES)])
     source = spice.need(found, *[f"source{code}" for code in range(PUMP_CODES)])
     for code in range(PUMP_CODES):
@@ -548,7 +548,7 @@ def leakage(header, cells, vdd, run_dir, v_probe, band=16):
     return leak
 
 
-def filter_deck(header, cells, vdd, c_vctrl):
+def filter_deck(header, cells, vdd, c_vctrl, data="filter.txt"):
     """Transimpedance of the filter from the pump node, pump enabled and idle, ring input as measured."""
     pins = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1, "preset": 0, "psel0": 0, "psel1": 0}
     pins.update({f"i{bit}": (PUMP_PROBE_CODE >> bit) & 1 for bit in range(4)})
@@ -572,7 +572,7 @@ def filter_deck(header, cells, vdd, c_vctrl):
         f"ac dec {FILTER_POINTS_PER_DECADE} {FILTER_START_HZ:g} {FILTER_STOP_HZ:g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata filter.txt real(v(vin)) imag(v(vin)) real(v(vctrl)) imag(v(vctrl))",
+        f"wrdata {data} real(v(vin)) imag(v(vin)) real(v(vctrl)) imag(v(vctrl))",
         ".endc",
         ".end",
     ])
@@ -667,9 +667,9 @@ def fit_filter(f, z_in, z_out, stop_hz=FIT_STOP_HZ):
     return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3}, error
 
 
-def filter_network(header, cells, vdd, run_dir, c_vctrl):
-    spice.run(filter_deck(header, cells, vdd, c_vctrl), run_dir, "filter")
-    f, z_in, z_out = read_filter_table(run_dir / "filter.txt")
+def filter_network(header, cells, vdd, run_dir, c_vctrl, name="filter"):
+    spice.run(filter_deck(header, cells, vdd, c_vctrl, f"{name}.txt"), run_dir, name)
+    f, z_in, z_out = read_filter_table(run_dir / f"{name}.txt")
     elements, error = fit_filter(f, z_in, z_out)
     if error > FIT_TOLERANCE:
         raise CharacterisationError(f"the five-element fit misses the filter table by {100 * error:.2f}%")

@@ -397,3 +397,179 @@ def test_table_refuses_a_missing_file(tmp_path):
     print("plot table: a missing file fails")
     with pytest.raises(SystemExit):
         phase_noise_plot.read_table(tmp_path / "absent.csv")
+
+
+# Both output frequencies
+
+def chain_figures(mhz, rms_ps, band=20):
+    return [(f"band_{mhz}", float(band)), (f"regulator_{mhz}_ps", 0.9 * rms_ps), (f"rms_{mhz}_ps", rms_ps)]
+
+
+@pytest.mark.parametrize("rms_400, rms_600, worst", [(17.2, 12.0, 400), (12.0, 17.2, 600)])
+def test_worst_output_takes_the_larger_rms(rms_400, rms_600, worst):
+    print(f"worst of: {rms_400} ps at 400 MHz and {rms_600} ps at 600 MHz gives {worst} MHz")
+    assert bench.worst_output({400: rms_400, 600: rms_600}) == (worst, max(rms_400, rms_600))
+    figures = dict(bench.summary({600: chain_figures(600, rms_600), 400: chain_figures(400, rms_400)}))
+    assert figures["rms_ps"] == max(rms_400, rms_600)
+    assert figures["worst_mhz"] == worst
+    assert figures["rms_400_ps"] == rms_400 and figures["rms_600_ps"] == rms_600
+
+
+@pytest.mark.parametrize("values", [{600: 12.0}, {400: 17.0, 600: 12.0, 500: 13.0}, {400: float("nan"), 600: 12.0},
+                                    {400: -1.0, 600: 12.0}, {400: 0.0, 600: 12.0}, {400: "17", 600: 12.0},
+                                    {400: None, 600: 12.0}])
+def test_worst_output_refuses_a_missing_or_garbled_rms(values):
+    print(f"worst of: {values} fails")
+    with pytest.raises(jitter.BudgetError):
+        bench.worst_output(values)
+
+
+@pytest.mark.parametrize("case", ["no 400 chain", "no rms", "rms not a number", "band not a number", "rms renamed"])
+def test_summary_refuses_a_missing_or_garbled_chain(case):
+    print(f"summary: {case} fails")
+    results = {400: chain_figures(400, 17.0), 600: chain_figures(600, 12.0)}
+    if case == "no 400 chain":
+        del results[400]
+    elif case == "no rms":
+        results[400] = results[400][:-1]
+    elif case == "rms not a number":
+        results[400][-1] = ("rms_400_ps", float("inf"))
+    elif case == "band not a number":
+        results[600][0] = ("band_600", float("nan"))
+    else:
+        results[400][-1] = ("rms_600_ps", 17.0)
+    with pytest.raises(jitter.BudgetError):
+        bench.summary(results)
+
+
+def test_figure_names_carry_the_output_frequency():
+    print("figure names: the frequency stands ahead of the unit")
+    assert bench.figure_name("band", 400) == "band_400"
+    assert bench.figure_name("kvco", 400, "mhz_per_v") == "kvco_400_mhz_per_v"
+    assert bench.figure_name("divider_pfd", 600, "ps") == "divider_pfd_600_ps"
+    assert bench.OUTPUTS_MHZ == (600, 400)
+
+
+class StandInBench:
+    def __init__(self, run_dir):
+        self.run_dir = run_dir
+        self.header = "header.spice"
+        self.cells = "cells.spice"
+        self.vdd = 1.14
+        self.corner = "slow"
+
+
+def test_chains_name_their_runs_and_files_apart(tmp_path):
+    print("chains: runs and ring noise files of N = 8 and N = 12 never share a name, holds stretch with the period")
+    halt = bench.threading.Event()
+    chains = [bench.Chain(StandInBench(tmp_path), n, halt) for n in (12, 8)]
+    assert [chain.mhz for chain in chains] == [600, 400]
+    assert [chain.name("tuning") for chain in chains] == ["tuning_600", "tuning_400"]
+    assert [chain.data("kicks") for chain in chains] == ["kicks_600.txt", "kicks_400.txt"]
+    assert [chain.hold(10e-9) for chain in chains] == pytest.approx([10e-9, 15e-9])
+    voltages = np.full((2, 8), 0.3)
+    written = [set(spice.outputs(bench.ring_noise_deck("h", "c", 0.6, 0.5, voltages, chain.name("ring_noise"))))
+               for chain in chains]
+    assert len(written[0]) == len(written[1]) == 16
+    assert not written[0] & written[1]
+    assert all(name.startswith("ring_noise_400_") for name in written[1])
+
+
+def test_halted_chain_runs_nothing(tmp_path, monkeypatch):
+    print("chains: after the other chain fails, the next run stops and only the first failure is named")
+    monkeypatch.setattr(spice, "run", lambda *arguments: pytest.fail("ngspice started after the halt"))
+    halt = bench.threading.Event()
+    chain = bench.Chain(StandInBench(tmp_path), 12, halt)
+    halt.set()
+    with pytest.raises(bench.Stopped):
+        chain.run("* deck", "tuning")
+    text = bench.chain_failures({600: bench.Stopped("stopped"), 400: spice.SimulationError("no band reaches")})
+    assert text == "400 MHz: no band reaches"
+
+
+def run_main(monkeypatch, tmp_path, outcomes):
+    """The bench's main with stand-in measurements, each chain ending as outcomes gives for its frequency."""
+    monkeypatch.setattr(bench.decks, "Bench", lambda name: StandInBench(tmp_path))
+    monkeypatch.setattr(bench, "regulator_levels", lambda stand_in: [0.5] * bench.CODES)
+    monkeypatch.setattr(bench, "edge_noise", lambda stand_in: (1e-13, 0.02, [("pfd_reset_ps", 400.0)]))
+
+    def estimate(chain, levels, path_sigma, duty):
+        outcome = outcomes[chain.mhz]
+        if outcome == "wait":
+            assert chain.halt.wait(10)
+            chain.check()
+        if isinstance(outcome, Exception):
+            raise outcome
+        for name, value in chain_figures(chain.mhz, outcome):
+            chain.figures.append((name, value))
+        return chain.figures
+
+    monkeypatch.setattr(bench, "estimate", estimate)
+    bench.main()
+
+
+def test_main_reports_both_chains_and_the_worse(monkeypatch, tmp_path, capsys):
+    print("main: 17.2 ps at 400 MHz and 12.0 ps at 600 MHz report rms_ps 17.2 from 400 MHz")
+    run_main(monkeypatch, tmp_path, {600: 12.0, 400: 17.2})
+    found = spice.figures(capsys.readouterr().out)
+    assert found["rms_ps"] == 17.2 and found["worst_mhz"] == 400
+    assert found["rms_600_ps"] == 12.0 and found["band_400"] == 20
+    assert "pfd_reset_ps" in found and "cpu_minutes" in found
+
+
+def test_main_prints_no_figure_when_a_chain_fails(monkeypatch, tmp_path, capsys):
+    print("main: the 400 MHz chain fails while the 600 MHz chain waits, so no figure is printed")
+    with pytest.raises(spice.SimulationError, match="400 MHz: no band reaches 400 MHz"):
+        run_main(monkeypatch, tmp_path, {600: "wait", 400: spice.SimulationError("no band reaches 400 MHz")})
+    assert spice.figures(capsys.readouterr().out) == {}
+
+
+# Deck templates
+
+def test_every_deck_fills_without_a_slot_left(monkeypatch):
+    print("decks: each jitter deck under benches/decks fills from its builder, every slot used and none left")
+    monkeypatch.setattr(bench.decks, "standard_cells", lambda: "stdcells.spice")
+    filled = {}
+    template = bench.decks.template
+
+    def recording(name, **values):
+        filled[name] = template(name, **values)
+        return filled[name]
+
+    monkeypatch.setattr(bench.decks, "template", recording)
+    voltages = np.full((2, 8), 0.3)
+    kicks, _ = bench.kick_source(50e-9, 1e-9 / 0.6)
+    bench.regulator_deck("h", "c", 1.14, [1e3] * bench.CODES)
+    bench.oscillator_deck("h", "c", 1.14, "dc 0.6", 0.6, "dc 0.57", "v(PH0)", 4e-11, 24e-9, "search5_400.txt",
+                          (kicks, "Isteady 0 N0 dc 0"))
+    bench.ring_noise_deck("h", "c", 0.6, 0.5, voltages, "ring_noise_400")
+    bench.regulator_noise_deck("h", "c", 1.14, 17, 1e-3, 500, 0.6, "regulator_noise_400.txt")
+    bench.pump_noise_deck("h", "c", 1.14, 4, 0.55, "pump_on_400.txt")
+    bench.filter_noise_deck("h", "c", 1.14, 4, 0.55, 150e-15, "filter_noise_400.txt")
+    bench.gate_noise_deck("h", "c", 1.14, 1)
+    bench.gate_delay_deck("h", "c", 1.14)
+    committed = {path.stem for path in bench.decks.DECKS.glob("jitter_*.sp")}
+    assert set(filled) == committed and len(committed) == 8
+    for name, text in filled.items():
+        assert "{{" not in text, name
+        assert text.startswith("* "), name
+    assert "wrdata search5_400.txt v(PH0)" in filled["jitter_oscillator"]
+    assert "Ikick 0 N0 pwl(" in filled["jitter_oscillator"]
+    assert "wrdata pump_on_400.txt onoise_spectrum" in filled["jitter_pump_noise"]
+
+
+# Plot choice
+
+@pytest.mark.parametrize("figures, chosen, expected", [({"worst_mhz": 400.0}, None, 400),
+                                                       ({"worst_mhz": 600.0}, None, 600),
+                                                       ({"worst_mhz": 400.0}, 600, 600), ({}, 400, 400)])
+def test_plot_draws_the_worse_output_unless_told(figures, chosen, expected):
+    print(f"plot: log {figures}, --mhz {chosen} draws {expected} MHz")
+    assert phase_noise_plot.pick_output(figures, chosen) == expected
+
+
+@pytest.mark.parametrize("figures", [{}, {"rms_ps": 12.0}, {"worst_mhz": 500.0}])
+def test_plot_refuses_a_log_without_a_worse_output(figures):
+    print(f"plot: log {figures} without --mhz fails")
+    with pytest.raises(SystemExit):
+        phase_noise_plot.pick_output(figures)
