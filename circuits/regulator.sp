@@ -237,7 +237,7 @@ XMPCASB pcascode pcascode VDD VDD sg13_lv_pmos w=1u l=1.3u ng=1 as=0.29p ad=0.29
 XMBIASOFF bias en_on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the tail off when disabled
 
 * compare reference and feedback
-XMTAIL tail bias VDD VDD sg13_lv_pmos w=64u l=2u ng=16 as=18.56p ad=18.56p ps=137.28u pd=137.28u $ 32 times the bias, about 100 uA, so the pair's thermal noise is low
+XMTAIL tail bias VDD VDD sg13_lv_pmos w=64u l=2u ng=16 as=18.56p ad=18.56p ps=137.28u pd=137.28u $ 32 times the bias, about 120 uA at typical, so the pair's thermal noise is low
 XMINR left reference tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.28u pd=265.28u $ moderate inversion for gm, large area for flicker, small gate capacitance on the divider
 XMINF right feedback_half tail tail sg13_lv_pmos w=128u l=2u ng=16 as=37.12p ad=37.12p ps=265.28u pd=265.28u $ matches the reference side
 XMLL left left VSS VSS sg13_lv_nmos w=128u l=4u ng=32 as=37.12p ad=37.12p ps=274.56u pd=274.56u $ low gate voltage keeps the pair saturated

@@ -352,6 +352,13 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
      - None. The row is met by at least 20 dB (-55.6 dBc at the slow corner, N = 12). A pole low enough to remove
        the ripple would sit within a decade of the crossover and cost phase margin.
      - Now: ``reference_spur`` of the spur bench, with the ripple at each harmonic.
+   * - W-11
+     - The jitter row was judged at 600 MHz alone. At 400 MHz VREG's noise gives 1.5 times the time jitter, 14.95 ps
+       at the slow corner against 14 ps.
+     - Serious
+     - Error amplifier and bandgap core at four times their current, feedback divider at 250 kΩ a half
+       (``doc/failures/jitter-400mhz-regulator-noise.md``).
+     - Now: ``rms_400_ps`` and ``rms_600_ps`` of the jitter bench, ``rms_ps`` the worse.
    * - X-1
      - At the fast-hot-low crossing (ff, 125 °C, 1.14 V, passives bcs) VREG sits 5.61 mV above its tap at code 0,
        0.51 of a code step, while the typical corner and the other crossings give -2.2 to -3.5 mV. The wide,
@@ -557,10 +564,10 @@ case 54. The review added the cases 43 to 59.
      - Serious
      - In place of the IREF filter, a slow filter after the tap tree at the amplifier's reference input (about
        1.25 MΩ of rhigh and 20 pF) with a bypass that the logic's ref_bypass closes while the band moves (case 55),
-       and an error amplifier with about four times its current. The estimate is about 3 ps. Until then
-       the stretch row stays missed (``jitter-stretch`` in ``signoff/pending``).
-     - Now: ``regulator_ps`` of the jitter bench at the slow corner. Planned: ``regulator_noise`` by device group at
-       the slow corner, and the logic bench's ref_bypass cases.
+       and an error amplifier with about four times its current. The estimate is about 3 ps. The amplifier's current
+       is built (case W-11), the filter and its bypass are not (``reference-bypass`` in ``signoff/pending``).
+     - Now: ``regulator_400_ps`` and ``regulator_600_ps`` of the jitter bench at the slow corner. Planned:
+       ``regulator_noise`` by device group at the slow corner, and the logic bench's ref_bypass cases.
    * - 45
      - Supply rejection is near 0 dB from 0.1 to 20 MHz. The Miller capacitor ties the pass gate to VREG, so the
        PMOS pass device acts as a diode to VDD, and a 10 mV step moves VREG by 7.6 mV and the phases by 1.9 ns. The

@@ -249,3 +249,57 @@ def test_verdict_drops_the_netlist_label():
     assert datasheet.verdict_of("met on the schematic") == "met"
     assert datasheet.verdict_of("failed on the schematic") == "failed"
     assert datasheet.verdict_of("met") == "met"
+
+
+def jitter_log(rms_400, rms_600, worst):
+    lines = []
+    for mhz, rms, band, code in ((600, rms_600, 25, 5), (400, rms_400, 17, 4)):
+        lines += [f"band_{mhz} = {band}", f"icp_code_{mhz} = {code}", f"regulator_{mhz}_ps = {rms * 0.8:g}",
+                  f"ring_{mhz}_ps = {rms * 0.4:g}", f"filter_{mhz}_ps = 2.0", f"pump_{mhz}_ps = 1.2",
+                  f"divider_pfd_{mhz}_ps = 0.25", f"rms_{mhz}_ps = {rms:g}"]
+    lines += [f"rms_ps = {max(rms_400, rms_600):g}", f"worst_mhz = {worst}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_jitter_run(tmp_path, text):
+    folder = tmp_path / "spec" / "jitter" / "slow"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("rms_400, rms_600, worst", [(10.61, 7.15, 400), (7.15, 10.61, 600)])
+def test_jitter_table_marks_the_worse_output(tmp_path, rms_400, rms_600, worst):
+    print(f"jitter log with {rms_400} ps at 400 MHz and {rms_600} ps at 600 MHz")
+    lines = datasheet.jitter_by_output(write_jitter_run(tmp_path, jitter_log(rms_400, rms_600, worst)))
+    rows = [line for line in lines if line.startswith("| slow |")]
+    assert len(rows) == 2
+    at_400, at_600 = rows
+    assert at_400.startswith("| slow | 400 MHz" + (" (worse)" if worst == 400 else " |"))
+    assert at_600.startswith("| slow | 600 MHz" + (" (worse)" if worst == 600 else " |"))
+    assert f"| 17 | 4 | {rms_400:.2f} ps | {rms_400 * 0.8:.2f} ps | {rms_400 * 0.4:.2f} ps |" in at_400
+    assert f"| 25 | 5 | {rms_600:.2f} ps | {rms_600 * 0.8:.2f} ps | {rms_600 * 0.4:.2f} ps |" in at_600
+
+
+@pytest.mark.parametrize("broken", ["rms_400_ps = 10.61\n", "worst_mhz = 400\n", "regulator_600_ps"])
+def test_jitter_table_refuses_a_missing_figure(tmp_path, broken):
+    print(f"jitter log without '{broken.strip()}'")
+    text = "\n".join(line for line in jitter_log(10.61, 7.15, 400).splitlines() if not line.startswith(broken.strip()))
+    with pytest.raises(datasheet.DatasheetError, match="lacks"):
+        datasheet.jitter_by_output(write_jitter_run(tmp_path, text + "\n"))
+
+
+def test_jitter_table_refuses_a_garbled_figure(tmp_path):
+    print("jitter log with a worse output that is not a bench frequency, and one with a word for a number")
+    with pytest.raises(datasheet.DatasheetError, match="worse output"):
+        datasheet.jitter_by_output(write_jitter_run(tmp_path / "a", jitter_log(10.61, 7.15, 500)))
+    text = jitter_log(10.61, 7.15, 400).replace("rms_400_ps = 10.61", "rms_400_ps = ten")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.jitter_by_output(write_jitter_run(tmp_path / "b", text))
+
+
+def test_jitter_table_needs_the_bench_in_a_whole_run(tmp_path):
+    print("run without a jitter bench log, whole and partial")
+    with pytest.raises(datasheet.DatasheetError, match="no jitter bench log"):
+        datasheet.jitter_by_output(tmp_path)
+    assert datasheet.jitter_by_output(tmp_path, partial=True)[-1] == "The jitter bench is not in this run."

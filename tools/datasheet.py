@@ -69,6 +69,9 @@ SIGNAL_WIDTHS = {
 }
 DEVICE_MODELS = ("cap_cmim", "rppd", "sg13_lv_nmos", "sg13_lv_pmos")
 AREA_BLOCKS = ("regulator", "bandgap", "buffer", "pfd", "charge_pump", "loop_filter", "divider", "lock_window")
+JITTER_OUTPUTS_MHZ = (400, 600)
+JITTER_SHARES = (("regulator", "Regulator"), ("ring", "Ring"), ("filter", "Filter"), ("pump", "Pump"),
+                 ("divider_pfd", "Divider and PFD"))
 
 
 class DatasheetError(RuntimeError):
@@ -533,6 +536,9 @@ def build(arguments):
         if reasons:
             out += ["Pending rows and their reasons:", ""] + reasons + [""]
 
+    # jitter at each output frequency
+    out += jitter_by_output(runs["pll"], arguments.partial) + [""]
+
     # power and area
     out += power(values_of["pll"]) + [""]
     out += area(arguments.gds) + [""]
@@ -574,6 +580,50 @@ def lock_times(values, least, most, cold_starts=None):
         spread = ", ".join(f"{figure_text(figures, 'µs')} at {where}" for where, figures in sorted(cold_starts.items()))
         lines.append(f"The model locks from reset in {spread} (model bench, N = 8 to 12).")
     return ["## Lock and relock", "", " ".join(lines)]
+
+
+def jitter_figures(text, where):
+    """Per-frequency jitter figures of one jitter bench log, and the frequency that it judged worse."""
+    figures = {name: value for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    names = ["worst_mhz"]
+    for mhz in JITTER_OUTPUTS_MHZ:
+        names += [f"band_{mhz}", f"icp_code_{mhz}", f"rms_{mhz}_ps"]
+        names += [f"{key}_{mhz}_ps" for key, _ in JITTER_SHARES]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"jitter log at {where} lacks {', '.join(missing)}")
+    try:
+        found = {name: float(figures[name]) for name in names}
+    except ValueError as problem:
+        raise DatasheetError(f"jitter log at {where}: {problem}") from None
+    if int(found["worst_mhz"]) not in JITTER_OUTPUTS_MHZ:
+        raise DatasheetError(f"jitter log at {where} names {figures['worst_mhz']} MHz as the worse output")
+    return found
+
+
+def jitter_by_output(run_dir, partial=False):
+    """Table of the jitter estimate at each output frequency and corner that the jitter bench ran."""
+    lines = ["## Jitter by output frequency", ""]
+    logs = sorted(Path(run_dir).glob("spec/jitter/*/command.log"))
+    if not logs:
+        if partial:
+            return lines + ["The jitter bench is not in this run."]
+        raise DatasheetError(f"no jitter bench log under {Path(run_dir) / 'spec' / 'jitter'}")
+    lines += ["The jitter bench estimates the integrated jitter from 10 kHz to 25 MHz at 400 MHz (N = 8) and 600 MHz "
+              "(N = 12), each on the band and pump code that the logic would choose, and the row takes the worse. "
+              "The figures are estimates from .noise and the ring's impulse sensitivity on the extracted ring, not "
+              "random jitter from a transient.", "",
+              "| Corner | Output | Band | Pump code | Total | " + " | ".join(title for _, title in JITTER_SHARES) + " |",
+              "|---|---|---|---|---|" + "---|" * len(JITTER_SHARES)]
+    for log in logs:
+        where = log.parent.name
+        found = jitter_figures(log.read_text(), where)
+        for mhz in JITTER_OUTPUTS_MHZ:
+            mark = " (worse)" if int(found["worst_mhz"]) == mhz else ""
+            shares = " | ".join(f"{found[f'{key}_{mhz}_ps']:.2f} ps" for key, _ in JITTER_SHARES)
+            lines.append(f"| {where} | {mhz} MHz{mark} | {int(found[f'band_{mhz}'])} | {int(found[f'icp_code_{mhz}'])} "
+                         f"| {found[f'rms_{mhz}_ps']:.2f} ps | {shares} |")
+    return lines
 
 
 def power(values):

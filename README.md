@@ -68,7 +68,7 @@ reach, the spur fault's ring runs included. The time-outs of range, model, loop 
 40, 50 and 30 minutes, about twice their longest wall time in this run or an earlier one, a phases sample has 18
 (the first slow samples waited up to 8.4 minutes for CPU slots), and the logic bench has 6.
 The flow rows are judged at the flow's own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
-typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source from its slow
+typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source at 400 MHz from its slow
 corner, doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png
 the ring's layout and doc/flow_layout.png the routed control logic (`make plots`).
 
@@ -258,8 +258,7 @@ measures at each corner (`+model_params=PATH`), and stops on a missing or garble
 | Lock window | UP sampled a window after each REF edge, DN the same after each FB edge | window |
 
 tests/cases/model_typical.params is the set that the model bench measured at the typical corner (its title line gives
-the command and commit), with the keys added since then measured by their own decks at typical. The logic bench uses
-it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_start.png).
+the command and commit). The logic bench uses it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_start.png).
 
 ## Benches
 
@@ -269,7 +268,7 @@ it, and `make plots` draws the model's cold start at N = 12 from it (doc/cold_st
 | model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, the PFD and pump's charge for short phase errors, lock window, preset levels and the release kick with PRESET falling on the edge where EN rises, the ring's current at two VREG levels, and the regulator and bandgap on that load from a discharged string through a step of eight codes and back, with 600 µs of creep), run four at a time once the band table has ended, then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us; bw_spread over N, table_smoothness_pct |
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run from the preset level, ten transistor cycles started in lock at the ring's own lock voltage with REF 2 ns early, and the model from its own lock with the same step | lock_us, power_mw, transistor_cycles, model_error_pct, model_preset_error_pct, preset_start_model_error_pct |
 | phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band for 600 MHz with short runs and measures four cycles at 100 steps a cycle at the VCTRL that the tuning slope predicts from the last of them; the same at 400 MHz, on a band and VCTRL predicted from the 600 MHz point where that prediction is clear. A measuring run more than 1.5% off its target is repeated at a corrected VCTRL, up to three measuring runs in all. The first band's runs start from an operating point solved without the ring's .ic. Later bands borrow the nearest band's start and solve their own only when it fails. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
-| jitter | At the slow corner: the regulator's VREG at every code, the band for 600 MHz, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop | rms_ps (an estimate) and each source's share |
+| jitter | At the slow corner: the regulator's VREG at every code, then for 600 MHz (N = 12) and 400 MHz (N = 8) side by side the band nearest the target at VDD/2, its tuning curve and the pump code that the logic would set, the impulse sensitivity from 24 charge kicks of 2 fC on N0 in one transient, `.noise` at 16 bias points of one cycle with the noise current into every phase node, the regulator's output noise, the pump and filter noise at VCTRL, and the divider and PFD edges, each shaped by this corner's loop at that N | rms_400_ps and rms_600_ps (estimates), each source's share at each frequency, and rms_ps, the worse of the two |
 | spur | At 600 MHz (N = 12) and 400 MHz (N = 8): the band and lock voltage from the phases bench's short runs, then one run of the regulator, extracted ring, buffers and phase loads with VCTRL stepped to 5/8 of VDD, 50 mV either side of the lock voltage and 3/8 of VDD, and a 50 mV step at the lock voltage. That run gives Kvco at the lock voltage, the gain count and so the pump code that the logic would set, and the ring's VCTRL capacitance. The PFD, pump and filter then run on transistors with REF and FB at 50 MHz from pulse sources through 200 Ω with 50 ps edges and the ring's VCTRL input as a capacitor of the measured value. FB's offset from REF is found by a secant on VCTRL's drift a cycle (at most six runs, to 1 µV a cycle), starting from the offset that nulled the drift at that corner and N. Three operating points of the pump alone, with VOUT held at the lock voltage, give its idle, UP and DN currents. When the idle current alone would drift VCTRL by over 100 µV a cycle, the search starts from the offset whose longer pulse cancels it instead, and the second offset follows from the pulse's current on 27.6 pF. Search runs last five cycles and read the drift from the fourth cycle on, where it has settled to 0.1 µV. When the start was moved by the idle current, the first two search runs are made at once, the second 9.5% of the move further on, and the search goes on from their secant. The run expected to end the search lasts seven cycles, whose last six give the ripple. The N = 12 and N = 8 chains run side by side, so a corner runs at most four ngspice processes | ref_spur_dbc, and per N the spur, Kvco, gain count, pump code, offset, residual drift and the ripple at 50 to 300 MHz |
 | lock_window | PFD, pump, filter and lock window with FB stepped late and early, each side bisected to 2.4 ps. No row judges it, so `signoff run` leaves it out, and you run it with `make block BENCH=lock_window` | window_late_ps, window_early_ps |
 | logic | The self-checking bench of pll_ctrl around the model on the committed typical parameters, 20 cases, and the reset test | failures, cases, unknown_outputs |
@@ -347,6 +346,9 @@ The jitter figures are estimates. ngspice has no periodic noise analysis and its
 so the bench combines the ring's impulse sensitivity with the device noise of `.noise` runs, assuming that every phase
 node has N0's sensitivity shifted by its own delay (kicks on N1 agreed within 0.7%), that the reference is clean, and
 that the pump's noise enters only during the PFD's reset pulse. The phase buffers' own edge noise is left out.
+The kick reading is sensitive to the transient's numerics: two runs of band 25 at 600 MHz whose held VREG differed by
+30 µV gave the ring's share as 3.20 and 3.02 ps, with the sensitivity's mean 0.6% and 8% from the steady-current
+check (slow corner, commits 8029f2b and 3563208).
 
 Each block also has its own testbenches, benches/BLOCK_*.sp, written while it was designed. They run through
 `signoff sim` on runs/long.toml, a configuration outside signoff/ that includes the locked corners. Run one at one
@@ -374,8 +376,9 @@ supply. IREF_PUMP sources 25 µA into the pump's reference diode, so Icp·R1 is 
 an rppd resistance, and VBG gives about 0.6 V and is left open. doc/runs/bandgap.md has the block's own figures and
 doc/runs/reference.md the regulator and pump before and after the connection.
 
-The bandgap's branches carry 6.25 µA, so its current is noisy, and a current-fed string turns that noise into tap
-noise at the string's full resistance. Six cap_cmim units on IREF with 16 kΩ in series filter it above 57 kHz. The
+A current-fed string turns the bandgap's current noise into tap noise at the string's full resistance, so the core
+runs at 25 µA a branch, each device drawn as four in parallel, and the string takes half a branch. Six cap_cmim
+units on IREF with 16 kΩ in series filter the string current above 57 kHz. The
 start from enable waits for the filter, and so does a band step, because the tap tree's charge at each step comes
 through the string from the filter's capacitors. The logic therefore waits 10 µs after enable and 8 µs after each
 band step (doc/failures/reference-string-noise.md, doc/failures/regulator-settle-string-filter.md).
@@ -385,7 +388,7 @@ tap tree's leakage into the string at 125 °C, while the extracted ring at typic
 VREG 0.61 to 1.05 V to hold its frequency. The bands from 400 to 600 MHz therefore drift +6.9 to -7.5% from -40 to
 125 °C at a fixed VCTRL (ring_tune at -40 and 125 °C, typical corner only), and no single PTAT term narrows that. The
 fine range tracks the drift without a recalibration (see Known limitations). The bandgap's string current rejects a
-supply change by only 18.9 to 22.5 dB at 1 MHz (doc/failures/bandgap-supply-rejection.md), which adds to the
+supply change by only 20.6 to 24.8 dB at 1 MHz (doc/failures/bandgap-supply-rejection.md), which adds to the
 regulator's pass-through in the supply step.
 
 At the slow corner the bandgap's operating point is fragile in decks that also start the ring from an .ic. The loop
@@ -395,16 +398,16 @@ ngspice's fallback start (doc/failures/phases-slow-sample-operating-point.md).
 
 | Figure | Worst | Where |
 |---|---|---|
-| VBG | 0.5990 to 0.6076 V | fast and slow-cold |
-| VBG span, -40 to 125 °C | 2.26 mV (22.9 ppm/K) | fast |
-| IREF_STRING, -40 to 125 °C | -167 to -203 ppm/K | fast and slow |
+| VBG | 0.5991 to 0.6076 V | fast and slow-cold |
+| VBG span, -40 to 125 °C | 2.97 mV (30.0 ppm/K) | fast |
+| IREF_STRING, -40 to 125 °C | -159 to -201 ppm/K | fast and slow |
 | VBG against supply, 1.14 to 1.26 V | -23.8 mV/V | fast |
-| VBG rejection at 0.1, 1 and 20 MHz | 29.4, 24.9, 31.7 dB | slow-cold, slow, fast |
-| Start-up to 1%, VDD ramped in 1 µs | 1.41 µs | slow |
-| Supply current | 70.2 µA (under 12 nA with EN low) | fast |
+| VBG rejection at 0.1, 1 and 20 MHz | 29.5, 27.9, 32.8 dB | slow-cold, slow-cold, fast |
+| Start-up to 1%, VDD ramped in 1 µs | 1.32 µs | slow |
+| Supply current | 153.4 µA (under 40 nA with EN low) | fast |
 
 The figures come from the schematic with `signoff sim runs/long.toml bandgap --corner X -j 1` at typical, slow and
-fast and with `--corner slow --at temp=-40` at the slow-cold crossing.
+fast and with `--corner slow --at temp=-40` at the slow-cold crossing, on commit b275c53 (doc/runs/bandgap.md).
 
 ## Known limitations
 
@@ -444,11 +447,13 @@ Only the typical process was run.
 Before the bandgap the same ramps moved the band by -23.2% and +28.0%, and VCTRL left the window at 61% and 45% of
 the ramp (doc/failures/supply-ramp-before-bandgap.md).
 
-The regulator gives most of the jitter estimate. With the string dividing VDD its output noise was 62.6 nV/√Hz at
-100 kHz at the slow corner and gave 7.98 ps of a 9.02 ps estimate. Fed from the bandgap through its filter, it gives
-280 nV/√Hz at 100 kHz on band 24, 11.31 ps of an 11.98 ps estimate (jitter bench of the CI run of commit c7b6662,
-extracted ring, doc/failures/reference-string-noise.md). The row is met, the 11 ps stretch row is not, and the
-regulator is over its 3 ps share.
+The regulator gives most of the jitter estimate, and 400 MHz is the worse end of the range. VREG's noise gives about
+the same phase noise in radians at both ends, and a radian is 1.5 times more time at 400 MHz. At the slow corner VREG
+carries 140 nV/√Hz at 100 kHz and 13.0 nV/√Hz at 1 MHz on band 17, which gives 9.30 ps of a 10.61 ps estimate at
+400 MHz, and 6.08 ps of 7.15 ps at 600 MHz on band 25 (`signoff sim signoff/pll.toml jitter --corner slow` on commit
+3563208, extracted ring, estimates). Most of it is the error amplifier's noise, which VREG carries doubled, and the
+bandgap's current noise on the string (doc/failures/jitter-400mhz-regulator-noise.md). The regulator is over its 3 ps
+share.
 
 The regulator passes most of a fast supply change to VREG. Its rejection from 0.1 to 20 MHz is 0.07 dB at its worst
 code at typical, against the plan's 24 dB, and three redesigns of its compensation and pass device reached at most
@@ -513,7 +518,7 @@ corners, one corner and one core at a time, and their results are kept in doc/ru
 | `make -j2 crossings` | Each block's shortest bench at the crossings of the specification's ranges, doc/runs/crossings.md |
 | `make block BENCH=name CORNER=slow` | One block bench at one corner (divider_need and divider_margin give the divider's speed against the ring, doc/runs/divider.md) |
 | `make gain-count` | The crossover spread over N for each placement of the gain count, from the model bench's parameter sets of the last `make signoff` (GAIN_PARAMS names others), doc/failures/gain-count-spread.md |
-| `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source from the slow corner's jitter run, the ring layout from build/layout/ring.gds, and the routed control logic from build/flow |
+| `make plots` | The tuning curves and lock transient from the typical corner of the last `make signoff`, the model's cold start at N = 12 from tests/cases/model_typical.params, the phase noise by source at the worse output frequency of the slow corner's jitter run, the ring layout from build/layout/ring.gds, and the routed control logic from build/flow |
 
 doc/runs/loop-whole.txt predates the preset start and the settled regulator of the loop bench, and was not run
 again.
