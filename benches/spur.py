@@ -87,6 +87,12 @@ PAIR = 2
 RING_KINDS = ("regulator", "ring", "buffer", "sg13g2_inv_1")
 
 
+# Print edge times to 12 digits. At 6 digits a searched FB offset of 24.996 ps printed as 25.000 ps, so FB's
+# breakpoints fell exactly 25 ps after REF's and ngspice stopped on a time step too small at fast.
+def edge_time(seconds):
+    return f"{seconds:.12g}"
+
+
 def cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
@@ -102,27 +108,19 @@ def tuning_levels(vdd, v_lock):
 def tuning_deck(bench, band, v_lock, target, data):
     levels = tuning_levels(bench.vdd, v_lock)
     cycle = 1 / target
-    points = [f"0 {levels[0]:.4f}"]
+    points = [(0, levels[0])]
     edge = FIRST_HOLD
     for previous, level in zip(levels, levels[1:]):
-        points += [f"{edge:.6g} {previous:.4f}", f"{edge + 50e-12:.6g} {level:.4f}"]
+        points += [(edge, previous), (edge + 50e-12, level)]
         edge += LEVEL_HOLD
     charge_edge = edge + CHARGE_CYCLES * cycle
-    points += [f"{edge:.6g} {levels[-1]:.4f}", f"{edge + 50e-12:.6g} {v_lock:.4f}",
-               f"{charge_edge:.6g} {v_lock:.4f}", f"{charge_edge + 50e-12:.6g} {v_lock + CHARGE_STEP:.4f}"]
+    points += [(edge, levels[-1]), (edge + 50e-12, v_lock), (charge_edge, v_lock),
+               (charge_edge + 50e-12, v_lock + CHARGE_STEP)]
+    force = "pwl(" + " ".join(f"{edge_time(time)} {level:.4f}" for time, level in points) + ")"
     stop = charge_edge + (CHARGE_CYCLES + 1) * cycle
     step = cycle / TUNING_STEPS
-    deck = "\n".join([
-        decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"pwl({' '.join(points)})"),
-        ".control",
-        "save v(PH0) i(Vforce)",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} v(PH0) i(Vforce)",
-        ".endc",
-        ".end",
-    ])
+    deck = decks.template("spur_tuning", circuit=decks.oscillator(bench.header, bench.cells, bench.vdd, band, force),
+                          step=f"{step:.4g}", stop=f"{stop:.6g}", data=data)
     windows = []
     start = 0.0
     for k in range(len(levels)):
@@ -165,95 +163,31 @@ def ring_gain(bench, band, v_lock, target, n, tag):
 
 # PFD, pump and filter held in lock
 
-def ring_load(bench, band):
-    """The running ring on VCTRL as the tuning run has it: regulator at the band, buffers, phase loads."""
-    return [
-        f".param vclamp={decks.expected_vreg(band):.4f}",
-
-        # The divider's clock input is a kit inv_1, so one stands in for the divider held in reset.
-        "xdummy0 dummy0 PH0 VDD VSS sg13g2_inv_1",
-        decks.phase_loads(bench.vdd),
-        decks.RING_KICK.format(p=""),
-    ]
-
-
 def held_deck(bench, code, v_lock, c_ring, offset, cycles, data, band=None):
     """The held loop with the ring's VCTRL input as a capacitor, or as the running ring when a band is given."""
     vdd = bench.vdd
-    width = PERIOD / 2 - 50e-12
     levels = dict(decks.code_levels(0 if band is None else band, 0, code), EN_CP=1, EN_REG=1)
-    node = characterise.charge_node(bench.netlist)
-    stop = REF_START + cycles * PERIOD
+    kinds = ("pfd", "charge_pump", "loop_filter")
+    slots = dict(includes=decks.includes(bench.header, bench.cells, with_top=False), vdd=vdd,
+                 ref_delay=edge_time(REF_START), fb_delay=edge_time(REF_START + offset), edge=decks.EDGE,
+                 width=edge_time(PERIOD / 2 - 50e-12), period=edge_time(PERIOD), ref_ohms=decks.REF_SOURCE_OHMS,
+                 sources=decks.logic_sources(levels, vdd), vlock=f"{v_lock:.5f}",
+                 node=characterise.charge_node(bench.netlist), step=f"{RUN_STEP:.4g}",
+                 stop=f"{REF_START + cycles * PERIOD:.6g}", data=data)
     if band is None:
-        kinds, saved = ("pfd", "charge_pump", "loop_filter"), "v(VCTRL)"
-        load = ["* The ring's VCTRL input, measured on the running ring at this band",
-                f"Cring VCTRL VSS {c_ring:.4g}"]
-    else:
-        kinds, saved = ("pfd", "charge_pump", "loop_filter") + RING_KINDS, "v(VCTRL) v(PH0)"
-        load = ring_load(bench, band)
-    return "\n".join([
-        "* PFD, pump and filter held in lock",
-        decks.includes(bench.header, bench.cells, with_top=False),
-        "Vss VSS 0 dc 0",
-        f"Vdd VDD 0 dc {vdd}",
-        f"Vref ref_drive 0 pulse(0 {vdd} {REF_START:.6g} {decks.EDGE} {decks.EDGE} {width:.6g} {PERIOD:.6g})",
-        f"Rref ref_drive REF {decks.REF_SOURCE_OHMS}",
-        f"Vfb fb_drive 0 pulse(0 {vdd} {REF_START + offset:.6g} {decks.EDGE} {decks.EDGE} {width:.6g} {PERIOD:.6g})",
-        f"Rfb fb_drive FB {decks.REF_SOURCE_OHMS}",
-        decks.logic_sources(levels, vdd),
-        decks.top_instances(kinds),
-        *load,
-        f".ic v(VCTRL)={v_lock:.5f} v(PUMP)={v_lock:.5f} v({node})={v_lock:.5f}",
-        ".options method=trap klu",
-        ".control",
-        f"save {saved}",
-        f"tran {RUN_STEP:.4g} {stop:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} {saved}",
-        ".endc",
-        ".end",
-    ])
+        return decks.template("spur_held", instances=decks.top_instances(kinds), c_ring=f"{c_ring:.4g}", **slots)
+    return decks.template("spur_held_ring", instances=decks.top_instances(kinds + RING_KINDS),
+                          vclamp=f"{decks.expected_vreg(band):.4f}", phase_loads=decks.phase_loads(vdd),
+                          ring_kick=decks.RING_KICK.format(p=""), **slots)
 
 
 def pump_deck(bench, code, v_lock):
     """The pump alone with VOUT held at the lock voltage, idle, then UP on, then DN on."""
-    vdd = bench.vdd
     levels = dict(decks.code_levels(0, 0, code), EN_CP=1, EN_REG=1)
-    return "\n".join([
-        "* Pump currents at the lock voltage",
-        decks.includes(bench.header, bench.cells, with_top=False),
-        "Vss VSS 0 dc 0",
-        f"Vdd VDD 0 dc {vdd}",
-        f"Vhold PUMP 0 dc {v_lock:.5f}",
-        "Vup UP 0 dc 0",
-        f"Vupb UPB 0 dc {vdd}",
-        "Vdn DN 0 dc 0",
-        f"Vdnb DNB 0 dc {vdd}",
-        decks.logic_sources(levels, vdd),
-        decks.top_instances(("charge_pump",)),
-        ".options klu",
-        ".control",
-        "setplot const",
-        "let idle_current = 0",
-        "let sinking_current = 0",
-        "let sourcing_current = 0",
-        "op",
-        "let idle_current = i(Vhold)",
-        f"alter vup dc = {vdd}",
-        "alter vupb dc = 0",
-        "op",
-        "let sinking_current = i(Vhold)",
-        "alter vup dc = 0",
-        f"alter vupb dc = {vdd}",
-        f"alter vdn dc = {vdd}",
-        "alter vdnb dc = 0",
-        "op",
-        "let sourcing_current = i(Vhold)",
-        "print idle_current sinking_current sourcing_current",
-        ".endc",
-        ".end",
-    ])
+    return decks.template(
+        "spur_pump", includes=decks.includes(bench.header, bench.cells, with_top=False), vdd=bench.vdd,
+        vlock=f"{v_lock:.5f}", sources=decks.logic_sources(levels, bench.vdd),
+        instances=decks.top_instances(("charge_pump",)))
 
 
 def search_start(bench, code, v_lock, n, tag):

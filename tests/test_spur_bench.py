@@ -1,4 +1,4 @@
-"""Spur bench search start tests"""
+"""Spur bench search and deck tests"""
 
 import sys
 import threading
@@ -255,3 +255,68 @@ def test_nan_drift_in_the_pair_fails_the_chain(tmp_path, held_runs):
     loop = spur_bench.HeldLoop(bench, 5, 0.58, 113.9e-15, "_n12")
     with pytest.raises(spice.SimulationError, match="held loop at N = 12: .*not a number"):
         spur_bench.held_ripple(bench, loop, -240e6, -3335e-12, -1.37e-6 / 1e-12, False, 12, "", -3655e-12)
+
+
+# Decks and their edge times
+
+def deck_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "standard_cells", lambda: "stdcells.spice")
+    bench = fake_bench(tmp_path, "fast")
+    bench.vdd = 1.26
+    bench.netlist = (ROOT / "circuits" / "loop_filter.sp").read_text()
+    return bench
+
+
+def source_line(deck, name):
+    return next(line for line in deck.splitlines() if line.startswith(f"{name} "))
+
+
+@pytest.mark.parametrize("band", [None, 20])
+@pytest.mark.parametrize("offset, delay", [(24.996e-12, "5.024996e-09"), (-24.996e-12, "4.975004e-09")])
+def test_fb_edge_keeps_the_searched_offset(tmp_path, monkeypatch, offset, delay, band):
+    print(f"held deck, band {band}: FB {offset * 1e12:+.3f} ps after REF reaches the deck as {delay}, not 25 ps off")
+    deck = spur_bench.held_deck(deck_bench(tmp_path, monkeypatch), 5, 0.5843, 113.9e-15, offset, 5, "held.txt", band)
+    ref, fb = source_line(deck, "Vref").split(), source_line(deck, "Vfb").split()
+    assert fb[5] == delay
+    assert float(fb[5]) - float(ref[5]) == pytest.approx(offset, abs=1e-18)
+    assert abs(abs(float(fb[5]) - float(ref[5])) - 25e-12) > 3e-15
+    assert fb[6:] == ref[6:] == ["50p", "50p", "9.95e-09", "2e-08)"]
+
+
+def test_tuning_steps_land_where_the_bench_measures_them(tmp_path, monkeypatch):
+    print("tuning deck at 600 MHz: the VCTRL charge step at 65.333 ns is printed to the femtosecond and beyond")
+    bench = deck_bench(tmp_path, monkeypatch)
+    deck, _, _, settle_from, charge_edge, _ = spur_bench.tuning_deck(bench, 20, 0.5843, 600e6, "tuning_n12.txt")
+    points = source_line(deck, "Vforce").split("pwl(")[1].rstrip(")").split()
+    times = [float(time) for time in points[0::2]]
+    assert times[-2] == pytest.approx(charge_edge, abs=1e-18)
+    assert times[-1] == pytest.approx(charge_edge + 50e-12, abs=1e-18)
+    assert times[-4] == settle_from == pytest.approx(52e-9)
+
+
+def test_every_spur_deck_fills_without_a_slot_left(tmp_path, monkeypatch):
+    print("decks: each spur deck under benches/decks fills from its builder, every slot used and none left")
+    bench = deck_bench(tmp_path, monkeypatch)
+    filled = {}
+    template = decks.template
+
+    def recording(name, **values):
+        filled[name] = template(name, **values)
+        return filled[name]
+
+    monkeypatch.setattr(decks, "template", recording)
+    spur_bench.tuning_deck(bench, 20, 0.5843, 600e6, "tuning_n12.txt")
+    spur_bench.held_deck(bench, 5, 0.5843, 113.9e-15, 25.76e-12, 5, "held_n12_1.txt")
+    spur_bench.held_deck(bench, 5, 0.5843, 113.9e-15, 25.76e-12, 8, "held_n12_ring_1.txt", band=20)
+    spur_bench.pump_deck(bench, 5, 0.5843)
+    committed = {path.stem for path in decks.DECKS.glob("spur_*.sp")}
+    assert set(filled) == committed and len(committed) == 4
+    for name, text in filled.items():
+        assert "{{" not in text, name
+        assert text.startswith("* "), name
+    assert "Cring VCTRL VSS 1.139e-13" in filled["spur_held"]
+    assert "xring " not in filled["spur_held"]
+    assert "xring VREG VSS VCTRL" in filled["spur_held_ring"] and ".param vclamp=0.7820" in filled["spur_held_ring"]
+    assert "wrdata held_n12_ring_1.txt v(VCTRL) v(PH0)" in filled["spur_held_ring"]
+    assert "tran 1e-11 1.65e-07" in filled["spur_held_ring"]
+    assert "wrdata tuning_n12.txt v(PH0) i(Vforce)" in filled["spur_tuning"]
