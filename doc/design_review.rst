@@ -356,7 +356,7 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
      - The jitter row was judged at 600 MHz alone. At 400 MHz VREG's noise gives 1.5 times the time jitter, 14.95 ps
        at the slow corner against 14 ps.
      - Serious
-     - Error amplifier and bandgap core at four times their current, feedback divider at 250 kΩ a half
+     - Error amplifier at four times its current, feedback divider at 250 kΩ a half
        (``doc/failures/jitter-400mhz-regulator-noise.md``).
      - Now: ``rms_400_ps`` and ``rms_600_ps`` of the jitter bench, ``rms_ps`` the worse.
    * - X-1

@@ -1,6 +1,8 @@
 """Block measurements for the model"""
 
+import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -385,10 +387,73 @@ def nearest_code(frequencies, target):
     return distances.index(min(distances))
 
 
+FALLBACK_LINE = re.compile(r"source stepping failed", re.IGNORECASE)
+CODE_FIGURE_LINE = re.compile(r"^f(\d+)_\d+\s*=")
+MISSED_LINE = re.compile(r"^code (\d+) level \d+: no frequency")
+
+
+def fallback_code(log_text, first, stop):
+    """The code of a band run whose operating point fell to ngspice's transient start, or None.
+
+    It is the first code that prints its readings after the first failed source stepping. Readings that a code
+    below it missed make it None too, because the fallback does not explain them.
+    """
+    fallback = None
+    missed = set()
+    for line in log_text.splitlines():
+        if fallback is None and FALLBACK_LINE.search(line):
+            fallback = -1
+            continue
+        match = MISSED_LINE.match(line)
+        if match:
+            missed.add(int(match.group(1)))
+        match = CODE_FIGURE_LINE.match(line)
+        if match and fallback == -1 and first <= int(match.group(1)) < stop:
+            fallback = int(match.group(1))
+    if fallback is None or fallback < 0 or any(code < fallback for code in missed):
+        return None
+    return fallback
+
+
+def band_readings(header, cells, vdd, run_dir, levels, first, stop, name):
+    """Printed figures of one band run, taken again from the failing code where an operating point fell through.
+
+    ngspice's operating point after a reset depends on the codes run before it in the same session. At the fast
+    corner one code's operating point fell through gmin and source stepping to the transient start, and the codes
+    after it then started without the ring's .ic. Such a run is made again from that code in a session of its own,
+    without a warm-up code, and the codes below it keep their readings. Any other failure, or a second one, fails.
+    """
+    try:
+        found, _ = spice.run(band_run_deck(header, cells, vdd, levels, first, stop), run_dir, name)
+        if not spice.need(found, "failures")[0]:
+            return found
+        problem = CharacterisationError(f"{int(spice.need(found, 'failures')[0])} frequencies of {name} were not "
+                                        "measured")
+    except spice.SimulationError as error:
+        problem = error
+    log = Path(run_dir) / f"{name}.log"
+    code = fallback_code(log.read_text(errors="replace"), first, stop) if log.is_file() else None
+    if code is None:
+        raise problem
+    print(f"{name}: the operating point of code {code} fell to the transient start, so codes {code} to {stop - 1} "
+          "run again in a session of their own", flush=True)
+    again, _ = spice.run(band_run_deck(header, cells, vdd, levels, code, stop, warm_up=0), run_dir,
+                         f"{name}_from{code}")
+    kept = {key: value for key, value in spice.figures(log.read_text(errors="replace")).items()
+            if not _code_figure(key, code, stop)}
+    kept.update(again)
+    return kept
+
+
+def _code_figure(name, first, stop):
+    match = re.match(r"^(?:[a-z]+?)(\d+)(?:_\d+)?$", name)
+    return bool(match) and first <= int(match.group(1)) < stop and not name.startswith(("transient", "failures"))
+
+
 def table_run(header, cells, vdd, run_dir, levels, span, index):
     """One band table run, then the regulator alone at each of its codes, loaded as the run read it."""
     first, stop = span
-    found, _ = spice.run(band_run_deck(header, cells, vdd, levels, first, stop), run_dir, f"band_table_{index}")
+    found = band_readings(header, cells, vdd, run_dir, levels, first, stop, f"band_table_{index}")
     middle = len(levels) // 2
     reading = {}
     for code in range(first, stop):

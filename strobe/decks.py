@@ -217,7 +217,12 @@ def oscillator(header, cells, vdd, band, force):
         "xdummy0 dummy0 PH0 VDD VSS sg13g2_inv_1",
         phase_loads(vdd),
         RING_KICK.format(p=""),
-        ".options method=trap klu",
+
+        # Shunt every node by 1 TOhm and allow more Newton iterations. The extracted ring holds nets that only
+        # capacitors touch, which leave the operating point's matrix singular, and at the fast corner the band run's
+        # operating point at codes 6 and 14 then fell through gmin and source stepping to ngspice's transient start,
+        # after which the next codes started without the ring's .ic. The shunt draws 1 pA a volt.
+        ".options method=trap klu itl1=500 itl6=200 rshunt=1e12",
     ])
 
 

@@ -1057,3 +1057,93 @@ def test_charge_needs_every_printed_charge(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: ({"charge0": 1e-15}, ""))
     with pytest.raises(spice.SimulationError, match="charge1"):
         characterise.pump_charge("header.spice", "cells.spice", 1.2, tmp_path, [SINK] * 16, [SOURCE] * 16)
+
+
+# Band runs whose operating point fell to ngspice's transient start
+
+def band_log(found, fallback_before=None, missed=()):
+    """A band run's log: each code's figures in order, a failed source stepping ahead of one code."""
+    lines = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+    codes = sorted({int(name[1:].split("_")[0]) for name in found if re.match(r"^f\d+_\d+$", name)})
+    for code in codes:
+        if code == fallback_before:
+            lines += ["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed",
+                      "Note: Transient op started", "Note: Transient op finished successfully"]
+        lines += [f"code {code} level 0: no frequency" for missed_code in missed if missed_code == code]
+        lines += [f"{name} = {value:.6e}" for name, value in found.items()
+                  if re.match(rf"^[a-z]+{code}(_\d+)?$", name)]
+    lines.append(f"failures = {found['failures']:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("first, stop, fallback, expected", [(6, 13, 6, 6), (6, 13, 9, 9), (13, 21, 14, 14)])
+def test_fallback_code_is_the_code_after_the_failed_stepping(first, stop, fallback, expected):
+    print(f"codes {first} to {stop - 1}, source stepping failed ahead of code {fallback}")
+    text = band_log(run_figures(first - 1, stop, failures=3), fallback_before=fallback)
+    assert characterise.fallback_code(text, first, stop) == expected
+
+
+def test_fallback_code_is_none_without_a_fallback_or_with_an_earlier_miss():
+    print("a run with no failed stepping, and one whose miss lies below the fallback")
+    found = run_figures(5, 13, failures=2)
+    assert characterise.fallback_code(band_log(found), 6, 13) is None
+    assert characterise.fallback_code(band_log(found, fallback_before=9, missed=(7,)), 6, 13) is None
+    assert characterise.fallback_code(band_log(found, fallback_before=9, missed=(10,)), 6, 13) == 9
+    assert characterise.fallback_code("", 6, 13) is None
+
+
+def fallback_runs(decks, run_dir, fallback, again_fails=False):
+    """A band run that falls through at one code and reads garbage from there, and its second session."""
+    def run(deck_text, folder, name):
+        decks[name] = deck_text
+        print(f"fake ngspice {name}")
+        if name.startswith("band_regulator"):
+            first, stop = characterise.table_runs()[int(name.rsplit("_", 1)[1])]
+            return regulator_figures(first, stop), ""
+        if "_from" in name:
+            first = int(name.rsplit("_from", 1)[1])
+            stop = next(stop for start, stop in characterise.table_runs() if start <= first < stop)
+            if again_fails:
+                raise spice.SimulationError(f"ngspice {name} failed (exit 1)")
+            return run_figures(first, stop), ""
+        first, stop = characterise.table_runs()[int(name.rsplit("_", 1)[1])]
+        found = run_figures(max(0, first - characterise.WARM_UP_CODES), stop)
+        if first <= fallback < stop:
+            for key in list(found):
+                match = re.match(r"^f(\d+)_(\d+)$", key)
+                if match and int(match.group(1)) > fallback:
+                    found[key] = 1.0
+            found["failures"] = 5.0
+            (Path(folder) / f"{name}.log").write_text(band_log(found, fallback_before=fallback))
+            raise spice.SimulationError(f"ngspice {name} failed (exit 0)")
+        return found, ""
+    return run
+
+
+def test_band_table_runs_again_from_the_code_that_fell_through(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(spice, "run", fallback_runs(decks, tmp_path, fallback=6))
+    table = characterise.band_table("header.spice", "cells.spice", VDD, tmp_path)
+    index = next(k for k, (start, stop) in enumerate(characterise.table_runs()) if start <= 6 < stop)
+    again = decks[f"band_table_{index}_from6"]
+    assert "* band code 5" not in again and "* band code 6" in again and "* band code 4" not in again
+    for code in (5, 6, 7):
+        print(f"code {code}: {table['raw'][code][3][1] / 1e6:.2f} MHz")
+        assert table["raw"][code][3][1] == pytest.approx(power_frequency(code, 3, read_vreg(code, 3)))
+
+
+def test_band_table_fails_when_the_second_session_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fallback_runs({}, tmp_path, fallback=6, again_fails=True))
+    with pytest.raises(spice.SimulationError, match=r"band_table_\d_from6 failed"):
+        characterise.band_table("header.spice", "cells.spice", VDD, tmp_path)
+
+
+def test_band_table_fails_on_a_failure_without_a_fallback(tmp_path, monkeypatch):
+    def run(deck_text, folder, name):
+        if name == "band_table_1":
+            (Path(folder) / f"{name}.log").write_text("failures = 2\n")
+            raise spice.SimulationError(f"ngspice {name} failed (exit 0)")
+        return fake_table_runs({})(deck_text, folder, name)
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="band_table_1 failed"):
+        characterise.band_table("header.spice", "cells.spice", VDD, tmp_path)

@@ -264,7 +264,7 @@ the command and commit). The logic bench uses it, and `make plots` draws the mod
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL stepped across seven levels (VDD - 0.3 V, 5/8, 9/16, 1/2, 7/16 and 3/8 of VDD, 0.3 V) in four runs side by side (codes 0 to 5, 6 to 12, 13 to 20 and 21 to 31, shared out by their expected CPU, because the low codes and each run's first code take the most time steps), each level read over whole periods of the ring's N0 - N4 crossing (two periods from 5/8 to 3/8 of VDD, one at the window's ends). The regulator alone is then solved at each code with the ring's running current as its load, and every reading is moved to that settled VREG along the ring's own VREG sensitivity. Last comes the VCTRL charge step on the code nearest 600 MHz, started on its settled regulator | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
+| range | Regulator, ring, buffers and phase loads at every band code, each code from its own operating point, VCTRL stepped across seven levels (VDD - 0.3 V, 5/8, 9/16, 1/2, 7/16 and 3/8 of VDD, 0.3 V) in four runs side by side (codes 0 to 5, 6 to 12, 13 to 20 and 21 to 31, shared out by their expected CPU, because the low codes and each run's first code take the most time steps), each level read over whole periods of the ring's N0 - N4 crossing (two periods from 5/8 to 3/8 of VDD, one at the window's ends). The regulator alone is then solved at each code with the ring's running current as its load, and every reading is moved to that settled VREG along the ring's own VREG sensitivity. A run whose operating point falls through to ngspice's transient start at one code is made again from that code in an ngspice session of its own (doc/failures/band-run-fast-operating-point.md). Last comes the VCTRL charge step on the code nearest 600 MHz, started on its settled regulator | low_mhz, high_mhz, overlap_pct, edges, Kvco and VREG error of every band |
 | model | The model's parameter set measured at this corner (band table, pump current of every code, filter fitted to an AC run with the pump and the ring's VCTRL input, pump leakage, PFD reset pulse, the PFD and pump's charge for short phase errors, lock window, preset levels and the release kick with PRESET falling on the edge where EN rises, the ring's current at two VREG levels, and the regulator and bandgap on that load from a discharged string through a step of eight codes and back, with 600 µs of creep), run four at a time once the band table has ended, then pll_ctrl with the model in Icarus from reset for N = 8 to 12, each followed by 100 µs of standby | per N: band, pump code, bw_mhz, bw_3db_mhz, pm_deg, relock_us; bw_spread over N, table_smoothness_pct |
 | loop | The model bench, then N = 12's band and pump code as the logic chose them, the settled tuning curve of that band, the settling run from the preset level, ten transistor cycles started in lock at the ring's own lock voltage with REF 2 ns early, and the model from its own lock with the same step | lock_us, power_mw, transistor_cycles, model_error_pct, model_preset_error_pct, preset_start_model_error_pct |
 | phases | Regulator, extracted ring, eight schematic buffers and their phase loads. Each mismatch sample finds its own band for 600 MHz with short runs and measures four cycles at 100 steps a cycle at the VCTRL that the tuning slope predicts from the last of them; the same at 400 MHz, on a band and VCTRL predicted from the 600 MHz point where that prediction is clear. A measuring run more than 1.5% off its target is repeated at a corrected VCTRL, up to three measuring runs in all. The first band's runs start from an operating point solved without the ring's .ic. Later bands borrow the nearest band's start and solve their own only when it fails. The bench fails if core B is more than 5° from 45° after core A | spacing_error_ps, duty_pct of every phase, spacing_error_400_ps, duty_400_pct |
@@ -376,9 +376,8 @@ supply. IREF_PUMP sources 25 µA into the pump's reference diode, so Icp·R1 is 
 an rppd resistance, and VBG gives about 0.6 V and is left open. doc/runs/bandgap.md has the block's own figures and
 doc/runs/reference.md the regulator and pump before and after the connection.
 
-A current-fed string turns the bandgap's current noise into tap noise at the string's full resistance, so the core
-runs at 25 µA a branch, each device drawn as four in parallel, and the string takes half a branch. Six cap_cmim
-units on IREF with 16 kΩ in series filter the string current above 57 kHz. The
+The bandgap's branches carry 6.25 µA, so its current is noisy, and a current-fed string turns that noise into tap
+noise at the string's full resistance. Six cap_cmim units on IREF with 16 kΩ in series filter it above 57 kHz. The
 start from enable waits for the filter, and so does a band step, because the tap tree's charge at each step comes
 through the string from the filter's capacitors. The logic therefore waits 10 µs after enable and 8 µs after each
 band step (doc/failures/reference-string-noise.md, doc/failures/regulator-settle-string-filter.md).
@@ -388,7 +387,7 @@ tap tree's leakage into the string at 125 °C, while the extracted ring at typic
 VREG 0.61 to 1.05 V to hold its frequency. The bands from 400 to 600 MHz therefore drift +6.9 to -7.5% from -40 to
 125 °C at a fixed VCTRL (ring_tune at -40 and 125 °C, typical corner only), and no single PTAT term narrows that. The
 fine range tracks the drift without a recalibration (see Known limitations). The bandgap's string current rejects a
-supply change by only 20.6 to 24.8 dB at 1 MHz (doc/failures/bandgap-supply-rejection.md), which adds to the
+supply change by only 18.9 to 22.5 dB at 1 MHz (doc/failures/bandgap-supply-rejection.md), which adds to the
 regulator's pass-through in the supply step.
 
 At the slow corner the bandgap's operating point is fragile in decks that also start the ring from an .ic. The loop
@@ -398,16 +397,16 @@ ngspice's fallback start (doc/failures/phases-slow-sample-operating-point.md).
 
 | Figure | Worst | Where |
 |---|---|---|
-| VBG | 0.5991 to 0.6076 V | fast and slow-cold |
-| VBG span, -40 to 125 °C | 2.97 mV (30.0 ppm/K) | fast |
-| IREF_STRING, -40 to 125 °C | -159 to -201 ppm/K | fast and slow |
+| VBG | 0.5990 to 0.6076 V | fast and slow-cold |
+| VBG span, -40 to 125 °C | 2.26 mV (22.9 ppm/K) | fast |
+| IREF_STRING, -40 to 125 °C | -167 to -203 ppm/K | fast and slow |
 | VBG against supply, 1.14 to 1.26 V | -23.8 mV/V | fast |
-| VBG rejection at 0.1, 1 and 20 MHz | 29.5, 27.9, 32.8 dB | slow-cold, slow-cold, fast |
-| Start-up to 1%, VDD ramped in 1 µs | 1.32 µs | slow |
-| Supply current | 153.4 µA (under 40 nA with EN low) | fast |
+| VBG rejection at 0.1, 1 and 20 MHz | 29.4, 24.9, 31.7 dB | slow-cold, slow, fast |
+| Start-up to 1%, VDD ramped in 1 µs | 1.41 µs | slow |
+| Supply current | 70.2 µA (under 12 nA with EN low) | fast |
 
 The figures come from the schematic with `signoff sim runs/long.toml bandgap --corner X -j 1` at typical, slow and
-fast and with `--corner slow --at temp=-40` at the slow-cold crossing, on commit b275c53 (doc/runs/bandgap.md).
+fast and with `--corner slow --at temp=-40` at the slow-cold crossing.
 
 ## Known limitations
 

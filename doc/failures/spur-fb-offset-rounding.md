@@ -1,7 +1,7 @@
 # Spur bench FB offset rounded onto REF's breakpoints
 
 The spur bench holds the PFD, pump and filter in lock and searches the offset of FB from REF at which VCTRL stops
-drifting. At the fast corner (schematic) the secant step gave an offset of 24.996 ps. The held deck printed FB's delay
+drifting. At the fast corner on the regulator of commit b275c53 the secant step gave an offset of 24.996 ps. The held deck printed FB's delay
 to six digits, so it reached ngspice as 5.025e-09 with REF at 5e-09, and FB's breakpoints fell exactly 25 ps after
 REF's with 50 ps edges. ngspice stopped with "Timestep too small; time = 4.5e-08, timestep = 1.25e-23: trouble with
 node vdd#branch" and the bench gave no figure. The same deck with a delay of 5.024996e-09 ran to its end.
@@ -15,7 +15,8 @@ If you add a source to a spur deck, print its edge times with `edge_time` as wel
 
 ## Run at fast after the fix
 
-`signoff sim signoff/pll.toml spur --corner fast -j 1 --out build/spur-fast` (schematic blocks) ended both searches
+`signoff sim signoff/pll.toml spur --corner fast -j 1 --out build/spur-fast` on the tree of commit 327aa60 (extracted ring in the
+tuning runs, the other blocks on their schematics) ended both searches
 without a stop, in 6.1 CPU minutes. The N = 12 search ended at 24.996 ps (5.02499573921e-09 in the deck).
 
 | N | band | Kvco (MHz/V) | ICP code | FB after REF (ps) | residual drift (µV a cycle) | spur (dBc) |
