@@ -179,7 +179,7 @@ because the ring does not start from rest at low VREG. It then runs the divider 
 | Step | Duration | What happens |
 |---|---|---|
 | Start | 500 cycles (10 µs) | Band 31, divider off. The ring starts, and the string's noise filter (2.8 µs) settles to a quarter of a code step before the first count |
-| Band search | six trials of 400 + 128 cycles | Successive approximation from code 16, then the nearer of the code and the next to a count of 128. A trial waits 8 µs for VREG, over the 6.47 µs slowest step of the search that regulator_settle gives at the slow corner (doc/failures/regulator-settle-string-filter.md) |
+| Band search | six trials of 400 + 128 cycles | Successive approximation from code 16, then the nearer of the code and the next to a count of 128. A trial waits 8 µs for VREG, over the 6.46 µs slowest step of the search that regulator_settle gives at the slow corner, and 7.9 µs to 1 mV with the code held longer (doc/failures/regulator-settle-string-filter.md, doc/runs/regulator.md) |
 | Gain measurement | 400 + 1024, then 100 + 1024 cycles | Counts at VCTRL preset to 3/8 and 5/8 of VDD. The difference D sets the pump code to round(833 / D) - 1, clamped to 3..15 |
 | Centre | 100 cycles (2 µs) | VCTRL preset to VDD/2 |
 | Track | up to 500 cycles (10 µs) | Preset released, divider and pump enabled on one REF edge. Lock after 96 cycles with the count difference within one and PHASE_OK high |
@@ -448,11 +448,11 @@ the ramp (doc/failures/supply-ramp-before-bandgap.md).
 
 The regulator gives most of the jitter estimate, and 400 MHz is the worse end of the range. VREG's noise gives about
 the same phase noise in radians at both ends, and a radian is 1.5 times more time at 400 MHz. At the slow corner VREG
-carries 140 nV/√Hz at 100 kHz and 13.0 nV/√Hz at 1 MHz on band 17, which gives 9.30 ps of a 10.61 ps estimate at
-400 MHz, and 6.08 ps of 7.15 ps at 600 MHz on band 25 (`signoff sim signoff/pll.toml jitter --corner slow` on commit
-3563208, extracted ring, estimates). Most of it is the error amplifier's noise, which VREG carries doubled, and the
-bandgap's current noise on the string (doc/failures/jitter-400mhz-regulator-noise.md). The regulator is over its 3 ps
-share.
+carries 235 nV/√Hz at 100 kHz and 13.2 nV/√Hz at 1 MHz on band 17, which gives 12.12 ps of a 13.06 ps estimate at
+400 MHz, and 8.33 ps of 9.21 ps at 600 MHz on band 25 (`signoff sim signoff/pll.toml jitter --corner slow` on commit
+5739a60, extracted ring, estimates). The row is met with 0.94 ps to spare and the 11 ps stretch row is missed. Most of
+the regulator's share is the bandgap's current noise on the string, and the rest the error amplifier's noise, which
+VREG carries doubled (doc/failures/jitter-400mhz-regulator-noise.md). The regulator is over its 3 ps share.
 
 The regulator passes most of a fast supply change to VREG. Its rejection from 0.1 to 20 MHz is 0.07 dB at its worst
 code at typical, against the plan's 24 dB, and three redesigns of its compensation and pass device reached at most

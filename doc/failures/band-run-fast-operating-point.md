@@ -31,3 +31,8 @@ Each change only moved the failure, because it changes the history that the next
 code that followed it, in a session of its own without a warm-up code, and the codes below it keep their readings
 (`band_readings` in strobe/characterise.py). A run that fails in any other way, or fails again, still fails the band
 table.
+
+Later runs at typical named the bandgap's four parallel bipolar transistors of b275c53 in their failures, and commit
+5739a60 returns the bandgap to one core branch (doc/failures/jitter-400mhz-regulator-noise.md). On that tree the range
+bench passed at typical, slow and fast and at typical and fast at 125 °C, with no failed source stepping in any band
+run (`signoff sim signoff/pll.toml range --corner C -j 1`).

@@ -41,6 +41,7 @@ at 400 MHz.
 | Both, with the amplifier's Miller capacitance left at three units | 20.3 ps |
 | Both, with a second tap filter capacitor | 9.4 ps |
 | Both, with the input pair kept at 128u | 9.6 ps |
+| Amplifier alone, input pair at 128u, divider at 250 kΩ a half | 12.55 ps |
 
 1. Commit 8029f2b took both, with the input pair at 512u. The jitter bench gave 7.97 ps at 600 MHz (regulator 6.95
    ps), but the model bench at typical failed. The pair's gate capacitance put charge on feedback_half at enable that
@@ -50,17 +51,25 @@ at 400 MHz.
 2. A second tap filter capacitor took the regulator's share down by another 1.5 ps, but regulator_settle at the slow
    corner gave 7.8 µs for the step from code 16 to 24, against 6.4 µs without it and the logic's 8 µs band wait. The
    filter draws its charge through the string from the 50 pF on IREF. It was not kept.
-3. Commit b275c53 keeps the input pair at 128u in moderate inversion, takes the feedback divider down to 250 kΩ a
-   half, so that it settles in about 6 µs, and shortens XRBOT by 0.2% to centre VREG again. The model bench at
-   typical measures no creep (vreg_creep_pct 0), every code of regulator_static lies within 0.42 of a code step at
-   the four corners, and regulator_settle is unchanged (doc/runs/regulator.md).
+3. Commit b275c53 kept the input pair at 128u in moderate inversion, took the feedback divider down to 250 kΩ a half,
+   so that it settles in about 6 µs, and shortened XRBOT by 0.2% to centre VREG again. The model bench at typical
+   measured no creep, and the jitter bench gave 10.61 ps at 400 MHz (regulator 9.30 ps) and 7.15 ps at 600 MHz
+   (commit 3563208). In the sign-off run of commit 3fc2911, though, the band runs' operating points failed at the fast
+   corner, and later runs failed at typical with ngspice naming the bandgap's parallel bipolar transistors
+   (doc/failures/band-run-fast-operating-point.md). Commit 5739a60 therefore keeps the regulator of b275c53 and the
+   bandgap at one core branch of 6.25 µA, after which the range bench passes at every corner with no fallen
+   operating point.
 
 ## Fix
 
-The jitter bench now estimates N = 8 and N = 12 and judges the worse. With the amplifier and the bandgap of b275c53 it
-gives 10.61 ps at 400 MHz (regulator 9.30 ps, ring 4.49 ps, band 17, pump code 4) and 7.15 ps at 600 MHz (regulator
-6.08 ps, band 25) at the slow corner (`signoff sim signoff/pll.toml jitter --corner slow` on commit 3563208). VREG
-carries 140 nV/√Hz at 100 kHz and 13.0 nV/√Hz at 1 MHz on band 17, against 242 and 24.8 nV/√Hz on band 16 before.
+The jitter bench estimates N = 8 and N = 12 and judges the worse. With the regulator of commit 5739a60 it gives
+13.06 ps at 400 MHz (regulator 12.12 ps, ring 4.22 ps, filter 2.06 ps, band 17, pump code 4) and 9.21 ps at 600 MHz
+(regulator 8.33 ps, band 25) at the slow corner (`signoff sim signoff/pll.toml jitter --corner slow` on the tree of
+5739a60). VREG carries 235 nV/√Hz at 100 kHz and 13.2 nV/√Hz at 1 MHz on band 17, against 242 and 24.8 nV/√Hz on
+band 16 before. The row is met with 0.94 ps to spare at 400 MHz, and the 11 ps stretch row is missed there. The
+bandgap's current noise on the string is now the larger part of the regulator's share, about 58% of its jitter
+power by the hand estimate, and the slow filter after the tap tree with its bypass (design review, case 44) is the
+lever that is left.
 
-The bandgap draws 137 µA in place of 63 µA at typical and the amplifier about 120 µA in place of 30 µA. The regulator's
-supply rejection at 0.1 MHz is about 4 dB lower, because its loop gain there fell with the larger Miller capacitance.
+The amplifier draws about 120 µA in place of 30 µA at typical. The regulator's supply rejection at 0.1 MHz is about
+4 dB lower, because its loop gain there fell with the larger Miller capacitance (doc/runs/regulator.md).

@@ -101,5 +101,5 @@ cases on the new set.
 The IREF filter's recovery after a band step (about 1% of the step at 1.5 µs, 2.8 µs time constant) is not carried
 and shows in the misfit. The creep came from the regulator's feedback divider, whose 10 MΩ
 halves drained the input pair's gate charge after enable with a 253 µs time constant. The divider is 250 kΩ a half
-since commit b275c53, and the model bench at typical on that commit reads no creep (a share of zero). The shape was measured at typical only. The release kick was measured on the 44 mV switch
+since commit b275c53, and the model bench at typical reads a creep share of zero on that commit and 0.0055% on commit 5739a60. The shape was measured at typical only. The release kick was measured on the 44 mV switch
 of today's pump, and the model takes whatever the preset deck reads from the redesigned switch.
