@@ -92,26 +92,16 @@ def fingerprint_names(netlist_text):
 
 
 def oscillator_deck(bench, band, vctrl, saved, step, stop, data, names, start=""):
-    return "\n".join([
-        decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}"),
-        start,
-        ".control",
-        f"save {saved}",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} {saved}",
-        "print " + " ".join(names),
-        ".endc",
-        ".end",
-    ])
+    return decks.template(
+        "phases_run", circuit=decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}"),
+        start=start, saved=saved, step=f"{step:.4g}", stop=f"{stop:.4g}", data=data, names=" ".join(names))
 
 
-def operating_deck(bench, band, vctrl, names):
+def operating_deck(bench, band, vctrl, names, options=decks.SOLVER_OPTIONS):
     """The oscillator's operating point without the ring's start levels, every node printed."""
-    circuit = decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}")
+    circuit = decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}", options)
     circuit = "\n".join(line for line in circuit.splitlines() if not line.lower().startswith(".ic"))
-    return "\n".join([circuit, ".control", "op", "print all", "print " + " ".join(names), ".endc", ".end"])
+    return decks.template("phases_operating", circuit=circuit, names=" ".join(names))
 
 
 def node_starts(text):
@@ -194,7 +184,16 @@ class Sample:
 
     def operating_point(self, band, vctrl, name):
         self.count += 1
-        _, text = spice.run(operating_deck(self.bench, band, vctrl, self.names), self.bench.run_dir, name)
+
+        # Solve again with ngspice's own options when the shunted deck fails. The shunted deck failed on two mismatch
+        # draws of one sign-off run (a typical and a fast sample) where ngspice's own options converged.
+        try:
+            _, text = spice.run(operating_deck(self.bench, band, vctrl, self.names), self.bench.run_dir, name)
+        except spice.SimulationError as problem:
+            print(f"ngspice {name}: {str(problem).splitlines()[0]}; solving again with ngspice's own options",
+                  flush=True)
+            _, text = spice.run(operating_deck(self.bench, band, vctrl, self.names, decks.PLAIN_SOLVER),
+                                self.bench.run_dir, f"{name}_plain")
         if PSEUDO_TRANSIENT.search(text):
             raise spice.SimulationError(f"ngspice {name} found the operating point only by a pseudo-transient")
         self.check_draw(text, name)

@@ -192,7 +192,14 @@ def expected_vreg(code, vdd=None):
     return TAP_BOTTOM * TAP_STEP ** code
 
 
-def oscillator(header, cells, vdd, band, force):
+# Solver options of the oscillator decks. The extracted ring holds nets that only capacitors touch, which leave the
+# operating point's matrix singular, so every node gets a 1 TOhm shunt (1 pA a volt), and Newton gets more iterations.
+# PLAIN_SOLVER is ngspice's own setting, for a deck whose operating point fails with the shunt.
+SOLVER_OPTIONS = ".options method=trap klu itl1=500 itl6=200 rshunt=1e12"
+PLAIN_SOLVER = ".options method=trap klu"
+
+
+def oscillator(header, cells, vdd, band, force, options=SOLVER_OPTIONS):
     """Regulator, ring, buffers, divider input and phase loads, VCTRL forced through 100 ohm.
 
     The band pins follow the parameters bit0..bit4, so that alterparam and reset can change the band and the
@@ -217,12 +224,7 @@ def oscillator(header, cells, vdd, band, force):
         "xdummy0 dummy0 PH0 VDD VSS sg13g2_inv_1",
         phase_loads(vdd),
         RING_KICK.format(p=""),
-
-        # Shunt every node by 1 TOhm and allow more Newton iterations. The extracted ring holds nets that only
-        # capacitors touch, which leave the operating point's matrix singular, and at the fast corner the band run's
-        # operating point at codes 6 and 14 then fell through gmin and source stepping to ngspice's transient start,
-        # after which the next codes started without the ring's .ic. The shunt draws 1 pA a volt.
-        ".options method=trap klu itl1=500 itl6=200 rshunt=1e12",
+        options,
     ])
 
 

@@ -36,3 +36,12 @@ Later runs at typical named the bandgap's four parallel bipolar transistors of b
 5739a60 returns the bandgap to one core branch (doc/failures/jitter-400mhz-regulator-noise.md). On that tree the range
 bench passed at typical, slow and fast and at typical and fast at 125 °C, with no failed source stepping in any band
 run (`signoff sim signoff/pll.toml range --corner C -j 1`).
+
+## Phases operating points
+
+The phases bench solves each sample's operating point without the ring's .ic and starts its runs from it. In the
+sign-off run of commit 2f564d8 that operating point failed for typical sample 15 and fast sample 12 with the shunted
+options, ngspice naming the bandgap's XQ1 at the transient start. Their own decks converged with ngspice's own options
+(`.options method=trap klu`), and typical sample 15 also with `itl1=500 itl6=200` alone, while fast sample 12 failed
+with those. The phases bench therefore solves a failed operating point once more with ngspice's own options
+(`operating_point` in benches/phases.py), and the other samples keep the shunted deck.
