@@ -97,9 +97,9 @@ def oscillator_deck(bench, band, vctrl, saved, step, stop, data, names, start=""
         start=start, saved=saved, step=f"{step:.4g}", stop=f"{stop:.4g}", data=data, names=" ".join(names))
 
 
-def operating_deck(bench, band, vctrl, names, options=decks.SOLVER_OPTIONS):
+def operating_deck(bench, band, vctrl, names):
     """The oscillator's operating point without the ring's start levels, every node printed."""
-    circuit = decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}", options)
+    circuit = decks.oscillator(bench.header, bench.cells, bench.vdd, band, f"dc {vctrl:.4f}")
     circuit = "\n".join(line for line in circuit.splitlines() if not line.lower().startswith(".ic"))
     return decks.template("phases_operating", circuit=circuit, names=" ".join(names))
 
@@ -185,15 +185,7 @@ class Sample:
     def operating_point(self, band, vctrl, name):
         self.count += 1
 
-        # Solve again with ngspice's own options when the shunted deck fails. The shunted deck failed on two mismatch
-        # draws of one sign-off run (a typical and a fast sample) where ngspice's own options converged.
-        try:
-            _, text = spice.run(operating_deck(self.bench, band, vctrl, self.names), self.bench.run_dir, name)
-        except spice.SimulationError as problem:
-            print(f"ngspice {name}: {str(problem).splitlines()[0]}; solving again with ngspice's own options",
-                  flush=True)
-            _, text = spice.run(operating_deck(self.bench, band, vctrl, self.names, decks.PLAIN_SOLVER),
-                                self.bench.run_dir, f"{name}_plain")
+        _, text = spice.run(operating_deck(self.bench, band, vctrl, self.names), self.bench.run_dir, name)
         if PSEUDO_TRANSIENT.search(text):
             raise spice.SimulationError(f"ngspice {name} found the operating point only by a pseudo-transient")
         self.check_draw(text, name)

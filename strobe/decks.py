@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from strobe.spice import ROOT, SimulationError, standard_cells
+from strobe.spice import ROOT, SHUNT_OPTIONS, SimulationError, standard_cells
 
 TOP = ROOT / "circuits" / "pll.sp"
 DECKS = ROOT / "benches" / "decks"
@@ -192,14 +192,12 @@ def expected_vreg(code, vdd=None):
     return TAP_BOTTOM * TAP_STEP ** code
 
 
-# Solver options of the oscillator decks. The extracted ring holds nets that only capacitors touch, which leave the
-# operating point's matrix singular, so every node gets a 1 TOhm shunt (1 pA a volt), and Newton gets more iterations.
-# PLAIN_SOLVER is ngspice's own setting, for a deck whose operating point fails with the shunt.
-SOLVER_OPTIONS = ".options method=trap klu itl1=500 itl6=200 rshunt=1e12"
-PLAIN_SOLVER = ".options method=trap klu"
+# The extracted ring holds nets that only capacitors touch, which leave the operating point's matrix singular, so
+# the oscillator decks shunt every node by 1 TOhm (1 pA a volt) and give Newton more iterations
+SOLVER_OPTIONS = f".options method=trap klu {SHUNT_OPTIONS}"
 
 
-def oscillator(header, cells, vdd, band, force, options=SOLVER_OPTIONS):
+def oscillator(header, cells, vdd, band, force):
     """Regulator, ring, buffers, divider input and phase loads, VCTRL forced through 100 ohm.
 
     The band pins follow the parameters bit0..bit4, so that alterparam and reset can change the band and the
@@ -224,7 +222,7 @@ def oscillator(header, cells, vdd, band, force, options=SOLVER_OPTIONS):
         "xdummy0 dummy0 PH0 VDD VSS sg13g2_inv_1",
         phase_loads(vdd),
         RING_KICK.format(p=""),
-        options,
+        SOLVER_OPTIONS,
     ])
 
 

@@ -367,7 +367,49 @@ def _say(line):
     print(line + "\n", end="", flush=True)
 
 
+# A run that ngspice could not solve is made once more with the other solver setting
+SOLVER_TROUBLE = re.compile(r"timestep too small|operating point could not be simulated|transient op failed",
+                            re.IGNORECASE)
+SHUNT_OPTIONS = "itl1=500 itl6=200 rshunt=1e12"
+OPTIONS_LINE = re.compile(r"^\s*\.options?\b", re.IGNORECASE)
+
+
+def other_solver(deck_text):
+    """The deck with a 1 TOhm shunt on every node and more Newton iterations, or, where its options already hold
+    the shunt, with those taken out."""
+    lines = deck_text.splitlines()
+    shunted = [k for k, line in enumerate(lines) if OPTIONS_LINE.match(line) and "rshunt" in line.lower()]
+    if shunted:
+        for k in shunted:
+            kept = [word for word in lines[k].split() if not re.match(r"(?i)^(rshunt|itl1|itl6)=", word)]
+            lines[k] = " ".join(kept) if len(kept) > 1 else "* solver options taken out"
+        return "\n".join(lines) + "\n"
+    control = next((k for k, line in enumerate(lines) if line.strip().lower() == ".control"), None)
+    if control is None:
+        control = next((k for k, line in enumerate(lines) if line.strip().lower() == ".end"), len(lines))
+    lines.insert(control, f".options {SHUNT_OPTIONS}")
+    return "\n".join(lines) + "\n"
+
+
 def run(deck_text, run_dir, name):
+    """Run one deck in batch mode and return its figures and log.
+
+    ngspice's operating point and time step control fail on some decks of these circuits for reasons of the
+    solver's path alone: the same deck converged with the other setting of rshunt and the iteration limits. A run
+    that fails with such a message is therefore made once more with the other setting, as NAME_again. Any other
+    failure, or a second one, fails.
+    """
+    try:
+        return run_once(deck_text, run_dir, name)
+    except SimulationError as problem:
+        if not SOLVER_TROUBLE.search(str(problem)):
+            raise
+        _say(f"ngspice {name}: {str(problem).splitlines()[-1].strip()[:120]}; run again as {name}_again with the "
+             "other solver setting")
+        return run_once(other_solver(deck_text), run_dir, f"{name}_again")
+
+
+def run_once(deck_text, run_dir, name):
     """Run one deck in batch mode and return its figures and log.
 
     Inside a sign-off run, a deck whose inputs match one already run is not simulated again: its log and written

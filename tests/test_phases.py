@@ -579,52 +579,6 @@ class OptionBench:
     cells = "cells.spice"
 
 
-@pytest.mark.parametrize("plain_fails", [False, True])
-def test_operating_point_solves_again_with_ngspice_options(monkeypatch, tmp_path, plain_fails):
-    print(f"shunted operating point fails, ngspice's own options {'fail too' if plain_fails else 'converge'}")
-    OptionBench.run_dir = tmp_path
-    names = bench.fingerprint_names(BUFFER)
-    draw = "\n".join(f"{name} = 1.5e-03" for name in names)
-    runs = []
-
-    def run(deck, run_dir, name):
-        runs.append((name, deck))
-        if "rshunt" in deck or plain_fails:
-            raise spice.SimulationError(f"ngspice {name} failed (exit 1):\nError: Transient op failed")
-        return {}, OPERATING_POINT + draw
-
-    monkeypatch.setattr(bench.spice, "run", run)
-    monkeypatch.setattr(bench.decks, "top_instances", lambda kinds: "* instances")
-    monkeypatch.setattr(bench.decks, "phase_loads", lambda vdd: "* loads")
-    sample = bench.Sample(OptionBench())
-    if plain_fails:
-        with pytest.raises(spice.SimulationError, match="search_1_op_plain failed"):
-            sample.operating_point(23, 0.54, "search_1_op")
-        return
-    starts = sample.operating_point(23, 0.54, "search_1_op")
-    assert [name for name, _ in runs] == ["search_1_op", "search_1_op_plain"]
-    assert decks.SOLVER_OPTIONS in runs[0][1] and decks.PLAIN_SOLVER + "\n" in runs[1][1]
-    assert "rshunt" not in runs[1][1] and ".ic " not in runs[1][1]
-    assert "v(vbg)=0.613007" in starts
-
-
-def test_operating_point_keeps_the_shunted_deck_when_it_converges(monkeypatch, tmp_path):
-    print("shunted operating point converges, no second run")
-    OptionBench.run_dir = tmp_path
-    names = bench.fingerprint_names(BUFFER)
-    runs = []
-
-    def run(deck, run_dir, name):
-        runs.append(name)
-        return {}, OPERATING_POINT + "\n".join(f"{name} = 1.5e-03" for name in names)
-
-    monkeypatch.setattr(bench.spice, "run", run)
-    monkeypatch.setattr(bench.decks, "top_instances", lambda kinds: "* instances")
-    monkeypatch.setattr(bench.decks, "phase_loads", lambda vdd: "* loads")
-    bench.Sample(OptionBench()).operating_point(23, 0.54, "search_1_op")
-    assert runs == ["search_1_op"]
-
-
 def test_phases_decks_fill_their_templates(monkeypatch):
     print("run and operating decks from their templates")
     monkeypatch.setattr(bench.decks, "top_instances", lambda kinds: "* instances")

@@ -268,3 +268,65 @@ def test_normal_priority_and_outside_signoff_never_wait(tmp_path, monkeypatch):
         thread.join(timeout=10)
     for handle in handles:
         handle.close()
+
+
+# Second solver setting
+
+def solver_ngspice(decks_seen, failing):
+    """A stand-in for ngspice that fails a deck whose shunt setting is in failing, with the given message."""
+    def simulate(run_dir, deck_path, log):
+        text = Path(deck_path).read_text()
+        decks_seen.append((Path(deck_path).name, text))
+        shunted = "rshunt=1e12" in text
+        if shunted in failing:
+            log.write_text(failing[shunted])
+            return 0, 0.5
+        log.write_text("vin = 1.000000e+00\n")
+        (Path(run_dir) / "out.txt").write_text("written\n")
+        return 0, 0.5
+    return simulate
+
+
+def test_unsolved_run_is_made_again_with_the_shunt(tmp_path, kit, monkeypatch):
+    print("a deck without the shunt whose operating point fails, then with it")
+    seen = []
+    monkeypatch.setattr(spice, "_simulate", solver_ngspice(seen, {False: "Error: Transient op failed, timestep too small\n"}))
+    model = bench_folder(tmp_path, "model")
+    found, _ = spice.run(deck(model, "model"), model, "divider")
+    assert found == {"vin": 1.0}
+    assert [name for name, _ in seen] == ["divider.sp", "divider_again.sp"]
+    again = seen[1][1].splitlines()
+    assert again.index(".options itl1=500 itl6=200 rshunt=1e12") == again.index(".control") - 1
+
+
+def test_unsolved_shunted_run_is_made_again_without_it(tmp_path, kit, monkeypatch):
+    print("a shunted deck whose time step collapses, then without the shunt")
+    seen = []
+    message = "doAnalyses: TRAN:  Timestep too small; time = 4.5e-08\ntran simulation(s) aborted\n"
+    monkeypatch.setattr(spice, "_simulate", solver_ngspice(seen, {True: message}))
+    model = bench_folder(tmp_path, "model")
+    text = deck(model, "model").replace(".control", ".options method=trap klu itl1=500 itl6=200 rshunt=1e12\n.control")
+    found, _ = spice.run(text, model, "divider")
+    assert found == {"vin": 1.0}
+    assert ".options method=trap klu\n" in seen[1][1] and "rshunt" not in seen[1][1] and "itl1" not in seen[1][1]
+
+
+def test_run_unsolved_with_both_settings_fails(tmp_path, kit, monkeypatch):
+    print("a deck that neither setting solves")
+    seen = []
+    message = "Error: The operating point could not be simulated successfully.\n"
+    monkeypatch.setattr(spice, "_simulate", solver_ngspice(seen, {False: message, True: message}))
+    model = bench_folder(tmp_path, "model")
+    with pytest.raises(spice.SimulationError, match="divider_again failed"):
+        spice.run(deck(model, "model"), model, "divider")
+    assert len(seen) == 2
+
+
+def test_other_failures_are_not_made_again(tmp_path, kit, monkeypatch):
+    print("a deck that fails on a missing vector")
+    seen = []
+    monkeypatch.setattr(spice, "_simulate", solver_ngspice(seen, {False: "Error: no such vector v(out)\n"}))
+    model = bench_folder(tmp_path, "model")
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        spice.run(deck(model, "model"), model, "divider")
+    assert [name for name, _ in seen] == ["divider.sp"]

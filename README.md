@@ -61,7 +61,7 @@ search with one held run, and under the pump fault makes its first two search ru
 cold-starts the model for N = 8 to 12 side by side, the loop bench's lock visits come ahead of the capacitance visit,
 and its transistor run closes after a 30 ns pre-roll. The unit tests run beside the sign-off
 (doc/failures/ci-two-hour-limit.md). The range and model benches split the band table's four runs between them,
-whichever starts each first, so their own CPU figures depend on that. A deck that another bench of the same sign-off run has already simulated with the same inputs is not
+whichever starts each first, so their own CPU figures depend on that. A run that ngspice cannot solve (a time step too small, or no operating point) is made once more with the other setting of a 1 TΩ shunt on every node and more Newton iterations, and fails if that fails too (doc/failures/band-run-fast-operating-point.md). A deck that another bench of the same sign-off run has already simulated with the same inputs is not
 simulated again: the model bench takes the range bench's band table, the loop bench the model bench's block
 measurements, the slow corner at 125 °C the slow corner's runs, and the pump faults every run that the patch does not
 reach, the spur fault's ring runs included. The time-outs of range, model, loop and spur in signoff/pll.toml are 40,

@@ -37,11 +37,16 @@ Later runs at typical named the bandgap's four parallel bipolar transistors of b
 bench passed at typical, slow and fast and at typical and fast at 125 °C, with no failed source stepping in any band
 run (`signoff sim signoff/pll.toml range --corner C -j 1`).
 
-## Phases operating points
+## Other decks
 
-The phases bench solves each sample's operating point without the ring's .ic and starts its runs from it. In the
-sign-off run of commit 2f564d8 that operating point failed for typical sample 15 and fast sample 12 with the shunted
-options, ngspice naming the bandgap's XQ1 at the transient start. Their own decks converged with ngspice's own options
-(`.options method=trap klu`), and typical sample 15 also with `itl1=500 itl6=200` alone, while fast sample 12 failed
-with those. The phases bench therefore solves a failed operating point once more with ngspice's own options
-(`operating_point` in benches/phases.py), and the other samples keep the shunted deck.
+The sign-off run of commit 2f564d8 met the same kind of failure in three more places, each named by ngspice at the
+bandgap's XQ1 or at a node of the PFD. The phases bench's operating point of typical sample 15 and fast sample 12
+failed with the shunted options and converged with ngspice's own (`.options method=trap klu`). At typical and
+125 °C the regulator run after the band table (band_regulator_3, default solver, no shunt) found no operating point.
+Under the pump reference diode fault the lock window ladder at typical stopped with a time step too small at 109 ns,
+and the same deck ran to its end with the shunt, with a 0.2 ns largest step, or with gear integration.
+
+strobe/spice.py therefore makes a run that fails with a time step too small or without an operating point once more
+with the other solver setting: a deck without the shunt gets `.options itl1=500 itl6=200 rshunt=1e12`, and a deck
+with it loses it. The second run is named NAME_again, and a second failure, or any other failure, still fails the
+bench.
