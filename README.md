@@ -5,72 +5,75 @@ khakistrobe is an eight-phase clock PLL for the strobe timing of a DRAM controll
 
 ## Results
 
-The figures below come from `signoff run` in `.ci/run` on a clean clone of commit 83ff2ea (44.9 minutes on 8
-cores, exit 0). Every bench of signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only)
-with the other blocks, the bandgap included, on their schematics, although signoff's table labels each row "on the
-schematic". "Model" means the real-number model in Icarus with the parameters that the model bench measured at the
-same corner. The jitter figure is an estimate. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V,
-125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). signoff/ring.toml ended SIGNOFF PASS and
-signoff/pll.toml SIGNOFF OPEN, with the failing rows in `signoff/pending`. The four planted faults were caught,
-three in signoff/pll.toml and the layout fault in signoff/ring.toml. doc/datasheet.md gives every row at each corner
-from the same run.
+The figures below come from `signoff run` in `.ci/run` on a clean clone of commit fb34507 (exit 0). Every bench of
+signoff/pll.toml simulates the extracted ring (layout/ring.py, capacitance only) with the other blocks, the bandgap
+included, on their schematics, although signoff's table labels each row "on the schematic". "Model" means the
+real-number model in Icarus with the parameters that the model bench measured at the same corner. The jitter figures
+are estimates. The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff,
+1.26 V, -40 °C, passives bcs). signoff/ring.toml ended SIGNOFF PASS and signoff/pll.toml SIGNOFF OPEN, with the
+failing rows in `signoff/pending`. The four planted faults were caught, three in signoff/pll.toml and the layout fault
+in signoff/ring.toml. doc/datasheet.md gives every row at each corner from the same run.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| range_low | at most 400 MHz | 171.4 MHz | fast (134.0 at slow) | extracted ring | range |
-| range_high | at least 600 MHz | 934.9 MHz | slow (1536.0 at fast) | extracted ring | range |
+| range_low | at most 400 MHz | 172.3 MHz | fast (133.7 at slow) | extracted ring | range |
+| range_high | at least 600 MHz | 933.3 MHz | slow (1536.6 at fast) | extracted ring | range |
 | band_overlap | at least 5% | 19.5% | typical | extracted ring | range |
-| jitter | at most 14 ps | 11.99 ps, regulator 11.31 ps, ring 3.25 ps | slow | estimate, extracted ring | jitter |
-| jitter_stretch (goal) | at most 11 ps | 11.99 ps, missed | slow | estimate, extracted ring | jitter |
-| phase_spacing | at most 7 ps | 33.4 ps, missed (11.4 to 33.4 over 20 samples) | slow | extracted ring | phases |
-| duty_cycle | 48 to 52% | 46.3%, missed (46.3 to 52.2%, 36 of 960 outside) | every corner | extracted ring | phases |
-| loop_bandwidth | 1 to 4 MHz | 1.44 to 1.98 MHz | every corner and N | model | model |
-| phase_margin | at least 50° | 58.2° | fast | model | model |
-| relock (125 °C) | at most 5 µs | 2.13 µs | fast at 125 °C (2.03 to 2.13 µs at every process) | model | model |
-| power | at most 20 mW | 3.93 mW | typical | extracted ring | loop |
-| lock | at most 5 µs | 1.32 µs at typical, 0.76 to 1.32 µs | every corner | settling run | loop |
-| model_agreement | at most 20% | 9.90% at fast, 7.21% at typical, 0.76% at slow | fast | model and transistors, each started in lock | loop |
-| reference_spur | at most -35 dBc | -54.9 dBc (N = 12), -57.5 at typical, -61.7 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
+| jitter | at most 14 ps | 13.06 ps at 400 MHz (regulator 12.12 ps, ring 4.22 ps), 9.21 ps at 600 MHz (regulator 8.33 ps) | slow | estimate, extracted ring | jitter |
+| jitter_stretch (goal) | at most 11 ps | 13.06 ps, missed at 400 MHz (9.21 ps at 600 MHz) | slow | estimate, extracted ring | jitter |
+| phase_spacing | at most 7 ps | 39.1 ps, missed (11.5 to 39.1 over 20 samples) | slow | extracted ring | phases |
+| duty_cycle | 48 to 52% | 46.3%, missed (46.3 to 52.8%, 58 of 960 outside) | every corner | extracted ring | phases |
+| loop_bandwidth | 1 to 4 MHz | 1.54 to 1.98 MHz | every corner and N | model | model |
+| phase_margin | at least 50° | 58.1° | fast | model | model |
+| relock (125 °C) | at most 5 µs | 2.09 µs | slow at 125 °C (2.03 to 2.09 µs at every process) | model | model |
+| power | at most 20 mW | 4.05 mW | typical | extracted ring | loop |
+| lock | at most 5 µs | 0.90 µs at typical, 0.88 to 1.28 µs | every corner | settling run | loop |
+| model_agreement | at most 20% | 10.65% at fast, 4.70% at typical, 1.24% at slow | fast | model and transistors, each started in lock | loop |
+| reference_spur | at most -35 dBc | -54.95 dBc (N = 12), -57.42 at typical, -61.66 at fast | slow | schematic PFD, pump and filter, Kvco of the extracted ring | spur |
 | ring_top | at least 600 MHz | 917.4 MHz (1199.3 typical, 1541.2 fast) | slow | extracted ring | ring (signoff/ring.toml) |
 | flow_violations | at most 0 | 0 (routing 0, antenna 0) | slow and fast libraries | routed logic | flow |
 | setup_slack | at least 0 ns | 0.837 ns (6.105 at fast) | slow library | routed logic | flow |
 | hold_slack | at least 0 ns | 0.127 ns (0.200 at slow) | fast library | routed logic | flow |
 
-The rows of signoff/pll.toml took 39.6 minutes of that run (2377 s), its faults 5.0 minutes more (297 s), and
-signoff/ring.toml ran beside them (its spec 189 s). The whole `.ci/run` took 44.9 minutes of wall time, 5 s under the
-45 minute bound and well over the 30 minute aim, so bench-cpu-time stays in `signoff/pending` for the aim. The loop
-benches still set the end of the rows: they start once the model bench's three main corners have measured their
-blocks, 22 to 23 minutes in, and the one at fast takes 16.8 minutes, 12.2 of them the transistor run in lock. The
-CPU minutes of each bench in that run were:
+That run's whole `.ci/run` took 72.5 minutes of wall time on 8 cores: the rows of signoff/pll.toml 62.7 minutes
+(3764 s), its faults 9.4 minutes more (561 s), and signoff/ring.toml beside them (its spec 238 s). An earlier clean
+clone of the same commit on another machine of the same kind took 42.8 minutes (rows 2277 s, faults 271 s), and each
+of its benches used a half to two thirds of the CPU minutes given below. The run time therefore depends on the host,
+and the 45 minute bound held only on the faster one, so bench-cpu-time stays in `signoff/pending` for the bound and
+for the 30 minute aim. The loop benches set the end of the rows. They start once the model bench's three main corners
+have measured their blocks, and the one at fast took 26.3 minutes, 18.2 of them the transistor run in lock. The range
+benches took 17 to 18 minutes of wall time, the jitter bench 22, the model benches at 125 °C 24 and 25, and the loop
+benches 23.7, 13.9 and 26.3 at typical, slow and fast. The CPU minutes of each bench in the run of the table were:
 
-| Bench | CPU minutes | Wall minutes |
-|---|---|---|
-| range | 20.3 to 24.6 a corner | 9.0 to 13.5 |
-| jitter | 8.8 (slow) | 16.9 |
-| phases | 52.4 over 60 samples | 0.6 to 8.4 a sample |
-| spur | 4.4 to 4.9 a corner | 4.0 to 9.5 |
-| model | 3.6 to 4.6 at the three corners, 23.4 and 25.0 at typical and fast at 125 °C, 0.4 at slow at 125 °C | 5.0 to 16.7 |
-| loop | 20.2, 15.0 and 24.2 at typical, slow and fast (the model bench's runs shared) | 14.2, 12.0 and 16.8 |
-| flow | 13.5 on two threads | 8.7 |
+| Bench | CPU minutes |
+|---|---|
+| range | 27.7 to 32.4 a corner |
+| jitter | 23.8 (slow) |
+| phases | 86.6 over 60 samples |
+| spur | 6.6 to 9.7 a corner |
+| model | 6.0 to 6.9 at the three corners, 36.7 and 38.0 at typical and fast at 125 °C, 0.4 at slow at 125 °C |
+| loop | 28.7, 22.0 and 37.7 at typical, slow and fast (the model bench's runs shared) |
+| flow | 18.7 on two threads |
 
-Against the CI run of 2e6f2dd, every bench but loop, logic and flow runs at nice 10, and its ngspice runs hold one
-of eight CPU slots of the sign-off run each, so that the machine no longer runs twice as many simulations as it has
-cores. In the CI run of 3868824, before the slots, the same decks took a fifth to a quarter more CPU (the range bench
-24.4 to 29.1 CPU minutes a corner, the model bench at 125 °C 29.4 and 30.3) and the whole run 52.4 minutes. The spur bench starts from the nulls of the CI run of 2e6f2dd and ends each
-search with one held run, and under the pump fault makes its first two search runs at once. The model bench
-cold-starts the model for N = 8 to 12 side by side, the loop bench's lock visits come ahead of the capacitance visit,
-and its transistor run closes after a 30 ns pre-roll. The unit tests run beside the sign-off
-(doc/failures/ci-two-hour-limit.md). The range and model benches split the band table's four runs between them,
-whichever starts each first, so their own CPU figures depend on that. A run that ngspice cannot solve (a time step too small, or no operating point) is made once more with the other setting of a 1 TΩ shunt on every node and more Newton iterations, and fails if that fails too (doc/failures/band-run-fast-operating-point.md). A deck that another bench of the same sign-off run has already simulated with the same inputs is not
-simulated again: the model bench takes the range bench's band table, the loop bench the model bench's block
-measurements, the slow corner at 125 °C the slow corner's runs, and the pump faults every run that the patch does not
-reach, the spur fault's ring runs included. The time-outs of range, model, loop and spur in signoff/pll.toml are 40,
-40, 50 and 30 minutes, about twice their longest wall time in this run or an earlier one, a phases sample has 18
-(the first slow samples waited up to 8.4 minutes for CPU slots), and the logic bench has 6.
-The flow rows are judged at the flow's own library corners (see Control logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the
-typical corner of the same run, doc/phase_noise.png gives the jitter budget's phase noise by source at 400 MHz from its slow
-corner, doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png
-the ring's layout and doc/flow_layout.png the routed control logic (`make plots`).
+Every bench but loop, logic and flow runs at nice 10, and its ngspice runs hold one of eight CPU slots of the
+sign-off run each, so that at most eight of them run at once. The loop benches' runs keep the normal priority and take
+no slot. The spur bench starts from the
+nulls of an earlier run and ends each search with one held run, and under the pump fault makes its first two search
+runs at once. The model bench cold-starts the model for N = 8 to 12 side by side, the loop bench's lock visits come
+ahead of the capacitance visit, and its transistor run closes after a 30 ns pre-roll. The unit tests run beside the
+sign-off (doc/failures/ci-two-hour-limit.md). The range and model benches split the band table's four runs between
+them, whichever starts each first, so their own CPU figures depend on that. A run that ngspice cannot solve (a time
+step too small, or no operating point) is made once more with the other setting of a 1 TΩ shunt on every node and
+more Newton iterations, and fails if that fails too (doc/failures/band-run-fast-operating-point.md). A deck that
+another bench of the same sign-off run has already simulated with the same inputs is not simulated again: the model
+bench takes the range bench's band table, the loop bench the model bench's block measurements, the slow corner at
+125 °C the slow corner's runs, and the pump faults every run that the patch does not reach, the spur fault's ring runs
+included. The time-outs of range, model, loop and spur in signoff/pll.toml are 40, 40, 50 and 30 minutes, a phases
+sample has 18, and the logic bench has 6. The flow rows are judged at the flow's own library corners (see Control
+logic layout). doc/lock_transient.png and doc/tuning_curves.png are drawn from the typical corner of the same run,
+doc/phase_noise.png gives the jitter budget's phase noise by source at 400 MHz from its slow corner,
+doc/cold_start.png the model's cold start at N = 12 from tests/cases/model_typical.params, doc/ring_layout.png the
+ring's layout and doc/flow_layout.png the routed control logic (`make plots`).
 
 ## Design
 
@@ -332,15 +335,15 @@ ring, other blocks schematic (doc/runs/spur-running-ring-typical.txt and -slow.t
 
 | Corner | N | Band | Lock voltage | Kvco | Gain count | Pump code | FB after REF | Ripple at 50 MHz | Spur |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 12 | 20 | 0.584 V | -285 MHz/V | 141 | 5 | 34.3 ps | 467 µV | -57.5 dBc |
-| typical | 8 | 13 | 0.564 V | -190 MHz/V | 148 | 5 | 38.3 ps | 470 µV | -61.0 dBc |
-| slow | 12 | 23 | 0.475 V | -277 MHz/V | 139 | 5 | 56.8 ps | 649 µV | -54.9 dBc |
-| slow | 8 | 15 | 0.477 V | -254 MHz/V | 159 | 4 | 57.8 ps | 606 µV | -56.3 dBc |
-| fast | 12 | 16 | 0.640 V | -221 MHz/V | 131 | 5 | 24.7 ps | 369 µV | -61.8 dBc |
-| fast | 8 | 9 | 0.551 V | -170 MHz/V | 132 | 5 | 44.5 ps | 395 µV | -63.5 dBc |
+| typical | 12 | 20 | 0.583 V | -288 MHz/V | 141 | 5 | 35.5 ps | 468 µV | -57.4 dBc |
+| typical | 8 | 13 | 0.566 V | -191 MHz/V | 147 | 5 | 39.9 ps | 473 µV | -60.9 dBc |
+| slow | 12 | 23 | 0.471 V | -275 MHz/V | 139 | 5 | 57.7 ps | 649 µV | -55.0 dBc |
+| slow | 8 | 15 | 0.474 V | -249 MHz/V | 158 | 4 | 59.1 ps | 607 µV | -56.4 dBc |
+| fast | 12 | 16 | 0.643 V | -223 MHz/V | 132 | 5 | 24.9 ps | 370 µV | -61.7 dBc |
+| fast | 8 | 9 | 0.555 V | -178 MHz/V | 133 | 5 | 45.1 ps | 396 µV | -63.1 dBc |
 
-The table comes from the spur bench of the CI run of commit d465357, with the extracted ring in the tuning runs and
-the PFD, pump, filter, regulator and bandgap on their schematics. The measured VCTRL load of the ring is 107 to 121 fF.
+The table comes from the spur bench of the CI run of commit fb34507, with the extracted ring in the tuning runs and
+the PFD, pump, filter, regulator and bandgap on their schematics. The measured VCTRL load of the ring is 107 to 122 fF.
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the bench combines the ring's impulse sensitivity with the device noise of `.noise` runs, assuming that every phase
@@ -357,14 +360,14 @@ corner with `make block BENCH=ring_tune CORNER=slow`. These are not part of the 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and its row must then fail.
-The figures below come from the fault runs of the CI run of commit 83ff2ea (extracted ring, the other blocks on their
+The figures below come from the fault runs of the CI run of commit fb34507 (extracted ring, the other blocks on their
 schematics).
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | logic_slip_bound.patch | The lock detector takes a move of three counts as a slip, not two | logic_bench |
-| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth (5.02 to 6.65 MHz over corners and N) |
-| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-16.6, -18.6 and -17.3 dBc at typical, slow and fast) |
+| circuit_pump_reference_diode.patch | The pump's reference diode drawn at a quarter of its width, so every code gives about four times its current | loop_bandwidth (5.16 to 6.66 MHz over corners and N) |
+| circuit_pump_sink_unit_drain.patch | The drain of the pump's base sink unit wired to VOUT instead of the sink tail, a steady 6.25 µA leak that the loop cancels with a DN pulse of 3.1 to 4.2 ns each cycle | reference_spur (-16.6, -18.6 and -17.2 dBc at typical, slow and fast) |
 | layout_coupler_source.patch | One coupler source drawn to the wrong phase track | lvs of signoff/ring.toml |
 
 ## Bandgap reference
@@ -449,13 +452,13 @@ the ramp (doc/failures/supply-ramp-before-bandgap.md).
 The regulator gives most of the jitter estimate, and 400 MHz is the worse end of the range. VREG's noise gives about
 the same phase noise in radians at both ends, and a radian is 1.5 times more time at 400 MHz. At the slow corner VREG
 carries 235 nV/√Hz at 100 kHz and 13.2 nV/√Hz at 1 MHz on band 17, which gives 12.12 ps of a 13.06 ps estimate at
-400 MHz, and 8.33 ps of 9.21 ps at 600 MHz on band 25 (`signoff sim signoff/pll.toml jitter --corner slow` on commit
-5739a60, extracted ring, estimates). The row is met with 0.94 ps to spare and the 11 ps stretch row is missed. Most of
+400 MHz, and 8.33 ps of 9.21 ps at 600 MHz on band 25 (jitter bench in the CI run of commit fb34507, extracted
+ring, estimates). The row is met with 0.94 ps to spare and the 11 ps stretch row is missed. Most of
 the regulator's share is the bandgap's current noise on the string, and the rest the error amplifier's noise, which
 VREG carries doubled (doc/failures/jitter-400mhz-regulator-noise.md). The regulator is over its 3 ps share.
 
-The regulator passes most of a fast supply change to VREG. Its rejection from 0.1 to 20 MHz is 0.07 dB at its worst
-code at typical, against the plan's 24 dB, and three redesigns of its compensation and pass device reached at most
+The regulator passes most of a fast supply change to VREG. Its rejection from 0.1 to 20 MHz is 0.22 dB at its worst
+code (code 0) at typical, against the plan's 24 dB, and three redesigns of its compensation and pass device reached at most
 8.9 to 20.8 dB while breaking its settling, ringing or noise (doc/runs/regulator.md).
 
 A 10 mV step on VDD therefore moves the outputs by almost 2 ns, against the plan's 50 ps. `make supply-step

@@ -66,7 +66,7 @@ The jitter bench estimates N = 8 and N = 12 and judges the worse. With the regul
 13.06 ps at 400 MHz (regulator 12.12 ps, ring 4.22 ps, filter 2.06 ps, band 17, pump code 4) and 9.21 ps at 600 MHz
 (regulator 8.33 ps, band 25) at the slow corner (`signoff sim signoff/pll.toml jitter --corner slow` on the tree of
 5739a60). VREG carries 235 nV/√Hz at 100 kHz and 13.2 nV/√Hz at 1 MHz on band 17, against 242 and 24.8 nV/√Hz on
-band 16 before. The row is met with 0.94 ps to spare at 400 MHz, and the 11 ps stretch row is missed there. The
+band 16 before. The CI run of commit fb34507 gave the same jitter figures. The row is met with 0.94 ps to spare at 400 MHz, and the 11 ps stretch row is missed there. The
 bandgap's current noise on the string is now the larger part of the regulator's share, about 58% of its jitter
 power by the hand estimate, and the slow filter after the tap tree with its bypass (design review, case 44) is the
 lever that is left.
