@@ -359,6 +359,12 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
      - Error amplifier at four times its current, feedback divider at 250 kΩ a half
        (``doc/failures/jitter-400mhz-regulator-noise.md``).
      - Now: ``rms_400_ps`` and ``rms_600_ps`` of the jitter bench, ``rms_ps`` the worse.
+   * - W-12
+     - The README said that the fine range takes up temperature drift and gave the slow-cold start from EN, not from
+       a supply ramp.
+     - Minor
+     - Both sentences corrected, with a recalibration after a temperature change.
+     - None.
    * - X-1
      - At the fast-hot-low crossing (ff, 125 °C, 1.14 V, passives bcs) VREG sits 5.61 mV above its tap at code 0,
        0.51 of a code step, while the typical corner and the other crossings give -2.2 to -3.5 mV. The wide,

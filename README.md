@@ -389,9 +389,10 @@ The string holds VREG's ratio to V_BG, not the ring's frequency. Its coefficient
 tap tree's leakage into the string at 125 °C, while the extracted ring at typical would need -321 to +632 ppm/K from
 VREG 0.61 to 1.05 V to hold its frequency. The bands from 400 to 600 MHz therefore drift +6.9 to -7.5% from -40 to
 125 °C at a fixed VCTRL (ring_tune at -40 and 125 °C, typical corner only), and no single PTAT term narrows that. The
-fine range tracks the drift without a recalibration (see Known limitations). The bandgap's string current rejects a
-supply change by only 18.9 to 22.5 dB at 1 MHz (doc/failures/bandgap-supply-rejection.md), which adds to the
-regulator's pass-through in the supply step.
+fine range does not always take up that drift. At 400 MHz at the fast process, a band chosen at one end of the
+temperature range needs VCTRL outside its 0.3 V to VDD - 0.3 V window at the other end, so recalibrate after a change
+of temperature (write CONTROL bit 1). The bandgap's string current rejects a supply change by only 18.9 to 22.5 dB
+at 1 MHz (doc/failures/bandgap-supply-rejection.md), which adds to the regulator's pass-through in the supply step.
 
 At the slow corner the bandgap's operating point is fragile in decks that also start the ring from an .ic. The loop
 bench's settling run needed gmin stepping (doc/failures/loop-settling-slow-operating-point.md). The phases bench solves
@@ -421,8 +422,10 @@ slow and 3.20 µs at the slow-cold crossing (ss, -40 °C, 1.14 V), inside the lo
 runs/long.toml ring_start --at modes=0`, extracted ring, doc/runs/ring-start-*-extracted.txt). Those runs predate
 the bandgap's connection. With the bandgap and its string filter, the slow-cold start reaches the 45° mode at 1.95 µs
 while VREG is still rising under the filter, 0.881 V at 3.5 µs where the bench stops, so that run does not time
-VREG's settling (doc/runs/ring-start-slow-cold-reference.txt). The logic bench checks that the regulator comes up only
-at band 31. At typical, with the buffers on the ring and VREG forced, a ring started from a running state reaches
+VREG's settling (doc/runs/ring-start-slow-cold-reference.txt). That run raises EN with the supply already up, from the
+string filter's DC level, so it does not give the start from a supply ramp, where the logic holds the regulator
+enabled in reset, the filter starts empty and the ring starts later. The logic bench checks that the regulator comes
+up only at band 31. At typical, with the buffers on the ring and VREG forced, a ring started from a running state reaches
 44.0° at 0.5 V and 44.9° at 0.7 V, while three of the ten cases stopped on a time step error in the bench and the cases
 at 0.8 V and above were cut off by the run's time limit (doc/runs/ring-start-typical-modes.txt).
 
