@@ -346,11 +346,12 @@ Work on the loop added these cases, each listed in ``signoff/pending`` while it 
    * - W-10
      - The plan's third pole, at 40 MHz or above, is meant to remove the reference ripple, but a pole at 64 MHz passes
        about 80% of a 50 MHz tone. The ring's VCTRL input measures 106 to 125 fF against the 150 fF that C3 assumes,
-       so the pole sits near 75 MHz. In the spur bench the ripple at 100 MHz is still 0.79 to 0.88 of that at 50 MHz at
+       so the pole sits near 75 MHz. In the spur bench the ripple at 100 MHz is still 0.78 to 0.87 of that at 50 MHz at
        every corner, so the spur is set by the pump's charge each cycle and the shunt capacitance, not by the pole.
      - Minor
-     - None. The row is met by at least 20 dB (-55.6 dBc at the slow corner, N = 12). A pole low enough to remove
-       the ripple would sit within a decade of the crossover and cost phase margin.
+     - None. The row is met by at least 19 dB (-54.95 dBc at the slow corner, N = 12, spur bench in the CI run of
+       fb34507, schematic PFD, pump and filter). A pole low enough to remove the ripple would sit within a decade of
+       the crossover and cost phase margin.
      - Now: ``reference_spur`` of the spur bench, with the ripple at each harmonic.
    * - W-11
      - The jitter row was judged at 600 MHz alone. At 400 MHz VREG's noise gives 1.5 times the time jitter, 14.95 ps

@@ -222,3 +222,13 @@ bench took 20.3 to 24.6 CPU minutes a corner, the loop benches started 22 to 23 
 for slots behind the band tables and took up to 8.4 minutes, so a phases sample now has 18 minutes. The bound is met
 without margin, and the 30 minute aim is not. What is left is the fast transistor run in lock (about 11.6 CPU
 minutes) and the work that has to end before the loop benches can start.
+
+## The same commit on a slower machine
+
+A clean clone of fb34507 took 42.8 minutes on one machine (rows 2277 s, faults 271 s) and 72.5 minutes on another of
+the same kind with 8 cores (rows 3764 s, faults 561 s), with the same figures in every row. Each bench used 1.5 to 2.0
+times the CPU minutes on the second machine (range 27.7 to 32.4 a corner against 19.0 to 20.8, the fast loop bench
+37.7 against 19.1), so the cause is the speed of each core, not the order of the runs. The clean clone of 02d1480,
+which changes only documents, took 72.0 minutes on the second machine. The 45 minute bound therefore holds only on the
+faster machine, and no cut has been made for the slower one. The work that would have to go is about two fifths of
+the CPU of the whole run, and the loop bench's fast transistor run in lock alone takes 18.2 minutes there.
