@@ -38,9 +38,10 @@ in signoff/ring.toml. doc/datasheet.md gives every row at each corner from the s
 That run's whole `.ci/run` took 72.5 minutes of wall time on 8 cores: the rows of signoff/pll.toml 62.7 minutes
 (3764 s), its faults 9.4 minutes more (561 s), and signoff/ring.toml beside them (its spec 238 s). An earlier clean
 clone of the same commit on another machine of the same kind took 42.8 minutes (rows 2277 s, faults 271 s), and each
-of its benches used a half to two thirds of the CPU minutes given below. The run time therefore depends on the host,
-and the 45 minute bound held only on the faster one, so bench-cpu-time stays in `signoff/pending` for the bound and
-for the 30 minute aim. The loop benches set the end of the rows. They start once the model bench's three main corners
+of its benches used a half to two thirds of the CPU minutes given below. The run time follows the speed of the cores,
+which changes from run to run on the same machine (a later clean clone of 1799f8f, which changes only documents, took
+47.7 minutes on the machine of the table with the same figures), so bench-cpu-time stays in `signoff/pending` for the
+45 minute bound and the 30 minute aim. The loop benches set the end of the rows. They start once the model bench's three main corners
 have measured their blocks, and the one at fast took 26.3 minutes, 18.2 of them the transistor run in lock. The range
 benches took 17 to 18 minutes of wall time, the jitter bench 22, the model benches at 125 °C 24 and 25, and the loop
 benches 23.7, 13.9 and 26.3 at typical, slow and fast. The CPU minutes of each bench in the run of the table were:

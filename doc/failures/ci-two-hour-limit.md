@@ -223,12 +223,15 @@ for slots behind the band tables and took up to 8.4 minutes, so a phases sample 
 without margin, and the 30 minute aim is not. What is left is the fast transistor run in lock (about 11.6 CPU
 minutes) and the work that has to end before the loop benches can start.
 
-## The same commit on a slower machine
+## Run time that follows the speed of the machine
 
 A clean clone of fb34507 took 42.8 minutes on one machine (rows 2277 s, faults 271 s) and 72.5 minutes on another of
 the same kind with 8 cores (rows 3764 s, faults 561 s), with the same figures in every row. Each bench used 1.5 to 2.0
-times the CPU minutes on the second machine (range 27.7 to 32.4 a corner against 19.0 to 20.8, the fast loop bench
-37.7 against 19.1), so the cause is the speed of each core, not the order of the runs. The clean clone of 02d1480,
-which changes only documents, took 72.0 minutes on the second machine. The 45 minute bound therefore holds only on the
-faster machine, and no cut has been made for the slower one. The work that would have to go is about two fifths of
-the CPU of the whole run, and the loop bench's fast transistor run in lock alone takes 18.2 minutes there.
+times the CPU minutes in the slower run (range 27.7 to 32.4 a corner against 19.0 to 20.8, the fast loop bench 37.7
+against 19.1), so the cause is the speed of each core, not the order of the runs. On that second machine the clean
+clone of 02d1480 took 72.0 minutes, and an hour later the clean clone of 1799f8f took 47.7 minutes (rows 2562 s,
+faults 285 s, range 16.9 to 19.9 CPU minutes a corner). Both commits change only documents, and every row gave the
+same figure. The speed of a core therefore changes from run to run on the same machine, and the CI time with it, by
+up to 1.7 times. The 45 minute bound was missed in each of these three runs. No cut has been made for it yet. At the
+slowest speed about two fifths of the CPU of the whole run would have to go, and the loop bench's fast transistor
+run in lock alone took 18.2 minutes.
